@@ -1,0 +1,35 @@
+#!/usr/bin/env python3
+"""SUSTEP logic bench: compiles rtl/ with benches/logic/sustep_tb.sv in Icarus and runs it.
+
+Prints every check's line, then the figures `failures` (all failed checks) and `case4_failures` (the checks of
+review case 4: LOCK cleared by STANDBY and by the FREF watchdog). Exits non-zero when the bench does not run
+to its end.
+"""
+import glob
+import os
+import re
+import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+work = os.environ.get("SIGNOFF_DIR") or os.path.join(ROOT, "build", "logic")
+os.makedirs(work, exist_ok=True)
+vvp = os.path.join(work, "sustep_tb.vvp")
+sources = sorted(glob.glob(os.path.join(ROOT, "rtl", "*.sv"))) + [os.path.join(ROOT, "benches", "logic", "sustep_tb.sv")]
+build = subprocess.run(["iverilog", "-g2012", "-o", vvp, "-s", "sustep_tb", *sources], capture_output=True, text=True)
+if build.returncode != 0:
+    sys.stdout.write(build.stdout + build.stderr)
+    sys.exit("iverilog could not compile the logic bench")
+run = subprocess.run(["vvp", "-n", vvp], capture_output=True, text=True, cwd=work)
+text = run.stdout
+checks = [line for line in text.splitlines() if line.startswith(("pass ", "FAIL "))]
+done = re.search(r"^failures = (\d+)$", text, re.M)
+for line in checks:
+    print(line)
+if run.returncode != 0 or not done:
+    sys.stdout.write(text[-2000:])
+    sys.exit("the logic bench did not run to its end")
+failed = [line for line in checks if line.startswith("FAIL ")]
+print(f"failures = {len(failed)}")
+print(f"case4_failures = {sum('case 4' in line for line in failed)}")
+print(f"checks = {len(checks)}")

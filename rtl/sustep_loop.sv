@@ -1,0 +1,210 @@
+`timescale 1ns/1ps
+// SUSTEP loop: the CKR domain (architecture, "Loop" and "Sequences").
+//
+// Clocking: the TDC's and the counter's outputs are captured on CKRD's rising edge (they are stable 1 to 1.5 ns
+// after FREF; CKRD comes about 2 ns after CKR). Everything else runs on CKRD's falling edge, half a reference
+// period later: phase error, loop filter, sequences, and the fine word, which the sigma-delta takes over
+// (sustep_sdm). A new code acts about one reference period after the FREF edge it answers.
+//
+// Phase error, in sixths of a DCO period: phe = 6*(R_R - R_V) - k - 3, i.e. R_R - R_V - eps - 1/2 with the
+// TDC's sixth eps = k/6 (review R1: the lock point is half a period from the DCO edge that clocks q0, in the
+// middle of a TDC step, so a quiet lock reads phe = 0).
+// Loop filter in the period domain: W = FF + (16*P*phe + I*sum) >>> 14 in 1/64 of a fine code, with the
+// set point's P and I from sustep_gains (alpha ~ 0.14, rho ~ alpha/25).
+module sustep_loop (
+    input  logic        ckrd,
+    input  logic        rst_n,          // released on CKRD
+    input  logic        standby_pin,    // asynchronous: clears LOCK at once (review case 4)
+    // captured inputs
+    input  logic [5:0]  th,
+    input  logic        q0s,
+    input  logic        q0bs,
+    input  logic        q1s,
+    input  logic [6:1]  cnt,
+    input  logic [5:0]  n_pin,
+    input  logic        bias_ok,
+    // registers (SCLK domain, static while used) and the gain table (FREF domain, static while ready)
+    input  logic        run,
+    input  logic        ff_en,
+    input  logic [2:0]  qoff,
+    input  logic [5:0]  sp_n    [4],
+    input  logic [4:0]  sp_band [4],
+    input  logic        tb_ready,
+    input  logic [3:0]  tb_ok,
+    input  logic [25:0] tb_p    [4],
+    input  logic [25:0] tb_i    [4],
+    input  logic [13:0] tb_ff   [4],
+    input  logic        wd_fire,        // FREF domain: CKR stopped outside standby
+    // outputs
+    output logic [4:0]  band,
+    output logic [13:0] w,              // fine word to the sigma-delta, 8.6
+    output logic        toff,
+    output logic        lock,
+    output logic        lol,
+    output logic        nosp,
+    output logic [2:0]  state,
+    output logic [7:0]  phe_out,
+    output logic        closed,
+    output logic        ckr_tog         // toggles every period, for the FREF domain's watchdog
+);
+    // ---- capture on CKRD's rising edge
+    logic [5:0] th_c;
+    logic       q0_c, q0b_c, q1_c;
+    logic [6:1] cnt_c;
+    always_ff @(posedge ckrd or negedge rst_n)
+        if (!rst_n) {th_c, q0_c, q0b_c, q1_c, cnt_c} <= '0;
+        else        {th_c, q0_c, q0b_c, q1_c, cnt_c} <= {th, q0s, q0bs, q1s, cnt};
+
+    // ---- synchronisers (on the falling edge, like the rest)
+    logic       ck;
+    assign ck = ~ckrd;
+    logic [5:0] n_s;
+    logic       sb_s, run_s, ffen_s, rdy_s, bok_s, wd_s;
+    sustep_sync #(.W(6))                u_n  (.clk(ck), .rst_n(rst_n), .d(n_pin), .q(n_s));
+    sustep_sync #(.W(1), .INIT(1'b1))   u_sb (.clk(ck), .rst_n(rst_n), .d(standby_pin), .q(sb_s));
+    sustep_sync #(.W(5))                u_c  (.clk(ck), .rst_n(rst_n), .d({run, ff_en, tb_ready, bias_ok, wd_fire}),
+                                              .q({run_s, ffen_s, rdy_s, bok_s, wd_s}));
+
+    // ---- read-out
+    logic [2:0] k;
+    logic [6:0] n7;
+    sustep_readout u_ro (.th(th_c), .q0s(q0_c), .q0bs(q0b_c), .q1s(q1_c), .cnt(cnt_c), .qoff(qoff),
+                         .k(k), .n(n7));
+
+    // ---- state
+    typedef enum logic [2:0] {STBY = 3'd0, IDLE = 3'd1, LOAD = 3'd2, ALIGN = 3'd3, TRACK = 3'd4} st_t;
+    st_t st, st_saved;
+    logic [15:0] rr, rv;            // R_R and the unwrapped R_V, modulo 2^16
+    logic [6:0]  n7_prev;
+    logic [5:0]  nsp;               // N of the loaded set point
+    logic [5:0]  n_cur, n_last;     // N pins, once three periods alike
+    logic [1:0]  n_same;
+    logic [13:0] ffw;
+    logic [25:0] pg, ig;
+    logic signed [19:0] sum;        // integrated phase error, sixths
+    logic [5:0]  lock_n;
+    logic [4:0]  pin_n;
+    logic [1:0]  align_n;
+
+    logic [15:0] rv_next, rr_next;
+    logic signed [15:0] phe;
+    logic signed [19:0] sum_next;
+    logic signed [47:0] acc;        // 16*P*phe + I*sum
+    logic signed [47:0] wn;         // FF + acc >>> 14, before the range is applied
+    logic [13:0] w_next;
+    logic [1:0]  hit_s;
+    logic        hit;
+
+    always_comb begin
+        rv_next  = rv + 16'(7'(n7 - n7_prev));
+        rr_next  = rr + 16'(nsp);
+        phe      = 16'(16'd6 * (rr_next - rv_next)) - 16'(k) - 16'sd3;
+        sum_next = sum + 20'(phe);
+        if (sum_next > 20'sd262143)       sum_next = 20'sd262143;
+        else if (sum_next < -20'sd262143) sum_next = -20'sd262143;
+        acc      = 48'(signed'({1'b0, pg})) * 48'(phe) * 48'sd16 + 48'(signed'({1'b0, ig})) * 48'(sum_next);
+        wn       = 48'(signed'({1'b0, ffw})) + (acc >>> 14);
+        w_next   = (wn < 0) ? 14'd0 : (wn > 48'sd16383) ? 14'd16383 : 14'(wn);
+        // The programmed set point whose N the pins name.
+        hit = 1'b0; hit_s = '0;
+        for (int s = 3; s >= 0; s--)
+            if (tb_ok[s] && sp_n[s] == n_cur) begin hit = 1'b1; hit_s = 2'(s); end
+    end
+
+    logic phe_small, phe_big;
+    assign phe_small = (phe >= -16'sd1) && (phe <= 16'sd1);
+    assign phe_big   = (phe > 16'sd6) || (phe < -16'sd6);      // more than one DCO cycle
+
+    always_ff @(posedge ck or negedge rst_n)
+        if (!rst_n) begin
+            st <= STBY; st_saved <= IDLE; toff <= 1'b1;
+            rr <= '0; rv <= '0; n7_prev <= '0; nsp <= 6'd32; n_cur <= '0; n_last <= '0; n_same <= '0;
+            ffw <= 14'd8192; w <= 14'd8192; band <= 5'd16; pg <= '0; ig <= '0; sum <= '0;
+            lock_n <= '0; lol <= 1'b0; nosp <= 1'b0; pin_n <= '0; align_n <= '0;
+            phe_out <= '0; ckr_tog <= 1'b0;
+        end else begin
+            ckr_tog <= ~ckr_tog;
+            rv      <= rv_next;
+            n7_prev <= n7;
+            rr      <= rr_next;
+            phe_out <= (phe > 16'sd127) ? 8'sd127 : (phe < -16'sd127) ? -8'sd127 : 8'(phe);
+
+            // N pins: a new value counts once it has been read alike on three periods.
+            n_last <= n_s;
+            n_same <= (n_s != n_last) ? 2'd0 : (n_same == 2'd3) ? 2'd3 : n_same + 2'd1;
+            if (n_same >= 2'd2) n_cur <= n_last;
+
+            // LOL: a phase error over one DCO cycle, the fine word pinned for 16 periods, or CKR stopped
+            // (watchdog); held until LOCK rises again.
+            if (wd_s || (st == TRACK && (phe_big || pin_n == 5'd16))) lol <= 1'b1;
+            else if (st == TRACK && lock_n == 6'd31 && phe_small)      lol <= 1'b0;
+
+            if (sb_s) begin
+                // Standby: codes, integrator and table frozen; then the tails are gated (ten = !(STANDBY & toff)).
+                if (st != STBY) st_saved <= st;
+                st   <= STBY;
+                toff <= 1'b1;
+                lock_n <= '0;
+            end else unique case (st)
+                STBY: if (bok_s) begin
+                    toff <= 1'b0;
+                    // Wake: the same set point goes on from its frozen codes and integrator, re-aligned; a new N
+                    // loads its own set point (drift measurement on wake: not built yet).
+                    if ((st_saved == TRACK || st_saved == ALIGN) && n_cur == nsp) begin
+                        st <= ALIGN; align_n <= '0;
+                    end else if (st_saved == TRACK || st_saved == ALIGN || st_saved == LOAD) st <= LOAD;
+                    else st <= IDLE;
+                end
+                IDLE: if (run_s && rdy_s && n_same >= 2'd2) st <= LOAD;
+                LOAD: begin
+                    lock_n <= '0;
+                    if (!rdy_s) ;                           // table being computed: wait
+                    else if (hit) begin
+                        nosp  <= 1'b0;
+                        band  <= sp_band[hit_s];
+                        ffw   <= ffen_s ? tb_ff[hit_s] : 14'd8192;
+                        w     <= ffen_s ? tb_ff[hit_s] : 14'd8192;
+                        pg    <= tb_p[hit_s];
+                        ig    <= tb_i[hit_s];
+                        nsp   <= n_cur;
+                        sum   <= '0;
+                        st    <= ALIGN;
+                        align_n <= '0;
+                    end else begin
+                        nosp <= 1'b1;                       // band search for an unprogrammed N: not built yet
+                        st   <= IDLE;
+                    end
+                end
+                ALIGN: begin
+                    // The new codes act within a period; then R_R is set so that phe = 3 - k (|phe| <= 3).
+                    align_n <= align_n + 2'd1;
+                    if (align_n == 2'd1) begin
+                        rr <= rv_next + 16'd1;
+                        st <= TRACK;
+                    end
+                end
+                TRACK: begin
+                    sum <= sum_next;
+                    w   <= w_next;
+                    lock_n <= phe_small ? ((lock_n == 6'd32) ? 6'd32 : lock_n + 6'd1) : 6'd0;
+                    pin_n  <= (w_next == 14'd0 || w_next == 14'd16383) ? ((pin_n == 5'd16) ? 5'd16 : pin_n + 5'd1) : 5'd0;
+                    if (!run_s) st <= IDLE;
+                    else if (n_same >= 2'd2 && n_last != nsp) st <= LOAD;   // planned change: LOCK falls, LOL does not rise
+                end
+                default: st <= IDLE;
+            endcase
+        end
+
+    // LOCK: |phe| <= 1 step for 32 periods in TRACK. Cleared at once by STANDBY or by the FREF watchdog
+    // (review case 4), and by a phase error of more than two steps or a set-point change.
+    logic lock_clr;
+    assign lock_clr = standby_pin | wd_fire;
+    always_ff @(posedge ck or negedge rst_n or posedge lock_clr)
+        if (!rst_n)        lock <= 1'b0;
+        else if (lock_clr) lock <= 1'b0;
+        else if (st != TRACK || phe > 16'sd2 || phe < -16'sd2) lock <= 1'b0;
+        else if (lock_n == 6'd31 && phe_small) lock <= 1'b1;
+
+    assign state  = st;
+    assign closed = (st == TRACK);
+endmodule

@@ -1,0 +1,114 @@
+`timescale 1ns/1ps
+// SUSTEP register port: SPI mode 0, 24-bit frames (docs/blocks.md, "Register port").
+// Bit 23 write, bits 22:16 address, bits 15:0 data, MSB first. MOSI is taken on SCLK's rising edge and
+// MISO changes on its falling edge. A write lands on the 24th rising edge and toggles wr_tog, which the
+// FREF domain synchronises before it reads the (then static) registers.
+module sustep_spi (
+    input  logic        sclk,
+    input  logic        csn,
+    input  logic        mosi,
+    input  logic        rst_n,          // RESET_N, asynchronous
+    output logic        miso,
+    // status, synchronised here for reading
+    input  logic        st_lock,
+    input  logic        st_lol,
+    input  logic        st_nosp,
+    input  logic [2:0]  st_state,
+    // registers
+    output logic        run,
+    output logic        ff_en,
+    output logic [2:0]  qoff,
+    output logic [7:0]  alpha,
+    output logic [7:0]  rho,
+    output logic [3:0]  sp_valid,
+    output logic [5:0]  sp_n    [4],
+    output logic [4:0]  sp_band [4],
+    output logic [12:0] sp_cmid [4],
+    output logic [9:0]  sp_dk   [4],
+    output logic        wr_tog
+);
+    logic [4:0]  bitn;      // bits taken in this frame
+    logic [22:0] sh;        // bits taken so far, newest in bit 0
+    logic [15:0] rd;        // read data, MSB out first
+    logic [5:0]  st_sync;
+
+    sustep_sync #(.W(6)) u_st (.clk(sclk), .rst_n(rst_n),
+                               .d({st_state, st_nosp, st_lol, st_lock}), .q(st_sync));
+
+    function automatic logic [15:0] read_reg(input logic [6:0] a);
+        logic [1:0] s;
+        s = a[3:2];
+        if (a >= 7'h10 && a <= 7'h1f)
+            unique case (a[1:0])
+                2'd0: return {sp_valid[s], 9'd0, sp_n[s]};
+                2'd1: return {11'd0, sp_band[s]};
+                2'd2: return {3'd0, sp_cmid[s]};
+                default: return {6'd0, sp_dk[s]};
+            endcase
+        unique case (a)
+            7'h00:   return {14'd0, ff_en, run};
+            7'h01:   return {10'd0, st_sync[5:3], st_sync[2:0]};
+            7'h02:   return {13'd0, qoff};
+            7'h03:   return {8'd0, alpha};
+            7'h04:   return {8'd0, rho};
+            default: return 16'd0;
+        endcase
+    endfunction
+
+    // Shift in. CSN high clears the frame.
+    always_ff @(posedge sclk or posedge csn)
+        if (csn) begin
+            bitn <= '0;
+            sh   <= '0;
+        end else begin
+            sh   <= {sh[21:0], mosi};
+            bitn <= (bitn == 5'd23) ? 5'd23 : bitn + 5'd1;
+        end
+
+    // Registers: written on the 24th rising edge of a write frame.
+    logic [6:0] waddr;
+    assign waddr = sh[21:15];
+    always_ff @(posedge sclk or negedge rst_n)
+        if (!rst_n) begin
+            run <= 1'b0; ff_en <= 1'b1; qoff <= 3'd0; alpha <= 8'd36; rho <= 8'd23;
+            sp_valid <= '0;
+            for (int i = 0; i < 4; i++) begin
+                sp_n[i] <= '0; sp_band[i] <= '0; sp_cmid[i] <= '0; sp_dk[i] <= '0;
+            end
+            wr_tog <= 1'b0;
+        end else if (bitn == 5'd23 && sh[22]) begin
+            // sh[22] is bit 23 (write), sh[21:15] the address, {sh[14:0], mosi} the data
+            wr_tog <= ~wr_tog;
+            if (waddr >= 7'h10 && waddr <= 7'h1f)
+                unique case (waddr[1:0])
+                    2'd0: begin sp_n[waddr[3:2]] <= {sh[4:0], mosi}; sp_valid[waddr[3:2]] <= sh[14]; end
+                    2'd1: sp_band[waddr[3:2]] <= {sh[3:0], mosi};
+                    2'd2: sp_cmid[waddr[3:2]] <= {sh[11:0], mosi};
+                    default: sp_dk[waddr[3:2]] <= {sh[8:0], mosi};
+                endcase
+            else
+                unique case (waddr)
+                    7'h00: {ff_en, run} <= {sh[0], mosi};
+                    7'h02: qoff  <= {sh[1:0], mosi};
+                    7'h03: alpha <= {sh[6:0], mosi};
+                    7'h04: rho   <= {sh[6:0], mosi};
+                    default: ;
+                endcase
+        end
+
+    logic [15:0] rdata;
+    assign rdata = read_reg(sh[6:0]);
+
+    // Read: after the 8th bit (R/W and address) the data is loaded and shifted out on falling edges.
+    always_ff @(negedge sclk or posedge csn)
+        if (csn) begin
+            rd   <= '0;
+            miso <= 1'b0;
+        end else if (bitn == 5'd8) begin
+            rd   <= {rdata[14:0], 1'b0};
+            miso <= rdata[15];
+        end else begin
+            miso <= rd[15];
+            rd   <= {rd[14:0], 1'b0};
+        end
+endmodule

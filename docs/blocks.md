@@ -1,0 +1,96 @@
+# SUSTEP blocks: ports, levels and the tail convention
+
+This is the contract between the leaf cells in `cells/` (one block a file), the logic in `rtl/` and the
+benches. The plan is `architecture.md` of the project brief; this page fixes what the plan leaves open.
+
+## Supplies and levels
+
+Every cell's port list ends with `VCC VDD VSS` (a port a cell does not use stays in the list, unconnected).
+
+| level | where | values |
+|---|---|---|
+| CMOS | VDD domain | 0 / 1.2 V (VDD) |
+| CML | VCC domain, differential `_p`/`_n` pairs and the ring nodes | high near VCC, low VCC − 0.3..0.5 V |
+| SH (shifted) | inputs of the sense-amplifier flops | common mode 0.6 to 0.9 V, single-ended swing 0.25 to 0.5 V pp |
+
+No terminal pair of any sg13_lv device exceeds 1.32 V, in any mode, standby (ten = 0) included (row `stress`).
+
+## Tails
+
+Every 2.5 V tail current is a copy of one unit, gated at its emitter (architecture, Blocks: bias):
+
+    XQ  c  vbn e  VSS npn13G2 Nx=1          unit tail, 0.5 mA at typ
+    XRE e  s   VSS rppd w=1u l=2u           emitter degeneration, about 0.3 V
+    XMS s  ten VSS VSS sg13_lv_nmos w=4u l=0.13u   gate: ten high = on
+
+A tail of k units uses k such devices (or Nx=k with R_E w=k·1u and the switch k times as wide). `vbn` is made by
+`cells/bias.sp` from a bandgap and a V-to-I on a rsil/rhigh copy of the loads, so the swing I·R of every CML load
+holds over corners. Block benches that run without the bias cell use `benches/lib/bias_ideal.sp`, which makes the
+same `vbn` from an ideal 0.5 mA.
+
+## Ports
+
+| cell | ports (then VCC VDD VSS) | notes |
+|---|---|---|
+| dco_core | b0 b1 b2 b3 b4 f0 f1 f2 f3 f4 f5 f6 f7 vbn ten p0 p1 p2 p3 p4 p5 | band b[4:0], fine f[7:0]: CMOS; frequency rises with either code. p0..p5: CML ring nodes, p(k) lags p(k−1) by T/6, p(k+3) is the complement of p(k) |
+| dco_buf | p0 p1 p2 p3 p4 p5 vbn ten ph0 ph1 ph2 ph3 ph4 ph5 ckc_p ckc_n ckd_p ckd_n | ph0..ph5: SH copies of p0..p5, biased also in standby (R2); ckc: CML copy of p0 for the counter; ckd: CML copy of p0 for the output driver |
+| cml_counter | ckc_p ckc_n ckr_cml_p ckr_cml_n vbn ten q0c_p q0c_n q0_p q0_n q0b_p q0b_n q1_p q1_n cnt1 cnt2 cnt3 cnt4 cnt5 cnt6 ckv8 | q0 toggles on each rising edge of ckc; q0b is q0's master latch (toggles on each falling edge of ckc); q(k+1) toggles when q(k) falls, so q[6:0] counts rising DCO edges mod 128. q0c: CML copy of q0 (retimer clock). q0, q0b, q1: SH. cnt[6:1]: CMOS, q[6:1] sampled on the rising edge of ckr_cml. ckv8: CMOS copy of q2 (DCO/8) |
+| tdc | fref ph0 ph1 ph2 ph3 ph4 ph5 q0_p q0_n q0b_p q0b_n q1_p q1_n fref_buf th0 th1 th2 th3 th4 th5 q0s q0bs q1s | on FREF's rising edge: th(k) = ph(k) > ph(k+3 mod 6), q0s = q0_p > q0_n, likewise q0bs, q1s; outputs CMOS, valid 1 ns after FREF rises and held to the next rising edge. fref_buf: CMOS buffered FREF for the retimer |
+| retimer | fref_buf q0c_p q0c_n ckv8 bias_ok vbn ten ckr_cml_p ckr_cml_n ckr ckrd | CML flop samples FREF on q0c's rising edge: ckr_cml (CML), ckr (CMOS), ckrd = ckr + 2 ns. All three held low until bias_ok is high and q0 runs (ckv8 seen toggling), and they open or close only while fref_buf is low (review case 3) |
+| bias | standby toff vbn ten bias_ok | ten = not(standby and toff), CMOS; vbn: tail bias; bias_ok high once the tails have settled (≤ 50 ns after ten rises), low at once when ten falls |
+| out_drv | ckd_p ckd_n vbn ten clk_p clk_n | CML stage and emitter followers into 150 fF per side |
+
+Pins of SUSTEP: FREF, N[5:0], STANDBY, RESET_N, SCLK, CSN, MOSI, MISO, CLK_P, CLK_N, LOCK, LOL, VCC, VDD, VSS.
+
+## The logic's co-simulation port
+
+The SystemVerilog logic (`rtl/`) runs inside ngspice through `d_cosim` (Icarus, `simulation="ivlng"`). Its
+wrapper `sustep_cosim` (in `rtl/sustep_cosim.sv`) has one input vector and one output vector:
+
+| din bit | signal | dout bit | signal |
+|---|---|---|---|
+| 0 | fref (fref_buf) | 4:0 | band[4:0] |
+| 1 | ckr | 12:5 | fine[7:0] |
+| 2 | ckrd | 13 | toff |
+| 3 | ckv8 | 14 | lock |
+| 9:4 | th[5:0] | 15 | lol |
+| 10 | q0s | 16 | miso |
+| 11 | q0bs | 24:17 | phe[7:0]: phase error in sixths of a DCO period, two's complement, saturated |
+| 12 | q1s | 25 | closed: the loop filter is running |
+| 18:13 | cnt[6:1] | | |
+| 24:19 | n[5:0] | | |
+| 25 | standby | | |
+| 26 | reset_n | | |
+| 27 | sclk | | |
+| 28 | csn | | |
+| 29 | mosi | | |
+| 30 | bias_ok | | |
+
+`model/ctrl_cosim.sp` wraps it as a subcircuit with analog pins (adc_bridge in at VDD/2, dac_bridge out to
+0/VDD, every bridge with its delay set), so the behavioural model and the transistor loop use one harness.
+
+## Register port (SPI)
+
+SPI mode 0: MOSI is sampled on SCLK's rising edge, MISO changes on its falling edge, CSN low frames one
+24-bit word, MSB first: bit 23 write (1) or read (0), bits 22:16 the address, bits 15:0 the data (a read
+returns the data in the last 16 bits of the same frame). The SCLK domain is reset by RESET_N.
+
+| address | name | bits | meaning |
+|---|---|---|---|
+| 0x00 | CTRL | 0 RUN, 1 FF_EN | RUN: load the set point named by the N pins and close the loop; FF_EN (reset 1): feed-forward on |
+| 0x01 | STATUS (read) | 0 LOCK, 1 LOL, 2 NO_SP, 5:3 state | NO_SP: the N pins name no programmed set point |
+| 0x02 | QOFF | 2:0 | sixth of the DCO period, from the thermometer's origin, at which q0 toggles as the TDC sees it (reset 0) |
+| 0x03 | ALPHA | 7:0 | proportional gain α in 1/256 (reset 36: 0.141) |
+| 0x04 | RHO | 7:0 | integral gain ρ in 1/4096 (reset 23: 0.0056 ≈ α/25) |
+| 0x10 + 4s | SP_N(s) | 5:0 N, 15 VALID | set point s = 0..3 |
+| 0x11 + 4s | SP_BAND(s) | 4:0 | its band |
+| 0x12 + 4s | SP_CMID(s) | 12:0 | rising DCO edges in 64 reference periods at fine 128 (f_mid) |
+| 0x13 + 4s | SP_DK(s) | 9:0 | C(fine 192) − C(fine 64), same count: the fine gain K'DCO |
+
+On RUN (or a new N on three CKR edges), the logic loads the set point's band and computes once, in the period
+domain (T is linear in code, architecture "Frequency plan"), with C64,192 = C_mid ∓ ΔC/2:
+- the loop gain g = 2·C64·C192 / (N²·ΔC), fine codes per unit of Δf/f_ref at the target;
+- the feed-forward fine word 128 − g·N·(C_mid − 64·N)/C_mid, i.e. 128 + (1/N − 64/C_mid)/k_τ with the period
+  slope k_τ = −ΔC/(2·C64·C192) in reference periods per code;
+then applies the fine word with the integrator at zero, re-aligns R_R one period after the new codes act, and
+closes the loop: each CKR period fine = FF + g·(α·φE + ρ·ΣφE), φE in DCO cycles, the sum the integrator.
