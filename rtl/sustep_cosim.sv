@@ -11,4 +11,11 @@ module sustep_cosim (
         .standby(din[25]), .reset_n(din[26]), .sclk(din[27]), .csn(din[28]), .mosi(din[29]), .bias_ok(din[30]),
         .band(dout[4:0]), .fine(dout[12:5]), .toff(dout[13]), .lock(dout[14]), .lol(dout[15]),
         .miso(dout[16]), .phe(dout[24:17]), .closed(dout[25]));
+
+    // +vcd=FILE dumps the logic's activity (for its power in OpenSTA).
+    string vcd;
+    initial if ($value$plusargs("vcd=%s", vcd)) begin
+        $dumpfile(vcd);
+        $dumpvars(0, u_ctrl);
+    end
 endmodule

@@ -85,6 +85,8 @@ module sustep_loop (
     logic [5:0]  lock_n;
     logic [4:0]  pin_n;
     logic [1:0]  align_n;
+    logic signed [3:0] poff;        // lock-point offset left by the alignment, sixths (walked back to 0)
+    logic [2:0]  walk_n;
 
     logic [15:0] rv_next, rr_next;
     logic signed [15:0] phe;
@@ -98,7 +100,7 @@ module sustep_loop (
     always_comb begin
         rv_next  = rv + 16'(7'(n7 - n7_prev));
         rr_next  = rr + 16'(nsp);
-        phe      = 16'(16'd6 * (rr_next - rv_next)) - 16'(k) - 16'sd3;
+        phe      = 16'(16'd6 * (rr_next - rv_next)) - 16'(k) - 16'sd3 - 16'(poff);
         sum_next = sum + 20'(phe);
         if (sum_next > 20'sd262143)       sum_next = 20'sd262143;
         else if (sum_next < -20'sd262143) sum_next = -20'sd262143;
@@ -120,14 +122,15 @@ module sustep_loop (
             st <= STBY; st_saved <= IDLE; toff <= 1'b1;
             rr <= '0; rv <= '0; n7_prev <= '0; nsp <= 6'd32; n_cur <= '0; n_last <= '0; n_same <= '0;
             ffw <= 14'd8192; w <= 14'd8192; band <= 5'd16; pg <= '0; ig <= '0; sum <= '0;
-            lock_n <= '0; lol <= 1'b0; nosp <= 1'b0; pin_n <= '0; align_n <= '0;
+            lock_n <= '0; lol <= 1'b0; nosp <= 1'b0; pin_n <= '0; align_n <= '0; poff <= '0; walk_n <= '0;
             phe_out <= '0; ckr_tog <= 1'b0;
         end else begin
             ckr_tog <= ~ckr_tog;
             rv      <= rv_next;
             n7_prev <= n7;
             rr      <= rr_next;
-            phe_out <= (phe > 16'sd127) ? 8'sd127 : (phe < -16'sd127) ? -8'sd127 : 8'(phe);
+            // The phase error is shown while the loop tracks; 0 otherwise (R_R is not aligned then).
+            phe_out <= (st != TRACK) ? 8'sd0 : (phe > 16'sd127) ? 8'sd127 : (phe < -16'sd127) ? -8'sd127 : 8'(phe);
 
             // N pins: a new value counts once it has been read alike on three periods.
             n_last <= n_s;
@@ -176,14 +179,21 @@ module sustep_loop (
                     end
                 end
                 ALIGN: begin
-                    // The new codes act within a period; then R_R is set so that phe = 3 - k (|phe| <= 3).
+                    // The new codes act within a period; then R_R is set a whole cycle ahead and the offset
+                    // poff = 3 - k takes up the fraction, so that the loop closes at phe = 0. TRACK walks poff back
+                    // to 0, a sixth each 8 periods, so the loop settles at the lock point of review R1.
                     align_n <= align_n + 2'd1;
                     if (align_n == 2'd1) begin
-                        rr <= rv_next + 16'd1;
-                        st <= TRACK;
+                        rr     <= rv_next + 16'd1;
+                        poff   <= 4'sd3 - 4'(signed'({1'b0, k}));
+                        walk_n <= '0;
+                        st     <= TRACK;
                     end
                 end
                 TRACK: begin
+                    walk_n <= walk_n + 3'd1;
+                    if (walk_n == 3'd7 && phe_small && poff != 4'sd0)
+                        poff <= (poff > 4'sd0) ? poff - 4'sd1 : poff + 4'sd1;
                     sum <= sum_next;
                     w   <= w_next;
                     lock_n <= phe_small ? ((lock_n == 6'd32) ? 6'd32 : lock_n + 6'd1) : 6'd0;

@@ -77,8 +77,9 @@ module sustep_spi (
             end
             wr_tog <= 1'b0;
         end else if (bitn == 5'd23 && sh[22]) begin
-            // sh[22] is bit 23 (write), sh[21:15] the address, {sh[14:0], mosi} the data
-            wr_tog <= ~wr_tog;
+            // sh[22] is bit 23 (write), sh[21:15] the address, {sh[14:0], mosi} the data.
+            // wr_tog tells the FREF domain to compute the gains again: only the registers they use.
+            if (waddr == 7'h03 || waddr == 7'h04 || waddr >= 7'h10 && waddr <= 7'h1f) wr_tog <= ~wr_tog;
             if (waddr >= 7'h10 && waddr <= 7'h1f)
                 unique case (waddr[1:0])
                     2'd0: begin sp_n[waddr[3:2]] <= {sh[4:0], mosi}; sp_valid[waddr[3:2]] <= sh[14]; end

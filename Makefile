@@ -1,0 +1,41 @@
+# SUSTEP: all-digital PLL on IHP SG13G2.
+#   make setup   the pinned Python packages
+#   make loop    the main job: the whole transistor loop locking at typ, and its lock transient plot
+#   make test    the tests: the sign-off of the whole specification (signoff run signoff/sustep.toml)
+# Everything else is a piece of those two, for working on one block.
+
+SIGNOFF ?= signoff
+CONFIG  := signoff/sustep.toml
+
+.PHONY: setup loop test logic model bench-% plots results
+
+setup:
+	python3 -m pip install -r requirements.txt
+
+loop:
+	$(SIGNOFF) sim $(CONFIG) loop --corner typ
+	python3 docs/plots.py lock build/signoff/sustep.sim.loop/spec/loop/typ
+
+test:
+	$(SIGNOFF) run $(CONFIG)
+
+# One bench at one corner, while working: make bench-dco (CORNER=slow)
+CORNER ?= typ
+bench-%:
+	$(SIGNOFF) sim $(CONFIG) $* --corner $(CORNER)
+
+logic:
+	python3 benches/logic.py
+
+include model/model.mk
+
+model: model-build
+	python3 model/run.py
+
+# The tuning-curve plot from the dco bench at typ, and the README's table from the last whole sign-off run.
+plots:
+	$(SIGNOFF) sim $(CONFIG) dco --corner typ
+	python3 docs/plots.py tuning build/signoff/sustep.sim.dco/spec/dco/typ
+
+results:
+	python3 docs/results.py build/signoff/sustep/report.json

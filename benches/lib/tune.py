@@ -1,0 +1,87 @@
+"""The DCO's frequency at a code, as the loop sees it: dco_core with dco_buf and the bias cell, one short
+transient a code at the corner of $SIGNOFF_HEADER. Shared by the benches loop and readout."""
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+DECK = """* dco_core with its buffer and bias: frequency at one code
+.include "{header}"
+.include "{netlist}"
+vvdd VDD 0 {{vdd}}
+vvcc VCC 0 {{vcc}}
+vsb standby 0 0
+vto toff 0 0
+xbias standby toff vbn ten bias_ok VCC VDD 0 bias
+{codes}
+xdco b0 b1 b2 b3 b4 f0 f1 f2 f3 f4 f5 f6 f7 vbn ten p0 p1 p2 p3 p4 p5 VCC VDD 0 dco_core
+xbuf p0 p1 p2 p3 p4 p5 vbn ten ph0 ph1 ph2 ph3 ph4 ph5 ckc_p ckc_n ckd_p ckd_n VCC VDD 0 dco_buf
+* start-up kick: transient analysis has no noise; the first five cycles (amplitude still growing) are not counted
+ikick 0 p0 pulse(0 100u 0.3n 10p 10p 50p 1)
+.control
+set num_threads=1
+* KLU, a 10 uV / 0.1 nA floor and trtol=1: the step follows the signals (about 50 a DCO cycle, long ones in standby)
+option klu vntol=1e-5 abstol=1e-10 trtol=1
+tran 2p 11n 0 {tmax}
+let d = v(p0)-v(p3)
+meas tran ta when d=0 rise=6
+meas tran tb when d=0 rise=12
+let fghz = 6/(tb-ta)/1e9
+print fghz
+.endc
+"""
+
+
+def run(work, name, text):
+    """Run one deck in the folder work; the log's text, or exit on an ngspice failure."""
+    work = Path(work)
+    (work / name).write_text(text)
+    log = work / (Path(name).stem + ".log")
+    with open(log, "w") as out:
+        rc = subprocess.call(["ngspice", "-b", name], cwd=work, stdout=out, stderr=subprocess.STDOUT)
+    body = log.read_text()
+    if rc != 0 or re.search(r"^(Error|ERROR)\b|Timestep too small|simulation\(s\) aborted", body, re.M):
+        sys.stdout.write(body[-3000:])
+        raise SystemExit(f"ngspice failed on {name} (exit {rc}); see {log}")
+    return body
+
+
+def codes(band, fine, vdd, b="b", f="f"):
+    lines = [f"v{b}{k} {b}{k} 0 {vdd if (band >> k) & 1 else 0}" for k in range(5)]
+    return lines + [f"v{f}{k} {f}{k} 0 {vdd if (fine >> k) & 1 else 0}" for k in range(8)]
+
+
+TMAX = "100p"  # with trtol=1 the truncation error sets the step (about 50 a DCO cycle); the loop deck uses the same, so
+               # the frequency measured here is the one the loop simulates
+
+
+def freq(header, netlist, work, vdd, band, fine, tmax=TMAX):
+    log = run(work, "tune.sp", DECK.format(header=header, netlist=netlist, tmax=tmax,
+                                            codes="\n".join(codes(band, fine, vdd))))
+    found = re.findall(r"^fghz\s*=\s*(\S+)", log, re.M)
+    if not found:
+        sys.stdout.write(log[-2000:])
+        raise SystemExit(f"no frequency at band {band} fine {fine}: the ring did not oscillate")
+    return float(found[-1]) * 1e9
+
+
+def set_point(header, netlist, work, vdd, target):
+    """The band whose fine-128 frequency is nearest the target (bisection: frequency rises with band), and the
+    frequencies at fine 128, 64 and 192 in it."""
+    f = lambda b, c: freq(header, netlist, work, vdd, b, c)  # noqa: E731
+    lo, hi = 0, 31
+    seen = {}
+    for _ in range(6):                          # at most six bisection steps for 32 bands
+        if lo > hi:
+            break
+        mid = (lo + hi) // 2
+        seen[mid] = f(mid, 128)
+        if seen[mid] < target:
+            lo = mid + 1
+        else:
+            hi = mid - 1
+    for b in (lo - 1, lo):                      # the two bands around the target
+        if 0 <= b <= 31 and b not in seen:
+            seen[b] = f(b, 128)
+    band = min(seen, key=lambda b: abs(seen[b] - target))
+    return band, seen[band], f(band, 64), f(band, 192)

@@ -1,0 +1,154 @@
+#!/usr/bin/env python3
+"""SUSTEP whole transistor loop at one corner (bench `loop`: rows lock, power, agreement; review case 3).
+
+Run by the sign-off tool (`signoff sim signoff/sustep.toml loop --corner typ`) with SIGNOFF_HEADER,
+SIGNOFF_NETLIST (every block in cells/) and SIGNOFF_DIR. Steps:
+  1. the DCO's band and gain at this corner: dco_core with dco_buf and bias, a short transient per code, the band
+     whose fine-128 frequency is nearest 3.2 GHz by bisection, then fine 64 and 192 in it;
+  2. the whole transistor deck (benches/loop/loop.sp) with the logic by d_cosim: set point 0 preloaded over SPI
+     in standby, STANDBY low, lock at N = 32;
+  3. figures, from the run's waveforms sampled once a reference period:
+     locked        1 if LOCK is high and |phase error| <= one TDC step over the last 50 reference periods
+     lock_ns       STANDBY low to LOCK's last rise
+     phe_max       largest |phase error| over the last 50 periods, in TDC steps
+     ckr_runts     CKR pulses, high or low, shorter than 3 ns from STANDBY low to the end (review case 3)
+     power_analog_mw  both supplies over the last 20 periods, locked (the logic's own power is not in it)
+     band, c_mid, dc  the set point this bench measured and programmed
+The row `power` needs the logic's power from OpenSTA on a synthesised netlist, which this bench does not yet
+add, so it prints no `power_mw`; the row `agreement` needs the model's phase-step response: not printed either.
+"""
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+from string import Template
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches" / "lib"))
+import spi  # noqa: E402
+import tune  # noqa: E402
+
+FREF = 100e6
+N = 32
+HEADER = os.environ["SIGNOFF_HEADER"]
+NETLIST = os.environ["SIGNOFF_NETLIST"]
+WORK = Path(os.environ["SIGNOFF_DIR"])
+VDD = float(os.environ["SIGNOFF_VDD"])
+VCC = float(os.environ["SIGNOFF_VCC"])
+
+
+def ngspice(deck_name, text):
+    return tune.run(WORK, deck_name, text)
+
+
+# ---- 2. the whole loop -------------------------------------------------------------------------------------------
+
+def logic():
+    vvp = WORK / "sustep_cosim.vvp"
+    sources = sorted(str(p) for p in (ROOT / "rtl").glob("*.sv"))
+    done = subprocess.run(["iverilog", "-g2012", "-o", str(vvp), "-s", "sustep_cosim", *sources],
+                          capture_output=True, text=True)
+    if done.returncode != 0:
+        sys.stdout.write(done.stdout + done.stderr)
+        raise SystemExit("iverilog could not compile the logic")
+    return f'.model sustep_logic d_cosim simulation="ivlng" delay=10p\n+ sim_args=["{vvp}"]'
+
+
+SAVE = (["v(standby)", "v(ckr)", "v(lock)", "v(closed)", "i(vvcc)", "i(vvdd)"]
+        + [f"v(phe{k})" for k in range(8)] + [f"v(fine{k})" for k in range(8)] + [f"v(band{k})" for k in range(5)])
+
+
+def run_loop(regs, t_end_after_wake=1.6e-6):
+    writes = regs + [spi.ctrl(run=True, ff_en=True)]
+    spi_lines, t_spi = spi.spi_pwl(writes, 60e-9, 10e-9, VDD)
+    # The FREF domain needs about 40 reference periods a programmed set point for its gains.
+    t_wake = math.ceil((t_spi + 500e-9) / 10e-9) * 10e-9 + 3e-9     # in a FREF low half
+    tstop = t_wake + t_end_after_wake
+    npins = "\n".join(f"vn{k} n{k} 0 {VDD if (N >> k) & 1 else 0}" for k in range(6))
+    text = Template((ROOT / "benches" / "loop" / "loop.sp").read_text()).substitute(
+        HEADER=HEADER, NETLIST=NETLIST, ROOT=ROOT, LOGIC_MODEL=logic(), NPINS=npins, SPI="\n".join(spi_lines),
+        TWAKE=f"{t_wake:.6g}", TWAKE_E=f"{t_wake + 100e-12:.6g}", TRST="20n", TRST_E="20.1n",
+        TKICK=f"{t_wake + 60e-9:.6g}", SAVE=" ".join(SAVE), TSTEP="20p", TSTOP=f"{tstop:.6g}", TMAX=tune.TMAX)
+    ngspice("loop.sp", text)
+    return t_wake, tstop
+
+
+def read(path):
+    with open(path) as f:
+        names = f.readline().split()
+        rows = [list(map(float, line.split())) for line in f if len(line.split()) == len(names)]
+    return names, rows
+
+
+def analyse(t_wake):
+    names, rows = read(WORK / "loop.dat")
+    col = {n: i for i, n in enumerate(names)}
+    t = [r[0] for r in rows]
+    dt = t[1] - t[0]
+    hi = VDD / 2
+
+    def bits(r, prefix, n, signed=False):
+        w = sum(1 << k for k in range(n) if r[col[f"{prefix}{k}"]] > hi)
+        return w - (1 << n) if signed and w >= 1 << (n - 1) else w
+
+    # once a reference period, 4 ns after FREF rises (at 2 ns + k * 10 ns): the logic writes on CKRD's fall,
+    # 7 to 10 ns after FREF, so its outputs are steady here
+    samples = []
+    k = 0
+    while True:
+        i = int(round((2e-9 + k * 10e-9 + 4e-9) / dt))
+        if i >= len(rows):
+            break
+        r = rows[i]
+        samples.append((t[i], bits(r, "phe", 8, True), r[col["lock"]] > hi, bits(r, "fine", 8), bits(r, "band", 5),
+                        r[col["closed"]] > hi))
+        k += 1
+    tail = samples[-50:]
+    phe_max = max(abs(s[1]) for s in tail)
+    locked = int(all(s[2] for s in tail) and phe_max <= 1)
+    rises = [b[0] for a, b in zip(samples, samples[1:]) if b[2] and not a[2]]
+    lock_ns = (rises[-1] - t_wake) * 1e9 if rises and tail[-1][2] else float("nan")
+    # CKR pulses from STANDBY low on: every interval between two crossings of VDD/2
+    edges = [t[i] for i in range(1, len(rows)) if t[i] > t_wake
+             and (rows[i][col["ckr"]] > hi) != (rows[i - 1][col["ckr"]] > hi)]
+    runts = sum(1 for a, b in zip(edges, edges[1:]) if b - a < 3e-9)
+    # power over the last 20 reference periods
+    t0 = t[-1] - 200e-9
+    sel = [r for r, tt in zip(rows, t) if tt >= t0]
+    p_cc = -sum(r[col["i(vvcc)"]] for r in sel) / len(sel) * VCC
+    p_dd = -sum(r[col["i(vvdd)"]] for r in sel) / len(sel) * VDD
+    trace = WORK / "lock_trace.csv"
+    trace.write_text("t_ns,phe,lock,fine,band,closed\n" + "".join(
+        f"{s[0] * 1e9:.1f},{s[1]},{int(s[2])},{s[3]},{s[4]},{int(s[5])}\n" for s in samples))
+    return dict(locked=locked, lock_ns=lock_ns, phe_max=phe_max, ckr_runts=runts, ckr_edges=len(edges),
+                power_analog_mw=(p_cc + p_dd) * 1e3, vcc_mw=p_cc * 1e3, vdd_mw=p_dd * 1e3,
+                fine_end=tail[-1][3], band_end=tail[-1][4])
+
+
+def main():
+    import argparse
+    ap = argparse.ArgumentParser(description="SUSTEP whole transistor loop (a sign-off bench)")
+    ap.add_argument("--after-wake", type=float, default=1.6e-6, help="simulated time after STANDBY falls (s)")
+    ap.add_argument("--band", type=float, help="skip the DCO measurement: band, f_mid, f64, f192 in Hz", nargs=4)
+    a = ap.parse_args()
+    if a.band:
+        band, f_mid, f64, f192 = int(a.band[0]), *map(float, a.band[1:])
+    else:
+        band, f_mid, f64, f192 = tune.set_point(HEADER, NETLIST, WORK, VDD, N * FREF)
+    regs = spi.setpoint_regs(0, N, band, f_mid, f64, f192)
+    print(f"band = {band}")
+    print(f"f_mid_ghz = {f_mid / 1e9:.4f}")
+    print(f"kdco_mhz = {(f192 - f64) / 128 / 1e6:.4f}")
+    print(f"c_mid = {regs[2][1]}")
+    print(f"dc = {regs[3][1]}")
+    t_wake, _ = run_loop(regs, a.after_wake)
+    r = analyse(t_wake)
+    for name in ("locked", "lock_ns", "phe_max", "ckr_runts", "ckr_edges", "power_analog_mw", "vcc_mw", "vdd_mw",
+                 "fine_end", "band_end"):
+        v = r[name]
+        print(f"{name} = {v:.4g}" if isinstance(v, float) else f"{name} = {v}")
+
+
+if __name__ == "__main__":
+    main()

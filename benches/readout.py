@@ -1,0 +1,157 @@
+#!/usr/bin/env python3
+"""SUSTEP read-out bench (row readout; design review R1 and R4).
+
+DCO core, phase buffers, counter, TDC, retimer and bias as transistors at the corner of $SIGNOFF_HEADER; the
+logic's own read-out (rtl/sustep_readout.sv, run in Icarus on what the chain captured at each CKRD rise) turns
+each reference period's capture into R_V + eps. FREF's period is 10 ns plus a 64th of the DCO period, so 64
+reference edges walk once over the DCO period. Two codes: the DCO's fastest (band 31, fine 255) and the code
+nearest 3.2 GHz.
+
+The ideal value of each period is the count of rising crossings of p0 - p3 before FREF's edge plus the fraction of
+the DCO period since the last one. Read-out and ideal differ by a constant (the buffers' and the TDC's delays
+and the counter's arbitrary start); a period is an error when its difference from the median difference is a
+DCO cycle or more. QOFF, the sixth in which q0 toggles as the TDC sees it, is measured here from the same run
+(q0_p - q0_n against ph0 - ph3) and given to the read-out as the register would be.
+
+Prints: errors (both codes), errors_fast, errors_3g2, f_fast_ghz, f_3g2_ghz, qoff_fast, qoff_3g2, and the largest
+deviation from the median in DCO cycles (dev_fast, dev_3g2).
+"""
+import math
+import os
+import statistics
+import subprocess
+import sys
+from pathlib import Path
+from string import Template
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches" / "lib"))
+import tune  # noqa: E402
+
+HEADER = os.environ["SIGNOFF_HEADER"]
+NETLIST = os.environ["SIGNOFF_NETLIST"]
+WORK = Path(os.environ["SIGNOFF_DIR"])
+VDD = float(os.environ["SIGNOFF_VDD"])
+PERIODS = 64
+
+
+def crossings(t, v, rising=True, level=0.0):
+    """Interpolated times at which v crosses level (rising or falling)."""
+    out = []
+    for i in range(1, len(t)):
+        a, b = v[i - 1] - level, v[i] - level
+        if (a < 0 <= b) if rising else (a >= 0 > b):
+            out.append(t[i - 1] + (t[i] - t[i - 1]) * (-a) / (b - a))
+    return out
+
+
+def read(path):
+    with open(path) as f:
+        names = f.readline().split()
+        cols = {n: [] for n in names}
+        for line in f:
+            parts = line.split()
+            if len(parts) == len(names):
+                for n, x in zip(names, parts):
+                    cols[n].append(float(x))
+    return cols
+
+
+def run_code(tag, band, fine):
+    f = tune.freq(HEADER, NETLIST, WORK, VDD, band, fine)
+    period = 1.0 / f
+    tper = 10e-9 + period / PERIODS
+    tf0 = 20e-9
+    tstop = tf0 + (PERIODS + 1.5) * tper
+    text = Template((ROOT / "benches" / "readout" / "readout.sp").read_text()).substitute(
+        HEADER=HEADER, NETLIST=NETLIST, CODES="\n".join(tune.codes(band, fine, VDD)),
+        TF0=f"{tf0:.6g}", THIGH=f"{tper / 2 - 100e-12:.6g}", TPER=f"{tper:.9g}", TSTEP="10p",
+        TSTOP=f"{tstop:.6g}", TMAX=tune.TMAX)
+    tune.run(WORK, f"readout_{tag}.sp", text)
+    (WORK / "readout.dat").rename(WORK / f"readout_{tag}.dat")
+    c = read(WORK / f"readout_{tag}.dat")
+    t = c["time"]
+    ring = [a - b for a, b in zip(c["p0"], c["p3"])]
+    edges = crossings(t, ring)
+    sa = [a - b for a, b in zip(c["ph0"], c["ph3"])]
+    sa_edges = crossings(t, sa)
+    q0 = [a - b for a, b in zip(c["q0_p"], c["q0_n"])]
+    q0_edges = sorted(crossings(t, q0) + crossings(t, q0, rising=False))
+    frefs = [x for x in crossings(t, c["fref"], level=VDD / 2) if x > tf0 - 1e-9]
+    ckrds = crossings(t, c["ckrd"], level=VDD / 2)
+    tdc_period = statistics.median(b - a for a, b in zip(edges[-40:], edges[-39:]))
+    # QOFF: where in the period (sixths after the ph0-ph3 rise at the SA inputs) q0 toggles
+    lags = []
+    for tq in q0_edges:
+        before = [e for e in sa_edges if e <= tq]
+        if before and tq > tf0:
+            lags.append((tq - before[-1]) / tdc_period)
+    qoff = int(math.floor(6 * statistics.median(lags))) % 6 if lags else 0
+    # captures at each CKRD rise after a FREF edge
+    lines, ideal = [], []
+    dt = t[1] - t[0]
+    for tf in frefs[:PERIODS]:
+        after = [x for x in ckrds if x > tf]
+        before = [e for e in edges if e <= tf]
+        if not after or not before:
+            continue
+        nxt = [e for e in edges if e > tf]
+        if not nxt:
+            continue
+        frac = (tf - before[-1]) / (nxt[0] - before[-1])
+        i = min(int(round((after[0] + 50e-12) / dt)), len(t) - 1)
+        bit = lambda name: int(c[name][i] > VDD / 2)  # noqa: E731
+        th = "".join(str(bit(f"th{k}")) for k in range(5, -1, -1))
+        cnt = "".join(str(bit(f"cnt{k}")) for k in range(6, 0, -1))
+        lines.append(f"{th} {bit('q0s')} {bit('q0bs')} {bit('q1s')} {cnt}\n")
+        ideal.append(len(before) + frac)
+    if len(lines) < PERIODS - 4:
+        raise SystemExit(f"{tag}: only {len(lines)} reference periods were captured")
+    cap = WORK / f"capture_{tag}.txt"
+    cap.write_text("".join(lines))
+    vvp = WORK / "readout_tb.vvp"
+    if not vvp.exists():
+        done = subprocess.run(["iverilog", "-g2012", "-o", str(vvp), "-s", "readout_tb",
+                               str(ROOT / "rtl" / "sustep_readout.sv"), str(ROOT / "benches" / "readout" / "readout_tb.sv")],
+                              capture_output=True, text=True)
+        if done.returncode != 0:
+            sys.stdout.write(done.stdout + done.stderr)
+            raise SystemExit("iverilog could not compile the read-out bench")
+    out = subprocess.run(["vvp", "-n", str(vvp), f"+in={cap}", f"+qoff={qoff}"], capture_output=True, text=True)
+    ro = [tuple(map(int, line.split()[1:])) for line in out.stdout.splitlines() if line.startswith("ro ")]
+    if len(ro) != len(lines):
+        sys.stdout.write(out.stdout + out.stderr)
+        raise SystemExit(f"{tag}: the read-out gave {len(ro)} values for {len(lines)} captures")
+    diff = [((n + k / 6.0) - x) % 128 for (n, k), x in zip(ro, ideal)]
+    # the median on the circle: unwrap about the first value
+    ref = diff[0]
+    un = [((d - ref + 64) % 128) - 64 for d in diff]
+    med = statistics.median(un)
+    dev = [abs(u - med) for u in un]
+    errors = sum(1 for d in dev if d >= 1.0)
+    (WORK / f"readout_{tag}.csv").write_text("ideal,n,k,deviation\n" + "".join(
+        f"{x:.4f},{n},{k},{u - med:.4f}\n" for (n, k), x, u in zip(ro, ideal, un)))
+    os.remove(WORK / f"readout_{tag}.dat")          # waveforms stay out of the run folder once read
+    return dict(f=f, qoff=qoff, errors=errors, dev=max(dev), periods=len(lines))
+
+
+def main():
+    fast = run_code("fast", 31, 255)
+    band, f_mid, f64, f192 = tune.set_point(HEADER, NETLIST, WORK, VDD, 3.2e9)
+    kf = (f192 - f64) / 128
+    fine = max(0, min(255, int(round(128 + (3.2e9 - f_mid) / kf))))
+    mid = run_code("3g2", band, fine)
+    print(f"f_fast_ghz = {fast['f'] / 1e9:.4f}")
+    print(f"f_3g2_ghz = {mid['f'] / 1e9:.4f}")
+    print(f"qoff_fast = {fast['qoff']}")
+    print(f"qoff_3g2 = {mid['qoff']}")
+    print(f"periods = {fast['periods'] + mid['periods']}")
+    print(f"dev_fast = {fast['dev']:.3f}")
+    print(f"dev_3g2 = {mid['dev']:.3f}")
+    print(f"errors_fast = {fast['errors']}")
+    print(f"errors_3g2 = {mid['errors']}")
+    print(f"errors = {fast['errors'] + mid['errors']}")
+
+
+if __name__ == "__main__":
+    main()

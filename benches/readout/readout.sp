@@ -1,0 +1,36 @@
+* SUSTEP read-out chain at one code (deck template: benches/readout.py fills in the placeholders).
+* DCO core, phase buffers, counter, TDC, retimer and bias as transistors; FREF's period is longer than 10 ns by
+* a 64th of the DCO period, so 64 reference edges walk once over the DCO period.
+.include "$HEADER"
+.include "$NETLIST"
+vvdd VDD 0 {vdd}
+vvcc VCC 0 {vcc}
+vsb standby 0 0
+vto toff 0 0
+$CODES
+vfref frefs 0 pulse(0 {vdd} $TF0 100p 100p $THIGH $TPER)
+rfref frefs fref 50
+xbias standby toff vbn ten bias_ok VCC VDD 0 bias
+xdco b0 b1 b2 b3 b4 f0 f1 f2 f3 f4 f5 f6 f7 vbn ten p0 p1 p2 p3 p4 p5 VCC VDD 0 dco_core
+xbuf p0 p1 p2 p3 p4 p5 vbn ten ph0 ph1 ph2 ph3 ph4 ph5 ckc_p ckc_n ckd_p ckd_n VCC VDD 0 dco_buf
+xcnt ckc_p ckc_n ckr_cml_p ckr_cml_n vbn ten q0c_p q0c_n q0_p q0_n q0b_p q0b_n q1_p q1_n
++ cnt1 cnt2 cnt3 cnt4 cnt5 cnt6 ckv8 VCC VDD 0 cml_counter
+xtdc fref ph0 ph1 ph2 ph3 ph4 ph5 q0_p q0_n q0b_p q0b_n q1_p q1_n fref_buf
++ th0 th1 th2 th3 th4 th5 q0s q0bs q1s VCC VDD 0 tdc
+xret fref_buf q0c_p q0c_n ckv8 bias_ok vbn ten ckr_cml_p ckr_cml_n ckr ckrd VCC VDD 0 retimer
+* start-up kick: transient analysis has no noise
+ikick 0 p0 pulse(0 100u 0.3n 10p 10p 50p 1)
+.options interp
+.control
+set num_threads=1
+* KLU, a 10 uV / 0.1 nA floor and trtol=1: the step follows the signals (about 50 a DCO cycle, long ones in standby)
+option klu vntol=1e-5 abstol=1e-10 trtol=1
+save v(p0) v(p3) v(ph0) v(ph3) v(q0_p) v(q0_n) v(fref) v(ckrd) v(th0) v(th1) v(th2) v(th3) v(th4) v(th5)
++ v(q0s) v(q0bs) v(q1s) v(cnt1) v(cnt2) v(cnt3) v(cnt4) v(cnt5) v(cnt6)
+tran $TSTEP $TSTOP 0 $TMAX
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+wrdata readout.dat v(p0) v(p3) v(ph0) v(ph3) v(q0_p) v(q0_n) v(fref) v(ckrd) v(th0) v(th1) v(th2) v(th3)
++ v(th4) v(th5) v(q0s) v(q0bs) v(q1s) v(cnt1) v(cnt2) v(cnt3) v(cnt4) v(cnt5) v(cnt6)
+.endc
