@@ -94,3 +94,26 @@ domain (T is linear in code, architecture "Frequency plan"), with C64,192 = C_mi
   slope k_τ = −ΔC/(2·C64·C192) in reference periods per code;
 then applies the fine word with the integrator at zero, re-aligns R_R one period after the new codes act, and
 closes the loop: each CKR period fine = FF + g·(α·φE + ρ·ΣφE), φE in DCO cycles, the sum the integrator.
+
+## Simulation budget
+
+The whole transistor loop (bench `loop`) must lock and hold lock for 50 reference periods, about 1 µs of a
+3.2 GHz ring after a short standby part, in at most 45 CPU-minutes a corner (the brief's budget). ngspice spends
+its time evaluating devices at every Newton iteration, idle or not; measured here (typ, one thread): about 20 µs
+an iteration for each PSP MOSFET or VBIC npn13G2 and about 35 µs for each kit resistor (rsil, rhigh, rppd are
+r3_cmc devices with a thermal node). At about 50 time points a DCO cycle and 3 to 4 iterations a point, the loop
+fits the budget only with about 500 such devices in all. Each block's share:
+
+| block | devices (MOS + npn + kit resistors), at most |
+|---|---|
+| dco_core | 110 |
+| dco_buf | 40 |
+| cml_counter | 130 |
+| tdc | 150 |
+| retimer | 50 |
+| bias | 40 |
+| out_drv | 25 |
+
+Ways that keep a circuit honest and cheap: one resistor where a string of equal segments adds nothing; one
+multi-finger or `m=` device where several in parallel do the same; no plain CMOS delay chain of tens of
+inverters (a loaded inverter or an RC does it); slow stages of a divider in CMOS only where they stay small.

@@ -1,0 +1,89 @@
+# SUSTEP: an all-digital PLL on IHP SG13G2
+
+SUSTEP is product IP: a phase-domain all-digital PLL (Staszewski's ADPLL with frequency feed-forward) that makes
+the 1.8 to 3.2 GHz clock (N = 18 to 32 times a 100 MHz reference) of a 6.4 Gb/s-per-pin DRAM PHY, and relocks
+within a microsecond after a set-point change or a standby. The analog blocks are hand-written SPICE on the
+IHP SG13G2 kit (npn13G2 CML ring DCO with digital band and fine banks, CML counter, sense-amplifier TDC, CML
+retimer, bandgap bias, CML output driver); the control logic is synthesisable SystemVerilog.
+
+This is the first cut: every block exists as transistors and the whole loop runs as one transistor deck with the
+logic co-simulated; nothing is drawn yet, and several rows of the specification are still open (below, and
+`signoff/pending`).
+
+## Block diagram
+
+```
+ FREF ─► tdc: FREF buffer ─┬─► 9 SA flops ─► th[5:0], q0s, q0bs, q1s ───────────────┐
+ 100 MHz                   │      ▲ ph0..ph5, q0, q0b, q1 (level-shifted, 0.6-0.9 V)   ▼
+                           └─► retimer (FREF retimed on q0) ─► CKR, CKRD ──► sustep_ctrl (rtl/)
+   band[4:0] ─────────────►┐                                                  read-out, PI loop filter,
+   fine[7:0] (ΣΔ, ckv8) ──►dco_core (3-stage CML ring) ─► dco_buf ─┬─► tdc     per-set-point gains and
+                                                                   ├─► cml_counter ─► cnt[6:1], ckv8 ─►   feed-forward, LOCK/LOL,
+                                                                   └─► out_drv ─► CLK_P, CLK_N (150 fF)   watchdog, standby, SPI
+ bias: bandgap → vbn for every 2.5 V tail; ten = not(STANDBY and toff) gates the tails at their emitters.
+```
+
+## Results
+
+The table below is written by `python3 docs/results.py build/signoff/sustep/report.json` from the last whole
+sign-off run (`make test`); each figure names the run that made it.
+
+<!-- results:begin -->
+No whole sign-off run has been recorded here yet.
+<!-- results:end -->
+
+## Use
+
+Two commands, from the repository's root:
+
+    make setup loop     # main job: the whole transistor loop locking at N = 32, typ; writes docs/img/lock_typ.png
+    make test           # tests: signoff run signoff/sustep.toml, every row of the specification
+
+`.ci/run` installs what the tests use and runs `make test`, then prints `signoff/pending`.
+
+Tools this project needs, as installed on its machines: `signoff` (the sign-off command: its last line is the
+verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means every miss is on `signoff/pending`), ngspice 45
+with XSPICE and d_cosim, Icarus Verilog 13, OpenVAF, Verilator, Yosys, OpenSTA, OpenROAD-flow-scripts
+(`$FLOW_HOME`), KLayout, and the IHP SG13G2 kit under `$PDK_ROOT`. Python packages are pinned in
+`requirements.txt`.
+
+## Signal interface
+
+| pin | direction | supply domain | meaning |
+|---|---|---|---|
+| FREF | in | VDD (1.2 V CMOS) | 100 MHz reference, from a 50 Ω source with 100 ps edges |
+| N[5:0] | in | VDD | frequency set point, 18 to 32: f = N × 100 MHz; a new value counts once read alike on three reference periods |
+| STANDBY | in | VDD | high: codes, gains and integrator frozen, every 2.5 V tail gated; low: wakes asynchronously |
+| RESET_N | in | VDD | low: asynchronous reset of the logic (each clock domain releases on its own clock) |
+| SCLK, CSN, MOSI | in | VDD | register port, SPI mode 0, 24-bit frames (`docs/blocks.md`, "Register port") |
+| MISO | out | VDD | register port read data |
+| CLK_P, CLK_N | out | VCC (2.5 V CML) | differential output clock into the PHY's clock tree, 150 fF a side |
+| LOCK | out | VDD | \|phase error\| ≤ one TDC step for 32 reference periods; cleared at once by STANDBY or a stopped DCO |
+| LOL | out | VDD | loss of lock: phase error over one DCO cycle, fine code pinned 16 periods, or CKR stopped outside standby |
+| VCC | supply | | 2.5 V ± 5 %, HBT circuits |
+| VDD | supply | | 1.2 V ± 5 %, CMOS |
+| VSS | supply | | ground |
+
+## Repository
+
+| folder | what |
+|---|---|
+| `cells/` | the analog blocks, one SPICE subcircuit a file, sizing reasons beside the devices |
+| `rtl/` | the logic (top `sustep_ctrl`; `sustep_cosim` wraps it for ngspice's d_cosim) |
+| `model/` | the behavioural loop: Verilog-A DCO, behavioural blocks, the logic by d_cosim |
+| `benches/` | the benches that print the specification's figures, one script each, and their deck templates |
+| `flow/` | the logic's synthesis, power and OpenROAD flow scripts and constraints |
+| `signoff/` | the sign-off configuration, the locked limits (`sustep.limits.toml`, never edited) and `pending` |
+| `docs/` | datasheet, block contract (`blocks.md`), review table, design failures, plots |
+
+## Documents
+
+- `docs/datasheet.md`: figures and plots of each block and of the loop.
+- `docs/blocks.md`: ports, levels, the tail convention, the co-simulation port and the register map.
+- `docs/review.md`: each review finding with the run that shows it fixed and its result.
+- `docs/failures.md`: design failures met, with cause and fix.
+- `signoff/pending`: every row not met yet and every part of the specification not built yet, with its reason.
+
+## Known issues
+
+KNOWN_ISSUES
