@@ -61,9 +61,12 @@ SAVE = (["v(standby)", "v(ckr)", "v(lock)", "v(closed)", "i(vvcc)", "i(vvdd)"]
 
 def run_loop(regs, t_end_after_wake=1.6e-6):
     writes = regs + [spi.ctrl(run=True, ff_en=True)]
-    spi_lines, t_spi = spi.spi_pwl(writes, 60e-9, 10e-9, VDD)
-    # The FREF domain needs about 40 reference periods a programmed set point for its gains.
-    t_wake = math.ceil((t_spi + 500e-9) / 10e-9) * 10e-9 + 3e-9     # in a FREF low half
+    # SCLK at 200 MHz: the register port is RTL run at zero delay in d_cosim, so its rate changes nothing but the
+    # length of the standby part of this run (the port's own timing is the logic bench's and the flow's).
+    spi_lines, t_spi = spi.spi_pwl(writes, 60e-9, 5e-9, VDD)
+    # The FREF domain needs about 45 reference periods for one set point's gains, counted from the last set-point
+    # write; QOFF and CTRL (about 250 ns) follow it.
+    t_wake = math.ceil((t_spi + 250e-9) / 10e-9) * 10e-9 + 3e-9     # in a FREF low half
     tstop = t_wake + t_end_after_wake
     npins = "\n".join(f"vn{k} n{k} 0 {VDD if (N >> k) & 1 else 0}" for k in range(6))
     text = Template((ROOT / "benches" / "loop" / "loop.sp").read_text()).substitute(
@@ -137,6 +140,12 @@ def main():
     else:
         band, f_mid, f64, f192 = tune.set_point(HEADER, NETLIST, WORK, VDD, N * FREF)
     regs = spi.setpoint_regs(0, N, band, f_mid, f64, f192)
+    # QOFF for this corner, at the code the loop will run: the sixth in which q0 toggles as the TDC sees it
+    fine_ff = max(0, min(255, int(round(128 + (N * FREF - f_mid) / ((f192 - f64) / 128)))))
+    q, lag = tune.qoff(HEADER, NETLIST, WORK, VDD, band, fine_ff)
+    regs = regs + [(0x02, q)]
+    print(f"qoff = {q}")
+    print(f"q0_lag = {lag:.3f}")
     print(f"band = {band}")
     print(f"f_mid_ghz = {f_mid / 1e9:.4f}")
     print(f"kdco_mhz = {(f192 - f64) / 128 / 1e6:.4f}")

@@ -18,6 +18,7 @@ deviation from the median in DCO cycles (dev_fast, dev_3g2).
 """
 import math
 import os
+import re
 import statistics
 import subprocess
 import sys
@@ -57,18 +58,39 @@ def read(path):
     return cols
 
 
-def run_code(tag, band, fine):
+def prepare(tag, band, fine):
+    """The deck of one code; returns (deck name, facts)."""
     f = tune.freq(HEADER, NETLIST, WORK, VDD, band, fine)
     period = 1.0 / f
     tper = 10e-9 + period / PERIODS
     tf0 = 20e-9
     tstop = tf0 + (PERIODS + 1.5) * tper
     text = Template((ROOT / "benches" / "readout" / "readout.sp").read_text()).substitute(
-        HEADER=HEADER, NETLIST=NETLIST, CODES="\n".join(tune.codes(band, fine, VDD)),
+        HEADER=HEADER, NETLIST=NETLIST, CODES="\n".join(tune.codes(band, fine, VDD)), TAG=tag,
         TF0=f"{tf0:.6g}", THIGH=f"{tper / 2 - 100e-12:.6g}", TPER=f"{tper:.9g}", TSTEP="10p",
         TSTOP=f"{tstop:.6g}", TMAX=tune.TMAX)
-    tune.run(WORK, f"readout_{tag}.sp", text)
-    (WORK / "readout.dat").rename(WORK / f"readout_{tag}.dat")
+    name = f"readout_{tag}.sp"
+    (WORK / name).write_text(text)
+    return name, dict(tag=tag, f=f, tf0=tf0)
+
+
+def run_both(names):
+    """The two long runs at once, one ngspice (one thread) each: the bench's two codes are independent."""
+    procs = []
+    for name in names:
+        log = open(WORK / (Path(name).stem + ".log"), "w")
+        procs.append((name, log, subprocess.Popen(["ngspice", "-b", name], cwd=WORK, stdout=log, stderr=subprocess.STDOUT)))
+    for name, log, p in procs:
+        rc = p.wait()
+        log.close()
+        body = (WORK / (Path(name).stem + ".log")).read_text()
+        if rc != 0 or re.search(r"^(Error|ERROR)\b|Timestep too small|simulation\(s\) aborted", body, re.M):
+            sys.stdout.write(body[-3000:])
+            raise SystemExit(f"ngspice failed on {name} (exit {rc})")
+
+
+def analyse(facts):
+    tag, f, tf0 = facts["tag"], facts["f"], facts["tf0"]
     c = read(WORK / f"readout_{tag}.dat")
     t = c["time"]
     ring = [a - b for a, b in zip(c["p0"], c["p3"])]
@@ -136,11 +158,14 @@ def run_code(tag, band, fine):
 
 
 def main():
-    fast = run_code("fast", 31, 255)
     band, f_mid, f64, f192 = tune.set_point(HEADER, NETLIST, WORK, VDD, 3.2e9)
     kf = (f192 - f64) / 128
     fine = max(0, min(255, int(round(128 + (3.2e9 - f_mid) / kf))))
-    mid = run_code("3g2", band, fine)
+    deck_fast, facts_fast = prepare("fast", 31, 255)
+    deck_mid, facts_mid = prepare("3g2", band, fine)
+    run_both([deck_fast, deck_mid])
+    fast = analyse(facts_fast)
+    mid = analyse(facts_mid)
     print(f"f_fast_ghz = {fast['f'] / 1e9:.4f}")
     print(f"f_3g2_ghz = {mid['f'] / 1e9:.4f}")
     print(f"qoff_fast = {fast['qoff']}")

@@ -85,3 +85,70 @@ def set_point(header, netlist, work, vdd, target):
             seen[b] = f(b, 128)
     band = min(seen, key=lambda b: abs(seen[b] - target))
     return band, seen[band], f(band, 64), f(band, 192)
+
+
+QOFF_DECK = """* dco_core, dco_buf and cml_counter: where q0 toggles, as the TDC sees it
+.include "{header}"
+.include "{netlist}"
+vvdd VDD 0 {{vdd}}
+vvcc VCC 0 {{vcc}}
+vsb standby 0 0
+vto toff 0 0
+xbias standby toff vbn ten bias_ok VCC VDD 0 bias
+{codes}
+xdco b0 b1 b2 b3 b4 f0 f1 f2 f3 f4 f5 f6 f7 vbn ten p0 p1 p2 p3 p4 p5 VCC VDD 0 dco_core
+xbuf p0 p1 p2 p3 p4 p5 vbn ten ph0 ph1 ph2 ph3 ph4 ph5 ckc_p ckc_n ckd_p ckd_n VCC VDD 0 dco_buf
+* the count register's clock held idle (ckr_cml low)
+vrp ckr_cml_p 0 {{vcc - 0.4}}
+vrn ckr_cml_n 0 {{vcc}}
+xcnt ckc_p ckc_n ckr_cml_p ckr_cml_n vbn ten q0c_p q0c_n q0_p q0_n q0b_p q0b_n q1_p q1_n
++ cnt1 cnt2 cnt3 cnt4 cnt5 cnt6 ckv8 VCC VDD 0 cml_counter
+ikick 0 p0 pulse(0 100u 0.3n 10p 10p 50p 1)
+.options interp
+.control
+set num_threads=1
+option klu vntol=1e-5 abstol=1e-10 trtol=1
+tran 2p 12n 0 {tmax}
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+wrdata qoff.dat v(ph0) v(ph3) v(q0_p) v(q0_n)
+.endc
+"""
+
+
+def crossings(t, v, rising=True):
+    out = []
+    for i in range(1, len(t)):
+        a, b = v[i - 1], v[i]
+        if (a < 0 <= b) if rising else (a >= 0 > b):
+            out.append(t[i - 1] + (t[i] - t[i - 1]) * (-a) / (b - a))
+    return out
+
+
+def qoff(header, netlist, work, vdd, band, fine, tmax=TMAX):
+    """The sixth of the DCO period, counted from the rise of ph0 - ph3 at the TDC's inputs, in which q0 toggles
+    as the TDC sees it: the value of the QOFF register (docs/blocks.md) for this corner and code."""
+    run(work, "qoff.sp", QOFF_DECK.format(header=header, netlist=netlist, tmax=tmax,
+                                          codes="\n".join(codes(band, fine, vdd))))
+    with open(Path(work) / "qoff.dat") as f:
+        names = f.readline().split()
+        rows = [list(map(float, line.split())) for line in f if len(line.split()) == len(names)]
+    col = {n: i for i, n in enumerate(names)}
+    t = [r[0] for r in rows]
+    ph = [r[col["ph0"]] - r[col["ph3"]] for r in rows]
+    q0 = [r[col["q0_p"]] - r[col["q0_n"]] for r in rows]
+    ph_up = crossings(t, ph)
+    q_edges = sorted(crossings(t, q0) + crossings(t, q0, rising=False))
+    q_edges = [x for x in q_edges if x > 5e-9]                  # past the start-up
+    if len(ph_up) < 10 or len(q_edges) < 4:
+        raise SystemExit(f"qoff: the ring or the counter did not run (ph0-ph3 rises {len(ph_up)}, q0 edges {len(q_edges)})")
+    period = (ph_up[-1] - ph_up[-9]) / 8
+    lags = []
+    for x in q_edges:
+        before = [e for e in ph_up if e <= x]
+        if before:
+            lags.append(((x - before[-1]) / period) % 1.0)
+    lags.sort()
+    lag = lags[len(lags) // 2]
+    return int(lag * 6) % 6, lag

@@ -31,6 +31,6 @@ tran $TSTEP $TSTOP 0 $TMAX
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-wrdata readout.dat v(p0) v(p3) v(ph0) v(ph3) v(q0_p) v(q0_n) v(fref) v(ckrd) v(th0) v(th1) v(th2) v(th3)
+wrdata readout_$TAG.dat v(p0) v(p3) v(ph0) v(ph3) v(q0_p) v(q0_n) v(fref) v(ckrd) v(th0) v(th1) v(th2) v(th3)
 + v(th4) v(th5) v(q0s) v(q0bs) v(q1s) v(cnt1) v(cnt2) v(cnt3) v(cnt4) v(cnt5) v(cnt6)
 .endc
