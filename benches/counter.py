@@ -1,0 +1,394 @@
+#!/usr/bin/env python3
+"""Bench of cells/cml_counter.sp alone (signoff bench `counter`).
+
+Fixtures, not blocks: an ideal smooth CML clock on ckc (raised cosine, 0.4 V per side below VCC);
+ckr_cml from an ideal analog D flop that samples a window on the rising edge of q0c delayed by 40 ps
+(the retimer's role), so ckr_cml rises about 40 ps after chosen q0c rising edges; vbn from
+benches/lib/bias_ideal.sp; load capacitors on the outputs.
+
+Prints: count_errors (internal q[6:1] at the register's sampling instant after every q0 rise, and
+captured cnt 1.5 ns after each ckr_cml rise and just before the next, against the ideal count; 132 ckc
+edges at 3.2 GHz and again at the highest rate that must work: 7 GHz at fast, 4.6 GHz at typ and slow;
+the counter starts from 0 by .ic), fmax_ghz (the top rate if it counted, then the highest of 1.15x and
+1.3x the top rate at which stages 0..2 still divide over 20 cycles), q0_delay_ps, q0b_delay_ps (at
+3.2 GHz), ripple_ps (q0 fall to q6 crossing on the full carries 63->64 and 127->128),
+ripple_slack_ps (q6 crossing to the register's internal clock edge), hold_slack_ps (that edge to
+q1's next change), reg_clk_delay_ps, cnt_delay_ps (ckr_cml rise to the last cnt bit crossing VDD/2),
+SH levels, power_mw (run, 3.2 GHz, VCC and VDD of the cell), standby_mw (ten low, clocks stopped at
+VCC), lv_max_v (largest voltage between two terminals of any sg13_lv device of the cell, found by
+walking the netlist, over both count runs and standby), cpu_s.
+COUNTER_KEEP=1 keeps the waveform files in $SIGNOFF_DIR for debugging.
+"""
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+ROOT = os.getcwd()
+HEADER = os.environ.get("SIGNOFF_HEADER")
+NETLIST = os.environ.get("SIGNOFF_NETLIST")
+RUN = os.environ.get("SIGNOFF_DIR")
+CORNER = os.environ.get("SIGNOFF_CORNER", "typ")
+BIAS = os.path.join(ROOT, "benches/lib/bias_ideal.sp")
+if not (HEADER and NETLIST and RUN):
+    sys.exit("counter.py: SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR must be set")
+
+VCC = float(os.environ.get("SIGNOFF_VCC", "2.5"))
+VDD = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+F_TOP = 7.0e9 if CORNER.startswith("fast") else 4.6e9     # highest rate that must count (R4)
+# fmax: a short list above the required rate, 20 cycles each, stages 0..2 checked
+F_LIST = [F_TOP * 1.15, F_TOP * 1.3]
+AMP = 0.2            # ckc: each side swings 0.4 V below VCC
+T0 = 0.3e-9          # ckc starts after 0.3 ns of DC
+DQ = 40e-12          # ckr_cml fixture: q0c delayed by 40 ps clocks the ideal flop
+
+PORTS = ("ckc_p ckc_n ckr_p ckr_n vbn ten q0c_p q0c_n q0_p q0_n q0b_p q0b_n q1_p q1_n "
+         "cnt1 cnt2 cnt3 cnt4 cnt5 cnt6 ckv8 vcc vdd 0")
+
+
+# ---------------------------------------------------------------- netlist walk for sg13_lv devices
+def lv_terminals():
+    """Every sg13_lv device under the cell, as lists of four flat node names (ngspice spelling)."""
+    text = open(NETLIST).read().lower()
+    text = re.sub(r"\n\+", " ", text)
+    subs = {}
+    cur = None
+    for line in text.splitlines():
+        line = re.split(r"\s[$;]", line)[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        tok = line.split()
+        if tok[0] == ".subckt":
+            ports = [t for t in tok[2:] if "=" not in t and t != "params:"]
+            cur = subs.setdefault(tok[1], {"ports": ports, "lines": []})
+        elif tok[0] == ".ends":
+            cur = None
+        elif cur is not None:
+            cur["lines"].append(tok)
+    found = []
+
+    def walk(name, prefix, nodemap):
+        for tok in subs[name]["lines"]:
+            if not tok[0].startswith("x"):
+                continue
+            pos = [t for t in tok[1:] if "=" not in t]
+            model, nodes = pos[-1], pos[:-1]
+            flat = [nodemap.get(n, prefix + n) for n in nodes]
+            if model.startswith("sg13_lv"):
+                found.append(flat)
+            elif model in subs:
+                walk(model, prefix + tok[0] + ".", dict(zip(subs[model]["ports"], flat)))
+
+    top = subs["cml_counter"]
+    walk("cml_counter", "xdut.", dict(zip(top["ports"], PORTS.split())))
+    return found
+
+
+LV = lv_terminals()
+CPU = {}
+LV_NODES = sorted({n for dev in LV for n in dev if n not in ("0", "vss")})
+
+
+# ---------------------------------------------------------------- deck and run
+def run(tag, f, ncyc, samples=(), standby=False, lv=False, probes=()):
+    T = 1.0 / f
+    tstop = T0 + (ncyc + 1.5) * T
+    if samples:
+        tstop = max(tstop, edge_time(max(a for a, b in samples), T) + 1.7e-9)
+    lines = [f"* counter bench: {tag}",
+             f".include {HEADER}", f".include {NETLIST}", f".include {BIAS}",
+             "XB vbn vddb 0 bias_ideal", f"VDDB vddb 0 {VDD}",
+             "VCC vcc 0 {vcc}", "VDD vdd 0 {vdd}"]
+    if standby:
+        lines += ["Vten ten 0 0", "Vckp ckc_p 0 {vcc}", "Vckn ckc_n 0 {vcc}",
+                  "Vrp ckr_p 0 {vcc}", "Vrn ckr_n 0 {vcc}"]
+    else:
+        lines += ["Vten ten 0 {vdd}",
+                  # ideal smooth CML clock: low until T0, first rising crossing at T0 + T/4
+                  f"Bckp ckc_p 0 V = {{vcc}} - {AMP}*(1 + cos(6.283185307*{f:.6g}*max(time-{T0:.6g}, 0)))",
+                  f"Bckn ckc_n 0 V = {{vcc}} - {AMP}*(1 - cos(6.283185307*{f:.6g}*max(time-{T0:.6g}, 0)))"]
+        # ckr fixture: window w (0/1 V) rises/falls T/8 before the chosen rising ckc edges; an ideal
+        # master-slave analog flop clocked by q0c delayed 40 ps passes it to ckr_cml (smooth CML).
+        pwl = ["0 0"]
+        for (na, nb) in samples:
+            ta = edge_time(na, T) - T / 8
+            tb = edge_time(nb, T) - T / 8
+            pwl += [f"{ta:.6g} 0", f"{ta + 2e-12:.6g} 1", f"{tb:.6g} 1", f"{tb + 2e-12:.6g} 0"]
+        lines += ["Vw w 0 PWL(" + " ".join(pwl) + ")",
+                  "Eq qa 0 q0c_p q0c_n 2", "Rqs qa qb 50", f"Tq qb 0 qc 0 Z0=50 TD={DQ:.4g}", "Rql qc 0 50",
+                  "Sm w fm 0 qc swfix", "Em fmb 0 fm 0 1", "Sl fmb fs qc 0 swfix",
+                  "Cfm fm 0 100f", "Cfs fs 0 100f",
+                  ".model swfix sw vt=0 vh=0.02 ron=50 roff=1e12",
+                  f"Brp ckr_p 0 V = {{vcc}} - {AMP}*(1 - tanh(8*(v(fs)-0.5)))",
+                  f"Brn ckr_n 0 V = {{vcc}} - {AMP}*(1 + tanh(8*(v(fs)-0.5)))"]
+    lines += [f"XDUT {PORTS} cml_counter",
+              "Cl1 q0c_p 0 10f", "Cl2 q0c_n 0 10f",     # retimer's CML flop clock input
+              "Cl3 q0_p 0 10f", "Cl4 q0_n 0 10f", "Cl5 q0b_p 0 10f", "Cl6 q0b_n 0 10f",
+              "Cl7 q1_p 0 10f", "Cl8 q1_n 0 10f",       # sense-amplifier inputs and wire
+              "Cl9 ckv8 0 10f"] + [f"Cc{k} cnt{k} 0 5f" for k in range(1, 7)]
+    # initial count 0: every slave low; stage 0's master high (ckc starts low), the others low
+    ic = []
+    for k in range(7):
+        ic += [f"v(xdut.r{k}p)={{vcc-0.3}}", f"v(xdut.r{k}n)={{vcc}}"]
+        mp, mn = ("{vcc}", "{vcc-0.3}") if k == 0 else ("{vcc-0.3}", "{vcc}")
+        ic += [f"v(xdut.m{k}p)={mp}", f"v(xdut.m{k}n)={mn}"]
+    if not standby:
+        lines.append(".ic " + " ".join(ic))
+    vecs = ["v(ckc_p)", "v(ckc_n)", "v(ckr_p)", "v(ckr_n)", "v(q0_p)", "v(q0_n)", "v(q0b_p)",
+            "v(q0b_n)", "v(q1_p)", "v(q1_n)", "v(q0c_p)", "v(q0c_n)", "v(ckv8)"]
+    vecs += [f"v(cnt{k})" for k in range(1, 7)]
+    vecs += [f"v(xdut.r{k}p)" for k in range(7)] + [f"v(xdut.r{k}n)" for k in range(7)]
+    vecs += ["v(xdut.gp)", "v(xdut.gn)"]      # the register's own clock (after its delay buffer)
+    vecs += ["i(vcc)", "i(vdd)"] + list(probes)
+    if lv:
+        vecs += [f"v({n})" for n in LV_NODES]
+    dat = os.path.join(RUN, f"{tag}.dat")
+    step = T / 50 if not standby else 50e-12
+    lines += [".option klu",    # KLU: 2.5x faster here; this bench runs no .noise
+              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+              f"tran {step:.4g} {tstop:.6g} 0 {step:.4g}",
+              "wrdata " + dat + " " + " ".join(vecs), ".endc", ".end"]
+    deck = os.path.join(RUN, f"{tag}.sp")
+    open(deck, "w").write("\n".join(lines) + "\n")
+    log = os.path.join(RUN, f"{tag}.log")
+    t_start = os.times()
+    with open(log, "w") as fh:
+        rc = subprocess.run(["ngspice", "-b", deck], stdout=fh, stderr=subprocess.STDOUT, cwd=RUN).returncode
+    t_end = os.times()
+    CPU[tag] = t_end.children_user + t_end.children_system - t_start.children_user - t_start.children_system
+    if rc != 0 or not os.path.exists(dat):
+        sys.exit(f"counter.py: ngspice failed on {tag} (rc {rc}), see {log}")
+    txt = open(log).read()
+    if re.search(r"^\s*(Error|ERROR)", txt, re.M) or "simulation(s) aborted" in txt or "Timestep too small" in txt:
+        sys.exit(f"counter.py: ngspice reported an error on {tag}, see {log}")
+    with open(dat) as fh:
+        names = fh.readline().split()
+    d = np.loadtxt(dat, skiprows=1)
+    if not os.environ.get("COUNTER_KEEP"):
+        os.remove(dat)      # no waveforms are kept
+    return {n.lower(): d[:, i] for i, n in enumerate(names)}
+
+
+def edge_time(n, T):
+    """Time of the n-th rising ckc crossing (n = 1, 2, ...)."""
+    return T0 + T / 4 + (n - 1) * T
+
+
+def crossings(t, y, sign):
+    """Interpolated times where y crosses 0 upward (sign=+1) or downward (-1)."""
+    a, b = y[:-1] * sign, y[1:] * sign
+    i = np.where((a < 0) & (b >= 0))[0]
+    return t[i] - y[i] * (t[i + 1] - t[i]) / (y[i + 1] - y[i])
+
+
+def at(t, y, tq):
+    return np.interp(tq, t, y)
+
+
+# ---------------------------------------------------------------- count check at one rate
+def count_check(tag, f, ncyc):
+    T = 1.0 / f
+    # ckr_cml high on rising ckc edges na..nb (odd, q0 rises there): ~2 ns apart, covering
+    # the full carries 127->128 (sample at 129) and 63->64 (sample at 65)
+    gap = max(8, int(np.ceil(2.2e-9 / T)))
+    gap += gap % 2                                      # even: every start stays odd
+    must = [65, 129]                                    # after the full carries 63->64, 127->128
+    pick = list(must)
+    for s in range(5, ncyc, gap):
+        if all(abs(s - p) >= gap for p in pick):
+            pick.append(s)
+    pick.sort()
+    samples = [(s, s + 2 * (gap // 4) + 1) for s in pick]
+    w = run(tag, f, ncyc, samples=samples, lv=True)
+    t = w["time"]
+    errors = 0
+    # internal state q[6:1] at the register's sampling instant for every odd edge (q0 rises): the
+    # fixture's q0c + 40 ps plus the register's own clock delay (buffer and follower), measured at the
+    # ckr_cml pulses
+    qd = [w[f"v(xdut.r{k}p)"] - w[f"v(xdut.r{k}n)"] for k in range(7)]
+    q0c = w["v(q0c_p)"] - w["v(q0c_n)"]
+    q0c_up = crossings(t, q0c, +1)
+    ckr_up0 = crossings(t, w["v(ckr_p)"] - w["v(ckr_n)"], +1)
+    g_up0 = crossings(t, w["v(xdut.gp)"] - w["v(xdut.gn)"], +1)
+    dg = [g_up0[g_up0 > c].min() - c for c in ckr_up0 if (g_up0 > c).any()]
+    dreg = float(np.median(dg)) if dg else 0.0
+    n_int = 0
+    for n in range(3, ncyc, 2):
+        te = edge_time(n, T)
+        up = q0c_up[(q0c_up > te) & (q0c_up < te + T)]
+        if len(up) != 1:
+            errors += 1
+            continue
+        ts = up[0] + DQ + dreg
+        val = sum((1 << k) for k in range(1, 7) if at(t, qd[k], ts) > 0)
+        if val != (n % 128) & 0x7E:
+            errors += 1
+        n_int += 1
+    # captured cnt at ckr_cml rising + 1.5 ns, and still held just before the next rising edge
+    ckr = w["v(ckr_p)"] - w["v(ckr_n)"]
+    ckr_up = crossings(t, ckr, +1)
+    cnt = [w[f"v(cnt{k})"] for k in range(1, 7)]
+    delays = []
+    n_cap = 0
+    for i, tr in enumerate(ckr_up):
+        n = int(np.floor((tr - DQ - T0 - T / 4) / T)) + 1    # last rising ckc edge before the q0c edge
+        if n % 2 == 0:
+            n -= 1
+        ideal = (n % 128) >> 1
+        t_end = ckr_up[i + 1] if i + 1 < len(ckr_up) else t[-1]
+        for tq in (tr + 1.5e-9, t_end - 20e-12):
+            if tq > t[-1]:
+                continue
+            val = sum((1 << (k - 1)) for k in range(1, 7) if at(t, cnt[k - 1], tq) > VDD / 2)
+            if val != ideal:
+                errors += 1
+            n_cap += 1
+        # settling: last time any cnt bit crosses VDD/2 within 1.5 ns after tr
+        last = tr
+        for y in cnt:
+            for s in (+1, -1):
+                c = crossings(t, y - VDD / 2, s)
+                c = c[(c > tr) & (c < tr + 1.5e-9)]
+                if len(c):
+                    last = max(last, c.max())
+        delays.append(last - tr)
+    # ripple: full carries (q0 falls at edges 64 and 128): q0 fall crossing to q6 crossing; setup
+    # slack: q6 crossing to the register's internal clock edge; hold slack: that edge to q1's next change
+    gclk = w["v(xdut.gp)"] - w["v(xdut.gn)"]
+    g_up = crossings(t, gclk, +1)
+    c1 = np.concatenate([crossings(t, qd[1], 1), crossings(t, qd[1], -1)])
+    rip, slack, hold = [], [], []
+    for n in (64, 128):
+        if n >= ncyc:
+            continue
+        te = edge_time(n, T)
+        c0 = crossings(t, qd[0], -1)
+        c0 = c0[(c0 > te) & (c0 < te + T)]
+        c6 = np.concatenate([crossings(t, qd[6], 1), crossings(t, qd[6], -1)])
+        c6 = c6[(c6 > te) & (c6 < te + 3 * T)]
+        cg = g_up[(g_up > te) & (g_up < te + 3 * T)]
+        if len(c0) and len(c6):
+            rip.append(c6.min() - c0[0])
+            if len(cg):
+                slack.append(cg.min() - c6.min())
+                nxt = c1[c1 > cg.min()]
+                if len(nxt):
+                    hold.append(nxt.min() - cg.min())
+    lvmax = 0.0
+    for dev in LV:
+        v = [w[f"v({n})"] if n not in ("0", "vss") else np.zeros_like(t) for n in dev]
+        for i in range(4):
+            for j in range(i + 1, 4):
+                lvmax = max(lvmax, float(np.max(np.abs(v[i] - v[j]))))
+    return dict(w=w, errors=errors, n_int=n_int, n_cap=n_cap, cnt_delay=max(delays) if delays else np.nan,
+                ripple=max(rip) if rip else np.nan, slack=min(slack) if slack else np.nan,
+                hold=min(hold) if hold else np.nan, dreg=dreg, lv=lvmax, T=T)
+
+
+def divides(f):
+    """Short run: do stages 0..2 divide correctly over 20 cycles at rate f?"""
+    T = 1.0 / f
+    ncyc = 20
+    w = run(f"fmax_{f / 1e9:.1f}", f, ncyc)
+    t = w["time"]
+    for n in range(4, ncyc):
+        tq = edge_time(n, T) + 0.75 * T
+        val = sum((1 << k) for k in range(3) if at(t, w[f"v(xdut.r{k}p)"] - w[f"v(xdut.r{k}n)"], tq) > 0)
+        if val != n % 8:
+            return False
+    return True
+
+
+def main():
+    out = {}
+    r32 = count_check("count_3g2", 3.2e9, 132)
+    rtop = count_check(f"count_{F_TOP / 1e9:.1f}g", F_TOP, 132)
+    w, T = r32["w"], r32["T"]
+    t = w["time"]
+    m = t > T0 + 8 * T
+    p_run = -(VCC * np.mean(w["i(vcc)"][m]) + VDD * np.mean(w["i(vdd)"][m]))
+    # delays at 3.2 GHz and at the top rate
+    def delays(wv, Tv):
+        tt = wv["time"]
+        ck = wv["v(ckc_p)"] - wv["v(ckc_n)"]
+        q0 = wv["v(q0_p)"] - wv["v(q0_n)"]
+        q0b = wv["v(q0b_p)"] - wv["v(q0b_n)"]
+        cku, ckd = crossings(tt, ck, 1), crossings(tt, ck, -1)
+        dq, dqb = [], []
+        for tc in cku[cku > T0 + 8 * Tv]:
+            c = np.concatenate([crossings(tt, q0, 1), crossings(tt, q0, -1)])
+            c = c[(c > tc) & (c < tc + Tv)]
+            if len(c):
+                dq.append(c.min() - tc)
+        for tc in ckd[ckd > T0 + 8 * Tv]:
+            c = np.concatenate([crossings(tt, q0b, 1), crossings(tt, q0b, -1)])
+            c = c[(c > tc) & (c < tc + Tv)]
+            if len(c):
+                dqb.append(c.min() - tc)
+        return (np.mean(dq) if dq else np.nan, np.mean(dqb) if dqb else np.nan)
+    d32 = delays(w, T)
+    dtop = delays(rtop["w"], rtop["T"])
+    # standby
+    ws = run("standby", 3.2e9, 16, standby=True, lv=True)   # 5 ns, static
+    ts = ws["time"]
+    ms = ts > ts[-1] / 2
+    p_sb = -(VCC * np.mean(ws["i(vcc)"][ms]) + VDD * np.mean(ws["i(vdd)"][ms]))
+    lv_sb = 0.0
+    for dev in LV:
+        v = [ws[f"v({n})"] if n not in ("0", "vss") else np.zeros_like(ts) for n in dev]
+        for i in range(4):
+            for j in range(i + 1, 4):
+                lv_sb = max(lv_sb, float(np.max(np.abs(v[i] - v[j]))))
+    sh = max(float(np.max(ws[f"v({n})"])) for n in ("q0_p", "q0_n", "q0b_p", "q0b_n", "q1_p", "q1_n"))
+    # fmax over a short list (stages 0..2 dividing)
+    fmax = F_TOP if rtop["errors"] == 0 else 0.0
+    if fmax:
+        for f in F_LIST:
+            if divides(f):
+                fmax = f
+            else:
+                break
+    # SH levels at 3.2 GHz
+    q0p = w["v(q0_p)"][m]
+    q1p = w["v(q1_p)"][m]
+    out["count_errors"] = r32["errors"] + rtop["errors"]
+    out["count_errors_3g2"] = r32["errors"]
+    out[f"count_errors_top"] = rtop["errors"]
+    out["checks"] = r32["n_int"] + r32["n_cap"] + rtop["n_int"] + rtop["n_cap"]
+    out["f_top_ghz"] = F_TOP / 1e9
+    out["fmax_ghz"] = fmax / 1e9
+    out["q0_delay_ps"] = d32[0] * 1e12
+    out["q0b_delay_ps"] = d32[1] * 1e12
+    out["q0_delay_top_ps"] = dtop[0] * 1e12
+    out["q0b_delay_top_ps"] = dtop[1] * 1e12
+    out["ripple_ps"] = max(r32["ripple"], rtop["ripple"]) * 1e12
+    out["ripple_top_ps"] = rtop["ripple"] * 1e12
+    out["ripple_slack_ps"] = min(r32["slack"], rtop["slack"]) * 1e12
+    out["hold_slack_ps"] = min(r32["hold"], rtop["hold"]) * 1e12
+    out["reg_clk_delay_ps"] = rtop["dreg"] * 1e12
+    out["cnt_delay_ps"] = max(r32["cnt_delay"], rtop["cnt_delay"]) * 1e12
+    out["sh_cm_v"] = float(np.mean(q0p))
+    out["sh_swing_v"] = float(np.ptp(q0p))
+    out["sh_q1_swing_v"] = float(np.ptp(q1p))
+    out["sh_standby_v"] = sh
+    out["power_mw"] = p_run * 1e3
+    out["standby_mw"] = p_sb * 1e3
+    out["lv_max_v"] = max(r32["lv"], rtop["lv"], lv_sb)
+    out["lv_standby_v"] = lv_sb
+    out["cpu_s"] = sum(CPU.values())
+    print("# CPU seconds per run: " + ", ".join(f"{k} {v:.0f}" for k, v in CPU.items()))
+    bad = []
+    for k, v in out.items():
+        if isinstance(v, float) and not np.isfinite(v):
+            bad.append(k)
+            print(f"# {k} failed")
+            continue
+        print(f"{k} = {v:.4g}" if isinstance(v, float) else f"{k} = {v}")
+    if bad:
+        sys.exit("counter.py: measurement failed: " + " ".join(bad))
+
+
+if __name__ == "__main__":
+    main()
