@@ -17,7 +17,9 @@ SIGNOFF_NETLIST (every block in cells/) and SIGNOFF_DIR. Steps:
 The row `power` needs the logic's power from OpenSTA on a synthesised netlist, which this bench does not yet
 add, so it prints no `power_mw`; the row `agreement` needs the model's phase-step response: not printed either.
 """
+import bisect
 import math
+import re
 import os
 import subprocess
 import sys
@@ -79,7 +81,7 @@ def run_loop(regs, t_end_after_wake=1.6e-6):
 
 def read(path):
     with open(path) as f:
-        names = f.readline().split()
+        names = [re.sub(r"^v\((.*)\)$", r"\1", n) for n in f.readline().split()]   # v(x) -> x
         rows = [list(map(float, line.split())) for line in f if len(line.split()) == len(names)]
     return names, rows
 
@@ -88,7 +90,6 @@ def analyse(t_wake):
     names, rows = read(WORK / "loop.dat")
     col = {n: i for i, n in enumerate(names)}
     t = [r[0] for r in rows]
-    dt = t[1] - t[0]
     hi = VDD / 2
 
     def bits(r, prefix, n, signed=False):
@@ -100,9 +101,10 @@ def analyse(t_wake):
     samples = []
     k = 0
     while True:
-        i = int(round((2e-9 + k * 10e-9 + 4e-9) / dt))
-        if i >= len(rows):
+        ts = 2e-9 + k * 10e-9 + 4e-9
+        if ts > t[-1]:
             break
+        i = bisect.bisect_left(t, ts)
         r = rows[i]
         samples.append((t[i], bits(r, "phe", 8, True), r[col["lock"]] > hi, bits(r, "fine", 8), bits(r, "band", 5),
                         r[col["closed"]] > hi))
@@ -118,9 +120,12 @@ def analyse(t_wake):
     runts = sum(1 for a, b in zip(edges, edges[1:]) if b - a < 3e-9)
     # power over the last 20 reference periods
     t0 = t[-1] - 200e-9
-    sel = [r for r, tt in zip(rows, t) if tt >= t0]
-    p_cc = -sum(r[col["i(vvcc)"]] for r in sel) / len(sel) * VCC
-    p_dd = -sum(r[col["i(vvdd)"]] for r in sel) / len(sel) * VDD
+    # time-weighted means (the time points are not evenly spaced)
+    i0 = bisect.bisect_left(t, t0)
+    span = t[-1] - t[i0]
+    mean = lambda c: sum((t[i + 1] - t[i]) * (rows[i][c] + rows[i + 1][c]) / 2 for i in range(i0, len(t) - 1)) / span  # noqa: E731
+    p_cc = -mean(col["i(vvcc)"]) * VCC
+    p_dd = -mean(col["i(vvdd)"]) * VDD
     trace = WORK / "lock_trace.csv"
     trace.write_text("t_ns,phe,lock,fine,band,closed\n" + "".join(
         f"{s[0] * 1e9:.1f},{s[1]},{int(s[2])},{s[3]},{s[4]},{int(s[5])}\n" for s in samples))

@@ -16,6 +16,7 @@ DCO cycle or more. QOFF, the sixth in which q0 toggles as the TDC sees it, is me
 Prints: errors (both codes), errors_fast, errors_3g2, f_fast_ghz, f_3g2_ghz, qoff_fast, qoff_3g2, and the largest
 deviation from the median in DCO cycles (dev_fast, dev_3g2).
 """
+import bisect
 import math
 import os
 import re
@@ -48,7 +49,7 @@ def crossings(t, v, rising=True, level=0.0):
 
 def read(path):
     with open(path) as f:
-        names = f.readline().split()
+        names = [re.sub(r"^v\((.*)\)$", r"\1", n) for n in f.readline().split()]   # v(x) -> x
         cols = {n: [] for n in names}
         for line in f:
             parts = line.split()
@@ -111,7 +112,6 @@ def analyse(facts):
     qoff = int(math.floor(6 * statistics.median(lags))) % 6 if lags else 0
     # captures at each CKRD rise after a FREF edge
     lines, ideal = [], []
-    dt = t[1] - t[0]
     for tf in frefs[:PERIODS]:
         after = [x for x in ckrds if x > tf]
         before = [e for e in edges if e <= tf]
@@ -121,7 +121,7 @@ def analyse(facts):
         if not nxt:
             continue
         frac = (tf - before[-1]) / (nxt[0] - before[-1])
-        i = min(int(round((after[0] + 50e-12) / dt)), len(t) - 1)
+        i = min(bisect.bisect_left(t, after[0] + 50e-12), len(t) - 1)
         bit = lambda name: int(c[name][i] > VDD / 2)  # noqa: E731
         th = "".join(str(bit(f"th{k}")) for k in range(5, -1, -1))
         cnt = "".join(str(bit(f"cnt{k}")) for k in range(6, 0, -1))

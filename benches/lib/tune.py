@@ -104,7 +104,9 @@ vrn ckr_cml_n 0 {{vcc}}
 xcnt ckc_p ckc_n ckr_cml_p ckr_cml_n vbn ten q0c_p q0c_n q0_p q0_n q0b_p q0b_n q1_p q1_n
 + cnt1 cnt2 cnt3 cnt4 cnt5 cnt6 ckv8 VCC VDD 0 cml_counter
 ikick 0 p0 pulse(0 100u 0.3n 10p 10p 50p 1)
-.options interp
+* the TDC's sense amplifiers load q0 as in the loop (about 10 fF a side with wiring)
+cq0p q0_p 0 10f
+cq0n q0_n 0 10f
 .control
 set num_threads=1
 option klu vntol=1e-5 abstol=1e-10 trtol=1
@@ -132,7 +134,7 @@ def qoff(header, netlist, work, vdd, band, fine, tmax=TMAX):
     run(work, "qoff.sp", QOFF_DECK.format(header=header, netlist=netlist, tmax=tmax,
                                           codes="\n".join(codes(band, fine, vdd))))
     with open(Path(work) / "qoff.dat") as f:
-        names = f.readline().split()
+        names = [re.sub(r"^v\((.*)\)$", r"\1", n) for n in f.readline().split()]   # v(x) -> x
         rows = [list(map(float, line.split())) for line in f if len(line.split()) == len(names)]
     col = {n: i for i, n in enumerate(names)}
     t = [r[0] for r in rows]

@@ -47,7 +47,6 @@ xlogic fref_buf ckr ckrd ckv8 th0 th1 th2 th3 th4 th5 q0s q0bs q1s cnt1 cnt2 cnt
 * 100 uA pulse into p0 once the tails are up stands in for the noise that starts a real ring.
 ikick 0 p0 pulse(0 100u $TKICK 10p 10p 50p 1)
 
-.options interp
 .control
 set num_threads=1
 * KLU, a 10 uV / 0.1 nA floor and trtol=1: the step follows the signals (about 50 a DCO cycle, long ones in standby)

@@ -20,7 +20,6 @@ xtdc fref ph0 ph1 ph2 ph3 ph4 ph5 q0_p q0_n q0b_p q0b_n q1_p q1_n fref_buf
 xret fref_buf q0c_p q0c_n ckv8 bias_ok vbn ten ckr_cml_p ckr_cml_n ckr ckrd VCC VDD 0 retimer
 * start-up kick: transient analysis has no noise
 ikick 0 p0 pulse(0 100u 0.3n 10p 10p 50p 1)
-.options interp
 .control
 set num_threads=1
 * KLU, a 10 uV / 0.1 nA floor and trtol=1: the step follows the signals (about 50 a DCO cycle, long ones in standby)
