@@ -25,7 +25,7 @@ T_ON = (100e-9, 170e-9)  # steady running: power, vbn, unit current
 T_STBY = 173e-9          # STANDBY rises
 T_TOFF = 183.5e-9        # toff rises: 1.5 ns after FREF's edge at 182 ns, with CKR high
 T_SB = (230e-9, 260e-9)  # standby power
-T_WAKE1 = 263.3e-9       # STANDBY falls (asynchronous)
+T_WAKE1 = 263.0e-9       # STANDBY falls (asynchronous; at 263.3 ns the fast corner stops on 'Timestep too small')
 T_TOFF_CLR = 300e-9      # the logic clears toff
 T_END = 360e-9
 EDGE = 50e-12
@@ -109,9 +109,6 @@ CTF tenf 0 1p
 BCK8 ckv8 0 V = V(ck8raw) * 0.5 * (1 + tanh((V(tenf) - 0.5 * {vdd}) / 0.02))
 
 .options method=trap
-* 1 TOhm from every node to ground: the emitters of tails that are off float on femtoamperes at -40 C,
-* and the fast corner stopped on 'Timestep too small' at the wake without it (1 pA a volt: no figure moves)
-.options rshunt=1e12
 .save v(standby) v(toff) v(ten) v(bias_ok) v(vbn) v(fref_buf) v(ckr) v(ckrd) v(ckr_cml_p) v(ckr_cml_n)
 + v(ckv8) i(VMU) i(VCCB) i(VDDB) i(VCCR) i(VDDR)
 .tran 5p {T_END}

@@ -86,4 +86,24 @@ with XSPICE and d_cosim, Icarus Verilog 13, OpenVAF, Verilator, Yosys, OpenSTA, 
 
 ## Known issues
 
-KNOWN_ISSUES
+Each is on `signoff/pending` with its reason, or in `docs/failures.md`.
+
+- **The whole transistor loop does not run yet, so it has not locked (rows `lock`, `power`, `agreement`,
+  `case3_ckr_runts`; also `readout`).** With every block in one deck, ngspice cannot find the operating point
+  with the tails on, nor get past the first nanosecond after the tails turn on ("timestep too small" in the
+  bias cell's bandgap); and where it does run (a 15 ns test with gear integration) it costs about 20 CPU-seconds
+  a simulated nanosecond, about 6 CPU-hours for the 1.1 µs the row needs against a budget of 45 CPU-minutes.
+  The blocks hold about 1,200 kit devices against the 500 the budget allows (`docs/blocks.md`, "Simulation
+  budget"): the counter alone has about 430.
+- The behavioural loop and the logic bench lock; the transistor loop is the missing proof.
+- Power over the plan: dco_buf 11.6 mW (plan 6), cml_counter 17 to 21 mW (plan 8).
+- The DCO's frequency moves −135 to −214 ppm/K at one code (review R12 wants about 0): the rhigh share of the
+  loads is still too small.
+- TDC flop offset under mismatch is about 1.6 ps (1σ) against the plan's 1.5 ps (3σ).
+- The phases reach the TDC with 0.16 to 0.22 V pp, below the 0.25 V of the SH level (dco_buf's coupling
+  divider was sized for a lighter TDC input).
+- The SH phases need a VCC ramp of at least 100 ns (or VCC before VDD) to stay within 1.32 V on power-up.
+- QOFF (where q0 toggles in the TDC's sixths) is measured by the benches and written over SPI; the logic does
+  not find it by itself yet.
+- Not built: band search and two-point calibration, band tracking, the wake drift measurement, the jitter
+  budget, the standby bench, the DCO core's layout, the logic's routed flow in the sign-off, planted faults.

@@ -38,3 +38,39 @@ Each failure met while designing, with its cause and its fix. Newest last within
   every iteration. Fix: no fixed largest step, trtol = 1 so the truncation error sets about 50 steps a DCO
   cycle, KLU, vntol 10 µV and abstol 0.1 nA (a third fewer iterations); and a device budget for each block
   (`docs/blocks.md`, "Simulation budget").
+- **Counter outputs of ±40 V in the first combined decks (DCO, buffers and counter).** Cause, found by changing
+  one thing at a time against the counter bench's own deck: `.options interp` together with a print step
+  (2 ps) under the largest step (5 ps); either alone was fine. Fix: no `interp` in the loop, read-out and QOFF
+  decks; their analyses read the raw time points (bisection on time).
+- **Not fixed: the whole deck does not start.** With the tails on at the operating point, ngspice's operating
+  point fails ("trouble with xbias.xq1", the bandgap's Q1) once the counter is in the deck; with the tails
+  switched on in the transient (the wake), the transient stops within 1.2 ns with "timestep too small" at the
+  same device. A 15 ns run with the tails on from the start, gear integration and trtol = 1 went through, at
+  about 20 CPU-seconds a simulated nanosecond. Next: the bias cell's start-up and vbn buffer with the full tail
+  load, and a lighter counter (`docs/blocks.md`, "Simulation budget").
+
+## Blocks (from their benches)
+
+- **dco_core: shared plate bias collapsed.** Cause: the band plates were biased from the fine plates' 2/3 VDD
+  node; the on-switches pulled it to 0.05 V through 30 × 20 kΩ, so the fine MOS capacitors never inverted.
+  Fix: each band bit biases its plates from its own divider, which is 0 V when its switches are on.
+- **dco_core: uneven band weights** (period weights 1 : 1.9 : 3.6 : 7.1 : 13.8 for capacitances 1 : 2.1 : 4.3 :
+  8.7 : 17.6). Cause: the on-switches' loss changes with the band code. Partial fix: the fine bank's series cmim
+  from 1.0 to 1.2 pF (overlap 26.4% → 32.1% at typ); the loss itself remains (wider switches cost fmax).
+- **dco_core: the plan's rhigh/rsil = 1.35 left −278 ppm/K.** Fix: 1.65 gives −135 ppm/K; still under-corrected.
+- **dco_core bench: a temperature set before `reset` was undone by it** (f_tc read −1 ppm/K). Fix: set it after.
+- **dco_buf: a 48 kΩ vref divider let a 100 ns VCC ramp lift the SH phases to 1.37 V.** Cause: the six coupling
+  capacitors' common-mode current into a high-impedance vref. Fix: 12.8 kΩ (0.11 mW): 1.07 V; a faster ramp still
+  exceeds 1.32 V (README, Known issues).
+- **cml_counter: the ripple was too slow for the register at 4.6 GHz** (271 ps at typ). Fix: 0.18 mA followers and
+  0.2 V swing in stages 2 to 6 (229 ps), and the register's clock delayed by two slow buffers so that it samples
+  between the end of the ripple and q1's next change (setup 59 ps, hold 133 ps at slow).
+- **cml_counter: a subcircuit parameter named `ln`** is ngspice's natural logarithm: the cell did not parse.
+  Fix: renamed.
+- **tdc: a ±3 ps split between flops in the bench.** Cause: the sense amplifier's tail node remembers the time
+  since its last evaluation, and the two measured FREF edges had different histories. Fix: a warm-up edge and
+  equal cycles.
+- **tdc: the NOR latch fell 250 ps slower than it rose.** Fix: keeper latches driven both ways, behind isolating
+  inverters (the NAND latch had loaded the SA outputs by the held decision: hysteresis).
+- **tdc: flop offset σ 1.37 ps at the first sizing.** Fix: latch and tail at L = 0.26 µm, pair 10/0.5 µm: about
+  1.0 ps (5 mV); still above the plan's 1.5 ps at 3σ.

@@ -40,12 +40,19 @@ Cell `cells/bias.sp`, ports `standby toff vbn ten bias_ok VCC VDD VSS` (docs/blo
 
 | figure | typ | slow | fast |
 |---|---|---|---|
-| vbn_v (V) | 1.208 | see report | see report |
-| unit_ua (µA) | 482 | | |
-| bias_ok_ns (ten rising to bias_ok) | 23.6 | | |
-| tail_settle_ns (ten rising to the unit within 2%) | 10.9 | | |
-| standby_uw (bias, VCC and VDD) | 444 | | |
-| bias_mw running (bias only, not the tails) | 0.59 | | |
+| vbn_v (V) | 1.208 | 1.129 | 1.296 |
+| unit_ua (µA) | 482 | 411 | 593 |
+| bias_ok_ns (ten rising to bias_ok, worse of two wakes) | 23.6 | 29.2 | 19.1 |
+| bias_ok falling after ten (ps) | 182 | 264 | 132 |
+| tail_settle_ns (ten rising to the unit within 2%, worse of two wakes) | 10.9 | 23.8 | 3.3 |
+| standby_uw (bias, VCC and VDD) | 444 | 379 | 544 |
+| bias_mw running (bias only, not the tails) | 0.59 | 0.74 | 0.60 |
+
+Unit current against the load: 482 µA × 760 Ω = 0.366 V (typ), 411 µA × 913 Ω = 0.375 V (slow),
+593 µA × 612 Ω = 0.363 V (fast).
+The wake (typ): vbn dips 19 mV when the 80 tails switch on and the loop restores it with τ ≈ 7 ns; the
+unit is within 2% after 10.9 ns, bias_ok follows at 23.6 ns. At slow the margin is 5.4 ns (23.8 against
+29.2 ns).
 
 CML swing of one load at the unit current (DC, hand deck): 0.366 to 0.388 V over all three corners and
 −40 to 125 C (rsil/rhigh load, unit current ∝ 1/R_copy).
@@ -57,3 +64,12 @@ CML swing of one load at the unit current (DC, hand deck): 0.366 to 0.388 V over
   80 such tails vbn was pushed up by 0.2 V (failure note 2). Keep fewer than about 15 tails with
   collectors above 2.1 V on one vbn.
 - `vbn` is one net for the whole chip; every tail is gated at its emitter by `ten`.
+
+## Open problems
+
+- Standby 544 µW at fast (−40 C, VCC 2.625 V), above the plan's 0.5 mW for bandgap and kept-alive buffers
+  (444 µW typ, 379 µW slow). The vbn follower's 50 µA and the 62 µA reference leg are the largest parts.
+- Not run: the `stress` check (lv_max) through this sequence, a VCC power-up ramp (the start-up leak was
+  only seen to work from the DC point), the loops' phase margins by AC, mismatch.
+
+Run: `signoff sim signoff/sustep.toml retimer --corner typ|slow|fast` (with the retimer).

@@ -45,17 +45,20 @@ ckr ─► two RC sections (rppd 6.3 kΩ into 0.15 pF cmim each, the second fed 
 ## Figures (bench `retimer`; q0c ideal CML at 1.62 GHz, 20 MHz off 16 × FREF so that FREF's phase sweeps
 the q0 period; toff rises 1.5 ns after a FREF edge, with CKR high, so ten falls in the middle of a CKR pulse)
 
+Typ and slow ran with STANDBY falling at 263.3 ns, fast at 263.0 ns (at 263.3 ns the fast corner stops on
+'Timestep too small', see the failure notes); the bench now has 263.0 ns.
+
 | figure | typ | slow | fast |
 |---|---|---|---|
-| ckr_delay_ps (FREF rising to ckr rising, worst / least) | 1207 / 713 | 1479 / 985 | FAST_DLY |
-| ckr_cml_delay_ps (FREF rising to ckr_cml rising, worst / least) | 843 / 349 | 976 / 482 | FAST_CML |
-| ckrd_ns (ckr to ckrd, mean; least / most) | 2.155 (2.144 / 2.184) | 2.789 (2.766 / 2.890) | FAST_CKRD |
-| ckr_runts (CKR or CKRD pulses under 3 ns, whole sequence) | 0 | 0 | FAST_RUNTS |
-| ckr_early (CKR rises between ten falling and bias_ok rising) | 0 | 0 | FAST_EARLY |
-| ckr_first_ns (ten rising to the first CKR) | 39.3 | 42.5 | FAST_FIRST |
-| ckr_cml while disabled after wake (p − n, largest) | −346 mV | −336 mV | FAST_OFF |
-| retimer_mw running | 9.88 | 7.91 | FAST_MW |
-| retimer standby (µW, leakage and the fref delay line) | 31 | 29 | FAST_SB |
+| ckr_delay_ps (FREF rising to ckr rising, worst / least) | 1207 / 713 | 1479 / 985 | 997 / 502 |
+| ckr_cml_delay_ps (FREF rising to ckr_cml rising, worst / least) | 843 / 349 | 976 / 482 | 713 / 220 |
+| ckrd_ns (ckr to ckrd, mean; least / most) | 2.155 (2.144 / 2.184) | 2.789 (2.766 / 2.890) | 1.634 (1.633 / 1.640) |
+| ckr_runts (CKR or CKRD pulses under 3 ns, whole sequence) | 0 | 0 | 0 |
+| ckr_early (CKR rises between ten falling and bias_ok rising) | 0 | 0 | 0 |
+| ckr_first_ns (ten rising to the first CKR) | 39.3 | 42.5 | 32.6 |
+| ckr_cml while disabled after wake (p − n, largest) | −346 mV | −336 mV | −352 mV |
+| retimer_mw running | 9.88 | 7.91 | 12.83 |
+| retimer standby (µW, leakage and the fref delay line) | 31 | 29 | 34 |
 
 The CKR pulse that was in progress when ten fell ran on to 7.25 ns (typ) and ended when the enable closed.
 
@@ -65,7 +68,7 @@ The worst FREF-to-CKR delay is one q0 period (two DCO periods) of sampling uncer
 
 ## Open problems
 
-- Power: 9.8 mW against the plan's 2 mW (8 unit tails: 1 CMOS-to-CML, 2 clock followers, 2 latches,
+- Power: 9.9 mW typ (7.9 slow, 12.8 fast) against the plan's 2 mW (8 unit tails: 1 CMOS-to-CML, 2 clock followers, 2 latches,
   1 output AND, 2 converter followers).
 - Bench run time: 14 to 16 CPU-minutes a corner, against about 8 (about 225 time points a ns, 3.7 ms an
   iteration: some 250 PSP transistors, 60 VBIC with self-heating, 130 r3_cmc resistors; not profiled yet).
@@ -74,3 +77,5 @@ The worst FREF-to-CKR delay is one q0 period (two DCO periods) of sampling uncer
   should bound needs the lead's reading.
 - Real standby entry: q0c stops when the counter's tails go off; the bench keeps q0c running. The hold latch
   (open while bias_ok) and the enable cover that case by design; it is not simulated.
+
+Run: `signoff sim signoff/sustep.toml retimer --corner typ|slow|fast`, 14.0 / 15.9 / 14.0 CPU-minutes.
