@@ -5,8 +5,8 @@ import subprocess
 import sys
 from pathlib import Path
 
-DECK = """* dco_core with its buffer and bias: frequency at one code
-.include "{header}"
+# The ring as the loop has it: bias (tails on), dco_core at one code and dco_buf.
+RING = """.include "{header}"
 .include "{netlist}"
 vvdd VDD 0 {{vdd}}
 vvcc VCC 0 {{vcc}}
@@ -16,7 +16,10 @@ xbias standby toff vbn ten bias_ok VCC VDD 0 bias
 {codes}
 xdco b0 b1 b2 b3 b4 f0 f1 f2 f3 f4 f5 f6 f7 vbn ten p0 p1 p2 p3 p4 p5 VCC VDD 0 dco_core
 xbuf p0 p1 p2 p3 p4 p5 vbn ten ph0 ph1 ph2 ph3 ph4 ph5 ckc_p ckc_n ckd_p ckd_n VCC VDD 0 dco_buf
-* start-up kick: transient analysis has no noise; the first five cycles (amplitude still growing) are not counted
+"""
+
+DECK = """* dco_core with its buffer and bias: frequency at one code
+""" + RING + """* start-up kick: transient analysis has no noise; the first five cycles (amplitude still growing) are not counted
 ikick 0 p0 pulse(0 100u 0.3n 10p 10p 50p 1)
 .control
 set num_threads=1
@@ -88,17 +91,7 @@ def set_point(header, netlist, work, vdd, target):
 
 
 QOFF_DECK = """* dco_core, dco_buf and cml_counter: where q0 toggles, as the TDC sees it
-.include "{header}"
-.include "{netlist}"
-vvdd VDD 0 {{vdd}}
-vvcc VCC 0 {{vcc}}
-vsb standby 0 0
-vto toff 0 0
-xbias standby toff vbn ten bias_ok VCC VDD 0 bias
-{codes}
-xdco b0 b1 b2 b3 b4 f0 f1 f2 f3 f4 f5 f6 f7 vbn ten p0 p1 p2 p3 p4 p5 VCC VDD 0 dco_core
-xbuf p0 p1 p2 p3 p4 p5 vbn ten ph0 ph1 ph2 ph3 ph4 ph5 ckc_p ckc_n ckd_p ckd_n VCC VDD 0 dco_buf
-* the count register's clock held idle (ckr_cml low)
+""" + RING + """* the count register's clock held idle (ckr_cml low)
 vrp ckr_cml_p 0 {{vcc - 0.4}}
 vrn ckr_cml_n 0 {{vcc}}
 xcnt ckc_p ckc_n ckr_cml_p ckr_cml_n vbn ten q0c_p q0c_n q0_p q0_n q0b_p q0b_n q1_p q1_n

@@ -9,18 +9,18 @@ otherwise; the whole sign-off is `make test`.
 
 | # | finding | fix in this design | run that shows it | result now |
 |---|---|---|---|---|
-| R1 | integer-N lock sits on the TDC wrap | lock point 7/12 cycle (`rtl/sustep_loop.sv`: phe = 6(R_R − R_V) − k − 3); TDC samples q0, q0b, q1; CKR count reconciled mod 4 (`rtl/sustep_readout.sv`); retimer fed from the TDC's FREF buffer | `readout` (all corners); `loop` (row lock) | RESULT_R1 |
-| R2 | sg13_lv gates over-stressed | q0, q0b, q1 level-shifted like ph0..ph5 (`cells/cml_counter.sp`); buffer bias kept in standby (`cells/dco_buf.sp`) | row `stress` (bench `standby`) | not run yet: the `standby` bench is not built (pending); the block benches `drv` and `counter` print `lv_max_v` of their own devices: RESULT_R2 |
-| R3 | standby exit can hang or measure f on ramping tails | STANDBY low re-enables tails asynchronously (`cells/bias.sp`: ten = not(standby and toff)); the retimer opens CKR only after bias_ok and ckv8 running, while FREF is low (`cells/retimer.sp`) | `logic` bench standby cases; `retimer` bench `ckr_runts`; `loop` row `case3_ckr_runts` | RESULT_R3 |
-| R4 | range misses 1.8 GHz at fast; fastest code outruns the counter | typical range planned 1.2 to 4.6 GHz; 7-stage counter | rows `range_low`, `range_high`, `readout` at the fastest code | RESULT_R4 |
-| R5 | banks sized at typical only | band step ≤ 0.67 of the fine range | rows `band_overlap`, `fine_step` | RESULT_R5 |
+| R1 | integer-N lock sits on the TDC wrap | lock point 7/12 cycle (`rtl/sustep_loop.sv`: phe = 6(R_R − R_V) − k − 3); TDC samples q0, q0b, q1; CKR count reconciled mod 4 (`rtl/sustep_readout.sv`); retimer fed from the TDC's FREF buffer | `readout` (all corners); `loop` (row lock) | not shown yet: the `readout` bench does not get through its chain's transient (docs/failures.md, "Not fixed: the whole deck does not start"); the logic's read-out passes the `logic` bench's event model (lock at N = 32 with q0 toggling 30 ps after the ring edge) |
+| R2 | sg13_lv gates over-stressed | q0, q0b, q1 level-shifted like ph0..ph5 (`cells/cml_counter.sp`); buffer bias kept in standby (`cells/dco_buf.sp`) | row `stress` (bench `standby`) | not run yet: the `standby` bench is not built (pending); the block benches `drv` and `counter` print `lv_max_v` of their own devices: dco_buf and out_drv ≤ VDD at every corner (`drv`: lv_max_v 1.20 / 1.14 / 1.26 V typ/slow/fast); cml_counter ≤ VDD (`counter`: 1.216 V typ); the tdc runs on VDD alone |
+| R3 | standby exit can hang or measure f on ramping tails | STANDBY low re-enables tails asynchronously (`cells/bias.sp`: ten = not(standby and toff)); the retimer opens CKR only after bias_ok and ckv8 running, while FREF is low (`cells/retimer.sp`) | `logic` bench standby cases; `retimer` bench `ckr_runts`; `loop` row `case3_ckr_runts` | `logic` bench: relock after standby passes; `retimer` bench: 0 CKR or CKRD pulses shorter than 3 ns through wake, run, standby entry, standby and wake at typ, slow and fast; `case3_ckr_runts` in the whole loop: not shown (the loop does not run yet) |
+| R4 | range misses 1.8 GHz at fast; fastest code outruns the counter | typical range planned 1.2 to 4.6 GHz; 7-stage counter | rows `range_low`, `range_high`, `readout` at the fastest code | `dco` (schematic): 1.237 / 0.997 / 1.629 GHz lowest and 4.738 / 3.986 / 5.838 GHz highest at typ/slow/fast, both rows met; `counter`: 0 count errors at 7 GHz, fast; `readout` at the fastest code: not shown yet |
+| R5 | banks sized at typical only | band step ≤ 0.67 of the fine range | rows `band_overlap`, `fine_step` | `dco` (schematic): overlap 32.1 / 21.6 / 38.7 %, fine step 1.63 / 1.63 / 1.43 MHz at typ/slow/fast, both rows met |
 | R6 | band tracking ping-pongs | not built: band tracking is the next issue | model run with a temperature ramp | not run yet: band tracking not built (pending) |
 | R7 | a fine code held a whole period cannot settle to 100 ppm | 8.6 fine word, first-order sigma-delta on ckv8 (`rtl/sustep_sdm.sv`); feed-forward in the period domain (`rtl/sustep_gains.sv`) | row `switch_ff` (bench `model`) | not run yet: the model does not yet run the 32 → 24 switch; the `logic` bench's event-model switch locks in 41 periods |
 | R8 | integer-N lock is a dead zone | centred bin; no dither; dead-zone trim not built | row `jitter` (bench `noise`) | not run yet: the jitter budget is not built (pending) |
-| R9 | loop gain at the top of its window; arithmetic in half a period | α = 36/256, ρ = 23/4096; gains computed once per set point in the FREF domain; capture on CKRD | rows `bandwidth`, `phase_margin`, `flow_setup` | not run yet: model rows not built (pending); flow: RESULT_R9 |
-| R10 | TDC step budget understated | codes 64/128/192; matched flops | rows `tdc_mismatch`, `tdc_corners` | RESULT_R10 |
+| R9 | loop gain at the top of its window; arithmetic in half a period | α = 36/256, ρ = 23/4096; gains computed once per set point in the FREF domain; capture on CKRD | rows `bandwidth`, `phase_margin`, `flow_setup` | not run yet: model rows not built (pending); flow: the flow is not in the sign-off configuration yet (pending) |
+| R10 | TDC step budget understated | codes 64/128/192; matched flops | rows `tdc_mismatch`, `tdc_corners` | `tdc` without mismatch: 2.54 / 2.98 / 2.13 % at typ/slow/fast (row tdc_corners met); with mismatch (30 samples): RESULT_TDCMC |
 | R11 | LOCK qualification pushes relock past 1 µs | LOCK on \|φE\| ≤ 1 step for 32 periods; R_R re-aligned after the new codes act | row `lock_flag` (bench `model`) | not run yet (pending); the `logic` bench's event model: LOCK 46 periods after wake, 41 after 32 → 24 |
-| R12 | pure rsil loads cannot cover the range | rsil with a series rhigh segment (`cells/dco_core.sp`) | rows `range_low`, `range_high` at slow and fast; `dco` prints `f_tc_ppm_k` | RESULT_R12 |
+| R12 | pure rsil loads cannot cover the range | rsil with a series rhigh segment (`cells/dco_core.sp`) | rows `range_low`, `range_high` at slow and fast; `dco` prints `f_tc_ppm_k` | `dco`: rows met at slow and fast; f at one code moves −135 / −189 / −214 ppm/K (typ/slow/fast), not yet near 0 |
 
 ## Second review (issue 4)
 
@@ -28,5 +28,5 @@ otherwise; the whole sign-off is `make test`.
 |---|---|---|---|---|
 | 1 | a set-point change after a temperature drift loads stale calibration | not built yet: set-point change uses the start-up table (drift scaling is part of band tracking and calibration, the next issue); the rule is in `rtl/sustep_loop.sv`'s description and the case is on `signoff/pending` | model run with a temperature ramp, then 32 → 24 | not run yet |
 | 2 | N changed during standby breaks the wake sequence | partly built: on wake the logic reads N first and loads that set point's band and gains when N changed (`rtl/sustep_loop.sv`, STBY); the drift measurement against the new set point's prediction is not built (pending) | `logic` bench; model standby run | not run yet for the changed N |
-| 3 | the logic clock is enabled before the CML circuits have settled | fixed in `cells/retimer.sp`: CKR, CKRD and ckr_cml held low until bias_ok and ckv8 running, opened while FREF is low | row `case3_ckr_runts` (`loop.ckr_runts`, transistor wake at every corner); `retimer` bench `ckr_runts` | RESULT_C3 |
-| 4 | LOCK can stay high with no output clock | fixed in `rtl/sustep_loop.sv` (LOCK cleared asynchronously by STANDBY) and `rtl/sustep_watchdog.sv` (FREF watchdog: four reference periods without CKR outside standby clear LOCK and raise LOL) | row `case4_lock_clear` (`logic.case4_failures`) | RESULT_C4 |
+| 3 | the logic clock is enabled before the CML circuits have settled | fixed in `cells/retimer.sp`: CKR, CKRD and ckr_cml held low until bias_ok and ckv8 running, opened while FREF is low | row `case3_ckr_runts` (`loop.ckr_runts`, transistor wake at every corner); `retimer` bench `ckr_runts` | `retimer` bench: 0 runts at typ, slow and fast; the transistor loop's row is pending (the loop does not run yet) |
+| 4 | LOCK can stay high with no output clock | fixed in `rtl/sustep_loop.sv` (LOCK cleared asynchronously by STANDBY) and `rtl/sustep_watchdog.sv` (FREF watchdog: four reference periods without CKR outside standby clear LOCK and raise LOL) | row `case4_lock_clear` (`logic.case4_failures`) | `logic` bench: both checks pass (case4_failures = 0) |
