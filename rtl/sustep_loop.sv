@@ -207,13 +207,15 @@ module sustep_loop (
 
     // LOCK: |phe| <= 1 step for 32 periods in TRACK. Cleared at once by STANDBY or by the FREF watchdog
     // (review case 4), and by a phase error of more than two steps or a set-point change.
-    logic lock_clr;
-    assign lock_clr = standby_pin | wd_fire;
-    always_ff @(posedge ck or negedge rst_n or posedge lock_clr)
-        if (!rst_n)        lock <= 1'b0;
-        else if (lock_clr) lock <= 1'b0;
-        else if (st != TRACK || phe > 16'sd2 || phe < -16'sd2) lock <= 1'b0;
-        else if (lock_n == 6'd31 && phe_small) lock <= 1'b1;
+    // One asynchronous clear (synthesis takes one): reset, STANDBY or the watchdog. The pin is also gated by
+    // STANDBY, so that LOCK is low while STANDBY is high even before the clear has had an edge.
+    logic lock_rst_n, lock_q;
+    assign lock_rst_n = rst_n & ~standby_pin & ~wd_fire;
+    always_ff @(posedge ck or negedge lock_rst_n)
+        if (!lock_rst_n) lock_q <= 1'b0;
+        else if (st != TRACK || phe > 16'sd2 || phe < -16'sd2) lock_q <= 1'b0;
+        else if (lock_n == 6'd31 && phe_small) lock_q <= 1'b1;
+    assign lock = lock_q & ~standby_pin;
 
     assign state  = st;
     assign closed = (st == TRACK);

@@ -55,9 +55,11 @@ module sustep_spi (
         endcase
     endfunction
 
-    // Shift in. CSN high clears the frame.
-    always_ff @(posedge sclk or posedge csn)
-        if (csn) begin
+    // Shift in. CSN high or RESET_N low clears the frame (one asynchronous clear).
+    logic frame_clr;
+    assign frame_clr = csn | ~rst_n;
+    always_ff @(posedge sclk or posedge frame_clr)
+        if (frame_clr) begin
             bitn <= '0;
             sh   <= '0;
         end else begin
@@ -101,8 +103,8 @@ module sustep_spi (
     assign rdata = read_reg(sh[6:0]);
 
     // Read: after the 8th bit (R/W and address) the data is loaded and shifted out on falling edges.
-    always_ff @(negedge sclk or posedge csn)
-        if (csn) begin
+    always_ff @(negedge sclk or posedge frame_clr)
+        if (frame_clr) begin
             rd   <= '0;
             miso <= 1'b0;
         end else if (bitn == 5'd8) begin

@@ -182,8 +182,10 @@ module sustep_tb;
     logic [15:0] rdv;
     initial begin
         // Power-up in standby, reset; program two set points over SPI with the ring off.
-        reset_n = 0;
-        #50 reset_n = 1;
+        // RESET_N falls after time 0, so that every asynchronously cleared flop sees its edge
+        reset_n = 1;
+        #1 reset_n = 0;
+        #49 reset_n = 1;
         #50;
         spi_write(7'h03, 16'd36);
         spi_read(7'h03, rdv);
@@ -191,7 +193,7 @@ module sustep_tb;
         program_sp(0, 32);
         program_sp(1, 24);
         spi_write(7'h00, 16'h0003);     // RUN, FF_EN
-        check(!lock && !closed, "standby at power-up: loop open, LOCK low");
+        check(lock === 1'b0 && closed === 1'b0, $sformatf("standby at power-up: loop open, LOCK low (lock %b closed %b)", lock, closed));
         #600;
         // Wake: the logic loads set point N = 32 and closes the loop.
         standby = 0;

@@ -18,7 +18,8 @@ rfref frefs fref 50
 
 * pins
 vstby standby 0 pwl(0 {vdd} $TWAKE {vdd} $TWAKE_E 0)
-vrstn reset_n 0 pwl(0 0 $TRST 0 $TRST_E {vdd})
+* RESET_N low from 1 ns (an edge after time 0 for the logic's asynchronous clears) to $$TRST
+vrstn reset_n 0 pwl(0 {vdd} 1n {vdd} 1.1n 0 $TRST 0 $TRST_E {vdd})
 $NPINS
 $SPI
 
