@@ -81,13 +81,19 @@ def run_both(names):
     for name in names:
         log = open(WORK / (Path(name).stem + ".log"), "w")
         procs.append((name, log, subprocess.Popen(["ngspice", "-b", name], cwd=WORK, stdout=log, stderr=subprocess.STDOUT)))
+    failed = None
     for name, log, p in procs:
         rc = p.wait()
         log.close()
         body = (WORK / (Path(name).stem + ".log")).read_text()
         if rc != 0 or re.search(r"^(Error|ERROR)\b|Timestep too small|simulation\(s\) aborted", body, re.M):
             sys.stdout.write(body[-3000:])
-            raise SystemExit(f"ngspice failed on {name} (exit {rc})")
+            failed = failed or f"ngspice failed on {name} (exit {rc})"
+            for _, _, other in procs:          # the other run is of no use now: stop it
+                if other.poll() is None:
+                    other.terminate()
+    if failed:
+        raise SystemExit(failed)
 
 
 def analyse(facts):
