@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Writes the README's table of results from a whole sign-off run's report.
 
-    python3 docs/results.py build/signoff/sustep/report.json
+    python3 docs/results.py build/signoff/sustep/report.json [words that name the run]
 
 Every row of the specification (and the project's own rows) with its figure, limit and value at each corner, as
 signoff measured them, and whether it is met; the run's verdict last. The table goes between the markers
@@ -15,24 +15,20 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 
 
-def main(path):
+def main(path, label=None):
     report = json.loads(Path(path).read_text())
-    spec = next((c for c in report["checks"] if c.get("name") == "spec"), None)
+    spec = report["checks"].get("spec")
     if spec is None:
         sys.exit(f"{path} has no spec check")
-    lines = [f"Run: `make test` (signoff {report.get('version', '?')}), verdict "
-             f"**{report.get('verdict', '?')}**; regenerate with `python3 docs/results.py {path}`.", "",
-             "| row | figure | limit | measured | met |", "|---|---|---|---|---|"]
+    lines = [f"From {label or '`' + str(path) + '`'} (`make test`, signoff {report.get('version', '?')}): verdict "
+             f"**{report.get('verdict', '?')}**. Regenerate with `python3 docs/results.py build/signoff/sustep/report.json`.", "",
+             "| row | result | status |", "|---|---|---|"]
     for item in spec.get("items", []):
-        name = item.get("name", "?")
-        text = item.get("detail") or item.get("message") or item.get("text") or ""
-        status = item.get("status") or item.get("verdict") or ("pass" if item.get("passed") else "fail")
-        figure = item.get("figure", "")
-        limit = item.get("limit", "")
-        measured = item.get("value", item.get("values", ""))
-        if isinstance(measured, dict):
-            measured = ", ".join(f"{k} {v:.4g}" if isinstance(v, (int, float)) else f"{k} {v}" for k, v in measured.items())
-        lines.append(f"| {name} | {figure} | {limit} | {measured or re.sub(r'[|]', '/', text)[:90]} | {status} |")
+        status = item["status"]
+        if "pending" in item:
+            status += " (pending)"
+        text = item.get("text", "").replace("|", "/")
+        lines.append(f"| {item['name']} | {text[:160]} | {status} |")
     table = "\n".join(lines)
     readme = ROOT / "README.md"
     body = readme.read_text()
@@ -42,4 +38,4 @@ def main(path):
 
 
 if __name__ == "__main__":
-    main(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/sustep/report.json")
+    main(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/sustep/report.json", " ".join(sys.argv[2:]) or None)

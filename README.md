@@ -29,7 +29,37 @@ The table below is written by `python3 docs/results.py build/signoff/sustep/repo
 sign-off run (`make test`); each figure names the run that made it.
 
 <!-- results:begin -->
-No whole sign-off run has been recorded here yet.
+From the whole sign-off run of commit 9906e5b on a clean clone (this session; its pending list then lacked the rows readout, lock and case3_ckr_runts, added since, hence FAIL) (`make test`, signoff 1.6c): verdict **FAIL**. Regenerate with `python3 docs/results.py build/signoff/sustep/report.json`.
+
+| row | result | status |
+|---|---|---|
+| range_low | 1.6289 GHz (at most 1.8) at fast; 3 values from 0.9965 to 1.6289 | pass |
+| range_high | 3.9863 GHz (at least 3.2) at slow; 3 values from 3.9863 to 5.8381 | pass |
+| band_overlap | 21.6 % (at least 20) at slow; 3 values from 21.6 to 38.71 | pass |
+| fine_step | 1.6286 MHz (at most 2) at slow; 3 values from 1.4249 to 1.6286 | pass |
+| tdc_mismatch | 11.5259 % (at most 15) at typ, 3sigma of 30 samples; 2 values from 0.6507 to 11.526 | pass |
+| tdc_corners | 2.98 % (at most 15) at slow; 3 values from 2.126 to 2.98 | pass |
+| readout | 3 of 3 runs gave no value: at typ, the command of bench readout exited with 1: ngspice failed on readout_fast.sp (exit -15); see build/signoff/sustep/spec/reado | error |
+| out_swing | 395.5 mV (at least 250) at fast; 3 values from 395.5 to 498.9 | pass |
+| out_duty | 49.92 % (at least 47, at most 53) at slow; 3 values from 49.92 to 49.99 | pass |
+| bandwidth | 3 of 3 runs gave no value: at typ, no line 'bw_mhz = number' was printed (only: n, band, locked, lock_ns, phe_max, closed_ns, f_end_ghz, fine_end and 2 more); s | fail (pending) |
+| phase_margin | 3 of 3 runs gave no value: at typ, no line 'pm_deg = number' was printed (only: n, band, locked, lock_ns, phe_max, closed_ns, f_end_ghz, fine_end and 2 more); s | fail (pending) |
+| relock | 3 of 3 runs gave no value: at typ, no line 'relock_ns = number' was printed (only: n, band, locked, lock_ns, phe_max, closed_ns, f_end_ghz, fine_end and 2 more) | fail (pending) |
+| switch_ff | 3 of 3 runs gave no value: at typ, no line 'settle_ff_ns = number' was printed (only: n, band, locked, lock_ns, phe_max, closed_ns, f_end_ghz, fine_end and 2 mo | fail (pending) |
+| lock_flag | 3 of 3 runs gave no value: at typ, no line 'lockflag_ns = number' was printed (only: n, band, locked, lock_ns, phe_max, closed_ns, f_end_ghz, fine_end and 2 mor | fail (pending) |
+| jitter | there is no [[bench]] named noise yet | fail (pending) |
+| lock | 3 of 3 runs gave no value: at typ, the command of bench loop exited with 1: Error: no such vector v(ph0); see build/signoff/sustep/spec/loop/typ/command.log | error |
+| agreement | 3 of 3 runs gave no value: at typ, the command of bench loop exited with 1: Error: no such vector v(ph0); see build/signoff/sustep/spec/loop/typ/command.log | error (pending) |
+| power | 1 of 1 runs gave no value: at typ, the command of bench loop exited with 1: Error: no such vector v(ph0); see build/signoff/sustep/spec/loop/typ/command.log | error (pending) |
+| standby | there is no [[bench]] named standby yet | fail (pending) |
+| stress | there is no [[bench]] named standby yet | fail (pending) |
+| logic_bench | 0 count (at most 0) at typ | pass |
+| flow_setup | there is no [[bench]] named flow yet | fail (pending) |
+| flow_hold | there is no [[bench]] named flow yet | fail (pending) |
+| flow_drc | there is no [[bench]] named flow yet | fail (pending) |
+| flow_lvs | there is no [[bench]] named flow yet | fail (pending) |
+| case4_lock_clear | 0 count (at most 0) at typ | pass |
+| case3_ckr_runts | 3 of 3 runs gave no value: at typ, the command of bench loop exited with 1: Error: no such vector v(ph0); see build/signoff/sustep/spec/loop/typ/command.log | error |
 <!-- results:end -->
 
 ## Use

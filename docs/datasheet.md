@@ -32,6 +32,16 @@ fast:
 | least band overlap, % | 32.1 | 21.6 | 38.7 | ≥ 20 |
 | largest fine step near 3.2 GHz, MHz | 1.63 | 1.63 | 1.43 | ≤ 2 |
 
+## The TDC (bench `tdc`: DCO core, phase buffers and TDC at 3.2 GHz, fine codes 64, 128, 192)
+
+| figure | typ | slow | fast | limit |
+|---|---|---|---|---|
+| largest step error, no mismatch, % | 2.54 | 2.98 | 2.13 | ≤ 15 |
+| largest step error, mean + 3σ of 30 mismatch samples, % | 11.53 | | | ≤ 15 |
+
+Mismatch figure: the whole sign-off run of commit 9906e5b; the others: `signoff sim signoff/sustep.toml tdc
+--corner C --samples 0`.
+
 ## The output (bench `drv`, dco_buf and out_drv from a 3.2 GHz ring fixture into 150 fF a side)
 
 | figure | typ | slow | fast | limit |
