@@ -11,6 +11,13 @@
 // middle of a TDC step, so a quiet lock reads phe = 0).
 // Loop filter in the period domain: W = FF + (16*P*phe + I*sum) >>> 14 in 1/64 of a fine code, with the
 // set point's P and I from sustep_gains (alpha ~ 0.14, rho ~ alpha/25).
+//
+// Rules for parts not built yet (second review of the plan; signoff/pending):
+//   case 1: a set-point change scales the target's stored periods by the drift seen at the present lock
+//           (integrator and fine word against the stored f_mid) before it chooses the band and fine word;
+//   case 2: on wake the logic reads N first and loads that set point's band and gains (built, STBY below),
+//           then measures f over 4 periods against that set point's prediction and applies the drift by
+//           feed-forward (not built: wake re-aligns the frozen codes).
 module sustep_loop (
     input  logic        ckrd,
     input  logic        rst_n,          // released on CKRD
