@@ -74,3 +74,34 @@ Each failure met while designing, with its cause and its fix. Newest last within
   inverters (the NAND latch had loaded the SA outputs by the held decision: hysteresis).
 - **tdc: flop offset σ 1.37 ps at the first sizing.** Fix: latch and tail at L = 0.26 µm, pair 10/0.5 µm: about
   1.0 ps (5 mV); still above the plan's 1.5 ps at 3σ.
+- **bias: R_copy drawn as one serpentine made its rhigh part about 5 times too large** (the model adds bend
+  squares): vbn sat at 0.94 V in standby. Fix: 30 separate load copies.
+- **bias: the first bandgap aimed at 1.2 V rose 0.55 mV/K.** Fix: R2 from 86 to 55 µm: VBG 1.05 V, flat to ±3 mV
+  from −40 to 125 C.
+- **bias: tails with collectors near VCC return avalanche base current into vbn** (about −2.5 µA each at VCC),
+  which the vbn follower, sinking only its 50 µA, cannot absorb: 80 such tails lifted vbn from 1.21 to 1.4 V.
+  Open: blocks keep fewer than about 15 tails with collectors that high; a follower that also sinks would
+  remove the limit.
+- **retimer: ckrd from one RC (τ ≈ 3 ns) depended on the previous pulse, and rise and fall differed** (2.73 ns
+  CKRD pulses at slow). Fix: two RC sections, the second fed inverted (τ ≈ 1 ns), with a wider inverter between.
+- **retimer bench: the standby entry never fell while CKR was high.** Cause: FREF starts at 2 ns, not 0. Fix:
+  toff at 183.5 ns, so that case is exercised.
+- **retimer bench at fast: "timestep too small" in the bias npns at the wake** at 263.88 ns. Not found; moving
+  STANDBY's edge to 263.0 ns avoided it. Likely the same fault as the whole deck's (Transistor loop, above).
+
+## Logic flow (flow/, benches/flow.py; hand runs)
+
+- **read_slang refused the LOCK flop with two asynchronous clears.** Fix: one clear, reset and STANDBY and
+  the watchdog combined, and the pin also gated by STANDBY (`rtl/sustep_loop.sv`); the SPI frame likewise has one
+  clear, CSN or RESET_N (`rtl/sustep_spi.sv`), which also stops the first frame after power-up from being lost in
+  RTL simulation.
+- **ABC's clock period read as 0** (the platform takes the SDC's first `-period` as a number; it was a Tcl
+  variable), so ABC ran for over 16 minutes. Fix: ABC_CLOCK_PERIOD_IN_PS = 5000.
+- **Synthesis stalled in ABC on the array multipliers.** Fix: `-booth` and ABC_AREA: synthesis in 1 minute.
+- **An RTL VCD annotates only the ports in OpenSTA.** Fix: the VCD's port waveforms are replayed on the netlist
+  in Icarus, with the outputs compared at every event, and OpenSTA reads the gate-level VCD
+  (`benches/lib/logic_power.py`).
+- **Not fixed: the logic is 14,400 cells (plan 5,000) and misses setup by 14.7 ns at slow.** Causes: the gains
+  unit's wide products in one FREF cycle (7,400 cells), and the loop filter's two multipliers in the 5 ns from
+  CKRD's rise to its fall. Next: stage the gains' products over several states; one multiplier (16P + I)·phe
+  with the integrator holding I·phe.
