@@ -171,6 +171,17 @@ def run(tag, f, ncyc, samples=(), standby=False, lv=False, probes=()):
     return {n.lower(): d[:, i] for i, n in enumerate(names)}
 
 
+
+def lv_max(w, t):
+    """Largest voltage between any two terminals of the block's sg13_lv devices (LV) over a run."""
+    worst = 0.0
+    for dev in LV:
+        v = [w[f"v({n})"] if n not in ("0", "vss") else np.zeros_like(t) for n in dev]
+        for i in range(4):
+            for j in range(i + 1, 4):
+                worst = max(worst, float(np.max(np.abs(v[i] - v[j]))))
+    return worst
+
 def edge_time(n, T):
     """Time of the n-th rising ckc crossing (n = 1, 2, ...)."""
     return T0 + T / 4 + (n - 1) * T
@@ -276,12 +287,7 @@ def count_check(tag, f, ncyc):
                 nxt = c1[c1 > cg.min()]
                 if len(nxt):
                     hold.append(nxt.min() - cg.min())
-    lvmax = 0.0
-    for dev in LV:
-        v = [w[f"v({n})"] if n not in ("0", "vss") else np.zeros_like(t) for n in dev]
-        for i in range(4):
-            for j in range(i + 1, 4):
-                lvmax = max(lvmax, float(np.max(np.abs(v[i] - v[j]))))
+    lvmax = lv_max(w, t)
     return dict(w=w, errors=errors, n_int=n_int, n_cap=n_cap, cnt_delay=max(delays) if delays else np.nan,
                 ripple=max(rip) if rip else np.nan, slack=min(slack) if slack else np.nan,
                 hold=min(hold) if hold else np.nan, dreg=dreg, lv=lvmax, T=T)
@@ -335,12 +341,7 @@ def main():
     ts = ws["time"]
     ms = ts > ts[-1] / 2
     p_sb = -(VCC * np.mean(ws["i(vcc)"][ms]) + VDD * np.mean(ws["i(vdd)"][ms]))
-    lv_sb = 0.0
-    for dev in LV:
-        v = [ws[f"v({n})"] if n not in ("0", "vss") else np.zeros_like(ts) for n in dev]
-        for i in range(4):
-            for j in range(i + 1, 4):
-                lv_sb = max(lv_sb, float(np.max(np.abs(v[i] - v[j]))))
+    lv_sb = lv_max(ws, ts)
     sh = max(float(np.max(ws[f"v({n})"])) for n in ("q0_p", "q0_n", "q0b_p", "q0b_n", "q1_p", "q1_n"))
     # fmax over a short list (stages 0..2 dividing)
     fmax = F_TOP if rtop["errors"] == 0 else 0.0
