@@ -23,6 +23,7 @@ import re
 import statistics
 import subprocess
 import sys
+import time
 from pathlib import Path
 from string import Template
 
@@ -76,22 +77,36 @@ def prepare(tag, band, fine):
 
 
 def run_both(names):
-    """The two long runs at once, one ngspice (one thread) each: the bench's two codes are independent."""
+    """The two long runs at once, one ngspice (one thread) each: the bench's two codes are independent. As soon as
+    one fails, the other is stopped: the bench has failed either way."""
     procs = []
     for name in names:
         log = open(WORK / (Path(name).stem + ".log"), "w")
         procs.append((name, log, subprocess.Popen(["ngspice", "-b", name], cwd=WORK, stdout=log, stderr=subprocess.STDOUT)))
     failed = None
+    while failed is None and any(p.poll() is None for _, _, p in procs):
+        time.sleep(1)
+        for name, log, p in procs:
+            rc = p.poll()
+            if rc is None:
+                continue
+            log.flush()
+            body = (WORK / (Path(name).stem + ".log")).read_text()
+            if rc != 0 or re.search(r"^(Error|ERROR)\b|Timestep too small|simulation\(s\) aborted|no simulations run", body, re.M):
+                sys.stdout.write(body[-3000:])
+                failed = f"ngspice failed on {name} (exit {rc})"
+                break
     for name, log, p in procs:
-        rc = p.wait()
+        if p.poll() is None:
+            p.terminate()
+            p.wait()
         log.close()
-        body = (WORK / (Path(name).stem + ".log")).read_text()
-        if rc != 0 or re.search(r"^(Error|ERROR)\b|Timestep too small|simulation\(s\) aborted", body, re.M):
-            sys.stdout.write(body[-3000:])
-            failed = failed or f"ngspice failed on {name} (exit {rc})"
-            for _, _, other in procs:          # the other run is of no use now: stop it
-                if other.poll() is None:
-                    other.terminate()
+    if failed is None:
+        for name, _, p in procs:
+            body = (WORK / (Path(name).stem + ".log")).read_text()
+            if p.returncode != 0 or re.search(r"^(Error|ERROR)\b|Timestep too small|simulation\(s\) aborted|no simulations run", body, re.M):
+                sys.stdout.write(body[-3000:])
+                failed = f"ngspice failed on {name} (exit {p.returncode})"
     if failed:
         raise SystemExit(failed)
 
