@@ -3,21 +3,23 @@
 
 Fixtures, not blocks: an ideal smooth CML clock on ckc (raised cosine, 0.4 V per side below VCC);
 ckr_cml from an ideal analog D flop that samples a window on the rising edge of q0c delayed by 40 ps
-(the retimer's role), so ckr_cml rises about 40 ps after chosen q0c rising edges; vbn from
-benches/lib/bias_ideal.sp; load capacitors on the outputs.
+(the retimer's role), so ckr_cml rises about 40 ps after chosen q0c rising edges and stays high 2 to 3 ns;
+vbn from benches/lib/bias_ideal.sp; load capacitors on the outputs.
 
-Prints: count_errors (internal q[6:1] at the register's sampling instant after every q0 rise, and
-captured cnt 1.5 ns after each ckr_cml rise and just before the next, against the ideal count; 132 ckc
+Prints: count_errors (internal q[6:1] at the register's closing instant after every q0 rise, and
+captured cnt 1.5 ns after each ckr_cml rise and just before its fall, against the ideal count; 132 ckc
 edges at 3.2 GHz and again at the highest rate that must work: 7 GHz at fast, 4.6 GHz at typ and slow;
 the counter starts from 0 by .ic), fmax_ghz (the top rate if it counted, then the highest of 1.15x and
 1.3x the top rate at which stages 0..2 still divide over 20 cycles), q0_delay_ps, q0b_delay_ps (at
 3.2 GHz), ripple_ps (q0 fall to q6 crossing on the full carries 63->64 and 127->128),
-ripple_slack_ps (q6 crossing to the register's internal clock edge), hold_slack_ps (that edge to
-q1's next change), reg_clk_delay_ps, cnt_delay_ps (ckr_cml rise to the last cnt bit crossing VDD/2),
+ripple_slack_ps (q6 crossing to the register latches' closing edge), hold_slack_ps (that edge to the
+next change of k2, the converted q1 that is bit 1's data and stage 2's clock), reg_clk_delay_ps (ckr_cml
+to the latches' clock), cnt_delay_ps (ckr_cml rise to the last cnt bit crossing VDD/2),
 SH levels, power_mw (run, 3.2 GHz, VCC and VDD of the cell), standby_mw (ten low, clocks stopped at
 VCC), lv_max_v (largest voltage between two terminals of any sg13_lv device of the cell, found by
-walking the netlist, over both count runs and standby), cpu_s.
-COUNTER_KEEP=1 keeps the waveform files in $SIGNOFF_DIR for debugging.
+walking the netlist, over both count runs and standby), cpu_s, devices (kit devices of the cell).
+COUNTER_KEEP=1 keeps the waveform files in $SIGNOFF_DIR for debugging; COUNTER_TOP_GHZ=f replaces the top
+rate (to find the highest rate that counts).
 """
 import os
 import re
@@ -25,6 +27,9 @@ import subprocess
 import sys
 
 import numpy as np
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "lib"))
+import devices  # noqa: E402  (benches/lib/devices.py: kit devices of a cell)
 
 ROOT = os.getcwd()
 HEADER = os.environ.get("SIGNOFF_HEADER")
@@ -38,6 +43,8 @@ if not (HEADER and NETLIST and RUN):
 VCC = float(os.environ.get("SIGNOFF_VCC", "2.5"))
 VDD = float(os.environ.get("SIGNOFF_VDD", "1.2"))
 F_TOP = 7.0e9 if CORNER.startswith("fast") else 4.6e9     # highest rate that must count (R4)
+if os.environ.get("COUNTER_TOP_GHZ"):                       # design aid: another top rate
+    F_TOP = float(os.environ["COUNTER_TOP_GHZ"]) * 1e9
 # fmax: a short list above the required rate, 20 cycles each, stages 0..2 checked
 F_LIST = [F_TOP * 1.15, F_TOP * 1.3]
 AMP = 0.2            # ckc: each side swings 0.4 V below VCC
@@ -128,25 +135,38 @@ def run(tag, f, ncyc, samples=(), standby=False, lv=False, probes=()):
               "Cl3 q0_p 0 10f", "Cl4 q0_n 0 10f", "Cl5 q0b_p 0 10f", "Cl6 q0b_n 0 10f",
               "Cl7 q1_p 0 10f", "Cl8 q1_n 0 10f",       # sense-amplifier inputs and wire
               "Cl9 ckv8 0 10f"] + [f"Cc{k} cnt{k} 0 5f" for k in range(1, 7)]
-    # initial count 0: every slave low; stage 0's master high (ckc starts low), the others low
-    ic = []
-    for k in range(7):
-        ic += [f"v(xdut.r{k}p)={{vcc-0.3}}", f"v(xdut.r{k}n)={{vcc}}"]
-        mp, mn = ("{vcc}", "{vcc-0.3}") if k == 0 else ("{vcc-0.3}", "{vcc}")
-        ic += [f"v(xdut.m{k}p)={mp}", f"v(xdut.m{k}n)={mn}"]
+    # initial count 0: CML stages 0 and 1: slaves low, stage 0's master high (ckc starts low), stage 1's
+    # low; CMOS stages 2..6: o(k) = q(k) (p-type, k even) or not q(k) (n-type, k odd) for q = 0;
+    # ckr_cml starts low: the AC-coupled converter's input (ckr_cml_n) above its threshold, ra low, rb high,
+    # rc low; the
+    # latches hold not q(k) = high
+    ic = ["v(q0c_p)={vcc-0.3}", "v(q0c_n)={vcc}", "v(xdut.m0p)={vcc}", "v(xdut.m0n)={vcc-0.3}",
+          "v(xdut.r1p)={vcc-0.3}", "v(xdut.r1n)={vcc}", "v(xdut.m1p)={vcc-0.3}", "v(xdut.m1n)={vcc}"]
+    for k in range(2, 7):
+        if k % 2 == 0:      # p-type, o = q = 0, clock high: y high, x low
+            ic += [f"v(xdut.o{k})=0", f"v(xdut.xf{k}.x)=0", f"v(xdut.xf{k}.y)={{vdd}}"]
+        else:               # n-type, o = not q = 1, clock low: y low, x high
+            ic += [f"v(xdut.o{k})={{vdd}}", f"v(xdut.xf{k}.x)={{vdd}}", f"v(xdut.xf{k}.y)=0"]
+    ic += ["v(ckv8)={vdd}", "v(xdut.o4b)={vdd}", "v(xdut.o6b)={vdd}"]
+    ic += ["v(xdut.k2)={vdd}", "v(xdut.xar.a)={0.65*vdd}", "v(xdut.ra)=0", "v(xdut.rb)={vdd}",
+           "v(xdut.rc)=0"]
+    ic += [f"v(xdut.xl{k}.m)={{vdd}}" for k in range(1, 7)]
     if not standby:
         lines.append(".ic " + " ".join(ic))
     vecs = ["v(ckc_p)", "v(ckc_n)", "v(ckr_p)", "v(ckr_n)", "v(q0_p)", "v(q0_n)", "v(q0b_p)",
             "v(q0b_n)", "v(q1_p)", "v(q1_n)", "v(q0c_p)", "v(q0c_n)", "v(ckv8)"]
     vecs += [f"v(cnt{k})" for k in range(1, 7)]
-    vecs += [f"v(xdut.r{k}p)" for k in range(7)] + [f"v(xdut.r{k}n)" for k in range(7)]
-    vecs += ["v(xdut.gp)", "v(xdut.gn)"]      # the register's own clock (after its delay buffer)
+    vecs += ["v(xdut.r1p)", "v(xdut.r1n)", "v(xdut.k2)"] + [f"v(xdut.o{k})" for k in range(2, 7)]
+    vecs += ["v(xdut.rc)", "v(xdut.xl1.m)"]      # latches' clock (they close as it rises), latch 1's node
     vecs += ["i(vcc)", "i(vdd)"] + list(probes)
     if lv:
         vecs += [f"v({n})" for n in LV_NODES]
     dat = os.path.join(RUN, f"{tag}.dat")
     step = T / 50 if not standby else 50e-12
-    lines += [".option klu",    # KLU: 2.5x faster here; this bench runs no .noise
+    # KLU: 2.5x faster here; this bench runs no .noise.  rshunt: 1 Gohm from every node to ground stands
+    # for leakage, so that the TSPC flops' dynamic nodes (no DC path while their clock is low) have an
+    # operating point in standby; 5 fF x 1 Gohm = 5 us against at most 10 ns of holding.
+    lines += [".option klu rshunt=1e9",
               ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               f"tran {step:.4g} {tstop:.6g} 0 {step:.4g}",
               "wrdata " + dat + " " + " ".join(vecs), ".endc", ".end"]
@@ -182,6 +202,13 @@ def lv_max(w, t):
                 worst = max(worst, float(np.max(np.abs(v[i] - v[j]))))
     return worst
 
+def qstate(w):
+    """q[6:0] as signed levels (positive = 1): CML stages differential; CMOS stages o(k) = q(k) for the
+    p-type flops (k even), not q(k) for the n-type (k odd)."""
+    q = [w["v(q0c_p)"] - w["v(q0c_n)"], w["v(xdut.r1p)"] - w["v(xdut.r1n)"]]
+    return q + [(w[f"v(xdut.o{k})"] - VDD / 2) * (1 if k % 2 == 0 else -1) for k in range(2, 7)]
+
+
 def edge_time(n, T):
     """Time of the n-th rising ckc crossing (n = 1, 2, ...)."""
     return T0 + T / 4 + (n - 1) * T
@@ -203,7 +230,7 @@ def count_check(tag, f, ncyc):
     T = 1.0 / f
     # ckr_cml high on rising ckc edges na..nb (odd, q0 rises there): ~2 ns apart, covering
     # the full carries 127->128 (sample at 129) and 63->64 (sample at 65)
-    gap = max(8, int(np.ceil(2.2e-9 / T)))
+    gap = max(8, int(np.ceil(4.4e-9 / T)))   # ckr_cml high for about half of it (2 to 3 ns)
     gap += gap % 2                                      # even: every start stays odd
     must = [65, 129]                                    # after the full carries 63->64, 127->128
     pick = list(must)
@@ -218,28 +245,37 @@ def count_check(tag, f, ncyc):
     # internal state q[6:1] at the register's sampling instant for every odd edge (q0 rises): the
     # fixture's q0c + 40 ps plus the register's own clock delay (buffer and follower), measured at the
     # ckr_cml pulses
-    qd = [w[f"v(xdut.r{k}p)"] - w[f"v(xdut.r{k}n)"] for k in range(7)]
+    qd = qstate(w)
+    # the register's own data: bit 1 is latch 1's node (k2 = not q1 through the latch's RC), bits 2..6
+    # the CMOS flops
+    qr = list(qd)
+    qr[1] = VDD / 2 - w["v(xdut.xl1.m)"]
+    ckr_lvl = w["v(ckr_p)"] - w["v(ckr_n)"]
     q0c = w["v(q0c_p)"] - w["v(q0c_n)"]
     q0c_up = crossings(t, q0c, +1)
     ckr_up0 = crossings(t, w["v(ckr_p)"] - w["v(ckr_n)"], +1)
-    g_up0 = crossings(t, w["v(xdut.gp)"] - w["v(xdut.gn)"], +1)
+    g_up0 = crossings(t, w["v(xdut.rc)"] - VDD / 2, +1)
     dg = [g_up0[g_up0 > c].min() - c for c in ckr_up0 if (g_up0 > c).any()]
     dreg = float(np.median(dg)) if dg else 0.0
     n_int = 0
     for n in range(3, ncyc, 2):
         te = edge_time(n, T)
+        if at(t, ckr_lvl, te) > 0:
+            continue            # the latches hold a CKR capture: latch 1's node is not the data then
         up = q0c_up[(q0c_up > te) & (q0c_up < te + T)]
         if len(up) != 1:
             errors += 1
             continue
         ts = up[0] + DQ + dreg
-        val = sum((1 << k) for k in range(1, 7) if at(t, qd[k], ts) > 0)
+        val = sum((1 << k) for k in range(1, 7) if at(t, qr[k], ts) > 0)
         if val != (n % 128) & 0x7E:
             errors += 1
         n_int += 1
-    # captured cnt at ckr_cml rising + 1.5 ns, and still held just before the next rising edge
+    # captured cnt at ckr_cml rising + 1.5 ns, and still held just before ckr_cml falls (the latches are
+    # transparent while it is low)
     ckr = w["v(ckr_p)"] - w["v(ckr_n)"]
     ckr_up = crossings(t, ckr, +1)
+    ckr_dn = crossings(t, ckr, -1)
     cnt = [w[f"v(cnt{k})"] for k in range(1, 7)]
     delays = []
     n_cap = 0
@@ -248,7 +284,8 @@ def count_check(tag, f, ncyc):
         if n % 2 == 0:
             n -= 1
         ideal = (n % 128) >> 1
-        t_end = ckr_up[i + 1] if i + 1 < len(ckr_up) else t[-1]
+        dn = ckr_dn[ckr_dn > tr]
+        t_end = dn[0] if len(dn) else t[-1]
         for tq in (tr + 1.5e-9, t_end - 20e-12):
             if tq > t[-1]:
                 continue
@@ -267,9 +304,11 @@ def count_check(tag, f, ncyc):
         delays.append(last - tr)
     # ripple: full carries (q0 falls at edges 64 and 128): q0 fall crossing to q6 crossing; setup
     # slack: q6 crossing to the register's internal clock edge; hold slack: that edge to q1's next change
-    gclk = w["v(xdut.gp)"] - w["v(xdut.gn)"]
+    gclk = w["v(xdut.rc)"] - VDD / 2
     g_up = crossings(t, gclk, +1)
-    c1 = np.concatenate([crossings(t, qd[1], 1), crossings(t, qd[1], -1)])
+    # hold: the register's data for bit 1 (and the clock of stage 2) is k2, q1 converted
+    k2 = w["v(xdut.k2)"] - VDD / 2
+    c1 = np.concatenate([crossings(t, k2, 1), crossings(t, k2, -1)])
     rip, slack, hold = [], [], []
     for n in (64, 128):
         if n >= ncyc:
@@ -301,7 +340,8 @@ def divides(f):
     t = w["time"]
     for n in range(4, ncyc):
         tq = edge_time(n, T) + 0.75 * T
-        val = sum((1 << k) for k in range(3) if at(t, w[f"v(xdut.r{k}p)"] - w[f"v(xdut.r{k}n)"], tq) > 0)
+        q = qstate(w)
+        val = sum((1 << k) for k in range(3) if at(t, q[k], tq) > 0)
         if val != n % 8:
             return False
     return True
@@ -379,6 +419,7 @@ def main():
     out["lv_max_v"] = max(r32["lv"], rtop["lv"], lv_sb)
     out["lv_standby_v"] = lv_sb
     out["cpu_s"] = sum(CPU.values())
+    out["devices"] = devices.count(devices.subckts([NETLIST]), "cml_counter")
     print("# CPU seconds per run: " + ", ".join(f"{k} {v:.0f}" for k, v in CPU.items()))
     bad = []
     for k, v in out.items():

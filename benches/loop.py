@@ -11,9 +11,14 @@ SIGNOFF_NETLIST (every block in cells/) and SIGNOFF_DIR. Steps:
      locked        1 if LOCK is high and |phase error| <= one TDC step over the last 50 reference periods
      lock_ns       STANDBY low to LOCK's last rise
      phe_max       largest |phase error| over the last 50 periods, in TDC steps
-     ckr_runts     CKR pulses, high or low, shorter than 3 ns from STANDBY low to the end (review case 3)
+     ckr_runts     CKR pulses, high or low, shorter than 3 ns from STANDBY low to the end (review case 3), judged
+                   only when CKR made its expected number of edges (two a reference period from 100 ns after the
+                   wake): with fewer the bench fails (review R28)
      power_analog_mw  both supplies over the last 20 periods, locked (the logic's own power is not in it)
      band, c_mid, dc  the set point this bench measured and programmed
+     devices       kit devices of the whole deck (at most 600: review R13)
+     steps_per_cycle  time points a DCO cycle after the wake; cpu_s and cpu_s_per_ns: the whole deck's transient
+The run's length is a count of reference periods after the wake (AFTER_WAKE), never a time-out.
 The row `power` needs the logic's power from OpenSTA on a synthesised netlist, which this bench does not yet
 add, so it prints no `power_mw`; the row `agreement` needs the model's phase-step response: not printed either.
 """
@@ -28,11 +33,16 @@ from string import Template
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches" / "lib"))
+import devices  # noqa: E402
 import spi  # noqa: E402
 import tune  # noqa: E402
 
 FREF = 100e6
 N = 32
+AFTER_WAKE = 95           # reference periods simulated after STANDBY falls: bias_ok (<= 5), load and alignment (about
+                          # 5), settling, LOCK's 32 periods, then the 50 periods the row judges
+GAINS_PERIODS = 54        # reference periods the logic takes to compute a set point's gains (see run_loop)
+CELLS = ["bias", "dco_core", "dco_buf", "cml_counter", "tdc", "retimer", "out_drv"]
 HEADER = os.environ["SIGNOFF_HEADER"]
 NETLIST = os.environ["SIGNOFF_NETLIST"]
 WORK = Path(os.environ["SIGNOFF_DIR"])
@@ -41,7 +51,12 @@ VCC = float(os.environ["SIGNOFF_VCC"])
 
 
 def ngspice(deck_name, text):
-    return tune.run(WORK, deck_name, text)
+    """Run one deck; (log text, CPU seconds of the ngspice process)."""
+    import resource
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    body = tune.run(WORK, deck_name, text)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return body, (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
 
 
 # ---- 2. the whole loop -------------------------------------------------------------------------------------------
@@ -61,22 +76,27 @@ SAVE = (["v(standby)", "v(ckr)", "v(lock)", "v(closed)", "i(vvcc)", "i(vvdd)"]
         + [f"v(phe{k})" for k in range(8)] + [f"v(fine{k})" for k in range(8)] + [f"v(band{k})" for k in range(5)])
 
 
-def run_loop(regs, t_end_after_wake=1.6e-6):
+def run_loop(regs, t_end_after_wake=AFTER_WAKE / FREF):
     writes = regs + [spi.ctrl(run=True, ff_en=True)]
-    # SCLK at 200 MHz: the register port is RTL run at zero delay in d_cosim, so its rate changes nothing but the
+    # SCLK at 1 GHz: the register port is RTL run at zero delay in d_cosim, so its rate changes nothing but the
     # length of the standby part of this run (the port's own timing is the logic bench's and the flow's).
-    spi_lines, t_spi = spi.spi_pwl(writes, 60e-9, 5e-9, VDD)
-    # The FREF domain needs about 45 reference periods for one set point's gains, counted from the last set-point
-    # write; QOFF and CTRL (about 250 ns) follow it.
-    t_wake = math.ceil((t_spi + 250e-9) / 10e-9) * 10e-9 + 3e-9     # in a FREF low half
+    spi_lines, t_spi = spi.spi_pwl(writes, 60e-9, 1e-9, VDD)
+    _, t_setpoint = spi.spi_pwl([w for w in writes if w[0] >= 0x10], 60e-9, 1e-9, VDD)
+    # The FREF domain computes the set point's gains in about 50 reference periods from the last set-point write
+    # (rtl/sustep_gains.sv: a two-flop synchroniser, four periods of hold, two 19-step divisions); QOFF and CTRL do
+    # not restart it. STANDBY falls once the table is ready, in a FREF low half.
+    t_wake = math.ceil(max(t_spi, t_setpoint + GAINS_PERIODS / FREF) / 10e-9) * 10e-9 + 3e-9
     tstop = t_wake + t_end_after_wake
     npins = "\n".join(f"vn{k} n{k} 0 {VDD if (N >> k) & 1 else 0}" for k in range(6))
     text = Template((ROOT / "benches" / "loop" / "loop.sp").read_text()).substitute(
         HEADER=HEADER, NETLIST=NETLIST, ROOT=ROOT, LOGIC_MODEL=logic(), NPINS=npins, SPI="\n".join(spi_lines),
         TWAKE=f"{t_wake:.6g}", TWAKE_E=f"{t_wake + 100e-12:.6g}", TRST="20n", TRST_E="20.1n",
-        TKICK=f"{t_wake + 60e-9:.6g}", SAVE=" ".join(SAVE), TSTEP="20p", TSTOP=f"{tstop:.6g}", TMAX=tune.TMAX)
-    ngspice("loop.sp", text)
-    return t_wake, tstop
+        RSHUNT=tune.RSHUNT,
+        **{f"TKICK{k}{e}": f"{t_wake + tk + dt:.6g}" for k, tk in ((1, 5e-9), (2, 25e-9))
+           for e, dt in (("", 0), ("E", 10e-12), ("F", 60e-12))}, SAVE=" ".join(SAVE), TSTEP="20p", TSTOP=f"{tstop:.6g}", TMAX=tune.TMAX,
+        OPTIONS=tune.OPTIONS)
+    _, cpu = ngspice("loop.sp", text)
+    return t_wake, tstop, cpu
 
 
 def read(path):
@@ -118,6 +138,12 @@ def analyse(t_wake):
     edges = [t[i] for i in range(1, len(rows)) if t[i] > t_wake
              and (rows[i][col["ckr"]] > hi) != (rows[i - 1][col["ckr"]] > hi)]
     runts = sum(1 for a, b in zip(edges, edges[1:]) if b - a < 3e-9)
+    # CKR must make two edges a reference period from 100 ns after the wake (R28): else runts are not judged
+    t_open = t_wake + 100e-9
+    expected = 2 * int((t[-1] - t_open) / 10e-9)
+    made = sum(1 for e in edges if e > t_open)
+    steps = sum(1 for x in t if x > t_wake)
+    cycles = N * FREF * (t[-1] - t_wake)
     # power over the last 20 reference periods
     t0 = t[-1] - 200e-9
     # time-weighted means (the time points are not evenly spaced)
@@ -129,7 +155,8 @@ def analyse(t_wake):
     trace = WORK / "lock_trace.csv"
     trace.write_text("t_ns,phe,lock,fine,band,closed\n" + "".join(
         f"{s[0] * 1e9:.1f},{s[1]},{int(s[2])},{s[3]},{s[4]},{int(s[5])}\n" for s in samples))
-    return dict(locked=locked, lock_ns=lock_ns, phe_max=phe_max, ckr_runts=runts, ckr_edges=len(edges),
+    return dict(locked=locked, lock_ns=lock_ns, phe_max=phe_max, ckr_runts=runts, ckr_edges=made, ckr_expected=expected,
+                steps_per_cycle=steps / cycles,
                 power_analog_mw=(p_cc + p_dd) * 1e3, vcc_mw=p_cc * 1e3, vdd_mw=p_dd * 1e3,
                 fine_end=tail[-1][3], band_end=tail[-1][4])
 
@@ -137,9 +164,10 @@ def analyse(t_wake):
 def main():
     import argparse
     ap = argparse.ArgumentParser(description="SUSTEP whole transistor loop (a sign-off bench)")
-    ap.add_argument("--after-wake", type=float, default=1.6e-6, help="simulated time after STANDBY falls (s)")
+    ap.add_argument("--after-wake", type=int, default=AFTER_WAKE, help="reference periods simulated after STANDBY falls")
     ap.add_argument("--band", type=float, help="skip the DCO measurement: band, f_mid, f64, f192 in Hz", nargs=4)
     a = ap.parse_args()
+    print(f"devices = {sum(devices.count(devices.subckts([NETLIST]), c) for c in CELLS)}")
     if a.band:
         band, f_mid, f64, f192 = int(a.band[0]), *map(float, a.band[1:])
     else:
@@ -156,12 +184,18 @@ def main():
     print(f"kdco_mhz = {(f192 - f64) / 128 / 1e6:.4f}")
     print(f"c_mid = {regs[2][1]}")
     print(f"dc = {regs[3][1]}")
-    t_wake, _ = run_loop(regs, a.after_wake)
+    t_wake, tstop, cpu = run_loop(regs, a.after_wake / FREF)
     r = analyse(t_wake)
-    for name in ("locked", "lock_ns", "phe_max", "ckr_runts", "ckr_edges", "power_analog_mw", "vcc_mw", "vdd_mw",
-                 "fine_end", "band_end"):
+    print(f"cpu_s = {cpu:.0f}")
+    print(f"cpu_s_per_ns = {cpu / (tstop * 1e9):.3f}")
+    for name in ("locked", "lock_ns", "phe_max", "ckr_edges", "ckr_expected", "steps_per_cycle", "power_analog_mw",
+                 "vcc_mw", "vdd_mw", "fine_end", "band_end"):
         v = r[name]
         print(f"{name} = {v:.4g}" if isinstance(v, float) else f"{name} = {v}")
+    if abs(r["ckr_edges"] - r["ckr_expected"]) > 1:
+        raise SystemExit(f"CKR made {r['ckr_edges']} edges from 100 ns after the wake, {r['ckr_expected']} expected: "
+                         "its runts are not judged (review R28)")
+    print(f"ckr_runts = {r['ckr_runts']}")
 
 
 if __name__ == "__main__":

@@ -9,8 +9,8 @@ nearest 3.2 GHz.
 
 The ideal value of each period is the count of rising crossings of p0 - p3 before FREF's edge plus the fraction of
 the DCO period since the last one. Read-out and ideal differ by a constant (the buffers' and the TDC's delays
-and the counter's arbitrary start); a period is an error when its difference from the median difference is a
-DCO cycle or more. QOFF, the sixth in which q0 toggles as the TDC sees it, is measured here from the same run
+and the counter's arbitrary start); a period is an error when its difference from the median difference is half
+a DCO cycle or more (review R28: after the TDC's quantisation a one-cycle slip can read 5/6 of a cycle). QOFF, the sixth in which q0 toggles as the TDC sees it, is measured here from the same run
 (q0_p - q0_n against ph0 - ph3) and given to the read-out as the register would be.
 
 Prints: errors (both codes), errors_fast, errors_3g2, f_fast_ghz, f_3g2_ghz, qoff_fast, qoff_3g2, and the largest
@@ -65,12 +65,12 @@ def prepare(tag, band, fine):
     f = tune.freq(HEADER, NETLIST, WORK, VDD, band, fine)
     period = 1.0 / f
     tper = 10e-9 + period / PERIODS
-    tf0 = 20e-9
+    tf0 = 80e-9          # STANDBY falls at 0.5 ns: the bias settles and bias_ok opens CKR within about 50 ns
     tstop = tf0 + (PERIODS + 1.5) * tper
     text = Template((ROOT / "benches" / "readout" / "readout.sp").read_text()).substitute(
         HEADER=HEADER, NETLIST=NETLIST, CODES="\n".join(tune.codes(band, fine, VDD)), TAG=tag,
         TF0=f"{tf0:.6g}", THIGH=f"{tper / 2 - 100e-12:.6g}", TPER=f"{tper:.9g}", TSTEP="10p",
-        TSTOP=f"{tstop:.6g}", TMAX=tune.TMAX)
+        TSTOP=f"{tstop:.6g}", TMAX=tune.TMAX, OPTIONS=tune.OPTIONS, RSHUNT=tune.RSHUNT)
     name = f"readout_{tag}.sp"
     (WORK / name).write_text(text)
     return name, dict(tag=tag, f=f, tf0=tf0)
@@ -171,7 +171,7 @@ def analyse(facts):
     un = [((d - ref + 64) % 128) - 64 for d in diff]
     med = statistics.median(un)
     dev = [abs(u - med) for u in un]
-    errors = sum(1 for d in dev if d >= 1.0)
+    errors = sum(1 for d in dev if d >= 0.5)
     (WORK / f"readout_{tag}.csv").write_text("ideal,n,k,deviation\n" + "".join(
         f"{x:.4f},{n},{k},{u - med:.4f}\n" for (n, k), x, u in zip(ro, ideal, un)))
     os.remove(WORK / f"readout_{tag}.dat")          # waveforms stay out of the run folder once read

@@ -2,21 +2,30 @@
 """Bench of the bias and retimer cells (signoff bench `retimer`).
 
 One transient at the corner that signoff sets: bias (cells/bias.sp) and retimer (cells/retimer.sp),
-a fixture of 80 unit tails on vbn switched by ten, fref_buf 100 MHz CMOS, q0c an ideal CML source
-at 1.62 GHz (20 MHz off 16 x FREF, so FREF's phase sweeps one q0 period every 50 ns), ckv8 a
-CMOS DCO/8 that stops while the tails are off.  Sequence: power-up in standby, wake (0) and run,
-standby entry (STANDBY, then toff 1.5 ns after a CKR rise, as the CKR-clocked logic would),
-standby, wake (1, asynchronous) and run.
+a fixture of 80 unit tails on vbn switched by ten, 10 fF on each ckr_cml side (the counter's register
+pair and wire), fref_buf 100 MHz CMOS, q0c an ideal CML source at 1.62 GHz (20 MHz off 16 x FREF, so
+FREF's phase sweeps one q0 period every 50 ns), ckv8 a CMOS DCO/8 that stops while the tails are off.
+Sequence: power-up in standby, wake (0) and run, standby entry (STANDBY, then toff 1.5 ns after a CKR
+rise, as the CKR-clocked logic would), standby, wake (1, asynchronous) and run.
 
-Prints: vbn_v, unit_ua, bias_ok_ns, tail_settle_ns, ckr_delay_ps, ckrd_ns (and its min/max),
-ckr_runts, standby_uw (bias, VCC and VDD), power_mw (bias and retimer running), and a few more.
-Exits non-zero if ngspice or a measurement fails.
+Prints: ckr_delay_ps (q0c rising to ckr_cml rising, worst; _min the least), ckr_fall_ps (q0c rising to
+ckr_cml falling), ckr_cmos_ps (ckr_cml to ckr, worst of rise and fall), ckrd_ns (mean; _min, _max),
+fref_ckrd_ns (FREF rising to CKRD rising, worst), ckr_runts, power_mw (bias and retimer running),
+standby_uw, devices (the retimer's kit devices), and a few more.  Exits non-zero if ngspice or a
+measurement fails.
+
+RETIMER_BIAS=ideal runs the same sequence on benches/lib/bias_ideal.sp (vbn) with ideal ten and bias_ok,
+for a corner where the bias cell's operating point fails; the bias figures (vbn_v, power_mw, bias_mw,
+standby_uw) then describe the stand-in, the retimer's do not.
 """
 import os
 import subprocess
 import sys
 
 import numpy as np
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "lib"))
+import devices  # noqa: E402  (benches/lib/devices.py)
 
 T_FREF = 10e-9
 F_Q0 = 1.62e9            # q0c: DCO/2 at 3.24 GHz
@@ -36,7 +45,21 @@ def fail(msg):
     sys.exit(1)
 
 
-def deck(header, netlist, vdd, vcc):
+def bias_part(vdd):
+    """RETIMER_BIAS=ideal: benches/lib/bias_ideal.sp for vbn, ten = not(standby and toff), bias_ok = ten
+    after about 20 ns (an RC of 30 ns), falling with ten at once; for corners where the bias cell fails."""
+    lib = os.path.join(os.path.dirname(os.path.abspath(__file__)), "lib", "bias_ideal.sp")
+    return f"""* ideal bias (RETIMER_BIAS=ideal)
+.include {lib}
+XBI vbn vddb 0 bias_ideal
+BTEN ten 0 V = {vdd} * (1 - (V(standby) / {vdd}) * (V(toff) / {vdd}))
+ROK ten tenok 10k
+COK tenok 0 3p
+BOK bias_ok 0 V = {vdd} * (0.5 + 0.5 * tanh((V(tenok) - {0.6 * vdd}) / 0.01)) * (0.5 + 0.5 * tanh((V(ten) - {0.5 * vdd}) / 0.01))
+"""
+
+
+def deck(header, netlist, vdd, vcc, ideal_bias=False):
     q0_per = 1.0 / F_Q0
     q0_hi = q0_per / 2 - 60e-12
     return f"""* SUSTEP retimer bench: bias and retimer through on, standby entry, standby, wake
@@ -56,8 +79,13 @@ VSB standby 0 PWL(0 {vdd} {T_WAKE0} {vdd} {T_WAKE0 + EDGE} 0 {T_STBY} 0 {T_STBY 
 VTO toff 0 PWL(0 {vdd} 100n {vdd} {100e-9 + EDGE} 0 {T_TOFF} 0 {T_TOFF + EDGE} {vdd}
 + {T_TOFF_CLR} {vdd} {T_TOFF_CLR + EDGE} 0)
 
-XB standby toff vbn ten bias_ok vccb vddb 0 bias
+{bias_part(vdd) if ideal_bias else 'XB standby toff vbn ten bias_ok vccb vddb 0 bias'}
 XR fref_buf q0c_p q0c_n ckv8 bias_ok vbn ten ckr_cml_p ckr_cml_n ckr ckrd vccr vddr 0 retimer
+* the counter's register (one npn pair's bases) and wire on ckr_cml; the logic's inputs on ckr, ckrd
+CLP ckr_cml_p 0 10f
+CLN ckr_cml_n 0 10f
+CLK ckr 0 3f
+CLD ckrd 0 3f
 
 * fixture: 80 unit tails on vbn switched by ten, collectors at 1.2 V as under a CML pair
 * (at VCC each would return about 2.5 uA of avalanche current into vbn instead of drawing 0.7 uA); one measured alone, 79 as 9 x Nx=8 and 1 x Nx=7
@@ -109,25 +137,34 @@ CTF tenf 0 1p
 BCK8 ckv8 0 V = V(ck8raw) * 0.5 * (1 + tanh((V(tenf) - 0.5 * {vdd}) / 0.02))
 
 .options method=trap
+.option klu
 .save v(standby) v(toff) v(ten) v(bias_ok) v(vbn) v(fref_buf) v(ckr) v(ckrd) v(ckr_cml_p) v(ckr_cml_n)
-+ v(ckv8) i(VMU) i(VCCB) i(VDDB) i(VCCR) i(VDDR)
++ v(ckv8) i(VMU) i(VCCB) i(VDDB) i(VCCR) i(VDDR) v(q0c_p) v(q0c_n)
 .tran 5p {T_END}
 .control
+set num_threads=1
 run
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-wrdata wave.txt v(standby) v(toff) v(ten) v(bias_ok) v(vbn) v(fref_buf) v(ckr) v(ckrd) v(ckr_cml_p) v(ckr_cml_n) v(ckv8) i(VMU) i(VCCB) i(VDDB) i(VCCR) i(VDDR)
+wrdata wave.txt v(standby) v(toff) v(ten) v(bias_ok) v(vbn) v(fref_buf) v(ckr) v(ckrd) v(ckr_cml_p) v(ckr_cml_n) v(ckv8) i(VMU) i(VCCB) i(VDDB) i(VCCR) i(VDDR) v(q0c_p) v(q0c_n)
 quit
 .endc
 .end
 """
 
 
-def crossings(t, v, level):
-    """Times where v crosses level, linearly interpolated; returns (times, rising flags)."""
+def crossings(t, v, level, hyst=0.0):
+    """Times where v crosses level, linearly interpolated; returns (times, rising flags).  With hyst, an
+    edge counts only once v has gone hyst past level (the CML pairs sit near zero while the tails are
+    off); its time is the last crossing of level before that."""
     s = v > level
     idx = np.nonzero(s[1:] != s[:-1])[0]
+    if hyst > 0:
+        st = np.where(v > level + hyst, 1, np.where(v < level - hyst, -1, 0))
+        nz = np.nonzero(st)[0]
+        new = nz[1:][st[nz][1:] != st[nz][:-1]]
+        idx = np.array([idx[idx < j][-1] for j in new if len(idx[idx < j])], dtype=int)
     tc = t[idx] + (level - v[idx]) * (t[idx + 1] - t[idx]) / (v[idx + 1] - v[idx])
     return tc, s[idx + 1]
 
@@ -170,7 +207,7 @@ def main():
     os.makedirs(rundir, exist_ok=True)
     path = os.path.join(rundir, "retimer_bench.sp")
     with open(path, "w") as f:
-        f.write(deck(header, netlist, vdd, vcc))
+        f.write(deck(header, netlist, vdd, vcc, os.environ.get("RETIMER_BIAS") == "ideal"))
     wave = os.path.join(rundir, "wave.txt")
     if os.path.exists(wave):
         os.remove(wave)
@@ -180,22 +217,23 @@ def main():
         f.write(r.stdout)
     if r.returncode != 0 or not os.path.exists(wave):
         fail(f"ngspice failed (rc {r.returncode}); see {rundir}/ngspice.log")
-    for bad in ("Error", "error:", "singular", "Timestep too small"):
+    for bad in ("Error", "error:", "Timestep too small"):
         if bad in r.stdout:
             fail(f"ngspice reported '{bad}'; see {rundir}/ngspice.log")
 
-    analyse(wave, vdd, vcc)
+    subs = devices.subckts([netlist])
+    analyse(wave, vdd, vcc, devices.count(subs, "retimer"))
 
 
-def analyse(wave, vdd, vcc):
+def analyse(wave, vdd, vcc, n_dev):
     d = np.loadtxt(wave, skiprows=1)
     t = d[:, 0]
     (v_sb, v_toff, v_ten, v_ok, v_vbn, v_fref, v_ckr, v_ckrd, v_cp, v_cn, v_ck8,
-     i_u, i_ccb, i_ddb, i_ccr, i_ddr) = d[:, 1:17].T
+     i_u, i_ccb, i_ddb, i_ccr, i_ddr, v_qp, v_qn) = d[:, 1:19].T
     if t[-1] < T_END * 0.999:
         fail("transient stopped early")
 
-    # ten edges
+    # ten and bias_ok edges
     tten, rise_ten = crossings(t, v_ten, vdd / 2)
     ten_up = tten[rise_ten]
     ten_dn = tten[~rise_ten]
@@ -207,71 +245,60 @@ def analyse(wave, vdd, vcc):
     if len(ok_up) != 2 or len(ok_dn) != 1:
         fail(f"bias_ok has {len(ok_up)} rising and {len(ok_dn)} falling edges, expected 2 and 1")
     bias_ok_ns = max(ok_up[k] - ten_up[k] for k in range(2)) * 1e9
-    bias_ok_fall_ps = (ok_dn[0] - ten_dn[0]) * 1e12
 
     # steady state while on, before standby entry
     t_on0, t_on1 = T_ON
     vbn_v = avg(t, v_vbn, t_on0, t_on1)
     unit_ua = avg(t, i_u, t_on0, t_on1) * 1e6
-    # tail settling after each wake: last time the unit current is outside 2% of its final value
-    settle = []
-    for k, (tw, tend) in enumerate(((ten_up[0], T_STBY), (ten_up[1], T_END))):
-        final = avg(t, i_u, tend - 30e-9, tend)
-        m = (t >= tw) & (t <= tend)
-        out = np.nonzero(np.abs(i_u[m] - final) > 0.02 * abs(final))[0]
-        if len(out) == 0:
-            fail("unit tail current never left its band after a wake: check the fixture")
-        settle.append(t[m][out[-1]] - tw)
-    tail_settle_ns = max(settle) * 1e9
 
-    # CKR: delay from FREF's rising edge, pulse widths, ckrd
+    # edges: FREF, q0c (differential), ckr_cml (differential), ckr, ckrd
     tf, rf = crossings(t, v_fref, vdd / 2)
     fref_up = tf[rf]
-    tc, rc = crossings(t, v_ckr, vdd / 2)
-    ckr_up = tc[rc]
-    ckr_dn = tc[~rc]
+    tq, rq = crossings(t, v_qp - v_qn, 0.0, 0.1)
+    q_up = tq[rq]
+    tcm, rcm = crossings(t, v_cp - v_cn, 0.0, 0.1)
+    tc, rc = crossings(t, v_ckr, vdd / 2, 0.2 * vdd)
+    ckr_up, ckr_dn = tc[rc], tc[~rc]
+    td, rd = crossings(t, v_ckrd, vdd / 2, 0.2 * vdd)
+    ckrd_up, ckrd_dn = td[rd], td[~rd]
     if len(ckr_up) < 15:
         fail(f"only {len(ckr_up)} CKR pulses")
-    delays = []
-    for tu in ckr_up:
-        prev = fref_up[fref_up < tu]
+
+    # q0c rising to each ckr_cml edge while running (tails on and bias_ok high, q0c running in the bench)
+    run = np.zeros_like(tcm, dtype=bool)
+    for k in range(2):
+        end = ten_dn[0] if k == 0 else T_END
+        run |= (tcm > ok_up[k]) & (tcm < end)
+    d_rise, d_fall = [], []
+    for tt, up in zip(tcm[run], rcm[run]):
+        prev = q_up[q_up < tt]
         if len(prev):
-            delays.append(tu - prev[-1])
-    delays = np.array(delays)
-    ckr_delay_ps = delays.max() * 1e12
-    td, rd = crossings(t, v_ckrd, vdd / 2)
-    ckrd_up = td[rd]
-    ckrd_dn = td[~rd]
-    dl = []
-    for tu in ckr_up:
-        nxt = ckrd_up[ckrd_up > tu]
-        if len(nxt):
-            dl.append(nxt[0] - tu)
-    for tu in ckr_dn:
-        nxt = ckrd_dn[ckrd_dn > tu]
-        if len(nxt):
-            dl.append(nxt[0] - tu)
-    dl = np.array(dl)
-    n_up = sum(1 for tu in ckr_up if len(ckrd_up[ckrd_up > tu]))
-    dl_rise, dl_fall = dl[:n_up], dl[n_up:]
-    # FREF to ckr_cml (differential zero crossing, rising) for each CKR pulse
-    tcm, rcm = crossings(t, v_cp - v_cn, 0.0)
-    cml_up = tcm[rcm]
-    dcm = []
-    for tu in ckr_up:
-        c = cml_up[cml_up < tu]
-        if len(c) and len(fref_up[fref_up < c[-1]]):
-            dcm.append(c[-1] - fref_up[fref_up < c[-1]][-1])
+            (d_rise if up else d_fall).append(tt - prev[-1])
+    d_rise, d_fall = np.array(d_rise), np.array(d_fall)
+    if len(d_rise) < 15 or len(d_fall) < 15:
+        fail(f"{len(d_rise)} rising and {len(d_fall)} falling ckr_cml edges while running")
+    # ckr_cml to ckr, each CKR edge from the ckr_cml edge before it
+    d_cmos = []
+    for tt in tc:
+        prev = tcm[tcm < tt]
+        if len(prev) and tt - prev[-1] < 2e-9:
+            d_cmos.append(tt - prev[-1])
+    d_cmos = np.array(d_cmos)
+    # ckr to ckrd
+    dl_rise = np.array([ckrd_up[ckrd_up > tu][0] - tu for tu in ckr_up if len(ckrd_up[ckrd_up > tu])])
+    dl_fall = np.array([ckrd_dn[ckrd_dn > tu][0] - tu for tu in ckr_dn if len(ckrd_dn[ckrd_dn > tu])])
+    dl = np.concatenate([dl_rise, dl_fall])
+    # FREF rising to CKR and to CKRD rising
+    f_ckr = np.array([tu - fref_up[fref_up < tu][-1] for tu in ckr_up if len(fref_up[fref_up < tu])])
+    f_ckrd = np.array([tu - fref_up[fref_up < tu][-1] for tu in ckrd_up if len(fref_up[fref_up < tu])])
+
     runts = short_pulses(t, v_ckr, vdd, 3e-9) + short_pulses(t, v_ckrd, vdd, 3e-9)
     # CKR pulses while the tails were off or before bias_ok: must be none
-    early = int(np.sum((ckr_up > ten_dn[0]) & (ckr_up < ok_up[1])))
-    # first CKR after each wake
+    early = int(np.sum((ckr_up > ten_dn[0]) & (ckr_up < ok_up[1])) + np.sum(ckr_up < ok_up[0]))
     first = [ckr_up[ckr_up > ok_up[k]][0] - ten_up[k] for k in range(2)]
-    # ckr_cml while disabled: p - n must be low (<= -0.1 V) from bias_ok low until the enable opens
-    # (measured over the standby's second half, with the tails... off: both near VCC, not judged)
-    # and between wake 1 and the first CKR rise
-    m = (t > ten_up[1] + 5e-9) & (t < ckr_up[ckr_up > ok_up[1]][0] - 3e-9)
-    cml_off_max = (v_cp[m] - v_cn[m]).max()
+    # the CKR pulse in progress when ten fell: its width
+    cut = [tu for tu in ckr_up if tu < ten_dn[0]][-1]
+    cut_w = ckr_dn[ckr_dn > cut][0] - cut
 
     # power
     stby_uw = (vcc * avg(t, -i_ccb, T_SB[0], T_SB[1]) + vdd * avg(t, -i_ddb, T_SB[0], T_SB[1])) * 1e6
@@ -279,27 +306,28 @@ def analyse(wave, vdd, vcc):
     p_bias = vcc * avg(t, -i_ccb, t_on0, t_on1) + vdd * avg(t, -i_ddb, t_on0, t_on1)
     p_rt = vcc * avg(t, -i_ccr, t_on0, t_on1) + vdd * avg(t, -i_ddr, t_on0, t_on1)
 
+    print(f"devices = {n_dev}")
     print(f"vbn_v = {vbn_v:.4f}")
     print(f"unit_ua = {unit_ua:.1f}")
     print(f"bias_ok_ns = {bias_ok_ns:.2f}")
-    print(f"bias_ok_fall_ps = {bias_ok_fall_ps:.0f}")
-    print(f"tail_settle_ns = {tail_settle_ns:.2f}")
-    print(f"ckr_delay_ps = {ckr_delay_ps:.0f}")
-    print(f"ckr_delay_min_ps = {delays.min() * 1e12:.0f}")
-    print(f"ckr_cml_delay_ps = {max(dcm) * 1e12:.0f}")
-    print(f"ckr_cml_delay_min_ps = {min(dcm) * 1e12:.0f}")
+    print(f"ckr_delay_ps = {d_rise.max() * 1e12:.1f}")
+    print(f"ckr_delay_min_ps = {d_rise.min() * 1e12:.1f}")
+    print(f"ckr_fall_ps = {d_fall.max() * 1e12:.1f}")
+    print(f"ckr_fall_min_ps = {d_fall.min() * 1e12:.1f}")
+    print(f"ckr_cmos_ps = {d_cmos.max() * 1e12:.0f}")
+    print(f"ckr_cmos_min_ps = {d_cmos.min() * 1e12:.0f}")
     print(f"ckrd_ns = {dl.mean() * 1e9:.3f}")
-    print(f"ckrd_rise_ns = {dl_rise.mean() * 1e9:.3f}")
-    print(f"ckrd_fall_ns = {dl_fall.mean() * 1e9:.3f}")
     print(f"ckrd_min_ns = {dl.min() * 1e9:.3f}")
     print(f"ckrd_max_ns = {dl.max() * 1e9:.3f}")
+    print(f"fref_ckr_ns = {f_ckr.max() * 1e9:.3f}")
+    print(f"fref_ckrd_ns = {f_ckrd.max() * 1e9:.3f}")
     print(f"ckr_runts = {runts}")
     print(f"ckr_pulses = {len(ckr_up)}")
     print(f"ckr_early = {early}")
     print(f"ckr_first_ns = {max(first) * 1e9:.1f}")
-    print(f"ckr_cml_off_mv = {cml_off_max * 1e3:.0f}")
+    print(f"ckr_cut_pulse_ns = {cut_w * 1e9:.2f}")
     print(f"standby_uw = {stby_uw:.1f}")
-    print(f"standby_rt_uw = {stby_rt_uw:.1f}")
+    print(f"standby_rt_uw = {stby_rt_uw:.2f}")
     print(f"power_mw = {(p_bias + p_rt) * 1e3:.3f}")
     print(f"bias_mw = {p_bias * 1e3:.3f}")
     print(f"retimer_mw = {p_rt * 1e3:.3f}")

@@ -3,21 +3,32 @@
 
 Figures (specification, row tdc_*):
   step_err_pct   largest |step - T/6| / (T/6) of the six TDC steps, over fine codes 64, 128, 192
-  offset_ps_max  largest decision offset in time of the nine flops, about the six phase flops' mean
+  offset_ps_max  largest decision offset in time of the nine decisions (three phase flops at both
+                 edges of their pair, three q flops), about the six phase decisions' mean
   power_mw       the tdc cell's VDD power with FREF at 100 MHz
+  devices        the tdc cell's kit devices (benches/lib/devices.py on $SIGNOFF_NETLIST)
+  ph_swing_mv    the least peak-to-peak swing of ph0..ph5 at the tdc's pins, under the real load: with
+                 FREF low (SAs in reset) at fine 64, 128, 192 and with FREF high (decisions held) at 192
 
 Method (architecture.md, "Model, benches and sign-off"):
-  1. Chain deck (one ngspice process): dco_core + dco_buf + tdc, FREF held low. A binary search on the
-     band at fine 128 finds the band whose frequency is nearest 3.2 GHz; then at fine 64, 128 and 192
-     the rising crossing times of d(k) = ph(k) - ph(k+3) at the tdc's pins are measured over several
-     periods. At fine 128 one period of ph0..ph5 is kept as a Fourier series for step 2.
+  1. Chain deck (one ngspice process): bias + dco_core + dco_buf + tdc, FREF held low. A binary search
+     on the band at fine 128 finds the band whose frequency is nearest 3.2 GHz; then at fine 64, 128
+     and 192 the rising crossing times of d(k) = ph(k) - ph(k+3) at the tdc's pins are measured over
+     several periods. At fine 128 one period of ph0..ph5 is kept as a Fourier series for step 2. At
+     the end FREF rises and the swing is measured again with the decisions held.
   2. Offset deck (one ngspice process): the tdc cell driven pair by pair with that waveform, through
-     the buffer's source resistance, all three pairs crossing together at a fixed FREF edge. Each flop's
-     0 -> 1 decision point is found by bisection (a fixed count of transients) on the delay between
-     FREF and its input pair: edge A decides flops 0, 1, 2 and 6, 7, 8 (rising inputs), edge B flops
-     3, 4, 5. The offset of flop k is its input crossing time at the flip less the FREF edge.
-  3. Step edge k = crossing time of d(k) in the chain + offset of flop k; the six steps are the
+     the buffer's source resistance, all three pairs crossing together at a fixed FREF edge. Phase
+     flop k (k = 0, 1, 2) compares ph(k) with ph(k+3) and gives th(k) and th(k+3) = not th(k), so it
+     decides two thermometer edges with one offset: th(k)'s on a rising d(k) (FREF edge A) and th(k+3)'s
+     on a falling d(k), i.e. a rising d(k+3) (edge B). Each of these nine decisions (six thermometer
+     edges, three q flops at edge A) is found by bisection (a fixed count of transients) on the delay
+     between FREF and its input pair. Its offset is its input crossing time at the flip less the FREF
+     edge.
+  3. Step edge k = crossing time of d(k) in the chain + offset of decision k; the six steps are the
      differences of consecutive edges (p(k) lags p(k-1) by T/6), T the measured period.
+
+The tails are biased by the bias cell (cells/bias.sp, STANDBY = TOFF = 0) when it is in $SIGNOFF_NETLIST
+(review R18), else by benches/lib/bias_ideal.sp; the bench prints which ("bias_cell = 1" or 0).
 
 Until cells/dco_core.sp and cells/dco_buf.sp are both in $SIGNOFF_NETLIST, step 1 runs on a FIXTURE:
 ideal six-phase SH sines at 3.2 GHz (0.25 V pp, the level's worst slope, common mode 0.75 V) through
@@ -39,7 +50,7 @@ HEADER = os.environ.get("SIGNOFF_HEADER", "")
 NETLIST = os.environ.get("SIGNOFF_NETLIST", "")
 RUNDIR = os.environ.get("SIGNOFF_DIR", os.path.join(ROOT, "build", "work", "tdc", "run"))
 SEED = os.environ.get("SIGNOFF_SEED", "")
-BIAS = os.path.join(ROOT, "benches", "lib", "bias_ideal.sp")
+BIAS_IDEAL = os.path.join(ROOT, "benches", "lib", "bias_ideal.sp")
 
 F_TARGET = 3.2e9          # the rows' frequency
 FINE_CODES = (64, 128, 192)
@@ -129,12 +140,32 @@ class Spice:
 
 
 def deck_head(title):
-    return "* %s\n.include %s\n.include %s\n" % (title, HEADER, NETLIST)
+    # KLU, as the whole loop deck runs (this bench runs no .noise)
+    return "* %s\n.include %s\n.include %s\n.option klu\n" % (title, HEADER, NETLIST)
+
+
+def netlist_has(cell):
+    text = open(NETLIST).read().lower() if NETLIST and os.path.exists(NETLIST) else ""
+    return (".subckt %s " % cell) in text
 
 
 def have_cells():
-    text = open(NETLIST).read().lower() if NETLIST and os.path.exists(NETLIST) else ""
-    return ".subckt dco_core " in text and ".subckt dco_buf " in text
+    return netlist_has("dco_core") and netlist_has("dco_buf")
+
+
+def bias_text():
+    """The tails' bias: the bias cell running (standby = toff = 0), or the ideal fixture without it."""
+    if netlist_has("bias"):
+        return ("Vsb standby 0 0\nVto toff 0 0\n"
+                "Xbias standby toff vbn ten bias_ok VCC VDD VSS bias\n")
+    return (".include %s\n" % BIAS_IDEAL + "Xbias vbn VDD VSS bias_ideal\nVten ten 0 {vdd}\n")
+
+
+def tdc_devices():
+    sys.dont_write_bytecode = True      # no __pycache__ in the tree
+    sys.path.insert(0, os.path.join(ROOT, "benches", "lib"))
+    import devices
+    return devices.count(devices.subckts([NETLIST]), "tdc")
 
 
 def tdc_instance(fref, ph, q, tag=""):
@@ -212,10 +243,13 @@ def chain_real():
         bits += ("Bf{i} f{i} 0 V = v(fa{i}) + (v(fb{i}) - v(fa{i}))*min(max((time - {t1})/20p, 0), 1)"
                  " + (v(fc{i}) - v(fb{i}))*min(max((time - {t2})/20p, 0), 1)\n"
                  "Vfa{i} fa{i} 0 0\nVfb{i} fb{i} 0 0\nVfc{i} fc{i} 0 0\n").format(i=i, t1=CODE_T[0], t2=CODE_T[1])
-    text = (deck_head("tdc bench: dco_core + dco_buf + tdc at 3.2 GHz, FREF low") +
-            ".include %s\n" % BIAS + SUPPLIES +
-            "Xbias vbn VDD VSS bias_ideal\n"
-            "Vten ten 0 {vdd}\n" + bits +
+    # FREF stays low while the crossings are measured, then rises (125 ps ramp) after the fine-192
+    # window, so the swing is also measured with the six SAs holding their decisions
+    t_end = CODE_T[1] + 0.4e-9 + (N_PER + 1.5) * T * 1.15
+    t_fr = t_end + 0.1e-9
+    t_stop = t_fr + 1.5e-9
+    text = (deck_head("tdc bench: bias + dco_core + dco_buf + tdc at 3.2 GHz, FREF low, then high") +
+            SUPPLIES + bias_text() + bits +
             "Xdco b0 b1 b2 b3 b4 f0 f1 f2 f3 f4 f5 f6 f7 vbn ten p0 p1 p2 p3 p4 p5 VCC VDD VSS dco_core\n"
             "Xbuf p0 p1 p2 p3 p4 p5 vbn ten ph0 ph1 ph2 ph3 ph4 ph5 ckc_p ckc_n ckd_p ckd_n VCC VDD VSS dco_buf\n"
             "* counter and driver inputs: their wiring only (the cells are not in this bench)\n"
@@ -225,7 +259,7 @@ def chain_real():
             "Vq1p q1_p 0 0.8\nVq1n q1_n 0 0.7\n"
             "* start-up kick into the ring\n"
             "Ikick VSS p0 pulse(0 200u 20p 10p 10p 100p 1)\n"
-            "Vfr fref 0 0\n" +
+            "Vfr fsrc 0 pwl(0 0 %g 0 %g {vdd})\nRfr fsrc fref 50\n" % (t_fr, t_fr + FREF_EDGE) +
             tdc_instance("fref", "ph0 ph1 ph2 ph3 ph4 ph5", "q0_p q0_n q0b_p q0b_n q1_p q1_n") +
             ".end\n")
     sp = Spice("chain", text)
@@ -274,7 +308,17 @@ def chain_real():
     set_codes(band, FINE_CODES)
     starts = (2.4e-9, CODE_T[0] + 0.4e-9, CODE_T[1] + 0.4e-9)
     meas = "\n".join(crossing_meas(t, N_PER, "w%d" % n) for n, t in enumerate(starts))
-    r = sp.run("tran 5p %g 0 %g\n%s" % (CODE_T[1] + 0.4e-9 + (N_PER + 1.5) * T * 1.15, TMAX_CHAIN, meas))
+    # swing of each phase over N_PER periods of each window, and over the last 0.95 ns (FREF high:
+    # the SAs decide about 0.3 ns after FREF's ramp begins; their kickback has settled by 0.55 ns)
+    wins = [(t, t + N_PER * T * 1.1) for t in starts] + [(t_fr + 0.55e-9, t_stop)]
+    for n, (ta, tb) in enumerate(wins):
+        meas += "\n" + "\n".join("meas tran sw%d_%d pp v(ph%d) from=%g to=%g" % (n, k, k, ta, tb)
+                                  for k in range(6))
+    r = sp.run("tran 5p %g 0 %g\n%s" % (t_stop, TMAX_CHAIN, meas))
+    swing = np.array([[r["sw%d_%d" % (n, k)] for k in range(6)] for n in range(len(wins))])
+    for n, name in enumerate(("fine64", "fine128", "fine192", "fine192_fref_high")):
+        print("ph_swing_%s_mv = %s" % (name, " ".join("%.1f" % (v * 1e3) for v in swing[n])))
+    print("ph_swing_mv = %.1f" % (swing.min() * 1e3))
     for n, fine in enumerate(FINE_CODES):
         cross = np.array([[r["w%dc%d_%d" % (n, k, i)] for i in range(N_PER)] for k in range(6)])
         per = float(np.mean(np.diff(cross, axis=1)))
@@ -349,7 +393,7 @@ def offsets(wave):
         src += "Bs{k3} s{k3} 0 V = {e}\n".format(k3=k + 3, e=wave_expr(wave, tc, -1))
     for k in range(6):
         src += "Rs{k} s{k} ph{k} {r}\n".format(k=k, r=R_SRC)
-    # q pairs: the same wave, rising at edge A (flops 6, 7, 8)
+    # q pairs: the same wave, rising at edge A (decisions 6, 7, 8: flops 3, 4, 5)
     for i, (pp, nn) in enumerate((("q0_p", "q0_n"), ("q0b_p", "q0b_n"), ("q1_p", "q1_n"))):
         tc = "{tA} + v(tg) + v(dl{j})".format(tA=tA, j=6 + i)
         src += "Bq{i}p sq{i}p 0 V = {e}\nRq{i}p sq{i}p {p} {r}\n".format(i=i, e=wave_expr(wave, tc, 1), p=pp, r=R_SRC)
@@ -358,7 +402,7 @@ def offsets(wave):
     ramp = FREF_EDGE
     src += ("Vfs fsrc 0 pulse(0 {{vdd}} {p} {r} {r} {h} {c})\n"
             "Rfs fsrc fref 50\n").format(p=tP, r=ramp, h=tcy / 2 - ramp, c=tcy)
-    text = (deck_head("tdc bench: decision offsets of the nine flops (bisection on FREF against each pair)") +
+    text = (deck_head("tdc bench: decision offsets of the six flops' nine decisions (bisection on FREF against each pair)") +
             SUPPLIES + src +
             tdc_instance("fref", "ph0 ph1 ph2 ph3 ph4 ph5", "q0_p q0_n q0b_p q0b_n q1_p q1_n") + ".end\n")
     sp = Spice("offsets", text)
@@ -368,32 +412,42 @@ def offsets(wave):
     r = sp.run("tran 5p %g 0 %g\nmeas tran tap when v(fb)=%g rise=2" % (tA + 0.7e-9, TMAX, VDD / 2))
     tap = r["tap"] - tA + 33e-12  # the SA decides about 33 ps after fref_buf's mid-swing (typ)
     # second run, every input a quarter period past its crossing at the decision (decisive): the
-    # energy of one FREF cycle, and the clock-to-output delays at edge B, where flops 0..2 turn to 0
-    # and flops 3..5 to 1 (FREF pin to the output's mid-swing)
+    # energy of one FREF cycle, and the clock-to-output delays (FREF pin to the output's mid-swing).
+    # Every output is 0 while FREF is low, so only a rising output has a delay: th0..th2, q0s, q0bs,
+    # q1s rise at edge A, th3..th5 at edge B
     sp.run("alter vtg dc=%.6e\n" % (tap - T / 4) + "".join("alter vdl%d dc=0\n" % j for j in range(9)))
     cmd = ("tran 5p %g 0 %g\n"
            "meas tran qcyc integ i(VDD) from=%g to=%g\nmeas tran iq avg i(VDD) from=%g to=%g\n"
-           "meas tran tfb when v(fref)=%g rise=3\n"
-           % (t_stop, TMAX, tA, tB, tB - 0.02e-9 - T, tB - 0.02e-9, VDD / 2))
-    for k in range(6):
-        cmd += "meas tran tq%d when v(th%d)=%g %s=1 from=%g\n" % (k, k, VDD / 2, "fall" if k < 3 else "rise", tB)
+           "meas tran tfa when v(fref)=%g rise=2\nmeas tran tfb when v(fref)=%g rise=3\n"
+           % (t_stop, TMAX, tA, tB, tB - 0.02e-9 - T, tB - 0.02e-9, VDD / 2, VDD / 2))
+    outs = ("th0", "th1", "th2", "th3", "th4", "th5", "q0s", "q0bs", "q1s")
+    for j, o in enumerate(outs):
+        cmd += "meas tran tq%d when v(%s)=%g rise=1 from=%g\n" % (j, o, VDD / 2, tB if 3 <= j < 6 else tA)
     r = sp.run(cmd)
     energy = (-r["qcyc"] * VDD, -r["iq"])
-    tq = max(r["tq%d" % k] - r["tfb"] for k in range(6))
+    tq = max(r["tq%d" % j] - (r["tfb"] if 3 <= j < 6 else r["tfa"]) for j in range(9))
     print("clk_to_q_ps = %.1f" % (tq * 1e12))
     sp.run("alter vtg dc=%.6e" % tap)
     # the SAs are read 0.2 ns after their decision (FREF is high for 0.8 ns, fref_buf longer)
     t_readA = tA + tap + 0.2e-9
-    # per flop: which edge decides it, the output node, the crossing signal
+    # the nine decisions: which edge decides each, the SA nodes whose difference is > 0 when the
+    # output is 1, and the crossing signal. th(k), k < 3: flop k at edge A (outn falls: th(k) = 1);
+    # th(k), k >= 3: flop k-3 at edge B (outp falls: th(k) = 1); q0s, q0bs, q1s: flops 3, 4, 5 at A
     flops = []
     for k in range(9):
         if k < 3:
-            flops.append(dict(out="th%d" % k, t_read=t_readA, pair=(k, k + 3), edge=tA))
+            sa = "xt.xf%d." % k
+            flops.append(dict(out="th%d" % k, t_read=t_readA, pair=(k, k + 3), edge=tA,
+                              one=(sa + "outp", sa + "outn")))
         elif k < 6:
-            flops.append(dict(out="th%d" % k, t_read=tB + tap + 0.2e-9, pair=(k, k - 3), edge=tB))
+            sa = "xt.xf%d." % (k - 3)
+            flops.append(dict(out="th%d" % k, t_read=tB + tap + 0.2e-9, pair=(k, k - 3), edge=tB,
+                              one=(sa + "outn", sa + "outp")))
         else:
+            sa = "xt.xf%d." % (k - 3)
             pp, nn = [("q0_p", "q0_n"), ("q0b_p", "q0b_n"), ("q1_p", "q1_n")][k - 6]
-            flops.append(dict(out=["q0s", "q0bs", "q1s"][k - 6], t_read=t_readA, pn=(pp, nn), edge=tA))
+            flops.append(dict(out=["q0s", "q0bs", "q1s"][k - 6], t_read=t_readA, pn=(pp, nn), edge=tA,
+                              one=(sa + "outp", sa + "outn")))
     # bracket about the aperture guess: +-0.95 T/4 (at T/4 the input peaks; at slow the SA decides
     # about 20 ps later than the guess, which is typ's); a flip found at the bracket's edge fails
     lo = np.full(9, -BRACKET)   # input crossed before the decision: output 1
@@ -403,10 +457,10 @@ def offsets(wave):
         cmd = "".join("alter vdl%d dc=%.6e\n" % (j, mid[j]) for j in range(9))
         cmd += "tran 5p %g 0 %g\n" % (tB + tap + 0.21e-9, TMAX)
         for j, fl in enumerate(flops):
-            # the SA's own decision, outp - outn (> 0: outn fell, q = 1), read before FREF falls: a
-            # nearly metastable SA already leans the way it will resolve
-            cmd += "meas tran op%d find v(xt.xf%d.outp) at=%.6e\n" % (j, j, fl["t_read"])
-            cmd += "meas tran on%d find v(xt.xf%d.outn) at=%.6e\n" % (j, j, fl["t_read"])
+            # the SA's own decision (> 0: the output is 1), read before FREF falls: a nearly
+            # metastable SA already leans the way it will resolve
+            cmd += "meas tran op%d find v(%s) at=%.6e\n" % (j, fl["one"][0], fl["t_read"])
+            cmd += "meas tran on%d find v(%s) at=%.6e\n" % (j, fl["one"][1], fl["t_read"])
         r = sp.run(cmd)
         for j in range(9):
             if r["op%d" % j] > r["on%d" % j]:
@@ -442,6 +496,8 @@ def main():
     os.makedirs(RUNDIR, exist_ok=True)
     real = have_cells()
     print("fixture = %d" % (0 if real else 1))
+    print("bias_cell = %d" % (1 if real and netlist_has("bias") else 0))
+    print("devices = %d" % tdc_devices())
     if real:
         chains, wave, band = chain_real()
     else:

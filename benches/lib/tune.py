@@ -1,16 +1,26 @@
 """The DCO's frequency at a code, as the loop sees it: dco_core with dco_buf and the bias cell, one short
-transient a code at the corner of $SIGNOFF_HEADER. Shared by the benches loop and readout."""
+transient a code at the corner of $SIGNOFF_HEADER, at the loop deck's own settings (trap, KLU, default trtol,
+the same largest step), so the gain the loop is set from is the one it simulates (review R13). Shared by the
+benches loop and readout."""
 import re
 import subprocess
 import sys
 from pathlib import Path
 
-# The ring as the loop has it: bias (tails on), dco_core at one code and dco_buf.
+# The ring as the loop has it: bias, dco_core at one code and dco_buf. {standby} is the STANDBY source: 0 (tails on
+# at the operating point) for the ring alone; a fall early in the transient where latches share the deck, which have
+# no single operating point with the tails on (known-here.md).
+OPTIONS = "option klu vntol=1e-5 abstol=1e-10"   # trap from the header, default trtol: the loop deck's settings
+# 1 Gohm from every node to ground: the nodes that float while the tails are off (follower outputs, switched
+# CMOS grounds) get a DC value, and the standby operating point converges (without it, Newton went to NaN there
+# and 1e44 V on dco_buf's follower outputs). At most 2.6 nA a node: 4 mV on a 3 fF dynamic node over 10 ns.
+RSHUNT = ".options rshunt=1e9"
 RING = """.include "{header}"
 .include "{netlist}"
+""" + RSHUNT + """
 vvdd VDD 0 {{vdd}}
 vvcc VCC 0 {{vcc}}
-vsb standby 0 0
+vsb standby 0 {standby}
 vto toff 0 0
 xbias standby toff vbn ten bias_ok VCC VDD 0 bias
 {codes}
@@ -23,8 +33,7 @@ DECK = """* dco_core with its buffer and bias: frequency at one code
 ikick 0 p0 pulse(0 100u 0.3n 10p 10p 50p 1)
 .control
 set num_threads=1
-* KLU, a 10 uV / 0.1 nA floor and trtol=1: the step follows the signals (about 50 a DCO cycle, long ones in standby)
-option klu vntol=1e-5 abstol=1e-10 trtol=1
+{options}
 tran 2p 11n 0 {tmax}
 let d = v(p0)-v(p3)
 meas tran ta when d=0 rise=6
@@ -54,12 +63,15 @@ def codes(band, fine, vdd, b="b", f="f"):
     return lines + [f"v{f}{k} {f}{k} 0 {vdd if (fine >> k) & 1 else 0}" for k in range(8)]
 
 
-TMAX = "100p"  # with trtol=1 the truncation error sets the step (about 50 a DCO cycle); the loop deck uses the same, so
-               # the frequency measured here is the one the loop simulates
+TMAX = "10p"   # the largest step. At longer steps the kit's npn13G2 (VBIC) fails to converge ("timestep too small",
+               # the step cut to 1e-22 s) in CML latches and followers as they switch, whatever the truncation error
+               # allows: measured here on the first counter (fails at 20 ps and above, runs at 12 ps and below) and
+               # reported for switched HBTs as IHP-Open-PDK issue 765. The loop deck uses the same, so the frequency
+               # measured here is the one the loop simulates.
 
 
 def freq(header, netlist, work, vdd, band, fine, tmax=TMAX):
-    log = run(work, "tune.sp", DECK.format(header=header, netlist=netlist, tmax=tmax,
+    log = run(work, "tune.sp", DECK.format(header=header, netlist=netlist, tmax=tmax, options=OPTIONS, standby="0",
                                             codes="\n".join(codes(band, fine, vdd))))
     found = re.findall(r"^fghz\s*=\s*(\S+)", log, re.M)
     if not found:
@@ -90,20 +102,21 @@ def set_point(header, netlist, work, vdd, target):
     return band, seen[band], f(band, 64), f(band, 192)
 
 
-QOFF_DECK = """* dco_core, dco_buf and cml_counter: where q0 toggles, as the TDC sees it
+QOFF_T0 = 60e-9   # STANDBY falls at 0.5 ns; the bias settles within 50 ns: q0 is judged after this
+QOFF_DECK = """* dco_core, dco_buf and cml_counter: where q0 toggles, as the TDC sees it; the tails wake in the transient
 """ + RING + """* the count register's clock held idle (ckr_cml low)
 vrp ckr_cml_p 0 {{vcc - 0.4}}
 vrn ckr_cml_n 0 {{vcc}}
 xcnt ckc_p ckc_n ckr_cml_p ckr_cml_n vbn ten q0c_p q0c_n q0_p q0_n q0b_p q0b_n q1_p q1_n
 + cnt1 cnt2 cnt3 cnt4 cnt5 cnt6 ckv8 VCC VDD 0 cml_counter
-ikick 0 p0 pulse(0 100u 0.3n 10p 10p 50p 1)
+ikick 0 p0 pulse(0 100u 5n 10p 10p 50p 1)
 * the TDC's sense amplifiers load q0 as in the loop (about 10 fF a side with wiring)
 cq0p q0_p 0 10f
 cq0n q0_n 0 10f
 .control
 set num_threads=1
-option klu vntol=1e-5 abstol=1e-10 trtol=1
-tran 2p 12n 0 {tmax}
+{options}
+tran 2p {tstop} 0 {tmax}
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
@@ -124,8 +137,9 @@ def crossings(t, v, rising=True):
 def qoff(header, netlist, work, vdd, band, fine, tmax=TMAX):
     """The sixth of the DCO period, counted from the rise of ph0 - ph3 at the TDC's inputs, in which q0 toggles
     as the TDC sees it: the value of the QOFF register (docs/blocks.md) for this corner and code."""
-    run(work, "qoff.sp", QOFF_DECK.format(header=header, netlist=netlist, tmax=tmax,
-                                          codes="\n".join(codes(band, fine, vdd))))
+    standby = f"pwl(0 {vdd} 0.5n {vdd} 0.6n 0)"
+    run(work, "qoff.sp", QOFF_DECK.format(header=header, netlist=netlist, tmax=tmax, options=OPTIONS, standby=standby,
+                                          tstop=f"{QOFF_T0 + 12e-9:.6g}", codes="\n".join(codes(band, fine, vdd))))
     with open(Path(work) / "qoff.dat") as f:
         names = [re.sub(r"^v\((.*)\)$", r"\1", n) for n in f.readline().split()]   # v(x) -> x
         rows = [list(map(float, line.split())) for line in f if len(line.split()) == len(names)]
@@ -135,7 +149,7 @@ def qoff(header, netlist, work, vdd, band, fine, tmax=TMAX):
     q0 = [r[col["q0_p"]] - r[col["q0_n"]] for r in rows]
     ph_up = crossings(t, ph)
     q_edges = sorted(crossings(t, q0) + crossings(t, q0, rising=False))
-    q_edges = [x for x in q_edges if x > 5e-9]                  # past the start-up
+    q_edges = [x for x in q_edges if x > QOFF_T0]               # past the wake
     if len(ph_up) < 10 or len(q_edges) < 4:
         raise SystemExit(f"qoff: the ring or the counter did not run (ph0-ph3 rises {len(ph_up)}, q0 edges {len(q_edges)})")
     period = (ph_up[-1] - ph_up[-9]) / 8

@@ -1,18 +1,22 @@
 * SUSTEP whole transistor loop at one corner (deck template: benches/loop.py fills in the placeholders).
 * Every analog block as transistors (cells/), the logic from rtl/ by d_cosim (model/ctrl_cosim.sp).
-* Sequence: STANDBY high and RESET_N low at power-up (the logic's toff resets to 1, so every tail is off);
-* RESET_N high; SPI writes of set point 0 (N = 32: band, C_mid, dC as this bench measured them) and CTRL.RUN
-* with the ring off; the FREF domain computes the set point's gains; STANDBY low; the tails come up, bias_ok,
-* the retimer opens CKR, the logic loads the set point, applies the feed-forward and closes the loop.
+* Sequence: supplies up, STANDBY high and RESET_N low at the operating point (the logic's toff resets to 1, so
+* every tail is off: a deck full of latches has no single operating point with its tails on, known-here.md);
+* RESET_N high; SPI writes of set point 0 (N = 32: band, C_mid, dC as this bench measured them), QOFF and
+* CTRL.RUN with the ring off; the FREF domain computes the set point's gains; STANDBY low; the tails come up,
+* bias_ok, the retimer opens CKR, the logic loads the set point, applies the feed-forward and closes the loop.
+* The power-up from a supply ramp is the bias bench's (startup_ok).
 .include "$HEADER"
 .include "$NETLIST"
 .include "$ROOT/model/ctrl_cosim.sp"
 $LOGIC_MODEL
 
+$RSHUNT
 vvdd VDD 0 {vdd}
 vvcc VCC 0 {vcc}
 
-* reference: 0/VDD, 100 ps edges, 50 ohm source into the TDC's FREF buffer
+* reference: 0/VDD, 100 ps edges, 50 ohm source into the TDC's FREF buffer (rising edges at 2 ns + k 10 ns,
+* the grid benches/loop.py samples on)
 vfref frefs 0 pulse(0 {vdd} 2n 100p 100p 4.9n 10n)
 rfref frefs fref 50
 
@@ -23,8 +27,14 @@ vrstn reset_n 0 pwl(0 {vdd} 1n {vdd} 1.1n 0 $TRST 0 $TRST_E {vdd})
 $NPINS
 $SPI
 
+* The deck starts where the pin table's power-up leaves the chip (VDD first with RESET_N low, which resets the
+* logic's toff to 1, then VCC): d_cosim's outputs read 0 until the logic first runs, so the bias takes toff
+* through an OR with a 5 ns pulse that stands for that reset at the operating point (RESET_N falls at 1 ns).
+vpor por 0 pwl(0 {vdd} 5n {vdd} 5.1n 0)
+btoff toff_b 0 V = max(v(toff), v(por))
+
 * The blocks
-xbias standby toff vbn ten bias_ok VCC VDD 0 bias
+xbias standby toff_b vbn ten bias_ok VCC VDD 0 bias
 xdco band0 band1 band2 band3 band4 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 vbn ten
 + p0 p1 p2 p3 p4 p5 VCC VDD 0 dco_core
 xbuf p0 p1 p2 p3 p4 p5 vbn ten ph0 ph1 ph2 ph3 ph4 ph5 ckc_p ckc_n ckd_p ckd_n VCC VDD 0 dco_buf
@@ -44,16 +54,19 @@ xlogic fref_buf ckr ckrd ckv8 th0 th1 th2 th3 th4 th5 q0s q0bs q1s cnt1 cnt2 cnt
 + band0 band1 band2 band3 band4 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 toff lock lol miso
 + phe0 phe1 phe2 phe3 phe4 phe5 phe6 phe7 closed VDD 0 ctrl_cosim vdd={vdd}
 
-* Transient analysis has no noise, and a ring of identical stages can sit at its balanced point: a 50 ps,
-* 100 uA pulse into p0 once the tails are up stands in for the noise that starts a real ring.
-ikick 0 p0 pulse(0 100u $TKICK 10p 10p 50p 1)
+* Transient analysis has no noise, and a ring of identical stages can sit at its balanced point: two 50 ps,
+* 100 uA pulses into p0 while the tails come up (5 and 25 ns after the wake) stand in for the noise that starts
+* a real ring.
+ikick 0 p0 pwl(0 0 $TKICK1 0 $TKICK1E 100u $TKICK1F 0 $TKICK2 0 $TKICK2E 100u $TKICK2F 0)
 
 .control
 set num_threads=1
-* KLU, a 10 uV / 0.1 nA floor and trtol=1: the step follows the signals (about 50 a DCO cycle, long ones in standby)
-option klu vntol=1e-5 abstol=1e-10 trtol=1
+* trap (from the header) and KLU at the default trtol, a 10 uV / 0.1 nA floor: the truncation error sets the step
+* while the ring runs (about 24 a DCO cycle), TMAX while it is off (review R13)
+$OPTIONS
 save $SAVE
 tran $TSTEP $TSTOP 0 $TMAX
+rusage totcputime
 set wr_singlescale
 set wr_vecnames
 option numdgt=8

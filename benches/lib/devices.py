@@ -1,0 +1,67 @@
+#!/usr/bin/env python3
+"""Kit devices of a cell, counted through its subcircuits: each instance of an npn13G2, a MOSFET of the kit, an
+rsil, rhigh or rppd resistor or a cap_cmim counts once (an m= or Nx= instance is one device to evaluate).
+
+    python3 benches/lib/devices.py cells/*.sp              every cell of the files, and their sum
+    python3 benches/lib/devices.py NETLIST CELL [CELL ...]  the named cells (the loop bench's count)
+"""
+import sys
+
+KIT = {"npn13g2", "rsil", "rhigh", "rppd", "cap_cmim", "sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos",
+       "sg13_hv_pmos"}
+
+
+def subckts(paths):
+    """{subcircuit: [model or subcircuit name of each X instance]} of the SPICE files."""
+    subs, cur = {}, None
+    for path in paths:
+        lines = []
+        for line in open(path).read().splitlines():
+            if line.startswith("+") and lines:
+                lines[-1] += " " + line[1:]
+            else:
+                lines.append(line)
+        for line in lines:
+            toks = line.split(";")[0].split("$")[0].split()
+            if not toks or toks[0].startswith("*"):
+                continue
+            key = toks[0].lower()
+            if key == ".subckt":
+                cur = toks[1].lower()
+                subs[cur] = []
+            elif key == ".ends":
+                cur = None
+            elif cur is not None and key[0] == "x":
+                names = [t for t in toks[1:] if "=" not in t]
+                subs[cur].append(names[-1].lower())
+    return subs
+
+
+def count(subs, name):
+    n = 0
+    for model in subs[name.lower()]:
+        if model in KIT:
+            n += 1
+        elif model in subs:
+            n += count(subs, model)
+        else:
+            raise SystemExit(f"devices: {name} uses {model}, which is neither a kit device nor a subcircuit here")
+    return n
+
+
+def main(argv):
+    files = [a for a in argv if a.endswith((".sp", ".spice", ".cir", ".lib"))]
+    cells = [a for a in argv if a not in files]
+    subs = subckts(files)
+    if not cells:
+        cells = [c for c in subs if not any(c in v for v in subs.values())]   # top-level cells
+    total = 0
+    for c in cells:
+        n = count(subs, c)
+        total += n
+        print(f"{c} = {n}")
+    print(f"total = {total}")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

@@ -94,6 +94,11 @@ with XSPICE and d_cosim, Icarus Verilog 13, OpenVAF, Verilator, Yosys, OpenSTA, 
 | VDD | supply | | 1.2 V ± 5 %, CMOS |
 | VSS | supply | | ground |
 
+Power-up sequence (review R20; `cells/bias.sp`): VDD first, with STANDBY high and RESET_N low (the logic resets
+with toff = 1, so every 2.5 V tail stays off); then VCC ramped from 0 over at least 1 µs (the bandgap starts from
+its leak while VCC rises, and bias_ok stays low until the bandgap and VCC are up); RESET_N high; registers over
+SPI; then STANDBY low. The `bias` bench runs this ramp (`startup_ok`); the `loop` bench starts where it ends.
+
 ## Repository
 
 | folder | what |

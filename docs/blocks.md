@@ -34,10 +34,10 @@ same `vbn` from an ideal 0.5 mA.
 |---|---|---|
 | dco_core | b0 b1 b2 b3 b4 f0 f1 f2 f3 f4 f5 f6 f7 vbn ten p0 p1 p2 p3 p4 p5 | band b[4:0], fine f[7:0]: CMOS; frequency rises with either code. p0..p5: CML ring nodes, p(k) lags p(k−1) by T/6, p(k+3) is the complement of p(k) |
 | dco_buf | p0 p1 p2 p3 p4 p5 vbn ten ph0 ph1 ph2 ph3 ph4 ph5 ckc_p ckc_n ckd_p ckd_n | ph0..ph5: SH copies of p0..p5, biased also in standby (R2); ckc: CML copy of p0 for the counter; ckd: CML copy of p0 for the output driver |
-| cml_counter | ckc_p ckc_n ckr_cml_p ckr_cml_n vbn ten q0c_p q0c_n q0_p q0_n q0b_p q0b_n q1_p q1_n cnt1 cnt2 cnt3 cnt4 cnt5 cnt6 ckv8 | q0 toggles on each rising edge of ckc; q0b is q0's master latch (toggles on each falling edge of ckc); q(k+1) toggles when q(k) falls, so q[6:0] counts rising DCO edges mod 128. q0c: CML copy of q0 (retimer clock). q0, q0b, q1: SH. cnt[6:1]: CMOS, q[6:1] sampled on the rising edge of ckr_cml. ckv8: CMOS copy of q2 (DCO/8) |
-| tdc | fref ph0 ph1 ph2 ph3 ph4 ph5 q0_p q0_n q0b_p q0b_n q1_p q1_n fref_buf th0 th1 th2 th3 th4 th5 q0s q0bs q1s | on FREF's rising edge: th(k) = ph(k) > ph(k+3 mod 6), q0s = q0_p > q0_n, likewise q0bs, q1s; outputs CMOS, valid 1 ns after FREF rises and held to the next rising edge. fref_buf: CMOS buffered FREF for the retimer |
-| retimer | fref_buf q0c_p q0c_n ckv8 bias_ok vbn ten ckr_cml_p ckr_cml_n ckr ckrd | CML flop samples FREF on q0c's rising edge: ckr_cml (CML), ckr (CMOS), ckrd = ckr + 2 ns. All three held low until bias_ok is high and q0 runs (ckv8 seen toggling), and they open or close only while fref_buf is low (review case 3) |
-| bias | standby toff vbn ten bias_ok | ten = not(standby and toff), CMOS; vbn: tail bias; bias_ok high once the tails have settled (≤ 50 ns after ten rises), low at once when ten falls |
+| cml_counter | ckc_p ckc_n ckr_cml_p ckr_cml_n vbn ten q0c_p q0c_n q0_p q0_n q0b_p q0b_n q1_p q1_n cnt1 cnt2 cnt3 cnt4 cnt5 cnt6 ckv8 | q0 toggles on each rising edge of ckc; q0b is q0's master latch (toggles on each falling edge of ckc); q(k+1) toggles when q(k) falls, so q[6:0] counts rising DCO edges mod 128. Stages 0 and 1 CML, 2 to 6 CMOS. q0c: stage 0's slave outputs themselves (CML, unbuffered: the retimer's flop clock). q0, q0b, q1: SH. cnt[6:1]: CMOS, six latches transparent while ckr_cml is low, holding q[6:1] as it was at ckr_cml's rise until ckr_cml falls (the logic captures them on CKRD, while CKR is high). ckv8: CMOS, q2 inverted (DCO/8) |
+| tdc | fref ph0 ph1 ph2 ph3 ph4 ph5 q0_p q0_n q0b_p q0b_n q1_p q1_n fref_buf th0 th1 th2 th3 th4 th5 q0s q0bs q1s | on FREF's rising edge: th(k) = ph(k) > ph(k+3 mod 6) for k = 0, 1, 2 by three sense-amplifier flops, each giving th(k) and th(k+3) = not th(k) from its two outputs; q0s = q0_p > q0_n, likewise q0bs, q1s. Outputs CMOS, valid from at most 1 ns after FREF rises until FREF falls (the sense amplifiers hold while FREF is high; no hold latch); all read 0 while FREF is low. fref_buf: CMOS buffered FREF for the retimer |
+| retimer | fref_buf q0c_p q0c_n ckv8 bias_ok vbn ten ckr_cml_p ckr_cml_n ckr ckrd | CML flop samples FREF on q0c's rising edge: ckr_cml (CML) rises 40 to 95 ps after q0c (bench), ckr (CMOS) 0.2 to 0.5 ns after ckr_cml, ckrd = ckr delayed 0.8 to 1.4 ns (so CKRD rises while FREF is still high, when the TDC's outputs are valid). The flop's D is FREF and en, en being bias_ok through a latch open only while fref_buf is low: all three are low until bias_ok is high and open or close only while FREF is low (review case 3). ckv8 is not used |
+| bias | standby toff vbn ten bias_ok | ten = not(standby and toff), CMOS; vbn: tail bias, kept up in standby, sourced and sunk; bias_ok high once the tails have settled (≤ 50 ns after ten rises), low at once when ten falls, and held low while the bandgap is not up or VCC is low |
 | out_drv | ckd_p ckd_n vbn ten clk_p clk_n | CML stage and emitter followers into 150 fF per side |
 
 Pins of SUSTEP: FREF, N[5:0], STANDBY, RESET_N, SCLK, CSN, MOSI, MISO, CLK_P, CLK_N, LOCK, LOL, VCC, VDD, VSS.

@@ -88,6 +88,34 @@ Each failure met while designing, with its cause and its fix. Newest last within
   toff at 183.5 ns, so that case is exercised.
 - **retimer bench at fast: "timestep too small" in the bias npns at the wake** at 263.88 ns. Not found; moving
   STANDBY's edge to 263.0 ns avoided it. Likely the same fault as the whole deck's (Transistor loop, above).
+- **bias (second cut): bias_ok was high from power-up when STANDBY was low.** Cause: the RC node started at 0 V
+  and only ten going low charged it. Fix: an hv PMOS on vbn holds it at VDD while vbn is down.
+- **bias: the retimer deck's operating point failed** (gmin and source stepping, "trouble with xb.xq1", as in R13)
+  once a MOS gate sat on the bandgap's base node. Cause: found by variants only, not explained. Fix: the
+  bandgap check reads the R_copy tap and vbn, never vbg.
+- **bias: a start-up PMOS gated by the reference node stalled the bandgap at fast** (vbg crept 0.48 → 0.61 V over
+  0.6 µs): that node rose with the first mirror current and shut the start-up off early. Fix: an rhigh leak
+  (0.6 µA, R2 trimmed for it) and 0.25 pF compensation instead of 0.5 pF.
+- **bias: the follower's base current comes out of the reference current:** with 20 µA and every tail drawing
+  base current at slow, the unit fell 8%. Fix: a 40 µA reference (scale 12.5): 5% left (README, Known issues).
+- **bias: the hand-sized PTAT correction gave +12% unit current from −40 to 125 C** (the unit's Vbe at 0.5 mA has
+  emitter-resistance and high-injection terms the log law misses). Fix: sized in simulation, about half.
+- **bias: with 0.5 pF on the reference collector the unit took 31 ns to settle to 2%.** Fix: 0.1 pF: 8 ns (typ).
+- **bias: the NAND's stack node was pulled to −0.12 V by a gate edge: 1.38 V across an sg13_lv device at fast.**
+  Fix: toff on the top device and 37 fF on the stack node (bench: lv_max_v 1.289 V at fast).
+- **retimer (second cut): input switches above a shared R_E had 0.6 V of gate drive at slow** (D swing 50 mV).
+  Fix: each input tail has its own R_E, switched at VSS.
+- **retimer: hv source followers into the CML-to-CMOS converter left its pair without drive at slow.** Fix: npn
+  followers. A PMOS load on the pair could not pull below its source node (CKR never rose at slow): fix, a PMOS
+  mirror against a sink, then an inverter; the sink's gate is en (on VDD it drew 100 µA in standby).
+- **retimer: a floating converter node at standby entry cut CKR to a 1.6 ns runt.** Fix: the sink, on through en,
+  holds ckr; ckr taken straight from the mirror made a 0.6 ns runt: the inverter restored.
+- **retimer: the shared emitter's 0.4 V jump at ten's fall lifted en to 1.34 V** (over 1.32 V). Fix: every
+  en-gated device has its source at VSS. An NMOS pass in the enable latch stalled en at 0.42 V: PMOS pass.
+- **retimer: the shared tail emitter floated in standby and the bench's operating point failed** (NaN in the bias
+  cell's bandgap npn). Fix: a PMOS holds it at VDD in standby.
+- **retimer: ckrd from rppd spread 1.81x from slow to fast** (0.796 ns at fast). Fix: rhigh, whose −2300 ppm/K
+  offsets its resistance corner at the hot slow corner: 0.84 to 1.40 ns.
 
 ## Logic flow (flow/, benches/flow.py; hand runs)
 

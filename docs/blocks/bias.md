@@ -1,75 +1,111 @@
 # bias: bandgap, V-to-I on a copy of the loads, unit-tail reference, ten and bias_ok
 
-Cell `cells/bias.sp`, ports `standby toff vbn ten bias_ok VCC VDD VSS` (docs/blocks.md). Bench:
-`signoff sim signoff/sustep.toml retimer --corner CORNER` (benches/retimer.py, with the retimer).
+Cell `cells/bias.sp`, 35 kit devices (`python3 benches/lib/devices.py cells/bias.sp`; budget 35). Bench
+`benches/bias.py`: `signoff sim signoff/sustep.toml bias --corner typ|slow|fast`.
 
-## What it does
+## Signals
 
-| output | function |
-|---|---|
-| `ten` | `not(standby and toff)`: a CMOS NAND2 and two inverters on VDD; the last (6u/12u) drives the gates of about 100 tail switches |
-| `vbn` | base bias of every unit tail (docs/blocks.md, Tails); a unit tail at `vbn` carries 10 × VBG / R_copy, 0.48 mA at typ; kept up in standby |
-| `bias_ok` | `ten` delayed by an RC (rppd 100 kΩ into 0.3 pF cmim, two inverters), ANDed with `ten`: rises about 24 ns after `ten` (typ), falls 0.2 ns after it |
+| pin | direction | domain | meaning |
+|---|---|---|---|
+| `standby` | in | VDD, CMOS | the STANDBY pin |
+| `toff` | in | VDD, CMOS | the logic's request to gate the tails (set after STANDBY rises, cleared after the wake) |
+| `vbn` | out | VCC, analog | base bias of every unit tail (docs/blocks.md, Tails): a unit carries 0.5 mA at typ, as 1/R_load; kept up in standby |
+| `ten` | out | VDD, CMOS | `not(standby and toff)`: gates every tail at its emitter (about 100 switch gates, 1 pF) |
+| `bias_ok` | out | VDD, CMOS | high once the tails have settled after `ten` rises; low at once when `ten` falls; held low while the bandgap is not up or VCC is low |
+| `VCC` | supply | 2.5 V | bandgap, V-to-I, reference and vbn buffer |
+| `VDD` | supply | 1.2 V | `ten`, `bias_ok` |
+| `VSS` | ground | | |
+
+Power-up sequence: VDD first, with STANDBY high; then VCC ramped from 0 over 1 µs or more. The bandgap starts
+from its leak while VCC rises and is within 2% of its value 0.92 to 0.96 µs after the ramp starts.
 
 ## Circuit and the reasons for its sizes
 
-- **Bandgap** (Brokaw): Q1 npn13G2 Nx=1 and Q2 Nx=8, 10 µA each (ΔVbe = Vt ln 8 across R1 = 5.4 kΩ
-  rppd), R2 (rppd, w=1u l=55u) set for a flat VBG: 1.047 to 1.053 V from −40 to 125 C at typ, 1.05 V at
-  every corner. The collectors' mirror is sg13_hv_pmos (it holds up to 2.5 V in standby); the follower Q3
-  closes the loop from Q1's collector onto the bases. A 0.5 µA rhigh start-up leak into Q1's collector
-  removes the all-off state.
-- **V-to-I on a copy of the loads**: Q3's emitter load is R_copy, 30 loads of the ring's recipe in series
-  (rsil w=1u l=48u + rhigh w=4u l=1.1u, 760 Ω each at typ: rhigh ≈ 1.35 × rsil, zero TC), so Q3 carries
-  I_vi = VBG / R_copy = 46 µA (typ). A wide hv PMOS diode (w=40u l=2u, |Vgs| near Vth) keeps Q3's
-  collector high enough (forward Vbc ≤ 0.5 V) and mirrors I_vi (w=42u, +5% trim) into the reference leg.
-- **Reference leg** (unit tail scaled by k = 10): npn13G2 Nx=1 at I_u/10, ten R_E segments of the unit's own
-  geometry (rppd w=1u l=2u each), an always-on switch 1/8 of the unit's width. At a tenth of the current
-  density its Vbe is Vt ln 10 lower; a copy of the bandgap's PTAT current (ΔVbe/R1, same rppd) into the
-  R_E chain adds Vt ln 10 back (I_x R_chain = Vt ln 8 × 10 R_E / R1 ≈ Vt ln 10), so the unit current
-  follows 10 I_vi over temperature. Why scaled: a full 0.5 mA reference leg alone would take 1.25 mW
-  in standby, against the plan's 0.5 mW.
-- **vbn buffer**: an npn emitter follower from the reference collector (beta helper), 50 µA pull-down
-  (rppd 24 kΩ) kept in standby; the tails' base currents (0.7 µA each at typ, 2.1 µA at slow) come from
-  it. Loop compensation: 1 pF on the reference collector (Gm ≈ 0.13 mS: about 20 MHz), 5 pF on vbn.
-- **bias_ok by an RC, not a replica tail and comparator**: "settled" means within 2% of the final current,
-  a few mV on vbn, below any simple comparator's offset; an RC has no threshold to miss and cannot hang.
-  Sized at the slow corner (R, C and the inverter threshold all slowest there) to stay well under
-  50 ns, and checked at the fast corner to stay longer than the tails' settling there.
+- **Bandgap** (Brokaw, 5 µA a side for a small standby current): Q1 npn13G2 Nx=1, Q2 Nx=8, ΔVbe = Vt ln 8
+  across R1 (rppd 10.7 kΩ), R2 trimmed for a flat VBG: 1.034 V, ±1 mV from −40 to 125 C (typ). hv PMOS
+  mirror; 0.25 pF on Q1's collector sets the loop's dominant pole. A 0.6 µA rhigh leak into that node removes
+  the all-off state (its VBG shift is in the R2 trim).
+- **V-to-I on a copy of the ring load**: the bandgap's follower Q3 drives R_copy, the dco_core load recipe
+  (rsil w=2u l=21u + rhigh w=11.4u l=0.96u, 207 Ω, rhigh/rsil 1.66) scaled by 254 into one rsil and one
+  rhigh strip with the same ratio: I_vi = VBG/R_copy = 20 µA, mirrored ×2 into the reference (I_ref 40 µA).
+- **Reference leg**: a unit tail scaled down by k = 12.5 (npn13G2 Nx=1 at 40 µA, one rppd of 12.5 unit
+  R_E, an always-on switch 1/10 of the unit's width). Its lower current density lowers its Vbe by Vt ln k;
+  a PTAT copy of the bandgap current into its R_E adds that back. The PTAT copy was sized in simulation
+  (0.6 × the bandgap side current, about half of the hand estimate) for a flat swing: the unit's current
+  through one ring load stays within 0.6% from −40 to 125 C at typ (103.4 to 102.8 mV; a hand DC sweep,
+  not in the bench).
+- **vbn buffer, sources and sinks**: an npn follower from the reference's collector sources the tails'
+  base current; a 0.25 mA pull-down (rppd 4.8 kΩ and an hv switch on `ten`) sinks the avalanche base current
+  of tails whose collectors sit near VCC (−2.8 µA a unit at typ, −3.5 µA at fast). In standby the tails draw
+  nothing and only an 8 µA pull-down keeps the follower biased. 1.9 pF on vbn, 0.1 pF on the reference
+  collector (loop crossover about 80 MHz by hand estimate; in run the follower's pole is far above it).
+- **ten**: one NAND2 (NMOS 8u, PMOS 6u) drives the switch gates. `toff` is on the top device, so at a wake
+  (STANDBY falls first) the stack node is left high; a 37 fF cmim on it keeps it above −0.05 V if STANDBY
+  pulses while toff is low (with 10 fF a gate edge pulled it to −0.12 V: ten − na = 1.38 V at fast).
+- **bias_ok**: an RC (rhigh 240 kΩ, 0.15 pF) discharged once `ten` rises, then an inverter: about 30 ns
+  (typ), longer at slow like the tails' settling. "Settled" means within 2% of the final current, a few
+  mV on vbn, below any simple comparator's offset: an RC has no threshold to miss and cannot hang. The
+  discharge runs through an NMOS whose gate is R_copy's tap (0.62 VBG), so it waits for the bandgap and
+  for VCC; an hv PMOS on vbn holds the RC at VDD while vbn is down. No MOS gate sits on the bandgap's base
+  node: one there made the operating point of a deck with the retimer fail at typ.
+- Every node without a capacitor of its own carries a wire estimate (2 to 5 fF), so that trap never meets
+  a node without capacitance.
 
-## Figures (bench `retimer`, 80 unit tails on vbn, collectors at 1.2 V)
+## Figures
+
+`signoff sim signoff/sustep.toml bias --corner CORNER` (benches/bias.py): bias with 91 unit tails on vbn
+(one measured unit through one ring load, ten Nx=9 tails through 20 Ω), collectors at VCC unless marked
+"collectors at 1.2 V"; trap with KLU at the default trtol; power-up, wake, run, standby, wake.
 
 | figure | typ | slow | fast |
 |---|---|---|---|
-| vbn_v (V) | 1.208 | 1.129 | 1.296 |
-| unit_ua (µA) | 482 | 411 | 593 |
-| bias_ok_ns (ten rising to bias_ok, worse of two wakes) | 23.6 | 29.2 | 19.1 |
-| bias_ok falling after ten (ps) | 182 | 264 | 132 |
-| tail_settle_ns (ten rising to the unit within 2%, worse of two wakes) | 10.9 | 23.8 | 3.3 |
-| standby_uw (bias, VCC and VDD) | 444 | 379 | 544 |
-| bias_mw running (bias only, not the tails) | 0.59 | 0.74 | 0.60 |
+| `vbn_v` (V) | 1.216 | 1.130 | 1.315 |
+| `unit_ua` (µA) | 501 | 420 | 633 |
+| `load_mv`: unit current × one ring load (mV) | 103.6 | 100.8 | 107.8 |
+| `bias_ok_ns`: STANDBY falling to bias_ok (worse wake) | 30.0 | 33.9 | 23.4 |
+| `tail_settle_ns`: STANDBY falling to the unit within 2% | 8.2 | 11.3 | 7.2 |
+| same, collectors at 1.2 V (`tail_settle_lowc_ns`) | 6.8 | 9.4 | 4.8 |
+| `bias_ok_fall_ps`: ten falling to bias_ok falling | 391 | 602 | 253 |
+| `startup_ok` | 1 | 1 | 1 |
+| `vbn_dev_mv`: largest move at a switching event / at a wake | 49 / 33 | 65 / 40 | 42 / 28 |
+| same, collectors at 1.2 V (`vbn_dev_lowc_mv`, at the wake) | 70 | 95 | 56 |
+| `vbn_lowc_v`, `unit_lowc_ua` (collectors at 1.2 V) | 1.212, 487 | 1.115, 399 | 1.314, 617 |
+| `power_mw`: bias alone, run (collectors at 1.2 V: `power_lowc_mw`) | 0.374 (0.924) | 0.374 (0.938) | 0.479 (1.064) |
+| `standby_uw`: bias alone, VCC and VDD | 206 | 180 | 256 |
+| `lv_max_v`: largest voltage across any sg13_lv device of the cell | 1.243 | 1.168 | 1.289 |
+| `pu_bias_ok_vcc_v`, `pu_bias_ok_vbg_pct`: power-up with STANDBY low, VCC and VBG when bias_ok rises | 2.27, 84 | 2.10, 93 | 2.17, 65 |
+| `free_bias_ok_ns`: the first run with the step left to the truncation error | 30.9 | 32.2 | 22.4 |
+| `op_vbn_v`: operating point with every supply up and STANDBY high (the loop deck's start) | 1.218 | 1.136 | 1.316 |
+| `devices` | 35 | 35 | 35 |
 
-Unit current against the load: 482 µA × 760 Ω = 0.366 V (typ), 411 µA × 913 Ω = 0.375 V (slow),
-593 µA × 612 Ω = 0.363 V (fast).
-The wake (typ): vbn dips 19 mV when the 80 tails switch on and the loop restores it with τ ≈ 7 ns; the
-unit is within 2% after 10.9 ns, bias_ok follows at 23.6 ns. At slow the margin is 5.4 ns (23.8 against
-29.2 ns).
-
-CML swing of one load at the unit current (DC, hand deck): 0.366 to 0.388 V over all three corners and
-−40 to 125 C (rsil/rhigh load, unit current ∝ 1/R_copy).
+No run stopped on "timestep too small" (four transients a corner, one with no step limit under 10 ns), and
+the operating point with the supplies up converges (dynamic gmin stepping) at every corner.
+The previous cell had 109 devices and drew 444 / 379 / 544 µW in standby.
 
 ## Limits of use
 
-- The vbn follower sinks at most its 50 µA pull-down. A tail whose collector sits above about VCC − 0.4 V
-  returns avalanche current into vbn instead of drawing base current (−2.5 µA at Vc = 2.5 V, typ); with
-  80 such tails vbn was pushed up by 0.2 V (failure note 2). Keep fewer than about 15 tails with
-  collectors above 2.1 V on one vbn.
-- `vbn` is one net for the whole chip; every tail is gated at its emitter by `ten`.
+- Sink: the run pull-down (0.25 mA at typ) takes the avalanche base current of about 90 tails with
+  collectors at VCC; more than that lifts vbn. Source: no hard limit, but the follower's base current comes
+  out of the 40 µA reference: with every tail drawing base current (collectors at 1.2 V, β ≈ 200 at slow)
+  vbn is 15 mV low at slow, and the unit 5% low at slow, 3% at typ and fast (with the collector's own
+  Early effect), against collectors at VCC.
+- The swing `load_mv` moves −2.7% (slow) and +4.1% (fast) against typ: the copy's resistor heads are a
+  smaller share than the load's (about 1.5% at each res corner), and the reference's Vbe offset at the hbt
+  corners. Loads of rppd (counter, retimer) follow R_copy's ±19% instead of their own ±10%.
+- R_copy copies today's dco_core load (rhigh/rsil 1.66, −230 ppm/K): the unit current rises about
+  220 ppm/K (488 to 506 µA from −40 to 125 C at typ), so a DCO measured on `bias_ideal` (fixed 0.5 mA) has
+  a different temperature coefficient on this cell.
+- At a wake with every tail drawing base current, vbn dips up to 95 mV (slow) for about 3 ns while the
+  follower's current steps from 8 µA to 0.44 mA; at standby entry it rises up to 95 mV and returns in
+  about 30 ns (the tails are off then).
+- bias_ok with STANDBY low at power-up rises once VBG is above about 0.7 V: at 65% of VBG at fast
+  (VCC 2.17 V on the 1 µs ramp). Use the stated power-up sequence (STANDBY high until VCC is up).
 
-## Open problems
+## Known issues, and what was not run
 
-- Standby 544 µW at fast (−40 C, VCC 2.625 V), above the plan's 0.5 mW for bandgap and kept-alive buffers
-  (444 µW typ, 379 µW slow). The vbn follower's 50 µA and the 62 µA reference leg are the largest parts.
-- Not run: the `stress` check (lv_max) through this sequence, a VCC power-up ramp (the start-up leak was
-  only seen to work from the DC point), the loops' phase margins by AC, mismatch.
-
-Run: `signoff sim signoff/sustep.toml retimer --corner typ|slow|fast` (with the retimer).
+- The whole-loop fault of review R13 ("timestep too small" at xbias.xq1 after the wake) is not reproduced
+  by this bench: the previous cell also ran it through at typ and fast, with and without the loop deck's
+  10 µV / 0.1 nA floor. Only the whole deck can show it gone.
+- Not run: mismatch, loop margins by AC, supply rejection, VCC steps and dips in run, temperatures other
+  than each corner's own (except the hand DC sweep above), the whole deck on this cell; the retimer bench
+  only by hand at typ.

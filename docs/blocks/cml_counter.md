@@ -1,93 +1,132 @@
-# cml_counter: DCO edge counter, first cut
+# cml_counter: DCO edge counter
 
 `cells/cml_counter.sp`, bench `benches/counter.py` (`signoff sim signoff/sustep.toml counter --corner CORNER`).
+160 kit devices (`python3 benches/lib/devices.py cells/cml_counter.sp`; the first cut had 435): 44 npn13G2,
+94 sg13_lv MOSFETs, 14 rppd, 7 rhigh, 1 cap_cmim.
 
 ## Function
 
-A 7-stage npn13G2 CML ripple counter of master-slave toggle flops. q0 toggles on each rising edge of
-ckc; q(k+1) toggles when q(k) falls, so q[6:0] counts rising ckc edges mod 128.
+q0 toggles on each rising edge of ckc; q(k+1) toggles when q(k) falls, so q[6:0] counts rising ckc edges
+mod 128. Stages 0 and 1 are npn13G2 CML toggle flops; stages 2 to 6 are CMOS.
 
-| port | level | what |
-|---|---|---|
-| ckc_p/n | CML in | DCO clock (dco_buf's ckc) |
-| ckr_cml_p/n | CML in | retimer's CML output; the register samples q[6:1] on its rising edge |
-| vbn, ten | bias, CMOS | unit-tail bias; ten high = on (docs/blocks.md) |
-| q0c_p/n | CML | copy of q0, clocks the retimer's CML flop |
-| q0_p/n, q1_p/n | SH | q0 and q1, shifted two Vbe down for the TDC's sense amplifiers |
-| q0b_p/n | SH | stage 0's master latch: changes on each falling ckc edge to the value q0 takes at the next rising edge, so q0b leads q0 by half a ckc period |
-| cnt1..cnt6 | CMOS | q[6:1] sampled on the rising edge of ckr_cml |
-| ckv8 | CMOS | copy of q2 (ckc/8) |
+| port | direction | domain | level | what |
+|---|---|---|---|---|
+| ckc_p/n | in | VCC | CML | DCO clock (dco_buf's ckc) |
+| ckr_cml_p/n | in | VCC | CML | retimer's CML output; cnt is held while it is high |
+| vbn | in | VCC | bias | unit-tail bias (docs/blocks.md) |
+| ten | in | VDD | CMOS | high = run; low = standby (every tail and the CMOS ground off) |
+| q0c_p/n | out | VCC | CML | q0 itself (stage 0's slave outputs), clock of the retimer's flop |
+| q0_p/n, q1_p/n | out | VCC | SH | q0 and q1, two Vbe below the CML level, for the TDC's sense amplifiers |
+| q0b_p/n | out | VCC | SH | stage 0's master: toggles on each falling ckc edge to the value q0 takes next |
+| cnt1..cnt6 | out | VDD | CMOS | q[6:1]: transparent while ckr_cml is low, held while it is high |
+| ckv8 | out | VDD | CMOS | not q2 (DCO/8; inverted, see Known issues) |
 
 ## Circuit
 
-- CML latch: data pair and regenerative pair on top (CML level), clock pair one Vbe below, one tail.
-  A toggle flop is two latches; every stage's clock comes through an emitter-follower pair (one Vbe
-  down) from the previous stage's slave output, inverted, so stage k+1 toggles on q(k)'s fall.
-- Tails follow docs/blocks.md (npn13G2 with vbn on its base, rppd emitter resistor, sg13_lv switch on
-  ten). Fractions of the 0.5 mA unit are made by a longer emitter resistor on the same npn:
-  w=1u l=2u 0.50 mA, w=1u l=4u 0.32 mA, w=0.5u l=4u 0.18 mA, w=0.5u l=8u 0.10 mA, w=0.5u l=16u
-  0.05 mA (typ, bias_ideal). The tails of one group share one switch (4u of width per 0.5 mA).
-  This is an extension of the contract, which names only whole units.
-- Currents (typ): stage 0 two 0.32 mA latches (0.37 V swing), its clock followers 0.18 mA a side;
-  stage 1 0.18 mA latches (0.3 V, it feeds q1); stages 2..6 0.18 mA latches at 0.2 V swing; followers
-  between stages 0.18 mA a side; q0c buffer 0.32 mA (0.43 V); register masters 0.10 mA (0.2 V),
-  slaves 0.05 mA (0.33 V); register clock: two 0.10 mA CML buffers (0.4 V) and a 0.32 mA follower
-  pair. Three shared switches: s0 12u for 1.3 mA, s1 24u for 4.3 mA, s2 16u for 1.8 mA.
-- Register sampling point: the ripple q0 fall -> q6 takes 175 ps (fast) to 300 ps (slow), longer than
-  the one DCO period (143 ps at 7 GHz) between the q0 fall and the q0 rise that the retimer follows.
-  q[6:1] are stable from the end of the ripple until q1's next change, two DCO periods after the q0
-  fall, so the register samples later than ckr_cml: two slow CML buffers (46 ps fast, 78 ps slow)
-  put its clock edge in that window. Their delay tracks the ripple stages over corners.
-- SH outputs: an emitter follower and a diode-connected npn (two Vbe), pulled down by an sg13_lv nmos
-  gated by ten (an npn tail would saturate with its collector at 0.5 to 0.9 V and vbn at 1.2 V) and
-  held in standby by a 100 kohm rhigh keep-alive (about 10 uA), so the two Vbe stay and the outputs
-  sit near 1.0 V, not near VCC (R2). q0 and q1 hang their diode below the clock followers of stages
-  1 and 2; q0b has its own follower.
-- Register: six CML master-slave D flops on q[6:1], clocked by ckr_cml through a follower pair.
-- CML to CMOS: each register output (single-ended) and a shared mid-swing reference (half the slave
-  load on an equal tail) are shifted two Vbe down; a receiver (nmos pair, pmos mirror, nmos tail with
-  its gate on ten) and an inverter give cnt. ckv8 uses a differential receiver on q2 (below stage 3's
-  clock followers).
-- Wire loads until drawn: 2 fF on every latch output, 3 fF on every follower output.
+- **Stage 0** (DCO rate): CML master-slave toggle flop, latches at 0.32 mA (0.37 V swing), clocked through a
+  follower pair (0.18 mA a side). Its slave outputs are q0c.
+- **Stage 1**: CML toggle flop at 0.18 mA (0.28 V). Its clock comes from q0's SH shift: the follower pair
+  on q0c (one Vbe down) clocks stage 1, and its diode branch (0.15 mA, the followers' only pull-down)
+  gives q0 at the SH level.
+- **SH outputs** q0, q0b, q1: follower, diode, an sg13_lv pull-down gated by ten (0.1 to 0.15 mA), and a
+  163 kΩ rhigh keep-alive (about 6 µA) that holds both Vbe in standby, so the SH nodes stay at 1.05 to
+  1.18 V instead of floating up (R2).
+- **q1 to CMOS**: nmos pair on q1_p/q1_n (SH), pmos mirror, inverter: k2 = not q1. The pair has no tail: its
+  sources sit on the switched ground; at the SH levels the on side carries several times the off side's
+  current and the mirror compares the two.
+- **Stages 2 to 6**: TSPC toggle flops (9T, D = own output). A TSPC flop has a fast output edge (the one
+  that needs no precharged node to flip first; 50 to 60 ps at typ) and a slow one (about 110 ps). A
+  ripple edge must be a fast edge, so the chain alternates a p-type flop (toggles on its clock's rise,
+  falls fast) and an n-type flop (toggles on its clock's fall, rises fast): o2 = q2, o3 = not q3, o4 = q4,
+  o5 = not q5, o6 = q6, each toggling when the bit below falls. With all-p-type flops the full carry took
+  five slow edges and missed the register window at 4.6 GHz.
+- **Register**: six dynamic latches (transmission gate into an inverter), transparent while ckr_cml is
+  low. Data: k2, not q2 (the ckv8 inverter), o3, not q4, o5, not q6 (inverters on the p-type outputs
+  give the polarity and keep the latches' charge off the flops' dynamic nodes).
+- **ckr_cml to CMOS**: a cap_cmim from ckr_cml_n into an inverter self-biased at its threshold by an rhigh
+  (AC coupling; R·C = 40 ns against 5 ns half periods), then two inverters: the first drives the
+  latches' nmos gates, the second their pmos gates (two gain stages after the soft first edge, so the
+  pmos, which passes the ones, closes sharply). The weak first inverter sets the delay that places the
+  latches' closing (Register timing).
+- **Switching**: one ten switch (24u) carries every tail (1.36 mA) and is also the ground of all the
+  CMOS parts, so that in standby the flops' dynamic nodes, which leak to any level, drive no crowbar
+  current.
+- Explicit capacitance on every internal node of the latches, flops and converters (1 to 2 fF; 40 fF on
+  latch 1's node and 12 fF on latch 2's, see Register timing) and wire loads (2 to 3 fF) on outputs.
+
+## Register timing
+
+CKR rises at a q0 rise (odd count). q1 changes one DCO period T before or after that edge; q[6:2] ripple
+from q1's fall. All of cnt[6:1] are steady at the latches' inputs from (−T + q0 fall + stage 1 + k2 +
+the CMOS ripple to q6) to (+T + q0 fall + stage 1 + k2), and the latches must close inside that window.
+The CMOS ripple takes four fast edges, the last bit's own edge and an inverter. The window's upper end is
+bit 1 (k2 changes first): 40 fF on latch 1's node (12 fF on latch 2's) delays, through the latch's
+transmission gate, what that latch sees of its data by about one stage, which moves the upper end later. The latches close about ckr_cml + the converter's delay; the
+converter is CMOS, so its delay follows the CMOS ripple over corners.
 
 ## Figures
 
-`signoff sim signoff/sustep.toml counter --corner CORNER` (bench fixtures: ideal raised-cosine CML
-ckc, 0.4 V per side; ckr_cml from an ideal flop clocked by q0c + 40 ps; vbn from bias_ideal; 10 fF on
-q0c, q0, q0b, q1 and ckv8 per side, 5 fF on cnt). Top rate: 7 GHz at fast, 4.6 GHz at typ and slow.
+Command: `signoff sim --out build/signoff/ctr_CORNER signoff/sustep.toml counter --corner CORNER` (the
+`--out` only because corners ran side by side; the default folder gives the same figures). Fixtures:
+ideal raised-cosine CML ckc (0.4 V per side); ckr_cml from an ideal flop clocked by q0c + 40 ps, high
+for 2 to 3 ns; vbn from bias_ideal; 10 fF on q0c, q0, q0b, q1 and ckv8 per side, 5 fF on cnt. Trap, KLU,
+default trtol, `rshunt=1e9`. 132 ckc edges at each rate.
 
-| figure | typ | slow | fast | note |
-|---|---|---|---|---|
-| count_errors (3.2 GHz + top rate) | 0 of 182 | 0 of 182 | 0 of 174 | internal q[6:1] at every sampling instant, 64+ a rate, and captured cnt at +1.5 ns and held |
-| fmax_ghz (stages 0..2, list ×1.15, ×1.3 of top) | ≥ 5.98 (top of list) | 5.29 (5.98 fails) | ≥ 9.1 (top of list) | |
-| q0_delay_ps (ckc rise to q0 SH crossing, 3.2 GHz) | 46.1 | 65.9 | 32.8 | |
-| q0b_delay_ps (ckc fall to q0b SH crossing) | 46.1B | 59.1 | 28.7 | |
-| ripple_ps (q0 fall to q6 crossing, full carry) | 228.7 | 299.9 | 175.3 | |
-| ripple_slack_ps (q6 to the register's clock edge) | 107.1 | 59.0 | 72.1 | at the top rate |
-| hold_slack_ps (register clock edge to q1's next change) | 142.8 | 133.4 | 73.3 | at the top rate |
-| reg_clk_delay_ps (ckr_cml to the register's clock) | 59 | 78 | 46 | |
-| cnt_delay_ps (ckr_cml rise to last cnt bit settled) | 423 | 544 | 352 | limit 1500 |
-| SH common mode, q0 swing, q1 swing (V) | 0.72, 0.36, 0.27 | 0.78, 0.39, 0.30 | 0.74, 0.33, 0.25 | 3.2 GHz |
-| SH outputs in standby (V) | 1.04 | 1.13 | 1.02 | |
-| power_mw (run, 3.2 GHz) | 18.7 | 17.2 | 20.9 | budget about 8 |
-| standby_mw | 18.7S | 0.42 | 0.47 | keep-alive and leakage |
-| lv_max_v (run and standby) | 1.216 | 1.155 | 1.275 | = VDD: no sg13_lv device sees more than its supply |
-| CPU seconds a corner | 305 | 289 | 344 | KLU; 248 npn13G2, 67 sg13_lv |
+| figure | typ | slow | fast |
+|---|---|---|---|
+| count errors at 3.2 GHz (of the checks below) | 0 | 7 | 0 |
+| count errors at the top rate (4.6 GHz typ/slow, 7 GHz fast) | 5 | 25 | 4 |
+| checks run (internal at each transparent odd edge, captured cnt twice a CKR pulse) | 98 | 98 | 100 |
+| q0_delay_ps (ckc rise to q0 SH crossing, 3.2 GHz) | 50.78 | 76.17 | 35.97 |
+| q0b_delay_ps (ckc fall to q0b SH crossing) | 44.31 | 66.24 | 30.93 |
+| ripple_ps (q0 fall to q6 crossing, full carry) | 556.8 | 773.3 | 406 |
+| ripple_slack_ps (q6 to the latches' closing edge rc) | 63.99 | failed (see below) | 17.57 |
+| hold_slack_ps (rc to k2's next change; latch 1's RC adds about 0.7 x its tau) | 25.18 | failed (see below) | 53.95 |
+| reg_clk_delay_ps (ckr_cml to rc) | 351.8 | 503.2 | 221.3 |
+| cnt_delay_ps (ckr_cml rise to the last cnt crossing) | 609.1 | 818.2 | 430 |
+| SH common mode (V) | 0.719 | 0.8032 | 0.73 |
+| q0 SH swing (V pp) | 0.3741 | 0.3993 | 0.3419 |
+| q1 SH swing (V pp) | 0.3068 | 0.3449 | 0.277 |
+| SH outputs in standby (V, largest) | 1.078 | 1.18 | 1.046 |
+| power_mw (run, 3.2 GHz, VCC + VDD) | 5.35 | 4.585 | 6.69 |
+| standby_mw (ten low, clocks stopped) | 0.08491 | 0.08876 | 0.09893 |
+| lv_max_v (run and standby) | 1.369 | 1.288 | 1.443 |
+| lv_standby_v | 1.2 | 1.18 | 1.26 |
+| CPU seconds (bench, one corner) | 99.07 | 110 | 128.8 |
+| devices | 160 | 160 | 160 |
 
-Plot: `build/work/cml_counter/cml_counter_ripple_fast.png` (not committed by this helper): q0..q6,
-ckr_cml and the register clock through the full carry at 7 GHz, fast corner.
+Extra run: `COUNTER_TOP_GHZ=5.84 signoff sim --out build/signoff/ctr_fast584 signoff/sustep.toml counter
+--corner fast` (the DCO's fastest code at fast): 4 count errors at 5.84 GHz, 0 at 3.2 GHz.
 
-## Not done / open
+Where the errors are (captured cnt against the ideal count, read from the kept waveforms): at typ 4.6 GHz,
+fast 7 and 5.84 GHz and slow 3.2 GHz the failing captures are the full carry 63 -> 64, where q6 rises on
+its flop's slow edge at the end of the ripple and reaches latch 6 after it has closed; the other counted
+errors are internal checks (register data at the closing instant) around the same edges. The slow figures ripple_slack and hold_slack failed to measure because
+the 4.6 GHz run has no clean full carry to measure them on.
 
-- Power is about 2.2 times the 8 mW budget (17 to 21 mW). The largest parts: stages 1..6 and their
-  twelve followers (4.3 mA), the register with its clock (1.8 mA), stage 0 with q0c (1.3 mA), the SH
-  and converter shifts (about 1 mA). The ripple has to settle within about two DCO periods at 7 GHz,
-  which sets 0.18 mA in every stage and follower. Ways down, not tried: CMOS for q3..q6 (a synchronous
-  4-bit counter clocked by ckv8 and CMOS capture of those bits on a converted ckr), or a lower swing
-  with smaller followers.
-- The fractional tails (longer R_E) extend docs/blocks.md; the SH and converter pull-downs are
-  ten-gated sg13_lv nmos, not npn tails (an npn with vbn on its base saturates at a 0.5-0.9 V collector).
-- ckr_cml's position: the bench places it 40 ps after q0c; the retimer's real delay moves the sample
-  by the same amount: setup 72 ps / hold 73 ps at fast 7 GHz leave about ±60 ps.
-- Not run: mismatch (no samples), temperature sweep beyond the corners, power-up and wake transients
-  (the lv check covers a run and a static standby only), the real dco_buf driving ckc, extracted loads.
+
+## Known issues
+
+- **The register window is too narrow at slow and at the top rates.** The latches need all of cnt[6:1]
+  steady at once; the window is 2T minus the CMOS ripple after k2 (four fast TSPC edges, the last bit's
+  slow edge and an inverter: about 400 ps typ, 520 ps slow). 3.2 GHz counts without error at typ and
+  fast; at slow, 3.2 GHz still misses q6's rise at the full carry (7 errors), and 4.6 GHz (typ, slow),
+  5.84 and 7 GHz (fast) fail. Ways on, not tried: latch each bit with a clock delayed by its own ripple
+  (per-bit matched delay, so that the window no longer shrinks with the ripple), or a faster slow edge
+  in the last flop (it drives only its own input and an inverter).
+- **sg13_lv stress in run: 1.37 V typ, 1.44 V fast** (1.29 V slow) against 1.32 V. The TSPC flops' stack
+  nodes (between the two series pmos of stage 1, and x) are bootstrapped by the clock beyond the rails
+  (1.35 V and −0.17 V at typ). Standby stays at VDD (1.2 / 1.18 / 1.26 V). Not fixed: larger node
+  capacitance or reordered stacks.
+- **ckv8 is not q2** (inverted; same rate, 50% duty): the inverter that buffers the flop's dynamic node
+  also gives latch 2 its polarity. docs/blocks.md says "CMOS copy of q2".
+- **q0c is stage 0's slave output itself**, with no buffer (6 devices saved): the retimer's followers and
+  wire load stage 0 directly (the bench puts 10 fF a side on it).
+- **Operating point**: the TSPC flops' dynamic nodes have no DC path while their clock is low; every deck
+  that solves an operating point with this cell (standby, the whole loop) needs `.option rshunt=1e9`.
+- **Standby 85 to 99 µW**, nearly all the six SH keep-alives (about 6 µA each from VCC, needed for R2).
+- Bench: the internal check (register data at the latches' closing instant) skips the odd edges at
+  which the fixture's ckr_cml is high (the latches hold a capture there), so it runs 98 to 100 checks,
+  not 154; bit 1's data is read on latch 1's node (k2 through the latch's RC).
+- Not run: mismatch, temperature beyond the corners, power-up and wake transients, the real dco_buf
+  driving ckc, the real retimer driving ckr_cml, extracted loads.
