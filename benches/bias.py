@@ -35,6 +35,10 @@ import sys
 
 import numpy as np
 
+sys.dont_write_bytecode = True          # no __pycache__ in the tree
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "lib"))
+import devices  # noqa: E402
+
 T_VCC0, T_VCC1 = 0.2e-6, 1.2e-6      # VCC ramp
 T_WAKE0 = 1.5e-6                     # STANDBY falls
 T_TOFF_CLR = 1.6e-6                  # the logic clears toff
@@ -126,41 +130,6 @@ quit
 .endc
 .end
 """
-
-
-def lv_devices(netlist):
-    """Every sg13_lv device of the bias cell, as four flat node names (ngspice spelling)."""
-    text = re.sub(r"\n\+", " ", open(netlist).read().lower())
-    subs, cur = {}, None
-    for line in text.splitlines():
-        line = re.split(r"\s[$;]", line)[0].strip()
-        if not line or line.startswith("*"):
-            continue
-        tok = line.split()
-        if tok[0] == ".subckt":
-            cur = subs.setdefault(tok[1], {"ports": [t for t in tok[2:] if "=" not in t], "lines": []})
-        elif tok[0] == ".ends":
-            cur = None
-        elif cur is not None:
-            cur["lines"].append(tok)
-    found = []
-
-    def walk(name, prefix, nodemap):
-        for tok in subs[name]["lines"]:
-            if not tok[0].startswith("x"):
-                continue
-            pos = [t for t in tok[1:] if "=" not in t]
-            model, nodes = pos[-1], pos[:-1]
-            flat = [nodemap.get(n, prefix + n) for n in nodes]
-            if model.startswith("sg13_lv"):
-                found.append(flat)
-            elif model in subs:
-                walk(model, prefix + tok[0] + ".", dict(zip(subs[model]["ports"], flat)))
-
-    walk("bias", "xb.", dict(zip(subs["bias"]["ports"], PORTS.split())))
-    if not found:
-        fail("no sg13_lv device found in the bias cell")
-    return found
 
 
 def crossings(t, v, level):
@@ -274,7 +243,9 @@ def main():
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
     vcc = float(os.environ.get("SIGNOFF_VCC", "2.5"))
     os.makedirs(rundir, exist_ok=True)
-    lv = lv_devices(netlist)
+    lv = devices.lv_terminals(netlist, "bias", "xb.", PORTS.split())
+    if not lv:
+        fail("no sg13_lv device found in the bias cell")
     lv_nodes = sorted({n for d in lv for n in d if n != "0"} - {"standby", "ten", "bias_ok", "vbn"})
     with open(os.path.join(rundir, "bias_bench.sp"), "w") as f:
         f.write(deck(header, netlist, lv_nodes))
@@ -304,11 +275,6 @@ def main():
     for name in ("wave_vcc.txt", "wave_lowc.txt", "wave_pu.txt", "wave_free.txt"):
         os.remove(os.path.join(rundir, name))      # no waveforms are kept
 
-    dv = subprocess.run([sys.executable, "benches/lib/devices.py", netlist, "bias"],
-                        stdout=subprocess.PIPE, text=True)
-    m = re.search(r"^bias = (\d+)", dv.stdout, re.M)
-    if dv.returncode != 0 or not m:
-        fail("device count failed")
 
     print(f"vbn_v = {a['vbn_v']:.4f}")
     print(f"unit_ua = {a['unit_ua']:.1f}")
@@ -322,7 +288,7 @@ def main():
     print(f"power_mw = {a['power_mw']:.3f}")
     print(f"standby_uw = {a['standby_uw']:.1f}")
     print(f"lv_max_v = {max(a['lv_max_v'], b['lv_max_v']):.3f}")
-    print(f"devices = {m.group(1)}")
+    print(f"devices = {devices.count(devices.subckts([netlist]), 'bias')}")
     print(f"vbg_v = {a['vbg_v']:.4f}")
     print(f"vbg_up_us = {max(a['vbg_up_us'], b['vbg_up_us']):.3f}")
     print(f"vbn_standby_v = {a['vbn_standby_v']:.4f}")

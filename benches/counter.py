@@ -28,8 +28,9 @@ import sys
 
 import numpy as np
 
+sys.dont_write_bytecode = True          # no __pycache__ in the tree
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "lib"))
-import devices  # noqa: E402  (benches/lib/devices.py: kit devices of a cell)
+import devices  # noqa: E402  (benches/lib/devices.py: kit devices of a cell, and its sg13_lv terminals)
 
 ROOT = os.getcwd()
 HEADER = os.environ.get("SIGNOFF_HEADER")
@@ -55,45 +56,7 @@ PORTS = ("ckc_p ckc_n ckr_p ckr_n vbn ten q0c_p q0c_n q0_p q0_n q0b_p q0b_n q1_p
          "cnt1 cnt2 cnt3 cnt4 cnt5 cnt6 ckv8 vcc vdd 0")
 
 
-# ---------------------------------------------------------------- netlist walk for sg13_lv devices
-def lv_terminals():
-    """Every sg13_lv device under the cell, as lists of four flat node names (ngspice spelling)."""
-    text = open(NETLIST).read().lower()
-    text = re.sub(r"\n\+", " ", text)
-    subs = {}
-    cur = None
-    for line in text.splitlines():
-        line = re.split(r"\s[$;]", line)[0].strip()
-        if not line or line.startswith("*"):
-            continue
-        tok = line.split()
-        if tok[0] == ".subckt":
-            ports = [t for t in tok[2:] if "=" not in t and t != "params:"]
-            cur = subs.setdefault(tok[1], {"ports": ports, "lines": []})
-        elif tok[0] == ".ends":
-            cur = None
-        elif cur is not None:
-            cur["lines"].append(tok)
-    found = []
-
-    def walk(name, prefix, nodemap):
-        for tok in subs[name]["lines"]:
-            if not tok[0].startswith("x"):
-                continue
-            pos = [t for t in tok[1:] if "=" not in t]
-            model, nodes = pos[-1], pos[:-1]
-            flat = [nodemap.get(n, prefix + n) for n in nodes]
-            if model.startswith("sg13_lv"):
-                found.append(flat)
-            elif model in subs:
-                walk(model, prefix + tok[0] + ".", dict(zip(subs[model]["ports"], flat)))
-
-    top = subs["cml_counter"]
-    walk("cml_counter", "xdut.", dict(zip(top["ports"], PORTS.split())))
-    return found
-
-
-LV = lv_terminals()
+LV = devices.lv_terminals(NETLIST, "cml_counter", "xdut.", PORTS.split())
 CPU = {}
 LV_NODES = sorted({n for dev in LV for n in dev if n not in ("0", "vss")})
 

@@ -5,6 +5,7 @@ rsil, rhigh or rppd resistor or a cap_cmim counts once (an m= or Nx= instance is
     python3 benches/lib/devices.py cells/*.sp              every cell of the files, and their sum
     python3 benches/lib/devices.py NETLIST CELL [CELL ...]  the named cells (the loop bench's count)
 """
+import re
 import sys
 
 KIT = {"npn13g2", "rsil", "rhigh", "rppd", "cap_cmim", "sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos",
@@ -47,6 +48,43 @@ def count(subs, name):
         else:
             raise SystemExit(f"devices: {name} uses {model}, which is neither a kit device nor a subcircuit here")
     return n
+
+
+def lv_terminals(netlist, cell, prefix, nodes):
+    """Every sg13_lv instance under `cell` in the SPICE file `netlist`, as its four node names flattened the way
+    ngspice names them: `prefix` is the cell's instance path in the deck (for example "xdut."), `nodes` the deck's
+    nodes on the cell's ports, in order. For the benches' largest-voltage checks (review R2)."""
+    text = re.sub(r"\n\+", " ", open(netlist).read().lower())
+    subs, cur = {}, None
+    for line in text.splitlines():
+        line = re.split(r"\s[$;]", line)[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        tok = line.split()
+        if tok[0] == ".subckt":
+            ports = [t for t in tok[2:] if "=" not in t and t != "params:"]
+            cur = subs.setdefault(tok[1], {"ports": ports, "lines": []})
+        elif tok[0] == ".ends":
+            cur = None
+        elif cur is not None:
+            cur["lines"].append(tok)
+    found = []
+
+    def walk(name, path, nodemap):
+        for tok in subs[name]["lines"]:
+            if not tok[0].startswith("x"):
+                continue
+            pos = [t for t in tok[1:] if "=" not in t]
+            model, pins = pos[-1], pos[:-1]
+            flat = [nodemap.get(n, path + n) for n in pins]
+            if model.startswith("sg13_lv"):
+                found.append(flat)
+            elif model in subs:
+                walk(model, path + tok[0] + ".", dict(zip(subs[model]["ports"], flat)))
+
+    cell = cell.lower()
+    walk(cell, prefix, dict(zip(subs[cell]["ports"], [n.lower() for n in nodes])))
+    return found
 
 
 def main(argv):
