@@ -6,14 +6,15 @@ within a microsecond after a set-point change or a standby. The analog blocks ar
 IHP SG13G2 kit (npn13G2 CML ring DCO with digital band and fine banks, CML counter, sense-amplifier TDC, CML
 retimer, bandgap bias, CML output driver); the control logic is synthesisable SystemVerilog.
 
-This is the first cut: every block exists as transistors and the whole loop runs as one transistor deck with the
-logic co-simulated; nothing is drawn yet, and several rows of the specification are still open (below, and
+This is the first cut: every block exists as transistors, together within the whole loop's budget of 600 kit
+devices; the behavioural loop with the logic co-simulated locks, but the whole transistor loop does not run to
+lock yet (Known issues); nothing is drawn yet, and several rows of the specification are still open (below, and
 `signoff/pending`).
 
 ## Block diagram
 
 ```
- FREF ─► tdc: FREF buffer ─┬─► 9 SA flops ─► th[5:0], q0s, q0bs, q1s ───────────────┐
+ FREF ─► tdc: FREF buffer ─┬─► 6 SA flops ─► th[5:0], q0s, q0bs, q1s ───────────────┐
  100 MHz                   │      ▲ ph0..ph5, q0, q0b, q1 (level-shifted, 0.6-0.9 V)   ▼
                            └─► retimer (FREF retimed on q0) ─► CKR, CKRD ──► sustep_ctrl (rtl/)
    band[4:0] ─────────────►┐                                                  read-out, PI loop filter,
@@ -123,22 +124,25 @@ SPI; then STANDBY low. The `bias` bench runs this ramp (`startup_ok`); the `loop
 
 Each is on `signoff/pending` with its reason, or in `docs/failures.md`.
 
-- **The whole transistor loop does not run yet, so it has not locked (rows `lock`, `power`, `agreement`,
-  `case3_ckr_runts`; also `readout`).** With every block in one deck, ngspice cannot find the operating point
-  with the tails on, nor get past the first nanosecond after the tails turn on ("timestep too small" in the
-  bias cell's bandgap); and where it does run (a 15 ns test with gear integration) it costs about 20 CPU-seconds
-  a simulated nanosecond, about 6 CPU-hours for the 1.1 µs the row needs against a budget of 45 CPU-minutes.
-  The blocks hold about 1,200 kit devices against the 500 the budget allows (`docs/blocks.md`, "Simulation
-  budget"): the counter alone has about 430.
-- The behavioural loop and the logic bench lock; the transistor loop is the missing proof.
-- Power over the plan: dco_buf 11.6 mW (plan 6), cml_counter 17 to 21 mW (plan 8).
-- The DCO's frequency moves −135 to −214 ppm/K at one code (review R12 wants about 0): the rhigh share of the
-  loads is still too small.
-- TDC flop offset under mismatch is about 1.6 ps (1σ) against the plan's 1.5 ps (3σ).
-- The phases reach the TDC with 0.16 to 0.22 V pp, below the 0.25 V of the SH level (dco_buf's coupling
-  divider was sized for a lighter TDC input).
-- The SH phases need a VCC ramp of at least 100 ns (or VCC before VDD) to stay within 1.32 V on power-up.
-- QOFF (where q0 toggles in the TDC's sixths) is measured by the benches and written over SPI; the logic does
-  not find it by itself yet.
+- **The whole transistor loop does not run to lock yet (rows `lock`, `power`, `agreement`, `case3_ckr_runts`).**
+  The deck now fits review R13's device cap (595 of 600 kit devices: counter 160, tdc 94, retimer 60, bias 35),
+  starts at a defined operating point and wakes under trap and KLU (hand runs at typ). But any XSPICE instance in
+  an ngspice 45 deck (the logic's d_cosim and its bridges) holds the time step near 1.3 ps whatever trtol or tmax
+  say: about 870 time points a simulated ns, some 6 CPU-hours for the 1.65 µs the row needs against a budget of
+  45 CPU-minutes. The `loop` bench is stopped at 15 minutes a corner and fails.
+- The read-out chain (row `readout`) now starts and steps at 10 ps; its result on the redesigned blocks is the
+  sign-off run's. The counter miscounts at slow 3.2 GHz and at every corner's top rate (its own bench), on the
+  63→64 carry.
+- The counter's TSPC stages push internal nodes past the rails: 1.37 V (typ) and 1.44 V (fast) between two
+  terminals of an sg13_lv device, over the 1.32 V of row `stress`.
+- Power over the plan: dco_buf 11.6 mW (plan 6) and out_drv 15.4 mW (plan 10) are unchanged; counter 5.35,
+  retimer 1.95, bias 0.37, tdc 0.22 mW now. With the logic's 10.9 mW (hand run, plan 3) about 61 mW against 60.
+- The DCO's frequency moves −135 to −214 ppm/K at one code (review R16 wants |TC| ≤ 30 ppm/K).
+- The phases reach the TDC with 148 to 204 mV pp, below the SH level's 250 mV (review R17): the ring itself swings
+  about 0.21 V pp, so the fix belongs in dco_core or dco_buf.
+- The bias's unit current is 5% low at slow with every tail drawing base current; its standby draw is 180 to
+  256 µW of the chip's 0.6 mW (R15).
+- The dco and tdc benches still bias the ring ideally (R18); QOFF is measured by the benches and written over SPI,
+  the logic does not learn it yet (R19).
 - Not built: band search and two-point calibration, band tracking, the wake drift measurement, the jitter
   budget, the standby bench, the DCO core's layout, the logic's routed flow in the sign-off, planted faults.

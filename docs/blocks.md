@@ -99,20 +99,29 @@ closes the loop: each CKR period fine = FF + g·(α·φE + ρ·ΣφE), φE in DC
 
 The whole transistor loop (bench `loop`) must lock and hold lock for 50 reference periods, about 1 µs of a
 3.2 GHz ring after a short standby part, in at most 45 CPU-minutes a corner (the brief's budget). ngspice spends
-its time evaluating devices at every Newton iteration, idle or not; measured here (typ, one thread): about 20 µs
-an iteration for each PSP MOSFET or VBIC npn13G2 and about 35 µs for each kit resistor (rsil, rhigh, rppd are
-r3_cmc devices with a thermal node). At about 50 time points a DCO cycle and 3 to 4 iterations a point, the loop
-fits the budget only with about 500 such devices in all. Each block's share:
+its time evaluating devices at every Newton iteration, idle or not: measured here (typ, one thread, hand runs)
+about 27 µs a device and time point for the whole deck (16 ms a point for 595 devices), so the budget allows
+about 170,000 time points. Review R13 caps the deck at 600 kit devices (MOS, npn, kit resistors and cap_cmim;
+an m= or Nx= instance counts once), counted by `python3 benches/lib/devices.py cells/*.sp`:
 
-| block | devices (MOS + npn + kit resistors), at most |
-|---|---|
-| dco_core | 110 |
-| dco_buf | 40 |
-| cml_counter | 130 |
-| tdc | 150 |
-| retimer | 50 |
-| bias | 40 |
-| out_drv | 25 |
+| block | devices now | of the 600 |
+|---|---|---|
+| dco_core | 181 | 181 |
+| dco_buf | 46 | 46 |
+| cml_counter | 160 | 160 |
+| tdc | 94 | 95 |
+| retimer | 60 | 60 |
+| bias | 35 | 35 |
+| out_drv | 19 | 19 |
+| whole deck | 595 | 596 |
+
+How the loop's decks are simulated (`benches/lib/tune.py`, `benches/loop/loop.sp`): trap and KLU at the default
+trtol; a 10 ps largest step (the kit's npn13G2 latches fail to converge at 20 ps steps and above,
+`docs/failures.md`), which is also about the step the truncation error asks for at 3.2 GHz; 1 Gohm from every node
+to ground (`rshunt`) so the nodes that float while the tails are off have a DC value; supplies up and every tail
+off at the operating point, woken in the transient. The budget is still missed, and not by the devices: with
+any XSPICE instance in a deck (the logic's d_cosim and its bridges) ngspice 45 holds the step near 1.3 ps, about
+870 points a ns (`docs/failures.md`, Transistor loop).
 
 Ways that keep a circuit honest and cheap: one resistor where a string of equal segments adds nothing; one
 multi-finger or `m=` device where several in parallel do the same; no plain CMOS delay chain of tens of

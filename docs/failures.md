@@ -42,12 +42,25 @@ Each failure met while designing, with its cause and its fix. Newest last within
   one thing at a time against the counter bench's own deck: `.options interp` together with a print step
   (2 ps) under the largest step (5 ps); either alone was fine. Fix: no `interp` in the loop, read-out and QOFF
   decks; their analyses read the raw time points (bisection on time).
-- **Not fixed: the whole deck does not start.** With the tails on at the operating point, ngspice's operating
-  point fails ("trouble with xbias.xq1", the bandgap's Q1) once the counter is in the deck; with the tails
-  switched on in the transient (the wake), the transient stops within 1.2 ns with "timestep too small" at the
-  same device. A 15 ns run with the tails on from the start, gear integration and trtol = 1 went through, at
-  about 20 CPU-seconds a simulated nanosecond. Next: the bias cell's start-up and vbn buffer with the full tail
-  load, and a lighter counter (`docs/blocks.md`, "Simulation budget").
+- **The whole deck did not start (first cut): "trouble with xbias.xq1" at the operating point.** Cause, found this
+  time by parts: (1) d_cosim's outputs read 0 at the operating point, before the logic first runs, so toff was 0
+  and ten = not(STANDBY and toff) put every tail on although STANDBY was high; (2) with the tails off, dco_buf's
+  follower outputs and the new counter's switched CMOS ground have no DC path, and Newton went to NaN (1e44 V on
+  dco_buf's e1..e5). Fix: the deck ORs the logic's toff with a 5 ns pulse that stands for the pin table's
+  power-up reset, and every deck that holds latches carries `.options rshunt=1e9` (1 Gohm from each node to
+  ground, at most 2.6 nA). The whole deck (595 devices) then starts and wakes (hand runs, typ).
+- **"Timestep too small" (the step cut to 1e-22 s) in CML latches and followers under trap with long steps.** Found
+  with the first counter between dco_buf and an ideal clock: it fails at a 20 ps largest step and above, runs at
+  12 ps and below, whatever trtol, chgtol, xmu (0.2 and up), self-heating, quasi-saturation or avalanche say
+  (checked one at a time on copies of the kit's model); IHP-Open-PDK issue 765 reports the same for switched
+  HBTs. Fix: a 10 ps largest step in every deck the loop's gain comes from (`benches/lib/tune.py`), so the
+  loop simulates the ring it was set from. A damped trap (xmu 0.05) ran but stopped the ring or moved it 15%.
+- **Not fixed: with any XSPICE instance in the deck, ngspice 45 holds the step near 1.3 ps.** dco_core, dco_buf
+  and out_drv alone: 956 time points in 22 ns; the same deck with one adc_bridge on VDD, or a d_source and a
+  d_inverter on nodes of their own: 17,095 to 17,216, whatever trtol (7 to 700), tmax, tstep or the LTE tolerances.
+  The loop deck with the logic ran 840 to 880 points a ns once awake (100 before the wake), about 1.5 million
+  points for its 1.65 µs: some 6 CPU-hours against 45 minutes. Next: couple the logic without an event-driven
+  instance in the analog deck, or find the setting behind it in ngspice's XSPICE transient loop.
 
 ## Blocks (from their benches)
 
@@ -116,6 +129,28 @@ Each failure met while designing, with its cause and its fix. Newest last within
   cell's bandgap npn). Fix: a PMOS holds it at VDD in standby.
 - **retimer: ckrd from rppd spread 1.81x from slow to fast** (0.796 ns at fast). Fix: rhigh, whose −2300 ppm/K
   offsets its resistance corner at the hot slow corner: 0.84 to 1.40 ns.
+
+- **cml_counter (second cut): cap_cmim given a third pin: the deck did not parse.** Fix: cap_cmim has two pins.
+- **cml_counter: the standby operating point failed once the TSPC flops were in** (singular matrix): their
+  dynamic nodes have no DC path while the clock is low. Fix: `rshunt=1e9` in the decks.
+- **cml_counter: the first AC-coupled self-biased q1 converter took 270 ps (typ)**: the SH swing gives only about
+  ±0.15 V round the inverter's threshold. Fix: a differential SH pair into a PMOS mirror (about 115 ps).
+- **cml_counter: a full carry of five slow TSPC edges (about 550 ps) did not fit the register window at 4.6 GHz**
+  (one output edge of a TSPC flop waits for its precharged node). Fix: p- and n-type flops alternate, so every
+  carry edge is a fast one.
+- **cml_counter: standby drew 112 µA from VDD** (dynamic nodes mid-rail at the standby operating point). Fix: the
+  CMOS ground is switched by ten.
+- **cml_counter: latches half-closed early; bits 5 and 6 were captured at 0.7 V** (soft gate drive). Fix: the weak
+  first inverter only sets the delay; strong inverters drive the latch gates.
+- **cml_counter: bit 1 was captured after k2 had changed (hold).** Fix, partial: 40 fF on latch 1's node.
+- **Not fixed, cml_counter: count errors at slow 3.2 GHz (7 of 132) and at every corner's top rate** (4.6 / 4.6 /
+  7 GHz: 5 / 25 / 4; 4 at fast's 5.84 GHz), on the 63→64 carry where q6 rises after latch 6 has closed; and TSPC
+  internal nodes pushed past the rails by the clock (1.35 V / −0.17 V: lv_max_v 1.37 V typ, 1.44 V fast).
+  Next: latch each bit on a clock delayed by its own ripple; gentler clock edges into the TSPC stages.
+- **tdc (second cut) bench: the swing window with FREF high read ph0 at 235 mV pp**: it began 0.3 ns after FREF's
+  ramp and caught the sense amplifiers' kickback. Fix: the window starts 0.55 ns after the ramp.
+- **tdc bench: `signoff sim ... tdc` without `--samples 0` started the 30 mismatch samples at once.** Fix: pass
+  `--samples 0` while designing.
 
 ## Logic flow (flow/, benches/flow.py; hand runs)
 

@@ -30,3 +30,27 @@ otherwise; the whole sign-off is `make test`.
 | 2 | N changed during standby breaks the wake sequence | partly built: on wake the logic reads N first and loads that set point's band and gains when N changed (`rtl/sustep_loop.sv`, STBY); the drift measurement against the new set point's prediction is not built (pending) | `logic` bench; model standby run | not run yet for the changed N |
 | 3 | the logic clock is enabled before the CML circuits have settled | fixed in `cells/retimer.sp`: CKR, CKRD and ckr_cml held low until bias_ok and ckv8 running, opened while FREF is low | row `case3_ckr_runts` (`loop.ckr_runts`, transistor wake at every corner); `retimer` bench `ckr_runts` | `retimer` bench: 0 runts at typ, slow and fast; the transistor loop's row is pending (the loop does not run yet) |
 | 4 | LOCK can stay high with no output clock | fixed in `rtl/sustep_loop.sv` (LOCK cleared asynchronously by STANDBY) and `rtl/sustep_watchdog.sv` (FREF watchdog: four reference periods without CKR outside standby clear LOCK and raise LOL) | row `case4_lock_clear` (`logic.case4_failures`) | `logic` bench: both checks pass (case4_failures = 0) |
+
+## Review of the first loop (R13 to R28)
+
+Runs named here are `signoff sim signoff/sustep.toml BENCH --corner CORNER` of this session's commit unless said
+otherwise; "hand run" is a deck run by hand on the same cells at typ, outside the sign-off.
+
+| # | finding | fix in this design | run that shows it | result now |
+|---|---|---|---|---|
+| R13 | the whole transistor loop cannot be simulated | devices: counter 160 (CML stages 0 and 1, CMOS 2 to 6, latch register), tdc 94, retimer 60, bias 35: 595 in all (`benches/lib/devices.py`); supplies up and tails off at the operating point (toff held for it), rshunt 1 Gohm, trap and KLU at the default trtol, 10 ps largest step; the loop prints `devices`, `steps_per_cycle`, `cpu_s_per_ns` | `loop` (row lock) | not met: the deck starts and wakes (hand runs, typ), but with the logic's d_cosim in it ngspice 45 holds the step near 1.3 ps (870 points a ns): about 6 CPU-hours; the bench stops at 15 minutes (pending) |
+| R14 | active power over 60 mW | counter 5.35 mW, retimer 1.95 mW (were 18.7 and 9.9); dco_buf and out_drv unchanged | each block bench's `power_mw`; row `power` | blocks about 50 mW at typ plus the logic's 10.9 mW (hand run): about 61 mW; row not measured (loop) |
+| R15 | standby power over 1 mW | counter keep-alives 6 µA each (0.085 mW), retimer leakage only (0.85 µW), bias 0.2 mW (was 0.44); dividers not yet raised | block benches `standby_mw`, `standby_uw`; row `standby` | blocks about 0.5 mW at typ; the standby bench is not built (pending) |
+| R16 | DCO drifts −135 to −214 ppm/K | not done yet (part 5) | `dco` `f_tc_ppm_k` | not run again: unchanged |
+| R17 | the TDC sees half the planned swing | the TDC's phase load halved (one sense-amplifier input a phase) | `tdc` `ph_swing_mv` | 178 / 204 / 148 mV pp (typ / slow / fast) against 250: not met; the ring itself swings about 0.21 V |
+| R18 | DCO and TDC rows measured on an ideal bias | tdc bench takes the bias cell once it is in its cell list | `tdc` on the bias cell | one hand run at typ: step error 2.64 %; slow, fast and the dco bench not yet (pending `dco_on_bias`) |
+| R19 | QOFF written by the benches | not done (part 2) | `readout` with QOFF from the logic | not run (pending `qoff_learned`) |
+| R20 | power-up over-stresses the fine bank; bias_ok never sees the bandgap | bias_ok's discharge waits for the R_copy tap (bandgap up and VCC up) and vbn; power-up sequence stated in the README's pin table | `bias` (`startup_ok`); row `stress` | `bias`: startup_ok 1 at typ, slow, fast from a 1 µs VCC ramp; stress not built (pending) |
+| R21 | the fine code cannot hold a period within 100 ppm | not done (part 2) | row `switch_ff` | not run (pending) |
+| R22 | losing the reference is never flagged | not done (part 2) | `logic` case | not run |
+| R23 | LOCK and LOL can stick | not done (part 2) | `logic` cases | not run |
+| R24 | no re-alignment, integrator winds up | not done (part 2) | `logic` case | not run |
+| R25 | unknown N opens the loop | not done (part 2) | `logic` cases | not run |
+| R26 | the logic is 14,400 cells and misses setup | not done (part 2) | `flow` | not run (pending) |
+| R27 | logic bench checks that cannot fail | not done (part 2) | `logic` `checks_run` | not run |
+| R28 | read-out and runt counts can miss | `readout` counts an error at 0.5 cycle; `loop` judges runts only when CKR made two edges a reference period after the wake, else fails | `readout`, `loop` | the rules are in the benches; neither bench finishes on the transistor chain yet (readout: see the sign-off run) |
