@@ -7,9 +7,10 @@ import subprocess
 import sys
 from pathlib import Path
 
-# The ring as the loop has it: bias, dco_core at one code and dco_buf. {standby} is the STANDBY source: 0 (tails on
-# at the operating point) for the ring alone; a fall early in the transient where latches share the deck, which have
-# no single operating point with the tails on (known-here.md).
+# The ring as the loop has it: bias, dco_core at one code and dco_buf. {standby} and {toff} are the STANDBY and toff
+# sources: 0 and 0 (tails on at the operating point) for the ring alone; where latches share the deck, which have no
+# single operating point with the tails on (known-here.md), toff at VDD and STANDBY falling early in the transient,
+# so ten = not(STANDBY and toff) is low at the operating point and rises at the wake.
 OPTIONS = "option klu vntol=1e-5 abstol=1e-10"   # trap from the header, default trtol: the loop deck's settings
 # 1 Gohm from every node to ground: the nodes that float while the tails are off (follower outputs, switched
 # CMOS grounds) get a DC value, and the standby operating point converges (without it, Newton went to NaN there
@@ -21,7 +22,7 @@ RING = """.include "{header}"
 vvdd VDD 0 {{vdd}}
 vvcc VCC 0 {{vcc}}
 vsb standby 0 {standby}
-vto toff 0 0
+vto toff 0 {toff}
 xbias standby toff vbn ten bias_ok VCC VDD 0 bias
 {codes}
 xdco b0 b1 b2 b3 b4 f0 f1 f2 f3 f4 f5 f6 f7 vbn ten p0 p1 p2 p3 p4 p5 VCC VDD 0 dco_core
@@ -71,7 +72,7 @@ TMAX = "10p"   # the largest step. At longer steps the kit's npn13G2 (VBIC) fail
 
 
 def freq(header, netlist, work, vdd, band, fine, tmax=TMAX):
-    log = run(work, "tune.sp", DECK.format(header=header, netlist=netlist, tmax=tmax, options=OPTIONS, standby="0",
+    log = run(work, "tune.sp", DECK.format(header=header, netlist=netlist, tmax=tmax, options=OPTIONS, standby="0", toff="0",
                                             codes="\n".join(codes(band, fine, vdd))))
     found = re.findall(r"^fghz\s*=\s*(\S+)", log, re.M)
     if not found:
@@ -138,7 +139,7 @@ def qoff(header, netlist, work, vdd, band, fine, tmax=TMAX):
     """The sixth of the DCO period, counted from the rise of ph0 - ph3 at the TDC's inputs, in which q0 toggles
     as the TDC sees it: the value of the QOFF register (docs/blocks.md) for this corner and code."""
     standby = f"pwl(0 {vdd} 0.5n {vdd} 0.6n 0)"
-    run(work, "qoff.sp", QOFF_DECK.format(header=header, netlist=netlist, tmax=tmax, options=OPTIONS, standby=standby,
+    run(work, "qoff.sp", QOFF_DECK.format(header=header, netlist=netlist, tmax=tmax, options=OPTIONS, standby=standby, toff="{vdd}",
                                           tstop=f"{QOFF_T0 + 12e-9:.6g}", codes="\n".join(codes(band, fine, vdd))))
     with open(Path(work) / "qoff.dat") as f:
         names = [re.sub(r"^v\((.*)\)$", r"\1", n) for n in f.readline().split()]   # v(x) -> x

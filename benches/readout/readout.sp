@@ -6,9 +6,10 @@
 $RSHUNT
 vvdd VDD 0 {vdd}
 vvcc VCC 0 {vcc}
-* the tails wake in the transient (a deck of latches has no single operating point with its tails on)
+* the tails wake in the transient (a deck of latches has no single operating point with its tails on): toff high,
+* so ten = not(STANDBY and toff) is low at the operating point and rises with STANDBY's fall
 vsb standby 0 pwl(0 {vdd} 0.5n {vdd} 0.6n 0)
-vto toff 0 0
+vto toff 0 {vdd}
 $CODES
 vfref frefs 0 pulse(0 {vdd} $TF0 100p 100p $THIGH $TPER)
 rfref frefs fref 50
