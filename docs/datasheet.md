@@ -36,11 +36,13 @@ fast:
 
 | figure | typ | slow | fast | limit |
 |---|---|---|---|---|
-| largest step error, no mismatch, % | 2.54 | 2.98 | 2.13 | ≤ 15 |
-| largest step error, mean + 3σ of 30 mismatch samples, % | 11.53 | | | ≤ 15 |
+| largest step error, no mismatch, % | 2.63 | 3.06 | 2.11 | ≤ 15 |
+| largest step error, mean + 3σ of 30 mismatch samples, % | 12.28 | | | ≤ 15 |
+| least phase swing at the sense-amplifier inputs, mV pp | 178 | 204 | 148 | plan ≥ 250 (R17) |
 
-Mismatch figure: the whole sign-off run of commit 9906e5b; the others: `signoff sim signoff/sustep.toml tdc
---corner C --samples 0`.
+Six sense-amplifier flops (three for the thermometer, three for q0, q0b, q1), 94 kit devices. Figures:
+`signoff sim signoff/sustep.toml tdc --corner C --samples 0`, and `--samples 30` at typ for the mismatch row
+(this session, on the ideal bias; `docs/blocks/tdc.md`).
 
 ## The output (bench `drv`, dco_buf and out_drv from a 3.2 GHz ring fixture into 150 fF a side)
 
@@ -64,12 +66,13 @@ Mismatch figure: the whole sign-off run of commit 9906e5b; the others: `signoff 
 The behavioural loop (Verilog-A DCO with the plan's period law, behavioural blocks, the logic by d_cosim) locks
 at N = 32, 24 and 18 at typ (`python3 model/run.py`; figures in `docs/blocks/model.md`).
 
-The whole transistor loop (bench `loop`) and the read-out bench (`readout`) do not yet complete: see "Known
-issues" in the README and `docs/failures.md`. Rows `lock`, `readout`, `power` and `agreement` are pending.
+The whole transistor loop (bench `loop`, 595 kit devices) starts and wakes, but does not complete: with the
+logic's d_cosim in the deck ngspice holds its step near 1.3 ps ("Known issues" in the README, `docs/failures.md`).
+Rows `lock`, `readout`, `power` and `agreement` are pending.
 
 ## Simulation
 
 Benches run ngspice 45 with one thread, the kit's models from the sign-off header, trapezoidal integration
-(`reltol=1e-3`). The DCO-based benches let the truncation error set the step (`trtol=1`, about 50 steps a DCO
-cycle), with KLU and a 10 µV / 0.1 nA floor. `docs/blocks.md` ("Simulation budget") gives each block's share of
-the devices the whole transistor loop can afford.
+(`reltol=1e-3`). The `dco` bench holds about 50 steps a DCO cycle. The loop's decks (`benches/lib/tune.py`: the
+gain measurement, QOFF, read-out, loop) use KLU at the default trtol with a 10 ps largest step and 1 Gohm from
+every node to ground. `docs/blocks.md` ("Simulation budget") gives each block's device count.
