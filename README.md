@@ -30,7 +30,7 @@ The table below is written by `python3 docs/results.py build/signoff/sustep/repo
 sign-off run (`make test`); each figure names the run that made it.
 
 <!-- results:begin -->
-From the whole sign-off run of commit 9906e5b on a clean clone (this session; its pending list then lacked the rows readout, lock and case3_ckr_runts, added since, hence FAIL) (`make test`, signoff 1.6c): verdict **FAIL**. Regenerate with `python3 docs/results.py build/signoff/sustep/report.json`.
+From the whole sign-off run of commit f20a028 on a clean clone (this session; the loop and read-out benches failed there at the operating point of their QOFF and read-out decks, fixed in a6ecf52, whose run was not complete when this table was written) (`make test`, signoff 1.6c): verdict **OPEN**. Regenerate with `python3 docs/results.py build/signoff/sustep/report.json`.
 
 | row | result | status |
 |---|---|---|
@@ -38,9 +38,9 @@ From the whole sign-off run of commit 9906e5b on a clean clone (this session; it
 | range_high | 3.9863 GHz (at least 3.2) at slow; 3 values from 3.9863 to 5.8381 | pass |
 | band_overlap | 21.6 % (at least 20) at slow; 3 values from 21.6 to 38.71 | pass |
 | fine_step | 1.6286 MHz (at most 2) at slow; 3 values from 1.4249 to 1.6286 | pass |
-| tdc_mismatch | 11.5259 % (at most 15) at typ, 3sigma of 30 samples; 2 values from 0.6507 to 11.526 | pass |
-| tdc_corners | 2.98 % (at most 15) at slow; 3 values from 2.126 to 2.98 | pass |
-| readout | 3 of 3 runs gave no value: at typ, the command of bench readout exited with 1: ngspice failed on readout_fast.sp (exit -15); see build/signoff/sustep/spec/reado | error |
+| tdc_mismatch | 12.2831 % (at most 15) at typ, 3sigma of 30 samples; 2 values from 0.5917 to 12.283 | pass |
+| tdc_corners | 3.063 % (at most 15) at slow; 3 values from 2.108 to 3.063 | pass |
+| readout | 3 of 3 runs gave no value: at typ, the command of bench readout exited with 1: Error: no such vector v(p0); see build/signoff/sustep/spec/readout/typ/command.lo | error (pending) |
 | out_swing | 395.5 mV (at least 250) at fast; 3 values from 395.5 to 498.9 | pass |
 | out_duty | 49.92 % (at least 47, at most 53) at slow; 3 values from 49.92 to 49.99 | pass |
 | bandwidth | 3 of 3 runs gave no value: at typ, no line 'bw_mhz = number' was printed (only: n, band, locked, lock_ns, phe_max, closed_ns, f_end_ghz, fine_end and 2 more); s | fail (pending) |
@@ -49,7 +49,7 @@ From the whole sign-off run of commit 9906e5b on a clean clone (this session; it
 | switch_ff | 3 of 3 runs gave no value: at typ, no line 'settle_ff_ns = number' was printed (only: n, band, locked, lock_ns, phe_max, closed_ns, f_end_ghz, fine_end and 2 mo | fail (pending) |
 | lock_flag | 3 of 3 runs gave no value: at typ, no line 'lockflag_ns = number' was printed (only: n, band, locked, lock_ns, phe_max, closed_ns, f_end_ghz, fine_end and 2 mor | fail (pending) |
 | jitter | there is no [[bench]] named noise yet | fail (pending) |
-| lock | 3 of 3 runs gave no value: at typ, the command of bench loop exited with 1: Error: no such vector v(ph0); see build/signoff/sustep/spec/loop/typ/command.log | error |
+| lock | 3 of 3 runs gave no value: at typ, the command of bench loop exited with 1: Error: no such vector v(ph0); see build/signoff/sustep/spec/loop/typ/command.log | error (pending) |
 | agreement | 3 of 3 runs gave no value: at typ, the command of bench loop exited with 1: Error: no such vector v(ph0); see build/signoff/sustep/spec/loop/typ/command.log | error (pending) |
 | power | 1 of 1 runs gave no value: at typ, the command of bench loop exited with 1: Error: no such vector v(ph0); see build/signoff/sustep/spec/loop/typ/command.log | error (pending) |
 | standby | there is no [[bench]] named standby yet | fail (pending) |
@@ -60,7 +60,7 @@ From the whole sign-off run of commit 9906e5b on a clean clone (this session; it
 | flow_drc | there is no [[bench]] named flow yet | fail (pending) |
 | flow_lvs | there is no [[bench]] named flow yet | fail (pending) |
 | case4_lock_clear | 0 count (at most 0) at typ | pass |
-| case3_ckr_runts | 3 of 3 runs gave no value: at typ, the command of bench loop exited with 1: Error: no such vector v(ph0); see build/signoff/sustep/spec/loop/typ/command.log | error |
+| case3_ckr_runts | 3 of 3 runs gave no value: at typ, the command of bench loop exited with 1: Error: no such vector v(ph0); see build/signoff/sustep/spec/loop/typ/command.log | error (pending) |
 <!-- results:end -->
 
 ## Use
