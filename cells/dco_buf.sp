@@ -16,8 +16,8 @@
 *    (about 0.9 GHz at slow). Common-mode steps of e (standby entry, wake, VCC ramp) do reach ph and
 *    settle through vref (tau about 12 ns); a VCC ramp must take 100 ns or more with VDD up (see vref).
 * Every tail is the unit of docs/blocks.md (npn13G2 on vbn, rppd w=1u l=2u); the nine units share one
-* sg13_lv switch on ten, 4u wide per unit. 39 devices (npn, MOS, kit resistors) against the 40 of the
-* simulation budget (docs/blocks.md).
+* sg13_lv switch on ten, 4u wide per unit. 46 kit devices (python3 benches/lib/devices.py cells/dco_buf.sp;
+* docs/blocks.md, "Simulation budget").
 * The six follower paths are identical; e0/e3 also carry the ckc and ckd pair bases, so e1, e2, e4, e5
 * carry dummy capacitors (cdum = 12 fF: the drv bench's ph skew at typ was 0.79 ps with none, 0.05 ps with
 * 12 fF, 0.92 ps with 24 fF; 0.03 ps in the final cell).

@@ -21,6 +21,8 @@
 * 128 units depleted (S/D at VDD), 127 inverted (S/D at VSS), so the three stage delays match at
 * mid code and track the MOS corner.
 *
+* 181 kit devices (python3 benches/lib/devices.py cells/dco_core.sp; docs/blocks.md, "Simulation budget").
+*
 * Wire loads: nothing is drawn yet. Each node carries an estimated wire capacitance, doubled on the
 * ring nodes (15 fF estimated, 30 fF placed); remove them once the extracted layout replaces this.
 *

@@ -6,7 +6,7 @@
 * base-collector junctions reverse biased (bases one Vbe below ckd); the pair (2 units, 400 Ohm) makes
 * 0.4 V; output followers (4 units each, 2 mA) slew 150 fF at 13 V/ns: a 0.35 V edge in under 30 ps.
 * Every tail is the unit of docs/blocks.md, k units as Nx=k with rppd w=k*1u l=2u; the twelve units share
-* one sg13_lv switch on ten, 4u wide per unit. 19 devices against the 25 of the simulation budget.
+* one sg13_lv switch on ten, 4u wide per unit. 19 kit devices (python3 benches/lib/devices.py cells/out_drv.sp).
 * Power at typ: 12 units, 6 mA from VCC (15.4 mW). Wire loads (estimates until drawn): 5 fF internal.
 
 .subckt out_drv ckd_p ckd_n vbn ten clk_p clk_n VCC VDD VSS
