@@ -61,9 +61,12 @@ ikick 0 p0 pwl(0 0 $TKICK1 0 $TKICK1E 100u $TKICK1F 0 $TKICK2 0 $TKICK2E 100u $T
 
 .control
 set num_threads=1
-* trap (from the header) and KLU at the default trtol, a 10 uV / 0.1 nA floor: the truncation error sets the step
-* while the ring runs (about 24 a DCO cycle), TMAX while it is off (review R13)
+* trap (from the header) and KLU at the default trtol, a 10 uV / 0.1 nA floor, the largest step TMAX (review R13).
+* ngspice sets trtol to 1 in any deck with an XSPICE 'A' device (here the logic and its bridges) unless xtrtol says
+* otherwise: that took the step to about 1.3 ps. xtrtol = 7 keeps the default, as in the decks that measured the
+* DCO's gain (benches/lib/tune.py).
 $OPTIONS
+set xtrtol=7
 save $SAVE
 tran $TSTEP $TSTOP 0 $TMAX
 rusage totcputime

@@ -124,12 +124,11 @@ SPI; then STANDBY low. The `bias` bench runs this ramp (`startup_ok`); the `loop
 
 Each is on `signoff/pending` with its reason, or in `docs/failures.md`.
 
-- **The whole transistor loop does not run to lock yet (rows `lock`, `power`, `agreement`, `case3_ckr_runts`).**
+- **The whole transistor loop has not run to lock yet (rows `lock`, `power`, `agreement`, `case3_ckr_runts`).**
   The deck now fits review R13's device cap (595 of 600 kit devices: counter 160, tdc 94, retimer 60, bias 35),
-  starts at a defined operating point and wakes under trap and KLU (hand runs at typ). But any XSPICE instance in
-  an ngspice 45 deck (the logic's d_cosim and its bridges) holds the time step near 1.3 ps whatever trtol or tmax
-  say: about 870 time points a simulated ns, some 6 CPU-hours for the 1.65 µs the row needs against a budget of
-  45 CPU-minutes. The `loop` bench is stopped at 15 minutes a corner and fails.
+  starts at a defined operating point and wakes under trap and KLU (hand runs at typ). ngspice had set trtol to 1
+  in it because of the logic's XSPICE devices (about 6 CPU-hours); with `set xtrtol=7` it steps at about 103
+  points a ns, about 45 CPU-minutes for the run, which has not been run through yet.
 - The read-out chain (row `readout`) now starts and steps at 10 ps; its result on the redesigned blocks is the
   sign-off run's. The counter miscounts at slow 3.2 GHz and at every corner's top rate (its own bench), on the
   63→64 carry.

@@ -55,12 +55,16 @@ Each failure met while designing, with its cause and its fix. Newest last within
   (checked one at a time on copies of the kit's model); IHP-Open-PDK issue 765 reports the same for switched
   HBTs. Fix: a 10 ps largest step in every deck the loop's gain comes from (`benches/lib/tune.py`), so the
   loop simulates the ring it was set from. A damped trap (xmu 0.05) ran but stopped the ring or moved it 15%.
-- **Not fixed: with any XSPICE instance in the deck, ngspice 45 holds the step near 1.3 ps.** dco_core, dco_buf
-  and out_drv alone: 956 time points in 22 ns; the same deck with one adc_bridge on VDD, or a d_source and a
-  d_inverter on nodes of their own: 17,095 to 17,216, whatever trtol (7 to 700), tmax, tstep or the LTE tolerances.
-  The loop deck with the logic ran 840 to 880 points a ns once awake (100 before the wake), about 1.5 million
-  points for its 1.65 µs: some 6 CPU-hours against 45 minutes. Next: couple the logic without an event-driven
-  instance in the analog deck, or find the setting behind it in ngspice's XSPICE transient loop.
+- **With any XSPICE instance in the deck the step fell to about 1.3 ps.** dco_core, dco_buf and out_drv alone:
+  956 time points in 22 ns; with one adc_bridge on VDD, or a d_source and a d_inverter on nodes of their own:
+  17,095 to 17,216, whatever trtol, tmax or tstep said; the loop deck ran 840 to 880 points a ns once awake, some
+  6 CPU-hours for its 1.65 µs. Cause: ngspice sets trtol to 1 in a deck with any 'A' device unless the control
+  variable xtrtol says otherwise (its log says "Reducing trtol to 1 for xspice 'A' devices"); the same analog deck
+  at trtol 1 gives the same 17,216 points. Fix: `set xtrtol=7` in the loop deck, the trtol of the decks that
+  measure the DCO's gain: 103 points a ns once awake (30 ns hand run, typ), about 45 CPU-minutes for the run.
+- **Not fixed: in the whole deck's standby the counter's SH outputs sat at 1.7 to 1.9 V** (q0, q0b, q1; hand run,
+  typ), over the 1.32 V the TDC's sense-amplifier gates may see (R2), though the counter's own bench showed 1.05 to
+  1.18 V there.
 
 ## Blocks (from their benches)
 
