@@ -119,9 +119,9 @@ How the loop's decks are simulated (`benches/lib/tune.py`, `benches/loop/loop.sp
 trtol; a 10 ps largest step (the kit's npn13G2 latches fail to converge at 20 ps steps and above,
 `docs/failures.md`), which is also about the step the truncation error asks for at 3.2 GHz; 1 Gohm from every node
 to ground (`rshunt`) so the nodes that float while the tails are off have a DC value; supplies up and every tail
-off at the operating point, woken in the transient. The budget is still missed, and not by the devices: with
-any XSPICE instance in a deck (the logic's d_cosim and its bridges) ngspice 45 holds the step near 1.3 ps, about
-870 points a ns (`docs/failures.md`, Transistor loop).
+off at the operating point, woken in the transient. `set xtrtol=7`, since ngspice otherwise sets trtol to 1 in a deck with XSPICE devices (the logic's d_cosim and its
+bridges) and the step fell to about 1.3 ps. A 30 ns hand run at typ then stepped at 103 points a ns: about 45
+CPU-minutes for the loop's 1.65 µs (`docs/failures.md`, Transistor loop).
 
 Ways that keep a circuit honest and cheap: one resistor where a string of equal segments adds nothing; one
 multi-finger or `m=` device where several in parallel do the same; no plain CMOS delay chain of tens of

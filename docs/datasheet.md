@@ -66,8 +66,8 @@ Six sense-amplifier flops (three for the thermometer, three for q0, q0b, q1), 94
 The behavioural loop (Verilog-A DCO with the plan's period law, behavioural blocks, the logic by d_cosim) locks
 at N = 32, 24 and 18 at typ (`python3 model/run.py`; figures in `docs/blocks/model.md`).
 
-The whole transistor loop (bench `loop`, 595 kit devices) starts and wakes, but does not complete: with the
-logic's d_cosim in the deck ngspice holds its step near 1.3 ps ("Known issues" in the README, `docs/failures.md`).
+The whole transistor loop (bench `loop`, 595 kit devices) starts and wakes (hand runs at typ), but has not run to
+lock yet ("Known issues" in the README, `docs/failures.md`).
 Rows `lock`, `readout`, `power` and `agreement` are pending.
 
 ## Simulation

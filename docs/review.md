@@ -38,7 +38,7 @@ otherwise; "hand run" is a deck run by hand on the same cells at typ, outside th
 
 | # | finding | fix in this design | run that shows it | result now |
 |---|---|---|---|---|
-| R13 | the whole transistor loop cannot be simulated | devices: counter 160 (CML stages 0 and 1, CMOS 2 to 6, latch register), tdc 94, retimer 60, bias 35: 595 in all (`benches/lib/devices.py`); supplies up and tails off at the operating point (toff held for it), rshunt 1 Gohm, trap and KLU at the default trtol, 10 ps largest step; the loop prints `devices`, `steps_per_cycle`, `cpu_s_per_ns` | `loop` (row lock) | not met: the deck starts and wakes (hand runs, typ), but with the logic's d_cosim in it ngspice 45 holds the step near 1.3 ps (870 points a ns): about 6 CPU-hours; the bench stops at 15 minutes (pending) |
+| R13 | the whole transistor loop cannot be simulated | devices: counter 160 (CML stages 0 and 1, CMOS 2 to 6, latch register), tdc 94, retimer 60, bias 35: 595 in all (`benches/lib/devices.py`); supplies up and tails off at the operating point (toff held for it), rshunt 1 Gohm, trap and KLU at the default trtol, 10 ps largest step; the loop prints `devices`, `steps_per_cycle`, `cpu_s_per_ns` | `loop` (row lock) | not met yet: the deck starts and wakes (hand runs, typ); ngspice had set trtol to 1 because of the logic's XSPICE devices (1.3 ps steps, about 6 CPU-hours); with `set xtrtol=7` a 30 ns hand run steps at 103 points a ns, about 45 CPU-minutes for the run, not yet run through (pending) |
 | R14 | active power over 60 mW | counter 5.35 mW, retimer 1.95 mW (were 18.7 and 9.9); dco_buf and out_drv unchanged | each block bench's `power_mw`; row `power` | blocks about 50 mW at typ plus the logic's 10.9 mW (hand run): about 61 mW; row not measured (loop) |
 | R15 | standby power over 1 mW | counter keep-alives 6 µA each (0.085 mW), retimer leakage only (0.85 µW), bias 0.2 mW (was 0.44); dividers not yet raised | block benches `standby_mw`, `standby_uw`; row `standby` | blocks about 0.5 mW at typ; the standby bench is not built (pending) |
 | R16 | DCO drifts −135 to −214 ppm/K | not done yet (part 5) | `dco` `f_tc_ppm_k` | not run again: unchanged |
