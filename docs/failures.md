@@ -62,6 +62,9 @@ Each failure met while designing, with its cause and its fix. Newest last within
   variable xtrtol says otherwise (its log says "Reducing trtol to 1 for xspice 'A' devices"); the same analog deck
   at trtol 1 gives the same 17,216 points. Fix: `set xtrtol=7` in the loop deck, the trtol of the decks that
   measure the DCO's gain: 103 points a ns once awake (30 ns hand run, typ), about 45 CPU-minutes for the run.
+- **Not fixed: "timestep too small" in the bandgap's npn (xbias.xq1) once CKR runs.** In the sign-off run of
+  a6ecf52 the read-out deck at typ passed its operating point and woke, then stopped at 120.6 ns, 40 ns after FREF
+  started, at a 10 ps largest step; at slow its operating point failed at the same device. Not found yet.
 - **Not fixed: in the whole deck's standby the counter's SH outputs sat at 1.7 to 1.9 V** (q0, q0b, q1; hand run,
   typ), over the 1.32 V the TDC's sense-amplifier gates may see (R2), though the counter's own bench showed 1.05 to
   1.18 V there.
