@@ -30,7 +30,7 @@ The table below is written by `python3 docs/results.py build/signoff/sustep/repo
 sign-off run (`make test`); each figure names the run that made it.
 
 <!-- results:begin -->
-From the whole sign-off run of commit f20a028 on a clean clone (this session; the loop and read-out benches failed there at the operating point of their QOFF and read-out decks, fixed in a6ecf52, whose run was not complete when this table was written) (`make test`, signoff 1.6c): verdict **OPEN**. Regenerate with `python3 docs/results.py build/signoff/sustep/report.json`.
+From the whole sign-off run of commit a6ecf52 on a clean clone (this session, 51 minutes; later commits change documents, the cells' device-count comments, xtrtol in the loop deck and the loop bench's time limit) (`make test`, signoff 1.6c): verdict **OPEN**. Regenerate with `python3 docs/results.py build/signoff/sustep/report.json`.
 
 | row | result | status |
 |---|---|---|
@@ -40,7 +40,7 @@ From the whole sign-off run of commit f20a028 on a clean clone (this session; th
 | fine_step | 1.6286 MHz (at most 2) at slow; 3 values from 1.4249 to 1.6286 | pass |
 | tdc_mismatch | 12.2831 % (at most 15) at typ, 3sigma of 30 samples; 2 values from 0.5917 to 12.283 | pass |
 | tdc_corners | 3.063 % (at most 15) at slow; 3 values from 2.108 to 3.063 | pass |
-| readout | 3 of 3 runs gave no value: at typ, the command of bench readout exited with 1: Error: no such vector v(p0); see build/signoff/sustep/spec/readout/typ/command.lo | error (pending) |
+| readout | 3 of 3 runs gave no value: at typ, the command of bench readout exited with 1: Error: incomplete or empty netlist; see build/signoff/sustep/spec/readout/typ/com | error (pending) |
 | out_swing | 395.5 mV (at least 250) at fast; 3 values from 395.5 to 498.9 | pass |
 | out_duty | 49.92 % (at least 47, at most 53) at slow; 3 values from 49.92 to 49.99 | pass |
 | bandwidth | 3 of 3 runs gave no value: at typ, no line 'bw_mhz = number' was printed (only: n, band, locked, lock_ns, phe_max, closed_ns, f_end_ghz, fine_end and 2 more); s | fail (pending) |
@@ -49,9 +49,9 @@ From the whole sign-off run of commit f20a028 on a clean clone (this session; th
 | switch_ff | 3 of 3 runs gave no value: at typ, no line 'settle_ff_ns = number' was printed (only: n, band, locked, lock_ns, phe_max, closed_ns, f_end_ghz, fine_end and 2 mo | fail (pending) |
 | lock_flag | 3 of 3 runs gave no value: at typ, no line 'lockflag_ns = number' was printed (only: n, band, locked, lock_ns, phe_max, closed_ns, f_end_ghz, fine_end and 2 mor | fail (pending) |
 | jitter | there is no [[bench]] named noise yet | fail (pending) |
-| lock | 3 of 3 runs gave no value: at typ, the command of bench loop exited with 1: Error: no such vector v(ph0); see build/signoff/sustep/spec/loop/typ/command.log | error (pending) |
-| agreement | 3 of 3 runs gave no value: at typ, the command of bench loop exited with 1: Error: no such vector v(ph0); see build/signoff/sustep/spec/loop/typ/command.log | error (pending) |
-| power | 1 of 1 runs gave no value: at typ, the command of bench loop exited with 1: Error: no such vector v(ph0); see build/signoff/sustep/spec/loop/typ/command.log | error (pending) |
+| lock | 3 of 3 runs gave no value: at typ, the command of bench loop had not finished after 15 minutes (patience = 3 triples every time-out); see build/signoff/sustep/s | error (pending) |
+| agreement | 3 of 3 runs gave no value: at typ, the command of bench loop had not finished after 15 minutes (patience = 3 triples every time-out); see build/signoff/sustep/s | error (pending) |
+| power | 1 of 1 runs gave no value: at typ, the command of bench loop had not finished after 15 minutes (patience = 3 triples every time-out); see build/signoff/sustep/s | error (pending) |
 | standby | there is no [[bench]] named standby yet | fail (pending) |
 | stress | there is no [[bench]] named standby yet | fail (pending) |
 | logic_bench | 0 count (at most 0) at typ | pass |
@@ -60,7 +60,7 @@ From the whole sign-off run of commit f20a028 on a clean clone (this session; th
 | flow_drc | there is no [[bench]] named flow yet | fail (pending) |
 | flow_lvs | there is no [[bench]] named flow yet | fail (pending) |
 | case4_lock_clear | 0 count (at most 0) at typ | pass |
-| case3_ckr_runts | 3 of 3 runs gave no value: at typ, the command of bench loop exited with 1: Error: no such vector v(ph0); see build/signoff/sustep/spec/loop/typ/command.log | error (pending) |
+| case3_ckr_runts | 3 of 3 runs gave no value: at typ, the command of bench loop had not finished after 15 minutes (patience = 3 triples every time-out); see build/signoff/sustep/s | error (pending) |
 <!-- results:end -->
 
 ## Use
