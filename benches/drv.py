@@ -15,6 +15,10 @@ Runs (ngspice -b, one at a time, trap, 100 steps a cycle):
        25 ns; then ten rises, the ring restarts, and runs to 40 ns (wake).
   fmax 7 GHz (the ring's top frequency at fast), no standby: ckc and ph swing and ph skew there.
   sby  op with ten = 0 and the ring nodes at vcc: the steady standby state and power.
+out_drv's own figures, both supplies (VCCD, VDDD: its sources alone): drv_power_mw over the 10 cycles at
+3.2 GHz with drv_vcc_ma and drv_vdd_ua, its currents; drv_vbn_ua, its tails' base current from vbn (the bias
+block's, not in drv_power_mw); drv_standby_mw from the standby op; drv_standby_run_mw over the last 5 ns of the
+run transient's standby.
 lv_max_v: the largest voltage between any two terminals of dco_buf's sg13_lv devices, and of ph0..ph5
 against VSS and VDD, over the run transient (run, standby entry, standby, wake) and the standby op.
 
@@ -52,7 +56,9 @@ VTEN ten 0 {ten}
 {ring}
 
 XBUF p0 p1 p2 p3 p4 p5 vbn ten ph0 ph1 ph2 ph3 ph4 ph5 ckc_p ckc_n ckd_p ckd_n vccb vddb 0 dco_buf
-XDRV ckd_p ckd_n vbn ten clk_p clk_n vccd vddd 0 out_drv
+* out_drv's vbn through an ammeter: its tails' base current, which the bias block supplies
+VBND vbn vbnd 0
+XDRV ckd_p ckd_n vbnd ten clk_p clk_n vccd vddd 0 out_drv
 
 * load fixtures
 CLPH0 ph0 0 15f
@@ -75,11 +81,11 @@ quit
 """
 
 TOP = {"dco_buf": ("xbuf", "p0 p1 p2 p3 p4 p5 vbn ten ph0 ph1 ph2 ph3 ph4 ph5 ckc_p ckc_n ckd_p ckd_n vccb vddb 0"),
-       "out_drv": ("xdrv", "ckd_p ckd_n vbn ten clk_p clk_n vccd vddd 0")}
+       "out_drv": ("xdrv", "ckd_p ckd_n vbnd ten clk_p clk_n vccd vddd 0")}
 PHS = [f"ph{k}" for k in range(6)]
 SIG = [f"p{k}" for k in range(6)] + PHS + ["ckc_p", "ckc_n", "ckd_p", "ckd_n", "clk_p", "clk_n", "ten",
-                                          "vccb", "vddb"]
-CUR = ["i(vccb)", "i(vddb)", "i(vccd)", "i(vddd)"]
+                                          "vccb", "vddb", "vccd", "vddd"]
+CUR = ["i(vccb)", "i(vddb)", "i(vccd)", "i(vddd)", "i(vbnd)"]
 
 
 def ring_sources(run, standby):
@@ -228,6 +234,9 @@ def measure(w, f0, t0):
     vdd = float(np.median(w["v(vddb)"]))
     res["buf_power_mw"] = -1e3 * (vcc * np.mean(w["i(vccb)"][win]) + vdd * np.mean(w["i(vddb)"][win]))
     res["drv_power_mw"] = -1e3 * (vcc * np.mean(w["i(vccd)"][win]) + vdd * np.mean(w["i(vddd)"][win]))
+    res["drv_vcc_ma"] = -1e3 * float(np.mean(w["i(vccd)"][win]))
+    res["drv_vdd_ua"] = -1e6 * float(np.mean(w["i(vddd)"][win])) + 0.0   # + 0.0: no "-0" when it is none
+    res["drv_vbn_ua"] = 1e6 * float(np.mean(w["i(vbnd)"][win]))
     return res
 
 
@@ -296,13 +305,16 @@ def main():
     sby = (t > T_SBY0) & (t < T_SBY1)
     wake = t > T_SBY1
     res["ph_sby_max_v"] = max(float(np.max(w[vname(n)][sby])) for n in PHS)
+    late = (t > T_SBY1 - 5e-9) & (t < T_SBY1)     # the last 5 ns of the transient's standby
+    res["drv_standby_run_mw"] = -1e3 * float(np.mean(w["v(vccd)"][late] * w["i(vccd)"][late]
+                                                     + w["v(vddd)"][late] * w["i(vddd)"][late]))
     res["ph_sby_op_v"] = float(np.mean([s[vname(n)][0] for n in PHS]))
     res["ph_wake_min_v"] = min(float(np.min(w[vname(n)][wake])) for n in PHS)
 
     for k in ("swing_mv", "duty_pct", "ph_cm_v", "ph_swing_mv", "ph_skew_ps", "buf_power_mw", "drv_power_mw",
               "lv_max_v", "ph_delay_ps", "ckc_delay_ps", "ckd_delay_ps", "clk_delay_ps", "ckc_swing_mv",
               "ckd_swing_mv", "ckc_swing_7g_mv", "ph_swing_7g_mv", "ph_skew_7g_ps", "buf_standby_mw",
-              "drv_standby_mw", "drv_lv_max_v", "ph_sby_max_v", "ph_sby_op_v", "ph_wake_min_v"):
+              "drv_standby_mw", "drv_vcc_ma", "drv_vdd_ua", "drv_vbn_ua", "drv_standby_run_mw", "drv_lv_max_v", "ph_sby_max_v", "ph_sby_op_v", "ph_wake_min_v"):
         if not np.isfinite(res[k]):
             raise SystemExit(f"drv: {k} is not finite")
         print(f"{k} = {res[k]:.4g}")
