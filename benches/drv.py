@@ -22,11 +22,13 @@ run transient's standby.
 lv_max_v: the largest voltage between any two terminals of dco_buf's sg13_lv devices, and of ph0..ph5
 against VSS and VDD, over the run transient (run, standby entry, standby, wake) and the standby op.
 
-`python3 benches/drv.py --mc N` (by hand, SIGNOFF_* set, PDK_ROOT set): N seeded mismatch runs of the
+`PDK=ihp-sg13g2 python3 benches/drv.py --mc N` (by hand, SIGNOFF_* set, PDK_ROOT set; the kit's .spiceinit is
+copied into SIGNOFF_DIR): N seeded mismatch runs of the
 3.2 GHz part at typ with the kit's *_mismatch libraries; prints the ph skew's mean, sigma and worst.
 """
 import os
 import re
+import shutil
 import subprocess
 import sys
 
@@ -253,6 +255,11 @@ def mc(n, header, netlist, rundir, names):
     """Seeded mismatch runs at typ (by hand): the kit's *_mismatch libraries, seeds 1..n."""
     pdk = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", "models")
     hdr = os.path.join(rundir, "mc_header.sp")
+    # by hand, ngspice loads the kit's OSDI models (r3_cmc of every resistor) only through the kit's .spiceinit
+    # in its working folder; without it the mismatch resistors stop with "Unable to find definition of model"
+    init = os.path.join(rundir, ".spiceinit")
+    if not os.path.exists(init):
+        shutil.copyfile(os.path.join(pdk, "..", ".spiceinit"), init)
     open(hdr, "w").write(
         f".lib {pdk}/cornerMOSlv.lib mos_tt_mismatch\n.lib {pdk}/cornerHBT.lib hbt_typ_mismatch\n"
         f".lib {pdk}/cornerRES.lib res_typ_mismatch\n.lib {pdk}/cornerCAP.lib cap_typ_mismatch\n"

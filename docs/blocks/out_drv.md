@@ -65,8 +65,8 @@ cancels most of that spread. Not run here: the drv bench on the bias cell.
 
 ### Duty under mismatch
 
-By hand, typ, the kit's `*_mismatch` libraries, seeds 1 to 30 (`python3 benches/drv.py --mc 30`, with
-`.spiceinit` of the kit in the run folder, commit 42bbc20):
+By hand, typ, the kit's `*_mismatch` libraries, seeds 1 to 30 (`PDK=ihp-sg13g2 python3 benches/drv.py --mc 30`, with
+the kit's `.spiceinit` in the run folder, which the bench now copies there itself; cell of commit 42bbc20):
 - mean 50.09%, σ 0.575%, seeds' range 49.09 to 51.05% (the 12-unit version: σ 0.53%), so 3σ is about ±1.7% against the ±2% target of
   architecture.md and the ±3% of row out_duty. The pair at one unit (Nx=1) has the larger offset.
 - An earlier revision (rsil + rhigh loads, one switch per tail) had σ 0.71%. There, per stage over seeds 1
