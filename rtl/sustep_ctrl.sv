@@ -2,7 +2,7 @@
 // SUSTEP control logic, the top of the SystemVerilog (architecture, "Blocks": sustep_ctrl).
 // Clock domains:
 //   CKRD (CKR + 2 ns): read-out, loop filter, sequences       sustep_loop
-//   ckv8 (DCO/8):      fine-code sigma-delta                  sustep_sdm
+//   ckv8 (DCO/8):      fine-code sigma-delta, FREF watchdog   sustep_sdm, sustep_dcowatch
 //   FREF:              per-set-point gains, CKR watchdog      sustep_gains, sustep_watchdog
 //   SCLK:              register port                          sustep_spi
 // Each domain's reset is asserted by RESET_N and released on its own clock.
@@ -52,7 +52,7 @@ module sustep_ctrl (
     logic [25:0] tb_p [4];
     logic [25:0] tb_i [4];
     logic [13:0] tb_ff [4];
-    logic        wd_fire, ckr_tog, lol_loop, nosp;
+    logic        wd_fire, wv_fire, ckr_tog, lol_loop, nosp;
     logic [13:0] w;
 
     sustep_spi u_spi (
@@ -68,16 +68,18 @@ module sustep_ctrl (
 
     sustep_watchdog u_wd (.clk(fref), .rst_n(rst_ref), .ckr_tog(ckr_tog), .standby_pin(standby), .wd_fire(wd_fire));
 
+    sustep_dcowatch u_wv (.clk(ckv8), .rst_n(rst_v8), .ckr_tog(ckr_tog), .standby_pin(standby), .wv_fire(wv_fire));
+
     sustep_loop u_loop (
         .ckrd(ckrd), .rst_n(rst_ckr), .standby_pin(standby),
         .th(th), .q0s(q0s), .q0bs(q0bs), .q1s(q1s), .cnt(cnt), .n_pin(n_pin), .bias_ok(bias_ok),
         .run(run), .ff_en(ff_en), .qoff(qoff), .sp_n(sp_n), .sp_band(sp_band),
-        .tb_ready(tb_ready), .tb_ok(tb_ok), .tb_p(tb_p), .tb_i(tb_i), .tb_ff(tb_ff), .wd_fire(wd_fire),
+        .tb_ready(tb_ready), .tb_ok(tb_ok), .tb_p(tb_p), .tb_i(tb_i), .tb_ff(tb_ff), .wd_fire(wd_fire), .wv_fire(wv_fire),
         .band(band), .w(w), .toff(toff), .lock(lock), .lol(lol_loop), .nosp(nosp), .state(st),
         .phe_out(phe), .closed(closed), .ckr_tog(ckr_tog));
 
-    // LOL also while the watchdog fires, before the CKR domain (stopped) can take it.
-    assign lol = lol_loop | wd_fire;
+    // LOL also while a watchdog fires, before the CKR domain (stopped) can take it.
+    assign lol = lol_loop | wd_fire | wv_fire;
 
     sustep_sdm u_sdm (.clk(ckv8), .rst_n(rst_v8), .ckrd(ckrd), .w(w), .fine(fine));
 endmodule

@@ -8,9 +8,23 @@
 //
 // Phase error, in sixths of a DCO period: phe = 6*(R_R - R_V) - k - 3, i.e. R_R - R_V - eps - 1/2 with the
 // TDC's sixth eps = k/6 (review R1: the lock point is half a period from the DCO edge that clocks q0, in the
-// middle of a TDC step, so a quiet lock reads phe = 0).
+// middle of a TDC step, so a quiet lock reads phe = 0). It is saturated to +/-127 sixths (review R24).
 // Loop filter in the period domain: W = FF + (16*P*phe + I*sum) >>> 14 in 1/64 of a fine code, with the
-// set point's P and I from sustep_gains (alpha ~ 0.14, rho ~ alpha/25).
+// set point's P and I from sustep_gains (alpha ~ 0.14, rho ~ alpha/25). The integrator takes a period's phase
+// error only while the word is inside the fine range (anti-windup, review R24).
+//
+// Sequences (review R23 to R25):
+//   - LOCK rises after 32 periods in TRACK with |phe| <= 1 (its counter at 31 or more while LOCK is low); STANDBY,
+//     either watchdog and reset clear LOCK and its counter at once, asynchronously.
+//   - LOL rises on a cycle slip (|phe| > 6), a fine word pinned at either end for 16 periods, or a watchdog event
+//     (CKR stopped: the FREF watchdog; FREF or CKR stopped: the DCO watchdog), and falls when LOCK rises.
+//     Each of them also re-aligns R_R to the DCO (ALIGN), keeping the codes and the integrator.
+//   - N pins: a value counts once read alike on three periods. While tracking, a new N that names a programmed
+//     set point loads it (LOCK falls, LOL does not rise); an N that names none (unprogrammed, or outside 18..32,
+//     which the register port refuses to program) sets NO_SP and the loop goes on tracking the set point it has.
+//     NO_SP falls when N names the tracked set point again or a set point loads.
+//   - Wake reads N first (three fresh periods), then goes on with the frozen codes if N is unchanged, loads the
+//     set point N names, or keeps the old set point with NO_SP.
 //
 // Rules for parts not built yet (second review of the plan; signoff/pending):
 //   case 1: a set-point change scales the target's stored periods by the drift seen at the present lock
@@ -42,6 +56,7 @@ module sustep_loop (
     input  logic [25:0] tb_i    [4],
     input  logic [13:0] tb_ff   [4],
     input  logic        wd_fire,        // FREF domain: CKR stopped outside standby
+    input  logic        wv_fire,        // ckv8 domain: FREF or CKR stopped outside standby
     // outputs
     output logic [4:0]  band,
     output logic [13:0] w,              // fine word to the sigma-delta, 8.6
@@ -52,7 +67,7 @@ module sustep_loop (
     output logic [2:0]  state,
     output logic [7:0]  phe_out,
     output logic        closed,
-    output logic        ckr_tog         // toggles every period, for the FREF domain's watchdog
+    output logic        ckr_tog         // toggles every period, for the watchdogs
 );
     // ---- capture on CKRD's rising edge
     logic [5:0] th_c;
@@ -66,11 +81,12 @@ module sustep_loop (
     logic       ck;
     assign ck = ~ckrd;
     logic [5:0] n_s;
-    logic       sb_s, run_s, ffen_s, rdy_s, bok_s, wd_s;
+    logic       sb_s, run_s, ffen_s, rdy_s, bok_s, wd_s, wv_s;
     sustep_sync #(.W(6))                u_n  (.clk(ck), .rst_n(rst_n), .d(n_pin), .q(n_s));
     sustep_sync #(.W(1), .INIT(1'b1))   u_sb (.clk(ck), .rst_n(rst_n), .d(standby_pin), .q(sb_s));
-    sustep_sync #(.W(5))                u_c  (.clk(ck), .rst_n(rst_n), .d({run, ff_en, tb_ready, bias_ok, wd_fire}),
-                                              .q({run_s, ffen_s, rdy_s, bok_s, wd_s}));
+    sustep_sync #(.W(6))                u_c  (.clk(ck), .rst_n(rst_n),
+                                              .d({run, ff_en, tb_ready, bias_ok, wd_fire, wv_fire}),
+                                              .q({run_s, ffen_s, rdy_s, bok_s, wd_s, wv_s}));
 
     // ---- read-out
     logic [2:0] k;
@@ -86,33 +102,38 @@ module sustep_loop (
     logic [5:0]  nsp;               // N of the loaded set point
     logic [5:0]  n_cur, n_last;     // N pins, once three periods alike
     logic [1:0]  n_same;
+    logic        n_ok;              // n_cur is the N pins' present value (read alike for four periods)
     logic [13:0] ffw;
     logic [25:0] pg, ig;
     logic signed [19:0] sum;        // integrated phase error, sixths
-    logic [5:0]  lock_n;
+    logic [5:0]  lock_n;            // periods in TRACK with |phe| <= 1 (asynchronously cleared with LOCK)
     logic [4:0]  pin_n;
     logic [1:0]  align_n;
     logic signed [3:0] poff;        // lock-point offset left by the alignment, sixths (walked back to 0)
     logic [2:0]  walk_n;
 
     logic [15:0] rv_next, rr_next;
-    logic signed [15:0] phe;
+    logic signed [15:0] phd;        // phase difference, sixths, modulo 2^16
+    logic signed [15:0] phe;        // saturated to +/-127
     logic signed [19:0] sum_next;
     logic signed [47:0] acc;        // 16*P*phe + I*sum
     logic signed [47:0] wn;         // FF + acc >>> 14, before the range is applied
     logic [13:0] w_next;
+    logic        clamped;           // the word is held at an end of the fine range
     logic [1:0]  hit_s;
     logic        hit;
 
     always_comb begin
         rv_next  = rv + 16'(7'(n7 - n7_prev));
         rr_next  = rr + 16'(nsp);
-        phe      = 16'(16'd6 * (rr_next - rv_next)) - 16'(k) - 16'sd3 - 16'(poff);
+        phd      = 16'(16'd6 * (rr_next - rv_next)) - 16'(k) - 16'sd3 - 16'(poff);
+        phe      = (phd > 16'sd127) ? 16'sd127 : (phd < -16'sd127) ? -16'sd127 : phd;
         sum_next = sum + 20'(phe);
         if (sum_next > 20'sd262143)       sum_next = 20'sd262143;
         else if (sum_next < -20'sd262143) sum_next = -20'sd262143;
         acc      = 48'(signed'({1'b0, pg})) * 48'(phe) * 48'sd16 + 48'(signed'({1'b0, ig})) * 48'(sum_next);
         wn       = 48'(signed'({1'b0, ffw})) + (acc >>> 14);
+        clamped  = (wn < 0) || (wn > 48'sd16383);
         w_next   = (wn < 0) ? 14'd0 : (wn > 48'sd16383) ? 14'd16383 : 14'(wn);
         // The programmed set point whose N the pins name.
         hit = 1'b0; hit_s = '0;
@@ -120,16 +141,21 @@ module sustep_loop (
             if (tb_ok[s] && sp_n[s] == n_cur) begin hit = 1'b1; hit_s = 2'(s); end
     end
 
-    logic phe_small, phe_big;
+    logic phe_small, phe_big, lock_set, slip, pinned, wd_evt;
     assign phe_small = (phe >= -16'sd1) && (phe <= 16'sd1);
     assign phe_big   = (phe > 16'sd6) || (phe < -16'sd6);      // more than one DCO cycle
+    assign n_ok      = (n_same == 2'd3);
+    assign lock_set  = (st == TRACK) && lock_n >= 6'd31 && phe_small;
+    assign slip      = (st == TRACK) && phe_big;
+    assign pinned    = (st == TRACK) && pin_n == 5'd16;
+    assign wd_evt    = wd_s || wv_s;
 
     always_ff @(posedge ck or negedge rst_n)
         if (!rst_n) begin
             st <= STBY; st_saved <= IDLE; toff <= 1'b1;
             rr <= '0; rv <= '0; n7_prev <= '0; nsp <= 6'd32; n_cur <= '0; n_last <= '0; n_same <= '0;
             ffw <= 14'd8192; w <= 14'd8192; band <= 5'd16; pg <= '0; ig <= '0; sum <= '0;
-            lock_n <= '0; lol <= 1'b0; nosp <= 1'b0; pin_n <= '0; align_n <= '0; poff <= '0; walk_n <= '0;
+            lol <= 1'b0; nosp <= 1'b0; pin_n <= '0; align_n <= '0; poff <= '0; walk_n <= '0;
             phe_out <= '0; ckr_tog <= 1'b0;
         end else begin
             ckr_tog <= ~ckr_tog;
@@ -137,38 +163,46 @@ module sustep_loop (
             n7_prev <= n7;
             rr      <= rr_next;
             // The phase error is shown while the loop tracks; 0 otherwise (R_R is not aligned then).
-            phe_out <= (st != TRACK) ? 8'sd0 : (phe > 16'sd127) ? 8'sd127 : (phe < -16'sd127) ? -8'sd127 : 8'(phe);
+            phe_out <= (st != TRACK) ? 8'sd0 : 8'(phe);
 
             // N pins: a new value counts once it has been read alike on three periods.
             n_last <= n_s;
             n_same <= (n_s != n_last) ? 2'd0 : (n_same == 2'd3) ? 2'd3 : n_same + 2'd1;
             if (n_same >= 2'd2) n_cur <= n_last;
 
-            // LOL: a phase error over one DCO cycle, the fine word pinned for 16 periods, or CKR stopped
-            // (watchdog); held until LOCK rises again.
-            if (wd_s || (st == TRACK && (phe_big || pin_n == 5'd16))) lol <= 1'b1;
-            else if (st == TRACK && lock_n == 6'd31 && phe_small)      lol <= 1'b0;
+            // LOL: a cycle slip, the fine word pinned for 16 periods, or a watchdog event; held until LOCK rises.
+            if (wd_evt || slip || pinned) lol <= 1'b1;
+            else if (lock_set)            lol <= 1'b0;
 
             if (sb_s) begin
                 // Standby: codes, integrator and table frozen; then the tails are gated (ten = !(STANDBY & toff)).
+                // The N pins are read afresh on wake.
                 if (st != STBY) st_saved <= st;
-                st   <= STBY;
-                toff <= 1'b1;
-                lock_n <= '0;
+                st     <= STBY;
+                toff   <= 1'b1;
+                n_same <= '0;
             end else unique case (st)
                 STBY: if (bok_s) begin
                     toff <= 1'b0;
-                    // Wake: the same set point goes on from its frozen codes and integrator, re-aligned; a new N
-                    // loads its own set point (drift measurement on wake: not built yet).
-                    if ((st_saved == TRACK || st_saved == ALIGN) && n_cur == nsp) begin
-                        st <= ALIGN; align_n <= '0;
-                    end else if (st_saved == TRACK || st_saved == ALIGN || st_saved == LOAD) st <= LOAD;
-                    else st <= IDLE;
+                    // Wake reads N first: the same N goes on from its frozen codes and integrator, re-aligned; a
+                    // new N loads its own set point (drift measurement on wake: not built yet); an N that names
+                    // none keeps the old set point and sets NO_SP.
+                    if (n_ok && (rdy_s || !(st_saved == TRACK || st_saved == ALIGN) || n_cur == nsp)) begin
+                        if ((st_saved == TRACK || st_saved == ALIGN) && n_cur == nsp) begin
+                            st <= ALIGN; align_n <= '0;
+                        end else if (st_saved == TRACK || st_saved == ALIGN) begin
+                            if (hit) st <= LOAD;
+                            else begin nosp <= 1'b1; st <= ALIGN; align_n <= '0; end
+                        end else if (st_saved == LOAD) st <= LOAD;
+                        else st <= IDLE;
+                    end
                 end
-                IDLE: if (run_s && rdy_s && n_same >= 2'd2) st <= LOAD;
+                IDLE: if (run_s && rdy_s && n_ok) begin
+                    if (hit) st <= LOAD;
+                    else nosp <= 1'b1;                      // band search for an unprogrammed N: not built yet
+                end
                 LOAD: begin
-                    lock_n <= '0;
-                    if (!rdy_s) ;                           // table being computed: wait
+                    if (!rdy_s || !n_ok) ;                  // table being computed, or N moving: wait
                     else if (hit) begin
                         nosp  <= 1'b0;
                         band  <= sp_band[hit_s];
@@ -181,7 +215,7 @@ module sustep_loop (
                         st    <= ALIGN;
                         align_n <= '0;
                     end else begin
-                        nosp <= 1'b1;                       // band search for an unprogrammed N: not built yet
+                        nosp <= 1'b1;
                         st   <= IDLE;
                     end
                 end
@@ -189,39 +223,53 @@ module sustep_loop (
                     // The new codes act within a period; then R_R is set a whole cycle ahead and the offset
                     // poff = 3 - k takes up the fraction, so that the loop closes at phe = 0. TRACK walks poff back
                     // to 0, a sixth each 8 periods, so the loop settles at the lock point of review R1.
-                    align_n <= align_n + 2'd1;
-                    if (align_n == 2'd1) begin
+                    // A watchdog event still seen holds the alignment.
+                    align_n <= wd_evt ? 2'd0 : align_n + 2'd1;
+                    pin_n   <= '0;
+                    if (align_n == 2'd1 && !wd_evt) begin
                         rr     <= rv_next + 16'd1;
                         poff   <= 4'sd3 - 4'(signed'({1'b0, k}));
                         walk_n <= '0;
                         st     <= TRACK;
                     end
+                    if (!run_s) st <= IDLE;
                 end
                 TRACK: begin
                     walk_n <= walk_n + 3'd1;
                     if (walk_n == 3'd7 && phe_small && poff != 4'sd0)
                         poff <= (poff > 4'sd0) ? poff - 4'sd1 : poff + 4'sd1;
-                    sum <= sum_next;
+                    if (!clamped) sum <= sum_next;      // anti-windup
                     w   <= w_next;
-                    lock_n <= phe_small ? ((lock_n == 6'd32) ? 6'd32 : lock_n + 6'd1) : 6'd0;
-                    pin_n  <= (w_next == 14'd0 || w_next == 14'd16383) ? ((pin_n == 5'd16) ? 5'd16 : pin_n + 5'd1) : 5'd0;
+                    pin_n  <= clamped ? ((pin_n == 5'd16) ? 5'd16 : pin_n + 5'd1) : 5'd0;
                     if (!run_s) st <= IDLE;
-                    else if (n_same >= 2'd2 && n_last != nsp) st <= LOAD;   // planned change: LOCK falls, LOL does not rise
+                    else if (wd_evt || slip || pinned) begin
+                        // Re-align, keeping the codes and the integrator (review R24).
+                        st <= ALIGN; align_n <= '0;
+                    end else if (n_ok && n_cur != nsp && rdy_s) begin
+                        if (hit) st <= LOAD;            // planned change: LOCK falls, LOL does not rise
+                        else nosp <= 1'b1;              // no set point for this N: keep tracking
+                    end else if (n_ok && n_cur == nsp) nosp <= 1'b0;
                 end
                 default: st <= IDLE;
             endcase
         end
 
-    // LOCK: |phe| <= 1 step for 32 periods in TRACK. Cleared at once by STANDBY or by the FREF watchdog
-    // (review case 4), and by a phase error of more than two steps or a set-point change.
-    // One asynchronous clear (synthesis takes one): reset, STANDBY or the watchdog. The pin is also gated by
+    // LOCK: |phe| <= 1 step for 32 periods in TRACK. Cleared at once by STANDBY or by either watchdog (review
+    // case 4, R22), and by a phase error of more than two steps or leaving TRACK. Its counter is cleared with it
+    // (review R23), and LOCK sets whenever the counter is at 31 or more while LOCK is low.
+    // One asynchronous clear (synthesis takes one): reset, STANDBY or a watchdog. The pin is also gated by
     // STANDBY, so that LOCK is low while STANDBY is high even before the clear has had an edge.
     logic lock_rst_n, lock_q;
-    assign lock_rst_n = rst_n & ~standby_pin & ~wd_fire;
+    assign lock_rst_n = rst_n & ~standby_pin & ~wd_fire & ~wv_fire;
     always_ff @(posedge ck or negedge lock_rst_n)
-        if (!lock_rst_n) lock_q <= 1'b0;
-        else if (st != TRACK || phe > 16'sd2 || phe < -16'sd2) lock_q <= 1'b0;
-        else if (lock_n == 6'd31 && phe_small) lock_q <= 1'b1;
+        if (!lock_rst_n) begin
+            lock_q <= 1'b0;
+            lock_n <= '0;
+        end else begin
+            lock_n <= (st == TRACK && phe_small) ? ((lock_n == 6'd32) ? 6'd32 : lock_n + 6'd1) : 6'd0;
+            if (st != TRACK || phe > 16'sd2 || phe < -16'sd2) lock_q <= 1'b0;
+            else if (lock_set) lock_q <= 1'b1;
+        end
     assign lock = lock_q & ~standby_pin;
 
     assign state  = st;

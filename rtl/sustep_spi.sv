@@ -3,6 +3,8 @@
 // Bit 23 write, bits 22:16 address, bits 15:0 data, MSB first. MOSI is taken on SCLK's rising edge and
 // MISO changes on its falling edge. A write lands on the 24th rising edge and toggles wr_tog, which the
 // FREF domain synchronises before it reads the (then static) registers.
+// A write to an address that is not a writable register, or a valid set point whose N is outside 18..32, is
+// refused (nothing changes) and sets WR_ERR (STATUS bit 6), which a read of STATUS returns and clears.
 module sustep_spi (
     input  logic        sclk,
     input  logic        csn,
@@ -31,6 +33,7 @@ module sustep_spi (
     logic [22:0] sh;        // bits taken so far, newest in bit 0
     logic [15:0] rd;        // read data, MSB out first
     logic [5:0]  st_sync;
+    logic        wr_err;    // a write was refused since STATUS was last read
 
     sustep_sync #(.W(6)) u_st (.clk(sclk), .rst_n(rst_n),
                                .d({st_state, st_nosp, st_lol, st_lock}), .q(st_sync));
@@ -47,7 +50,7 @@ module sustep_spi (
             endcase
         unique case (a)
             7'h00:   return {14'd0, ff_en, run};
-            7'h01:   return {10'd0, st_sync[5:3], st_sync[2:0]};
+            7'h01:   return {9'd0, wr_err, st_sync[5:3], st_sync[2:0]};
             7'h02:   return {13'd0, qoff};
             7'h03:   return {8'd0, alpha};
             7'h04:   return {8'd0, rho};
@@ -69,7 +72,13 @@ module sustep_spi (
 
     // Registers: written on the 24th rising edge of a write frame.
     logic [6:0] waddr;
-    assign waddr = sh[21:15];
+    logic       wknown, wrange;
+    assign waddr  = sh[21:15];
+    assign wknown = waddr == 7'h00 || waddr == 7'h02 || waddr == 7'h03 || waddr == 7'h04
+                    || waddr >= 7'h10 && waddr <= 7'h1f;
+    // SP_N: data bit 15 VALID is sh[14], N[5:0] is {sh[4:0], mosi}
+    assign wrange = !(waddr >= 7'h10 && waddr <= 7'h1f && waddr[1:0] == 2'd0 && sh[14])
+                    || ({sh[4:0], mosi} >= 6'd18 && {sh[4:0], mosi} <= 6'd32);
     always_ff @(posedge sclk or negedge rst_n)
         if (!rst_n) begin
             run <= 1'b0; ff_en <= 1'b1; qoff <= 3'd0; alpha <= 8'd36; rho <= 8'd23;
@@ -77,7 +86,11 @@ module sustep_spi (
             for (int i = 0; i < 4; i++) begin
                 sp_n[i] <= '0; sp_band[i] <= '0; sp_cmid[i] <= '0; sp_dk[i] <= '0;
             end
-            wr_tog <= 1'b0;
+            wr_tog <= 1'b0; wr_err <= 1'b0;
+        end else if (bitn == 5'd8 && !sh[7] && sh[6:0] == 7'h01) begin
+            wr_err <= 1'b0;                 // STATUS read: its data was loaded on the falling edge before
+        end else if (bitn == 5'd23 && sh[22] && !(wknown && wrange)) begin
+            wr_err <= 1'b1;                 // refused: nothing is written
         end else if (bitn == 5'd23 && sh[22]) begin
             // sh[22] is bit 23 (write), sh[21:15] the address, {sh[14:0], mosi} the data.
             // wr_tog tells the FREF domain to compute the gains again: only the registers they use.

@@ -3,7 +3,9 @@
 // stops every check that runs on CKR. Here FREF watches a bit that the CKR domain toggles each period; four
 // reference periods without a toggle, outside standby, fire wd_fire, which clears LOCK at once and raises LOL.
 // It arms once CKR has been seen after reset or wake, or 64 reference periods after them (a ring that never
-// starts is caught too).
+// starts is caught too). Once fired it holds until CKR has toggled four times (review R23): the CKR domain,
+// running again, sees the level on at least two of its edges and takes the event (LOL held, re-alignment).
+// A stopped FREF stops this watchdog too: sustep_dcowatch, on the DCO, catches that (review R22).
 module sustep_watchdog (
     input  logic clk,           // FREF
     input  logic rst_n,         // released on FREF
@@ -13,6 +15,7 @@ module sustep_watchdog (
 );
     logic t_s, t_d, sb_s;
     logic [2:0] miss;
+    logic [2:0] seen;           // toggles since the watchdog fired
     logic [5:0] age;
     logic       armed;
     sustep_sync #(.W(1))              u_t  (.clk(clk), .rst_n(rst_n), .d(ckr_tog), .q(t_s));
@@ -20,16 +23,22 @@ module sustep_watchdog (
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
-            t_d <= 1'b0; miss <= '0; age <= '0; armed <= 1'b0; wd_fire <= 1'b0;
+            t_d <= 1'b0; miss <= '0; seen <= '0; age <= '0; armed <= 1'b0; wd_fire <= 1'b0;
         end else begin
             t_d <= t_s;
             if (sb_s) begin
-                miss <= '0; age <= '0; armed <= 1'b0; wd_fire <= 1'b0;
+                miss <= '0; seen <= '0; age <= '0; armed <= 1'b0; wd_fire <= 1'b0;
             end else begin
                 miss <= (t_s != t_d) ? 3'd0 : (miss == 3'd7) ? 3'd7 : miss + 3'd1;
                 age  <= (age == 6'd63) ? 6'd63 : age + 6'd1;
                 if (t_s != t_d || age == 6'd63) armed <= 1'b1;
-                wd_fire <= armed && miss >= 3'd4;
+                if (!wd_fire) begin
+                    seen    <= '0;
+                    wd_fire <= armed && miss >= 3'd4;
+                end else if (t_s != t_d) begin
+                    seen <= seen + 3'd1;
+                    if (seen == 3'd3) wd_fire <= 1'b0;
+                end
             end
         end
 endmodule
