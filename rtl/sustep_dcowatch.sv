@@ -6,7 +6,8 @@
 // outside standby, fire wv_fire, which clears LOCK at once and raises LOL. 12 ckv8 periods are 2.0 reference
 // periods at 4.7 GHz and 5.3 at 1.8 GHz (N = 18), so LOCK falls within 8 reference periods of the last CKR
 // edge at every N.
-// It arms on the first toggle after reset or wake, and once fired holds until CKR has toggled four times, so
+// It arms on the second toggle after reset or wake (the synchroniser may hold a value from before the ring
+// stopped, which reads as one toggle when it runs again), and once fired holds until CKR has toggled four times, so
 // that the CKR domain sees the level when it runs again (LOL held, re-alignment). A stopped ring stops this
 // watchdog; the FREF watchdog catches that. In standby the ring stops after the CKR domain has gated the
 // tails: the synchronised STANDBY disarms this watchdog before that.
@@ -20,20 +21,22 @@ module sustep_dcowatch (
     logic t_s, t_d, sb_s;
     logic [3:0] miss;
     logic [2:0] seen;
+    logic [1:0] arm_n;          // toggles seen since reset or wake, up to 2: armed
     logic       armed;
+    assign armed = arm_n[1];
     sustep_sync #(.W(1))              u_t  (.clk(clk), .rst_n(rst_n), .d(ckr_tog), .q(t_s));
     sustep_sync #(.W(1), .INIT(1'b1)) u_sb (.clk(clk), .rst_n(rst_n), .d(standby_pin), .q(sb_s));
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
-            t_d <= 1'b0; miss <= '0; seen <= '0; armed <= 1'b0; wv_fire <= 1'b0;
+            t_d <= 1'b0; miss <= '0; seen <= '0; arm_n <= '0; wv_fire <= 1'b0;
         end else begin
             t_d <= t_s;
             if (sb_s) begin
-                miss <= '0; seen <= '0; armed <= 1'b0; wv_fire <= 1'b0;
+                miss <= '0; seen <= '0; arm_n <= '0; wv_fire <= 1'b0;
             end else begin
                 miss <= (t_s != t_d) ? 4'd0 : (miss == 4'd15) ? 4'd15 : miss + 4'd1;
-                if (t_s != t_d) armed <= 1'b1;
+                if (t_s != t_d && !armed) arm_n <= arm_n + 2'd1;
                 if (!wv_fire) begin
                     seen    <= '0;
                     wv_fire <= armed && miss >= 4'd11;      // the 12th period without a toggle

@@ -8,7 +8,9 @@
 //
 // Phase error, in sixths of a DCO period: phe = 6*(R_R - R_V) - k - 3, i.e. R_R - R_V - eps - 1/2 with the
 // TDC's sixth eps = k/6 (review R1: the lock point is half a period from the DCO edge that clocks q0, in the
-// middle of a TDC step, so a quiet lock reads phe = 0). It is saturated to +/-127 sixths (review R24).
+// middle of a TDC step, so a quiet lock reads phe = 0). The filter takes it saturated to +/-7 sixths (review
+// R24): a slipped count or a frequency error of more than a cycle a period moves the codes by at most a cycle's
+// worth, in its direction, before the re-alignment. The phe output is saturated to +/-127.
 // Loop filter in the period domain: W = FF + (16*P*phe + I*sum) >>> 14 in 1/64 of a fine code, with the
 // set point's P and I from sustep_gains (alpha ~ 0.14, rho ~ alpha/25). The integrator takes a period's phase
 // error only while the word is inside the fine range (anti-windup, review R24).
@@ -114,7 +116,7 @@ module sustep_loop (
 
     logic [15:0] rv_next, rr_next;
     logic signed [15:0] phd;        // phase difference, sixths, modulo 2^16
-    logic signed [15:0] phe;        // saturated to +/-127
+    logic signed [15:0] phe;        // saturated to +/-7
     logic signed [19:0] sum_next;
     logic signed [47:0] acc;        // 16*P*phe + I*sum
     logic signed [47:0] wn;         // FF + acc >>> 14, before the range is applied
@@ -127,7 +129,7 @@ module sustep_loop (
         rv_next  = rv + 16'(7'(n7 - n7_prev));
         rr_next  = rr + 16'(nsp);
         phd      = 16'(16'd6 * (rr_next - rv_next)) - 16'(k) - 16'sd3 - 16'(poff);
-        phe      = (phd > 16'sd127) ? 16'sd127 : (phd < -16'sd127) ? -16'sd127 : phd;
+        phe      = (phd > 16'sd7) ? 16'sd7 : (phd < -16'sd7) ? -16'sd7 : phd;
         sum_next = sum + 20'(phe);
         if (sum_next > 20'sd262143)       sum_next = 20'sd262143;
         else if (sum_next < -20'sd262143) sum_next = -20'sd262143;
@@ -143,7 +145,7 @@ module sustep_loop (
 
     logic phe_small, phe_big, lock_set, slip, pinned, wd_evt;
     assign phe_small = (phe >= -16'sd1) && (phe <= 16'sd1);
-    assign phe_big   = (phe > 16'sd6) || (phe < -16'sd6);      // more than one DCO cycle
+    assign phe_big   = (phd > 16'sd6) || (phd < -16'sd6);      // more than one DCO cycle
     assign n_ok      = (n_same == 2'd3);
     assign lock_set  = (st == TRACK) && lock_n >= 6'd31 && phe_small;
     assign slip      = (st == TRACK) && phe_big;
@@ -163,7 +165,7 @@ module sustep_loop (
             n7_prev <= n7;
             rr      <= rr_next;
             // The phase error is shown while the loop tracks; 0 otherwise (R_R is not aligned then).
-            phe_out <= (st != TRACK) ? 8'sd0 : 8'(phe);
+            phe_out <= (st != TRACK) ? 8'sd0 : (phd > 16'sd127) ? 8'sd127 : (phd < -16'sd127) ? -8'sd127 : 8'(phd);
 
             // N pins: a new value counts once it has been read alike on three periods.
             n_last <= n_s;
@@ -238,9 +240,12 @@ module sustep_loop (
                     walk_n <= walk_n + 3'd1;
                     if (walk_n == 3'd7 && phe_small && poff != 4'sd0)
                         poff <= (poff > 4'sd0) ? poff - 4'sd1 : poff + 4'sd1;
-                    if (!clamped) sum <= sum_next;      // anti-windup
-                    w   <= w_next;
-                    pin_n  <= clamped ? ((pin_n == 5'd16) ? 5'd16 : pin_n + 5'd1) : 5'd0;
+                    if (!wd_evt) begin
+                        // A stopped clock is not a phase error: it never reaches the filter.
+                        if (!clamped) sum <= sum_next;  // anti-windup
+                        w     <= w_next;
+                        pin_n <= clamped ? ((pin_n == 5'd16) ? 5'd16 : pin_n + 5'd1) : 5'd0;
+                    end
                     if (!run_s) st <= IDLE;
                     else if (wd_evt || slip || pinned) begin
                         // Re-align, keeping the codes and the integrator (review R24).
