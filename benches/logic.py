@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
 """SUSTEP logic bench: compiles rtl/ with benches/logic/sustep_tb.sv in Icarus and runs it.
 
-Prints every check's line, then the figures `failures` (all failed checks) and `case4_failures` (the checks of
-review case 4: LOCK cleared by STANDBY and by the FREF watchdog). Exits non-zero when the bench does not run
-to its end.
+Prints every check's line, then the figures `failures` (all failed checks, plus any shortfall of checks run
+against the bench's plan), `case4_failures` (the checks of review case 4: LOCK cleared by STANDBY and by the
+watchdog), `checks_run` (the check lines printed) and `checks_expected` (the plan's count, printed by the bench
+from its constants). Exits non-zero when the bench does not compile or does not run to its end.
 """
 import glob
 import os
@@ -24,12 +25,18 @@ run = subprocess.run(["vvp", "-n", vvp], capture_output=True, text=True, cwd=wor
 text = run.stdout
 checks = [line for line in text.splitlines() if line.startswith(("pass ", "FAIL "))]
 done = re.search(r"^failures = (\d+)$", text, re.M)
+expected = re.search(r"^checks_expected = (\d+)$", text, re.M)
 for line in checks:
     print(line)
-if run.returncode != 0 or not done:
+if run.returncode != 0 or not done or not expected:
     sys.stdout.write(text[-2000:])
     sys.exit("the logic bench did not run to its end")
+expected = int(expected.group(1))
 failed = [line for line in checks if line.startswith("FAIL ")]
-print(f"failures = {len(failed)}")
+short = max(0, expected - len(checks))
+if short:
+    print(f"FAIL checks: {len(checks)} ran of the {expected} the plan expects")
+print(f"checks_run = {len(checks)}")
+print(f"checks_expected = {expected}")
+print(f"failures = {len(failed) + short}")
 print(f"case4_failures = {sum('case 4' in line for line in failed)}")
-print(f"checks = {len(checks)}")

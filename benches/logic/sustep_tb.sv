@@ -1,21 +1,38 @@
 `timescale 1ns/1fs
 // SUSTEP logic bench: sustep_ctrl against an event model of the analog blocks (docs/blocks.md).
 //   DCO: period linear in band and fine code, T = T0 - KB*band - KF*fine (plus a drift), so frequency is not.
-//   Counter: q[6:0] counts rising DCO edges; q0b is q0's master latch; seen by the TDC DQ later.
+//   Counter: q[6:0] counts rising DCO edges; q0b is q0's master latch; the TDC sees q0 and q0b dq6 sixths of
+//   the DCO period after the DCO's edge, q1 20 ps later than q0.
 //   TDC: th(k) = ph(k) > ph(k+3) at FREF's rise, valid 1 ns later; retimer: CKR at the first q0 rise after
 //   FREF (plus DR), CKRD = CKR + 2 ns; cnt = q[6:1] at CKR's q0 rise; ckv8 = q2.
-// Every check that fails prints "FAIL <case>: ..." and counts; the last line is "failures = N".
+//
+// Plan (review R27). One main sequence (power-up, lock, every case of review R22 to R25 and case 4) is run for
+// each q0 delay dq6 = 0, 0.5, 1.0, 1.5 sixths and each FREF phase fph6 = 0, 0.5, 1.0, 1.5 sixths at the wake
+// (16 runs, each from RESET_N). Then each of five sequences is run three times with RESET_N pulled at a random
+// point of it (fixed seeds), and the logic must come back to its reset state and lock again after it is
+// programmed. Every check states its precondition (LOCK high before a clear, LOCK low before a relock) inside
+// the check; LOL is watched throughout (its rises are counted by a monitor); every check prints one line,
+// "pass ..." or "FAIL ...". The last lines give checks_expected (from this plan, not from the run) and
+// failures; benches/logic.py counts the lines and fails when fewer checks ran than expected.
 module sustep_tb;
     // ---- DCO law, fitted to the first-cut tuning plan: about 1.2 MHz a fine code at 3.2 GHz
     real T0  = 0.8500;      // ns, band 0 fine 0
     real KB  = 0.02000;     // ns a band code
     real KF  = 0.000120;    // ns a fine code
-    real DQ  = 0.030;       // ns, DCO edge to q0 as the TDC sees it
     real DR  = 0.060;       // ns, q0 rise to CKR
+    real dq6 = 0.0;         // q0 as the TDC sees it, after the DCO's rising edge, in sixths of the period
     real drift = 0.0;       // ns added to the period (temperature)
-    bit  dco_run = 1;
+    bit  dco_run = 1;       // the ring runs (while the tails are on)
+    bit  ckr_run = 1;       // the retimer gives CKR
+    int  fref_skip = 0;     // FREF pulses to leave out
+    real fref_shift = 0.0;  // one-time delay of FREF's next rise (a reference phase step)
 
-    logic fref = 0, standby = 1, reset_n, sclk = 0, csn = 1, mosi = 0;
+    // Plan: checks in one main run and in one reset run (count the check() calls below).
+    localparam int DQ_N = 4, FPH_N = 4, SEQ_N = 5, RST_PER_SEQ = 3;
+    localparam int CHECKS_MAIN = 29, CHECKS_RESET = 2;
+    localparam int CHECKS_EXPECTED = DQ_N * FPH_N * CHECKS_MAIN + SEQ_N * RST_PER_SEQ * CHECKS_RESET;
+
+    logic fref = 0, standby = 1, reset_n = 1, sclk = 0, csn = 1, mosi = 0;
     logic [5:0] n_pin = 6'd32;
     logic bias_ok = 0;
     logic [4:0] band;
@@ -31,8 +48,10 @@ module sustep_tb;
     logic q0s = 0, q0bs = 0, q1s = 0;
     logic [6:1] cnt = 0;
     logic ckr = 0, ckrd = 0, ckv8 = 0;
-    real  t_rise = 0, t_prev_rise = 0, period = 1.0;
-    int   failures = 0;
+    real  t_rise = 0, period = 1.0;
+    int   failures = 0, checks_run = 0;
+    bit   quiet = 0;            // sequences run only to be cut by a reset: their checks are not part of the plan
+    string run_tag = "";
 
     sustep_ctrl dut (.fref(fref), .ckr(ckr), .ckrd(ckrd), .ckv8(ckv8), .th(th), .q0s(q0s), .q0bs(q0bs),
                      .q1s(q1s), .cnt(cnt), .n_pin(n_pin), .standby(standby), .reset_n(reset_n), .sclk(sclk),
@@ -54,22 +73,26 @@ module sustep_tb;
         if (ten && dco_run) begin
             period = per(band, fine);
             #(period / 2) dco = 1;
-            t_prev_rise = t_rise; t_rise = $realtime;
+            t_rise = $realtime;
             q = q + 7'd1;
             #(period / 2) dco = 0;
-        end else #1;
+        end else wait (ten && dco_run);
     end
     always @(negedge dco) q0m <= ~q[0];
-    always @(q[0]) q0_t <= #(DQ) q[0];
-    always @(q0m)  q0b_t <= #(DQ) q0m;
-    always @(q[1]) q1_t <= #(DQ + 0.02) q[1];
-    always @(q[2]) ckv8 <= #(0.05) q[2];
+    always @(q[0]) q0_t  <= #(dq6 * period / 6.0) q[0];
+    always @(q0m)  q0b_t <= #(dq6 * period / 6.0) q0m;
+    always @(q[1]) q1_t  <= #(dq6 * period / 6.0 + 0.02) q[1];
+    always @(q[2]) ckv8  <= #(0.05) q[2];
 
-    // ---- FREF, 100 MHz
-    real fref_shift = 0.0;
+    // ---- FREF, 100 MHz, with pulses left out and one-time phase steps on demand (a shift set while FREF is
+    // high delays its next rise)
+    real sh;
     initial begin
         #3;
-        forever begin #(5.0) fref = 1; #(5.0 + fref_shift) fref = 0; fref_shift = 0.0; end
+        forever begin
+            if (fref_skip > 0) begin fref_skip--; #10.0; end
+            else begin sh = fref_shift; fref_shift = 0.0; #(5.0 + sh) fref = 1; #(5.0) fref = 0; end
+        end
     end
 
     // ---- TDC at FREF's rise
@@ -90,9 +113,8 @@ module sustep_tb;
     end
 
     // ---- retimer and count register
-    logic fref_seen = 0;
     always @(posedge q[0]) begin
-        if (bias_ok && fref !== ckr) begin
+        if (bias_ok && ckr_run && fref !== ckr) begin
             if (fref) begin
                 ckr  <= #(DR) 1'b1;
                 cnt  <= #(DR + 1.0) q[6:1];
@@ -103,6 +125,10 @@ module sustep_tb;
             end
         end
     end
+
+    // ---- LOL monitor: every rise is counted (LOL is watched throughout, not only when a check reads it)
+    int lol_rises = 0;
+    always @(posedge lol) if (reset_n) lol_rises++;
 
     // ---- SPI master
     task automatic spi_write(input logic [6:0] a, input logic [15:0] d);
@@ -149,98 +175,310 @@ module sustep_tb;
     endtask
 
     task automatic check(input bit ok, input string what);
-        if (!ok) begin failures++; $display("FAIL %s (t = %0.1f ns)", what, $realtime); end
-        else $display("pass %s", what);
+        if (quiet) return;
+        checks_run++;
+        if (!ok) begin failures++; $display("FAIL %s%s (t = %0.1f ns)", run_tag, what, $realtime); end
+        else $display("pass %s%s", run_tag, what);
     endtask
 
-    // Wait for LOCK, at most `limit` reference periods; returns the periods waited, or -1.
+    // Wait for LOCK, at most `limit` reference periods (counted in 10 ns steps, so a stopped FREF does not
+    // stop the count); returns the periods waited, or -1.
     task automatic wait_lock(input int limit, output int waited);
         waited = -1;
         for (int i = 0; i < limit; i++) begin
-            @(posedge fref);
-            if (lock) begin waited = i; break; end
+            #10;
+            if (lock) begin waited = i + 1; break; end
         end
     endtask
 
-    // |phe| over the next `periods` reference periods
-    task automatic phe_max(input int periods, output int m);
-        m = 0;
+    // Wait, in 1 ns steps up to `limit` ns, for LOCK low and LOL high; returns the ns waited, or -1.
+    task automatic wait_lol(input int limit, output int waited);
+        waited = -1;
+        for (int i = 0; i <= limit; i++) begin
+            if (!lock && lol) begin waited = i; break; end
+            #1;
+        end
+    endtask
+
+    // |phe| over the next `periods` reference periods, and whether LOCK stayed high
+    task automatic phe_max(input int periods, output int m, output bit held);
+        m = 0; held = 1;
         for (int i = 0; i < periods; i++) begin
             @(negedge ckrd); #1;
             if ($signed(phe) > m) m = $signed(phe);
             if (-$signed(phe) > m) m = -$signed(phe);
+            if (!lock) held = 0;
         end
     endtask
 
-    int waited, m;
     initial if ($test$plusargs("trace"))
         forever begin
             @(negedge ckrd); #1;
             $display("TR t=%0.1f st=%0d band=%0d w=%0d fine=%0d phe=%0d lock=%0d lol=%0d T=%0.5f", $realtime,
                      dut.u_loop.st, band, dut.w, fine, $signed(phe), lock, lol, period);
         end
-    logic [15:0] rdv;
-    initial begin
-        // Power-up in standby, reset; program two set points over SPI with the ring off.
-        // RESET_N falls after time 0, so that every asynchronously cleared flop sees its edge
-        reset_n = 1;
+
+    // ---- sequences
+
+    // RESET_N pulse; the model back to normal; STANDBY high, N = 32.
+    task automatic do_reset();
+        standby = 1; n_pin = 6'd32;
+        dco_run = 1; ckr_run = 1; fref_skip = 0; fref_shift = 0.0; drift = 0.0;
+        csn = 1; sclk = 0; mosi = 0;
         #1 reset_n = 0;
         #49 reset_n = 1;
         #50;
+    endtask
+
+    // Set points N = 32 (0) and N = 24 (1), RUN and FF_EN.
+    task automatic program_all();
+        program_sp(0, 32);
+        program_sp(1, 24);
+        spi_write(7'h00, 16'h0003);
+    endtask
+
+    // Wake at FREF phase fph (sixths of the period at N = 32 after a FREF rise + 3 ns) and wait for LOCK.
+    task automatic wake(input real fph, input int limit, output int waited);
+        @(posedge fref);
+        #(3.0 + fph * 0.3125 / 6.0);
+        standby = 0;
+        wait_lock(limit, waited);
+    endtask
+
+    int bad_n[3] = '{17, 33, 20};
+    int waited, m, lr, lw;
+    bit held, pre;
+    logic [15:0] rdv, rdv2;
+    logic [4:0] band_was;
+
+    task automatic seq_powerup(input real fph);
+        // A: register port, power-up in standby
         spi_write(7'h03, 16'd36);
         spi_read(7'h03, rdv);
         check(rdv == 16'd36, "spi: ALPHA reads back");
-        program_sp(0, 32);
-        program_sp(1, 24);
-        spi_write(7'h00, 16'h0003);     // RUN, FF_EN
-        check(lock === 1'b0 && closed === 1'b0, $sformatf("standby at power-up: loop open, LOCK low (lock %b closed %b)", lock, closed));
+        spi_write(7'h05, 16'h1234);             // no register at 0x05
+        spi_read(7'h01, rdv);
+        spi_read(7'h01, rdv2);
+        check(rdv[6] && !rdv2[6], $sformatf("spi: a write to 0x05 is refused and flagged in STATUS, and the read clears the flag (STATUS %h then %h)", rdv, rdv2));
+        spi_write(7'h18, 16'h8000 | 16'd33);    // set point 2 with N = 33: refused
+        spi_read(7'h18, rdv);
+        spi_read(7'h01, rdv2);
+        check(rdv == 16'd0 && rdv2[6], $sformatf("spi: set point N = 33 refused, flagged, not applied (SP_N %h, STATUS %h)", rdv, rdv2));
+        spi_write(7'h18, 16'h8000 | 16'd17);    // and N = 17
+        spi_read(7'h18, rdv);
+        spi_read(7'h01, rdv2);
+        check(rdv == 16'd0 && rdv2[6], $sformatf("spi: set point N = 17 refused, flagged, not applied (SP_N %h, STATUS %h)", rdv, rdv2));
+        program_all();
+        spi_write(7'h02, 16'($rtoi(dq6 + 0.05)));     // QOFF for the q0 delay (until the logic learns it)
+        check(lock === 1'b0 && closed === 1'b0 && lol === 1'b0,
+              $sformatf("standby at power-up: loop open, LOCK and LOL low (lock %b closed %b lol %b)", lock, closed, lol));
         #600;
-        // Wake: the logic loads set point N = 32 and closes the loop.
-        standby = 0;
-        wait_lock(300, waited);
-        check(waited >= 0, $sformatf("lock at N = 32 after wake (%0d periods)", waited));
-        phe_max(50, m);
-        check(m <= 1 && lock, $sformatf("N = 32: |phe| <= 1 step over 50 periods (max %0d)", m));
+        lr = lol_rises;
+        wake(fph, 100, waited);
+        check(waited >= 0 && lol_rises == lr, $sformatf("lock at N = 32 within 1 us of wake, LOL low throughout (%0d periods, LOL rises %0d)", waited, lol_rises - lr));
+    endtask
 
-        // A 100 ps reference phase step: back to LOCK.
-        fref_shift = 0.1;
-        #200;
-        wait_lock(200, waited);
-        check(waited >= 0, "relock after a 100 ps reference step");
+    task automatic seq_main(input real fph);
+        seq_powerup(fph);
+        // B: quiet lock
+        phe_max(50, m, held);
+        check(m <= 1 && held, $sformatf("N = 32: |phe| <= 1 step over 50 periods with LOCK held (max %0d)", m));
 
-        // Set-point change 32 -> 24: LOCK falls, LOL stays low, LOCK again within 1 us.
+        // C: a reference phase step of half a DCO period (3 sixths): LOCK falls, LOL does not rise, LOCK again
+        pre = lock; lr = lol_rises;
+        @(posedge fref); #1 fref_shift = period / 2.0;
+        wait_lol(60, lw);                       // not expected: the step is under a cycle
+        m = lock;
+        wait_lock(100, waited);
+        check(pre && !m && waited >= 0 && lol_rises == lr,
+              $sformatf("3-sixth reference step: LOCK was high, fell, rose again within 1 us (%0d periods), LOL low throughout (rises %0d)", waited, lol_rises - lr));
+
+        // D: CKR stopped for 8 periods at N = 32 (review R23: 9 x 32 = 32 mod 128 hides it from the count)
+        pre = lock;
+        @(posedge fref); #0.5 ckr_run = 0;
+        wait_lol(80, lw);
+        #(80 - (lw < 0 ? 80 : lw));
+        ckr_run = 1;
+        check(pre && lw >= 0, $sformatf("R23: CKR stopped 8 periods: LOCK was high, LOCK low and LOL high within 8 periods (%0d ns)", lw));
+        wait_lock(100, waited);
+        #1;
+        check(waited >= 0 && !lol, $sformatf("R23: after CKR returns, LOCK again within 1 us (%0d periods) and LOL cleared", waited));
+
+        // E: FREF stopped for 8 periods (review R22): only the DCO's watchdog sees it
+        pre = lock;
+        @(posedge fref); #1 fref_skip = 8;
+        #4;                                     // the first missing rise
+        wait_lol(80, lw);
+        wait (fref_skip == 0);
+        check(pre && lw >= 0, $sformatf("R22: FREF stopped 8 periods: LOCK was high, LOCK low and LOL high within 8 periods (%0d ns)", lw));
+        wait_lock(100, waited);
+        #1;
+        check(waited >= 0 && !lol, $sformatf("R22: after FREF returns, LOCK again within 1 us (%0d periods) and LOL cleared", waited));
+
+        // F: a 2 ns STANDBY pulse between two CKRD edges (review R23): LOCK cleared at once, then again
+        pre = lock; lr = lol_rises;
+        @(negedge ckrd); #3 standby = 1;
+        #0.5 m = lock;
+        #1.5 standby = 0;
+        check(pre && !m, "case 4: a 2 ns STANDBY pulse: LOCK was high and is cleared at once");
+        wait_lock(100, waited);
+        check(waited >= 0 && lol_rises == lr, $sformatf("R23: after the 2 ns STANDBY pulse, LOCK again within 1 us (%0d periods), LOL low", waited));
+
+        // G: set-point change 32 -> 24: LOCK falls, LOL stays low, LOCK again within 1 us
+        pre = lock; lr = lol_rises;
         n_pin = 6'd24;
         #80;
-        check(!lock, "set-point change drops LOCK within 8 periods");
+        m = lock;
         wait_lock(92, waited);
         if (waited >= 0) waited += 8;
-        check(waited >= 0 && !lol, $sformatf("lock at N = 24 within 1 us without LOL (%0d periods)", waited));
-        phe_max(50, m);
-        check(m <= 1, $sformatf("N = 24: |phe| <= 1 step (max %0d)", m));
+        check(pre && !m && waited >= 0 && lol_rises == lr && band == 5'(band_for(24)),
+              $sformatf("set-point change 32 -> 24: LOCK was high, fell within 8 periods, rose within 1 us (%0d periods), LOL low throughout", waited));
+        phe_max(50, m, held);
+        check(m <= 1 && held, $sformatf("N = 24: |phe| <= 1 step over 50 periods with LOCK held (max %0d)", m));
 
-        // Review case 4: STANDBY clears LOCK at once, before any clock edge.
+        // H: N naming no set point (review R25): NO_SP, the loop keeps tracking N = 24, LOCK and LOL unmoved
+        foreach (bad_n[i]) begin
+            pre = lock; lr = lol_rises; band_was = band;
+            n_pin = 6'(bad_n[i]);
+            phe_max(10, m, held);
+            spi_read(7'h01, rdv);
+            check(pre && held && rdv[2] && closed && band == band_was && lol_rises == lr && m <= 1,
+                  $sformatf("R25: N = %0d names no set point: NO_SP set (STATUS %h), the loop tracks N = 24 with LOCK held, LOL low", bad_n[i], rdv));
+        end
+        n_pin = 6'd24;
+        phe_max(10, m, held);
+        spi_read(7'h01, rdv);
+        check(held && !rdv[2] && lock, $sformatf("R25: N = 24 again: NO_SP clears, LOCK held (STATUS %h)", rdv));
+
+        // I: 5 FREF pulses missing at N = 24 (review R24: +48 sixths): LOL, re-alignment, LOCK within 1 us
+        pre = lock; lr = lol_rises;
+        @(posedge fref); #1 fref_skip = 5;
+        wait (fref_skip == 0);
+        #10;                                    // FREF is back
+        for (lw = 0; lw < 50 && lock; lw++) #1;
+        m = lock;
+        wait_lock(100, waited);
+        check(pre && !m && lol_rises > lr && waited >= 0,
+              $sformatf("R24: 5 FREF pulses missing at N = 24: LOCK was high, fell, LOL rose, LOCK again within 1 us of FREF's return (%0d periods)", waited));
+
+        // J: standby, N changed to 32 while in standby: LOCK cleared at once, wake reads N and loads N = 32
+        pre = lock; lr = lol_rises;
+        @(negedge ckrd);
         #3.3 standby = 1;
         #0.5;
-        check(!lock, "case 4: LOCK cleared at once by STANDBY");
+        check(pre && !lock, "case 4: LOCK was high and is cleared at once by STANDBY");
+        n_pin = 6'd32;
         #500;
-        check(!lock && !ten, "standby: tails off, LOCK low");
-        standby = 0;
-        wait_lock(100, waited);
-        check(waited >= 0, $sformatf("relock after standby (%0d periods)", waited));
+        check(!lock && !ten && !closed, "standby: tails off, LOCK low, loop open");
+        spi_read(7'h02, rdv2);
+        wake(fph, 100, waited);
+        spi_read(7'h02, rdv);
+        check(waited >= 0 && band == 5'(band_for(32)) && lol_rises == lr && rdv == rdv2,
+              $sformatf("R25: N changed in standby: wake loads N = 32 (band %0d), LOCK within 1 us (%0d periods), LOL low (rises %0d), QOFF kept (%h, %h)", band, waited, lol_rises - lr, rdv2, rdv));
 
-        // Review case 4: the ring stops outside standby: LOCK falls and LOL rises within 8 reference periods.
+        // K: standby, N changed to an unprogrammed 20: wake keeps N = 32's set point with NO_SP and locks
+        lr = lol_rises;
+        @(negedge ckrd); #3.3 standby = 1;
+        n_pin = 6'd20;
+        #500;
+        wake(fph, 100, waited);
+        spi_read(7'h01, rdv);
+        n_pin = 6'd32;
+        phe_max(10, m, held);
+        spi_read(7'h01, rdv2);
+        check(waited >= 0 && rdv[2] && !rdv2[2] && held && band == 5'(band_for(32)) && lol_rises == lr,
+              $sformatf("R25: N = 20 (unprogrammed) at wake: NO_SP (STATUS %h), the loop locks on N = 32 (band %0d) within 1 us (%0d periods), NO_SP clears when N = 32 (%h), LOCK held %b, LOL rises %0d", rdv, band, waited, rdv2, held, lol_rises - lr));
+
+        // L: the ring stops outside standby (review case 4): LOCK falls and LOL rises within 8 periods; relock
+        pre = lock;
         dco_run = 0;
-        repeat (8) @(posedge fref);
-        check(!lock && lol, "case 4: watchdog clears LOCK and raises LOL when CKR stops");
+        wait_lol(80, lw);
+        check(pre && lw >= 0, $sformatf("case 4: the ring stops: LOCK was high, the watchdog clears LOCK and raises LOL within 8 periods (%0d ns)", lw));
+        #(80 - (lw < 0 ? 80 : lw));
         dco_run = 1;
-        #2000;
+        wait_lock(100, waited);
+        #1;
+        check(waited >= 0 && !lol, $sformatf("after the ring runs again, LOCK within 1 us (%0d periods) and LOL cleared", waited));
+
+        // M: the fine word pinned by a slow drift past its range (review R24): LOL; then the drift steps back to
+        // where the word wants 250, and LOCK must come within 1 us: an integrator that wound up while the word was
+        // clamped would hold it at the end for longer
+        pre = lock; lr = lol_rises;
+        for (int i = 1; i <= 500; i++) begin drift = 0.0135 * i / 500.0; #10; end    // the word would want 258
+        #3000;
+        m = (lol_rises > lr) && lol;
+        drift = 0.0135 - 8 * KF;                // 250
+        wait_lock(100, waited);
+        check(pre && m, "R24: the fine word pinned by a slow drift: LOCK was high, LOL rose and is high after 3 us pinned");
+        check(waited >= 0, $sformatf("R24: the drift 8 codes back inside the range, LOCK within 1 us (%0d periods): no wind-up", waited));
+    endtask
+
+    // Sequences cut by a reset (0 set-point change, 1 standby and wake, 2 ring stop, 3 FREF stop, 4 CKR stop): the
+    // sequence runs quietly from a locked loop at N = 32 and RESET_N falls at a random point of it.
+    task automatic seq_cut(input int s);
+        case (s)
+            0: begin n_pin = 6'd24; #2000; end
+            1: begin @(negedge ckrd); #3.3 standby = 1; #500; wake(0.0, 100, waited); end
+            2: begin dco_run = 0; #80; dco_run = 1; wait_lock(100, waited); end
+            3: begin @(posedge fref); #1 fref_skip = 8; wait (fref_skip == 0); wait_lock(100, waited); end
+            default: begin ckr_run = 0; #80; ckr_run = 1; wait_lock(100, waited); end
+        endcase
+    endtask
+
+    int seed = 27;
+    int cut, only = -1;
+    initial begin
+        // +only=I runs main run I alone (for working on one case; the plan's count then fails the bench)
+        void'($value$plusargs("only=%d", only));
+        for (int i = 0; i < DQ_N; i++)
+            for (int j = 0; j < FPH_N; j++) if (only < 0 || only == i * FPH_N + j) begin
+                dq6 = 0.5 * i;
+                run_tag = $sformatf("[q0 %0.1f/6, FREF %0.1f/6] ", dq6, 0.5 * j);
+                do_reset();
+                seq_main(0.5 * j);
+            end
+        dq6 = 0.7;
+        if (only < 0) for (int s = 0; s < SEQ_N; s++)
+            for (int r = 0; r < RST_PER_SEQ; r++) begin
+                cut = 20 + ($unsigned($random(seed)) % 700);     // ns into the sequence
+                run_tag = $sformatf("[reset %0d ns into sequence %0d] ", cut, s);
+                do_reset();
+                quiet = 1;
+                seq_powerup(0.0);
+                fork
+                    seq_cut(s);
+                join_none
+                #(cut);
+                disable fork;
+                reset_n = 0;
+                #0.5;
+                m = lock || lol;
+                #49.5 reset_n = 1;
+                standby = 1; n_pin = 6'd32; dco_run = 1; ckr_run = 1; fref_skip = 0; fref_shift = 0.0;
+                csn = 1; sclk = 0; mosi = 0;
+                #200;
+                quiet = 0;
+                spi_read(7'h10, rdv);
+                spi_read(7'h00, rdv2);
+                check(!m && !lock && !lol && !closed && rdv == 16'd0 && rdv2 == 16'h0002,
+                      $sformatf("reset: LOCK and LOL low at once, loop open, registers at reset (SP_N0 %h, CTRL %h)", rdv, rdv2));
+                program_all();
+                #600;
+                wake(0.0, 100, waited);
+                check(waited >= 0, $sformatf("after the reset, programmed again: LOCK at N = 32 within 1 us of wake (%0d periods)", waited));
+            end
+        $display("checks_run = %0d", checks_run);
+        $display("checks_expected = %0d", CHECKS_EXPECTED);
         $display("failures = %0d", failures);
         $finish;
     end
 
+    // Guard: the plan takes about 1.2 ms of simulated time.
     initial begin
-        #200000;
+        #5000000;
         $display("FAIL time-out");
+        $display("checks_run = %0d", checks_run);
+        $display("checks_expected = %0d", CHECKS_EXPECTED);
         $display("failures = %0d", failures + 1);
         $finish;
     end
