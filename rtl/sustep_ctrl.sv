@@ -41,6 +41,7 @@ module sustep_ctrl (
 
     logic        run, ff_en, wr_tog;
     logic [2:0]  qoff, st;
+    logic        qvalid;
     logic [7:0]  alpha, rho;
     logic [3:0]  sp_valid;
     logic [5:0]  sp_n    [4];
@@ -52,19 +53,20 @@ module sustep_ctrl (
     logic [25:0] tb_p [4];
     logic [25:0] tb_i [4];
     logic [13:0] tb_ff [4];
+    logic [13:0] tb_lo [4];
     logic        wd_fire, wv_fire, ckr_tog, lol_loop, nosp;
     logic [13:0] w;
 
     sustep_spi u_spi (
         .sclk(sclk), .csn(csn), .mosi(mosi), .rst_n(reset_n), .miso(miso),
-        .st_lock(lock), .st_lol(lol), .st_nosp(nosp), .st_state(st),
-        .run(run), .ff_en(ff_en), .qoff(qoff), .alpha(alpha), .rho(rho),
+        .st_lock(lock), .st_lol(lol), .st_nosp(nosp), .st_state(st), .st_qoff(qoff), .st_qvalid(qvalid),
+        .run(run), .ff_en(ff_en), .alpha(alpha), .rho(rho),
         .sp_valid(sp_valid), .sp_n(sp_n), .sp_band(sp_band), .sp_cmid(sp_cmid), .sp_dk(sp_dk), .wr_tog(wr_tog));
 
     sustep_gains u_gains (
         .clk(fref), .rst_n(rst_ref), .wr_tog(wr_tog), .alpha(alpha), .rho(rho),
         .sp_valid(sp_valid), .sp_n(sp_n), .sp_cmid(sp_cmid), .sp_dk(sp_dk),
-        .ready(tb_ready), .tb_ok(tb_ok), .tb_p(tb_p), .tb_i(tb_i), .tb_ff(tb_ff));
+        .ready(tb_ready), .tb_ok(tb_ok), .tb_p(tb_p), .tb_i(tb_i), .tb_ff(tb_ff), .tb_lo(tb_lo));
 
     sustep_watchdog u_wd (.clk(fref), .rst_n(rst_ref), .ckr_tog(ckr_tog), .standby_pin(standby), .wd_fire(wd_fire));
 
@@ -73,10 +75,10 @@ module sustep_ctrl (
     sustep_loop u_loop (
         .ckrd(ckrd), .rst_n(rst_ckr), .standby_pin(standby),
         .th(th), .q0s(q0s), .q0bs(q0bs), .q1s(q1s), .cnt(cnt), .n_pin(n_pin), .bias_ok(bias_ok),
-        .run(run), .ff_en(ff_en), .qoff(qoff), .sp_n(sp_n), .sp_band(sp_band),
-        .tb_ready(tb_ready), .tb_ok(tb_ok), .tb_p(tb_p), .tb_i(tb_i), .tb_ff(tb_ff), .wd_fire(wd_fire), .wv_fire(wv_fire),
+        .run(run), .ff_en(ff_en), .sp_n(sp_n), .sp_band(sp_band),
+        .tb_ready(tb_ready), .tb_ok(tb_ok), .tb_p(tb_p), .tb_i(tb_i), .tb_ff(tb_ff), .tb_lo(tb_lo), .wd_fire(wd_fire), .wv_fire(wv_fire),
         .band(band), .w(w), .toff(toff), .lock(lock), .lol(lol_loop), .nosp(nosp), .state(st),
-        .phe_out(phe), .closed(closed), .ckr_tog(ckr_tog));
+        .phe_out(phe), .closed(closed), .ckr_tog(ckr_tog), .qoff(qoff), .qvalid(qvalid));
 
     // LOL also while a watchdog fires, before the CKR domain (stopped) can take it.
     assign lol = lol_loop | wd_fire | wv_fire;

@@ -6,6 +6,8 @@
 //   Q  = 256 * g / 6 = 256*(4*C_mid^2 - dC^2) / (12 * N^2 * dC)     (phase error is read in sixths)
 //   P  = Q * alpha,  I = Q * rho        so that dW = (16*P*phe + I*sum) >>> 14 in 1/64 of a fine code
 //   FF = 128 - g*N*(C_mid - 64*N)/C_mid  = 8192 - 3*Q*N*(C_mid - 64*N)/(2*C_mid)  in 1/64 of a fine code
+//   LO = Q/8                            in 1/64 of a fine code: g/12 codes, half a sixth of drift a period, the
+//                                       offset with which the loop sweeps the TDC's sixths to learn QOFF
 // The registers of the SCLK domain are static when wr_tog has changed; the table is static while ready is high,
 // and ready falls four FREF periods before any entry is rewritten, so the CKR domain reads it safely.
 module sustep_gains (
@@ -22,7 +24,8 @@ module sustep_gains (
     output logic [3:0]  tb_ok,
     output logic [25:0] tb_p    [4],
     output logic [25:0] tb_i    [4],
-    output logic [13:0] tb_ff   [4]
+    output logic [13:0] tb_ff   [4],
+    output logic [13:0] tb_lo   [4]
 );
     localparam int QB = 18;             // quotient bits of either division
 
@@ -68,7 +71,7 @@ module sustep_gains (
             st <= HOLD; wait_n <= '0; wr_seen <= 1'b0; ready <= 1'b0; sp <= '0;
             it <= '0; rem <= '0; dsh <= '0; q <= '0; qg <= '0; ovf <= 1'b0; neg <= 1'b0; bad <= 1'b0;
             tb_ok <= '0;
-            for (int i = 0; i < 4; i++) begin tb_p[i] <= '0; tb_i[i] <= '0; tb_ff[i] <= 14'd8192; end
+            for (int i = 0; i < 4; i++) begin tb_p[i] <= '0; tb_i[i] <= '0; tb_ff[i] <= 14'd8192; tb_lo[i] <= '0; end
         end else if (wr_s != wr_seen) begin
             // A register changed: drop ready, wait, then compute every set point again.
             wr_seen <= wr_s; ready <= 1'b0; st <= HOLD; wait_n <= '0;
@@ -120,6 +123,7 @@ module sustep_gains (
                 tb_ok[sp] <= !bad;
                 tb_p[sp]  <= 26'(qg * alpha);
                 tb_i[sp]  <= 26'(qg * rho);
+                tb_lo[sp] <= (qg[QB-1:3] > 15'd16383) ? 14'd16383 : 14'(qg[QB-1:3]);
                 // FF = 8192 -/+ quotient, held inside the fine word's range
                 if (neg) tb_ff[sp] <= (qsat >= 18'd8192) ? 14'd0 : 14'(18'd8192 - qsat);
                 else     tb_ff[sp] <= (qsat >= 18'd8191) ? 14'd16383 : 14'(18'd8192 + qsat);

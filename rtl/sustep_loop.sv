@@ -27,6 +27,15 @@
 //     NO_SP falls when N names the tracked set point again or a set point loads.
 //   - Wake reads N first (three fresh periods), then goes on with the frozen codes if N is unchanged, loads the
 //     set point N names, or keeps the old set point with NO_SP.
+//   - QOFF (review R19), the sixth of the DCO period in which q0 toggles as the TDC sees it, is learned at a set
+//     point's first load (LEARN) and kept for it, through standby, until the registers are written again.
+//     q0 and q0b (q0's master latch) agree for the three sixths after q0's transition and disagree for the
+//     three after q0b's, so each period's (k, q0s == q0bs) marks sixth k as agreeing or disagreeing. LEARN runs
+//     the DCO half a sixth a period off its feed-forward frequency (the set point's LO), so that FREF's sixth
+//     k walks round the period, and stops at the first c for which sixths c+1, c+2 have only agreed, c+4, c+5
+//     only disagreed and c has agreed at least once (at most one c can pass). It turns the offset round after 15
+//     periods (a feed-forward error may cancel it) and gives up after 31, keeping the QOFF it had (the next
+//     load tries again). The first two periods after the load are not used (the new codes settle).
 //
 // Rules for parts not built yet (second review of the plan; signoff/pending):
 //   case 1: a set-point change scales the target's stored periods by the drift seen at the present lock
@@ -49,7 +58,6 @@ module sustep_loop (
     // registers (SCLK domain, static while used) and the gain table (FREF domain, static while ready)
     input  logic        run,
     input  logic        ff_en,
-    input  logic [2:0]  qoff,
     input  logic [5:0]  sp_n    [4],
     input  logic [4:0]  sp_band [4],
     input  logic        tb_ready,
@@ -57,6 +65,7 @@ module sustep_loop (
     input  logic [25:0] tb_p    [4],
     input  logic [25:0] tb_i    [4],
     input  logic [13:0] tb_ff   [4],
+    input  logic [13:0] tb_lo   [4],
     input  logic        wd_fire,        // FREF domain: CKR stopped outside standby
     input  logic        wv_fire,        // ckv8 domain: FREF or CKR stopped outside standby
     // outputs
@@ -69,7 +78,9 @@ module sustep_loop (
     output logic [2:0]  state,
     output logic [7:0]  phe_out,
     output logic        closed,
-    output logic        ckr_tog         // toggles every period, for the watchdogs
+    output logic        ckr_tog,        // toggles every period, for the watchdogs
+    output logic [2:0]  qoff,           // the QOFF in use (read through the QOFF register)
+    output logic        qvalid          // ... learned for the loaded set point
 );
     // ---- capture on CKRD's rising edge
     logic [5:0] th_c;
@@ -97,7 +108,7 @@ module sustep_loop (
                          .k(k), .n(n7));
 
     // ---- state
-    typedef enum logic [2:0] {STBY = 3'd0, IDLE = 3'd1, LOAD = 3'd2, ALIGN = 3'd3, TRACK = 3'd4} st_t;
+    typedef enum logic [2:0] {STBY = 3'd0, IDLE = 3'd1, LOAD = 3'd2, ALIGN = 3'd3, TRACK = 3'd4, LEARN = 3'd5} st_t;
     st_t st, st_saved;
     logic [15:0] rr, rv;            // R_R and the unwrapped R_V, modulo 2^16
     logic [6:0]  n7_prev;
@@ -113,6 +124,12 @@ module sustep_loop (
     logic [1:0]  align_n;
     logic signed [3:0] poff;        // lock-point offset left by the alignment, sixths (walked back to 0)
     logic [2:0]  walk_n;
+    logic [1:0]  cur_s;             // the loaded set point
+    logic [13:0] low;               // its learning offset
+    logic [2:0]  qsp [4];           // QOFF learned per set point
+    logic [3:0]  qv;                // ... and whether it has been
+    logic [4:0]  learn_n;
+    logic [5:0]  m_a, m_d;          // sixths seen agreeing, disagreeing
 
     logic [15:0] rv_next, rr_next;
     logic signed [15:0] phd;        // phase difference, sixths, modulo 2^16
@@ -124,6 +141,9 @@ module sustep_loop (
     logic        clamped;           // the word is held at an end of the fine range
     logic [1:0]  hit_s;
     logic        hit;
+    logic [5:0]  a_next, d_next, a_only, d_only, cand;
+    logic [2:0]  c_q;               // the candidate QOFF
+    logic [14:0] w_lo;              // FF +/- LO, before the range is applied
 
     always_comb begin
         rv_next  = rv + 16'(7'(n7 - n7_prev));
@@ -141,6 +161,16 @@ module sustep_loop (
         hit = 1'b0; hit_s = '0;
         for (int s = 3; s >= 0; s--)
             if (tb_ok[s] && sp_n[s] == n_cur) begin hit = 1'b1; hit_s = 2'(s); end
+        // QOFF learning: this period's sample, and the candidate (indices mod 6)
+        a_next = m_a | ((q0_c == q0b_c) ? 6'(1 << k) : 6'd0);
+        d_next = m_d | ((q0_c != q0b_c) ? 6'(1 << k) : 6'd0);
+        a_only = a_next & ~d_next;
+        d_only = d_next & ~a_next;
+        for (int c = 0; c < 6; c++)
+            cand[c] = a_next[c] && a_only[(c + 1) % 6] && a_only[(c + 2) % 6] && d_only[(c + 4) % 6] && d_only[(c + 5) % 6];
+        c_q = '0;
+        for (int c = 5; c >= 0; c--) if (cand[c]) c_q = 3'(c);
+        w_lo = (learn_n < 5'd15) ? 15'(ffw) + 15'(low) : ((ffw >= low) ? 15'(ffw - low) : 15'd0);
     end
 
     logic phe_small, phe_big, lock_set, slip, pinned, wd_evt;
@@ -159,6 +189,8 @@ module sustep_loop (
             ffw <= 14'd8192; w <= 14'd8192; band <= 5'd16; pg <= '0; ig <= '0; sum <= '0;
             lol <= 1'b0; nosp <= 1'b0; pin_n <= '0; align_n <= '0; poff <= '0; walk_n <= '0;
             phe_out <= '0; ckr_tog <= 1'b0;
+            cur_s <= '0; low <= '0; qv <= '0; learn_n <= '0; m_a <= '0; m_d <= '0; qoff <= '0; qvalid <= 1'b0;
+            for (int i = 0; i < 4; i++) qsp[i] <= '0;
         end else begin
             ckr_tog <= ~ckr_tog;
             rv      <= rv_next;
@@ -175,6 +207,9 @@ module sustep_loop (
             // LOL: a cycle slip, the fine word pinned for 16 periods, or a watchdog event; held until LOCK rises.
             if (wd_evt || slip || pinned) lol <= 1'b1;
             else if (lock_set)            lol <= 1'b0;
+
+            // The registers were written: the table is computed again, and every set point learns QOFF again.
+            if (!rdy_s) qv <= '0;
 
             if (sb_s) begin
                 // Standby: codes, integrator and table frozen; then the tails are gated (ten = !(STANDBY & toff)).
@@ -195,7 +230,7 @@ module sustep_loop (
                         end else if (st_saved == TRACK || st_saved == ALIGN) begin
                             if (hit) st <= LOAD;
                             else begin nosp <= 1'b1; st <= ALIGN; align_n <= '0; end
-                        end else if (st_saved == LOAD) st <= LOAD;
+                        end else if (st_saved == LOAD || st_saved == LEARN) st <= LOAD;
                         else st <= IDLE;
                     end
                 end
@@ -214,11 +249,34 @@ module sustep_loop (
                         ig    <= tb_i[hit_s];
                         nsp   <= n_cur;
                         sum   <= '0;
-                        st    <= ALIGN;
+                        cur_s <= hit_s;
+                        low   <= tb_lo[hit_s];
                         align_n <= '0;
+                        if (qv[hit_s]) begin
+                            qoff <= qsp[hit_s]; qvalid <= 1'b1;
+                            st   <= ALIGN;
+                        end else begin
+                            qvalid <= 1'b0;
+                            learn_n <= '0; m_a <= '0; m_d <= '0;
+                            st   <= LEARN;
+                        end
                     end else begin
                         nosp <= 1'b1;
                         st   <= IDLE;
+                    end
+                end
+                LEARN: begin
+                    // The word FF + LO (FF - LO after 15 periods) makes FREF's sixth walk; see the header.
+                    learn_n <= learn_n + 5'd1;
+                    w <= (w_lo > 15'd16383) ? 14'd16383 : 14'(w_lo);
+                    if (learn_n >= 5'd2) begin m_a <= a_next; m_d <= d_next; end
+                    if (!run_s) st <= IDLE;
+                    else if (learn_n >= 5'd2 && cand != '0) begin
+                        qoff <= c_q; qvalid <= 1'b1;
+                        qsp[cur_s] <= c_q; qv[cur_s] <= rdy_s;
+                        w <= ffw; st <= ALIGN; align_n <= '0;
+                    end else if (learn_n == 5'd31) begin
+                        w <= ffw; st <= ALIGN; align_n <= '0;   // not learned: the QOFF it had
                     end
                 end
                 ALIGN: begin

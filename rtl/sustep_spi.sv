@@ -3,6 +3,7 @@
 // Bit 23 write, bits 22:16 address, bits 15:0 data, MSB first. MOSI is taken on SCLK's rising edge and
 // MISO changes on its falling edge. A write lands on the 24th rising edge and toggles wr_tog, which the
 // FREF domain synchronises before it reads the (then static) registers.
+// QOFF (0x02) is read-only: the loop learns it per set point (sustep_loop).
 // A write to an address that is not a writable register, or a valid set point whose N is outside 18..32, is
 // refused (nothing changes) and sets WR_ERR (STATUS bit 6), which a read of STATUS returns and clears.
 module sustep_spi (
@@ -16,10 +17,11 @@ module sustep_spi (
     input  logic        st_lol,
     input  logic        st_nosp,
     input  logic [2:0]  st_state,
+    input  logic [2:0]  st_qoff,        // QOFF the loop uses, learned per set point
+    input  logic        st_qvalid,      // ... and learned (not the reset value)
     // registers
     output logic        run,
     output logic        ff_en,
-    output logic [2:0]  qoff,
     output logic [7:0]  alpha,
     output logic [7:0]  rho,
     output logic [3:0]  sp_valid,
@@ -32,11 +34,11 @@ module sustep_spi (
     logic [4:0]  bitn;      // bits taken in this frame
     logic [22:0] sh;        // bits taken so far, newest in bit 0
     logic [15:0] rd;        // read data, MSB out first
-    logic [5:0]  st_sync;
+    logic [9:0]  st_sync;
     logic        wr_err;    // a write was refused since STATUS was last read
 
-    sustep_sync #(.W(6)) u_st (.clk(sclk), .rst_n(rst_n),
-                               .d({st_state, st_nosp, st_lol, st_lock}), .q(st_sync));
+    sustep_sync #(.W(10)) u_st (.clk(sclk), .rst_n(rst_n),
+                                .d({st_qvalid, st_qoff, st_state, st_nosp, st_lol, st_lock}), .q(st_sync));
 
     function automatic logic [15:0] read_reg(input logic [6:0] a);
         logic [1:0] s;
@@ -51,7 +53,7 @@ module sustep_spi (
         unique case (a)
             7'h00:   return {14'd0, ff_en, run};
             7'h01:   return {9'd0, wr_err, st_sync[5:3], st_sync[2:0]};
-            7'h02:   return {13'd0, qoff};
+            7'h02:   return {st_sync[9], 12'd0, st_sync[8:6]};
             7'h03:   return {8'd0, alpha};
             7'h04:   return {8'd0, rho};
             default: return 16'd0;
@@ -74,14 +76,14 @@ module sustep_spi (
     logic [6:0] waddr;
     logic       wknown, wrange;
     assign waddr  = sh[21:15];
-    assign wknown = waddr == 7'h00 || waddr == 7'h02 || waddr == 7'h03 || waddr == 7'h04
+    assign wknown = waddr == 7'h00 || waddr == 7'h03 || waddr == 7'h04
                     || waddr >= 7'h10 && waddr <= 7'h1f;
     // SP_N: data bit 15 VALID is sh[14], N[5:0] is {sh[4:0], mosi}
     assign wrange = !(waddr >= 7'h10 && waddr <= 7'h1f && waddr[1:0] == 2'd0 && sh[14])
                     || ({sh[4:0], mosi} >= 6'd18 && {sh[4:0], mosi} <= 6'd32);
     always_ff @(posedge sclk or negedge rst_n)
         if (!rst_n) begin
-            run <= 1'b0; ff_en <= 1'b1; qoff <= 3'd0; alpha <= 8'd36; rho <= 8'd23;
+            run <= 1'b0; ff_en <= 1'b1; alpha <= 8'd36; rho <= 8'd23;
             sp_valid <= '0;
             for (int i = 0; i < 4; i++) begin
                 sp_n[i] <= '0; sp_band[i] <= '0; sp_cmid[i] <= '0; sp_dk[i] <= '0;
@@ -105,7 +107,6 @@ module sustep_spi (
             else
                 unique case (waddr)
                     7'h00: {ff_en, run} <= {sh[0], mosi};
-                    7'h02: qoff  <= {sh[1:0], mosi};
                     7'h03: alpha <= {sh[6:0], mosi};
                     7'h04: rho   <= {sh[6:0], mosi};
                     default: ;

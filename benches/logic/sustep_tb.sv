@@ -29,7 +29,7 @@ module sustep_tb;
 
     // Plan: checks in one main run and in one reset run (count the check() calls below).
     localparam int DQ_N = 4, FPH_N = 4, SEQ_N = 5, RST_PER_SEQ = 3;
-    localparam int CHECKS_MAIN = 29, CHECKS_RESET = 2;
+    localparam int CHECKS_MAIN = 30, CHECKS_RESET = 2;
     localparam int CHECKS_EXPECTED = DQ_N * FPH_N * CHECKS_MAIN + SEQ_N * RST_PER_SEQ * CHECKS_RESET;
 
     logic fref = 0, standby = 1, reset_n = 1, sclk = 0, csn = 1, mosi = 0;
@@ -269,7 +269,6 @@ module sustep_tb;
         spi_read(7'h01, rdv2);
         check(rdv == 16'd0 && rdv2[6], $sformatf("spi: set point N = 17 refused, flagged, not applied (SP_N %h, STATUS %h)", rdv, rdv2));
         program_all();
-        spi_write(7'h02, 16'($rtoi(dq6 + 0.05)));     // QOFF for the q0 delay (until the logic learns it)
         check(lock === 1'b0 && closed === 1'b0 && lol === 1'b0,
               $sformatf("standby at power-up: loop open, LOCK and LOL low (lock %b closed %b lol %b)", lock, closed, lol));
         #600;
@@ -283,6 +282,10 @@ module sustep_tb;
         // B: quiet lock
         phe_max(50, m, held);
         check(m <= 1 && held, $sformatf("N = 32: |phe| <= 1 step over 50 periods with LOCK held (max %0d)", m));
+        // QOFF: the sixth in which q0 toggles, dq6; at a sixth's boundary either side is right
+        spi_read(7'h02, rdv);
+        check(rdv[15] && (rdv[2:0] == 3'($rtoi(dq6 + 0.05) % 6) || rdv[2:0] == 3'(($rtoi(dq6 + 5.95)) % 6)),
+              $sformatf("R19: QOFF learned at N = 32 (%0d, learned %b, q0 delay %0.1f sixths)", rdv[2:0], rdv[15], dq6));
 
         // C: a reference phase step of half a DCO period (3 sixths): LOCK falls, LOL does not rise, LOCK again
         pre = lock; lr = lol_rises;
@@ -373,7 +376,7 @@ module sustep_tb;
         spi_read(7'h02, rdv2);
         wake(fph, 100, waited);
         spi_read(7'h02, rdv);
-        check(waited >= 0 && band == 5'(band_for(32)) && lol_rises == lr && rdv == rdv2,
+        check(waited >= 0 && band == 5'(band_for(32)) && lol_rises == lr && rdv == rdv2 && rdv[15],
               $sformatf("R25: N changed in standby: wake loads N = 32 (band %0d), LOCK within 1 us (%0d periods), LOL low (rises %0d), QOFF kept (%h, %h)", band, waited, lol_rises - lr, rdv2, rdv));
 
         // K: standby, N changed to an unprogrammed 20: wake keeps N = 32's set point with NO_SP and locks
