@@ -33,9 +33,19 @@
 //     three after q0b's, so each period's (k, q0s == q0bs) marks sixth k as agreeing or disagreeing. LEARN runs
 //     the DCO half a sixth a period off its feed-forward frequency (the set point's LO), so that FREF's sixth
 //     k walks round the period, and stops at the first c for which sixths c+1, c+2 have only agreed, c+4, c+5
-//     only disagreed and c has agreed at least once (at most one c can pass). It turns the offset round after 15
-//     periods (a feed-forward error may cancel it) and gives up after 31, keeping the QOFF it had (the next
-//     load tries again). The first two periods after the load are not used (the new codes settle).
+//     only disagreed, and either sixth c or c+3 has given both answers (q0 or q0b seen to toggle inside it), or
+//     no sixth has and c has only agreed, c+3 only disagreed (q0 toggles on c's boundary). At most one c can
+//     pass. A sweep locked to the sixths' grid (a drift of a whole sixth a period) could take a sixth in which
+//     every sample fell before q0's toggle for the boundary case, and choose c+1: half a sixth of margin left,
+//     not 1.5; half a sixth a period samples each sixth at two places. A feed-forward error e changes the
+//     walk r = e + offset. The offset is one of +LO, none, -LO: when k reads alike six times (|r| under about
+//     a fifth of a sixth) it moves away from the one in use (+LO or -LO to none, none to +LO); when k moves in
+//     three periods running (|r| about 3/4 or more) it steps against the walk's direction and the samples
+//     are dropped (too coarse for the boundary case). After 31 periods without a QOFF the
+//     loop goes on with
+//     the QOFF it had (the next load tries again). The first two periods after the load are not used (the new
+//     codes settle). The chosen c leaves q0's toggle at least (1 - r) sixths inside the read-out's range
+//     [c - 1, c + 2), r being the walk a period (half a sixth, plus the feed-forward error).
 //
 // Rules for parts not built yet (second review of the plan; signoff/pending):
 //   case 1: a set-point change scales the target's stored periods by the drift seen at the present lock
@@ -129,6 +139,13 @@ module sustep_loop (
     logic [2:0]  qsp [4];           // QOFF learned per set point
     logic [3:0]  qv;                // ... and whether it has been
     logic [4:0]  learn_n;
+    logic [1:0]  lo_sel;            // the learning offset: 0 +LO, 1 none, 2 -LO
+    logic [2:0]  k_prev;
+    logic [2:0]  stay_n;            // periods in which k has not moved
+    logic [1:0]  mv_n;              // periods running in which k has moved
+    logic        moved, too_slow, too_fast, fwd;
+    logic [1:0]  hold_n;            // periods left before the walk is judged again
+    logic [2:0]  dk;
     logic [5:0]  m_a, m_d;          // sixths seen agreeing, disagreeing
 
     logic [15:0] rv_next, rr_next;
@@ -141,7 +158,7 @@ module sustep_loop (
     logic        clamped;           // the word is held at an end of the fine range
     logic [1:0]  hit_s;
     logic        hit;
-    logic [5:0]  a_next, d_next, a_only, d_only, cand;
+    logic [5:0]  a_next, d_next, a_only, d_only, mixed, cand;
     logic [2:0]  c_q;               // the candidate QOFF
     logic [14:0] w_lo;              // FF +/- LO, before the range is applied
 
@@ -166,14 +183,23 @@ module sustep_loop (
         d_next = m_d | ((q0_c != q0b_c) ? 6'(1 << k) : 6'd0);
         a_only = a_next & ~d_next;
         d_only = d_next & ~a_next;
+        mixed  = a_next & d_next;
         for (int c = 0; c < 6; c++)
-            cand[c] = a_next[c] && a_only[(c + 1) % 6] && a_only[(c + 2) % 6] && d_only[(c + 4) % 6] && d_only[(c + 5) % 6];
+            cand[c] = a_only[(c + 1) % 6] && a_only[(c + 2) % 6] && d_only[(c + 4) % 6] && d_only[(c + 5) % 6]
+                      && (mixed[c] || mixed[(c + 3) % 6]                                  // q0 or q0b seen toggle
+                          || (mixed == '0 && a_only[c] && d_only[(c + 3) % 6]));          // or on c's boundary
         c_q = '0;
         for (int c = 5; c >= 0; c--) if (cand[c]) c_q = 3'(c);
-        w_lo = (learn_n < 5'd15) ? 15'(ffw) + 15'(low) : ((ffw >= low) ? 15'(ffw - low) : 15'd0);
+        w_lo = (lo_sel == 2'd0) ? 15'(ffw) + 15'(low) : (lo_sel == 2'd1) ? 15'(ffw)
+             : (ffw >= low) ? 15'(ffw - low) : 15'd0;
     end
 
     logic phe_small, phe_big, lock_set, slip, pinned, wd_evt;
+    assign moved    = (k != k_prev);
+    assign too_slow = !moved && stay_n == 3'd5;        // k read alike six times
+    assign too_fast = moved && mv_n >= 2'd2;           // k moved in three periods running
+    assign dk       = (k >= k_prev) ? 3'(k - k_prev) : 3'(k + 3'd6 - k_prev);
+    assign fwd      = (dk <= 3'd3);                    // FREF later in the DCO period: the DCO is fast
     assign phe_small = (phe >= -16'sd1) && (phe <= 16'sd1);
     assign phe_big   = (phd > 16'sd6) || (phd < -16'sd6);      // more than one DCO cycle
     assign n_ok      = (n_same == 2'd3);
@@ -190,6 +216,7 @@ module sustep_loop (
             lol <= 1'b0; nosp <= 1'b0; pin_n <= '0; align_n <= '0; poff <= '0; walk_n <= '0;
             phe_out <= '0; ckr_tog <= 1'b0;
             cur_s <= '0; low <= '0; qv <= '0; learn_n <= '0; m_a <= '0; m_d <= '0; qoff <= '0; qvalid <= 1'b0;
+            lo_sel <= '0; k_prev <= '0; stay_n <= '0; mv_n <= '0; hold_n <= '0;
             for (int i = 0; i < 4; i++) qsp[i] <= '0;
         end else begin
             ckr_tog <= ~ckr_tog;
@@ -257,7 +284,7 @@ module sustep_loop (
                             st   <= ALIGN;
                         end else begin
                             qvalid <= 1'b0;
-                            learn_n <= '0; m_a <= '0; m_d <= '0;
+                            learn_n <= '0; m_a <= '0; m_d <= '0; lo_sel <= '0; stay_n <= '0; mv_n <= '0; hold_n <= '0;
                             st   <= LEARN;
                         end
                     end else begin
@@ -266,12 +293,30 @@ module sustep_loop (
                     end
                 end
                 LEARN: begin
-                    // The word FF + LO (FF - LO after 15 periods) makes FREF's sixth walk; see the header.
+                    // The word FF + LO makes FREF's sixth walk, about half a sixth a period. A walk that reads k
+                    // alike six times, or moves it three periods running, takes another offset (see the
+                    // header); for two periods after a change the walk is not judged and no sample is taken.
                     learn_n <= learn_n + 5'd1;
+                    k_prev  <= k;
                     w <= (w_lo > 15'd16383) ? 14'd16383 : 14'(w_lo);
-                    if (learn_n >= 5'd2) begin m_a <= a_next; m_d <= d_next; end
+                    if (learn_n < 5'd2 || hold_n != 2'd0) begin
+                        hold_n <= (hold_n == 2'd0) ? 2'd0 : hold_n - 2'd1;
+                        stay_n <= '0; mv_n <= '0;
+                    end else if (too_slow || too_fast) begin
+                        // slow: away from the offset in use (LO cancelled by the error: none; none: +LO);
+                        // fast: against the walk's direction; the samples of a fast walk are dropped
+                        if (too_slow) lo_sel <= (lo_sel == 2'd1) ? 2'd0 : 2'd1;
+                        else if (fwd) lo_sel <= (lo_sel == 2'd2) ? 2'd2 : lo_sel + 2'd1;
+                        else          lo_sel <= (lo_sel == 2'd0) ? 2'd0 : lo_sel - 2'd1;
+                        if (too_fast) begin m_a <= '0; m_d <= '0; end
+                        hold_n <= 2'd2; stay_n <= '0; mv_n <= '0;
+                    end else begin
+                        stay_n <= moved ? 3'd0 : stay_n + 3'd1;
+                        mv_n   <= moved ? mv_n + 2'd1 : 2'd0;
+                        m_a <= a_next; m_d <= d_next;
+                    end
                     if (!run_s) st <= IDLE;
-                    else if (learn_n >= 5'd2 && cand != '0) begin
+                    else if (learn_n >= 5'd2 && hold_n == 2'd0 && !too_fast && cand != '0) begin
                         qoff <= c_q; qvalid <= 1'b1;
                         qsp[cur_s] <= c_q; qv[cur_s] <= rdy_s;
                         w <= ffw; st <= ALIGN; align_n <= '0;

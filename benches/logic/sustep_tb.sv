@@ -22,15 +22,17 @@ module sustep_tb;
     real DR  = 0.060;       // ns, q0 rise to CKR
     real dq6 = 0.0;         // q0 as the TDC sees it, after the DCO's rising edge, in sixths of the period
     real drift = 0.0;       // ns added to the period (temperature)
+    real ffe_drift = 0.0;   // drift applied once the set points are programmed: a feed-forward error
     bit  dco_run = 1;       // the ring runs (while the tails are on)
     bit  ckr_run = 1;       // the retimer gives CKR
     int  fref_skip = 0;     // FREF pulses to leave out
     real fref_shift = 0.0;  // one-time delay of FREF's next rise (a reference phase step)
 
     // Plan: checks in one main run and in one reset run (count the check() calls below).
-    localparam int DQ_N = 4, FPH_N = 4, SEQ_N = 5, RST_PER_SEQ = 3;
-    localparam int CHECKS_MAIN = 30, CHECKS_RESET = 2;
-    localparam int CHECKS_EXPECTED = DQ_N * FPH_N * CHECKS_MAIN + SEQ_N * RST_PER_SEQ * CHECKS_RESET;
+    localparam int DQ_N = 4, FPH_N = 4, SEQ_N = 5, RST_PER_SEQ = 3, FFE_N = 4;
+    localparam int CHECKS_MAIN = 30, CHECKS_RESET = 2, CHECKS_FFE = 1;
+    localparam int CHECKS_EXPECTED = DQ_N * FPH_N * CHECKS_MAIN + FFE_N * CHECKS_FFE
+                                     + SEQ_N * RST_PER_SEQ * CHECKS_RESET;
 
     logic fref = 0, standby = 1, reset_n = 1, sclk = 0, csn = 1, mosi = 0;
     logic [5:0] n_pin = 6'd32;
@@ -174,6 +176,13 @@ module sustep_tb;
         spi_write(7'h13 + 7'(4 * s), 16'(dk));
     endtask
 
+    // A learned QOFF c is right when q0's toggle, dq6 sixths after the DCO's edge, lies in [c - 0.5, c + 1):
+    // sixth c itself, or within half a sixth before it (at least half a sixth inside the read-out's range
+    // [c - 1, c + 2), rtl/sustep_loop.sv's header).
+    function automatic bit qoff_ok(input logic [15:0] r);
+        return r[15] && (r[2:0] == 3'($rtoi(dq6) % 6) || r[2:0] == 3'($rtoi(dq6 + 0.5) % 6));
+    endfunction
+
     task automatic check(input bit ok, input string what);
         if (quiet) return;
         checks_run++;
@@ -248,7 +257,7 @@ module sustep_tb;
     int bad_n[3] = '{17, 33, 20};
     int waited, m, lr, lw;
     bit held, pre;
-    logic [15:0] rdv, rdv2;
+    logic [15:0] rdv, rdv2, q32;
     logic [4:0] band_was;
 
     task automatic seq_powerup(input real fph);
@@ -269,6 +278,7 @@ module sustep_tb;
         spi_read(7'h01, rdv2);
         check(rdv == 16'd0 && rdv2[6], $sformatf("spi: set point N = 17 refused, flagged, not applied (SP_N %h, STATUS %h)", rdv, rdv2));
         program_all();
+        drift = ffe_drift;
         check(lock === 1'b0 && closed === 1'b0 && lol === 1'b0,
               $sformatf("standby at power-up: loop open, LOCK and LOL low (lock %b closed %b lol %b)", lock, closed, lol));
         #600;
@@ -284,8 +294,8 @@ module sustep_tb;
         check(m <= 1 && held, $sformatf("N = 32: |phe| <= 1 step over 50 periods with LOCK held (max %0d)", m));
         // QOFF: the sixth in which q0 toggles, dq6; at a sixth's boundary either side is right
         spi_read(7'h02, rdv);
-        check(rdv[15] && (rdv[2:0] == 3'($rtoi(dq6 + 0.05) % 6) || rdv[2:0] == 3'(($rtoi(dq6 + 5.95)) % 6)),
-              $sformatf("R19: QOFF learned at N = 32 (%0d, learned %b, q0 delay %0.1f sixths)", rdv[2:0], rdv[15], dq6));
+        q32 = rdv;
+        check(qoff_ok(rdv), $sformatf("R19: QOFF learned at N = 32 (%0d, learned %b, q0 delay %0.1f sixths)", rdv[2:0], rdv[15], dq6));
 
         // C: a reference phase step of half a DCO period (3 sixths): LOCK falls, LOL does not rise, LOCK again
         pre = lock; lr = lol_rises;
@@ -373,11 +383,10 @@ module sustep_tb;
         n_pin = 6'd32;
         #500;
         check(!lock && !ten && !closed, "standby: tails off, LOCK low, loop open");
-        spi_read(7'h02, rdv2);
         wake(fph, 100, waited);
         spi_read(7'h02, rdv);
-        check(waited >= 0 && band == 5'(band_for(32)) && lol_rises == lr && rdv == rdv2 && rdv[15],
-              $sformatf("R25: N changed in standby: wake loads N = 32 (band %0d), LOCK within 1 us (%0d periods), LOL low (rises %0d), QOFF kept (%h, %h)", band, waited, lol_rises - lr, rdv2, rdv));
+        check(waited >= 0 && band == 5'(band_for(32)) && lol_rises == lr && rdv == q32,
+              $sformatf("R25, R19: N changed in standby: wake loads N = 32 (band %0d), LOCK within 1 us (%0d periods), LOL low (rises %0d), N = 32's learned QOFF kept (%h, learned %h)", band, waited, lol_rises - lr, rdv, q32));
 
         // K: standby, N changed to an unprogrammed 20: wake keeps N = 32's set point with NO_SP and locks
         lr = lol_rises;
@@ -440,6 +449,21 @@ module sustep_tb;
                 do_reset();
                 seq_main(0.5 * j);
             end
+        // QOFF learned with a feed-forward error of -/+0.26% (the DCO's period moved after calibration): LEARN's
+        // offset is then cancelled (+) or doubled (-) at first
+        if (only < 0) for (int i = 0; i < FFE_N; i++) begin
+            dq6 = (i < 2) ? 0.7 : 1.3;
+            run_tag = $sformatf("[q0 %0.1f/6, feed-forward error %s0.26%%] ", dq6, (i % 2) ? "+" : "-");
+            do_reset();
+            quiet = 1;
+            ffe_drift = (i % 2) ? 0.0008 : -0.0008;
+            seq_powerup(0.0);                   // its checks are not this case's: LOCK may take longer here
+            quiet = 0;
+            ffe_drift = 0.0;
+            for (lw = 0; lw < 50 && !closed; lw++) #10;
+            spi_read(7'h02, rdv);
+            check(closed && qoff_ok(rdv), $sformatf("R19: QOFF learned with the feed-forward error (%0d, learned %b), loop closed", rdv[2:0], rdv[15]));
+        end
         dq6 = 0.7;
         if (only < 0) for (int s = 0; s < SEQ_N; s++)
             for (int r = 0; r < RST_PER_SEQ; r++) begin
