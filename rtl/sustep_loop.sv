@@ -29,23 +29,18 @@
 //     set point N names, or keeps the old set point with NO_SP.
 //   - QOFF (review R19), the sixth of the DCO period in which q0 toggles as the TDC sees it, is learned at a set
 //     point's first load (LEARN) and kept for it, through standby, until the registers are written again.
-//     q0 and q0b (q0's master latch) agree for the three sixths after q0's transition and disagree for the
-//     three after q0b's, so each period's (k, q0s == q0bs) marks sixth k as agreeing or disagreeing. LEARN runs
-//     the DCO half a sixth a period off its feed-forward frequency (the set point's LO), so that FREF's sixth
-//     k walks round the period, and stops at the first c for which sixths c+1, c+2 have only agreed, c+4, c+5
-//     only disagreed, and either sixth c or c+3 has given both answers (q0 or q0b seen to toggle inside it), or
-//     no sixth has and c has only agreed, c+3 only disagreed (q0 toggles on c's boundary). At most one c can
-//     pass. A sweep locked to the sixths' grid (a drift of a whole sixth a period) could take a sixth in which
-//     every sample fell before q0's toggle for the boundary case, and choose c+1: half a sixth of margin left,
-//     not 1.5; half a sixth a period samples each sixth at two places. A feed-forward error e changes the
-//     walk r = e + offset. The offset is one of +LO, none, -LO: when k reads alike six times (|r| under about
-//     a fifth of a sixth) it moves away from the one in use (+LO or -LO to none, none to +LO); when k moves in
-//     three periods running (|r| about 3/4 or more) it steps against the walk's direction and the samples
-//     are dropped (too coarse for the boundary case). After 31 periods without a QOFF the
-//     loop goes on with
-//     the QOFF it had (the next load tries again). The first two periods after the load are not used (the new
-//     codes settle). The chosen c leaves q0's toggle at least (1 - r) sixths inside the read-out's range
-//     [c - 1, c + 2), r being the walk a period (half a sixth, plus the feed-forward error).
+//     Each period's sample (k, q0s == q0bs) marks sixth k as one where q0 and q0b agree or disagree, and
+//     sustep_qlearn finds QOFF from the sixths seen. LEARN runs the DCO off its feed-forward word by the set
+//     point's LO (half a sixth of walk a period), so that FREF's sixth k walks round the DCO period and each
+//     sixth is sampled at two places. A feed-forward error e changes the walk r = e + offset; the offset is
+//     one of +LO, none, -LO: when k reads alike six times (|r| under about a fifth of a sixth) it moves away
+//     from the one in use (+LO or -LO to none, none to +LO); when k moves in three periods running (|r| about
+//     3/4 or more) it steps against the walk's direction and the samples so far are dropped (a walk locked to
+//     the sixths' grid samples each sixth at one place, too coarse for the boundary case of sustep_qlearn).
+//     The first two periods after the load, and two after each change of offset, are not used. After 31
+//     periods without a QOFF the loop goes on with the QOFF it had (the next load tries again). A QOFF c so
+//     found leaves q0's toggle at least 1 - |r| sixths inside the read-out's range [c - 1, c + 2) (1.5 when
+//     the toggle was seen inside sixth c).
 //
 // Rules for parts not built yet (second review of the plan; signoff/pending):
 //   case 1: a set-point change scales the target's stored periods by the drift seen at the present lock
@@ -158,8 +153,9 @@ module sustep_loop (
     logic        clamped;           // the word is held at an end of the fine range
     logic [1:0]  hit_s;
     logic        hit;
-    logic [5:0]  a_next, d_next, a_only, d_only, mixed, cand;
-    logic [2:0]  c_q;               // the candidate QOFF
+    logic [5:0]  a_next, d_next;
+    logic        found;
+    logic [2:0]  c_q;               // the QOFF the samples give
     logic [14:0] w_lo;              // FF +/- LO, before the range is applied
 
     always_comb begin
@@ -178,21 +174,13 @@ module sustep_loop (
         hit = 1'b0; hit_s = '0;
         for (int s = 3; s >= 0; s--)
             if (tb_ok[s] && sp_n[s] == n_cur) begin hit = 1'b1; hit_s = 2'(s); end
-        // QOFF learning: this period's sample, and the candidate (indices mod 6)
-        a_next = m_a | ((q0_c == q0b_c) ? 6'(1 << k) : 6'd0);
-        d_next = m_d | ((q0_c != q0b_c) ? 6'(1 << k) : 6'd0);
-        a_only = a_next & ~d_next;
-        d_only = d_next & ~a_next;
-        mixed  = a_next & d_next;
-        for (int c = 0; c < 6; c++)
-            cand[c] = a_only[(c + 1) % 6] && a_only[(c + 2) % 6] && d_only[(c + 4) % 6] && d_only[(c + 5) % 6]
-                      && (mixed[c] || mixed[(c + 3) % 6]                                  // q0 or q0b seen toggle
-                          || (mixed == '0 && a_only[c] && d_only[(c + 3) % 6]));          // or on c's boundary
-        c_q = '0;
-        for (int c = 5; c >= 0; c--) if (cand[c]) c_q = 3'(c);
         w_lo = (lo_sel == 2'd0) ? 15'(ffw) + 15'(low) : (lo_sel == 2'd1) ? 15'(ffw)
              : (ffw >= low) ? 15'(ffw - low) : 15'd0;
     end
+
+    // QOFF learning: this period's sample and the QOFF the samples give
+    sustep_qlearn u_ql (.k(k), .agree(q0_c == q0b_c), .m_a(m_a), .m_d(m_d), .a_next(a_next), .d_next(d_next),
+                        .found(found), .qoff(c_q));
 
     logic phe_small, phe_big, lock_set, slip, pinned, wd_evt;
     assign moved    = (k != k_prev);
@@ -316,7 +304,7 @@ module sustep_loop (
                         m_a <= a_next; m_d <= d_next;
                     end
                     if (!run_s) st <= IDLE;
-                    else if (learn_n >= 5'd2 && hold_n == 2'd0 && !too_fast && cand != '0) begin
+                    else if (learn_n >= 5'd2 && hold_n == 2'd0 && !too_fast && found) begin
                         qoff <= c_q; qvalid <= 1'b1;
                         qsp[cur_s] <= c_q; qv[cur_s] <= rdy_s;
                         w <= ffw; st <= ALIGN; align_n <= '0;
