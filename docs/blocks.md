@@ -69,6 +69,46 @@ wrapper `sustep_cosim` (in `rtl/sustep_cosim.sv`) has one input vector and one o
 `model/ctrl_cosim.sp` wraps it as a subcircuit with analog pins (adc_bridge in at VDD/2, dac_bridge out to
 0/VDD, every bridge with its delay set), so the behavioural model and the transistor loop use one harness.
 
+## The logic's sequences, flags and QOFF
+
+What `rtl/` does beyond the register table below (review R19, R22 to R25; details in the headers of
+`rtl/sustep_loop.sv`, `rtl/sustep_qlearn.sv`, `rtl/sustep_watchdog.sv` and `rtl/sustep_dcowatch.sv`):
+
+| what | rule |
+|---|---|
+| states (STATUS 5:3) | 0 STBY, 1 IDLE, 2 LOAD, 3 ALIGN, 4 TRACK (the loop closed, pin `closed`), 5 LEARN (QOFF being learned) |
+| LOCK | rises after 32 periods in TRACK with \|phe\| ≤ 1 (its counter at 31 or more while LOCK is low); STANDBY, either watchdog and RESET_N clear LOCK and its counter at once; \|phe\| > 2 or leaving TRACK clears it on the next edge |
+| LOL | rises on a cycle slip (\|phe\| > 6 sixths), the fine word clamped for 16 periods, or a watchdog; falls when LOCK rises. Each of them re-aligns R_R (ALIGN) keeping the codes and the integrator |
+| watchdogs | FREF-clocked: CKR not toggling for 4 FREF periods (a stopped ring); ckv8-clocked: CKR not toggling for 12 ckv8 periods (FREF or CKR stopped; 2.0 to 5.3 reference periods from 4.7 to 1.8 GHz). Either clears LOCK and raises LOL at once and holds until CKR has toggled four times |
+| loop filter | phase error saturated to ±7 sixths into the filter; the integrator holds while the word is clamped (anti-windup); a watchdog period never reaches the filter |
+| NO_SP (STATUS 2) | set when the N pins name no programmed set point (unprogrammed, or outside 18..32); the loop goes on tracking the set point it has (or stays open in IDLE); cleared when N names the tracked set point again or a set point loads. Wake reads N afresh (three periods) before it chooses |
+| WR_ERR (STATUS 6) | set by a refused write: an address with no writable register (QOFF and STATUS included), or SP_N with VALID and N outside 18..32; nothing is written. A read of STATUS returns it and clears it |
+| QOFF (0x02, read-only) | bits 2:0 the QOFF in use, bit 15 set once learned for the loaded set point. Learned at a set point's first load (state LEARN: the word FF ± LO walks FREF's sixth round the DCO period, about half a sixth a period; LO = Q/8 from `sustep_gains`), kept for it through standby and later loads, learned again after any register write. No bench writes QOFF; a write is refused |
+
+Costs, from the logic bench (`python3 benches/logic.py`, rtl/ of commit 904a37f): LOCK comes 52 to 62 reference
+periods after the wake or the N change of a set point's first load (41 to 49 at commit 622d1ff, which had no
+LEARN): LEARN takes about 13 periods. In hand runs of a copy of the bench with a ±0.26 % feed-forward error
+(not kept) LEARN took up to about 22 periods, and the loop's pull-in of that error 25 to 35 more. Synthesis (`SYNTH_OUT=build/synth yosys
+-c flow/synth.tcl`, typical Liberty, commit 904a37f): 13,863 cells, 1,062 flops (rtl/ of 622d1ff: 14,092 and
+915), for information: review R26's target of 5,000 is not worked on here.
+
+### The logic's bench
+
+`python3 benches/logic.py` (row `logic_bench`, `case4_lock_clear`) compiles `rtl/` with
+`benches/logic/sustep_tb.sv` (an event model of the DCO, counter, TDC and retimer) in Icarus. Its plan: the main
+sequence (register port and refused writes; wake and lock at N = 32; QOFF learned; a 3-sixth reference step;
+CKR stopped 8 periods; FREF stopped 8 periods; a 2 ns STANDBY pulse; set-point change to 24; N = 17, 33 and an
+unprogrammed 20 while tracking; 5 FREF pulses missing; standby with N changed to 32, and to an unprogrammed 20;
+the ring stopped; the fine word pinned by a slow drift, then released) for each q0 delay 0, 0.5, 1.0, 1.5 sixths
+and each FREF phase 0, 0.5, 1.0, 1.5 sixths (16 runs); QOFF learned with a ±0.26 % feed-forward error at q0
+delays 0.7 and 1.3 sixths (4 runs); five sequences cut by RESET_N at three random points each (fixed seed 27).
+Each check states its precondition (LOCK high before a clear, LOCK low before a relock), LOL rises are counted
+throughout. It prints `checks_run`, `checks_expected` (from the plan's constants), `failures` (a shortfall of
+checks counts as failures) and `case4_failures`. Run of commit 904a37f: checks_run = 514 of 514, failures = 0,
+case4_failures = 0. Not covered: q0 delays past 1.5 sixths in the committed plan (a hand sweep of 0 to 4.6 sixths
+with feed-forward errors up to ±0.5 % learned every QOFF within the rule above; not kept as a bench), the
+transistor read-out.
+
 ## Register port (SPI)
 
 SPI mode 0: MOSI is sampled on SCLK's rising edge, MISO changes on its falling edge, CSN low frames one
