@@ -30,7 +30,7 @@ module sustep_tb;
 
     // Plan: checks in one main run and in one reset run (count the check() calls below).
     localparam int DQ_N = 4, FPH_N = 4, SEQ_N = 5, RST_PER_SEQ = 3, FFE_N = 4;
-    localparam int CHECKS_MAIN = 30, CHECKS_RESET = 2, CHECKS_FFE = 1;
+    localparam int CHECKS_MAIN = 31, CHECKS_RESET = 2, CHECKS_FFE = 1;
     localparam int CHECKS_EXPECTED = DQ_N * FPH_N * CHECKS_MAIN + FFE_N * CHECKS_FFE
                                      + SEQ_N * RST_PER_SEQ * CHECKS_RESET;
 
@@ -126,6 +126,31 @@ module sustep_tb;
                 ckrd <= #(DR + 2.0) 1'b0;
             end
         end
+    end
+
+    // ---- fine-code monitor (review R21): the code the DCO takes each cycle, averaged over each stretch in which
+    // the sigma-delta's codes come from one word, against that word / 64. rtl/sustep_sdm.sv loads the word at a
+    // rise of ckv8; the codes of the new word are shown from the fall one and a half ckv8 periods later.
+    real fsum = 0.0, ferr_h = 0.0, halves_sum = 0.0;
+    int  fcnt = 0, fwin = 0;
+    bit  fmon = 0, f_pend1 = 0, f_pend2 = 0;
+    logic [13:0] w_load = 0, w_shown = 0;
+    always @(posedge dco) if (fmon) begin fsum += fine; fcnt++; end
+    always @(posedge ckv8) begin
+        f_pend2 = f_pend1; f_pend1 = 0;
+        if (dut.u_sdm.s2 && !dut.u_sdm.s1) begin f_pend1 = 1; w_load = dut.w; end   // the sigma-delta loads
+    end
+    always @(negedge ckv8) if (f_pend2) begin
+        f_pend2 = 0;
+        if (fmon && fcnt >= 8) begin
+            // fcnt DCO cycles are fcnt / 4 halves of ckv8; the mean must be within 1 / halves of the word
+            if ((fsum / fcnt - w_shown / 64.0) * (fcnt / 4.0) > ferr_h) ferr_h = (fsum / fcnt - w_shown / 64.0) * (fcnt / 4.0);
+            if ((w_shown / 64.0 - fsum / fcnt) * (fcnt / 4.0) > ferr_h) ferr_h = (w_shown / 64.0 - fsum / fcnt) * (fcnt / 4.0);
+            halves_sum += fcnt / 4.0;
+            fwin++;
+        end
+        fsum = 0.0; fcnt = 0;
+        w_shown = w_load;
     end
 
     // ---- LOL monitor: every rise is counted (LOL is watched throughout, not only when a check reads it)
@@ -348,6 +373,12 @@ module sustep_tb;
               $sformatf("set-point change 32 -> 24: LOCK was high, fell within 8 periods, rose within 1 us (%0d periods), LOL low throughout", waited));
         phe_max(50, m, held);
         check(m <= 1 && held, $sformatf("N = 24: |phe| <= 1 step over 50 periods with LOCK held (max %0d)", m));
+        // R21: over 50 periods the fine code's mean between two loads of the word is within 1/h of a code of
+        // word / 64, h being the half periods of ckv8 between the loads (about 6 a reference period at N = 24)
+        ferr_h = 0.0; halves_sum = 0.0; fwin = 0; fcnt = 0; fsum = 0.0;
+        fmon = 1; #500; fmon = 0;
+        check(fwin >= 40 && ferr_h <= 1.001 && halves_sum / fwin >= 5.9,
+              $sformatf("R21: N = 24: the fine code's mean over each word (%0d) within 1/h of a code of word/64 (largest error x h %0.3f), h = %0.2f updates a word", fwin, ferr_h, halves_sum / (fwin > 0 ? fwin : 1)));
 
         // H: N naming no set point (review R25): NO_SP, the loop keeps tracking N = 24, LOCK and LOL unmoved
         foreach (bad_n[i]) begin
