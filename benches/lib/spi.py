@@ -7,6 +7,9 @@ bits 15:0 the data.
 
 CTRL, STATUS, QOFF, ALPHA, RHO = 0x00, 0x01, 0x02, 0x03, 0x04
 RUN, FF_EN = 1 << 0, 1 << 1
+# STATUS (read): LOCK, LOL, NO_SP, state[5:3], WR_ERR (a refused write since STATUS was last read).
+# QOFF is read-only (the logic learns it per set point, docs/blocks.md): a write to it is refused and sets WR_ERR.
+LOCK, LOL, NO_SP, WR_ERR = 1 << 0, 1 << 1, 1 << 2, 1 << 6
 
 
 def sp_base(s):
