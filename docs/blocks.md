@@ -83,13 +83,14 @@ What `rtl/` does beyond the register table below (review R19, R22 to R25; detail
 | loop filter | phase error saturated to ±7 sixths into the filter; the integrator holds while the word is clamped (anti-windup); a watchdog period never reaches the filter |
 | NO_SP (STATUS 2) | set when the N pins name no programmed set point (unprogrammed, or outside 18..32); the loop goes on tracking the set point it has (or stays open in IDLE); cleared when N names the tracked set point again or a set point loads. Wake reads N afresh (three periods) before it chooses |
 | WR_ERR (STATUS 6) | set by a refused write: an address with no writable register (QOFF and STATUS included), or SP_N with VALID and N outside 18..32; nothing is written. A read of STATUS returns it and clears it |
+| fine sigma-delta | first order on both halves of ckv8 (review R21): two steps at each rise, a code shown each half period (`rtl/sustep_sdm.sv`), 4.5 to 8 updates a reference period from N = 18 to 32, 6 at N = 24. A DCO/4 clock would need a new CMOS output of the counter (q1, DCO/4, from its CML stage 1); not asked for |
 | QOFF (0x02, read-only) | bits 2:0 the QOFF in use, bit 15 set once learned for the loaded set point. Learned at a set point's first load (state LEARN: the word FF ± LO walks FREF's sixth round the DCO period, about half a sixth a period; LO = Q/8 from `sustep_gains`), kept for it through standby and later loads, learned again after any register write. No bench writes QOFF; a write is refused |
 
 Costs, from the logic bench (`python3 benches/logic.py`, rtl/ of commit 904a37f): LOCK comes 52 to 62 reference
 periods after the wake or the N change of a set point's first load (41 to 49 at commit 622d1ff, which had no
 LEARN): LEARN takes about 13 periods. In hand runs of a copy of the bench with a ±0.26 % feed-forward error
 (not kept) LEARN took up to about 22 periods, and the loop's pull-in of that error 25 to 35 more. Synthesis (`SYNTH_OUT=build/synth yosys
--c flow/synth.tcl`, typical Liberty, commit 904a37f): 13,863 cells, 1,062 flops (rtl/ of 622d1ff: 14,092 and
+-c flow/synth.tcl`, typical Liberty, commit 92f252d): 14,077 cells, 1,078 flops (rtl/ of 622d1ff: 14,092 and
 915), for information: review R26's target of 5,000 is not worked on here.
 
 ### The logic's bench
@@ -99,13 +100,16 @@ LEARN): LEARN takes about 13 periods. In hand runs of a copy of the bench with a
 sequence (register port and refused writes; wake and lock at N = 32; QOFF learned; a 3-sixth reference step;
 CKR stopped 8 periods; FREF stopped 8 periods; a 2 ns STANDBY pulse; set-point change to 24; N = 17, 33 and an
 unprogrammed 20 while tracking; 5 FREF pulses missing; standby with N changed to 32, and to an unprogrammed 20;
-the ring stopped; the fine word pinned by a slow drift, then released) for each q0 delay 0, 0.5, 1.0, 1.5 sixths
+the ring stopped; the fine word pinned by a slow drift, then released; at N = 24 each word's mean fine code
+within 1/h of a code, h the ckv8 half periods it is shown, review R21) for each q0 delay 0, 0.5, 1.0, 1.5 sixths
 and each FREF phase 0, 0.5, 1.0, 1.5 sixths (16 runs); QOFF learned with a ±0.26 % feed-forward error at q0
 delays 0.7 and 1.3 sixths (4 runs); five sequences cut by RESET_N at three random points each (fixed seed 27).
 Each check states its precondition (LOCK high before a clear, LOCK low before a relock), LOL rises are counted
 throughout. It prints `checks_run`, `checks_expected` (from the plan's constants), `failures` (a shortfall of
-checks counts as failures) and `case4_failures`. Run of commit 904a37f: checks_run = 514 of 514, failures = 0,
-case4_failures = 0. Not covered: q0 delays past 1.5 sixths in the committed plan (a hand sweep of 0 to 4.6 sixths
+checks counts as failures) and `case4_failures`. Run of commit 2660c7e (`signoff sim signoff/sustep.toml
+logic`): checks_run = 530 of 530, failures = 0, case4_failures = 0; h = 5.97 to 6.00 updates a word at N = 24,
+largest error x h 0.875. The same plan on the single-edge sigma-delta of 904a37f fails all 16 R21 checks (error
+x h 1.1 to 1.6). Not covered: q0 delays past 1.5 sixths in the committed plan (a hand sweep of 0 to 4.6 sixths
 with feed-forward errors up to ±0.5 % learned every QOFF within the rule above; not kept as a bench), the
 transistor read-out.
 
