@@ -30,7 +30,7 @@ module sustep_tb;
 
     // Plan: checks in one main run and in one reset run (count the check() calls below).
     localparam int DQ_N = 4, FPH_N = 4, SEQ_N = 5, RST_PER_SEQ = 3, FFE_N = 4;
-    localparam int CHECKS_MAIN = 31, CHECKS_RESET = 2, CHECKS_FFE = 1;
+    localparam int CHECKS_MAIN = 34, CHECKS_RESET = 2, CHECKS_FFE = 1;
     localparam int CHECKS_EXPECTED = DQ_N * FPH_N * CHECKS_MAIN + FFE_N * CHECKS_FFE
                                      + SEQ_N * RST_PER_SEQ * CHECKS_RESET;
 
@@ -264,10 +264,11 @@ module sustep_tb;
         #50;
     endtask
 
-    // Set points N = 32 (0) and N = 24 (1), RUN and FF_EN.
+    // Set points N = 32 (0), N = 24 (1) and N = 18 (3), RUN and FF_EN.
     task automatic program_all();
         program_sp(0, 32);
         program_sp(1, 24);
+        program_sp(3, 18);
         spi_write(7'h00, 16'h0003);
     endtask
 
@@ -431,6 +432,26 @@ module sustep_tb;
         spi_read(7'h01, rdv2);
         check(waited >= 0 && rdv[2] && !rdv2[2] && held && band == 5'(band_for(32)) && lol_rises == lr,
               $sformatf("R25: N = 20 (unprogrammed) at wake: NO_SP (STATUS %h), the loop locks on N = 32 (band %0d) within 1 us (%0d periods), NO_SP clears when N = 32 (%h), LOCK held %b, LOL rises %0d", rdv, band, waited, rdv2, held, lol_rises - lr));
+
+        // K2: N = 18, the lowest ckv8 rate: FREF stopped 8 periods (review R22), LOCK low and LOL high within 8
+        // periods; then back to N = 32
+        pre = lock;
+        n_pin = 6'd18;
+        #80;
+        m = lock;
+        wait_lock(92, waited);
+        check(pre && !m && waited >= 0 && band == 5'(band_for(18)), $sformatf("set-point change 32 -> 18: LOCK fell, LOCK within 1 us (%0d periods)", waited + 8));
+        pre = lock;
+        @(posedge fref); #1 fref_skip = 8;
+        #4;
+        wait_lol(80, lw);
+        wait (fref_skip == 0);
+        check(pre && lw >= 0, $sformatf("R22: FREF stopped 8 periods at N = 18: LOCK was high, LOCK low and LOL high within 8 periods (%0d ns)", lw));
+        #10;
+        n_pin = 6'd32;
+        wait_lock(100, waited);
+        #1;
+        check(waited >= 0 && !lol && band == 5'(band_for(32)), $sformatf("after FREF returns, N = 32 again: LOCK within 1 us (%0d periods), LOL cleared", waited));
 
         // L: the ring stops outside standby (review case 4): LOCK falls and LOL rises within 8 periods; relock
         pre = lock;

@@ -100,14 +100,15 @@ LEARN): LEARN takes about 13 periods. In hand runs of a copy of the bench with a
 sequence (register port and refused writes; wake and lock at N = 32; QOFF learned; a 3-sixth reference step;
 CKR stopped 8 periods; FREF stopped 8 periods; a 2 ns STANDBY pulse; set-point change to 24; N = 17, 33 and an
 unprogrammed 20 while tracking; 5 FREF pulses missing; standby with N changed to 32, and to an unprogrammed 20;
-the ring stopped; the fine word pinned by a slow drift, then released; at N = 24 each word's mean fine code
+N = 18 and FREF stopped 8 periods there (the slowest ckv8: 66 to 70 ns to LOCK low and LOL high); the ring stopped; the fine word pinned by a slow drift, then released; at N = 24 each word's mean fine code
 within 1/h of a code, h the ckv8 half periods it is shown, review R21) for each q0 delay 0, 0.5, 1.0, 1.5 sixths
 and each FREF phase 0, 0.5, 1.0, 1.5 sixths (16 runs); QOFF learned with a ±0.26 % feed-forward error at q0
 delays 0.7 and 1.3 sixths (4 runs); five sequences cut by RESET_N at three random points each (fixed seed 27).
 Each check states its precondition (LOCK high before a clear, LOCK low before a relock), LOL rises are counted
 throughout. It prints `checks_run`, `checks_expected` (from the plan's constants), `failures` (a shortfall of
-checks counts as failures) and `case4_failures`. Run of commit 2660c7e (`signoff sim signoff/sustep.toml
-logic`): checks_run = 530 of 530, failures = 0, case4_failures = 0; h = 5.97 to 6.00 updates a word at N = 24,
+checks counts as failures) and `case4_failures`. Run of the bench of commit 2660c7e with the N = 18 case added
+(the next commit; `signoff sim signoff/sustep.toml logic`): checks_run = 578 of 578, failures = 0,
+case4_failures = 0; h = 5.97 to 6.00 updates a word at N = 24,
 largest error x h 0.875. The same plan on the single-edge sigma-delta of 904a37f fails all 16 R21 checks (error
 x h 1.1 to 1.6). Not covered: q0 delays past 1.5 sixths in the committed plan (a hand sweep of 0 to 4.6 sixths
 with feed-forward errors up to ±0.5 % learned every QOFF within the rule above; not kept as a bench), the
