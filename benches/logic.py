@@ -2,9 +2,9 @@
 """SUSTEP logic bench: compiles rtl/ with benches/logic/sustep_tb.sv in Icarus and runs it.
 
 Prints every check's line, then the figures `failures` (all failed checks, plus any shortfall of checks run
-against the bench's plan), `case4_failures` (the checks of review case 4: LOCK cleared by STANDBY and by the
-watchdog), `checks_run` (the check lines printed) and `checks_expected` (the plan's count, printed by the bench
-from its constants). Exits non-zero when the bench does not compile or does not run to its end.
+against the bench's plan), `case4_failures` (the failed checks of review case 4, LOCK cleared by STANDBY and by
+the watchdog, plus any of them that did not run), `checks_run` (the check lines printed) and `checks_expected`
+(the plan's count, printed by the bench from its constants). Exits non-zero when the bench does not compile or does not run to its end.
 """
 import glob
 import os
@@ -26,9 +26,10 @@ text = run.stdout
 checks = [line for line in text.splitlines() if line.startswith(("pass ", "FAIL "))]
 done = re.search(r"^failures = (\d+)$", text, re.M)
 expected = re.search(r"^checks_expected = (\d+)$", text, re.M)
+case4_expected = re.search(r"^case4_expected = (\d+)$", text, re.M)
 for line in checks:
     print(line)
-if run.returncode != 0 or not done or not expected:
+if run.returncode != 0 or not done or not expected or not case4_expected:
     sys.stdout.write(text[-2000:])
     sys.exit("the logic bench did not run to its end")
 expected = int(expected.group(1))
@@ -39,4 +40,8 @@ if short:
 print(f"checks_run = {len(checks)}")
 print(f"checks_expected = {expected}")
 print(f"failures = {len(failed) + short}")
-print(f"case4_failures = {sum('case 4' in line for line in failed)}")
+case4 = [line for line in checks if "case 4" in line]
+case4_short = max(0, int(case4_expected.group(1)) - len(case4))
+if case4_short:
+    print(f"FAIL case 4: {len(case4)} of its checks ran of the {case4_expected.group(1)} the plan expects")
+print(f"case4_failures = {sum('case 4' in line for line in failed) + case4_short}")

@@ -33,6 +33,7 @@ module sustep_tb;
     localparam int CHECKS_MAIN = 34, CHECKS_RESET = 2, CHECKS_FFE = 1;
     localparam int CHECKS_EXPECTED = DQ_N * FPH_N * CHECKS_MAIN + FFE_N * CHECKS_FFE
                                      + SEQ_N * RST_PER_SEQ * CHECKS_RESET;
+    localparam int CASE4_EXPECTED = DQ_N * FPH_N * 3;      // the main run's checks named "case 4" 
 
     logic fref = 0, standby = 1, reset_n = 1, sclk = 0, csn = 1, mosi = 0;
     logic [5:0] n_pin = 6'd32;
@@ -548,6 +549,7 @@ module sustep_tb;
             end
         $display("checks_run = %0d", checks_run);
         $display("checks_expected = %0d", CHECKS_EXPECTED);
+        $display("case4_expected = %0d", CASE4_EXPECTED);
         $display("failures = %0d", failures);
         $finish;
     end
@@ -558,6 +560,7 @@ module sustep_tb;
         $display("FAIL time-out");
         $display("checks_run = %0d", checks_run);
         $display("checks_expected = %0d", CHECKS_EXPECTED);
+        $display("case4_expected = %0d", CASE4_EXPECTED);
         $display("failures = %0d", failures + 1);
         $finish;
     end
