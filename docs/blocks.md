@@ -106,7 +106,8 @@ and each FREF phase 0, 0.5, 1.0, 1.5 sixths (16 runs); QOFF learned with a ±0.2
 delays 0.7 and 1.3 sixths (4 runs); five sequences cut by RESET_N at three random points each (fixed seed 27).
 Each check states its precondition (LOCK high before a clear, LOCK low before a relock), LOL rises are counted
 throughout. It prints `checks_run`, `checks_expected` (from the plan's constants), `failures` (a shortfall of
-checks counts as failures) and `case4_failures`. Run of commit 1fe0709 (`signoff sim signoff/sustep.toml logic`): checks_run = 578 of 578, failures = 0,
+checks counts as failures) and `case4_failures` (case-4 checks that did not run count too: a time-out never
+gives 0). Run of commit fc6e49e (`signoff sim signoff/sustep.toml logic`): checks_run = 578 of 578, failures = 0,
 case4_failures = 0; h = 5.97 to 6.00 updates a word at N = 24,
 largest error x h 0.875. The same plan on the single-edge sigma-delta of 904a37f fails all 16 R21 checks (error
 x h 1.1 to 1.6). Not covered: q0 delays past 1.5 sixths in the committed plan (a hand sweep of 0 to 4.6 sixths
