@@ -6,7 +6,8 @@ SIGNOFF_NETLIST (every block in cells/) and SIGNOFF_DIR. Steps:
   1. the DCO's band and gain at this corner: dco_core with dco_buf and bias, a short transient per code, the band
      whose fine-128 frequency is nearest 3.2 GHz by bisection, then fine 64 and 192 in it;
   2. the whole transistor deck (benches/loop/loop.sp) with the logic by d_cosim: set point 0 preloaded over SPI
-     in standby, STANDBY low, lock at N = 32;
+     in standby (band, C_mid, dC; no QOFF and no gains: the logic learns QOFF and computes the gains), STANDBY
+     low, lock at N = 32;
   3. figures, from the run's waveforms sampled once a reference period:
      locked        1 if LOCK is high and |phase error| <= one TDC step over the last 50 reference periods
      lock_ns       STANDBY low to LOCK's last rise
@@ -39,8 +40,11 @@ import tune  # noqa: E402
 
 FREF = 100e6
 N = 32
-AFTER_WAKE = 95           # reference periods simulated after STANDBY falls: bias_ok (<= 5), load and alignment (about
-                          # 5), settling, LOCK's 32 periods, then the 50 periods the row judges
+AFTER_WAKE = 130          # reference periods simulated after STANDBY falls. Counted from the first whole run (typ,
+                          # commit 622d1ff): the loop closed 16 periods after the wake (bias_ok, CKR, load and
+                          # alignment); the logic then learns QOFF (about 13 periods in the logic bench, up to 22 with
+                          # a feed-forward error: rtl/sustep_qlearn.sv), settles (about 10), counts LOCK's 32 periods,
+                          # and the row judges the 50 periods that follow: 16 + 22 + 10 + 32 + 50 = 130
 GAINS_PERIODS = 54        # reference periods the logic takes to compute a set point's gains (see run_loop)
 CELLS = ["bias", "dco_core", "dco_buf", "cml_counter", "tdc", "retimer", "out_drv"]
 HEADER = os.environ["SIGNOFF_HEADER"]
@@ -173,12 +177,7 @@ def main():
     else:
         band, f_mid, f64, f192 = tune.set_point(HEADER, NETLIST, WORK, VDD, N * FREF)
     regs = spi.setpoint_regs(0, N, band, f_mid, f64, f192)
-    # QOFF for this corner, at the code the loop will run: the sixth in which q0 toggles as the TDC sees it
-    fine_ff = max(0, min(255, int(round(128 + (N * FREF - f_mid) / ((f192 - f64) / 128)))))
-    q, lag = tune.qoff(HEADER, NETLIST, WORK, VDD, band, fine_ff)
-    regs = regs + [(0x02, q)]
-    print(f"qoff = {q}")
-    print(f"q0_lag = {lag:.3f}")
+    # QOFF is not written: the logic learns it after the set point loads (review R19; a write to 0x02 is refused)
     print(f"band = {band}")
     print(f"f_mid_ghz = {f_mid / 1e9:.4f}")
     print(f"kdco_mhz = {(f192 - f64) / 128 / 1e6:.4f}")

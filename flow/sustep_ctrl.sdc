@@ -49,7 +49,10 @@ set_false_path -from [get_ports {n_pin[*] standby reset_n bias_ok}]
 
 # Outputs: the DCO's band and fine codes, the tail enable and the flags settle within their own clock's period.
 set_output_delay -clock ckrd -clock_fall 0.0 [get_ports {band[*] toff lock lol phe[*] closed}]
+# The fine word changes at both ckv8 edges (rtl/sustep_sdm.sv: a mux selected by ckv8 shows one of two codes each
+# half period), so it is constrained from either edge.
 set_output_delay -clock ckv8 0.0 [get_ports {fine[*]}]
+set_output_delay -clock ckv8 -clock_fall -add_delay 0.0 [get_ports {fine[*]}]
 
 set_driving_cell -lib_cell sg13g2_buf_2 -pin X \
     [get_ports {th[*] q0s q0bs q1s cnt[*] n_pin[*] standby reset_n bias_ok mosi csn}]

@@ -2,9 +2,9 @@
 * Every analog block as transistors (cells/), the logic from rtl/ by d_cosim (model/ctrl_cosim.sp).
 * Sequence: supplies up, STANDBY high and RESET_N low at the operating point (the logic's toff resets to 1, so
 * every tail is off: a deck full of latches has no single operating point with its tails on, known-here.md);
-* RESET_N high; SPI writes of set point 0 (N = 32: band, C_mid, dC as this bench measured them), QOFF and
-* CTRL.RUN with the ring off; the FREF domain computes the set point's gains; STANDBY low; the tails come up,
-* bias_ok, the retimer opens CKR, the logic loads the set point, applies the feed-forward and closes the loop.
+* RESET_N high; SPI writes of set point 0 (N = 32: band, C_mid, dC as this bench measured them) and CTRL.RUN
+* with the ring off; the FREF domain computes the set point's gains; STANDBY low; the tails come up, bias_ok, the
+* retimer opens CKR, the logic loads the set point, applies the feed-forward, learns QOFF and closes the loop.
 * The power-up from a supply ramp is the bias bench's (startup_ok).
 .include "$HEADER"
 .include "$NETLIST"

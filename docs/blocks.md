@@ -123,14 +123,17 @@ returns the data in the last 16 bits of the same frame). The SCLK domain is rese
 | address | name | bits | meaning |
 |---|---|---|---|
 | 0x00 | CTRL | 0 RUN, 1 FF_EN | RUN: load the set point named by the N pins and close the loop; FF_EN (reset 1): feed-forward on |
-| 0x01 | STATUS (read) | 0 LOCK, 1 LOL, 2 NO_SP, 5:3 state | NO_SP: the N pins name no programmed set point |
-| 0x02 | QOFF | 2:0 | sixth of the DCO period, from the thermometer's origin, at which q0 toggles as the TDC sees it (reset 0) |
+| 0x01 | STATUS (read) | 0 LOCK, 1 LOL, 2 NO_SP, 5:3 state, 6 WR_ERR | NO_SP: the N pins name no programmed set point; WR_ERR: a write was refused (cleared by this read) |
+| 0x02 | QOFF (read) | 2:0, 15 | the QOFF in use (sixth of the DCO period, from the thermometer's origin, at which q0 toggles as the TDC sees it), learned per set point; bit 15 learned. Read-only: a write is refused |
 | 0x03 | ALPHA | 7:0 | proportional gain α in 1/256 (reset 36: 0.141) |
 | 0x04 | RHO | 7:0 | integral gain ρ in 1/4096 (reset 23: 0.0056 ≈ α/25) |
 | 0x10 + 4s | SP_N(s) | 5:0 N, 15 VALID | set point s = 0..3 |
 | 0x11 + 4s | SP_BAND(s) | 4:0 | its band |
 | 0x12 + 4s | SP_CMID(s) | 12:0 | rising DCO edges in 64 reference periods at fine 128 (f_mid) |
 | 0x13 + 4s | SP_DK(s) | 9:0 | C(fine 192) − C(fine 64), same count: the fine gain K'DCO |
+
+A write to an address with no writable register (STATUS, QOFF or an unknown address), or SP_N with VALID and
+N outside 18..32, is refused and sets WR_ERR; nothing is written.
 
 On RUN (or a new N on three CKR edges), the logic loads the set point's band and computes once, in the period
 domain (T is linear in code, architecture "Frequency plan"), with C64,192 = C_mid ∓ ΔC/2:
