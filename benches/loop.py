@@ -15,13 +15,16 @@ SIGNOFF_NETLIST (every block in cells/) and SIGNOFF_DIR. Steps:
      ckr_runts     CKR pulses, high or low, shorter than 3 ns from STANDBY low to the end (review case 3), judged
                    only when CKR made its expected number of edges (two a reference period from 100 ns after the
                    wake): with fewer the bench fails (review R28)
-     power_analog_mw  both supplies over the last 20 periods, locked (the logic's own power is not in it)
+     power_analog_mw  both supplies over the last 20 periods (the analog blocks alone)
+     logic_mw      the logic's power over the same 20 periods: OpenSTA on its Yosys netlist at the kit's typical
+                   Liberty, with this run's activity (benches/lib/logic_power.py: the run's VCD replayed on the
+                   netlist)
+     power_mw      power_analog_mw + logic_mw, printed only when locked is 1 (row power: locked at 3.2 GHz)
      band, c_mid, dc  the set point this bench measured and programmed
      devices       kit devices of the whole deck (at most 600: review R13)
      steps_per_cycle  time points a DCO cycle after the wake; cpu_s and cpu_s_per_ns: the whole deck's transient
 The run's length is a count of reference periods after the wake (AFTER_WAKE), never a time-out.
-The row `power` needs the logic's power from OpenSTA on a synthesised netlist, which this bench does not yet
-add, so it prints no `power_mw`; the row `agreement` needs the model's phase-step response: not printed either.
+The row `agreement` needs the model's phase-step response, which is not built: no `agree_pct` yet.
 """
 import bisect
 import math
@@ -35,6 +38,7 @@ from string import Template
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches" / "lib"))
 import devices  # noqa: E402
+import logic_power  # noqa: E402
 import spi  # noqa: E402
 import tune  # noqa: E402
 
@@ -73,7 +77,8 @@ def logic():
     if done.returncode != 0:
         sys.stdout.write(done.stdout + done.stderr)
         raise SystemExit("iverilog could not compile the logic")
-    return f'.model sustep_logic d_cosim simulation="ivlng" delay=10p\n+ sim_args=["{vvp}"]'
+    # "+vcd": the logic dumps its activity into logic.vcd in the run folder, for its power (rtl/sustep_cosim.sv)
+    return f'.model sustep_logic d_cosim simulation="ivlng" delay=10p\n+ sim_args=["{vvp}" "+vcd"]'
 
 
 SAVE = (["v(standby)", "v(ckr)", "v(lock)", "v(closed)", "i(vvcc)", "i(vvdd)"]
@@ -187,10 +192,16 @@ def main():
     r = analyse(t_wake)
     print(f"cpu_s = {cpu:.0f}")
     print(f"cpu_s_per_ns = {cpu / (tstop * 1e9):.3f}")
+    # the logic's power over the same window as the analog blocks' (the last 20 reference periods)
+    stop_ns = tstop * 1e9
+    r["logic_mw"] = logic_power.logic_power_mw(str(WORK / "logic.vcd"), "sustep_cosim.u_ctrl", str(WORK),
+                                               start_ns=stop_ns - 200.0, stop_ns=stop_ns)
     for name in ("locked", "lock_ns", "phe_max", "ckr_edges", "ckr_expected", "steps_per_cycle", "power_analog_mw",
-                 "vcc_mw", "vdd_mw", "fine_end", "band_end"):
+                 "logic_mw", "vcc_mw", "vdd_mw", "fine_end", "band_end"):
         v = r[name]
         print(f"{name} = {v:.4g}" if isinstance(v, float) else f"{name} = {v}")
+    if r["locked"] == 1:
+        print(f"power_mw = {r['power_analog_mw'] + r['logic_mw']:.4g}")
     if abs(r["ckr_edges"] - r["ckr_expected"]) > 1:
         raise SystemExit(f"CKR made {r['ckr_edges']} edges from 100 ns after the wake, {r['ckr_expected']} expected: "
                          "its runts are not judged (review R28)")

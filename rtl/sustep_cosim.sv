@@ -12,10 +12,10 @@ module sustep_cosim (
         .band(dout[4:0]), .fine(dout[12:5]), .toff(dout[13]), .lock(dout[14]), .lol(dout[15]),
         .miso(dout[16]), .phe(dout[24:17]), .closed(dout[25]));
 
-    // +vcd=FILE dumps the logic's activity (for its power in OpenSTA).
-    string vcd;
-    initial if ($value$plusargs("vcd=%s", vcd)) begin
-        $dumpfile(vcd);
+    // +vcd dumps the logic's activity into logic.vcd in the run folder (for its power in OpenSTA). A plusarg with
+    // '=' cannot be given: ngspice reads d_cosim's sim_args as an expression there.
+    initial if ($test$plusargs("vcd")) begin
+        $dumpfile("logic.vcd");
         $dumpvars(0, u_ctrl);
     end
 endmodule
