@@ -44,13 +44,13 @@ otherwise; "hand run" is a deck run by hand on the same cells at typ, outside th
 | R16 | DCO drifts −135 to −214 ppm/K | not done yet (part 5) | `dco` `f_tc_ppm_k` | not run again: unchanged |
 | R17 | the TDC sees half the planned swing | the TDC's phase load halved (one sense-amplifier input a phase) | `tdc` `ph_swing_mv` | 178 / 204 / 148 mV pp (typ / slow / fast) against 250: not met; the ring itself swings about 0.21 V |
 | R18 | DCO and TDC rows measured on an ideal bias | tdc bench takes the bias cell once it is in its cell list | `tdc` on the bias cell | one hand run at typ: step error 2.64 %; slow, fast and the dco bench not yet (pending `dco_on_bias`) |
-| R19 | QOFF written by the benches | not done (part 2) | `readout` with QOFF from the logic | not run (pending `qoff_learned`) |
+| R19 | QOFF written by the benches | the logic learns QOFF per set point in a state LEARN (`rtl/sustep_qlearn.sv`): the word is offset by LO = Q/8 so that FREF's sixth walks round the DCO period; kept through standby; register 0x02 read-only; `loop` writes no QOFF | `logic` (q0 delay 0 to 1.5 sixths); `readout` with QOFF from the logic | `logic` (fc6e49e): 578 of 578 checks, 0 failures, with q0 delays 0, 0.5, 1.0, 1.5 sixths; `readout` not yet run with the learned QOFF (pending `qoff_learned`) |
 | R20 | power-up over-stresses the fine bank; bias_ok never sees the bandgap | bias_ok's discharge waits for the R_copy tap (bandgap up and VCC up) and vbn; power-up sequence stated in the README's pin table | `bias` (`startup_ok`); row `stress` | `bias`: startup_ok 1 at typ, slow, fast from a 1 µs VCC ramp; stress not built (pending) |
-| R21 | the fine code cannot hold a period within 100 ppm | not done (part 2) | row `switch_ff` | not run (pending) |
-| R22 | losing the reference is never flagged | not done (part 2) | `logic` case | not run |
-| R23 | LOCK and LOL can stick | not done (part 2) | `logic` cases | not run |
-| R24 | no re-alignment, integrator winds up | not done (part 2) | `logic` case | not run |
-| R25 | unknown N opens the loop | not done (part 2) | `logic` cases | not run |
-| R26 | the logic is 14,400 cells and misses setup | not done (part 2) | `flow` | not run (pending) |
-| R27 | logic bench checks that cannot fail | not done (part 2) | `logic` `checks_run` | not run |
+| R21 | the fine code cannot hold a period within 100 ppm | the sigma-delta steps twice at each ckv8 rise and shows a code each ckv8 half period: 6 updates a reference period at N = 24 (`rtl/sustep_sdm.sv`); the dead-zone trim of R8 is not built | row `switch_ff`; `logic` | `logic` (2660c7e): each word's mean fine code within 1/h of a code (h = 5.97 to 6.00 half periods a word) at N = 24; row `switch_ff` not yet measured (model bench, pending) |
+| R22 | losing the reference is never flagged | a ckv8-clocked watchdog (`rtl/sustep_dcowatch.sv`) clears LOCK and raises LOL when FREF or CKR stops; the FREF one kept | `logic` case | `logic` (fc6e49e): passes; at N = 18 LOCK low and LOL high 66 to 70 ns after the first missing FREF edge |
+| R23 | LOCK and LOL can stick | LOCK sets at a count ≥ 31 while low; every clear resets the counter; LOL falls when LOCK rises | `logic` cases | `logic` (fc6e49e): short STANDBY pulse and CKR stopped 8 periods at N = 32 pass |
+| R24 | no re-alignment, integrator winds up | a slip, a watchdog event or a fine word clamped 16 periods re-aligns keeping the codes; the integrator holds while clamped; the phase error saturates (±7 sixths into the filter) | `logic` case | `logic` (fc6e49e): 5 missing FREF pulses at N = 24, LOCK again within 1 µs: passes |
+| R25 | unknown N opens the loop | NO_SP with tracking kept; wake reads N first; refused writes flag WR_ERR | `logic` cases | `logic` (fc6e49e): N = 17, 33, unprogrammed N, N changed in standby: pass |
+| R26 | the logic is 14,400 cells and misses setup | not done | `flow` | not run (pending); Yosys at the typical Liberty (92f252d): 14,077 cells, 1,078 flops |
+| R27 | logic bench checks that cannot fail | every check asserts its precondition; FREF phase and q0 delay swept 0 to 1.5 sixths; LOL counted throughout; RESET_N at three random points of five sequences (seed 27); `checks_run` against `checks_expected` | `logic` `checks_run` | `logic` (fc6e49e): checks_run 578 = checks_expected, failures 0; by hand on copies, the R22, R23, R24 and R25 checks fail on the old rules |
 | R28 | read-out and runt counts can miss | `readout` counts an error at 0.5 cycle; `loop` judges runts only when CKR made two edges a reference period after the wake, else fails | `readout`, `loop` | the rules are in the benches; neither bench finishes on the transistor chain yet (readout: see the sign-off run) |
