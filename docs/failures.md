@@ -18,6 +18,21 @@ Each failure met while designing, with its cause and its fix. Newest last within
 - **Unprogrammed set points cost 40 reference periods each in the gain table.** Fix: they are skipped
   (`rtl/sustep_gains.sv`).
 
+- **The logic bench's 100 ps reference step never happened.** Cause: the bench's generator cleared its phase
+  shift at the FREF fall after the write, so "relock after a step" passed without LOCK ever falling (review R27).
+  Fix: the shift is taken at the start of the next period; the step is 3 sixths and the check asserts that LOCK
+  fell (334726a).
+- **The DCO watchdog (R22) fired at every wake.** Cause: its CKR-toggle synchroniser still held a value from
+  before the ring stopped, which read as a toggle once ckv8 ran again and armed it before CKR started. Fix: it
+  arms on the second toggle (2a1d884).
+- **With re-alignment on every cycle slip (R24), a frequency error above about 3 % at N = 32 was never pulled
+  in.** Cause: the loop slipped every period and slip periods never reached the filter. Fix: the filter takes the
+  phase error saturated to ±7 sixths; only watchdog periods are kept from it (2a1d884).
+- **QOFF learning (R19) picked the next sixth when the walk locked to the sixths' grid.** Cause: at about one
+  sixth a period every sample falls at one place in each sixth. Fix: six alike readings or three moves running
+  take another offset, and samples from a fast walk are dropped (0097ebf; hand sweeps with ±0.26 %
+  feed-forward errors).
+
 ## Behavioural loop (model/)
 
 - **Singular phase node at the start of a transient.** Cause: OpenVAF's `analysis("static")` is true in `.op`
