@@ -6,20 +6,29 @@ ckr_cml from an ideal analog D flop that samples a window on the rising edge of 
 (the retimer's role), so ckr_cml rises about 40 ps after chosen q0c rising edges and stays high 2 to 3 ns;
 vbn from benches/lib/bias_ideal.sp; load capacitors on the outputs.
 
-Prints: count_errors (internal q[6:1] at the register's closing instant after every q0 rise, and
-captured cnt 1.5 ns after each ckr_cml rise and just before its fall, against the ideal count; 132 ckc
-edges at 3.2 GHz and again at the highest rate that must work: 7 GHz at fast, 4.6 GHz at typ and slow;
-the counter starts from 0 by .ic), fmax_ghz (the top rate if it counted, then the highest of 1.15x and
-1.3x the top rate at which stages 0..2 still divide over 20 cycles), q0_delay_ps, q0b_delay_ps (at
-3.2 GHz), ripple_ps (q0 fall to q6 crossing on the full carries 63->64 and 127->128),
-ripple_slack_ps (q6 crossing to the register latches' closing edge), hold_slack_ps (that edge to the
-next change of k2, the converted q1 that is bit 1's data and stage 2's clock), reg_clk_delay_ps (ckr_cml
-to the latches' clock), cnt_delay_ps (ckr_cml rise to the last cnt bit crossing VDD/2),
-SH levels, power_mw (run, 3.2 GHz, VCC and VDD of the cell), standby_mw (ten low, clocks stopped at
-VCC), lv_max_v (largest voltage between two terminals of any sg13_lv device of the cell, found by
-walking the netlist, over both count runs and standby), cpu_s, devices (kit devices of the cell).
+Count runs (132 ckc edges at 3.2 GHz and again at the highest rate that must work: 7 GHz at fast, 4.6 GHz
+at typ and slow; the counter starts from 0 by .ic, the AC-coupled SH outputs at their running levels):
+count_errors counts the internal check (the register's data, its latches' inputs, at each group's closing
+instant after every q0 rise: bits 1-3 at rc's rise, bit 1 read on latch 1's node, bits 4-6 at re's rise)
+and the captured cnt 1.5 ns after each ckr_cml rise and just before its fall, against the ideal count.
+Also printed: fmax_ghz (the top rate if it counted, then the highest of 1.15x and 1.3x the top rate at which
+stages 0..2 still divide over 20 cycles), q0_delay_ps, q0b_delay_ps (at 3.2 GHz), ripple_ps (q0 fall to q6
+crossing on the full carries 63->64 and 127->128), ripple_slack_ps (o6b, latch 6's data, to the second
+closing), setup1_slack_ps (the last of latch 1-3's data to the first closing), hold_slack_ps (the first
+closing to k2's next change; latch 1 sees k2 later, through its low-pass), reg_close1_ps and reg_close2_ps
+(ckr_cml to the two closings), cnt_delay_ps (ckr_cml rise to the last cnt bit crossing VDD/2), SH levels,
+power_mw (run, 3.2 GHz, VCC and VDD of the cell).
+
+Standby case (review R15): a power-up deck (ten low, VDD up, VCC ramped at the README's 2.5 V a us, from
+2.0 V: see VPU0) ending in 30 ns of standby, and a wake deck (standby operating point, ten high at 5 ns with
+the clock running, ten low at 25 ns, standby to 70 ns).  Printed: sh_standby_v (the SH outputs' largest level
+in standby after power-up), sh_powerup_max_v, sh_wake_max_v (the largest through wake and standby entry),
+sh_min_v, standby_mw (the last 30 ns of the power-up deck), standby_after_run_mw (35 ns after standby entry),
+lv_standby_v (largest sg13_lv terminal voltage over both decks).  lv_max_v: the largest voltage between two
+terminals of any sg13_lv device of the cell (benches/lib/devices.py's lv_terminals walk) over every deck.
+cpu_s, devices (kit devices of the cell).
 COUNTER_KEEP=1 keeps the waveform files in $SIGNOFF_DIR for debugging; COUNTER_TOP_GHZ=f replaces the top
-rate (to find the highest rate that counts).
+rate; COUNTER_DQ_PS replaces the fixture's 40 ps (design aids).
 """
 import os
 import re
@@ -50,7 +59,13 @@ if os.environ.get("COUNTER_TOP_GHZ"):                       # design aid: anothe
 F_LIST = [F_TOP * 1.15, F_TOP * 1.3]
 AMP = 0.2            # ckc: each side swings 0.4 V below VCC
 T0 = 0.3e-9          # ckc starts after 0.3 ns of DC
-DQ = 40e-12          # ckr_cml fixture: q0c delayed by 40 ps clocks the ideal flop
+DQ = float(os.environ.get("COUNTER_DQ_PS", "40")) * 1e-12   # ckr_cml fixture: q0c delayed by DQ clocks the
+                                                            # ideal flop (the retimer: 40 to 95 ps)
+TPU = 1e-6           # power-up: VCC ramp (README: at least 1 us, VDD first, tails off)
+VPU0 = 2.0           # the ramp starts at 2.0 V, at the README slope (VCC a us): the operating point with every
+                     # tail off did not converge from 1.5 V (typ) and 1.8 V (fast) (npn13G2, "timestep too small")
+TPU_END = TPU * (1 - VPU0 / VCC)
+TWAKE = (5e-9, 25e-9, 70e-9)   # wake deck: ten rises, ten falls, end
 
 PORTS = ("ckc_p ckc_n ckr_p ckr_n vbn ten q0c_p q0c_n q0_p q0_n q0b_p q0b_n q1_p q1_n "
          "cnt1 cnt2 cnt3 cnt4 cnt5 cnt6 ckv8 vcc vdd 0")
@@ -62,20 +77,35 @@ LV_NODES = sorted({n for dev in LV for n in dev if n not in ("0", "vss")})
 
 
 # ---------------------------------------------------------------- deck and run
-def run(tag, f, ncyc, samples=(), standby=False, lv=False, probes=()):
+def run(tag, f, ncyc, samples=(), mode="count", lv=False, probes=()):
+    """One deck.  mode "count": tails on from .ic, ideal clock at f, ckr_cml pulses at the sample edges.
+    mode "powerup": ten low, VDD up, VCC ramped at 2.5 V a us from VPU0 (README's power-up sequence: from 0 over
+    at least 1 us), every CML input at VCC.  mode "wake": standby operating point (ten low, inputs at VCC), ten rises at 5 ns and the clock
+    starts, ten falls at 25 ns and the clock stops, standby to 70 ns."""
     T = 1.0 / f
     tstop = T0 + (ncyc + 1.5) * T
     if samples:
         tstop = max(tstop, edge_time(max(a for a, b in samples), T) + 1.7e-9)
     lines = [f"* counter bench: {tag}",
-             f".include {HEADER}", f".include {NETLIST}", f".include {BIAS}",
-             "XB vbn vddb 0 bias_ideal", f"VDDB vddb 0 {VDD}",
-             "VCC vcc 0 {vcc}", "VDD vdd 0 {vdd}"]
-    if standby:
-        lines += ["Vten ten 0 0", "Vckp ckc_p 0 {vcc}", "Vckn ckc_n 0 {vcc}",
-                  "Vrp ckr_p 0 {vcc}", "Vrn ckr_n 0 {vcc}"]
+             f".include {HEADER}", f".include {NETLIST}", f".include {BIAS}", "VDD vdd 0 {vdd}"]
+    lines += ["XB vbn vddb 0 bias_ideal", f"VDDB vddb 0 {VDD}"]
+    if mode == "powerup":
+        tstop = TPU_END + 50e-9
+        lines += [f"VCC vcc 0 PWL(0 {VPU0} {TPU_END:.4g} {{vcc}})", "Vten ten 0 0",
+                  "Bckp ckc_p 0 V = v(vcc)", "Bckn ckc_n 0 V = v(vcc)",
+                  "Brp ckr_p 0 V = v(vcc)", "Brn ckr_n 0 V = v(vcc)"]
+    elif mode == "wake":
+        tstop = TWAKE[2]
+        ta, tb = TWAKE[0], TWAKE[1]
+        lines += ["VCC vcc 0 {vcc}",
+                  f"Vten ten 0 PWL(0 0 {ta:.4g} 0 {ta + 0.2e-9:.4g} {{vdd}} {tb:.4g} {{vdd}} {tb + 0.2e-9:.4g} 0)",
+                  # the clock runs while ten is high (dco_buf's tails); ckr_cml low while the tails are on
+                  f"Bg g 0 V = v(ten) / {{vdd}}",
+                  f"Bckp ckc_p 0 V = {{vcc}} - {AMP}*(1 + cos(6.283185307*{f:.6g}*time)) * v(g)",
+                  f"Bckn ckc_n 0 V = {{vcc}} - {AMP}*(1 - cos(6.283185307*{f:.6g}*time)) * v(g)",
+                  f"Brp ckr_p 0 V = {{vcc}} - {2 * AMP} * v(g)", "Brn ckr_n 0 V = {vcc}"]
     else:
-        lines += ["Vten ten 0 {vdd}",
+        lines += ["VCC vcc 0 {vcc}", "Vten ten 0 {vdd}",
                   # ideal smooth CML clock: low until T0, first rising crossing at T0 + T/4
                   f"Bckp ckc_p 0 V = {{vcc}} - {AMP}*(1 + cos(6.283185307*{f:.6g}*max(time-{T0:.6g}, 0)))",
                   f"Bckn ckc_n 0 V = {{vcc}} - {AMP}*(1 - cos(6.283185307*{f:.6g}*max(time-{T0:.6g}, 0)))"]
@@ -112,20 +142,27 @@ def run(tag, f, ncyc, samples=(), standby=False, lv=False, probes=()):
             ic += [f"v(xdut.o{k})={{vdd}}", f"v(xdut.xf{k}.x)={{vdd}}", f"v(xdut.xf{k}.y)=0"]
     ic += ["v(ckv8)={vdd}", "v(xdut.o4b)={vdd}", "v(xdut.o6b)={vdd}"]
     ic += ["v(xdut.k2)={vdd}", "v(xdut.xar.a)={0.65*vdd}", "v(xdut.ra)=0", "v(xdut.rb)={vdd}",
-           "v(xdut.rc)=0"]
+           "v(xdut.rc)=0", "v(xdut.rd)={vdd}", "v(xdut.re)=0"]
     ic += [f"v(xdut.xl{k}.m)={{vdd}}" for k in range(1, 7)]
-    if not standby:
+    # the AC-coupled SH outputs (tau about 11 ns) at their running levels for that state, vref -+ half the
+    # coupled swing: q0 = 0, q0b = 1 (stage 0's master), q1 = 0
+    ic += ["v(xdut.vref)={0.627*vdd}", "v(q0_p)={0.627*vdd-0.16}", "v(q0_n)={0.627*vdd+0.16}",
+           "v(q0b_p)={0.627*vdd+0.16}", "v(q0b_n)={0.627*vdd-0.16}", "v(q1_p)={0.627*vdd-0.13}",
+           "v(q1_n)={0.627*vdd+0.13}"]
+    if mode == "count":
         lines.append(".ic " + " ".join(ic))
     vecs = ["v(ckc_p)", "v(ckc_n)", "v(ckr_p)", "v(ckr_n)", "v(q0_p)", "v(q0_n)", "v(q0b_p)",
             "v(q0b_n)", "v(q1_p)", "v(q1_n)", "v(q0c_p)", "v(q0c_n)", "v(ckv8)"]
     vecs += [f"v(cnt{k})" for k in range(1, 7)]
     vecs += ["v(xdut.r1p)", "v(xdut.r1n)", "v(xdut.k2)"] + [f"v(xdut.o{k})" for k in range(2, 7)]
-    vecs += ["v(xdut.rc)", "v(xdut.xl1.m)"]      # latches' clock (they close as it rises), latch 1's node
+    # the register: its data (latch inputs) and its two gate pairs
+    vecs += ["v(xdut.o4b)", "v(xdut.o6b)", "v(xdut.ra)", "v(xdut.rb)", "v(xdut.rc)", "v(xdut.rd)", "v(xdut.re)"]
     vecs += ["i(vcc)", "i(vdd)"] + list(probes)
     if lv:
         vecs += [f"v({n})" for n in LV_NODES]
+    vecs = list(dict.fromkeys(vecs))
     dat = os.path.join(RUN, f"{tag}.dat")
-    step = T / 50 if not standby else 50e-12
+    step = {"count": T / 50, "powerup": 1e-9, "wake": 10e-12}[mode]
     # KLU: 2.5x faster here; this bench runs no .noise.  rshunt: 1 Gohm from every node to ground stands
     # for leakage, so that the TSPC flops' dynamic nodes (no DC path while their clock is low) have an
     # operating point in standby; 5 fF x 1 Gohm = 5 us against at most 10 ns of holding.
@@ -205,32 +242,34 @@ def count_check(tag, f, ncyc):
     w = run(tag, f, ncyc, samples=samples, lv=True)
     t = w["time"]
     errors = 0
-    # internal state q[6:1] at the register's sampling instant for every odd edge (q0 rises): the
-    # fixture's q0c + 40 ps plus the register's own clock delay (buffer and follower), measured at the
-    # ckr_cml pulses
+    # internal check: the register's data (its latches' inputs) at each group's closing instant, for every
+    # odd edge (q0 rises): the fixture's q0c + DQ plus the register's own delay from ckr_cml to that group's
+    # closing edge (its pmos gate rising through VDD/2, the later of the pair), measured at the ckr_cml pulses.
+    # Bits 1-3 close on rc, bits 4-6 on re; the latches' data are not q(k): k2, ckv8, o3, o4b, o5, o6b.
     qd = qstate(w)
-    # the register's own data: bit 1 is latch 1's node (k2 = not q1 through the latch's RC), bits 2..6
-    # the CMOS flops
-    qr = list(qd)
-    qr[1] = VDD / 2 - w["v(xdut.xl1.m)"]
+    data = [None] + [w[v] for v in ("v(xdut.xl1.m)", "v(ckv8)", "v(xdut.o3)", "v(xdut.o4b)", "v(xdut.o5)",
+                                    "v(xdut.o6b)")]
+    qr = [None] + [VDD / 2 - y for y in data[1:]]
     ckr_lvl = w["v(ckr_p)"] - w["v(ckr_n)"]
     q0c = w["v(q0c_p)"] - w["v(q0c_n)"]
     q0c_up = crossings(t, q0c, +1)
-    ckr_up0 = crossings(t, w["v(ckr_p)"] - w["v(ckr_n)"], +1)
-    g_up0 = crossings(t, w["v(xdut.rc)"] - VDD / 2, +1)
-    dg = [g_up0[g_up0 > c].min() - c for c in ckr_up0 if (g_up0 > c).any()]
-    dreg = float(np.median(dg)) if dg else 0.0
+    ckr_up0 = crossings(t, ckr_lvl, +1)
+    dreg = []
+    for g in ("v(xdut.rc)", "v(xdut.re)"):
+        g_dn0 = crossings(t, w[g] - VDD / 2, +1)
+        dg = [g_dn0[g_dn0 > c].min() - c for c in ckr_up0 if (g_dn0 > c).any()]
+        dreg.append(float(np.median(dg)) if dg else np.nan)
     n_int = 0
     for n in range(3, ncyc, 2):
         te = edge_time(n, T)
         if at(t, ckr_lvl, te) > 0:
-            continue            # the latches hold a CKR capture: latch 1's node is not the data then
+            continue            # the latches hold a CKR capture there
         up = q0c_up[(q0c_up > te) & (q0c_up < te + T)]
-        if len(up) != 1:
+        if len(up) != 1 or not np.all(np.isfinite(dreg)):
             errors += 1
             continue
-        ts = up[0] + DQ + dreg
-        val = sum((1 << k) for k in range(1, 7) if at(t, qr[k], ts) > 0)
+        ts = [up[0] + DQ + dreg[0]] * 3 + [up[0] + DQ + dreg[1]] * 3
+        val = sum((1 << k) for k in range(1, 7) if at(t, qr[k], ts[k - 1]) > 0)
         if val != (n % 128) & 0x7E:
             errors += 1
         n_int += 1
@@ -265,14 +304,17 @@ def count_check(tag, f, ncyc):
                 if len(c):
                     last = max(last, c.max())
         delays.append(last - tr)
-    # ripple: full carries (q0 falls at edges 64 and 128): q0 fall crossing to q6 crossing; setup
-    # slack: q6 crossing to the register's internal clock edge; hold slack: that edge to q1's next change
-    gclk = w["v(xdut.rc)"] - VDD / 2
-    g_up = crossings(t, gclk, +1)
-    # hold: the register's data for bit 1 (and the clock of stage 2) is k2, q1 converted
+    # full carries (q0 falls at edges 64 and 128): ripple from q0's fall to q6's crossing; group 2's setup
+    # slack (o6b, latch 6's data, crossing to re's rise); group 1's setup slack (the last of k2, ckv8, o3 to
+    # rc's rise) and hold slack (rc's rise to k2's next change: bit 1's data before latch 1's RC delay, so the
+    # latch itself sees it later by that delay)
+    rb_dn = crossings(t, w["v(xdut.rc)"] - VDD / 2, +1)
+    rd_dn = crossings(t, w["v(xdut.re)"] - VDD / 2, +1)
+    xs = [None] + [np.sort(np.concatenate([crossings(t, y - VDD / 2, 1), crossings(t, y - VDD / 2, -1)]))
+                   for y in data[1:]]
     k2 = w["v(xdut.k2)"] - VDD / 2
-    c1 = np.concatenate([crossings(t, k2, 1), crossings(t, k2, -1)])
-    rip, slack, hold = [], [], []
+    k2x = np.sort(np.concatenate([crossings(t, k2, 1), crossings(t, k2, -1)]))
+    rip, slack, setup1, hold = [], [], [], []
     for n in (64, 128):
         if n >= ncyc:
             continue
@@ -281,18 +323,24 @@ def count_check(tag, f, ncyc):
         c0 = c0[(c0 > te) & (c0 < te + T)]
         c6 = np.concatenate([crossings(t, qd[6], 1), crossings(t, qd[6], -1)])
         c6 = c6[(c6 > te) & (c6 < te + 3 * T)]
-        cg = g_up[(g_up > te) & (g_up < te + 3 * T)]
         if len(c0) and len(c6):
             rip.append(c6.min() - c0[0])
-            if len(cg):
-                slack.append(cg.min() - c6.min())
-                nxt = c1[c1 > cg.min()]
-                if len(nxt):
-                    hold.append(nxt.min() - cg.min())
+        g1 = rb_dn[(rb_dn > te) & (rb_dn < te + 4 * T)]
+        g2 = rd_dn[(rd_dn > te) & (rd_dn < te + 5 * T)]
+        x6 = xs[6][(xs[6] > te) & (xs[6] < te + 4 * T)]
+        if len(g2) and len(x6):
+            slack.append(g2.min() - x6.min())
+        last1 = [x[(x > te) & (x < te + 3 * T)] for x in xs[1:4]]
+        if len(g1) and all(len(x) for x in last1):
+            setup1.append(g1.min() - max(x.min() for x in last1))
+            nxt = k2x[k2x > g1.min()]
+            if len(nxt):
+                hold.append(nxt.min() - g1.min())
     lvmax = lv_max(w, t)
     return dict(w=w, errors=errors, n_int=n_int, n_cap=n_cap, cnt_delay=max(delays) if delays else np.nan,
                 ripple=max(rip) if rip else np.nan, slack=min(slack) if slack else np.nan,
-                hold=min(hold) if hold else np.nan, dreg=dreg, lv=lvmax, T=T)
+                setup1=min(setup1) if setup1 else np.nan, hold=min(hold) if hold else np.nan, dreg=dreg,
+                lv=lvmax, T=T)
 
 
 def divides(f):
@@ -339,13 +387,21 @@ def main():
         return (np.mean(dq) if dq else np.nan, np.mean(dqb) if dqb else np.nan)
     d32 = delays(w, T)
     dtop = delays(rtop["w"], rtop["T"])
-    # standby
-    ws = run("standby", 3.2e9, 16, standby=True, lv=True)   # 5 ns, static
-    ts = ws["time"]
-    ms = ts > ts[-1] / 2
-    p_sb = -(VCC * np.mean(ws["i(vcc)"][ms]) + VDD * np.mean(ws["i(vdd)"][ms]))
-    lv_sb = lv_max(ws, ts)
-    sh = max(float(np.max(ws[f"v({n})"])) for n in ("q0_p", "q0_n", "q0b_p", "q0b_n", "q1_p", "q1_n"))
+    # standby: power-up (VCC ramp with the tails off) ending in standby; then wake and standby entry
+    SH = ("q0_p", "q0_n", "q0b_p", "q0b_n", "q1_p", "q1_n")
+    wp = run("powerup", 3.2e9, 0, mode="powerup", lv=True)
+    tp = wp["time"]
+    mp = tp > TPU_END + 20e-9                    # the last 30 ns: standby with VCC up
+    p_sb = -(VCC * np.mean(wp["i(vcc)"][mp]) + VDD * np.mean(wp["i(vdd)"][mp]))
+    sh_sb = max(float(np.max(wp[f"v({n})"][mp])) for n in SH)
+    sh_pu = max(float(np.max(wp[f"v({n})"])) for n in SH)
+    ww = run("wake", 3.2e9, 0, mode="wake", lv=True)
+    tw = ww["time"]
+    mw = tw > TWAKE[2] - 10e-9                   # the last 10 ns, 35 ns after standby entry
+    p_sb2 = -(VCC * np.mean(ww["i(vcc)"][mw]) + VDD * np.mean(ww["i(vdd)"][mw]))
+    sh_wake = max(float(np.max(ww[f"v({n})"])) for n in SH)
+    sh_min = min(min(float(np.min(ww[f"v({n})"])), float(np.min(wp[f"v({n})"]))) for n in SH)
+    lv_sb = max(lv_max(wp, tp), lv_max(ww, tw))
     # fmax over a short list (stages 0..2 dividing)
     fmax = F_TOP if rtop["errors"] == 0 else 0.0
     if fmax:
@@ -370,15 +426,21 @@ def main():
     out["ripple_ps"] = max(r32["ripple"], rtop["ripple"]) * 1e12
     out["ripple_top_ps"] = rtop["ripple"] * 1e12
     out["ripple_slack_ps"] = min(r32["slack"], rtop["slack"]) * 1e12
+    out["setup1_slack_ps"] = min(r32["setup1"], rtop["setup1"]) * 1e12
     out["hold_slack_ps"] = min(r32["hold"], rtop["hold"]) * 1e12
-    out["reg_clk_delay_ps"] = rtop["dreg"] * 1e12
+    out["reg_close1_ps"] = rtop["dreg"][0] * 1e12
+    out["reg_close2_ps"] = rtop["dreg"][1] * 1e12
     out["cnt_delay_ps"] = max(r32["cnt_delay"], rtop["cnt_delay"]) * 1e12
     out["sh_cm_v"] = float(np.mean(q0p))
     out["sh_swing_v"] = float(np.ptp(q0p))
     out["sh_q1_swing_v"] = float(np.ptp(q1p))
-    out["sh_standby_v"] = sh
+    out["sh_standby_v"] = sh_sb
+    out["sh_powerup_max_v"] = sh_pu
+    out["sh_wake_max_v"] = sh_wake
+    out["sh_min_v"] = sh_min
     out["power_mw"] = p_run * 1e3
     out["standby_mw"] = p_sb * 1e3
+    out["standby_after_run_mw"] = p_sb2 * 1e3
     out["lv_max_v"] = max(r32["lv"], rtop["lv"], lv_sb)
     out["lv_standby_v"] = lv_sb
     out["cpu_s"] = sum(CPU.values())
