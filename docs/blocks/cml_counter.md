@@ -144,7 +144,13 @@ bit 1 without the low-pass (window end about 325 ps) leave no common closing ins
   first group's window is empty, see Figures); at fast 7 GHz the second group's nmos edge (rd, soft by
   design) closes about 40 ps too early for q6's slow edge. Tried and not kept: a longer weak nmos in the
   fourth inverter (0.36u: fast still 2 errors, slow 3.2 GHz then 2 errors), a stronger last flop (no
-  change of its slow edge, 460 -> 457 ps), latch 1 with its pmos on ra (slow 27, fast 6 errors). Ways on:
+  change of its slow edge, 460 -> 457 ps), latch 1 with its pmos on ra (slow 27, fast 6 errors), wider
+  transmission gates in latches 4-6 (0.8u: fast 7 GHz 1 error; 1.2u: fast 7 GHz, typ 4.6 and 3.2 GHz,
+  fast 3.2 GHz 0 errors, but slow 3.2 GHz 2, as their load slows rd most at slow; 1.2u with the weak nmos
+  at 0.22u: slow 3.2 GHz 2, fast 7 GHz 2). These were hand runs of the bench's count check at one rate
+  (its `count_check` imported by a helper outside the repository, each corner's signoff header, same cell
+  otherwise as 91d669f). The weak-nmos delay tracks the corners worse than the TSPC ripple (its delay
+  grows 2.3x from fast to slow, the window centres 1.9x). Ways on:
   three closing groups ({1}, {2, 3}, {4, 5, 6}) need two more inverters (four kit devices over the budget
   of 163); or a second sharpening inverter after rd so that no latch closes on a soft edge.
 - **sg13_lv stress in run: 1.43 V typ, 1.48 V fast, 1.37 V slow** against 1.32 V (row `stress`); not
