@@ -156,12 +156,12 @@ an m= or Nx= instance counts once), counted by `python3 benches/lib/devices.py c
 |---|---|---|
 | dco_core | 181 | 181 |
 | dco_buf | 46 | 46 |
-| cml_counter | 160 | 160 |
+| cml_counter | 163 | 163 |
 | tdc | 94 | 95 |
 | retimer | 60 | 60 |
 | bias | 35 | 35 |
 | out_drv | 19 | 19 |
-| whole deck | 595 | 596 |
+| whole deck | 598 | 599 |
 
 How the loop's decks are simulated (`benches/lib/tune.py`, `benches/loop/loop.sp`): trap and KLU at the default
 trtol; a 10 ps largest step (the kit's npn13G2 latches fail to converge at 20 ps steps and above,
