@@ -1,26 +1,23 @@
-// SUSTEP behavioural DCO: dco_core, dco_buf and the CML counter's outputs in one model.
+// SUSTEP behavioural DCO: dco_core, dco_buf and the CML counter's outputs in one model. The model bench
+// (model/run.py) measures the transistor ring at each corner (model/dco_fit.sp) and writes the fit into this
+// model's card in its run folder.
 //
-// The ring's period is linear in both codes (T ~ R*C, and the band and fine banks add capacitance in
-// equal steps), so the model is written in the period domain:
+// Period law. The ring's period is R*C and both banks add capacitance, so the period, not the frequency, is
+// near linear in the codes:
+//     Tfit(b, f) = tb0 + tb1*b + tb2*b^2 - kf*(f - 128)        every band: the bands' fit at fine 128
+//     Tk(f)      = band sk as measured at fine 0, 64, 128, 192 and 255, linear between those codes
+//     T(b, f)    = Tfit(b, f) + sum_k max(0, 1 - |b - sk|) * (Tk(f) - Tfit(sk, f))     exact at a measured band
+//     T          = T(b, f) * (1 + tc * V(dt))                   V(dt): temperature change since the fit, K (1 V = 1 K)
+// Phase, in cycles, integrated on the internal node phi:   d(phi)/dt = on(ten) / T
 //
-//     T(band, fine) = (tp0 - kb*band - kf*fine) * (1 + tc*(temp - 27 C + V(dt)))
-//     f = 1/T,   d(phi)/dt = f * on(ten)
-//
-// phi is the DCO phase in cycles, integrated on the internal node phi (continuous time only: OpenVAF
-// has no working cross, timer, transition, idtmod or absdelay). Every output is a smooth function of
-// phi, so the solver sees no event:
-//   ph(k)   = vcm + vsw/2 * tanh(ksh * sin(2*pi*(phi - k/6)))      ring phase k lags ph0 by T/6;
-//             ph0 rises where phi is an integer (a "rising DCO edge")
-//   q0      = floor(phi) mod 2                q0 toggles on each rising DCO edge
-//   q0b     = q0(phi + 1/2)                   master latch of q0: toggles on each falling edge
-//   q(k)    = floor(phi / 2^k) mod 2          ripple counter, q(k+1) toggles when q(k) falls
-//   ckv8    = q2 (DCO/8), CMOS
-// q0, q0b, q1 come as SH differential pairs (like ph0..ph5); cq1..cq6 are the count bits at CMOS
-// levels, for the behavioural counter register. Codes b0..b4, f0..f7 and ten are CMOS inputs
-// judged at VDD/2. The tail enable ten stops the phase (tails off: the ring does not run).
-// V(dt) is a temperature offset in kelvin (1 V = 1 K), so a transient can ramp the temperature.
-// The optional table tb0..tb31 (period at fine 0, per band; 0 = use the linear law) takes the
-// band periods fitted from the transistor DCO bench.
+// Outputs, smooth functions of phi (OpenVAF is continuous-time only: no cross, timer, transition, absdelay):
+//   pair k of the buffered ring phases, ph(k) - ph(k+3), k = 0, 1, 2, rises at phi = rk and falls at phi = fk
+//   (mod 1; r0 = 0 defines phi, the TDC's thresholds as measured): D = tanh(ksh*(sin(2*pi*(phi - ck)) - sk)),
+//   ck = (rk + fk)/2 - 1/4, sk = cos(pi*(fk - rk));  ph(k) = vcm + vsw/2*D, ph(k+3) = vcm - vsw/2*D
+//   counter: xq = phi - tq/T (tq: the counter's delay from pair 0's rise to q0's toggle)
+//     q0 = floor(xq) mod 2, q0b = q0(xq + 1/2) (the master latch), q(k) = floor(xq / 2^k) mod 2
+//     q0, q0b, q1 as differential pairs at the ring's levels; cq1..cq6 and ckv8 (= q2) at CMOS levels.
+// Codes b0..b4, f0..f7 and ten are CMOS inputs judged at VDD/2; ten low stops the phase (tails off).
 
 `include "constants.vams"
 `include "disciplines.vams"
@@ -41,32 +38,63 @@ module dco(b0, b1, b2, b3, b4, f0, f1, f2, f3, f4, f5, f6, f7, ten, dt,
     electrical cq1, cq2, cq3, cq4, cq5, cq6, ckv8, vdd, vss;
     electrical phi;                     // integrated phase, 1 V = 1 DCO cycle
 
-    // period law at 27 C (first cut from the plan: 1.2 GHz at band 0 fine 0, 4.6 GHz at 31/255;
-    // fine range 30 ps = 9.6% of T at 3.2 GHz; band step 18.9 ps = 0.63 of the fine range)
-    parameter real tp0 = 833e-12 from (0:inf);     // period at band 0, fine 0
-    parameter real kb  = 18.9e-12 from [0:inf);    // period step per band LSB
-    parameter real kf  = 0.118e-12 from [0:inf);   // period step per fine LSB
+    // the bands' fit at fine 128 and the mean fine slope (defaults: the plan's first cut, 1.2 to 4.6 GHz)
+    parameter real tb0 = 818e-12;
+    parameter real tb1 = -18.9e-12;
+    parameter real tb2 = 0.0;
+    parameter real kf  = 0.118e-12 from [0:inf);
+    // up to four measured bands (sk = -1: slot unused), periods at fine 0, 64, 128, 192, 255
+    parameter real s0 = -1, s0t0 = 0, s0t1 = 0, s0t2 = 0, s0t3 = 0, s0t4 = 0;
+    parameter real s1 = -1, s1t0 = 0, s1t1 = 0, s1t2 = 0, s1t3 = 0, s1t4 = 0;
+    parameter real s2 = -1, s2t0 = 0, s2t1 = 0, s2t2 = 0, s2t3 = 0, s2t4 = 0;
+    parameter real s3 = -1, s3t0 = 0, s3t1 = 0, s3t2 = 0, s3t3 = 0, s3t4 = 0;
     parameter real tc  = 0.0;                      // relative period slope, 1/K
-    parameter real tnom_c = 27.0;                  // temperature of tp0, kb, kf, in C
-    parameter real tq  = 25e-12;                   // q0 and the count bits lag ph0 (counter delay, inside sixth 0)
+    // the TDC's thresholds: crossings of the pairs, cycles after pair 0's rise
+    parameter real r1 = 1.0 / 6, r2 = 2.0 / 6, f0x = 3.0 / 6, f1x = 4.0 / 6, f2x = 5.0 / 6;
+    parameter real tq  = 25e-12;                   // counter delay: pair 0's rise to q0's toggle, s
     parameter real phi0 = 0.25;                    // phase at t = 0, cycles: every output defined
-    parameter real vcm = 0.75;                     // SH common mode
-    parameter real vsw = 0.4;                      // SH single-ended swing, peak to peak
+    parameter real vcm = 0.75;                     // level of the pairs: common mode
+    parameter real vsw = 0.4;                      // and single-ended swing, peak to peak
     parameter real ksh = 2.0;                      // ring-phase edge sharpness (sine-like ring)
     parameter real kq  = 10.0;                     // counter edge sharpness (about T/30 wide)
-    // per-band periods at fine 0 (0: the linear law)
-    parameter real tb0 = 0, tb1 = 0, tb2 = 0, tb3 = 0, tb4 = 0, tb5 = 0, tb6 = 0, tb7 = 0;
-    parameter real tb8 = 0, tb9 = 0, tb10 = 0, tb11 = 0, tb12 = 0, tb13 = 0, tb14 = 0, tb15 = 0;
-    parameter real tb16 = 0, tb17 = 0, tb18 = 0, tb19 = 0, tb20 = 0, tb21 = 0, tb22 = 0, tb23 = 0;
-    parameter real tb24 = 0, tb25 = 0, tb26 = 0, tb27 = 0, tb28 = 0, tb29 = 0, tb30 = 0, tb31 = 0;
 
-    real vh, vd, band, fine, bandi, tband, tper, freq, en, x, xq, a, s0, s0b, s1, tlo, thi, fr;
-    integer ib;
+    real vh, band, fine, en, tper, freq, x, xq, a, s0q, s0bq, s1q;
+
+    // period through five measured codes, linear between them
+    analog function real pwl5;
+        input f, t0, t1, t2, t3, t4;
+        real f, t0, t1, t2, t3, t4;
+        begin
+            if (f < 64)       pwl5 = t0 + (t1 - t0) * f / 64;
+            else if (f < 128) pwl5 = t1 + (t2 - t1) * (f - 64) / 64;
+            else if (f < 192) pwl5 = t2 + (t3 - t2) * (f - 128) / 64;
+            else              pwl5 = t3 + (t4 - t3) * (f - 192) / 63;
+        end
+    endfunction
+
+    // the fitted law
+    analog function real tfit;
+        input b, f, tb0, tb1, tb2, kf;
+        real b, f, tb0, tb1, tb2, kf;
+        tfit = tb0 + tb1 * b + tb2 * b * b - kf * (f - 128);
+    endfunction
+
+    // a measured band's share at band code b: 1 at the band, 0 one band away or more
+    analog function real share;
+        input b, s;
+        real b, s;
+        share = (s < 0) ? 0.0 : max(0.0, 1.0 - abs(b - s));
+    endfunction
+
+    // one pair of ring phases: +-1, rising at phase r, falling at phase f (cycles)
+    analog function real pair;
+        input x, r, f, k;
+        real x, r, f, k;
+        pair = tanh(k * (sin(2 * `M_PI * (x - (r + f) / 2 + 0.25)) - cos(`M_PI * (f - r))));
+    endfunction
 
     analog begin
-        vd = V(vdd, vss);
-        vh = vd / 2.0;
-
+        vh = V(vdd, vss) / 2.0;
         band = `ON(V(b0, vss), vh) + 2 * `ON(V(b1, vss), vh) + 4 * `ON(V(b2, vss), vh)
              + 8 * `ON(V(b3, vss), vh) + 16 * `ON(V(b4, vss), vh);
         fine = `ON(V(f0, vss), vh) + 2 * `ON(V(f1, vss), vh) + 4 * `ON(V(f2, vss), vh)
@@ -74,57 +102,17 @@ module dco(b0, b1, b2, b3, b4, f0, f1, f2, f3, f4, f5, f6, f7, ten, dt,
              + 64 * `ON(V(f6, vss), vh) + 128 * `ON(V(f7, vss), vh);
         en = `ON(V(ten, vss), vh);
 
-        // band period at fine 0: the table where given, interpolated between the two bands that a
-        // moving band code passes through, else the linear law
-        ib = floor(band);
-        if (ib > 30) ib = 30;
-        if (ib < 0) ib = 0;
-        fr = band - ib;
-        case (ib)
-            0: begin tlo = tb0; thi = tb1; end
-            1: begin tlo = tb1; thi = tb2; end
-            2: begin tlo = tb2; thi = tb3; end
-            3: begin tlo = tb3; thi = tb4; end
-            4: begin tlo = tb4; thi = tb5; end
-            5: begin tlo = tb5; thi = tb6; end
-            6: begin tlo = tb6; thi = tb7; end
-            7: begin tlo = tb7; thi = tb8; end
-            8: begin tlo = tb8; thi = tb9; end
-            9: begin tlo = tb9; thi = tb10; end
-            10: begin tlo = tb10; thi = tb11; end
-            11: begin tlo = tb11; thi = tb12; end
-            12: begin tlo = tb12; thi = tb13; end
-            13: begin tlo = tb13; thi = tb14; end
-            14: begin tlo = tb14; thi = tb15; end
-            15: begin tlo = tb15; thi = tb16; end
-            16: begin tlo = tb16; thi = tb17; end
-            17: begin tlo = tb17; thi = tb18; end
-            18: begin tlo = tb18; thi = tb19; end
-            19: begin tlo = tb19; thi = tb20; end
-            20: begin tlo = tb20; thi = tb21; end
-            21: begin tlo = tb21; thi = tb22; end
-            22: begin tlo = tb22; thi = tb23; end
-            23: begin tlo = tb23; thi = tb24; end
-            24: begin tlo = tb24; thi = tb25; end
-            25: begin tlo = tb25; thi = tb26; end
-            26: begin tlo = tb26; thi = tb27; end
-            27: begin tlo = tb27; thi = tb28; end
-            28: begin tlo = tb28; thi = tb29; end
-            29: begin tlo = tb29; thi = tb30; end
-            default: begin tlo = tb30; thi = tb31; end
-        endcase
-        if (tlo > 0 && thi > 0)
-            tband = tlo + fr * (thi - tlo);
-        else
-            tband = tp0 - kb * band;
-
-        tper = (tband - kf * fine) * (1.0 + tc * ($temperature - (tnom_c + 273.15) + V(dt, vss)));
+        tper = tfit(band, fine, tb0, tb1, tb2, kf)
+             + share(band, s0) * (pwl5(fine, s0t0, s0t1, s0t2, s0t3, s0t4) - tfit(s0, fine, tb0, tb1, tb2, kf))
+             + share(band, s1) * (pwl5(fine, s1t0, s1t1, s1t2, s1t3, s1t4) - tfit(s1, fine, tb0, tb1, tb2, kf))
+             + share(band, s2) * (pwl5(fine, s2t0, s2t1, s2t2, s2t3, s2t4) - tfit(s2, fine, tb0, tb1, tb2, kf))
+             + share(band, s3) * (pwl5(fine, s3t0, s3t1, s3t2, s3t3, s3t4) - tfit(s3, fine, tb0, tb1, tb2, kf));
+        tper = tper * (1.0 + tc * V(dt, vss));
         if (tper < 20e-12) tper = 20e-12;          // guard only: far outside any code
         freq = 1.0 / tper;
 
-        // phase integrator, 1e-12 scales the node's charge. The operating point (also the one a
-        // transient starts from, where analysis("static") is false but time is 0) holds phi = phi0;
-        // the charge term is always there, so the transient starts from that state.
+        // phase integrator, 1e-12 scales the node's charge. The operating point (also the one a transient
+        // starts from, where analysis("static") is false but time is 0) holds phi = phi0.
         I(phi) <+ 1e-12 * ddt(V(phi));
         if (analysis("static") || $abstime <= 0)
             I(phi) <+ V(phi) - phi0;
@@ -133,21 +121,21 @@ module dco(b0, b1, b2, b3, b4, f0, f1, f2, f3, f4, f5, f6, f7, ten, dt,
 
         x = V(phi);
         a = vsw / 2.0;
-        V(ph0, vss) <+ vcm + a * tanh(ksh * sin(2 * `M_PI * x));
-        V(ph1, vss) <+ vcm + a * tanh(ksh * sin(2 * `M_PI * (x - 1.0 / 6)));
-        V(ph2, vss) <+ vcm + a * tanh(ksh * sin(2 * `M_PI * (x - 2.0 / 6)));
-        V(ph3, vss) <+ vcm + a * tanh(ksh * sin(2 * `M_PI * (x - 3.0 / 6)));
-        V(ph4, vss) <+ vcm + a * tanh(ksh * sin(2 * `M_PI * (x - 4.0 / 6)));
-        V(ph5, vss) <+ vcm + a * tanh(ksh * sin(2 * `M_PI * (x - 5.0 / 6)));
+        V(ph0, vss) <+ vcm + a * pair(x, 0.0, f0x, ksh);
+        V(ph3, vss) <+ vcm - a * pair(x, 0.0, f0x, ksh);
+        V(ph1, vss) <+ vcm + a * pair(x, r1, f1x, ksh);
+        V(ph4, vss) <+ vcm - a * pair(x, r1, f1x, ksh);
+        V(ph2, vss) <+ vcm + a * pair(x, r2, f2x, ksh);
+        V(ph5, vss) <+ vcm - a * pair(x, r2, f2x, ksh);
 
-        // counter: phase seen by the counter, q(k) = floor(xq / 2^k) mod 2 = (1 - SQ(xq/2^k)) / 2
+        // counter: q(k) = floor(xq / 2^k) mod 2 = (1 - SQ(xq / 2^k)) / 2
         xq = x - tq * freq;
-        s0  = -`SQ(xq, kq);
-        s0b = -`SQ(xq + 0.5, kq);
-        s1  = -`SQ(xq / 2, 2 * kq);
-        V(q0_p, vss)  <+ vcm + a * s0;  V(q0_n, vss)  <+ vcm - a * s0;
-        V(q0b_p, vss) <+ vcm + a * s0b; V(q0b_n, vss) <+ vcm - a * s0b;
-        V(q1_p, vss)  <+ vcm + a * s1;  V(q1_n, vss)  <+ vcm - a * s1;
+        s0q  = -`SQ(xq, kq);
+        s0bq = -`SQ(xq + 0.5, kq);
+        s1q  = -`SQ(xq / 2, 2 * kq);
+        V(q0_p, vss)  <+ vcm + a * s0q;  V(q0_n, vss)  <+ vcm - a * s0q;
+        V(q0b_p, vss) <+ vcm + a * s0bq; V(q0b_n, vss) <+ vcm - a * s0bq;
+        V(q1_p, vss)  <+ vcm + a * s1q;  V(q1_n, vss)  <+ vcm - a * s1q;
         V(cq1, vss) <+ vh * (1 - `SQ(xq / 2, 2 * kq));
         V(cq2, vss) <+ vh * (1 - `SQ(xq / 4, 4 * kq));
         V(cq3, vss) <+ vh * (1 - `SQ(xq / 8, 8 * kq));

@@ -1,6 +1,7 @@
 # SUSTEP model: the Verilog-A DCO and the logic for d_cosim, built into build/model/ (never committed).
 #   make -f model/model.mk               both (target model-build)
-#   make -f model/model.mk model-loop    and the behavioural lock run at N = 32 (python3 model/run.py)
+#   make -f model/model.mk model-loop    and the model bench at typ (signoff sim signoff/sustep.toml model)
+# The bench itself builds into its run folder (MODEL_BUILD=$SIGNOFF_DIR/build, signoff/sustep.toml).
 # Run alone from the repository root, or included by the top Makefile (targets are prefixed model- so
 # they do not clash with its own `model`).
 
@@ -22,8 +23,8 @@ $(MODEL_BUILD)/sustep_cosim.vvp: $(RTL_SOURCES) | $(MODEL_BUILD)
 $(MODEL_BUILD):
 	mkdir -p $@
 
-model-loop: model-build
-	python3 model/run.py
+model-loop:
+	signoff sim signoff/sustep.toml model --corner typ --samples 0
 
 model-clean:
 	rm -f $(MODEL_BUILD)/dco.osdi $(MODEL_BUILD)/sustep_cosim.vvp

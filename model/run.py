@@ -1,286 +1,601 @@
 #!/usr/bin/env python3
-"""SUSTEP behavioural loop: fill model/loop.sp, run ngspice once, print the figures.
+"""SUSTEP model bench: the behavioural loop fitted to the transistor blocks at one corner (rows bandwidth,
+phase_margin, relock, switch_ff, switch_no_ff, lock_flag).
 
-    python3 model/run.py [--n 32] [--folder build/work/model/loop] [--vvp build/model/sustep_cosim.vvp]
-
-Needs build/model/dco.osdi and the .vvp (make -f model/model.mk). The run folder gets the kit's
-.spiceinit plus an osdi line for the DCO. Figures are printed as `name = number` lines:
-locked (LOCK high and |phe| <= 1 over the last 50 reference periods), lock_ns (STANDBY low to the last
-rise of LOCK), phe_max (largest |phase error| over the last 50 reference periods, in TDC steps of T/6),
-closed_ns, f_end_ghz (mean DCO frequency over the last 50 periods), fine_end, phe_nonzero (readings other
-than 0 in the last 100 periods), with --standby relock_ns and lockflag_ns from the second wake, and the
-run's CPU seconds. Options: --plot FILE.png (lock transient), --tmax, --no-ff, --standby START LENGTH (ns)
-with --dtemp K and --tc 1/K, --deck-only.
+Run by the sign-off tool (`signoff sim signoff/sustep.toml model --corner typ`) after `make -f model/model.mk
+MODEL_BUILD=$SIGNOFF_DIR/build model-build`, with SIGNOFF_HEADER, SIGNOFF_NETLIST (every block in cells/),
+SIGNOFF_DIR, SIGNOFF_VDD, SIGNOFF_VCC and SIGNOFF_TEMP. Steps:
+  1. the DCO as the loop has it (dco_core, dco_buf, bias; model/dco_fit.sp): the period at fine 128 in bands
+     8, 16, 24 and 31; a quadratic in the band through them; for N = 18, 24 and 32 the band predicted for
+     N*100 MHz, measured at fine 0, 64, 128, 192 and 255 (a band whose fine code for the target falls outside
+     32..224 is replaced by its neighbour, measured too); the crossings of the three buffered phase pairs (the
+     TDC's thresholds) at the N = 32 code; the period 20 C away at the N = 32 band (the temperature slope);
+  2. the counter's delay and QOFF (benches/lib/tune.py: dco_core, dco_buf, cml_counter at the N = 32 code);
+  3. the fit written into the model DCO's card (model/dco.va) in the run folder;
+  4. the set points' table restored over SPI from these measurements (note: the logic's start-up band search is
+     not built yet; the transistor loop bench does the same) and QOFF written; the logic (rtl/, by d_cosim)
+     computes the gains;
+  5. the z-domain loop from the gains the logic computes (the same integer arithmetic as rtl/sustep_gains.sv),
+     the DCO's measured gain at the lock code and the latency seen in run A: bw_mhz and pm_deg, worst of
+     N = 18, 24, 32;
+  6. model runs (model/loop.sp, one ngspice at a time):
+     A  N = 32 lock, then N = 32 -> 24 with feed-forward, 4 us record after the switch
+     B  the same with feed-forward off
+     C  N = 32 lock, 200 ns standby during which the temperature moves 20 C, relock (each direction that stays
+        inside -40..125 C)
+     D  the reference phase-modulated at the predicted bandwidth, at the N with the worst phase margin
+Figures (`name = number`): bw_mhz, pm_deg; relock_ns (the worse direction); settle_ff_ns, settle_noff_ns (switch
+to the end of the last reference period whose frequency, from the DCO's phase, is off 2.4 GHz by more than 100
+ppm); lockflag_ns (the later of LOCK's last rise after the standby exit and after the switch); phe_pm1_last2us
+(readings of +-1 in the last 2 us of run A); and the fit, the gains and the check beside them.
 """
-import argparse
+import bisect
+import cmath
+import json
 import math
 import os
+import re
 import resource
-import shutil
 import subprocess
 import sys
 from pathlib import Path
 from string import Template
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches" / "lib"))
 import spi  # noqa: E402
+import tune  # noqa: E402
 
 FREF = 100e6
-BUILD = Path(os.environ.get("MODEL_BUILD", ROOT / "build" / "model"))   # dco.osdi and sustep_cosim.vvp
+NS = (18, 24, 32)
+SCAN = (8, 16, 24, 31)                 # bands measured at fine 128 for the band law
+FINES = (0, 64, 128, 192, 255)         # codes measured in a set point's band
+ALPHA, RHO = 36, 23                    # the logic's reset values of ALPHA and RHO (rtl/sustep_spi.sv)
+HEADER = os.environ["SIGNOFF_HEADER"]
+NETLIST = os.environ["SIGNOFF_NETLIST"]
+WORK = Path(os.environ["SIGNOFF_DIR"])
+VDD = float(os.environ["SIGNOFF_VDD"])
+VCC = float(os.environ["SIGNOFF_VCC"])
+TEMP = float(os.environ["SIGNOFF_TEMP"])
+BUILD = Path(os.environ.get("MODEL_BUILD", WORK / "build"))      # dco.osdi and sustep_cosim.vvp
+os.environ["PDK"] = "ihp-sg13g2"       # the kit's .spiceinit names its models through $PDK
 
 
-class DcoLaw:
-    """The model DCO's period law (model/dco.va): T = tp0 - kb*band - kf*fine at tnom, times
-    (1 + tc*(temp - tnom)). Period linear in code, frequency not."""
-
-    def __init__(self, tp0=833e-12, kb=18.9e-12, kf=0.118e-12, tc=0.0):
-        self.tp0, self.kb, self.kf, self.tc = tp0, kb, kf, tc
-
-    def period(self, band, fine, dtemp=0.0):
-        return (self.tp0 - self.kb * band - self.kf * fine) * (1 + self.tc * dtemp)
-
-    def freq(self, band, fine, dtemp=0.0):
-        return 1.0 / self.period(band, fine, dtemp)
-
-    def band_for(self, f):
-        """The band whose fine code for f lies nearest mid code 128."""
-        return min(range(32), key=lambda b: abs((self.tp0 - self.kb * b - 1 / f) / self.kf - 128))
-
-    def setpoint(self, s, n):
-        """Register writes of set point s for N, from the law (what start-up calibration would count)."""
-        b = self.band_for(n * FREF)
-        return b, spi.setpoint_regs(s, n, b, self.freq(b, 128), self.freq(b, 64), self.freq(b, 192))
-
-    def params(self):
-        return f"tp0={self.tp0:.6g} kb={self.kb:.6g} kf={self.kf:.6g} tc={self.tc:.6g}"
+class At(Template):
+    delimiter = "@"                    # model/dco_fit.sp: ngspice's own $ stays
 
 
-def logic_model_line(vvp=None, delay="10p"):
-    """The d_cosim model card that model/ctrl_cosim.sp expects (sustep_logic)."""
-    vvp = Path(vvp) if vvp else BUILD / "sustep_cosim.vvp"
-    return (f'.model sustep_logic d_cosim simulation="ivlng" delay={delay}\n'
-            f'+ sim_args=["{vvp.resolve()}"]')
-
-
-def npin_sources(n, vdd_expr="{vdd}"):
-    return "\n".join(f"vn{k} n{k} 0 {vdd_expr if (n >> k) & 1 else 0}" for k in range(6))
-
-
-def digital_bits(prefix, nbits):
-    return [f"v({prefix}{k})" for k in range(nbits)]
-
-
-def make_deck(n=32, law=None, vvp=None, vdd=1.2, vcc=2.5, tsclk=4e-9, tstop=None, tmax=5e-12,
-              tstep=50e-12, ff_en=True, standby=None, dtemp=0.0):
-    """Fill the template; returns (deck text, timeline dict).
-
-    standby: None, or (start, length) of a second standby after the first lock, during which the DCO's
-    temperature moves by dtemp kelvin (a ramp over the standby)."""
-    law = law or DcoLaw()
-    band, regs = law.setpoint(0, n)
-    t_rst = 5e-9
-    writes = regs + [spi.ctrl(run=True, ff_en=ff_en)]
-    spi_lines, t_spi_end = spi.spi_pwl(writes, 10e-9, tsclk, vdd, nodes=("sclk", "csn", "mosi"))
-    t_wake = math.ceil((t_spi_end + 10e-9) / 10e-9) * 10e-9 + 3e-9   # in the middle of a FREF low half
-    stby = f"0 {{vdd}} {t_wake:.6g} {{vdd}} {t_wake + 100e-12:.6g} 0"
-    dt_src = "vdt dt 0 0"
-    t_sb = t_wake2 = None
-    if standby:
-        t_sb = math.ceil(standby[0] / 10e-9) * 10e-9 + 3e-9
-        t_wake2 = t_sb + math.ceil(standby[1] / 10e-9) * 10e-9
-        stby += f" {t_sb:.6g} 0 {t_sb + 100e-12:.6g} {{vdd}} {t_wake2:.6g} {{vdd}} {t_wake2 + 100e-12:.6g} 0"
-        dt_src = f"vdt dt 0 pwl(0 0 {t_sb:.6g} 0 {t_wake2:.6g} {dtemp:.6g})"
-    tstop = tstop or (t_wake2 + 1.0e-6 if standby else t_wake + 2.5e-6)
-    save = (["v(standby)", "v(reset_n)", "v(ten)", "v(bias_ok)", "v(fref)", "v(ckrd)", "v(lock)",
-             "v(lol)", "v(closed)", "v(toff)"] + digital_bits("band", 5) + digital_bits("fine", 8)
-            + digital_bits("phe", 8) + ["v(ndco#phi)"])
-    subs = dict(
-        VDD=vdd, VCC=vcc, ROOT=ROOT, LOGIC_MODEL=logic_model_line(vvp), TFREF="2n",
-        STANDBY=f"vstby standby 0 pwl({stby})", TRST=f"{t_rst:.6g}",
-        TRST_E=f"{t_rst + 100e-12:.6g}", NPINS=npin_sources(n), SPI="\n".join(spi_lines),
-        DTEMP=dt_src, DCO_PARAMS=law.params(), SAVE=" ".join(save), TSTEP=f"{tstep:.6g}",
-        TSTOP=f"{tstop:.6g}", TMAX=f"{tmax:.6g}")
-    text = Template((ROOT / "model" / "loop.sp").read_text()).substitute(subs)
-    return text, dict(n=n, band=band, regs=regs, t_wake=t_wake, tstop=tstop, t_spi_end=t_spi_end,
-                      vdd=vdd, save=save, t_sb=t_sb, t_wake2=t_wake2)
-
-
-def prepare_folder(folder):
-    folder.mkdir(parents=True, exist_ok=True)
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-    init = kit.read_text() if kit.exists() else ""
-    init += f"\nosdi '{(BUILD / 'dco.osdi').resolve()}'\n"
-    (folder / ".spiceinit").write_text(init)
-
-
-def run_ngspice(folder, deck):
-    (folder / "loop.sp").write_text(deck)
-    env = dict(os.environ, PDK="ihp-sg13g2")
-    env.setdefault("PDK_ROOT", "/opt/pdk")
+def ngspice(name, text):
+    """Run one deck in the run folder; (log text, CPU seconds). Any ngspice error fails the bench."""
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with open(folder / "loop.log", "w") as log:
-        rc = subprocess.call(["ngspice", "-b", "loop.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT, env=env)
+    body = tune.run(WORK, name, text)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    return rc, cpu
+    return body, (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
 
 
-def read_data(path, names):
-    cols = {k: [] for k in names}
-    with open(path) as f:
-        header = f.readline().split()
-        idx = {h: i for i, h in enumerate(header)}
-        keys = ["time"] + names
-        where = [idx.get(k.replace("v(", "").replace(")", ""), idx.get(k)) for k in keys]
-        if any(w is None for w in where):
-            raise SystemExit(f"missing columns in {path}: header {header}")
-        cols["time"] = []
-        for line in f:
-            v = line.split()
-            if len(v) != len(header):
-                continue
-            for k, w in zip(keys, where):
-                cols[k].append(float(v[w]))
-    return cols
+def spiceinit():
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+    text = kit.read_text() + f"\nosdi '{(BUILD / 'dco.osdi').resolve()}'\n"
+    (WORK / ".spiceinit").write_text(text)
 
 
-def word(cols, prefix, nbits, i, vh, signed=False):
-    w = sum((1 << k) for k in range(nbits) if cols[f"v({prefix}{k})"][i] > vh)
-    return w - (1 << nbits) if signed and w >= 1 << (nbits - 1) else w
+# ---- 1. the DCO ---------------------------------------------------------------------------------------------------
+
+def measure(codes, temp, name):
+    """{(band, fine): (period s, thresholds (r1, r2, f0, f1, f2) in cycles or None)} at temperature temp."""
+    text = At((ROOT / "model" / "dco_fit.sp").read_text()).substitute(
+        HEADER=HEADER, NETLIST=NETLIST, RSHUNT=tune.RSHUNT, OPTIONS=tune.OPTIONS, TMAX=tune.TMAX, TSTOP="7n",
+        TEMP=f"{temp:g}", CODES=" ".join(str(1000 * b + f) for b, f in codes))
+    log, cpu = ngspice(name + ".sp", text)
+    out = {}
+    for m in re.finditer(r"^RES (\d+) \S+ (.*)$", log, re.M):
+        c = int(m.group(1))
+        ta, tb, r1, r2, f0, f1, f2 = map(float, m.group(2).split())
+        if not 0 < ta < tb:
+            raise SystemExit(f"{name}: no period at band {c // 1000} fine {c % 1000} (ta {ta}, tb {tb})")
+        t = (tb - ta) / 6
+        th = None
+        if min(r1, r2, f0, f1, f2) > 0:
+            th = tuple((x - ta) / t % 1.0 for x in (r1, r2, f0, f1, f2))
+        out[(c // 1000, c % 1000)] = (t, th)
+    missing = [bf for bf in codes if bf not in out]
+    if missing:
+        raise SystemExit(f"{name}: codes not measured: {missing}")
+    return out, cpu
 
 
-def analyse(cols, tl, last=50):
-    """Figures of the lock run."""
-    t = cols["time"]
-    vh = tl["vdd"] / 2
-    dt = t[1] - t[0]
-    # sample the logic's outputs once a reference period, 4 ns after FREF's rising edge at 2 ns + k*10 ns:
-    # they change on CKRD's fall, 9.1 to 9.9 ns after FREF rises (CKR follows FREF by one to two q0
-    # periods, CKRD by 2 ns more, and falls half a period later), so 4 ns is far from any change
-    samples = []
-    k = 0
-    while True:
-        ts = 2e-9 + k * 10e-9 + 4e-9
-        i = int(round(ts / dt))
-        if i >= len(t):
+def pwl5(f, ts):
+    """Period at fine f from the periods ts at FINES, linear between them (as model/dco.va)."""
+    for i in range(4):
+        if f < FINES[i + 1] or i == 3:
+            return ts[i] + (ts[i + 1] - ts[i]) * (f - FINES[i]) / (FINES[i + 1] - FINES[i])
+
+
+def fine_for(period, ts):
+    """The (fractional) fine code whose period is `period`, extrapolated past the ends."""
+    for i in range(4):
+        a, b = ts[i], ts[i + 1]
+        if b <= period <= a or i == 3 or (i == 0 and period > a):
+            return FINES[i] + (FINES[i + 1] - FINES[i]) * (a - period) / (a - b)
+
+
+def fit_dco():
+    cpu = 0.0
+    scan, c = measure([(b, 128) for b in SCAN], TEMP, "dco_scan")
+    cpu += c
+    law = np.polyfit(SCAN, [scan[(b, 128)][0] for b in SCAN], 2)
+    tables = {}
+    band = {}
+    thresholds, th_band = None, None
+    for n in NS:
+        tt = 1 / (n * FREF)
+        band[n] = min(range(32), key=lambda b: abs(np.polyval(law, b) - tt))
+    for _ in range(3):
+        todo = sorted(set(band.values()) - set(tables))
+        if todo:
+            got, c = measure([(b, f) for b in todo for f in FINES], TEMP, f"dco_bands{len(tables)}")
+            cpu += c
+            for b in todo:
+                tables[b] = [got[(b, f)][0] for f in FINES]
+                if b == band[32]:
+                    thresholds, th_band = got[(b, 128)][1], b
+        moved = False
+        for n in NS:
+            fc = fine_for(1 / (n * FREF), tables[band[n]])
+            if fc < 32 and band[n] > 0:
+                band[n] -= 1
+                moved = True
+            elif fc > 224 and band[n] < 31:
+                band[n] += 1
+                moved = True
+        if not moved:
             break
-        samples.append((t[i], word(cols, "phe", 8, i, vh, signed=True), cols["v(lock)"][i] > vh,
-                        word(cols, "fine", 8, i, vh), word(cols, "band", 5, i, vh), cols["v(closed)"][i] > vh))
+    else:
+        raise SystemExit(f"no band holds every target within fine 32..224: {band}")
+    if th_band != band[32] or thresholds is None:
+        got, c = measure([(band[32], 128)], TEMP, "dco_phases")
+        cpu += c
+        thresholds = got[(band[32], 128)][1]
+    if thresholds is None:
+        raise SystemExit("the TDC's thresholds were not measured")
+    # the band law at fine 128 through every band measured, and the mean fine slope
+    pts = {b: scan[(b, 128)][0] for b in SCAN}
+    pts.update({b: ts[2] for b, ts in tables.items()})
+    law = np.polyfit(list(pts), list(pts.values()), 2)
+    kf = float(np.mean([(ts[0] - ts[4]) / 255 for ts in tables.values()]))
+    # the temperature slope: 20 C away at the N = 32 band, the direction that stays inside -40..125 C
+    temp2 = TEMP + 20 if TEMP + 20 <= 125 else TEMP - 20
+    hot, c = measure([(band[32], 128)], temp2, "dco_temp")
+    cpu += c
+    tc = (hot[(band[32], 128)][0] / tables[band[32]][2] - 1) / (temp2 - TEMP)
+    return dict(law=[float(x) for x in law], kf=kf, tables=tables, band=band, thresholds=thresholds, tc=tc,
+                temp2=temp2, cpu=cpu)
+
+
+def fit_retimer(fit):
+    """The retimer's delays (model/retimer_fit.sp) with q0 at the N = 32 code: q0's rise to ckr_cml (tcq), ckr_cml to
+    ckr (tcmos) and ckr to ckrd (tdly), each the mean of the rising and the falling edge."""
+    b = fit["band"][32]
+    qper = 2 * pwl5(fine_for(1 / (32 * FREF), fit["tables"][b]), fit["tables"][b])
+    text = At((ROOT / "model" / "retimer_fit.sp").read_text()).substitute(
+        HEADER=HEADER, NETLIST=NETLIST, BIAS=ROOT / "benches" / "lib" / "bias_ideal.sp", RSHUNT=tune.RSHUNT,
+        OPTIONS=tune.OPTIONS, TMAX=tune.TMAX, QPER=f"{qper:.6g}", QHI=f"{qper / 2 - 30e-12:.6g}", VH=f"{VDD / 2:.6g}")
+    log, cpu = ngspice("retimer_fit.sp", text)
+    rise = re.search(r"^RT (\S+) (\S+) (\S+)", log, re.M)
+    fall = re.search(r"^RTF (\S+) (\S+) (\S+)", log, re.M)
+    if not rise or not fall:
+        raise SystemExit("retimer_fit: no crossings printed")
+    edge = lambda x: 0.115e-9 + math.floor((x - 0.115e-9) / qper) * qper   # noqa: E731  q0's last rise before x
+    d = []
+    for m in (rise, fall):
+        c, k, dd = map(float, m.groups())
+        if min(c, k, dd) <= 0:
+            raise SystemExit(f"retimer_fit: a crossing was not found ({m.group(0)})")
+        d.append((c - edge(c), k - c, dd - k))
+    tcq, tcmos, tdly = (float(np.mean([x[i] for x in d])) for i in range(3))
+    if not (0 < tcq < qper and 0 < tcmos < 2e-9 and 0 < tdly < 5e-9):
+        raise SystemExit(f"retimer_fit: delays out of range: {tcq}, {tcmos}, {tdly}")
+    return dict(tcq=tcq, tcmos=tcmos, tdly=tdly, cpu=cpu)
+
+
+def dco_card(fit, tq):
+    """The model DCO's parameters (model/dco.va) from the fit."""
+    a2, a1, a0 = fit["law"]
+    lines = [f"+ tb0={a0:.6e} tb1={a1:.6e} tb2={a2:.6e} kf={fit['kf']:.6e} tc={fit['tc']:.6e} tq={tq:.6e}"]
+    r1, r2, f0, f1, f2 = fit["thresholds"]
+    lines.append(f"+ r1={r1:.5f} r2={r2:.5f} f0x={f0:.5f} f1x={f1:.5f} f2x={f2:.5f}")
+    used = sorted(set(fit["band"].values()))                  # the set points' bands first, then any other measured
+    slots = used + [b for b in sorted(fit["tables"]) if b not in used]
+    for k, b in enumerate(slots[:4]):
+        ts = fit["tables"][b]
+        lines.append(f"+ s{k}={b} " + " ".join(f"s{k}t{i}={t:.6e}" for i, t in enumerate(ts)))
+    return "\n".join(lines)
+
+
+def freq(fit, n_or_band, fine):
+    return 1 / pwl5(fine, fit["tables"][n_or_band])
+
+
+def setpoint(fit, s, n):
+    b = fit["band"][n]
+    return spi.setpoint_regs(s, n, b, freq(fit, b, 128), freq(fit, b, 64), freq(fit, b, 192))
+
+
+# ---- 5. the loop's gains and its z-domain response -------------------------------------------------------------------
+
+def logic_q(c_mid, dc, n):
+    """Q of rtl/sustep_gains.sv: 256*(4*C_mid^2 - dC^2) / (12 * N^2 * dC), an 18-bit quotient (saturating)."""
+    q = ((4 * c_mid * c_mid - dc * dc) << 8) // (12 * n * n * dc)
+    return min(q, (1 << 18) - 1)
+
+
+def loop_gain(fit, n, latency):
+    """The loop's open-loop gain L(z) per reference period as a function of f (Hz), with the gains the logic
+    computes from the registers and the DCO's measured gain at the lock code. Phase error in DCO cycles:
+      dW (fine codes) = (16*P*phe + I*sum) / 2^20, phe = 6*phiE (sixths), sum = 6*sum(phiE)
+      df/fref         = dW * Kdco / fref
+      DCO phase: the code answering FREF edge k acts from latency D = (m + tau)*Tref after it, so
+      phiV(z) = z^-(m+1) * ((1 - tau) + tau*z^-1) / (1 - z^-1) * df/fref
+    """
+    regs = setpoint(fit, 0, n)
+    c_mid, dc = regs[2][1], regs[3][1]
+    q = logic_q(c_mid, dc, n)
+    p, i = q * ALPHA, q * RHO
+    b = fit["band"][n]
+    ts = fit["tables"][b]
+    fc = fine_for(1 / (n * FREF), ts)
+    seg = min(3, max(0, bisect.bisect_right(FINES, fc) - 1))
+    slope = (ts[seg + 1] - ts[seg]) / (FINES[seg + 1] - FINES[seg])      # s per code, negative
+    t = 1 / (n * FREF)
+    kdco = -slope / t ** 2                                              # Hz per fine code at the lock code
+    d = latency * FREF
+    m, tau = int(math.floor(d)), d - math.floor(d)
+
+    def ell(f):
+        z = cmath.exp(2j * math.pi * f / FREF)
+        ctrl = (16 * p + i / (1 - 1 / z)) / 2 ** 20 * 6 * kdco / FREF
+        return ctrl * z ** -(m + 1) * ((1 - tau) + tau / z) / (1 - 1 / z)
+    return ell, dict(q=q, p=p, i=i, c_mid=c_mid, dc=dc, kdco=kdco, fine=fc, alpha_eff=16 * p * 6 * kdco / FREF / 2 ** 20)
+
+
+def bw_pm(ell):
+    """Closed-loop -3 dB frequency and phase margin of L(z), on a grid up to the Nyquist rate."""
+    fs = np.logspace(4, math.log10(0.499 * FREF), 4000)
+    ls = np.array([ell(f) for f in fs])
+    h = np.abs(ls / (1 + ls))
+    below = np.nonzero(h < 1 / math.sqrt(2))[0]
+    bw = float(fs[below[0]]) if len(below) else float("nan")
+    ph = np.unwrap(np.angle(ls))
+    cross = np.nonzero(np.abs(ls) < 1)[0]
+    pm = float(180 + np.degrees(ph[cross[0]])) if len(cross) else float("nan")
+    return bw, pm
+
+
+# ---- 6. the model runs ------------------------------------------------------------------------------------------------
+
+def logic_model_line():
+    vvp = (BUILD / "sustep_cosim.vvp").resolve()
+    return f'.model sustep_logic d_cosim simulation="ivlng" delay=10p\n+ sim_args=["{vvp}"]'
+
+
+def pins(n_steps):
+    """PWL sources of the N pins: n_steps = [(time, N), ...], the first at time 0."""
+    lines = []
+    for k in range(6):
+        pts = []
+        for j, (t, n) in enumerate(n_steps):
+            v = "{vdd}" if (n >> k) & 1 else "0"
+            if j:
+                pts.append(f"{t:.6g} {pts[-1].split()[1]}")
+                pts.append(f"{t + 100e-12:.6g} {v}")
+            else:
+                pts.append(f"0 {v}")
+        lines.append(f"vn{k} n{k} 0 pwl({' '.join(pts)})")
+    return "\n".join(lines)
+
+
+SAVE = (["v(standby)", "v(ckrd)", "v(ckv8)", "v(lock)", "v(lol)", "v(closed)", "v(ndco#phi)"]
+        + [f"v(band{k})" for k in range(5)] + [f"v(fine{k})" for k in range(8)] + [f"v(phe{k})" for k in range(8)])
+
+
+def model_run(name, fit, tq, qoff, sps, ff, events, after, rt):
+    """One behavioural loop run; (columns, absolute times, CPU seconds). sps: the set points' N, programmed in
+    that order; the N pins start at the first. events, in time order, times after the first wake:
+      ("standby", t, length, dtemp)  a standby during which V(dt) ramps to dtemp (K from the fit's temperature)
+      ("n", t, N)                    the N pins change (just after a FREF rise)
+      ("pm", t, fm, am)              the reference phase-modulated from t on: am*sin(2*pi*fm*(t - t_on)), cycles
+    after: simulated time after the last event."""
+    writes = [r for s, n in enumerate(sps) for r in setpoint(fit, s, n)]
+    writes += [(spi.QOFF, qoff), spi.ctrl(run=True, ff_en=ff)]
+    # SCLK at 1 GHz: the register port is RTL at zero delay in d_cosim, so its rate changes nothing but the length
+    # of the standby part of this run (the port's own timing is the logic bench's and the flow's)
+    spi_lines, t_spi = spi.spi_pwl(writes, 10e-9, 1e-9, VDD)
+    t_wake = math.ceil((t_spi + 10e-9) / 10e-9) * 10e-9 + 3e-9       # in the middle of a FREF low half
+    grid = lambda t, off: math.ceil((t_wake + t) / 10e-9) * 10e-9 + off  # noqa: E731
+    stby = [(0, "{vdd}"), (t_wake, "{vdd}"), (t_wake + 100e-12, "0")]
+    dts = [(0, 0.0)]
+    steps = [(0.0, sps[0])]
+    fref = "vfref frefs 0 pulse(0 {vdd} 1.95n 100p 100p 4.9n 10n)"
+    tl = dict(t_wake=t_wake, events=[])
+    t_last = t_wake
+    for ev in events:
+        if ev[0] == "standby":
+            t_sb = grid(ev[1], 3e-9)                                 # in a FREF low half
+            t_up = t_sb + math.ceil(ev[2] / 10e-9) * 10e-9
+            stby += [(t_sb, "0"), (t_sb + 100e-12, "{vdd}"), (t_up, "{vdd}"), (t_up + 100e-12, "0")]
+            dts += [(t_sb, dts[-1][1]), (t_up, ev[3])]
+            tl["events"].append(("standby", t_sb, t_up, ev[3]))
+            t_last = t_up
+        elif ev[0] == "n":
+            t_n = grid(ev[1], 2.5e-9)
+            steps.append((t_n, ev[2]))
+            tl["events"].append(("n", t_n, ev[2]))
+            t_last = t_n
+        elif ev[0] == "pm":
+            t_on = grid(ev[1], 0.0)
+            # 0/VDD, rising through VDD/2 where 1e8*(t - 2 ns) + am*sin(2*pi*fm*(t - t_on)) is an integer; edges of
+            # about 100 ps (10 to 90%) from tanh(35*sin)
+            fref = (f"bfref frefs 0 v = {{vdd}} * 0.5 * (1 + tanh(35 * sin(2 * pi * (1e8 * (time - 2n) "
+                    f"+ {ev[3]:.6g} * sin(2 * pi * {ev[2]:.6g} * (time - {t_on:.6g})) * u(time - {t_on:.6g})))))")
+            tl["events"].append(("pm", t_on, ev[2], ev[3]))
+            t_last = t_on
+    tstop = t_last + after
+    tl["tstop"] = tstop
+    pwl = lambda pts: " ".join(f"{t:.6g} {v}" for t, v in pts)  # noqa: E731
+    text = Template((ROOT / "model" / "loop.sp").read_text()).substitute(
+        VDD=VDD, VCC=VCC, ROOT=ROOT, LOGIC_MODEL=logic_model_line(), FREF=fref,
+        STANDBY=f"vstby standby 0 pwl({pwl(stby)})", TRST="5n", TRST_E="5.1n", NPINS=pins(steps),
+        SPI="\n".join(spi_lines), DTEMP=f"vdt dt 0 pwl({pwl(dts)})", DCO_PARAMS=dco_card(fit, tq),
+        RT_PARAMS=f"tcq={rt['tcq']:.4g} tcmos={rt['tcmos']:.4g} tdly={rt['tdly']:.4g}",
+        SAVE=" ".join(SAVE), TSTEP="50p", TSTOP=f"{tstop:.6g}", TMAX="5p")
+    text = text.replace("wrdata loop.dat", f"wrdata {name}.dat")
+    _, cpu = ngspice(f"{name}.sp", text)
+    return read(WORK / f"{name}.dat"), tl, cpu
+
+
+def read(path):
+    with open(path) as f:
+        names = f.readline().split()
+        rows = [list(map(float, line.split())) for line in f if len(line.split()) == len(names)]
+    a = np.array(rows)
+    return {n: a[:, i] for i, n in enumerate(names)}
+
+
+def samples(cols):
+    """The logic's outputs once a reference period, 4 ns after FREF rises (2 ns + k*10 ns): they change on CKRD's
+    fall, 9.1 to 9.9 ns after FREF. (t, phe, lock, fine, band, closed)."""
+    t = cols["time"]
+    vh = VDD / 2
+
+    def word(prefix, nbits, i, signed=False):
+        w = sum(1 << k for k in range(nbits) if cols[f"v({prefix}{k})"][i] > vh)
+        return w - (1 << nbits) if signed and w >= 1 << (nbits - 1) else w
+    out = []
+    k = 0
+    while 2e-9 + k * 10e-9 + 4e-9 <= t[-1]:
+        i = int(np.searchsorted(t, 2e-9 + k * 10e-9 + 4e-9))
+        out.append((t[i], word("phe", 8, i, True), cols["v(lock)"][i] > vh, word("fine", 8, i), word("band", 5, i),
+                    cols["v(closed)"][i] > vh))
         k += 1
-    tail = samples[-last:]
-    phe_max = max(abs(s[1]) for s in tail)
-    lock_end = tail[-1][2]
-    locked = int(lock_end and all(s[2] for s in tail) and phe_max <= 1)
-    lock_rise = None
-    for a, b in zip(samples, samples[1:]):
-        if b[2] and not a[2]:
-            lock_rise = b[0]
-    lock_ns = (lock_rise - tl["t_wake"]) * 1e9 if (lock_rise is not None and lock_end) else float("nan")
-    closed = [s[0] for s in samples if s[5]]
-    closed_ns = (closed[0] - tl["t_wake"]) * 1e9 if closed else float("nan")
-    # mean DCO frequency over the last `last` reference periods, from the model's own phase
-    phi = cols["v(ndco#phi)"]
-    i1, i0 = len(t) - 1, len(t) - 1 - int(round(last * 10e-9 / dt))
-    f_end = (phi[i1] - phi[i0]) / (t[i1] - t[i0])
-    # dead zone (review R8): readings of phe other than 0 over the last 100 periods
-    out = {"phe_nonzero": sum(1 for s in samples[-100:] if s[1] != 0)}
-    if tl.get("t_wake2"):
-        # second wake: time to |phe| <= 1 for good (closed), and to LOCK's last rise
-        after = [s for s in samples if s[0] > tl["t_wake2"]]
-        bad = [s[0] for s in after if not (s[5] and abs(s[1]) <= 1)]
-        out["relock_ns"] = ((bad[-1] + 10e-9 if bad else after[0][0]) - tl["t_wake2"]) * 1e9 if after else float("nan")
-        rises = [b[0] for a, b in zip(after, after[1:]) if b[2] and not a[2]]
-        out["lockflag_ns"] = (rises[-1] - tl["t_wake2"]) * 1e9 if rises and lock_end else float("nan")
-    return dict(out, locked=locked, lock_ns=lock_ns, phe_max=phe_max, closed_ns=closed_ns, f_end=f_end,
-                fine_end=tail[-1][3], band_end=tail[-1][4], samples=samples)
+    return out
 
 
-def plot(cols, r, tl, path):
-    """Lock transient: DCO frequency (from the model's phase, over each reference period), fine code and
-    phase error, from STANDBY low on."""
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-    t, phi = cols["time"], cols["v(ndco#phi)"]
-    dt = t[1] - t[0]
-    per = int(round(10e-9 / dt))
-    tf = [t[i] * 1e9 for i in range(per, len(t), per)]
-    ff = [(phi[i] - phi[i - per]) / (t[i] - t[i - per]) / 1e9 for i in range(per, len(t), per)]
-    sm = r["samples"]
-    closed = [s[0] for s in sm if s[5]]
-    t0 = (closed[0] * 1e9 if closed else tl["t_wake"] * 1e9) - 100
-    fig, ax = plt.subplots(3, 1, figsize=(7, 6), sharex=True)
-    ax[0].plot(tf, ff, lw=1)
-    ax[0].set_ylabel("f (GHz), per\nFREF period")
-    ax[0].axhline(tl["n"] * FREF / 1e9, color="k", lw=0.5, ls="--")
-    ax[1].step([s[0] * 1e9 for s in sm], [s[3] for s in sm], where="post", lw=1)
-    ax[1].set_ylabel("fine code")
-    ax[2].step([s[0] * 1e9 for s in sm], [max(-4, min(4, s[1])) if s[5] else 0 for s in sm], where="post", lw=1,
-               label="phe (clipped to 4)")
-    ax[2].step([s[0] * 1e9 for s in sm], [3 * s[2] for s in sm], where="post", lw=1, label="LOCK")
-    ax[2].set_ylim(-4.5, 4.5)
-    ax[2].set_ylabel("phase error\n(T/6 steps)")
-    ax[2].set_xlabel("time (ns); STANDBY falls at %.0f ns, the loop closes at %.0f ns"
-                     % (tl["t_wake"] * 1e9, t0 + 100))
-    ax[2].legend(loc="upper right", fontsize=8)
-    for a in ax:
-        a.set_xlim(t0, t[-1] * 1e9)
-        a.grid(alpha=0.3)
-    ax[0].set_ylim(tl["n"] * FREF / 1e9 - 0.2, tl["n"] * FREF / 1e9 + 0.2)
-    fig.suptitle(f"SUSTEP behavioural loop, N = {tl['n']}, typ: lock transient", fontsize=10)
-    fig.tight_layout()
-    fig.savefig(path, dpi=80)
+def phase_at(cols, ts):
+    return np.interp(ts, cols["time"], cols["v(ndco#phi)"])
 
+
+def lock_rise_after(sm, t0, t1):
+    """Time from t0 to LOCK's last rise between t0 and t1, if LOCK is high at t1; else nan."""
+    after = [s for s in sm if t0 < s[0] < t1]
+    rises = [b[0] for a, b in zip(after, after[1:]) if b[2] and not a[2]]
+    if rises and after[-1][2]:
+        return (rises[-1] - t0) * 1e9
+    return float("nan")
+
+
+def relock(sm, t0, t1):
+    """STANDBY low (t0) to |phase error| <= 1 TDC step, loop closed, for good (to t1); nan if not by t1."""
+    after = [s for s in sm if t0 < s[0] < t1]
+    bad = [s[0] for s in after if not (s[5] and abs(s[1]) <= 1)]
+    if bad and bad[-1] >= after[-1][0]:
+        return float("nan")
+    return ((bad[-1] + 10e-9 if bad else after[0][0]) - t0) * 1e9
+
+
+def settle(cols, t_sw, n, tstop, ppm=100e-6):
+    """Switch to the end of the last reference period whose mean DCO frequency (phase advance over the period) is
+    off n*FREF by more than ppm, to tstop; nan if the last period is off."""
+    ks = np.arange(int(math.ceil((t_sw - 2e-9) / 10e-9)), int((tstop - 2e-9) / 10e-9))
+    te = 2e-9 + ks * 10e-9
+    ph = phase_at(cols, te)
+    f = np.diff(ph) / 10e-9
+    bad = np.nonzero(np.abs(f / (n * FREF) - 1) > ppm)[0]
+    if len(bad) and bad[-1] == len(f) - 1:
+        return float("nan"), f
+    return ((te[bad[-1] + 1] - t_sw) * 1e9 if len(bad) else 0.0), f
+
+
+def latency(cols, t0, t1):
+    """Between t0 and t1, the mean delays from a FREF rise (2 ns + k*10 ns) to CKRD's next fall and to the third rise
+    of ckv8 after that fall: there the sigma-delta has taken the code that answers that FREF edge
+    (rtl/sustep_sdm.sv loads the word on the second ckv8 edge after CKRD falls, and its fine code follows on the
+    next). Returns (to CKRD's fall, to the code)."""
+    t, ck, v8 = cols["time"], cols["v(ckrd)"], cols["v(ckv8)"]
+    vh = VDD / 2
+
+    def cross(v, rising):
+        s = v > vh
+        idx = np.nonzero((s[1:] & ~s[:-1]) if rising else (~s[1:] & s[:-1]))[0]
+        return t[idx] + (vh - v[idx]) / (v[idx + 1] - v[idx]) * (t[idx + 1] - t[idx])
+    falls, rises = cross(ck, False), cross(v8, True)
+    dc, ds = [], []
+    for k in range(int(math.ceil((t0 - 2e-9) / 10e-9)), int((t1 - 2e-9) / 10e-9) - 3):
+        tf = 2e-9 + k * 10e-9
+        j = np.searchsorted(falls, tf)
+        if j >= len(falls):
+            break
+        r = np.searchsorted(rises, falls[j])
+        if r + 2 < len(rises):
+            dc.append(falls[j] - tf)
+            ds.append(rises[r + 2] - tf)
+    return float(np.mean(dc)), float(np.mean(ds))
+
+
+def latency_worst(t_ckrd, n):
+    """The latency at N for the worst phase of ckv8 against FREF: CKRD's fall (t_ckrd: a constant plus one DCO period,
+    q0's mean wait after FREF falls) and then u ckv8 periods, u in (2, 3]. Where N/8 = p/q in lowest terms, ckv8
+    takes q phases against FREF in turn, u's mean is u0 + (q - 1)/(2q) with u0 in (2, 2 + 1/q]: at worst
+    2.5 + 1/(2q) (3 at N = 24 and 32, where the phase is fixed by the lock, 2.625 at N = 18)."""
+    q = 8 // math.gcd(n, 8)
+    return t_ckrd + 1 / (n * FREF) + (2.5 + 1 / (2 * q)) * 8 / (n * FREF)
+
+
+def fit_sine(cols, t_on, t0, t1, fm, n):
+    """The DCO's excess phase (cycles) at the FREF grid between t0 and t1 (whole modulation periods): the
+    complex amplitude A + jB of A*sin(w(t - t_on)) + B*cos(w(t - t_on)), with an offset and a slope fitted beside it."""
+    ts = 2e-9 + np.arange(int(math.ceil((t0 - 2e-9) / 10e-9)), int((t1 - 2e-9) / 10e-9)) * 10e-9
+    e = phase_at(cols, ts) - n * FREF * ts
+    w = 2 * math.pi * fm
+    m = np.column_stack([np.sin(w * (ts - t_on)), np.cos(w * (ts - t_on)), np.ones_like(ts), ts - ts[0]])
+    (a, b, _, _), *_ = np.linalg.lstsq(m, e, rcond=None)
+    return complex(a, b)
+
+
+# ---- the bench -------------------------------------------------------------------------------------------------
 
 def main():
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--n", type=int, default=32)
-    ap.add_argument("--folder", default=str(ROOT / "build" / "work" / "model" / "loop"))
-    ap.add_argument("--vvp", default=None, help="compiled logic (default build/model/sustep_cosim.vvp)")
-    ap.add_argument("--tmax", type=float, default=5e-12)
-    ap.add_argument("--tstop", type=float, default=None)
-    ap.add_argument("--no-ff", action="store_true")
-    ap.add_argument("--deck-only", action="store_true")
-    ap.add_argument("--standby", type=float, nargs=2, metavar=("START_NS", "LENGTH_NS"),
-                    help="a second standby after the first lock")
-    ap.add_argument("--dtemp", type=float, default=0.0, help="temperature change during that standby, K")
-    ap.add_argument("--tc", type=float, default=0.0, help="the DCO's relative period slope, 1/K")
-    ap.add_argument("--plot", default=None, help="write the lock transient as this PNG")
-    a = ap.parse_args()
-    folder = Path(a.folder)
-    law = DcoLaw(tc=a.tc)
-    sb = (a.standby[0] * 1e-9, a.standby[1] * 1e-9) if a.standby else None
-    deck, tl = make_deck(n=a.n, law=law, vvp=a.vvp, tmax=a.tmax, tstop=a.tstop, ff_en=not a.no_ff,
-                         standby=sb, dtemp=a.dtemp)
-    prepare_folder(folder)
-    (folder / "loop.sp").write_text(deck)
-    if a.deck_only:
-        print(f"deck = {folder / 'loop.sp'}")
-        return
-    rc, cpu = run_ngspice(folder, deck)
-    if rc != 0 or not (folder / "loop.dat").exists():
-        sys.stderr.write((folder / "loop.log").read_text()[-3000:])
-        raise SystemExit(f"ngspice failed (rc {rc}), see {folder / 'loop.log'}")
-    cols = read_data(folder / "loop.dat", tl["save"])
-    r = analyse(cols, tl)
-    print(f"n = {a.n}")
-    print(f"band = {tl['band']}")
-    print(f"locked = {r['locked']}")
-    print(f"lock_ns = {r['lock_ns']:.1f}")
-    print(f"phe_max = {r['phe_max']}")
-    print(f"closed_ns = {r['closed_ns']:.1f}")
-    print(f"f_end_ghz = {r['f_end'] / 1e9:.6f}")
-    print(f"fine_end = {r['fine_end']}")
-    for k in ("phe_nonzero", "relock_ns", "lockflag_ns"):
-        if k in r:
-            print(f"{k} = {r[k]:.1f}")
-    print(f"cpu_s = {cpu:.1f}")
-    trace = folder / "lock_trace.csv"
-    trace.write_text("t_ns,phe,lock,fine,band,closed\n" + "".join(
-        f"{s[0] * 1e9:.1f},{s[1]},{int(s[2])},{s[3]},{s[4]},{int(s[5])}\n" for s in r["samples"]))
-    if a.plot:
-        plot(cols, r, tl, Path(a.plot))
+    spiceinit()
+    out = {}
+
+    def say(name, value, fmt="{:.4g}"):
+        out[name] = value
+        print(f"{name} = " + (fmt.format(value) if isinstance(value, float) else str(value)), flush=True)
+
+    fit = fit_dco()
+    for n in NS:
+        b = fit["band"][n]
+        say(f"band_n{n}", b)
+        say(f"fine_n{n}", fine_for(1 / (n * FREF), fit["tables"][b]), "{:.1f}")
+    b32 = fit["band"][32]
+    say("f128_n32_ghz", 1e-9 / fit["tables"][b32][2], "{:.5f}")
+    say("kdco_n32_mhz", 1e-6 * (1 / fit["tables"][b32][4] - 1 / fit["tables"][b32][0]) / 255)
+    say("tc_ppm_k", fit["tc"] * 1e6, "{:.1f}")
+    say("tdc_step_max_err_pct", 100 * max(abs(s - 1 / 6) * 6 for s in np.diff(
+        sorted([0.0, *fit["thresholds"], 1.0]))), "{:.2f}")
+    say("dco_fit_cpu_s", fit["cpu"], "{:.0f}")
+
+    # 2. the counter's delay and QOFF at the N = 32 code
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    fine32 = int(round(fine_for(1 / (32 * FREF), fit["tables"][b32])))
+    qoff, lag = tune.qoff(HEADER, NETLIST, WORK, VDD, b32, min(255, max(0, fine32)))
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    tq = lag * pwl5(fine32, fit["tables"][b32])
+    say("qoff", qoff)
+    say("tq_ps", tq * 1e12, "{:.1f}")
+    say("qoff_cpu_s", (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime), "{:.0f}")
+    # 2b. the retimer's delays
+    rt = fit_retimer(fit)
+    say("rt_tcq_ps", rt["tcq"] * 1e12, "{:.1f}")
+    say("rt_tcmos_ps", rt["tcmos"] * 1e12, "{:.1f}")
+    say("rt_tdly_ns", rt["tdly"] * 1e9, "{:.3f}")
+    say("rt_fit_cpu_s", rt["cpu"], "{:.0f}")
+    (WORK / "fit.json").write_text(json.dumps(dict(fit, tables={str(k): v for k, v in fit["tables"].items()},
+                                                   tq=tq, qoff=qoff, retimer=rt), indent=1))
+
+    # 5. the z-domain loop. The latency (FREF edge to the code that answers it) is CKRD's fall (FREF's fall 5 ns
+    #    after its rise, then q0's next rise and the retimer) and three ckv8 (DCO/8) edges: an estimate here for the
+    #    phase-modulation run's frequency; the figures below use the latency measured in run A, linear in the DCO
+    #    period through N = 32 and N = 24.
+    est = {}
+    for n in NS:
+        ell, _ = loop_gain(fit, n, 5e-9 + 1 / (n * FREF) + rt["tcq"] + rt["tcmos"] + rt["tdly"] + 2.5 * 8 / (n * FREF))
+        est[n] = bw_pm(ell)
+
+    # A: N = 32 lock; a standby with a 20 C temperature change and relock, another standby back to the fit's
+    #    temperature and relock (both directions, each inside -40..125 C); N = 32 -> 24 with feed-forward and a
+    #    4 us record; then the reference phase-modulated at the bandwidth estimated for N = 24.
+    d1 = 20.0 if TEMP + 20 <= 125 else -20.0
+    t_sb1, t_sb2, t_sw, t_pm = 1.8e-6, 3.2e-6, 4.6e-6, 8.6e-6
+    fm = round(est[24][0] / 1e5) * 1e5
+    am = 2.0 / 24                       # two DCO cycles (12 TDC steps) of reference phase
+    cols, tl, cpu = model_run("run_ff", fit, tq, qoff, (32, 24), True,
+                              [("standby", t_sb1, 200e-9, d1), ("standby", t_sb2, 200e-9, 0.0), ("n", t_sw, 24),
+                               ("pm", t_pm, fm, am)], after=5.5 / fm, rt=rt)
+    ev = tl["events"]
+    sm = samples(cols)
+    write_trace("run_ff", sm)
+    say("run_ff_cpu_s", cpu, "{:.0f}")
+    first = [s for s in sm if s[0] < ev[0][1]][-20:]
+    say("locked_n32", int(all(s[2] for s in first) and max(abs(s[1]) for s in first) <= 1))
+    say("lock_ns_n32", lock_rise_after(sm, tl["t_wake"], ev[0][1]), "{:.1f}")
+    relocks, flags = [], []
+    for k, (e, nxt) in enumerate(zip(ev[:2], ev[1:3])):
+        tag = "up" if (e[3] - (ev[0][3] if k else 0.0)) > 0 else "down"
+        r, lf = relock(sm, e[2], nxt[1]), lock_rise_after(sm, e[2], nxt[1])
+        say(f"relock_{tag}_ns", r, "{:.1f}")
+        say(f"lockflag_wake_{tag}_ns", lf, "{:.1f}")
+        relocks.append(r)
+        flags.append(lf)
+    t_n, t_on = ev[2][1], ev[3][1]
+    ff_ns, _ = settle(cols, t_n, 24, t_n + 4e-6)
+    lf_sw = lock_rise_after(sm, t_n, t_n + 4e-6)
+    last = [s for s in sm if t_n + 2e-6 < s[0] < t_n + 4e-6]
+    say("lockflag_switch_ns", lf_sw, "{:.1f}")
+    say("phe_pm1_last2us", sum(1 for s in last if abs(s[1]) == 1))
+    say("phe_big_last2us", sum(1 for s in last if abs(s[1]) > 1))
+    lat = {32: latency(cols, t_n - 600e-9, t_n), 24: latency(cols, t_n + 3e-6, t_n + 4e-6)}
+    for n in (32, 24):
+        say(f"ckrd_fall_ns_n{n}", lat[n][0] * 1e9, "{:.2f}")
+        say(f"latency_run_ns_n{n}", lat[n][1] * 1e9, "{:.2f}")
+    t_ckrd = float(np.mean([lat[n][0] - 1 / (n * FREF) for n in (32, 24)]))
+
+    # bandwidth and phase margin from the logic's gains, the DCO's gain at the lock code and the worst latency
+    res = {}
+    for n in NS:
+        ell, g = loop_gain(fit, n, latency_worst(t_ckrd, n))
+        bw, pm = bw_pm(ell)
+        res[n] = (bw, pm, ell)
+        say(f"latency_ns_n{n}", latency_worst(t_ckrd, n) * 1e9, "{:.2f}")
+        say(f"alpha_eff_n{n}", g["alpha_eff"], "{:.4f}")
+        say(f"bw_mhz_n{n}", bw / 1e6, "{:.3f}")
+        say(f"pm_deg_n{n}", pm, "{:.1f}")
+    # worst of the three: the bandwidth nearest a limit of 3..5 MHz, the least phase margin
+    say("bw_mhz", min((res[n][0] for n in NS), key=lambda b: min(b / 1e6 - 3.0, 5.0 - b / 1e6)) / 1e6, "{:.3f}")
+    say("pm_deg", min(res[n][1] for n in NS), "{:.1f}")
+    # the check: the DCO's phase against the modulated reference's, over four modulation periods after 1.5
+    t0 = t_on + 1.5 / fm
+    h = fit_sine(cols, t_on, t0, t0 + 4 / fm, fm, 24) / (24 * am)
+    ell24, _ = loop_gain(fit, 24, lat[24][1])          # the z-domain loop at the latency this lock has
+    lz = ell24(fm)
+    hz = lz / (1 + lz)
+    say("pm_run_fm_mhz", fm / 1e6, "{:.2f}")
+    say("pm_run_h_db", 20 * math.log10(abs(h)), "{:.2f}")
+    say("pm_run_h_db_z", 20 * math.log10(abs(hz)), "{:.2f}")
+    say("pm_run_h_deg", math.degrees(cmath.phase(h)), "{:.1f}")
+    say("pm_run_h_deg_z", math.degrees(cmath.phase(hz)), "{:.1f}")
+
+    # B: the same lock and switch without feed-forward
+    cols, tl, cpu = model_run("run_noff", fit, tq, qoff, (32, 24), False, [("n", 2.4e-6, 24)], after=4e-6, rt=rt)
+    sm = samples(cols)
+    write_trace("run_noff", sm)
+    t_n = tl["events"][0][1]
+    noff_ns, _ = settle(cols, t_n, 24, t_n + 4e-6)
+    say("run_noff_cpu_s", cpu, "{:.0f}")
+    say("lockflag_switch_noff_ns", lock_rise_after(sm, t_n, t_n + 4e-6), "{:.1f}")
+
+    # the rows' figures
+    worst = lambda xs: float("nan") if any(math.isnan(x) for x in xs) else max(xs)  # noqa: E731
+    say("relock_ns", worst(relocks), "{:.1f}")
+    say("settle_ff_ns", ff_ns, "{:.1f}")
+    say("settle_noff_ns", noff_ns, "{:.1f}")
+    say("lockflag_ns", worst(flags + [lf_sw]), "{:.1f}")
+
+
+def write_trace(name, sm):
+    (WORK / f"{name}_trace.csv").write_text("t_ns,phe,lock,fine,band,closed\n" + "".join(
+        f"{s[0] * 1e9:.1f},{s[1]},{int(s[2])},{s[3]},{s[4]},{int(s[5])}\n" for s in sm))
 
 
 if __name__ == "__main__":
