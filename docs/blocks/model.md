@@ -1,138 +1,151 @@
 # SUSTEP behavioural loop (model/)
 
-The skeleton of the model: the loop closed on behavioural blocks, with the product logic (`rtl/`) in the loop
-through ngspice's `d_cosim`. The same harness (`model/ctrl_cosim.sp`) and the same start-up sequence serve the
-transistor loop (`benches/loop.py`). Ports, levels and meanings are those of `docs/blocks.md`.
+The loop closed on behavioural blocks fitted to the transistor blocks at each corner, with the product logic
+(`rtl/`) in the loop through ngspice's `d_cosim`. It is the sign-off bench `model` (rows bandwidth, phase_margin,
+relock, switch_ff, switch_no_ff, lock_flag): one command bench with every block in `cell`, run at each corner.
+The same harness (`model/ctrl_cosim.sp`) serves the transistor loop (`benches/loop.py`). Ports, levels and
+meanings are those of `docs/blocks.md`.
+
+    signoff sim signoff/sustep.toml model --corner typ --samples 0      # about 16 CPU-minutes a corner
+    python3 model/plot.py build/signoff/sustep.sim.model/spec/model/typ docs/blocks/model_lock.png
 
 ## Files
 
 | file | what |
 |---|---|
-| `model/dco.va` | Verilog-A DCO: dco_core + dco_buf + the CML counter's outputs, period linear in code |
-| `model/tdc.sp` | behavioural TDC, ports of `cells/tdc.sp` (XSPICE) |
-| `model/retimer.sp` | behavioural retimer, ports of `cells/retimer.sp` (XSPICE) |
-| `model/cntreg.sp` | counter register: q[6:1] sampled on ckr_cml's rise, CML to CMOS: cnt[6:1] (XSPICE) |
-| `model/bias.sp` | behavioural bias: ten = not(standby and toff), bias_ok 40 ns after ten (XSPICE) |
+| `model/run.py` | the bench: measures the blocks, writes the fit into the model's card, runs the loop, prints the figures |
+| `model/dco_fit.sp` | deck: dco_core + dco_buf + bias as the loop has them, period and phase crossings at a list of codes (one transient a code, `alterparam`/`reset`) |
+| `model/retimer_fit.sp` | deck: the retimer cell from an ideal CML q0 and fref_buf: q0 → ckr_cml → ckr → ckrd |
+| `model/dco.va` | Verilog-A DCO: dco_core + dco_buf + the CML counter's outputs, the fitted period law, phase by `ddt` |
+| `model/tdc.sp`, `model/retimer.sp`, `model/cntreg.sp`, `model/bias.sp` | behavioural blocks (XSPICE), ports of the cells |
 | `model/ctrl_cosim.sp` | the logic's harness: adc_bridges at VDD/2, d_cosim (Icarus), dac_bridges to 0/VDD |
-| `model/loop.sp` | deck template of the loop; `model/run.py` fills it, runs ngspice and prints figures |
-| `model/model.mk` | builds `build/model/dco.osdi` (OpenVAF) and `build/model/sustep_cosim.vvp` (Icarus) |
-| `benches/lib/spi.py` | SPI writes as PWL sources; a set point's registers from frequencies |
+| `model/loop.sp` | deck template of the loop; `model/run.py` fills it |
+| `model/model.mk` | builds `dco.osdi` (OpenVAF) and `sustep_cosim.vvp` (Icarus); the bench builds into its run folder |
+| `model/plot.py` | run A of a run folder as a PNG |
+
+## What the bench measures (transistors, through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`)
+
+All decks run with `benches/lib/tune.py`'s OPTIONS, RSHUNT and TMAX (the loop deck's settings, so the gains the
+model is fitted to are the ones the transistor loop simulates).
+
+1. **DCO periods** (`model/dco_fit.sp`, 7 ns a code): fine 128 in bands 8, 16, 24 and 31; a quadratic in the band
+   through them predicts the band of N·100 MHz for N = 18, 24 and 32; each of those bands at fine 0, 64, 128, 192
+   and 255. A band whose fine code for the target falls outside 32..224 is replaced by its neighbour (measured
+   too). The period is the mean of six cycles of ph0 − ph3 from 1.5 ns on (at typ, band 25, within 0.01% of the
+   mean over 5 to 9 ns).
+2. **TDC thresholds**: in the same transients, the rising and falling crossings of the three buffered pairs
+   ph(k) − ph(k+3) in cycles after pair 0's rise (at the N = 32 band, fine 128).
+3. **Temperature slope**: the N = 32 band at fine 128, 20 C away (up, or down at 125 C).
+4. **Counter delay and QOFF**: `benches/lib/tune.py: qoff()` (dco_core, dco_buf, cml_counter at the N = 32 code):
+   where q0 toggles after ph0 − ph3 rises; the lag in seconds is the model's `tq`.
+5. **Retimer delays** (`model/retimer_fit.sp`): q0's rise to ckr_cml (tcq), ckr_cml to ckr (tcmos), ckr to ckrd
+   (tdly), means of rising and falling edges, with q0 at the N = 32 frequency.
+
+These are written into the model DCO's `.model` card and the retimer's parameters in the run folder's decks.
 
 ## The DCO (model/dco.va)
 
-The ring's period is R·C and both banks add capacitance in equal steps, so the period, not the frequency, is
-linear in the codes (architecture, "Frequency plan"; review R7):
+The ring's period is R·C and both banks add capacitance, so the period, not the frequency, is near linear in
+the codes (review R7). The model reads like the law:
 
-    T(band, fine) = (tp0 − kb·band − kf·fine) · (1 + tc·(temp − tnom + V(dt)))
-    dφ/dt = on(ten) / T
+    Tfit(b, f) = tb0 + tb1·b + tb2·b² − kf·(f − 128)          every band: the quadratic through the bands at fine 128
+    Tk(f)      = band sk as measured at fine 0, 64, 128, 192, 255, linear between those codes
+    T(b, f)    = Tfit(b, f) + Σk max(0, 1 − |b − sk|)·(Tk(f) − Tfit(sk, f))       exact at a measured band
+    T          = T(b, f)·(1 + tc·V(dt))                       V(dt): temperature change since the fit, K
+    dφ/dt      = on(ten) / T                                  phase in cycles on an internal node, by ddt
 
-| parameter | default (first cut, from the plan) | meaning |
-|---|---|---|
-| tp0 | 833 ps (1.20 GHz) | period at band 0, fine 0 |
-| kb | 18.9 ps | period step per band LSB (0.63 of the fine range) |
-| kf | 0.118 ps | period step per fine LSB: fine range 30 ps, 9.6% of T at 3.2 GHz, 1.2 MHz a code there |
-| tc | 0 | relative period slope, 1/K (the rsil/rhigh load cancels most of it) |
-| tb0..tb31 | 0 (unused) | fitted period of each band at fine 0; where both neighbours are given they replace tp0 − kb·band |
-| tq | 25 ps | the counter's delay: q0 and the count bits lag ph0 (inside sixth 0, QOFF = 0) |
-| vcm, vsw | 0.75 V, 0.4 V | SH level of ph0..ph5, q0, q0b, q1 (common mode, single-ended peak to peak) |
+Pair k of the ring phases rises at φ = rk and falls at φ = fk (the measured thresholds, r0 = 0):
+D = tanh(ksh·(sin(2π(φ − ck)) − sk)) with ck = (rk + fk)/2 − 1/4, sk = cos(π(fk − rk)); ph(k) = vcm + vsw/2·D,
+ph(k+3) = vcm − vsw/2·D. The counter's bits are smooth square waves of φ − tq/T: q0 = ⌊x⌋ mod 2, q0b = q0 half a
+cycle on (the master latch), q(k) = ⌊x/2^k⌋ mod 2, ckv8 = q2. `ten` low stops φ. OpenVAF is continuous-time only
+(no cross, timer, transition, absdelay), so nothing else is in the model; the deck sets the step (5 ps).
 
-So band 31 fine 255 gives 4.6 GHz; N = 32 lands in band 27 near fine 86, N = 24 in band 21 near fine 165,
-N = 18 in band 14.
+## The loop runs (model/loop.sp)
 
-The phase φ (cycles) is integrated on an internal node with `ddt`; every output is a smooth function of φ
-(OpenVAF is continuous-time only). With x = φ and x_q = φ − tq·f:
+FREF 100 MHz (0/VDD, 100 ps edges, rising at 2 ns + k·10 ns) through 50 Ω into 50 fF; the DCO; tdc, retimer
+(fitted delays), cntreg, bias; the logic by d_cosim. Power-up in standby with RESET_N low; SPI (SCLK 1 GHz: the
+port is zero-delay RTL here) writes the set points' table, QOFF and CTRL; STANDBY falls; the logic computes the
+gains (about 45 FREF periods a set point after the last write), loads the set point and closes the loop.
 
-- ph(k) = vcm + vsw/2 · tanh(2·sin(2π(x − k/6))): ph0 rises where φ is an integer (a rising DCO edge), ph(k)
-  lags by k/6, ph(k+3) is the complement, so the TDC's th(k) = ph(k) > ph(k+3).
-- q0 = floor(x_q) mod 2 (toggles on each rising edge); q0b = q0(x_q + 1/2) (the master latch, toggles on each
-  falling edge); q1 = floor(x_q/2) mod 2; all three as SH differential pairs.
-- cq1..cq6 = floor(x_q/2^k) mod 2 at CMOS levels, the count bits for the counter register; ckv8 = cq2 (DCO/8).
-- Each bit is (1 − tanh(K·sin(π·x_q/2^k)))/2 with K = 10·2^k, so every edge is about T/30 wide.
+Note: the logic's start-up band search is not built yet. As the transistor loop bench does, the table (band,
+C_mid at fine 128 and dC = C(192) − C(64), counted over 64 reference periods) is restored over SPI from the
+bench's own DCO measurement, and QOFF is written from the counter's measured delay; the logic computes the
+gains and the feed-forward from them.
 
-`ten` low stops φ (tails off: the ring does not run); the outputs then hold where the phase stopped.
-`V(dt)` is a temperature offset in kelvin, so a transient can move the temperature during standby.
+- **Run A** (set points 32 and 24, feed-forward on): lock at N = 32; a 200 ns standby during which V(dt) ramps
+  by 20 C (up, or down at 125 C), relock; a second standby back to the fit's temperature (the other direction,
+  also inside −40..125 C), relock; N = 32 → 24 and a 4 µs record; then FREF phase-modulated (two DCO cycles of
+  phase) at the bandwidth estimated for N = 24, 5.5 modulation periods.
+- **Run B**: the same lock and switch with feed-forward off (CTRL.FF_EN = 0 from the start).
 
-Two traps, both handled in the file: OpenVAF's `analysis("static")` is true in `.op` but false in the operating
-point a transient starts from, so the phase is held at phi0 while `$abstime` is 0 as well (otherwise the node is
-singular there); and nothing in the model limits the time step (the phase integrates exactly under trap), so
-the deck sets the step (`tmax`).
+Figures, sampled once a reference period 4 ns after FREF rises (the logic's outputs change on CKRD's fall):
 
-## Behavioural blocks
-
-XSPICE digital models with every delay set (the XSPICE default is 1 ns):
-
-| block | delays (typ, parameters of the subcircuit) |
+| figure | meaning |
 |---|---|
-| tdc | comparators and FREF input 1 ps; flops valid tcq = 0.9 ns (+10 ps) after FREF; outputs 30 ps edges; fref_buf = FREF + tbuf 30 ps |
-| retimer | CML flop on q0's rise: tcq 50 ps; ckr = +tcmos 80 ps; ckrd = ckr + tdly 2 ns; enable latch on bias_ok, transparent while fref_buf is low |
-| cntreg | q[6:1] taken on ckr_cml's rise, cnt valid tcq + tcmos = 140 ps later |
-| bias | ten = not(standby and toff) after 200 ps; bias_ok rises tok = 40 ns after ten, falls at once |
+| `relock_ns` | the worse direction: STANDBY low to \|phe\| ≤ 1 TDC step with the loop closed, for good (to the next event) |
+| `settle_ff_ns`, `settle_noff_ns` | switch to the end of the last reference period whose mean frequency (the model's phase advance over the period) is off 2.4 GHz by more than 100 ppm, in the 4 µs record |
+| `lockflag_ns` | the latest of LOCK's last rise after each standby exit and after the switch (LOCK high at the window's end) |
+| `phe_pm1_last2us` | readings of ±1 in the last 2 µs of the 4 µs record (review R21); `phe_big_last2us` larger ones |
+| `bw_mhz`, `pm_deg` | z-domain, worst of N = 18, 24, 32 (below) |
+| `pm_run_h_db`, `pm_run_h_deg` | the phase-modulation check: DCO phase over reference phase (×N) at `pm_run_fm_mhz`, fitted over four modulation periods; `_z` beside them the z-domain prediction at the latency that lock had |
 
-The comparators of the TDC judge the phases at the analog time points, so the sampling instant has up to one
-time step of jitter: the deck's step (5 ps) is a tenth of a TDC step (52 ps at 3.2 GHz).
+### Bandwidth and phase margin
 
-## The logic's harness (model/ctrl_cosim.sp)
+From the gains the logic computes (Q = 256·(4·C_mid² − dC²)/(12·N²·dC), P = Q·ALPHA, I = Q·RHO with the reset
+values 36 and 23: the same integer arithmetic as `rtl/sustep_gains.sv`), the DCO's gain at the lock code (the
+slope of the measured period law there), and the latency D from a FREF edge to the fine code that answers it:
 
-Subcircuit `ctrl_cosim` with the analog pins of the co-simulation table (fref ckr ckrd ckv8 th0..th5 q0s q0bs
-q1s cnt1..cnt6 n0..n5 standby reset_n sclk csn mosi bias_ok band0..band4 fine0..fine7 toff lock lol miso
-phe0..phe7 closed VDD VSS) and parameter `vdd`. d_cosim hands a Verilog vector's most significant bit to the
-first node of its list (checked here on ngspice 45 and Icarus 13), so the instance lists din from bit 30 down.
-The including deck defines the model card, with the path of the compiled logic:
+    L(z) = 6·Kdco/fref · (16·P + I/(1 − z⁻¹))/2²⁰ · z^−(m+1)·((1 − τ) + τ·z⁻¹)/(1 − z⁻¹),   D = (m + τ)/fref
 
-    .model sustep_logic d_cosim simulation="ivlng" delay=10p
-    + sim_args=["<repository>/build/model/sustep_cosim.vvp"]
+The code acts three ckv8 (DCO/8) rises after CKRD's fall (`rtl/sustep_sdm.sv` loads the word on the second and its
+fine code follows on the third), so D is CKRD's fall (measured in run A, about 7 ns) plus u·8/f_DCO with u in
+(2, 3]. At N = 24 and 32 ckv8's phase against FREF is fixed by the lock, so the worst u = 3 is used; at N = 18
+(N/8 = 9/4) it takes four phases in turn, the worst mean u is 2.625. `bw_mhz` is the −3 dB frequency of
+L/(1 + L) farthest toward a limit, `pm_deg` the least margin.
 
-(`model/run.py: logic_model_line()` writes it.)
+## Results
 
-## The loop run
+Typical corner: `signoff sim signoff/sustep.toml model --corner typ --samples 0` at commit c519efb (rtl/ of
+622d1ff unchanged); the plot is `model/plot.py` on that run folder:
 
-Deck: FREF 100 MHz, 0/VDD, 100 ps edges, through 50 Ω into 50 fF; the DCO; tdc, retimer, cntreg, bias; the logic.
-Sequence (the transistor loop's too): STANDBY high and RESET_N low at power-up (toff resets to 1, so the
-tails, i.e. the model DCO, stay off); RESET_N high at 5 ns; from 10 ns SPI writes (SCLK 4 ns) of set point 0
-(N, band, C_mid, dC counted from the model DCO's own law at fine 64/128/192) and CTRL = RUN | FF_EN, N pins
-at N; STANDBY low 13 ns after the last frame, in a FREF low half. The logic loads the set point, computes its
-gains, applies the feed-forward, aligns R_R and closes the loop. The logic's outputs are read once a reference
-period, 4 ns after FREF rises (they change on CKRD's fall, 9.1 to 9.9 ns after FREF).
+| figure | typ | limit |
+|---|---|---|
+| bands N = 18 / 24 / 32 (lock fine code) | 12 (147) / 20 (66) / 26 (55) | |
+| DCO: f(26, 128), fine gain at N = 32, tc | 3.2822 GHz, 1.28 MHz/code, +109 ppm/K of period | |
+| TDC: largest step error of the ring's thresholds | 1.8% | |
+| QOFF, counter delay tq; retimer tcq / tcmos / tdly | 1, 56.9 ps; 50 ps / 294 ps / 1.133 ns | |
+| alpha_eff N = 18 / 24 / 32 (plan 0.14) | 0.145 / 0.132 / 0.119 | |
+| latency used N = 18 / 24 / 32 | 18.9 / 17.1 / 14.5 ns | |
+| bw_mhz N = 18 / 24 / 32 | 4.73 / 3.97 / 3.33 | 3.0 to 5.0 |
+| pm_deg N = 18 / 24 / 32 | **54.7** / 56.7 / 58.7 | ≥ 55 |
+| phase-modulation check, N = 24 at 3.8 MHz: \|H\|, ∠H | −3.37 dB, −95.0° (z-domain −2.74 dB, −94.9°) | |
+| relock_ns up / down | **623** / 443 | ≤ 600 (stretch 300) |
+| lockflag after wake up / down / switch | 933 / 753 / 414 ns | ≤ 1000 |
+| settle_ff_ns | **1609.5** | ≤ 1000 |
+| settle_noff_ns | 1619.5 | printed |
+| ±1 readings in the last 2 µs | 0 | |
+| CPU: DCO fit, QOFF, retimer, run A, run B | 147, 92, 7, 371, 207 s (824 s in all) | |
 
-    make -f model/model.mk                   # build/model/dco.osdi, build/model/sustep_cosim.vvp (model-build)
-    python3 model/run.py --n 32 --plot docs/blocks/model_lock.png
+![run A at typ](model_lock.png)
 
-Figures (`name = number`): `locked` (LOCK high and |phe| ≤ 1 step over the last 50 reference periods),
-`lock_ns` (STANDBY low to LOCK's last rise), `phe_max` (largest |phe| over the last 50 periods, steps of T/6),
-`closed_ns`, `f_end_ghz` (the DCO's mean frequency over the last 50 periods, from its phase), `fine_end`,
-`phe_nonzero` (readings other than 0 in the last 100 periods), with `--standby` also `relock_ns` and
-`lockflag_ns` from the second wake, and `cpu_s`. Transient: 5 ps maximum step, output interpolated on a 50 ps
-grid, one thread; about 3 µs simulated, 1.5 CPU-minutes. `lock_trace.csv` in the run folder holds the samples.
+Slow and fast: see the section below once run.
 
-Results at typ (rtl/ of commit 0741144; `python3 model/run.py --n N`):
+## Known issues (why rows miss)
 
-| N | band | locked | lock_ns | phe_max | closed_ns | f_end_ghz | CPU |
-|---|---|---|---|---|---|---|---|
-| 32 | 27 | 1 | 863 | 0 | 543 | 3.200048 | 86 s |
-| 24 | 21 | 1 | 863 | 0 | 543 | 2.399998 | 99 s |
-| 18 | 14 | 1 | 893 | 1 | 543 | 1.799897 | 96 s |
-| 32, step 2 ps | 27 | 1 | 863 | 1 | 543 | 3.200157 | 214 s |
-
-The 2 ps run (`--tmax 2e-12`) checks the step: the same lock, with three pairs of ±1 readings in its last 1.5 µs
-where the 5 ps run has none (the lock is a TDC dead zone, review R8: which side a slow wander first touches is
-a matter of picoseconds). Most of the 540 ns before the loop closes is the logic's gain table, recomputed after
-the last register write (CTRL.RUN); from the loop closing to LOCK is the 32-period qualification. `f_end_ghz`
-is within 60 ppm, the phase wander inside one step over 50 periods.
-
-A second standby (`--standby 1700 200 --dtemp 20 --tc 1e-4`: 200 ns of standby at N = 32 during which the
-period grows by 0.2%) gives relock_ns = 323 (to |phe| ≤ 1 for good) and lockflag_ns = 633 after STANDBY falls:
-the loop closes 100 ns after the wake (bias_ok 40 ns, then the synchronisers), and the rest is the loop pulling
-in the re-alignment's residue (|phe| up to 3, see below) and the drift, as the logic has no drift measurement yet.
-
-![lock transient](model_lock.png)
-
-## Not yet in the model
-
-Per-corner fits (tb*, tc, tq and the blocks' delays from the transistor benches), ring start-up time and
-the ring's state in standby, TDC offsets, and noise: the `model` bench's rows (bandwidth, relock, switch) are
-built on this skeleton. Not run yet: other corners, N switches, band tracking, a phase step.
-
-Notes from the logic as the model sees it (also in the lead's list): the gain table is recomputed after every
-register write, CTRL included, so LOAD waits about 480 ns after RUN with one set point; `phe` reads the
-unaligned R_R (saturated) whenever the loop is not tracking, and for one period after it closes; ALIGN sets an
-integer R_R, so the loop starts from |phe| ≤ 3 sixths rather than 0.
+- **phase_margin** (54.7° at N = 18, typ): the code answers a FREF edge 1.5 to 1.9 reference periods later (CKRD
+  falls about 7 ns after FREF, then the sigma-delta on DCO/8 takes two to three ckv8 periods), where the plan
+  assumed one period; and the logic's gain estimate from counts at fine 64 and 192 is the secant of a curved fine
+  law, so the loop gain is 0.145 at N = 18 (lock code 147) and 0.119 at N = 32 (lock code 55) against 0.14. The
+  z-domain model with the logic's gains, typ: ALPHA 36 with RHO 18 instead of 23 gives 57.9 / 60.0 / 62.2° and
+  4.57 / 3.81 / 3.17 MHz; a sigma-delta on DCO/4 (review R21) or loading the word on CKRD's fall shortens the
+  latency. Both are the logic's to change; the bench keeps the logic's reset values.
+- **relock** (623 ns for +20 C at typ): wake re-aligns the frozen codes and the loop pulls in the drift alone
+  (+109 ppm/K of period: 0.22% over 20 C, about 7 fine codes at N = 32); the wake drift measurement and its
+  feed-forward (architecture, "Sequences"; `rtl/sustep_loop.sv` case 2) are not built.
+- **switch_ff** (1610 ns with feed-forward, 1620 without): the feed-forward lands the code within a few codes
+  (LOCK 414 ns after the switch), but then the TDC's dead zone makes a limit cycle: each ±1 reading kicks the
+  fine word by 2 to 4 codes (600 to 870 ppm for a period), and the sigma-delta on DCO/8 leaves a period's mean
+  up to 170 ppm off (3 updates a reference period at 2.4 GHz). The record goes quiet (no ±1 reading) about 1.6 µs
+  after the switch. Review R21: a sigma-delta on DCO/4 or faster and the dead-zone trim (not built).
+- The model has no noise, no ring start-up time and the ring's state in standby is not modelled; TDC thresholds
+  and the counter delay are taken at the N = 32 code only; the counter register's delays are the defaults.
