@@ -261,15 +261,23 @@ def loop_gain(fit, n, latency):
 
 
 def bw_pm(ell):
-    """Closed-loop -3 dB frequency and phase margin of L(z), on a grid up to the Nyquist rate."""
+    """Closed-loop -3 dB frequency and phase margin of L(z), on a grid up to the Nyquist rate, each crossing
+    interpolated between its two grid points (log frequency)."""
     fs = np.logspace(4, math.log10(0.499 * FREF), 4000)
     ls = np.array([ell(f) for f in fs])
     h = np.abs(ls / (1 + ls))
-    below = np.nonzero(h < 1 / math.sqrt(2))[0]
-    bw = float(fs[below[0]]) if len(below) else float("nan")
-    ph = np.unwrap(np.angle(ls))
-    cross = np.nonzero(np.abs(ls) < 1)[0]
-    pm = float(180 + np.degrees(ph[cross[0]])) if len(cross) else float("nan")
+    ph = np.degrees(np.unwrap(np.angle(ls)))
+
+    def first(y, level):
+        i = np.nonzero(y < level)[0]
+        if not len(i) or i[0] == 0:
+            return None, None
+        k = i[0]
+        return k, (y[k - 1] - level) / (y[k - 1] - y[k])
+    k, w = first(h, 1 / math.sqrt(2))
+    bw = float(10 ** (math.log10(fs[k - 1]) * (1 - w) + math.log10(fs[k]) * w)) if k else float("nan")
+    k, w = first(np.log(np.abs(ls)), 0.0)
+    pm = float(180 + ph[k - 1] * (1 - w) + ph[k] * w) if k else float("nan")
     return bw, pm
 
 
@@ -560,10 +568,10 @@ def main():
         say(f"latency_ns_n{n}", latency_worst(t_ckrd, n) * 1e9, "{:.2f}")
         say(f"alpha_eff_n{n}", g["alpha_eff"], "{:.4f}")
         say(f"bw_mhz_n{n}", bw / 1e6, "{:.3f}")
-        say(f"pm_deg_n{n}", pm, "{:.1f}")
+        say(f"pm_deg_n{n}", pm, "{:.2f}")
     # worst of the three: the bandwidth nearest a limit of 3..5 MHz, the least phase margin
-    say("bw_mhz", min((res[n][0] for n in NS), key=lambda b: min(b / 1e6 - 3.0, 5.0 - b / 1e6)) / 1e6, "{:.3f}")
-    say("pm_deg", min(res[n][1] for n in NS), "{:.1f}")
+    say("bw_mhz", min((res[n][0] for n in NS), key=lambda b: min(b / 1e6 - 3.0, 5.0 - b / 1e6)) / 1e6, "{:.4f}")
+    say("pm_deg", min(res[n][1] for n in NS), "{:.3f}")
     # the check: the DCO's phase against the modulated reference's, over four modulation periods after 1.5
     t0 = t_on + 1.5 / fm
     h = fit_sine(cols, t_on, t0, t0 + 4 / fm, fm, 24) / (24 * am)
