@@ -6,7 +6,7 @@ relock, switch_ff, switch_no_ff, lock_flag): one command bench with every block 
 The same harness (`model/ctrl_cosim.sp`) serves the transistor loop (`benches/loop.py`). Ports, levels and
 meanings are those of `docs/blocks.md`.
 
-    signoff sim signoff/sustep.toml model --corner typ --samples 0      # about 16 CPU-minutes a corner
+    signoff sim signoff/sustep.toml model --corner typ --samples 0      # about 14 to 15 CPU-minutes a corner
     python3 model/plot.py build/signoff/sustep.sim.model/spec/model/typ docs/blocks/model_lock.png
 
 ## Files
@@ -105,47 +105,51 @@ L/(1 + L) farthest toward a limit, `pm_deg` the least margin.
 
 ## Results
 
-Typical corner: `signoff sim signoff/sustep.toml model --corner typ --samples 0` at commit c519efb (rtl/ of
-622d1ff unchanged); the plot is `model/plot.py` on that run folder:
+`signoff sim signoff/sustep.toml model --corner C --samples 0`, rtl/ of 622d1ff unchanged: typ and slow at
+commit c519efb (bandwidth and phase margin then printed to 0.1; slow's margin recomputed to 0.01 from that run's
+fit and CKRD timing with the interpolation of commit 40bc040), fast at commit 40bc040; the plot is
+`model/plot.py` on the typ run folder. Each corner took 14 to 17 CPU-minutes (one thread).
 
-| figure | typ | limit |
-|---|---|---|
-| bands N = 18 / 24 / 32 (lock fine code) | 12 (147) / 20 (66) / 26 (55) | |
-| DCO: f(26, 128), fine gain at N = 32, tc | 3.2822 GHz, 1.28 MHz/code, +109 ppm/K of period | |
-| TDC: largest step error of the ring's thresholds | 1.8% | |
-| QOFF, counter delay tq; retimer tcq / tcmos / tdly | 1, 56.9 ps; 50 ps / 294 ps / 1.133 ns | |
-| alpha_eff N = 18 / 24 / 32 (plan 0.14) | 0.145 / 0.132 / 0.119 | |
-| latency used N = 18 / 24 / 32 | 18.9 / 17.1 / 14.5 ns | |
-| bw_mhz N = 18 / 24 / 32 | 4.73 / 3.97 / 3.33 | 3.0 to 5.0 |
-| pm_deg N = 18 / 24 / 32 | **54.7** / 56.7 / 58.7 | ≥ 55 |
-| phase-modulation check, N = 24 at 3.8 MHz: \|H\|, ∠H | −3.37 dB, −95.0° (z-domain −2.74 dB, −94.9°) | |
-| relock_ns up / down | **623** / 443 | ≤ 600 (stretch 300) |
-| lockflag after wake up / down / switch | 933 / 753 / 414 ns | ≤ 1000 |
-| settle_ff_ns | **1609.5** | ≤ 1000 |
-| settle_noff_ns | 1619.5 | printed |
-| ±1 readings in the last 2 µs | 0 | |
-| CPU: DCO fit, QOFF, retimer, run A, run B | 147, 92, 7, 371, 207 s (824 s in all) | |
+| figure | typ | slow | fast | limit |
+|---|---|---|---|---|
+| bands N = 18 / 24 / 32 (lock fine code) | 12 (147) / 20 (66) / 26 (55) | 18 (75) / 24 (121) / 29 (136) | 2 (126) / 12 (120) / 20 (101) | |
+| DCO: f(band of N = 32, fine 128); fine gain at N = 32 | 3.2822 GHz; 1.28 MHz/code | 3.1898 GHz; 1.31 MHz/code | 3.2263 GHz; 1.05 MHz/code | |
+| DCO: period slope, 20 C away from the corner | +109 ppm/K | +244 ppm/K | +80 ppm/K | |
+| TDC: largest step error of the ring's thresholds | 1.8% | 2.4% | 1.4% | |
+| QOFF, counter delay tq | 1, 56.9 ps | 1, 82.2 ps | 0, 42.0 ps | |
+| retimer tcq / tcmos / tdly | 50 ps / 294 ps / 1.133 ns | 65 ps / 447 ps / 1.389 ns | 39 ps / 215 ps / 0.848 ns | |
+| alpha_eff N = 18 / 24 / 32 (plan 0.14) | 0.145 / 0.132 / 0.119 | 0.135 / 0.134 / 0.147 | 0.135 / 0.133 / 0.131 | |
+| latency used N = 18 / 24 / 32, ns | 18.9 / 17.1 / 14.5 | 19.0 / 17.2 / 14.6 | 18.3 / 16.5 / 13.9 | |
+| bw_mhz N = 18 / 24 / 32 | 4.72 / 3.96 / 3.32 | 4.27 / 4.05 / 4.33 | 4.22 / 3.96 / 3.69 | 3.0 to 5.0 |
+| pm_deg N = 18 / 24 / 32 | **54.72** / 56.67 / 58.68 | 55.05 / 56.54 / 58.44 | 55.60 / 57.12 / 59.22 | ≥ 55 |
+| phase-modulation check at N = 24: fm; \|H\|, ∠H (z-domain) | 3.8 MHz; −3.37 dB, −95.0° (−2.74 dB, −94.9°) | 3.9 MHz; −2.61 dB, −92.6° (−2.98 dB, −94.1°) | 3.8 MHz; −2.57 dB, −90.0° (−2.99 dB, −91.5°) | |
+| relock_ns, +20 C / −20 C | **623** / 443 | 503 / 523 | 533 / 483 | ≤ 600 (stretch 300) |
+| LOCK after wake +20 / −20 C, after switch, ns | 933 / 753 / 414 | 813 / 833 / 414 | 843 / 793 / 414 | ≤ 1000 |
+| settle_ff_ns | **1609.5** | **3939.5** | **2299.5** | ≤ 1000 |
+| settle_noff_ns | 1619.5 | 3149.5 | 1129.5 | printed |
+| ±1 readings in the last 2 µs | 0 | 1 | 1 | |
+| CPU: DCO fit, QOFF, retimer, run A, run B | 147, 92, 7, 371, 207 s | 187, 114, 10, 338, 219 s | 173, 154, 12, 431, 263 s | |
 
 ![run A at typ](model_lock.png)
 
-Slow and fast: see the section below once run.
-
 ## Known issues (why rows miss)
 
-- **phase_margin** (54.7° at N = 18, typ): the code answers a FREF edge 1.5 to 1.9 reference periods later (CKRD
+- **phase_margin** (54.72° at N = 18, typ; 55.05° at slow and 55.60° at fast, both just above 55): the code answers a FREF edge 1.5 to 1.9 reference periods later (CKRD
   falls about 7 ns after FREF, then the sigma-delta on DCO/8 takes two to three ckv8 periods), where the plan
   assumed one period; and the logic's gain estimate from counts at fine 64 and 192 is the secant of a curved fine
   law, so the loop gain is 0.145 at N = 18 (lock code 147) and 0.119 at N = 32 (lock code 55) against 0.14. The
   z-domain model with the logic's gains, typ: ALPHA 36 with RHO 18 instead of 23 gives 57.9 / 60.0 / 62.2° and
   4.57 / 3.81 / 3.17 MHz; a sigma-delta on DCO/4 (review R21) or loading the word on CKRD's fall shortens the
   latency. Both are the logic's to change; the bench keeps the logic's reset values.
-- **relock** (623 ns for +20 C at typ): wake re-aligns the frozen codes and the loop pulls in the drift alone
+- **relock** (623 ns for +20 C at typ; slow and fast meet 600 ns, 523 and 533 ns; the 300 ns stretch fails everywhere): wake re-aligns the frozen codes and the loop pulls in the drift alone
   (+109 ppm/K of period: 0.22% over 20 C, about 7 fine codes at N = 32); the wake drift measurement and its
   feed-forward (architecture, "Sequences"; `rtl/sustep_loop.sv` case 2) are not built.
-- **switch_ff** (1610 ns with feed-forward, 1620 without): the feed-forward lands the code within a few codes
-  (LOCK 414 ns after the switch), but then the TDC's dead zone makes a limit cycle: each ±1 reading kicks the
-  fine word by 2 to 4 codes (600 to 870 ppm for a period), and the sigma-delta on DCO/8 leaves a period's mean
-  up to 170 ppm off (3 updates a reference period at 2.4 GHz). The record goes quiet (no ±1 reading) about 1.6 µs
-  after the switch. Review R21: a sigma-delta on DCO/4 or faster and the dead-zone trim (not built).
+- **switch_ff** (1610 ns with feed-forward at typ, 1620 without; 3940 and 3150 at slow; 2300 and 1130 at fast): the feed-forward lands
+  the code within a few codes (LOCK 414 ns after the switch), but then the TDC's dead zone makes a limit cycle:
+  each ±1 reading kicks the fine word by 2 to 4 codes (600 to 900 ppm for a period), and the sigma-delta on DCO/8
+  (3 updates a reference period at 2.4 GHz) leaves a period's mean up to a third of a fine step off: 170 ppm at
+  typ where the word sits, and at slow whole stretches of periods at 100.0 ppm, so that any late period decides
+  the figure. At typ the record goes quiet (no ±1 reading) about 1.6 µs after the switch. Review R21: a
+  sigma-delta on DCO/4 or faster and the dead-zone trim (not built).
 - The model has no noise, no ring start-up time and the ring's state in standby is not modelled; TDC thresholds
   and the counter delay are taken at the N = 32 code only; the counter register's delays are the defaults.
