@@ -10,24 +10,25 @@ SIGNOFF_DIR, SIGNOFF_VDD, SIGNOFF_VCC and SIGNOFF_TEMP. Steps:
      N*100 MHz, measured at fine 0, 64, 128, 192 and 255 (a band whose fine code for the target falls outside
      32..224 is replaced by its neighbour, measured too); the crossings of the three buffered phase pairs (the
      TDC's thresholds) at the N = 32 code; the period 20 C away at the N = 32 band (the temperature slope);
-  2. the counter's delay and QOFF (benches/lib/tune.py: dco_core, dco_buf, cml_counter at the N = 32 code);
-  3. the fit written into the model DCO's card (model/dco.va) in the run folder;
+  2. the counter's delay and QOFF (benches/lib/tune.py: dco_core, dco_buf, cml_counter at the N = 32 code), and
+     the retimer's delays (model/retimer_fit.sp);
+  3. the fit written into the model DCO's card (model/dco.va) and the retimer's parameters in the run folder;
   4. the set points' table restored over SPI from these measurements (note: the logic's start-up band search is
      not built yet; the transistor loop bench does the same) and QOFF written; the logic (rtl/, by d_cosim)
-     computes the gains;
-  5. the z-domain loop from the gains the logic computes (the same integer arithmetic as rtl/sustep_gains.sv),
-     the DCO's measured gain at the lock code and the latency seen in run A: bw_mhz and pm_deg, worst of
-     N = 18, 24, 32;
-  6. model runs (model/loop.sp, one ngspice at a time):
-     A  N = 32 lock, then N = 32 -> 24 with feed-forward, 4 us record after the switch
-     B  the same with feed-forward off
-     C  N = 32 lock, 200 ns standby during which the temperature moves 20 C, relock (each direction that stays
-        inside -40..125 C)
-     D  the reference phase-modulated at the predicted bandwidth, at the N with the worst phase margin
+     computes the gains and the feed-forward;
+  5. model runs (model/loop.sp, one ngspice at a time):
+     A  N = 32 lock; a 200 ns standby during which the temperature moves 20 C (up, or down at 125 C) and relock;
+        a second standby back to the fit's temperature (the other direction) and relock; N = 32 -> 24 with
+        feed-forward and a 4 us record; the reference phase-modulated at N = 24 (the check of step 6)
+     B  the same lock and switch with feed-forward off
+  6. the z-domain loop from the gains the logic computes (the same integer arithmetic as rtl/sustep_gains.sv),
+     the DCO's measured gain at the lock code and the latency (CKRD's fall as run A shows it, then the worst
+     phase of ckv8): bw_mhz and pm_deg, worst of N = 18, 24, 32; checked against run A's phase modulation.
 Figures (`name = number`): bw_mhz, pm_deg; relock_ns (the worse direction); settle_ff_ns, settle_noff_ns (switch
 to the end of the last reference period whose frequency, from the DCO's phase, is off 2.4 GHz by more than 100
-ppm); lockflag_ns (the later of LOCK's last rise after the standby exit and after the switch); phe_pm1_last2us
-(readings of +-1 in the last 2 us of run A); and the fit, the gains and the check beside them.
+ppm); lockflag_ns (the latest of LOCK's last rise after each standby exit and after the switch; a window in
+which LOCK never rose, so never fell, gives nan); phe_pm1_last2us (readings of +-1 in the last 2 us of the
+record); and the fit, the gains and the check beside them. A figure that could not be measured prints nan.
 """
 import bisect
 import cmath
