@@ -107,7 +107,8 @@ L/(1 + L) farthest toward a limit, `pm_deg` the least margin.
 
 `signoff sim signoff/sustep.toml model --corner C --samples 0`, rtl/ of 622d1ff unchanged: typ and slow at
 commit c519efb (bandwidth and phase margin then printed to 0.1; slow's margin recomputed to 0.01 from that run's
-fit and CKRD timing with the interpolation of commit 40bc040), fast at commit 40bc040; the plot is
+fit and CKRD timing with the interpolation of commit 40bc040), fast at commit 40bc040; typ again at c58f182
+(every figure the same; bw_mhz 4.7171, pm_deg 54.725 at 0.001); the plot is
 `model/plot.py` on the typ run folder. Each corner took 14 to 17 CPU-minutes (one thread).
 
 | figure | typ | slow | fast | limit |
