@@ -29,8 +29,8 @@ logic:
 
 include model/model.mk
 
-model: model-build
-	python3 model/run.py
+model:
+	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER)
 
 # The tuning-curve plot from the dco bench at typ, and the README's table from the last whole sign-off run.
 plots:

@@ -10,12 +10,12 @@ SIGNOFF_DIR, SIGNOFF_VDD, SIGNOFF_VCC and SIGNOFF_TEMP. Steps:
      N*100 MHz, measured at fine 0, 64, 128, 192 and 255 (a band whose fine code for the target falls outside
      32..224 is replaced by its neighbour, measured too); the crossings of the three buffered phase pairs (the
      TDC's thresholds) at the N = 32 code; the period 20 C away at the N = 32 band (the temperature slope);
-  2. the counter's delay and QOFF (benches/lib/tune.py: dco_core, dco_buf, cml_counter at the N = 32 code), and
+  2. the counter's delay (benches/lib/tune.py's QOFF deck: dco_core, dco_buf, cml_counter at the N = 32 code), and
      the retimer's delays (model/retimer_fit.sp);
   3. the fit written into the model DCO's card (model/dco.va) and the retimer's parameters in the run folder;
   4. the set points' table restored over SPI from these measurements (note: the logic's start-up band search is
-     not built yet; the transistor loop bench does the same) and QOFF written; the logic (rtl/, by d_cosim)
-     computes the gains and the feed-forward;
+     not built yet; the transistor loop bench does the same); no QOFF is written: the logic (rtl/, by d_cosim)
+     learns QOFF and computes the gains and the feed-forward;
   5. model runs (model/loop.sp, one ngspice at a time):
      A  N = 32 lock; a 200 ns standby during which the temperature moves 20 C (up, or down at 125 C) and relock;
         a second standby back to the fit's temperature (the other direction) and relock; N = 32 -> 24 with
@@ -317,7 +317,7 @@ def model_run(name, fit, tq, qoff, sps, ff, events, after, rt):
       ("pm", t, fm, am)              the reference phase-modulated from t on: am*sin(2*pi*fm*(t - t_on)), cycles
     after: simulated time after the last event."""
     writes = [r for s, n in enumerate(sps) for r in setpoint(fit, s, n)]
-    writes += [(spi.QOFF, qoff), spi.ctrl(run=True, ff_en=ff)]
+    writes += [spi.ctrl(run=True, ff_en=ff)]      # no QOFF: the logic learns it (review R19)
     # SCLK at 1 GHz: the register port is RTL at zero delay in d_cosim, so its rate changes nothing but the length
     # of the standby part of this run (the port's own timing is the logic bench's and the flow's)
     spi_lines, t_spi = spi.spi_pwl(writes, 10e-9, 1e-9, VDD)
@@ -501,7 +501,7 @@ def main():
     qoff, lag = tune.qoff(HEADER, NETLIST, WORK, VDD, b32, min(255, max(0, fine32)))
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     tq = lag * pwl5(fine32, fit["tables"][b32])
-    say("qoff", qoff)
+    say("qoff_measured", qoff)      # for comparison with the QOFF the logic learns; not written
     say("tq_ps", tq * 1e12, "{:.1f}")
     say("qoff_cpu_s", (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime), "{:.0f}")
     # 2b. the retimer's delays
