@@ -44,11 +44,13 @@ import tune  # noqa: E402
 
 FREF = 100e6
 N = 32
-AFTER_WAKE = 130          # reference periods simulated after STANDBY falls. Counted from the first whole run (typ,
-                          # commit 622d1ff): the loop closed 16 periods after the wake (bias_ok, CKR, load and
-                          # alignment); the logic then learns QOFF (about 13 periods in the logic bench, up to 22 with
-                          # a feed-forward error: rtl/sustep_qlearn.sv), settles (about 10), counts LOCK's 32 periods,
-                          # and the row judges the 50 periods that follow: 16 + 22 + 10 + 32 + 50 = 130
+AFTER_WAKE = 150          # reference periods simulated after STANDBY falls, at most: the run ends HOLD_PERIODS after
+                          # LOCK first rises. Counted from the whole runs at typ (this bench's decks, hand runs of
+                          # 23d0055 and ddaa8f0): the loop closed 16 periods after the wake before the logic learnt
+                          # QOFF and 34 after (LEARN about 18 periods); |phase error| was within 1 to 2 sixths 60
+                          # periods after the wake; with LOCK's 32 periods that puts its rise near period 93, and
+                          # the row's 50 periods after it end near 143
+HOLD_PERIODS = 50.5       # periods kept after LOCK's first rise: the row judges the last 50
 GAINS_PERIODS = 54        # reference periods the logic takes to compute a set point's gains (see run_loop)
 CELLS = ["bias", "dco_core", "dco_buf", "cml_counter", "tdc", "retimer", "out_drv"]
 HEADER = os.environ["SIGNOFF_HEADER"]
@@ -102,8 +104,10 @@ def run_loop(regs, t_end_after_wake=AFTER_WAKE / FREF):
         TWAKE=f"{t_wake:.6g}", TWAKE_E=f"{t_wake + 100e-12:.6g}", TRST="20n", TRST_E="20.1n",
         RSHUNT=tune.RSHUNT,
         **{f"TKICK{k}{e}": f"{t_wake + tk + dt:.6g}" for k, tk in ((1, 5e-9), (2, 25e-9))
-           for e, dt in (("", 0), ("E", 10e-12), ("F", 60e-12))}, SAVE=" ".join(SAVE), TSTEP="20p", TSTOP=f"{tstop:.6g}", TMAX=tune.TMAX,
-        OPTIONS=tune.OPTIONS)
+           for e, dt in (("", 0), ("E", 10e-12), ("F", 60e-12))}, SAVE=" ".join(SAVE), TSTEP="20p", TSTOP=f"{tstop:.6g}",
+        TMAX=tune.TMAX,
+        OPTIONS=tune.OPTIONS, LOCK_TH=f"{VDD / 2:.4g}", HOLD=f"{HOLD_PERIODS / FREF:.6g}",
+        TSTOP_EARLY=f"{tstop - 1e-9:.6g}")
     _, cpu = ngspice("loop.sp", text)
     return t_wake, tstop, cpu
 
@@ -164,7 +168,7 @@ def analyse(t_wake):
     trace = WORK / "lock_trace.csv"
     trace.write_text("t_ns,phe,lock,fine,band,closed\n" + "".join(
         f"{s[0] * 1e9:.1f},{s[1]},{int(s[2])},{s[3]},{s[4]},{int(s[5])}\n" for s in samples))
-    return dict(locked=locked, lock_ns=lock_ns, phe_max=phe_max, ckr_runts=runts, ckr_edges=made, ckr_expected=expected,
+    return dict(t_end=t[-1], locked=locked, lock_ns=lock_ns, phe_max=phe_max, ckr_runts=runts, ckr_edges=made, ckr_expected=expected,
                 steps_per_cycle=steps / cycles,
                 power_analog_mw=(p_cc + p_dd) * 1e3, vcc_mw=p_cc * 1e3, vdd_mw=p_dd * 1e3,
                 fine_end=tail[-1][3], band_end=tail[-1][4])
@@ -191,9 +195,10 @@ def main():
     t_wake, tstop, cpu = run_loop(regs, a.after_wake / FREF)
     r = analyse(t_wake)
     print(f"cpu_s = {cpu:.0f}")
-    print(f"cpu_s_per_ns = {cpu / (tstop * 1e9):.3f}")
+    print(f"cpu_s_per_ns = {cpu / (r['t_end'] * 1e9):.3f}")
+    print(f"periods_after_wake = {(r['t_end'] - t_wake) * FREF:.1f}")
     # the logic's power over the same window as the analog blocks' (the last 20 reference periods)
-    stop_ns = tstop * 1e9
+    stop_ns = r["t_end"] * 1e9
     r["logic_mw"] = logic_power.logic_power_mw(str(WORK / "logic.vcd"), "sustep_cosim.u_ctrl", str(WORK),
                                                start_ns=stop_ns - 200.0, stop_ns=stop_ns)
     for name in ("locked", "lock_ns", "phe_max", "ckr_edges", "ckr_expected", "steps_per_cycle", "power_analog_mw",

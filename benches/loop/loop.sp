@@ -68,7 +68,17 @@ set num_threads=1
 $OPTIONS
 set xtrtol=7
 save $SAVE
+* The run ends 50 reference periods and a half after LOCK first rises (the row judges the last 50), or at TSTOP, a
+* count of reference periods after the wake, if LOCK never rises.
+stop when v(lock) > $LOCK_TH
 tran $TSTEP $TSTOP 0 $TMAX
+let t_lock = time[length(time)-1]
+if t_lock < $TSTOP_EARLY
+  let t_end = t_lock + $HOLD
+  delete all
+  stop when time > $$&t_end
+  resume
+end
 rusage totcputime
 set wr_singlescale
 set wr_vecnames
