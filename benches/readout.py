@@ -65,7 +65,7 @@ def prepare(tag, band, fine):
     f = tune.freq(HEADER, NETLIST, WORK, VDD, band, fine)
     period = 1.0 / f
     tper = 10e-9 + period / PERIODS
-    tf0 = 80e-9          # STANDBY falls at 0.5 ns: the bias settles and bias_ok opens CKR within about 50 ns
+    tf0 = 55e-9          # STANDBY falls at 0.5 ns; bias_ok rises 23 to 34 ns later (bench bias) and opens CKR
     tstop = tf0 + (PERIODS + 1.5) * tper
     text = Template((ROOT / "benches" / "readout" / "readout.sp").read_text()).substitute(
         HEADER=HEADER, NETLIST=NETLIST, CODES="\n".join(tune.codes(band, fine, VDD)), TAG=tag,
