@@ -107,10 +107,11 @@ The previous cell had 109 devices and drew 444 / 379 / 544 µW in standby.
   typ stopped at 120.6 ns, slow's operating point failed) was not this cell. Hand runs of that deck (a6ecf52's
   cells, ngspice 45): the bandgap's nodes held within 0.01 mV over the last 10 ns before the stop (c1 1.7777 V,
   vbg 1.0333 V, Q1's thermal node 0.098 K; vbn 1.4 mV pp); with `bias_ideal` in place of the cell the typ deck
-  stopped the same way at 110.6 ns, naming `xbuf.xqc1`, at a FREF edge taken by the retimer's flop; with the
-  sparse solver, or with KLU at `pivrel=0.01`, the decks ran through that edge and the slow operating point
-  converged. Cause: KLU reuses the pivots it chose at ngspice's default pivrel 1e-3. Fix in `benches/lib/tune.py`
-  (OPTIONS, shared by the loop and read-out decks): `pivrel=0.01`. This cell is unchanged.
+  stopped the same way at 110.6 ns, naming `xbuf.xqc1`, at a FREF edge taken by the retimer's flop, and ran past
+  it with the sparse solver; the slow operating point converged with the sparse solver. Cause: KLU reuses the
+  pivots it chose when it last factored afresh (at the start, in standby with the tails off) at ngspice's default
+  pivrel 1e-3. Fix in `benches/lib/tune.py` (OPTIONS, shared by the loop and read-out decks): `pivrel=1` (0.01 was
+  not enough: the deck on today's cells stopped at 90.6 ns at typ, naming `xbias.xq2`). This cell is unchanged.
 - Not run: mismatch, loop margins by AC, supply rejection, VCC steps and dips in run, temperatures other
   than each corner's own (except the hand DC sweep above), the whole deck on this cell; the retimer bench
   only by hand at typ.
