@@ -11,17 +11,7 @@ from pathlib import Path
 # sources: 0 and 0 (tails on at the operating point) for the ring alone; where latches share the deck, which have no
 # single operating point with the tails on (known-here.md), toff at VDD and STANDBY falling early in the transient,
 # so ten = not(STANDBY and toff) is low at the operating point and rises at the wake.
-# trap from the header, KLU, default trtol: the loop deck's settings. pivrel=1 (ngspice's default is 1e-3): ngspice
-# gives pivrel to KLU as its pivoting tolerance when it factors the matrix afresh (at the operating point, and again
-# only when a refactorization finds the matrix singular); every other step reuses those pivots, chosen in standby with
-# the tails off. At 1e-3 the read-out deck of the sign-off run of a6ecf52 stopped at typ ("timestep too small" at
-# 120.6 ns: Newton failed at every step down to 1e-23 s as the retimer's flop took a FREF edge) and its operating point
-# failed at slow. Hand runs: at typ the deck with bias_ideal in place of the bias cell stops the same way (110.6 ns),
-# and runs past it with the sparse solver; with the bias cell it runs past 120.6 ns at pivrel 0.01; at slow the
-# operating point converges with the sparse solver and at pivrel 0.01. But at 0.01 the deck on today's cells stopped
-# at 90.6 ns (sign-off sim, typ), again at a FREF edge; at pivrel 1 (full partial pivoting) it ran past it. The device
-# the message names (xbias.xq1, xbias.xq2; xbuf.xqc1 on bias_ideal) was steady there: it is not the cause.
-OPTIONS = "option klu vntol=1e-5 abstol=1e-10 pivrel=1"
+OPTIONS = "option klu vntol=1e-5 abstol=1e-10"   # trap from the header, default trtol: the loop deck's settings
 # 1 Gohm from every node to ground: the nodes that float while the tails are off (follower outputs, switched
 # CMOS grounds) get a DC value, and the standby operating point converges (without it, Newton went to NaN there
 # and 1e44 V on dco_buf's follower outputs). At most 2.6 nA a node: 4 mV on a 3 fF dynamic node over 10 ns.

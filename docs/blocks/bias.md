@@ -104,14 +104,17 @@ The previous cell had 109 devices and drew 444 / 379 / 544 µW in standby.
 ## Known issues, and what was not run
 
 - "timestep too small ... trouble with xbias.xq1" (review R13; the read-out deck of the sign-off run of a6ecf52:
-  typ stopped at 120.6 ns, slow's operating point failed) was not this cell. Hand runs of that deck (a6ecf52's
-  cells, ngspice 45): the bandgap's nodes held within 0.01 mV over the last 10 ns before the stop (c1 1.7777 V,
-  vbg 1.0333 V, Q1's thermal node 0.098 K; vbn 1.4 mV pp); with `bias_ideal` in place of the cell the typ deck
-  stopped the same way at 110.6 ns, naming `xbuf.xqc1`, at a FREF edge taken by the retimer's flop, and ran past
-  it with the sparse solver; the slow operating point converged with the sparse solver. Cause: KLU reuses the
-  pivots it chose when it last factored afresh (at the start, in standby with the tails off) at ngspice's default
-  pivrel 1e-3. Fix in `benches/lib/tune.py` (OPTIONS, shared by the loop and read-out decks): `pivrel=1` (0.01 was
-  not enough: the deck on today's cells stopped at 90.6 ns at typ, naming `xbias.xq2`). This cell is unchanged.
+  typ stopped at 120.6 ns, 40 ns after FREF started) is not this cell. Hand runs of that deck (a6ecf52's cells,
+  ngspice 45, typ): over the last 10 ns before the stop the bandgap's nodes held within 0.01 mV (c1 1.7777 V, vbg
+  1.0333 V, Q1's thermal node 0.098 K); with `bias_ideal` in place of the cell the deck stopped the same way at
+  110.6 ns (naming `xbuf.xqc1`), 0.55 ns after a FREF edge, as the retimer's flop took it, also with 100 Newton
+  iterations a step; the same deck ran past that edge with the sparse solver, and with self-heating off
+  (`selft=0`) on the retimer's 21 npn13G2. The named device is a steady npn13G2 that fails ngspice's current test,
+  not the cause. KLU at pivrel 0.01 and 1 only moved the stop (sign-off sim at typ on today's cells: 3.2 GHz deck
+  at 90.6 ns, `xbias.xq2`; fastest-code deck at 85.4 ns, `xbias.xq1`; each at a FREF edge). At slow the operating
+  point with this cell failed and with `bias_ideal` converged; with this cell it converged with the sparse solver,
+  at pivrel 0.01, or with `ten` or `vbn` from an ideal source: a deck whose operating point converges by chance
+  (known-here.md), not a fault of the cell. This cell is unchanged.
 - Not run: mismatch, loop margins by AC, supply rejection, VCC steps and dips in run, temperatures other
   than each corner's own (except the hand DC sweep above), the whole deck on this cell; the retimer bench
   only by hand at typ.
