@@ -114,7 +114,13 @@ The previous cell had 109 devices and drew 444 / 379 / 544 µW in standby.
   at 90.6 ns, `xbias.xq2`; fastest-code deck at 85.4 ns, `xbias.xq1`; each at a FREF edge). At slow the operating
   point with this cell failed and with `bias_ideal` converged; with this cell it converged with the sparse solver,
   at pivrel 0.01, or with `ten` or `vbn` from an ideal source: a deck whose operating point converges by chance
-  (known-here.md), not a fault of the cell. This cell is unchanged.
+  (known-here.md), not a fault of the cell. On today's cells (hand runs of benches/readout.py, typ, FREF from 55
+  ns): with self-heating off on every npn13G2 of the counter and retimer the 3.2 GHz deck ran to 510.7 ns (45 FREF
+  periods) and stopped 0.5 ns after a FREF fall, naming `xbias.xq2`; with it off on every npn13G2 of the deck it
+  ran to its end (710 ns). The stops come with the kit's npn13G2 self-heating (selft=1) in ngspice 45 where HBT
+  latches switch (IHP-Open-PDK issues 674 and 765 report the same); in the retimer's flop every CKR pulse takes
+  ckr_cml_p to 1.77 V, and its slave pair QS2/QS4 then has its collector-base junction forward biased by up to
+  0.72 V (a6ecf52's cells, typ, every pulse from 80 to 120 ns). This cell is unchanged.
 - Not run: mismatch, loop margins by AC, supply rejection, VCC steps and dips in run, temperatures other
-  than each corner's own (except the hand DC sweep above), the whole deck on this cell; the retimer bench
+  than each corner's own (except the hand DC sweep above); the retimer bench
   only by hand at typ.
