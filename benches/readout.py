@@ -10,10 +10,11 @@ nearest 3.2 GHz.
 The ideal value of each period is the count of rising crossings of p0 - p3 before FREF's edge plus the fraction of
 the DCO period since the last one. Read-out and ideal differ by a constant (the buffers' and the TDC's delays
 and the counter's arbitrary start); a period is an error when its difference from the median difference is half
-a DCO cycle or more (review R28: after the TDC's quantisation a one-cycle slip can read 5/6 of a cycle). QOFF, the sixth in which q0 toggles as the TDC sees it, is measured here from the same run
-(q0_p - q0_n against ph0 - ph3) and given to the read-out as the register would be.
+a DCO cycle or more (review R28: after the TDC's quantisation a one-cycle slip can read 5/6 of a cycle). QOFF, the sixth in which q0 toggles as the TDC sees it, is
+the one the logic learns (rtl/sustep_qlearn.sv, run in the same Icarus bench on the captures in their order: review
+R19); the one measured from the run (q0_p - q0_n against ph0 - ph3) is printed beside it and not used.
 
-Prints: errors (both codes), errors_fast, errors_3g2, f_fast_ghz, f_3g2_ghz, qoff_fast, qoff_3g2, and the largest
+Prints: errors (both codes), errors_fast, errors_3g2, f_fast_ghz, f_3g2_ghz, qoff_learned_* and qoff_measured_*, the largest
 deviation from the median in DCO cycles (dev_fast, dev_3g2).
 """
 import bisect
@@ -130,7 +131,8 @@ def analyse(facts):
         before = [e for e in sa_edges if e <= tq]
         if before and tq > tf0:
             lags.append((tq - before[-1]) / tdc_period)
-    qoff = int(math.floor(6 * statistics.median(lags))) % 6 if lags else 0
+    # measured for comparison only: the read-out uses the QOFF the logic learns from the captures (review R19)
+    qoff_measured = int(math.floor(6 * statistics.median(lags))) % 6 if lags else 0
     # captures at each CKRD rise after a FREF edge
     lines, ideal = [], []
     for tf in frefs[:PERIODS]:
@@ -155,12 +157,18 @@ def analyse(facts):
     vvp = WORK / "readout_tb.vvp"
     if not vvp.exists():
         done = subprocess.run(["iverilog", "-g2012", "-o", str(vvp), "-s", "readout_tb",
-                               str(ROOT / "rtl" / "sustep_readout.sv"), str(ROOT / "benches" / "readout" / "readout_tb.sv")],
+                               str(ROOT / "rtl" / "sustep_readout.sv"), str(ROOT / "rtl" / "sustep_qlearn.sv"),
+                               str(ROOT / "benches" / "readout" / "readout_tb.sv")],
                               capture_output=True, text=True)
         if done.returncode != 0:
             sys.stdout.write(done.stdout + done.stderr)
             raise SystemExit("iverilog could not compile the read-out bench")
-    out = subprocess.run(["vvp", "-n", str(vvp), f"+in={cap}", f"+qoff={qoff}"], capture_output=True, text=True)
+    out = subprocess.run(["vvp", "-n", str(vvp), f"+in={cap}"], capture_output=True, text=True)
+    learned = re.search(r"^qoff_learned (\d+) (\d+)$", out.stdout, re.M)
+    if not learned or learned.group(2) != "1":
+        sys.stdout.write(out.stdout[-2000:] + out.stderr)
+        raise SystemExit(f"{tag}: the logic's QOFF learning found no QOFF in the captures")
+    qoff = int(learned.group(1))
     ro = [tuple(map(int, line.split()[1:])) for line in out.stdout.splitlines() if line.startswith("ro ")]
     if len(ro) != len(lines):
         sys.stdout.write(out.stdout + out.stderr)
@@ -175,7 +183,7 @@ def analyse(facts):
     (WORK / f"readout_{tag}.csv").write_text("ideal,n,k,deviation\n" + "".join(
         f"{x:.4f},{n},{k},{u - med:.4f}\n" for (n, k), x, u in zip(ro, ideal, un)))
     os.remove(WORK / f"readout_{tag}.dat")          # waveforms stay out of the run folder once read
-    return dict(f=f, qoff=qoff, errors=errors, dev=max(dev), periods=len(lines))
+    return dict(f=f, qoff=qoff, qoff_measured=qoff_measured, errors=errors, dev=max(dev), periods=len(lines))
 
 
 def main():
@@ -189,8 +197,10 @@ def main():
     mid = analyse(facts_mid)
     print(f"f_fast_ghz = {fast['f'] / 1e9:.4f}")
     print(f"f_3g2_ghz = {mid['f'] / 1e9:.4f}")
-    print(f"qoff_fast = {fast['qoff']}")
-    print(f"qoff_3g2 = {mid['qoff']}")
+    print(f"qoff_learned_fast = {fast['qoff']}")
+    print(f"qoff_learned_3g2 = {mid['qoff']}")
+    print(f"qoff_measured_fast = {fast['qoff_measured']}")
+    print(f"qoff_measured_3g2 = {mid['qoff_measured']}")
     print(f"periods = {fast['periods'] + mid['periods']}")
     print(f"dev_fast = {fast['dev']:.3f}")
     print(f"dev_3g2 = {mid['dev']:.3f}")
