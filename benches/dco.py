@@ -29,20 +29,29 @@ import sys
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
-BIAS_IDEAL = os.path.join(HERE, "lib", "bias_ideal.sp")
+sys.path.insert(0, os.path.join(HERE, "lib"))
+import tune  # noqa: E402  (the loop decks' OPTIONS, RSHUNT and TMAX)
+
+RSHUNT = tune.RSHUNT
+TMAX_S = tune.TMAX.replace("p", "e-12")
 F_LO, F_HI = 1.8e9, 3.2e9
 STEPS_PER_CYCLE = 50
 
-DECK_HEAD = """* dco bench: dco_core with dco_buf's input load on every ring node
+DECK_HEAD = """* dco bench: dco_core on the bias cell, with dco_buf's input load on every ring node
 .include {header}
 .include {netlist}
-.include {bias}
-.param bc=16 fc=128
-* core supplies (measured) and fixture supply (not the core's power)
+""" + RSHUNT + """
+.param bc=16 fc=128 sb=0
+* core supplies (measured) and fixture supplies (bias cell and load followers: not the core's power)
 VCCC vccc 0 {{vcc}}
 VDDC vddc 0 {{vdd}}
 VCCF vccf 0 {{vcc}}
-Xbias vbn vddc 0 bias_ideal
+VDDF vddf 0 {{vdd}}
+* the bias cell as the loop has it: STANDBY and toff low, so ten = not(STANDBY and toff) is high and every
+* tail is on at the operating point (benches/lib/tune.py); sb=1 puts both high for the standby figure
+Vsb standby 0 {{vdd*sb}}
+Vto toff 0 {{vdd*sb}}
+Xbias standby toff vbn ten bias_ok vccf vddf 0 bias
 * codes: CMOS levels from the corner's VDD
 Vb0 b0 0 {{vdd*(floor(bc/1)%2)}}
 Vb1 b1 0 {{vdd*(floor(bc/2)%2)}}
@@ -57,7 +66,7 @@ Vf4 f4 0 {{vdd*(floor(fc/16)%2)}}
 Vf5 f5 0 {{vdd*(floor(fc/32)%2)}}
 Vf6 f6 0 {{vdd*(floor(fc/64)%2)}}
 Vf7 f7 0 {{vdd*(floor(fc/128)%2)}}
-XDUT b0 b1 b2 b3 b4 f0 f1 f2 f3 f4 f5 f6 f7 vbn vddc p0 p1 p2 p3 p4 p5 vccc vddc 0 dco_core
+XDUT b0 b1 b2 b3 b4 f0 f1 f2 f3 f4 f5 f6 f7 vbn ten p0 p1 p2 p3 p4 p5 vccc vddc 0 dco_core
 * fixture: dco_buf's input, one Nx=1 emitter follower with a unit tail (0.5 mA) on each ring node
 .subckt fx_ef b vbn ten VCC VSS
 XQ VCC b e VSS npn13G2 Nx=1
@@ -65,41 +74,47 @@ XQT e vbn et VSS npn13G2 Nx=1
 XRE et es VSS rppd w=1u l=2u
 XMS es ten VSS VSS sg13_lv_nmos w=4u l=0.13u
 .ends fx_ef
-XF0 p0 vbn vddc vccf 0 fx_ef
-XF1 p1 vbn vddc vccf 0 fx_ef
-XF2 p2 vbn vddc vccf 0 fx_ef
-XF3 p3 vbn vddc vccf 0 fx_ef
-XF4 p4 vbn vddc vccf 0 fx_ef
-XF5 p5 vbn vddc vccf 0 fx_ef
+XF0 p0 vbn ten vccf 0 fx_ef
+XF1 p1 vbn ten vccf 0 fx_ef
+XF2 p2 vbn ten vccf 0 fx_ef
+XF3 p3 vbn ten vccf 0 fx_ef
+XF4 p4 vbn ten vccf 0 fx_ef
+XF5 p5 vbn ten vccf 0 fx_ef
 * start-up kick: the ring leaves its balanced operating point at once
 .ic v(p0)={{vcc}} v(p3)={{vcc-0.4}}
 """
-
 
 def _bits(code, n):
     return [(code >> k) & 1 for k in range(n)]
 
 
 def _control(points, ncyc, nskip, f_guess, temps, power, slack=3):
-    """ngspice control block: one tran per point, results echoed as RES lines."""
-    c = [".control", "set num_threads=1", "option method=trap reltol=1e-3"]
+    """ngspice control block: one tran per point, results echoed as RES lines; with power, the core's power
+    at band 16 / fine 128 with the tails on (PWR) and in standby (PSB), from DC operating points."""
+    c = [".control", "set num_threads=1", "option method=trap reltol=1e-3", tune.OPTIONS]
     if power:
-        c += ["alterparam bc=16", "alterparam fc=128", "reset", "op",
-              "let pw = -(i(VCCC)*v(vccc) + i(VDDC)*v(vddc))"
+        pw = ("-(i(VCCC)*v(vccc) + i(VDDC)*v(vddc))"
               " - (i(Vb0)*v(b0)+i(Vb1)*v(b1)+i(Vb2)*v(b2)+i(Vb3)*v(b3)+i(Vb4)*v(b4))"
               " - (i(Vf0)*v(f0)+i(Vf1)*v(f1)+i(Vf2)*v(f2)+i(Vf3)*v(f3)+i(Vf4)*v(f4)"
-              "+i(Vf5)*v(f5)+i(Vf6)*v(f6)+i(Vf7)*v(f7))",
-              'echo "PWR $&pw"']
+              "+i(Vf5)*v(f5)+i(Vf6)*v(f6)+i(Vf7)*v(f7))")
+        c += ["alterparam bc=16", "alterparam fc=128", "alterparam sb=0", "reset", "op",
+              "let pw = " + pw, 'echo "PWR $&pw"', "destroy all",
+              "alterparam sb=1", "reset", "op",
+              "let pw = " + pw, 'echo "PSB $&pw"', "destroy all",
+              "alterparam sb=0"]
     c.append("set tpv = %.6e" % (1.0 / f_guess))
     for i, (b, f) in enumerate(points):
         temp = temps[i] if temps else None
         c += ["alterparam bc=%d" % b, "alterparam fc=%d" % f, "reset"]
         if temp is not None:
             c.append("option temp=%g" % temp)
+        # ~50 steps a cycle, never a step longer than tune.TMAX (the kit's npn13G2 needs it)
         c += [
               "let ts = $tpv/%d" % STEPS_PER_CYCLE,
+              "let tm = ts",
+              "if tm > %s" % TMAX_S, "let tm = %s" % TMAX_S, "end",
               "let te = $tpv*%d" % (nskip + ncyc + slack),
-              "tran $&ts $&te 0 $&ts",
+              "tran $&ts $&te 0 $&tm",
               "let t1 = -1", "let t2 = -1",
               "meas tran t1 when v(p0)=v(p3) rise=%d" % nskip,
               "meas tran t2 when v(p0)=v(p3) rise=%d" % (nskip + ncyc),
@@ -112,12 +127,13 @@ def _control(points, ncyc, nskip, f_guess, temps, power, slack=3):
 
 def run_deck(header, netlist, workdir, name, points, ncyc=6, nskip=3, f_guess=3e9,
              temps=None, power=False):
-    """Write and run one ngspice session over `points`; return (freqs in Hz or None, power in W)."""
+    """Write and run one ngspice session over `points`; return (freqs in Hz or None, (power, standby) in W
+    or None)."""
     os.makedirs(workdir, exist_ok=True)
     deck = os.path.join(workdir, name + ".sp")
     log = os.path.join(workdir, name + ".log")
     with open(deck, "w") as fh:
-        fh.write(DECK_HEAD.format(header=header, netlist=netlist, bias=BIAS_IDEAL))
+        fh.write(DECK_HEAD.format(header=header, netlist=netlist))
         fh.write(_control(points, ncyc, nskip, f_guess, temps, power))
     with open(log, "w") as lf:
         r = subprocess.run(["ngspice", "-b", deck], stdout=lf, stderr=subprocess.STDOUT,
@@ -131,9 +147,10 @@ def run_deck(header, netlist, workdir, name, points, ncyc=6, nskip=3, f_guess=3e
         if t1 > 0 and t2 > t1:
             freqs[i] = ncyc / (t2 - t1)
     pw = None
-    m = re.search(r"^PWR (\S+)", text, re.M)
-    if m:
-        pw = float(m.group(1))
+    m1 = re.search(r"^PWR (\S+)", text, re.M)
+    m2 = re.search(r"^PSB (\S+)", text, re.M)
+    if m1 and m2:
+        pw = (float(m1.group(1)), float(m2.group(1)))
     return freqs, pw
 
 
@@ -213,10 +230,13 @@ def main():
     tab.update(zip(mpts, mfr))
     bsel = min(cand, key=lambda b: abs(tab[(b, 128)] - 3.2e9))
 
-    # pass 3: fine steps in that band over a longer window (one time grid for all), and temperature
+    # pass 3: fine steps in that band over a longer window (one time grid for all), then the same band at
+    # fine 128 at the corner's temperature -20 C and +20 C where inside -40..125 C (after the fine codes:
+    # the temperature set after a reset holds for the points that follow)
     fcodes = [0, 63, 64, 127, 128, 191, 192, 255]
-    tpts = [(bsel, f) for f in fcodes] + [(bsel, 128)] * 3
-    temps = [None] * len(fcodes) + [-40.0, 125.0, temp0]
+    tside = [t for t in (temp0 - 20.0, temp0 + 20.0) if -40.0 <= t <= 125.0]
+    tpts = [(bsel, f) for f in fcodes] + [(bsel, 128)] * len(tside)
+    temps = [None] * len(fcodes) + tside
     ffr, _ = _measure_all(header, netlist, wd, "fine", tpts, 16, 2, tab[(bsel, 0)], temps)
     if any(v is None for v in ffr):
         print("fine/temperature points not measured: %s" % ffr, file=sys.stderr)
@@ -230,8 +250,9 @@ def main():
     mean_step = abs(fine[255] - fine[0]) / 255.0
     carries = {c: abs(fine[c + 1] - fine[c]) for c in (63, 127, 191)}
     fine_step = max([mean_step] + list(carries.values()))
-    f_m40, f_125, f_t0 = ffr[len(fcodes):]
-    tc = (f_125 - f_m40) / f_t0 / 165.0 * 1e6
+    # temperature slope: each 20 C side against the corner's own f(128); the worse side is the figure
+    slopes = {t: (v - fine[128]) / fine[128] / (t - temp0) * 1e6 for t, v in zip(tside, ffr[len(fcodes):])}
+    tc = max(slopes.values(), key=abs)
 
     fmin, fmax, ovl = figures(tab, fine)
     print("band_3g2 = %d" % bsel)
@@ -244,9 +265,12 @@ def main():
     print("fmax_ghz = %.4f" % (fmax / 1e9))
     print("overlap_pct = %.2f" % ovl)
     print("fine_step_mhz = %.4f" % (fine_step / 1e6))
+    print("fmax_margin_pct = %.1f" % ((fmax / 3.2e9 - 1) * 100))
+    for t, v in slopes.items():
+        print("f_tc_%s_ppm_k = %.1f" % (("m%d" % -t) if t < 0 else ("%d" % t), v))
     print("f_tc_ppm_k = %.1f" % tc)
-    print("power_mw = %.3f" % (pw * 1e3))
-
+    print("power_mw = %.3f" % (pw[0] * 1e3))
+    print("standby_mw = %.4f" % (pw[1] * 1e3))
 
 def plot(csv, png):
     """Tuning curves from a tuning.csv: each band's fine range (0..255) against band, and the fine steps."""
