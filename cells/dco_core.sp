@@ -73,14 +73,18 @@ CW4 p4 VSS 30f
 CW5 p5 VSS 30f
 .ends dco_core
 
-* One CML stage: out = delayed in. 2 mA tail, 200 ohm loads: 0.4 V single-ended swing.
+* One CML stage: out = delayed in. 2 mA tail, 205 ohm loads: 0.4 V single-ended swing.
 .subckt dco_core_stage inp inn outp outn vbn ten VCC VSS
-* load ~207 ohm = rsil 78 + rhigh 129. rhigh/rsil = 1.35 would cancel the resistors' own TCs (+3100 and
-* -2300 ppm/K); 1.65 gives the load -280 ppm/K, which cancels the ring's measured -280 ppm/K at fixed R (R12)
-XRSa VCC ma VSS rsil w=2u l=21u            ; 78 ohm, 2 um wide for 2 mA
-XRHa ma outp VSS rhigh w=11.4u l=0.96u     ; 129 ohm (incl. heads)
-XRSb VCC mb VSS rsil w=2u l=21u
-XRHb mb outn VSS rhigh w=11.4u l=0.96u
+* load 205 ohm (typ, 27 C) = rppd 252 ohm in parallel with rhigh 1088 ohm: rhigh carries 19% of the load's
+* conductance, so the load drifts about -400 ppm/K, which cancels the ring's own drift at a fixed load
+* (about -310 ppm/K at typ, 0.77 of a load drift reaching f; R16). In parallel, rhigh's share grows as it
+* falls with temperature, so the load's slope steepens at hot, where the ring's own drift is steepest (in
+* series with rsil, as before, the slope flattened at hot: -280 ppm/K at slow, 105 to 125 C). rppd, not
+* rsil, beside it: rppd's own slope (+40 ppm/K at 27 C) is nearly flat, so rhigh's share alone sets the drift.
+XRPa VCC outp VSS rppd w=4u l=3.62u        ; 252 ohm, 4 um wide: 0.4 mA/um at the full 1.6 mA it carries
+XRHa VCC outp VSS rhigh w=4u l=3.02u       ; 1088 ohm (incl. heads)
+XRPb VCC outn VSS rppd w=4u l=3.62u
+XRHb VCC outn VSS rhigh w=4u l=3.02u
 * switching pair Nx=2: 2 mA is at Nx=1's high-injection knee (ikf 2.25 mA), Nx=2 keeps the gain at slow
 XQa outn inp t VSS npn13G2 Nx=2
 XQb outp inn t VSS npn13G2 Nx=2
