@@ -1,23 +1,30 @@
 #!/usr/bin/env python3
-"""DCO core bench (rows range_low, range_high, band_overlap, fine_step; R12 temperature slope).
+"""DCO core bench (rows range_low, range_high, band_overlap, fine_step; review R14, R16, R18).
 
 Run by `signoff sim signoff/sustep.toml dco --corner CORNER` from the project root with SIGNOFF_HEADER,
-SIGNOFF_NETLIST and SIGNOFF_DIR set. The DCO core is loaded on every ring node by dco_buf's input as the
-loop sees it: one npn13G2 Nx=1 emitter follower with a unit tail (0.5 mA) per node, on its own supply so
-the core's power is measured alone. Tails are biased by benches/lib/bias_ideal.sp.
+SIGNOFF_NETLIST and SIGNOFF_DIR set. The DCO core runs on the bias cell (cells/bias.sp, woken as in
+benches/lib/tune.py: STANDBY and toff low, so ten is high at the operating point) and is loaded on every
+ring node by dco_buf's input as the loop sees it: one npn13G2 Nx=1 emitter follower with a unit tail per
+node. Bias cell and followers are on their own supplies, so the core's power is measured alone.
 
 Frequency: v(p0) - v(p3) rising crossings, counted over `ncyc` cycles after `nskip` start-up cycles,
-trapezoidal integration at ~50 steps a cycle. All codes of a pass run in one ngspice session (alterparam
+trapezoidal integration at ~50 steps a cycle and never a step above tune.TMAX (10 ps), KLU and the loop
+decks' tolerances (tune.OPTIONS, tune.RSHUNT). All codes of a pass run in one ngspice session (alterparam
 on the code sources, reset, tran); the next point's window is sized from the last measured period.
 
 Figures printed as `name = number`:
   fmin_ghz, fmax_ghz   lowest / highest f over all band and fine codes (band b at fine 0 and 255)
+  fmax_margin_pct      fmax over 3.2 GHz (architecture: >= 25% at slow on the schematic, R18)
   overlap_pct          least, over adjacent band pairs reaching into 1.8..3.2 GHz, of
                        (f(b,255) - f(b+1,0)) / min(fine range of b, of b+1)
   fine_step_mhz        band whose f(128) is nearest 3.2 GHz: the largest of the mean step
                        |f(255) - f(0)| / 255 and the carry steps 63->64, 127->128, 191->192
-  f_tc_ppm_k           that band at fine 128, (f(125 C) - f(-40 C)) / f(corner temp) / 165 K
-  power_mw             core alone (VCC, VDD and code lines), at band 16 / fine 128, DC operating point
+  f_tc_T_ppm_k         that band at fine 128: (f(T) - f(T0)) / f(T0) / (T - T0), T = T0 - 20 and T0 + 20 C
+                       where inside -40..125 C (T0 the corner's temperature), one time grid for the three
+                       (a fourth pass, `option temp` set after each reset)
+  f_tc_ppm_k           the worse (larger magnitude) of those (R16: |TC| <= 30 ppm/K)
+  power_mw             core alone (VCC, VDD and code lines), band 16 / fine 128, tails on, operating point
+  standby_mw           the same with STANDBY and toff high (tails off, codes kept)
 
 measure(header, netlist, workdir, points) is importable: it returns f in Hz (None if not measured) for
 a list of (band, fine) codes.
@@ -88,7 +95,7 @@ def _bits(code, n):
     return [(code >> k) & 1 for k in range(n)]
 
 
-def _control(points, ncyc, nskip, f_guess, temps, power, slack=3):
+def _control(points, ncyc, nskip, f_guess, temps, power, slack=3, track=True):
     """ngspice control block: one tran per point, results echoed as RES lines; with power, the core's power
     at band 16 / fine 128 with the tails on (PWR) and in standby (PSB), from DC operating points."""
     c = [".control", "set num_threads=1", "option method=trap reltol=1e-3", tune.OPTIONS]
@@ -119,14 +126,15 @@ def _control(points, ncyc, nskip, f_guess, temps, power, slack=3):
               "meas tran t1 when v(p0)=v(p3) rise=%d" % nskip,
               "meas tran t2 when v(p0)=v(p3) rise=%d" % (nskip + ncyc),
               'echo "RES %d $&t1 $&t2"' % i,
-              "if t2 > 0", "let tpn = (t2-t1)/%d" % ncyc, 'set tpv = "$&tpn"', "end",
               "destroy all"]
+        if track:   # the next point's window from this one's period; else one time grid for every point
+            c[-1:-1] = ["if t2 > 0", "let tpn = (t2-t1)/%d" % ncyc, 'set tpv = "$&tpn"', "end"]
     c += ["quit", ".endc", ".end"]
     return "\n".join(c) + "\n"
 
 
 def run_deck(header, netlist, workdir, name, points, ncyc=6, nskip=3, f_guess=3e9,
-             temps=None, power=False):
+             temps=None, power=False, track=True):
     """Write and run one ngspice session over `points`; return (freqs in Hz or None, (power, standby) in W
     or None)."""
     os.makedirs(workdir, exist_ok=True)
@@ -134,7 +142,7 @@ def run_deck(header, netlist, workdir, name, points, ncyc=6, nskip=3, f_guess=3e
     log = os.path.join(workdir, name + ".log")
     with open(deck, "w") as fh:
         fh.write(DECK_HEAD.format(header=header, netlist=netlist))
-        fh.write(_control(points, ncyc, nskip, f_guess, temps, power))
+        fh.write(_control(points, ncyc, nskip, f_guess, temps, power, track=track))
     with open(log, "w") as lf:
         r = subprocess.run(["ngspice", "-b", deck], stdout=lf, stderr=subprocess.STDOUT,
                            cwd=workdir)
@@ -175,10 +183,10 @@ def figures(tab, fine_tab):
     return fmin, fmax, min(ov) if ov else float("nan")
 
 
-def _measure_all(header, netlist, wd, name, pts, ncyc, nskip, f_guess, temps=None, power=False):
+def _measure_all(header, netlist, wd, name, pts, ncyc, nskip, f_guess, temps=None, power=False, track=True):
     """One session over pts; points not measured (window too short, or the session died) run once more,
     each from its nearest measured neighbour's period, with a longer window."""
-    fr, pw = run_deck(header, netlist, wd, name, pts, ncyc, nskip, f_guess, temps, power)
+    fr, pw = run_deck(header, netlist, wd, name, pts, ncyc, nskip, f_guess, temps, power, track)
     miss = [i for i, v in enumerate(fr) if v is None]
     if miss:
         print("%s: %d points not measured, retrying" % (name, len(miss)), file=sys.stderr)
@@ -230,18 +238,23 @@ def main():
     tab.update(zip(mpts, mfr))
     bsel = min(cand, key=lambda b: abs(tab[(b, 128)] - 3.2e9))
 
-    # pass 3: fine steps in that band over a longer window (one time grid for all), then the same band at
-    # fine 128 at the corner's temperature -20 C and +20 C where inside -40..125 C (after the fine codes:
-    # the temperature set after a reset holds for the points that follow)
+    # pass 3: fine steps in that band over a longer window
     fcodes = [0, 63, 64, 127, 128, 191, 192, 255]
-    tside = [t for t in (temp0 - 20.0, temp0 + 20.0) if -40.0 <= t <= 125.0]
-    tpts = [(bsel, f) for f in fcodes] + [(bsel, 128)] * len(tside)
-    temps = [None] * len(fcodes) + tside
-    ffr, _ = _measure_all(header, netlist, wd, "fine", tpts, 16, 2, tab[(bsel, 0)], temps)
+    ffr, _ = _measure_all(header, netlist, wd, "fine", [(bsel, f) for f in fcodes], 16, 2, tab[(bsel, 0)])
     if any(v is None for v in ffr):
-        print("fine/temperature points not measured: %s" % ffr, file=sys.stderr)
+        print("fine points not measured: %s" % ffr, file=sys.stderr)
         sys.exit(1)
-    fine = dict(zip(fcodes, ffr[:len(fcodes)]))
+    fine = dict(zip(fcodes, ffr))
+
+    # pass 4: that band at fine 128 at the corner's temperature T0 and at T0 -20 C and +20 C where inside
+    # -40..125 C, on one time grid (a slope of 30 ppm/K over 20 C is 0.06% of f: the grid must not move)
+    tside = [t for t in (temp0 - 20.0, temp0 + 20.0) if -40.0 <= t <= 125.0]
+    temps = [temp0] + tside
+    tfr, _ = _measure_all(header, netlist, wd, "temp", [(bsel, 128)] * len(temps), 16, 2, fine[128], temps,
+                          track=False)
+    if any(v is None for v in tfr):
+        print("temperature points not measured: %s" % list(zip(temps, tfr)), file=sys.stderr)
+        sys.exit(1)
     write_table()
     with open(os.path.join(wd, "tuning.csv"), "a") as fh:
         fh.write("# band %d, fine steps over 16 cycles\n" % bsel)
@@ -251,7 +264,7 @@ def main():
     carries = {c: abs(fine[c + 1] - fine[c]) for c in (63, 127, 191)}
     fine_step = max([mean_step] + list(carries.values()))
     # temperature slope: each 20 C side against the corner's own f(128); the worse side is the figure
-    slopes = {t: (v - fine[128]) / fine[128] / (t - temp0) * 1e6 for t, v in zip(tside, ffr[len(fcodes):])}
+    slopes = {t: (v - tfr[0]) / tfr[0] / (t - temp0) * 1e6 for t, v in zip(tside, tfr[1:])}
     tc = max(slopes.values(), key=abs)
 
     fmin, fmax, ovl = figures(tab, fine)
