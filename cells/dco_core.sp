@@ -28,7 +28,7 @@
 *
 .subckt dco_core b0 b1 b2 b3 b4 f0 f1 f2 f3 f4 f5 f6 f7 vbn ten p0 p1 p2 p3 p4 p5 VCC VDD VSS
 
-* ---- ring: three CML stages, 2 mA each (4 unit tails), 15 mW from 2.5 V ----
+* ---- ring: three CML stages, 2 mA each (4 unit tails) at the bias cell's typ unit current: 15.0 mW from 2.5 V ----
 X0 p5 p2 p0 p3 vbn ten VCC VSS dco_core_stage
 X1 p0 p3 p1 p4 vbn ten VCC VSS dco_core_stage
 X2 p1 p4 p2 p5 vbn ten VCC VSS dco_core_stage
