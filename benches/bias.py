@@ -84,12 +84,12 @@ VTO toff 0 PWL(0 {{vdd*dc0}} 0.1u {{vdd}} {T_TOFF_CLR} {{vdd}} {T_TOFF_CLR + e} 
 
 XB {PORTS} bias
 
-* tail load: one unit measured alone, its collector through one ring load (dco_core's recipe, 207 ohm:
+* tail load: one unit measured alone, its collector through one ring load (dco_core's recipe, 205 ohm:
 * the voltage across it is the unit's share of a CML swing), and ten tails of nine units (Nx=9, R_E w=9u,
 * switch w=36u), each through 20 ohm
 VMU vcf cl 0
-XLS cl cm 0 rsil w=2u l=21u
-XLH cm cu 0 rhigh w=11.4u l=0.96u
+XLP cl cu 0 rppd w=4u l=3.62u
+XLH cl cu 0 rhigh w=4u l=3.02u
 XQU cu vbn eu 0 npn13G2 Nx=1
 XREU eu su 0 rppd w=1u l=2u
 XMSU su ten 0 0 sg13_lv_nmos w=4u l=0.13u
