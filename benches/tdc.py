@@ -5,7 +5,10 @@ Figures (specification, row tdc_*):
   step_err_pct   largest |step - T/6| / (T/6) of the six TDC steps, over fine codes 64, 128, 192
   offset_ps_max  largest decision offset in time of the nine decisions (three phase flops at both
                  edges of their pair, three q flops), about the six phase decisions' mean
-  power_mw       the tdc cell's VDD power with FREF at 100 MHz
+  power_mw       the tdc cell's VDD power with FREF at 100 MHz (also printed as tdc_power_mw)
+  tdc_standby_mw the tdc cell's power in standby (operating point, FREF low, tails off)
+  buf_power_mw   dco_buf's power (VCC and VDD) in the chain at fine 128, FREF low
+  buf_standby_mw dco_buf's power in standby (operating point, STANDBY = TOFF = 1, so ten = 0)
   devices        the tdc cell's kit devices (benches/lib/devices.py on $SIGNOFF_NETLIST)
   ph_swing_mv    the least peak-to-peak swing of ph0..ph5 at the tdc's pins, under the real load: with
                  FREF low (SAs in reset) at fine 64, 128, 192 and with FREF high (decisions held) at 192
@@ -26,6 +29,8 @@ Method (architecture.md, "Model, benches and sign-off"):
      edge.
   3. Step edge k = crossing time of d(k) in the chain + offset of decision k; the six steps are the
      differences of consecutive edges (p(k) lags p(k-1) by T/6), T the measured period.
+  4. Power: dco_buf and tdc have supplies of their own in the chain deck; at its end an operating point
+     with the bias cell's STANDBY and TOFF high (every tail off) gives both blocks' standby power.
 
 The tails are biased by the bias cell (cells/bias.sp, STANDBY = TOFF = 0) when it is in $SIGNOFF_NETLIST
 (review R18), else by benches/lib/bias_ideal.sp; the bench prints which ("bias_cell = 1" or 0).
@@ -46,6 +51,9 @@ import sys
 import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.dont_write_bytecode = True      # no __pycache__ in the tree
+sys.path.insert(0, os.path.join(ROOT, "benches", "lib"))
+import tune  # noqa: E402  (the loop deck's OPTIONS and RSHUNT)
 HEADER = os.environ.get("SIGNOFF_HEADER", "")
 NETLIST = os.environ.get("SIGNOFF_NETLIST", "")
 RUNDIR = os.environ.get("SIGNOFF_DIR", os.path.join(ROOT, "build", "work", "tdc", "run"))
@@ -140,8 +148,9 @@ class Spice:
 
 
 def deck_head(title):
-    # KLU, as the whole loop deck runs (this bench runs no .noise)
-    return "* %s\n.include %s\n.include %s\n.option klu\n" % (title, HEADER, NETLIST)
+    # the loop deck's options and 1 Gohm node shunts (benches/lib/tune.py: KLU, trap, default trtol; the
+    # shunts give the nodes that float with the tails off a DC value, for the standby operating point)
+    return "* %s\n.include %s\n.include %s\n.%s\n%s\n" % (title, HEADER, NETLIST, tune.OPTIONS, tune.RSHUNT)
 
 
 def netlist_has(cell):
@@ -162,17 +171,15 @@ def bias_text():
 
 
 def tdc_devices():
-    sys.dont_write_bytecode = True      # no __pycache__ in the tree
-    sys.path.insert(0, os.path.join(ROOT, "benches", "lib"))
     import devices
     return devices.count(devices.subckts([NETLIST]), "tdc")
 
 
-def tdc_instance(fref, ph, q, tag=""):
+def tdc_instance(fref, ph, q, tag="", vdd="VDD"):
     """The tdc cell with output loads (the logic's input and wiring, 10 fF) and fref_buf's retimer load."""
     return ("XT{t} {fref} {ph} {q} fb{t} th0{t} th1{t} th2{t} th3{t} th4{t} th5{t} q0s{t} q0bs{t} q1s{t} "
-            "VCC VDD VSS tdc\n"
-            "Cfb{t} fb{t} VSS 20f\n".format(t=tag, fref=fref, ph=ph, q=q) +
+            "VCC {vdd} VSS tdc\n"
+            "Cfb{t} fb{t} VSS 20f\n".format(t=tag, fref=fref, ph=ph, q=q, vdd=vdd) +
 
             "".join("Cl{n}{t} {n}{t} VSS 10f\n".format(n=n, t=tag)
                     for n in ("th0", "th1", "th2", "th3", "th4", "th5", "q0s", "q0bs", "q1s")))
@@ -250,8 +257,10 @@ def chain_real():
     t_stop = t_fr + 1.5e-9
     text = (deck_head("tdc bench: bias + dco_core + dco_buf + tdc at 3.2 GHz, FREF low, then high") +
             SUPPLIES + bias_text() + bits +
+            "* dco_buf and tdc on supplies of their own, for their power\n"
+            "VCCB VCCB 0 {vcc}\nVDDB VDDB 0 {vdd}\nVDDT VDDT 0 {vdd}\n"
             "Xdco b0 b1 b2 b3 b4 f0 f1 f2 f3 f4 f5 f6 f7 vbn ten p0 p1 p2 p3 p4 p5 VCC VDD VSS dco_core\n"
-            "Xbuf p0 p1 p2 p3 p4 p5 vbn ten ph0 ph1 ph2 ph3 ph4 ph5 ckc_p ckc_n ckd_p ckd_n VCC VDD VSS dco_buf\n"
+            "Xbuf p0 p1 p2 p3 p4 p5 vbn ten ph0 ph1 ph2 ph3 ph4 ph5 ckc_p ckc_n ckd_p ckd_n VCCB VDDB VSS dco_buf\n"
             "* counter and driver inputs: their wiring only (the cells are not in this bench)\n"
             "Cckc1 ckc_p VSS 30f\nCckc2 ckc_n VSS 30f\nCckd1 ckd_p VSS 30f\nCckd2 ckd_n VSS 30f\n"
             "* the counter's SH outputs are absent: the q flops sit on a fixed SH level\n"
@@ -260,8 +269,10 @@ def chain_real():
             "* start-up kick into the ring\n"
             "Ikick VSS p0 pulse(0 200u 20p 10p 10p 100p 1)\n"
             "Vfr fsrc 0 pwl(0 0 %g 0 %g {vdd})\nRfr fsrc fref 50\n" % (t_fr, t_fr + FREF_EDGE) +
-            tdc_instance("fref", "ph0 ph1 ph2 ph3 ph4 ph5", "q0_p q0_n q0b_p q0b_n q1_p q1_n") +
+            tdc_instance("fref", "ph0 ph1 ph2 ph3 ph4 ph5", "q0_p q0_n q0b_p q0b_n q1_p q1_n", vdd="VDDT") +
             ".end\n")
+    if not netlist_has("bias"):
+        text = text.replace("VCCB VCCB 0 {vcc}", "VCCB VCCB 0 {vcc}\nVsb standby 0 0\nVto toff 0 0")
     sp = Spice("chain", text)
 
     def set_codes(band, fines):
@@ -314,7 +325,11 @@ def chain_real():
     for n, (ta, tb) in enumerate(wins):
         meas += "\n" + "\n".join("meas tran sw%d_%d pp v(ph%d) from=%g to=%g" % (n, k, k, ta, tb)
                                   for k in range(6))
+    # dco_buf's power over the fine-128 window
+    meas += "\nmeas tran ibcc avg i(VCCB) from=%g to=%g\nmeas tran ibdd avg i(VDDB) from=%g to=%g" % (
+        wins[1] + wins[1])
     r = sp.run("tran 5p %g 0 %g\n%s" % (t_stop, TMAX_CHAIN, meas))
+    print("buf_power_mw = %.3f" % (-1e3 * (r["ibcc"] * VCC + r["ibdd"] * VDD)))
     swing = np.array([[r["sw%d_%d" % (n, k)] for k in range(6)] for n in range(len(wins))])
     for n, name in enumerate(("fine64", "fine128", "fine192", "fine192_fref_high")):
         print("ph_swing_%s_mv = %s" % (name, " ".join("%.1f" % (v * 1e3) for v in swing[n])))
@@ -326,11 +341,29 @@ def chain_real():
         print("f_fine%d_ghz = %.4f" % (fine, 1e-9 / per))
         if fine == 128:
             wave = measure_wave(sp, cross[0, 1], per)
+    # standby: STANDBY and TOFF high, so the bias cell turns ten low and every tail is off; FREF low
+    if netlist_has("bias"):
+        r = sp.run("alter vsb dc=%g\nalter vto dc=%g\nop\nlet sbcc = i(vccb)\nlet sbdd = i(vddb)\n"
+                   "let stdd = i(vddt)\nprint sbcc\nprint sbdd\nprint stdd" % (VDD, VDD))
+        print("buf_standby_mw = %.4f" % (-1e3 * (r["sbcc"] * VCC + r["sbdd"] * VDD)))
+        print("tdc_standby_mw = %.4f" % (-1e3 * r["stdd"] * VDD))
     sp.close()
     return res, wave, band
 
 
 VDD = float(os.environ.get("SIGNOFF_VDD", "1.2") or 1.2)
+
+
+def header_param(name, default):
+    """A .param of $SIGNOFF_HEADER (the corner's vcc), else the default."""
+    if HEADER and os.path.exists(HEADER):
+        m = re.search(r"^\.param\s+%s\s*=\s*([0-9.eE+-]+)" % name, open(HEADER).read(), re.M | re.I)
+        if m:
+            return float(m.group(1))
+    return default
+
+
+VCC = header_param("vcc", float(os.environ.get("SIGNOFF_VCC", "2.5") or 2.5))
 
 
 def measure_wave(sp, t_start, per, n=64):
@@ -410,7 +443,7 @@ def offsets(wave):
     # aperture guess: FREF pin at half swing plus the buffer; found once at this corner (nominal run)
     # first run: the aperture guess from fref_buf's edge A
     r = sp.run("tran 5p %g 0 %g\nmeas tran tap when v(fb)=%g rise=2" % (tA + 0.7e-9, TMAX, VDD / 2))
-    tap = r["tap"] - tA + 33e-12  # the SA decides about 33 ps after fref_buf's mid-swing (typ)
+    tap = r["tap"] - tA + 67e-12  # the SA decides about 67 ps after fref_buf's mid-swing (typ)
     # second run, every input a quarter period past its crossing at the decision (decisive): the
     # energy of one FREF cycle, and the clock-to-output delays (FREF pin to the output's mid-swing).
     # Every output is 0 while FREF is low, so only a rising output has a delay: th0..th2, q0s, q0bs,
@@ -530,6 +563,7 @@ def main():
     # leakage over the rest of a real 10 ns cycle is left out (CMOS at rest: microwatts)
     print("energy_pj = %.3f" % (e_cyc * 1e12))
     print("power_mw = %.4f" % (e_cyc * F_REF * 1e3))
+    print("tdc_power_mw = %.4f" % (e_cyc * F_REF * 1e3))
     t = os.times()
     print("cpu_min = %.2f" % ((t.children_user + t.children_system + t.user + t.system) / 60))
 
