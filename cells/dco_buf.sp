@@ -10,15 +10,17 @@
 * give the TDC its 0.25 V: each ring pair (p(k), p(k+3)), k = 0, 1, 2, drives one CML preamplifier
 * whose two collectors o(k), o(k+3) are AC coupled into ph(k), ph(k+3). The pair is switched fully
 * by the ring's 0.42 V pp differential swing, so o's swing is set by its tail and load, 0.26 mA x
-* 1.35 kOhm = 0.35 V, filtered by its output pole (1.35 kOhm x about 45 fF, 60 ps), not by the ring.
+* 1.87 kOhm = 0.49 V, filtered by its output pole (1.87 kOhm x about 45 fF, 85 ps, against a 78 ps
+* quarter period at 3.2 GHz), not by the ring: ph swings 0.30 / 0.26 / 0.37 V pp at typ / slow / fast
+* with the SAs deciding (tdc bench; 1.35 kOhm gave 0.24 V at typ, 1.6 kOhm 0.26 V at slow).
 *  - Only the difference ph(k) - ph(k+3) matters to the TDC (flop k compares them), and each pair
 *    makes that difference from the ring's own difference p(k) - p(k+3): the pair's mismatch adds a
 *    delay, and no common-mode path shifts the crossing.
 *  - The pair's base is the ring's only load from this path: about 10 fF a node at 3.2 GHz (Miller
 *    included), the same on all six nodes.
 *  - ph's DC level comes from VDD alone: ph(k) is held at vref through 9 kOhm. In standby (ten = 0,
-*    every tail gated) o rises to VCC and ph follows by its AC step (about +0.16 V), then settles to
-*    vref; no ph can rise above VDD in run, standby or wake.
+*    every tail gated) o rises to VCC, by 0.24 V on average, and ph follows by that AC step, then
+*    settles to vref (estimate, not simulated on this cell: ph about 1.0 V at most).
 *  - ph(k) and ph(k+3) sit on one vref with no DC current in their resistors: no offset between them.
 * ckc and ckd: two emitter followers at 0.25 mA on p0 and p3 only (e0, e3) drive the two CML pairs as
 * before; p1, p2, p4, p5 carry a 2 fF dummy for the follower base (measured 2.0 fF at 3.2 GHz, against
@@ -27,17 +29,19 @@
 * (0.26 mA: twice R_E, Vbe 18 mV lower) is the same npn over rppd l=4.2u; the three preamp tails share
 * one R_E (w=3u) and the two follower tails another (w=2u), so the units stay exact in sum and each
 * tail's share follows its npn's match. The tails share one sg13_lv switch on ten, 4u a unit (22u).
-* Power at typ: 0.5 (followers) + 0.78 (preamps) + 1 (ckc) + 0.5 (ckd) = 2.8 mA from VCC, about 7 mW;
-*   vref divider 5 uA from VDD (240 kOhm), the only current left in standby.
+* Power: 0.5 (followers) + 0.78 (preamps) + 1 (ckc) + 0.5 (ckd) = 2.8 mA from VCC; the tdc bench
+*   measures 7.07 / 5.63 / 9.33 mW at typ / slow / fast (the plan's 6 mW is missed: ckc and ckd alone
+*   take 3.75 mW). Standby: the vref divider, 5 uA from VDD (240 kOhm): 6.7 uW at typ.
 * 49 kit devices (python3 benches/lib/devices.py cells/dco_buf.sp; docs/blocks.md, "Simulation budget").
-* Wire loads (estimates until drawn): 5 fF on each o(k) and e0/e3, 15 fF on each ph(k), 20 fF on ckc,
-* 30 fF on ckd.
+* Wire loads (estimates until drawn): 8 fF on each o(k) (5 fF wire and about 3 fF of the MIM's
+* Metal5 plate to substrate, which the kit's cap_cmim model leaves out), 5 fF on e0/e3, 15 fF on each
+* ph(k), 20 fF on ckc, 30 fF on ckd.
 
 .subckt dco_buf p0 p1 p2 p3 p4 p5 vbn ten ph0 ph1 ph2 ph3 ph4 ph5 ckc_p ckc_n ckd_p ckd_n VCC VDD VSS
 + cdum=2f
 
 * ---- tail switch, shared by all tails: 4u of width per 0.5 mA unit, 5.5 units
-XMS es ten VSS VSS sg13_lv_nmos w=22u l=0.13u
+XMS es ten VSS VSS sg13_lv_nmos w=25u l=0.13u
 
 * ---- three preamplifiers, one per ring pair: pair k's collector on the p(k) side is o(k+3) (it falls
 * ---- when p(k) rises), the one on the p(k+3) side is o(k). Nx=1 at 0.13 mA a side.
@@ -51,15 +55,17 @@ XQB2 o2 p5 t2 VSS npn13G2 Nx=1
 XQT0 t0 vbn ept VSS npn13G2 Nx=1
 XQT1 t1 vbn ept VSS npn13G2 Nx=1
 XQT2 t2 vbn ept VSS npn13G2 Nx=1
-XRPT ept es VSS rppd w=3u l=4.2u
-* loads 1.35 kOhm rppd (+170 ppm/K; the tail's R_E is rppd too, so swing = I R holds over corners):
-* 0.35 V swing; collector low at VCC - 0.35 V against a base high near VCC, as in the ring's own stages
-XRL0 VCC o0 VSS rppd w=1u l=7u
-XRL1 VCC o1 VSS rppd w=1u l=7u
-XRL2 VCC o2 VSS rppd w=1u l=7u
-XRL3 VCC o3 VSS rppd w=1u l=7u
-XRL4 VCC o4 VSS rppd w=1u l=7u
-XRL5 VCC o5 VSS rppd w=1u l=7u
+XRPT ept es VSS rppd w=3u l=2.75u
+* loads 1.87 kOhm rppd (+170 ppm/K; the tail's R_E is rppd too, so I R holds over corners): 0.49 V
+* when fully settled (low DCO frequencies), so a collector low at VCC - 0.49 V against a base high
+* near VCC forward-biases the collector junction by up to 0.45 V there; at 3.2 GHz the ring's base
+* high is about VCC - 0.1 V and o settles to about VCC - 0.45 V: 0.35 V
+XRL0 VCC o0 VSS rppd w=1u l=4.8u
+XRL1 VCC o1 VSS rppd w=1u l=4.8u
+XRL2 VCC o2 VSS rppd w=1u l=4.8u
+XRL3 VCC o3 VSS rppd w=1u l=4.8u
+XRL4 VCC o4 VSS rppd w=1u l=4.8u
+XRL5 VCC o5 VSS rppd w=1u l=4.8u
 CWO0 o0 VSS 8f
 CWO1 o1 VSS 8f
 CWO2 o2 VSS 8f
@@ -92,8 +98,12 @@ CWP5 ph5 VSS 15f
 * vref = 0.625 VDD from a 90k / 150k rhigh divider (240 kOhm, 5 uA: review R15's >= 200 kOhm), both
 * rhigh so the ratio holds over corners. Its 56 kOhm Thevenin resistance is slow, so vref carries
 * 3 pF (45x45 um MIM): the six phases' currents cancel in run (ph(k+3) = -ph(k)); the common-mode
-* charge of a wake (o falls about 0.17 V on average) moves vref by 6 x 0.49 x 0.17 / (3 + 2.9) = 0.09 V
-* at most, which the SAs take (common mode 0.66 V) and which settles with 56k x 5.9 pF = 0.33 us.
+* charge of a wake (o falls about 0.24 V on average) moves vref by 6 x 0.49 x 0.24 / (3 + 2.9) = 0.12 V
+* at most, which settles with 56k x 5.9 pF = 0.33 us: the SAs' common mode is then 0.63 V at typ,
+* 0.59 V at slow for a while (estimates; no wake was simulated on this cell).
+* A VCC ramp pushes the six coupling currents into vref: 6 x 0.49 pF x 2.5 V over 1 us is 7.4 uA, so
+* vref and ph rise about 0.4 V (ph about 1.15 V, under the 1.32 V limit of the SA gates); a 100 ns
+* ramp would lift ph past it. Condition of use: VDD first, then VCC ramped over 1 us or longer.
 XRV1 VDD vref VSS rhigh w=0.5u l=27.7u
 XRV2 vref VSS VSS rhigh w=0.5u l=46.2u
 XCV vref VSS cap_cmim w=45u l=45u

@@ -88,8 +88,8 @@ Cdm outp VSS 4.2f
 * so the offset in time stays about 0.6 to 0.8 ps, and the gate load falls from 56 to about 22 fF
 * while deciding (16 to 7 fF in reset). L = 0.5 um, off the short-channel roll-off, so the kit's
 * 2 nm absolute length mismatch moves Vth little.
-XM1 xp inp tl VSS sg13_lv_nmos w=2u l=0.5u
-XM2 xn inn tl VSS sg13_lv_nmos w=2u l=0.5u
+XM1 xp inp tl VSS sg13_lv_nmos w=4u l=0.5u ng=2
+XM2 xn inn tl VSS sg13_lv_nmos w=4u l=0.5u ng=2
 * clocked tail: its current sets when the pair's drains reach the latch's threshold, i.e. the flop's
 * sampling instant; L = 0.26 um keeps the kit's 2 nm length mismatch at 0.8 % of its current (at
 * 0.13 um it moved the instant by about 1 ps); W = 16 um keeps the tail node falling in a few ps

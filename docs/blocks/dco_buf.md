@@ -1,96 +1,96 @@
 # dco_buf: phase buffers
 
-`cells/dco_buf.sp`. Ports (docs/blocks.md): `p0 p1 p2 p3 p4 p5 vbn ten ph0 ph1 ph2 ph3 ph4 ph5 ckc_p ckc_n
-ckd_p ckd_n VCC VDD VSS`. Parameter `cdum` (default 12 fF): the dummy load on e1, e2, e4, e5.
+`cells/dco_buf.sp`, 49 kit devices (`python3 benches/lib/devices.py cells/dco_buf.sp`). Ports
+(docs/blocks.md): `p0 p1 p2 p3 p4 p5 vbn ten ph0 ph1 ph2 ph3 ph4 ph5 ckc_p ckc_n ckd_p ckd_n VCC VDD VSS`.
+Parameter `cdum` (default 2 fF): the dummy for the follower base on p1, p2, p4 and p5.
 
 ## Function
 
-- Six npn13G2 Nx=1 emitter followers, one on each ring node p(k), one unit tail (0.5 mA) each. This is
-  the only load dco_buf puts on the ring.
-- **SH outputs ph0..ph5.** Each follower output e(k) drives a 0.49 pF MIM capacitor into ph(k). ph(k) is
-  held at vref = 0.625 VDD through 9 kΩ (rhigh). vref comes from an rhigh divider on VDD (3 kΩ Thevenin,
-  1 pF decoupling). The high-pass corner is 36 MHz. ph(k) follows p(k) with 0.93 of its swing.
+- **Phase preamplifiers (review R17).** The ring swings only about 0.21 V pp single-ended at 3.2 GHz, so
+  no passive path can give the TDC's sense amplifiers the plan's 0.25 V. Each ring pair (p(k), p(k+3)),
+  k = 0, 1, 2, drives one npn13G2 CML pair with a half-unit tail (0.26 mA) and 1.87 kΩ rppd loads. Its
+  collectors o(k), o(k+3) are AC coupled into ph(k), ph(k+3).
+  - The ring's 0.42 V pp differential swing switches the pair fully. The swing at o is set by I·R
+    (0.49 V settled) and the output pole (1.87 kΩ × about 45 fF, 85 ps), not by the ring.
+  - The TDC compares ph(k) with ph(k+3) only, and each pair makes that difference from the ring's own
+    difference p(k) − p(k+3). No common-mode path moves a crossing; the pair's mismatch moves it
+    (about 2.5 mV of Vbe a device from the kit's 10 % area σ, against the ring's 4 mV/ps slope of
+    p(k) − p(k+3): about 0.8 ps σ a pair, estimate).
+  - The pair's base is this path's only load on the ring: 9.7 fF a node at 3.2 GHz, Miller included,
+    the same on all six nodes (hand AC run at typ, below). At typ the band nearest 3.2 GHz moved from
+    25 (3.120 GHz at fine 128) to 26 (3.268 GHz); band 25 runs at 3.090 GHz with the preamplifiers,
+    1 % lower.
+- **SH outputs ph0..ph5.** 0.49 pF MIM from o(k) into ph(k); ph(k) is held at vref = 0.625 VDD through
+  9 kΩ rhigh (high-pass corner 36 MHz). ph's load: 15 fF of wire and one SA gate (2u/0.5u).
+- **vref**: a 90 k / 150 k rhigh divider on VDD (240 kΩ, 5 µA; review R15 asks for ≥ 200 kΩ), decoupled
+  by 3 pF. This is the only current left in standby.
 - **ckc_p/n**: a pair on e0/e3 with 2 units and 400 Ω loads (CML, 0.4 V), for the counter's first stage.
 - **ckd_p/n**: a pair on e0/e3 with 1 unit and 800 Ω loads (CML, 0.4 V), for out_drv.
-- Every tail is the unit of docs/blocks.md. The nine units share one switch on `ten`, 4 µm wide per unit,
-  as cml_counter's groups do.
-- The CML loads are one rppd each (+170 ppm/K) rather than the ring's rsil plus rhigh pair. That is
-  4 devices fewer, and the swing moves only 365 to 450 mV over corners with the ideal vbn.
-- 39 devices (npn, MOS, kit resistors) against dco_buf's 40 in docs/blocks.md's simulation budget.
-- The six paths are identical. e1, e2, e4 and e5 carry `cdum` = 12 fF in place of the ckc and ckd pair
-  bases on e0/e3. At typ, 3.2 GHz, the ph skew is 0.79 ps with no dummy, 0.05 ps with 12 fF and 0.92 ps
-  with 24 fF.
-- Wire loads (estimates until drawn): 5 fF on each e(k), 15 fF on each ph, 20 fF on ckc, 30 fF on ckd.
+- **e0, e3**: two emitter followers at a half unit (0.25 mA, review R14) on p0 and p3 only. They drive the
+  ckc and ckd pair bases and nothing else. p1, p2, p4 and p5 carry `cdum` = 2 fF in place of a follower
+  base (2.0 fF measured at 3.2 GHz).
+- Tails: the unit of docs/blocks.md (npn13G2 Nx=1 on vbn over rppd w=1u l=2u, 0.5 mA). A half unit is
+  the same npn over twice the R_E (l = 4.2 µm). The three preamplifier tails share one R_E (w = 3 µm) and
+  the two follower tails another (w = 2 µm), which saves three devices; each tail's share then follows its
+  npn's match. All tails share one sg13_lv switch on `ten`, 4 µm a unit (22 µm).
+- Wire loads (estimates until drawn): 8 fF on each o(k) (5 fF of wire plus about 3 fF of the MIM's Metal5
+  plate to substrate, which the kit's `cap_cmim` model leaves out), 5 fF on e0/e3, 15 fF on each ph,
+  20 fF on ckc, 30 fF on ckd.
 
-### Why AC coupling (review R2)
+### AC coupling, standby and power-up
 
-The DC level of ph comes from VDD alone, so no ph can rise above VDD in the steady states: run, standby
-(ten = 0, every tail gated, ring nodes at VCC) and after a wake. The only current kept alive in standby is
-the vref divider: 94 µA from VDD, 0.11 mW. No 2.5 V bias stays on.
+The DC level of ph comes from VDD alone. ph(k) and ph(k+3) share one vref, and their resistors carry no
+DC current, so the coupling adds no offset between them. What it costs (estimates from the cell's values;
+**no standby, wake or power-up transient has been run on this cell**, and the drv bench, which ran them on
+the previous cell, was not run):
 
-ph(k) and ph(k+3) share one vref, and their resistors carry no DC current. Follower Vbe and tail-current
-mismatch therefore give no offset between them; only delay mismatch moves a TDC crossing.
+- **Standby entry.** The tails switch off and o rises to VCC, by 0.24 V on average. ph follows by the
+  same step (about 1.0 V at most), then settles to vref.
+- **Wake.** o falls again by 0.24 V on average. The six coupling capacitors draw their charge from vref,
+  which dips by about 0.12 V and recovers with 56 kΩ × 5.9 pF ≈ 0.33 µs. The SAs' common mode is then
+  about 0.63 V at typ (0.59 V at slow) for a few hundred ns. The previous cell's followers dipped ph to
+  0.31 to 0.40 V, but recovered in 12 ns through a 3 kΩ vref.
+- **VCC ramp.** A VCC ramp pushes the six coupling currents into vref: 6 × 0.49 pF × 2.5 V over 1 µs is
+  7.4 µA, so vref and ph rise by about 0.4 V (ph about 1.15 V, under the SA gates' 1.32 V). A 100 ns ramp
+  would lift ph past 1.32 V. **Condition of use: VDD first, then VCC ramped over 1 µs or longer** (the
+  architecture's stated sequence). The `stress` row's bench must check it.
 
-What AC coupling costs:
-- **Common-mode steps of e pass straight to ph.** At standby entry the ring's common mode rises 0.2 V and
-  the gated followers float up. ph then peaks at 1.0 V (typ) to 1.03 V (fast) and decays to vref over the
-  standby.
-- **ph dips after a wake.** On wake the followers pull e down again, and ph falls to 0.31 to 0.40 V. It
-  recovers with about 12 ns of common-mode time constant, well inside bias_ok's 50 ns.
-- **A fast VCC ramp lifts ph.** Ramping VCC with VDD and ten already up pushes the six coupling currents
-  into vref. This was checked by hand at typ: a scratch deck with the stopped ring's nodes following VCC
-  and the ideal vbn fixture, not part of the bench. ph peaks at:
+## Figures (tdc bench: bias + dco_core + dco_buf + tdc, 3.2 GHz)
 
-  | VCC ramp, 0 to 2.5 V | VDD and ten | ph peak |
-  |---|---|---|
-  | 1 µs | up | 0.78 V |
-  | 100 ns | up | 1.07 V |
-  | 30 ns | up | 1.47 V |
-  | 30 ns | off | 0.65 V |
-
-  **Condition of use:** a VCC ramp no faster than 100 ns with VDD up, or VCC up before VDD. The stress
-  row's bench must use a ramp in that range.
-
-![waveforms](dco_buf_waves.png)
-![standby](dco_buf_standby.png)
-
-## Figures (drv bench, schematic with wire-load estimates)
-
-Command: `signoff sim signoff/sustep.toml drv --corner C`, ring fixture at 3.2 GHz (0.4 V pp, soft-limited
-sine below vcc, behind 250 Ω). The 7 GHz figures come from a second transient of the same bench.
+Command: `signoff sim signoff/sustep.toml tdc --corner C --samples 0` on the cells of commit 5b1b7a4
+(2026-12-20, 20:22 to 20:33 UTC, one run at a time), tails on the bias cell (`bias_cell = 1`).
 
 | figure | typ | slow | fast | note |
 |---|---|---|---|---|
-| ph_cm_v | 0.751 | 0.714 | 0.787 | 0.625 VDD; target 0.6 to 0.9 |
-| ph_swing_mv (3.2 GHz) | 373 | 373 | 371 | target 250 to 500 |
-| ph_swing_7g_mv | 371 | 368 | 370 | |
-| ph_skew_ps (3.2 GHz) | 0.030 | 0.074 | 0.094 | largest deviation of the six crossings from T/6 |
-| ph_skew_7g_ps | 0.30 | 0.22 | 0.36 | cdum was tuned at 3.2 GHz |
-| ph_delay_ps | 4.17 | 5.58 | 2.98 | p0−p3 crossing to ph0−ph3 crossing |
-| ckc_delay_ps | 21.0 | 24.8 | 17.8 | p0−p3 crossing to ckc_p−ckc_n crossing |
-| ckd_delay_ps | 24.8 | 29.2 | 21.2 | |
-| ckc_swing_mv (3.2 / 7 GHz) | 405 / 360 | 450 / 383 | 365 / 335 | 30 fF counter-input fixture per side |
-| buf_power_mw | 11.63 | 11.13 | 12.20 | 9 units from VCC + vref |
-| buf_standby_mw | 0.113 | 0.103 | 0.141 | vref divider only |
-| lv_max_v | 1.20 | 1.14 | 1.26 | tail switch's gate at VDD; ph ≤ 1.03 V throughout |
-| ph_sby_max_v | 1.015 | 1.000 | 1.033 | peak at standby entry |
-| ph_wake_min_v | 0.365 | 0.311 | 0.404 | dip after wake |
+| ph_swing_mv (least of six, SAs deciding) | 306 | 264 | 368 | plan ≥ 250 (R17); previous cell 174 / 204 / 148 |
+| ph swing with FREF low, fine 128 (mV pp) | 347 | 299 | 411 | |
+| ph_vcm (V) | 0.749 | 0.711 | 0.786 | 0.625 VDD |
+| slope of ph(k) − ph(k+3) at its crossing (mV/ps) | 8.5 | 6.7 | 11.0 | previous cell 3.3 / 3.8 / 2.7 |
+| buf_power_mw | 7.07 | 5.63 | 9.33 | plan 6 at typ (R14): missed; previous cell 11.6 |
+| buf_standby_mw | 0.0067 | 0.0062 | 0.0084 | vref divider; previous cell 0.11 |
+| band, f at fine 128 (GHz) | 26, 3.269 | 29, 3.169 | 20, 3.223 | |
 
-CPU: 33 to 36 s a corner for the whole bench, both cells.
+Ring load, by hand (AC at 3.2 GHz, typ, bases at 2.3 V, a scratch deck outside the repository): an Nx=1
+pair base 7.4 / 9.7 / 13.7 / 21.4 fF at a 0.125 / 0.25 / 0.5 / 1 mA tail (1.4 kΩ loads, Miller included);
+an Nx=1 follower base 2.0 fF at any of those currents into 45 fF.
 
-**Mismatch** (by hand, typ, the kit's `*_mismatch` libraries, seeds 1 to 30:
-`python3 benches/drv.py --mc 30` with SIGNOFF_* set; 117 CPU-s):
-- ph skew (largest of the six crossings' deviations): mean 0.10 ps, σ 0.045 ps, worst 0.21 ps. The plan's
-  1.5 ps (3σ) budget holds with margin.
-- ph0's delay: σ 0.11 ps.
-
-The kit's HBT mismatch is a 10% area σ, whatever Nx is.
+The phase skew of the buffer alone and ckc's and ckd's swing and delay come from the drv bench, which has
+not been run on this cell; its figures for the previous cell are no longer valid.
 
 ## Budget and limits
 
-- **Power over budget.** 11.35 mW at typ against the plan's 6 mW. The six followers alone take 7.5 mW
-  (6 × 0.5 mA × 2.5 V), and the brief fixes them (one Nx=1 follower per ring node, at about 0.5 mA). ckc
-  takes 2.5 mW for 7 GHz at fast; ckd takes 1.25 mW.
+- **Power over the plan.** 7.07 mW at typ against 6 mW (R14). The parts: ckc 1 mA and ckd 0.5 mA
+  (3.75 mW at 2.5 V, kept as they were: the counter and out_drv are designed on their levels), the two
+  followers 0.5 mA (1.25 mW), the preamplifiers 0.78 mA (1.95 mW). Ways to 6 mW, none taken: followers
+  at a quarter unit (about −0.6 mW; e0/e3 then slew 3.6 V/ns into the ckc and ckd bases); ckc and ckd
+  pairs straight on p0/p3 (−1.25 mW, but about +28 fF on every ring node with the dummies: about −6 % of
+  f on every band); ckc at 0.75 mA.
+- **Preamplifier offset.** The preamplifiers are DC coupled to the ring, so their Vbe mismatch moves the
+  crossings (the previous cell's followers were AC coupled after, which removed theirs). The mismatch row
+  includes it (chain deck).
+- **Collector junction.** o settles to VCC − 0.49 V at low DCO frequencies while the base is near VCC:
+  up to 0.45 V of forward bias on the collector junction there (0.35 V at 3.2 GHz), as in the ring's own
+  stages.
 - **Low-frequency edge.** The DCO's lowest frequency (about 0.9 GHz at slow) is 25 times the high-pass
   corner. ph cannot carry DC: the TDC must not sample a stopped ring. It does not: CKR exists only while the
   DCO runs.

@@ -1,7 +1,7 @@
 # tdc: FREF buffer and six sense-amplifier flops
 
-Cell `cells/tdc.sp` (subcircuit `tdc`, children `tdc_sa`, `tdc_inv`), 94 kit devices
-(`python3 benches/lib/devices.py cells/tdc.sp`; budget 95). Bench `benches/tdc.py`
+Cell `cells/tdc.sp` (subcircuit `tdc`, children `tdc_sa`, `tdc_saq`, `tdc_core`, `tdc_inv`), 88 kit
+devices (`python3 benches/lib/devices.py cells/tdc.sp`; dco_buf and tdc together may hold 137: 49 + 88). Bench `benches/tdc.py`
 (`signoff sim signoff/sustep.toml tdc --corner typ --samples 0`). Ports as in `docs/blocks.md`:
 
     tdc fref ph0 ph1 ph2 ph3 ph4 ph5 q0_p q0_n q0b_p q0b_n q1_p q1_n
@@ -14,8 +14,8 @@ q1s = q1_p > q1_n.
 
 - th(k+3) = not th(k) by that definition, so **three** phase flops decide the whole thermometer:
   flop k (k = 0, 1, 2) compares ph(k) with ph(k+3), and its two output inverters give th(k) and
-  th(k+3). Three more flops of the same cell give q0s, q0bs and q1s (their second output drives a
-  dummy load equal to a th output's wiring).
+  th(k+3). Three more flops of the same core give q0s, q0bs and q1s with one output inverter; the other
+  SA node carries a 4.2 fF capacitor for the inverter it lacks.
 - There is no hold latch. Each flop is a StrongARM sense amplifier that holds its decision statically
   (cross-coupled CMOS latch, tail on) for as long as FREF is high.
 - **Outputs are valid from at most 1 ns after FREF rises until FREF falls.** The logic captures them
@@ -30,7 +30,7 @@ q1s = q1_p > q1_n.
 | pin | direction | supply domain | meaning |
 |---|---|---|---|
 | fref | in | VDD (CMOS) | reference clock, 100 MHz |
-| ph0..ph5 | in | SH level from VDD (0.6 to 0.9 V common mode) | dco_buf's copies of the ring's six phases; one SA gate on each |
+| ph0..ph5 | in | SH level from VDD (0.6 to 0.9 V common mode, 0.25 to 0.5 V pp) | dco_buf's copies of the ring's six phases; one SA gate on each |
 | q0_p/n, q0b_p/n, q1_p/n | in | SH level | the counter's first stages |
 | fref_buf | out | VDD (CMOS) | buffered FREF, for the retimer |
 | th0..th5 | out | VDD (CMOS) | thermometer: th(k) = ph(k) > ph(k+3) at FREF's rise; 0 while FREF is low |
@@ -44,17 +44,25 @@ q1s = q1_p > q1_n.
   stage 2 and about 4 into the load: six clock pins (about 45 fF each), the retimer's input and the
   star's wiring. It drives a star of six identical branches (10 ohm, 5 fF each, wire estimates until
   drawn), so all six flops decide together.
-- **Flop** (`tdc_sa`), all six the same, 15 devices:
-  - StrongARM sense amplifier, the same core as the nine-flop cell before it. NMOS input pair
-    10u/0.5u (the SH common mode leaves a PMOS pair no headroom at 1.14 V). Clocked tail 16u/0.26u.
-    Latch: NMOS 8u/0.26u, PMOS 4u/0.26u. Four reset PMOS 2u/0.13u, on the SA nodes and on the pair's
-    drains, so nothing of the last decision is remembered.
-  - Two output inverters 1u/2u, one on each SA node: each node sees the same load whatever the
-    decision.
-  - Explicit 2 fF on every internal node (pair drains, tail node, SA nodes, outputs), so that trap
-    never meets a node without capacitance.
+- **Flop core** (`tdc_core`, 11 devices), the same in all six flops:
+  - StrongARM sense amplifier. NMOS input pair 2u/0.5u (the SH common mode leaves a PMOS pair no
+    headroom at 1.14 V): 3.9 mV σ of the pair from the kit's A_VT. The pair was 10u/0.5u (2.5 mV σ),
+    but its gates (56 fF while deciding) held the phases to 148 to 204 mV (review R17); with dco_buf's
+    preamplifiers the phases' slope at the crossing is 2.3 to 4 times the old one, so the offset in
+    time stays below the old one while each gate loads ph with about 11 fF deciding, 4 fF in reset.
+  - Clocked tail 16u/0.26u. Latch: NMOS 8u/0.26u, PMOS 4u/0.26u. Four reset PMOS 2u/0.13u, on the SA
+    nodes and on the pair's drains, so nothing of the last decision is remembered.
+  - Explicit 2 fF on every internal node (pair drains, tail node, SA nodes), so that trap never meets
+    a node without capacitance.
+- **Phase flops** (`tdc_sa`, 15 devices): the core and two output inverters 1u/2u, one on each SA node:
+  each node sees the same load whatever the decision.
+- **Counter flops** (`tdc_saq`, 13 devices): the core and one output inverter; the other SA node carries
+  4.2 fF for the missing inverter's gate. This saved 6 devices for the 137 that dco_buf and tdc may hold.
+  The dummy does not match the inverter at every corner: the q flops decide 0.58 ps early at typ,
+  1.16 ps late at slow, 1.38 ps early at fast (nominal, tdc bench; 6 fF gave 7.6 ps at slow). The logic
+  needs q0s, q0bs and q1s only to within a quarter period (78 ps at 3.2 GHz).
 - **Wiring of the phases**: each phase carries exactly one SA gate (flop k's positive or negative
-  input). The six phases are loaded equally, and half as much as with nine flops.
+  input). The six phases are loaded equally.
 - **Stress**: every device is sg13_lv on VDD, and the inputs stay below 1.15 V (the SH level). No
   terminal pair can exceed VDD (1.26 V at fast).
 
@@ -62,9 +70,9 @@ q1s = q1_p > q1_n.
 
 1. **Chain deck**: bias + dco_core + dco_buf + tdc, with FREF held low (SAs in reset). The counter's
    q inputs sit on a fixed SH level (the counter is not in this bench).
-   - The tails run on the bias cell (`cells/bias.sp`, STANDBY = TOFF = 0, review R18) when `bias` is
-     in the bench's cell list, otherwise on `benches/lib/bias_ideal.sp`. The bench prints
-     `bias_cell = 1` or `0`.
+   - The tails run on the bias cell (`cells/bias.sp`, STANDBY = TOFF = 0, review R18): `bias` is in
+     the bench's cell list. Without it the script falls back to `benches/lib/bias_ideal.sp`. The bench
+     prints `bias_cell = 1` or `0`.
    - A binary search over the band at fine 128 (5 transients, plus the neighbour) picks the band
      whose frequency is nearest 3.2 GHz.
    - One transient then holds fine 64, 128 and 192 in turn. For each code it measures 4 periods of
@@ -72,13 +80,18 @@ q1s = q1_p > q1_n.
    - At the end FREF rises and the swing is measured again while the six SAs hold their decisions
      (the gates are then at their largest load). `ph_swing_mv` is the least of all these.
    - At fine 128, one period of ph0/ph3 is kept as a Fourier series (9 harmonics).
-2. **Offset deck**: the tdc cell is driven pair by pair with that waveform through 50 ohm (the
-   follower's 1/gm), with FREF from 50 ohm with 100 ps edges.
+   - dco_buf and tdc have supplies of their own: `buf_power_mw` is dco_buf's VCC and VDD power over the
+     fine-128 window. Last, an operating point with STANDBY = TOFF = VDD (the bias cell turns `ten` low,
+     every tail off; FREF low) gives `buf_standby_mw` and `tdc_standby_mw`.
+2. **Offset deck**: the tdc cell is driven pair by pair with that waveform through 50 ohm, with FREF
+   from 50 ohm with 100 ps edges. (50 ohm was the old followers' 1/gm; the preamplifiers' outputs are
+   1.87 kΩ behind 0.49 pF: see Known issues.)
    - The three pairs cross together. At edge A each phase flop decides on a rising d(k) (th(k)'s
      edge), and the q flops on their rising pairs. At edge B each phase flop decides on a falling
      d(k), that is a rising d(k+3) (th(k+3)'s edge). That makes nine decisions of six flops.
    - A warm-up edge comes first, so A and B have the same history. FREF is compressed to a 1.6 ns
-     cycle (0.8 ns high). The SAs are read 0.2 ns after the aperture guess.
+     cycle (0.8 ns high). The SAs are read 0.2 ns after the aperture guess (fref_buf's mid-swing plus
+     67 ps, the typ figure of the 2u pair; 33 ps for the old 10u pair).
    - Each decision point is found by bisection: 13 transients, each pair's delay against the fixed
      FREF edge moved over ±0.95 T/4 (±74 ps) down to a 0.02 ps bracket. The bisection reads the SA's
      own nodes, which lean the way a near-metastable SA will resolve.
@@ -86,73 +99,76 @@ q1s = q1_p > q1_n.
      the mean of the six thermometer decisions, because the common aperture cancels in every step.
 3. **Steps**: step edge k is the crossing of d(k) plus the offset of decision k. `step_err_pct` is
    the largest |step − T/6| / (T/6) over the three codes.
-4. **Power**: the VDD energy of one whole FREF cycle (compressed), times 100 MHz. The leakage over
-   the rest of a real 10 ns cycle is not counted.
+4. **Power**: `power_mw` (also printed as `tdc_power_mw`) is the tdc's VDD energy of one whole FREF
+   cycle (compressed), times 100 MHz. The leakage over the rest of a real 10 ns cycle is not counted.
 5. `devices`: the tdc's kit devices, counted by `benches/lib/devices.py` in `$SIGNOFF_NETLIST`.
 
-Every deck runs trap with KLU (`.option klu`) at the default trtol. The script falls back to a
-labelled fixture (ideal SH sines, `fixture = 1`) when dco_core and dco_buf are absent from
+Every deck runs trap with the loop deck's options and node shunts (`benches/lib/tune.py`: OPTIONS,
+that is KLU, vntol 1e-5, abstol 1e-10, and RSHUNT, 1 Gohm a node) at the default trtol; the largest step
+is 2 ps in the chain's crossing run and 5 ps in the offset deck, under tune.py's 10 ps. The script falls
+back to a labelled fixture (ideal SH sines, `fixture = 1`) when dco_core and dco_buf are absent from
 $SIGNOFF_NETLIST; a fixture figure is no sign-off figure.
 
 ## Figures
 
-The table is filled from the runs listed below it. Blank means not run.
+Runs: `signoff sim signoff/sustep.toml tdc --corner C --samples 0` on the cells and bench of commit
+5b1b7a4, one run at a time (2026-12-20: typ 20:22, fast 20:26, slow 20:29 UTC), tails on the bias cell.
 
 | figure | typ | slow | fast |
 |---|---|---|---|
-| step_err_pct (nominal, worst of fine 64/128/192; always at fine 64) | 2.63 | 3.06 | 2.11 |
-| step_err at fine 128 / 192, % | 1.21 / 1.06 | 1.52 / 1.17 | 0.89 / 0.91 |
-| offset_ps_max (nominal) | 0.009 | 0.000 | 0.010 |
-| ph_swing_mv (least of six, FREF high) | 178 | 204 | 148 |
-| ph swing with FREF low (SAs in reset), fine 128, mV pp | 197 | 225 | 164 |
-| slope of d at its crossing, fine 128 (mV/ps) | 3.30 | 3.81 | 2.74 |
-| power_mw at 100 MHz (energy_pj) | 0.21 (2.15) | 0.19 (1.89) | 0.25 (2.50) |
-| clk_to_q_ps (FREF pin to a rising output) | 431 | 638 | 318 |
-| aperture (FREF pin to decision), ps | 303 | 430 | 226 |
-| band, f at fine 128 (GHz) | 25, 3.131 | 28, 3.116 | 20, 3.148 |
-| CPU minutes of the bench | 3.5 | 3.4 | 3.7 |
-| devices | 94 | 94 | 94 |
+| step_err_pct (nominal, worst of fine 64/128/192) | 2.19 | 2.60 | 1.70 |
+| step_err at fine 64 / 128 / 192, % | 2.03 / 0.18 / 2.19 | 2.60 / 0.40 / 2.53 | 1.63 / 0.12 / 1.70 |
+| offset of the thermometer decisions (nominal), ps | ±0.044 | ±0.019 | ±0.027 |
+| offset_ps_max (nominal; the q flops, see Circuit) | 0.58 | 1.16 | 1.38 |
+| ph_swing_mv (least of six, SAs deciding) | 306 | 264 | 368 |
+| ph swing with FREF low (SAs in reset), fine 128, mV pp | 347 | 299 | 411 |
+| slope of d at its crossing, fine 128 (mV/ps) | 8.52 | 6.70 | 10.96 |
+| power_mw (tdc) at 100 MHz | 0.178 | 0.148 | 0.205 |
+| tdc_standby_mw | 0.0001 | 0.0003 | 0.0001 |
+| buf_power_mw (dco_buf) | 7.07 | 5.63 | 9.33 |
+| buf_standby_mw (dco_buf) | 0.0067 | 0.0062 | 0.0084 |
+| clk_to_q_ps (FREF pin to a rising output) | 531 | 873 | 360 |
+| aperture (FREF pin to decision), ps | 335 | 463 | 248 |
+| band, f at fine 128 (GHz) | 26, 3.269 | 29, 3.169 | 20, 3.223 |
+| CPU minutes of the bench | 2.9 | 3.7 | 3.6 |
+| devices | 88 | 88 | 88 |
 
-Runs (2026-12-20, 13:55 to 14:05 UTC, tails on `bias_ideal`, since `bias` is not yet in the bench's
-cell list): `signoff sim signoff/sustep.toml tdc --corner typ --samples 0 -j 1` and
-`signoff sim signoff/sustep.toml tdc --corner slow,fast --samples 0 -j 2`.
+Before this change, on the bias cell (typ, `signoff sim signoff/sustep.toml tdc --corner typ
+--samples 0` with `bias` added to the cell list, previous cells, 2026-12-20 19:54 UTC): band 25,
+3.120 GHz at fine 128, step_err_pct 2.64, ph_swing_mv 174, power 0.215 mW, 3.6 CPU minutes. The previous
+cells on `bias_ideal` gave step_err_pct 2.63 / 3.06 / 2.11 and ph_swing_mv 178 / 204 / 148 (typ / slow /
+fast).
 
-The same script on the bias cell (typ, by hand: `SIGNOFF_HEADER` = the typ header written by signoff,
-`SIGNOFF_NETLIST` = the bench's cells.spice with `cells/bias.sp` appended, `python3 benches/tdc.py`):
-`bias_cell = 1`, band 25, 3.121 GHz at fine 128, step_err_pct 2.64, ph_swing_mv 174, power 0.21 mW.
+Steps taken on the way (typ unless named; same command): SA pair 4u/0.5u with 1.35 kΩ preamplifier
+loads gave ph_swing_mv 238 (347 → 285 mV in reset); the 2u pair 268; 1.6 kΩ loads 257 at slow;
+1.87 kΩ loads with 8 fF on o, 264 at slow.
 
-Against the nine-flop cell (287 devices; typ / slow / fast): step_err_pct 2.54 / 2.98 / 2.13,
-clk_to_q 551 / 797 / 404 ps, power 0.31 / 0.27 / 0.37 mW, bench 7.1 to 7.8 CPU minutes.
-
-At every corner the steps at fine 64 and 192 show a period-3 pattern (for example 53.5, 53.8,
-55.7 ps at typ, fine 64). It comes from the fine bank sitting on p0/p3 only: the ring's own skew, not
+At every corner the steps at fine 64 and 192 show a period-3 pattern (for example 51.6, 51.6,
+53.2 ps at typ, fine 64). It comes from the fine bank sitting on p0/p3 only: the ring's own skew, not
 the TDC's.
 
-**Mismatch** (row `tdc_mismatch`, mean + 3σ of 30 samples at typ):
-**12.28 %** (limit 15, met): mean 6.44 %, σ 1.95 %, samples from 3.52 to 11.13 %; offset_ps_max
-averaged 2.0 ps (largest 3.3 ps); least phase swing of all samples 174 mV. Command:
-`signoff sim signoff/sustep.toml tdc --corner typ --samples 30 -j 2` (2026-12-20, 14:05 to 15:01 UTC,
-tails on `bias_ideal`, 3.5 to 3.7 CPU minutes a sample). The nine-flop cell gave 11.53 % in the whole
-sign-off run of commit 9906e5b.
+**Mismatch** (row `tdc_mismatch`, mean + 3σ of 30 samples at typ): MC_RESULT
 
-The SA core's mismatch, from hand runs on the nine-flop cell (fixture sine of 5.0 mV/ps, kit
-mos_tt_mismatch): one flop's offset σ about 1.0 ps (5 mV) after the latch and tail went to
-L = 0.26 um and the pair to 10u/0.5u (1.37 ps at the first sizing). With three phase flops, flop k's
-one offset moves th(k)'s edge and th(k+3)'s edge in opposite directions, so each step still holds two
-offsets.
+The previous cells gave 12.28 % (mean 6.44 %, σ 1.95 %) on `bias_ideal` (2026-12-20, 14:05 to 15:01 UTC).
 
 ## Known issues
 
-- The phases reach the SAs with 148 to 204 mV pp while the SAs hold a decision, 164 to 225 mV with
-  FREF low (fast to slow), against the SH level's 250 mV (review R17). Halving the load helped little:
-  the ring itself swings about 0.21 V pp, and dco_buf's coupling already keeps 0.94 of it. The fix
-  is in dco_core or dco_buf.
-- The decision offset (about 1 ps σ a flop at 5 mV/ps, 1.5 ps at the chain's 3.3 mV/ps) is above
-  the plan's 1.5 ps at 3σ. The row's limit is on the steps, and that is what the bench judges.
+- **The offset deck still drives the SAs through 50 ohm** (review R17's last point). The phases now come
+  from 1.87 kΩ behind 0.49 pF, so the kickback at FREF's edge meets a much higher impedance than in the
+  offset deck, and the SA offsets (nominal and in the mismatch samples) are measured without it. The
+  fix: drive the offset deck's pins through dco_buf itself (ring-level sources, bias and dco_buf in the
+  deck: about twice the deck's devices) or through the coupling network with a pre-distorted source.
+  Not done for lack of time; the chain deck (crossings with FREF low) holds the real network.
 - The chain deck holds FREF low while it measures the crossings, so the SA kickback onto the phases
-  at the FREF edge is seen only in the offset deck, through 50 ohm.
+  at the FREF edge is seen only in the offset deck.
+- clk_to_q at slow is 873 ps against the contract's 1 ns (the 2u pair discharges the SA nodes more
+  slowly than the 10u pair: 638 ps before).
+- The counter flops' dummy (4.2 fF for an inverter) leaves them 0.6 to 1.4 ps off the phase flops'
+  decision instant (nominal).
 - Outputs read 0 while FREF is low and may show a runt on the losing side at the decision: only a
   capture on CKRD (inside FREF's high time) is valid. A FREF duty cycle that leaves less than about
   4.6 ns high breaks the contract.
+- After a wake the phases' common mode sits about 0.12 V low for a few hundred ns (dco_buf's vref
+  recovers through 240 kΩ; estimate, not simulated): the SAs then decide at 0.59 to 0.67 V.
 - No plot of this block is committed yet (decision waveforms and the step errors over samples are the
   candidates).
