@@ -9,15 +9,16 @@
 * Phase path (review R17): the ring swings only about 0.21 V pp at 3.2 GHz, so no passive path can
 * give the TDC its 0.25 V: each ring pair (p(k), p(k+3)), k = 0, 1, 2, drives one CML preamplifier
 * whose two collectors o(k), o(k+3) are AC coupled into ph(k), ph(k+3). The pair is switched fully
-* by the ring's 0.42 V pp differential swing, so o's swing is set by its tail and load, 0.26 mA x
-* 1.87 kOhm = 0.49 V, filtered by its output pole (1.87 kOhm x about 45 fF, 85 ps, against a 78 ps
-* quarter period at 3.2 GHz), not by the ring: ph swings 0.30 / 0.26 / 0.37 V pp at typ / slow / fast
-* with the SAs deciding (tdc bench; 1.35 kOhm gave 0.24 V at typ, 1.6 kOhm 0.26 V at slow).
+* by the ring's 0.42 V pp differential swing, so o's swing is set by its tail and load, 0.375 mA x
+* 1.3 kOhm = 0.49 V, filtered by its output pole (1.3 kOhm x about 55 fF, 70 ps, against a 78 ps
+* quarter period at 3.2 GHz), not by the ring: ph swings 0.32 / 0.28 / 0.39 V pp at typ / slow / fast
+* with the SAs deciding (tdc bench, commit d8f9b31). A 0.26 mA tail with 1.87 kOhm gave 0.26 V at slow
+* with a 2u SA pair, whose offset in time proved too large (docs/blocks/tdc.md).
 *  - Only the difference ph(k) - ph(k+3) matters to the TDC (flop k compares them), and each pair
 *    makes that difference from the ring's own difference p(k) - p(k+3): the pair's mismatch adds a
 *    delay, and no common-mode path shifts the crossing.
-*  - The pair's base is the ring's only load from this path: about 10 fF a node at 3.2 GHz (Miller
-*    included), the same on all six nodes.
+*  - The pair's base is the ring's only load from this path: about 12 fF a node at 3.2 GHz (Miller
+*    included; 9.7 fF at a 0.25 mA tail, 13.7 at 0.5 mA, hand AC run), the same on all six nodes.
 *  - ph's DC level comes from VDD alone: ph(k) is held at vref through 9 kOhm. In standby (ten = 0,
 *    every tail gated) o rises to VCC, by 0.24 V on average, and ph follows by that AC step, then
 *    settles to vref (estimate, not simulated on this cell: ph about 1.0 V at most).
@@ -26,11 +27,12 @@
 * before; p1, p2, p4, p5 carry a 2 fF dummy for the follower base (measured 2.0 fF at 3.2 GHz, against
 * 9.7 fF for a 0.25 mA pair base: a hand AC run at typ).
 * Tails: the unit of docs/blocks.md is npn13G2 Nx=1 on vbn over rppd w=1u l=2u (0.5 mA). A half unit
-* (0.26 mA: twice R_E, Vbe 18 mV lower) is the same npn over rppd l=4.2u; the three preamp tails share
-* one R_E (w=3u) and the two follower tails another (w=2u), so the units stay exact in sum and each
-* tail's share follows its npn's match. The tails share one sg13_lv switch on ten, 4u a unit (22u).
-* Power: 0.5 (followers) + 0.78 (preamps) + 1 (ckc) + 0.5 (ckd) = 2.8 mA from VCC; the tdc bench
-*   measures 7.07 / 5.63 / 9.33 mW at typ / slow / fast (the plan's 6 mW is missed: ckc and ckd alone
+* (0.25 mA: twice R_E, Vbe 18 mV lower) is the same npn over rppd l=4.2u, a three-quarter unit
+* (0.375 mA) over l=2.75u; the three preamp tails share one R_E (w=3u) and the two follower tails another
+* (w=2u), so the units stay exact in sum and each tail's share follows its npn's match. The tails share
+* one sg13_lv switch on ten, 4u a unit (6.25 units: 25u).
+* Power: 0.5 (followers) + 1.125 (preamps) + 1 (ckc) + 0.5 (ckd) = 3.1 mA from VCC; the tdc bench
+*   measures 7.95 / 6.33 / 10.52 mW at typ / slow / fast (the plan's 6 mW is missed: ckc and ckd alone
 *   take 3.75 mW). Standby: the vref divider, 5 uA from VDD (240 kOhm): 6.7 uW at typ.
 * 49 kit devices (python3 benches/lib/devices.py cells/dco_buf.sp; docs/blocks.md, "Simulation budget").
 * Wire loads (estimates until drawn): 8 fF on each o(k) (5 fF wire and about 3 fF of the MIM's
@@ -40,26 +42,26 @@
 .subckt dco_buf p0 p1 p2 p3 p4 p5 vbn ten ph0 ph1 ph2 ph3 ph4 ph5 ckc_p ckc_n ckd_p ckd_n VCC VDD VSS
 + cdum=2f
 
-* ---- tail switch, shared by all tails: 4u of width per 0.5 mA unit, 5.5 units
+* ---- tail switch, shared by all tails: 4u of width per 0.5 mA unit, 6.25 units
 XMS es ten VSS VSS sg13_lv_nmos w=25u l=0.13u
 
 * ---- three preamplifiers, one per ring pair: pair k's collector on the p(k) side is o(k+3) (it falls
-* ---- when p(k) rises), the one on the p(k+3) side is o(k). Nx=1 at 0.13 mA a side.
+* ---- when p(k) rises), the one on the p(k+3) side is o(k). Nx=1 at 0.19 mA a side.
 XQA0 o3 p0 t0 VSS npn13G2 Nx=1
 XQB0 o0 p3 t0 VSS npn13G2 Nx=1
 XQA1 o4 p1 t1 VSS npn13G2 Nx=1
 XQB1 o1 p4 t1 VSS npn13G2 Nx=1
 XQA2 o5 p2 t2 VSS npn13G2 Nx=1
 XQB2 o2 p5 t2 VSS npn13G2 Nx=1
-* half-unit tails, one R_E for the three (3 x rppd w=1u l=4.2u in parallel)
+* three-quarter-unit tails, one R_E for the three (3 x rppd w=1u l=2.75u in parallel)
 XQT0 t0 vbn ept VSS npn13G2 Nx=1
 XQT1 t1 vbn ept VSS npn13G2 Nx=1
 XQT2 t2 vbn ept VSS npn13G2 Nx=1
 XRPT ept es VSS rppd w=3u l=2.75u
-* loads 1.87 kOhm rppd (+170 ppm/K; the tail's R_E is rppd too, so I R holds over corners): 0.49 V
+* loads 1.3 kOhm rppd (+170 ppm/K; the tail's R_E is rppd too, so I R holds over corners): 0.49 V
 * when fully settled (low DCO frequencies), so a collector low at VCC - 0.49 V against a base high
 * near VCC forward-biases the collector junction by up to 0.45 V there; at 3.2 GHz the ring's base
-* high is about VCC - 0.1 V and o settles to about VCC - 0.45 V: 0.35 V
+* high is about VCC - 0.1 V and o reaches about VCC - 0.45 V: 0.35 V
 XRL0 VCC o0 VSS rppd w=1u l=4.8u
 XRL1 VCC o1 VSS rppd w=1u l=4.8u
 XRL2 VCC o2 VSS rppd w=1u l=4.8u

@@ -8,20 +8,21 @@ Parameter `cdum` (default 2 fF): the dummy for the follower base on p1, p2, p4 a
 
 - **Phase preamplifiers (review R17).** The ring swings only about 0.21 V pp single-ended at 3.2 GHz, so
   no passive path can give the TDC's sense amplifiers the plan's 0.25 V. Each ring pair (p(k), p(k+3)),
-  k = 0, 1, 2, drives one npn13G2 CML pair with a half-unit tail (0.26 mA) and 1.87 kΩ rppd loads. Its
-  collectors o(k), o(k+3) are AC coupled into ph(k), ph(k+3).
+  k = 0, 1, 2, drives one npn13G2 CML pair with a three-quarter-unit tail (0.375 mA) and 1.3 kΩ rppd
+  loads. Its collectors o(k), o(k+3) are AC coupled into ph(k), ph(k+3).
   - The ring's 0.42 V pp differential swing switches the pair fully. The swing at o is set by I·R
-    (0.49 V settled) and the output pole (1.87 kΩ × about 45 fF, 85 ps), not by the ring.
+    (0.49 V settled) and the output pole (1.3 kΩ × about 55 fF, 70 ps), not by the ring.
   - The TDC compares ph(k) with ph(k+3) only, and each pair makes that difference from the ring's own
     difference p(k) − p(k+3). No common-mode path moves a crossing; the pair's mismatch moves it
     (about 2.5 mV of Vbe a device from the kit's 10 % area σ, against the ring's 4 mV/ps slope of
     p(k) − p(k+3): about 0.8 ps σ a pair, estimate).
-  - The pair's base is this path's only load on the ring: 9.7 fF a node at 3.2 GHz, Miller included,
-    the same on all six nodes (hand AC run at typ, below). At typ the band nearest 3.2 GHz moved from
-    25 (3.120 GHz at fine 128) to 26 (3.268 GHz); band 25 runs at 3.090 GHz with the preamplifiers,
-    1 % lower.
+  - The pair's base is this path's only load on the ring: about 12 fF a node at 3.2 GHz, Miller
+    included, the same on all six nodes (hand AC run at typ, below). At typ the band nearest 3.2 GHz
+    moved from 25 (3.120 GHz at fine 128) to 26 (3.263 GHz); band 25 ran at 3.090 GHz with the first
+    cut of the preamplifiers (0.25 mA tails), 1 % lower than before.
 - **SH outputs ph0..ph5.** 0.49 pF MIM from o(k) into ph(k); ph(k) is held at vref = 0.625 VDD through
-  9 kΩ rhigh (high-pass corner 36 MHz). ph's load: 15 fF of wire and one SA gate (2u/0.5u).
+  9 kΩ rhigh (high-pass corner 36 MHz). ph's load: 15 fF of wire and one SA gate (4u/0.5u: about
+  7 fF in reset, 22 fF deciding).
 - **vref**: a 90 k / 150 k rhigh divider on VDD (240 kΩ, 5 µA; review R15 asks for ≥ 200 kΩ), decoupled
   by 3 pF. This is the only current left in standby.
 - **ckc_p/n**: a pair on e0/e3 with 2 units and 400 Ω loads (CML, 0.4 V), for the counter's first stage.
@@ -30,9 +31,10 @@ Parameter `cdum` (default 2 fF): the dummy for the follower base on p1, p2, p4 a
   ckc and ckd pair bases and nothing else. p1, p2, p4 and p5 carry `cdum` = 2 fF in place of a follower
   base (2.0 fF measured at 3.2 GHz).
 - Tails: the unit of docs/blocks.md (npn13G2 Nx=1 on vbn over rppd w=1u l=2u, 0.5 mA). A half unit is
-  the same npn over twice the R_E (l = 4.2 µm). The three preamplifier tails share one R_E (w = 3 µm) and
-  the two follower tails another (w = 2 µm), which saves three devices; each tail's share then follows its
-  npn's match. All tails share one sg13_lv switch on `ten`, 4 µm a unit (22 µm).
+  the same npn over twice the R_E (l = 4.2 µm), a three-quarter unit over l = 2.75 µm. The three
+  preamplifier tails share one R_E (w = 3 µm) and the two follower tails another (w = 2 µm), which saves
+  three devices; each tail's share then follows its npn's match. All tails share one sg13_lv switch on
+  `ten`, 4 µm a unit (6.25 units: 25 µm).
 - Wire loads (estimates until drawn): 8 fF on each o(k) (5 fF of wire plus about 3 fF of the MIM's Metal5
   plate to substrate, which the kit's `cap_cmim` model leaves out), 5 fF on e0/e3, 15 fF on each ph,
   20 fF on ckc, 30 fF on ckd.
@@ -57,18 +59,21 @@ the previous cell, was not run):
 
 ## Figures (tdc bench: bias + dco_core + dco_buf + tdc, 3.2 GHz)
 
-Command: `signoff sim signoff/sustep.toml tdc --corner C --samples 0` on the cells of commit 5b1b7a4
-(2026-12-20, 20:22 to 20:33 UTC, one run at a time), tails on the bias cell (`bias_cell = 1`).
+Command: `signoff sim signoff/sustep.toml tdc --corner C --samples 0` on the cells of commit d8f9b31
+(2026-12-20, 20:41 to 20:49 UTC, one run at a time), tails on the bias cell (`bias_cell = 1`).
 
 | figure | typ | slow | fast | note |
 |---|---|---|---|---|
-| ph_swing_mv (least of six, SAs deciding) | 306 | 264 | 368 | plan ≥ 250 (R17); previous cell 174 / 204 / 148 |
-| ph swing with FREF low, fine 128 (mV pp) | 347 | 299 | 411 | |
+| ph_swing_mv (least of six, SAs deciding) | 323 | 279 | 387 | plan ≥ 250 (R17); previous cell 174 / 204 / 148 |
+| ph swing with FREF low, fine 128 (mV pp) | 386 | 336 | 452 | |
 | ph_vcm (V) | 0.749 | 0.711 | 0.786 | 0.625 VDD |
-| slope of ph(k) − ph(k+3) at its crossing (mV/ps) | 8.5 | 6.7 | 11.0 | previous cell 3.3 / 3.8 / 2.7 |
-| buf_power_mw | 7.07 | 5.63 | 9.33 | plan 6 at typ (R14): missed; previous cell 11.6 |
+| slope of ph(k) − ph(k+3) at its crossing (mV/ps) | 10.6 | 8.1 | 13.9 | previous cell 3.3 / 3.8 / 2.7 |
+| buf_power_mw | 7.95 | 6.33 | 10.52 | plan 6 at typ (R14): missed; previous cell 11.6 |
 | buf_standby_mw | 0.0067 | 0.0062 | 0.0084 | vref divider; previous cell 0.11 |
-| band, f at fine 128 (GHz) | 26, 3.269 | 29, 3.169 | 20, 3.223 | |
+| band, f at fine 128 (GHz) | 26, 3.263 | 29, 3.163 | 20, 3.217 | |
+
+The first cut (0.25 mA preamplifier tails, 1.87 kΩ loads, 2u SA pair; commit 5b1b7a4) gave 306 / 264 /
+368 mV at 7.07 / 5.63 / 9.33 mW; its SA pair proved too small for the mismatch row (docs/blocks/tdc.md).
 
 Ring load, by hand (AC at 3.2 GHz, typ, bases at 2.3 V, a scratch deck outside the repository): an Nx=1
 pair base 7.4 / 9.7 / 13.7 / 21.4 fF at a 0.125 / 0.25 / 0.5 / 1 mA tail (1.4 kΩ loads, Miller included);
@@ -79,9 +84,11 @@ not been run on this cell; its figures for the previous cell are no longer valid
 
 ## Budget and limits
 
-- **Power over the plan.** 7.07 mW at typ against 6 mW (R14). The parts: ckc 1 mA and ckd 0.5 mA
+- **Power over the plan.** 7.95 mW at typ against 6 mW (R14). The parts: ckc 1 mA and ckd 0.5 mA
   (3.75 mW at 2.5 V, kept as they were: the counter and out_drv are designed on their levels), the two
-  followers 0.5 mA (1.25 mW), the preamplifiers 0.78 mA (1.95 mW). Ways to 6 mW, none taken: followers
+  followers 0.5 mA (1.25 mW), the preamplifiers 1.125 mA (2.8 mW). The preamplifiers' current buys the
+  swing at slow with an SA pair large enough for the offset; 0.78 mA with a 2u pair met the swing
+  (264 mV at slow) but not the offset. Ways to 6 mW, none taken: followers
   at a quarter unit (about −0.6 mW; e0/e3 then slew 3.6 V/ns into the ckc and ckd bases); ckc and ckd
   pairs straight on p0/p3 (−1.25 mW, but about +28 fF on every ring node with the dummies: about −6 % of
   f on every band); ckc at 0.75 mA.

@@ -45,11 +45,28 @@ q1s = q1_p > q1_n.
   star's wiring. It drives a star of six identical branches (10 ohm, 5 fF each, wire estimates until
   drawn), so all six flops decide together.
 - **Flop core** (`tdc_core`, 11 devices), the same in all six flops:
-  - StrongARM sense amplifier. NMOS input pair 2u/0.5u (the SH common mode leaves a PMOS pair no
-    headroom at 1.14 V): 3.9 mV σ of the pair from the kit's A_VT. The pair was 10u/0.5u (2.5 mV σ),
-    but its gates (56 fF while deciding) held the phases to 148 to 204 mV (review R17); with dco_buf's
-    preamplifiers the phases' slope at the crossing is 2.3 to 4 times the old one, so the offset in
-    time stays below the old one while each gate loads ph with about 11 fF deciding, 4 fF in reset.
+  - StrongARM sense amplifier. NMOS input pair 4u/0.5u, two fingers (the SH common mode leaves a PMOS
+    pair no headroom at 1.14 V). The pair was 10u/0.5u, but its gates (56 fF while deciding) held the
+    phases to 148 to 204 mV (review R17). Each 4u gate loads ph with about 7 fF in reset and 22 fF
+    deciding, and dco_buf's preamplifiers raise the slope at the crossing 2.1 to 5 times (8.1 to
+    13.9 mV/ps), so the offset in time falls even though the offset in volts grows.
+  - Offset, by hand: 24 SAs (the core with 6 fF on each SA node, inputs through 50 Ω at 0.75 V
+    common mode) in one deck on the kit's `mos_tt_mismatch`, each decision found by 14 bisection
+    transients; a scratch script outside the repository, run on this machine (2026-12-20, 20:38 UTC).
+    Driven by a ramp of 9 mV/ps, σ of the decision, expressed in volts at that slope:
+
+    | pair | tail | σ (mV) | σ (ps at 9 mV/ps) | largest of 24 (mV) |
+    |---|---|---|---|---|
+    | 10u/0.5u | 16u | 3.86 | 0.43 | 8.9 |
+    | 4u/0.5u | 16u | 5.75 | 0.64 | 12.1 |
+    | 4u/0.5u | 8u | 6.35 | 0.71 | 13.3 |
+    | 3u/0.5u | 16u | 7.78 | 0.86 | 17.2 |
+    | 2u/0.5u | 16u | 12.11 | 1.35 | 28.4 |
+    | 2u/0.5u | 8u | 12.66 | 1.41 | 28.7 |
+
+    With a DC input the 2u pair's σ was 5.7 mV (largest 11.8): the small pair's decision instant itself
+    moves with the mismatch, which only a moving input shows. The 2u pair (first cut, commit 5b1b7a4)
+    gave the mismatch bench's first sample a 16.2 % step error, with thermometer offsets of ±3 ps.
   - Clocked tail 16u/0.26u. Latch: NMOS 8u/0.26u, PMOS 4u/0.26u. Four reset PMOS 2u/0.13u, on the SA
     nodes and on the pair's drains, so nothing of the last decision is remembered.
   - Explicit 2 fF on every internal node (pair drains, tail node, SA nodes), so that trap never meets
@@ -59,8 +76,10 @@ q1s = q1_p > q1_n.
 - **Counter flops** (`tdc_saq`, 13 devices): the core and one output inverter; the other SA node carries
   4.2 fF for the missing inverter's gate. This saved 6 devices for the 137 that dco_buf and tdc may hold.
   The dummy does not match the inverter at every corner: the q flops decide 0.58 ps early at typ,
-  1.16 ps late at slow, 1.38 ps early at fast (nominal, tdc bench; 6 fF gave 7.6 ps at slow). The logic
-  needs q0s, q0bs and q1s only to within a quarter period (78 ps at 3.2 GHz).
+  1.16 ps late at slow, 1.38 ps early at fast with the first cut's 2u pair (nominal, tdc bench; 6 fF gave
+  7.6 ps at slow). The logic
+  needs q0s, q0bs and q1s only to within a quarter period (78 ps at 3.2 GHz). With the 4u pair they
+  decide 0.61 ps early at typ, 0.41 ps off at slow and 0.87 ps early at fast.
 - **Wiring of the phases**: each phase carries exactly one SA gate (flop k's positive or negative
   input). The six phases are loaded equally.
 - **Stress**: every device is sg13_lv on VDD, and the inputs stay below 1.15 V (the SH level). No
@@ -112,25 +131,25 @@ $SIGNOFF_NETLIST; a fixture figure is no sign-off figure.
 ## Figures
 
 Runs: `signoff sim signoff/sustep.toml tdc --corner C --samples 0` on the cells and bench of commit
-5b1b7a4, one run at a time (2026-12-20: typ 20:22, fast 20:26, slow 20:29 UTC), tails on the bias cell.
+d8f9b31, one run at a time (2026-12-20: slow 20:41, typ 20:43, fast 20:46 UTC), tails on the bias cell.
 
 | figure | typ | slow | fast |
 |---|---|---|---|
-| step_err_pct (nominal, worst of fine 64/128/192) | 2.19 | 2.60 | 1.70 |
-| step_err at fine 64 / 128 / 192, % | 2.03 / 0.18 / 2.19 | 2.60 / 0.40 / 2.53 | 1.63 / 0.12 / 1.70 |
-| offset of the thermometer decisions (nominal), ps | ±0.044 | ±0.019 | ±0.027 |
-| offset_ps_max (nominal; the q flops, see Circuit) | 0.58 | 1.16 | 1.38 |
-| ph_swing_mv (least of six, SAs deciding) | 306 | 264 | 368 |
-| ph swing with FREF low (SAs in reset), fine 128, mV pp | 347 | 299 | 411 |
-| slope of d at its crossing, fine 128 (mV/ps) | 8.52 | 6.70 | 10.96 |
-| power_mw (tdc) at 100 MHz | 0.178 | 0.148 | 0.205 |
+| step_err_pct (nominal, worst of fine 64/128/192) | 2.29 | 2.44 | 1.83 |
+| step_err at fine 64 / 128 / 192, % | 2.13 / 0.29 / 2.29 | 2.44 / 0.29 / 2.37 | 1.66 / 0.22 / 1.83 |
+| offset of the thermometer decisions (nominal), ps | ±0.069 | ±0.0005 | ±0.052 |
+| offset_ps_max (nominal; the q flops, see Circuit) | 0.61 | 0.41 | 0.87 |
+| ph_swing_mv (least of six, SAs deciding) | 323 | 279 | 387 |
+| ph swing with FREF low (SAs in reset), fine 128, mV pp | 386 | 336 | 452 |
+| slope of d at its crossing, fine 128 (mV/ps) | 10.59 | 8.11 | 13.90 |
+| power_mw (tdc) at 100 MHz | 0.187 | 0.163 | 0.217 |
 | tdc_standby_mw | 0.0001 | 0.0003 | 0.0001 |
-| buf_power_mw (dco_buf) | 7.07 | 5.63 | 9.33 |
+| buf_power_mw (dco_buf) | 7.95 | 6.33 | 10.52 |
 | buf_standby_mw (dco_buf) | 0.0067 | 0.0062 | 0.0084 |
-| clk_to_q_ps (FREF pin to a rising output) | 531 | 873 | 360 |
-| aperture (FREF pin to decision), ps | 335 | 463 | 248 |
-| band, f at fine 128 (GHz) | 26, 3.269 | 29, 3.169 | 20, 3.223 |
-| CPU minutes of the bench | 2.9 | 3.7 | 3.6 |
+| clk_to_q_ps (FREF pin to a rising output) | 447 | 690 | 325 |
+| aperture (FREF pin to decision), ps | 315 | 446 | 235 |
+| band, f at fine 128 (GHz) | 26, 3.263 | 29, 3.163 | 20, 3.217 |
+| CPU minutes of the bench | 2.7 | 2.3 | 3.4 |
 | devices | 88 | 88 | 88 |
 
 Before this change, on the bias cell (typ, `signoff sim signoff/sustep.toml tdc --corner typ
@@ -139,9 +158,11 @@ Before this change, on the bias cell (typ, `signoff sim signoff/sustep.toml tdc 
 cells on `bias_ideal` gave step_err_pct 2.63 / 3.06 / 2.11 and ph_swing_mv 178 / 204 / 148 (typ / slow /
 fast).
 
-Steps taken on the way (typ unless named; same command): SA pair 4u/0.5u with 1.35 kΩ preamplifier
-loads gave ph_swing_mv 238 (347 → 285 mV in reset); the 2u pair 268; 1.6 kΩ loads 257 at slow;
-1.87 kΩ loads with 8 fF on o, 264 at slow.
+Steps taken on the way (same command; preamplifier tails 0.25 mA unless named): SA pair 4u/0.5u with
+1.35 kΩ loads gave ph_swing_mv 238 at typ; the 2u pair 268 at typ; 1.6 kΩ loads 257 at slow; 1.87 kΩ
+loads with 8 fF on o 306 / 264 / 368 (typ / slow / fast, step_err_pct 2.19 / 2.60 / 1.70; commit
+5b1b7a4), but the 2u pair failed the offset (above). The final cut goes back to the 4u pair and gives the
+preamplifiers 0.375 mA and 1.3 kΩ.
 
 At every corner the steps at fine 64 and 192 show a period-3 pattern (for example 51.6, 51.6,
 53.2 ps at typ, fine 64). It comes from the fine bank sitting on p0/p3 only: the ring's own skew, not
@@ -161,9 +182,8 @@ The previous cells gave 12.28 % (mean 6.44 %, σ 1.95 %) on `bias_ideal` (2026-1
   Not done for lack of time; the chain deck (crossings with FREF low) holds the real network.
 - The chain deck holds FREF low while it measures the crossings, so the SA kickback onto the phases
   at the FREF edge is seen only in the offset deck.
-- clk_to_q at slow is 873 ps against the contract's 1 ns (the 2u pair discharges the SA nodes more
-  slowly than the 10u pair: 638 ps before).
-- The counter flops' dummy (4.2 fF for an inverter) leaves them 0.6 to 1.4 ps off the phase flops'
+- clk_to_q at slow is 690 ps against the contract's 1 ns (638 ps with the 10u pair).
+- The counter flops' dummy (4.2 fF for an inverter) leaves them 0.4 to 0.9 ps off the phase flops'
   decision instant (nominal).
 - Outputs read 0 while FREF is low and may show a runt on the losing side at the decision: only a
   capture on CKRD (inside FREF's high time) is valid. A FREF duty cycle that leaves less than about
