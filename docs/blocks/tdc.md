@@ -168,7 +168,13 @@ At every corner the steps at fine 64 and 192 show a period-3 pattern (for exampl
 53.2 ps at typ, fine 64). It comes from the fine bank sitting on p0/p3 only: the ring's own skew, not
 the TDC's.
 
-**Mismatch** (row `tdc_mismatch`, mean + 3σ of 30 samples at typ): MC_RESULT
+**Mismatch** (row `tdc_mismatch`, mean + 3σ of 30 samples at typ): **13.34 %** (limit 15, met):
+mean 7.16 %, σ 2.06 %, samples from 3.87 to 11.25 %; offset_ps_max averaged 1.65 ps (largest 2.59 ps);
+least phase swing of all samples 254 mV (mean 292), so the preamplifiers' mismatch takes up to 70 mV
+of the nominal 323. Command: `signoff sim signoff/sustep.toml tdc --corner typ --samples 30 -j 1` on
+commit d8f9b31 (2026-12-20, 20:49 to 22:20 UTC, about 3 minutes a sample, tails on the bias cell). The
+mismatch now includes dco_buf's preamplifiers (chain deck) and is 1.1 points worse than the previous
+cells' 12.28 %; the 2u SA pair's first sample alone gave 16.2 %.
 
 The previous cells gave 12.28 % (mean 6.44 %, σ 1.95 %) on `bias_ideal` (2026-12-20, 14:05 to 15:01 UTC).
 
