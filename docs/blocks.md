@@ -155,13 +155,13 @@ an m= or Nx= instance counts once), counted by `python3 benches/lib/devices.py c
 | block | devices now | of the 600 |
 |---|---|---|
 | dco_core | 181 | 181 |
-| dco_buf | 46 | 46 |
+| dco_buf | 49 | 49 |
 | cml_counter | 163 | 163 |
-| tdc | 94 | 95 |
+| tdc | 88 | 88 |
 | retimer | 60 | 60 |
 | bias | 35 | 35 |
 | out_drv | 19 | 19 |
-| whole deck | 598 | 599 |
+| whole deck | 595 | 595 |
 
 How the loop's decks are simulated (`benches/lib/tune.py`, `benches/loop/loop.sp`): trap and KLU at the default
 trtol; a 10 ps largest step (the kit's npn13G2 latches fail to converge at 20 ps steps and above,

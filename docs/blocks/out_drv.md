@@ -80,7 +80,7 @@ The row out_duty is judged at the nominal corners, where the duty is within 0.11
 
 ## Known issues
 
-- No plot of its own yet: CLK_P/CLK_N appear in `dco_buf_waves.png` (benches/drv/plot.py), drawn from the
-  12-unit version's run until that plot is regenerated.
+- CLK_P/CLK_N and the phases are plotted by `python3 benches/drv/plot.py RUN_DIR docs/blocks` from a drv run;
+  `docs/blocks/dco_buf_waves.png` is that plot from the drv run at typ named in its caption.
 - Figures are on the schematic with 5 fF wire estimates and the ideal vbn fixture; not drawn, not run on the
   bias cell.
