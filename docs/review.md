@@ -10,7 +10,7 @@ otherwise; the whole sign-off is `make test`.
 | # | finding | fix in this design | run that shows it | result now |
 |---|---|---|---|---|
 | R1 | integer-N lock sits on the TDC wrap | lock point 7/12 cycle (`rtl/sustep_loop.sv`: phe = 6(R_R − R_V) − k − 3); TDC samples q0, q0b, q1; CKR count reconciled mod 4 (`rtl/sustep_readout.sv`); retimer fed from the TDC's FREF buffer | `readout` (all corners); `loop` (row lock) | not shown yet: the `readout` bench does not get through its chain's transient (docs/failures.md, "Not fixed: the whole deck does not start"); the logic's read-out passes the `logic` bench's event model (lock at N = 32 with q0 toggling 30 ps after the ring edge) |
-| R2 | sg13_lv gates over-stressed | q0, q0b, q1 level-shifted like ph0..ph5 (`cells/cml_counter.sp`); buffer bias kept in standby (`cells/dco_buf.sp`) | row `stress` (bench `standby`) | not run yet: the `standby` bench is not built (pending); the block benches `drv` and `counter` print `lv_max_v` of their own devices: dco_buf and out_drv ≤ VDD at every corner (`drv`: lv_max_v 1.20 / 1.14 / 1.26 V typ/slow/fast); cml_counter ≤ VDD (`counter`: 1.216 V typ); the tdc runs on VDD alone |
+| R2 | sg13_lv gates over-stressed | q0, q0b, q1 AC-coupled to a VDD-derived vref (`cells/cml_counter.sp`, like ph0..ph5 from `cells/dco_buf.sp`) | row `stress` (bench `standby`) | the `standby` bench is not built (pending); block benches' own `lv_max_v`: out_drv 1.20 / 1.14 / 1.26 V (typ / slow / fast, `drv`, 42bbc20); cml_counter 1.427 / 1.370 / 1.477 V in run (TSPC and latch dynamic nodes pushed past the rails: not met), SH outputs ≤ 0.90 V through power-up from VCC 2.0 V, wake and standby (`counter`, 91d669f); bias 1.243 V (`bias`, typ) |
 | R3 | standby exit can hang or measure f on ramping tails | STANDBY low re-enables tails asynchronously (`cells/bias.sp`: ten = not(standby and toff)); the retimer opens CKR only after bias_ok and ckv8 running, while FREF is low (`cells/retimer.sp`) | `logic` bench standby cases; `retimer` bench `ckr_runts`; `loop` row `case3_ckr_runts` | `logic` bench: relock after standby passes; `retimer` bench: 0 CKR or CKRD pulses shorter than 3 ns through wake, run, standby entry, standby and wake at typ, slow and fast; `case3_ckr_runts` in the whole loop: not shown (the loop does not run yet) |
 | R4 | range misses 1.8 GHz at fast; fastest code outruns the counter | typical range planned 1.2 to 4.6 GHz; 7-stage counter | rows `range_low`, `range_high`, `readout` at the fastest code | `dco` (schematic): 1.237 / 0.997 / 1.629 GHz lowest and 4.738 / 3.986 / 5.838 GHz highest at typ/slow/fast, both rows met; `counter`: 0 count errors at 7 GHz, fast; `readout` at the fastest code: not shown yet |
 | R5 | banks sized at typical only | band step ≤ 0.67 of the fine range | rows `band_overlap`, `fine_step` | `dco` (schematic): overlap 32.1 / 21.6 / 38.7 %, fine step 1.63 / 1.63 / 1.43 MHz at typ/slow/fast, both rows met |
@@ -38,13 +38,13 @@ otherwise; "hand run" is a deck run by hand on the same cells at typ, outside th
 
 | # | finding | fix in this design | run that shows it | result now |
 |---|---|---|---|---|
-| R13 | the whole transistor loop cannot be simulated | devices: counter 160 (CML stages 0 and 1, CMOS 2 to 6, latch register), tdc 94, retimer 60, bias 35: 595 in all (`benches/lib/devices.py`); supplies up and tails off at the operating point (toff held for it), rshunt 1 Gohm, trap and KLU at the default trtol, 10 ps largest step; the loop prints `devices`, `steps_per_cycle`, `cpu_s_per_ns` | `loop` (row lock) | not met yet: the deck starts and wakes (hand runs, typ); ngspice had set trtol to 1 because of the logic's XSPICE devices (1.3 ps steps, about 6 CPU-hours); with `set xtrtol=7` a 30 ns hand run steps at 103 points a ns, about 45 CPU-minutes for the run, not yet run through (pending) |
-| R14 | active power over 60 mW | counter 5.35 mW, retimer 1.95 mW (were 18.7 and 9.9); dco_buf and out_drv unchanged | each block bench's `power_mw`; row `power` | blocks about 50 mW at typ plus the logic's 10.9 mW (hand run): about 61 mW; row not measured (loop) |
-| R15 | standby power over 1 mW | counter keep-alives 6 µA each (0.085 mW), retimer leakage only (0.85 µW), bias 0.2 mW (was 0.44); dividers not yet raised | block benches `standby_mw`, `standby_uw`; row `standby` | blocks about 0.5 mW at typ; the standby bench is not built (pending) |
-| R16 | DCO drifts −135 to −214 ppm/K | not done yet (part 5) | `dco` `f_tc_ppm_k` | not run again: unchanged |
-| R17 | the TDC sees half the planned swing | the TDC's phase load halved (one sense-amplifier input a phase) | `tdc` `ph_swing_mv` | 178 / 204 / 148 mV pp (typ / slow / fast) against 250: not met; the ring itself swings about 0.21 V |
-| R18 | DCO and TDC rows measured on an ideal bias | tdc bench takes the bias cell once it is in its cell list | `tdc` on the bias cell | one hand run at typ: step error 2.64 %; slow, fast and the dco bench not yet (pending `dco_on_bias`) |
-| R19 | QOFF written by the benches | the logic learns QOFF per set point in a state LEARN (`rtl/sustep_qlearn.sv`): the word is offset by LO = Q/8 so that FREF's sixth walks round the DCO period; kept through standby; register 0x02 read-only; `loop` writes no QOFF | `logic` (q0 delay 0 to 1.5 sixths); `readout` with QOFF from the logic | `logic` (fc6e49e): 578 of 578 checks, 0 failures, with q0 delays 0, 0.5, 1.0, 1.5 sixths; `readout` not yet run with the learned QOFF (pending `qoff_learned`) |
+| R13 | the whole transistor loop cannot be simulated | devices: dco_core 181, dco_buf 49, counter 163, tdc 88, retimer 60, bias 35, out_drv 19: 595 in all (`benches/lib/devices.py`); supplies up and tails off at the operating point, rshunt 1 Gohm, trap and KLU at the default trtol, 10 ps largest step, `xtrtol=7`; the loop prints `devices`, `steps_per_cycle`, `cpu_s_per_ns` and ends 50.5 periods after LOCK first rises | `loop` (row lock) | not met (attempt 3): every whole run at typ this session (`signoff sim ... loop --corner typ`, hand runs of 622d1ff, 23d0055, ddaa8f0 and of the merged cells) stopped with "timestep too small" 94 to 620 ns after the wake, each 0.5 to 0.6 ns after a FREF edge, naming an npn of the bias cell; the read-out deck's stop has the same cause (npn13G2 self-heating where the retimer's latch switches, docs/failures.md); cost measured: 1.57 CPU-s a ns in standby, about 3 after the wake: about 95 CPU-minutes for a whole run against the plan's 45 |
+| R14 | active power over 60 mW | out_drv 8.95 mW (was 15.4: 1 mA output followers, 0.5 mA pair); dco_buf 7.95 mW (was 11.6: 0.25 mA followers for ckc/ckd, CML preamplifiers for the TDC phases); dco_core 14.98 mW on the bias cell; counter 5.49, retimer 1.95, tdc 0.19, bias 0.37 | each block bench's `power_mw`; row `power` | block benches at typ (`drv` 42bbc20, `tdc` d8f9b31, `dco` b8803ea, `counter` 91d669f): 39.9 mW, plus the logic's 10.9 mW (hand run, plan 3): about 51 mW against 60, with dco_buf over its plan (6); row `power` not measured: the loop bench prints `power_mw` only when locked |
+| R15 | standby power over 1 mW | counter: keep-alives from VCC removed, SH outputs AC-coupled (0.031 to 0.051 mW); dco_buf: vref divider 240 kΩ (0.0062 to 0.0084 mW); dco_core 0.040 to 0.061 mW; tdc ≤ 0.3 µW; out_drv ≤ 2 µW; bias 0.2 mW, its own current not yet cut | block benches `standby_mw`; row `standby` | blocks at typ: about 0.30 mW (bias 0.206 of it); the standby bench at −40 and 125 C is not built (pending) |
+| R16 | DCO drifts −135 to −214 ppm/K | ring loads rppd in parallel with rhigh (19 % of the conductance) on the bias cell; the wake drift measurement is not built | `dco` `f_tc_ppm_k` | `dco` (b8803ea): −34.5 / −3.0 / +40.0 ppm/K (typ / slow / fast): not met at typ and fast; the slope moves with the band (switch on-resistance) |
+| R17 | the TDC sees half the planned swing | one CML preamplifier per ring pair, AC-coupled to the SH level; 4u/0.5u sense-amplifier pair | `tdc` `ph_swing_mv`; `tdc_mismatch` on the real chain | `tdc` (d8f9b31): 323 / 279 / 387 mV pp (typ / slow / fast); tdc_mismatch 13.34 % (30 samples, typ, real chain on the bias cell); the offset deck still drives the sense amplifiers through 50 Ω |
+| R18 | DCO and TDC rows measured on an ideal bias | the dco and tdc benches run on the bias cell | `dco`, `tdc` on the bias cell | `dco` (b8803ea): rows met at typ, slow, fast; fmax at slow 4.081 GHz, 27.5 % over 3.2; `tdc` (d8f9b31): step error 2.29 / 2.44 / 1.83 %; the bias cell's R_copy still copies the ring's former load (swing about −7 % at slow, +9 % at fast, hand operating points) |
+| R19 | QOFF written by the benches | the logic learns QOFF per set point in a state LEARN (`rtl/sustep_qlearn.sv`): the word is offset by LO = Q/8 so that FREF's sixth walks round the DCO period; kept through standby; register 0x02 read-only; `loop` writes no QOFF | `logic` (q0 delay 0 to 1.5 sixths); `readout` with QOFF from the logic | `logic` (fc6e49e): 578 of 578 checks, 0 failures, with q0 delays 0, 0.5, 1.0, 1.5 sixths; `readout` now reads out with the QOFF the logic's rule learns from its captures (`benches/readout/readout_tb.sv`), not yet run to its end (R13) |
 | R20 | power-up over-stresses the fine bank; bias_ok never sees the bandgap | bias_ok's discharge waits for the R_copy tap (bandgap up and VCC up) and vbn; power-up sequence stated in the README's pin table | `bias` (`startup_ok`); row `stress` | `bias`: startup_ok 1 at typ, slow, fast from a 1 µs VCC ramp; stress not built (pending) |
 | R21 | the fine code cannot hold a period within 100 ppm | the sigma-delta steps twice at each ckv8 rise and shows a code each ckv8 half period: 6 updates a reference period at N = 24 (`rtl/sustep_sdm.sv`); the dead-zone trim of R8 is not built | row `switch_ff`; `logic` | `logic` (2660c7e): each word's mean fine code within 1/h of a code (h = 5.97 to 6.00 half periods a word) at N = 24; row `switch_ff` not yet measured (model bench, pending) |
 | R22 | losing the reference is never flagged | a ckv8-clocked watchdog (`rtl/sustep_dcowatch.sv`) clears LOCK and raises LOL when FREF or CKR stops; the FREF one kept | `logic` case | `logic` (fc6e49e): passes; at N = 18 LOCK low and LOL high 66 to 70 ns after the first missing FREF edge |
@@ -53,4 +53,4 @@ otherwise; "hand run" is a deck run by hand on the same cells at typ, outside th
 | R25 | unknown N opens the loop | NO_SP with tracking kept; wake reads N first; refused writes flag WR_ERR | `logic` cases | `logic` (fc6e49e): N = 17, 33, unprogrammed N, N changed in standby: pass |
 | R26 | the logic is 14,400 cells and misses setup | not done | `flow` | not run (pending); Yosys at the typical Liberty (92f252d): 14,077 cells, 1,078 flops |
 | R27 | logic bench checks that cannot fail | every check asserts its precondition; FREF phase and q0 delay swept 0 to 1.5 sixths; LOL counted throughout; RESET_N at three random points of five sequences (seed 27); `checks_run` against `checks_expected` | `logic` `checks_run` | `logic` (fc6e49e): checks_run 578 = checks_expected, failures 0; by hand on copies, the R22, R23, R24 and R25 checks fail on the old rules |
-| R28 | read-out and runt counts can miss | `readout` counts an error at 0.5 cycle; `loop` judges runts only when CKR made two edges a reference period after the wake, else fails | `readout`, `loop` | the rules are in the benches; neither bench finishes on the transistor chain yet (readout: see the sign-off run) |
+| R28 | read-out and runt counts can miss | `readout` counts an error at 0.5 cycle; `loop` judges runts only when CKR made two edges a reference period after the wake, else fails | `readout`, `loop` | the rules are in the benches; neither bench finishes on the transistor chain yet (both stop as R13 says); one hand run of the read-out with self-heating off on every npn13G2 reached its end with 123 of 128 errors (the old counter slipping 2 or 4 cycles, typ) |
