@@ -45,6 +45,17 @@ Each failure met while designing, with its cause and its fix. Newest last within
   after FREF, where they change on CKRD's fall. Fix: sample 4 ns after FREF (`model/run.py`,
   `benches/loop.py`).
 
+- **The loop's latency is 1.4 to 1.9 reference periods, not the plan's one** (CKRD's fall, then 2 to 3 ckv8 periods
+  before the sigma-delta shows the new code), and the logic's gain estimate is a secant of a curved fine law
+  (effective α 0.119 to 0.147 against 0.14): phase margin 54.7° at N = 18, typ (model bench, c519efb). Not fixed:
+  RHO 18 gives 57.9° in the z-model only (not simulated).
+- **The former model's retimer delays were guesses** (CKRD = CKR + 2 ns, 80 ps for the converter); the transistor
+  retimer gives 1.133 ns and 294 ps at typ. Fix: the model bench measures them (`model/retimer_fit.sp`).
+- **Counting rising crossings from t = 0 in a tails-on ring deck counts spurious ones at the balanced start** (0.5 %
+  period error). Fix: the model's DCO fit counts from 1.5 ns (`model/dco_fit.sp`).
+- **The phase-modulation fit was first referenced to the window's start, not the modulation's** (180° error); seen
+  against the z-model and fixed before commit.
+
 ## Transistor loop (benches/loop.py)
 
 - **The first whole deck ran at about 1.3 s a simulated ns in standby and would have taken hours at 3.2 GHz.**
@@ -77,9 +88,28 @@ Each failure met while designing, with its cause and its fix. Newest last within
   variable xtrtol says otherwise (its log says "Reducing trtol to 1 for xspice 'A' devices"); the same analog deck
   at trtol 1 gives the same 17,216 points. Fix: `set xtrtol=7` in the loop deck, the trtol of the decks that
   measure the DCO's gain: 103 points a ns once awake (30 ns hand run, typ), about 45 CPU-minutes for the run.
-- **Not fixed: "timestep too small" in the bandgap's npn (xbias.xq1) once CKR runs.** In the sign-off run of
-  a6ecf52 the read-out deck at typ passed its operating point and woke, then stopped at 120.6 ns, 40 ns after FREF
-  started, at a 10 ps largest step; at slow its operating point failed at the same device. Not found yet.
+- **Not fixed: "timestep too small" 0.5 to 0.6 ns after a FREF edge, naming an npn of the bias cell.** The read-out
+  deck (sign-off run of a6ecf52: typ at 120.6 ns) and every whole-loop run at typ this session: 932.6 ns (622d1ff's
+  cells, 220 ns after the wake, `xbias.xqr`), 807.5 ns (KLU pivrel 0.01, `xbias.xq2`), 1332 ns (pivrel 1,
+  `xbias.xqr`; the loop had closed and |phase error| sat at 1 to 2 sixths), 872.6 ns (the merged cells, pivrel 0.5,
+  `xbias.xqb`). Cause, from hand runs of the read-out deck at typ: the bandgap's nodes held within 0.005 mV over the
+  last 10 ns; with `bias_ideal` in place of the cell it stopped the same way naming `xbuf.xqc1`; the stop comes as
+  the retimer's CML flop takes the FREF edge, whose slave pair is driven into saturation (ckr_cml_p pulled to
+  1.77 V against a 0.35 V swing, collector-base forward by up to 0.72 V); it ran through with the sparse solver, and
+  with npn13G2 self-heating off (`selft=0`) on every npn (IHP-Open-PDK issues 674 and 765 report the same); off on
+  the retimer's and counter's npns only, it stopped later (510.7 ns). KLU's pivot tolerance only moved the stop.
+  Next: keep the retimer's slave pair out of saturation, then decide self-heating on measured junction rises
+  (0.2 to 1.9 K in the retimer, 3.7 K on the bias's vbn follower, hand run).
+- **KLU pivot tolerance is no fix.** pivrel 0.01, 0.5 and 1 moved the stops above; the merged deck's operating
+  point failed at pivrel 0.1 and 1 and converged at 1e-3, 0.01 and 0.5 (hand runs, typ): a deck whose operating
+  point converges by chance (known-here.md). The decks keep ngspice's default.
+- **The loop needs about 95 CPU-minutes a corner, twice the plan's 45.** Measured at typ: 1.57 CPU-s a simulated ns
+  in the standby part (SPI preload and the logic's 54-period gain computation, 713 ns: 19 minutes) and about 3 after
+  the wake; LOCK cannot rise before about period 93 after the wake (loop closed at 34 periods with the QOFF
+  learning, |phase error| within 1 to 2 sixths for the next 30), and the row judges 50 periods after it. Fix in the
+  bench: the run ends 50.5 periods after LOCK first rises (`stop when` in the deck). Not fixed: the cost itself.
+- **A d_cosim plusarg with '=' stops ngspice** ("Expression err" on `sim_args=["x.vvp" "+vcd=FILE"]`). Fix: the
+  logic's wrapper dumps to logic.vcd on a bare `+vcd` (`rtl/sustep_cosim.sv`), for the logic's power in `loop`.
 - **Not fixed: in the whole deck's standby the counter's SH outputs sat at 1.7 to 1.9 V** (q0, q0b, q1; hand run,
   typ), over the 1.32 V the TDC's sense-amplifier gates may see (R2), though the counter's own bench showed 1.05 to
   1.18 V there.
@@ -173,6 +203,42 @@ Each failure met while designing, with its cause and its fix. Newest last within
   ramp and caught the sense amplifiers' kickback. Fix: the window starts 0.55 ns after the ramp.
 - **tdc bench: `signoff sim ... tdc` without `--samples 0` started the 30 mismatch samples at once.** Fix: pass
   `--samples 0` while designing.
+
+- **out_drv (this session): no failure; 12 tail units cut to 7 (8.95 mW at typ, was 15.4).** The drv bench's `--mc`
+  by hand stopped with "Unable to find definition of model ... res_rppd": the kit's OSDI models load only through its
+  `.spiceinit` in the run folder. Fix: the bench copies it there (9cccd13).
+- **dco_core: on the bias cell the rsil + rhigh series load left −280 ppm/K at slow** (105 to 125 C). Cause: rsil's
+  relative slope falls at hot and rhigh's share of the series load shrinks. Fix: rppd in parallel with rhigh (19 %
+  of the conductance), whose share grows at hot: −34.5 / −3.0 / +40.0 ppm/K (typ / slow / fast, `dco`, b8803ea).
+- **dco bench: temperature points on a time grid that followed the previous point were off by about 8 ppm/K.** Fix:
+  a separate temperature pass on one time grid (b8803ea).
+- **Not fixed, dco_core: the frequency's temperature slope moves with the band** (slow: +67 / +10 / −53 ppm/K at
+  bands 27 / 28 / 29, hand runs): the on-resistance drift of the band switches that are on.
+- **dco_buf and tdc: the phases reached the sense amplifiers at 0.15 to 0.20 V (R17).** Cause: the ring swings 0.21 V
+  pp at 3.2 GHz, so a follower and AC coupling cannot give more, and each sense-amplifier gate took 56 fF. Fix: one
+  CML preamplifier per ring pair and a 4u sense-amplifier pair: 323 / 279 / 387 mV pp (`tdc`, d8f9b31).
+- **tdc: a 2u/0.5u sense-amplifier pair to cut the phase load.** Cause: the decision instant of a small pair moves
+  with its mismatch (σ 12 mV at 9 mV/ps, against 5.7 mV with a DC input); a mismatch sample gave 16.2 %. Fix: back
+  to 4u (σ 5.75 mV) with more preamplifier current.
+- **tdc: a 6 fF dummy for a removed inverter put the counter flops 7.6 ps off at slow.** Fix: 4.2 fF.
+- **tdc bench: `signoff sim --samples N` runs its samples side by side unless `-j 1` is given.**
+- **cml_counter: subcircuit ports `g` and `G` are one node in ngspice** (names are not case-sensitive): a latch's
+  clock was tied to its ground. Fix: the port is `ck`.
+- **cml_counter: rppd follower pull-downs on the CMOS ground's lv switch lifted that ground to 2.06 V in standby.**
+  Fix: their own sg13_hv_nmos switch (91d669f).
+- **cml_counter: the self-biased ckr_cml converter's input rose to 1.42 V during the VCC ramp** (switched ground).
+  Fix: its first inverter returns to VSS and idles at its threshold (about 30 µA at typ).
+- **cml_counter: an nmos-pass latch with a keeper passed only 0.52 to 0.57 V**, under the inverter's threshold. Fix:
+  transmission gates kept.
+- **cml_counter: one closing time for all six bits cannot work:** the ripple after k2 (450 ps typ, 620 ps slow) is
+  longer than 2T at 4.6 GHz. Fix: two closing groups, bits 1 to 3 and 4 to 6 (91d669f): 0 errors at 3.2 GHz at every
+  corner and at typ's 4.6 GHz.
+- **cml_counter: moving each TSPC flop's clock transistor next to its precharged node raised the overshoot** (1.43 V
+  at typ). Reverted.
+- **Not fixed, cml_counter: the top rate at slow (4.6 GHz, 28 errors) and fast (7 GHz, 2 errors), and sg13_lv stress
+  in run (1.427 / 1.370 / 1.477 V):** latch 1's long-channel low-pass does not settle at slow 4.6 GHz; latch 6 closes
+  on rd's slow edge at fast; TSPC and latch dynamic nodes are pushed 0.15 to 0.2 V past the rails (91d669f).
+- **cml_counter bench: the power-up operating point does not converge below VCC = 2.0 V**; the ramp starts there.
 
 ## Logic flow (flow/, benches/flow.py; hand runs)
 
