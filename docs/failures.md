@@ -195,10 +195,10 @@ Each failure met while designing, with its cause and its fix. Newest last within
 - **cml_counter: latches half-closed early; bits 5 and 6 were captured at 0.7 V** (soft gate drive). Fix: the weak
   first inverter only sets the delay; strong inverters drive the latch gates.
 - **cml_counter: bit 1 was captured after k2 had changed (hold).** Fix, partial: 40 fF on latch 1's node.
-- **Not fixed, cml_counter: count errors at slow 3.2 GHz (7 of 132) and at every corner's top rate** (4.6 / 4.6 /
+- **cml_counter (160 devices): count errors at slow 3.2 GHz (7 of 132) and at every corner's top rate** (4.6 / 4.6 /
   7 GHz: 5 / 25 / 4; 4 at fast's 5.84 GHz), on the 63→64 carry where q6 rises after latch 6 has closed; and TSPC
-  internal nodes pushed past the rails by the clock (1.35 V / −0.17 V: lv_max_v 1.37 V typ, 1.44 V fast).
-  Next: latch each bit on a clock delayed by its own ripple; gentler clock edges into the TSPC stages.
+  internal nodes pushed past the rails by the clock (1.35 V / −0.17 V: lv_max_v 1.37 V typ, 1.44 V fast). Fixed
+  in part by the two closing groups (below); the top rate at slow and fast and the stress are still open.
 - **tdc (second cut) bench: the swing window with FREF high read ph0 at 235 mV pp**: it began 0.3 ns after FREF's
   ramp and caught the sense amplifiers' kickback. Fix: the window starts 0.55 ns after the ramp.
 - **tdc bench: `signoff sim ... tdc` without `--samples 0` started the 30 mismatch samples at once.** Fix: pass
