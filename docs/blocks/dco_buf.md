@@ -101,3 +101,14 @@ not been run on this cell; its figures for the previous cell are no longer valid
 - **Low-frequency edge.** The DCO's lowest frequency (about 0.9 GHz at slow) is 25 times the high-pass
   corner. ph cannot carry DC: the TDC must not sample a stopped ring. It does not: CKR exists only while the
   DCO runs.
+
+## Plots
+
+From `signoff sim signoff/sustep.toml drv --corner typ --samples 0` on commit 15b6e5c (the cell of d8f9b31 with
+out_drv of 42bbc20; figures of that run: swing 433.4 mV, duty 49.97 %, ph swing 384 mV pp, ph skew 0.035 ps,
+dco_buf 8.13 mW in that bench's fixture, ph at most 0.962 V in standby), drawn by
+`python3 benches/drv/plot.py build/signoff/sustep.sim.drv/spec/drv/typ docs/blocks`:
+
+![dco_buf and out_drv at 3.2 GHz, typ](dco_buf_waves.png)
+
+![dco_buf phases through standby entry and wake, typ](dco_buf_standby.png)
