@@ -6,10 +6,11 @@ within a microsecond after a set-point change or a standby. The analog blocks ar
 IHP SG13G2 kit (npn13G2 CML ring DCO with digital band and fine banks, CML counter, sense-amplifier TDC, CML
 retimer, bandgap bias, CML output driver); the control logic is synthesisable SystemVerilog.
 
-This is the first cut: every block exists as transistors, together within the whole loop's budget of 600 kit
-devices; the behavioural loop with the logic co-simulated locks, but the whole transistor loop does not run to
-lock yet (Known issues); nothing is drawn yet, and several rows of the specification are still open (below, and
-`signoff/pending`).
+This is the second cut: every block exists as transistors, together within the whole loop's budget of 600 kit
+devices (595); the logic learns QOFF, flags a lost reference or an unknown set point, and re-aligns after a slip;
+the behavioural loop, fitted to the transistor blocks at each corner, locks with the same logic; but the whole
+transistor loop does not run to lock yet (Known issues); nothing is drawn yet, and several rows of the
+specification are still open (below, and `signoff/pending`).
 
 ## Block diagram
 
@@ -124,24 +125,25 @@ SPI; then STANDBY low. The `bias` bench runs this ramp (`startup_ok`); the `loop
 
 Each is on `signoff/pending` with its reason, or in `docs/failures.md`.
 
-- **The whole transistor loop has not run to lock yet (rows `lock`, `power`, `agreement`, `case3_ckr_runts`).**
-  The deck now fits review R13's device cap (595 of 600 kit devices: counter 160, tdc 94, retimer 60, bias 35),
-  starts at a defined operating point and wakes under trap and KLU (hand runs at typ). ngspice had set trtol to 1
-  in it because of the logic's XSPICE devices (about 6 CPU-hours); with `set xtrtol=7` it steps at about 103
-  points a ns, about 45 CPU-minutes for the run, which has not been run through yet.
-- The read-out chain (row `readout`) now starts and steps at 10 ps; its result on the redesigned blocks is the
-  sign-off run's. The counter miscounts at slow 3.2 GHz and at every corner's top rate (its own bench), on the
-  63→64 carry.
-- The counter's TSPC stages push internal nodes past the rails: 1.37 V (typ) and 1.44 V (fast) between two
-  terminals of an sg13_lv device, over the 1.32 V of row `stress`.
-- Power over the plan: dco_buf 11.6 mW (plan 6) and out_drv 15.4 mW (plan 10) are unchanged; counter 5.35,
-  retimer 1.95, bias 0.37, tdc 0.22 mW now. With the logic's 10.9 mW (hand run, plan 3) about 61 mW against 60.
-- The DCO's frequency moves −135 to −214 ppm/K at one code (review R16 wants |TC| ≤ 30 ppm/K).
-- The phases reach the TDC with 148 to 204 mV pp, below the SH level's 250 mV (review R17): the ring itself swings
-  about 0.21 V pp, so the fix belongs in dco_core or dco_buf.
-- The bias's unit current is 5% low at slow with every tail drawing base current; its standby draw is 180 to
-  256 µW of the chip's 0.6 mW (R15).
-- The dco and tdc benches still bias the ring ideally (R18); QOFF is measured by the benches and written over SPI,
-  the logic does not learn it yet (R19).
-- Not built: band search and two-point calibration, band tracking, the wake drift measurement, the jitter
-  budget, the standby bench, the DCO core's layout, the logic's routed flow in the sign-off, planted faults.
+- **The whole transistor loop does not run to lock (rows `lock`, `power`, `agreement`, `case3_ckr_runts`; attempt
+  3).** Every whole run at typ stopped with "timestep too small" 94 to 620 ns after the wake, 0.5 to 0.6 ns after a
+  FREF edge; the read-out deck (row `readout`) stops the same way. Hand runs trace it to npn13G2 self-heating where
+  the retimer's CML flop takes FREF and its slave pair saturates (ckr_cml at 1.77 V against a 0.35 V swing): it
+  runs through with self-heating off on every npn or with the sparse solver; KLU's pivot tolerance only moves
+  the stop. The furthest run closed the loop 34 periods after the wake with |phase error| at 1 to 2 sixths.
+- **A whole loop run needs about 95 CPU-minutes a corner** (1.57 CPU-s a simulated ns in the standby part, about 3
+  after the wake), twice the plan's 45; the bench keeps 45 minutes and times out until the cost is cut.
+- The counter miscounts at its top rate at slow (4.6 GHz) and fast (7 GHz), and its TSPC and latch dynamic nodes
+  reach 1.43 / 1.37 / 1.48 V (typ / slow / fast) between two terminals of an sg13_lv device, over row `stress`'s
+  1.32 V. Its SH outputs are now AC-coupled and stay under 0.9 V in standby and at power-up.
+- Power at typ from the block benches: dco_core 14.98, dco_buf 7.95 (plan 6), out_drv 8.95, counter 5.49, retimer
+  1.95, bias 0.37, tdc 0.19 mW: 39.9 mW; with the logic's 10.9 mW (hand run, plan 3) about 51 mW against 60. The
+  logic is 14,077 cells against the plan's 5,000 (review R26 not worked yet).
+- The DCO's slope is −34.5 / −3.0 / +40.0 ppm/K (typ / slow / fast) against review R16's 30: it moves with the
+  band (the band switches' on-resistance). The bias's R_copy still copies the ring's former load.
+- The model bench on the former logic misses phase margin at typ (54.7°), relock at typ (623 ns) and switch_ff
+  at every corner (the TDC dead zone's limit cycle; the dead-zone trim is not built).
+- Standby from the block benches is about 0.30 mW at typ, 0.21 of it the bias's own current, not yet cut.
+- Not built: band search and two-point calibration (the loop and model benches restore the set point's band,
+  C_mid and dC over SPI, as a warm start would), band tracking, the wake drift measurement, the jitter budget,
+  the standby bench, the DCO core's layout, the logic's routed flow in the sign-off, planted faults.

@@ -19,37 +19,46 @@ fast:
 | tdc | `docs/blocks/tdc.md` | `tdc` | `signoff sim signoff/sustep.toml tdc --corner C` |
 | retimer, bias | `docs/blocks/retimer.md`, `docs/blocks/bias.md` | `retimer` | `signoff sim signoff/sustep.toml retimer --corner C` |
 | logic | `docs/blocks.md` (ports, register map), `rtl/` | `logic` | `python3 benches/logic.py` |
-| behavioural loop | `docs/blocks/model.md` (lock transient: `docs/blocks/model_lock.png`) | `model` | `python3 model/run.py` |
+| behavioural loop | `docs/blocks/model.md` (lock transient: `docs/blocks/model_lock.png`) | `model` | `signoff sim signoff/sustep.toml model --corner C` |
 
 ![DCO tuning curves at typ](img/dco_tuning_typ.png)
 
-## The DCO at a glance (bench `dco`, schematic)
+## The DCO at a glance (bench `dco`, schematic, on the bias cell)
+
+From `signoff sim signoff/sustep.toml dco --corner C --samples 0` on b8803ea (`docs/blocks/dco_core.md`).
 
 | figure | typ | slow | fast | limit |
 |---|---|---|---|---|
-| lowest frequency, GHz | 1.237 | 0.997 | 1.629 | ≤ 1.8 |
-| highest frequency, GHz | 4.738 | 3.986 | 5.838 | ≥ 3.2 |
-| least band overlap, % | 32.1 | 21.6 | 38.7 | ≥ 20 |
-| largest fine step near 3.2 GHz, MHz | 1.63 | 1.63 | 1.43 | ≤ 2 |
+| lowest frequency, GHz | 1.2449 | 1.0354 | 1.5648 | ≤ 1.8 |
+| highest frequency, GHz | 4.7550 | 4.0813 | 5.6466 | ≥ 3.2 (plan: 4.0 at slow) |
+| least band overlap, % | 31.44 | 26.42 | 38.34 | ≥ 20 |
+| largest fine step near 3.2 GHz, MHz | 1.653 | 1.742 | 1.586 | ≤ 2 |
+| frequency slope near 3.2 GHz, ppm/K | −34.5 | −3.0 | +40.0 | plan \|TC\| ≤ 30 (R16) |
+| power, mW | 14.98 | 11.91 | 19.86 | plan 15 at typ |
 
-## The TDC (bench `tdc`: DCO core, phase buffers and TDC at 3.2 GHz, fine codes 64, 128, 192)
+## The TDC (bench `tdc`: DCO core, phase buffers and TDC at 3.2 GHz on the bias cell, fine codes 64, 128, 192)
 
 | figure | typ | slow | fast | limit |
 |---|---|---|---|---|
-| largest step error, no mismatch, % | 2.63 | 3.06 | 2.11 | ≤ 15 |
-| largest step error, mean + 3σ of 30 mismatch samples, % | 12.28 | | | ≤ 15 |
-| least phase swing at the sense-amplifier inputs, mV pp | 178 | 204 | 148 | plan ≥ 250 (R17) |
+| largest step error, no mismatch, % | 2.29 | 2.44 | 1.83 | ≤ 15 |
+| largest step error, mean + 3σ of 30 mismatch samples, % | 13.34 | | | ≤ 15 |
+| least phase swing at the sense-amplifier inputs, mV pp | 323 | 279 | 387 | plan ≥ 250 (R17) |
+| dco_buf power, mW | 7.95 | 6.33 | 10.52 | plan 6 at typ |
 
-Six sense-amplifier flops (three for the thermometer, three for q0, q0b, q1), 94 kit devices. Figures:
-`signoff sim signoff/sustep.toml tdc --corner C --samples 0`, and `--samples 30` at typ for the mismatch row
-(this session, on the ideal bias; `docs/blocks/tdc.md`).
+Six sense-amplifier flops (three for the thermometer, three for q0, q0b, q1) behind one CML preamplifier per ring
+pair; 88 + 49 kit devices. Figures: `signoff sim signoff/sustep.toml tdc --corner C --samples 0` on d8f9b31, and
+`--samples 30 -j 1` at typ for the mismatch row (`docs/blocks/tdc.md`, `docs/blocks/dco_buf.md`).
 
 ## The output (bench `drv`, dco_buf and out_drv from a 3.2 GHz ring fixture into 150 fF a side)
 
+From `signoff sim signoff/sustep.toml drv --corner C --samples 0` on 42bbc20 (out_drv of 7 units, the former
+dco_buf); at typ on the new dco_buf (e199da1's run): 433.4 mV, 49.97 %.
+
 | figure | typ | slow | fast | limit |
 |---|---|---|---|---|
-| single-ended swing, mV | 443 | 499 | 396 | ≥ 250 |
-| duty cycle, % | 49.98 | 49.92 | 49.99 | 47 to 53 |
+| single-ended swing, mV | 433.5 | 485.9 | 387.1 | ≥ 250 |
+| duty cycle, % | 49.97 | 49.89 | 49.99 | 47 to 53 |
+| out_drv power, mW | 8.95 | 8.56 | 9.38 | plan 10 at typ |
 
 ## The logic (bench `logic`: `rtl/` against an event model of the analog blocks)
 
@@ -63,11 +72,13 @@ Six sense-amplifier flops (three for the thermometer, three for q0, q0b, q1), 94
 
 ## The loops
 
-The behavioural loop (Verilog-A DCO with the plan's period law, behavioural blocks, the logic by d_cosim) locks
-at N = 32, 24 and 18 at typ (`python3 model/run.py`; figures in `docs/blocks/model.md`).
+The behavioural loop (Verilog-A DCO fitted per band to the transistor DCO at each corner, the TDC's thresholds,
+the counter's and retimer's delays measured on the cells, the logic by d_cosim) locks at N = 32, relocks after a
+standby with a 20 C step and switches 32 → 24 at typ, slow and fast (`signoff sim signoff/sustep.toml model
+--corner C`; figures in `docs/blocks/model.md`, from the former logic).
 
-The whole transistor loop (bench `loop`, 595 kit devices) starts and wakes (hand runs at typ), but has not run to
-lock yet ("Known issues" in the README, `docs/failures.md`).
+The whole transistor loop (bench `loop`, 595 kit devices) wakes and closes (hand runs at typ), but stops with
+"timestep too small" before it locks ("Known issues" in the README, `docs/failures.md`).
 Rows `lock`, `readout`, `power` and `agreement` are pending.
 
 ## Simulation
