@@ -146,7 +146,9 @@ closes the loop: each CKR period fine = FF + g·(α·φE + ρ·ΣφE), φE in DC
 ## Simulation budget
 
 The whole transistor loop (bench `loop`) must lock and hold lock for 50 reference periods, about 1 µs of a
-3.2 GHz ring after a short standby part, in at most 45 CPU-minutes a corner (the brief's budget). ngspice spends
+3.2 GHz ring after a short standby part, in at most 45 CPU-minutes a corner (architecture.md's CI budget).
+Measured this session at typ: 1.57 CPU-s a simulated ns in the standby part and about 3 after the wake, about 95
+CPU-minutes for a whole run: over the budget (`signoff/pending`, `loop_cost`). ngspice spends
 its time evaluating devices at every Newton iteration, idle or not: measured here (typ, one thread, hand runs)
 about 27 µs a device and time point for the whole deck (16 ms a point for 595 devices), so the budget allows
 about 170,000 time points. Review R13 caps the deck at 600 kit devices (MOS, npn, kit resistors and cap_cmim;
