@@ -35,7 +35,7 @@ model:
 # The tuning-curve plot from the dco bench at typ, and the README's table from the last whole sign-off run.
 plots:
 	$(SIGNOFF) sim $(CONFIG) dco --corner typ
-	python3 docs/plots.py tuning build/signoff/sustep.sim.dco/spec/dco/typ
+	python3 benches/dco.py --plot build/signoff/sustep.sim.dco/spec/dco/typ/tuning.csv docs/img/dco_tuning_typ.png
 
 results:
 	python3 docs/results.py build/signoff/sustep/report.json

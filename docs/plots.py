@@ -2,7 +2,7 @@
 """SUSTEP datasheet plots from a bench's run folder (the bench's own tables; no waveforms are committed).
 
     python3 docs/plots.py lock   RUN_FOLDER    lock transient of the transistor loop (lock_trace.csv) -> docs/img/lock_typ.png
-    python3 docs/plots.py tuning RUN_FOLDER    tuning curves of the dco bench (tuning.csv)            -> docs/img/dco_tuning_typ.png
+The tuning curves are the dco bench's own plot: python3 benches/dco.py --plot RUN_FOLDER/tuning.csv docs/img/dco_tuning_typ.png
 """
 import csv
 import sys
@@ -37,22 +37,5 @@ def lock(folder):
     print(f"wrote {out}")
 
 
-def tuning(folder):
-    rows = list(csv.DictReader(open(Path(folder) / "tuning.csv")))
-    bands = sorted({int(r["band"]) for r in rows})
-    fig, ax = plt.subplots(figsize=(6.4, 4.0))
-    for b in bands:
-        pts = sorted((int(r["fine"]), float(r["f_GHz"])) for r in rows if int(r["band"]) == b)
-        ax.plot([p[0] for p in pts], [p[1] for p in pts], lw=0.8)
-    ax.axhspan(1.8, 3.2, color="0.9")
-    ax.set_xlabel("fine code")
-    ax.set_ylabel("f (GHz)")
-    ax.set_title("DCO tuning, every band, typ (dco bench)", fontsize=9)
-    fig.tight_layout()
-    out = ROOT / "docs" / "img" / "dco_tuning_typ.png"
-    fig.savefig(out, dpi=80)
-    print(f"wrote {out}")
-
-
 if __name__ == "__main__":
-    {"lock": lock, "tuning": tuning}[sys.argv[1]](sys.argv[2])
+    {"lock": lock}[sys.argv[1]](sys.argv[2])

@@ -31,28 +31,28 @@ The table below is written by `python3 docs/results.py build/signoff/sustep/repo
 sign-off run (`make test`); each figure names the run that made it.
 
 <!-- results:begin -->
-From the whole sign-off run of commit a6ecf52 on a clean clone (this session, 51 minutes; later commits change documents, the cells' device-count comments, xtrtol in the loop deck and the loop bench's time limit) (`make test`, signoff 1.6c): verdict **OPEN**. Regenerate with `python3 docs/results.py build/signoff/sustep/report.json`.
+From the whole sign-off run of commit b36cccc on a clean clone (`.ci/run` with an empty HOME, 65 minutes; later commits change only documents and signoff/pending) (`make test`, signoff 1.6c): verdict **OPEN**. Regenerate with `python3 docs/results.py build/signoff/sustep/report.json`.
 
 | row | result | status |
 |---|---|---|
-| range_low | 1.6289 GHz (at most 1.8) at fast; 3 values from 0.9965 to 1.6289 | pass |
-| range_high | 3.9863 GHz (at least 3.2) at slow; 3 values from 3.9863 to 5.8381 | pass |
-| band_overlap | 21.6 % (at least 20) at slow; 3 values from 21.6 to 38.71 | pass |
-| fine_step | 1.6286 MHz (at most 2) at slow; 3 values from 1.4249 to 1.6286 | pass |
-| tdc_mismatch | 12.2831 % (at most 15) at typ, 3sigma of 30 samples; 2 values from 0.5917 to 12.283 | pass |
-| tdc_corners | 3.063 % (at most 15) at slow; 3 values from 2.108 to 3.063 | pass |
-| readout | 3 of 3 runs gave no value: at typ, the command of bench readout exited with 1: Error: incomplete or empty netlist; see build/signoff/sustep/spec/readout/typ/com | error (pending) |
-| out_swing | 395.5 mV (at least 250) at fast; 3 values from 395.5 to 498.9 | pass |
-| out_duty | 49.92 % (at least 47, at most 53) at slow; 3 values from 49.92 to 49.99 | pass |
-| bandwidth | 3 of 3 runs gave no value: at typ, no line 'bw_mhz = number' was printed (only: n, band, locked, lock_ns, phe_max, closed_ns, f_end_ghz, fine_end and 2 more); s | fail (pending) |
-| phase_margin | 3 of 3 runs gave no value: at typ, no line 'pm_deg = number' was printed (only: n, band, locked, lock_ns, phe_max, closed_ns, f_end_ghz, fine_end and 2 more); s | fail (pending) |
-| relock | 3 of 3 runs gave no value: at typ, no line 'relock_ns = number' was printed (only: n, band, locked, lock_ns, phe_max, closed_ns, f_end_ghz, fine_end and 2 more) | fail (pending) |
-| switch_ff | 3 of 3 runs gave no value: at typ, no line 'settle_ff_ns = number' was printed (only: n, band, locked, lock_ns, phe_max, closed_ns, f_end_ghz, fine_end and 2 mo | fail (pending) |
-| lock_flag | 3 of 3 runs gave no value: at typ, no line 'lockflag_ns = number' was printed (only: n, band, locked, lock_ns, phe_max, closed_ns, f_end_ghz, fine_end and 2 mor | fail (pending) |
+| range_low | 1.5648 GHz (at most 1.8) at fast; 3 values from 1.0354 to 1.5648 | pass |
+| range_high | 4.0813 GHz (at least 3.2) at slow; 3 values from 4.0813 to 5.6466 | pass |
+| band_overlap | 26.42 % (at least 20) at slow; 3 values from 26.42 to 38.34 | pass |
+| fine_step | 1.7415 MHz (at most 2) at slow; 3 values from 1.5857 to 1.7415 | pass |
+| tdc_mismatch | 13.31906 % (at most 15) at typ, 3sigma of 30 samples; 2 values from 1.1126 to 13.319 | pass |
+| tdc_corners | 2.225 % (at most 15) at slow; 3 values from 1.765 to 2.225 | pass |
+| readout | 2 of 3 runs gave no value: at typ, the command of bench readout exited with 1: Error: incomplete or empty netlist; see build/signoff/sustep/spec/readout/typ/com | error (pending) |
+| out_swing | 387.1 mV (at least 250) at fast; 3 values from 387.1 to 485.9 | pass |
+| out_duty | 49.88 % (at least 47, at most 53) at slow; 3 values from 49.88 to 49.99 | pass |
+| bandwidth | 4.8407 MHz (at least 3, at most 5) at typ; 3 values from 4.6312 to 4.8407 | pass |
+| phase_margin | 54.896 deg (at least 55) at typ; 3 values from 54.896 to 55.602, 2 outside | fail (pending) |
+| relock | 333 ns (at most 600) at fast; 3 values from 133 to 333 | pass |
+| switch_ff | 3459.5 ns (at most 1000) at slow; 3 values from 1759.5 to 3459.5, 3 outside | fail (pending) |
+| lock_flag | 733.5 ns (at most 1000) at typ; 3 values from 513.5 to 733.5 | pass |
 | jitter | there is no [[bench]] named noise yet | fail (pending) |
-| lock | 3 of 3 runs gave no value: at typ, the command of bench loop had not finished after 15 minutes (patience = 3 triples every time-out); see build/signoff/sustep/s | error (pending) |
-| agreement | 3 of 3 runs gave no value: at typ, the command of bench loop had not finished after 15 minutes (patience = 3 triples every time-out); see build/signoff/sustep/s | error (pending) |
-| power | 1 of 1 runs gave no value: at typ, the command of bench loop had not finished after 15 minutes (patience = 3 triples every time-out); see build/signoff/sustep/s | error (pending) |
+| lock | 3 of 3 runs gave no value: at typ, the command of bench loop exited with 1: ngspice failed on loop.sp (exit 0); see /tmp/cirun3/main/build/signoff/sustep/spec/l | error (pending) |
+| agreement | 3 of 3 runs gave no value: at typ, the command of bench loop exited with 1: ngspice failed on loop.sp (exit 0); see /tmp/cirun3/main/build/signoff/sustep/spec/l | error (pending) |
+| power | 1 of 1 runs gave no value: at typ, the command of bench loop exited with 1: ngspice failed on loop.sp (exit 0); see /tmp/cirun3/main/build/signoff/sustep/spec/l | error (pending) |
 | standby | there is no [[bench]] named standby yet | fail (pending) |
 | stress | there is no [[bench]] named standby yet | fail (pending) |
 | logic_bench | 0 count (at most 0) at typ | pass |
@@ -61,7 +61,7 @@ From the whole sign-off run of commit a6ecf52 on a clean clone (this session, 51
 | flow_drc | there is no [[bench]] named flow yet | fail (pending) |
 | flow_lvs | there is no [[bench]] named flow yet | fail (pending) |
 | case4_lock_clear | 0 count (at most 0) at typ | pass |
-| case3_ckr_runts | 3 of 3 runs gave no value: at typ, the command of bench loop had not finished after 15 minutes (patience = 3 triples every time-out); see build/signoff/sustep/s | error (pending) |
+| case3_ckr_runts | 3 of 3 runs gave no value: at typ, the command of bench loop exited with 1: ngspice failed on loop.sp (exit 0); see /tmp/cirun3/main/build/signoff/sustep/spec/l | error (pending) |
 <!-- results:end -->
 
 ## Use

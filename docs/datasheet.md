@@ -23,6 +23,9 @@ fast:
 
 ![DCO tuning curves at typ](img/dco_tuning_typ.png)
 
+The tuning curves above are from the dco bench at typ in the sign-off run of b36cccc (on the bias cell), drawn by
+`python3 benches/dco.py --plot RUN_FOLDER/tuning.csv docs/img/dco_tuning_typ.png`.
+
 ## The DCO at a glance (bench `dco`, schematic, on the bias cell)
 
 From `signoff sim signoff/sustep.toml dco --corner C --samples 0` on b8803ea (`docs/blocks/dco_core.md`).
