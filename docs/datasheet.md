@@ -78,7 +78,9 @@ dco_buf); at typ on the new dco_buf (e199da1's run): 433.4 mV, 49.97 %.
 The behavioural loop (Verilog-A DCO fitted per band to the transistor DCO at each corner, the TDC's thresholds,
 the counter's and retimer's delays measured on the cells, the logic by d_cosim) locks at N = 32, relocks after a
 standby with a 20 C step and switches 32 → 24 at typ, slow and fast (`signoff sim signoff/sustep.toml model
---corner C`; figures in `docs/blocks/model.md`, from the former logic).
+--corner C`; `docs/blocks/model.md`). In the sign-off run of b36cccc: bandwidth 4.84 / 4.63 / 4.63 MHz, phase
+margin 54.90 / 54.95 / 55.60° (limit 55), relock 323 / 133 / 333 ns, lock_flag 733.5 / 513.5 / 643 ns, switch_ff
+1759.5 / 3459.5 / 2889.5 ns (limit 1000; without feed-forward 2599.5 / 2429.5 / 2499.5), typ / slow / fast.
 
 The whole transistor loop (bench `loop`, 595 kit devices) wakes and closes (hand runs at typ), but stops with
 "timestep too small" before it locks ("Known issues" in the README, `docs/failures.md`).

@@ -154,3 +154,19 @@ fit and CKRD timing with the interpolation of commit 40bc040), fast at commit 40
   sigma-delta on DCO/4 or faster and the dead-zone trim (not built).
 - The model has no noise, no ring start-up time and the ring's state in standby is not modelled; TDC thresholds
   and the counter delay are taken at the N = 32 code only; the counter register's delays are the defaults.
+
+## In the sign-off run of b36cccc (today's logic: QOFF learned, sigma-delta on both ckv8 edges; the merged cells)
+
+From `.ci/run` on a clean clone (`signoff run signoff/sustep.toml`), model bench at each corner:
+
+| figure | typ | slow | fast | limit |
+|---|---|---|---|---|
+| bw_mhz | 4.8407 | 4.6341 | 4.6312 | 3.0 to 5.0 |
+| pm_deg | **54.896** | **54.949** | 55.602 | ≥ 55 |
+| relock_ns | 323.0 | 133.0 | 333.0 | ≤ 600 (stretch 300) |
+| lockflag_ns | 733.5 | 513.5 | 643.0 | ≤ 1000 |
+| settle_ff_ns | **1759.5** | **3459.5** | **2889.5** | ≤ 1000 |
+| settle_noff_ns | 2599.5 | 2429.5 | 2499.5 | printed |
+| ±1 readings in the last 2 µs | 0 | 2 | 5 | |
+
+The tables above this section are from the former logic (c519efb, 40bc040, c58f182).
