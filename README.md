@@ -68,7 +68,7 @@ From the whole sign-off run of commit b36cccc on a clean clone (`.ci/run` with a
 
 Two commands, from the repository's root:
 
-    make setup loop     # main job: the whole transistor loop locking at N = 32, typ; writes docs/img/lock_typ.png
+    make setup loop     # main job: the whole transistor loop at N = 32, typ (it stops before lock: Known issues)
     make test           # tests: signoff run signoff/sustep.toml, every row of the specification
 
 `.ci/run` installs what the tests use and runs `make test`, then prints `signoff/pending`.
