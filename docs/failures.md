@@ -100,6 +100,11 @@ Each failure met while designing, with its cause and its fix. Newest last within
   the retimer's and counter's npns only, it stopped later (510.7 ns). KLU's pivot tolerance only moved the stop.
   Next: keep the retimer's slave pair out of saturation, then decide self-heating on measured junction rises
   (0.2 to 1.9 K in the retimer, 3.7 K on the bias's vbn follower, hand run).
+- **Found, not yet fixed: the retimer's slave outputs swing 0.7 V, not 0.35** (its own bench at typ: ckr_cml_p down
+  to 1.805 V). Cause: the flop's master and slave pairs share emitters under one tail, so the slave's pairs take more
+  than their half while the master's pairs are unbalanced. A hand run of the bench's deck with separate master and
+  slave tails (+3 devices) held ckr_cml at 2.157 to 2.520 V with CKR toggling each period (typ). Next: that change
+  in the cell with its timing at every corner, then the read-out and loop decks again.
 - **KLU pivot tolerance is no fix.** pivrel 0.01, 0.5 and 1 moved the stops above; the merged deck's operating
   point failed at pivrel 0.1 and 1 and converged at 1e-3, 0.01 and 0.5 (hand runs, typ): a deck whose operating
   point converges by chance (known-here.md). The decks keep ngspice's default.
