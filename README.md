@@ -130,7 +130,9 @@ Each is on `signoff/pending` with its reason, or in `docs/failures.md`.
   b36cccc: 49.6 and 153.5 ns after the wake; hand runs at typ: 94 to 620 ns); the read-out deck (row `readout`)
   stops the same way at typ and fast. Hand runs trace it to npn13G2 self-heating where the retimer's CML flop
   takes FREF and its slave pair saturates (ckr_cml at 1.77 V against a 0.35 V swing): it runs through with
-  self-heating off on every npn or with the sparse solver; KLU's pivot tolerance only moves the stop. At slow the
+  self-heating off on every npn or with the sparse solver; KLU's pivot tolerance only moves the stop. The
+  over-swing comes from the flop's master and slave sharing one tail: a hand run with separate tails held the
+  designed 0.35 V (`signoff/pending`, `retimer_saturation`); not yet in the cell. At slow the
   same sign-off run went 632 ns past the wake with no stop, closed the loop 42 periods after it (QOFF learnt) and
   held |phase error| within one step until the bench's 45 minutes ran out; slow's read-out ran to its end with
   0 errors at 3.2 GHz (15 at its fastest code, the counter's top rate).
