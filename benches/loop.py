@@ -23,7 +23,8 @@ SIGNOFF_NETLIST (every block in cells/) and SIGNOFF_DIR. Steps:
      band, c_mid, dc  the set point this bench measured and programmed
      devices       kit devices of the whole deck (at most 600: review R13)
      steps_per_cycle  time points a DCO cycle after the wake; cpu_s and cpu_s_per_ns: the whole deck's transient
-The run's length is a count of reference periods after the wake (AFTER_WAKE), never a time-out.
+The run's length is a count of reference periods: it ends HOLD_PERIODS after LOCK first rises, or AFTER_WAKE
+periods after the wake if LOCK never rises; never a time-out.
 The row `agreement` needs the model's phase-step response, which is not built: no `agree_pct` yet.
 """
 import bisect

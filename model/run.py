@@ -309,7 +309,7 @@ SAVE = (["v(standby)", "v(ckrd)", "v(ckv8)", "v(lock)", "v(lol)", "v(closed)", "
         + [f"v(band{k})" for k in range(5)] + [f"v(fine{k})" for k in range(8)] + [f"v(phe{k})" for k in range(8)])
 
 
-def model_run(name, fit, tq, qoff, sps, ff, events, after, rt):
+def model_run(name, fit, tq, sps, ff, events, after, rt):
     """One behavioural loop run; (columns, absolute times, CPU seconds). sps: the set points' N, programmed in
     that order; the N pins start at the first. events, in time order, times after the first wake:
       ("standby", t, length, dtemp)  a standby during which V(dt) ramps to dtemp (K from the fit's temperature)
@@ -529,7 +529,7 @@ def main():
     t_sb1, t_sb2, t_sw, t_pm = 1.8e-6, 3.2e-6, 4.6e-6, 8.6e-6
     fm = round(est[24][0] / 1e5) * 1e5
     am = 2.0 / 24                       # two DCO cycles (12 TDC steps) of reference phase
-    cols, tl, cpu = model_run("run_ff", fit, tq, qoff, (32, 24), True,
+    cols, tl, cpu = model_run("run_ff", fit, tq, (32, 24), True,
                               [("standby", t_sb1, 200e-9, d1), ("standby", t_sb2, 200e-9, 0.0), ("n", t_sw, 24),
                                ("pm", t_pm, fm, am)], after=5.5 / fm, rt=rt)
     ev = tl["events"]
@@ -586,7 +586,7 @@ def main():
     say("pm_run_h_deg_z", math.degrees(cmath.phase(hz)), "{:.1f}")
 
     # B: the same lock and switch without feed-forward
-    cols, tl, cpu = model_run("run_noff", fit, tq, qoff, (32, 24), False, [("n", 2.4e-6, 24)], after=4e-6, rt=rt)
+    cols, tl, cpu = model_run("run_noff", fit, tq, (32, 24), False, [("n", 2.4e-6, 24)], after=4e-6, rt=rt)
     sm = samples(cols)
     write_trace("run_noff", sm)
     t_n = tl["events"][0][1]
