@@ -31,7 +31,7 @@ The table below is written by `python3 docs/results.py build/signoff/sustep/repo
 sign-off run (`make test`); each figure names the run that made it.
 
 <!-- results:begin -->
-From the whole sign-off run of commit b36cccc on a clean clone (`.ci/run` with an empty HOME, 65 minutes; later commits change only documents, the Makefile's plot target and signoff/pending) (`make test`, signoff 1.6c): verdict **OPEN**. Regenerate with `python3 docs/results.py build/signoff/sustep/report.json`.
+From the whole sign-off run of commit b36cccc on a clean clone (`.ci/run` with an empty HOME, 65 minutes; later commits change documents, the Makefile's plot target, signoff/pending, and two bench scripts' docstring and an unused argument) (`make test`, signoff 1.6c): verdict **OPEN**. Regenerate with `python3 docs/results.py build/signoff/sustep/report.json`.
 
 | row | result | status |
 |---|---|---|
@@ -129,7 +129,8 @@ Each is on `signoff/pending` with its reason, or in `docs/failures.md`.
   3).** At typ and fast it stops with "timestep too small" 0.5 to 0.6 ns after a FREF edge (the sign-off run of
   b36cccc: 49.6 and 153.5 ns after the wake; hand runs at typ: 94 to 620 ns); the read-out deck (row `readout`)
   stops the same way at typ and fast. Hand runs trace it to npn13G2 self-heating where the retimer's CML flop
-  takes FREF and its slave pair saturates (ckr_cml at 1.77 V against a 0.35 V swing): it runs through with
+  takes FREF and its slave pair saturates (ckr_cml at 1.77 V against a 0.35 V swing, a read-out hand run at typ;
+  1.805 V in the retimer bench, `signoff sim ... retimer --corner typ` on b36cccc's cells): it runs through with
   self-heating off on every npn or with the sparse solver; KLU's pivot tolerance only moves the stop. The
   over-swing comes from the flop's master and slave sharing one tail: a hand run with separate tails held the
   designed 0.35 V (`signoff/pending`, `retimer_saturation`); not yet in the cell. At slow the
@@ -137,19 +138,21 @@ Each is on `signoff/pending` with its reason, or in `docs/failures.md`.
   held |phase error| within one step until the bench's 45 minutes ran out; slow's read-out ran to its end with
   0 errors at 3.2 GHz (15 at its fastest code, the counter's top rate).
 - **A whole loop run needs about 95 CPU-minutes a corner** (1.57 CPU-s a simulated ns in the standby part, about 3
-  after the wake), twice the plan's 45; the bench keeps 45 minutes and times out until the cost is cut.
+  after the wake: hand runs of the loop deck at typ, `docs/failures.md`), twice the plan's 45; the bench keeps 45 minutes and times out until the cost is cut.
 - The counter miscounts at its top rate at slow (4.6 GHz) and fast (7 GHz), and its TSPC and latch dynamic nodes
   reach 1.43 / 1.37 / 1.48 V (typ / slow / fast) between two terminals of an sg13_lv device, over row `stress`'s
-  1.32 V. Its SH outputs are now AC-coupled and stay under 0.9 V in standby and at power-up.
-- Power at typ from the block benches: dco_core 14.98, dco_buf 7.95 (plan 6), out_drv 8.95, counter 5.49, retimer
-  1.95, bias 0.37, tdc 0.19 mW: 39.9 mW; with the logic's 10.9 mW (hand run, plan 3) about 51 mW against 60. The
+  1.32 V. Its SH outputs are now AC-coupled and stay under 0.9 V in standby and at power-up (counter bench,
+  `signoff sim ... counter --corner C` on 91d669f).
+- Power at typ from the block benches (`signoff sim` at typ: dco b8803ea, tdc d8f9b31, drv 42bbc20, counter
+  91d669f, retimer and bias on b36cccc's cells): dco_core 14.98, dco_buf 7.95 (plan 6), out_drv 8.95, counter
+  5.49, retimer 1.95, bias 0.37, tdc 0.19 mW: 39.9 mW; with the logic's 10.9 mW (hand run, plan 3) about 51 mW against 60. The
   logic is 14,077 cells against the plan's 5,000 (review R26 not worked yet).
-- The DCO's slope is −34.5 / −3.0 / +40.0 ppm/K (typ / slow / fast) against review R16's 30: it moves with the
+- The DCO's slope is −34.5 / −3.0 / +40.0 ppm/K (typ / slow / fast; dco bench on b8803ea) against review R16's 30: it moves with the
   band (the band switches' on-resistance). The bias's R_copy still copies the ring's former load.
 - The model bench (sign-off run of b36cccc) meets bandwidth, relock and lock_flag at every corner but misses
   phase margin at typ and slow (54.90° and 54.95° against 55: the loop's latency of 1.4 to 1.9 reference periods)
   and switch_ff at every corner (1.76 to 3.46 µs: the TDC dead zone's limit cycle; the dead-zone trim is not built).
-- Standby from the block benches is about 0.30 mW at typ, 0.21 of it the bias's own current, not yet cut.
+- Standby from the same block benches is about 0.30 mW at typ, 0.21 of it the bias's own current, not yet cut.
 - Not built: band search and two-point calibration (the loop and model benches restore the set point's band,
   C_mid and dC over SPI, as a warm start would), band tracking, the wake drift measurement, the jitter budget,
   the standby bench, the DCO core's layout, the logic's routed flow in the sign-off, planted faults.
