@@ -65,13 +65,17 @@ dco_buf); at typ on the new dco_buf (e199da1's run): 433.4 mV, 49.97 %.
 
 ## The logic (bench `logic`: `rtl/` against an event model of the analog blocks)
 
-| case | result (`python3 benches/logic.py`) |
+From `python3 benches/logic.py` on the RTL of b36cccc: 578 of 578 checks run, 0 failures; each case below at q0
+delays 0 to 1.5 sixths and FREF phases 0 to 1.5 sixths (the figures quoted are at q0 0, FREF 0).
+
+| case | result |
 |---|---|
-| lock at N = 32 after a wake with a preloaded set point | LOCK 46 reference periods after STANDBY falls; \|phase error\| ≤ 1 step over the next 50 periods |
-| 100 ps reference phase step | LOCK again |
-| set-point change 32 → 24 | LOCK falls within 8 periods without LOL, high again 41 periods after the change |
-| STANDBY (review case 4) | LOCK cleared at once, before any clock edge |
-| DCO stopped outside standby (review case 4) | LOCK cleared and LOL raised within 8 reference periods |
+| lock at N = 32 after a wake with a preloaded set point (QOFF learnt) | LOCK 63 reference periods after STANDBY falls; \|phase error\| ≤ 1 step over the next 50 periods |
+| 3-sixth reference phase step | LOCK fell and rose again in 33 periods, LOL low |
+| set-point change 32 → 24 | LOCK falls within 8 periods without LOL, high again 55 periods after the change |
+| STANDBY (review case 4), also a 2 ns pulse | LOCK cleared at once; after the pulse LOCK again in 32 periods |
+| CKR or FREF stopped 8 periods (R23, R22) | LOCK low and LOL high within 8 reference periods (34 and 39 ns; 66 ns for FREF at N = 18) |
+| N changed in standby, or unprogrammed N at wake (R25) | wake loads N = 32 with its learned QOFF kept (45 periods to LOCK); NO_SP set and the loop locks on N = 32 (44 periods) |
 
 ## The loops
 
