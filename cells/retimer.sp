@@ -3,7 +3,7 @@
 * Datasheet: docs/blocks/retimer.md; bench: benches/retimer.py (signoff bench `retimer`).
 *
 *   fref_buf, en -> two switched tails make D = fref AND en (CMOS to CML)
-*   -> CML master-slave flop clocked by q0c's rising edge, one shared tail (ckr_cml = slave output)
+*   -> CML master-slave flop clocked by q0c's rising edge, a tail for each latch (ckr_cml = slave output)
 *   -> npn followers -> hv NMOS pair -> lv PMOS mirror against a sink -> inverter -> ckr
 *   ckrd = ckr through two RC sections (1.13 ns at typ, 0.84 to 1.39 over corners).
 *
@@ -18,11 +18,11 @@
 * ckv8 is not used.
 *
 * Tails (docs/blocks.md): one R_E of the unit's geometry (rppd w=1u l=2u) and one lv switch on ten
-* under eleven npn13G2 emitters at vbn: flop Nx=7, four follower tails Nx=1.  Tied emitters share the
-* current by emitter area: about 54 uA an emitter at typ (a unit tail at a tenth of its current density:
-* Vbe 60 mV lower, so about 0.6 mA through the unit's R_E).  The input stage's two tails have their own
-* R_E (switched by the data).
-* Loads: rppd alone (the swings need not track the ring's): 1.83 kOhm x 190 uA = 0.35 V.
+* under eleven npn13G2 emitters at vbn: master Nx=4, slave Nx=3, four follower tails Nx=1.  Tied
+* emitters share the current by emitter area: about 54 uA an emitter at typ (a unit tail at a tenth of
+* its current density: Vbe 60 mV lower, so about 0.6 mA through the unit's R_E).  The input stage's two
+* tails have their own R_E (switched by the data).
+* Loads: rppd alone (the swings need not track the ring's): 1.83 kOhm, 0.35 to 0.39 V.
 * Power at typ (bench retimer): 0.67 mA from VCC, 0.24 mA from VDD (converter and CMOS): 1.95 mW.
 *
 .subckt retimer fref_buf q0c_p q0c_n ckv8 bias_ok vbn ten ckr_cml_p ckr_cml_n ckr ckrd VCC VDD VSS
@@ -34,7 +34,12 @@ XMS s ten VSS VSS sg13_lv_nmos w=6u l=0.13u
 * standby: s (and through R_E the shared emitter) held at VDD, so every tail sits at Vbe = 0 instead of
 * floating (with it floating, the deck's operating point with the bias cell failed)
 XMSP s ten VDD VDD sg13_lv_pmos w=0.5u l=0.13u
-XQT0 t vbn e VSS npn13G2 Nx=7
+* master and slave each have their own tail (t, t2).  With one tail under both (the first cut) the
+* slave's share rose whenever the master's pair was cut off: ckr_cml fell to 1.77 V against its 2.15 V
+* low, the npn13G2 self-heating followed, and the loop and readout decks stopped 0.5 ns after FREF
+* edges (docs/failures.md).  Separate tails: ckr_cml 2.16 to 2.52 V at typ.
+XQT0 t vbn e VSS npn13G2 Nx=4
+XQT0B t2 vbn e VSS npn13G2 Nx=3
 XQT1 ckp vbn e VSS npn13G2 Nx=1
 XQT2 ckn vbn e VSS npn13G2 Nx=1
 XQT3 cvp vbn e VSS npn13G2 Nx=1
@@ -91,23 +96,26 @@ XQCN VCC q0c_n ckn VSS npn13G2 Nx=1
 C_ckp ckp VSS 3f
 C_ckn ckn VSS 3f
 
-* ================================================================ master-slave flop, one tail
-* clock pair: x while q0c is high (master holds, slave follows), y while q0c is low (master follows D,
-* slave holds).  Under each clock side four emitters are tied: the two whose bases are high (both at VCC)
-* share the 0.38 mA equally, so each latch always carries 190 uA.
+* ================================================================ master-slave flop, a tail each
+* master clock pair on t: x while q0c is high (master holds), y while q0c is low (master follows D).
+* slave clock pair on t2: x2 while q0c is high (slave follows the master), y2 while q0c is low (slave
+* holds).  Master about 215 uA (swing 0.39 V, more than enough to steer the slave's data pair), slave
+* about 160 uA into the same loads.
 XQK1 x ckp t VSS npn13G2 Nx=1
 XQK2 y ckn t VSS npn13G2 Nx=1
-* x: master latch pair and slave data pair (bases m_p, m_n)
+XQK3 x2 ckp t2 VSS npn13G2 Nx=1
+XQK4 y2 ckn t2 VSS npn13G2 Nx=1
+* x: master latch pair; x2: slave data pair (bases m_p, m_n)
 XQM3 m_n m_p x VSS npn13G2 Nx=1
 XQM4 m_p m_n x VSS npn13G2 Nx=1
-XQS1 ckr_cml_n m_p x VSS npn13G2 Nx=1
-XQS2 ckr_cml_p m_n x VSS npn13G2 Nx=1
-* y: master data pair (bases d_p, d_n) and slave latch pair (bases ckr_cml_p, ckr_cml_n)
+XQS1 ckr_cml_n m_p x2 VSS npn13G2 Nx=1
+XQS2 ckr_cml_p m_n x2 VSS npn13G2 Nx=1
+* y: master data pair (bases d_p, d_n); y2: slave latch pair (bases ckr_cml_p, ckr_cml_n)
 XQM1 m_n d_p y VSS npn13G2 Nx=1
 XQM2 m_p d_n y VSS npn13G2 Nx=1
-XQS3 ckr_cml_n ckr_cml_p y VSS npn13G2 Nx=1
-XQS4 ckr_cml_p ckr_cml_n y VSS npn13G2 Nx=1
-* loads 1.83 kOhm: 190 uA gives 0.35 V; with about 30 fF on ckr_cml (counter register, converter,
+XQS3 ckr_cml_n ckr_cml_p y2 VSS npn13G2 Nx=1
+XQS4 ckr_cml_p ckr_cml_n y2 VSS npn13G2 Nx=1
+* loads 1.83 kOhm: the slave swings about 0.35 V; with about 30 fF on ckr_cml (counter register, converter,
 * wire) tau is about 55 ps: q0c to ckr_cml 50 to 65 ps at typ
 XLM1 VCC m_p VSS rppd w=0.5u l=3.4u
 XLM2 VCC m_n VSS rppd w=0.5u l=3.4u
@@ -116,6 +124,9 @@ XLS2 VCC ckr_cml_n VSS rppd w=0.5u l=3.4u
 C_t t VSS 3f
 C_x x VSS 3f
 C_y y VSS 3f
+C_t2 t2 VSS 3f
+C_x2 x2 VSS 3f
+C_y2 y2 VSS 3f
 C_mp m_p VSS 3f
 C_mn m_n VSS 3f
 C_op ckr_cml_p VSS 5f
