@@ -5,8 +5,8 @@ Run by the sign-off tool (`signoff sim signoff/sustep.toml loop --corner typ`) w
 SIGNOFF_NETLIST (every block in cells/) and SIGNOFF_DIR. Steps:
   1. the DCO's band and gain at this corner: dco_core with dco_buf and bias, a short transient per code, the band
      whose fine-128 frequency is nearest 3.2 GHz by bisection, then fine 64 and 192 in it;
-  2. the whole transistor deck (benches/loop/loop.sp) with the logic by d_cosim: set point 0 preloaded over SPI
-     in standby (band, C_mid, dC; no QOFF and no gains: the logic learns QOFF and computes the gains), STANDBY
+  2. the whole transistor deck (benches/loop/loop.sp) with the logic by d_cosim, from a power-up (no operating
+     point): set point 0 preloaded over SPI in standby (band, C_mid, dC; no QOFF and no gains: the logic learns QOFF and computes the gains), STANDBY
      low, lock at N = 32;
   3. figures, from the run's waveforms sampled once a reference period:
      locked        1 if LOCK is high and |phase error| <= one TDC step over the last 50 reference periods
@@ -53,6 +53,8 @@ AFTER_WAKE = 150          # reference periods simulated after STANDBY falls, at 
                           # the row's 50 periods after it end near 143
 HOLD_PERIODS = 50.5       # periods kept after LOCK's first rise: the row judges the last 50
 GAINS_PERIODS = 54        # reference periods the logic takes to compute a set point's gains (see run_loop)
+T_POWERED = 500e-9        # earliest wake: the deck starts from a power-up (benches/loop/loop.sp), and the bandgap is
+                          # within 1% of its value about 300 ns after VCC (power-up hand runs at typ, slow and fast)
 CELLS = ["bias", "dco_core", "dco_buf", "cml_counter", "tdc", "retimer", "out_drv"]
 HEADER = os.environ["SIGNOFF_HEADER"]
 NETLIST = os.environ["SIGNOFF_NETLIST"]
@@ -97,7 +99,7 @@ def run_loop(regs, t_end_after_wake=AFTER_WAKE / FREF):
     # The FREF domain computes the set point's gains in about 50 reference periods from the last set-point write
     # (rtl/sustep_gains.sv: a two-flop synchroniser, four periods of hold, two 19-step divisions); QOFF and CTRL do
     # not restart it. STANDBY falls once the table is ready, in a FREF low half.
-    t_wake = math.ceil(max(t_spi, t_setpoint + GAINS_PERIODS / FREF) / 10e-9) * 10e-9 + 3e-9
+    t_wake = math.ceil(max(t_spi, t_setpoint + GAINS_PERIODS / FREF, T_POWERED) / 10e-9) * 10e-9 + 3e-9
     tstop = t_wake + t_end_after_wake
     npins = "\n".join(f"vn{k} n{k} 0 {VDD if (N >> k) & 1 else 0}" for k in range(6))
     text = Template((ROOT / "benches" / "loop" / "loop.sp").read_text()).substitute(

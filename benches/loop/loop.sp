@@ -1,19 +1,23 @@
 * SUSTEP whole transistor loop at one corner (deck template: benches/loop.py fills in the placeholders).
 * Every analog block as transistors (cells/), the logic from rtl/ by d_cosim (model/ctrl_cosim.sp).
-* Sequence: supplies up, STANDBY high and RESET_N low at the operating point (the logic's toff resets to 1, so
-* every tail is off: a deck full of latches has no single operating point with its tails on, known-here.md);
-* RESET_N high; SPI writes of set point 0 (N = 32: band, C_mid, dC as this bench measured them) and CTRL.RUN
-* with the ring off; the FREF domain computes the set point's gains; STANDBY low; the tails come up, bias_ok, the
+* Sequence: power-up from 0 V (every node at 0 V at time 0, 'uic': no operating point), VDD and then VCC
+* ramped with STANDBY high and RESET_N low (the logic's toff resets to 1, so every tail stays off); RESET_N high;
+* SPI writes of set point 0 (N = 32: band, C_mid, dC as this bench measured them) and CTRL.RUN with the ring off;
+* the FREF domain computes the set point's gains; the bandgap is up about 300 ns after VCC (it starts from its
+* leak: power-up hand runs of this deck at typ, slow and fast); STANDBY low; the tails come up, bias_ok, the
 * retimer opens CKR, the logic loads the set point, applies the feed-forward, learns QOFF and closes the loop.
-* The power-up from a supply ramp is the bias bench's (startup_ok).
+* Why no operating point: the deck's DC operating point converged or failed by chance (the first Newton step
+* ends in NaN, and dynamic gmin stepping lands or not, whatever the options: docs/failures.md); the power-up
+* transient starts from a state that is exact and runs at every corner.
 .include "$HEADER"
 .include "$NETLIST"
 .include "$ROOT/model/ctrl_cosim.sp"
 $LOGIC_MODEL
 
 $RSHUNT
-vvdd VDD 0 {vdd}
-vvcc VCC 0 {vcc}
+* power-up: VDD over 0 to 5 ns, then VCC over 5 to 25 ns (the pin table's order)
+vvdd VDD 0 pwl(0 0 5n {vdd})
+vvcc VCC 0 pwl(0 0 5n 0 25n {vcc})
 
 * reference: 0/VDD, 100 ps edges, 50 ohm source into the TDC's FREF buffer (rising edges at 2 ns + k 10 ns,
 * the grid benches/loop.py samples on)
@@ -21,15 +25,14 @@ vfref frefs 0 pulse(0 {vdd} 2n 100p 100p 4.9n 10n)
 rfref frefs fref 50
 
 * pins
-vstby standby 0 pwl(0 {vdd} $TWAKE {vdd} $TWAKE_E 0)
+vstby standby 0 pwl(0 0 5n {vdd} $TWAKE {vdd} $TWAKE_E 0)
 * RESET_N low from 1 ns (an edge after time 0 for the logic's asynchronous clears) to $$TRST
 vrstn reset_n 0 pwl(0 {vdd} 1n {vdd} 1.1n 0 $TRST 0 $TRST_E {vdd})
 $NPINS
 $SPI
 
-* The deck starts where the pin table's power-up leaves the chip (VDD first with RESET_N low, which resets the
-* logic's toff to 1, then VCC): d_cosim's outputs read 0 until the logic first runs, so the bias takes toff
-* through an OR with a 5 ns pulse that stands for that reset at the operating point (RESET_N falls at 1 ns).
+* d_cosim's outputs read 0 until the logic first runs, so the bias takes toff through an OR with a pulse that
+* stands for the logic's reset value until RESET_N has reset it (RESET_N falls at 1 ns).
 vpor por 0 pwl(0 {vdd} 5n {vdd} 5.1n 0)
 btoff toff_b 0 V = max(v(toff), v(por))
 
@@ -71,7 +74,7 @@ save $SAVE
 * The run ends 50 reference periods and a half after LOCK first rises (the row judges the last 50), or at TSTOP, a
 * count of reference periods after the wake, if LOCK never rises.
 stop when v(lock) > $LOCK_TH
-tran $TSTEP $TSTOP 0 $TMAX
+tran $TSTEP $TSTOP 0 $TMAX uic
 let t_lock = time[length(time)-1]
 if t_lock < $TSTOP_EARLY
   let t_end = t_lock + $HOLD
