@@ -100,11 +100,24 @@ Each failure met while designing, with its cause and its fix. Newest last within
   the retimer's and counter's npns only, it stopped later (510.7 ns). KLU's pivot tolerance only moved the stop.
   Next: keep the retimer's slave pair out of saturation, then decide self-heating on measured junction rises
   (0.2 to 1.9 K in the retimer, 3.7 K on the bias's vbn follower, hand run).
-- **Found, not yet fixed: the retimer's slave outputs swing 0.7 V, not 0.35** (its own bench at typ: ckr_cml_p down
-  to 1.805 V). Cause: the flop's master and slave pairs share emitters under one tail, so the slave's pairs take more
-  than their half while the master's pairs are unbalanced. A hand run of the bench's deck with separate master and
-  slave tails (+3 devices) held ckr_cml at 2.157 to 2.520 V with CKR toggling each period (typ). Next: that change
-  in the cell with its timing at every corner, then the read-out and loop decks again.
+- **The retimer's slave outputs swung 0.7 V, not 0.35** (its own bench at typ: ckr_cml_p down to 1.805 V). Cause: the
+  flop's master and slave pairs shared emitters under one tail, so the slave's pairs took more than their half
+  while the master's pairs were unbalanced. Fix (3a362e9): master and slave each on a tail of their own (Nx 4 and 3,
+  a second clock pair; +3 devices, 598 in the loop deck). Its bench: ckr_cml 2.16 to 2.52 V at typ, every CKR pulse
+  and delay as before at typ and fast (`signoff sim ... retimer --corner typ|fast`); at slow the bench's operating
+  point fails (next entry).
+- **The operating point of the large decks converges or fails by chance.** With the retimer's separate tails the
+  read-out decks' operating point failed at typ, slow and fast, the whole loop's at slow and fast, and the retimer
+  bench's at slow, where the former cell converged in all six decks (op-only copies of the sign-off run's decks,
+  `/tmp` hand runs). Every one of these decks' first Newton step ends in NaN ("temperature limiting function
+  received NaN") and dynamic gmin stepping then lands or not. What decides it is not the circuit: the former cell
+  with its Nx=7 tail split into Nx=4 and Nx=3 in parallel (the same circuit) failed two of three read-out decks, and
+  moving one netlist line made typ converge. None of these made it converge everywhere: rshunt 1e9 to 1e5, gmin
+  1e-9 and 1e-6, gminsteps, gminfactor 3 and 30, srcsteps, itl1, pivrel and pivtol, the sparse solver, optran (its
+  uic start stops at once on a singular thermal node), self-heating off on every npn13G2, or `.nodeset` on every
+  internal node taken from the former cell's solution. A transient from 0 V ('uic', supplies switched on) ran at all
+  three corners in the whole loop deck, and the bandgap came up from its leak about 300 ns after VCC. Fix: the
+  whole-loop deck starts from that power-up (`benches/loop/loop.sp`), in its standby, which lasts 713 ns anyway.
 - **KLU pivot tolerance is no fix.** pivrel 0.01, 0.5 and 1 moved the stops above; the merged deck's operating
   point failed at pivrel 0.1 and 1 and converged at 1e-3, 0.01 and 0.5 (hand runs, typ): a deck whose operating
   point converges by chance (known-here.md). The decks keep ngspice's default.
