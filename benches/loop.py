@@ -2,7 +2,9 @@
 """SUSTEP whole transistor loop at one corner (bench `loop`: rows lock, power, agreement; review case 3).
 
 Run by the sign-off tool (`signoff sim signoff/sustep.toml loop --corner typ`) with SIGNOFF_HEADER,
-SIGNOFF_NETLIST (every block in cells/) and SIGNOFF_DIR. Steps:
+SIGNOFF_NETLIST (every block in cells/) and SIGNOFF_DIR. Every deck of this bench runs the netlist with npn13G2
+self-heating off (selft=0 on each instance: benches/lib/tune.py, no_self_heating, says why and what it moves).
+Steps:
   1. the DCO's band and gain at this corner: dco_core with dco_buf and bias, a short transient per code, the band
      whose fine-128 frequency is nearest 3.2 GHz by bisection, then fine 64 and 192 in it;
   2. the whole transistor deck (benches/loop/loop.sp) with the logic by d_cosim, from a power-up (no operating
@@ -178,12 +180,16 @@ def analyse(t_wake):
 
 
 def main():
+    global NETLIST
     import argparse
     ap = argparse.ArgumentParser(description="SUSTEP whole transistor loop (a sign-off bench)")
     ap.add_argument("--after-wake", type=int, default=AFTER_WAKE, help="reference periods simulated after STANDBY falls")
     ap.add_argument("--band", type=float, help="skip the DCO measurement: band, f_mid, f64, f192 in Hz", nargs=4)
     a = ap.parse_args()
     print(f"devices = {sum(devices.count(devices.subckts([NETLIST]), c) for c in CELLS)}")
+    # self-heating off on every npn13G2 of this run's decks (benches/lib/tune.py, no_self_heating)
+    NETLIST, n_npn = tune.no_self_heating(NETLIST, WORK)
+    print(f"npn_selft_off = {n_npn}")
     if a.band:
         band, f_mid, f64, f192 = int(a.band[0]), *map(float, a.band[1:])
     else:

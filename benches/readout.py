@@ -14,6 +14,9 @@ a DCO cycle or more (review R28: after the TDC's quantisation a one-cycle slip c
 the one the logic learns (rtl/sustep_qlearn.sv, run in the same Icarus bench on the captures in their order: review
 R19); the one measured from the run (q0_p - q0_n against ph0 - ph3) is printed beside it and not used.
 
+Every deck runs the netlist with npn13G2 self-heating off (benches/lib/tune.py, no_self_heating, says why), and
+the two long decks start from a power-up (benches/readout/readout.sp).
+
 Prints: errors (both codes), errors_fast, errors_3g2, f_fast_ghz, f_3g2_ghz, qoff_learned_* and qoff_measured_*, the largest
 deviation from the median in DCO cycles (dev_fast, dev_3g2).
 """
@@ -37,6 +40,8 @@ NETLIST = os.environ["SIGNOFF_NETLIST"]
 WORK = Path(os.environ["SIGNOFF_DIR"])
 VDD = float(os.environ["SIGNOFF_VDD"])
 PERIODS = 64
+T_POWERED = 400e-9  # STANDBY falls here: the decks start from a power-up, and the bandgap is within 1% of its
+                    # value about 300 ns after VCC (power-up hand runs of the whole-loop deck at typ, slow and fast)
 
 
 def crossings(t, v, rising=True, level=0.0):
@@ -66,10 +71,11 @@ def prepare(tag, band, fine):
     f = tune.freq(HEADER, NETLIST, WORK, VDD, band, fine)
     period = 1.0 / f
     tper = 10e-9 + period / PERIODS
-    tf0 = 55e-9          # STANDBY falls at 0.5 ns; bias_ok rises 23 to 34 ns later (bench bias) and opens CKR
+    tf0 = T_POWERED + 55e-9   # STANDBY falls at T_POWERED; bias_ok rises 23 to 34 ns later (bench bias), opens CKR
     tstop = tf0 + (PERIODS + 1.5) * tper
     text = Template((ROOT / "benches" / "readout" / "readout.sp").read_text()).substitute(
         HEADER=HEADER, NETLIST=NETLIST, CODES="\n".join(tune.codes(band, fine, VDD)), TAG=tag,
+        TWAKE=f"{T_POWERED:.6g}", TWAKE_E=f"{T_POWERED + 100e-12:.6g}", TKICK=f"{T_POWERED + 5e-9:.6g}",
         TF0=f"{tf0:.6g}", THIGH=f"{tper / 2 - 100e-12:.6g}", TPER=f"{tper:.9g}", TSTEP="10p",
         TSTOP=f"{tstop:.6g}", TMAX=tune.TMAX, OPTIONS=tune.OPTIONS, RSHUNT=tune.RSHUNT)
     name = f"readout_{tag}.sp"
@@ -187,6 +193,10 @@ def analyse(facts):
 
 
 def main():
+    # self-heating off on every npn13G2 of this bench's decks (benches/lib/tune.py, no_self_heating)
+    global NETLIST
+    NETLIST, n_npn = tune.no_self_heating(NETLIST, WORK)
+    print(f"npn_selft_off = {n_npn}")
     band, f_mid, f64, f192 = tune.set_point(HEADER, NETLIST, WORK, VDD, 3.2e9)
     kf = (f192 - f64) / 128
     fine = max(0, min(255, int(round(128 + (3.2e9 - f_mid) / kf))))

@@ -4,12 +4,14 @@
 .include "$HEADER"
 .include "$NETLIST"
 $RSHUNT
-vvdd VDD 0 {vdd}
-vvcc VCC 0 {vcc}
-* the tails wake in the transient (a deck of latches has no single operating point with its tails on): toff high,
-* so ten = not(STANDBY and toff) is low at the operating point and rises with STANDBY's fall
-vsb standby 0 pwl(0 {vdd} 0.5n {vdd} 0.6n 0)
-vto toff 0 {vdd}
+* The deck starts from a power-up, as the whole-loop deck does (benches/loop/loop.sp says why: the operating
+* point of these decks converges by chance): every node at 0 V ('uic'), VDD over 0 to 5 ns, then VCC over 5 to
+* 25 ns, with STANDBY and toff high (ten = not(STANDBY and toff) low: every tail off); STANDBY falls at $TWAKE,
+* once the bandgap is up.
+vvdd VDD 0 pwl(0 0 5n {vdd})
+vvcc VCC 0 pwl(0 0 5n 0 25n {vcc})
+vsb standby 0 pwl(0 0 5n {vdd} $TWAKE {vdd} $TWAKE_E 0)
+vto toff 0 pwl(0 0 5n {vdd})
 $CODES
 vfref frefs 0 pulse(0 {vdd} $TF0 100p 100p $THIGH $TPER)
 rfref frefs fref 50
@@ -22,14 +24,14 @@ xtdc fref ph0 ph1 ph2 ph3 ph4 ph5 q0_p q0_n q0b_p q0b_n q1_p q1_n fref_buf
 + th0 th1 th2 th3 th4 th5 q0s q0bs q1s VCC VDD 0 tdc
 xret fref_buf q0c_p q0c_n ckv8 bias_ok vbn ten ckr_cml_p ckr_cml_n ckr ckrd VCC VDD 0 retimer
 * start-up kick once the tails are coming up: transient analysis has no noise
-ikick 0 p0 pulse(0 100u 5n 10p 10p 50p 1)
+ikick 0 p0 pulse(0 100u $TKICK 10p 10p 50p 1)
 .control
 set num_threads=1
 * trap (from the header) and KLU at the default trtol: the loop deck's settings (benches/lib/tune.py)
 $OPTIONS
 save v(p0) v(p3) v(ph0) v(ph3) v(q0_p) v(q0_n) v(fref) v(ckrd) v(th0) v(th1) v(th2) v(th3) v(th4) v(th5)
 + v(q0s) v(q0bs) v(q1s) v(cnt1) v(cnt2) v(cnt3) v(cnt4) v(cnt5) v(cnt6)
-tran $TSTEP $TSTOP 0 $TMAX
+tran $TSTEP $TSTOP $TWAKE $TMAX uic
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
