@@ -9,6 +9,7 @@
 * Why no operating point: the deck's DC operating point converged or failed by chance (the first Newton step
 * ends in NaN, and dynamic gmin stepping lands or not, whatever the options: docs/failures.md); the power-up
 * transient starts from a state that is exact and runs at every corner.
+* The netlist is the cells' with npn13G2 self-heating off (benches/lib/tune.py, no_self_heating, says why).
 .include "$HEADER"
 .include "$NETLIST"
 .include "$ROOT/model/ctrl_cosim.sp"
