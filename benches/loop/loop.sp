@@ -8,7 +8,7 @@
 * retimer opens CKR, the logic loads the set point, applies the feed-forward, learns QOFF and closes the loop.
 * Why no operating point: the deck's DC operating point converged or failed by chance (the first Newton step
 * ends in NaN, and dynamic gmin stepping lands or not, whatever the options: docs/failures.md); the power-up
-* transient starts from a state that is exact and runs at every corner.
+* transient starts from an exact state; its first 450 ns ran at typ, slow and fast (hand runs).
 * The netlist is the cells' with npn13G2 self-heating off (benches/lib/tune.py, no_self_heating, says why).
 .include "$HEADER"
 .include "$NETLIST"
