@@ -6,7 +6,8 @@ SIGNOFF_NETLIST (every block in cells/) and SIGNOFF_DIR. Every deck of this benc
 self-heating off (selft=0 on each instance: benches/lib/tune.py, no_self_heating, says why and what it moves).
 Steps:
   1. the DCO's band and gain at this corner: dco_core with dco_buf and bias, a short transient per code, the band
-     whose fine-128 frequency is nearest 3.2 GHz by bisection, then fine 64 and 192 in it;
+     whose fine-128 frequency is nearest 3.2 GHz by bisection; then fine 128, 64 and 192 in it with the counter
+     and the TDC loading the ring as in the loop (benches/lib/tune.py, LOADED_DECK);
   2. the whole transistor deck (benches/loop/loop.sp) with the logic by d_cosim, from a power-up (no operating
      point): set point 0 preloaded over SPI in standby (band, C_mid, dC; no QOFF and no gains: the logic learns QOFF and computes the gains), STANDBY
      low, lock at N = 32;
@@ -193,7 +194,7 @@ def main():
     if a.band:
         band, f_mid, f64, f192 = int(a.band[0]), *map(float, a.band[1:])
     else:
-        band, f_mid, f64, f192 = tune.set_point(HEADER, NETLIST, WORK, VDD, N * FREF)
+        band, f_mid, f64, f192 = tune.set_point(HEADER, NETLIST, WORK, VDD, N * FREF, loaded=True)
     regs = spi.setpoint_regs(0, N, band, f_mid, f64, f192)
     # QOFF is not written: the logic learns it after the set point loads (review R19; a write to 0x02 is refused)
     print(f"band = {band}")

@@ -96,9 +96,54 @@ def freq(header, netlist, work, vdd, band, fine, tmax=TMAX):
     return float(found[-1]) * 1e9
 
 
-def set_point(header, netlist, work, vdd, target):
-    """The band whose fine-128 frequency is nearest the target (bisection: frequency rises with band), and the
-    frequencies at fine 128, 64 and 192 in it."""
+# The ring loaded as the whole loop loads it, for the set point's three frequencies: the counter on dco_buf's
+# clock outputs (its count register's clock held idle, as in QOFF_DECK) and the TDC on the six phases, clocked by
+# FREF. These loads move the ring by about 1% at typ (band 26, fine 70: 3.2093 GHz unloaded, 3.246 to 3.256 GHz
+# loaded, hand runs with self-heating off), and the loop's proportional path slips a cycle before it can hold an
+# error over about 0.3% (docs/failures.md). Latches share this deck, so the tails wake in the transient; the
+# frequency is counted over three reference periods from 25 ns, where the TDC's kicks at each FREF edge average.
+LOADED_DECK = """* dco_core with its buffer, the counter and the TDC, on the bias cell: frequency at one code, loaded as in the loop
+""" + RING + """xcnt ckc_p ckc_n ckr_cml_p ckr_cml_n vbn ten q0c_p q0c_n q0_p q0_n q0b_p q0b_n q1_p q1_n
++ cnt1 cnt2 cnt3 cnt4 cnt5 cnt6 ckv8 VCC VDD 0 cml_counter
+vrp ckr_cml_p 0 {{vcc - 0.4}}
+vrn ckr_cml_n 0 {{vcc}}
+vfref frefs 0 pulse(0 {{vdd}} 2n 100p 100p 4.9n 10n)
+rfref frefs fref 50
+xtdc fref ph0 ph1 ph2 ph3 ph4 ph5 q0_p q0_n q0b_p q0b_n q1_p q1_n fref_buf
++ th0 th1 th2 th3 th4 th5 q0s q0bs q1s VCC VDD 0 tdc
+ikick 0 p0 pulse(0 100u 5n 10p 10p 50p 1)
+.control
+set num_threads=1
+{options}
+tran 2p 57n 0 {tmax}
+let d = v(p0)-v(p3)
+meas tran ta when d=0 rise={r1}
+meas tran tb when d=0 rise={r2}
+let fghz = {nr}/(tb-ta)/1e9
+print fghz
+.endc
+"""
+
+
+def freq_loaded(header, netlist, work, vdd, band, fine, tmax=TMAX):
+    """The ring's frequency at a code with the counter and the TDC on it (LOADED_DECK), counted from 25 to 55 ns."""
+    f0 = freq(header, netlist, work, vdd, band, fine, tmax)       # the unloaded ring, for the rise counts
+    r1 = max(20, round(f0 * 25e-9))
+    nr = round(f0 * 30e-9)
+    log = run(work, "tune_loaded.sp", LOADED_DECK.format(
+        header=header, netlist=netlist, tmax=tmax, options=OPTIONS, standby="pwl(0 {vdd} 0.5n {vdd} 0.6n 0)",
+        toff="{vdd}", codes="\n".join(codes(band, fine, vdd)), r1=r1, r2=r1 + nr, nr=nr))
+    found = re.findall(r"^fghz\s*=\s*(\S+)", log, re.M)
+    if not found:
+        sys.stdout.write(log[-2000:])
+        raise SystemExit(f"no loaded frequency at band {band} fine {fine}")
+    return float(found[-1]) * 1e9
+
+
+def set_point(header, netlist, work, vdd, target, loaded=False):
+    """The band whose fine-128 frequency is nearest the target (bisection: frequency rises with band, on the
+    unloaded ring), and the frequencies at fine 128, 64 and 192 in it: on the ring loaded as in the loop if
+    loaded (the loop's set point, whose feed-forward must land within the loop's pull-in), else unloaded."""
     f = lambda b, c: freq(header, netlist, work, vdd, b, c)  # noqa: E731
     lo, hi = 0, 31
     seen = {}
@@ -115,7 +160,10 @@ def set_point(header, netlist, work, vdd, target):
         if 0 <= b <= 31 and b not in seen:
             seen[b] = f(b, 128)
     band = min(seen, key=lambda b: abs(seen[b] - target))
-    return band, seen[band], f(band, 64), f(band, 192)
+    if not loaded:
+        return band, seen[band], f(band, 64), f(band, 192)
+    fl = lambda c: freq_loaded(header, netlist, work, vdd, band, c)  # noqa: E731
+    return band, fl(128), fl(64), fl(192)
 
 
 QOFF_T0 = 60e-9   # STANDBY falls at 0.5 ns; the bias settles within 50 ns: q0 is judged after this
