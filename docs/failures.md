@@ -118,6 +118,21 @@ Each failure met while designing, with its cause and its fix. Newest last within
   internal node taken from the former cell's solution. A transient from 0 V ('uic', supplies switched on) ran at all
   three corners in the whole loop deck, and the bandgap came up from its leak about 300 ns after VCC. Fix: the
   whole-loop deck starts from that power-up (`benches/loop/loop.sp`), in its standby, which lasts 713 ns anyway.
+- **With the power-up start and self-heating on, the whole loop stopped 134 ns after the wake** ("timestep too
+  small" at 847.4 ns naming xbias.xq1, singular-matrix warnings on out_drv's thermal node and a band-bank MOS gate,
+  as the logic loaded the set point: `signoff sim ... loop --corner typ` on 6fc0832). The same deck with selft=0 on
+  every npn13G2 ran past it to 1390 ns (hand run). Fix: the loop's and the read-out's decks run with npn13G2
+  self-heating off (`benches/lib/tune.py`, no_self_heating; IHP-Open-PDK issue 674 gives the same remedy); it moves
+  the ring +0.17% at the loop's code (typ, hand run). The block benches keep it on.
+- **The loop slipped before it could pull in the feed-forward's error.** The set point's frequencies were measured
+  on the ring with its buffer alone; in the loop the counter and the TDC load it, and at typ (band 26, fine 70) it
+  ran 0.5% (self-heating on) to 0.8% (off) faster than the feed-forward assumed. The phase error then walked one to
+  one and a half sixths a period; QOFF learning took 28 periods and, at 0.8%, found none in its 31; the
+  proportional path could not hold the error inside ±6 sixths, so the loop slipped, re-aligned and walked again
+  (hand runs, typ, 6fc0832). Measured on the ring: +0.09% from the other blocks' tails on vbn, +0.17% from the TDC
+  clocked by FREF, 3.2093 GHz unloaded against 3.2485 with the counter and the TDC (self-heating off). Fix: the
+  loop bench measures the set point's three frequencies on the ring with the counter and the TDC on it
+  (`benches/lib/tune.py`, LOADED_DECK), as a calibration on the chip would.
 - **KLU pivot tolerance is no fix.** pivrel 0.01, 0.5 and 1 moved the stops above; the merged deck's operating
   point failed at pivrel 0.1 and 1 and converged at 1e-3, 0.01 and 0.5 (hand runs, typ): a deck whose operating
   point converges by chance (known-here.md). The decks keep ngspice's default.
