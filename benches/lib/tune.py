@@ -101,7 +101,7 @@ def freq(header, netlist, work, vdd, band, fine, tmax=TMAX):
 # FREF. These loads move the ring by about 1% at typ (band 26, fine 70: 3.2093 GHz unloaded, 3.246 to 3.256 GHz
 # loaded, hand runs with self-heating off), and the loop's proportional path slips a cycle before it can hold an
 # error over about 0.3% (docs/failures.md). Latches share this deck, so the tails wake in the transient; the
-# frequency is counted over three reference periods from 25 ns, where the TDC's kicks at each FREF edge average.
+# frequency is counted over three reference periods from about 25 ns, where the TDC's kicks at each FREF edge average.
 LOADED_DECK = """* dco_core with its buffer, the counter and the TDC, on the bias cell: frequency at one code, loaded as in the loop
 """ + RING + """xcnt ckc_p ckc_n ckr_cml_p ckr_cml_n vbn ten q0c_p q0c_n q0_p q0_n q0b_p q0b_n q1_p q1_n
 + cnt1 cnt2 cnt3 cnt4 cnt5 cnt6 ckv8 VCC VDD 0 cml_counter
@@ -115,7 +115,7 @@ ikick 0 p0 pulse(0 100u 5n 10p 10p 50p 1)
 .control
 set num_threads=1
 {options}
-tran 2p 57n 0 {tmax}
+tran 2p 62n 0 {tmax}
 let d = v(p0)-v(p3)
 meas tran ta when d=0 rise={r1}
 meas tran tb when d=0 rise={r2}
@@ -126,9 +126,10 @@ print fghz
 
 
 def freq_loaded(header, netlist, work, vdd, band, fine, tmax=TMAX):
-    """The ring's frequency at a code with the counter and the TDC on it (LOADED_DECK), counted from 25 to 55 ns."""
+    """The ring's frequency at a code with the counter and the TDC on it (LOADED_DECK), counted over 30 ns from about
+    25 ns (the ring starts at the 5 ns kick)."""
     f0 = freq(header, netlist, work, vdd, band, fine, tmax)       # the unloaded ring, for the rise counts
-    r1 = max(20, round(f0 * 25e-9))
+    r1 = max(20, round(f0 * 20e-9))
     nr = round(f0 * 30e-9)
     log = run(work, "tune_loaded.sp", LOADED_DECK.format(
         header=header, netlist=netlist, tmax=tmax, options=OPTIONS, standby="pwl(0 {vdd} 0.5n {vdd} 0.6n 0)",
