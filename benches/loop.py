@@ -55,7 +55,7 @@ AFTER_WAKE = 150          # reference periods simulated after STANDBY falls, at 
                           # periods after the wake; with LOCK's 32 periods that puts its rise near period 93, and
                           # the row's 50 periods after it end near 143
 HOLD_PERIODS = 50.5       # periods kept after LOCK's first rise: the row judges the last 50
-GAINS_PERIODS = 54        # reference periods the logic takes to compute a set point's gains (see run_loop)
+GAINS_PERIODS = 26        # reference periods the logic takes to compute a set point's gains (see run_loop)
 T_POWERED = 500e-9        # earliest wake: the deck starts from a power-up (benches/loop/loop.sp), and the bandgap is
                           # within 1% of its value about 300 ns after VCC (power-up hand runs at typ, slow and fast)
 CELLS = ["bias", "dco_core", "dco_buf", "cml_counter", "tdc", "retimer", "out_drv"]
@@ -99,9 +99,10 @@ def run_loop(regs, t_end_after_wake=AFTER_WAKE / FREF):
     # length of the standby part of this run (the port's own timing is the logic bench's and the flow's).
     spi_lines, t_spi = spi.spi_pwl(writes, 60e-9, 1e-9, VDD)
     _, t_setpoint = spi.spi_pwl([w for w in writes if w[0] >= 0x10], 60e-9, 1e-9, VDD)
-    # The FREF domain computes the set point's gains in about 50 reference periods from the last set-point write
-    # (rtl/sustep_gains.sv: a two-flop synchroniser, four periods of hold, two 19-step divisions); QOFF and CTRL do
-    # not restart it. STANDBY falls once the table is ready, in a FREF low half.
+    # The FREF domain computes the set point's gains from the last set-point write (rtl/sustep_gains.sv: three
+    # products and two divisions, three bits a period): the loop's synchronised ready comes at most 24.5 periods
+    # after the last set-point frame (`make -C benches/logic/gains wait`, ten FREF phases); QOFF and CTRL do not
+    # restart it. STANDBY falls once the table is ready, in a FREF low half.
     t_wake = math.ceil(max(t_spi, t_setpoint + GAINS_PERIODS / FREF, T_POWERED) / 10e-9) * 10e-9 + 3e-9
     tstop = t_wake + t_end_after_wake
     npins = "\n".join(f"vn{k} n{k} 0 {VDD if (N >> k) & 1 else 0}" for k in range(6))
