@@ -12,7 +12,7 @@
 // R24): a slipped count or a frequency error of more than a cycle a period moves the codes by at most a cycle's
 // worth, in its direction, before the re-alignment. The phe output is saturated to +/-127.
 // Loop filter in the period domain: W = FF + (16*P*phe + I*sum) >>> 14 in 1/64 of a fine code, with the
-// set point's P and I from sustep_gains (alpha ~ 0.14, rho ~ alpha/25). The integrator takes a period's phase
+// set point's P and I from sustep_gains (alpha ~ 0.14, rho ~ alpha/32). The integrator takes a period's phase
 // error only while the word is inside the fine range (anti-windup, review R24).
 //
 // Sequences (review R23 to R25):

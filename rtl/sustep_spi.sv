@@ -83,7 +83,7 @@ module sustep_spi (
                     || ({sh[4:0], mosi} >= 6'd18 && {sh[4:0], mosi} <= 6'd32);
     always_ff @(posedge sclk or negedge rst_n)
         if (!rst_n) begin
-            run <= 1'b0; ff_en <= 1'b1; alpha <= 8'd36; rho <= 8'd23;
+            run <= 1'b0; ff_en <= 1'b1; alpha <= 8'd36; rho <= 8'd18;
             sp_valid <= '0;
             for (int i = 0; i < 4; i++) begin
                 sp_n[i] <= '0; sp_band[i] <= '0; sp_cmid[i] <= '0; sp_dk[i] <= '0;
