@@ -92,8 +92,9 @@ Figures, sampled once a reference period 4 ns after FREF rises (the logic's outp
 ### Bandwidth and phase margin
 
 From the gains the logic computes (Q = 256·(4·C_mid² − dC²)/(12·N²·dC), P = Q·ALPHA, I = Q·RHO with the reset
-values 36 and 23: the same integer arithmetic as `rtl/sustep_gains.sv`), the DCO's gain at the lock code (the
-slope of the measured period law there), and the latency D from a FREF edge to the fine code that answers it:
+values 36 and 18 (RHO was 23 before c3ad061): the same integer arithmetic as `rtl/sustep_gains.sv`), the DCO's
+gain at the lock code (the slope of the measured period law there), and the latency D from a FREF edge to the fine
+code that answers it:
 
     L(z) = 6·Kdco/fref · (16·P + I/(1 − z⁻¹))/2²⁰ · z^−(m+1)·((1 − τ) + τ·z⁻¹)/(1 − z⁻¹),   D = (m + τ)/fref
 
@@ -135,13 +136,14 @@ fit and CKRD timing with the interpolation of commit 40bc040), fast at commit 40
 
 ## Known issues (why rows miss)
 
-- **phase_margin** (54.72° at N = 18, typ; 55.05° at slow and 55.60° at fast, both just above 55): the code answers a FREF edge 1.5 to 1.9 reference periods later (CKRD
-  falls about 7 ns after FREF, then the sigma-delta on DCO/8 takes two to three ckv8 periods), where the plan
-  assumed one period; and the logic's gain estimate from counts at fine 64 and 192 is the secant of a curved fine
-  law, so the loop gain is 0.145 at N = 18 (lock code 147) and 0.119 at N = 32 (lock code 55) against 0.14. The
-  z-domain model with the logic's gains, typ: ALPHA 36 with RHO 18 instead of 23 gives 57.9 / 60.0 / 62.2° and
-  4.57 / 3.81 / 3.17 MHz; a sigma-delta on DCO/4 (review R21) or loading the word on CKRD's fall shortens the
-  latency. Both are the logic's to change; the bench keeps the logic's reset values.
+- **phase_margin** (with RHO 23: 54.72° at N = 18, typ; 55.05° at slow and 55.60° at fast, both just above 55;
+  met at typ and fast since RHO 18, c3ad061, last section): the code answers a FREF edge 1.5 to 1.9 reference
+  periods later (CKRD falls about 7 ns after FREF, then the sigma-delta on DCO/8 takes two to three ckv8 periods),
+  where the plan assumed one period; and the logic's gain estimate from counts at fine 64 and 192 is the secant of
+  a curved fine law, so the loop gain is 0.145 at N = 18 (lock code 147) and 0.119 at N = 32 (lock code 55) against
+  0.14. The integral gain RHO is now 18 (ρ = α/32), which buys about 3° at N = 18; a sigma-delta on DCO/4
+  (review R21) or loading the word on CKRD's fall shortens the latency and would give more. The bench keeps the
+  logic's reset values.
 - **relock** (623 ns for +20 C at typ; slow and fast meet 600 ns, 523 and 533 ns; the 300 ns stretch fails everywhere): wake re-aligns the frozen codes and the loop pulls in the drift alone
   (+109 ppm/K of period: 0.22% over 20 C, about 7 fine codes at N = 32); the wake drift measurement and its
   feed-forward (architecture, "Sequences"; `rtl/sustep_loop.sv` case 2) are not built.
@@ -170,3 +172,48 @@ From `.ci/run` on a clean clone (`signoff run signoff/sustep.toml`), model bench
 | ±1 readings in the last 2 µs | 0 | 2 | 5 | |
 
 The tables above this section are from the former logic (c519efb, 40bc040, c58f182).
+
+## Today's runs: RHO 18 (commit c3ad061; the retimer's separate tails of 3a362e9)
+
+    signoff sim signoff/sustep.toml model --corner typ      # RHO 23 at 6fc0832, then RHO 18 at c3ad061
+    signoff sim signoff/sustep.toml model --corner slow     # RHO 18 at c3ad061: failed, see below
+    signoff sim signoff/sustep.toml model --corner fast     # RHO 18 at c3ad061
+    signoff sim signoff/sustep.toml logic                   # at c3ad061: 578 of 578 checks, 0 failures
+
+The RHO 18 typ run was made on the working tree that was then committed unchanged as c3ad061. ALPHA stays 36.
+Each corner took 13 to 18 CPU-minutes (one thread).
+
+| figure | typ, RHO 23 | typ, RHO 18 | slow, RHO 18 | fast, RHO 18 | limit |
+|---|---|---|---|---|---|
+| bands N = 18 / 24 / 32 (lock fine code) | 12 (150) / 20 (75) / 26 (67) | same | not run | 5 (92) / 14 (144) / 22 (66) | |
+| alpha_eff N = 18 / 24 / 32 | 0.149 / 0.132 / 0.131 | same | | 0.130 / 0.149 / 0.132 | |
+| latency used N = 18 / 24 / 32, ns | 18.56 / 16.76 / 14.15 | 18.55 / 16.75 / 14.14 | | 18.54 / 16.74 / 14.13 | |
+| bw_mhz N = 18 / 24 / 32 | 4.844 / 3.967 / 3.715 | 4.688 / 3.808 / 3.557 | | 3.877 / 4.476 / 3.588 | |
+| bw_mhz | 4.8442 | 4.6884 | | 4.4757 | 3.0 to 5.0 |
+| pm_deg N = 18 / 24 / 32 | 54.87 / 56.95 / 59.04 | 57.95 / 60.26 / 62.35 | | 58.95 / 59.54 / 62.34 | |
+| pm_deg | **54.872** | 57.950 | | 58.952 | ≥ 55 |
+| relock_ns (+20 C / −20 C) | 323.0 (133 / 323) | 253.0 (133 / 253) | | 253.0 (253 / 243) | ≤ 600 (stretch 300) |
+| lockflag_ns (wake +20 / −20 C, switch) | 733.5 (453 / 633 / 733.5) | 723.5 (453 / 563 / 723.5) | | 633.5 (563 / 553 / 633.5) | ≤ 1000 |
+| settle_ff_ns | **2989.5** | **2799.5** | | **1159.5** | ≤ 1000 |
+| settle_noff_ns | 3799.5 | 3209.5 | | 3509.5 | printed |
+| LOCK after the switch without feed-forward, ns | 1903.6 | 2223.5 | | 1113.6 | |
+| ±1 readings in the last 2 µs (larger ones) | 1 (0) | 1 (0) | | 0 (0) | |
+| first lock at N = 32 before the first standby | no | no | | yes, 1343 ns after wake | |
+| phase-modulation check: fm; \|H\|, ∠H (z-domain) | 3.8 MHz; −9.75 dB, −43.2° (−2.88 dB, −92.7°) | 3.7 MHz; −10.19 dB, −46.2° (−2.99 dB, −89.5°) | | 4.3 MHz; −11.37 dB, −65.0° (−2.87 dB, −95.1°) | |
+
+- **slow did not run**: the bench stopped at its retimer fit. `model/retimer_fit.sp` (slow, 125 C): dynamic gmin
+  stepping failed, true gmin stepping followed, then `doAnalyses: TRAN: Timestep too small; initial timepoint:
+  trouble with xbi.xq:npn13g2_nx_vbic-instance q.xbi.xq.qnpn13g2`; the bench printed `ngspice failed on
+  retimer_fit.sp` and the tool `Error: RHS "v(q0c_p)-v(q0c_n)" invalid`. The deck does not depend on RHO; it
+  still starts from an operating point, most likely the chance convergence of the retimer with separate tails
+  (docs/failures.md, "converges or fails by chance"; not bisected here). Slow's figures with RHO 18 are therefore
+  not measured. For comparison, `model/run.py`'s own `loop_gain` and `bw_pm` on the typ and fast runs' `fit.json`
+  and CKRD timing give 54.88 and 55.58° with RHO 23, 57.95 and 58.95° with RHO 18 (no new simulation).
+- **The phase-modulation check no longer agrees with the z-domain model** (−10 dB against −3 dB, in every run
+  above, RHO 23 and 18 alike). In its record phe reads up to ±8 sixths (±9 at fast), past the slip threshold
+  (|phe| > 6, `rtl/sustep_loop.sv`) and the filter's ±7 saturation: the check's two DCO cycles (12 sixths) of
+  reference phase take the loop out of its linear range. `pm_deg` is the z-domain figure and is not confirmed by
+  the transient.
+- At typ the first lock at N = 32 did not come before the first standby, with RHO 23 and 18 alike: |phe| stayed
+  within 1 from about 1.5 µs after the wake, 300 ns before the standby, short of LOCK's 32 periods. The relock and
+  lock-flag figures after it are measured as usual.
