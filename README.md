@@ -7,10 +7,11 @@ IHP SG13G2 kit (npn13G2 CML ring DCO with digital band and fine banks, CML count
 retimer, bandgap bias, CML output driver); the control logic is synthesisable SystemVerilog.
 
 This is the second cut: every block exists as transistors, together within the whole loop's budget of 600 kit
-devices (595); the logic learns QOFF, flags a lost reference or an unknown set point, and re-aligns after a slip;
-the behavioural loop, fitted to the transistor blocks at each corner, locks with the same logic; but the whole
-transistor loop does not run to lock yet (Known issues); nothing is drawn yet, and several rows of the
-specification are still open (below, and `signoff/pending`).
+devices (598); the logic learns QOFF, flags a lost reference or an unknown set point, and re-aligns after a slip;
+the behavioural loop, fitted to the transistor blocks at each corner, locks with the same logic; the whole
+transistor loop now runs past its wake and closes, but a run to lock needs more than the sign-off's time for it
+(Known issues); nothing is drawn yet, and several rows of the specification are still open (below, and
+`signoff/pending`).
 
 ## Block diagram
 
