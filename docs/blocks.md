@@ -126,7 +126,7 @@ returns the data in the last 16 bits of the same frame). The SCLK domain is rese
 | 0x01 | STATUS (read) | 0 LOCK, 1 LOL, 2 NO_SP, 5:3 state, 6 WR_ERR | NO_SP: the N pins name no programmed set point; WR_ERR: a write was refused (cleared by this read) |
 | 0x02 | QOFF (read) | 2:0, 15 | the QOFF in use (sixth of the DCO period, from the thermometer's origin, at which q0 toggles as the TDC sees it), learned per set point; bit 15 learned. Read-only: a write is refused |
 | 0x03 | ALPHA | 7:0 | proportional gain α in 1/256 (reset 36: 0.141) |
-| 0x04 | RHO | 7:0 | integral gain ρ in 1/4096 (reset 23: 0.0056 ≈ α/25) |
+| 0x04 | RHO | 7:0 | integral gain ρ in 1/4096 (reset 18: 0.0044 ≈ α/32; 23 left the phase margin at 54.9°) |
 | 0x10 + 4s | SP_N(s) | 5:0 N, 15 VALID | set point s = 0..3 |
 | 0x11 + 4s | SP_BAND(s) | 4:0 | its band |
 | 0x12 + 4s | SP_CMID(s) | 12:0 | rising DCO edges in 64 reference periods at fine 128 (f_mid) |

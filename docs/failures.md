@@ -47,8 +47,9 @@ Each failure met while designing, with its cause and its fix. Newest last within
 
 - **The loop's latency is 1.4 to 1.9 reference periods, not the plan's one** (CKRD's fall, then 2 to 3 ckv8 periods
   before the sigma-delta shows the new code), and the logic's gain estimate is a secant of a curved fine law
-  (effective α 0.119 to 0.147 against 0.14): phase margin 54.7° at N = 18, typ (model bench, c519efb). Not fixed:
-  RHO 18 gives 57.9° in the z-model only (not simulated).
+  (effective α 0.119 to 0.147 against 0.14): phase margin 54.7° at N = 18, typ (model bench, c519efb). Fix: RHO's
+  reset value 18 instead of 23 (c3ad061): 57.95° at typ and 58.95° at fast, bandwidth 4.69 and 4.48 MHz (model bench;
+  slow's run stopped in the retimer fit's operating point, since moved to a power-up start).
 - **The former model's retimer delays were guesses** (CKRD = CKR + 2 ns, 80 ps for the converter); the transistor
   retimer gives 1.133 ns and 294 ps at typ. Fix: the model bench measures them (`model/retimer_fit.sp`).
 - **Counting rising crossings from t = 0 in a tails-on ring deck counts spurious ones at the balanced start** (0.5 %
