@@ -126,33 +126,38 @@ SPI; then STANDBY low. The `bias` bench runs this ramp (`startup_ok`); the `loop
 
 Each is on `signoff/pending` with its reason, or in `docs/failures.md`.
 
-- **The whole transistor loop does not run to lock (rows `lock`, `power`, `agreement`, `case3_ckr_runts`; attempt
-  3).** At typ and fast it stops with "timestep too small" 0.5 to 0.6 ns after a FREF edge (the sign-off run of
-  b36cccc: 49.6 and 153.5 ns after the wake; hand runs at typ: 94 to 620 ns); the read-out deck (row `readout`)
-  stops the same way at typ and fast. Hand runs trace it to npn13G2 self-heating where the retimer's CML flop
-  takes FREF and its slave pair saturates (ckr_cml at 1.77 V against a 0.35 V swing, a read-out hand run at typ;
-  1.805 V in the retimer bench, `signoff sim ... retimer --corner typ` on b36cccc's cells): it runs through with
-  self-heating off on every npn or with the sparse solver; KLU's pivot tolerance only moves the stop. The
-  over-swing comes from the flop's master and slave sharing one tail: a hand run with separate tails held the
-  designed 0.35 V (`signoff/pending`, `retimer_saturation`); not yet in the cell. At slow the
-  same sign-off run went 632 ns past the wake with no stop, closed the loop 42 periods after it (QOFF learnt) and
-  held |phase error| within one step until the bench's 45 minutes ran out; slow's read-out ran to its end with
-  0 errors at 3.2 GHz (15 at its fastest code, the counter's top rate).
-- **A whole loop run needs about 95 CPU-minutes a corner** (1.57 CPU-s a simulated ns in the standby part, about 3
-  after the wake: hand runs of the loop deck at typ, `docs/failures.md`), twice the plan's 45; the bench keeps 45 minutes and times out until the cost is cut.
+- **The whole transistor loop does not lock within its bench's time (rows `lock`, `power`, `agreement`,
+  `case3_ckr_runts`; attempt 4).** LOCK_README_PLACEHOLDER
+- **What stopped the earlier runs, and what changed (docs/failures.md).** The retimer's CML flop shared one tail
+  between master and slave, so its slave over-swung (ckr_cml down to 1.8 V against 2.15 V): the cell now gives each
+  latch its own tail (63 devices, 598 in the loop). The large decks' DC operating point converges or fails by chance
+  whatever ngspice's options, so the whole-loop and read-out decks (and the model's retimer fit) start from a
+  power-up transient instead. With npn13G2 self-heating on, the whole loop still stopped 134 ns after its wake; the
+  loop's and the read-out's decks now run with self-heating off (the kit's instance parameter selft=0, the remedy its
+  maintainers give in IHP-Open-PDK issue 674; +0.17% on the ring's frequency at typ), while every block bench keeps
+  it on. The counter and the TDC move the ring about 1% against the ring with its buffer alone, more than the loop's
+  pull-in before a slip: the loop's set point is now measured on the loaded ring.
+- **The read-out row is open** (`signoff/pending`): at typ its 3.2 GHz deck read 64 periods without error (QOFF
+  learned 0 = measured 0), but the fastest-code deck did not finish within the bench's 45 minutes once the decks
+  gained 400 ns of power-up (`signoff sim ... readout --corner typ` on 786da26).
+- **A whole loop run to lock needs some 70 to 90 CPU-minutes a corner** (about 2.2 CPU-s a simulated ns through the
+  power-up, 2.8 to 3.9 after the wake: hand runs at typ), against the plan's 45; the bench keeps 45 minutes.
+- The retimer's own bench still starts from an operating point, and at slow that operating point does not converge
+  with the separate-tail cell: the retimer datasheet has typ and fast figures only.
 - The counter miscounts at its top rate at slow (4.6 GHz) and fast (7 GHz), and its TSPC and latch dynamic nodes
   reach 1.43 / 1.37 / 1.48 V (typ / slow / fast) between two terminals of an sg13_lv device, over row `stress`'s
   1.32 V. Its SH outputs are now AC-coupled and stay under 0.9 V in standby and at power-up (counter bench,
   `signoff sim ... counter --corner C` on 91d669f).
 - Power at typ from the block benches (`signoff sim` at typ: dco b8803ea, tdc d8f9b31, drv 42bbc20, counter
-  91d669f, retimer and bias on b36cccc's cells): dco_core 14.98, dco_buf 7.95 (plan 6), out_drv 8.95, counter
-  5.49, retimer 1.95, bias 0.37, tdc 0.19 mW: 39.9 mW; with the logic's 10.9 mW (hand run, plan 3) about 51 mW against 60. The
-  logic is 14,077 cells against the plan's 5,000 (review R26 not worked yet).
+  91d669f, bias on b36cccc's cells, retimer on 3a362e9): dco_core 14.98, dco_buf 7.95 (plan 6), out_drv 8.95, counter
+  5.49, retimer 1.97, bias 0.37, tdc 0.19 mW: 39.9 mW; with the logic's 10.9 mW (hand run of the former logic, plan 3)
+  about 51 mW against 60. The logic is 10,367 cells against the plan's 5,000 (the gains unit reworked: 7,597 to
+  4,100 cells, its table bit for bit the former's; review R26 not closed).
 - The DCO's slope is −34.5 / −3.0 / +40.0 ppm/K (typ / slow / fast; dco bench on b8803ea) against review R16's 30: it moves with the
   band (the band switches' on-resistance). The bias's R_copy still copies the ring's former load.
-- The model bench (sign-off run of b36cccc) meets bandwidth, relock and lock_flag at every corner but misses
-  phase margin at typ and slow (54.90° and 54.95° against 55: the loop's latency of 1.4 to 1.9 reference periods)
-  and switch_ff at every corner (1.76 to 3.46 µs: the TDC dead zone's limit cycle; the dead-zone trim is not built).
+- The loop filter's integral gain RHO now resets to 18 (was 23): the model bench gives a phase margin of 57.95° at
+  typ and 58.95° at fast (`signoff sim ... model` on c3ad061; MODEL_SLOW_PLACEHOLDER). switch_ff is still missed at
+  every corner (the TDC dead zone's limit cycle; the dead-zone trim is not built).
 - Standby from the same block benches is about 0.30 mW at typ, 0.21 of it the bias's own current, not yet cut.
 - Not built: band search and two-point calibration (the loop and model benches restore the set point's band,
   C_mid and dC over SPI, as a warm start would), band tracking, the wake drift measurement, the jitter budget,

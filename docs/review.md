@@ -17,7 +17,7 @@ otherwise; the whole sign-off is `make test`.
 | R6 | band tracking ping-pongs | not built: band tracking is the next issue | model run with a temperature ramp | not run yet: band tracking not built (pending) |
 | R7 | a fine code held a whole period cannot settle to 100 ppm | 8.6 fine word, first-order sigma-delta on ckv8 (`rtl/sustep_sdm.sv`); feed-forward in the period domain (`rtl/sustep_gains.sv`) | row `switch_ff` (bench `model`) | not run yet: the model does not yet run the 32 → 24 switch; the `logic` bench's event-model switch locks in 41 periods |
 | R8 | integer-N lock is a dead zone | centred bin; no dither; dead-zone trim not built | row `jitter` (bench `noise`) | not run yet: the jitter budget is not built (pending) |
-| R9 | loop gain at the top of its window; arithmetic in half a period | α = 36/256, ρ = 23/4096; gains computed once per set point in the FREF domain; capture on CKRD | rows `bandwidth`, `phase_margin`, `flow_setup` | not run yet: model rows not built (pending); flow: the flow is not in the sign-off configuration yet (pending) |
+| R9 | loop gain at the top of its window; arithmetic in half a period | α = 36/256, ρ = 18/4096 (was 23: phase margin 54.9°); gains computed once per set point in the FREF domain, three bits a period; capture on CKRD | rows `bandwidth`, `phase_margin`, `flow_setup` | model bench with ρ 18 (c3ad061): pm 57.95 / 58.95° and bw 4.69 / 4.48 MHz at typ / fast; slow in this session's sign-off run (README); the ±15% gain spread is not printed yet (pending, model_gain_spread); flow not in the sign-off (pending) |
 | R10 | TDC step budget understated | codes 64/128/192; matched flops | rows `tdc_mismatch`, `tdc_corners` | `tdc` without mismatch: 2.54 / 2.98 / 2.13 % at typ/slow/fast (row tdc_corners met); with mismatch: 11.53 % mean + 3σ of 30 samples at typ (row tdc_mismatch met; whole sign-off run of commit 9906e5b) |
 | R11 | LOCK qualification pushes relock past 1 µs | LOCK on \|φE\| ≤ 1 step for 32 periods; R_R re-aligned after the new codes act | row `lock_flag` (bench `model`) | not run yet (pending); the `logic` bench's event model: LOCK 46 periods after wake, 41 after 32 → 24 |
 | R12 | pure rsil loads cannot cover the range | rsil with a series rhigh segment (`cells/dco_core.sp`) | rows `range_low`, `range_high` at slow and fast; `dco` prints `f_tc_ppm_k` | `dco`: rows met at slow and fast; f at one code moves −135 / −189 / −214 ppm/K (typ/slow/fast), not yet near 0 |
@@ -38,19 +38,19 @@ otherwise; "hand run" is a deck run by hand on the same cells at typ, outside th
 
 | # | finding | fix in this design | run that shows it | result now |
 |---|---|---|---|---|
-| R13 | the whole transistor loop cannot be simulated | devices: dco_core 181, dco_buf 49, counter 163, tdc 88, retimer 60, bias 35, out_drv 19: 595 in all (`benches/lib/devices.py`); supplies up and tails off at the operating point, rshunt 1 Gohm, trap and KLU at the default trtol, 10 ps largest step, `xtrtol=7`; the loop prints `devices`, `steps_per_cycle`, `cpu_s_per_ns` and ends 50.5 periods after LOCK first rises | `loop` (row lock) | not met (attempt 3): every whole run at typ this session (`signoff sim ... loop --corner typ`, hand runs of 622d1ff, 23d0055, ddaa8f0 and of the merged cells) stopped with "timestep too small" 94 to 620 ns after the wake, each 0.5 to 0.6 ns after a FREF edge, naming an npn of the bias cell; the read-out deck's stop has the same cause (npn13G2 self-heating where the retimer's latch switches, docs/failures.md); cost measured: 1.57 CPU-s a ns in standby, about 3 after the wake: about 95 CPU-minutes for a whole run against the plan's 45; sign-off run of b36cccc: typ and fast stopped 49.6 and 153.5 ns after the wake, slow ran 632 ns past it with no stop, closed the loop and held \|phase error\| within one step until the 45-minute limit |
+| R13 | the whole transistor loop cannot be simulated | devices: dco_core 181, dco_buf 49, counter 163, tdc 88, retimer 63, bias 35, out_drv 19: 598 in all (`benches/lib/devices.py`); the deck starts from a power-up (uic: its DC operating point converged by chance), npn13G2 self-heating off in the loop's and read-out's decks, trap and KLU at the default trtol, 10 ps largest step, `xtrtol=7`, rshunt 1 Gohm; the set point measured on the ring loaded by the counter and the TDC; the loop prints `devices`, `steps_per_cycle`, `cpu_s_per_ns` and ends 50.5 periods after LOCK first rises | `loop` (row lock) | not met (attempt 4): the sign-off bench times out at 45 minutes; hand runs at typ now run past the wake and close the loop (docs/failures.md); a run to lock needs some 70 to 90 CPU-minutes (`signoff/pending`, loop_cost) |
 | R14 | active power over 60 mW | out_drv 8.95 mW (was 15.4: 1 mA output followers, 0.5 mA pair); dco_buf 7.95 mW (was 11.6: 0.25 mA followers for ckc/ckd, CML preamplifiers for the TDC phases); dco_core 14.98 mW on the bias cell; counter 5.49, retimer 1.95, tdc 0.19, bias 0.37 | each block bench's `power_mw`; row `power` | block benches at typ (`drv` 42bbc20, `tdc` d8f9b31, `dco` b8803ea, `counter` 91d669f): 39.9 mW, plus the logic's 10.9 mW (hand run, plan 3): about 51 mW against 60, with dco_buf over its plan (6); row `power` not measured: the loop bench prints `power_mw` only when locked |
 | R15 | standby power over 1 mW | counter: keep-alives from VCC removed, SH outputs AC-coupled (0.031 to 0.051 mW); dco_buf: vref divider 240 kΩ (0.0062 to 0.0084 mW); dco_core 0.040 to 0.061 mW; tdc ≤ 0.3 µW; out_drv ≤ 2 µW; bias 0.2 mW, its own current not yet cut | block benches `standby_mw`; row `standby` | blocks at typ: about 0.30 mW (bias 0.206 of it); the standby bench at −40 and 125 C is not built (pending) |
 | R16 | DCO drifts −135 to −214 ppm/K | ring loads rppd in parallel with rhigh (19 % of the conductance) on the bias cell; the wake drift measurement is not built | `dco` `f_tc_ppm_k` | `dco` (b8803ea): −34.5 / −3.0 / +40.0 ppm/K (typ / slow / fast): not met at typ and fast; the slope moves with the band (switch on-resistance); row `relock` met in the model bench of the sign-off run of b36cccc (323 / 133 / 333 ns) without the wake drift measurement |
 | R17 | the TDC sees half the planned swing | one CML preamplifier per ring pair, AC-coupled to the SH level; 4u/0.5u sense-amplifier pair | `tdc` `ph_swing_mv`; `tdc_mismatch` on the real chain | `tdc` (d8f9b31): 323 / 279 / 387 mV pp (typ / slow / fast); tdc_mismatch 13.34 % (30 samples, typ, real chain on the bias cell); the offset deck still drives the sense amplifiers through 50 Ω |
 | R18 | DCO and TDC rows measured on an ideal bias | the dco and tdc benches run on the bias cell | `dco`, `tdc` on the bias cell | `dco` (b8803ea): rows met at typ, slow, fast; fmax at slow 4.081 GHz, 27.5 % over 3.2; `tdc` (d8f9b31): step error 2.29 / 2.44 / 1.83 %; the bias cell's R_copy still copies the ring's former load (swing about −7 % at slow, +9 % at fast, hand operating points) |
 | R19 | QOFF written by the benches | the logic learns QOFF per set point in a state LEARN (`rtl/sustep_qlearn.sv`): the word is offset by LO = Q/8 so that FREF's sixth walks round the DCO period; kept through standby; register 0x02 read-only; `loop` writes no QOFF | `logic` (q0 delay 0 to 1.5 sixths); `readout` with QOFF from the logic | `logic` (fc6e49e): 578 of 578 checks, 0 failures, with q0 delays 0, 0.5, 1.0, 1.5 sixths; `readout` now reads out with the QOFF the logic's rule learns from its captures (`benches/readout/readout_tb.sv`), not yet run to its end (R13) |
-| R20 | power-up over-stresses the fine bank; bias_ok never sees the bandgap | bias_ok's discharge waits for the R_copy tap (bandgap up and VCC up) and vbn; power-up sequence stated in the README's pin table | `bias` (`startup_ok`); row `stress` | `bias`: startup_ok 1 at typ, slow, fast from a 1 µs VCC ramp; stress not built (pending) |
+| R20 | power-up over-stresses the fine bank; bias_ok never sees the bandgap | bias_ok's discharge waits for the R_copy tap (bandgap up and VCC up) and vbn; a start-up switch on the bandgap's mirror (776fb30) brings VBG within 1% 9 to 24 ns after VCC; power-up sequence stated in the README's pin table | `bias` (`startup_ok`, `startup_fast_ns`); row `stress` | `bias` (776fb30): startup_ok 1 at typ, slow, fast from a 1 µs VCC ramp, startup_fast_ns 24.2 / 8.9 / 20.6 from a 20 ns ramp; with STANDBY low bias_ok may now rise once VCC passes about 1.55 V (was 2.1 to 2.3); stress not built (pending) |
 | R21 | the fine code cannot hold a period within 100 ppm | the sigma-delta steps twice at each ckv8 rise and shows a code each ckv8 half period: 6 updates a reference period at N = 24 (`rtl/sustep_sdm.sv`); the dead-zone trim of R8 is not built | row `switch_ff`; `logic`; the model's ±1 readings | `logic` (2660c7e): each word's mean within 1/h of a code (h = 5.97 to 6.00) at N = 24; sign-off run of b36cccc: switch_ff 1759.5 / 3459.5 / 2889.5 ns, not met; ±1 readings in the last 2 µs 0 / 2 / 5 (typ / slow / fast) |
 | R22 | losing the reference is never flagged | a ckv8-clocked watchdog (`rtl/sustep_dcowatch.sv`) clears LOCK and raises LOL when FREF or CKR stops; the FREF one kept | `logic` case | `logic` (fc6e49e): passes; at N = 18 LOCK low and LOL high 66 to 70 ns after the first missing FREF edge |
 | R23 | LOCK and LOL can stick | LOCK sets at a count ≥ 31 while low; every clear resets the counter; LOL falls when LOCK rises | `logic` cases | `logic` (fc6e49e): short STANDBY pulse and CKR stopped 8 periods at N = 32 pass |
 | R24 | no re-alignment, integrator winds up | a slip, a watchdog event or a fine word clamped 16 periods re-aligns keeping the codes; the integrator holds while clamped; the phase error saturates (±7 sixths into the filter) | `logic` case | `logic` (fc6e49e): 5 missing FREF pulses at N = 24, LOCK again within 1 µs: passes |
 | R25 | unknown N opens the loop | NO_SP with tracking kept; wake reads N first; refused writes flag WR_ERR | `logic` cases | `logic` (fc6e49e): N = 17, 33, unprogrammed N, N changed in standby: pass |
-| R26 | the logic is 14,400 cells and misses setup | not done | `flow` | not run (pending); Yosys at the typical Liberty (92f252d): 14,077 cells, 1,078 flops |
+| R26 | the logic is 14,400 cells and misses setup | the gains unit computes three bits a FREF period in 20 periods a set point (ccb56bd), its table bit for bit the former's (6,000 write sequences, `make -C benches/logic/gains`) | `flow` | not run (pending); Yosys with flow/synth.tcl's steps: 10,367 cells (was 14,077; the gains unit 4,100, was 7,597); the gains' three chained subtractions about 20 ns at slow without wires (OpenSTA) |
 | R27 | logic bench checks that cannot fail | every check asserts its precondition; FREF phase and q0 delay swept 0 to 1.5 sixths; LOL counted throughout; RESET_N at three random points of five sequences (seed 27); `checks_run` against `checks_expected` | `logic` `checks_run` | `logic` (fc6e49e): checks_run 578 = checks_expected, failures 0; by hand on copies, the R22, R23, R24 and R25 checks fail on the old rules |
 | R28 | read-out and runt counts can miss | `readout` counts an error at 0.5 cycle; `loop` judges runts only when CKR made two edges a reference period after the wake, else fails | `readout`, `loop` | the rules are in the benches; neither bench finishes on the transistor chain yet (both stop as R13 says); one hand run of the read-out with self-heating off on every npn13G2 reached its end with 123 of 128 errors (the old counter slipping 2 or 4 cycles, typ) |
