@@ -56,8 +56,8 @@ AFTER_WAKE = 150          # reference periods simulated after STANDBY falls, at 
                           # the row's 50 periods after it end near 143
 HOLD_PERIODS = 50.5       # periods kept after LOCK's first rise: the row judges the last 50
 GAINS_PERIODS = 26        # reference periods the logic takes to compute a set point's gains (see run_loop)
-T_POWERED = 100e-9        # earliest wake: the deck starts from a power-up (benches/loop/loop.sp); VCC is up at 25 ns
-                          # and the bandgap within 1% 9 to 24 ns later (bias bench, startup_fast_ns, on 776fb30)
+T_POWERED = 500e-9        # earliest wake: the deck starts from a power-up (benches/loop/loop.sp), and the bandgap is
+                          # within 1% of its value about 300 ns after VCC (power-up hand runs at typ, slow and fast)
 CELLS = ["bias", "dco_core", "dco_buf", "cml_counter", "tdc", "retimer", "out_drv"]
 HEADER = os.environ["SIGNOFF_HEADER"]
 NETLIST = os.environ["SIGNOFF_NETLIST"]

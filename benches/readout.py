@@ -40,8 +40,8 @@ NETLIST = os.environ["SIGNOFF_NETLIST"]
 WORK = Path(os.environ["SIGNOFF_DIR"])
 VDD = float(os.environ["SIGNOFF_VDD"])
 PERIODS = 64
-T_POWERED = 100e-9  # STANDBY falls here: the decks start from a power-up; VCC is up at 25 ns and the bandgap
-                    # within 1% 9 to 24 ns later (bias bench, startup_fast_ns, on 776fb30)
+T_POWERED = 400e-9  # STANDBY falls here: the decks start from a power-up, and the bandgap is within 1% of its
+                    # value about 300 ns after VCC (power-up hand runs of the whole-loop deck at typ, slow and fast)
 
 
 def crossings(t, v, rising=True, level=0.0):

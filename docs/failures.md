@@ -134,6 +134,13 @@ Each failure met while designing, with its cause and its fix. Newest last within
   clocked by FREF, 3.2093 GHz unloaded against 3.2485 with the counter and the TDC (self-heating off). Fix: the
   loop bench measures the set point's three frequencies on the ring with the counter and the TDC on it
   (`benches/lib/tune.py`, LOADED_DECK), as a calibration on the chip would.
+- **A faster bandgap start-up was tried and not merged.** A switch from the bandgap mirror's gate to VSS, driven by
+  bias_ok's discharge node, with c1 cut to 55 fF and R2 re-trimmed, brought VBG within 1% 9 to 24 ns after a 20 ns
+  VCC ramp at typ, slow and fast, with every other bias-bench figure within a few per cent (bias bench, branch
+  bias-startup, 776fb30). With it the model bench's QOFF deck failed its operating point at fast, and started from a
+  power-up it stopped 1.7 ns after its wake at fast, naming the bandgap's npn, where the same deck on the former
+  cell ran (hand runs). Not merged for this sign-off run: the whole-loop and read-out decks wait about 300 ns of
+  standby for the bandgap instead. Next: find why the wake at fast stops with the switch.
 - **KLU pivot tolerance is no fix.** pivrel 0.01, 0.5 and 1 moved the stops above; the merged deck's operating
   point failed at pivrel 0.1 and 1 and converged at 1e-3, 0.01 and 0.5 (hand runs, typ): a deck whose operating
   point converges by chance (known-here.md). The decks keep ngspice's default.

@@ -45,7 +45,7 @@ otherwise; "hand run" is a deck run by hand on the same cells at typ, outside th
 | R17 | the TDC sees half the planned swing | one CML preamplifier per ring pair, AC-coupled to the SH level; 4u/0.5u sense-amplifier pair | `tdc` `ph_swing_mv`; `tdc_mismatch` on the real chain | `tdc` (d8f9b31): 323 / 279 / 387 mV pp (typ / slow / fast); tdc_mismatch 13.34 % (30 samples, typ, real chain on the bias cell); the offset deck still drives the sense amplifiers through 50 Ω |
 | R18 | DCO and TDC rows measured on an ideal bias | the dco and tdc benches run on the bias cell | `dco`, `tdc` on the bias cell | `dco` (b8803ea): rows met at typ, slow, fast; fmax at slow 4.081 GHz, 27.5 % over 3.2; `tdc` (d8f9b31): step error 2.29 / 2.44 / 1.83 %; the bias cell's R_copy still copies the ring's former load (swing about −7 % at slow, +9 % at fast, hand operating points) |
 | R19 | QOFF written by the benches | the logic learns QOFF per set point in a state LEARN (`rtl/sustep_qlearn.sv`): the word is offset by LO = Q/8 so that FREF's sixth walks round the DCO period; kept through standby; register 0x02 read-only; `loop` writes no QOFF | `logic` (q0 delay 0 to 1.5 sixths); `readout` with QOFF from the logic | `logic` (fc6e49e): 578 of 578 checks, 0 failures, with q0 delays 0, 0.5, 1.0, 1.5 sixths; `readout` now reads out with the QOFF the logic's rule learns from its captures (`benches/readout/readout_tb.sv`), not yet run to its end (R13) |
-| R20 | power-up over-stresses the fine bank; bias_ok never sees the bandgap | bias_ok's discharge waits for the R_copy tap (bandgap up and VCC up) and vbn; a start-up switch on the bandgap's mirror (776fb30) brings VBG within 1% 9 to 24 ns after VCC; power-up sequence stated in the README's pin table | `bias` (`startup_ok`, `startup_fast_ns`); row `stress` | `bias` (776fb30): startup_ok 1 at typ, slow, fast from a 1 µs VCC ramp, startup_fast_ns 24.2 / 8.9 / 20.6 from a 20 ns ramp; with STANDBY low bias_ok may now rise once VCC passes about 1.55 V (was 2.1 to 2.3); stress not built (pending) |
+| R20 | power-up over-stresses the fine bank; bias_ok never sees the bandgap | bias_ok's discharge waits for the R_copy tap (bandgap up and VCC up) and vbn; power-up sequence stated in the README's pin table | `bias` (`startup_ok`); row `stress` | `bias`: startup_ok 1 at typ, slow, fast from a 1 µs VCC ramp; the bandgap starts from its leak about 300 ns after VCC (a start-up switch that brought it to 9 to 24 ns was tried and not merged: docs/failures.md); stress not built (pending) |
 | R21 | the fine code cannot hold a period within 100 ppm | the sigma-delta steps twice at each ckv8 rise and shows a code each ckv8 half period: 6 updates a reference period at N = 24 (`rtl/sustep_sdm.sv`); the dead-zone trim of R8 is not built | row `switch_ff`; `logic`; the model's ±1 readings | `logic` (2660c7e): each word's mean within 1/h of a code (h = 5.97 to 6.00) at N = 24; sign-off run of b36cccc: switch_ff 1759.5 / 3459.5 / 2889.5 ns, not met; ±1 readings in the last 2 µs 0 / 2 / 5 (typ / slow / fast) |
 | R22 | losing the reference is never flagged | a ckv8-clocked watchdog (`rtl/sustep_dcowatch.sv`) clears LOCK and raises LOL when FREF or CKR stops; the FREF one kept | `logic` case | `logic` (fc6e49e): passes; at N = 18 LOCK low and LOL high 66 to 70 ns after the first missing FREF edge |
 | R23 | LOCK and LOL can stick | LOCK sets at a count ≥ 31 while low; every clear resets the counter; LOL falls when LOCK rises | `logic` cases | `logic` (fc6e49e): short STANDBY pulse and CKR stopped 8 periods at N = 32 pass |
