@@ -127,7 +127,9 @@ SPI; then STANDBY low. The `bias` bench runs this ramp (`startup_ok`); the `loop
 Each is on `signoff/pending` with its reason, or in `docs/failures.md`.
 
 - **The whole transistor loop does not lock within its bench's time (rows `lock`, `power`, `agreement`,
-  `case3_ckr_runts`; attempt 4).** LOCK_README_PLACEHOLDER
+  `case3_ckr_runts`; attempt 4).** The bench's run at typ times out at 45 minutes. It no longer stops: a hand run of
+  the bench (`benches/loop.py` outside signoff, typ) learned QOFF 16 periods after the set point's load and closed
+  the loop 34 periods after the wake; a run to lock needs some 70 to 90 CPU-minutes (below).
 - **What stopped the earlier runs, and what changed (docs/failures.md).** The retimer's CML flop shared one tail
   between master and slave, so its slave over-swung (ckr_cml down to 1.8 V against 2.15 V): the cell now gives each
   latch its own tail (63 devices, 598 in the loop). The large decks' DC operating point converges or fails by chance
@@ -156,7 +158,7 @@ Each is on `signoff/pending` with its reason, or in `docs/failures.md`.
 - The DCO's slope is −34.5 / −3.0 / +40.0 ppm/K (typ / slow / fast; dco bench on b8803ea) against review R16's 30: it moves with the
   band (the band switches' on-resistance). The bias's R_copy still copies the ring's former load.
 - The loop filter's integral gain RHO now resets to 18 (was 23): the model bench gives a phase margin of 57.95° at
-  typ and 58.95° at fast (`signoff sim ... model` on c3ad061; MODEL_SLOW_PLACEHOLDER). switch_ff is still missed at
+  typ and 58.95° at fast (`signoff sim ... model` on c3ad061) and 58.26° at slow (on c084e81). switch_ff is still missed at
   every corner (the TDC dead zone's limit cycle; the dead-zone trim is not built).
 - Standby from the same block benches is about 0.30 mW at typ, 0.21 of it the bias's own current, not yet cut.
 - Not built: band search and two-point calibration (the loop and model benches restore the set point's band,
