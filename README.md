@@ -128,8 +128,11 @@ Each is on `signoff/pending` with its reason, or in `docs/failures.md`.
 
 - **The whole transistor loop does not lock within its bench's time (rows `lock`, `power`, `agreement`,
   `case3_ckr_runts`; attempt 4).** The bench's run at typ times out at 45 minutes. It no longer stops: a hand run of
-  the bench (`benches/loop.py` outside signoff, typ) learned QOFF 16 periods after the set point's load and closed
-  the loop 34 periods after the wake; a run to lock needs some 70 to 90 CPU-minutes (below).
+  the bench (`benches/loop.py` outside signoff, typ) learned QOFF 16 periods after the set point's load, closed the
+  loop 34 periods after the wake, slipped once on a feed-forward still 0.5% off, and was pulling in (phase error from
+  6 to 2 sixths over 36 periods) when it was stopped at 86 periods, before LOCK, to free the machine (60 CPU-minutes).
+  The proportional path holds only about 6 sixths, and the frequency error that QOFF learning measures is not yet
+  applied to the feed-forward (`signoff/pending`, acquisition).
 - **What stopped the earlier runs, and what changed (docs/failures.md).** The retimer's CML flop shared one tail
   between master and slave, so its slave over-swung (ckr_cml down to 1.8 V against 2.15 V): the cell now gives each
   latch its own tail (63 devices, 598 in the loop). The large decks' DC operating point converges or fails by chance
