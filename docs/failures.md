@@ -133,7 +133,11 @@ Each failure met while designing, with its cause and its fix. Newest last within
   (hand runs, typ, 6fc0832). Measured on the ring: +0.09% from the other blocks' tails on vbn, +0.17% from the TDC
   clocked by FREF, 3.2093 GHz unloaded against 3.2485 with the counter and the TDC (self-heating off). Fix: the
   loop bench measures the set point's three frequencies on the ring with the counter and the TDC on it
-  (`benches/lib/tune.py`, LOADED_DECK), as a calibration on the chip would.
+  (`benches/lib/tune.py`, LOADED_DECK), as a calibration on the chip would. Not enough: on the loaded set point the
+  ring still ran about 0.5% slow of the feed-forward in the loop (band 25; the count register's clock idles in the
+  loaded deck but runs in the loop), the phase error walked to 6 sixths and slipped once, then pulled in on the
+  integrator (hand run, typ, stopped at 1573 ns before LOCK). Next: apply the frequency error that QOFF learning's
+  walk measures to the feed-forward before the loop closes (`signoff/pending`, acquisition).
 - **A faster bandgap start-up was tried and not merged.** A switch from the bandgap mirror's gate to VSS, driven by
   bias_ok's discharge node, with c1 cut to 55 fF and R2 re-trimmed, brought VBG within 1% 9 to 24 ns after a 20 ns
   VCC ramp at typ, slow and fast, with every other bias-bench figure within a few per cent (bias bench, branch
