@@ -160,9 +160,10 @@ Each is on `signoff/pending` with its reason, or in `docs/failures.md`.
   4,100 cells, its table bit for bit the former's; review R26 not closed).
 - The DCO's slope is −34.5 / −3.0 / +40.0 ppm/K (typ / slow / fast; dco bench on b8803ea) against review R16's 30: it moves with the
   band (the band switches' on-resistance). The bias's R_copy still copies the ring's former load.
-- The loop filter's integral gain RHO now resets to 18 (was 23): the model bench gives a phase margin of 57.95° at
-  typ and 58.95° at fast (`signoff sim ... model` on c3ad061) and 58.26° at slow (on c084e81). switch_ff is still missed at
-  every corner (the TDC dead zone's limit cycle; the dead-zone trim is not built).
+- The loop filter's integral gain RHO now resets to 18 (was 23): in the sign-off run of 698da96 the model meets
+  phase margin (57.95 / 58.26 / 58.95°), bandwidth, relock (233 / 133 / 133 ns, within the 300 ns stretch) and
+  lock_flag at every corner; switch_ff is still missed (2.20 / 2.08 / 1.10 µs: the TDC dead zone's limit cycle; the
+  dead-zone trim is not built).
 - Standby from the same block benches is about 0.30 mW at typ, 0.21 of it the bias's own current, not yet cut.
 - Not built: band search and two-point calibration (the loop and model benches restore the set point's band,
   C_mid and dC over SPI, as a warm start would), band tracking, the wake drift measurement, the jitter budget,
