@@ -32,7 +32,7 @@ The table below is written by `python3 docs/results.py build/signoff/sustep/repo
 sign-off run (`make test`); each figure names the run that made it.
 
 <!-- results:begin -->
-From the whole sign-off run of commit b36cccc on a clean clone (`.ci/run` with an empty HOME, 65 minutes; later commits change documents, the Makefile's plot target, signoff/pending, and two bench scripts' docstring and an unused argument) (`make test`, signoff 1.6c): verdict **OPEN**. Regenerate with `python3 docs/results.py build/signoff/sustep/report.json`.
+From the whole sign-off run of commit 698da96 on a clean clone (`.ci/run` with an empty HOME, 94 minutes, a hand run of the loop sharing the machine for its first 28; later commits change signoff/pending, README, docs/failures.md and docs/review.md only) (`make test`, signoff 1.6c): verdict **OPEN**. Regenerate with `python3 docs/results.py build/signoff/sustep/report.json`.
 
 | row | result | status |
 |---|---|---|
@@ -42,18 +42,18 @@ From the whole sign-off run of commit b36cccc on a clean clone (`.ci/run` with a
 | fine_step | 1.7415 MHz (at most 2) at slow; 3 values from 1.5857 to 1.7415 | pass |
 | tdc_mismatch | 13.31906 % (at most 15) at typ, 3sigma of 30 samples; 2 values from 1.1126 to 13.319 | pass |
 | tdc_corners | 2.225 % (at most 15) at slow; 3 values from 1.765 to 2.225 | pass |
-| readout | 2 of 3 runs gave no value: at typ, the command of bench readout exited with 1: Error: incomplete or empty netlist; see build/signoff/sustep/spec/readout/typ/com | error (pending) |
+| readout | 3 of 3 runs gave no value: at typ, the command of bench readout had not finished after 45 minutes (patience = 3 triples every time-out); see build/signoff/suste | error (pending) |
 | out_swing | 387.1 mV (at least 250) at fast; 3 values from 387.1 to 485.9 | pass |
 | out_duty | 49.88 % (at least 47, at most 53) at slow; 3 values from 49.88 to 49.99 | pass |
-| bandwidth | 4.8407 MHz (at least 3, at most 5) at typ; 3 values from 4.6312 to 4.8407 | pass |
-| phase_margin | 54.896 deg (at least 55) at typ; 3 values from 54.896 to 55.602, 2 outside | fail (pending) |
-| relock | 333 ns (at most 600) at fast; 3 values from 133 to 333 | pass |
-| switch_ff | 3459.5 ns (at most 1000) at slow; 3 values from 1759.5 to 3459.5, 3 outside | fail (pending) |
-| lock_flag | 733.5 ns (at most 1000) at typ; 3 values from 513.5 to 733.5 | pass |
+| bandwidth | 4.6883 MHz (at least 3, at most 5) at typ; 3 values from 4.4757 to 4.6883 | pass |
+| phase_margin | 57.95 deg (at least 55) at typ; 3 values from 57.95 to 58.952 | pass |
+| relock | 233 ns (at most 600) at typ; 3 values from 133 to 233 | pass |
+| switch_ff | 2199.5 ns (at most 1000) at typ; 3 values from 1099.5 to 2199.5, 3 outside | fail (pending) |
+| lock_flag | 723.5 ns (at most 1000) at typ; 3 values from 513.5 to 723.5 | pass |
 | jitter | there is no [[bench]] named noise yet | fail (pending) |
-| lock | 3 of 3 runs gave no value: at typ, the command of bench loop exited with 1: ngspice failed on loop.sp (exit 0); see /tmp/cirun3/main/build/signoff/sustep/spec/l | error (pending) |
-| agreement | 3 of 3 runs gave no value: at typ, the command of bench loop exited with 1: ngspice failed on loop.sp (exit 0); see /tmp/cirun3/main/build/signoff/sustep/spec/l | error (pending) |
-| power | 1 of 1 runs gave no value: at typ, the command of bench loop exited with 1: ngspice failed on loop.sp (exit 0); see /tmp/cirun3/main/build/signoff/sustep/spec/l | error (pending) |
+| lock | 3 of 3 runs gave no value: at typ, the command of bench loop had not finished after 45 minutes (patience = 3 triples every time-out); see build/signoff/sustep/s | error (pending) |
+| agreement | 3 of 3 runs gave no value: at typ, the command of bench loop had not finished after 45 minutes (patience = 3 triples every time-out); see build/signoff/sustep/s | error (pending) |
+| power | 1 of 1 runs gave no value: at typ, the command of bench loop had not finished after 45 minutes (patience = 3 triples every time-out); see build/signoff/sustep/s | error (pending) |
 | standby | there is no [[bench]] named standby yet | fail (pending) |
 | stress | there is no [[bench]] named standby yet | fail (pending) |
 | logic_bench | 0 count (at most 0) at typ | pass |
@@ -62,7 +62,7 @@ From the whole sign-off run of commit b36cccc on a clean clone (`.ci/run` with a
 | flow_drc | there is no [[bench]] named flow yet | fail (pending) |
 | flow_lvs | there is no [[bench]] named flow yet | fail (pending) |
 | case4_lock_clear | 0 count (at most 0) at typ | pass |
-| case3_ckr_runts | 3 of 3 runs gave no value: at typ, the command of bench loop exited with 1: ngspice failed on loop.sp (exit 0); see /tmp/cirun3/main/build/signoff/sustep/spec/l | error (pending) |
+| case3_ckr_runts | 3 of 3 runs gave no value: at typ, the command of bench loop had not finished after 45 minutes (patience = 3 triples every time-out); see build/signoff/sustep/s | error (pending) |
 <!-- results:end -->
 
 ## Use
