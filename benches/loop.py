@@ -9,8 +9,8 @@ Steps:
      whose fine-128 frequency is nearest 3.2 GHz by bisection; then fine 128, 64 and 192 in it with the counter
      and the TDC loading the ring as in the loop (benches/lib/tune.py, LOADED_DECK);
   2. the whole transistor deck (benches/loop/loop.sp) with the logic by d_cosim, from a power-up (no operating
-     point): set point 0 preloaded over SPI in standby (band, C_mid, dC; no QOFF and no gains: the logic learns QOFF and computes the gains), STANDBY
-     low, lock at N = 32;
+     point): set point 0 preloaded over SPI in standby (band, C_mid, dC; no QOFF and no gains: the logic learns
+     QOFF and computes the gains), STANDBY low, lock at N = 32;
   3. figures, from the run's waveforms sampled once a reference period:
      locked        1 if LOCK is high and |phase error| <= one TDC step over the last 50 reference periods
      lock_ns       STANDBY low to LOCK's last rise

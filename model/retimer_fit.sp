@@ -4,10 +4,10 @@
 * The retimer cell with vbn from the ideal bias fixture, from a power-up (every node at 0 V, 'uic': the operating
 * point of the retimer with separate master and slave tails failed at slow, docs/failures.md) with the supplies
 * switched on at time 0 (ramped, the fixture's ideal current source ran away, or its vbn forward-biased the tails
-* into a VCC still at 0); ten rises at 32 ns, bias_ok at 50 ns; fref_buf 100 MHz CMOS; q0c an ideal CML square, 30 ps
-* edges. Printed: RT ckr_cml ckr ckrd, the times of the first rising crossings
-* after 70 ns of ckr_cml_p - ckr_cml_n, of ckr and of ckrd at VDD/2 (model/run.py finds the q0 edge that took FREF:
-* the last before ckr_cml's); and RTF the same for the falling edges after 75 ns.
+* into a VCC still at 0); ten rises at 32 ns, bias_ok at 50 ns; fref_buf 100 MHz CMOS; q0c an ideal CML square,
+* 30 ps edges. Printed: RT ckr_cml ckr ckrd, the times of the first rising crossings after 70 ns of ckr_cml_p -
+* ckr_cml_n, of ckr and of ckrd at VDD/2 (model/run.py finds the q0 edge that took FREF: the last before
+* ckr_cml's); and RTF the same for the falling edges after 75 ns.
 .include @HEADER
 .include @NETLIST
 .include @BIAS

@@ -100,8 +100,10 @@ def freq(header, netlist, work, vdd, band, fine, tmax=TMAX):
 # clock outputs (its count register's clock held idle, as in QOFF_DECK) and the TDC on the six phases, clocked by
 # FREF. These loads move the ring by about 1% at typ (band 26, fine 70: 3.2093 GHz unloaded, 3.246 to 3.256 GHz
 # loaded, hand runs with self-heating off), and the loop's proportional path slips a cycle before it can hold an
-# error over about 0.3% (docs/failures.md). Latches share this deck, so the tails wake in the transient; the
-# frequency is counted over three reference periods from about 25 ns, where the TDC's kicks at each FREF edge average.
+# error over about 0.3% (docs/failures.md). The counter's lines repeat QOFF_DECK's in their own order: the order of a
+# deck's elements moved whether its operating point converged (docs/failures.md), so neither deck is reordered.
+# Latches share this deck, so the tails wake in the transient; the frequency is counted over three reference
+# periods from about 25 ns, where the TDC's kicks at each FREF edge average.
 LOADED_DECK = """* dco_core with its buffer, the counter and the TDC, on the bias cell: frequency at one code, loaded as in the loop
 """ + RING + """xcnt ckc_p ckc_n ckr_cml_p ckr_cml_n vbn ten q0c_p q0c_n q0_p q0_n q0b_p q0b_n q1_p q1_n
 + cnt1 cnt2 cnt3 cnt4 cnt5 cnt6 ckv8 VCC VDD 0 cml_counter

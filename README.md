@@ -32,7 +32,7 @@ The table below is written by `python3 docs/results.py build/signoff/sustep/repo
 sign-off run (`make test`); each figure names the run that made it.
 
 <!-- results:begin -->
-From the whole sign-off run of commit 698da96 on a clean clone (`.ci/run` with an empty HOME, 94 minutes, a hand run of the loop sharing the machine for its first 28; later commits change signoff/pending, README, docs/failures.md and docs/review.md only) (`make test`, signoff 1.6c): verdict **OPEN**. Regenerate with `python3 docs/results.py build/signoff/sustep/report.json`.
+From the whole sign-off run of commit 698da96 on a clean clone (`.ci/run` with an empty HOME, 94 minutes, a hand run of the loop sharing the machine for its first 28; later commits change documents, signoff/pending, and comments and a docstring in benches/lib/tune.py, benches/loop.py and model/retimer_fit.sp only) (`make test`, signoff 1.6c): verdict **OPEN**. Regenerate with `python3 docs/results.py build/signoff/sustep/report.json`.
 
 | row | result | status |
 |---|---|---|

@@ -217,3 +217,18 @@ Each corner took 13 to 18 CPU-minutes (one thread).
 - At typ the first lock at N = 32 did not come before the first standby, with RHO 23 and 18 alike: |phe| stayed
   within 1 from about 1.5 µs after the wake, 300 ns before the standby, short of LOCK's 32 periods. The relock and
   lock-flag figures after it are measured as usual.
+
+## The sign-off run of 698da96 (RHO 18; the retimer fit started from a power-up since c084e81)
+
+From `.ci/run` on a clean clone (`signoff run signoff/sustep.toml`), model bench at each corner; slow's retimer fit,
+which stopped at its operating point above, ran from the power-up.
+
+| figure | typ | slow | fast | limit |
+|---|---|---|---|---|
+| bw_mhz | 4.6883 | 4.4771 | 4.4757 | 3.0 to 5.0 |
+| pm_deg | 57.950 | 58.258 | 58.952 | ≥ 55 |
+| relock_ns | 233.0 | 133.0 | 133.0 | ≤ 600 (stretch 300) |
+| lockflag_ns | 723.5 | 513.5 | 543.5 | ≤ 1000 |
+| settle_ff_ns | **2199.5** | **2079.5** | **1099.5** | ≤ 1000 |
+| settle_noff_ns | 3279.5 | 3579.5 | 3589.5 | printed |
+
