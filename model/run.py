@@ -16,7 +16,8 @@ SIGNOFF_DIR, SIGNOFF_VDD, SIGNOFF_VCC and SIGNOFF_TEMP. Steps:
   4. the set points' table restored over SPI from these measurements (note: the logic's start-up band search is
      not built yet; the transistor loop bench does the same); no QOFF is written: the logic (rtl/, by d_cosim)
      learns QOFF and computes the gains and the feed-forward;
-  5. model runs (model/loop.sp, one ngspice at a time):
+  5. model runs (model/loop.sp; A and B side by side, each one ngspice of one thread, so that the bench keeps
+     within its minutes on a loaded machine):
      A  N = 32 lock; a 200 ns standby during which the temperature moves 20 C (up, or down at 125 C) and relock;
         a second standby back to the fit's temperature (the other direction) and relock; N = 32 -> 24 with
         feed-forward and a 4 us record; the reference phase-modulated at N = 24 (the check of step 6)
@@ -39,6 +40,7 @@ import re
 import resource
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 from string import Template
 
@@ -305,6 +307,13 @@ def pins(n_steps):
     return "\n".join(lines)
 
 
+# The model runs' largest step. The TDC's and the retimer's bridges judge their inputs at the analog time points, so a
+# FREF edge is taken up to one step late (model/tdc.sp): 10 ps is a fifth of the TDC's step (T/6) at 3.2 GHz and under
+# a sixth at 2.4 GHz. It costs half of 5 ps (about 200 CPU-s for run A at typ, 400 at 5 ps: hand runs of the decks of
+# the sign-off run of 698da96), and the loop's figures move within its dead-zone limit cycle (run A at typ, 5 / 10 ps:
+# relock 233 / 333 ns, lock flag 723 / 733 ns, the same latency to 0.1 ns; docs/blocks/model.md).
+MODEL_TMAX = "10p"
+
 SAVE = (["v(standby)", "v(ckrd)", "v(ckv8)", "v(lock)", "v(lol)", "v(closed)", "v(ndco#phi)"]
         + [f"v(band{k})" for k in range(5)] + [f"v(fine{k})" for k in range(8)] + [f"v(phe{k})" for k in range(8)])
 
@@ -358,10 +367,13 @@ def model_run(name, fit, tq, sps, ff, events, after, rt):
         STANDBY=f"vstby standby 0 pwl({pwl(stby)})", TRST="5n", TRST_E="5.1n", NPINS=pins(steps),
         SPI="\n".join(spi_lines), DTEMP=f"vdt dt 0 pwl({pwl(dts)})", DCO_PARAMS=dco_card(fit, tq),
         RT_PARAMS=f"tcq={rt['tcq']:.4g} tcmos={rt['tcmos']:.4g} tdly={rt['tdly']:.4g}",
-        SAVE=" ".join(SAVE), TSTEP="50p", TSTOP=f"{tstop:.6g}", TMAX="5p")
+        SAVE=" ".join(SAVE), TSTEP="50p", TSTOP=f"{tstop:.6g}", TMAX=MODEL_TMAX)
     text = text.replace("wrdata loop.dat", f"wrdata {name}.dat")
-    _, cpu = ngspice(f"{name}.sp", text)
-    return read(WORK / f"{name}.dat"), tl, cpu
+    log = tune.run(WORK, f"{name}.sp", text)
+    cpu = re.search(r"^Total analysis time \(seconds\) = (\S+)", log, re.M)
+    if not cpu:
+        raise SystemExit(f"{name}: ngspice printed no analysis time")
+    return read(WORK / f"{name}.dat"), tl, float(cpu.group(1))
 
 
 def read(path):
@@ -529,9 +541,14 @@ def main():
     t_sb1, t_sb2, t_sw, t_pm = 1.8e-6, 3.2e-6, 4.6e-6, 8.6e-6
     fm = round(est[24][0] / 1e5) * 1e5
     am = 2.0 / 24                       # two DCO cycles (12 TDC steps) of reference phase
-    cols, tl, cpu = model_run("run_ff", fit, tq, (32, 24), True,
-                              [("standby", t_sb1, 200e-9, d1), ("standby", t_sb2, 200e-9, 0.0), ("n", t_sw, 24),
-                               ("pm", t_pm, fm, am)], after=5.5 / fm, rt=rt)
+    # B: the same lock and switch without feed-forward; A and B side by side
+    with ThreadPoolExecutor(2) as pool:
+        run_a = pool.submit(model_run, "run_ff", fit, tq, (32, 24), True,
+                            [("standby", t_sb1, 200e-9, d1), ("standby", t_sb2, 200e-9, 0.0), ("n", t_sw, 24),
+                             ("pm", t_pm, fm, am)], after=5.5 / fm, rt=rt)
+        run_b = pool.submit(model_run, "run_noff", fit, tq, (32, 24), False, [("n", 2.4e-6, 24)], after=4e-6, rt=rt)
+        run_a, run_b = run_a.result(), run_b.result()
+    cols, tl, cpu = run_a
     ev = tl["events"]
     sm = samples(cols)
     write_trace("run_ff", sm)
@@ -585,8 +602,8 @@ def main():
     say("pm_run_h_deg", math.degrees(cmath.phase(h)), "{:.1f}")
     say("pm_run_h_deg_z", math.degrees(cmath.phase(hz)), "{:.1f}")
 
-    # B: the same lock and switch without feed-forward
-    cols, tl, cpu = model_run("run_noff", fit, tq, (32, 24), False, [("n", 2.4e-6, 24)], after=4e-6, rt=rt)
+    # B
+    cols, tl, cpu = run_b
     sm = samples(cols)
     write_trace("run_noff", sm)
     t_n = tl["events"][0][1]

@@ -58,7 +58,7 @@ Pair k of the ring phases rises at φ = rk and falls at φ = fk (the measured th
 D = tanh(ksh·(sin(2π(φ − ck)) − sk)) with ck = (rk + fk)/2 − 1/4, sk = cos(π(fk − rk)); ph(k) = vcm + vsw/2·D,
 ph(k+3) = vcm − vsw/2·D. The counter's bits are smooth square waves of φ − tq/T: q0 = ⌊x⌋ mod 2, q0b = q0 half a
 cycle on (the master latch), q(k) = ⌊x/2^k⌋ mod 2, ckv8 = q2. `ten` low stops φ. OpenVAF is continuous-time only
-(no cross, timer, transition, absdelay), so nothing else is in the model; the deck sets the step (5 ps).
+(no cross, timer, transition, absdelay), so nothing else is in the model; the deck sets the step (10 ps since the section on run length below; 5 ps before).
 
 ## The loop runs (model/loop.sp)
 
@@ -232,3 +232,32 @@ which stopped at its operating point above, ran from the power-up.
 | settle_ff_ns | **2199.5** | **2079.5** | **1099.5** | ≤ 1000 |
 | settle_noff_ns | 3279.5 | 3579.5 | 3589.5 | printed |
 
+
+## Run length: a 10 ps step and runs A and B side by side (after the sign-off run of 698da96)
+
+The project's own CI on 698da96 failed: the model bench at slow had not finished after its 30 minutes (in the run
+above, on this machine, it took 27.9 minutes at slow, with eight other ngspice runs beside it: 1,147 CPU-s, 644 of them
+in runs A and B). Two changes, in `model/run.py`:
+
+- The largest step of runs A and B is 10 ps (was 5 ps). The TDC's bridges judge FREF's edge at the analog time
+  points, so the sampling instant is late by up to one step: 10 ps is a fifth of the TDC's step (T/6) at 3.2 GHz.
+  The step costs half as much (hand runs of the decks of the sign-off run of 698da96 at typ, `ngspice -b` with only
+  the step changed: run A 199 / 136 CPU-s at 10 / 20 ps against 408 at 5 ps; run B 140 / 81 against 257).
+- Runs A and B run side by side, each one ngspice of one thread.
+
+`signoff sim signoff/sustep.toml model --corner typ` on the working tree committed with this section: 7.9 minutes of
+wall time, CPU 146 s (DCO fit), 109 (QOFF), 14 (retimer), 187 (run A) and 122 (run B).
+
+| figure (typ) | 5 ps (sign-off run of 698da96) | 10 ps (this run) | limit |
+|---|---|---|---|
+| bw_mhz; pm_deg | 4.6883; 57.950 | 4.6908; 57.934 | 3.0 to 5.0; ≥ 55 |
+| relock_ns (+20 C / −20 C) | 233.0 (133 / 233) | 333.0 (133 / 333) | ≤ 600 (stretch 300) |
+| lockflag_ns | 723.5 | 733.5 | ≤ 1000 |
+| settle_ff_ns; settle_noff_ns | **2199.5**; 3279.5 | **2959.5**; 2219.5 | ≤ 1000; printed |
+| ±1 readings in the last 2 µs | 1 | 2 | |
+
+The gains, the latency (CKRD's fall 6.71 ns at N = 32 in both) and so bandwidth and phase margin are unchanged. The
+figures the dead-zone limit cycle decides move by whole reference periods with the step: relock at −20 C by ten
+periods, now past the 300 ns stretch at typ, and settle_ff_ns (still missed) by 76. They moved as much between the
+5, 10 and 20 ps hand runs, in no one direction (settle_noff_ns 3279.5 / 2219.5 / 2339.5): the limit cycle, not the
+step, sets them, until the dead-zone trim of R8 is built (`signoff/pending`, deadzone_trim).
