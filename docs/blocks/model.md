@@ -258,6 +258,6 @@ wall time, CPU 146 s (DCO fit), 109 (QOFF), 14 (retimer), 187 (run A) and 122 (r
 
 The gains, the latency (CKRD's fall 6.71 ns at N = 32 in both) and so bandwidth and phase margin are unchanged. The
 figures the dead-zone limit cycle decides move by whole reference periods with the step: relock at −20 C by ten
-periods, now past the 300 ns stretch at typ, and settle_ff_ns (still missed) by 76. They moved as much between the
+periods, now past the 300 ns stretch at typ, and settle_ff_ns (still missed) by 76 periods. They moved as much between the
 5, 10 and 20 ps hand runs, in no one direction (settle_noff_ns 3279.5 / 2219.5 / 2339.5): the limit cycle, not the
 step, sets them, until the dead-zone trim of R8 is built (`signoff/pending`, deadzone_trim).
