@@ -24,7 +24,8 @@ SIGNOFF_DIR, SIGNOFF_VDD, SIGNOFF_VCC and SIGNOFF_TEMP. Steps:
      B  the same lock and switch with feed-forward off
   6. the z-domain loop from the gains the logic computes (the same integer arithmetic as rtl/sustep_gains.sv),
      the DCO's measured gain at the lock code and the latency (CKRD's fall as run A shows it, then the worst
-     phase of ckv8): bw_mhz and pm_deg, worst of N = 18, 24, 32; checked against run A's phase modulation.
+     phase of ckv8): bw_mhz and pm_deg, worst of N = 18, 24, 32; the same at 0.85 and 1.15 times the loop gain
+     (review R9); checked against run A's phase modulation (half a DCO cycle of reference phase).
 Figures (`name = number`): bw_mhz, pm_deg; relock_ns (the worse direction); settle_ff_ns, settle_noff_ns (switch
 to the end of the last reference period whose frequency, from the DCO's phase, is off 2.4 GHz by more than 100
 ppm); lockflag_ns (the latest of LOCK's last rise after each standby exit and after the switch; a window in
@@ -540,7 +541,10 @@ def main():
     d1 = 20.0 if TEMP + 20 <= 125 else -20.0
     t_sb1, t_sb2, t_sw, t_pm = 1.8e-6, 3.2e-6, 4.6e-6, 8.6e-6
     fm = round(est[24][0] / 1e5) * 1e5
-    am = 2.0 / 24                       # two DCO cycles (12 TDC steps) of reference phase
+    # half a DCO cycle (3 TDC steps) of reference phase: at fm the phase error swings about that much, inside the
+    # slip threshold (|phe| > 6) and the filter's +-7 saturation, so the check sees the linear loop (two cycles, 12
+    # steps, took it past both: docs/blocks/model.md)
+    am = 0.5 / 24
     # B: the same lock and switch without feed-forward; A and B side by side
     with ThreadPoolExecutor(2) as pool:
         run_a = pool.submit(model_run, "run_ff", fit, tq, (32, 24), True,
@@ -590,6 +594,15 @@ def main():
     # worst of the three: the bandwidth nearest a limit of 3..5 MHz, the least phase margin
     say("bw_mhz", min((res[n][0] for n in NS), key=lambda b: min(b / 1e6 - 3.0, 5.0 - b / 1e6)) / 1e6, "{:.4f}")
     say("pm_deg", min(res[n][1] for n in NS), "{:.3f}")
+    # review R9: the same at the loop gain 15% under and over (the DCO's gain, the logic's estimate of it)
+    for tag, scale in (("m15", 0.85), ("p15", 1.15)):
+        spread = [bw_pm(lambda f, ell=res[n][2]: scale * ell(f)) for n in NS]
+        for n, (bw, pm) in zip(NS, spread):
+            say(f"bw_mhz_n{n}_gain_{tag}", bw / 1e6, "{:.3f}")
+            say(f"pm_deg_n{n}_gain_{tag}", pm, "{:.2f}")
+        say(f"bw_mhz_gain_{tag}_min", min(b for b, _ in spread) / 1e6, "{:.3f}")
+        say(f"bw_mhz_gain_{tag}_max", max(b for b, _ in spread) / 1e6, "{:.3f}")
+        say(f"pm_deg_gain_{tag}", min(p for _, p in spread), "{:.2f}")
     # the check: the DCO's phase against the modulated reference's, over four modulation periods after 1.5
     t0 = t_on + 1.5 / fm
     h = fit_sine(cols, t_on, t0, t0 + 4 / fm, fm, 24) / (24 * am)
