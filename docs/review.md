@@ -17,7 +17,7 @@ otherwise; the whole sign-off is `make test`.
 | R6 | band tracking ping-pongs | not built: band tracking is the next issue | model run with a temperature ramp | not run yet: band tracking not built (pending) |
 | R7 | a fine code held a whole period cannot settle to 100 ppm | 8.6 fine word, first-order sigma-delta on ckv8 (`rtl/sustep_sdm.sv`); feed-forward in the period domain (`rtl/sustep_gains.sv`) | row `switch_ff` (bench `model`) | not run yet: the model does not yet run the 32 → 24 switch; the `logic` bench's event-model switch locks in 41 periods |
 | R8 | integer-N lock is a dead zone | centred bin; no dither; dead-zone trim not built | row `jitter` (bench `noise`) | not run yet: the jitter budget is not built (pending) |
-| R9 | loop gain at the top of its window; arithmetic in half a period | α = 36/256, ρ = 18/4096 (was 23: phase margin 54.9°); gains computed once per set point in the FREF domain, three bits a period; capture on CKRD | rows `bandwidth`, `phase_margin`, `flow_setup` | sign-off run of 698da96: pm 57.95 / 58.26 / 58.95° and bw 4.69 / 4.48 / 4.48 MHz at typ / slow / fast, met; the ±15% gain spread is not printed yet (pending, model_gain_spread); flow not in the sign-off (pending) |
+| R9 | loop gain at the top of its window; arithmetic in half a period | α = 36/256, ρ = 18/4096 (was 23: phase margin 54.9°); gains computed once per set point in the FREF domain, three bits a period; capture on CKRD | rows `bandwidth`, `phase_margin`, `flow_setup` | sign-off run of 698da96: pm 57.95 / 58.26 / 58.95° and bw 4.69 / 4.48 / 4.48 MHz at typ / slow / fast, met; the ±15% loop gain, printed since ecbd7c3 (`signoff sim ... model --corner typ` on ecbd7c3): 2.94 to 5.79 MHz over N = 18 to 32, outside 3 to 5 at both ends (N = 32 at −15%, N = 18 at +15%), phase margin 56.3° or more (pending, model_gain_spread); the phase-modulation check now agrees with the z-domain model (−2.34 dB, −92.3° against −2.86 dB, −90.5° at 3.7 MHz, N = 24, same run); flow not in the sign-off (pending) |
 | R10 | TDC step budget understated | codes 64/128/192; matched flops | rows `tdc_mismatch`, `tdc_corners` | `tdc` without mismatch: 2.54 / 2.98 / 2.13 % at typ/slow/fast (row tdc_corners met); with mismatch: 11.53 % mean + 3σ of 30 samples at typ (row tdc_mismatch met; whole sign-off run of commit 9906e5b) |
 | R11 | LOCK qualification pushes relock past 1 µs | LOCK on \|φE\| ≤ 1 step for 32 periods; R_R re-aligned after the new codes act | row `lock_flag` (bench `model`) | not run yet (pending); the `logic` bench's event model: LOCK 46 periods after wake, 41 after 32 → 24 |
 | R12 | pure rsil loads cannot cover the range | rsil with a series rhigh segment (`cells/dco_core.sp`) | rows `range_low`, `range_high` at slow and fast; `dco` prints `f_tc_ppm_k` | `dco`: rows met at slow and fast; f at one code moves −135 / −189 / −214 ppm/K (typ/slow/fast), not yet near 0 |
