@@ -1,0 +1,145 @@
+# Where the whole-loop transient spends its time (pending row loop_cost)
+
+A measurement, 21 December 2026, at typ on this machine (8 cores shared by 8 workers, one ngspice thread,
+ngspice-45 with KLU). No cell, bench or simulator setting was changed: no setting passed the test below with a
+gain worth having. The decks were hand copies in /tmp (listed below). They were not committed.
+
+## What was run
+
+- **Real deck.** The whole loop deck of the hand run /tmp/hand2 (benches/loop.py's deck with the netlist
+  `cells_selft0.spice`: npn13G2 self-heating off, 598 kit devices; `benches/lib/devices.py` counts dco_core 181,
+  dco_buf 49, cml_counter 163, tdc 88, retimer 63, bias 35, out_drv 19 in it), copied to /tmp/cost/real. The only
+  change to the circuit is the wake: STANDBY falls at 503 ns in place of 713 ns, which is benches/loop.py's own
+  rule (T_POWERED 500 ns; the gains are ready by about 435 ns), and the two kicks move with it. The deck runs from
+  power-up (uic) to wake + 100 ns, with `rusage everything` at the wake and every 20 ns after it (`stop when`,
+  `delete all`, `resume`). Command: `cd /tmp/cost/real && PDK=ihp-sg13g2 ngspice -b real.sp`.
+- **Window decks.** The loop's analog blocks without the logic, at a fixed code (band 25, fine 181: 3.201 GHz,
+  the code where the loop would settle), with FREF on the TDC. The tails are off at the operating point, STANDBY
+  falls at 0.5 ns, the ring is kicked at 5 ns, and bias_ok and CKR rise at 31 and 53 ns as in the real deck. The
+  window is 30 to 70 ns. The decks are written by /tmp/cost/win/gen.py and analysed by /tmp/cost/ana.py, which
+  reads the rusage differences, the window's time points (step histogram) and the p0 - p3 rising crossings
+  (frequency). Each variant changes one thing: a block taken out, a block replaced by its model, or one setting.
+- **Micro decks.** 100 instances of one kit device, each driven by ideal sources, run 20 ns at TMAX 10 ps
+  (/tmp/cost/micro). They give the load time per device and Newton iteration.
+- **Profile.** `perf record -e cpu-clock:u` of the window deck (all blocks but out_drv), 0 to 50 ns.
+
+**Noise.** The same window deck run twice gave 1.75 and 2.25 CPU-s/ns. The counts of points and iterations were
+identical; only the time per iteration moved (3.93 and 5.05 ms), with the other workers' load. CPU figures on
+this machine therefore carry about ±30%, and the comparisons below rest on the deterministic counts.
+
+## Results
+
+Real deck, typ (runs of 21 Dec 2026):
+
+| span | CPU-s/ns | points/ns | iterations/point | ms/iteration | note |
+|---|---|---|---|---|---|
+| power-up 0 to 503 ns | 1.35 and 1.48 (two runs) | 104 | 2.28 | 5.6 to 6.2 | tails off; 98% of steps at TMAX after 200 ns |
+| wake to +20 ns | 2.44 | 103 | 4.02 | | tails coming up |
+| +20 to +100 ns | 1.94 to 2.13 | 102 | 4.07 | 5.0 | ring at the logic's reset code (band 16, fine 128): 2.07 GHz, 49 steps a cycle; bias_ok at +30 ns, CKR from +50 ns |
+
+Window decks, typ, 30 to 70 ns (iterations/ns = points × iterations/point; CPU ±30%):
+
+| run | what changed | kit devices | CPU-s/ns | points/ns | it./point | it./ns | ms/it. | steps/cycle | f (GHz) | Δf |
+|---|---|---|---|---|---|---|---|---|---|---|
+| nodrv | reference: all blocks but out_drv | 579 | 1.75, 2.25 | 103.2 | 4.32 | 446 | 3.93, 5.05 | 32.0 | 3.20128 | |
+| ring | bias, dco_core, dco_buf only | 265 | 0.62 | 103.5 | 3.96 | 410 | 1.52 | 32.2 | 3.19271 | (no TDC load) |
+| ringcnt | + cml_counter | 428 | 1.56 | 103.2 | 4.33 | 447 | 3.50 | 32.1 | 3.19267 | (no TDC load) |
+| ringcnttdc | + tdc | 516 | 1.80 | 102.9 | 4.30 | 443 | 4.08 | 32.0 | 3.20126 | -0.001% |
+| retm | retimer by model/retimer.sp | 516 | 1.71 | 108.1 | 4.23 | 457 | 3.75 | 33.2 | 3.20156 | +0.009% |
+| reltol2 | `option reltol=2e-3` | 579 | 1.96 | 101.8 | 4.31 | 439 | 4.47 | 31.8 | 3.20117 | -0.003% |
+| chgtol13 | `option chgtol=1e-13` | 579 | 1.80 | 101.2 | 4.35 | 440 | 4.08 | 31.6 | 3.20115 | -0.004% |
+| bypass | `option bypass=1` from 30 ns | 579 | 1.99 | 103.2 | 4.32 | 446 | 4.46 | 32.0 | 3.20128 | 0 (no effect) |
+| xmu | `option xmu=0.45` (trap damped) | 579 | 2.05 | 103.4 | 4.32 | 447 | 4.59 | 31.5 | 3.25863 | **+1.79%** |
+| tmax12 | TMAX 12 ps | 579 | 1.72 | 87.3 | 4.45 | 388 | 4.42 | 27.0 | 3.19502 | **-0.20%** |
+| tmax15 | TMAX 15 ps | 579 | stopped at 11.5 ns, "timestep too small" (xbuf.xqct) | | | | | | | |
+| tmax20 | TMAX 20 ps | 579 | stopped at 1.29 ns (xbuf.xqct) | | | | | | | |
+| cap15 | TMAX 15 ps, 3 fF on dco_buf's ckc/ckd tail nodes (ecc, ect, edc, edt) | 579 | stopped at 11.4 ns (now xbias.xq1) | | | | | | | |
+| xmu15, xmu20 | TMAX 15 and 20 ps with xmu 0.45 | 579 | stopped at 16.7 and 1.23 ns (xbuf.xqct) | | | | | | | |
+
+Seven window runs never reached the transient: their operating point failed ("timestep too small" at the
+initial time point; it lands or not by chance, docs/failures.md). They were all blocks with out_drv (with and
+without `option noopiter`), the TDC by model/tdc.sp, the bias by model/bias.sp, the bias taken out with vbn, ten
+and bias_ok driven ideally (alone and with the TDC model), and `option bypass=1` from time 0. The bypass row
+above therefore sets it at the 30 ns stop, after the operating point. So the TDC and bias models were not
+measured, and out_drv's share comes from its device count alone (below). `option noopiter` has no effect on the
+loop deck, which starts with uic.
+
+Kit devices, micro decks (load time per device and Newton iteration, one run each): sg13_lv_nmos and pmos (PSP103
+via OSDI) 6.4 and 6.7 µs, npn13G2 (VBIC, selft=0) 4.4 µs, rppd (r3_cmc via OSDI) 1.9 µs, cap_cmim about 0 (a
+built-in R and C). Profile of the window deck: psp103.osdi 38%, psp103_nqs.osdi 7% (the DCO's rfmode=1
+varactors), r3_cmc.osdi 4%, libm 17% (pow, exp and log, mostly from the OSDI models), ngspice itself 30% (VBIC,
+KLU, truncation).
+
+## Findings
+
+1. **The step is TMAX.** After the wake, 95 to 96% of the time points are at 10 ps (about 103 points/ns,
+   32 a cycle at 3.2 GHz). The points under 5 ps (3%) fall in the first nanosecond after each FREF edge, rising
+   or falling: the TDC's sense amplifiers and the retimer regenerating. No node forces the step below 10 ps
+   in every DCO cycle. The histogram is the same with and without each block (ring alone 3%), so the truncation
+   error would allow longer steps.
+2. **TMAX cannot grow.** At 15 and 20 ps, Newton fails at every step size (the step falls to 1e-23 s). This is
+   a convergence failure, not truncation, and it names whichever HBT fails first (dco_buf's ckc tail, then the
+   bandgap's Q1 once that tail node has a capacitance). Neither trap damping (xmu) nor the capacitance moved
+   it past 17 ns. At 12 ps the deck runs and costs 13% fewer iterations a ns, but the ring runs 0.20% slower,
+   four times the 0.05% allowed. The loop's DCO gain is measured at 10 ps (benches/lib/tune.py), so a change of
+   TMAX moves the set point as well.
+3. **Iterations per point double at the wake,** from 2.28 (standby) to 4.0 to 4.3. The ring alone already takes
+   3.96 at 10 ps steps: each CML edge moves the HBT junctions a large step per time point, and the Newton
+   iterations follow. reltol 2e-3 does not change the count (4.31), so the tolerance is not the limit.
+4. **Time per iteration is device evaluation:** 81 to 83% of the CPU is matrix load, then factor 9%, solve 3%
+   and truncation 3%. `option bypass` changes nothing: the counts and the frequency are identical to the
+   fifth digit, so this ngspice bypasses none of these models.
+5. **By kind of device** (micro costs × instance counts): the 290 MOSFETs (PSP103) take 72.5% of the device
+   evaluation, the 104 HBTs 17.4%, the 141 resistors 10.0% and the 63 MIM capacitors about 0. A MOSFET
+   costs 1.5 times an HBT and 3.5 times a resistor. The profile agrees: the PSP103 objects alone take 45% of all
+   samples, before their share of libm.
+6. **By block** (the same arithmetic): cml_counter 30.9% (91 MOSFETs, 36 HBTs), dco_core 22.8% (67 MOSFETs,
+   24 of them the fine and dummy varactors), tdc 22.0% (88 MOSFETs), retimer 11.3%, bias 5.5%, dco_buf 5.0%,
+   out_drv 2.6%. The window decks agree within their noise: ring 1.52 ms/iteration, + counter 3.50, + TDC
+   4.08. The retimer's model saved little (ms/iteration -5%, inside the noise), because its XSPICE bridges
+   added 5% more points. MOSFETs that only act at FREF edges (the TDC's) or on a code change (the DCO's band
+   switches) cost as much per iteration as the ring's own devices.
+7. The logic (d_cosim and its bridges) and out_drv could not be separated from the noise. The real deck after
+   the wake took 5.0 ms/iteration, and the window deck took 3.9 and 5.0 in its two runs.
+8. The hand runs' figures (2.2 CPU-s/ns before the wake, 2.8 to 3.9 after) are higher than these (1.35 to 1.48,
+   and 1.9 to 2.4). The difference is of the size of the machine's load noise. The later part of a lock run,
+   with the ring at 3.2 GHz and CKR, the logic and the loop active, was not measured.
+
+## A lock run against 45 CPU-minutes
+
+At typ, with the figures above:
+
+| part | measured | CPU-min |
+|---|---|---|
+| set point (benches/lib/tune.py, loaded decks) | not measured here (signoff/pending: about 8) | 8 |
+| power-up to the wake at 503 ns | 677 and 745 CPU-s | 11 to 12.5 |
+| 150 periods after the wake | 1500 ns × 2.1 CPU-s/ns (wake to +100 ns) | about 53 (±30%) |
+| total | | about 72 to 74 |
+
+To reach 45, the part after the wake must fall to about 25 CPU-min, or 1.0 CPU-s/ns: half of what it costs now.
+Each lever, as a share of the part after the wake (device evaluation is 82% of it):
+
+- **Settings: none passes.** TMAX 12 ps is worth -13% (about 7 CPU-min) but fails the frequency test (-0.20%).
+  TMAX 15 ps and above stops. reltol 2e-3 (-1.6% iterations) and chgtol 1e-13 (-1.2%) keep the frequency
+  within 0.005%, but each is worth under 1 CPU-min, less than the noise, so neither is proposed. bypass is worth
+  0, and xmu gives a wrong frequency (+1.8%).
+- **Blocks.** Each kit MOSFET instance costs about 4 to 5 CPU-ms a simulated ns after the wake, or 5.5 to 7
+  CPU-s a lock run. An HBT costs about 4 to 5 CPU-s a lock run and a kit resistor about 2. In CPU-min of the
+  53: cml_counter about 13, dco_core 10, tdc 9.5, retimer 5, bias 2.4, dco_buf 2.2, out_drv 1.1, and the matrix,
+  truncation and logic about 9.5. Halving needs about 26 CPU-min, which is the counter, the TDC and the
+  retimer's whole device evaluation, or about 250 of the 290 MOSFETs. A trimmed block (for example a TDC of
+  half its MOSFETs, about -4.6 CPU-min) helps but does not reach it. Behavioural stand-ins for the TDC and the
+  retimer would give about -14 CPU-min, but the deck would no longer be the whole transistor loop. That is the
+  lead's and the specification's decision, not a setting.
+- **A shorter run.** Each reference period after the wake costs about 21 CPU-s, so 10 periods fewer (LEARN,
+  LOCK's 32 periods, or the row's 50) save about 3.5 CPU-min. The power-up's 503 ns are TMAX-bound with the
+  tails off (2.28 iterations a point): a bandgap that settles in 25 ns (the reverted start-up switch, 776fb30)
+  would let the wake move to the gains' readiness, about 440 ns (-1.4 CPU-min). SPI frames from 25 ns in place
+  of 60 ns would save about another 0.8.
+- Together, the levers that keep the deck whole and pass the tests (shorter power-up, a trimmed TDC, and 10
+  periods fewer if the logic allows) are worth about 10 CPU-min: some 62 CPU-min a corner, not 45. Under the
+  present rules (a transistor deck, TMAX 10 ps, the ring's frequency within 0.05%), no measured lever halves the
+  part after the wake.
+
+Not run: slow and fast (no setting reached that stage), the later part of a lock run, and the TDC and bias
+models (their decks' operating points failed).
