@@ -23,8 +23,9 @@ gain worth having. The decks were hand copies in /tmp (listed below). They were 
   (/tmp/cost/micro). They give the load time per device and Newton iteration.
 - **Profile.** `perf record -e cpu-clock:u` of the window deck (all blocks but out_drv), 0 to 50 ns.
 
-**Noise.** The same window deck run twice gave 1.75 and 2.25 CPU-s/ns. The counts of points and iterations were
-identical; only the time per iteration moved (3.93 and 5.05 ms), with the other workers' load. CPU figures on
+**Noise.** The same window deck run three times gave 1.75, 2.25 and 1.89 CPU-s/ns. The counts of points and
+iterations were identical; only the time per iteration moved (3.93, 5.05 and 4.24 ms), with the other workers'
+load. The block decks were run twice, the second time back to back (the second figure in the table). CPU figures on
 this machine therefore carry about ±30%, and the comparisons below rest on the deterministic counts.
 
 ## Results
@@ -41,10 +42,10 @@ Window decks, typ, 30 to 70 ns (iterations/ns = points × iterations/point; CPU 
 
 | run | what changed | kit devices | CPU-s/ns | points/ns | it./point | it./ns | ms/it. | steps/cycle | f (GHz) | Δf |
 |---|---|---|---|---|---|---|---|---|---|---|
-| nodrv | reference: all blocks but out_drv | 579 | 1.75, 2.25 | 103.2 | 4.32 | 446 | 3.93, 5.05 | 32.0 | 3.20128 | |
-| ring | bias, dco_core, dco_buf only | 265 | 0.62 | 103.5 | 3.96 | 410 | 1.52 | 32.2 | 3.19271 | (no TDC load) |
-| ringcnt | + cml_counter | 428 | 1.56 | 103.2 | 4.33 | 447 | 3.50 | 32.1 | 3.19267 | (no TDC load) |
-| ringcnttdc | + tdc | 516 | 1.80 | 102.9 | 4.30 | 443 | 4.08 | 32.0 | 3.20126 | -0.001% |
+| nodrv | reference: all blocks but out_drv | 579 | 1.75, 2.25, 1.89 | 103.2 | 4.32 | 446 | 3.93, 5.05, 4.24 | 32.0 | 3.20128 | |
+| ring | bias, dco_core, dco_buf only | 265 | 0.62, 0.65 | 103.5 | 3.96 | 410 | 1.52, 1.59 | 32.2 | 3.19271 | (no TDC load) |
+| ringcnt | + cml_counter | 428 | 1.56, 1.47 | 103.2 | 4.33 | 447 | 3.50, 3.28 | 32.1 | 3.19267 | (no TDC load) |
+| ringcnttdc | + tdc | 516 | 1.80, 1.95 | 102.9 | 4.30 | 443 | 4.08, 4.40 | 32.0 | 3.20126 | -0.001% |
 | retm | retimer by model/retimer.sp | 516 | 1.71 | 108.1 | 4.23 | 457 | 3.75 | 33.2 | 3.20156 | +0.009% |
 | reltol2 | `option reltol=2e-3` | 579 | 1.96 | 101.8 | 4.31 | 439 | 4.47 | 31.8 | 3.20117 | -0.003% |
 | chgtol13 | `option chgtol=1e-13` | 579 | 1.80 | 101.2 | 4.35 | 440 | 4.08 | 31.6 | 3.20115 | -0.004% |
@@ -95,8 +96,9 @@ KLU, truncation).
    samples, before their share of libm.
 6. **By block** (the same arithmetic): cml_counter 30.9% (91 MOSFETs, 36 HBTs), dco_core 22.8% (67 MOSFETs,
    24 of them the fine and dummy varactors), tdc 22.0% (88 MOSFETs), retimer 11.3%, bias 5.5%, dco_buf 5.0%,
-   out_drv 2.6%. The window decks agree within their noise: ring 1.52 ms/iteration, + counter 3.50, + TDC
-   4.08. The retimer's model saved little (ms/iteration -5%, inside the noise), because its XSPICE bridges
+   out_drv 2.6%. The window decks agree within their noise: ring 1.52 and 1.59 ms/iteration, + counter 3.50
+   and 3.28, + TDC 4.08 and 4.40, + retimer 3.93 to 5.05. The counter's step is clear (+1.7 to 2.0 ms, more
+   than its device count predicts). The TDC's and the retimer's steps are within the noise. The retimer's model saved little (ms/iteration -5%, inside the noise), because its XSPICE bridges
    added 5% more points. MOSFETs that only act at FREF edges (the TDC's) or on a code change (the DCO's band
    switches) cost as much per iteration as the ring's own devices.
 7. The logic (d_cosim and its bridges) and out_drv could not be separated from the noise. The real deck after
