@@ -10,9 +10,11 @@ gain worth having. The decks were hand copies in /tmp (listed below). They were 
   `cells_selft0.spice`: npn13G2 self-heating off, 598 kit devices; `benches/lib/devices.py` counts dco_core 181,
   dco_buf 49, cml_counter 163, tdc 88, retimer 63, bias 35, out_drv 19 in it), copied to /tmp/cost/real. The only
   change to the circuit is the wake: STANDBY falls at 503 ns in place of 713 ns, which is benches/loop.py's own
-  rule (T_POWERED 500 ns; the gains are ready by about 435 ns), and the two kicks move with it. The deck runs from
+  rule (T_POWERED 500 ns; the last SPI frame ends at 190 ns and the gains take at most 24.5 periods
+  after it, so they are ready by about 435 ns), and the two kicks move with it. The deck runs from
   power-up (uic) to wake + 100 ns, with `rusage everything` at the wake and every 20 ns after it (`stop when`,
-  `delete all`, `resume`). Command: `cd /tmp/cost/real && PDK=ihp-sg13g2 ngspice -b real.sp`.
+  `delete all`, `resume`). Command: `cd /tmp/cost/real && PDK=ihp-sg13g2 ngspice -b real.sp`. A second run
+  (`real2.sp`, the same deck) went on to wake + 400 ns with a snapshot every 50 ns.
 - **Window decks.** The loop's analog blocks without the logic, at a fixed code (band 25, fine 181: 3.201 GHz,
   the code where the loop would settle), with FREF on the TDC. The tails are off at the operating point, STANDBY
   falls at 0.5 ns, the ring is kicked at 5 ns, and bias_ok and CKR rise at 31 and 53 ns as in the real deck. The
@@ -25,7 +27,7 @@ gain worth having. The decks were hand copies in /tmp (listed below). They were 
 
 **Noise.** The same window deck run three times gave 1.75, 2.25 and 1.89 CPU-s/ns. The counts of points and
 iterations were identical; only the time per iteration moved (3.93, 5.05 and 4.24 ms), with the other workers'
-load. The block decks were run twice, the second time back to back (the second figure in the table). CPU figures on
+load. The block decks were run again back to back (the later figures in the table). CPU figures on
 this machine therefore carry about ±30%, and the comparisons below rest on the deterministic counts.
 
 ## Results
@@ -34,9 +36,12 @@ Real deck, typ (runs of 21 Dec 2026):
 
 | span | CPU-s/ns | points/ns | iterations/point | ms/iteration | note |
 |---|---|---|---|---|---|
-| power-up 0 to 503 ns | 1.35 and 1.48 (two runs) | 104 | 2.28 | 5.6 to 6.2 | tails off; 98% of steps at TMAX after 200 ns |
+| power-up 0 to 503 ns | 1.35, 1.48, 1.14 (three runs) | 104 | 2.28 | 4.8 to 6.2 | tails off; 98% of steps at TMAX after 200 ns |
 | wake to +20 ns | 2.44 | 103 | 4.02 | | tails coming up |
 | +20 to +100 ns | 1.94 to 2.13 | 102 | 4.07 | 5.0 | ring at the logic's reset code (band 16, fine 128): 2.07 GHz, 49 steps a cycle; bias_ok at +30 ns, CKR from +50 ns |
+| wake to +200 ns (real2) | 2.20 to 2.26 | 102 to 103 | 4.06 to 4.08 | 5.3 to 5.4 | the same, second run |
+| +200 to +400 ns (real2) | 2.15 to 2.46 | 104 to 108 | 4.23 to 4.33 | 4.7 to 5.5 | set point loaded (band 25, fine 187): 3.19 GHz, 32.4 steps a cycle; learning QOFF, loop not yet closed at +400 ns |
+| wake to +400 ns (real2) | 2.26 | 103.6 | 4.20 | 5.2 | 904 CPU-s |
 
 Window decks, typ, 30 to 70 ns (iterations/ns = points × iterations/point; CPU ±30%):
 
@@ -102,10 +107,13 @@ KLU, truncation).
    added 5% more points. MOSFETs that only act at FREF edges (the TDC's) or on a code change (the DCO's band
    switches) cost as much per iteration as the ring's own devices.
 7. The logic (d_cosim and its bridges) and out_drv could not be separated from the noise. The real deck after
-   the wake took 5.0 ms/iteration, and the window deck took 3.9 and 5.0 in its two runs.
-8. The hand runs' figures (2.2 CPU-s/ns before the wake, 2.8 to 3.9 after) are higher than these (1.35 to 1.48,
-   and 1.9 to 2.4). The difference is of the size of the machine's load noise. The later part of a lock run,
-   with the ring at 3.2 GHz and CKR, the logic and the loop active, was not measured.
+   the wake took 4.7 to 5.5 ms/iteration, and the window deck 3.9 to 5.0 in its three runs.
+8. Later in the run the cost stays the same. Once the set point is loaded (real2, from +200 ns: 3.19 GHz, CKR
+   and the logic running, QOFF being learnt), the deck takes 104 points/ns and 4.32 iterations a point, the
+   counts of the window decks. The loop had not closed by +400 ns, so the part after it closes (pull-in, LOCK's
+   32 periods, the row's 50) was not measured; nothing in it changes the step or the devices evaluated. The
+   hand runs' figures (2.2 CPU-s/ns before the wake, 2.8 to 3.9 after) are higher than these (1.14 to 1.48, and
+   1.9 to 2.5), by about the size of the machine's load noise.
 
 ## A lock run against 45 CPU-minutes
 
@@ -114,34 +122,36 @@ At typ, with the figures above:
 | part | measured | CPU-min |
 |---|---|---|
 | set point (benches/lib/tune.py, loaded decks) | not measured here (signoff/pending: about 8) | 8 |
-| power-up to the wake at 503 ns | 677 and 745 CPU-s | 11 to 12.5 |
-| 150 periods after the wake | 1500 ns × 2.1 CPU-s/ns (wake to +100 ns) | about 53 (±30%) |
-| total | | about 72 to 74 |
+| power-up to the wake at 503 ns | 677, 745 and 573 CPU-s | 9.5 to 12.5 |
+| 150 periods after the wake | 1500 ns × 2.26 CPU-s/ns (wake to +400 ns, real2) | about 56 (±30%) |
+| total | | about 75 |
 
-To reach 45, the part after the wake must fall to about 25 CPU-min, or 1.0 CPU-s/ns: half of what it costs now.
+To reach 45, the part after the wake must fall to about 26 CPU-min, or 1.0 CPU-s/ns: less than half of what it
+costs now (-54%).
 Each lever, as a share of the part after the wake (device evaluation is 82% of it):
 
 - **Settings: none passes.** TMAX 12 ps is worth -13% (about 7 CPU-min) but fails the frequency test (-0.20%).
   TMAX 15 ps and above stops. reltol 2e-3 (-1.6% iterations) and chgtol 1e-13 (-1.2%) keep the frequency
   within 0.005%, but each is worth under 1 CPU-min, less than the noise, so neither is proposed. bypass is worth
   0, and xmu gives a wrong frequency (+1.8%).
-- **Blocks.** Each kit MOSFET instance costs about 4 to 5 CPU-ms a simulated ns after the wake, or 5.5 to 7
-  CPU-s a lock run. An HBT costs about 4 to 5 CPU-s a lock run and a kit resistor about 2. In CPU-min of the
-  53: cml_counter about 13, dco_core 10, tdc 9.5, retimer 5, bias 2.4, dco_buf 2.2, out_drv 1.1, and the matrix,
-  truncation and logic about 9.5. Halving needs about 26 CPU-min, which is the counter, the TDC and the
-  retimer's whole device evaluation, or about 250 of the 290 MOSFETs. A trimmed block (for example a TDC of
-  half its MOSFETs, about -4.6 CPU-min) helps but does not reach it. Behavioural stand-ins for the TDC and the
-  retimer would give about -14 CPU-min, but the deck would no longer be the whole transistor loop. That is the
+- **Blocks.** The real deck's 4.2 ms of device evaluation per iteration is 1.6 times the micro decks' sum for
+  its 598 devices. On that scale each kit MOSFET instance costs about 4.7 CPU-ms a simulated ns after the wake,
+  or about 7 CPU-s a lock run. An HBT costs about 5 CPU-s a lock run and a kit resistor about 2. In CPU-min of the
+  56: cml_counter about 14, dco_core 10.5, tdc 10, retimer 5, bias 2.5, dco_buf 2.3, out_drv 1.2, and the
+  matrix, truncation and logic about 10. The cut needed is about 30 CPU-min. That is the counter's, the TDC's
+  and the retimer's whole device evaluation together, or about 250 of the 290 MOSFETs. A trimmed block (for
+  example a TDC with half its MOSFETs, about -5 CPU-min) helps but does not reach it. Behavioural stand-ins for
+  the TDC and the retimer would give about -15 CPU-min, but the deck would no longer be the whole transistor loop. That is the
   lead's and the specification's decision, not a setting.
-- **A shorter run.** Each reference period after the wake costs about 21 CPU-s, so 10 periods fewer (LEARN,
-  LOCK's 32 periods, or the row's 50) save about 3.5 CPU-min. The power-up's 503 ns are TMAX-bound with the
+- **A shorter run.** Each reference period after the wake costs about 22 CPU-s, so 10 periods fewer (LEARN,
+  LOCK's 32 periods, or the row's 50) save about 3.8 CPU-min. The power-up's 503 ns are TMAX-bound with the
   tails off (2.28 iterations a point): a bandgap that settles in 25 ns (the reverted start-up switch, 776fb30)
-  would let the wake move to the gains' readiness, about 440 ns (-1.4 CPU-min). SPI frames from 25 ns in place
-  of 60 ns would save about another 0.8.
+  would let the wake move to the gains' readiness, about 440 ns (-1.2 to -1.6 CPU-min). SPI frames from 25 ns in
+  place of 60 ns would save about another 0.8.
 - Together, the levers that keep the deck whole and pass the tests (shorter power-up, a trimmed TDC, and 10
-  periods fewer if the logic allows) are worth about 10 CPU-min: some 62 CPU-min a corner, not 45. Under the
+  periods fewer if the logic allows) are worth about 11 CPU-min: some 64 CPU-min a corner, not 45. Under the
   present rules (a transistor deck, TMAX 10 ps, the ring's frequency within 0.05%), no measured lever halves the
   part after the wake.
 
-Not run: slow and fast (no setting reached that stage), the later part of a lock run, and the TDC and bias
-models (their decks' operating points failed).
+Not run: slow and fast (no setting reached that stage), the part of a lock run after the loop closes, and the
+TDC and bias models (their decks' operating points failed).
