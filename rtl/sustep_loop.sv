@@ -142,10 +142,31 @@ module sustep_loop (
     logic [1:0]  hold_n;            // periods left before the walk is judged again
     logic [2:0]  dk;
     logic [5:0]  m_a, m_d;          // sixths seen agreeing, disagreeing
+    logic signed [20:0] fe_acc;     // LEARN: the walk's excess over LO, sum of LO*(1 - 2*dk) (feed-forward error)
+    logic        fe_fast;           // ... k moved in three periods running inside the measurement
+    logic [13:0] ffs [4];           // the corrected feed-forward word per set point (valid with qv)
+    logic [3:0]  ffr;               // the feed-forward word's trimmed fraction, 1/16 of its LSB
+    logic [8:0]  tz;                // TRACK: periods since the last burst of readings began (to 511)
+    logic [4:0]  zr;                // zero readings in a row (to 31)
+    logic        nz_prev;           // the last period's reading was not 0
+    logic [1:0]  bmag;              // the last burst: its readings (1 to 3) and their sign;
+    logic        bsg, bok, bval;    // all +-1 of one sign, at most 3; one has come since the loop closed;
+    logic        bsoft;             // it was a quiet one (its kick spread, below)
+    logic [4:0]  sk_n;              // quiet burst: periods of the spread kick left
+    logic        sk_s;              // ... its sign: 1 for a reading of -1 (the word moves down)
+    logic [2:0]  dv_n;              // trim division: steps left (four quotient bits a period)
+    logic [9:0]  dv_r;              // partial remainder
+    logic [15:0] dv_q;              // dividend bits still to bring down, then the quotient (1/16 of the LSB)
+    logic [8:0]  dv_t;              // divisor: periods between the two bursts
+    logic        dv_s;              // the trim's sign: 1 lowers the word
+    logic signed [16:0] tp;         // the trim made since the last burst began, 1/16 of the LSB (+ raises)
+    logic [1:0]  pz;                // lock-point walk: periods since the feed-forward pulse (3, 2, 1)
+    logic        psg;               // its sign: 1 for a pulse down (poff below 0, stepping up)
 
     logic [15:0] rv_next, rr_next;
     logic signed [15:0] phd;        // phase difference, sixths, modulo 2^16
     logic signed [15:0] phe;        // saturated to +/-7
+    logic signed [15:0] phe_f;      // ... as the filter takes it (0 where the quiet rules take the reading)
     logic signed [19:0] sum_next;
     logic signed [47:0] acc;        // 16*P*phe + I*sum
     logic signed [47:0] wn;         // FF + acc >>> 14, before the range is applied
@@ -157,17 +178,54 @@ module sustep_loop (
     logic        found;
     logic [2:0]  c_q;               // the QOFF the samples give
     logic [14:0] w_lo;              // FF +/- LO, before the range is applied
+    logic signed [3:0]  dks;        // k's move this period, -2 .. 3 sixths (3 is taken as +3)
+    logic [16:0] fe_mag;            // LO * |1 - 2*dks|
+    logic signed [20:0] fe_next;
+    logic signed [21:0] ff_corr;    // FF + fe_next/8, before the range is applied
+    logic [15:0] kp;                // one reading's proportional kick, 1/64 code: 16*P >> 14 (capped)
+    logic [10:0] ks;                // the spread kick's step: P >> 15, about kp/32
+    logic [11:0] lo2;               // 2*LO: a sixth a period (capped)
+    logic [12:0] kb;                // the last burst's kicks (1/64 code x periods)
+    logic signed [19:0] num;        // the drift the bursts imply times the periods between, 1/16 of the LSB
+    logic        nz, nz_b, pm1, same, quiet, in_sk, tr_start, walk_mask, ign;
+    logic [9:0]  r [5];             // division: the four restoring steps of a period
+    logic [3:0]  qb;
+    logic signed [19:0] fw_trim;    // {ffw, ffr} +/- the quotient, before the range is applied
+    logic signed [15:0] w_pul;      // the word with the lock-point walk's pulse, before the range is applied
 
     always_comb begin
         rv_next  = rv + 16'(7'(n7 - n7_prev));
         rr_next  = rr + 16'(nsp);
         phd      = 16'(16'd6 * (rr_next - rv_next)) - 16'(k) - 16'sd3 - 16'(poff);
         phe      = (phd > 16'sd7) ? 16'sd7 : (phd < -16'sd7) ? -16'sd7 : phd;
-        sum_next = sum + 20'(phe);
+        // Quiet lock (review R8; header): a +-1 reading after 16 or more readings of 0 is a quiet burst. Its kick
+        // is spread over 32 periods (ks a period, about a 32nd of a reading's kick) and the filter takes none of
+        // its readings of that sign while it lasts (nor the reading that starts it); a reading of the other sign
+        // or past +-1 ends it. The walk's transitional reading (pz = 2, below) is not taken either.
+        nz        = (phe != 16'sd0);
+        pm1       = (phe == 16'sd1) || (phe == -16'sd1);
+        walk_mask = (st == TRACK) && pz == 2'd2 && (phe >= -16'sd1) && (phe <= 16'sd1);
+        nz_b      = nz && !walk_mask;      // a reading the burst bookkeeping sees
+        same = ((phe < 0) == bsg);
+        kp   = (pg[25:10] > 16'd2047) ? 16'd2047 : pg[25:10];
+        ks   = (pg[25:15] > 11'd63) ? 11'd63 : pg[25:15];
+        lo2  = (low > 14'd2047) ? 12'd4095 : 12'({low, 1'b0});
+        kb   = bsoft ? 13'({ks, 5'd0}) : (bmag == 2'd1) ? 13'(kp) : (bmag == 2'd2) ? 13'({kp, 1'b0})
+             : 13'(kp) + 13'({kp, 1'b0});
+        num  = 20'(signed'({1'b0, same ? 13'(kb) : (13'(lo2) > kb) ? 13'(lo2) - kb : 13'd0, 4'd0}))
+             - ((phe < 0) ? -20'(tp <<< 2) : 20'(tp <<< 2));
+        // a quiet burst is one whose trim can be timed (a burst of known kicks before it, not too long ago)
+        quiet     = (st == TRACK) && pm1 && zr >= 5'd16 && poff == 4'sd0 && pz == 2'd0 && sk_n == 5'd0
+                    && bval && (bsoft || bok) && tz != 9'd511 && dv_n == 3'd0 && num > 0;
+        in_sk     = (sk_n != 5'd0) && pm1 && ((phe < 0) == sk_s);
+        ign       = quiet || in_sk || walk_mask;
+        phe_f     = ign ? 16'sd0 : phe;
+        sum_next = sum + 20'(phe_f);
         if (sum_next > 20'sd262143)       sum_next = 20'sd262143;
         else if (sum_next < -20'sd262143) sum_next = -20'sd262143;
-        acc      = 48'(signed'({1'b0, pg})) * 48'(phe) * 48'sd16 + 48'(signed'({1'b0, ig})) * 48'(sum_next);
-        wn       = 48'(signed'({1'b0, ffw})) + (acc >>> 14);
+        acc      = 48'(signed'({1'b0, pg})) * 48'(phe_f) * 48'sd16 + 48'(signed'({1'b0, ig})) * 48'(sum_next);
+        wn       = 48'(signed'({1'b0, ffw})) + (acc >>> 14)
+                 + ((quiet || (sk_n != 5'd0 && (!nz || in_sk))) ? ((quiet ? (phe < 0) : sk_s) ? -48'(signed'({1'b0, ks})) : 48'(signed'({1'b0, ks}))) : 48'sd0);
         clamped  = (wn < 0) || (wn > 48'sd16383);
         w_next   = (wn < 0) ? 14'd0 : (wn > 48'sd16383) ? 14'd16383 : 14'(wn);
         // The programmed set point whose N the pins name.
@@ -176,6 +234,29 @@ module sustep_loop (
             if (tb_ok[s] && sp_n[s] == n_cur) begin hit = 1'b1; hit_s = 2'(s); end
         w_lo = (lo_sel == 2'd0) ? 15'(ffw) + 15'(low) : (lo_sel == 2'd1) ? 15'(ffw)
              : (ffw >= low) ? 15'(ffw - low) : 15'd0;
+        // LEARN's measurement of the feed-forward error: each period at +LO adds LO*(1 - 2*dk), so that after
+        // eight periods fe/8 = LO*(8 - 2*sum dk)/8 = -(sum dk/8 - 1/2) * Q/4, the word that cancels the walk's
+        // rate less LO's half sixth (Q/4 is a sixth a period).
+        dks     = (dk <= 3'd3) ? 4'(signed'({1'b0, dk})) : 4'(signed'({1'b0, dk})) - 4'sd6;
+        fe_mag  = (dks == 4'sd0 || dks == 4'sd1) ? 17'(low)
+                : (dks == -4'sd1 || dks == 4'sd2) ? 17'(low) + 17'({low, 1'b0}) : 17'(low) + 17'({low, 2'b0});
+        fe_next = (dks >= 4'sd1) ? fe_acc - 21'(fe_mag) : fe_acc + 21'(fe_mag);
+        ff_corr = 22'(signed'({1'b0, ffw})) + 22'(fe_next >>> 3);
+        // The dead-zone trim (review R8): a burst pushed the phase back by its kicks K (b readings of kp, or a
+        // quiet burst's 32 x ks); when the next quiet burst starts T periods after it on the same side, the phase
+        // drifted K back in T periods; on the other side, it crossed the step (a sixth, 2*LO) less K. The drift,
+        // as a word, is (K or 2*LO - K)/T, less what the trim made since then had already taken (it acted for
+        // T - 4 of the T periods: tp*4/T); the feed-forward word moves by it, four periods later.
+        tr_start = quiet;
+        r[0] = dv_r;
+        for (int j = 0; j < 4; j++) begin
+            qb[3 - j] = ({r[j][8:0], dv_q[15 - j]} >= {1'b0, dv_t});
+            r[j + 1]  = qb[3 - j] ? {r[j][8:0], dv_q[15 - j]} - {1'b0, dv_t} : {r[j][8:0], dv_q[15 - j]};
+        end
+        fw_trim = dv_s ? 20'(signed'({1'b0, ffw, ffr})) - 20'(signed'({1'b0, dv_q[11:0], qb}))
+                       : 20'(signed'({1'b0, ffw, ffr})) + 20'(signed'({1'b0, dv_q[11:0], qb}));
+        // the lock-point walk's pulse: the word moved by a sixth's worth (2*LO) for one period
+        w_pul = (poff < 4'sd0) ? 16'(w_next) - 16'(lo2) : 16'(w_next) + 16'(lo2);
     end
 
     // QOFF learning: this period's sample and the QOFF the samples give
@@ -205,7 +286,11 @@ module sustep_loop (
             phe_out <= '0; ckr_tog <= 1'b0;
             cur_s <= '0; low <= '0; qv <= '0; learn_n <= '0; m_a <= '0; m_d <= '0; qoff <= '0; qvalid <= 1'b0;
             lo_sel <= '0; k_prev <= '0; stay_n <= '0; mv_n <= '0; hold_n <= '0;
-            for (int i = 0; i < 4; i++) qsp[i] <= '0;
+            fe_acc <= '0; fe_fast <= 1'b0; ffr <= '0;
+            tz <= '0; zr <= '0; nz_prev <= 1'b0; bmag <= '0; bsg <= 1'b0; bok <= 1'b0; bval <= 1'b0; bsoft <= 1'b0;
+            sk_n <= '0; sk_s <= 1'b0; dv_n <= '0; dv_r <= '0; dv_q <= '0; dv_t <= '0; dv_s <= 1'b0; tp <= '0;
+            pz <= '0; psg <= 1'b0;
+            for (int i = 0; i < 4; i++) begin qsp[i] <= '0; ffs[i] <= '0; end
         end else begin
             ckr_tog <= ~ckr_tog;
             rv      <= rv_next;
@@ -258,8 +343,10 @@ module sustep_loop (
                     else if (hit) begin
                         nosp  <= 1'b0;
                         band  <= sp_band[hit_s];
-                        ffw   <= ffen_s ? tb_ff[hit_s] : 14'd8192;
-                        w     <= ffen_s ? tb_ff[hit_s] : 14'd8192;
+                        // the feed-forward word as LEARN corrected it, once learned; else the table's
+                        ffw   <= !ffen_s ? 14'd8192 : qv[hit_s] ? ffs[hit_s] : tb_ff[hit_s];
+                        w     <= !ffen_s ? 14'd8192 : qv[hit_s] ? ffs[hit_s] : tb_ff[hit_s];
+                        ffr   <= '0;
                         pg    <= tb_p[hit_s];
                         ig    <= tb_i[hit_s];
                         nsp   <= n_cur;
@@ -273,6 +360,7 @@ module sustep_loop (
                         end else begin
                             qvalid <= 1'b0;
                             learn_n <= '0; m_a <= '0; m_d <= '0; lo_sel <= '0; stay_n <= '0; mv_n <= '0; hold_n <= '0;
+                            fe_acc <= '0; fe_fast <= 1'b0;
                             st   <= LEARN;
                         end
                     end else begin
@@ -287,10 +375,20 @@ module sustep_loop (
                     learn_n <= learn_n + 5'd1;
                     k_prev  <= k;
                     w <= (w_lo > 15'd16383) ? 14'd16383 : 14'(w_lo);
-                    if (learn_n < 5'd2 || hold_n != 2'd0) begin
+                    // The feed-forward error: the walk over periods 4 to 11 (+LO held, its word acting in full)
+                    // less LO's half sixth a period; at 11 the word moves by it (FF_EN only), the walk is not
+                    // judged for two periods, and the samples of a walk that moved three periods running are
+                    // dropped. The offset rules below start at period 12.
+                    if (learn_n >= 5'd4 && learn_n <= 5'd11) fe_acc <= fe_next;
+                    if (learn_n >= 5'd4 && too_fast) fe_fast <= 1'b1;
+                    if (learn_n == 5'd11) begin
+                        if (ffen_s) ffw <= (ff_corr < 0) ? 14'd0 : (ff_corr > 22'sd16383) ? 14'd16383 : 14'(ff_corr);
+                        if (fe_fast || too_fast) begin m_a <= '0; m_d <= '0; end
+                        hold_n <= 2'd2; stay_n <= '0; mv_n <= '0;
+                    end else if (learn_n < 5'd2 || hold_n != 2'd0) begin
                         hold_n <= (hold_n == 2'd0) ? 2'd0 : hold_n - 2'd1;
                         stay_n <= '0; mv_n <= '0;
-                    end else if (too_slow || too_fast) begin
+                    end else if (learn_n >= 5'd12 && (too_slow || too_fast)) begin
                         // slow: away from the offset in use (LO cancelled by the error: none; none: +LO);
                         // fast: against the walk's direction; the samples of a fast walk are dropped
                         if (too_slow) lo_sel <= (lo_sel == 2'd1) ? 2'd0 : 2'd1;
@@ -304,9 +402,9 @@ module sustep_loop (
                         m_a <= a_next; m_d <= d_next;
                     end
                     if (!run_s) st <= IDLE;
-                    else if (learn_n >= 5'd2 && hold_n == 2'd0 && !too_fast && found) begin
+                    else if (learn_n >= 5'd12 && hold_n == 2'd0 && !too_fast && found) begin
                         qoff <= c_q; qvalid <= 1'b1;
-                        qsp[cur_s] <= c_q; qv[cur_s] <= rdy_s;
+                        qsp[cur_s] <= c_q; qv[cur_s] <= rdy_s; ffs[cur_s] <= ffw;
                         w <= ffw; st <= ALIGN; align_n <= '0;
                     end else if (learn_n == 5'd31) begin
                         w <= ffw; st <= ALIGN; align_n <= '0;   // not learned: the QOFF it had
@@ -323,19 +421,58 @@ module sustep_loop (
                         rr     <= rv_next + 16'd1;
                         poff   <= 4'sd3 - 4'(signed'({1'b0, k}));
                         walk_n <= '0;
+                        bval   <= 1'b0; nz_prev <= 1'b0; tz <= '0; zr <= '0; dv_n <= '0; pz <= '0; sk_n <= '0;
                         st     <= TRACK;
                     end
                     if (!run_s) st <= IDLE;
                 end
                 TRACK: begin
                     walk_n <= walk_n + 3'd1;
-                    if (walk_n == 3'd7 && phe_small && poff != 4'sd0)
-                        poff <= (poff > 4'sd0) ? poff - 4'sd1 : poff + 4'sd1;
+                    // The lock-point walk: a pulse of the word moves the DCO's phase a sixth in one period (2*LO,
+                    // feed-forward), and poff follows two periods later, when the pulse has acted (its latency is
+                    // 1.7 to 2.2 periods), so that the phase error does not move and the integrator takes nothing.
+                    pz <= (pz == 2'd0) ? 2'd0 : pz - 2'd1;
+                    if (walk_n == 3'd7 && phe_small && poff != 4'sd0 && pz == 2'd0) begin
+                        pz <= 2'd3; psg <= (poff < 4'sd0);
+                    end
+                    if (pz == 2'd2) poff <= psg ? poff + 4'sd1 : poff - 4'sd1;
                     if (!wd_evt) begin
                         // A stopped clock is not a phase error: it never reaches the filter.
-                        if (!clamped) sum <= sum_next;  // anti-windup
-                        w     <= w_next;
+                        // anti-windup; the readings the quiet rules take reach it as 0
+                        if (!clamped) sum <= sum_next;
+                        w     <= (pz == 2'd0 && walk_n == 3'd7 && phe_small && poff != 4'sd0)
+                                 ? ((w_pul < 0) ? 14'd0 : (w_pul > 16'sd16383) ? 14'd16383 : 14'(w_pul)) : w_next;
                         pin_n <= clamped ? ((pin_n == 5'd16) ? 5'd16 : pin_n + 5'd1) : 5'd0;
+                        // The dead-zone trim (header): bursts of readings and the periods between them.
+                        nz_prev <= nz_b;
+                        zr      <= nz_b ? 5'd0 : (zr == 5'd31) ? 5'd31 : zr + 5'd1;
+                        if (sk_n != 5'd0) sk_n <= (nz && !in_sk) ? 5'd0 : sk_n - 5'd1;
+                        if (nz && !in_sk && sk_n != 5'd0) begin bsoft <= 1'b0; bok <= 1'b0; end
+                        if (!nz_b || in_sk) tz <= (tz == 9'd511) ? 9'd511 : tz + 9'd1;
+                        else if (!nz_prev) begin
+                            // a burst begins
+                            if (tr_start) begin
+                                dv_n <= 3'd4; dv_r <= '0; dv_t <= tz; dv_s <= (phe < 0);
+                                dv_q <= (num > 20'sd65535) ? 16'hFFFF : 16'(num);
+                            end
+                            if (quiet) begin sk_n <= 5'd31; sk_s <= (phe < 0); end
+                            tz <= 9'd1; tp <= '0; bmag <= 2'd1; bsg <= (phe < 0); bval <= 1'b1; bok <= pm1;
+                            bsoft <= quiet;
+                        end else begin
+                            tz <= (tz == 9'd511) ? 9'd511 : tz + 9'd1;
+                            if (same && pm1 && bmag != 2'd3) bmag <= bmag + 2'd1;
+                            else begin bok <= 1'b0; bsoft <= 1'b0; end
+                        end
+                    end
+                    // four quotient bits a period; the last step moves the word
+                    if (dv_n != 3'd0) begin
+                        dv_n <= dv_n - 3'd1;
+                        dv_r <= r[4];
+                        dv_q <= {dv_q[11:0], qb};
+                        if (dv_n == 3'd1) begin
+                            {ffw, ffr} <= (fw_trim < 0) ? 18'd0 : (fw_trim > 20'sd262143) ? 18'h3FFFF : 18'(fw_trim);
+                            tp <= dv_s ? -17'(signed'({1'b0, dv_q[11:0], qb})) : 17'(signed'({1'b0, dv_q[11:0], qb}));
+                        end
                     end
                     if (!run_s) st <= IDLE;
                     else if (wd_evt || slip || pinned) begin
