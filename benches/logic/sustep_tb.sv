@@ -23,16 +23,18 @@ module sustep_tb;
     real dq6 = 0.0;         // q0 as the TDC sees it, after the DCO's rising edge, in sixths of the period
     real drift = 0.0;       // ns added to the period (temperature)
     real ffe_drift = 0.0;   // drift applied once the set points are programmed: a feed-forward error
+    real fscale = 1.0;      // the DCO's frequency against its law (the set points' table): 0.99 is 1% slow
+    real acq_scale = 1.0;   // fscale applied once the set points are programmed (the acquisition cases)
     bit  dco_run = 1;       // the ring runs (while the tails are on)
     bit  ckr_run = 1;       // the retimer gives CKR
     int  fref_skip = 0;     // FREF pulses to leave out
     real fref_shift = 0.0;  // one-time delay of FREF's next rise (a reference phase step)
 
     // Plan: checks in one main run and in one reset run (count the check() calls below).
-    localparam int DQ_N = 4, FPH_N = 4, SEQ_N = 5, RST_PER_SEQ = 3, FFE_N = 4;
-    localparam int CHECKS_MAIN = 34, CHECKS_RESET = 2, CHECKS_FFE = 1;
+    localparam int DQ_N = 4, FPH_N = 4, SEQ_N = 5, RST_PER_SEQ = 3, FFE_N = 4, ACQ_N = 4;
+    localparam int CHECKS_MAIN = 34, CHECKS_RESET = 2, CHECKS_FFE = 1, CHECKS_ACQ = 5;
     localparam int CHECKS_EXPECTED = DQ_N * FPH_N * CHECKS_MAIN + FFE_N * CHECKS_FFE
-                                     + SEQ_N * RST_PER_SEQ * CHECKS_RESET;
+                                     + ACQ_N * CHECKS_ACQ + SEQ_N * RST_PER_SEQ * CHECKS_RESET;
     localparam int CASE4_EXPECTED = DQ_N * FPH_N * 3;      // the main run's checks named "case 4" 
 
     logic fref = 0, standby = 1, reset_n = 1, sclk = 0, csn = 1, mosi = 0;
@@ -68,7 +70,11 @@ module sustep_tb;
     end
 
     function automatic real per(input logic [4:0] b, input logic [7:0] f);
-        return T0 - KB * b - KF * f + drift;
+        return (T0 - KB * b - KF * f + drift) / fscale;
+    endfunction
+    // the period at a fractional fine code (a feed-forward word / 64)
+    function automatic real per_r(input int b, input real f);
+        return (T0 - KB * b - KF * f + drift) / fscale;
     endfunction
 
     // ---- DCO and counter
@@ -152,6 +158,15 @@ module sustep_tb;
         end
         fsum = 0.0; fcnt = 0;
         w_shown = w_load;
+    end
+
+    // ---- phase-error monitor: the largest |phe| while the loop is closed (a slip reads more than 6 sixths)
+    int  phe_mon = 0;
+    bit  phe_mon_on = 0;
+    always @(negedge ckrd) if (phe_mon_on) begin
+        #1;
+        if (closed && $signed(phe) > phe_mon) phe_mon = $signed(phe);
+        if (closed && -$signed(phe) > phe_mon) phe_mon = -$signed(phe);
     end
 
     // ---- LOL monitor: every rise is counted (LOL is watched throughout, not only when a check reads it)
@@ -258,7 +273,7 @@ module sustep_tb;
     // RESET_N pulse; the model back to normal; STANDBY high, N = 32.
     task automatic do_reset();
         standby = 1; n_pin = 6'd32;
-        dco_run = 1; ckr_run = 1; fref_skip = 0; fref_shift = 0.0; drift = 0.0;
+        dco_run = 1; ckr_run = 1; fref_skip = 0; fref_shift = 0.0; drift = 0.0; fscale = 1.0;
         csn = 1; sclk = 0; mosi = 0;
         #1 reset_n = 0;
         #49 reset_n = 1;
@@ -516,6 +531,47 @@ module sustep_tb;
             for (lw = 0; lw < 50 && !closed; lw++) #10;
             spi_read(7'h02, rdv);
             check(closed && qoff_ok(rdv), $sformatf("R19: QOFF learned with the feed-forward error (%0d, learned %b), loop closed", rdv[2:0], rdv[15]));
+        end
+        // Acquisition (signoff/pending, acquisition): the DCO 1% and 0.5% slow and fast of the table its set
+        // points were programmed from. LEARN measures the feed-forward error from its walk and corrects the word
+        // before the loop closes; the corrected word is kept for the set point's later loads.
+        if (only < 0) for (int i = 0; i < ACQ_N; i++) begin
+            real err, f_ff;
+            int  w32, lr0;
+            err = (i == 0) ? -0.01 : (i == 1) ? -0.005 : (i == 2) ? 0.005 : 0.01;
+            dq6 = 0.7 + 0.3 * i;
+            run_tag = $sformatf("[q0 %0.1f/6, DCO %+0.1f%% off its table] ", dq6, 100.0 * err);
+            do_reset();
+            program_all();
+            fscale = 1.0 + err;
+            #600;
+            // precondition: at N = 32's feed-forward word the DCO is off 3.2 GHz by err (the table's own
+            // rounding is well under 0.05%)
+            w32  = dut.u_gains.tb_ff[0];
+            f_ff = 1.0 / per_r(band_for(32), w32 / 64.0);
+            check(dut.u_gains.ready && f_ff / 3.2 - 1.0 - err < 0.0005 && f_ff / 3.2 - 1.0 - err > -0.0005,
+                  $sformatf("acquisition: precondition: at N = 32's feed-forward word (%0.2f) the DCO runs %+0.3f%% off 3.2 GHz", w32 / 64.0, 100.0 * (f_ff / 3.2 - 1.0)));
+            lr0 = lol_rises; phe_mon = 0; phe_mon_on = 1;
+            wake(0.0, 100, waited);
+            phe_mon_on = 0;
+            check(phe_mon <= 6 && lol_rises == lr0,
+                  $sformatf("acquisition: first load of N = 32: no slip from the close to LOCK (largest |phe| %0d sixths, LOL rises %0d)", phe_mon, lol_rises - lr0));
+            check(waited >= 0, $sformatf("acquisition: first load of N = 32: LOCK within 1 us of wake (%0d periods)", waited));
+            // N = 24's first load (it learns too), then back to N = 32 on its kept word
+            lr0 = lol_rises; phe_mon = 0; phe_mon_on = 1;
+            n_pin = 6'd24;
+            #80;
+            wait_lock(92, waited);
+            phe_mon_on = 0;
+            check(waited >= 0 && phe_mon <= 6 && lol_rises == lr0 && band == 5'(band_for(24)),
+                  $sformatf("acquisition: 32 -> 24 (first load): no slip (|phe| %0d), LOCK within 1 us (%0d periods)", phe_mon, waited < 0 ? -1 : waited + 8));
+            lr0 = lol_rises; phe_mon = 0; phe_mon_on = 1;
+            n_pin = 6'd32;
+            #80;
+            wait_lock(92, waited);
+            phe_mon_on = 0;
+            check(waited >= 0 && phe_mon <= 6 && lol_rises == lr0 && band == 5'(band_for(32)),
+                  $sformatf("acquisition: 24 -> 32 (the kept word): no slip (|phe| %0d), LOCK within 1 us (%0d periods)", phe_mon, waited < 0 ? -1 : waited + 8));
         end
         dq6 = 0.7;
         if (only < 0) for (int s = 0; s < SEQ_N; s++)
