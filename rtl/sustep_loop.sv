@@ -15,6 +15,27 @@
 // set point's P and I from sustep_gains (alpha ~ 0.14, rho ~ alpha/32). The integrator takes a period's phase
 // error only while the word is inside the fine range (anti-windup, review R24).
 //
+// Quiet lock (review R8, R21). Inside the TDC's zero step the loop is open: a frequency error walks the phase
+// to a step's edge, where a +-1 reading kicks the word by 16*P >> 14 for one period (600 to 900 ppm of that
+// period) and the integrator moves a step (about 30 ppm). The readings come in bursts, and the first reading of
+// a burst marks the phase at an edge. Between two such marks T periods apart the phase came back to the same
+// edge, or crossed the step (a sixth: 2*LO word x periods) to the other one, so the word the ring asks for is
+// the mean of the words written over those T periods (all of them: kicks, spread kicks, trims, integrator
+// steps), plus or minus 2*LO/T. The dead-zone trim moves the feed-forward word (with 4 more fractional bits)
+// so that the word without its kicks is that mean, from a six-period division (four quotient bits a period).
+// A burst starts a trim when the last one began with +-1 at least 8 periods before, after at least 4 readings
+// of 0; the first burst after the reference was set (the loop closed, or the lock point moved) takes the
+// middle of the step (LO: an error of at most LO/T) and needs 64 periods and 16 readings of 0. A burst whose
+// trim is timed after 16 or more readings of 0 is a quiet burst: its kick is spread over 32 periods (P >> 15 a
+// period, 20 to 40 ppm) and the filter takes none of its readings of that sign meanwhile, so that the periods
+// of a settled lock stay within the switch row's 100 ppm; if the phase is still past the edge at its end, the
+// spread kick goes on, three times at most, each time with the word one step (P >> 15) further. A reading of
+// the other sign or past +-1 ends it. A burst that starts a trim without being quiet kicks as usual but is
+// not integrated (the trim takes the drift).
+// Feed-forward error (acquisition): the table's word may be off the ring by up to about 1% (the ring measured
+// in another state, a drift). LEARN (below) measures it from its walk and corrects the word before the loop
+// closes; the corrected word is kept for the set point (ffs) with its QOFF.
+//
 // Sequences (review R23 to R25):
 //   - LOCK rises after 32 periods in TRACK with |phe| <= 1 (its counter at 31 or more while LOCK is low); STANDBY,
 //     either watchdog and reset clear LOCK and its counter at once, asynchronously.
@@ -37,7 +58,13 @@
 //     from the one in use (+LO or -LO to none, none to +LO); when k moves in three periods running (|r| about
 //     3/4 or more) it steps against the walk's direction and the samples so far are dropped (a walk locked to
 //     the sixths' grid samples each sixth at one place, too coarse for the boundary case of sustep_qlearn).
-//     The first two periods after the load, and two after each change of offset, are not used. After 31
+//     The first two periods after the load, and two after each change of offset, are not used. Periods 4 to 19
+//     hold +LO and measure the feed-forward error: sum dk over them (k's moves, -2 to +3 sixths; the walk r =
+//     e + 1/2 stays under 3 sixths a period for |e| up to 1% at N = 32) gives e = sum dk/16 - 1/2 sixths a
+//     period, and at period 19 the word FF moves by -e*Q/4 = LO*sum(1 - 2*dk)/16 (with FF_EN); the walk then
+//     runs on the corrected word, the samples of a walk that moved three periods running are dropped, and the
+//     offset rules start at period 20 (no QOFF is taken before). The resolution is 1/16 sixth a period (0.03%
+//     at N = 32, 0.06% at N = 18), which the loop pulls in without a slip. After 47
 //     periods without a QOFF the loop goes on with the QOFF it had (the next load tries again). A QOFF c so
 //     found leaves q0's toggle at least 1 - |r| sixths inside the read-out's range [c - 1, c + 2) (1.5 when
 //     the toggle was seen inside sixth c).
@@ -133,7 +160,7 @@ module sustep_loop (
     logic [13:0] low;               // its learning offset
     logic [2:0]  qsp [4];           // QOFF learned per set point
     logic [3:0]  qv;                // ... and whether it has been
-    logic [4:0]  learn_n;
+    logic [5:0]  learn_n;
     logic [1:0]  lo_sel;            // the learning offset: 0 +LO, 1 none, 2 -LO
     logic [2:0]  k_prev;
     logic [2:0]  stay_n;            // periods in which k has not moved
@@ -142,24 +169,27 @@ module sustep_loop (
     logic [1:0]  hold_n;            // periods left before the walk is judged again
     logic [2:0]  dk;
     logic [5:0]  m_a, m_d;          // sixths seen agreeing, disagreeing
-    logic signed [20:0] fe_acc;     // LEARN: the walk's excess over LO, sum of LO*(1 - 2*dk) (feed-forward error)
+    logic signed [21:0] fe_acc;     // LEARN: the walk's excess over LO, sum of LO*(1 - 2*dk) (feed-forward error)
     logic        fe_fast;           // ... k moved in three periods running inside the measurement
     logic [13:0] ffs [4];           // the corrected feed-forward word per set point (valid with qv)
     logic [3:0]  ffr;               // the feed-forward word's trimmed fraction, 1/16 of its LSB
-    logic [8:0]  tz;                // TRACK: periods since the last burst of readings began (to 511)
+    logic [9:0]  tz;                // TRACK: periods since the last burst began or the reference was set (1023)
     logic [4:0]  zr;                // zero readings in a row (to 31)
     logic        nz_prev;           // the last period's reading was not 0
-    logic [1:0]  bmag;              // the last burst: its readings (1 to 3) and their sign;
-    logic        bsg, bok, bval;    // all +-1 of one sign, at most 3; one has come since the loop closed;
-    logic        bsoft;             // it was a quiet one (its kick spread, below)
+    logic        bsg, bok, bval;    // the last burst: its sign; it began with +-1 and its interval is clean;
+                                    // one has come since the loop closed (or the lock point last moved)
+    logic signed [19:0] sw;         // sum of the words written since it began, less sref, 1/64 code x periods
+    logic [13:0] sref;              // the base word when it began
     logic [4:0]  sk_n;              // quiet burst: periods of the spread kick left
     logic        sk_s;              // ... its sign: 1 for a reading of -1 (the word moves down)
+    logic [1:0]  sk_r;              // ... times it was renewed (the phase still past the edge at its end)
+    logic        nint;              // the burst under way started a trim: the integrator does not take it
     logic [2:0]  dv_n;              // trim division: steps left (four quotient bits a period)
-    logic [9:0]  dv_r;              // partial remainder
-    logic [15:0] dv_q;              // dividend bits still to bring down, then the quotient (1/16 of the LSB)
-    logic [8:0]  dv_t;              // divisor: periods between the two bursts
-    logic        dv_s;              // the trim's sign: 1 lowers the word
-    logic signed [16:0] tp;         // the trim made since the last burst began, 1/16 of the LSB (+ raises)
+    logic [10:0] dv_r;              // partial remainder
+    logic [23:0] dv_q;              // dividend bits still to bring down, then the quotient (1/16 of the LSB)
+    logic [9:0]  dv_t;              // divisor: periods between the two bursts
+    logic        dv_s;              // the quotient's sign: 1 lowers the word
+    logic signed [14:0] dv_o;       // the whole part of the trim: sref - the base word at the burst
     logic [1:0]  pz;                // lock-point walk: periods since the feed-forward pulse (3, 2, 1)
     logic        psg;               // its sign: 1 for a pulse down (poff below 0, stepping up)
 
@@ -180,17 +210,16 @@ module sustep_loop (
     logic [14:0] w_lo;              // FF +/- LO, before the range is applied
     logic signed [3:0]  dks;        // k's move this period, -2 .. 3 sixths (3 is taken as +3)
     logic [16:0] fe_mag;            // LO * |1 - 2*dks|
-    logic signed [20:0] fe_next;
+    logic signed [21:0] fe_next;
     logic signed [21:0] ff_corr;    // FF + fe_next/8, before the range is applied
-    logic [15:0] kp;                // one reading's proportional kick, 1/64 code: 16*P >> 14 (capped)
-    logic [10:0] ks;                // the spread kick's step: P >> 15, about kp/32
+    logic [10:0] ks;                // the spread kick's step: P >> 15, about a 32nd of a reading's kick
     logic [11:0] lo2;               // 2*LO: a sixth a period (capped)
-    logic [12:0] kb;                // the last burst's kicks (1/64 code x periods)
-    logic signed [19:0] num;        // the drift the bursts imply times the periods between, 1/16 of the LSB
+    logic signed [20:0] num;        // the sum of words the drift asks for over the interval, less T*sref
+    logic signed [20:0] sw_next;
     logic        nz, nz_b, pm1, same, quiet, in_sk, tr_start, walk_mask, ign;
-    logic [9:0]  r [5];             // division: the four restoring steps of a period
+    logic [10:0] r [5];             // division: the four restoring steps of a period
     logic [3:0]  qb;
-    logic signed [19:0] fw_trim;    // {ffw, ffr} +/- the quotient, before the range is applied
+    logic signed [24:0] fw_trim;    // {ffw, ffr} + the trim, before the range is applied
     logic signed [15:0] w_pul;      // the word with the lock-point walk's pulse, before the range is applied
 
     always_comb begin
@@ -207,20 +236,28 @@ module sustep_loop (
         walk_mask = (st == TRACK) && pz == 2'd2 && (phe >= -16'sd1) && (phe <= 16'sd1);
         nz_b      = nz && !walk_mask;      // a reading the burst bookkeeping sees
         same = ((phe < 0) == bsg);
-        kp   = (pg[25:10] > 16'd2047) ? 16'd2047 : pg[25:10];
         ks   = (pg[25:15] > 11'd63) ? 11'd63 : pg[25:15];
         lo2  = (low > 14'd2047) ? 12'd4095 : 12'({low, 1'b0});
-        kb   = bsoft ? 13'({ks, 5'd0}) : (bmag == 2'd1) ? 13'(kp) : (bmag == 2'd2) ? 13'({kp, 1'b0})
-             : 13'(kp) + 13'({kp, 1'b0});
-        num  = 20'(signed'({1'b0, same ? 13'(kb) : (13'(lo2) > kb) ? 13'(lo2) - kb : 13'd0, 4'd0}))
-             - ((phe < 0) ? -20'(tp <<< 2) : 20'(tp <<< 2));
-        // a quiet burst is one whose trim can be timed (a burst of known kicks before it, not too long ago)
-        quiet     = (st == TRACK) && pm1 && zr >= 5'd16 && poff == 4'sd0 && pz == 2'd0 && sk_n == 5'd0
-                    && bval && (bsoft || bok) && tz != 9'd511 && dv_n == 3'd0 && num > 0;
+        // The trim's estimate (header): over the T periods since the last burst began the phase came back to the
+        // same edge, or crossed the step (a sixth, 2*LO word x periods) to the other: the word the drift asks for
+        // is the mean of the words written, plus or minus 2*LO/T.
+        // For the first burst after the loop closed (or the lock point last moved) the phase started somewhere
+        // inside the step: the estimate takes the middle, half a sixth (LO), an error of at most LO/T.
+        num  = 21'(sw) + (!bval ? ((phe < 0) ? -21'(signed'({1'b0, low})) : 21'(signed'({1'b0, low})))
+                          : same ? 21'sd0 : (phe < 0) ? -21'(signed'({1'b0, lo2})) : 21'(signed'({1'b0, lo2})));
+        // A burst starts a trim when the last one began T >= 8 periods before with a +-1, after 4 or more
+        // readings of 0; or when it is the first since the reference was set, T >= 64 periods before, after 16 or
+        // more. It is a quiet burst after 16 or more readings of 0.
+        tr_start  = (st == TRACK) && pm1 && tz != 10'd1023 && poff == 4'sd0 && pz == 2'd0 && sk_n == 5'd0
+                    && dv_n == 3'd0 && ((bval && bok && zr >= 5'd4 && tz >= 10'd8)
+                                        || (!bval && zr >= 5'd16 && tz >= 10'd64));
+        quiet     = tr_start && zr >= 5'd16;
         in_sk     = (sk_n != 5'd0) && pm1 && ((phe < 0) == sk_s);
         ign       = quiet || in_sk || walk_mask;
         phe_f     = ign ? 16'sd0 : phe;
-        sum_next = sum + 20'(phe_f);
+        // a burst that started a trim (not a quiet one) still kicks, but its readings of that sign are not
+        // integrated: the trim takes the drift
+        sum_next = sum + (((tr_start || (nint && pm1 && same)) && !ign) ? 20'sd0 : 20'(phe_f));
         if (sum_next > 20'sd262143)       sum_next = 20'sd262143;
         else if (sum_next < -20'sd262143) sum_next = -20'sd262143;
         acc      = 48'(signed'({1'b0, pg})) * 48'(phe_f) * 48'sd16 + 48'(signed'({1'b0, ig})) * 48'(sum_next);
@@ -240,21 +277,20 @@ module sustep_loop (
         dks     = (dk <= 3'd3) ? 4'(signed'({1'b0, dk})) : 4'(signed'({1'b0, dk})) - 4'sd6;
         fe_mag  = (dks == 4'sd0 || dks == 4'sd1) ? 17'(low)
                 : (dks == -4'sd1 || dks == 4'sd2) ? 17'(low) + 17'({low, 1'b0}) : 17'(low) + 17'({low, 2'b0});
-        fe_next = (dks >= 4'sd1) ? fe_acc - 21'(fe_mag) : fe_acc + 21'(fe_mag);
-        ff_corr = 22'(signed'({1'b0, ffw})) + 22'(fe_next >>> 3);
-        // The dead-zone trim (review R8): a burst pushed the phase back by its kicks K (b readings of kp, or a
-        // quiet burst's 32 x ks); when the next quiet burst starts T periods after it on the same side, the phase
-        // drifted K back in T periods; on the other side, it crossed the step (a sixth, 2*LO) less K. The drift,
-        // as a word, is (K or 2*LO - K)/T, less what the trim made since then had already taken (it acted for
-        // T - 4 of the T periods: tp*4/T); the feed-forward word moves by it, four periods later.
-        tr_start = quiet;
+        fe_next = (dks >= 4'sd1) ? fe_acc - 22'(fe_mag) : fe_acc + 22'(fe_mag);
+        ff_corr = 22'(signed'({1'b0, ffw})) + 22'(fe_next >>> 4);
+        // The running sum of the words written (the register w: the word that acted over the last period)
+        sw_next = 21'(sw) + 21'(signed'({1'b0, w})) - 21'(signed'({1'b0, sref}));
         r[0] = dv_r;
         for (int j = 0; j < 4; j++) begin
-            qb[3 - j] = ({r[j][8:0], dv_q[15 - j]} >= {1'b0, dv_t});
-            r[j + 1]  = qb[3 - j] ? {r[j][8:0], dv_q[15 - j]} - {1'b0, dv_t} : {r[j][8:0], dv_q[15 - j]};
+            qb[3 - j] = ({r[j][9:0], dv_q[23 - j]} >= {1'b0, dv_t});
+            r[j + 1]  = qb[3 - j] ? {r[j][9:0], dv_q[23 - j]} - {1'b0, dv_t} : {r[j][9:0], dv_q[23 - j]};
         end
-        fw_trim = dv_s ? 20'(signed'({1'b0, ffw, ffr})) - 20'(signed'({1'b0, dv_q[11:0], qb}))
-                       : 20'(signed'({1'b0, ffw, ffr})) + 20'(signed'({1'b0, dv_q[11:0], qb}));
+        // (a renewed spread kick moves the word by one more step ks the same way: the drift was larger)
+        fw_trim = (dv_n != 3'd1) ? 25'(signed'({1'b0, ffw, ffr})) + (sk_s ? -25'(signed'({1'b0, ks, 4'd0}))
+                                                                         : 25'(signed'({1'b0, ks, 4'd0})))
+                : 25'(signed'({1'b0, ffw, ffr})) + 25'(dv_o <<< 4)
+                  + (dv_s ? -25'(signed'({1'b0, dv_q[19:0], qb})) : 25'(signed'({1'b0, dv_q[19:0], qb})));
         // the lock-point walk's pulse: the word moved by a sixth's worth (2*LO) for one period
         w_pul = (poff < 4'sd0) ? 16'(w_next) - 16'(lo2) : 16'(w_next) + 16'(lo2);
     end
@@ -287,8 +323,9 @@ module sustep_loop (
             cur_s <= '0; low <= '0; qv <= '0; learn_n <= '0; m_a <= '0; m_d <= '0; qoff <= '0; qvalid <= 1'b0;
             lo_sel <= '0; k_prev <= '0; stay_n <= '0; mv_n <= '0; hold_n <= '0;
             fe_acc <= '0; fe_fast <= 1'b0; ffr <= '0;
-            tz <= '0; zr <= '0; nz_prev <= 1'b0; bmag <= '0; bsg <= 1'b0; bok <= 1'b0; bval <= 1'b0; bsoft <= 1'b0;
-            sk_n <= '0; sk_s <= 1'b0; dv_n <= '0; dv_r <= '0; dv_q <= '0; dv_t <= '0; dv_s <= 1'b0; tp <= '0;
+            tz <= '0; zr <= '0; nz_prev <= 1'b0; bsg <= 1'b0; bok <= 1'b0; bval <= 1'b0; sw <= '0; sref <= '0;
+            sk_n <= '0; sk_s <= 1'b0; sk_r <= '0; nint <= 1'b0; dv_n <= '0; dv_r <= '0; dv_q <= '0; dv_t <= '0; dv_s <= 1'b0;
+            dv_o <= '0;
             pz <= '0; psg <= 1'b0;
             for (int i = 0; i < 4; i++) begin qsp[i] <= '0; ffs[i] <= '0; end
         end else begin
@@ -372,23 +409,23 @@ module sustep_loop (
                     // The word FF + LO makes FREF's sixth walk, about half a sixth a period. A walk that reads k
                     // alike six times, or moves it three periods running, takes another offset (see the
                     // header); for two periods after a change the walk is not judged and no sample is taken.
-                    learn_n <= learn_n + 5'd1;
+                    learn_n <= learn_n + 6'd1;
                     k_prev  <= k;
                     w <= (w_lo > 15'd16383) ? 14'd16383 : 14'(w_lo);
                     // The feed-forward error: the walk over periods 4 to 11 (+LO held, its word acting in full)
                     // less LO's half sixth a period; at 11 the word moves by it (FF_EN only), the walk is not
                     // judged for two periods, and the samples of a walk that moved three periods running are
                     // dropped. The offset rules below start at period 12.
-                    if (learn_n >= 5'd4 && learn_n <= 5'd11) fe_acc <= fe_next;
-                    if (learn_n >= 5'd4 && too_fast) fe_fast <= 1'b1;
-                    if (learn_n == 5'd11) begin
+                    if (learn_n >= 6'd4 && learn_n <= 6'd19) fe_acc <= fe_next;
+                    if (learn_n >= 6'd4 && too_fast) fe_fast <= 1'b1;
+                    if (learn_n == 6'd19) begin
                         if (ffen_s) ffw <= (ff_corr < 0) ? 14'd0 : (ff_corr > 22'sd16383) ? 14'd16383 : 14'(ff_corr);
                         if (fe_fast || too_fast) begin m_a <= '0; m_d <= '0; end
                         hold_n <= 2'd2; stay_n <= '0; mv_n <= '0;
-                    end else if (learn_n < 5'd2 || hold_n != 2'd0) begin
+                    end else if (learn_n < 6'd2 || hold_n != 2'd0) begin
                         hold_n <= (hold_n == 2'd0) ? 2'd0 : hold_n - 2'd1;
                         stay_n <= '0; mv_n <= '0;
-                    end else if (learn_n >= 5'd12 && (too_slow || too_fast)) begin
+                    end else if (learn_n >= 6'd20 && (too_slow || too_fast)) begin
                         // slow: away from the offset in use (LO cancelled by the error: none; none: +LO);
                         // fast: against the walk's direction; the samples of a fast walk are dropped
                         if (too_slow) lo_sel <= (lo_sel == 2'd1) ? 2'd0 : 2'd1;
@@ -402,18 +439,19 @@ module sustep_loop (
                         m_a <= a_next; m_d <= d_next;
                     end
                     if (!run_s) st <= IDLE;
-                    else if (learn_n >= 5'd12 && hold_n == 2'd0 && !too_fast && found) begin
+                    else if (learn_n >= 6'd20 && hold_n == 2'd0 && !too_fast && found) begin
                         qoff <= c_q; qvalid <= 1'b1;
                         qsp[cur_s] <= c_q; qv[cur_s] <= rdy_s; ffs[cur_s] <= ffw;
                         w <= ffw; st <= ALIGN; align_n <= '0;
-                    end else if (learn_n == 5'd31) begin
+                    end else if (learn_n == 6'd47) begin
                         w <= ffw; st <= ALIGN; align_n <= '0;   // not learned: the QOFF it had
                     end
                 end
                 ALIGN: begin
                     // The new codes act within a period; then R_R is set a whole cycle ahead and the offset
                     // poff = 3 - k takes up the fraction, so that the loop closes at phe = 0. TRACK walks poff back
-                    // to 0, a sixth each 8 periods, so the loop settles at the lock point of review R1.
+                    // to 0, a sixth each 8 periods, so the loop settles at the lock point of review R1 (each step
+                    // with a pulse of the word that moves the DCO's phase by the same sixth: no phase error).
                     // A watchdog event still seen holds the alignment.
                     align_n <= wd_evt ? 2'd0 : align_n + 2'd1;
                     pin_n   <= '0;
@@ -421,7 +459,7 @@ module sustep_loop (
                         rr     <= rv_next + 16'd1;
                         poff   <= 4'sd3 - 4'(signed'({1'b0, k}));
                         walk_n <= '0;
-                        bval   <= 1'b0; nz_prev <= 1'b0; tz <= '0; zr <= '0; dv_n <= '0; pz <= '0; sk_n <= '0;
+                        bval   <= 1'b0; nz_prev <= 1'b0; tz <= '0; zr <= '0; sw <= '0; sref <= w; dv_n <= '0; pz <= '0; sk_n <= '0; nint <= 1'b0;
                         st     <= TRACK;
                     end
                     if (!run_s) st <= IDLE;
@@ -435,6 +473,7 @@ module sustep_loop (
                     if (walk_n == 3'd7 && phe_small && poff != 4'sd0 && pz == 2'd0) begin
                         pz <= 2'd3; psg <= (poff < 4'sd0);
                     end
+                    // a burst before the step is no reference for a trim (the pulse's size is the table's)
                     if (pz == 2'd2) poff <= psg ? poff + 4'sd1 : poff - 4'sd1;
                     if (!wd_evt) begin
                         // A stopped clock is not a phase error: it never reaches the filter.
@@ -446,33 +485,43 @@ module sustep_loop (
                         // The dead-zone trim (header): bursts of readings and the periods between them.
                         nz_prev <= nz_b;
                         zr      <= nz_b ? 5'd0 : (zr == 5'd31) ? 5'd31 : zr + 5'd1;
-                        if (sk_n != 5'd0) sk_n <= (nz && !in_sk) ? 5'd0 : sk_n - 5'd1;
-                        if (nz && !in_sk && sk_n != 5'd0) begin bsoft <= 1'b0; bok <= 1'b0; end
-                        if (!nz_b || in_sk) tz <= (tz == 9'd511) ? 9'd511 : tz + 9'd1;
-                        else if (!nz_prev) begin
-                            // a burst begins
-                            if (tr_start) begin
-                                dv_n <= 3'd4; dv_r <= '0; dv_t <= tz; dv_s <= (phe < 0);
-                                dv_q <= (num > 20'sd65535) ? 16'hFFFF : 16'(num);
+                        // a spread kick whose reading is still past the edge at its end goes on, three times at
+                        // most, and the word moves by one more step each time
+                        if (sk_n != 5'd0) begin
+                            sk_n <= (nz && !in_sk) ? 5'd0 : (sk_n == 5'd1 && in_sk && sk_r != 2'd3) ? 5'd31 : sk_n - 5'd1;
+                            if (sk_n == 5'd1 && in_sk && sk_r != 2'd3) begin
+                                sk_r <= sk_r + 2'd1;
+                                if (dv_n == 3'd0)
+                                    {ffw, ffr} <= (fw_trim < 0) ? 18'd0 : (fw_trim > 25'sd262143) ? 18'h3FFFF : 18'(fw_trim);
                             end
-                            if (quiet) begin sk_n <= 5'd31; sk_s <= (phe < 0); end
-                            tz <= 9'd1; tp <= '0; bmag <= 2'd1; bsg <= (phe < 0); bval <= 1'b1; bok <= pm1;
-                            bsoft <= quiet;
-                        end else begin
-                            tz <= (tz == 9'd511) ? 9'd511 : tz + 9'd1;
-                            if (same && pm1 && bmag != 2'd3) bmag <= bmag + 2'd1;
-                            else begin bok <= 1'b0; bsoft <= 1'b0; end
+                        end
+                        if (!nz_b || !(pm1 && same)) nint <= 1'b0;
+                        tz <= (tz == 10'd1023) ? 10'd1023 : tz + 10'd1;
+                        if (tz != 10'd1023) sw <= (sw_next > 21'sd524287) ? 20'sd524287 : (sw_next < -21'sd524287) ? -20'sd524287
+                            : 20'(sw_next);
+                        if (sw_next > 21'sd524287 || sw_next < -21'sd524287) bok <= 1'b0;
+                        if (pz == 2'd2) begin
+                            // the lock point moves: the reference is set again (the pulse's size is the table's)
+                            bval <= 1'b0; tz <= '0; sw <= '0; sref <= w;
+                        end else if (nz_b && !nz_prev && !in_sk) begin
+                            // a burst begins: its time and the words since the last one give the trim
+                            if (tr_start) begin
+                                dv_n <= 3'd6; dv_r <= '0; dv_t <= tz; dv_s <= (num < 0);
+                                dv_q <= {((num < 0) ? 20'(-num) : 20'(num)), 4'd0};
+                                dv_o <= 15'(signed'({1'b0, sref})) - 15'(signed'({1'b0, w}));
+                            end
+                            if (quiet) begin sk_n <= 5'd31; sk_s <= (phe < 0); sk_r <= '0; end
+                            nint <= tr_start && !quiet;
+                            tz <= 10'd1; sw <= '0; sref <= w; bsg <= (phe < 0); bval <= 1'b1; bok <= pm1;
                         end
                     end
                     // four quotient bits a period; the last step moves the word
                     if (dv_n != 3'd0) begin
                         dv_n <= dv_n - 3'd1;
                         dv_r <= r[4];
-                        dv_q <= {dv_q[11:0], qb};
-                        if (dv_n == 3'd1) begin
-                            {ffw, ffr} <= (fw_trim < 0) ? 18'd0 : (fw_trim > 20'sd262143) ? 18'h3FFFF : 18'(fw_trim);
-                            tp <= dv_s ? -17'(signed'({1'b0, dv_q[11:0], qb})) : 17'(signed'({1'b0, dv_q[11:0], qb}));
-                        end
+                        dv_q <= {dv_q[19:0], qb};
+                        if (dv_n == 3'd1)
+                            {ffw, ffr} <= (fw_trim < 0) ? 18'd0 : (fw_trim > 25'sd262143) ? 18'h3FFFF : 18'(fw_trim);
                     end
                     if (!run_s) st <= IDLE;
                     else if (wd_evt || slip || pinned) begin
