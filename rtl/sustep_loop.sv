@@ -199,6 +199,7 @@ module sustep_loop (
     logic signed [15:0] phe_f;      // ... as the filter takes it (0 where the quiet rules take the reading)
     logic signed [19:0] sum_next;
     logic signed [47:0] acc;        // 16*P*phe + I*sum
+    logic signed [15:0] ffk;        // FF with the spread kick
     logic signed [47:0] wn;         // FF + acc >>> 14, before the range is applied
     logic [13:0] w_next;
     logic        clamped;           // the word is held at an end of the fine range
@@ -261,8 +262,11 @@ module sustep_loop (
         if (sum_next > 20'sd262143)       sum_next = 20'sd262143;
         else if (sum_next < -20'sd262143) sum_next = -20'sd262143;
         acc      = 48'(signed'({1'b0, pg})) * 48'(phe_f) * 48'sd16 + 48'(signed'({1'b0, ig})) * 48'(sum_next);
-        wn       = 48'(signed'({1'b0, ffw})) + (acc >>> 14)
-                 + ((quiet || (sk_n != 5'd0 && (!nz || in_sk))) ? ((quiet ? (phe < 0) : sk_s) ? -48'(signed'({1'b0, ks})) : 48'(signed'({1'b0, ks}))) : 48'sd0);
+        // the feed-forward word with the spread kick (a narrow add ahead of the filter's)
+        ffk      = 16'(signed'({1'b0, ffw}))
+                 + ((quiet || (sk_n != 5'd0 && (!nz || in_sk))) ? ((quiet ? (phe < 0) : sk_s) ? -16'(signed'({1'b0, ks}))
+                                                                   : 16'(signed'({1'b0, ks}))) : 16'sd0);
+        wn       = 48'(ffk) + (acc >>> 14);
         clamped  = (wn < 0) || (wn > 48'sd16383);
         w_next   = (wn < 0) ? 14'd0 : (wn > 48'sd16383) ? 14'd16383 : 14'(wn);
         // The programmed set point whose N the pins name.
