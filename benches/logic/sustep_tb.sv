@@ -10,9 +10,11 @@
 // each q0 delay dq6 = 0, 0.5, 1.0, 1.5 sixths and each FREF phase fph6 = 0, 0.5, 1.0, 1.5 sixths at the wake
 // (16 runs, each from RESET_N). Then each of five sequences is run three times with RESET_N pulled at a random
 // point of it (fixed seeds), and the logic must come back to its reset state and lock again after it is
-// programmed. Every check states its precondition (LOCK high before a clear, LOCK low before a relock) inside
-// the check; LOL is watched throughout (its rises are counted by a monitor); every check prints one line,
-// "pass ..." or "FAIL ...". The last lines give checks_expected (from this plan, not from the run) and
+// programmed. Four acquisition runs (the DCO 1% and 0.5% slow and fast of the table its set points were
+// programmed from) check that LEARN's feed-forward correction closes the loop without a slip. Every check
+// states its precondition (LOCK high before a clear, LOCK low before a relock) inside the check; LOL is
+// watched throughout (its rises are counted by a monitor); every check prints one line, "pass ..." or
+// "FAIL ...". The last lines give checks_expected (from this plan, not from the run) and
 // failures; benches/logic.py counts the lines and fails when fewer checks ran than expected.
 module sustep_tb;
     // ---- DCO law, fitted to the first-cut tuning plan: about 1.2 MHz a fine code at 3.2 GHz

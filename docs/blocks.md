@@ -89,12 +89,16 @@ What `rtl/` does beyond the register table below (review R19, R22 to R25; detail
 | fine sigma-delta | first order on both halves of ckv8 (review R21): two steps at each rise, a code shown each half period (`rtl/sustep_sdm.sv`), 4.5 to 8 updates a reference period from N = 18 to 32, 6 at N = 24. A DCO/4 clock would need a new CMOS output of the counter (q1, DCO/4, from its CML stage 1); not asked for |
 | QOFF (0x02, read-only) | bits 2:0 the QOFF in use, bit 15 set once learned for the loaded set point. Learned at a set point's first load (state LEARN: the word FF ± LO walks FREF's sixth round the DCO period, about half a sixth a period; LO = Q/8 from `sustep_gains`; the offset rules and the QOFF search start at period 20, after the feed-forward measurement; 47 periods at most), kept for it through standby and later loads, learned again after any register write. No bench writes QOFF; a write is refused |
 
-Costs, from the logic bench (`python3 benches/logic.py`, rtl/ of commit 904a37f): LOCK comes 52 to 62 reference
-periods after the wake or the N change of a set point's first load (41 to 49 at commit 622d1ff, which had no
-LEARN): LEARN takes about 13 periods. In hand runs of a copy of the bench with a ±0.26 % feed-forward error
-(not kept) LEARN took up to about 22 periods, and the loop's pull-in of that error 25 to 35 more. Synthesis (`SYNTH_OUT=build/synth yosys
--c flow/synth.tcl`, typical Liberty, commit 92f252d): 14,077 cells, 1,078 flops (rtl/ of 622d1ff: 14,092 and
-915), for information: review R26's target of 5,000 is not worked on here.
+Costs, from the logic bench (`signoff sim signoff/sustep.toml logic`, rtl/ of commit c455a46): LOCK comes 72
+reference periods after the wake of N = 32's first load (all 16 main runs) and 65 after the change to N = 24,
+its first load (the rtl/ of 444a87a on the same bench: 59 to 70 and 53 to 73): LEARN now takes at least 22
+periods, since its QOFF search starts after the feed-forward measurement. With the DCO 0.5 % and 1 % slow and
+fast of its table (the acquisition cases) LOCK comes 42 to 81 periods after the wake or the change, with no slip;
+the rtl/ of 444a87a on the same cases slips at ±1 % and misses 12 of their 20 checks (a hand run of the
+committed bench on that rtl/, not kept). Synthesis (`SYNTH_OUT=build/synth yosys -c flow/synth.tcl`, typical
+Liberty, this machine's Yosys): 13,277 cells and 1,319 flops at c455a46, against 10,625 and 1,107 for the rtl/
+of 444a87a: the feed-forward measurement, the kept words and the quiet lock add 2,652 cells (25 %) and 212
+flops. Review R26's target of 5,000 is not worked on here.
 
 ### The logic's bench
 
@@ -106,13 +110,17 @@ unprogrammed 20 while tracking; 5 FREF pulses missing; standby with N changed to
 N = 18 and FREF stopped 8 periods there (the slowest ckv8: 66 to 70 ns to LOCK low and LOL high); the ring stopped; the fine word pinned by a slow drift, then released; at N = 24 each word's mean fine code
 within 1/h of a code, h the ckv8 half periods it is shown, review R21) for each q0 delay 0, 0.5, 1.0, 1.5 sixths
 and each FREF phase 0, 0.5, 1.0, 1.5 sixths (16 runs); QOFF learned with a ±0.26 % feed-forward error at q0
-delays 0.7 and 1.3 sixths (4 runs); five sequences cut by RESET_N at three random points each (fixed seed 27).
+delays 0.7 and 1.3 sixths (4 runs); acquisition with the DCO 1 % and 0.5 % slow and fast of the table its set
+points were programmed from (4 runs, q0 delays 0.7 to 1.6 sixths: the precondition, the DCO off 3.2 GHz by that
+much at N = 32's feed-forward word; no slip, |phe| at most 6 sixths and no LOL, from the close to LOCK; LOCK
+within 1 µs of the wake; 32 → 24, N = 24's first load, and 24 → 32 on N = 32's kept word, each with no slip and
+LOCK within 1 µs); five sequences cut by RESET_N at three random points each (fixed seed 27).
 Each check states its precondition (LOCK high before a clear, LOCK low before a relock), LOL rises are counted
 throughout. It prints `checks_run`, `checks_expected` (from the plan's constants), `failures` (a shortfall of
 checks counts as failures) and `case4_failures` (case-4 checks that did not run count too: a time-out never
-gives 0). Run of commit fc6e49e (`signoff sim signoff/sustep.toml logic`): checks_run = 578 of 578, failures = 0,
+gives 0). Run of commit c455a46 (`signoff sim signoff/sustep.toml logic`): checks_run = 598 of 598, failures = 0,
 case4_failures = 0; h = 5.97 to 6.00 updates a word at N = 24,
-largest error x h 0.875. The same plan on the single-edge sigma-delta of 904a37f fails all 16 R21 checks (error
+largest error x h 0.906. The same plan on the single-edge sigma-delta of 904a37f fails all 16 R21 checks (error
 x h 1.1 to 1.6). Not covered: q0 delays past 1.5 sixths in the committed plan (a hand sweep of 0 to 4.6 sixths
 with feed-forward errors up to ±0.5 % learned every QOFF within the rule above; not kept as a bench), the
 transistor read-out.
