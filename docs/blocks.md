@@ -98,7 +98,10 @@ the rtl/ of 444a87a on the same cases slips at ±1 % and misses 12 of their 20 c
 committed bench on that rtl/, not kept). Synthesis (`SYNTH_OUT=build/synth yosys -c flow/synth.tcl`, typical
 Liberty, this machine's Yosys): 13,277 cells and 1,319 flops at c455a46, against 10,625 and 1,107 for the rtl/
 of 444a87a: the feed-forward measurement, the kept words and the quiet lock add 2,652 cells (25 %) and 212
-flops. Review R26's target of 5,000 is not worked on here.
+flops. Review R26's target of 5,000 is not worked on here. The model bench at typ (`signoff sim
+signoff/sustep.toml model --corner typ`, rtl/ of c455a46; in brackets the rtl/ of 444a87a, same command): switch_ff
+889.5 ns (2199.5), phe_pm1_last2us 0 (1), bandwidth 4.689 MHz (4.688), phase margin 57.95° (57.95), relock
+133 ns (233), lock_flag 653.5 ns (723.5), switch_no_ff 2619.5 ns (3279.5); slow and fast not run.
 
 ### The logic's bench
 
