@@ -454,7 +454,7 @@ module sustep_loop (
                 ALIGN: begin
                     // The new codes act within a period; then R_R is set a whole cycle ahead and the offset
                     // poff = 3 - k takes up the fraction, so that the loop closes at phe = 0. TRACK walks poff back
-                    // to 0, a sixth each 8 periods, so the loop settles at the lock point of review R1 (each step
+                    // to 0, a sixth each 4 periods, so the loop settles at the lock point of review R1 (each step
                     // with a pulse of the word that moves the DCO's phase by the same sixth: no phase error).
                     // A watchdog event still seen holds the alignment.
                     align_n <= wd_evt ? 2'd0 : align_n + 2'd1;
@@ -474,7 +474,7 @@ module sustep_loop (
                     // feed-forward), and poff follows two periods later, when the pulse has acted (its latency is
                     // 1.7 to 2.2 periods), so that the phase error does not move and the integrator takes nothing.
                     pz <= (pz == 2'd0) ? 2'd0 : pz - 2'd1;
-                    if (walk_n == 3'd7 && phe_small && poff != 4'sd0 && pz == 2'd0) begin
+                    if (walk_n[1:0] == 2'd3 && phe_small && poff != 4'sd0 && pz == 2'd0) begin
                         pz <= 2'd3; psg <= (poff < 4'sd0);
                     end
                     // a burst before the step is no reference for a trim (the pulse's size is the table's)
@@ -483,7 +483,7 @@ module sustep_loop (
                         // A stopped clock is not a phase error: it never reaches the filter.
                         // anti-windup; the readings the quiet rules take reach it as 0
                         if (!clamped) sum <= sum_next;
-                        w     <= (pz == 2'd0 && walk_n == 3'd7 && phe_small && poff != 4'sd0)
+                        w     <= (pz == 2'd0 && walk_n[1:0] == 2'd3 && phe_small && poff != 4'sd0)
                                  ? ((w_pul < 0) ? 14'd0 : (w_pul > 16'sd16383) ? 14'd16383 : 14'(w_pul)) : w_next;
                         pin_n <= clamped ? ((pin_n == 5'd16) ? 5'd16 : pin_n + 5'd1) : 5'd0;
                         // The dead-zone trim (header): bursts of readings and the periods between them.

@@ -83,7 +83,7 @@ What `rtl/` does beyond the register table below (review R19, R22 to R25; detail
 | loop filter | phase error saturated to ±7 sixths into the filter; the integrator holds while the word is clamped (anti-windup); a watchdog period never reaches the filter |
 | feed-forward error (acquisition) | LEARN holds the word at FF + LO for periods 4 to 19 and sums k's moves dk (−2 to +3 sixths a period): the walk less LO's half sixth is the feed-forward error e; at period 19 the word moves by −e·Q/4 = LO·Σ(1 − 2·dk)/16 (with FF_EN), a resolution of 1/16 sixth a period (0.03 % at N = 32, 0.06 % at N = 18), for \|e\| up to about 1 % at N = 32 (the walk stays under 3 sixths a period). The corrected word is kept for the set point with its QOFF: later loads start from it |
 | quiet lock, dead-zone trim (review R8) | in the TDC's zero step the loop is open; the first reading of each burst of readings marks the phase at a step's edge. Between two marks T periods apart the phase came back to the same edge, or crossed the step (a sixth, 2·LO) to the other, so the word the ring asks for is the mean of the words written over those T periods, ± 2·LO/T; the trim moves the feed-forward word (4 more fractional bits) so that the word without its kicks is that mean (a six-period division, then the word). A burst starts a trim when the last one began with ±1 at least 8 periods before, after 4 or more readings of 0; the first burst after the loop closed or the lock point moved takes the step's middle (LO/T) after 64 periods and 16 readings of 0. A burst whose trim is timed after 16 or more readings of 0 is quiet: its kick is spread over 32 periods (P >> 15 a period, 20 to 40 ppm), the filter takes none of its readings of that sign, and if the phase is still past the edge at its end the spread kick goes on (three times at most, the word one step P >> 15 further each time); so a settled lock's periods stay within 100 ppm while it reads ±1. A trimmed burst that is not quiet kicks as usual and is not integrated. `rtl/sustep_loop.sv`'s header has the rules |
-| lock-point walk | ALIGN closes the loop at phe = 0 with the offset poff = 3 − k; TRACK walks poff back to 0 a sixth every 8 periods, each step with a one-period pulse of the word (±2·LO: a sixth of phase) two periods ahead of the step, so the phase error does not move and the integrator takes nothing; the reading between pulse and step is not taken by the filter |
+| lock-point walk | ALIGN closes the loop at phe = 0 with the offset poff = 3 − k; TRACK walks poff back to 0 a sixth every 4 periods, each step with a one-period pulse of the word (±2·LO: a sixth of phase) two periods ahead of the step, so the phase error does not move and the integrator takes nothing; the reading between pulse and step is not taken by the filter |
 | NO_SP (STATUS 2) | set when the N pins name no programmed set point (unprogrammed, or outside 18..32); the loop goes on tracking the set point it has (or stays open in IDLE); cleared when N names the tracked set point again or a set point loads. Wake reads N afresh (three periods) before it chooses |
 | WR_ERR (STATUS 6) | set by a refused write: an address with no writable register (QOFF and STATUS included), or SP_N with VALID and N outside 18..32; nothing is written. A read of STATUS returns it and clears it |
 | fine sigma-delta | first order on both halves of ckv8 (review R21): two steps at each rise, a code shown each half period (`rtl/sustep_sdm.sv`), 4.5 to 8 updates a reference period from N = 18 to 32, 6 at N = 24. A DCO/4 clock would need a new CMOS output of the counter (q1, DCO/4, from its CML stage 1); not asked for |
