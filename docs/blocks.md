@@ -89,19 +89,19 @@ What `rtl/` does beyond the register table below (review R19, R22 to R25; detail
 | fine sigma-delta | first order on both halves of ckv8 (review R21): two steps at each rise, a code shown each half period (`rtl/sustep_sdm.sv`), 4.5 to 8 updates a reference period from N = 18 to 32, 6 at N = 24. A DCO/4 clock would need a new CMOS output of the counter (q1, DCO/4, from its CML stage 1); not asked for |
 | QOFF (0x02, read-only) | bits 2:0 the QOFF in use, bit 15 set once learned for the loaded set point. Learned at a set point's first load (state LEARN: the word FF ± LO walks FREF's sixth round the DCO period, about half a sixth a period; LO = Q/8 from `sustep_gains`; the offset rules and the QOFF search start at period 20, after the feed-forward measurement; 47 periods at most), kept for it through standby and later loads, learned again after any register write. No bench writes QOFF; a write is refused |
 
-Costs, from the logic bench (`signoff sim signoff/sustep.toml logic`, rtl/ of commit c455a46): LOCK comes 72
+Costs, from the logic bench (`signoff sim signoff/sustep.toml logic`, rtl/ of commit 7ff9119): LOCK comes 72
 reference periods after the wake of N = 32's first load (all 16 main runs) and 65 after the change to N = 24,
 its first load (the rtl/ of 444a87a on the same bench: 59 to 70 and 53 to 73): LEARN now takes at least 22
 periods, since its QOFF search starts after the feed-forward measurement. With the DCO 0.5 % and 1 % slow and
 fast of its table (the acquisition cases) LOCK comes 42 to 81 periods after the wake or the change, with no slip;
 the rtl/ of 444a87a on the same cases slips at ±1 % and misses 12 of their 20 checks (a hand run of the
 committed bench on that rtl/, not kept). Synthesis (`SYNTH_OUT=build/synth yosys -c flow/synth.tcl`, typical
-Liberty, this machine's Yosys): 13,277 cells and 1,319 flops at c455a46, against 10,625 and 1,107 for the rtl/
-of 444a87a: the feed-forward measurement, the kept words and the quiet lock add 2,652 cells (25 %) and 212
+Liberty, this machine's Yosys): 13,205 cells and 1,318 flops at 7ff9119, against 10,625 and 1,107 for the rtl/
+of 444a87a: the feed-forward measurement, the kept words and the quiet lock add 2,580 cells (24 %) and 211
 flops. Review R26's target of 5,000 is not worked on here. The model bench at typ (`signoff sim
-signoff/sustep.toml model --corner typ`, rtl/ of c455a46; in brackets the rtl/ of 444a87a, same command): switch_ff
-889.5 ns (2199.5), phe_pm1_last2us 0 (1), bandwidth 4.689 MHz (4.688), phase margin 57.95° (57.95), relock
-133 ns (233), lock_flag 653.5 ns (723.5), switch_no_ff 2619.5 ns (3279.5); slow and fast not run.
+signoff/sustep.toml model --corner typ`, rtl/ of 7ff9119; in brackets the rtl/ of 444a87a, same command): switch_ff
+609.5 ns (2199.5), phe_pm1_last2us 0 (1), bandwidth 4.6883 MHz (4.6883), phase margin 57.95° (57.95), relock
+133 ns (233), lock_flag 653.5 ns (723.5), switch_no_ff 2599.5 ns (3279.5); slow and fast not run.
 
 ### The logic's bench
 
@@ -121,8 +121,8 @@ LOCK within 1 µs); five sequences cut by RESET_N at three random points each (f
 Each check states its precondition (LOCK high before a clear, LOCK low before a relock), LOL rises are counted
 throughout. It prints `checks_run`, `checks_expected` (from the plan's constants), `failures` (a shortfall of
 checks counts as failures) and `case4_failures` (case-4 checks that did not run count too: a time-out never
-gives 0). Run of commit c455a46 (`signoff sim signoff/sustep.toml logic`): checks_run = 598 of 598, failures = 0,
-case4_failures = 0; h = 5.97 to 6.00 updates a word at N = 24,
+gives 0). Run of commit 7ff9119 (`signoff sim signoff/sustep.toml logic`): checks_run = 598 of 598, failures = 0,
+case4_failures = 0; h = 5.97 to 5.99 updates a word at N = 24,
 largest error x h 0.906. The same plan on the single-edge sigma-delta of 904a37f fails all 16 R21 checks (error
 x h 1.1 to 1.6). Not covered: q0 delays past 1.5 sixths in the committed plan (a hand sweep of 0 to 4.6 sixths
 with feed-forward errors up to ±0.5 % learned every QOFF within the rule above; not kept as a bench), the
