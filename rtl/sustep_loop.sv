@@ -228,10 +228,11 @@ module sustep_loop (
         rr_next  = rr + 16'(nsp);
         phd      = 16'(16'd6 * (rr_next - rv_next)) - 16'(k) - 16'sd3 - 16'(poff);
         phe      = (phd > 16'sd7) ? 16'sd7 : (phd < -16'sd7) ? -16'sd7 : phd;
-        // Quiet lock (review R8; header): a +-1 reading after 16 or more readings of 0 is a quiet burst. Its kick
-        // is spread over 32 periods (ks a period, about a 32nd of a reading's kick) and the filter takes none of
-        // its readings of that sign while it lasts (nor the reading that starts it); a reading of the other sign
-        // or past +-1 ends it. The walk's transitional reading (pz = 2, below) is not taken either.
+        // Quiet lock (review R8; header): a +-1 reading that starts a trim after 16 or more readings of 0 begins a
+        // quiet burst. Its kick is spread over 32 periods (ks a period, about a 32nd of a reading's kick) and the
+        // filter takes none of its readings of that sign while it lasts (nor the reading that starts it); a
+        // reading of the other sign or past +-1 ends it. The walk's transitional reading (pz = 2) is not taken
+        // either.
         nz        = (phe != 16'sd0);
         pm1       = (phe == 16'sd1) || (phe == -16'sd1);
         walk_mask = (st == TRACK) && pz == 2'd2 && (phe >= -16'sd1) && (phe <= 16'sd1);
@@ -276,8 +277,8 @@ module sustep_loop (
         w_lo = (lo_sel == 2'd0) ? 15'(ffw) + 15'(low) : (lo_sel == 2'd1) ? 15'(ffw)
              : (ffw >= low) ? 15'(ffw - low) : 15'd0;
         // LEARN's measurement of the feed-forward error: each period at +LO adds LO*(1 - 2*dk), so that after
-        // eight periods fe/8 = LO*(8 - 2*sum dk)/8 = -(sum dk/8 - 1/2) * Q/4, the word that cancels the walk's
-        // rate less LO's half sixth (Q/4 is a sixth a period).
+        // sixteen periods fe/16 = LO*(16 - 2*sum dk)/16 = -(sum dk/16 - 1/2) * Q/4, the word that cancels the
+        // walk's rate less LO's half sixth (Q/4 is a sixth a period).
         dks     = (dk <= 3'd3) ? 4'(signed'({1'b0, dk})) : 4'(signed'({1'b0, dk})) - 4'sd6;
         fe_mag  = (dks == 4'sd0 || dks == 4'sd1) ? 17'(low)
                 : (dks == -4'sd1 || dks == 4'sd2) ? 17'(low) + 17'({low, 1'b0}) : 17'(low) + 17'({low, 2'b0});
