@@ -101,7 +101,11 @@ of 444a87a: the feed-forward measurement, the kept words and the quiet lock add 
 flops. Review R26's target of 5,000 is not worked on here. The model bench at typ (`signoff sim
 signoff/sustep.toml model --corner typ`, rtl/ of 7ff9119; in brackets the rtl/ of 444a87a, same command): switch_ff
 609.5 ns (2199.5), phe_pm1_last2us 0 (1), bandwidth 4.6883 MHz (4.6883), phase margin 57.95° (57.95), relock
-133 ns (233), lock_flag 653.5 ns (723.5), switch_no_ff 2599.5 ns (3279.5); slow and fast not run.
+133 ns (233), lock_flag 653.5 ns (723.5), switch_no_ff 2599.5 ns (3279.5). The same bench at slow / fast (rtl/ of
+7ff9119 and of 325d6fa, whose change is in comments only): switch_ff 589.5 / 389.5 ns, phe_pm1_last2us 0 / 0,
+bandwidth 4.455 / 4.450 MHz, phase margin 58.40° / 59.12°, relock 133 / 133 ns, lock_flag 653.5 / 653.5 ns,
+switch_no_ff 2449.5 / 1359.5 ns. These runs use this branch's model bench (model/run.py of 444a87a), not the one
+that runs A and B side by side (40be268 on main).
 
 ### The logic's bench
 
