@@ -81,17 +81,31 @@ What `rtl/` does beyond the register table below (review R19, R22 to R25; detail
 | LOL | rises on a cycle slip (\|phe\| > 6 sixths), the fine word clamped for 16 periods, or a watchdog; falls when LOCK rises. Each of them re-aligns R_R (ALIGN) keeping the codes and the integrator |
 | watchdogs | FREF-clocked: CKR not toggling for 4 FREF periods (a stopped ring); ckv8-clocked: CKR not toggling for 12 ckv8 periods (FREF or CKR stopped; 2.0 to 5.3 reference periods from 4.7 to 1.8 GHz). Either clears LOCK and raises LOL at once and holds until CKR has toggled four times |
 | loop filter | phase error saturated to ±7 sixths into the filter; the integrator holds while the word is clamped (anti-windup); a watchdog period never reaches the filter |
+| feed-forward error (acquisition) | LEARN holds the word at FF + LO for periods 4 to 19 and sums k's moves dk (−2 to +3 sixths a period): the walk less LO's half sixth is the feed-forward error e; at period 19 the word moves by −e·Q/4 = LO·Σ(1 − 2·dk)/16 (with FF_EN), a resolution of 1/16 sixth a period (0.03 % at N = 32, 0.06 % at N = 18), for \|e\| up to about 1 % at N = 32 (the walk stays under 3 sixths a period). The corrected word is kept for the set point with its QOFF: later loads start from it |
+| quiet lock, dead-zone trim (review R8) | in the TDC's zero step the loop is open; the first reading of each burst of readings marks the phase at a step's edge. Between two marks T periods apart the phase came back to the same edge, or crossed the step (a sixth, 2·LO) to the other, so the word the ring asks for is the mean of the words written over those T periods, ± 2·LO/T; the trim moves the feed-forward word (4 more fractional bits) so that the word without its kicks is that mean (a six-period division, then the word). A burst starts a trim when the last one began with ±1 at least 8 periods before, after 4 or more readings of 0; the first burst after the loop closed or the lock point moved takes the step's middle (LO/T) after 64 periods and 16 readings of 0. A burst whose trim is timed after 16 or more readings of 0 is quiet: its kick is spread over 32 periods (P >> 15 a period, 20 to 40 ppm), the filter takes none of its readings of that sign, and if the phase is still past the edge at its end the spread kick goes on (three times at most, the word one step P >> 15 further each time); so a settled lock's periods stay within 100 ppm while it reads ±1. A trimmed burst that is not quiet kicks as usual and is not integrated. `rtl/sustep_loop.sv`'s header has the rules |
+| lock-point walk | ALIGN closes the loop at phe = 0 with the offset poff = 3 − k; TRACK walks poff back to 0 a sixth every 4 periods, each step with a one-period pulse of the word (±2·LO: a sixth of phase) two periods ahead of the step, so the phase error does not move and the integrator takes nothing; the reading between pulse and step is not taken by the filter |
 | NO_SP (STATUS 2) | set when the N pins name no programmed set point (unprogrammed, or outside 18..32); the loop goes on tracking the set point it has (or stays open in IDLE); cleared when N names the tracked set point again or a set point loads. Wake reads N afresh (three periods) before it chooses |
 | WR_ERR (STATUS 6) | set by a refused write: an address with no writable register (QOFF and STATUS included), or SP_N with VALID and N outside 18..32; nothing is written. A read of STATUS returns it and clears it |
 | fine sigma-delta | first order on both halves of ckv8 (review R21): two steps at each rise, a code shown each half period (`rtl/sustep_sdm.sv`), 4.5 to 8 updates a reference period from N = 18 to 32, 6 at N = 24. A DCO/4 clock would need a new CMOS output of the counter (q1, DCO/4, from its CML stage 1); not asked for |
-| QOFF (0x02, read-only) | bits 2:0 the QOFF in use, bit 15 set once learned for the loaded set point. Learned at a set point's first load (state LEARN: the word FF ± LO walks FREF's sixth round the DCO period, about half a sixth a period; LO = Q/8 from `sustep_gains`), kept for it through standby and later loads, learned again after any register write. No bench writes QOFF; a write is refused |
+| QOFF (0x02, read-only) | bits 2:0 the QOFF in use, bit 15 set once learned for the loaded set point. Learned at a set point's first load (state LEARN: the word FF ± LO walks FREF's sixth round the DCO period, about half a sixth a period; LO = Q/8 from `sustep_gains`; the offset rules and the QOFF search start at period 20, after the feed-forward measurement; 47 periods at most), kept for it through standby and later loads, learned again after any register write. No bench writes QOFF; a write is refused |
 
-Costs, from the logic bench (`python3 benches/logic.py`, rtl/ of commit 904a37f): LOCK comes 52 to 62 reference
-periods after the wake or the N change of a set point's first load (41 to 49 at commit 622d1ff, which had no
-LEARN): LEARN takes about 13 periods. In hand runs of a copy of the bench with a ±0.26 % feed-forward error
-(not kept) LEARN took up to about 22 periods, and the loop's pull-in of that error 25 to 35 more. Synthesis (`SYNTH_OUT=build/synth yosys
--c flow/synth.tcl`, typical Liberty, commit 92f252d): 14,077 cells, 1,078 flops (rtl/ of 622d1ff: 14,092 and
-915), for information: review R26's target of 5,000 is not worked on here.
+Costs, from the logic bench (`signoff sim signoff/sustep.toml logic`, rtl/ of commit 7ff9119): LOCK comes 72
+reference periods after the wake of N = 32's first load (all 16 main runs) and 65 after the change to N = 24,
+its first load (the rtl/ of 444a87a on the same bench: 59 to 70 and 53 to 73): LEARN now takes at least 22
+periods, since its QOFF search starts after the feed-forward measurement. With the DCO 0.5 % and 1 % slow and
+fast of its table (the acquisition cases) LOCK comes 42 to 81 periods after the wake or the change, with no slip;
+the rtl/ of 444a87a on the same cases slips at ±1 % and misses 12 of their 20 checks (a hand run of the
+committed bench on that rtl/, not kept). Synthesis (`SYNTH_OUT=build/synth yosys -c flow/synth.tcl`, typical
+Liberty, this machine's Yosys): 13,205 cells and 1,318 flops at 7ff9119, against 10,625 and 1,107 for the rtl/
+of 444a87a: the feed-forward measurement, the kept words and the quiet lock add 2,580 cells (24 %) and 211
+flops. Review R26's target of 5,000 is not worked on here. The model bench at typ (`signoff sim
+signoff/sustep.toml model --corner typ`, rtl/ of 7ff9119; in brackets the rtl/ of 444a87a, same command): switch_ff
+609.5 ns (2199.5), phe_pm1_last2us 0 (1), bandwidth 4.6883 MHz (4.6883), phase margin 57.95° (57.95), relock
+133 ns (233), lock_flag 653.5 ns (723.5), switch_no_ff 2599.5 ns (3279.5). The same bench at slow / fast (rtl/ of
+7ff9119 and of 325d6fa, whose change is in comments only): switch_ff 589.5 / 389.5 ns, phe_pm1_last2us 0 / 0,
+bandwidth 4.455 / 4.450 MHz, phase margin 58.40° / 59.12°, relock 133 / 133 ns, lock_flag 653.5 / 653.5 ns,
+switch_no_ff 2449.5 / 1359.5 ns. These runs use this branch's model bench (model/run.py of 444a87a), not the one
+that runs A and B side by side (40be268 on main).
 
 ### The logic's bench
 
@@ -103,13 +117,17 @@ unprogrammed 20 while tracking; 5 FREF pulses missing; standby with N changed to
 N = 18 and FREF stopped 8 periods there (the slowest ckv8: 66 to 70 ns to LOCK low and LOL high); the ring stopped; the fine word pinned by a slow drift, then released; at N = 24 each word's mean fine code
 within 1/h of a code, h the ckv8 half periods it is shown, review R21) for each q0 delay 0, 0.5, 1.0, 1.5 sixths
 and each FREF phase 0, 0.5, 1.0, 1.5 sixths (16 runs); QOFF learned with a ±0.26 % feed-forward error at q0
-delays 0.7 and 1.3 sixths (4 runs); five sequences cut by RESET_N at three random points each (fixed seed 27).
+delays 0.7 and 1.3 sixths (4 runs); acquisition with the DCO 1 % and 0.5 % slow and fast of the table its set
+points were programmed from (4 runs, q0 delays 0.7 to 1.6 sixths: the precondition, the DCO off 3.2 GHz by that
+much at N = 32's feed-forward word; no slip, |phe| at most 6 sixths and no LOL, from the close to LOCK; LOCK
+within 1 µs of the wake; 32 → 24, N = 24's first load, and 24 → 32 on N = 32's kept word, each with no slip and
+LOCK within 1 µs); five sequences cut by RESET_N at three random points each (fixed seed 27).
 Each check states its precondition (LOCK high before a clear, LOCK low before a relock), LOL rises are counted
 throughout. It prints `checks_run`, `checks_expected` (from the plan's constants), `failures` (a shortfall of
 checks counts as failures) and `case4_failures` (case-4 checks that did not run count too: a time-out never
-gives 0). Run of commit fc6e49e (`signoff sim signoff/sustep.toml logic`): checks_run = 578 of 578, failures = 0,
-case4_failures = 0; h = 5.97 to 6.00 updates a word at N = 24,
-largest error x h 0.875. The same plan on the single-edge sigma-delta of 904a37f fails all 16 R21 checks (error
+gives 0). Run of commit 7ff9119 (`signoff sim signoff/sustep.toml logic`): checks_run = 598 of 598, failures = 0,
+case4_failures = 0; h = 5.97 to 5.99 updates a word at N = 24,
+largest error x h 0.906. The same plan on the single-edge sigma-delta of 904a37f fails all 16 R21 checks (error
 x h 1.1 to 1.6). Not covered: q0 delays past 1.5 sixths in the committed plan (a hand sweep of 0 to 4.6 sixths
 with feed-forward errors up to ±0.5 % learned every QOFF within the rule above; not kept as a bench), the
 transistor read-out.
