@@ -15,8 +15,12 @@ The same transient runs again with the collectors at 1.2 V (the tails then draw 
 buffer must source), for vbn and the unit current in that case (`_lowc` figures), and a third time up to
 the first wake with STANDBY low from the start (`pu_` figures: VCC and vbg when bias_ok rises).
 The first two runs keep the step under 0.1 ns for the figures; a fourth repeats the first with the step
-left to the truncation error (largest 10 ns), as in the whole-loop deck (`free_` figures); last, the
-operating point with every supply up and STANDBY high, from which the whole-loop deck starts (`op_`).
+left to the truncation error (largest 10 ns), as in the whole-loop deck (`free_` figures); a fifth is the
+whole-loop deck's power-up: every node at 0 V ('uic'), VDD up, STANDBY high, then VCC ramped from 0 to
+its value in 20 ns, 0.2 to 0.22 us, run to 0.6 us with the step under 0.1 ns (`startup_fast_` figures);
+last, the operating point with every supply up and STANDBY high, from which the whole-loop deck started
+before it had its power-up (`op_`; ngspice's sparse solver, see KLU_OP).  Each run is an ngspice of its
+own, one after the other (RUNS).
 
 Prints vbn_v, unit_ua (steady run), load_mv (the unit's current through one ring load: it must hold over
 corners), bias_ok_ns (STANDBY falling to bias_ok, worse wake of the first two
@@ -24,8 +28,10 @@ runs), tail_settle_ns (STANDBY falling to the unit within 2% of its final curren
 startup_ok (VBG up before the first wake, bias_ok low until it and up within 50 ns after it), vbn_dev_mv
 (largest move of vbn from its value before a switching event, within 100 ns of it; wakes alone:
 vbn_wake_dev_mv), power_mw and standby_uw (the bias alone, VCC and VDD), lv_max_v (largest voltage
-between two terminals of any sg13_lv device of the cell, over the first two runs), devices, and a few
-more.  Exits non-zero if ngspice or a measurement fails.
+between two terminals of any sg13_lv device of the cell, over the first two runs and the fifth), devices,
+startup_fast_ns (the fifth run: VCC reaching its value to VBG within 1% of its final value for good, the
+final value being VBG's mean over 0.5 to 0.6 us) with startup_fast_peak_pct (VBG's highest point in that
+run, % of its final value), and a few more.  Exits non-zero if ngspice or a measurement fails.
 Run: signoff sim signoff/sustep.toml bias --corner typ|slow|fast
 """
 import os
@@ -40,6 +46,8 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "lib
 import devices  # noqa: E402
 
 T_VCC0, T_VCC1 = 0.2e-6, 1.2e-6      # VCC ramp
+T_FAST1, T_FAST_END = 0.22e-6, 0.6e-6  # fast power-up: VCC ramped from T_VCC0 to T_FAST1
+T_FAST_FIN = (0.5e-6, 0.6e-6)        # fast power-up: VBG's final value
 T_WAKE0 = 1.5e-6                     # STANDBY falls
 T_TOFF_CLR = 1.6e-6                  # the logic clears toff
 T_STBY, T_TOFF = 1.75e-6, 1.76e-6    # standby entry: STANDBY, then toff (ten falls)
@@ -50,6 +58,7 @@ T_SB = (1.85e-6, 1.945e-6)           # standby power
 EDGE = 100e-12                      # STANDBY (pad buffer) and toff (logic cell) edges
 
 PORTS = "standby toff vbn ten bias_ok vccb vddb 0"
+WAVES = ("wave_vcc.txt", "wave_lowc.txt", "wave_pu.txt", "wave_free.txt", "wave_fast.txt")
 
 
 def fail(msg):
@@ -57,21 +66,24 @@ def fail(msg):
     sys.exit(1)
 
 
-def deck(header, netlist, lv_nodes):
+def deck(header, netlist, lv_nodes, run):
+    """The deck of one run (RUNS): the same circuit, with the run's parameters and analysis."""
     e = EDGE
     saves = " ".join(f"v({n})" for n in lv_nodes)
-    return f"""* SUSTEP bias bench: power-up, wake, run, standby, wake; tail load on vbn
+    par, analysis = RUNS[run]
+    solver = "* the sparse solver (KLU_OP)" if run == "op" else ".options klu"
+    return f"""* SUSTEP bias bench, run {run}: tail load on vbn
 .include {header}
 .include {netlist}
-.options klu
-.param vcol={{vcc}} sbpu=1 dc0=0
+{solver}
+.param {par}
 
 * supplies of the cell alone (its power), and of the tail fixture
 * (dc0 = 1: every supply and input at its full value from t = 0, for the operating point the loop deck
-* starts from)
-VCCB vccb 0 PWL(0 {{vcc*dc0}} {T_VCC0} {{vcc*dc0}} {T_VCC1} {{vcc}})
+* started from; tvcc1: the end of VCC's ramp, 1 us after its start, or 20 ns in the fast power-up)
+VCCB vccb 0 PWL(0 {{vcc*dc0}} {T_VCC0} {{vcc*dc0}} {{tvcc1}} {{vcc}})
 VDDB vddb 0 PWL(0 {{vdd*dc0}} 0.1u {{vdd}})
-VCCF vccf 0 PWL(0 {{vcc*dc0}} {T_VCC0} {{vcc*dc0}} {T_VCC1} {{vcc}})
+VCCF vccf 0 PWL(0 {{vcc*dc0}} {T_VCC0} {{vcc*dc0}} {{tvcc1}} {{vcc}})
 * the tails' collector supply: VCC, or 1.2 V in the second run
 BCF vcf 0 V = min(V(vccf), {{vcol}})
 
@@ -101,35 +113,42 @@ XMS{k} s{k} ten 0 0 sg13_lv_nmos w=36u l=0.13u
 CTW ten 0 0.3p
 
 .control
-tran 0.1n {T_END}
-set wr_singlescale
-set wr_vecnames
-option numdgt=9
-wrdata wave_vcc.txt v(standby) v(ten) v(bias_ok) v(vbn) v(xb.vbg) i(vmu) i(vccb) i(vddb) v(cl) v(cu) {saves}
-alterparam vcol=1.2
-reset
-tran 0.1n {T_END}
-wrdata wave_lowc.txt v(standby) v(ten) v(bias_ok) v(vbn) v(xb.vbg) i(vmu) i(vccb) i(vddb) v(cl) v(cu) {saves}
-* power-up with STANDBY low: bias_ok must wait for the bandgap and VCC
-alterparam vcol={{vcc}}
-alterparam sbpu=0
-reset
-tran 1n {T_WAKE0} 0 10n
-wrdata wave_pu.txt v(bias_ok) v(xb.vbg) v(vccb)
-* the first run again with the step left to the truncation error (largest 10 ns), as in the loop deck
-alterparam sbpu=1
-reset
-tran 1n {T_END} 0 10n
-wrdata wave_free.txt v(standby) v(ten) v(bias_ok) v(vbn) v(xb.vbg) i(vmu) i(vccb) i(vddb) v(cl) v(cu) {saves}
-* operating point with the supplies up and STANDBY high (tails off), as the whole-loop deck starts
-alterparam dc0=1
-reset
-op
-print v(vbn) v(xb.vbg)
+{analysis.format(saves=saves)}
 quit
 .endc
 .end
 """
+
+
+# Each run in an ngspice of its own (one after the other): at slow, a fourth or fifth transient after
+# 'reset' in one ngspice stopped at its first step (NaN in an npn13G2's temperature), where the same run
+# alone, or after one other, went through (hand runs); its own ngspice starts from a clean state.
+# KLU_OP: with KLU, the operating point of this deck at slow failed by chance (gmin and source stepping),
+# for the former cell as for this one: hand runs at slow, +-1 and +-2 C and +-1% VCC, failed at 2 and at
+# 3 of 8 such points; with the sparse solver, 0 of 24 at the three corners, and 0 of 24 with KLU without
+# the ten Nx=9 tails.  The solution is the same; the transients keep KLU, as the whole-loop deck does.
+# {run: (.param line, analysis)}
+WR = "set wr_singlescale\nset wr_vecnames\noption numdgt=9\nwrdata"
+WAVE = "v(standby) v(ten) v(bias_ok) v(vbn) v(xb.vbg) i(vmu) i(vccb) i(vddb) v(cl) v(cu) {saves}"
+RUNS = {
+    # power-up (VCC in 1 us), wake, run, standby, wake; collectors at VCC
+    "vcc": (f"vcol={{vcc}} sbpu=1 dc0=0 tvcc1={T_VCC1}", f"tran 0.1n {T_END}\n{WR} wave_vcc.txt {WAVE}"),
+    # the same with the collectors at 1.2 V
+    "lowc": (f"vcol=1.2 sbpu=1 dc0=0 tvcc1={T_VCC1}", f"tran 0.1n {T_END}\n{WR} wave_lowc.txt {WAVE}"),
+    # power-up with STANDBY low: bias_ok must wait for the bandgap and VCC
+    "pu": (f"vcol={{vcc}} sbpu=0 dc0=0 tvcc1={T_VCC1}",
+           f"tran 1n {T_WAKE0} 0 10n\n{WR} wave_pu.txt v(bias_ok) v(xb.vbg) v(vccb)"),
+    # the first run again with the step left to the truncation error (largest 10 ns), as in the loop deck
+    "free": (f"vcol={{vcc}} sbpu=1 dc0=0 tvcc1={T_VCC1}",
+             f"tran 1n {T_END} 0 10n\n{WR} wave_free.txt {WAVE}"),
+    # the whole-loop deck's power-up: every node at 0 V, VDD up, then VCC ramped in 20 ns (STANDBY high)
+    "fast": (f"vcol={{vcc}} sbpu=1 dc0=0 tvcc1={T_FAST1}",
+             f"tran 0.1n {T_FAST_END} 0 0.1n uic\n{WR} wave_fast.txt "
+             "v(standby) v(ten) v(bias_ok) v(vbn) v(xb.vbg) v(vccb) {saves}"),
+    # operating point with the supplies up and STANDBY high (tails off), the whole-loop deck's former start;
+    # with ngspice's sparse solver, not KLU (KLU_OP)
+    "op": (f"vcol={{vcc}} sbpu=1 dc0=1 tvcc1={T_VCC1}", "op\nprint v(vbn) v(xb.vbg)"),
+}
 
 
 def crossings(t, v, level):
@@ -234,6 +253,31 @@ def powerup(path, vdd, vbg_final):
     return w["v(vccb)"][k], 100 * w["v(xb.vbg)"][k] / vbg_final
 
 
+def fast_startup(path, vcc, lv):
+    """Fast power-up (VCC ramped in 20 ns, from every node at 0 V): VCC reaching its value to VBG within 1% of
+    its final value for good (ns), VBG's highest point (% of final) and the largest sg13_lv voltage."""
+    with open(path) as f:
+        names = [n.lower() for n in f.readline().split()]
+    d = np.loadtxt(path, skiprows=1)
+    w = {n: d[:, i] for i, n in enumerate(names)}
+    t, vbg = w["time"], w["v(xb.vbg)"]
+    if t[-1] < T_FAST_END * 0.999:
+        fail(f"fast power-up stopped early at {t[-1]:.4g} s")
+    if np.interp(T_FAST1, t, w["v(vccb)"]) < 0.999 * vcc:
+        fail("VCC not at its value at the end of the fast ramp: check the deck")
+    fin = avg(t, vbg, *T_FAST_FIN)
+    out = t[np.abs(vbg - fin) > 0.01 * fin]
+    if len(out) == 0 or out[-1] > T_FAST_FIN[0]:
+        fail("VBG not within 1% of its final value before the fast power-up's last 0.1 us")
+    worst = 0.0
+    for dev4 in lv:
+        v = [w[f"v({n})"] if n != "0" else np.zeros_like(t) for n in dev4]
+        for i in range(4):
+            for j in range(i + 1, 4):
+                worst = max(worst, float(np.abs(v[i] - v[j]).max()))
+    return (out[-1] - T_FAST1) * 1e9, 100 * vbg.max() / fin, worst
+
+
 def main():
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
@@ -247,32 +291,37 @@ def main():
     if not lv:
         fail("no sg13_lv device found in the bias cell")
     lv_nodes = sorted({n for d in lv for n in d if n != "0"} - {"standby", "ten", "bias_ok", "vbn"})
-    with open(os.path.join(rundir, "bias_bench.sp"), "w") as f:
-        f.write(deck(header, netlist, lv_nodes))
-    for name in ("wave_vcc.txt", "wave_lowc.txt", "wave_pu.txt", "wave_free.txt"):
+    for name in WAVES:
         if os.path.exists(os.path.join(rundir, name)):
             os.remove(os.path.join(rundir, name))
-    p = subprocess.run(["ngspice", "-b", "bias_bench.sp"], cwd=rundir,
-                       stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    with open(os.path.join(rundir, "ngspice.log"), "w") as f:
-        f.write(p.stdout)
-    if p.returncode != 0:
-        fail(f"ngspice failed (rc {p.returncode}); see {rundir}/ngspice.log")
-    for bad in ("Error", "error:", "timestep too small"):
-        if bad in p.stdout or (bad.islower() and bad in p.stdout.lower()):
-            fail(f"ngspice reported '{bad}'; see {rundir}/ngspice.log")
-    for name in ("wave_vcc.txt", "wave_lowc.txt", "wave_pu.txt", "wave_free.txt"):
+    logs = {}
+    for run in RUNS:                                  # one ngspice after the other
+        with open(os.path.join(rundir, f"bias_{run}.sp"), "w") as f:
+            f.write(deck(header, netlist, lv_nodes, run))
+        p = subprocess.run(["ngspice", "-b", f"bias_{run}.sp"], cwd=rundir,
+                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        log = f"bias_{run}.log"
+        with open(os.path.join(rundir, log), "w") as f:
+            f.write(p.stdout)
+        if p.returncode != 0:
+            fail(f"ngspice failed (rc {p.returncode}); see {rundir}/{log}")
+        for bad in ("Error", "error:", "timestep too small"):
+            if bad in p.stdout or (bad.islower() and bad in p.stdout.lower()):
+                fail(f"ngspice reported '{bad}'; see {rundir}/{log}")
+        logs[run] = p.stdout
+    for name in WAVES:
         if not os.path.exists(os.path.join(rundir, name)):
-            fail(f"ngspice wrote no {name}; see {rundir}/ngspice.log")
+            fail(f"ngspice wrote no {name}; see {rundir}")
 
     a = analyse(load(os.path.join(rundir, "wave_vcc.txt")), vdd, vcc, lv)
     b = analyse(load(os.path.join(rundir, "wave_lowc.txt")), vdd, vcc, lv)
     pu = powerup(os.path.join(rundir, "wave_pu.txt"), vdd, a["vbg_v"])
     fr = analyse(load(os.path.join(rundir, "wave_free.txt")), vdd, vcc, lv)
-    op = dict(re.findall(r"^(v\(vbn\)|v\(xb\.vbg\)) = (\S+)", p.stdout, re.M))
+    fast_ns, fast_peak, fast_lv = fast_startup(os.path.join(rundir, "wave_fast.txt"), vcc, lv)
+    op = dict(re.findall(r"^(v\(vbn\)|v\(xb\.vbg\)) = (\S+)", logs["op"], re.M))
     if len(op) != 2:
         fail(f"no operating point with the supplies up; see {rundir}/ngspice.log")
-    for name in ("wave_vcc.txt", "wave_lowc.txt", "wave_pu.txt", "wave_free.txt"):
+    for name in WAVES:
         os.remove(os.path.join(rundir, name))      # no waveforms are kept
 
 
@@ -287,7 +336,7 @@ def main():
     print(f"vbn_wake_dev_mv = {a['vbn_wake_dev_mv']:.1f}")
     print(f"power_mw = {a['power_mw']:.3f}")
     print(f"standby_uw = {a['standby_uw']:.1f}")
-    print(f"lv_max_v = {max(a['lv_max_v'], b['lv_max_v']):.3f}")
+    print(f"lv_max_v = {max(a['lv_max_v'], b['lv_max_v'], fast_lv):.3f}")
     print(f"devices = {devices.count(devices.subckts([netlist]), 'bias')}")
     print(f"vbg_v = {a['vbg_v']:.4f}")
     print(f"vbg_up_us = {max(a['vbg_up_us'], b['vbg_up_us']):.3f}")
@@ -305,6 +354,8 @@ def main():
     print(f"free_unit_ua = {fr['unit_ua']:.1f}")
     print(f"op_vbn_v = {float(op['v(vbn)']):.4f}")
     print(f"op_vbg_v = {float(op['v(xb.vbg)']):.4f}")
+    print(f"startup_fast_ns = {fast_ns:.1f}")
+    print(f"startup_fast_peak_pct = {fast_peak:.1f}")
 
 
 if __name__ == "__main__":

@@ -8,10 +8,13 @@
 *   bias_ok = high once the tails have settled after ten rises (an RC on ten); low at once when ten
 *             falls; held low while the bandgap is not up or VCC is low (R20)
 *
-* Power-up sequence: VDD first, with STANDBY high; then VCC ramped from 0 over 1 us or more. The bandgap
-* starts from its leak (no all-off state) while VCC rises: VBG is within 2% before a 1 us ramp ends.
+* Power-up sequence: VDD first, with STANDBY high; then VCC ramped from 0 (20 ns or slower). A start-up
+* switch on the bandgap's mirror, held on from VDD while the bandgap is off, removes the all-off state:
+* VBG is within 1% 9 to 25 ns after a 20 ns ramp ends (bench: typ, slow, fast), and within 2% before a
+* 1 us ramp ends.  Without VDD the bandgap waits: it starts once VDD is up (a hand run, VDD after VCC).
 * Currents at typ: bandgap 2 x 5 uA, V-to-I 20 uA, reference 40 uA + 2.5 uA PTAT, vbn buffer 8 uA in
-* standby, 0.25 mA pull-down added while ten is high (the sink for avalanche base current).
+* standby, 0.25 mA pull-down added while ten is high (the sink for avalanche base current); the start-up
+* switch draws only while the bandgap is off.
 * Standby about 80 uA from VCC (0.2 mW), run about 0.15 mA net from VCC (bench: benches/bias.py).
 *
 * How the unit current is set: the reference leg is a unit tail scaled down by k = 12.5 (npn13G2
@@ -24,31 +27,40 @@
 
 * ---------------------------------------------------------------- bandgap (Brokaw, 5 uA a side)
 * Q2 is 8x Q1: dVbe = Vt ln 8 = 54 mV across R1 (10.7 kOhm) sets 5 uA PTAT in each side, small for
-* standby.  VBG = Vbe1 + 2 (R2/R1) dVbe: R2 trimmed for a flat VBG (1.034 V, +-1 mV from -40 to 125 C).
+* standby.  VBG = Vbe1 + 2 (R2/R1) dVbe: R2 trimmed in hand DC sweeps for a flat VBG: 1.045 V at typ,
+* within 1.5 mV from -40 to 125 C (1.7 mV on the slow and fast models); l=110u with the former leak.
 XQ1 c1 vbg e1 VSS npn13G2 Nx=1
 XQ2 c2 vbg e2 VSS npn13G2 Nx=8
 XR1 e2 e1 VSS rppd w=1u l=41u
-XR2 e1 VSS VSS rppd w=1u l=110u
+XR2 e1 VSS VSS rppd w=1u l=127u
 * hv PMOS mirror (up to 2.5 V across it in standby and power-up); l=2u for output resistance.
 * Diode on Q2's side, output on Q1's collector: if vbg rises, I1 outgrows I2, c1 falls, vbg falls.
 XMP2 c2 c2 VCC VCC sg13_hv_pmos w=2u l=2u
 XMP1 c1 c2 VCC VCC sg13_hv_pmos w=2u l=2u
-* c1 drives vbg through the follower Q3: 0.25 pF sets the bandgap loop's dominant pole (hand estimate:
-* Gm about 0.1 mS, 60 MHz, below the follower's pole at vbg) and is small enough for the leak below to
-* start the bandgap while VCC ramps (0.5 pF still crept at the end of a 1 us ramp).
-XCC1 c1 VSS cap_cmim w=13u l=13u
-* start-up: 0.6 uA into c1 so that the all-off state cannot hold (its VBG shift is in the R2 trim;
-* +-5% of VCC moves VBG by +-3 mV)
-XRST VCC c1 VSS rhigh w=0.5u l=400u
+* c1 drives vbg through the follower Q3.  The loop's Gm is small, 14.5 uS (R2 degenerates both sides: 0.3 uA
+* into c1 moves vbg 21 mV, hand run at typ), so c1's capacitance sets its settling: 55 fF here plus about
+* 60 fF of the devices on c1, tau about 8 ns, no overshoot on a small step (hand runs at the three corners;
+* with the former 0.25 pF, tau was 20 ns, and the start-up 40 to 47 ns with a wider switch).
+XCC1 c1 VSS cap_cmim w=6u l=6u
+* start-up switch: its gate is nd (bias_ok below), which sits at VDD whenever the bandgap is off (xb is held
+* at VDD by XPD in standby and by XPV while vbn is down) and falls near 0 once rc2 turns XMNS on.  While on,
+* it pulls the mirror's gate c2 down, so MP1 charges c1 with the switch's current (peak 15 uA at typ, 8 at
+* slow, 24 at fast; it halves at 84 to 90% of VBG).  Sized for VBG within 1% 9 to 25 ns after a 20 ns VCC
+* ramp at the three corners: it always overshoots (VBG up to 18% high at fast, where XMNS trips late),
+* and the overshoot decays with the loop's 8 ns; weaker (w=0.4u) VBG crept in from below at hot, in up
+* to 37 ns.  Off (nd at 10 to 50 mV), it leaks under 3 pA into c2 (hand DC runs), far below the former
+* 0.6 uA leak into c1, whose VBG shift was in R2.  hv: c2 sits up to 1.5 V above nd.
+XMST c2 nd VSS VSS sg13_hv_nmos w=0.5u l=0.7u
 
 * ---------------------------------------------------------------- V-to-I on a copy of the loads
 * Q3 follows c1 onto vbg and carries I_vi = VBG / R_copy = 20 uA (typ).
-* R_copy: the ring load's recipe (dco_core: rsil w=2u l=21u + rhigh w=11.4u l=0.96u, 207 Ohm, rhigh/rsil
-* 1.66) scaled by 254 in two straight strips with the same rhigh/rsil ratio, so I_vi goes as
-* 1/R_load over temperature and corners (the heads, a smaller share here, leave about 1.5%).
+* R_copy: the ring load's former recipe (dco_core: rsil w=2u l=21u + rhigh w=11.4u l=0.96u, 207 Ohm,
+* rhigh/rsil 1.66) scaled by 256 in two straight strips with the same rhigh/rsil ratio, so I_vi goes as
+* 1/R_load over temperature and corners (the heads, a smaller share here, leave about 1.5%).  Both strips
+* 0.7% longer than with the former leak (l=1434u, 23u), for the same unit current at typ with VBG 1.045 V.
 XQ3 cvi c1 vbg VSS npn13G2 Nx=1
-XRCS vbg rc2 VSS rsil w=0.5u l=1434u
-XRCH rc2 VSS VSS rhigh w=1u l=23u
+XRCS vbg rc2 VSS rsil w=0.5u l=1444u
+XRCH rc2 VSS VSS rhigh w=1u l=23.15u
 * wide hv PMOS diode (|Vgs| near Vth, 0.8 V) keeps Q3's collector above its base (c1 1.78 V)
 XMD cvi cvi VCC VCC sg13_hv_pmos w=40u l=1u
 * mirror 1:2 into the reference leg: I_ref = 40 uA
@@ -100,10 +112,12 @@ XP2 ten toff VDD VDD sg13_lv_pmos w=6u l=0.13u
 * settling).  "Settled" means within 2% of the final current, a few mV on vbn, below any simple
 * comparator's offset: an RC has no threshold to miss and cannot hang.  ten falling resets xb at once.
 * Bandgap and VCC (R20): the discharge runs through XMNS, whose gate is R_copy's tap rc2 = 0.62 VBG
-* (0.64 V): it conducts only once VBG is above about 0.7 V, i.e. the bandgap has started and VCC is above
-* about 2.1 V.  XPV holds xb at VDD while vbn is below about 0.5 V (xb starts at 0 at a power-up with
-* STANDBY low).  Neither gate is on vbg itself: a MOS gate on the bandgap's base node made the operating
-* point of a deck with the retimer fail at typ (gmin and source stepping), as in review R13.
+* (0.65 V): it conducts only once VBG is above about 0.7 V, i.e. the bandgap has started and VCC is above
+* about 1.5 V (the bandgap now follows VCC up: 2.1 V while it crept up on its former leak).  nd, XMNS's
+* drain, also holds the bandgap's start-up switch XMST on until then.  XPV holds xb at VDD while vbn is
+* below about 0.5 V (xb starts at 0 at a power-up with STANDBY low).  Neither gate is on vbg itself: a MOS
+* gate on the bandgap's base node made the operating point of a deck with the retimer fail at typ (gmin
+* and source stepping), as in review R13.
 * In standby XPD and the discharge path share 5 uA from VDD (6 uW).
 XPD xb ten VDD VDD sg13_lv_pmos w=4u l=0.13u
 XPV xb vbn VDD VDD sg13_hv_pmos w=1u l=0.45u
