@@ -9,9 +9,9 @@
 *             falls; held low while the bandgap is not up or VCC is low (R20)
 *
 * Power-up sequence: VDD first, with STANDBY high; then VCC ramped from 0 (20 ns or slower). A start-up
-* switch on the bandgap's mirror, held on from VDD while the bandgap is off, removes the all-off state:
-* VBG is within 1% 9 to 25 ns after a 20 ns ramp ends (bench: typ, slow, fast), and within 2% before a
-* 1 us ramp ends.  Without VDD the bandgap waits: it starts once VDD is up (a hand run, VDD after VCC).
+* switch on the bandgap's mirror, held on from VDD while the bandgap is off, and a 0.6 uA leak into c1
+* remove the all-off state: VBG is within 1% 12 to 18 ns after a 20 ns ramp ends (bench, startup_fast_ns:
+* typ 15.2, slow 17.5, fast 12.1), and within 2% before a 1 us ramp ends.
 * Currents at typ: bandgap 2 x 5 uA, V-to-I 20 uA, reference 40 uA + 2.5 uA PTAT, vbn buffer 8 uA in
 * standby, 0.25 mA pull-down added while ten is high (the sink for avalanche base current); the start-up
 * switch draws only while the bandgap is off.
@@ -27,40 +27,47 @@
 
 * ---------------------------------------------------------------- bandgap (Brokaw, 5 uA a side)
 * Q2 is 8x Q1: dVbe = Vt ln 8 = 54 mV across R1 (10.7 kOhm) sets 5 uA PTAT in each side, small for
-* standby.  VBG = Vbe1 + 2 (R2/R1) dVbe: R2 trimmed in hand DC sweeps for a flat VBG: 1.045 V at typ,
-* within 1.5 mV from -40 to 125 C (1.7 mV on the slow and fast models); l=110u with the former leak.
+* standby.  VBG = Vbe1 + 2 (R2/R1) dVbe: R2 trimmed for a flat VBG with the leak below in it (1.034 V,
+* +-1 mV from -40 to 125 C); the DC trims (R2, R_copy) are those of the cell before the start-up switch.
 XQ1 c1 vbg e1 VSS npn13G2 Nx=1
 XQ2 c2 vbg e2 VSS npn13G2 Nx=8
 XR1 e2 e1 VSS rppd w=1u l=41u
-XR2 e1 VSS VSS rppd w=1u l=127u
+XR2 e1 VSS VSS rppd w=1u l=110u
 * hv PMOS mirror (up to 2.5 V across it in standby and power-up); l=2u for output resistance.
 * Diode on Q2's side, output on Q1's collector: if vbg rises, I1 outgrows I2, c1 falls, vbg falls.
 XMP2 c2 c2 VCC VCC sg13_hv_pmos w=2u l=2u
 XMP1 c1 c2 VCC VCC sg13_hv_pmos w=2u l=2u
 * c1 drives vbg through the follower Q3.  The loop's Gm is small, 14.5 uS (R2 degenerates both sides: 0.3 uA
-* into c1 moves vbg 21 mV, hand run at typ), so c1's capacitance sets its settling: 55 fF here plus about
-* 60 fF of the devices on c1, tau about 8 ns, no overshoot on a small step (hand runs at the three corners;
-* with the former 0.25 pF, tau was 20 ns, and the start-up 40 to 47 ns with a wider switch).
-XCC1 c1 VSS cap_cmim w=6u l=6u
+* into c1 moves vbg 21 mV, hand run at typ), so c1's capacitance sets its settling.  c1 has no capacitor of
+* its own: about 60 fF of the devices on it (MP1, Q1, Q3, the leak) and a wire load.  With 55 fF more the
+* start took 18 to 21 ns, with 0.25 pF about 300 ns (bench, startup_fast_ns); without it VBG settles for
+* good 12 to 18 ns after the ramp, its overshoot 9 to 13% (startup_fast_peak_pct), no ringing.
+CW6 c1 VSS 2f
+* leak: 0.6 uA into c1.  Not for the start (the switch below does that in the transient) but for the
+* operating point: without a DC current into c1 the bandgap's only way out of its all-off state is the
+* switch, whose gate nd hangs on 240 kOhm, and Newton's gmin stepping landed far less often.  Operating
+* point of the QOFF deck (benches/lib/tune.py; +-1 C x +-1% VCC, 9 points a corner, hand runs): with the
+* switch alone 3 of 9 converged at fast (the nominal point failed), with this leak 9 of 9 (typ 9, slow 7),
+* as with the cell before the switch (fast 8, typ 9, slow 5).  Its VBG shift is in the R2 trim; +-5% of VCC
+* moves VBG by about +-3 mV.
+XRST VCC c1 VSS rhigh w=0.5u l=400u
 * start-up switch: its gate is nd (bias_ok below), which sits at VDD whenever the bandgap is off (xb is held
 * at VDD by XPD in standby and by XPV while vbn is down) and falls near 0 once rc2 turns XMNS on.  While on,
 * it pulls the mirror's gate c2 down, so MP1 charges c1 with the switch's current (peak 15 uA at typ, 8 at
-* slow, 24 at fast; it halves at 84 to 90% of VBG).  Sized for VBG within 1% 9 to 25 ns after a 20 ns VCC
-* ramp at the three corners: it always overshoots (VBG up to 18% high at fast, where XMNS trips late),
-* and the overshoot decays with the loop's 8 ns; weaker (w=0.4u) VBG crept in from below at hot, in up
-* to 37 ns.  Off (nd at 10 to 50 mV), it leaks under 3 pA into c2 (hand DC runs), far below the former
-* 0.6 uA leak into c1, whose VBG shift was in R2.  hv: c2 sits up to 1.5 V above nd.
+* slow, 24 at fast; it halves at 84 to 90% of VBG; sized with 55 fF on c1 and no leak).  It always
+* overshoots (VBG up to 13% high, where XMNS trips late), and the overshoot decays with the loop; weaker
+* (w=0.4u) VBG crept in from below at hot.  Off (nd at 10 to 50 mV), it leaks under 3 pA into c2 (hand DC
+* runs).  hv: c2 sits up to 1.5 V above nd.
 XMST c2 nd VSS VSS sg13_hv_nmos w=0.5u l=0.7u
 
 * ---------------------------------------------------------------- V-to-I on a copy of the loads
 * Q3 follows c1 onto vbg and carries I_vi = VBG / R_copy = 20 uA (typ).
 * R_copy: the ring load's former recipe (dco_core: rsil w=2u l=21u + rhigh w=11.4u l=0.96u, 207 Ohm,
 * rhigh/rsil 1.66) scaled by 256 in two straight strips with the same rhigh/rsil ratio, so I_vi goes as
-* 1/R_load over temperature and corners (the heads, a smaller share here, leave about 1.5%).  Both strips
-* 0.7% longer than with the former leak (l=1434u, 23u), for the same unit current at typ with VBG 1.045 V.
+* 1/R_load over temperature and corners (the heads, a smaller share here, leave about 1.5%).
 XQ3 cvi c1 vbg VSS npn13G2 Nx=1
-XRCS vbg rc2 VSS rsil w=0.5u l=1444u
-XRCH rc2 VSS VSS rhigh w=1u l=23.15u
+XRCS vbg rc2 VSS rsil w=0.5u l=1434u
+XRCH rc2 VSS VSS rhigh w=1u l=23u
 * wide hv PMOS diode (|Vgs| near Vth, 0.8 V) keeps Q3's collector above its base (c1 1.78 V)
 XMD cvi cvi VCC VCC sg13_hv_pmos w=40u l=1u
 * mirror 1:2 into the reference leg: I_ref = 40 uA
