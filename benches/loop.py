@@ -56,8 +56,11 @@ AFTER_WAKE = 150          # reference periods simulated after STANDBY falls, at 
                           # the row's 50 periods after it end near 143
 HOLD_PERIODS = 50.5       # periods kept after LOCK's first rise: the row judges the last 50
 GAINS_PERIODS = 26        # reference periods the logic takes to compute a set point's gains (see run_loop)
-T_POWERED = 500e-9        # earliest wake: the deck starts from a power-up (benches/loop/loop.sp), and the bandgap is
-                          # within 1% of its value about 300 ns after VCC (power-up hand runs at typ, slow and fast)
+T_POWERED = 100e-9        # earliest wake: the deck starts from a power-up (benches/loop/loop.sp); VCC is up at 25 ns
+                          # and the bandgap's start-up switch has VBG within 1% 12 to 18 ns later (bench bias,
+                          # startup_fast_ns, typ, slow, fast), 37 to 41 ns from time 0 in power-up hand runs of the
+                          # QOFF deck (typ, slow, fast) and of this deck (fast), at cb3114e; 100 ns leaves twice that.
+                          # Here the wake waits for the logic's gains (433 ns) in any case.
 CELLS = ["bias", "dco_core", "dco_buf", "cml_counter", "tdc", "retimer", "out_drv"]
 HEADER = os.environ["SIGNOFF_HEADER"]
 NETLIST = os.environ["SIGNOFF_NETLIST"]

@@ -40,8 +40,10 @@ NETLIST = os.environ["SIGNOFF_NETLIST"]
 WORK = Path(os.environ["SIGNOFF_DIR"])
 VDD = float(os.environ["SIGNOFF_VDD"])
 PERIODS = 64
-T_POWERED = 400e-9  # STANDBY falls here: the decks start from a power-up, and the bandgap is within 1% of its
-                    # value about 300 ns after VCC (power-up hand runs of the whole-loop deck at typ, slow and fast)
+T_POWERED = 100e-9  # STANDBY falls here: the decks start from a power-up; VCC is up at 25 ns and the bandgap's
+                    # start-up switch has VBG within 1% 12 to 18 ns later (bench bias, startup_fast_ns, typ, slow,
+                    # fast), 37 to 41 ns from time 0 in power-up hand runs of the QOFF deck (typ, slow, fast) and of
+                    # the whole-loop deck (fast), at cb3114e; 100 ns leaves twice that
 
 
 def crossings(t, v, rising=True, level=0.0):
