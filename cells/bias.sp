@@ -46,10 +46,10 @@ CW6 c1 VSS 2f
 * leak: 0.6 uA into c1.  Not for the start (the switch below does that in the transient) but for the
 * operating point: without a DC current into c1 the bandgap's only way out of its all-off state is the
 * switch, whose gate nd hangs on 240 kOhm, and Newton's gmin stepping landed far less often.  Operating
-* point of the QOFF deck (benches/lib/tune.py; +-1 C x +-1% VCC, 9 points a corner, hand runs): with the
-* switch alone 3 of 9 converged at fast (the nominal point failed), with this leak 9 of 9 (typ 9, slow 7),
-* as with the cell before the switch (fast 8, typ 9, slow 5).  Its VBG shift is in the R2 trim; +-5% of VCC
-* moves VBG by about +-3 mV.
+* points of tune.py's QOFF and loaded decks at +-1 C x +-1% VCC (9 points a corner, the sign-off netlist,
+* hand runs): switch alone 3 and 2 of 9 converged at fast (the nominal point failed in both); with this
+* leak QOFF 9 / 7 / 9 and loaded 9 / 9 / 8 (typ / slow / fast), every nominal point; the cell before the
+* switch 8 and 5 at fast.  Its VBG shift is in the R2 trim; +-5% of VCC moves VBG by about +-3 mV.
 XRST VCC c1 VSS rhigh w=0.5u l=400u
 * start-up switch: its gate is nd (bias_ok below), which sits at VDD whenever the bandgap is off (xb is held
 * at VDD by XPD in standby and by XPV while vbn is down) and falls near 0 once rc2 turns XMNS on.  While on,

@@ -38,16 +38,24 @@ whose leak starts the bandgap slowly without VDD, as the cell before the switch 
   below); a small-step response on this cell was not run.
 - **Leak** (rhigh w=0.5u l=400u, 0.6 µA from VCC into c1): not for the start, which is the switch's, but for
   the operating point of the decks that hold this cell with the tails off (benches/lib/tune.py's QOFF and
-  loaded decks). With the switch alone that operating point failed at fast (review of 776fb30): Newton's
+  loaded decks). With the switch alone that operating point failed at fast (docs/failures.md, 776fb30): Newton's
   gmin stepping has no DC current to take the bandgap out of its all-off state but the switch, whose gate
-  hangs on 240 kΩ. Hand runs of the QOFF deck's operating point, nine points a corner (±1 C × ±1% VCC):
-  switch alone 9 / 7 / 3 of 9 converged (typ / slow / fast; the nominal fast point failed); with the leak
-  (this cell) 9 / 7 / 9; the cell before the switch 9 / 5 / 8; with an ideal source for vbn and ten in place
-  of the cell, 0 of 9 at fast. So that operating point converges by chance (known-here.md) whatever the cell;
-  the leak gives the bandgap a DC path that brought it through more often. The loaded deck at fast (self-heating
-  off, as the loop runs it): switch alone 2 of 9, the cell before the switch 8, the switch with the leak and
-  55 fF on c1 7. The leak's VBG shift is in the R2 trim; ±5% of VCC moves VBG by about ±3 mV.
-- **Start-up switch** (replaces the former 0.6 µA rhigh leak from VCC into c1): an hv NMOS (w=0.5u l=0.7u)
+  hangs on 240 kΩ. Hand runs of the two decks' operating points (`op` in place of `tran`), nine points a
+  corner (±1 C × ±1% VCC), on the netlist as `signoff sim` writes it (model bench, this commit's cells;
+  the loaded deck with self-heating off, as loop.py runs it):
+
+  | cell | QOFF typ / slow / fast | loaded typ / slow / fast |
+  |---|---|---|
+  | this cell (switch and leak) | 9 / 7 / 9 | 9 / 9 / 8 |
+  | the switch alone (776fb30) | – / – / 3, nominal failed | – / – / 2, nominal failed |
+  | the cell before the switch (main before this branch) | – / – / 8 | – / – / 5 |
+
+  Every nominal point converges with this cell. These operating points converge by chance (known-here.md)
+  whatever the cell: with an ideal source for vbn and ten in place of the cell the QOFF deck converged at 0
+  of 9 points at fast, and with the cells listed in another order (bias first) the loaded deck's nominal typ
+  and fast points failed on this cell. The leak gives the bandgap a DC path that brought them through more
+  often. Its VBG shift is in the R2 trim; ±5% of VCC moves VBG by about ±3 mV.
+- **Start-up switch** (beside the leak): an hv NMOS (w=0.5u l=0.7u)
   from the mirror's gate c2 to VSS, its gate on `nd`, the drain of bias_ok's discharge NMOS. `nd` sits at VDD
   whenever the bandgap is off (xb is held at VDD by the PMOS on `ten` in standby and by the hv PMOS on vbn
   while vbn is down) and falls near 0 once R_copy's tap (0.62 VBG) turns that NMOS on. While on, the switch
@@ -262,8 +270,8 @@ bias_ok also follows VDD up to about 0.7 V near 2.5 ns (see Limits of use), whil
   and 778 µA at fast (hand DC sweeps of the bench's deck, the cell before the switch and the switch alone alike). The sign-off
   corners (slow at 125 C, fast at −40 C) do not show it.
 - The operating point of the decks that hold this cell with the tails off (tune.py's QOFF and loaded decks)
-  converges by chance: at slow 7 of 9 perturbed points (see Leak above), and with an ideal bias 0 of 9 at
-  fast. The decks that start from a power-up (loop, read-out) do not meet it.
+  converges by chance (see Leak above): a change to any cell, or to the netlist's order, draws again. The
+  decks that start from a power-up (loop, read-out, and the QOFF deck's power-up below) do not meet it.
 - Not run: mismatch (the start-up's margin against it included), loop margins by AC and a small-step
   response (c1 now has only its devices' capacitance), noise, supply rejection, VCC steps and dips in run,
   temperatures other than each corner's own (except the hand DC sweeps above); power-up ramps other than
