@@ -25,21 +25,21 @@ whose leak starts the bandgap slowly without VDD, as the cell before the switch 
 
 ## Circuit and the reasons for its sizes
 
-- **Bandgap** (Brokaw, 5 µA a side for a small standby current): Q1 npn13G2 Nx=1, Q2 Nx=8, ΔVbe = Vt ln 8
-  across R1 (rppd 10.7 kΩ), R2 (rppd w=1u l=110u) trimmed with the leak in it for a flat VBG: 1.0336 V at
-  typ; within 1.9 mV from −40 to 125 C on the typ models, 5.4 and 4.0 mV on the slow and fast ones (hand DC
-  sweeps of the cell with the supplies up, made before the start-up switch on the same DC circuit; without the
-  leak and with l=127u it was 1.5, 1.7 and 1.7 mV). hv PMOS mirror. The loop's Gm is small, 14.5 µS (R2
-  degenerates both sides: 0.3 µA into Q1's collector c1 moves VBG 21 mV, a hand run at typ), so c1's
-  capacitance sets its settling. c1 has no capacitor of its own, only about 60 fF of the devices on it and a
-  wire load: with 55 fF of cmim added VBG took 17.7 ns at fast with the leak (`startup_fast_ns`, one run) and
-  8.9 to 24.2 ns without it (776fb30), with the cell's former 0.25 pF about 300 ns. Without it VBG settles for good 12 to 18 ns after
-  the ramp, with no ringing (the bench's fast power-up, the whole QOFF deck's power-up and the loop deck's,
-  below); a small-step response on this cell was not run.
-- **Leak** (rhigh w=0.5u l=400u, 0.6 µA from VCC into c1): not for the start, which is the switch's, but for
-  the operating point of the decks that hold this cell with the tails off (benches/lib/tune.py's QOFF and
-  loaded decks). With the switch alone that operating point failed at fast (docs/failures.md, 776fb30): Newton's
-  gmin stepping has no DC current to take the bandgap out of its all-off state but the switch, whose gate
+- **Bandgap** (Brokaw, 5 µA a side for a small standby current): Q1 npn13G2 Nx=1, Q2 Nx=8, ΔVbe = Vt ln 8 across
+  R1 (rppd 10.7 kΩ), R2 (rppd w=1u l=110u) trimmed with the leak in it for a flat VBG: 1.0336 V at typ; within
+  1.9 mV from −40 to 125 C on the typ models, 5.4 and 4.0 mV on the slow and fast ones (hand DC sweeps of the
+  cell with the supplies up, made before the start-up switch on the same DC circuit; without the leak and with
+  l=127u it was 1.5, 1.7 and 1.7 mV). hv PMOS mirror. The loop's Gm is small, 14.5 µS (R2 degenerates both
+  sides: 0.3 µA into Q1's collector c1 moves VBG 21 mV, a hand run at typ), so c1's capacitance sets its
+  settling. c1 has no capacitor of its own, only about 60 fF of the devices on it and a wire load: with 55 fF of
+  cmim added VBG took 17.7 ns at fast with the leak (`startup_fast_ns`, one run) and 8.9 to 24.2 ns without it
+  (776fb30), with the cell's former 0.25 pF about 300 ns. Without it VBG settles for good 12 to 18 ns after the
+  ramp, with no ringing (the bench's fast power-up, the whole QOFF deck's power-up and the loop deck's, below);
+  a small-step response on this cell was not run.
+- **Leak** (rhigh w=0.5u l=400u, 0.6 µA from VCC into c1): not for the start, which is the switch's, but for the
+  operating point of the decks that hold this cell with the tails off (benches/lib/tune.py's QOFF and loaded
+  decks). With the switch alone that operating point failed at fast (docs/failures.md, 776fb30): Newton's gmin
+  stepping has no DC current to take the bandgap out of its all-off state but the switch, whose gate
   hangs on 240 kΩ. Hand runs of the two decks' operating points (`op` in place of `tran`), nine points a
   corner (±1 C × ±1% VCC), on the netlist as `signoff sim` writes it (model bench, this commit's cells;
   the loaded deck with self-heating off, as loop.py runs it):
@@ -55,16 +55,16 @@ whose leak starts the bandgap slowly without VDD, as the cell before the switch 
   of 9 points at fast, and with the cells listed in another order (bias first) the loaded deck's nominal typ
   and fast points failed on this cell. The leak gives the bandgap a DC path that brought them through more
   often. Its VBG shift is in the R2 trim; ±5% of VCC moves VBG by about ±3 mV.
-- **Start-up switch** (beside the leak): an hv NMOS (w=0.5u l=0.7u)
-  from the mirror's gate c2 to VSS, its gate on `nd`, the drain of bias_ok's discharge NMOS. `nd` sits at VDD
-  whenever the bandgap is off (xb is held at VDD by the PMOS on `ten` in standby and by the hv PMOS on vbn
-  while vbn is down) and falls near 0 once R_copy's tap (0.62 VBG) turns that NMOS on. While on, the switch
-  pulls c2 down and the mirror charges c1 with its current: peak 15 µA at typ, 8 at slow, 24 at fast, halved
-  once VBG is at 84 to 90% of its value (hand runs on 776fb30, with 55 fF on c1 and no leak, for which it was
-  sized). VBG always overshoots and then settles: up to 13% high on this cell (`startup_fast_peak_pct`), where
-  the discharge NMOS trips late; weaker (w=0.4u) VBG crept in from below at hot. Off, `nd` is at 10 to 50 mV
-  and the switch leaks under 3 pA into c2 (hand DC runs at the three corners). The DC sweep of VCC both ways
-  and the all-off `.nodeset` check of 776fb30 (no second state) were not repeated on this cell.
+- **Start-up switch** (beside the leak): an hv NMOS (w=0.5u l=0.7u) from the mirror's gate c2 to VSS, its gate
+  on `nd`, the drain of bias_ok's discharge NMOS. `nd` sits at VDD whenever the bandgap is off (xb is held at
+  VDD by the PMOS on `ten` in standby and by the hv PMOS on vbn while vbn is down) and falls near 0 once
+  R_copy's tap (0.62 VBG) turns that NMOS on. While on, the switch pulls c2 down and the mirror charges c1 with
+  its current: peak 15 µA at typ, 8 at slow, 24 at fast, halved once VBG is at 84 to 90% of its value (hand runs
+  on 776fb30, with 55 fF on c1 and no leak, for which it was sized). VBG always overshoots and then settles: up
+  to 13% high on this cell (`startup_fast_peak_pct`), where the discharge NMOS trips late; weaker (w=0.4u) VBG
+  crept in from below at hot. Off, `nd` is at 10 to 50 mV and the switch leaks under 3 pA into c2 (hand DC runs
+  at the three corners). The DC sweep of VCC both ways and the all-off `.nodeset` check of 776fb30 (no second
+  state) were not repeated on this cell.
 - **V-to-I on a copy of the ring load**: the bandgap's follower Q3 drives R_copy, dco_core's former load recipe
   (rsil w=2u l=21u + rhigh w=11.4u l=0.96u, 207 Ω, rhigh/rsil 1.66) scaled by 256 into one rsil and one
   rhigh strip with the same ratio: I_vi = VBG/R_copy = 20 µA, mirrored ×2 into the reference (I_ref 40 µA).
@@ -133,14 +133,14 @@ the operating point with the supplies up converges at every corner with ngspice'
 failed at slow, see Known issues). The DC figures are those of the cell before the switch (8068d53: the same
 DC circuit, the switch off), the start-up figures this cell's own.
 
-The switch alone (776fb30: no leak, 55 fF on c1, R2 l=127u; the same command on that commit, today, typ /
-slow / fast): `vbg_v` 1.0448 / 1.0470 / 1.0415, `unit_ua` 501.5 / 423.9 / 625.7, `load_mv` 102.6 / 93.9 /
-115.2, `startup_fast_ns` 24.2 / 8.9 / 20.6, `startup_fast_peak_pct` 110.0 (19d0fe6's datasheet; today's typ figure not kept) / 100.8 / 118.2,
-`standby_uw` 203.2 / 178.2 / 250.5. The cell before the switch (leak start-up, 0.25 pF on c1; the same
-command on 8068d53 with that commit's bench, which had no fast power-up): `vbg_up_us` 0.956 / 0.932 / 0.922,
-`pu_bias_ok_vcc_v` 2.270 / 2.102 / 2.174; its fast power-up, by hand (this bench's fifth deck on that cell, run
-to 1.2 µs, final value the mean over 1.1 to 1.2 µs): VBG within 1% 362 / 347 / 306 ns after VCC's ramp ends.
-The cell before that had 109 devices and drew 444 / 379 / 544 µW in standby.
+The switch alone (776fb30: no leak, 55 fF on c1, R2 l=127u; the same command on its cherry-pick c7048e7, today, typ / slow /
+fast): `vbg_v` 1.0448 / 1.0470 / 1.0415, `unit_ua` 501.5 / 423.9 / 625.7, `load_mv` 102.6 / 93.9 / 115.2,
+`startup_fast_ns` 24.2 / 8.9 / 20.6, `startup_fast_peak_pct` 110.0 (19d0fe6's datasheet; today's typ figure not
+kept) / 100.8 / 118.2, `standby_uw` 203.2 / 178.2 / 250.5. The cell before the switch (leak start-up, 0.25 pF on
+c1; the same command on 8068d53 with that commit's bench, which had no fast power-up): `vbg_up_us` 0.956 / 0.932
+/ 0.922, `pu_bias_ok_vcc_v` 2.270 / 2.102 / 2.174; its fast power-up, by hand (this bench's fifth deck on that
+cell, run to 1.2 µs, final value the mean over 1.1 to 1.2 µs): VBG within 1% 362 / 347 / 306 ns after VCC's ramp
+ends. The cell before that had 109 devices and drew 444 / 379 / 544 µW in standby.
 
 ### The decks that hold this cell (hand runs on cb3114e's cell)
 
@@ -205,15 +205,15 @@ bias_ok also follows VDD up to about 0.7 V near 2.5 ns (see Limits of use), whil
   vbn is 15 mV low at slow, and the unit 5% low at slow, 3% at typ and fast (with the collector's own
   Early effect), against collectors at VCC.
 - The swing `load_mv` moves −9.3% (slow) and +13.5% (fast) against typ in the runs above (the switch alone,
-  776fb30: −8.5% and +12.3%). The bench's ring load is dco_core's present recipe (rppd in parallel with rhigh, since
-  c6af28c), while R_copy still copies the former one (rsil in series with rhigh): the unit current follows
+  776fb30: −8.5% and +12.3%). The bench's ring load is dco_core's present recipe (rppd in parallel with rhigh,
+  since c6af28c), while R_copy still copies the former one (rsil in series with rhigh): the unit current follows
   R_copy, not the load (the −2.7% and +4.1% this page gave before were measured on the former load). Not
   re-trimmed here. Loads of rppd (counter, retimer) follow R_copy's ±19% instead of their own ±10%.
-- R_copy copies dco_core's former load (rhigh/rsil 1.66, −230 ppm/K): the unit current rises about
-  330 ppm/K from −40 to 80 C (489.7, 501.4 and 509.5 µA at −40, 27 and 80 C, typ models, the DC circuit of
-  this cell; the switch alone 489.1, 501.5 and 509.3; hand DC sweeps of the bench's deck with the tails on; this page gave 488 to 506 µA
-  from −40 to 125 C before), so a DCO measured on `bias_ideal` (fixed 0.5 mA) has a different temperature
-  coefficient on this cell. Above about 85 C, see Known issues.
+- R_copy copies dco_core's former load (rhigh/rsil 1.66, −230 ppm/K): the unit current rises about 330 ppm/K
+  from −40 to 80 C (489.7, 501.4 and 509.5 µA at −40, 27 and 80 C, typ models, the DC circuit of this cell; the
+  switch alone 489.1, 501.5 and 509.3; hand DC sweeps of the bench's deck with the tails on; this page gave 488
+  to 506 µA from −40 to 125 C before), so a DCO measured on `bias_ideal` (fixed 0.5 mA) has a different
+  temperature coefficient on this cell. Above about 85 C, see Known issues.
 - At a wake with every tail drawing base current, vbn dips up to 95 mV (slow) for about 3 ns while the
   follower's current steps from 8 µA to 0.44 mA; at standby entry it rises up to 95 mV and returns in
   about 30 ns (the tails are off then).
@@ -250,24 +250,23 @@ bias_ok also follows VDD up to about 0.7 V near 2.5 ns (see Limits of use), whil
   ckr_cml_p to 1.77 V, and its slave pair QS2/QS4 then has its collector-base junction forward biased by up to
   0.72 V (a6ecf52's cells, typ, every pulse from 80 to 120 ns). Those runs were on the former bandgap (leak
   start-up) and were not repeated on the switch's cells.
-- The operating point of this bench's deck (the cell with the 91 tails, STANDBY high) with KLU at slow
-  converges by chance, for every cell: in hand runs at slow, ±1 and ±2 C and ±1% VCC, it failed at 2 (the
-  cell before the switch, whose DC circuit this is) and 3 (the switch alone, the nominal slow point among
-  them) of 8 points, with the
-  "temperature limiting function received NaN" and failed gmin and source stepping; with the sparse solver it converged at all
-  24 points of the three corners for both cells, and with KLU but without the ten Nx=9 tails, too. So the
-  bench's `op_` run uses the sparse solver (the solution is the same). Each transient also runs in an
-  ngspice of its own: at slow, a fourth or fifth transient after `reset` in one ngspice stopped at its
-  first step, where the same run alone went through.
+- The operating point of this bench's deck (the cell with the 91 tails, STANDBY high) with KLU at slow converges
+  by chance, for every cell: in hand runs at slow, ±1 and ±2 C and ±1% VCC, it failed at 2 (the cell before the
+  switch, whose DC circuit this is) and 3 (the switch alone, the nominal slow point among them) of 8 points,
+  with the "temperature limiting function received NaN" and failed gmin and source stepping; with the sparse
+  solver it converged at all 24 points of the three corners for both cells, and with KLU but without the ten
+  Nx=9 tails, too. So the bench's `op_` run uses the sparse solver (the solution is the same). Each transient
+  also runs in an ngspice of its own: at slow, a fourth or fifth transient after `reset` in one ngspice stopped
+  at its first step, where the same run alone went through.
 - The retimer bench (`signoff sim signoff/sustep.toml retimer --corner slow`) stops at its operating point
   ("Transient op failed, timestep too small") with the cell before the switch (8068d53) and with the switch
   alone (776fb30); an operating-point-only copy of its deck failed at 14 and 11 of the 24 points above. At
   typ the retimer bench ran to its end on 776fb30 (vbn_v 1.2124, unit_ua 487.8, bias_ok_ns 30.05). Not run on
   this cell.
-- Hot, typ and fast models, collectors at VCC: above about 85 C (typ) and 25 C (fast) the tails' avalanche
-  base current outgrows the 0.25 mA sink, vbn is held up by it, and the reference loop is out of regulation
-  (typ, 100 and 125 C: nref at 0.56 and 0.55 V, the follower off): the unit carries 565 µA at 125 C at typ
-  and 778 µA at fast (hand DC sweeps of the bench's deck, the cell before the switch and the switch alone alike). The sign-off
+- Hot, typ and fast models, collectors at VCC: above about 85 C (typ) and 25 C (fast) the tails' avalanche base
+  current outgrows the 0.25 mA sink, vbn is held up by it, and the reference loop is out of regulation (typ, 100
+  and 125 C: nref at 0.56 and 0.55 V, the follower off): the unit carries 565 µA at 125 C at typ and 778 µA at
+  fast (hand DC sweeps of the bench's deck, the cell before the switch and the switch alone alike). The sign-off
   corners (slow at 125 C, fast at −40 C) do not show it.
 - The operating point of the decks that hold this cell with the tails off (tune.py's QOFF and loaded decks)
   converges by chance (see Leak above): a change to any cell, or to the netlist's order, draws again. The
