@@ -133,14 +133,14 @@ the operating point with the supplies up converges at every corner with ngspice'
 failed at slow, see Known issues). The DC figures are those of the cell before the switch (8068d53: the same
 DC circuit, the switch off), the start-up figures this cell's own.
 
-The switch alone (776fb30: no leak, 55 fF on c1, R2 l=127u; the same command on its cherry-pick c7048e7, today, typ / slow /
-fast): `vbg_v` 1.0448 / 1.0470 / 1.0415, `unit_ua` 501.5 / 423.9 / 625.7, `load_mv` 102.6 / 93.9 / 115.2,
-`startup_fast_ns` 24.2 / 8.9 / 20.6, `startup_fast_peak_pct` 110.0 (19d0fe6's datasheet; today's typ figure not
-kept) / 100.8 / 118.2, `standby_uw` 203.2 / 178.2 / 250.5. The cell before the switch (leak start-up, 0.25 pF on
-c1; the same command on 8068d53 with that commit's bench, which had no fast power-up): `vbg_up_us` 0.956 / 0.932
-/ 0.922, `pu_bias_ok_vcc_v` 2.270 / 2.102 / 2.174; its fast power-up, by hand (this bench's fifth deck on that
-cell, run to 1.2 µs, final value the mean over 1.1 to 1.2 µs): VBG within 1% 362 / 347 / 306 ns after VCC's ramp
-ends. The cell before that had 109 devices and drew 444 / 379 / 544 µW in standby.
+The switch alone (776fb30: no leak, 55 fF on c1, R2 l=127u; the same command on its cherry-pick c7048e7, today,
+typ / slow / fast): `vbg_v` 1.0448 / 1.0470 / 1.0415, `unit_ua` 501.5 / 423.9 / 625.7, `load_mv` 102.6 / 93.9 /
+115.2, `startup_fast_ns` 24.2 / 8.9 / 20.6, `startup_fast_peak_pct` 110.0 (19d0fe6's datasheet; today's typ
+figure not kept) / 100.8 / 118.2, `standby_uw` 203.2 / 178.2 / 250.5. The cell before the switch (leak start-up,
+0.25 pF on c1; the same command on 8068d53 with that commit's bench, which had no fast power-up): `vbg_up_us`
+0.956 / 0.932 / 0.922, `pu_bias_ok_vcc_v` 2.270 / 2.102 / 2.174; its fast power-up, by hand (this bench's fifth
+deck on that cell, run to 1.2 µs, final value the mean over 1.1 to 1.2 µs): VBG within 1% 362 / 347 / 306 ns
+after VCC's ramp ends. The cell before that had 109 devices and drew 444 / 379 / 544 µW in standby.
 
 ### The decks that hold this cell (hand runs on cb3114e's cell)
 
