@@ -159,6 +159,12 @@ The same lags as the cell before the switch in the same deck (its qoff.dat of th
 With the switch alone (776fb30) the operating point at fast failed (gmin and source stepping, then the
 transient operating point: "timestep too small", `xbias.xq1`), as the review found.
 
+The model bench itself on this branch (`signoff sim signoff/sustep.toml model --corner fast` on 52ca470, about
+23 minutes): its QOFF deck ran (qoff_measured 0, tq_ps 19.0, qoff_cpu_s 151, as with the cell before the switch in
+the sign-off run of 698da96) and the bench went to its end (rows bandwidth 4.485 MHz, phase_margin 58.9°, relock
+and lock_flag met; relock_stretch 333 ns and switch_ff 3209.5 ns missed). The model and logic on main have changed
+since 698da96, so those loop figures are not compared here. Typ and slow of the model bench were not run.
+
 The same deck from a power-up ('uic': every node at 0 V, VDD over 0 to 5 ns, VCC and the counter's idle
 clock over 5 to 25 ns, STANDBY and toff up with VDD, STANDBY falling at 60 ns, the kick at 65 ns, run to
 80 ns):
