@@ -3,8 +3,8 @@
 * Sequence: power-up from 0 V (every node at 0 V at time 0, 'uic': no operating point), VDD and then VCC
 * ramped with STANDBY high and RESET_N low (the logic's toff resets to 1, so every tail stays off); RESET_N high;
 * SPI writes of set point 0 (N = 32: band, C_mid, dC as this bench measured them) and CTRL.RUN with the ring off;
-* the FREF domain computes the set point's gains; the bandgap is up about 300 ns after VCC (it starts from its
-* leak: power-up hand runs of this deck at typ, slow and fast); STANDBY low; the tails come up, bias_ok, the
+* the FREF domain computes the set point's gains; the bandgap is within 1% about 40 ns after time 0 (its start-up
+* switch: power-up hand runs of this deck at typ and fast, 28dd085); STANDBY low; the tails come up, bias_ok, the
 * retimer opens CKR, the logic loads the set point, applies the feed-forward, learns QOFF and closes the loop.
 * Why no operating point: the deck's DC operating point converged or failed by chance (the first Newton step
 * ends in NaN, and dynamic gmin stepping lands or not, whatever the options: docs/failures.md); the power-up

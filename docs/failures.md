@@ -138,13 +138,29 @@ Each failure met while designing, with its cause and its fix. Newest last within
   loaded deck but runs in the loop), the phase error walked to 6 sixths and slipped once, then pulled in on the
   integrator (hand run, typ, stopped at 1573 ns before LOCK). Next: apply the frequency error that QOFF learning's
   walk measures to the feed-forward before the loop closes (`signoff/pending`, acquisition).
-- **A faster bandgap start-up was tried and not merged.** A switch from the bandgap mirror's gate to VSS, driven by
-  bias_ok's discharge node, with c1 cut to 55 fF and R2 re-trimmed, brought VBG within 1% 9 to 24 ns after a 20 ns
-  VCC ramp at typ, slow and fast, with every other bias-bench figure within a few per cent (bias bench, branch
-  bias-startup, 776fb30). With it the model bench's QOFF deck failed its operating point at fast, and started from a
-  power-up it stopped 1.7 ns after its wake at fast, naming the bandgap's npn, where the same deck on the former
-  cell ran (hand runs). Not merged for this sign-off run: the whole-loop and read-out decks wait about 300 ns of
-  standby for the bandgap instead. Next: find why the wake at fast stops with the switch.
+- **A faster bandgap start-up, first not merged: the stop at fast was the operating point's lottery.** A switch
+  from the bandgap mirror's gate to VSS, driven by bias_ok's discharge node, with c1 cut to 55 fF and R2
+  re-trimmed, brought VBG within 1% 9 to 24 ns after a 20 ns VCC ramp (bias bench, branch bias-startup, 776fb30),
+  but the model bench's QOFF deck then failed its operating point at fast. Cause: the QOFF and loaded decks start
+  from an operating point with the tails off, which converges by chance (with ideal vbn and ten the QOFF deck
+  converged at 0 of 9 points at fast, ±1 C by ±1% VCC); with the switch alone nothing puts a DC current into c1, and
+  gmin stepping failed at the nominal fast point (QOFF deck 3 of 9, loaded deck 2 of 9). Fix (cb3114e): the 0.6 µA
+  leak back beside the switch, R2 and R_copy back to their leak trims (the DC circuit is the former cell's), c1's
+  55 fF removed (35 devices). Every nominal point converges (QOFF deck 9 / 7 / 9 of 9, loaded deck 9 / 9 / 8 at typ
+  / slow / fast), VBG is within 1% 15.2 / 17.5 / 12.1 ns after the ramp (bias bench), and the whole-loop deck ran
+  from power-up through its wake at typ and fast; the loop and read-out decks now wake at 100 ns (28dd085). The stop
+  "1.7 ns after the wake" from a power-up was not reproduced: that deck is not on record, and the loop's power-up
+  sequence ran at all three corners (hand runs, helper branch bias-start).
+- **A deck with every supply at full value from time 0 stops** at 0.13 ps ("timestep too small" in the bias's
+  npn), on the former cell and the new alike: such a deck is no test of a start-up; the decks ramp VDD and VCC.
+- **`stop when` in a deck that resumes stops again at once**: the condition stays true, so every later snapshot
+  lands at the same time point. Fix: `delete all`, then arm the next `stop when`, before each `resume` (one 11
+  CPU-minute run lost; docs/loop_cost.md).
+- **A larger step in the loop's decks is no fix for their cost.** TMAX 15 and 20 ps stop ("timestep too small",
+  Newton failing at every step size, the named device changing from dco_buf's tail to the bias's npn), with
+  self-heating off, with `xmu=0.45` and with 3 fF on dco_buf's tail nodes; 12 ps runs but the ring is 0.20% slow
+  (limit used: 0.05%); `xmu=0.45` moves the ring +1.8%; `bypass` changes nothing for these models
+  (docs/loop_cost.md).
 - **KLU pivot tolerance is no fix.** pivrel 0.01, 0.5 and 1 moved the stops above; the merged deck's operating
   point failed at pivrel 0.1 and 1 and converged at 1e-3, 0.01 and 0.5 (hand runs, typ): a deck whose operating
   point converges by chance (known-here.md). The decks keep ngspice's default.
@@ -301,3 +317,25 @@ Each failure met while designing, with its cause and its fix. Newest last within
   unit's wide products in one FREF cycle (7,400 cells), and the loop filter's two multipliers in the 5 ns from
   CKRD's rise to its fall. Next: stage the gains' products over several states; one multiplier (16P + I)·phe
   with the integrator holding I·phe.
+
+## The logic's acquisition and dead-zone trim (branch logic-acq, 325d6fa / 7ff9119)
+
+- **Trim from the burst's kick count** (d = b·kp/T, or (2·LO − b·kp)/T across the step) over-corrected about
+  twice: the new burst's own integrator steps added to it, a walk pulse inside the interval biased it, and bursts of
+  3 to 4 readings were off 20 to 130% as the phase moved during them. Fix: the mean of the words written over the
+  interval (1268917).
+- **Any full ±1 kick after the first microsecond misses switch_ff**, however good the trim: one reading makes a
+  600 to 900 ppm period. Fix: quiet bursts spread their kick over 32 periods (20 to 40 ppm a period).
+- **A spread kick without a trim could not hold a drift larger than its step.** Fix: quiet only with a trim, renewed
+  up to three times, one step more each time.
+- **The lock-point walk by poff steps wound up the integrator** (about seven readings and 200 ppm a sixth). Fix: a
+  one-period pulse of the word (one sixth of phase), poff following two periods later. Its first version took its
+  sign from a register set at the same edge, one period late, pushed the phase the wrong way and slipped; the sign
+  now comes from poff.
+- **Signedness:** `-48'(ks)` with ks unsigned made the word sum unsigned and its `>>>` logical: the word pinned at
+  16383 and the loop slipped again and again (scratch Icarus harness). Fix: signed casts.
+- **LEARN's measurement window:** 8 periods gave 1/8 sixth a period, up to 870 ppm at N = 24, too coarse for the
+  trim; now 16. With the QOFF search starting at period 20, LEARN's 31-period limit was too short after a walk
+  locked to the sixths' grid (QOFF not learned at N = 24, a slip at a q0 delay of 4.1 sixths); the limit is 47.
+- Tried and dropped (harness, worse): holding twice the trim for 8 periods; not resetting the reference at walk
+  steps; the first trim after the close at T ≥ 16 with a normal kick; T ≥ 32 in place of 64.

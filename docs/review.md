@@ -40,12 +40,12 @@ otherwise; "hand run" is a deck run by hand on the same cells at typ, outside th
 |---|---|---|---|---|
 | R13 | the whole transistor loop cannot be simulated | devices: dco_core 181, dco_buf 49, counter 163, tdc 88, retimer 63, bias 35, out_drv 19: 598 in all (`benches/lib/devices.py`); the deck starts from a power-up (uic: its DC operating point converged by chance), npn13G2 self-heating off in the loop's and read-out's decks, trap and KLU at the default trtol, 10 ps largest step, `xtrtol=7`, rshunt 1 Gohm; the set point measured on the ring loaded by the counter and the TDC; the loop prints `devices`, `steps_per_cycle`, `cpu_s_per_ns` and ends 50.5 periods after LOCK first rises | `loop` (row lock) | not met (attempt 4): the sign-off bench times out at 45 minutes; hand runs at typ now run past the wake and close the loop (docs/failures.md); a run to lock needs some 70 to 90 CPU-minutes (`signoff/pending`, loop_cost) |
 | R14 | active power over 60 mW | out_drv 8.95 mW (was 15.4: 1 mA output followers, 0.5 mA pair); dco_buf 7.95 mW (was 11.6: 0.25 mA followers for ckc/ckd, CML preamplifiers for the TDC phases); dco_core 14.98 mW on the bias cell; counter 5.49, retimer 1.95, tdc 0.19, bias 0.37 | each block bench's `power_mw`; row `power` | block benches at typ (`drv` 42bbc20, `tdc` d8f9b31, `dco` b8803ea, `counter` 91d669f): 39.9 mW, plus the logic's 10.9 mW (hand run, plan 3): about 51 mW against 60, with dco_buf over its plan (6); row `power` not measured: the loop bench prints `power_mw` only when locked |
-| R15 | standby power over 1 mW | counter: keep-alives from VCC removed, SH outputs AC-coupled (0.031 to 0.051 mW); dco_buf: vref divider 240 kΩ (0.0062 to 0.0084 mW); dco_core 0.040 to 0.061 mW; tdc ≤ 0.3 µW; out_drv ≤ 2 µW; bias 0.2 mW, its own current not yet cut | block benches `standby_mw`; row `standby` | blocks at typ: about 0.30 mW (bias 0.206 of it); the standby bench at −40 and 125 C is not built (pending) |
+| R15 | standby power over 1 mW | counter: keep-alives from VCC removed, SH outputs AC-coupled (0.031 to 0.051 mW); dco_buf: vref divider 240 kΩ (0.0062 to 0.0084 mW); dco_core 0.040 to 0.061 mW; tdc ≤ 0.3 µW; out_drv ≤ 2 µW; bias 0.2 mW, its own current not yet cut (a cut needs a VDD-to-VCC level shifter and gating, 6 to 8 devices over the cell's 35 and the loop's 600: assessed, not built) | block benches `standby_mw`; row `standby` | blocks at typ: about 0.30 mW (bias 0.206 of it); the standby bench at −40 and 125 C is not built (pending) |
 | R16 | DCO drifts −135 to −214 ppm/K | ring loads rppd in parallel with rhigh (19 % of the conductance) on the bias cell; the wake drift measurement is not built | `dco` `f_tc_ppm_k` | `dco` (b8803ea): −34.5 / −3.0 / +40.0 ppm/K (typ / slow / fast): not met at typ and fast; the slope moves with the band (switch on-resistance); row `relock` met in the model bench of the sign-off run of b36cccc (323 / 133 / 333 ns) without the wake drift measurement |
 | R17 | the TDC sees half the planned swing | one CML preamplifier per ring pair, AC-coupled to the SH level; 4u/0.5u sense-amplifier pair | `tdc` `ph_swing_mv`; `tdc_mismatch` on the real chain | `tdc` (d8f9b31): 323 / 279 / 387 mV pp (typ / slow / fast); tdc_mismatch 13.34 % (30 samples, typ, real chain on the bias cell); the offset deck still drives the sense amplifiers through 50 Ω |
 | R18 | DCO and TDC rows measured on an ideal bias | the dco and tdc benches run on the bias cell | `dco`, `tdc` on the bias cell | `dco` (b8803ea): rows met at typ, slow, fast; fmax at slow 4.081 GHz, 27.5 % over 3.2; `tdc` (d8f9b31): step error 2.29 / 2.44 / 1.83 %; the bias cell's R_copy still copies the ring's former load (swing about −7 % at slow, +9 % at fast, hand operating points) |
 | R19 | QOFF written by the benches | the logic learns QOFF per set point in a state LEARN (`rtl/sustep_qlearn.sv`): the word is offset by LO = Q/8 so that FREF's sixth walks round the DCO period; kept through standby; register 0x02 read-only; `loop` writes no QOFF | `logic` (q0 delay 0 to 1.5 sixths); `readout` with QOFF from the logic | `logic` (fc6e49e): 578 of 578 checks, 0 failures, with q0 delays 0, 0.5, 1.0, 1.5 sixths; `readout` now reads out with the QOFF the logic's rule learns from its captures (`benches/readout/readout_tb.sv`), not yet run to its end (R13) |
-| R20 | power-up over-stresses the fine bank; bias_ok never sees the bandgap | bias_ok's discharge waits for the R_copy tap (bandgap up and VCC up) and vbn; power-up sequence stated in the README's pin table | `bias` (`startup_ok`); row `stress` | `bias`: startup_ok 1 at typ, slow, fast from a 1 µs VCC ramp; the bandgap starts from its leak about 300 ns after VCC (a start-up switch that brought it to 9 to 24 ns was tried and not merged: docs/failures.md); stress not built (pending) |
+| R20 | power-up over-stresses the fine bank; bias_ok never sees the bandgap | bias_ok's discharge waits for the R_copy tap (bandgap up and VCC up) and vbn; power-up sequence stated in the README's pin table | `bias` (`startup_ok`); row `stress` | `bias`: startup_ok 1 at typ, slow, fast from a 1 µs VCC ramp; `bias` on cb3114e (start-up switch beside the leak): startup_ok 1 and VBG within 1% 15.2 / 17.5 / 12.1 ns after a 20 ns VCC ramp (typ / slow / fast); the whole-loop deck ran from power-up through its wake at typ and fast (hand runs of 28dd085's deck); stress not built (pending) |
 | R21 | the fine code cannot hold a period within 100 ppm | the sigma-delta steps twice at each ckv8 rise and shows a code each ckv8 half period: 6 updates a reference period at N = 24 (`rtl/sustep_sdm.sv`); the dead-zone trim of R8 is not built | row `switch_ff`; `logic`; the model's ±1 readings | `logic` (2660c7e): each word's mean within 1/h of a code (h = 5.97 to 6.00) at N = 24; sign-off run of b36cccc: switch_ff 1759.5 / 3459.5 / 2889.5 ns, not met; ±1 readings in the last 2 µs 0 / 2 / 5 (typ / slow / fast) |
 | R22 | losing the reference is never flagged | a ckv8-clocked watchdog (`rtl/sustep_dcowatch.sv`) clears LOCK and raises LOL when FREF or CKR stops; the FREF one kept | `logic` case | `logic` (fc6e49e): passes; at N = 18 LOCK low and LOL high 66 to 70 ns after the first missing FREF edge |
 | R23 | LOCK and LOL can stick | LOCK sets at a count ≥ 31 while low; every clear resets the counter; LOL falls when LOCK rises | `logic` cases | `logic` (fc6e49e): short STANDBY pulse and CKR stopped 8 periods at N = 32 pass |
