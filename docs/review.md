@@ -16,7 +16,7 @@ otherwise; the whole sign-off is `make test`.
 | R5 | banks sized at typical only | band step ≤ 0.67 of the fine range | rows `band_overlap`, `fine_step` | `dco` (schematic): overlap 32.1 / 21.6 / 38.7 %, fine step 1.63 / 1.63 / 1.43 MHz at typ/slow/fast, both rows met |
 | R6 | band tracking ping-pongs | not built: band tracking is the next issue | model run with a temperature ramp | not run yet: band tracking not built (pending) |
 | R7 | a fine code held a whole period cannot settle to 100 ppm | 8.6 fine word, first-order sigma-delta on ckv8 (`rtl/sustep_sdm.sv`); feed-forward in the period domain (`rtl/sustep_gains.sv`) | row `switch_ff` (bench `model`) | not run yet: the model does not yet run the 32 → 24 switch; the `logic` bench's event-model switch locks in 41 periods |
-| R8 | integer-N lock is a dead zone | centred bin; no dither; dead-zone trim not built | row `jitter` (bench `noise`) | not run yet: the jitter budget is not built (pending) |
+| R8 | integer-N lock is a dead zone | centred bin; no dither; the dead-zone trim (7ff9119): the feed-forward word moves to the mean word written between bursts of ±1 readings, and a burst after 16 quiet periods spreads its kick over 32 periods | row `jitter` (bench `noise`); `switch_ff`; the model's ±1 readings | jitter not run yet: the budget is not built (pending); model at typ on 65a5107: switch_ff 929.5 ns (met), no ±1 reading in the last 2 µs; at 5 ps steps (branch logic-acq, 7ff9119) 609.5 / 589.5 / 389.5 ns at typ / slow / fast; noise-free model only |
 | R9 | loop gain at the top of its window; arithmetic in half a period | α = 36/256, ρ = 18/4096 (was 23: phase margin 54.9°); gains computed once per set point in the FREF domain, three bits a period; capture on CKRD | rows `bandwidth`, `phase_margin`, `flow_setup` | sign-off run of 698da96: pm 57.95 / 58.26 / 58.95° and bw 4.69 / 4.48 / 4.48 MHz at typ / slow / fast, met; the ±15% loop gain, printed since ecbd7c3 (`signoff sim ... model --corner typ` on ecbd7c3): 2.94 to 5.79 MHz over N = 18 to 32, outside 3 to 5 at both ends (N = 32 at −15%, N = 18 at +15%), phase margin 56.3° or more (pending, model_gain_spread); the phase-modulation check now agrees with the z-domain model (−2.34 dB, −92.3° against −2.86 dB, −90.5° at 3.7 MHz, N = 24, same run); flow not in the sign-off (pending) |
 | R10 | TDC step budget understated | codes 64/128/192; matched flops | rows `tdc_mismatch`, `tdc_corners` | `tdc` without mismatch: 2.54 / 2.98 / 2.13 % at typ/slow/fast (row tdc_corners met); with mismatch: 11.53 % mean + 3σ of 30 samples at typ (row tdc_mismatch met; whole sign-off run of commit 9906e5b) |
 | R11 | LOCK qualification pushes relock past 1 µs | LOCK on \|φE\| ≤ 1 step for 32 periods; R_R re-aligned after the new codes act | row `lock_flag` (bench `model`) | not run yet (pending); the `logic` bench's event model: LOCK 46 periods after wake, 41 after 32 → 24 |
@@ -46,11 +46,11 @@ otherwise; "hand run" is a deck run by hand on the same cells at typ, outside th
 | R18 | DCO and TDC rows measured on an ideal bias | the dco and tdc benches run on the bias cell | `dco`, `tdc` on the bias cell | `dco` (b8803ea): rows met at typ, slow, fast; fmax at slow 4.081 GHz, 27.5 % over 3.2; `tdc` (d8f9b31): step error 2.29 / 2.44 / 1.83 %; the bias cell's R_copy still copies the ring's former load (swing about −7 % at slow, +9 % at fast, hand operating points) |
 | R19 | QOFF written by the benches | the logic learns QOFF per set point in a state LEARN (`rtl/sustep_qlearn.sv`): the word is offset by LO = Q/8 so that FREF's sixth walks round the DCO period; kept through standby; register 0x02 read-only; `loop` writes no QOFF | `logic` (q0 delay 0 to 1.5 sixths); `readout` with QOFF from the logic | `logic` (fc6e49e): 578 of 578 checks, 0 failures, with q0 delays 0, 0.5, 1.0, 1.5 sixths; `readout` now reads out with the QOFF the logic's rule learns from its captures (`benches/readout/readout_tb.sv`), not yet run to its end (R13) |
 | R20 | power-up over-stresses the fine bank; bias_ok never sees the bandgap | bias_ok's discharge waits for the R_copy tap (bandgap up and VCC up) and vbn; power-up sequence stated in the README's pin table | `bias` (`startup_ok`); row `stress` | `bias`: startup_ok 1 at typ, slow, fast from a 1 µs VCC ramp; `bias` on cb3114e (start-up switch beside the leak): startup_ok 1 and VBG within 1% 15.2 / 17.5 / 12.1 ns after a 20 ns VCC ramp (typ / slow / fast); the whole-loop deck ran from power-up through its wake at typ and fast (hand runs of 28dd085's deck); stress not built (pending) |
-| R21 | the fine code cannot hold a period within 100 ppm | the sigma-delta steps twice at each ckv8 rise and shows a code each ckv8 half period: 6 updates a reference period at N = 24 (`rtl/sustep_sdm.sv`); the dead-zone trim of R8 is not built | row `switch_ff`; `logic`; the model's ±1 readings | `logic` (2660c7e): each word's mean within 1/h of a code (h = 5.97 to 6.00) at N = 24; sign-off run of b36cccc: switch_ff 1759.5 / 3459.5 / 2889.5 ns, not met; ±1 readings in the last 2 µs 0 / 2 / 5 (typ / slow / fast) |
+| R21 | the fine code cannot hold a period within 100 ppm | the sigma-delta steps twice at each ckv8 rise and shows a code each ckv8 half period: 6 updates a reference period at N = 24 (`rtl/sustep_sdm.sv`); the dead-zone trim of R8 (7ff9119) | row `switch_ff`; `logic`; the model's ±1 readings | `logic` (7ff9119): 598 of 598 checks, each word's mean within 1/h of a code (h = 5.97 to 5.99) at N = 24; model at typ on 65a5107: switch_ff 929.5 ns, met, no ±1 reading in the last 2 µs (slow and fast at this step: the next sign-off run) |
 | R22 | losing the reference is never flagged | a ckv8-clocked watchdog (`rtl/sustep_dcowatch.sv`) clears LOCK and raises LOL when FREF or CKR stops; the FREF one kept | `logic` case | `logic` (fc6e49e): passes; at N = 18 LOCK low and LOL high 66 to 70 ns after the first missing FREF edge |
 | R23 | LOCK and LOL can stick | LOCK sets at a count ≥ 31 while low; every clear resets the counter; LOL falls when LOCK rises | `logic` cases | `logic` (fc6e49e): short STANDBY pulse and CKR stopped 8 periods at N = 32 pass |
 | R24 | no re-alignment, integrator winds up | a slip, a watchdog event or a fine word clamped 16 periods re-aligns keeping the codes; the integrator holds while clamped; the phase error saturates (±7 sixths into the filter) | `logic` case | `logic` (fc6e49e): 5 missing FREF pulses at N = 24, LOCK again within 1 µs: passes |
 | R25 | unknown N opens the loop | NO_SP with tracking kept; wake reads N first; refused writes flag WR_ERR | `logic` cases | `logic` (fc6e49e): N = 17, 33, unprogrammed N, N changed in standby: pass |
-| R26 | the logic is 14,400 cells and misses setup | the gains unit computes three bits a FREF period in 20 periods a set point (ccb56bd), its table bit for bit the former's (6,000 write sequences, `make -C benches/logic/gains`) | `flow` | not run (pending); Yosys with flow/synth.tcl's steps: 10,367 cells (was 14,077; the gains unit 4,100, was 7,597); the gains' three chained subtractions about 20 ns at slow without wires (OpenSTA) |
+| R26 | the logic is 14,400 cells and misses setup | the gains unit computes three bits a FREF period in 20 periods a set point (ccb56bd), its table bit for bit the former's (6,000 write sequences, `make -C benches/logic/gains`) | `flow` | not run (pending); Yosys with flow/synth.tcl's steps: 10,367 cells (was 14,077; the gains unit 4,100, was 7,597), then 13,205 with the feed-forward measurement and the quiet lock (7ff9119; pending, logic_size); the gains' three chained subtractions about 20 ns at slow without wires (OpenSTA) |
 | R27 | logic bench checks that cannot fail | every check asserts its precondition; FREF phase and q0 delay swept 0 to 1.5 sixths; LOL counted throughout; RESET_N at three random points of five sequences (seed 27); `checks_run` against `checks_expected` | `logic` `checks_run` | `logic` (fc6e49e): checks_run 578 = checks_expected, failures 0; by hand on copies, the R22, R23, R24 and R25 checks fail on the old rules |
 | R28 | read-out and runt counts can miss | `readout` counts an error at 0.5 cycle; `loop` judges runts only when CKR made two edges a reference period after the wake, else fails | `readout`, `loop` | the rules are in the benches; neither bench finishes on the transistor chain yet (both stop as R13 says); one hand run of the read-out with self-heating off on every npn13G2 reached its end with 123 of 128 errors (the old counter slipping 2 or 4 cycles, typ) |
