@@ -283,3 +283,13 @@ The check now agrees with the z-domain model: at fm = 3.7 MHz, N = 24, |H| = −
 against −2.86 dB and −90.5° from L(z) at the latency the run measured. With two cycles of reference phase the run
 read −10.19 dB, −46.2° (RHO 18, typ, section "Today's runs"): the phase error passed the slip threshold and the
 filter's saturation. pm_deg, the z-domain figure, is now confirmed by the transient within 0.5 dB and 2°.
+
+## The logic's dead-zone trim and quiet lock (merged in 65a5107)
+
+`signoff sim signoff/sustep.toml model --corner typ` on 65a5107 (rtl/ of 7ff9119: the feed-forward error measured
+during QOFF learning, the dead-zone trim of R8, quiet bursts; the bench's 10 ps step): bw_mhz 4.6921, pm_deg 57.925,
+relock_ns 133 (133 / 133), lockflag_ns 653.5, settle_ff_ns **929.5** (met), settle_noff_ns 3449.5, no ±1 reading in
+the last 2 µs, ±15% gain 2.937 to 5.791 MHz, phase-modulation check −2.79 dB, −89.1° (z-domain −3.11 dB, −88.4°);
+CPU: run A 172 s, run B 112 s. With the bench's former 5 ps step the same rtl/ gave settle_ff_ns 609.5 / 589.5 /
+389.5 ns at typ / slow / fast (branch logic-acq; docs/blocks.md, the logic's section). Slow and fast at 10 ps: the
+next sign-off run.
