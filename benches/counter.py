@@ -9,15 +9,16 @@ vbn from benches/lib/bias_ideal.sp; load capacitors on the outputs.
 Count runs (132 ckc edges at 3.2 GHz and again at the highest rate that must work: 7 GHz at fast, 4.6 GHz
 at typ and slow; the counter starts from 0 by .ic, the AC-coupled SH outputs at their running levels):
 count_errors counts the internal check (the register's data, its latches' inputs, at each group's closing
-instant after every q0 rise: bits 1-3 at rc's rise, bit 1 read on latch 1's node, bits 4-6 at re's rise)
-and the captured cnt 1.5 ns after each ckr_cml rise and just before its fall, against the ideal count.
+instant after every q0 rise: GROUPS lists the cell's three groups, bit 1, bits 2-3 and bits 4-6; a group's
+instant is the later of its gates' crossings; bit 1 read on latch 1's node) and the captured cnt 1.5 ns after
+each ckr_cml rise and just before its fall, against the ideal count.
 Also printed: fmax_ghz (the top rate if it counted, then the highest of 1.15x and 1.3x the top rate at which
 stages 0..2 still divide over 20 cycles), q0_delay_ps, q0b_delay_ps (at 3.2 GHz), ripple_ps (q0 fall to q6
-crossing on the full carries 63->64 and 127->128), ripple_slack_ps (o6b, latch 6's data, to the second
-closing), setup1_slack_ps (the last of latch 1-3's data to the first closing), hold_slack_ps (the first
-closing to k2's next change; latch 1 sees k2 later, through its low-pass), reg_close1_ps and reg_close2_ps
-(ckr_cml to the two closings), cnt_delay_ps (ckr_cml rise to the last cnt bit crossing VDD/2), SH levels,
-power_mw (run, 3.2 GHz, VCC and VDD of the cell).
+crossing on the full carries 63->64 and 127->128, looked for over 8 periods: q6 changes once in 64 edges),
+ripple_slack_ps (o6b, latch 6's data, to its group's closing), setup_slack_ps (each group: the last of its
+bits' data to its closing, the least of the groups), hold_slack_ps (group 1's closing to k2's next change),
+reg_close1_ps .. reg_close3_ps (ckr_cml to each group's closing), cnt_delay_ps (ckr_cml rise to the last cnt
+bit crossing VDD/2), SH levels, power_mw (run, 3.2 GHz, VCC and VDD of the cell).
 
 Standby case (review R15): a power-up deck (ten low, VDD up, VCC ramped at the README's 2.5 V a us, from
 2.0 V: see VPU0) ending in 30 ns of standby, and a wake deck (standby operating point, ten high at 5 ns with
@@ -66,6 +67,11 @@ VPU0 = 2.0           # the ramp starts at 2.0 V, at the README slope (VCC a us):
                      # tail off did not converge from 1.5 V (typ) and 1.8 V (fast) (npn13G2, "timestep too small")
 TPU_END = TPU * (1 - VPU0 / VCC)
 TWAKE = (5e-9, 25e-9, 70e-9)   # wake deck: ten rises, ten falls, end
+
+# the count register's closing groups, as cells/cml_counter.sp wires them: the bits of each group; group i's
+# latches close when their nmos gate g<i>n has fallen and their pmos gate g<i>p has risen (the closing instant
+# below is the later of the two VDD/2 crossings)
+GROUPS = ((1,), (2, 3), (4, 5, 6))
 
 PORTS = ("ckc_p ckc_n ckr_p ckr_n vbn ten q0c_p q0c_n q0_p q0_n q0b_p q0b_n q1_p q1_n "
          "cnt1 cnt2 cnt3 cnt4 cnt5 cnt6 ckv8 vcc vdd 0")
@@ -130,9 +136,8 @@ def run(tag, f, ncyc, samples=(), mode="count", lv=False, probes=()):
               "Cl9 ckv8 0 10f"] + [f"Cc{k} cnt{k} 0 5f" for k in range(1, 7)]
     # initial count 0: CML stages 0 and 1: slaves low, stage 0's master high (ckc starts low), stage 1's
     # low; CMOS stages 2..6: o(k) = q(k) (p-type, k even) or not q(k) (n-type, k odd) for q = 0;
-    # ckr_cml starts low: the AC-coupled converter's input (ckr_cml_n) above its threshold, ra low, rb high,
-    # rc low; the
-    # latches hold not q(k) = high
+    # ckr_cml starts low: the AC-coupled converter's input (from ckr_cml_p) below its threshold, every group's
+    # nmos gate high and pmos gate low (transparent); the latches hold not q(k) = high
     ic = ["v(q0c_p)={vcc-0.3}", "v(q0c_n)={vcc}", "v(xdut.m0p)={vcc}", "v(xdut.m0n)={vcc-0.3}",
           "v(xdut.r1p)={vcc-0.3}", "v(xdut.r1n)={vcc}", "v(xdut.m1p)={vcc-0.3}", "v(xdut.m1n)={vcc}"]
     for k in range(2, 7):
@@ -141,8 +146,9 @@ def run(tag, f, ncyc, samples=(), mode="count", lv=False, probes=()):
         else:               # n-type, o = not q = 1, clock low: y low, x high
             ic += [f"v(xdut.o{k})={{vdd}}", f"v(xdut.xf{k}.x)={{vdd}}", f"v(xdut.xf{k}.y)=0"]
     ic += ["v(ckv8)={vdd}", "v(xdut.o4b)={vdd}", "v(xdut.o6b)={vdd}"]
-    ic += ["v(xdut.k2)={vdd}", "v(xdut.xar.a)={0.65*vdd}", "v(xdut.ra)=0", "v(xdut.rb)={vdd}",
-           "v(xdut.rc)=0", "v(xdut.rd)={vdd}", "v(xdut.re)=0"]
+    ic += ["v(xdut.k2)={vdd}", "v(xdut.xar.a)={0.42*vdd}"]
+    ic += [f"v(xdut.g{i}n)={{vdd}}" for i in range(1, len(GROUPS) + 1)]
+    ic += [f"v(xdut.g{i}p)=0" for i in range(1, len(GROUPS) + 1)]
     ic += [f"v(xdut.xl{k}.m)={{vdd}}" for k in range(1, 7)]
     # the AC-coupled SH outputs (tau about 11 ns) at their running levels for that state, vref -+ half the
     # coupled swing: q0 = 0, q0b = 1 (stage 0's master), q1 = 0
@@ -155,8 +161,9 @@ def run(tag, f, ncyc, samples=(), mode="count", lv=False, probes=()):
             "v(q0b_n)", "v(q1_p)", "v(q1_n)", "v(q0c_p)", "v(q0c_n)", "v(ckv8)"]
     vecs += [f"v(cnt{k})" for k in range(1, 7)]
     vecs += ["v(xdut.r1p)", "v(xdut.r1n)", "v(xdut.k2)"] + [f"v(xdut.o{k})" for k in range(2, 7)]
-    # the register: its data (latch inputs) and its two gate pairs
-    vecs += ["v(xdut.o4b)", "v(xdut.o6b)", "v(xdut.ra)", "v(xdut.rb)", "v(xdut.rc)", "v(xdut.rd)", "v(xdut.re)"]
+    # the register: its data (latch inputs) and its groups' gate pairs
+    vecs += ["v(xdut.o4b)", "v(xdut.o6b)"]
+    vecs += [f"v(xdut.g{i}{c})" for i in range(1, len(GROUPS) + 1) for c in "np"]
     vecs += ["i(vcc)", "i(vdd)"] + list(probes)
     if lv:
         vecs += [f"v({n})" for n in LV_NODES]
@@ -225,6 +232,18 @@ def at(t, y, tq):
     return np.interp(tq, t, y)
 
 
+def closing(w, t, i):
+    """Closing instants of register group i: at each rise of its pmos gate g<i>p through VDD/2, the later of
+    that crossing and the same pulse's fall of the nmos gate g<i>n through VDD/2 (within 1 ns of it)."""
+    up = crossings(t, w[f"v(xdut.g{i}p)"] - VDD / 2, +1)
+    dn = crossings(t, w[f"v(xdut.g{i}n)"] - VDD / 2, -1)
+    out = []
+    for u in up:
+        d = dn[(dn > u - 1e-9) & (dn < u + 1e-9)]
+        out.append(max(u, d.max()) if len(d) else u)
+    return np.array(out)
+
+
 # ---------------------------------------------------------------- count check at one rate
 def count_check(tag, f, ncyc):
     T = 1.0 / f
@@ -244,8 +263,9 @@ def count_check(tag, f, ncyc):
     errors = 0
     # internal check: the register's data (its latches' inputs) at each group's closing instant, for every
     # odd edge (q0 rises): the fixture's q0c + DQ plus the register's own delay from ckr_cml to that group's
-    # closing edge (its pmos gate rising through VDD/2, the later of the pair), measured at the ckr_cml pulses.
-    # Bits 1-3 close on rc, bits 4-6 on re; the latches' data are not q(k): k2, ckv8, o3, o4b, o5, o6b.
+    # closing (the later of its gates' VDD/2 crossings: nmos gate falling, pmos gate rising), measured at the
+    # ckr_cml pulses.
+    # Each group (GROUPS) closes on its own gate pair; the latches' data are not q(k): k2, ckv8, o3, o4b, o5, o6b.
     qd = qstate(w)
     data = [None] + [w[v] for v in ("v(xdut.xl1.m)", "v(ckv8)", "v(xdut.o3)", "v(xdut.o4b)", "v(xdut.o5)",
                                     "v(xdut.o6b)")]
@@ -254,11 +274,12 @@ def count_check(tag, f, ncyc):
     q0c = w["v(q0c_p)"] - w["v(q0c_n)"]
     q0c_up = crossings(t, q0c, +1)
     ckr_up0 = crossings(t, ckr_lvl, +1)
+    closes = [closing(w, t, i) for i in range(1, len(GROUPS) + 1)]
     dreg = []
-    for g in ("v(xdut.rc)", "v(xdut.re)"):
-        g_dn0 = crossings(t, w[g] - VDD / 2, +1)
-        dg = [g_dn0[g_dn0 > c].min() - c for c in ckr_up0 if (g_dn0 > c).any()]
+    for cl in closes:
+        dg = [cl[cl > c].min() - c for c in ckr_up0 if (cl > c).any()]
         dreg.append(float(np.median(dg)) if dg else np.nan)
+    group = {k: i for i, bits in enumerate(GROUPS) for k in bits}      # bit -> its group's index
     n_int = 0
     for n in range(3, ncyc, 2):
         te = edge_time(n, T)
@@ -268,7 +289,7 @@ def count_check(tag, f, ncyc):
         if len(up) != 1 or not np.all(np.isfinite(dreg)):
             errors += 1
             continue
-        ts = [up[0] + DQ + dreg[0]] * 3 + [up[0] + DQ + dreg[1]] * 3
+        ts = [up[0] + DQ + dreg[group[k]] for k in range(1, 7)]
         val = sum((1 << k) for k in range(1, 7) if at(t, qr[k], ts[k - 1]) > 0)
         if val != (n % 128) & 0x7E:
             errors += 1
@@ -304,17 +325,15 @@ def count_check(tag, f, ncyc):
                 if len(c):
                     last = max(last, c.max())
         delays.append(last - tr)
-    # full carries (q0 falls at edges 64 and 128): ripple from q0's fall to q6's crossing; group 2's setup
-    # slack (o6b, latch 6's data, crossing to re's rise); group 1's setup slack (the last of k2, ckv8, o3 to
-    # rc's rise) and hold slack (rc's rise to k2's next change: bit 1's data before latch 1's RC delay, so the
-    # latch itself sees it later by that delay)
-    rb_dn = crossings(t, w["v(xdut.rc)"] - VDD / 2, +1)
-    rd_dn = crossings(t, w["v(xdut.re)"] - VDD / 2, +1)
+    # full carries (q0 falls at edges 64 and 128): ripple from q0's fall to q6's crossing (q6 changes once
+    # between edges 64 and 128, so the window is 8 periods); ripple slack (o6b, latch 6's data, crossing to
+    # its group's closing); setup slack (each group: the last of its bits' data crossings to its closing, the
+    # least of the groups) and hold slack (group 1's closing to k2's next change, latch 1's data)
     xs = [None] + [np.sort(np.concatenate([crossings(t, y - VDD / 2, 1), crossings(t, y - VDD / 2, -1)]))
                    for y in data[1:]]
     k2 = w["v(xdut.k2)"] - VDD / 2
     k2x = np.sort(np.concatenate([crossings(t, k2, 1), crossings(t, k2, -1)]))
-    rip, slack, setup1, hold = [], [], [], []
+    rip, slack, setup, hold = [], [], [], []
     for n in (64, 128):
         if n >= ncyc:
             continue
@@ -322,24 +341,26 @@ def count_check(tag, f, ncyc):
         c0 = crossings(t, qd[0], -1)
         c0 = c0[(c0 > te) & (c0 < te + T)]
         c6 = np.concatenate([crossings(t, qd[6], 1), crossings(t, qd[6], -1)])
-        c6 = c6[(c6 > te) & (c6 < te + 3 * T)]
+        c6 = c6[(c6 > te) & (c6 < te + 8 * T)]
         if len(c0) and len(c6):
             rip.append(c6.min() - c0[0])
-        g1 = rb_dn[(rb_dn > te) & (rb_dn < te + 4 * T)]
-        g2 = rd_dn[(rd_dn > te) & (rd_dn < te + 5 * T)]
-        x6 = xs[6][(xs[6] > te) & (xs[6] < te + 4 * T)]
-        if len(g2) and len(x6):
-            slack.append(g2.min() - x6.min())
-        last1 = [x[(x > te) & (x < te + 3 * T)] for x in xs[1:4]]
-        if len(g1) and all(len(x) for x in last1):
-            setup1.append(g1.min() - max(x.min() for x in last1))
-            nxt = k2x[k2x > g1.min()]
+        # the capture after the carry (the fixture's ckr_cml pulse at edge n + 1): each group's next closing
+        g = [c[(c > te) & (c < te + 8 * T)] for c in closes]
+        x6 = xs[6][(xs[6] > te) & (xs[6] < te + 8 * T)]
+        if len(g[group[6]]) and len(x6):
+            slack.append(g[group[6]].min() - x6.min())
+        for i, bits in enumerate(GROUPS):
+            last = [xs[k][(xs[k] > te) & (xs[k] < te + 8 * T)] for k in bits]
+            if len(g[i]) and all(len(x) for x in last):
+                setup.append(g[i].min() - max(x.min() for x in last))
+        if len(g[0]):
+            nxt = k2x[k2x > g[0].min()]
             if len(nxt):
-                hold.append(nxt.min() - g1.min())
+                hold.append(nxt.min() - g[0].min())
     lvmax = lv_max(w, t)
     return dict(w=w, errors=errors, n_int=n_int, n_cap=n_cap, cnt_delay=max(delays) if delays else np.nan,
                 ripple=max(rip) if rip else np.nan, slack=min(slack) if slack else np.nan,
-                setup1=min(setup1) if setup1 else np.nan, hold=min(hold) if hold else np.nan, dreg=dreg,
+                setup=min(setup) if setup else np.nan, hold=min(hold) if hold else np.nan, dreg=dreg,
                 lv=lvmax, T=T)
 
 
@@ -426,10 +447,10 @@ def main():
     out["ripple_ps"] = max(r32["ripple"], rtop["ripple"]) * 1e12
     out["ripple_top_ps"] = rtop["ripple"] * 1e12
     out["ripple_slack_ps"] = min(r32["slack"], rtop["slack"]) * 1e12
-    out["setup1_slack_ps"] = min(r32["setup1"], rtop["setup1"]) * 1e12
+    out["setup_slack_ps"] = min(r32["setup"], rtop["setup"]) * 1e12
     out["hold_slack_ps"] = min(r32["hold"], rtop["hold"]) * 1e12
-    out["reg_close1_ps"] = rtop["dreg"][0] * 1e12
-    out["reg_close2_ps"] = rtop["dreg"][1] * 1e12
+    for i, d in enumerate(rtop["dreg"]):
+        out[f"reg_close{i + 1}_ps"] = d * 1e12
     out["cnt_delay_ps"] = max(r32["cnt_delay"], rtop["cnt_delay"]) * 1e12
     out["sh_cm_v"] = float(np.mean(q0p))
     out["sh_swing_v"] = float(np.ptp(q0p))

@@ -1,51 +1,34 @@
 * cml_counter: DCO edge counter, mod 128, for the SUSTEP ADPLL.  IHP SG13G2.
 * q0 toggles on each rising edge of ckc; q(k+1) toggles when q(k) falls, so q[6:0] counts rising ckc edges
-* mod 128.  Stages 0 and 1 are npn13G2 CML master-slave toggle flops (stage 0 runs at the DCO rate; q1 must
-* reach the TDC within about 30 ps of q0's fall).  Stages 2..6 are CMOS TSPC toggle flops, alternately
-* p- and n-type, clocked in ripple from q1 through an SH-to-CMOS pair.  cnt[6:1] = q[6:1] held by six
-* dynamic latches, transparent while ckr_cml is low, holding while it is high (the logic captures cnt on
-* CKRD, 0.8 to 1.5 ns after CKR, while CKR is high); ckr_cml reaches them through an AC-coupled converter
-* that gives two closing edges: bits 1-3 close first, bits 4-6 later, each group inside the window in which
-* its own bits are steady (docs/blocks/cml_counter.md, "Register timing").
+* mod 128.  Stages 0 and 1 are npn13G2 CML master-slave toggle flops, each on one tail steered between its
+* two latches (stage 0 runs at the DCO rate; q1 must reach the TDC within about 30 ps of q0's fall).
+* Stages 2..6 are CMOS TSPC toggle flops, alternately p- and n-type, clocked in ripple from q1 through an
+* SH-to-CMOS pair.  cnt[6:1] = q[6:1] held by six dynamic latches, transparent while ckr_cml is low, holding
+* while it is high (the logic captures cnt on CKRD, 0.8 to 1.5 ns after CKR, while CKR is high); ckr_cml
+* reaches them through an AC-coupled converter that gives three closings: bit 1 first, bits 2-3 later, bits
+* 4-6 last, each group inside the window in which its own bits are steady (docs/blocks/cml_counter.md,
+* "Register timing").
 * q0c = stage 0's slave output itself (CML, for the retimer's flop clock); q0, q0b (stage 0's master, half
 * a ckc period ahead of q0) and q1 AC-coupled from followers to the SH level, held at vref = 0.63 VDD from
 * VDD (review R15, as dco_buf's ph0..ph5).
 * ckv8 = not q2, CMOS (DCO/8).
 *
-* Kit devices: 163 (python3 benches/lib/devices.py cells/cml_counter.sp): 36 npn13G2, 90 sg13_lv MOSFETs,
-* 1 sg13_hv_nmos, 20 rppd, 9 rhigh, 7 cap_cmim.
+* Kit devices: 160 (python3 benches/lib/devices.py cells/cml_counter.sp): 30 npn13G2, 94 sg13_lv MOSFETs,
+* 1 sg13_hv_nmos, 18 rppd, 10 rhigh, 7 cap_cmim.
 *
-* Levels and tails follow docs/blocks.md.  Fractions of the 0.5 mA unit tail are made by a longer emitter
-* resistor on the same npn13G2 (bias_ideal, typ): rppd w=1u l=4u 0.32 mA, w=0.5u l=4u 0.18 mA.
+* Levels and tails follow docs/blocks.md.  Fractions and multiples of the 0.5 mA unit tail are made by the
+* emitter resistor of one npn13G2 (bias_ideal, typ): rppd w=2u l=3.6u 0.64 mA (stage 0: 0.32 mA a latch),
+* w=1u l=3.7u 0.36 mA (stage 1: 0.18 mA a latch).
 * The CML tails share one sg13_lv ten switch (s0), which is also the ground of every CMOS part; the
 * followers' rppd pull-downs share an sg13_hv_nmos ten switch (s1), whose drain floats up towards VCC in
 * standby.
-* Standby (ten low): every tail, pull-down and CMOS ground off; the vref divider (20 uA from VDD) and the
-* converter's first inverter (held at its threshold, about 30 uA from VDD) remain, and leakage.
+* Standby (ten low): every tail, pull-down and CMOS ground off (the converter's too); the vref divider
+* (20 uA from VDD) remains, and leakage.
 * Simulation: the TSPC flops' dynamic nodes have no DC path while their clock is low; a deck that solves an
 * operating point with this cell needs `.option rshunt=1e9` (1 Gohm to ground from every node, standing for
 * leakage).
 * Wire loads (until drawn): 1 to 2 fF on every internal CMOS node, 2 fF on latch outputs, 3 fF on follower
-* outputs and SH nodes, 1 fF on the CML latches' emitter nodes.
-
-* ---- CML latch, transparent while cp > cn (qp follows dp); holds by the cross-coupled pair
-.subckt cml_counter_latch dp dn cp cn qp qn vbn s VCC VSS rl=2u tl=4u tw=0.5u
-XQ1 qn dp x VSS npn13G2 Nx=1         $ data pair (inputs at the CML level)
-XQ2 qp dn x VSS npn13G2 Nx=1
-XQ3 qn qp y VSS npn13G2 Nx=1         $ regenerative pair
-XQ4 qp qn y VSS npn13G2 Nx=1
-XQ5 x cp t VSS npn13G2 Nx=1          $ clock pair, inputs one Vbe below the CML level
-XQ6 y cn t VSS npn13G2 Nx=1
-XR1 VCC qp VSS rppd w=0.5u l={rl}    $ load: swing = I_tail * R
-XR2 VCC qn VSS rppd w=0.5u l={rl}
-XQT t vbn e VSS npn13G2 Nx=1         $ tail (docs/blocks.md), fraction set by R_E
-XRE e s VSS rppd w={tw} l={tl}
-C1 qp VSS 2f                         $ wire load estimate
-C2 qn VSS 2f
-C3 x VSS 1f
-C4 y VSS 1f
-C5 t VSS 1f
-.ends cml_counter_latch
+* outputs and SH nodes, 1 to 2 fF on the CML emitter nodes.
 
 * ---- emitter-follower pair: shifts a CML pair one Vbe down to drive clock pairs.  Pull-downs are rppd to the
 * ten-switched ground s (one device a side where an npn tail and its emitter resistor took two): the outputs sit
@@ -60,10 +43,36 @@ C1 op VSS 3f                         $ wire load estimate
 C2 on VSS 3f
 .ends cml_counter_ef
 
-* ---- master-slave toggle flop: q toggles when cp rises above cn; m is the master (next q)
-.subckt cml_counter_tff cp cn qp qn mp mn vbn s VCC VSS rl=2u tl=4u tw=0.5u
-XM qn qp cn cp mp mn vbn s VCC VSS cml_counter_latch rl={rl} tl={tl} tw={tw}
-XS mp mn cp cn qp qn vbn s VCC VSS cml_counter_latch rl={rl} tl={tl} tw={tw}
+* ---- master-slave toggle flop on one tail: q toggles when cp rises above cn; m is the master (next q).
+* The clock pair steers the tail to x while cp > cn (the slave's data pair, s1/s2: q follows m; the master's
+* cross-coupled pair, m3/m4: m holds) and to y otherwise (the master's data pair, m1/m2: m follows not q;
+* the slave's cross-coupled pair, s3/s4: q holds).  The two pairs on each of x and y have the same bases
+* (m on x, q on y), so the tail splits in half between them: each latch runs on half the tail, as a latch
+* with a tail of its own would, with one tail and one clock pair a flop in place of two.
+.subckt cml_counter_tff cp cn qp qn mp mn vbn s VCC VSS rl=2u tl=3.6u tw=2u
+XC1 x cp t VSS npn13G2 Nx=1          $ clock pair, inputs one Vbe below the CML level
+XC2 y cn t VSS npn13G2 Nx=1
+XQT t vbn e VSS npn13G2 Nx=1         $ tail (docs/blocks.md), current set by R_E
+XRE e s VSS rppd w={tw} l={tl}
+XM1 mn qn y VSS npn13G2 Nx=1         $ master: data pair (on y, from not q) and cross-coupled pair (on x)
+XM2 mp qp y VSS npn13G2 Nx=1
+XM3 mn mp x VSS npn13G2 Nx=1
+XM4 mp mn x VSS npn13G2 Nx=1
+XS1 qn mp x VSS npn13G2 Nx=1         $ slave: data pair (on x) and cross-coupled pair (on y)
+XS2 qp mn x VSS npn13G2 Nx=1
+XS3 qn qp y VSS npn13G2 Nx=1
+XS4 qp qn y VSS npn13G2 Nx=1
+XR1 VCC qp VSS rppd w=0.5u l={rl}    $ loads: swing = I_tail / 2 * R
+XR2 VCC qn VSS rppd w=0.5u l={rl}
+XR3 VCC mp VSS rppd w=0.5u l={rl}
+XR4 VCC mn VSS rppd w=0.5u l={rl}
+C1 qp VSS 2f                         $ wire load estimates
+C2 qn VSS 2f
+C3 mp VSS 2f
+C4 mn VSS 2f
+C5 x VSS 2f
+C6 y VSS 2f
+C7 t VSS 1f
 .ends cml_counter_tff
 
 * ---- SH outputs for the TDC's sg13_lv sense amplifiers (review R2, R15), as dco_buf's ph0..ph5: a follower
@@ -104,38 +113,43 @@ C1 d1 VSS 1f
 C2 y VSS 2f
 .ends cml_counter_c2c
 
-* ---- AC-coupled converter to CMOS, with the register's two closing edges: a cap_cmim into an inverter held at
-* its own threshold by an rhigh from its output (self-biased), then four inverters.  y1 follows the input's
-* polarity inverted with soft edges (a weak inverter: its delay places the first closing); y2, y3 are sharp
-* (y2 in phase with the input, y3 its complement); y4 is an inverter of y3 with a weak nmos (0.15u/0.25u),
-* so that its falling edge is slow (its delay places the second closing), and y5 its sharp complement.  The
-* weak nmos keeps a small gate area: a long-channel inverter (0.6u/0.9u) coupled y3's edge into y4 through
-* its gate capacitance, 0.48 V above VDD (typ).  (y2, y3) and (y4, y5)
-* are the register's two gate pairs.  The first inverter returns to VSS and stays at its threshold in standby
-* (about 30 uA at typ): with its ground switched off, a and y1 floated to VDD and VCC's power-up ramp,
-* coupled from ckr_cml_n, pushed a to 1.42 V (typ).  The others return to vf, a ground switched by ten (no
-* crowbar current in standby).  Droop of the coupled level over a half period th: about (VDD/2 + swing) * th /
-* (rf * cc); rf * cc = 40 ns for ckr_cml (th = 5 ns): under 0.15 V of a 0.4 V step either way.
-.subckt cml_counter_ac in y1 y2 y3 y4 y5 vf VDD VSS wc=8u rl=37u wn1=0.6u wp1=1.2u wn2=1u wp2=2u wn3=1u wp3=2u
-+ wn4=0.15u ln4=0.25u wp4=0.6u wn5=0.5u wp5=1u
-XC in a cap_cmim w={wc} l={wc}
-XN1 y1 a VSS VSS sg13_lv_nmos w={wn1} l=0.13u   $ to VSS, not vf: see the header
-XP1 y1 a VDD VDD sg13_lv_pmos w={wp1} l=0.13u
-XRF y1 a VSS rhigh w=0.5u l={rl}
-XN2 y2 y1 vf VSS sg13_lv_nmos w={wn2} l=0.13u
-XP2 y2 y1 VDD VDD sg13_lv_pmos w={wp2} l=0.13u
-XN3 y3 y2 vf VSS sg13_lv_nmos w={wn3} l=0.13u
-XP3 y3 y2 VDD VDD sg13_lv_pmos w={wp3} l=0.13u
-XN4 y4 y3 vf VSS sg13_lv_nmos w={wn4} l={ln4}   $ weak: y4's falling edge (the closing) is the slow one
-XP4 y4 y3 VDD VDD sg13_lv_pmos w={wp4} l=0.13u
-XN5 y5 y4 vf VSS sg13_lv_nmos w={wn5} l=0.13u
-XP5 y5 y4 VDD VDD sg13_lv_pmos w={wp5} l=0.13u
+* ---- AC-coupled converter to CMOS, with the register's three closings: a cap_cmim into an inverter whose
+* input is held by an rhigh at vb, a tap of the vref divider at that inverter's own threshold (0.52 VDD at
+* typ, slow and fast alike), then six inverters.  The input node's mean is vb whatever ckr_cml's duty
+* (a feedback resistor from the inverter's output would set its mean to the output's duty times VDD, and
+* the closing delay drifted with the duty), so the step lands the same way each time.  Droop over a half
+* period th: about 0.2 V * th / (rl * cc), rl * cc about 80 ns: 13 mV at th = 5 ns.
+* Polarities (input from ckr_cml_p): y1, y3, y5, y7 fall and y2, y4, y6 rise when ckr_cml rises.  y1 and
+* y2 close bit 1.  y3 is a weak-nmos inverter, a delay (its slow edge gates nothing); y4 and y5 are sharp
+* and close bits 2-3 (pmos gate y4 first: rising data are the flops' fast edges, falling data the late
+* ones).  y6 is a weak-pmos inverter, a delay whose soft rising edge is the pmos gate of bits 4-6, and y7,
+* sharp, their nmos gate.  All but the coupling return to vf, switched by ten: in standby the input node
+* stays at vb and nothing draws current.
+.subckt cml_counter_ac in vb y1 y2 y3 y4 y5 y6 y7 vf VDD VSS wc=10u rl=200u
+XC in a cap_cmim w={wc} l={wc}       $ about 150 fF against 3 fF on a
+XRF a vb VSS rhigh w=0.5u l={rl}     $ about 510 kohm (typ)
+XN1 y1 a vf VSS sg13_lv_nmos w=1u l=0.13u      $ 2:1, threshold 0.52 VDD at every corner
+XP1 y1 a VDD VDD sg13_lv_pmos w=2u l=0.13u
+XN2 y2 y1 vf VSS sg13_lv_nmos w=0.6u l=0.13u
+XP2 y2 y1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XN3 y3 y2 vf VSS sg13_lv_nmos w=0.3u l=0.24u   $ weak nmos: delay to the second closing
+XP3 y3 y2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XN4 y4 y3 vf VSS sg13_lv_nmos w=1u l=0.13u
+XP4 y4 y3 VDD VDD sg13_lv_pmos w=1u l=0.13u
+XN5 y5 y4 vf VSS sg13_lv_nmos w=1.2u l=0.13u
+XP5 y5 y4 VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+XN6 y6 y5 vf VSS sg13_lv_nmos w=0.3u l=0.13u
+XP6 y6 y5 VDD VDD sg13_lv_pmos w=0.3u l=0.17u   $ weak pmos: delay to the third closing
+XN7 y7 y6 vf VSS sg13_lv_nmos w=1u l=0.13u
+XP7 y7 y6 VDD VDD sg13_lv_pmos w=1u l=0.13u
 C1 a VSS 1f
 C2 y1 VSS 2f
 C3 y2 VSS 2f
 C4 y3 VSS 2f
 C5 y4 VSS 2f
 C6 y5 VSS 2f
+C7 y6 VSS 2f
+C8 y7 VSS 2f
 .ends cml_counter_ac
 
 * ---- TSPC toggle flops (Yuan-Svensson 9T D flop with D = its own output).  A ripple edge must be each
@@ -180,10 +194,10 @@ C6 o VSS 2f
 .ends cml_counter_tspcn
 
 * ---- dynamic latch: transmission gate (open while gn high, gp low) into an inverter: y = not d held
-.subckt cml_counter_dl d y gn gp VDD G VSS cm=1f wt=0.4u lt=0.13u wni=0.3u wpi=0.6u
+.subckt cml_counter_dl d y gn gp VDD G VSS cm=1f wt=0.4u lt=0.13u wni=0.2u wpi=0.4u
 XN d gn m VSS sg13_lv_nmos w={wt} l={lt}      $ passes a new bit in about 30 ps (typ, 0.4u/0.13u)
 XP d gp m VDD sg13_lv_pmos w={wt} l={lt}
-XNI y m G VSS sg13_lv_nmos w={wni} l=0.13u
+XNI y m G VSS sg13_lv_nmos w={wni} l=0.13u   $ small: less load on m, so the gate passes a bit sooner
 XPI y m VDD VDD sg13_lv_pmos w={wpi} l=0.13u
 C1 m VSS {cm}
 C2 y VSS 2f
@@ -205,22 +219,24 @@ XMS1 s1 ten VSS VSS sg13_hv_nmos w=60u l=0.45u
 C1 s1 VSS 5f
 
 * ================================================================ CML stages 0 and 1
-* stage 0 at the DCO rate: clock followers 0.18 mA a side, latches 0.32 mA (0.37 V swing)
+* stage 0 at the DCO rate: clock followers 0.18 mA a side, tail 0.64 mA, 0.32 mA a latch (0.37 V swing)
 XEC ckc_p ckc_n c0p c0n s1 VCC VSS cml_counter_ef lpd=16u
 * q0c_p/n are the slave's outputs themselves (q0; the retimer's flop takes them through its own followers)
-XT0 c0p c0n q0c_p q0c_n m0p m0n vbn s0 VCC VSS cml_counter_tff rl=2u tl=4u tw=1u
-* stage 1 (q1 goes to the TDC too): clocked by q0 inverted, 0.18 mA latches (0.28 V swing)
-XT1 c1p c1n r1p r1n m1p m1n vbn s0 VCC VSS cml_counter_tff rl=3u tl=4u tw=0.5u
+XT0 c0p c0n q0c_p q0c_n m0p m0n vbn s0 VCC VSS cml_counter_tff rl=2u tl=3.6u tw=2u
+* stage 1 (q1 goes to the TDC too): clocked by q0 inverted, tail 0.36 mA, 0.18 mA a latch (0.28 V swing)
+XT1 c1p c1n r1p r1n m1p m1n vbn s0 VCC VSS cml_counter_tff rl=3u tl=3.7u tw=1u
 
 * ================================================================ SH outputs for the TDC
 * q0's followers also clock stage 1 (c1n follows q0c_p: stage 1 toggles when q0 falls), 0.15 mA; q0b and q1
 * have their own followers, 0.1 mA.  vref = 0.625 VDD as dco_buf's (the TDC sees one common mode on all its
-* inputs): 20 uA from VDD, the only standby current of the SH outputs (24 uW).
+* inputs): 20 uA from VDD, the only standby current of the SH outputs (24 uW).  Its tap vb (0.52 VDD, the
+* threshold of the converter's first inverter) biases the converter's input.
 XH0 q0c_p q0c_n c1n c1p q0_p q0_n vref s1 VCC VSS cml_counter_sh lpd=19u
 XH1 m0p m0n a0bp a0bn q0b_p q0b_n vref s1 VCC VSS cml_counter_sh lpd=29u
 XH2 r1p r1n a1p a1n q1_p q1_n vref s1 VCC VSS cml_counter_sh lpd=29u
 XRV1 VDD vref VSS rhigh w=0.5u l=6.9u
-XRV2 vref VSS VSS rhigh w=0.5u l=11.6u
+XRV2 vref vb VSS rhigh w=0.5u l=1.98u
+XRV3 vb VSS VSS rhigh w=0.5u l=9.62u
 CV vref VSS 5f
 
 * ================================================================ CMOS stages 2..6
@@ -235,33 +251,31 @@ XF4 o3 o4 VDD s0 VSS cml_counter_tspcp
 XF5 o4 o5 VDD s0 VSS cml_counter_tspcn
 XF6 o5 o6 VDD s0 VSS cml_counter_tspcp
 * inverters on the p-type outputs: not q2 (= ckv8, DCO/8, also latch 2's data), not q4, not q6; they also
-* keep the latches' charge off those dynamic nodes
+* keep the latches' charge off those dynamic nodes.  not q4's is slow (0.2u channels, about 60 ps more at
+* slow): it moves bit 4's data later, towards bits 5 and 6, so that the window of bits 4-6 opens wider
 XNV ckv8 o2 s0 VSS sg13_lv_nmos w=0.5u l=0.13u
 XPV ckv8 o2 VDD VDD sg13_lv_pmos w=1u l=0.13u
-XN4B o4b o4 s0 VSS sg13_lv_nmos w=0.6u l=0.13u
-XP4B o4b o4 VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+XN4B o4b o4 s0 VSS sg13_lv_nmos w=0.3u l=0.2u
+XP4B o4b o4 VDD VDD sg13_lv_pmos w=0.6u l=0.2u
 XN6B o6b o6 s0 VSS sg13_lv_nmos w=0.6u l=0.13u
 XP6B o6b o6 VDD VDD sg13_lv_pmos w=1.2u l=0.13u
 C3 o4b VSS 2f
 C4 o6b VSS 2f
 
 * ================================================================ count register
-* ckr_cml to CMOS, coupled from ckr_cml_n: ra = ckr (soft), rb = not ckr, rc = ckr (bits 1-3: nmos on rb,
-* pmos on rc), rd = not ckr with a slow falling edge, re = ckr (bits 4-6: nmos on rd, pmos on re).  The weak
-* first inverter places the first closing, the weak nmos of the fourth the second (docs/blocks/cml_counter.md,
-* "Register timing").
-XAR ckr_cml_n ra rb rc rd re s0 VDD VSS cml_counter_ac wc=10u rl=98u wn1=0.35u wp1=0.7u wn2=1u wp2=2u
-+ wn3=1u wp3=2u wn4=0.15u ln4=0.3u wp4=0.6u wn5=0.8u wp5=1.6u
-* latches: data not q(k), output cnt(k) = q(k).  Bits 1-3 close on (rb, rc), bits 4-6 on (rd, re), later by the
-* slow inverter: each group closes inside the window in which its own bits are steady (Register timing).
-* latch 1's data (k2) arrives 150 to 300 ps before bits 2 and 3 (one TSPC edge and an inverter, or two TSPC
-* edges, fewer): a long-channel transmission gate (0.2u/0.5u) into a larger inverter low-passes what the latch
-* sees of it, so that it still holds count n's bit 1 when bits 2 and 3 have settled (no kit device added; at
-* slow and 4.6 GHz the low-pass no longer settles within a q1 half period: see the block doc)
-XL1 k2 cnt1 rb rc VDD s0 VSS cml_counter_dl wt=0.2u lt=0.5u wni=1u wpi=2u
-XL2 ckv8 cnt2 rb rc VDD s0 VSS cml_counter_dl
-XL3 o3 cnt3 rb rc VDD s0 VSS cml_counter_dl
-XL4 o4b cnt4 rd re VDD s0 VSS cml_counter_dl
-XL5 o5 cnt5 rd re VDD s0 VSS cml_counter_dl
-XL6 o6b cnt6 rd re VDD s0 VSS cml_counter_dl
+* ckr_cml to CMOS, coupled from ckr_cml_p, into three gate pairs (nmos gate falls, pmos gate rises as
+* ckr_cml rises): g1 (bit 1), g2 (bits 2-3), g3 (bits 4-6), each later by a weak inverter
+* (docs/blocks/cml_counter.md, "Register timing"; x3 is the first delay's node and gates nothing).
+XAR ckr_cml_p vb g1n g1p x3 g2p g2n g3p g3n s0 VDD VSS cml_counter_ac
+* latches: data not q(k), output cnt(k) = q(k).  Each group closes inside the window in which its own bits are
+* steady: bit 1 (k2) arrives 150 to 300 ps before bits 2 and 3, which arrive 150 to 300 ps before bits 4-6
+* (one or two TSPC edges more).  Bits 4-6 have wider gates (0.6u): their window is the narrowest and g3p,
+* the soft edge of a weak inverter, starts to close them early (bit 6's rise at the full carry 127 -> 128,
+* slow, is the case that sets it).
+XL1 k2 cnt1 g1n g1p VDD s0 VSS cml_counter_dl
+XL2 ckv8 cnt2 g2n g2p VDD s0 VSS cml_counter_dl
+XL3 o3 cnt3 g2n g2p VDD s0 VSS cml_counter_dl
+XL4 o4b cnt4 g3n g3p VDD s0 VSS cml_counter_dl wt=0.6u
+XL5 o5 cnt5 g3n g3p VDD s0 VSS cml_counter_dl wt=0.6u
+XL6 o6b cnt6 g3n g3p VDD s0 VSS cml_counter_dl wt=0.6u
 .ends cml_counter
