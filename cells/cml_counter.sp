@@ -271,7 +271,7 @@ XAR ckr_cml_p vb g1n g1p x3 g2p g2n g3p g3n s0 VDD VSS cml_counter_ac
 * steady: bit 1 (k2) arrives 150 to 300 ps before bits 2 and 3, which arrive 150 to 300 ps before bits 4-6
 * (one or two TSPC edges more).  Bits 4-6 have wider gates (0.6u): their window is the narrowest and g3p,
 * the soft edge of a weak inverter, starts to close them early (bit 6's rise at the full carry 127 -> 128,
-* slow, is the case that sets it).
+* slow: bit 6's data rising as q6 falls, is the case that sets it).
 XL1 k2 cnt1 g1n g1p VDD s0 VSS cml_counter_dl
 XL2 ckv8 cnt2 g2n g2p VDD s0 VSS cml_counter_dl
 XL3 o3 cnt3 g2n g2p VDD s0 VSS cml_counter_dl

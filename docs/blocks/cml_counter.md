@@ -1,8 +1,8 @@
 # cml_counter: DCO edge counter
 
 `cells/cml_counter.sp`, bench `benches/counter.py` (`signoff sim signoff/sustep.toml counter --corner CORNER`).
-163 kit devices (`python3 benches/lib/devices.py cells/cml_counter.sp`; budget 163, the first cut had 435):
-36 npn13G2, 90 sg13_lv MOSFETs, 1 sg13_hv_nmos, 20 rppd, 9 rhigh, 7 cap_cmim.
+160 kit devices (`python3 benches/lib/devices.py cells/cml_counter.sp`; budget 160, the first cut had 435):
+30 npn13G2, 94 sg13_lv MOSFETs, 1 sg13_hv_nmos, 18 rppd, 10 rhigh, 7 cap_cmim.
 
 ## Function
 
@@ -23,13 +23,19 @@ mod 128. Stages 0 and 1 are npn13G2 CML toggle flops; stages 2 to 6 are CMOS.
 
 ## Circuit
 
-- **Stage 0** (DCO rate): CML master-slave toggle flop, latches at 0.32 mA (0.37 V swing), clocked through a
+- **Stages 0 and 1** are CML master-slave toggle flops on one tail each: the clock pair steers the tail to
+  x (the slave's data pair and the master's cross-coupled pair) or to y (the master's data pair and the
+  slave's cross-coupled pair). The two pairs on a node have the same bases (m on x, q on y), so the tail
+  splits in half and each latch runs on half of it, as a latch with a tail of its own would: 16 devices a
+  flop where two latches took 20.
+- **Stage 0** (DCO rate): tail 0.64 mA (rppd 2u/3.6u), 0.32 mA a latch (0.37 V swing), clocked through a
   follower pair (0.18 mA a side, rppd pull-downs). Its slave outputs are q0c.
-- **Stage 1**: CML toggle flop at 0.18 mA (0.28 V). Its clock is q0c through q0's SH followers (one Vbe
-  down, 0.15 mA rppd pull-downs).
+- **Stage 1**: tail 0.36 mA (rppd 1u/3.7u), 0.18 mA a latch (0.28 V). Its clock is q0c through q0's SH
+  followers (one Vbe down, 0.15 mA rppd pull-downs).
 - **SH outputs** q0, q0b, q1 (review R15, as dco_buf's ph0..ph5): a follower pair (q0's also clocks stage 1;
   q0b's and q1's have their own, 0.1 mA) drives a 218 fF cap_cmim into each SH node, which an rhigh of about
-  45 kΩ holds at vref = 0.63 VDD, made here by an rhigh divider from VDD (20 µA). The SH level therefore
+  45 kΩ holds at vref = 0.63 VDD, made here by an rhigh divider from VDD (20 µA; its tap vb = 0.52 VDD
+  biases the ckr_cml converter). The SH level therefore
   comes from VDD alone: it sits at vref ± half the coupled swing in run, and at vref in standby, power-up and
   wake; nothing is kept alive from VCC. Rb (Cc + load) is about 11 ns: a q1 half period (1.1 ns at 1.8 GHz)
   droops by 10% of the swing, the README's VCC ramp (1 µs) lifts the nodes by about 25 mV. After a wake
@@ -47,15 +53,18 @@ mod 128. Stages 0 and 1 are npn13G2 CML toggle flops; stages 2 to 6 are CMOS.
   falls fast) and an n-type flop (toggles on its clock's fall, rises fast): o2 = q2, o3 = not q3, o4 = q4,
   o5 = not q5, o6 = q6, each toggling when the bit below falls.
 - **Register**: six dynamic latches (transmission gate into an inverter), transparent while ckr_cml is
-  low, in two groups with their own closing edges (Register timing). Data: k2, not q2 (the ckv8 inverter),
-  o3, not q4, o5, not q6. Latch 1 has a long-channel transmission gate (0.2u/0.5u) and a larger inverter,
-  a low-pass on k2 that moves its bit later towards bits 2 and 3 (no kit device added).
-- **ckr_cml to CMOS**: a cap_cmim from ckr_cml_n into an inverter self-biased at its threshold by an rhigh
-  (AC coupling; R·C = 40 ns against 5 ns half periods), then four inverters: ra (soft), rb, rc (sharp;
-  bits 1-3 close on nmos rb / pmos rc), rd (an inverter with a weak nmos, 0.15u/0.3u, so that its falling
-  edge is slow) and re (sharp; bits 4-6 close on nmos rd / pmos re). The first inverter returns to VSS and
-  sits at its threshold in standby (about 30 µA): with its ground switched, its input floated to VDD and
-  the VCC ramp, coupled from ckr_cml_n, pushed it to 1.42 V (typ). The others return to s0.
+  low, in three groups with their own closings (Register timing): bit 1, bits 2-3, bits 4-6. Data: k2,
+  not q2 (the ckv8 inverter), o3, not q4 (an inverter with 0.2u channels, about 60 ps slower at slow, which
+  moves bit 4 towards bits 5 and 6), o5, not q6. Latches 4-6 have 0.6u gates (the others 0.4u).
+- **ckr_cml to CMOS**: a cap_cmim from ckr_cml_p into an inverter (1u/2u, threshold 0.52 VDD at typ, slow
+  and fast) whose input an rhigh (about 510 kΩ, R·C about 80 ns) holds at vb, the vref divider's tap at that
+  threshold. The input's mean is then vb whatever ckr_cml's duty; the former feedback resistor from the
+  inverter's output set it to the output's duty times VDD, and the closing delay drifted with the duty (65 to
+  95 ps from pulse to pulse in the bench). Six inverters follow; with ckr_cml rising: g1n (the first
+  inverter) falls and g1p rises (bit 1); a weak-nmos inverter (0.3u/0.24u, a delay that gates nothing),
+  then g2p rises and g2n falls, sharp (bits 2-3); then a weak-pmos inverter (0.3u/0.17u) whose soft edge is
+  g3p, and g3n, sharp (bits 4-6). Every stage returns to s0: in standby the converter draws nothing and its
+  input sits at vb.
 - Explicit capacitance on every internal node of the latches, flops and converters (1 to 2 fF) and wire
   loads (2 to 3 fF) on outputs.
 
@@ -64,102 +73,103 @@ mod 128. Stages 0 and 1 are npn13G2 CML toggle flops; stages 2 to 6 are CMOS.
 CKR rises at a q0 rise (odd count n). q1 changes at the even edges n − 1 and n + 1 (if at all), and bits
 2 to 6 ripple from q1's fall: bit k's data is steady for count n from (edge n − 1 + its latest arrival) to
 (edge n + 1 + its earliest arrival). One closing instant for all six bits needs the whole ripple after k2
-(four fast TSPC edges, the last bit's slow edge and an inverter: 450 ps typ, 620 ps slow) inside 2T, which
-fails at 4.6 GHz (2T = 435 ps); the first cut missed q6's rise at the full carry 63 -> 64 that way.
-The register therefore closes in two groups, each inside its own bits' window: bits 1-3 when rb falls and
-rc rises, bits 4-6 when rd falls and re rises, one weak-nmos inverter later (150 to 300 ps, following the
-CMOS corner as the ripple does). Latch 1 sees k2 through its low-pass, which keeps count n's bit 1 until
-bits 2 and 3 have settled. The windows below were read by hand (a helper script outside the
-repository) from the waveforms the bench keeps with `COUNTER_KEEP=1 signoff sim signoff/sustep.toml counter
---corner C --samples 0` at commit 91d669f: ps after ckr_cml's rise (fixture delay 40 ps), each bit's data
-crossings mapped to the edge that caused them; latch 1's node holds while the latch is closed, so the
-first group's bounds are approximate:
+(four fast TSPC edges, the last bit's slow edge and an inverter: 460 ps typ, 650 ps slow) inside 2T, which
+fails at 4.6 GHz (2T = 435 ps). Two groups (bits 1-3, bits 4-6) were not enough at slow 4.6 GHz: bit 1's
+window and bits 2-3's overlapped by about 20 ps (commit 91d669f, Known issues there). The register closes
+in three groups, each inside its own bits' window.
 
-| corner, rate | bits 1-3 steady | closing rb↓ / rc↑ | bits 4-6 steady | closing rd↓ / re↑ |
-|---|---|---|---|---|
-| typ, 4.6 GHz | 134 to 316 | 264 / 308 | 323 to 539 | 436 / 495 |
-| typ, 3.2 GHz | 37 to 442 | 296 / 342 | 227 to 637 | 477 / 536 |
-| slow, 4.6 GHz | none (latch 1's low-pass does not settle) | 370 / 433 | 557 to 684 | 645 / 737 |
-| slow, 3.2 GHz | 188 to 480 | 414 / 480 | 464 to 778 | 698 / 788 |
-| fast, 7 GHz | 115 to 202 | 168 / 197 | 251 to 398 | 280 / 320 |
-| fast, 3.2 GHz | −60 to 271 | 199 / 230 | 79 to 546 | 319 / 358 |
+Windows and closings, ps after ckr_cml's rise (fixture delay 40 ps), read from the waveforms of hand runs of
+the bench's count check at the top rate (its `count_check` imported by a helper outside the repository,
+each corner's signoff header, cell as committed in dca8278): each bit's data crossings mapped to the edge that caused them; a gate's figure is its VDD/2
+crossing over the five (three at fast) ckr_cml pulses:
 
-The closing of a transmission gate is data dependent: a falling input (a zero) is passed by the nmos and is
-cut when its gate falls, a rising one by the pmos. The late arrivals are the flops' slow edges, falling data
-for bits 2, 3 and 6, so the nmos edges rb and rd are the ones that must come after them; rd is soft (the slow
-inverter's own edge) and closes the nmos earlier than its VDD/2 crossing.
+| corner, rate | bit 1 steady | g1n↓ / g1p↑ | bits 2-3 steady | g2p↑ / g2n↓ | bits 4-6 steady | g3p↑ (soft) / g3n↓ |
+|---|---|---|---|---|---|---|
+| typ, 4.6 GHz | −144 to 259 | 45 to 48 / 100 to 105 | 127 to 421 | 228 to 238 / 268 to 277 | 315 to 563 | 395 to 422 / 470 to 497 |
+| slow, 4.6 GHz | −101 to 296 | 64 to 69 / 142 to 151 | 276 to 513 | 337 to 351 / 396 to 410 | 546 to 715 | 548 to 593 / 660 to 701 |
+| fast, 7 GHz | −97 to 160 | 35 / 75 to 76 | 107 to 289 | 167 / 195 | 242 to 402 | 270 to 297 / 323 to 348 |
+
+At lower rates every window is wider on both sides (T longer, the closings fixed after ckr_cml). The
+closing of a transmission gate is data dependent: falling data (the flops' slow edges, the late ones) pass
+the nmos, rising data (fast edges, the early ones) the pmos, so each group's pmos gate may close before its
+nmos gate. The window of bits 4-6 is the narrowest: bit 6's slow edge opens it, bits 4's and 5's fast edges
+close it. g3p is the soft edge of the delay inverter and starts to close the pmos gates early: bit 6's
+data rising (q6 falling, a fast edge) at the full carry 127 -> 128, 425 ps after ckr_cml at slow, is the
+case that sets it (latch 6's node reaches only 0.85 V before the gate closes; cnt_delay_ps at slow).
 
 ## Figures
 
 Command: `signoff sim signoff/sustep.toml counter --corner CORNER --samples 0`, one corner at a time, at
-commit 91d669f (cells/cml_counter.sp and benches/counter.py as committed there). Fixtures: ideal
+commit dca8278 (cells/cml_counter.sp and benches/counter.py as committed there). Fixtures: ideal
 raised-cosine CML ckc (0.4 V per side); ckr_cml from an ideal flop clocked by q0c + 40 ps, high for 2 to
 3 ns; vbn from bias_ideal; 10 fF on q0c, q0, q0b, q1 and ckv8 per side, 5 fF on cnt. Trap, KLU, default
-trtol, `rshunt=1e9`. 132 ckc edges at each rate. The bench exits with an error at slow because ripple_top_ps
-cannot be measured there (no clean full carry at 4.6 GHz): that run is a fail, its other figures are listed.
+trtol, `rshunt=1e9`. 132 ckc edges at each rate. Bracketed: the same figure at 91d669f (the former cell).
 
 | figure | typ | slow | fast |
 |---|---|---|---|
-| count errors at 3.2 GHz | 0 | 0 | 0 |
-| count errors at the top rate (4.6 GHz typ/slow, 7 GHz fast) | 0 | 28 | 2 |
+| count errors at 3.2 GHz | 0 (0) | 0 (0) | 0 (0) |
+| count errors at the top rate (4.6 GHz typ/slow, 7 GHz fast) | 0 (0) | 0 (28) | 0 (2) |
 | checks run (internal at each transparent odd edge, captured cnt twice a CKR pulse) | 98 | 98 | 100 |
-| fmax_ghz (top rate if it counted, then 1.15x if stages 0..2 divide) | 4.6 | 0 | 0 |
-| q0_delay_ps (ckc rise to q0 SH crossing, 3.2 GHz) | 41.2 | 54.7 | 31.8 |
-| q0b_delay_ps (ckc fall to q0b SH crossing) | 34.7 | 46.2 | 26.6 |
-| ripple_ps (q0 fall to q6 crossing, full carry) | 537 | 751 | 404 |
-| ripple_slack_ps (o6b to the second closing, re) | 167 | 175 | 72 |
-| setup1_slack_ps (last of latch 1-3's data to the first closing, rc) | 259 | 276 | 130 |
-| hold_slack_ps (rc to k2's next change; latch 1 sees k2 later, through its low-pass) | 26 | 328 | 11 |
-| reg_close1_ps / reg_close2_ps (ckr_cml to rc / re, top rate) | 308 / 495 | 433 / 737 | 197 / 320 |
-| cnt_delay_ps (ckr_cml rise to the last cnt crossing) | 424 | 621 | 1266 |
-| SH common mode (V, q0_p at 3.2 GHz) | 0.735 | 0.681 | 0.785 |
-| q0 SH swing (V pp) | 0.398 | 0.451 | 0.349 |
-| q1 SH swing (V pp) | 0.294 | 0.337 | 0.265 |
-| sh_standby_v (largest SH level in standby after power-up) | 0.795 | 0.759 | 0.821 |
-| sh_powerup_max_v (largest SH level through the VCC ramp) | 0.820 | 0.779 | 0.846 |
-| sh_wake_max_v (largest SH level through wake, run and standby entry) | 0.854 | 0.817 | 0.902 |
-| sh_min_v (lowest SH level, both standby decks) | 0.154 | −0.006 | 0.277 |
-| power_mw (run, 3.2 GHz, VCC + VDD) | 5.49 | 4.78 | 6.49 |
-| standby_mw (after power-up) | 0.0365 | 0.0309 | 0.0510 |
-| standby_after_run_mw (35 ns after standby entry) | 0.0371 | 0.0318 | 0.0519 |
-| lv_max_v (every deck) | 1.427 | 1.370 | 1.477 |
-| lv_standby_v (power-up and wake decks; the wake deck runs the clock for 20 ns) | 1.427 | 1.370 | 1.477 |
-| CPU seconds (bench, one corner) | 151 | 122 | 157 |
-| devices | 163 | 163 | 163 |
+| fmax_ghz (top rate if it counted, then 1.15x if stages 0..2 divide) | 4.6 (4.6) | 4.6 (0) | 7 (0) |
+| q0_delay_ps (ckc rise to q0 SH crossing, 3.2 GHz) | 38.4 (41.2) | 50.0 (54.7) | 30.0 (31.8) |
+| q0b_delay_ps (ckc fall to q0b SH crossing) | 32.8 (34.7) | 43.5 (46.2) | 25.1 (26.6) |
+| ripple_ps, ripple_top_ps (q0 fall to q6 crossing, full carry) | 532 (537) | 745 (751; top rate not measured) | 398 (404) |
+| ripple_slack_ps (o6b to its group's closing) | 183 | 157 | 107 |
+| setup_slack_ps (each group's last data to its closing, least) | 183 | 157 | 107 |
+| hold_slack_ps (group 1's closing to k2's next change) | 161 | 153 | 90 |
+| reg_close1/2/3_ps (ckr_cml to each group's closing, top rate) | 105 / 275 / 478 | 149 / 407 / 695 | 76 / 195 / 342 |
+| cnt_delay_ps (ckr_cml rise to the last cnt crossing) | 419 (424) | 1013 (621) | 315 (1266) |
+| SH common mode (V, q0_p at 3.2 GHz) | 0.735 (0.735) | 0.680 (0.681) | 0.782 (0.785) |
+| q0 SH swing (V pp) | 0.394 (0.398) | 0.444 (0.451) | 0.351 (0.349) |
+| q1 SH swing (V pp) | 0.280 (0.294) | 0.320 (0.337) | 0.251 (0.265) |
+| sh_standby_v (largest SH level in standby after power-up) | 0.801 | 0.763 | 0.827 |
+| sh_powerup_max_v (largest SH level through the VCC ramp) | 0.826 | 0.783 | 0.853 |
+| sh_wake_max_v (largest SH level through wake, run and standby entry) | 0.853 | 0.815 | 0.903 |
+| sh_min_v (lowest SH level, both standby decks) | 0.158 | −0.002 | 0.284 |
+| power_mw (run, 3.2 GHz, VCC + VDD) | 5.494 (5.486) | 4.761 (4.781) | 6.514 (6.492) |
+| standby_mw (after power-up) | 0.0277 (0.0365) | 0.0256 (0.0309) | 0.0334 (0.0510) |
+| standby_after_run_mw (35 ns after standby entry) | 0.0283 | 0.0266 | 0.0343 |
+| lv_max_v (every deck) | 1.424 (1.427) | 1.397 (1.370) | 1.475 (1.477) |
+| lv_standby_v (power-up and wake decks; the wake deck runs the clock for 20 ns) | 1.424 | 1.397 | 1.475 |
+| CPU seconds (bench, one corner) | 130 | 119 | 166 |
+| devices | 160 | 160 | 160 |
 
-The fast cnt_delay_ps (1266) is a capture that settles late: the full-carry capture at 7 GHz that fails.
-Where the errors are (captured cnt against the ideal count and the register's data at its closing, read
-from the kept waveforms): at fast 7 GHz the full carries 63 -> 64 and 127 -> 128 lose q6's rise, the
-slow edge of the last flop: o6b falls while rd, the soft nmos edge of the second group, is already falling,
-and latch 6's node stops near 0.7 V. At slow 4.6 GHz every capture with bit 1 = 0 reads 1 and the
-internal checks on bit 1 fail: latch 1's low-pass (long-channel gate, slow corner, 125 C) no longer
-settles within a q1 half period (its node swings 0.1 to 0.7 V), and bits 2-3 (window start 285 ps) and
-bit 1 without the low-pass (window end about 325 ps) leave no common closing instant for the first group.
+cnt_delay_ps at slow (1013) is latch 6's inverter settling from a node left at 0.85 V (Register timing):
+the capture still reads right 1.5 ns after ckr_cml, but with little to spare. fmax_ghz: stages 0..2 do not
+divide at 1.15x the top rate at any corner (5.3 GHz typ and slow, 8.05 GHz fast).
 
 ## Known issues
 
-- **Count errors at the top rates: slow 4.6 GHz (28) and fast 7 GHz (2)**; 3.2 GHz counts without error
-  at every corner, and typ 4.6 GHz as well. The two-group register closes inside each group's window at
-  3.2 GHz (all corners) and typ 4.6 GHz. Left: at slow 4.6 GHz bits 1 and 2-3 need separate closings (the
-  first group's window is empty, see Figures); at fast 7 GHz the second group's nmos edge (rd, soft by
-  design) closes about 40 ps too early for q6's slow edge. Tried and not kept: a longer weak nmos in the
-  fourth inverter (0.36u: fast still 2 errors, slow 3.2 GHz then 2 errors), a stronger last flop (no
-  change of its slow edge, 460 -> 457 ps), latch 1 with its pmos on ra (slow 27, fast 6 errors), wider
-  transmission gates in latches 4-6 (0.8u: fast 7 GHz 1 error; 1.2u: fast 7 GHz, typ 4.6 and 3.2 GHz,
-  fast 3.2 GHz 0 errors, but slow 3.2 GHz 2, as their load slows rd most at slow; 1.2u with the weak nmos
-  at 0.22u: slow 3.2 GHz 2, fast 7 GHz 2). These were hand runs of the bench's count check at one rate
-  (its `count_check` imported by a helper outside the repository, each corner's signoff header, same cell
-  otherwise as 91d669f). The weak-nmos delay tracks the corners worse than the TSPC ripple (its delay
-  grows 2.3x from fast to slow, the window centres 1.9x). Ways on:
-  three closing groups ({1}, {2, 3}, {4, 5, 6}) need two more inverters (four kit devices over the budget
-  of 163); or a second sharpening inverter after rd so that no latch closes on a soft edge.
-- **sg13_lv stress in run: 1.43 V typ, 1.48 V fast, 1.37 V slow** against 1.32 V (row `stress`); not
-  fixed. The largest pairs (fast, 7 GHz): latch 3's node 1.45 V (o3 passes its own overshoot through the
-  transmission gate, then rc's rise pushes it up); the n-type flops' y to p2 (1.43 V), x (1.40 V), the
+- **Thin margins at slow 4.6 GHz, bits 4-6** (no count error at any corner and rate run): the closing of
+  bits 4-6 sits 14 to 55 ps inside its window at slow (g3n 660 to 701 ps against a window end of 715 ps),
+  and bit 6's rising data at the 127 -> 128 carry reach only 0.85 V on latch 6's node before the soft g3p
+  closes it (cnt_delay_ps 1013 at slow). With the retimer's slowest delay (ckr_cml 95 ps after q0c in place
+  of the fixture's 40) a hand run at slow 4.6 GHz (`COUNTER_DQ_PS=95`, the bench's count check imported by
+  a helper outside the repository, cell of dca8278) gave 2 errors: the internal check of bit 5 at counts 63
+  and 127, the third closing falling after bit 5's next change; the captured cnt read right. A sharp g3p
+  (one more inverter: 162 devices) or a ripple faster at slow would open this up.
+- **How it got here** (hand runs of the bench's count check at one rate, as above; errors at the top rate):
+  the third group alone on a weak inverter's soft edges (latches on the edge itself): slow 6, bit 4 at the
+  carries (its rising data through a pmos whose gate was already rising); the converter self-biased through
+  its output as before: slow 6 to 2 errors and 40 to 80 ps of pulse-to-pulse spread in the closings (the
+  input's mean follows ckr_cml's duty); latches 4-6 as an nmos pass gate with a pmos keeper (one clock edge
+  a group, same device count): every carry capture wrong at all three corners (the node rises to VDD − Vt
+  and the closing's charge injection leaves it near the inverter's threshold); the third group's delay as
+  a ramp from the second delay, read by a low-threshold inverter: slow 2 errors and 90 ps spread (a weak
+  inverter driving latch gates, whose load follows the data); the second group's nmos gate on the delay
+  ramp: slow 4 errors on bit 2 (falling data through an nmos already turning off); a half-size last flop:
+  its slow edge 11 ps sooner, its fast edge 29 ps later, slow 2 errors; a stronger not-q6 inverter: o6b
+  later, no gain. The one-tail flops' order of instances in the netlist moved whether the power-up deck's
+  operating point converged at slow (master's transistors first: converges at every corner).
+- **sg13_lv stress in run: 1.42 V typ, 1.48 V fast, 1.40 V slow** against 1.32 V (row `stress`); not
+  fixed. At slow the largest pair is o6 to ground at the wake deck's standby entry (1.397 V, hand run of the
+  bench's wake deck at dca8278), a dynamic node left past the rail when the clocks stop; the former cell's
+  slow figure was 1.370 V. At 91d669f the largest pairs (fast, 7 GHz) were: latch 3's node 1.45 V (o3
+  passes its own overshoot through the transmission gate, then the closing pmos gate's rise pushes it up); the n-type flops' y to p2 (1.43 V), x (1.40 V), the
   flop outputs o2 to o6 (1.36 to 1.41 V) and the p-type flops' y to n2 (1.40 V): dynamic nodes pushed
   past the rails by the clocked devices' charge as they turn off. Power-up and standby alone stay at VDD
   (the power-up deck's largest lv terminal voltage is VDD at every corner: 1.20 / 1.14 / 1.26 V, hand
-  runs of the bench's power-up deck, same commit). Tried and not kept: the clocked device next to y in
+  runs of the bench's power-up deck at 91d669f). Tried and not kept: the clocked device next to y in
   the TSPC second stages (y then rose to 1.43 V typ, worse). Ways on: node capacitance on the dynamic
   nodes (drawn metal capacitance), narrower clocked devices, or the CMOS stages on a local supply about
   0.15 V under VDD (one more device).
@@ -176,13 +186,16 @@ bit 1 without the low-pass (window end about 325 ps) leave no common closing ins
   directly (the bench puts 10 fF a side on it).
 - **Operating point**: the TSPC flops' dynamic nodes have no DC path while their clock is low; every deck
   that solves an operating point with this cell (standby, the whole loop) needs `.option rshunt=1e9`.
-- **Standby 31 to 51 µW** (the vref divider, 24 µW, and the converter's first inverter at its threshold,
-  about 30 µA at typ), down from 85 to 99 µW (the keep-alives from VCC are gone).
+- **Standby 26 to 33 µW**: the vref divider (20 µA from VDD); the converter's first inverter returns to s0
+  and its input is held at vb, so it draws nothing (31 to 51 µW before, 85 to 99 µW with the former
+  keep-alives from VCC).
 - Bench: the internal check (register data at the closing instants) skips the odd edges at which the
-  fixture's ckr_cml is high (the latches hold a capture there), so it runs 98 to 100 checks, not 154; bit
-  1's data is read on latch 1's node (k2 through its low-pass); the closing instant of each group is its
-  pmos gate's VDD/2 crossing, later than the nmos's, so captured cnt is the check that counts. The fixture
-  delays ckr_cml 40 ps after q0c, the retimer's fastest; 95 ps (its slowest) was not run.
+  fixture's ckr_cml is high (the latches hold a capture there), so it runs 98 to 100 checks, not 154; a
+  group's closing instant is the later of its gates' VDD/2 crossings, so captured cnt is the check that
+  counts. The fixture delays ckr_cml 40 ps after q0c, the retimer's fastest; 95 ps (its slowest) gave 2
+  internal errors at slow 4.6 GHz in a hand run (above). Power: 5.494 mW at typ against 5.486 before and
+  6.514 against 6.492 at fast (the converter's inverters and wider gates of latches 4-6; the CML currents
+  a latch are the former ones), 4.761 against 4.781 at slow.
 - Not run: mismatch, temperature beyond the corners, the real dco_buf driving ckc, the real retimer driving
   ckr_cml, the real TDC's 16 to 56 fF on the SH outputs (the bench has 10 fF), extracted loads, the whole
   loop with this cell.
