@@ -160,7 +160,10 @@ divide at 1.15x the top rate at any corner (5.3 GHz typ and slow, 8.05 GHz fast)
   ramp: slow 4 errors on bit 2 (falling data through an nmos already turning off); a half-size last flop:
   its slow edge 11 ps sooner, its fast edge 29 ps later, slow 2 errors; a stronger not-q6 inverter: o6b
   later, no gain. The one-tail flops' order of instances in the netlist moved whether the power-up deck's
-  operating point converged at slow (master's transistors first: converges at every corner).
+  operating point converged at slow (master's transistors first: converges at every corner). With the cell
+  of dca8278, benches/lib/tune.py's QOFF and LOADED decks (DCO, buffer, bias, counter, and the TDC in the
+  latter; band 26, fine 70) got past their operating point and ran their first 40 to 60 CPU-s without error
+  at typ, slow and fast (hand runs, stopped there; their figures were not read).
 - **sg13_lv stress in run: 1.42 V typ, 1.48 V fast, 1.40 V slow** against 1.32 V (row `stress`); not
   fixed. At slow the largest pair is o6 to ground at the wake deck's standby entry (1.397 V, hand run of the
   bench's wake deck at dca8278), a dynamic node left past the rail when the clocks stop; the former cell's
