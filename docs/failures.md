@@ -339,3 +339,23 @@ Each failure met while designing, with its cause and its fix. Newest last within
   locked to the sixths' grid (QOFF not learned at N = 24, a slip at a q0 delay of 4.1 sixths); the limit is 47.
 - Tried and dropped (harness, worse): holding twice the trim for 8 periods; not resetting the reference at walk
   steps; the first trim after the close at T ≥ 16 with a normal kick; T ≥ 32 in place of 64.
+
+## The counter's top rate (branch counter-top, dca8278)
+
+- **The converter's bias drifted with CKR's duty.** The rhigh from the first inverter's output set its input's mean
+  to the output's duty times VDD, so the register's closings moved with the bench's irregular ckr pulses (65 to
+  95 ps of spread). Fix: the input held at a tap of the vref divider at the inverter's threshold (10 to 40 ps).
+- **A weak inverter must not drive a latch's gate**: its edge starts closing the latch as soon as it moves, and its
+  delay follows the latch's data. Tried at slow 4.6 GHz (hand runs of the bench's count check): group 3 on soft
+  edges, 6 errors (bit 4); group 2's nmos gate on the delay ramp, 4 (bit 2); group 3 from a low-threshold inverter
+  reading a long ramp, 2 and 90 ps of spread; group 3 on the soft g3p with 0.4u gates, 2 (bit 6). Fix: the delays
+  drive only inverters; g3p is the one soft gate left.
+- **An nmos pass gate with a pmos keeper for latches 4 to 6** read every carry wrong at all three corners: the node
+  rises only to VDD − Vt, and the closing's charge injection leaves it near the inverter's threshold.
+- **A half-size last flop** (slow edge 11 ps sooner, fast edge 29 ps later: slow 2 errors) and **a stronger not-q6
+  inverter** (o6b later) gave nothing.
+- **Two closing groups could not hold three bits at slow 4.6 GHz**: bit 1's window and bits 2-3's overlapped by
+  about 20 ps. Fix: three groups (bit 1; bits 2-3; bits 4-6), each on its own gate pair, the later two behind a
+  weak-inverter delay; 8 devices freed by one-tail CML flops for stages 0 and 1 pay for it (160 devices).
+- **The one-tail flop's instance order decided the slow power-up operating point**: slave transistors first
+  failed, master first converges at every corner (the chance convergence of docs/failures.md's earlier notes).
