@@ -127,43 +127,38 @@ SPI; then STANDBY low. The `bias` bench runs this ramp (`startup_ok`); the `loop
 Each is on `signoff/pending` with its reason, or in `docs/failures.md`.
 
 - **The whole transistor loop does not lock within its bench's time (rows `lock`, `power`, `agreement`,
-  `case3_ckr_runts`; attempt 4).** The bench's run at typ times out at 45 minutes. It no longer stops: a hand run of
-  the bench (`benches/loop.py` outside signoff, typ) learned QOFF 16 periods after the set point's load, closed the
-  loop 34 periods after the wake, slipped once on a feed-forward still 0.5% off, and was pulling in (phase error from
-  6 to 2 sixths over 36 periods) when it was stopped at 86 periods, before LOCK, to free the machine (60 CPU-minutes).
-  The proportional path holds only about 6 sixths, and the frequency error that QOFF learning measures is not yet
-  applied to the feed-forward (`signoff/pending`, acquisition).
+  `case3_ckr_runts`; attempt 4).** A lock run at typ needs about 75 CPU-minutes against the bench's 45
+  (docs/loop_cost.md: 2.26 CPU-s a simulated ns after the wake, the step at its 10 ps largest, 82% of the time in
+  device evaluation, 72% of that in the PSP103 MOSFETs; no simulator setting that keeps the ring's frequency saves
+  much). The last hand run at typ closed the loop and slipped once on a feed-forward 0.5% off the ring; the logic
+  now measures that error while it learns QOFF and corrects the word before the loop closes (325d6fa; logic bench:
+  a DCO 0.5% and 1% off its table closes without a slip), not yet shown in the transistor loop.
 - **What stopped the earlier runs, and what changed (docs/failures.md).** The retimer's CML flop shared one tail
-  between master and slave, so its slave over-swung (ckr_cml down to 1.8 V against 2.15 V): the cell now gives each
-  latch its own tail (63 devices, 598 in the loop). The large decks' DC operating point converges or fails by chance
-  whatever ngspice's options, so the whole-loop and read-out decks (and the model's retimer fit) start from a
-  power-up transient instead. With npn13G2 self-heating on, the whole loop still stopped 134 ns after its wake; the
-  loop's and the read-out's decks now run with self-heating off (the kit's instance parameter selft=0, the remedy its
-  maintainers give in IHP-Open-PDK issue 674; +0.17% on the ring's frequency at typ), while every block bench keeps
-  it on. The counter and the TDC move the ring about 1% against the ring with its buffer alone, more than the loop's
-  pull-in before a slip: the loop's set point is now measured on the loaded ring.
-- **The read-out row is open** (`signoff/pending`): at typ its 3.2 GHz deck read 64 periods without error (QOFF
-  learned 0 = measured 0), but the fastest-code deck did not finish within the bench's 45 minutes once the decks
-  gained 400 ns of power-up (`signoff sim ... readout --corner typ` on 786da26).
-- **A whole loop run to lock needs some 70 to 90 CPU-minutes a corner** (about 2.2 CPU-s a simulated ns through the
-  power-up, 2.8 to 3.9 after the wake: hand runs at typ), against the plan's 45; the bench keeps 45 minutes.
+  between master and slave, so its slave over-swung: the cell now gives each latch its own tail. The large decks'
+  DC operating point converges or fails by chance whatever ngspice's options, so the whole-loop and read-out decks
+  (and the model's retimer fit) start from a power-up transient; the bias's start-up switch (cb3114e) brings the
+  bandgap within 1% 12 to 18 ns after a 20 ns VCC ramp, so those decks wake at 100 ns (was 400 to 500). With
+  npn13G2 self-heating on, the whole loop stopped after its wake; the loop's and the read-out's decks run with
+  self-heating off (the kit's selft=0, the remedy its maintainers give in IHP-Open-PDK issue 674; +0.17% on the
+  ring at typ), while every block bench keeps it on. The loop's set point is measured on the ring loaded by the
+  counter and the TDC (they move it about 1%).
+- **The read-out row is open** (`signoff/pending`).
 - The retimer's own bench still starts from an operating point, and at slow that operating point does not converge
   with the separate-tail cell: the retimer datasheet has typ and fast figures only.
-- The counter miscounts at its top rate at slow (4.6 GHz) and fast (7 GHz), and its TSPC and latch dynamic nodes
-  reach 1.43 / 1.37 / 1.48 V (typ / slow / fast) between two terminals of an sg13_lv device, over row `stress`'s
-  1.32 V. Its SH outputs are now AC-coupled and stay under 0.9 V in standby and at power-up (counter bench,
-  `signoff sim ... counter --corner C` on 91d669f).
+- The counter counts without error at 3.2 GHz and at its top rates (4.6 GHz typ and slow, 7 GHz fast) since
+  dca8278, with a thin margin at slow (its last group closes 14 to 55 ps inside its window). Its TSPC and latch
+  dynamic nodes reach 1.42 / 1.40 / 1.48 V (typ / slow / fast) between two terminals of an sg13_lv device, over row
+  `stress`'s 1.32 V (counter bench, `signoff sim ... counter --corner C` on dca8278).
 - Power at typ from the block benches (`signoff sim` at typ: dco b8803ea, tdc d8f9b31, drv 42bbc20, counter
   91d669f, bias on b36cccc's cells, retimer on 3a362e9): dco_core 14.98, dco_buf 7.95 (plan 6), out_drv 8.95, counter
   5.49, retimer 1.97, bias 0.37, tdc 0.19 mW: 39.9 mW; with the logic's 10.9 mW (hand run of the former logic, plan 3)
-  about 51 mW against 60. The logic is 10,367 cells against the plan's 5,000 (the gains unit reworked: 7,597 to
-  4,100 cells, its table bit for bit the former's; review R26 not closed).
+  about 51 mW against 60.
 - The DCO's slope is −34.5 / −3.0 / +40.0 ppm/K (typ / slow / fast; dco bench on b8803ea) against review R16's 30: it moves with the
   band (the band switches' on-resistance). The bias's R_copy still copies the ring's former load.
-- The loop filter's integral gain RHO now resets to 18 (was 23): in the sign-off run of 698da96 the model meets
-  phase margin (57.95 / 58.26 / 58.95°), bandwidth, relock (233 / 133 / 133 ns, within the 300 ns stretch) and
-  lock_flag at every corner; switch_ff is still missed (2.20 / 2.08 / 1.10 µs: the TDC dead zone's limit cycle; the
-  dead-zone trim is not built).
+- The model bench (typ, on cb62900): bandwidth 4.69 MHz, phase margin 57.9°, relock 133 ns, lock_flag 653.5 ns and
+  switch_ff 789.5 ns, met, with the logic's dead-zone trim and quiet lock (7ff9119); at ±15% loop gain the bandwidth
+  spreads 2.94 to 5.79 MHz over N = 18 to 32, outside 3 to 5 (review R9's two-point calibration is not built). The
+  logic is 13,205 cells against the plan's 5,000 (`signoff/pending`, logic_size).
 - Standby from the same block benches is about 0.30 mW at typ, 0.21 of it the bias's own current, not yet cut.
 - Not built: band search and two-point calibration (the loop and model benches restore the set point's band,
   C_mid and dC over SPI, as a warm start would), band tracking, the wake drift measurement, the jitter budget,
