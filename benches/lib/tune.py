@@ -37,9 +37,11 @@ set num_threads=1
 {options}
 tran 2p 11n 0 {tmax}
 let d = v(p0)-v(p3)
-meas tran ta when d=0 rise=6
-meas tran tb when d=0 rise=12
-let fghz = 6/(tb-ta)/1e9
+* counted from 2 ns: before the kick the balanced ring's d wanders round 0 and crosses it (several times in the
+* first picoseconds with self-heating off), so counts from time 0 took those crossings for cycles
+meas tran ta when d=0 rise=1 from=2n
+meas tran tb when d=0 rise=9 from=2n
+let fghz = 8/(tb-ta)/1e9
 print fghz
 .endc
 """
@@ -119,8 +121,8 @@ set num_threads=1
 {options}
 tran 2p 62n 0 {tmax}
 let d = v(p0)-v(p3)
-meas tran ta when d=0 rise={r1}
-meas tran tb when d=0 rise={r2}
+meas tran ta when d=0 rise=1 from=25n
+meas tran tb when d=0 rise={r2} from=25n
 let fghz = {nr}/(tb-ta)/1e9
 print fghz
 .endc
@@ -130,12 +132,11 @@ print fghz
 def freq_loaded(header, netlist, work, vdd, band, fine, tmax=TMAX):
     """The ring's frequency at a code with the counter and the TDC on it (LOADED_DECK), counted over 30 ns from about
     25 ns (the ring starts at the 5 ns kick)."""
-    f0 = freq(header, netlist, work, vdd, band, fine, tmax)       # the unloaded ring, for the rise counts
-    r1 = max(20, round(f0 * 20e-9))
+    f0 = freq(header, netlist, work, vdd, band, fine, tmax)       # the unloaded ring, for the rise count
     nr = round(f0 * 30e-9)
     log = run(work, "tune_loaded.sp", LOADED_DECK.format(
         header=header, netlist=netlist, tmax=tmax, options=OPTIONS, standby="pwl(0 {vdd} 0.5n {vdd} 0.6n 0)",
-        toff="{vdd}", codes="\n".join(codes(band, fine, vdd)), r1=r1, r2=r1 + nr, nr=nr))
+        toff="{vdd}", codes="\n".join(codes(band, fine, vdd)), r2=1 + nr, nr=nr))
     found = re.findall(r"^fghz\s*=\s*(\S+)", log, re.M)
     if not found:
         sys.stdout.write(log[-2000:])

@@ -359,3 +359,16 @@ Each failure met while designing, with its cause and its fix. Newest last within
   weak-inverter delay; 8 devices freed by one-tail CML flops for stages 0 and 1 pay for it (160 devices).
 - **The one-tail flop's instance order decided the slow power-up operating point**: slave transistors first
   failed, master first converges at every corner (the chance convergence of docs/failures.md's earlier notes).
+
+## The set point's frequency counted crossings from time 0 (benches/lib/tune.py, fixed after cb62900)
+
+- **tune.freq counted the ring's cycles from time 0**, and its loaded variant a number of rises from time 0 set by
+  that first figure. Before the start-up kick the balanced ring's p0 − p3 wanders round 0 and crosses it, several
+  times in the first picoseconds with self-heating off: the "sixth rise" came at 0.3 ns. Seen in a read-out run at
+  typ on cb62900 (`signoff sim ... readout --corner typ`): it reported 5.49 GHz at the fastest code and chose band
+  21, fine 186 as "3.2 GHz", where the ring ran at 4.65 and 2.60 GHz; hand decks on that run's netlists gave 3.302
+  GHz at band 21, fine 128 (self-heating off) against 2.553 (on), whose crossings 20 to 30 give 2.556 and 2.551.
+  Fix: both decks count from after the kick (2 ns and 25 ns); tune.freq at band 21, fine 128 / 186 and band 31,
+  fine 255 then gives 2.556 / 2.604 / 4.654 GHz (self-heating off, typ), the loaded deck 3.313 GHz at band 26,
+  fine 128 (hand runs). The loop's and the read-out's set points before this fix may have been off by such errors;
+  that run's 0 read-out errors stand for the codes it ran, not for the 3.2 GHz code.
