@@ -32,24 +32,24 @@ The table below is written by `python3 docs/results.py build/signoff/sustep/repo
 sign-off run (`make test`); each figure names the run that made it.
 
 <!-- results:begin -->
-From the whole sign-off run of commit 698da96 on a clean clone (`.ci/run` with an empty HOME, 94 minutes, a hand run of the loop sharing the machine for its first 28; later commits change documents, signoff/pending, and comments and a docstring in benches/lib/tune.py, benches/loop.py and model/retimer_fit.sp only) (`make test`, signoff 1.6c): verdict **OPEN**. Regenerate with `python3 docs/results.py build/signoff/sustep/report.json`.
+From the whole sign-off run of commit 1934d8d on a clean clone (`.ci/run` with an empty HOME, 78 minutes; later commits change documents and signoff/pending only) (`make test`, signoff 1.6c): verdict **OPEN**. Regenerate with `python3 docs/results.py build/signoff/sustep/report.json`.
 
 | row | result | status |
 |---|---|---|
 | range_low | 1.5648 GHz (at most 1.8) at fast; 3 values from 1.0354 to 1.5648 | pass |
-| range_high | 4.0813 GHz (at least 3.2) at slow; 3 values from 4.0813 to 5.6466 | pass |
-| band_overlap | 26.42 % (at least 20) at slow; 3 values from 26.42 to 38.34 | pass |
-| fine_step | 1.7415 MHz (at most 2) at slow; 3 values from 1.5857 to 1.7415 | pass |
-| tdc_mismatch | 13.31906 % (at most 15) at typ, 3sigma of 30 samples; 2 values from 1.1126 to 13.319 | pass |
-| tdc_corners | 2.225 % (at most 15) at slow; 3 values from 1.765 to 2.225 | pass |
-| readout | 3 of 3 runs gave no value: at typ, the command of bench readout had not finished after 45 minutes (patience = 3 triples every time-out); see build/signoff/suste | error (pending) |
+| range_high | 4.0814 GHz (at least 3.2) at slow; 3 values from 4.0814 to 5.6466 | pass |
+| band_overlap | 26.41 % (at least 20) at slow; 3 values from 26.41 to 38.36 | pass |
+| fine_step | 1.7416 MHz (at most 2) at slow; 3 values from 1.5706 to 1.7416 | pass |
+| tdc_mismatch | 12.01903 % (at most 15) at typ, 3sigma of 30 samples; 2 values from 1.6208 to 12.019 | pass |
+| tdc_corners | 2.225 % (at most 15) at slow; 3 values from 1.768 to 2.225 | pass |
+| readout | 2 of 3 runs gave no value: at typ, the command of bench readout had not finished after 45 minutes (patience = 3 triples every time-out); see build/signoff/suste | error (pending) |
 | out_swing | 387.1 mV (at least 250) at fast; 3 values from 387.1 to 485.9 | pass |
 | out_duty | 49.88 % (at least 47, at most 53) at slow; 3 values from 49.88 to 49.99 | pass |
-| bandwidth | 4.6883 MHz (at least 3, at most 5) at typ; 3 values from 4.4757 to 4.6883 | pass |
-| phase_margin | 57.95 deg (at least 55) at typ; 3 values from 57.95 to 58.952 | pass |
-| relock | 233 ns (at most 600) at typ; 3 values from 133 to 233 | pass |
-| switch_ff | 2199.5 ns (at most 1000) at typ; 3 values from 1099.5 to 2199.5, 3 outside | fail (pending) |
-| lock_flag | 723.5 ns (at most 1000) at typ; 3 values from 513.5 to 723.5 | pass |
+| bandwidth | 4.688 MHz (at least 3, at most 5) at typ; 3 values from 3.5139 to 4.688 | pass |
+| phase_margin | 57.937 deg (at least 55) at typ; 3 values from 57.937 to 59.102 | pass |
+| relock | 203 ns (at most 600) at slow; 3 values from 133 to 203 | pass |
+| switch_ff | 1139.5 ns (at most 1000) at slow; 3 values from 389.5 to 1139.5, 1 outside | fail (pending) |
+| lock_flag | 653.5 ns (at most 1000) at typ; 3 values from 653.5 to 653.5 | pass |
 | jitter | there is no [[bench]] named noise yet | fail (pending) |
 | lock | 3 of 3 runs gave no value: at typ, the command of bench loop had not finished after 45 minutes (patience = 3 triples every time-out); see build/signoff/sustep/s | error (pending) |
 | agreement | 3 of 3 runs gave no value: at typ, the command of bench loop had not finished after 45 minutes (patience = 3 triples every time-out); see build/signoff/sustep/s | error (pending) |

@@ -46,7 +46,7 @@ otherwise; "hand run" is a deck run by hand on the same cells at typ, outside th
 | R18 | DCO and TDC rows measured on an ideal bias | the dco and tdc benches run on the bias cell | `dco`, `tdc` on the bias cell | `dco` (b8803ea): rows met at typ, slow, fast; fmax at slow 4.081 GHz, 27.5 % over 3.2; `tdc` (d8f9b31): step error 2.29 / 2.44 / 1.83 %; the bias cell's R_copy still copies the ring's former load (swing about −7 % at slow, +9 % at fast, hand operating points) |
 | R19 | QOFF written by the benches | the logic learns QOFF per set point in a state LEARN (`rtl/sustep_qlearn.sv`): the word is offset by LO = Q/8 so that FREF's sixth walks round the DCO period; kept through standby; register 0x02 read-only; `loop` writes no QOFF | `logic` (q0 delay 0 to 1.5 sixths); `readout` with QOFF from the logic | `logic` (fc6e49e): 578 of 578 checks, 0 failures, with q0 delays 0, 0.5, 1.0, 1.5 sixths; `readout` now reads out with the QOFF the logic's rule learns from its captures (`benches/readout/readout_tb.sv`), not yet run to its end (R13) |
 | R20 | power-up over-stresses the fine bank; bias_ok never sees the bandgap | bias_ok's discharge waits for the R_copy tap (bandgap up and VCC up) and vbn; power-up sequence stated in the README's pin table | `bias` (`startup_ok`); row `stress` | `bias`: startup_ok 1 at typ, slow, fast from a 1 µs VCC ramp; `bias` on cb3114e (start-up switch beside the leak): startup_ok 1 and VBG within 1% 15.2 / 17.5 / 12.1 ns after a 20 ns VCC ramp (typ / slow / fast); the whole-loop deck ran from power-up through its wake at typ and fast (hand runs of 28dd085's deck); stress not built (pending) |
-| R21 | the fine code cannot hold a period within 100 ppm | the sigma-delta steps twice at each ckv8 rise and shows a code each ckv8 half period: 6 updates a reference period at N = 24 (`rtl/sustep_sdm.sv`); the dead-zone trim of R8 (7ff9119) | row `switch_ff`; `logic`; the model's ±1 readings | `logic` (7ff9119): 598 of 598 checks, each word's mean within 1/h of a code (h = 5.97 to 5.99) at N = 24; model at typ on 65a5107: switch_ff 929.5 ns, met, no ±1 reading in the last 2 µs (slow and fast at this step: the next sign-off run) |
+| R21 | the fine code cannot hold a period within 100 ppm | the sigma-delta steps twice at each ckv8 rise and shows a code each ckv8 half period: 6 updates a reference period at N = 24 (`rtl/sustep_sdm.sv`); the dead-zone trim of R8 (7ff9119) | row `switch_ff`; `logic`; the model's ±1 readings | `logic` (7ff9119): 598 of 598 checks, each word's mean within 1/h of a code (h = 5.97 to 5.99) at N = 24; sign-off run of 1934d8d: switch_ff 789.5 / 1139.5 / 389.5 ns (typ / slow / fast), missed at slow; ±1 readings in the last 2 µs 4 / 0 / 9 |
 | R22 | losing the reference is never flagged | a ckv8-clocked watchdog (`rtl/sustep_dcowatch.sv`) clears LOCK and raises LOL when FREF or CKR stops; the FREF one kept | `logic` case | `logic` (fc6e49e): passes; at N = 18 LOCK low and LOL high 66 to 70 ns after the first missing FREF edge |
 | R23 | LOCK and LOL can stick | LOCK sets at a count ≥ 31 while low; every clear resets the counter; LOL falls when LOCK rises | `logic` cases | `logic` (fc6e49e): short STANDBY pulse and CKR stopped 8 periods at N = 32 pass |
 | R24 | no re-alignment, integrator winds up | a slip, a watchdog event or a fine word clamped 16 periods re-aligns keeping the codes; the integrator holds while clamped; the phase error saturates (±7 sixths into the filter) | `logic` case | `logic` (fc6e49e): 5 missing FREF pulses at N = 24, LOCK again within 1 µs: passes |

@@ -293,3 +293,17 @@ the last 2 µs, ±15% gain 2.937 to 5.791 MHz, phase-modulation check −2.79 dB
 CPU: run A 172 s, run B 112 s. With the bench's former 5 ps step the same rtl/ gave settle_ff_ns 609.5 / 589.5 /
 389.5 ns at typ / slow / fast (branch logic-acq; docs/blocks.md, the logic's section). Slow and fast at 10 ps: the
 next sign-off run.
+
+## The sign-off run of 1934d8d (the logic's dead-zone trim, the counter of dca8278, the bias's start-up switch)
+
+From `.ci/run` on a clean clone (`signoff run signoff/sustep.toml`, 78 minutes), model bench at each corner (14, 19
+and 20 minutes of wall time at typ, slow and fast, with up to thirteen ngspice runs on eight cores):
+
+| figure | typ | slow | fast | limit |
+|---|---|---|---|---|
+| bw_mhz | 4.6880 | 4.4545 | 3.5139 | 3.0 to 5.0 |
+| pm_deg | 57.937 | 58.407 | 59.102 | ≥ 55 |
+| relock_ns | 133.0 | 203.0 | 133.0 | ≤ 600 (stretch 300) |
+| lockflag_ns | 653.5 | 653.5 | 653.5 | ≤ 1000 |
+| settle_ff_ns | 789.5 | **1139.5** | 389.5 | ≤ 1000 |
+| ±1 readings in the last 2 µs | 4 | 0 | 9 | |
