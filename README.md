@@ -142,7 +142,7 @@ Each is on `signoff/pending` with its reason, or in `docs/failures.md`.
   self-heating off (the kit's selft=0, the remedy its maintainers give in IHP-Open-PDK issue 674; +0.17% on the
   ring at typ), while every block bench keeps it on. The loop's set point is measured on the ring loaded by the
   counter and the TDC (they move it about 1%).
-- **The read-out row is open** (`signoff/pending`).
+- **The read-out row is open** (`signoff/pending`): in the sign-off run of 1934d8d typ and fast ran out of the bench's 45 minutes, and slow read 15 errors at each code, all in the first 15 periods after the wake, where the count register's outputs had not yet started to move (docs/failures.md); after them both codes read without error.
 - The retimer's own bench still starts from an operating point, and at slow that operating point does not converge
   with the separate-tail cell: the retimer datasheet has typ and fast figures only.
 - The counter counts without error at 3.2 GHz and at its top rates (4.6 GHz typ and slow, 7 GHz fast) since

@@ -372,3 +372,12 @@ Each failure met while designing, with its cause and its fix. Newest last within
   fine 255 then gives 2.556 / 2.604 / 4.654 GHz (self-heating off, typ), the loaded deck 3.313 GHz at band 26,
   fine 128 (hand runs). The loop's and the read-out's set points before this fix may have been off by such errors;
   that run's 0 read-out errors stand for the codes it ran, not for the 3.2 GHz code.
+
+## The read-out at slow: the count frozen for 15 periods after the wake (sign-off run of 1934d8d; open)
+
+- At slow both read-out decks (3.989 and 3.2005 GHz) read the count at 123 to 127 for the first 15 reference
+  periods, FREF edges 55 to 195 ns after the wake, while the ideal count advanced 32 a period: 15 errors at each
+  code; from the 16th period every period read within 0.1 cycle, and QOFF was learned (0 = measured 0). Typ and fast
+  ran out of the bench's 45 minutes. Not yet found: what holds the count register's outputs for 200 ns after a wake
+  at slow (candidates: the counter's converter bias, whose input now sits at a divider tap through an rhigh, dca8278,
+  settling after the wake; the decks' wake moved from 400 to 100 ns, 28dd085). Not run by hand yet.
