@@ -166,14 +166,26 @@ def avg(t, v, t0, t1):
     return np.trapezoid(v[m], t[m]) / (t[m][-1] - t[m][0])
 
 
-def load(path):
+def load(path, t_end=T_END, what=None):
+    """The waveforms of a wrdata file by lower-case name; fails if the transient ended before t_end."""
     with open(path) as f:
         names = f.readline().split()
     d = np.loadtxt(path, skiprows=1)
     w = {n.lower(): d[:, i] for i, n in enumerate(names)}
-    if w["time"][-1] < T_END * 0.999:
-        fail(f"{os.path.basename(path)}: transient stopped early at {w['time'][-1]:.4g} s")
+    if w["time"][-1] < t_end * 0.999:
+        fail(f"{what or os.path.basename(path)}: transient stopped early at {w['time'][-1]:.4g} s")
     return w
+
+
+def lv_max(w, lv):
+    """The largest voltage between two terminals of any sg13_lv device (lv: their four nodes each) over a run."""
+    worst = 0.0
+    for dev4 in lv:
+        v = [w[f"v({n})"] if n != "0" else np.zeros_like(w["time"]) for n in dev4]
+        for i in range(4):
+            for j in range(i + 1, 4):
+                worst = max(worst, float(np.abs(v[i] - v[j]).max()))
+    return worst
 
 
 def analyse(w, vdd, vcc, lv):
@@ -226,26 +238,14 @@ def analyse(w, vdd, vcc, lv):
     r["power_mw"] = (vcc * avg(t, ic, *T_RUN) + vdd * avg(t, idd, *T_RUN)) * 1e3
     r["standby_uw"] = (vcc * avg(t, ic, *T_SB) + vdd * avg(t, idd, *T_SB)) * 1e6
     r["standby_vcc_ua"] = avg(t, ic, *T_SB) * 1e6
-    # largest voltage between two terminals of any sg13_lv device of the cell
-    worst = 0.0
-    for dev4 in lv:
-        v = [w[f"v({n})"] if n != "0" else np.zeros_like(t) for n in dev4]
-        for i in range(4):
-            for j in range(i + 1, 4):
-                worst = max(worst, float(np.abs(v[i] - v[j]).max()))
-    r["lv_max_v"] = worst
+    r["lv_max_v"] = lv_max(w, lv)
     return r
 
 
 def powerup(path, vdd, vbg_final):
     """Power-up with STANDBY low (ten high from the start): VCC and vbg (% of final) when bias_ok rises."""
-    with open(path) as f:
-        names = [n.lower() for n in f.readline().split()]
-    d = np.loadtxt(path, skiprows=1)
-    w = {n: d[:, i] for i, n in enumerate(names)}
+    w = load(path, T_WAKE0, "power-up run")
     t = w["time"]
-    if t[-1] < T_WAKE0 * 0.999:
-        fail("power-up run stopped early")
     up = np.nonzero((w["v(bias_ok)"] > vdd / 2) & (t > 0.1e-6))[0]
     if len(up) == 0:
         fail("bias_ok never rose in the power-up run with STANDBY low")
@@ -256,26 +256,15 @@ def powerup(path, vdd, vbg_final):
 def fast_startup(path, vcc, lv):
     """Fast power-up (VCC ramped in 20 ns, from every node at 0 V): VCC reaching its value to VBG within 1% of
     its final value for good (ns), VBG's highest point (% of final) and the largest sg13_lv voltage."""
-    with open(path) as f:
-        names = [n.lower() for n in f.readline().split()]
-    d = np.loadtxt(path, skiprows=1)
-    w = {n: d[:, i] for i, n in enumerate(names)}
+    w = load(path, T_FAST_END, "fast power-up")
     t, vbg = w["time"], w["v(xb.vbg)"]
-    if t[-1] < T_FAST_END * 0.999:
-        fail(f"fast power-up stopped early at {t[-1]:.4g} s")
     if np.interp(T_FAST1, t, w["v(vccb)"]) < 0.999 * vcc:
         fail("VCC not at its value at the end of the fast ramp: check the deck")
     fin = avg(t, vbg, *T_FAST_FIN)
     out = t[np.abs(vbg - fin) > 0.01 * fin]
     if len(out) == 0 or out[-1] > T_FAST_FIN[0]:
         fail("VBG not within 1% of its final value before the fast power-up's last 0.1 us")
-    worst = 0.0
-    for dev4 in lv:
-        v = [w[f"v({n})"] if n != "0" else np.zeros_like(t) for n in dev4]
-        for i in range(4):
-            for j in range(i + 1, 4):
-                worst = max(worst, float(np.abs(v[i] - v[j]).max()))
-    return (out[-1] - T_FAST1) * 1e9, 100 * vbg.max() / fin, worst
+    return (out[-1] - T_FAST1) * 1e9, 100 * vbg.max() / fin, lv_max(w, lv)
 
 
 def main():
