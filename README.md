@@ -153,7 +153,7 @@ Each is on `signoff/pending` with its reason, or in `docs/failures.md`.
   91d669f, bias on b36cccc's cells, retimer on 3a362e9): dco_core 14.98, dco_buf 7.95 (plan 6), out_drv 8.95, counter
   5.49, retimer 1.97, bias 0.37, tdc 0.19 mW: 39.9 mW; with the logic's 10.9 mW (hand run of the former logic, plan 3)
   about 51 mW against 60.
-- The DCO's slope is −34.5 / −3.0 / +40.0 ppm/K (typ / slow / fast; dco bench on b8803ea) against review R16's 30: it moves with the
+- The DCO's slope is −34.6 / −3.1 / +40.1 ppm/K (typ / slow / fast; dco bench in the sign-off run of 1934d8d) against review R16's 30: it moves with the
   band (the band switches' on-resistance). The bias's R_copy still copies the ring's former load.
 - The model bench (typ, on cb62900): bandwidth 4.69 MHz, phase margin 57.9°, relock 133 ns, lock_flag 653.5 ns and
   switch_ff 789.5 ns, met, with the logic's dead-zone trim and quiet lock (7ff9119); at ±15% loop gain the bandwidth
