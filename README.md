@@ -32,7 +32,7 @@ The table below is written by `python3 docs/results.py build/signoff/sustep/repo
 sign-off run (`make test`); each figure names the run that made it.
 
 <!-- results:begin -->
-From the whole sign-off run of commit 1934d8d on a clean clone (`.ci/run` with an empty HOME, 78 minutes; later commits change documents and signoff/pending only) (`make test`, signoff 1.6c): verdict **OPEN**. Regenerate with `python3 docs/results.py build/signoff/sustep/report.json`.
+From the whole sign-off run of commit 1934d8d on a clean clone (`.ci/run` with an empty HOME, 78 minutes; later commits change documents and signoff/pending, and benches/bias.py's waveform reading without a change of figures: its bench at typ gave the same; no row of the sign-off runs that bench) (`make test`, signoff 1.6c): verdict **OPEN**. Regenerate with `python3 docs/results.py build/signoff/sustep/report.json`.
 
 | row | result | status |
 |---|---|---|
