@@ -48,6 +48,9 @@ module sustep_ctrl (
     logic [4:0]  sp_band [4];
     logic [12:0] sp_cmid [4];
     logic [9:0]  sp_dk   [4];
+    logic [3:0]  rs_valid, kept_v;
+    logic [13:0] rs_w [4], kept_w [4];
+    logic [2:0]  rs_q [4], kept_q [4];
     logic        tb_ready;
     logic [3:0]  tb_ok;
     logic [25:0] tb_p [4];
@@ -60,8 +63,10 @@ module sustep_ctrl (
     sustep_spi u_spi (
         .sclk(sclk), .csn(csn), .mosi(mosi), .rst_n(reset_n), .miso(miso),
         .st_lock(lock), .st_lol(lol), .st_nosp(nosp), .st_state(st), .st_qoff(qoff), .st_qvalid(qvalid),
+        .kept_w(kept_w), .kept_q(kept_q), .kept_v(kept_v),
         .run(run), .ff_en(ff_en), .alpha(alpha), .rho(rho),
-        .sp_valid(sp_valid), .sp_n(sp_n), .sp_band(sp_band), .sp_cmid(sp_cmid), .sp_dk(sp_dk), .wr_tog(wr_tog));
+        .sp_valid(sp_valid), .sp_n(sp_n), .sp_band(sp_band), .sp_cmid(sp_cmid), .sp_dk(sp_dk),
+        .rs_valid(rs_valid), .rs_w(rs_w), .rs_q(rs_q), .wr_tog(wr_tog));
 
     sustep_gains u_gains (
         .clk(fref), .rst_n(rst_ref), .wr_tog(wr_tog), .alpha(alpha), .rho(rho),
@@ -76,9 +81,11 @@ module sustep_ctrl (
         .ckrd(ckrd), .rst_n(rst_ckr), .standby_pin(standby),
         .th(th), .q0s(q0s), .q0bs(q0bs), .q1s(q1s), .cnt(cnt), .n_pin(n_pin), .bias_ok(bias_ok),
         .run(run), .ff_en(ff_en), .sp_n(sp_n), .sp_band(sp_band),
-        .tb_ready(tb_ready), .tb_ok(tb_ok), .tb_p(tb_p), .tb_i(tb_i), .tb_ff(tb_ff), .tb_lo(tb_lo), .wd_fire(wd_fire), .wv_fire(wv_fire),
+        .tb_ready(tb_ready), .tb_ok(tb_ok), .tb_p(tb_p), .tb_i(tb_i), .tb_ff(tb_ff), .tb_lo(tb_lo),
+        .rs_valid(rs_valid), .rs_w(rs_w), .rs_q(rs_q), .wd_fire(wd_fire), .wv_fire(wv_fire),
         .band(band), .w(w), .toff(toff), .lock(lock), .lol(lol_loop), .nosp(nosp), .state(st),
-        .phe_out(phe), .closed(closed), .ckr_tog(ckr_tog), .qoff(qoff), .qvalid(qvalid));
+        .phe_out(phe), .closed(closed), .ckr_tog(ckr_tog), .qoff(qoff), .qvalid(qvalid),
+        .kept_w(kept_w), .kept_q(kept_q), .kept_v(kept_v));
 
     // LOL also while a watchdog fires, before the CKR domain (stopped) can take it.
     assign lol = lol_loop | wd_fire | wv_fire;

@@ -48,6 +48,10 @@
 //     NO_SP falls when N names the tracked set point again or a set point loads.
 //   - Wake reads N first (three fresh periods), then goes on with the frozen codes if N is unchanged, loads the
 //     set point N names, or keeps the old set point with NO_SP.
+//   - Kept words: while LOCK is high, each period that reads 0 (no kick, walk or trim under way) keeps the word
+//     without its proportional part (FF + the integrator's share) as the set point's word, so a later load starts
+//     from the state the lock reached. A warm start writes a set point's word and QOFF over the register port
+//     (rs_valid): its next load takes them in place of LEARN and goes straight to ALIGN.
 //   - QOFF (review R19), the sixth of the DCO period in which q0 toggles as the TDC sees it, is learned at a set
 //     point's first load (LEARN) and kept for it, through standby, until the registers are written again.
 //     Each period's sample (k, q0s == q0bs) marks sixth k as one where q0 and q0b agree or disagree, and
@@ -98,6 +102,9 @@ module sustep_loop (
     input  logic [25:0] tb_i    [4],
     input  logic [13:0] tb_ff   [4],
     input  logic [13:0] tb_lo   [4],
+    input  logic [3:0]  rs_valid,       // warm start (register port, static while used)
+    input  logic [13:0] rs_w    [4],
+    input  logic [2:0]  rs_q    [4],
     input  logic        wd_fire,        // FREF domain: CKR stopped outside standby
     input  logic        wv_fire,        // ckv8 domain: FREF or CKR stopped outside standby
     // outputs
@@ -112,7 +119,10 @@ module sustep_loop (
     output logic        closed,
     output logic        ckr_tog,        // toggles every period, for the watchdogs
     output logic [2:0]  qoff,           // the QOFF in use (read through the QOFF register)
-    output logic        qvalid          // ... learned for the loaded set point
+    output logic        qvalid,         // ... learned for the loaded set point
+    output logic [13:0] kept_w  [4],    // the word, QOFF and valid bit kept per set point (read by the port)
+    output logic [2:0]  kept_q  [4],
+    output logic [3:0]  kept_v
 );
     // ---- capture on CKRD's rising edge
     logic [5:0] th_c;
@@ -399,6 +409,12 @@ module sustep_loop (
                         if (qv[hit_s]) begin
                             qoff <= qsp[hit_s]; qvalid <= 1'b1;
                             st   <= ALIGN;
+                        end else if (rs_valid[hit_s]) begin
+                            // warm start: the restored word and QOFF stand in for LEARN
+                            qoff <= rs_q[hit_s]; qvalid <= 1'b1;
+                            qsp[hit_s] <= rs_q[hit_s]; ffs[hit_s] <= rs_w[hit_s]; qv[hit_s] <= 1'b1;
+                            if (ffen_s) begin ffw <= rs_w[hit_s]; w <= rs_w[hit_s]; end
+                            st   <= ALIGN;
                         end else begin
                             qvalid <= 1'b0;
                             learn_n <= '0; m_a <= '0; m_d <= '0; lo_sel <= '0; stay_n <= '0; mv_n <= '0; hold_n <= '0;
@@ -480,6 +496,9 @@ module sustep_loop (
                     end
                     // a burst before the step is no reference for a trim (the pulse's size is the table's)
                     if (pz == 2'd2) poff <= psg ? poff + 4'sd1 : poff - 4'sd1;
+                    // the kept word follows a settled lock
+                    if (lock && !nz && pz == 2'd0 && sk_n == 5'd0 && dv_n == 3'd0 && !clamped && !wd_evt)
+                        ffs[cur_s] <= w_next;
                     if (!wd_evt) begin
                         // A stopped clock is not a phase error: it never reaches the filter.
                         // anti-windup; the readings the quiet rules take reach it as 0
@@ -560,5 +579,8 @@ module sustep_loop (
     assign lock = lock_q & ~standby_pin;
 
     assign state  = st;
+    assign kept_w = ffs;
+    assign kept_q = qsp;
+    assign kept_v = qv;
     assign closed = (st == TRACK);
 endmodule

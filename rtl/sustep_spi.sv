@@ -4,6 +4,10 @@
 // MISO changes on its falling edge. A write lands on the 24th rising edge and toggles wr_tog, which the
 // FREF domain synchronises before it reads the (then static) registers.
 // QOFF (0x02) is read-only: the loop learns it per set point (sustep_loop).
+// Warm start: SP_WORD(s) and SP_QOFF(s) read the word and QOFF the loop keeps for set point s, and a write of
+// them stands in for LEARN at the set point's next load (rs_valid, cleared by a write of the set point's table).
+// The kept values are read without a synchroniser: the word follows the lock by small steps (a read can catch
+// one bit pattern in flight), so software reads it twice and takes two reads within a fine code of each other.
 // A write to an address that is not a writable register, or a valid set point whose N is outside 18..32, is
 // refused (nothing changes) and sets WR_ERR (STATUS bit 6), which a read of STATUS returns and clears.
 module sustep_spi (
@@ -19,6 +23,9 @@ module sustep_spi (
     input  logic [2:0]  st_state,
     input  logic [2:0]  st_qoff,        // QOFF the loop uses, learned per set point
     input  logic        st_qvalid,      // ... and learned (not the reset value)
+    input  logic [13:0] kept_w  [4],    // the word the loop keeps per set point (CKRD domain, quasi-static)
+    input  logic [2:0]  kept_q  [4],    // ... its QOFF
+    input  logic [3:0]  kept_v,         // ... learned or restored
     // registers
     output logic        run,
     output logic        ff_en,
@@ -29,6 +36,9 @@ module sustep_spi (
     output logic [4:0]  sp_band [4],
     output logic [12:0] sp_cmid [4],
     output logic [9:0]  sp_dk   [4],
+    output logic [3:0]  rs_valid,       // warm start: a restored word and QOFF per set point
+    output logic [13:0] rs_w    [4],
+    output logic [2:0]  rs_q    [4],
     output logic        wr_tog
 );
     logic [4:0]  bitn;      // bits taken in this frame
@@ -50,6 +60,8 @@ module sustep_spi (
                 2'd2: return {3'd0, sp_cmid[s]};
                 default: return {6'd0, sp_dk[s]};
             endcase
+        if (a >= 7'h20 && a <= 7'h27)
+            return a[0] ? {kept_v[a[2:1]], 12'd0, kept_q[a[2:1]]} : {2'd0, kept_w[a[2:1]]};
         unique case (a)
             7'h00:   return {14'd0, ff_en, run};
             7'h01:   return {9'd0, wr_err, st_sync[5:3], st_sync[2:0]};
@@ -77,16 +89,16 @@ module sustep_spi (
     logic       wknown, wrange;
     assign waddr  = sh[21:15];
     assign wknown = waddr == 7'h00 || waddr == 7'h03 || waddr == 7'h04
-                    || waddr >= 7'h10 && waddr <= 7'h1f;
+                    || waddr >= 7'h10 && waddr <= 7'h27;
     // SP_N: data bit 15 VALID is sh[14], N[5:0] is {sh[4:0], mosi}
     assign wrange = !(waddr >= 7'h10 && waddr <= 7'h1f && waddr[1:0] == 2'd0 && sh[14])
                     || ({sh[4:0], mosi} >= 6'd18 && {sh[4:0], mosi} <= 6'd32);
     always_ff @(posedge sclk or negedge rst_n)
         if (!rst_n) begin
             run <= 1'b0; ff_en <= 1'b1; alpha <= 8'd36; rho <= 8'd18;
-            sp_valid <= '0;
+            sp_valid <= '0; rs_valid <= '0;
             for (int i = 0; i < 4; i++) begin
-                sp_n[i] <= '0; sp_band[i] <= '0; sp_cmid[i] <= '0; sp_dk[i] <= '0;
+                sp_n[i] <= '0; sp_band[i] <= '0; sp_cmid[i] <= '0; sp_dk[i] <= '0; rs_w[i] <= '0; rs_q[i] <= '0;
             end
             wr_tog <= 1'b0; wr_err <= 1'b0;
         end else if (bitn == 5'd8 && !sh[7] && sh[6:0] == 7'h01) begin
@@ -97,14 +109,19 @@ module sustep_spi (
             // sh[22] is bit 23 (write), sh[21:15] the address, {sh[14:0], mosi} the data.
             // wr_tog tells the FREF domain to compute the gains again: only the registers they use.
             if (waddr == 7'h03 || waddr == 7'h04 || waddr >= 7'h10 && waddr <= 7'h1f) wr_tog <= ~wr_tog;
-            if (waddr >= 7'h10 && waddr <= 7'h1f)
+            if (waddr >= 7'h20) begin
+                // SP_WORD(s), SP_QOFF(s): bit 15 of SP_QOFF marks the pair valid
+                if (waddr[0]) begin rs_q[waddr[2:1]] <= {sh[1:0], mosi}; rs_valid[waddr[2:1]] <= sh[14]; end
+                else rs_w[waddr[2:1]] <= {sh[12:0], mosi};
+            end else if (waddr >= 7'h10 && waddr <= 7'h1f) begin
+                rs_valid[waddr[3:2]] <= 1'b0;
                 unique case (waddr[1:0])
                     2'd0: begin sp_n[waddr[3:2]] <= {sh[4:0], mosi}; sp_valid[waddr[3:2]] <= sh[14]; end
                     2'd1: sp_band[waddr[3:2]] <= {sh[3:0], mosi};
                     2'd2: sp_cmid[waddr[3:2]] <= {sh[11:0], mosi};
                     default: sp_dk[waddr[3:2]] <= {sh[8:0], mosi};
                 endcase
-            else
+            end else
                 unique case (waddr)
                     7'h00: {ff_en, run} <= {sh[0], mosi};
                     7'h03: alpha <= {sh[6:0], mosi};

@@ -16,6 +16,8 @@
 // watched throughout (its rises are counted by a monitor); every check prints one line, "pass ..." or
 // "FAIL ...". The last lines give checks_expected (from this plan, not from the run) and
 // failures; benches/logic.py counts the lines and fails when fewer checks ran than expected.
+// A warm-start run reads the kept word and QOFF of a lock, restores them after a reset and must close without
+// LEARN; a table written after the restore must cancel it.
 module sustep_tb;
     // ---- DCO law, fitted to the first-cut tuning plan: about 1.2 MHz a fine code at 3.2 GHz
     real T0  = 0.8500;      // ns, band 0 fine 0
@@ -34,9 +36,9 @@ module sustep_tb;
 
     // Plan: checks in one main run and in one reset run (count the check() calls below).
     localparam int DQ_N = 4, FPH_N = 4, SEQ_N = 5, RST_PER_SEQ = 3, FFE_N = 4, ACQ_N = 4;
-    localparam int CHECKS_MAIN = 34, CHECKS_RESET = 2, CHECKS_FFE = 1, CHECKS_ACQ = 5;
+    localparam int CHECKS_MAIN = 34, CHECKS_RESET = 2, CHECKS_FFE = 1, CHECKS_ACQ = 5, CHECKS_WARM = 4;
     localparam int CHECKS_EXPECTED = DQ_N * FPH_N * CHECKS_MAIN + FFE_N * CHECKS_FFE
-                                     + ACQ_N * CHECKS_ACQ + SEQ_N * RST_PER_SEQ * CHECKS_RESET;
+                                     + ACQ_N * CHECKS_ACQ + SEQ_N * RST_PER_SEQ * CHECKS_RESET + CHECKS_WARM;
     localparam int CASE4_EXPECTED = DQ_N * FPH_N * 3;      // the main run's checks named "case 4" 
 
     logic fref = 0, standby = 1, reset_n = 1, sclk = 0, csn = 1, mosi = 0;
@@ -173,6 +175,8 @@ module sustep_tb;
 
     // ---- LOL monitor: every rise is counted (LOL is watched throughout, not only when a check reads it)
     int lol_rises = 0;
+    bit learn_seen = 0;
+    always @(dut.u_loop.st) if (dut.u_loop.st == 3'd5) learn_seen = 1;
     always @(posedge lol) if (reset_n) lol_rises++;
 
     // ---- SPI master
@@ -574,6 +578,43 @@ module sustep_tb;
             phe_mon_on = 0;
             check(waited >= 0 && phe_mon <= 6 && lol_rises == lr0 && band == 5'(band_for(32)),
                   $sformatf("acquisition: 24 -> 32 (the kept word): no slip (|phe| %0d), LOCK within 1 us (%0d periods)", phe_mon, waited < 0 ? -1 : waited + 8));
+        end
+        // Warm start: the kept word and QOFF of a lock read back, restored after a reset (as a warm start restores
+        // what standby keeps), and the load that takes them closes without LEARN
+        if (only < 0) begin
+            logic [15:0] kw, kw2, kq, kq2;
+            int lr0;
+            dq6 = 1.0;
+            run_tag = "[warm start, q0 1.0/6] ";
+            do_reset();
+            program_all();
+            #600;
+            wake(0.0, 100, waited);
+            phe_max(50, m, held);
+            spi_read(7'h20, kw); spi_read(7'h20, kw2);
+            spi_read(7'h21, kq); spi_read(7'h21, kq2);
+            check(waited >= 0 && held && (kw > kw2 ? kw - kw2 : kw2 - kw) <= 64 && kq == kq2 && kq[15] && qoff_ok(kq) && kw[15:14] == 2'd0,
+                  $sformatf("warm start: SP_WORD(0) %0d and SP_QOFF(0) %h read back twice after a held lock within a fine code (%0d, %0d, LOCK %0d periods, held %b, max phe %0d)", kw, kq, kw2, kq2, waited, held, m));
+            do_reset();
+            program_all();
+            spi_write(7'h20, kw);
+            spi_write(7'h21, kq);
+            #600;
+            learn_seen = 0; lr0 = lol_rises;
+            wake(0.0, 100, waited);
+            spi_read(7'h02, rdv);
+            check(waited >= 0 && waited <= 50 && !learn_seen && lol_rises == lr0,
+                  $sformatf("warm start: the restored load closes without LEARN, LOCK in %0d periods, no LOL", waited));
+            check(rdv == kq, $sformatf("warm start: QOFF in use is the restored one (%h)", rdv));
+            do_reset();
+            program_all();
+            spi_write(7'h20, kw);
+            spi_write(7'h21, kq);
+            program_sp(0, 32);                  // the table written again: the restore no longer holds
+            #600;
+            learn_seen = 0;
+            wake(0.0, 100, waited);
+            check(learn_seen && waited >= 0, "warm start: a table write after the restore cancels it (LEARN runs)");
         end
         dq6 = 0.7;
         if (only < 0) for (int s = 0; s < SEQ_N; s++)
