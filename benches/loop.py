@@ -1,86 +1,205 @@
 #!/usr/bin/env python3
-"""SUSTEP whole transistor loop at one corner (bench `loop`: rows lock, power, agreement; review case 3).
+"""SUSTEP loop at one corner (bench `loop`: rows lock and power; review case 3), by the specification's two runs.
 
-Run by the sign-off tool (`signoff sim signoff/sustep.toml loop --corner typ`) with SIGNOFF_HEADER,
-SIGNOFF_NETLIST (every block in cells/) and SIGNOFF_DIR. Every deck of this bench runs the netlist with npn13G2
-self-heating off (selft=0 on each instance: benches/lib/tune.py, no_self_heating, says why and what it moves).
-Steps:
-  1. the DCO's band and gain at this corner: dco_core with dco_buf and bias, a short transient per code, the band
-     whose fine-128 frequency is nearest 3.2 GHz by bisection; then fine 128, 64 and 192 in it with the counter
-     and the TDC loading the ring as in the loop (benches/lib/tune.py, LOADED_DECK);
-  2. the whole transistor deck (benches/loop/loop.sp) with the logic by d_cosim, from a power-up (no operating
-     point): set point 0 preloaded over SPI in standby (band, C_mid, dC; no QOFF and no gains: the logic learns
-     QOFF and computes the gains), STANDBY low, lock at N = 32;
-  3. figures, from the run's waveforms sampled once a reference period:
-     locked        1 if LOCK is high and |phase error| <= one TDC step over the last 50 reference periods
-     lock_ns       STANDBY low to LOCK's last rise
-     phe_max       largest |phase error| over the last 50 periods, in TDC steps
-     ckr_runts     CKR pulses, high or low, shorter than 3 ns from STANDBY low to the end (review case 3), judged
-                   only when CKR made its expected number of edges (two a reference period from 100 ns after the
-                   wake): with fewer the bench fails (review R28)
-     power_analog_mw  both supplies over the last 20 periods (the analog blocks alone)
-     logic_mw      the logic's power over the same 20 periods: OpenSTA on its Yosys netlist at the kit's typical
-                   Liberty, with this run's activity (benches/lib/logic_power.py: the run's VCD replayed on the
-                   netlist)
-     power_mw      power_analog_mw + logic_mw, printed only when locked is 1 (row power: locked at 3.2 GHz)
-     band, c_mid, dc  the set point this bench measured and programmed
-     devices       kit devices of the whole deck (at most 600: review R13)
-     steps_per_cycle  time points a DCO cycle after the wake; cpu_s and cpu_s_per_ns: the whole deck's transient
-The run's length is a count of reference periods: it ends HOLD_PERIODS after LOCK first rises, or AFTER_WAKE
-periods after the wake if LOCK never rises; never a time-out.
-The row `agreement` needs the model's phase-step response, which is not built: no `agree_pct` yet.
+A lock on the whole transistor deck costs about 75 CPU-minutes a corner (docs/loop_cost.md), so the row is shown
+by two runs of this one script, each figure named after its run:
+  1. the set point at this corner: the band whose fine-128 frequency is nearest 3.2 GHz, and the ring at fine 0,
+     64, 128, 192 and 255 in it, loaded by the counter and the TDC as in the loop (benches/lib/tune.py);
+  2. model_*: the settling run. The behavioural loop (model/) fitted at this corner: the loaded ring's periods in
+     that band, the TDC's thresholds, the counter's delay and the retimer's delays, measured here; the same RTL by
+     d_cosim. From the preset codes (the set point's table over SPI) the logic learns QOFF and closes; a reference
+     step of 1.5 TDC steps after LOCK; the run holds LOCK for 50 periods and more, then reads the kept word and
+     QOFF back over the register port (SP_WORD, SP_QOFF, twice each);
+  3. warm_*: the whole transistor deck (benches/loop/loop.sp) started in lock: the same table, and the word and
+     QOFF of run 2 restored over SPI, as a warm start restores what standby keeps; the wake, ALIGN, the loop
+     closed; then the same reference step, and ten reference periods.
+Figures:
+  model_lock_ns       STANDBY low to LOCK's first rise in run 2
+  model_settle_ns     the step to |phase error| <= one TDC step for good, in run 2
+  model_locked        1 if LOCK is high and |phase error| <= one step over the 50 periods before the read-back
+  model_word, model_qoff  the state read back (8.6 fine word, QOFF)
+  warm_count_errors   closed periods of run 3 whose captured count is half a cycle or more off the DCO's edges
+                      counted from the waveform (benches/lib/loopcheck.py)
+  warm_step_phe       the first phase error read after the step (the error is there before the correction)
+  warm_df_ratio       over the ten periods after the step: the ring's frequency change, period by period from
+                      the deck's edges, against K_DCO times the mean fine code's change (1 = its tuning curve)
+  warm_df_mhz_sum     the sum of those frequency changes: positive moves against a positive phase error
+  warm_pm1_before     readings of +-1 in the closed periods before the step (the locked loop's hunting, R49)
+  locked              1 when run 2 is locked and run 3 shows every count right, the error, the right sign and a
+                      ratio within 0.7..1.3
+  ckr_runts           CKR pulses shorter than 3 ns from STANDBY low to the end of run 3 (review case 3), judged
+                      only when CKR made its expected edges (review R28)
+  power_analog_mw, logic_mw, power_mw   both supplies over the last ten periods of run 3, plus the logic's power
+                      (OpenSTA on its Yosys netlist with run 3's activity); power_mw printed only when locked
+  devices, cpu_s, cpu_s_per_ns, model_cpu_s, fit_cpu_s
+`--full` runs the whole transistor lock instead (make loop-full, outside the sign-off): the deck from the table
+alone, QOFF learned on transistors, until LOCK has held 50 periods and a half.
+Every run's length is a count of reference periods, never a time-out.
 """
-import bisect
+import argparse
 import math
-import re
 import os
+import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
 from string import Template
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches" / "lib"))
+sys.path.insert(0, str(ROOT / "model"))
 import devices  # noqa: E402
 import logic_power  # noqa: E402
+import loopcheck  # noqa: E402
 import spi  # noqa: E402
 import tune  # noqa: E402
 
 FREF = 100e6
 N = 32
-AFTER_WAKE = 150          # reference periods simulated after STANDBY falls, at most: the run ends HOLD_PERIODS after
-                          # LOCK first rises. Counted from the whole runs at typ (this bench's decks, hand runs of
-                          # 23d0055 and ddaa8f0): the loop closed 16 periods after the wake before the logic learnt
-                          # QOFF and 34 after (LEARN about 18 periods); |phase error| was within 1 to 2 sixths 60
-                          # periods after the wake; with LOCK's 32 periods that puts its rise near period 93, and
-                          # the row's 50 periods after it end near 143
-HOLD_PERIODS = 50.5       # periods kept after LOCK's first rise: the row judges the last 50
-GAINS_PERIODS = 26        # reference periods the logic takes to compute a set point's gains (see run_loop)
-T_POWERED = 100e-9        # earliest wake: the deck starts from a power-up (benches/loop/loop.sp); VCC is up at 25 ns
-                          # and the bandgap's start-up switch has VBG within 1% 12 to 18 ns later (bench bias,
-                          # startup_fast_ns, typ, slow, fast), 37 to 41 ns from time 0 in power-up hand runs of the
-                          # QOFF deck (typ, slow, fast) and of this deck (fast), at cb3114e; 100 ns leaves twice that.
-                          # Here the wake waits for the logic's gains (433 ns) in any case.
+STEP = 1.5 / 6 / (N * FREF)   # the reference step: 1.5 TDC steps at 3.2 GHz (78 ps), FREF's edges earlier
+MODEL_STEP_AT = 130           # run 2: the step at this reference period after the wake (LOCK about 72 after it)
+MODEL_HOLD = 100              # run 2: periods from the step to the read-back (the row judges the last 50)
+WARM_STEP_AT = 40             # run 3: the step at this period after the wake (closed about 17 after it, the
+                              # lock-point walk done about 12 later: the logic bench's warm start)
+WARM_AFTER = 10               # run 3: periods judged after the step
+FULL_AFTER_WAKE = 300         # --full: at most this many periods after the wake; it ends 50.5 after LOCK rises
+HOLD_PERIODS = 50.5
+GAINS_PERIODS = 26            # reference periods the logic takes to compute a set point's gains (see warm deck)
+T_POWERED = 100e-9            # earliest wake: VCC is up at 25 ns and the bandgap within 1% 12 to 18 ns later
 CELLS = ["bias", "dco_core", "dco_buf", "cml_counter", "tdc", "retimer", "out_drv"]
 HEADER = os.environ["SIGNOFF_HEADER"]
 NETLIST = os.environ["SIGNOFF_NETLIST"]
 WORK = Path(os.environ["SIGNOFF_DIR"])
 VDD = float(os.environ["SIGNOFF_VDD"])
-VCC = float(os.environ["SIGNOFF_VCC"])
 
 
-def ngspice(deck_name, text):
-    """Run one deck; (log text, CPU seconds of the ngspice process)."""
-    import resource
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    body = tune.run(WORK, deck_name, text)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return body, (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+def cpu_now():
+    r = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return r.ru_utime + r.ru_stime
 
 
-# ---- 2. the whole loop -------------------------------------------------------------------------------------------
+def fref_pwl(tstop, k_step=None, shift=0.0):
+    """FREF 0/VDD with 100 ps edges, rising edge k at 2 ns + k*10 ns (crossing VDD/2 50 ps later), high 5 ns; edges
+    from k_step on come `shift` early."""
+    pts = ["0 0"]
+    k = 0
+    while 2e-9 + k * 10e-9 < tstop:
+        t0 = 2e-9 + k * 10e-9 - (shift if k_step is not None and k >= k_step else 0.0)
+        pts += [f"{t0:.7g} 0", f"{t0 + 100e-12:.7g} {{vdd}}", f"{t0 + 5e-9:.7g} {{vdd}}", f"{t0 + 5.1e-9:.7g} 0"]
+        k += 1
+    rows = [" ".join(pts[i:i + 8]) for i in range(0, len(pts), 8)]
+    return "vfref frefs 0 pwl(" + "\n+ ".join(rows) + ")"
 
-def logic():
+
+def fref_edges(t, v, vdd):
+    return loopcheck.crossings(t, v, vdd / 2)
+
+
+def read(path):
+    with open(path) as f:
+        names = [re.sub(r"^v\((.*)\)$", r"\1", n) for n in f.readline().split()]   # v(x) -> x
+        rows = [list(map(float, line.split())) for line in f if len(line.split()) == len(names)]
+    a = np.array(rows)
+    return {n: a[:, i] for i, n in enumerate(names)}
+
+
+def word(cols, prefix, nbits, idx, signed=False):
+    w = sum((cols[f"{prefix}{k}"][idx] > VDD / 2).astype(int) << k for k in range(nbits))
+    return np.where(w >= 1 << (nbits - 1), w - (1 << nbits), w) if signed else w
+
+
+def per_edge(cols, edges):
+    """The logic's outputs as computed from each reference edge: written on CKRD's fall 7 to 10 ns after the edge,
+    so read 4 ns after the next edge. (phe, lock, closed, fine) arrays, one entry per edge but the last."""
+    t = cols["time"]
+    idx = np.minimum(np.searchsorted(t, edges[1:] + 4e-9), len(t) - 1)
+    return (word(cols, "phe", 8, idx, True), cols["lock"][idx] > VDD / 2, cols["closed"][idx] > VDD / 2,
+            word(cols, "fine", 8, idx))
+
+
+# ---- 2. the settling run (model) ---------------------------------------------------------------------------------
+
+def settle_model(band, periods, mr):
+    """Run 2: fit the behavioural loop to this corner's blocks, run it, read the state back. Returns a dict."""
+    mwork = WORK / "model"
+    mwork.mkdir(exist_ok=True)
+    mr.WORK = mwork
+    mr.BUILD = mwork / "build"
+    done = subprocess.run(["make", "-s", "-f", "model/model.mk", f"MODEL_BUILD={mr.BUILD}", "model-build"], cwd=ROOT,
+                          capture_output=True, text=True)
+    if done.returncode != 0:
+        sys.stdout.write(done.stdout + done.stderr)
+        raise SystemExit("the model did not build")
+    mr.spiceinit()
+    c0 = cpu_now()
+    got, _ = mr.measure([(band, 128)], mr.TEMP, "dco_phases")
+    thresholds = got[(band, 128)][1]
+    if thresholds is None:
+        raise SystemExit("the TDC's thresholds were not measured")
+    # one band is all the N = 32 run uses (no band tracking): the law is flat through it, the table is the loaded ring
+    fit = dict(law=[0.0, 0.0, periods[2]], kf=(periods[0] - periods[4]) / 255, tc=0.0, thresholds=thresholds,
+               tables={band: list(periods)}, band={32: band})
+    fine32 = int(round(min(255, max(0, mr.fine_for(1 / (N * FREF), periods)))))
+    qoff, lag = tune.qoff(HEADER, NETLIST, mwork, VDD, band, fine32)
+    tq = lag * mr.pwl5(fine32, periods)
+    rt = mr.fit_retimer(fit)
+    fit_cpu = cpu_now() - c0
+
+    regs = mr.setpoint(fit, 0, N)
+    writes = regs + [spi.ctrl(run=True, ff_en=True)]
+    spi_w, t_spi = spi.spi_pwl(writes, 10e-9, 1e-9, VDD)
+    t_wake = math.ceil((t_spi + 10e-9) / 10e-9) * 10e-9 + 3e-9
+    k_wake = int(round((t_wake - 2e-9) / 10e-9))
+    k_step = k_wake + MODEL_STEP_AT
+    t_read = 2e-9 + (k_step + MODEL_HOLD) * 10e-9 + 1e-9
+    reads = [("at", t_read), (0x20, None), (0x20, None), (0x21, None), (0x21, None)]
+    spi_lines, t_end = spi.spi_pwl(writes + reads, 10e-9, 4e-9, VDD)
+    tstop = t_end + 20e-9
+    save = mr.SAVE + ["v(sclk)", "v(csn)", "v(miso)"]
+    text = Template((ROOT / "model" / "loop.sp").read_text()).substitute(
+        VDD=VDD, VCC=os.environ["SIGNOFF_VCC"], ROOT=ROOT, LOGIC_MODEL=mr.logic_model_line(),
+        FREF=fref_pwl(tstop, k_step, STEP), STANDBY=f"vstby standby 0 pwl(0 {{vdd}} {t_wake:.6g} {{vdd}} "
+        f"{t_wake + 100e-12:.6g} 0)", TRST="5n", TRST_E="5.1n", NPINS=mr.pins([(0.0, N)]), SPI="\n".join(spi_lines),
+        DTEMP="vdt dt 0 0", DCO_PARAMS=mr.dco_card(fit, tq),
+        RT_PARAMS=f"tcq={rt['tcq']:.4g} tcmos={rt['tcmos']:.4g} tdly={rt['tdly']:.4g}",
+        SAVE=" ".join(save), TSTEP="50p", TSTOP=f"{tstop:.6g}", TMAX=mr.MODEL_TMAX)
+    text = text.replace("wrdata loop.dat", "wrdata settle.dat")
+    c0 = cpu_now()
+    tune.run(mwork, "settle.sp", text)
+    model_cpu = cpu_now() - c0
+    cols = read(mwork / "settle.dat")
+    t = cols["time"]
+    # the logic's outputs a period, on the FREF grid the deck drives (edge k at 2 ns + k*10 ns, less the step)
+    ks = np.arange(k_wake, int((t_read - 2e-9) / 10e-9))
+    grid = 2e-9 + ks * 10e-9 - np.where(ks >= k_step, STEP, 0.0)
+    phe, lock, closed, _ = per_edge(cols, grid)
+    ks = ks[:-1]
+    rises = [k for k in range(1, len(ks)) if lock[k] and not lock[k - 1]]
+    out = dict(fit_cpu=fit_cpu, model_cpu=model_cpu, qoff_measured=qoff, regs=regs)
+    # the logic writes its outputs 7 to 10 ns after the edge it answers
+    out["lock_ns"] = (grid[rises[0]] + 10e-9 - t_wake) * 1e9 if rises else float("nan")
+    after = [k for k in range(len(ks)) if ks[k] >= k_step]
+    bad = [k for k in after if not (closed[k] and abs(phe[k]) <= 1)]
+    out["settle_ns"] = ((ks[bad[-1]] + 1 - k_step) * 10.0 if bad else 0.0) if after else float("nan")
+    out["step_phe"] = int(phe[after[0]]) if after else 0
+    tail = list(range(len(ks)))[-50:]
+    out["locked"] = int(all(lock[k] for k in tail) and max(abs(phe[k]) for k in tail) <= 1)
+    out["phe_max"] = int(max(abs(phe[k]) for k in tail))
+    words = spi.miso_words(t, cols["sclk"], cols["csn"], cols["miso"], VDD / 2)
+    if len(words) != len(writes) + 4:
+        raise SystemExit(f"the settling run's register port gave {len(words)} frames, {len(writes) + 4} expected")
+    w1, w2, q1, q2 = words[-4:]
+    out["word"], out["word2"], out["qoff"], out["qoff2"] = w1, w2, q1, q2
+    out["trace"] = list(zip(ks, phe, lock, closed))
+    return out
+
+
+# ---- 3. the warm start on transistors ------------------------------------------------------------------------------
+
+def logic_line():
     vvp = WORK / "sustep_cosim.vvp"
     sources = sorted(str(p) for p in (ROOT / "rtl").glob("*.sv"))
     done = subprocess.run(["iverilog", "-g2012", "-o", str(vvp), "-s", "sustep_cosim", *sources],
@@ -92,139 +211,226 @@ def logic():
     return f'.model sustep_logic d_cosim simulation="ivlng" delay=10p\n+ sim_args=["{vvp}" "+vcd"]'
 
 
-SAVE = (["v(standby)", "v(ckr)", "v(lock)", "v(closed)", "i(vvcc)", "i(vvdd)"]
+SAVE = (["v(standby)", "v(ckr)", "v(lock)", "v(closed)", "v(fref)", "v(p0)", "v(p3)", "i(vvcc)", "i(vvdd)"]
         + [f"v(phe{k})" for k in range(8)] + [f"v(fine{k})" for k in range(8)] + [f"v(band{k})" for k in range(5)])
 
+FULL_RUN = """* the run ends 50 reference periods and a half after LOCK first rises, or at TSTOP if LOCK never rises
+stop when v(lock) > {lock_th}
+tran {tstep} {tstop} 0 {tmax} uic
+let t_lock = time[length(time)-1]
+if t_lock < {tstop_early}
+  let t_end = t_lock + {hold}
+  delete all
+  stop when time > $&t_end
+  resume
+end"""
 
-def run_loop(regs, t_end_after_wake=AFTER_WAKE / FREF):
-    writes = regs + [spi.ctrl(run=True, ff_en=True)]
-    # SCLK at 1 GHz: the register port is RTL run at zero delay in d_cosim, so its rate changes nothing but the
-    # length of the standby part of this run (the port's own timing is the logic bench's and the flow's).
+
+def transistor_run(writes, full):
+    """The whole transistor deck from a power-up; (t_wake, k_step or None, tstop, CPU seconds)."""
+    # SCLK at 1 GHz: the register port is RTL at zero delay in d_cosim, so its rate changes only the length of the
+    # standby part of this run (the port's own timing is the logic bench's and the flow's).
     spi_lines, t_spi = spi.spi_pwl(writes, 60e-9, 1e-9, VDD)
-    _, t_setpoint = spi.spi_pwl([w for w in writes if w[0] >= 0x10], 60e-9, 1e-9, VDD)
-    # The FREF domain computes the set point's gains from the last set-point write (rtl/sustep_gains.sv: three
-    # products and two divisions, three bits a period): the loop's synchronised ready comes at most 24.5 periods
-    # after the last set-point frame (`make -C benches/logic/gains wait`, ten FREF phases); QOFF and CTRL do not
-    # restart it. STANDBY falls once the table is ready, in a FREF low half.
+    _, t_setpoint = spi.spi_pwl([w for w in writes if 0x10 <= w[0] <= 0x1f], 60e-9, 1e-9, VDD)
+    # The FREF domain computes the set point's gains from the last set-point write (rtl/sustep_gains.sv): the
+    # loop's synchronised ready comes at most 24.5 periods after it (`make -C benches/logic/gains wait`); the
+    # restore and CTRL writes do not restart it. STANDBY falls once the table is ready.
     t_wake = math.ceil(max(t_spi, t_setpoint + GAINS_PERIODS / FREF, T_POWERED) / 10e-9) * 10e-9 + 3e-9
-    tstop = t_wake + t_end_after_wake
+    k_wake = int(round((t_wake - 2e-9) / 10e-9))
+    if full:
+        k_step = None
+        tstop = t_wake + FULL_AFTER_WAKE / FREF
+        run = FULL_RUN.format(lock_th=f"{VDD / 2:.4g}", tstep="20p", tstop=f"{tstop:.6g}", tmax=tune.TMAX,
+                              tstop_early=f"{tstop - 1e-9:.6g}", hold=f"{HOLD_PERIODS / FREF:.6g}")
+    else:
+        k_step = k_wake + WARM_STEP_AT
+        tstop = 2e-9 + (k_step + WARM_AFTER + 2) * 10e-9 + 5e-9
+        run = f"tran 20p {tstop:.6g} 0 {tune.TMAX} uic"
     npins = "\n".join(f"vn{k} n{k} 0 {VDD if (N >> k) & 1 else 0}" for k in range(6))
     text = Template((ROOT / "benches" / "loop" / "loop.sp").read_text()).substitute(
-        HEADER=HEADER, NETLIST=NETLIST, ROOT=ROOT, LOGIC_MODEL=logic(), NPINS=npins, SPI="\n".join(spi_lines),
-        TWAKE=f"{t_wake:.6g}", TWAKE_E=f"{t_wake + 100e-12:.6g}", TRST="20n", TRST_E="20.1n",
-        RSHUNT=tune.RSHUNT,
+        HEADER=HEADER, NETLIST=NETLIST, ROOT=ROOT, LOGIC_MODEL=logic_line(), NPINS=npins, SPI="\n".join(spi_lines),
+        FREF=fref_pwl(tstop + 10e-9, k_step, STEP if k_step is not None else 0.0),
+        TWAKE=f"{t_wake:.6g}", TWAKE_E=f"{t_wake + 100e-12:.6g}", TRST="20n", TRST_E="20.1n", RSHUNT=tune.RSHUNT,
         **{f"TKICK{k}{e}": f"{t_wake + tk + dt:.6g}" for k, tk in ((1, 5e-9), (2, 25e-9))
-           for e, dt in (("", 0), ("E", 10e-12), ("F", 60e-12))}, SAVE=" ".join(SAVE), TSTEP="20p", TSTOP=f"{tstop:.6g}",
-        TMAX=tune.TMAX,
-        OPTIONS=tune.OPTIONS, LOCK_TH=f"{VDD / 2:.4g}", HOLD=f"{HOLD_PERIODS / FREF:.6g}",
-        TSTOP_EARLY=f"{tstop - 1e-9:.6g}")
-    _, cpu = ngspice("loop.sp", text)
-    return t_wake, tstop, cpu
+           for e, dt in (("", 0), ("E", 10e-12), ("F", 60e-12))},
+        SAVE=" ".join(SAVE), OPTIONS=tune.OPTIONS, RUN=run)
+    c0 = cpu_now()
+    tune.run(WORK, "loop.sp", text)
+    return t_wake, k_step, tstop, cpu_now() - c0
 
 
-def read(path):
-    with open(path) as f:
-        names = [re.sub(r"^v\((.*)\)$", r"\1", n) for n in f.readline().split()]   # v(x) -> x
-        rows = [list(map(float, line.split())) for line in f if len(line.split()) == len(names)]
-    return names, rows
-
-
-def analyse(t_wake):
-    names, rows = read(WORK / "loop.dat")
-    col = {n: i for i, n in enumerate(names)}
-    t = [r[0] for r in rows]
-    hi = VDD / 2
-
-    def bits(r, prefix, n, signed=False):
-        w = sum(1 << k for k in range(n) if r[col[f"{prefix}{k}"]] > hi)
-        return w - (1 << n) if signed and w >= 1 << (n - 1) else w
-
-    # once a reference period, 4 ns after FREF rises (at 2 ns + k * 10 ns): the logic writes on CKRD's fall,
-    # 7 to 10 ns after FREF, so its outputs are steady here
-    samples = []
-    k = 0
-    while True:
-        ts = 2e-9 + k * 10e-9 + 4e-9
-        if ts > t[-1]:
-            break
-        i = bisect.bisect_left(t, ts)
-        r = rows[i]
-        samples.append((t[i], bits(r, "phe", 8, True), r[col["lock"]] > hi, bits(r, "fine", 8), bits(r, "band", 5),
-                        r[col["closed"]] > hi))
-        k += 1
-    tail = samples[-50:]
-    phe_max = max(abs(s[1]) for s in tail)
-    locked = int(all(s[2] for s in tail) and phe_max <= 1)
-    rises = [b[0] for a, b in zip(samples, samples[1:]) if b[2] and not a[2]]
-    lock_ns = (rises[-1] - t_wake) * 1e9 if rises and tail[-1][2] else float("nan")
-    # CKR pulses from STANDBY low on: every interval between two crossings of VDD/2
-    edges = [t[i] for i in range(1, len(rows)) if t[i] > t_wake
-             and (rows[i][col["ckr"]] > hi) != (rows[i - 1][col["ckr"]] > hi)]
-    runts = sum(1 for a, b in zip(edges, edges[1:]) if b - a < 3e-9)
-    # CKR must make two edges a reference period from 100 ns after the wake (R28): else runts are not judged
+def ckr_check(cols, t_wake):
+    """CKR pulses under 3 ns from the wake, and CKR's edges from 100 ns after the wake against two a period."""
+    t = cols["time"]
+    up = loopcheck.crossings(t, cols["ckr"], VDD / 2)
+    down = loopcheck.crossings(t, cols["ckr"], VDD / 2, rising=False)
+    edges = np.sort(np.concatenate([up, down]))
+    edges = edges[edges > t_wake]
+    runts = int(np.sum(np.diff(edges) < 3e-9))
     t_open = t_wake + 100e-9
-    expected = 2 * int((t[-1] - t_open) / 10e-9)
-    made = sum(1 for e in edges if e > t_open)
-    steps = sum(1 for x in t if x > t_wake)
-    cycles = N * FREF * (t[-1] - t_wake)
-    # power over the last 20 reference periods
-    t0 = t[-1] - 200e-9
-    # time-weighted means (the time points are not evenly spaced)
-    i0 = bisect.bisect_left(t, t0)
-    span = t[-1] - t[i0]
-    mean = lambda c: sum((t[i + 1] - t[i]) * (rows[i][c] + rows[i + 1][c]) / 2 for i in range(i0, len(t) - 1)) / span  # noqa: E731
-    p_cc = -mean(col["i(vvcc)"]) * VCC
-    p_dd = -mean(col["i(vvdd)"]) * VDD
-    trace = WORK / "lock_trace.csv"
-    trace.write_text("t_ns,phe,lock,fine,band,closed\n" + "".join(
-        f"{s[0] * 1e9:.1f},{s[1]},{int(s[2])},{s[3]},{s[4]},{int(s[5])}\n" for s in samples))
-    return dict(t_end=t[-1], locked=locked, lock_ns=lock_ns, phe_max=phe_max, ckr_runts=runts, ckr_edges=made, ckr_expected=expected,
-                steps_per_cycle=steps / cycles,
-                power_analog_mw=(p_cc + p_dd) * 1e3, vcc_mw=p_cc * 1e3, vdd_mw=p_dd * 1e3,
-                fine_end=tail[-1][3], band_end=tail[-1][4])
+    return runts, int(np.sum(edges > t_open)), 2 * int((t[-1] - t_open) / 10e-9)
+
+
+def power(cols, t0):
+    """Both supplies' mean power from t0 to the end, mW (time-weighted: the points are not evenly spaced)."""
+    t = cols["time"]
+    i0 = np.searchsorted(t, t0)
+    tt = t[i0:]
+
+    def mean(x):
+        x = x[i0:]
+        return float(np.sum((x[1:] + x[:-1]) / 2 * np.diff(tt)) / (tt[-1] - tt[0]))
+    vcc = float(os.environ["SIGNOFF_VCC"])
+    return -mean(cols["i(vvcc)"]) * vcc * 1e3, -mean(cols["i(vvdd)"]) * VDD * 1e3
+
+
+def warm(regs, kept_word, kept_qoff, kdco):
+    writes = regs + [(0x20, kept_word), (0x21, kept_qoff | 0x8000), spi.ctrl(run=True, ff_en=True)]
+    t_wake, k_step, tstop, cpu = transistor_run(writes, full=False)
+    cols = read(WORK / "loop.dat")
+    t = cols["time"]
+    dco = loopcheck.crossings(t, cols["p0"] - cols["p3"])
+    if len(dco) < 100:
+        raise SystemExit(f"the ring made {len(dco)} cycles in the warm start")
+    edges = fref_edges(t, cols["fref"], VDD)
+    edges = edges[(edges > max(t_wake, dco[0])) & (edges < dco[-1])]
+    phe, lock, closed, _ = per_edge(cols, edges)
+    edges_j = edges[:-1]                        # the edges whose outputs were read
+    cyc = loopcheck.cycles_at(dco, edges_j)
+    out = dict(t_wake=t_wake, cpu=cpu, t_end=t[-1])
+    out["count_errors"], dev = loopcheck.count_errors(cyc, phe, closed, N)
+    out["count_dev_max"] = max(dev)
+    out["closed_periods"] = int(np.sum(closed))
+    # the step: the first edge at least STEP/2 earlier than the grid
+    grid = 2e-9 + np.round((edges_j - 2e-9) / 10e-9) * 10e-9
+    moved = np.nonzero(grid - edges_j > STEP / 2)[0]
+    if not len(moved):
+        raise SystemExit("the reference step is not in the record")
+    j = int(moved[0])
+    out["step_phe"] = int(phe[j])
+    out["pre_closed"] = bool(all(closed[j - 4:j]))
+    out["pre_phe_max"] = int(max(abs(phe[k]) for k in range(j - 4, j)))
+    first_closed = int(np.nonzero(closed)[0][0]) if np.any(closed) else j
+    out["pm1_before"] = int(sum(1 for k in range(first_closed, j) if abs(phe[k]) == 1))
+    out["closed_after"] = bool(all(closed[j:j + WARM_AFTER + 1]))
+    out["closed_ns"] = (edges_j[first_closed] - t_wake) * 1e9
+    # the ring's frequency and mean fine code between reference edges
+    fine = sum((cols[f"fine{k}"] > VDD / 2).astype(float) * (1 << k) for k in range(8))
+    code = loopcheck.window_means(t, fine, edges_j)
+    freq = np.diff(cyc) / np.diff(edges_j)
+    # window k runs from edge k to k+1: the first window that ends on a moved edge is j - 1
+    c = loopcheck.correction(freq, code, j - 1, kdco, periods=WARM_AFTER)
+    out.update(df_ratio=c["ratio"], df_sum=c["df_sum"], dc_max=c["dc_max"])
+    out["trace"] = [(edges_j[k], int(phe[k]), int(lock[k]), int(closed[k]), float(code[k]) if k < len(code) else float("nan"),
+                     float(freq[k]) if k < len(freq) else float("nan")) for k in range(len(edges_j))]
+    out["runts"], out["ckr_edges"], out["ckr_expected"] = ckr_check(cols, t_wake)
+    p_cc, p_dd = power(cols, edges_j[j + 1])
+    out["vcc_mw"], out["vdd_mw"], out["power_from"] = p_cc, p_dd, edges_j[j + 1]
+    return out
+
+
+def full(regs):
+    t_wake, _, _, cpu = transistor_run(regs + [spi.ctrl(run=True, ff_en=True)], full=True)
+    cols = read(WORK / "loop.dat")
+    t = cols["time"]
+    edges = fref_edges(t, cols["fref"], VDD)
+    edges = edges[edges > t_wake]
+    phe, lock, closed, _ = per_edge(cols, edges)
+    tail = range(max(0, len(phe) - 50), len(phe))
+    rises = [k for k in range(1, len(lock)) if lock[k] and not lock[k - 1]]
+    print(f"full_cpu_s = {cpu:.0f}")
+    print(f"full_periods_after_wake = {(t[-1] - t_wake) * FREF:.1f}")
+    print(f"full_lock_ns = {(edges[rises[0]] - t_wake) * 1e9 if rises else float('nan'):.1f}")
+    print(f"full_phe_max = {max(abs(phe[k]) for k in tail)}")
+    print(f"full_pm1_after_lock = {sum(1 for k in range(rises[0] if rises else len(phe), len(phe)) if abs(phe[k]) == 1)}")
+    print(f"full_locked = {int(len(phe) >= 50 and all(lock[k] for k in tail) and max(abs(phe[k]) for k in tail) <= 1)}")
 
 
 def main():
     global NETLIST
-    import argparse
-    ap = argparse.ArgumentParser(description="SUSTEP whole transistor loop (a sign-off bench)")
-    ap.add_argument("--after-wake", type=int, default=AFTER_WAKE, help="reference periods simulated after STANDBY falls")
-    ap.add_argument("--band", type=float, help="skip the DCO measurement: band, f_mid, f64, f192 in Hz", nargs=4)
+    ap = argparse.ArgumentParser(description="SUSTEP loop by the specification's two runs (a sign-off bench)")
+    ap.add_argument("--full", action="store_true", help="the whole transistor lock instead (make loop-full)")
     a = ap.parse_args()
+    if os.environ.get("SUSTEP_LOOP_FULL") == "1":
+        a.full = True
     print(f"devices = {sum(devices.count(devices.subckts([NETLIST]), c) for c in CELLS)}")
     # self-heating off on every npn13G2 of this run's decks (benches/lib/tune.py, no_self_heating)
     NETLIST, n_npn = tune.no_self_heating(NETLIST, WORK)
     print(f"npn_selft_off = {n_npn}")
-    if a.band:
-        band, f_mid, f64, f192 = int(a.band[0]), *map(float, a.band[1:])
-    else:
-        band, f_mid, f64, f192 = tune.set_point(HEADER, NETLIST, WORK, VDD, N * FREF, loaded=True)
-    regs = spi.setpoint_regs(0, N, band, f_mid, f64, f192)
-    # QOFF is not written: the logic learns it after the set point loads (review R19; a write to 0x02 is refused)
+    c0 = cpu_now()
+    band, f128, f64, f192 = tune.set_point(HEADER, NETLIST, WORK, VDD, N * FREF, loaded=True)
+    regs = spi.setpoint_regs(0, N, band, f128, f64, f192)
     print(f"band = {band}")
-    print(f"f_mid_ghz = {f_mid / 1e9:.4f}")
-    print(f"kdco_mhz = {(f192 - f64) / 128 / 1e6:.4f}")
+    print(f"f_mid_ghz = {f128 / 1e9:.5f}")
+    kdco = (f192 - f64) / 128
+    print(f"kdco_mhz = {kdco / 1e6:.4f}")
     print(f"c_mid = {regs[2][1]}")
     print(f"dc = {regs[3][1]}")
-    t_wake, tstop, cpu = run_loop(regs, a.after_wake / FREF)
-    r = analyse(t_wake)
-    print(f"cpu_s = {cpu:.0f}")
-    print(f"cpu_s_per_ns = {cpu / (r['t_end'] * 1e9):.3f}")
-    print(f"periods_after_wake = {(r['t_end'] - t_wake) * FREF:.1f}")
-    # the logic's power over the same window as the analog blocks' (the last 20 reference periods)
-    stop_ns = r["t_end"] * 1e9
-    r["logic_mw"] = logic_power.logic_power_mw(str(WORK / "logic.vcd"), "sustep_cosim.u_ctrl", str(WORK),
-                                               start_ns=stop_ns - 200.0, stop_ns=stop_ns)
-    for name in ("locked", "lock_ns", "phe_max", "ckr_edges", "ckr_expected", "steps_per_cycle", "power_analog_mw",
-                 "logic_mw", "vcc_mw", "vdd_mw", "fine_end", "band_end"):
-        v = r[name]
-        print(f"{name} = {v:.4g}" if isinstance(v, float) else f"{name} = {v}")
-    if r["locked"] == 1:
-        print(f"power_mw = {r['power_analog_mw'] + r['logic_mw']:.4g}")
-    if abs(r["ckr_edges"] - r["ckr_expected"]) > 1:
-        raise SystemExit(f"CKR made {r['ckr_edges']} edges from 100 ns after the wake, {r['ckr_expected']} expected: "
+    if a.full:
+        full(regs)
+        return
+    f0 = tune.freq_loaded(HEADER, NETLIST, WORK, VDD, band, 0)
+    f255 = tune.freq_loaded(HEADER, NETLIST, WORK, VDD, band, 255)
+    periods = [1 / f for f in (f0, f64, f128, f192, f255)]
+    print(f"setpoint_cpu_s = {cpu_now() - c0:.0f}")
+
+    import run as mr                    # model/run.py: the model bench's fit and deck functions
+    mr.NETLIST = NETLIST                # with self-heating off, as the transistor deck
+    m = settle_model(band, periods, mr)
+    if m["regs"] != regs:
+        raise SystemExit(f"the model's table {m['regs']} is not the transistor deck's {regs}")
+    print(f"fit_cpu_s = {m['fit_cpu']:.0f}")
+    print(f"model_cpu_s = {m['model_cpu']:.0f}")
+    print(f"model_lock_ns = {m['lock_ns']:.1f}")
+    print(f"model_step_phe = {m['step_phe']}")
+    print(f"model_settle_ns = {m['settle_ns']:.1f}")
+    print(f"model_phe_max = {m['phe_max']}")
+    print(f"model_locked = {m['locked']}")
+    print(f"model_word = {m['word']}")
+    print(f"model_word_again = {m['word2']}")
+    print(f"model_qoff = {m['qoff'] & 7}")
+    print(f"model_qoff_valid = {m['qoff'] >> 15}")
+    print(f"model_qoff_measured = {m['qoff_measured']}")
+    (WORK / "model_trace.csv").write_text("period,phe,lock,closed\n" + "".join(
+        f"{k},{p},{int(lk)},{int(c)}\n" for k, p, lk, c in m["trace"]))
+    read_ok = abs(m["word"] - m["word2"]) <= 64 and m["qoff"] == m["qoff2"] and m["qoff"] >> 15 == 1
+    if not read_ok:
+        raise SystemExit("the settling run's read-back is not a kept state (two reads more than a fine code apart, "
+                         "or QOFF not valid)")
+
+    w = warm(regs, m["word"], m["qoff"] & 7, kdco)
+    print(f"cpu_s = {w['cpu']:.0f}")
+    print(f"cpu_s_per_ns = {w['cpu'] / (w['t_end'] * 1e9):.3f}")
+    print(f"warm_closed_ns = {w['closed_ns']:.1f}")
+    print(f"warm_closed_periods = {w['closed_periods']}")
+    print(f"warm_pm1_before = {w['pm1_before']}")
+    print(f"warm_pre_phe_max = {w['pre_phe_max']}")
+    print(f"warm_step_phe = {w['step_phe']}")
+    print(f"warm_count_errors = {w['count_errors']}")
+    print(f"warm_count_dev_max = {w['count_dev_max']:.2f}")
+    print(f"warm_df_ratio = {w['df_ratio']:.3f}")
+    print(f"warm_df_mhz_sum = {w['df_sum'] / 1e6:.3f}")
+    print(f"warm_dc_max = {w['dc_max']:.2f}")
+    (WORK / "warm_trace.csv").write_text("t_ns,phe,lock,closed,code,f_ghz\n" + "".join(
+        f"{x[0] * 1e9:.3f},{x[1]},{x[2]},{x[3]},{x[4]:.4f},{x[5] / 1e9:.6f}\n" for x in w["trace"]))
+    warm_ok = (w["count_errors"] == 0 and w["pre_closed"] and w["pre_phe_max"] <= 1 and w["step_phe"] >= 1
+               and w["closed_after"] and w["df_sum"] > 0 and 0.7 <= w["df_ratio"] <= 1.3)
+    print(f"warm_locked = {int(warm_ok)}")
+    locked = int(m["locked"] == 1 and warm_ok)
+    print(f"locked = {locked}")
+    print(f"power_analog_mw = {w['vcc_mw'] + w['vdd_mw']:.4g}")
+    print(f"vcc_mw = {w['vcc_mw']:.4g}")
+    print(f"vdd_mw = {w['vdd_mw']:.4g}")
+    stop_ns = w["t_end"] * 1e9
+    logic_mw = logic_power.logic_power_mw(str(WORK / "logic.vcd"), "sustep_cosim.u_ctrl", str(WORK),
+                                          start_ns=w["power_from"] * 1e9, stop_ns=stop_ns)
+    print(f"logic_mw = {logic_mw:.4g}")
+    if locked:
+        print(f"power_mw = {w['vcc_mw'] + w['vdd_mw'] + logic_mw:.4g}")
+    if abs(w["ckr_edges"] - w["ckr_expected"]) > 1:
+        raise SystemExit(f"CKR made {w['ckr_edges']} edges from 100 ns after the wake, {w['ckr_expected']} expected: "
                          "its runts are not judged (review R28)")
-    print(f"ckr_runts = {r['ckr_runts']}")
+    print(f"ckr_runts = {w['runts']}")
 
 
 if __name__ == "__main__":

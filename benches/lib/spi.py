@@ -27,11 +27,12 @@ def frame(addr, data, write=True):
 
 
 def spi_pwl(writes, t0, tsclk, vdd, tr=None, nodes=("sclk", "csn", "mosi"), vss="0", gap=2):
-    """PWL sources performing the register writes [(address, data), ...] from time t0.
+    """PWL sources performing the register accesses from time t0, in order.
 
-    tsclk: SCLK period; tr: edge time (tsclk/20 by default); gap: SCLK periods with CSN high between
-    frames. Returns (lines, t_end): three source lines for SCLK, CSN and MOSI, and the time at which
-    the last frame has ended (CSN high again)."""
+    An access is (address, data) for a write, (address, None) for a read (its data comes back on MISO, see
+    miso_words), or ("at", t) to go on at the later absolute time t. tsclk: SCLK period; tr: edge time (tsclk/20
+    by default); gap: SCLK periods with CSN high between frames. Returns (lines, t_end): three source lines for
+    SCLK, CSN and MOSI, and the time at which the last frame has ended (CSN high again)."""
     tr = tsclk / 20 if tr is None else tr
     half = tsclk / 2
     sclk, csn, mosi = [(0.0, 0.0)], [(0.0, vdd)], [(0.0, 0.0)]
@@ -43,7 +44,12 @@ def spi_pwl(writes, t0, tsclk, vdd, tr=None, nodes=("sclk", "csn", "mosi"), vss=
 
     t = t0
     for addr, data in writes:
-        word = frame(addr, data)
+        if addr == "at":
+            if data < t:
+                raise ValueError(f"access at {data:.4g} s asked for before the last frame ends ({t:.4g} s)")
+            t = data
+            continue
+        word = frame(addr, 0, write=False) if data is None else frame(addr, data)
         step(csn, t, 0.0)                       # CSN falls half a period before the first rise
         for i in range(24):
             bit = (word >> (23 - i)) & 1
@@ -61,6 +67,26 @@ def spi_pwl(writes, t0, tsclk, vdd, tr=None, nodes=("sclk", "csn", "mosi"), vss=
         pts = " ".join(f"{tt:.6g} {vv:.6g}" for tt, vv in wave)
         lines.append(f"{name} {node} {vss} pwl({pts})")
     return lines, t_end
+
+
+def miso_words(t, sclk, csn, miso, vh):
+    """The data of every frame in sampled waveforms (time, SCLK, CSN, MISO; threshold vh): MISO taken at each rising
+    SCLK edge while CSN is low, the last 16 of a frame's 24 bits, MSB first. A frame with another number of edges
+    is an error: a cut frame is never read as data."""
+    words, bits, low = [], [], False
+    for i in range(1, len(t)):
+        if csn[i] < vh and not low:
+            low, bits = True, []
+        elif csn[i] >= vh and low:
+            low = False
+            if len(bits) != 24:
+                raise ValueError(f"a frame ending at {t[i]:.4g} s has {len(bits)} SCLK rises, not 24")
+            words.append(sum(b << (15 - k) for k, b in enumerate(bits[8:])))
+        if low and sclk[i - 1] < vh <= sclk[i]:
+            bits.append(int(miso[i] >= vh))
+    if low:
+        raise ValueError("the record ends inside a frame")
+    return words
 
 
 def counts(f, fref=100e6, m=64):

@@ -1,6 +1,7 @@
 * SUSTEP whole transistor loop at one corner (deck template: benches/loop.py fills in the placeholders).
 * Every analog block as transistors (cells/), the logic from rtl/ by d_cosim (model/ctrl_cosim.sp).
-* Sequence: power-up from 0 V (every node at 0 V at time 0, 'uic': no operating point), VDD and then VCC
+* Two runs use it: the warm start (started in lock from a state restored over SPI, then a reference step) and
+* the whole lock (make loop-full). Sequence: power-up from 0 V (every node at 0 V at time 0, 'uic': no operating point), VDD and then VCC
 * ramped with STANDBY high and RESET_N low (the logic's toff resets to 1, so every tail stays off); RESET_N high;
 * SPI writes of set point 0 (N = 32: band, C_mid, dC as this bench measured them) and CTRL.RUN with the ring off;
 * the FREF domain computes the set point's gains; the bandgap is within 1% about 40 ns after time 0 (its start-up
@@ -20,9 +21,9 @@ $RSHUNT
 vvdd VDD 0 pwl(0 0 5n {vdd})
 vvcc VCC 0 pwl(0 0 5n 0 25n {vcc})
 
-* reference: 0/VDD, 100 ps edges, 50 ohm source into the TDC's FREF buffer (rising edges at 2 ns + k 10 ns,
-* the grid benches/loop.py samples on)
-vfref frefs 0 pulse(0 {vdd} 2n 100p 100p 4.9n 10n)
+* reference: 0/VDD, 100 ps edges, 50 ohm source into the TDC's FREF buffer (rising edges at 2 ns + k 10 ns, the
+* grid benches/loop.py samples on; in the warm start, the edges from one on come a reference step early)
+$FREF
 rfref frefs fref 50
 
 * pins
@@ -72,17 +73,7 @@ set num_threads=1
 $OPTIONS
 set xtrtol=7
 save $SAVE
-* The run ends 50 reference periods and a half after LOCK first rises (the row judges the last 50), or at TSTOP, a
-* count of reference periods after the wake, if LOCK never rises.
-stop when v(lock) > $LOCK_TH
-tran $TSTEP $TSTOP 0 $TMAX uic
-let t_lock = time[length(time)-1]
-if t_lock < $TSTOP_EARLY
-  let t_end = t_lock + $HOLD
-  delete all
-  stop when time > $$&t_end
-  resume
-end
+$RUN
 rusage totcputime
 set wr_singlescale
 set wr_vecnames
