@@ -4,7 +4,9 @@
 Prints every check's line, then the figures `failures` (all failed checks, plus any shortfall of checks run
 against the bench's plan), `case4_failures` (the failed checks of review case 4, LOCK cleared by STANDBY and by
 the watchdog, plus any of them that did not run), `checks_run` (the check lines printed) and `checks_expected`
-(the plan's count, printed by the bench from its constants). Exits non-zero when the bench does not compile or does not run to its end.
+(the plan's count, printed by the bench from its constants) and `reset_unknown_outputs` (the outputs found
+unknown after the first RESET_N, review R38; each is also one of the checks). Exits non-zero when the bench does
+not compile or does not run to its end.
 """
 import glob
 import os
@@ -27,9 +29,10 @@ checks = [line for line in text.splitlines() if line.startswith(("pass ", "FAIL 
 done = re.search(r"^failures = (\d+)$", text, re.M)
 expected = re.search(r"^checks_expected = (\d+)$", text, re.M)
 case4_expected = re.search(r"^case4_expected = (\d+)$", text, re.M)
+unknown = re.search(r"^reset_unknown_outputs = (\d+)$", text, re.M)
 for line in checks:
     print(line)
-if run.returncode != 0 or not done or not expected or not case4_expected:
+if run.returncode != 0 or not done or not expected or not case4_expected or not unknown:
     sys.stdout.write(text[-2000:])
     sys.exit("the logic bench did not run to its end")
 expected = int(expected.group(1))
@@ -37,6 +40,7 @@ failed = [line for line in checks if line.startswith("FAIL ")]
 short = max(0, expected - len(checks))
 if short:
     print(f"FAIL checks: {len(checks)} ran of the {expected} the plan expects")
+print(f"reset_unknown_outputs = {unknown.group(1)}")
 print(f"checks_run = {len(checks)}")
 print(f"checks_expected = {expected}")
 print(f"failures = {len(failed) + short}")

@@ -315,6 +315,7 @@ module sustep_loop (
                         .found(found), .qoff(c_q));
 
     logic phe_small, phe_big, lock_set, slip, pinned, wd_evt;
+    logic kill, lock_kill, lock_q;  // LOCK (below)
     assign moved    = (k != k_prev);
     assign too_slow = !moved && stay_n == 3'd5;        // k read alike six times
     assign too_fast = moved && mv_n >= 2'd2;           // k moved in three periods running
@@ -323,7 +324,7 @@ module sustep_loop (
     assign phe_small = (phe >= -16'sd1) && (phe <= 16'sd1);
     assign phe_big   = (phd > 16'sd6) || (phd < -16'sd6);      // more than one DCO cycle
     assign n_ok      = (n_same == 2'd3);
-    assign lock_set  = (st == TRACK) && lock_n >= 6'd31 && phe_small;
+    assign lock_set  = (st == TRACK) && lock_n >= 6'd31 && phe_small && !lock_kill;
     assign slip      = (st == TRACK) && phe_big;
     assign pinned    = (st == TRACK) && pin_n == 5'd16;
     assign wd_evt    = wd_s || wv_s;
@@ -563,20 +564,27 @@ module sustep_loop (
     // LOCK: |phe| <= 1 step for 32 periods in TRACK. Cleared at once by STANDBY or by either watchdog (review
     // case 4, R22), and by a phase error of more than two steps or leaving TRACK. Its counter is cleared with it
     // (review R23), and LOCK sets whenever the counter is at 31 or more while LOCK is low.
-    // One asynchronous clear (synthesis takes one): reset, STANDBY or a watchdog. The pin is also gated by
-    // STANDBY, so that LOCK is low while STANDBY is high even before the clear has had an edge.
-    logic lock_rst_n, lock_q;
-    assign lock_rst_n = rst_n & ~standby_pin & ~wd_fire & ~wv_fire;
-    always_ff @(posedge ck or negedge lock_rst_n)
-        if (!lock_rst_n) begin
+    // LOCK and its counter are cleared by reset alone (review R38: a clear that STANDBY holds from power-up gets
+    // no edge from RESET_N). STANDBY or a watchdog sets lock_kill at once, which holds the pin and lock_set low;
+    // the first edge after they fall clears LOCK and counts from a cleared counter, as an asynchronous clear of
+    // both would (synthesis takes one asynchronous control a flop).
+    assign kill = standby_pin | wd_fire | wv_fire;
+    always_ff @(posedge ck or posedge kill)
+        if (kill) lock_kill <= 1'b1;
+        else      lock_kill <= 1'b0;
+    always_ff @(posedge ck or negedge rst_n)
+        if (!rst_n) begin
             lock_q <= 1'b0;
             lock_n <= '0;
+        end else if (lock_kill) begin
+            lock_q <= 1'b0;
+            lock_n <= (st == TRACK && phe_small) ? 6'd1 : 6'd0;
         end else begin
             lock_n <= (st == TRACK && phe_small) ? ((lock_n == 6'd32) ? 6'd32 : lock_n + 6'd1) : 6'd0;
             if (st != TRACK || phe > 16'sd2 || phe < -16'sd2) lock_q <= 1'b0;
             else if (lock_set) lock_q <= 1'b1;
         end
-    assign lock = lock_q & ~standby_pin;
+    assign lock = lock_q & ~lock_kill;
 
     assign state  = st;
     assign kept_w = ffs;

@@ -9,13 +9,17 @@
 // The kept values are read without a synchroniser: the word follows the lock by small steps (a read can catch
 // one bit pattern in flight), so software reads it twice and takes two reads within a fine code of each other.
 // A write to an address that is not a writable register, or a valid set point whose N is outside 18..32, is
-// refused (nothing changes) and sets WR_ERR (STATUS bit 6), which a read of STATUS returns and clears.
+// refused (nothing changes) and sets WR_ERR (STATUS bit 6), which a read of STATUS returns and clears once
+// the read has run its 24 SCLK rises (a cut read leaves it set, review R42). Rises after the 24th are ignored.
+// RESET_N alone clears the frame (review R38, R42): a clear that CSN held high since power-up would get no edge
+// from it, and synthesis takes one asynchronous control a flop. A frame starts at the first SCLK rise after CSN
+// fell (fresh), and MISO is low while CSN is high.
 module sustep_spi (
     input  logic        sclk,
     input  logic        csn,
     input  logic        mosi,
     input  logic        rst_n,          // RESET_N, asynchronous
-    output logic        miso,
+    output logic        miso,           // low while CSN is high
     // status, synchronised here for reading
     input  logic        st_lock,
     input  logic        st_lol,
@@ -41,7 +45,10 @@ module sustep_spi (
     output logic [2:0]  rs_q    [4],
     output logic        wr_tog
 );
-    logic [4:0]  bitn;      // bits taken in this frame
+    logic [4:0]  bitn;      // bits taken in this frame, up to 24
+    logic        fresh;     // no bit taken since CSN fell
+    logic        last;      // this rise takes the frame's 24th bit
+    logic        miso_q;
     logic [22:0] sh;        // bits taken so far, newest in bit 0
     logic [15:0] rd;        // read data, MSB out first
     logic [9:0]  st_sync;
@@ -50,39 +57,19 @@ module sustep_spi (
     sustep_sync #(.W(10)) u_st (.clk(sclk), .rst_n(rst_n),
                                 .d({st_qvalid, st_qoff, st_state, st_nosp, st_lol, st_lock}), .q(st_sync));
 
-    function automatic logic [15:0] read_reg(input logic [6:0] a);
-        logic [1:0] s;
-        s = a[3:2];
-        if (a >= 7'h10 && a <= 7'h1f)
-            unique case (a[1:0])
-                2'd0: return {sp_valid[s], 9'd0, sp_n[s]};
-                2'd1: return {11'd0, sp_band[s]};
-                2'd2: return {3'd0, sp_cmid[s]};
-                default: return {6'd0, sp_dk[s]};
-            endcase
-        if (a >= 7'h20 && a <= 7'h27)
-            return a[0] ? {kept_v[a[2:1]], 12'd0, kept_q[a[2:1]]} : {2'd0, kept_w[a[2:1]]};
-        unique case (a)
-            7'h00:   return {14'd0, ff_en, run};
-            7'h01:   return {9'd0, wr_err, st_sync[5:3], st_sync[2:0]};
-            7'h02:   return {st_sync[9], 12'd0, st_sync[8:6]};
-            7'h03:   return {8'd0, alpha};
-            7'h04:   return {8'd0, rho};
-            default: return 16'd0;
-        endcase
-    endfunction
-
-    // Shift in. CSN high or RESET_N low clears the frame (one asynchronous clear).
-    logic frame_clr;
-    assign frame_clr = csn | ~rst_n;
-    always_ff @(posedge sclk or posedge frame_clr)
-        if (frame_clr) begin
+    // Shift in; CSN high starts the next frame afresh.
+    always_ff @(posedge sclk or posedge csn)
+        if (csn) fresh <= 1'b1;
+        else     fresh <= 1'b0;
+    always_ff @(posedge sclk or negedge rst_n)
+        if (!rst_n) begin
             bitn <= '0;
             sh   <= '0;
         end else begin
-            sh   <= {sh[21:0], mosi};
-            bitn <= (bitn == 5'd23) ? 5'd23 : bitn + 5'd1;
+            sh   <= fresh ? {22'd0, mosi} : {sh[21:0], mosi};
+            bitn <= fresh ? 5'd1 : (bitn == 5'd24) ? 5'd24 : bitn + 5'd1;
         end
+    assign last = !fresh && bitn == 5'd23;
 
     // Registers: written on the 24th rising edge of a write frame.
     logic [6:0] waddr;
@@ -101,11 +88,11 @@ module sustep_spi (
                 sp_n[i] <= '0; sp_band[i] <= '0; sp_cmid[i] <= '0; sp_dk[i] <= '0; rs_w[i] <= '0; rs_q[i] <= '0;
             end
             wr_tog <= 1'b0; wr_err <= 1'b0;
-        end else if (bitn == 5'd8 && !sh[7] && sh[6:0] == 7'h01) begin
-            wr_err <= 1'b0;                 // STATUS read: its data was loaded on the falling edge before
-        end else if (bitn == 5'd23 && sh[22] && !(wknown && wrange)) begin
+        end else if (last && !sh[22] && sh[21:15] == 7'h01) begin
+            wr_err <= 1'b0;                 // a whole STATUS read: its data went out with WR_ERR set
+        end else if (last && sh[22] && !(wknown && wrange)) begin
             wr_err <= 1'b1;                 // refused: nothing is written
-        end else if (bitn == 5'd23 && sh[22]) begin
+        end else if (last && sh[22]) begin
             // sh[22] is bit 23 (write), sh[21:15] the address, {sh[14:0], mosi} the data.
             // wr_tog tells the FREF domain to compute the gains again: only the registers they use.
             if (waddr == 7'h03 || waddr == 7'h04 || waddr >= 7'h10 && waddr <= 7'h1f) wr_tog <= ~wr_tog;
@@ -130,19 +117,48 @@ module sustep_spi (
                 endcase
         end
 
+    // The register the address names. Not a function in a continuous assignment: that is evaluated again only
+    // when its argument changes, so a read of CTRL after a frame that left sh[6:0] at 0 returned a stale word.
     logic [15:0] rdata;
-    assign rdata = read_reg(sh[6:0]);
+    logic [6:0]  ra;
+    logic [1:0]  rs;
+    assign ra = sh[6:0];
+    assign rs = ra[3:2];
+    always_comb
+        if (ra >= 7'h10 && ra <= 7'h1f)
+            unique case (ra[1:0])
+                2'd0:    rdata = {sp_valid[rs], 9'd0, sp_n[rs]};
+                2'd1:    rdata = {11'd0, sp_band[rs]};
+                2'd2:    rdata = {3'd0, sp_cmid[rs]};
+                default: rdata = {6'd0, sp_dk[rs]};
+            endcase
+        else if (ra >= 7'h20 && ra <= 7'h27)
+            rdata = ra[0] ? {kept_v[ra[2:1]], 12'd0, kept_q[ra[2:1]]} : {2'd0, kept_w[ra[2:1]]};
+        else
+            unique case (ra)
+                7'h00:   rdata = {14'd0, ff_en, run};
+                7'h01:   rdata = {9'd0, wr_err, st_sync[5:3], st_sync[2:0]};
+                7'h02:   rdata = {st_sync[9], 12'd0, st_sync[8:6]};
+                7'h03:   rdata = {8'd0, alpha};
+                7'h04:   rdata = {8'd0, rho};
+                default: rdata = 16'd0;
+            endcase
 
-    // Read: after the 8th bit (R/W and address) the data is loaded and shifted out on falling edges.
-    always_ff @(negedge sclk or posedge frame_clr)
-        if (frame_clr) begin
-            rd   <= '0;
-            miso <= 1'b0;
+    // Read: after the 8th bit (R/W and address) the data is loaded and shifted out on falling edges; low before.
+    always_ff @(negedge sclk or negedge rst_n)
+        if (!rst_n) begin
+            rd     <= '0;
+            miso_q <= 1'b0;
         end else if (bitn == 5'd8) begin
-            rd   <= {rdata[14:0], 1'b0};
-            miso <= rdata[15];
+            rd     <= {rdata[14:0], 1'b0};
+            miso_q <= rdata[15];
+        end else if (bitn < 5'd8) begin
+            rd     <= '0;
+            miso_q <= 1'b0;
         end else begin
-            miso <= rd[15];
-            rd   <= {rd[14:0], 1'b0};
+            miso_q <= rd[15];
+            rd     <= {rd[14:0], 1'b0};
         end
+    // a cut read's last bit is held in miso_q until the next frame's first fall
+    assign miso = miso_q & ~csn & ~fresh;
 endmodule

@@ -18,6 +18,11 @@
 // failures; benches/logic.py counts the lines and fails when fewer checks ran than expected.
 // A warm-start run reads the kept word and QOFF of a lock, restores them after a reset and must close without
 // LEARN; a table written after the restore must cancel it.
+// Reset (review R38): the first run powers up with STANDBY and CSN high from time 0 and RESET_N pulsed; from
+// RESET_N's fall to the first lock (the first register frames, the first wake) every output is compared with X
+// at each of its changes and every 0.5 ns. Its first frame writes a value other than the reset value (R42).
+// STANDBY pulses (review R41): 5 to 60 ns long, each at ten FREF phases, while locked at N = 32: LOL low
+// throughout and LOCK again after each.
 module sustep_tb;
     // ---- DCO law, fitted to the first-cut tuning plan: about 1.2 MHz a fine code at 3.2 GHz
     real T0  = 0.8500;      // ns, band 0 fine 0
@@ -35,10 +40,12 @@ module sustep_tb;
     real fref_shift = 0.0;  // one-time delay of FREF's next rise (a reference phase step)
 
     // Plan: checks in one main run and in one reset run (count the check() calls below).
-    localparam int DQ_N = 4, FPH_N = 4, SEQ_N = 5, RST_PER_SEQ = 3, FFE_N = 4, ACQ_N = 4;
-    localparam int CHECKS_MAIN = 34, CHECKS_RESET = 2, CHECKS_FFE = 1, CHECKS_ACQ = 5, CHECKS_WARM = 4;
+    localparam int DQ_N = 4, FPH_N = 4, SEQ_N = 5, RST_PER_SEQ = 3, FFE_N = 4, ACQ_N = 4, SBP_N = 12, SBPH_N = 10;
+    localparam int CHECKS_MAIN = 36, CHECKS_RESET = 2, CHECKS_FFE = 1, CHECKS_ACQ = 5, CHECKS_WARM = 4;
+    localparam int OUTS_N = 8;              // sustep_ctrl's outputs, each checked for X after the first reset
     localparam int CHECKS_EXPECTED = DQ_N * FPH_N * CHECKS_MAIN + FFE_N * CHECKS_FFE
-                                     + ACQ_N * CHECKS_ACQ + SEQ_N * RST_PER_SEQ * CHECKS_RESET + CHECKS_WARM;
+                                     + ACQ_N * CHECKS_ACQ + SEQ_N * RST_PER_SEQ * CHECKS_RESET + CHECKS_WARM
+                                     + OUTS_N + SBP_N;
     localparam int CASE4_EXPECTED = DQ_N * FPH_N * 3;      // the main run's checks named "case 4" 
 
     logic fref = 0, standby = 1, reset_n = 1, sclk = 0, csn = 1, mosi = 0;
@@ -173,6 +180,33 @@ module sustep_tb;
         if (closed && -$signed(phe) > phe_mon) phe_mon = -$signed(phe);
     end
 
+    // ---- unknown outputs (review R38), from the first RESET_N fall to the first lock; (^bus) === 1'bx per output,
+    // since Icarus 13's $isunknown on a concatenation reported known outputs as unknown
+    bit  xwatch = 0, xfirst = 1;
+    int  xseen [OUTS_N];
+    string xname [OUTS_N] = '{"band", "fine", "toff", "lock", "lol", "miso", "phe", "closed"};
+    function automatic void xcheck();
+        logic [OUTS_N-1:0] u;
+        u = {(^closed) === 1'bx, (^phe) === 1'bx, (^miso) === 1'bx, (^lol) === 1'bx,
+             (^lock) === 1'bx, (^toff) === 1'bx, (^fine) === 1'bx, (^band) === 1'bx};
+        for (int i = 0; i < OUTS_N; i++) if (u[i]) xseen[i]++;
+    endfunction
+    always @(band or fine or toff or lock or lol or miso or phe or closed) if (xwatch) xcheck();
+    initial forever begin
+        wait (xwatch);
+        xcheck();
+        #0.5;
+    end
+    int xouts = 0;
+    task automatic x_report();
+        xwatch = 0;
+        xouts = 0;
+        for (int i = 0; i < OUTS_N; i++) begin
+            if (xseen[i] != 0) xouts++;
+            check(xseen[i] == 0, $sformatf("R38: %s known from RESET_N's fall through the first frames and the first lock, STANDBY and CSN high from time 0 (unknown at %0d samples)", xname[i], xseen[i]));
+        end
+    endtask
+
     // ---- LOL monitor: every rise is counted (LOL is watched throughout, not only when a check reads it)
     int lol_rises = 0;
     bit learn_seen = 0;
@@ -185,6 +219,22 @@ module sustep_tb;
         f = {1'b1, a, d};
         csn = 0; #20;
         for (int i = 23; i >= 0; i--) begin mosi = f[i]; #10 sclk = 1; #10 sclk = 0; end
+        #10 csn = 1; #20;
+    endtask
+    // a read frame cut after `bits` SCLK rises (CSN raised early)
+    task automatic spi_cut(input logic [6:0] a, input int bits);
+        logic [23:0] f;
+        f = {1'b0, a, 16'd0};
+        csn = 0; #20;
+        for (int i = 23; i > 23 - bits; i--) begin mosi = f[i]; #10 sclk = 1; #10 sclk = 0; end
+        #10 csn = 1; #20;
+    endtask
+    // a write frame with `extra` SCLK rises after its 24th (MOSI low)
+    task automatic spi_long(input logic [6:0] a, input logic [15:0] d, input int extra);
+        logic [23:0] f;
+        f = {1'b1, a, d};
+        csn = 0; #20;
+        for (int i = 23; i >= -extra; i--) begin mosi = (i >= 0) ? f[i] : 1'b0; #10 sclk = 1; #10 sclk = 0; end
         #10 csn = 1; #20;
     endtask
     task automatic spi_read(input logic [6:0] a, output logic [15:0] d);
@@ -282,7 +332,11 @@ module sustep_tb;
         dco_run = 1; ckr_run = 1; fref_skip = 0; fref_shift = 0.0; drift = 0.0; fscale = 1.0;
         csn = 1; sclk = 0; mosi = 0;
         #1 reset_n = 0;
-        #49 reset_n = 1;
+        if (xfirst) begin
+            xfirst = 0;
+            #0.1 xwatch = 1;
+            #48.9 reset_n = 1;
+        end else #49 reset_n = 1;
         #50;
     endtask
 
@@ -309,14 +363,27 @@ module sustep_tb;
     logic [4:0] band_was;
 
     task automatic seq_powerup(input real fph);
-        // A: register port, power-up in standby
-        spi_write(7'h03, 16'd36);
+        // A: register port, power-up in standby. The first frame after reset writes ALPHA to a value other than
+        // its reset value (36), then it is written back.
+        spi_write(7'h03, 16'h00a5);
         spi_read(7'h03, rdv);
-        check(rdv == 16'd36, "spi: ALPHA reads back");
+        spi_write(7'h03, 16'd36);
+        spi_read(7'h03, rdv2);
+        check(rdv == 16'h00a5 && rdv2 == 16'd36, $sformatf("R42: the first frame after reset writes ALPHA a5, read back %h; written back to 36, read back %0d", rdv, rdv2));
         spi_write(7'h05, 16'h1234);             // no register at 0x05
         spi_read(7'h01, rdv);
         spi_read(7'h01, rdv2);
         check(rdv[6] && !rdv2[6], $sformatf("spi: a write to 0x05 is refused and flagged in STATUS, and the read clears the flag (STATUS %h then %h)", rdv, rdv2));
+        spi_write(7'h05, 16'h1234);
+        spi_cut(7'h01, 9);                      // STATUS's first data bit is out
+        spi_cut(7'h01, 23);                     // all but its last
+        spi_read(7'h01, rdv);
+        spi_read(7'h01, rdv2);
+        check(rdv[6] && !rdv2[6], $sformatf("R42: STATUS reads cut after 9 and 23 bits leave WR_ERR set; the whole read returns it and clears it (STATUS %h then %h)", rdv, rdv2));
+        spi_long(7'h20, 16'h0000, 8);           // SP_WORD(0) = 0 with 32 rises: the 26th would name CTRL
+        spi_read(7'h00, rdv);
+        spi_read(7'h01, rdv2);
+        check(rdv == 16'h0002 && !rdv2[6], $sformatf("spi: rises after a frame's 24th are ignored (a 32-rise write leaves CTRL at %h, STATUS %h)", rdv, rdv2));
         spi_write(7'h18, 16'h8000 | 16'd33);    // set point 2 with N = 33: refused
         spi_read(7'h18, rdv);
         spi_read(7'h01, rdv2);
@@ -333,6 +400,7 @@ module sustep_tb;
         lr = lol_rises;
         wake(fph, 100, waited);
         check(waited >= 0 && lol_rises == lr, $sformatf("lock at N = 32 within 1 us of wake, LOL low throughout (%0d periods, LOL rises %0d)", waited, lol_rises - lr));
+        if (xwatch) x_report();
     endtask
 
     task automatic seq_main(input real fph);
@@ -616,6 +684,36 @@ module sustep_tb;
             wake(0.0, 100, waited);
             check(learn_seen && waited >= 0, "warm start: a table write after the restore cancels it (LEARN runs)");
         end
+        // STANDBY pulses over the FREF phase while locked at N = 32 (review R41): LOL must not rise, and LOCK comes
+        // back within 1 us of each pulse
+        if (only < 0) begin
+            int lr0, nolock, notheld, len;
+            real ph;
+            dq6 = 1.0;
+            run_tag = "[standby pulses, q0 1.0/6] ";
+            do_reset();
+            program_all();
+            #600;
+            wake(0.0, 100, waited);
+            for (int i = 0; i < SBP_N; i++) begin
+                len = 5 * (i + 1);
+                lr0 = lol_rises; nolock = 0; notheld = 0;
+                for (int j = 0; j < SBPH_N; j++) begin
+                    ph = 0.25 + 10.0 * j / SBPH_N;      // ns after a FREF rise
+                    wait_lock(100, waited);
+                    phe_max(4, m, held);
+                    if (!held) notheld++;
+                    @(posedge fref); #(ph) standby = 1;
+                    #(len) standby = 0;
+                    #10;
+                    wait_lock(100, waited);
+                    if (waited < 0) nolock++;
+                end
+                #200;
+                check(lol_rises == lr0 && nolock == 0 && notheld == 0,
+                      $sformatf("R41: %0d ns STANDBY pulses at %0d FREF phases while locked at N = 32: LOL low throughout (rises %0d), LOCK before each (not in %0d) and within 1 us after (not in %0d)", len, SBPH_N, lol_rises - lr0, notheld, nolock));
+            end
+        end
         dq6 = 0.7;
         if (only < 0) for (int s = 0; s < SEQ_N; s++)
             for (int r = 0; r < RST_PER_SEQ; r++) begin
@@ -646,6 +744,7 @@ module sustep_tb;
                 wake(0.0, 100, waited);
                 check(waited >= 0, $sformatf("after the reset, programmed again: LOCK at N = 32 within 1 us of wake (%0d periods)", waited));
             end
+        $display("reset_unknown_outputs = %0d", xouts);
         $display("checks_run = %0d", checks_run);
         $display("checks_expected = %0d", CHECKS_EXPECTED);
         $display("case4_expected = %0d", CASE4_EXPECTED);
@@ -657,6 +756,7 @@ module sustep_tb;
     initial begin
         #5000000;
         $display("FAIL time-out");
+        $display("reset_unknown_outputs = %0d", xfirst || xwatch ? OUTS_N : xouts);  // a window not closed counts all
         $display("checks_run = %0d", checks_run);
         $display("checks_expected = %0d", CHECKS_EXPECTED);
         $display("case4_expected = %0d", CASE4_EXPECTED);
