@@ -89,7 +89,7 @@ with XSPICE and d_cosim, Icarus Verilog 13, OpenVAF, Verilator, Yosys, OpenSTA, 
 | STANDBY | in | VDD | high: codes, gains and integrator frozen, every 2.5 V tail gated; low: wakes asynchronously |
 | RESET_N | in | VDD | low: asynchronous reset of the logic (each clock domain releases on its own clock) |
 | SCLK, CSN, MOSI | in | VDD | register port, SPI mode 0, 24-bit frames (`docs/blocks.md`, "Register port") |
-| MISO | out | VDD | register port read data |
+| MISO | out | VDD | register port read data; low while CSN is high |
 | CLK_P, CLK_N | out | VCC (2.5 V CML) | differential output clock into the PHY's clock tree, 150 fF a side |
 | LOCK | out | VDD | \|phase error\| ≤ one TDC step for 32 reference periods; cleared at once by STANDBY or a stopped DCO |
 | LOL | out | VDD | loss of lock: phase error over one DCO cycle, fine code pinned 16 periods, or CKR stopped outside standby |
@@ -158,7 +158,7 @@ Each is on `signoff/pending` with its reason, or in `docs/failures.md`.
 - The model bench (typ, on cb62900): bandwidth 4.69 MHz, phase margin 57.9°, relock 133 ns, lock_flag 653.5 ns and
   switch_ff 789.5 ns, met, with the logic's dead-zone trim and quiet lock (7ff9119); at ±15% loop gain the bandwidth
   spreads 2.94 to 5.79 MHz over N = 18 to 32, outside 3 to 5 (review R9's two-point calibration is not built). The
-  logic is 13,205 cells against the plan's 5,000 (`signoff/pending`, logic_size).
+  logic is 14,085 cells (e85cf3c) against the plan's 5,000 (`signoff/pending`, logic_size).
 - Standby from the same block benches is about 0.30 mW at typ, 0.21 of it the bias's own current, not yet cut.
 - Not built: band search and two-point calibration (the loop and model benches restore the set point's band,
   C_mid and dC over SPI, as a warm start would), band tracking, the wake drift measurement, the jitter budget,

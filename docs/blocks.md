@@ -77,15 +77,15 @@ What `rtl/` does beyond the register table below (review R19, R22 to R25; detail
 | what | rule |
 |---|---|
 | states (STATUS 5:3) | 0 STBY, 1 IDLE, 2 LOAD, 3 ALIGN, 4 TRACK (the loop closed, pin `closed`), 5 LEARN (QOFF being learned) |
-| LOCK | rises after 32 periods in TRACK with \|phe\| ≤ 1 (its counter at 31 or more while LOCK is low); STANDBY, either watchdog and RESET_N clear LOCK and its counter at once; \|phe\| > 2 or leaving TRACK clears it on the next edge |
+| LOCK | rises after 32 periods in TRACK with \|phe\| ≤ 1 (its counter at 31 or more while LOCK is low); STANDBY, either watchdog and RESET_N clear LOCK and its counter at once; \|phe\| > 2 or leaving TRACK clears it on the next edge. LOCK's flops are cleared by RESET_N alone (review R38); STANDBY or a watchdog sets a flag at once (asynchronously) that holds the pin low, and the first CKRD edge after they fall clears LOCK and counts from a cleared counter, as the former asynchronous clear of both did |
 | LOL | rises on a cycle slip (\|phe\| > 6 sixths), the fine word clamped for 16 periods, or a watchdog; falls when LOCK rises. Each of them re-aligns R_R (ALIGN) keeping the codes and the integrator |
-| watchdogs | FREF-clocked: CKR not toggling for 4 FREF periods (a stopped ring); ckv8-clocked: CKR not toggling for 12 ckv8 periods (FREF or CKR stopped; 2.0 to 5.3 reference periods from 4.7 to 1.8 GHz). Either clears LOCK and raises LOL at once and holds until CKR has toggled four times |
+| watchdogs | FREF-clocked: CKR not toggling for 4 FREF periods (a stopped ring); ckv8-clocked: CKR not toggling for 12 ckv8 periods (FREF or CKR stopped; 2.0 to 5.3 reference periods from 4.7 to 1.8 GHz). Each arms on the second CKR toggle after reset or standby (the first may be one from before the ring stopped, still in the synchroniser: review R41), the FREF one also 64 reference periods after them. Either clears LOCK and raises LOL at once and holds until CKR has toggled four times |
 | loop filter | phase error saturated to ±7 sixths into the filter; the integrator holds while the word is clamped (anti-windup); a watchdog period never reaches the filter |
 | feed-forward error (acquisition) | LEARN holds the word at FF + LO for periods 4 to 19 and sums k's moves dk (−2 to +3 sixths a period): the walk less LO's half sixth is the feed-forward error e; at period 19 the word moves by −e·Q/4 = LO·Σ(1 − 2·dk)/16 (with FF_EN), a resolution of 1/16 sixth a period (0.03 % at N = 32, 0.06 % at N = 18), for \|e\| up to about 1 % at N = 32 (the walk stays under 3 sixths a period). The corrected word is kept for the set point with its QOFF: later loads start from it |
 | quiet lock, dead-zone trim (review R8) | in the TDC's zero step the loop is open; the first reading of each burst of readings marks the phase at a step's edge. Between two marks T periods apart the phase came back to the same edge, or crossed the step (a sixth, 2·LO) to the other, so the word the ring asks for is the mean of the words written over those T periods, ± 2·LO/T; the trim moves the feed-forward word (4 more fractional bits) so that the word without its kicks is that mean (a six-period division, then the word). A burst starts a trim when the last one began with ±1 at least 8 periods before, after 4 or more readings of 0; the first burst after the loop closed or the lock point moved takes the step's middle (LO/T) after 64 periods and 16 readings of 0. A burst whose trim is timed after 16 or more readings of 0 is quiet: its kick is spread over 32 periods (P >> 15 a period, 20 to 40 ppm), the filter takes none of its readings of that sign, and if the phase is still past the edge at its end the spread kick goes on (three times at most, the word one step P >> 15 further each time); so a settled lock's periods stay within 100 ppm while it reads ±1. A trimmed burst that is not quiet kicks as usual and is not integrated. `rtl/sustep_loop.sv`'s header has the rules |
 | lock-point walk | ALIGN closes the loop at phe = 0 with the offset poff = 3 − k; TRACK walks poff back to 0 a sixth every 4 periods, each step with a one-period pulse of the word (±2·LO: a sixth of phase) two periods ahead of the step, so the phase error does not move and the integrator takes nothing; the reading between pulse and step is not taken by the filter |
 | NO_SP (STATUS 2) | set when the N pins name no programmed set point (unprogrammed, or outside 18..32); the loop goes on tracking the set point it has (or stays open in IDLE); cleared when N names the tracked set point again or a set point loads. Wake reads N afresh (three periods) before it chooses |
-| WR_ERR (STATUS 6) | set by a refused write: an address with no writable register (QOFF and STATUS included), or SP_N with VALID and N outside 18..32; nothing is written. A read of STATUS returns it and clears it |
+| WR_ERR (STATUS 6) | set by a refused write: an address with no writable register (QOFF and STATUS included), or SP_N with VALID and N outside 18..32; nothing is written. A read of STATUS returns it and clears it at the frame's 24th SCLK rise; a read cut before that leaves it set (review R42) |
 | fine sigma-delta | first order on both halves of ckv8 (review R21): two steps at each rise, a code shown each half period (`rtl/sustep_sdm.sv`), 4.5 to 8 updates a reference period from N = 18 to 32, 6 at N = 24. A DCO/4 clock would need a new CMOS output of the counter (q1, DCO/4, from its CML stage 1); not asked for |
 | QOFF (0x02, read-only) | bits 2:0 the QOFF in use, bit 15 set once learned for the loaded set point. Learned at a set point's first load (state LEARN: the word FF ± LO walks FREF's sixth round the DCO period, about half a sixth a period; LO = Q/8 from `sustep_gains`; the offset rules and the QOFF search start at period 20, after the feed-forward measurement; 47 periods at most), kept for it through standby and later loads, learned again after any register write. No bench writes QOFF; a write is refused |
 
@@ -98,7 +98,11 @@ the rtl/ of 444a87a on the same cases slips at ±1 % and misses 12 of their 20 c
 committed bench on that rtl/, not kept). Synthesis (`SYNTH_OUT=build/synth yosys -c flow/synth.tcl`, typical
 Liberty, this machine's Yosys): 13,205 cells and 1,318 flops at 7ff9119, against 10,625 and 1,107 for the rtl/
 of 444a87a: the feed-forward measurement, the kept words and the quiet lock add 2,580 cells (24 %) and 211
-flops. Review R26's target of 5,000 is not worked on here. The model bench at typ (`signoff sim
+flops. At e85cf3c (the reset and register-port repairs, review R38, R41, R42; same command): 14,085 cells and
+1,393 flops, against 13,975 and 1,390 at 6123322. The model bench at typ (`signoff sim signoff/sustep.toml model
+--corner typ`) prints the same figures on e85cf3c and on 6123322, CPU times aside: bw_mhz 4.6880, pm_deg 57.937,
+relock_ns 133, settle_ff_ns 789.5, settle_noff_ns 2879.5, lockflag_ns 653.5, phe_pm1_last2us 4. Review R26's
+target of 5,000 is not worked on here. The model bench at typ (`signoff sim
 signoff/sustep.toml model --corner typ`, rtl/ of 7ff9119; in brackets the rtl/ of 444a87a, same command): switch_ff
 609.5 ns (2199.5), phe_pm1_last2us 0 (1), bandwidth 4.6883 MHz (4.6883), phase margin 57.95° (57.95), relock
 133 ns (233), lock_flag 653.5 ns (723.5), switch_no_ff 2599.5 ns (3279.5). The same bench at slow / fast (rtl/ of
@@ -111,7 +115,9 @@ that runs A and B side by side (40be268 on main).
 
 `python3 benches/logic.py` (row `logic_bench`, `case4_lock_clear`) compiles `rtl/` with
 `benches/logic/sustep_tb.sv` (an event model of the DCO, counter, TDC and retimer) in Icarus. Its plan: the main
-sequence (register port and refused writes; wake and lock at N = 32; QOFF learned; a 3-sixth reference step;
+sequence (register port: the first frame after reset writes ALPHA a value other than its reset value and reads it
+back, refused writes, STATUS reads cut after 9 and 23 bits that must leave WR_ERR set, a write frame of 32 SCLK
+rises that must write only its own register; wake and lock at N = 32; QOFF learned; a 3-sixth reference step;
 CKR stopped 8 periods; FREF stopped 8 periods; a 2 ns STANDBY pulse; set-point change to 24; N = 17, 33 and an
 unprogrammed 20 while tracking; 5 FREF pulses missing; standby with N changed to 32, and to an unprogrammed 20;
 N = 18 and FREF stopped 8 periods there (the slowest ckv8: 66 to 70 ns to LOCK low and LOL high); the ring stopped; the fine word pinned by a slow drift, then released; at N = 24 each word's mean fine code
@@ -121,13 +127,25 @@ delays 0.7 and 1.3 sixths (4 runs); acquisition with the DCO 1 % and 0.5 % slow 
 points were programmed from (4 runs, q0 delays 0.7 to 1.6 sixths: the precondition, the DCO off 3.2 GHz by that
 much at N = 32's feed-forward word; no slip, |phe| at most 6 sixths and no LOL, from the close to LOCK; LOCK
 within 1 µs of the wake; 32 → 24, N = 24's first load, and 24 → 32 on N = 32's kept word, each with no slip and
-LOCK within 1 µs); five sequences cut by RESET_N at three random points each (fixed seed 27).
+LOCK within 1 µs); a warm start (the kept word and QOFF read over SP_WORD and SP_QOFF after a lock, restored after
+a reset: the load closes without LEARN, with the restored QOFF; a table write after the restore cancels it);
+STANDBY pulses of 5 to 60 ns in 5 ns steps, each at ten phases 1 ns apart after a FREF rise, while locked at N = 32
+(review R41: LOCK before each and again within 1 µs, LOL never rising); five sequences cut by RESET_N at three
+random points each (fixed seed 27). Reset test (review R38): the first run powers up with STANDBY and CSN high
+from time 0 and pulses RESET_N; from RESET_N's fall to the first lock (the first register frames and the first
+wake) each of sustep_ctrl's eight outputs is compared with X, `(^bus) === 1'bx`, at each of its changes and every
+0.5 ns: one check an output.
 Each check states its precondition (LOCK high before a clear, LOCK low before a relock), LOL rises are counted
 throughout. It prints `checks_run`, `checks_expected` (from the plan's constants), `failures` (a shortfall of
-checks counts as failures) and `case4_failures` (case-4 checks that did not run count too: a time-out never
-gives 0). Run of commit 7ff9119 (`signoff sim signoff/sustep.toml logic`): checks_run = 598 of 598, failures = 0,
-case4_failures = 0; h = 5.97 to 5.99 updates a word at N = 24,
-largest error x h 0.906. The same plan on the single-edge sigma-delta of 904a37f fails all 16 R21 checks (error
+checks counts as failures), `case4_failures` (case-4 checks that did not run count too: a time-out never
+gives 0) and `reset_unknown_outputs` (the outputs found unknown in the reset test). Run of commit e85cf3c
+(`signoff sim signoff/sustep.toml logic`): checks_run = 654 of 654, failures = 0, case4_failures = 0,
+reset_unknown_outputs = 0; h = 5.97 to 5.99 updates a word at N = 24, largest error x h 0.906. The same
+bench on the rtl/ of 6123322 (a hand run, not kept): 21 failures, reset_unknown_outputs = 2 (LOCK unknown from
+the wake until the first CKRD edge, MISO until the first frame ended), the first frame's write lost, WR_ERR
+cleared by every cut read (16 runs), and LOL raised by 3 of the 10 phases at 25 ns and 3 at 30 ns (review R41);
+its 32-rise frame cleared FF_EN, which the read of CTRL did not show (docs/failures.md). Earlier: 598 of 598 at
+7ff9119. The same plan on the single-edge sigma-delta of 904a37f fails all 16 R21 checks (error
 x h 1.1 to 1.6). Not covered: q0 delays past 1.5 sixths in the committed plan (a hand sweep of 0 to 4.6 sixths
 with feed-forward errors up to ±0.5 % learned every QOFF within the rule above; not kept as a bench), the
 transistor read-out.
@@ -136,7 +154,10 @@ transistor read-out.
 
 SPI mode 0: MOSI is sampled on SCLK's rising edge, MISO changes on its falling edge, CSN low frames one
 24-bit word, MSB first: bit 23 write (1) or read (0), bits 22:16 the address, bits 15:0 the data (a read
-returns the data in the last 16 bits of the same frame). The SCLK domain is reset by RESET_N.
+returns the data in the last 16 bits of the same frame). A write lands on the frame's 24th SCLK rise; rises after
+it are ignored, and a frame cut before it writes nothing. MISO is low while CSN is high and through the first 8
+bits. The SCLK domain is reset by RESET_N alone, so the first frame after reset is taken whatever CSN did before
+(review R42); a frame starts at the first SCLK rise after CSN falls.
 
 | address | name | bits | meaning |
 |---|---|---|---|
@@ -149,6 +170,8 @@ returns the data in the last 16 bits of the same frame). The SCLK domain is rese
 | 0x11 + 4s | SP_BAND(s) | 4:0 | its band |
 | 0x12 + 4s | SP_CMID(s) | 12:0 | rising DCO edges in 64 reference periods at fine 128 (f_mid) |
 | 0x13 + 4s | SP_DK(s) | 9:0 | C(fine 192) − C(fine 64), same count: the fine gain K'DCO |
+| 0x20 + 2s | SP_WORD(s) | 13:0 | read: the word the loop keeps for set point s (fine code × 64, FF plus the integrator's share, following a settled lock); write: the word a warm start restores |
+| 0x21 + 2s | SP_QOFF(s) | 2:0, 15 | read: the QOFF kept for set point s, bit 15 learned or restored; write: the QOFF restored, bit 15 set makes SP_WORD and SP_QOFF stand in for LEARN at the set point's next load. A write of the set point's SP_N, SP_BAND, SP_CMID or SP_DK cancels the restore |
 
 A write to an address with no writable register (STATUS, QOFF or an unknown address), or SP_N with VALID and
 N outside 18..32, is refused and sets WR_ERR; nothing is written.

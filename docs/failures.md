@@ -381,3 +381,28 @@ Each failure met while designing, with its cause and its fix. Newest last within
   ran out of the bench's 45 minutes. Not yet found: what holds the count register's outputs for 200 ns after a wake
   at slow (candidates: the counter's converter bias, whose input now sits at a divider tap through an rhigh, dca8278,
   settling after the wake; the decks' wake moved from 400 to 100 ns, 28dd085). Not run by hand yet.
+
+## The logic's reset and register port (branch logic-reset, e85cf3c)
+
+Found by the logic bench's reset test, cut reads and STANDBY-pulse sweep (review R38, R41, R42) and by a scratch
+Icarus harness of the register port; each failed on the rtl/ of 6123322 and passes on e85cf3c.
+- **LOCK was unknown after a power-up with STANDBY high.** Cause: LOCK's flop and counter had one asynchronous
+  clear, RESET_N and STANDBY and the watchdogs combined; STANDBY held it low from power-up, so RESET_N gave it no
+  edge, and LOCK stayed X from the wake to the first CKRD edge. Fix: RESET_N alone clears them; STANDBY and the
+  watchdogs set a flag at once that holds the pin low and clears LOCK and its counter at the next edge.
+- **The first register frame after reset was lost and MISO was unknown until it ended.** Cause: the same pattern
+  in the register port: its frame flops were cleared by CSN | ~RESET_N, which CSN held high from power-up. Fix:
+  RESET_N alone clears them; a flag set while CSN is high starts each frame; MISO is gated low while CSN is high.
+  The bench had not seen it: its first frame wrote ALPHA's reset value. It now writes a5 and reads it back.
+- **A cut read of STATUS cleared WR_ERR unseen.** Cause: the clear came at the read's 9th SCLK rise. Fix: at its
+  24th.
+- **A frame with more than 24 SCLK rises wrote again.** Cause: the bit counter stopped at 23, so each further
+  rise took the shifted word as a new write (a 32-rise write of SP_WORD(0) = 0 cleared FF_EN at its 26th rise).
+  Fix: the counter stops at 24.
+- **A read of CTRL returned a stale word in Icarus.** Cause: the read multiplexer was a function called in a
+  continuous assignment, which Icarus evaluates again only when the argument (the address bits) changes: a read
+  of address 0 after a frame that left those bits at 0 returned the word from before the last write. Synthesis is
+  not affected. Fix: an always_comb block.
+- **25 and 30 ns STANDBY pulses raised a false LOL** (6 of the bench's 120 pulse-length and phase cases). Cause:
+  the FREF watchdog armed on a CKR toggle still in its synchroniser from before the ring stopped, then counted the
+  ring's restart (the bias's start-up) as missing CKR. Fix: it arms on the second toggle, as the DCO watchdog does.

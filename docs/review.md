@@ -54,3 +54,13 @@ otherwise; "hand run" is a deck run by hand on the same cells at typ, outside th
 | R26 | the logic is 14,400 cells and misses setup | the gains unit computes three bits a FREF period in 20 periods a set point (ccb56bd), its table bit for bit the former's (6,000 write sequences, `make -C benches/logic/gains`) | `flow` | not run (pending); Yosys with flow/synth.tcl's steps: 10,367 cells (was 14,077; the gains unit 4,100, was 7,597), then 13,205 with the feed-forward measurement and the quiet lock (7ff9119; pending, logic_size); the gains' three chained subtractions about 20 ns at slow without wires (OpenSTA) |
 | R27 | logic bench checks that cannot fail | every check asserts its precondition; FREF phase and q0 delay swept 0 to 1.5 sixths; LOL counted throughout; RESET_N at three random points of five sequences (seed 27); `checks_run` against `checks_expected` | `logic` `checks_run` | `logic` (fc6e49e): checks_run 578 = checks_expected, failures 0; by hand on copies, the R22, R23, R24 and R25 checks fail on the old rules |
 | R28 | read-out and runt counts can miss | `readout` counts an error at 0.5 cycle; `loop` judges runts only when CKR made two edges a reference period after the wake, else fails | `readout`, `loop` | the rules are in the benches; neither bench finishes on the transistor chain yet (both stop as R13 says); one hand run of the read-out with self-heating off on every npn13G2 reached its end with 123 of 128 errors (the old counter slipping 2 or 4 cycles, typ) |
+
+## Review of the second landing (R29 to R51)
+
+Rows are added here as their findings are worked on.
+
+| # | finding | fix in this design | run that shows it | result now |
+|---|---|---|---|---|
+| R38 | no reset test fails on an unknown output; LOCK was X from the wake for 44 ns and MISO until the first frame ended after a power-up with STANDBY and CSN high | LOCK and its counter cleared by RESET_N alone, STANDBY and the watchdogs through a flag set at once (`rtl/sustep_loop.sv`); the register port's frame flops and MISO cleared by RESET_N alone (`rtl/sustep_spi.sv`) | `logic`: the reset test (STANDBY and CSN high from time 0, RESET_N pulsed, each of the eight outputs compared with X to the first lock), a check an output and `reset_unknown_outputs` | `signoff sim signoff/sustep.toml logic` on e85cf3c: reset_unknown_outputs = 0, failures = 0 of 654 checks; the same bench on the rtl/ of 6123322 (hand run): 2 (LOCK unknown at 90 samples, MISO at 918) |
+| R41 | a 25 to 30 ns STANDBY pulse raises a false LOL | the FREF watchdog arms on the second CKR toggle after reset or standby, as the DCO watchdog does (`rtl/sustep_watchdog.sv`) | `logic`: STANDBY pulses of 5 to 60 ns (5 ns steps) at ten FREF phases 1 ns apart, locked at N = 32, LOL rises counted throughout | same run on e85cf3c: no LOL rise in the 120 cases, LOCK again within 1 µs of each; rtl/ of 6123322: LOL rose in 3 of 10 phases at 25 ns and 3 at 30 ns |
+| R42 | the first register frame after reset is lost; the bench's first frame wrote ALPHA's reset value; a cut STATUS read cleared WR_ERR | frame flops cleared by RESET_N alone, a frame started by a flag CSN sets; WR_ERR cleared at a STATUS read's 24th SCLK rise; rises after the 24th ignored (a 32-rise frame wrote again) | `logic`: the first frame writes ALPHA a5 and reads it back; STATUS reads cut after 9 and 23 bits, then whole reads; a 32-rise write frame | same run on e85cf3c: all pass in the 16 main runs (signoff/pending's spi_first_frame removed); rtl/ of 6123322: the first write lost, WR_ERR cleared by the cut reads in all 16 runs |
