@@ -1,20 +1,24 @@
 # SUSTEP: all-digital PLL on IHP SG13G2.
 #   make setup   the pinned Python packages
-#   make loop    the main job: the whole transistor loop locking at typ, and its lock transient plot
+#   make loop    the main job: the loop at typ by the specification's two runs, and its plot
 #   make test    the tests: the sign-off of the whole specification (signoff run signoff/sustep.toml)
+#   make loop-full   the whole transistor lock at typ (CORNER=...), outside the sign-off: about 75 CPU-minutes
 # Everything else is a piece of those two, for working on one block.
 
 SIGNOFF ?= signoff
 CONFIG  := signoff/sustep.toml
 
-.PHONY: setup loop test logic model bench-% plots results
+.PHONY: setup loop loop-full test logic model bench-% plots results
 
 setup:
 	python3 -m pip install -r requirements.txt
 
 loop:
-	$(SIGNOFF) sim $(CONFIG) loop --corner typ
-	python3 docs/plots.py lock build/signoff/sustep.sim.loop/spec/loop/typ
+	$(SIGNOFF) sim $(CONFIG) loop --corner typ --out build/loop
+	python3 docs/plots.py lock build/loop/spec/loop/typ
+
+loop-full:
+	$(SIGNOFF) sim benches/loop/full.toml loop_full --corner $(CORNER) --out build/loop-full-$(CORNER)
 
 test:
 	$(SIGNOFF) run $(CONFIG)

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""SUSTEP loop at one corner (bench `loop`: rows lock and power; review case 3), by the specification's two runs.
+"""SUSTEP loop at one corner (bench `loop`: rows lock, agreement and power; review case 3), by the specification's
+two runs.
 
 A lock on the whole transistor deck costs about 75 CPU-minutes a corner (docs/loop_cost.md), so the row is shown
 by two runs of this one script, each figure named after its run:
@@ -12,7 +13,10 @@ by two runs of this one script, each figure named after its run:
      QOFF back over the register port (SP_WORD, SP_QOFF, twice each);
   3. warm_*: the whole transistor deck (benches/loop/loop.sp) started in lock: the same table, and the word and
      QOFF of run 2 restored over SPI, as a warm start restores what standby keeps; the wake, ALIGN, the loop
-     closed; then the same reference step, and ten reference periods.
+     closed and its lock-point walk done; then a 100 ps reference step and 1 us. Its first ten periods judge the
+     lock, the whole microsecond the agreement;
+  4. agree_*: the same warm start and step in the model of run 2 (restored from the same read-back), and the
+     comparison of the two phase-error responses.
 Figures:
   model_lock_ns       STANDBY low to LOCK's first rise in run 2
   model_settle_ns     the step to |phase error| <= one TDC step for good, in run 2
@@ -27,6 +31,10 @@ Figures:
   warm_pm1_before     readings of +-1 in the closed periods before the step (the locked loop's hunting, R49)
   locked              1 when run 2 is locked and run 3 shows every count right, the error, the right sign and a
                       ratio within 0.7..1.3
+  agree_pct           the largest difference of the phase-error responses of runs 3 and 4 to the step over the
+                      microsecond after it, as a share of run 3's peak; each response is the reference's edge count
+                      times N less the DCO's cycles at that edge (from the edges, not the TDC), less its value
+                      before the step
   ckr_runts           CKR pulses shorter than 3 ns from STANDBY low to the end of run 3 (review case 3), judged
                       only when CKR made its expected edges (review R28)
   power_analog_mw, logic_mw, power_mw   both supplies over the last ten periods of run 3, plus the logic's power
@@ -59,16 +67,20 @@ import tune  # noqa: E402
 
 FREF = 100e6
 N = 32
-STEP = 1.5 / 6 / (N * FREF)   # the reference step: 1.5 TDC steps at 3.2 GHz (78 ps), FREF's edges earlier
-MODEL_STEP_AT = 130           # run 2: the step at this reference period after the wake (LOCK about 72 after it)
+STEP = 1.5 / 6 / (N * FREF)   # run 2's reference step: 1.5 TDC steps at 3.2 GHz (78 ps), FREF's edges earlier
+AGREE_STEP = 100e-12          # runs 3 and 4: the specification's 100 ps step (1.9 TDC steps)
+MODEL_STEP_AT = 200           # run 2: the step at this reference period after the wake (LOCK 132 after it at typ)
 MODEL_HOLD = 100              # run 2: periods from the step to the read-back (the row judges the last 50)
-WARM_STEP_AT = 40             # run 3: the step at this period after the wake (closed about 17 after it, the
-                              # lock-point walk done about 12 later: the logic bench's warm start)
-WARM_AFTER = 10               # run 3: periods judged after the step
+WARM_STEP_AT = 32             # runs 3 and 4: the step at this period after the wake (closed about 17 after it,
+                              # the lock-point walk done at most 12 + 2 later: the logic bench's warm start)
+LOCK_PERIODS = 10             # run 3: periods after the step that judge the lock
+AGREE_PERIODS = 100           # runs 3 and 4: the microsecond compared
 FULL_AFTER_WAKE = 300         # --full: at most this many periods after the wake; it ends 50.5 after LOCK rises
 HOLD_PERIODS = 50.5
 GAINS_PERIODS = 26            # reference periods the logic takes to compute a set point's gains (see warm deck)
 T_POWERED = 100e-9            # earliest wake: VCC is up at 25 ns and the bandgap within 1% 12 to 18 ns later
+T_SPI, SCLK = 25e-9, 0.25e-9  # register writes from RESET_N's release at 4 GHz: the port is zero-delay RTL in
+                              # d_cosim, so the rate changes only the standby part of the run, at 1.4 CPU-s a ns
 CELLS = ["bias", "dco_core", "dco_buf", "cml_counter", "tdc", "retimer", "out_drv"]
 HEADER = os.environ["SIGNOFF_HEADER"]
 NETLIST = os.environ["SIGNOFF_NETLIST"]
@@ -150,7 +162,7 @@ def settle_model(band, periods, mr):
 
     regs = mr.setpoint(fit, 0, N)
     writes = regs + [spi.ctrl(run=True, ff_en=True)]
-    spi_w, t_spi = spi.spi_pwl(writes, 10e-9, 1e-9, VDD)
+    _, t_spi = spi.spi_pwl(writes, 10e-9, 1e-9, VDD)
     t_wake = math.ceil((t_spi + 10e-9) / 10e-9) * 10e-9 + 3e-9
     k_wake = int(round((t_wake - 2e-9) / 10e-9))
     k_step = k_wake + MODEL_STEP_AT
@@ -158,19 +170,9 @@ def settle_model(band, periods, mr):
     reads = [("at", t_read), (0x20, None), (0x20, None), (0x21, None), (0x21, None)]
     spi_lines, t_end = spi.spi_pwl(writes + reads, 10e-9, 4e-9, VDD)
     tstop = t_end + 20e-9
-    save = mr.SAVE + ["v(sclk)", "v(csn)", "v(miso)"]
-    text = Template((ROOT / "model" / "loop.sp").read_text()).substitute(
-        VDD=VDD, VCC=os.environ["SIGNOFF_VCC"], ROOT=ROOT, LOGIC_MODEL=mr.logic_model_line(),
-        FREF=fref_pwl(tstop, k_step, STEP), STANDBY=f"vstby standby 0 pwl(0 {{vdd}} {t_wake:.6g} {{vdd}} "
-        f"{t_wake + 100e-12:.6g} 0)", TRST="5n", TRST_E="5.1n", NPINS=mr.pins([(0.0, N)]), SPI="\n".join(spi_lines),
-        DTEMP="vdt dt 0 0", DCO_PARAMS=mr.dco_card(fit, tq),
-        RT_PARAMS=f"tcq={rt['tcq']:.4g} tcmos={rt['tcmos']:.4g} tdly={rt['tdly']:.4g}",
-        SAVE=" ".join(save), TSTEP="50p", TSTOP=f"{tstop:.6g}", TMAX=mr.MODEL_TMAX)
-    text = text.replace("wrdata loop.dat", "wrdata settle.dat")
     c0 = cpu_now()
-    tune.run(mwork, "settle.sp", text)
+    cols = model_deck(mr, mwork, "settle", fit, tq, rt, spi_lines, t_wake, tstop, k_step, STEP)
     model_cpu = cpu_now() - c0
-    cols = read(mwork / "settle.dat")
     t = cols["time"]
     # the logic's outputs a period, on the FREF grid the deck drives (edge k at 2 ns + k*10 ns, less the step)
     ks = np.arange(k_wake, int((t_read - 2e-9) / 10e-9))
@@ -178,7 +180,7 @@ def settle_model(band, periods, mr):
     phe, lock, closed, _ = per_edge(cols, grid)
     ks = ks[:-1]
     rises = [k for k in range(1, len(ks)) if lock[k] and not lock[k - 1]]
-    out = dict(fit_cpu=fit_cpu, model_cpu=model_cpu, qoff_measured=qoff, regs=regs)
+    out = dict(fit_cpu=fit_cpu, model_cpu=model_cpu, qoff_measured=qoff, regs=regs, deck=(fit, tq, rt))
     # the logic writes its outputs 7 to 10 ns after the edge it answers
     out["lock_ns"] = (grid[rises[0]] + 10e-9 - t_wake) * 1e9 if rises else float("nan")
     after = [k for k in range(len(ks)) if ks[k] >= k_step]
@@ -195,6 +197,45 @@ def settle_model(band, periods, mr):
     out["word"], out["word2"], out["qoff"], out["qoff2"] = w1, w2, q1, q2
     out["trace"] = list(zip(ks, phe, lock, closed))
     return out
+
+
+def model_deck(mr, mwork, name, fit, tq, rt, spi_lines, t_wake, tstop, k_step, step):
+    """One run of the behavioural loop (model/loop.sp) at this corner's fit; its columns."""
+    save = mr.SAVE + ["v(sclk)", "v(csn)", "v(miso)"]
+    text = Template((ROOT / "model" / "loop.sp").read_text()).substitute(
+        VDD=VDD, VCC=os.environ["SIGNOFF_VCC"], ROOT=ROOT, LOGIC_MODEL=mr.logic_model_line(),
+        FREF=fref_pwl(tstop, k_step, step), STANDBY=f"vstby standby 0 pwl(0 {{vdd}} {t_wake:.6g} {{vdd}} "
+        f"{t_wake + 100e-12:.6g} 0)", TRST="5n", TRST_E="5.1n", NPINS=mr.pins([(0.0, N)]), SPI="\n".join(spi_lines),
+        DTEMP="vdt dt 0 0", DCO_PARAMS=mr.dco_card(fit, tq),
+        RT_PARAMS=f"tcq={rt['tcq']:.4g} tcmos={rt['tcmos']:.4g} tdly={rt['tdly']:.4g}",
+        SAVE=" ".join(save), TSTEP="50p", TSTOP=f"{tstop:.6g}", TMAX=mr.MODEL_TMAX)
+    text = text.replace("wrdata loop.dat", f"wrdata {name}.dat")
+    tune.run(mwork, f"{name}.sp", text)
+    return read(mwork / f"{name}.dat")
+
+
+def warm_writes(regs, kept_word, kept_qoff):
+    """The warm start's register writes: the set point's table, its kept word and QOFF, CTRL."""
+    return regs + [(0x20, kept_word), (0x21, kept_qoff | 0x8000), spi.ctrl(run=True, ff_en=True)]
+
+
+def model_warm(mr, regs, deck, kept_word, kept_qoff):
+    """Run 4: the model warm-started as run 3, the same step at the same period after the wake. The model DCO's
+    phase node gives its cycles at each reference edge of the grid the deck drives."""
+    fit, tq, rt = deck
+    mwork = WORK / "model"
+    spi_lines, t_spi = spi.spi_pwl(warm_writes(regs, kept_word, kept_qoff), 10e-9, 1e-9, VDD)
+    t_wake = math.ceil((t_spi + GAINS_PERIODS / FREF) / 10e-9) * 10e-9 + 3e-9
+    k_wake = int(round((t_wake - 2e-9) / 10e-9))
+    k_step = k_wake + WARM_STEP_AT
+    tstop = 2e-9 + (k_step + AGREE_PERIODS + 2) * 10e-9 + 5e-9
+    c0 = cpu_now()
+    cols = model_deck(mr, mwork, "warm", fit, tq, rt, spi_lines, t_wake, tstop, k_step, AGREE_STEP)
+    cpu = cpu_now() - c0
+    ks = np.arange(k_step - 4, k_step + AGREE_PERIODS + 1)
+    edges = 2e-9 + ks * 10e-9 - np.where(ks >= k_step, AGREE_STEP, 0.0) + 50e-12
+    cyc = np.interp(edges, cols["time"], cols["ndco#phi"])
+    return dict(cpu=cpu, response=loopcheck.step_response(cyc, 4, N))
 
 
 # ---- 3. the warm start on transistors ------------------------------------------------------------------------------
@@ -230,8 +271,8 @@ def transistor_run(writes, full):
     """The whole transistor deck from a power-up; (t_wake, k_step or None, tstop, CPU seconds)."""
     # SCLK at 1 GHz: the register port is RTL at zero delay in d_cosim, so its rate changes only the length of the
     # standby part of this run (the port's own timing is the logic bench's and the flow's).
-    spi_lines, t_spi = spi.spi_pwl(writes, 60e-9, 1e-9, VDD)
-    _, t_setpoint = spi.spi_pwl([w for w in writes if 0x10 <= w[0] <= 0x1f], 60e-9, 1e-9, VDD)
+    spi_lines, t_spi = spi.spi_pwl(writes, T_SPI, SCLK, VDD)
+    _, t_setpoint = spi.spi_pwl([w for w in writes if 0x10 <= w[0] <= 0x1f], T_SPI, SCLK, VDD)
     # The FREF domain computes the set point's gains from the last set-point write (rtl/sustep_gains.sv): the
     # loop's synchronised ready comes at most 24.5 periods after it (`make -C benches/logic/gains wait`); the
     # restore and CTRL writes do not restart it. STANDBY falls once the table is ready.
@@ -244,12 +285,12 @@ def transistor_run(writes, full):
                               tstop_early=f"{tstop - 1e-9:.6g}", hold=f"{HOLD_PERIODS / FREF:.6g}")
     else:
         k_step = k_wake + WARM_STEP_AT
-        tstop = 2e-9 + (k_step + WARM_AFTER + 2) * 10e-9 + 5e-9
+        tstop = 2e-9 + (k_step + AGREE_PERIODS + 2) * 10e-9 + 5e-9
         run = f"tran 20p {tstop:.6g} 0 {tune.TMAX} uic"
     npins = "\n".join(f"vn{k} n{k} 0 {VDD if (N >> k) & 1 else 0}" for k in range(6))
     text = Template((ROOT / "benches" / "loop" / "loop.sp").read_text()).substitute(
         HEADER=HEADER, NETLIST=NETLIST, ROOT=ROOT, LOGIC_MODEL=logic_line(), NPINS=npins, SPI="\n".join(spi_lines),
-        FREF=fref_pwl(tstop + 10e-9, k_step, STEP if k_step is not None else 0.0),
+        FREF=fref_pwl(tstop + 10e-9, k_step, AGREE_STEP if k_step is not None else 0.0),
         TWAKE=f"{t_wake:.6g}", TWAKE_E=f"{t_wake + 100e-12:.6g}", TRST="20n", TRST_E="20.1n", RSHUNT=tune.RSHUNT,
         **{f"TKICK{k}{e}": f"{t_wake + tk + dt:.6g}" for k, tk in ((1, 5e-9), (2, 25e-9))
            for e, dt in (("", 0), ("E", 10e-12), ("F", 60e-12))},
@@ -285,8 +326,7 @@ def power(cols, t0):
 
 
 def warm(regs, kept_word, kept_qoff, kdco):
-    writes = regs + [(0x20, kept_word), (0x21, kept_qoff | 0x8000), spi.ctrl(run=True, ff_en=True)]
-    t_wake, k_step, tstop, cpu = transistor_run(writes, full=False)
+    t_wake, k_step, tstop, cpu = transistor_run(warm_writes(regs, kept_word, kept_qoff), full=False)
     cols = read(WORK / "loop.dat")
     t = cols["time"]
     dco = loopcheck.crossings(t, cols["p0"] - cols["p3"])
@@ -301,9 +341,10 @@ def warm(regs, kept_word, kept_qoff, kdco):
     out["count_errors"], dev = loopcheck.count_errors(cyc, phe, closed, N)
     out["count_dev_max"] = max(dev)
     out["closed_periods"] = int(np.sum(closed))
-    # the step: the first edge at least STEP/2 earlier than the grid
-    grid = 2e-9 + np.round((edges_j - 2e-9) / 10e-9) * 10e-9
-    moved = np.nonzero(grid - edges_j > STEP / 2)[0]
+    # the step: the first edge that comes half the step or more ahead of its place on the grid, against the edges
+    # before it (each crosses VDD/2 about 50 ps after its grid time)
+    late = edges_j - (2e-9 + np.round((edges_j - 2e-9) / 10e-9) * 10e-9)
+    moved = np.nonzero(late < np.median(late[:8]) - AGREE_STEP / 2)[0]
     if not len(moved):
         raise SystemExit("the reference step is not in the record")
     j = int(moved[0])
@@ -312,20 +353,26 @@ def warm(regs, kept_word, kept_qoff, kdco):
     out["pre_phe_max"] = int(max(abs(phe[k]) for k in range(j - 4, j)))
     first_closed = int(np.nonzero(closed)[0][0]) if np.any(closed) else j
     out["pm1_before"] = int(sum(1 for k in range(first_closed, j) if abs(phe[k]) == 1))
-    out["closed_after"] = bool(all(closed[j:j + WARM_AFTER + 1]))
+    out["closed_after"] = bool(all(closed[j:j + LOCK_PERIODS + 1]))
+    out["closed_all"] = bool(all(closed[j:]))
+    if len(cyc) < j + AGREE_PERIODS + 1:
+        raise SystemExit(f"run 3 ends {len(cyc) - j - 1} periods after the step, {AGREE_PERIODS} needed")
+    out["response"] = loopcheck.step_response(cyc[j - 4:j + AGREE_PERIODS + 1], 4, N)
+    out["phe_after"] = [int(x) for x in phe[j:j + AGREE_PERIODS + 1]]
     out["closed_ns"] = (edges_j[first_closed] - t_wake) * 1e9
     # the ring's frequency and mean fine code between reference edges
     fine = sum((cols[f"fine{k}"] > VDD / 2).astype(float) * (1 << k) for k in range(8))
     code = loopcheck.window_means(t, fine, edges_j)
     freq = np.diff(cyc) / np.diff(edges_j)
     # window k runs from edge k to k+1: the first window that ends on a moved edge is j - 1
-    c = loopcheck.correction(freq, code, j - 1, kdco, periods=WARM_AFTER)
+    c = loopcheck.correction(freq, code, j - 1, kdco, periods=LOCK_PERIODS)
     out.update(df_ratio=c["ratio"], df_sum=c["df_sum"], dc_max=c["dc_max"])
     out["trace"] = [(edges_j[k], int(phe[k]), int(lock[k]), int(closed[k]), float(code[k]) if k < len(code) else float("nan"),
                      float(freq[k]) if k < len(freq) else float("nan")) for k in range(len(edges_j))]
     out["runts"], out["ckr_edges"], out["ckr_expected"] = ckr_check(cols, t_wake)
-    p_cc, p_dd = power(cols, edges_j[j + 1])
-    out["vcc_mw"], out["vdd_mw"], out["power_from"] = p_cc, p_dd, edges_j[j + 1]
+    # power over the last 20 periods, the loop locked at 3.2 GHz
+    p_cc, p_dd = power(cols, edges_j[-21])
+    out["vcc_mw"], out["vdd_mw"], out["power_from"] = p_cc, p_dd, edges_j[-21]
     return out
 
 
@@ -346,6 +393,19 @@ def full(regs):
     print(f"full_locked = {int(len(phe) >= 50 and all(lock[k] for k in tail) and max(abs(phe[k]) for k in tail) <= 1)}")
 
 
+def loaded_ring(band):
+    """The ring at fine 0, 64, 128, 192 and 255 in the band, loaded as in the loop (benches/lib/tune.py,
+    LOADED_DECK): three decks at a time, each in its own folder and one ngspice of one thread."""
+    from concurrent.futures import ThreadPoolExecutor
+
+    def one(fine):
+        folder = WORK / f"ring_f{fine}"
+        folder.mkdir(exist_ok=True)
+        return tune.freq_loaded(HEADER, NETLIST, folder, VDD, band, fine)
+    with ThreadPoolExecutor(3) as pool:
+        return list(pool.map(one, (0, 64, 128, 192, 255)))
+
+
 def main():
     global NETLIST
     ap = argparse.ArgumentParser(description="SUSTEP loop by the specification's two runs (a sign-off bench)")
@@ -358,7 +418,8 @@ def main():
     NETLIST, n_npn = tune.no_self_heating(NETLIST, WORK)
     print(f"npn_selft_off = {n_npn}")
     c0 = cpu_now()
-    band, f128, f64, f192 = tune.set_point(HEADER, NETLIST, WORK, VDD, N * FREF, loaded=True)
+    band = tune.set_point(HEADER, NETLIST, WORK, VDD, N * FREF)[0]
+    f0, f64, f128, f192, f255 = loaded_ring(band)
     regs = spi.setpoint_regs(0, N, band, f128, f64, f192)
     print(f"band = {band}")
     print(f"f_mid_ghz = {f128 / 1e9:.5f}")
@@ -369,8 +430,6 @@ def main():
     if a.full:
         full(regs)
         return
-    f0 = tune.freq_loaded(HEADER, NETLIST, WORK, VDD, band, 0)
-    f255 = tune.freq_loaded(HEADER, NETLIST, WORK, VDD, band, 255)
     periods = [1 / f for f in (f0, f64, f128, f192, f255)]
     print(f"setpoint_cpu_s = {cpu_now() - c0:.0f}")
 
@@ -399,6 +458,7 @@ def main():
                          "or QOFF not valid)")
 
     w = warm(regs, m["word"], m["qoff"] & 7, kdco)
+    mw = model_warm(mr, regs, m["deck"], m["word"], m["qoff"] & 7)
     print(f"cpu_s = {w['cpu']:.0f}")
     print(f"cpu_s_per_ns = {w['cpu'] / (w['t_end'] * 1e9):.3f}")
     print(f"warm_closed_ns = {w['closed_ns']:.1f}")
@@ -413,6 +473,16 @@ def main():
     print(f"warm_dc_max = {w['dc_max']:.2f}")
     (WORK / "warm_trace.csv").write_text("t_ns,phe,lock,closed,code,f_ghz\n" + "".join(
         f"{x[0] * 1e9:.3f},{x[1]},{x[2]},{x[3]},{x[4]:.4f},{x[5] / 1e9:.6f}\n" for x in w["trace"]))
+    agree = loopcheck.agreement(w["response"], mw["response"])
+    print(f"agree_model_cpu_s = {mw['cpu']:.0f}")
+    print(f"agree_peak_ps = {agree['peak'] / (N * FREF) * 1e12:.1f}")
+    print(f"agree_diff_ps = {agree['diff'] / (N * FREF) * 1e12:.1f}")
+    print(f"agree_closed = {int(w['closed_all'])}")
+    (WORK / "agree_trace.csv").write_text("period,transistors_ps,model_ps,phe\n" + "".join(
+        f"{k},{a / (N * FREF) * 1e12:.2f},{b / (N * FREF) * 1e12:.2f},{p}\n"
+        for k, (a, b, p) in enumerate(zip(w["response"], mw["response"], w["phe_after"]))))
+    if w["closed_all"]:
+        print(f"agree_pct = {agree['pct']:.2f}")
     warm_ok = (w["count_errors"] == 0 and w["pre_closed"] and w["pre_phe_max"] <= 1 and w["step_phe"] >= 1
                and w["closed_after"] and w["df_sum"] > 0 and 0.7 <= w["df_ratio"] <= 1.3)
     print(f"warm_locked = {int(warm_ok)}")

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """SUSTEP datasheet plots from a bench's run folder (the bench's own tables; no waveforms are committed).
 
-    python3 docs/plots.py lock   RUN_FOLDER    lock transient of the transistor loop (lock_trace.csv) -> docs/img/lock_typ.png
+    python3 docs/plots.py lock   RUN_FOLDER    the loop bench's two runs (model_trace.csv, agree_trace.csv) -> docs/img/lock_typ.png
 The tuning curves are the dco bench's own plot: python3 benches/dco.py --plot RUN_FOLDER/tuning.csv docs/img/dco_tuning_typ.png
 """
 import csv
@@ -17,20 +17,27 @@ ROOT = Path(__file__).resolve().parents[1]
 
 
 def lock(folder):
-    rows = list(csv.DictReader(open(Path(folder) / "lock_trace.csv")))
-    t = [float(r["t_ns"]) / 1e3 for r in rows]
-    fig, ax = plt.subplots(3, 1, figsize=(6.4, 5.0), sharex=True)
-    ax[0].step(t, [int(r["phe"]) for r in rows], where="post")
-    ax[0].set_ylabel("phase error\n(TDC steps)")
+    """The loop bench's two runs: the model's settling run (phase error and LOCK a reference period) and the
+    response of the transistor deck and the model to the 100 ps reference step."""
+    folder = Path(folder)
+    m = list(csv.DictReader(open(folder / "model_trace.csv")))
+    a = list(csv.DictReader(open(folder / "agree_trace.csv")))
+    fig, ax = plt.subplots(2, 1, figsize=(6.4, 5.0))
+    k = [int(r["period"]) - int(m[0]["period"]) for r in m]
+    ax[0].step(k, [int(r["phe"]) for r in m], where="post", label="phase error (TDC steps)")
+    ax[0].step(k, [2 * int(r["lock"]) for r in m], where="post", label="LOCK (2)")
+    ax[0].step(k, [-2 * int(r["closed"]) for r in m], where="post", label="loop closed (-2)")
     ax[0].set_ylim(-8, 8)
-    ax[1].step(t, [int(r["fine"]) for r in rows], where="post", label="fine")
-    ax[1].set_ylabel("fine code")
-    ax[2].step(t, [int(r["lock"]) for r in rows], where="post", label="LOCK")
-    ax[2].step(t, [0.5 * int(r["closed"]) for r in rows], where="post", label="loop closed (0.5)")
-    ax[2].set_ylabel("flags")
-    ax[2].set_xlabel("time (us)")
-    ax[2].legend(loc="lower right", fontsize=8)
-    fig.suptitle(f"SUSTEP transistor loop, N = 32, typ ({Path(folder).as_posix().split('build/')[-1]})", fontsize=9)
+    ax[0].set_xlabel("reference periods after the wake")
+    ax[0].set_title("settling run: model fitted at the corner, from the preset codes", fontsize=9)
+    ax[0].legend(loc="lower right", fontsize=7)
+    ax[1].plot([int(r["period"]) for r in a], [float(r["transistors_ps"]) for r in a], label="transistors")
+    ax[1].plot([int(r["period"]) for r in a], [float(r["model_ps"]) for r in a], "--", label="model")
+    ax[1].set_ylabel("phase error (ps)")
+    ax[1].set_xlabel("reference periods after the 100 ps step")
+    ax[1].set_title("warm start: response to the reference step", fontsize=9)
+    ax[1].legend(loc="upper right", fontsize=7)
+    fig.suptitle(f"SUSTEP loop, N = 32 ({folder.as_posix().split('build/')[-1]})", fontsize=9)
     fig.tight_layout()
     out = ROOT / "docs" / "img" / "lock_typ.png"
     fig.savefig(out, dpi=80)

@@ -78,3 +78,28 @@ def correction(freq, code, k_step, kdco, periods=10, before=4):
     if den == 0:
         raise ValueError("the fine code did not move after the step")
     return dict(ratio=float(np.sum(df * expect)) / den, df_sum=float(np.sum(df)), dc_max=float(np.max(np.abs(dc))))
+
+
+def step_response(cycles, before, n):
+    """The phase error at reference edges k (the reference's count times n less the DCO's cycles at the edge,
+    in DCO cycles) less its mean over the first `before` edges: a loop's response to a reference step that comes
+    after them. cycles: the DCO's phase at consecutive reference edges. Returns the values from edge `before` on."""
+    cycles = np.asarray(cycles, float)
+    if len(cycles) <= before or before < 1:
+        raise ValueError("no edges before or after the step")
+    pe = n * np.arange(len(cycles)) - cycles
+    return pe[before:] - np.mean(pe[:before])
+
+
+def agreement(a, b):
+    """Largest difference of two step responses over their common length, as a share (%) of a's peak; with the
+    peak and the difference in the responses' unit."""
+    a = np.asarray(a, float)
+    b = np.asarray(b, float)
+    if len(a) != len(b) or not len(a):
+        raise ValueError("the responses differ in length")
+    peak = float(np.max(np.abs(a)))
+    if peak == 0:
+        raise ValueError("the response has no peak")
+    diff = float(np.max(np.abs(a - b)))
+    return dict(pct=100 * diff / peak, peak=peak, diff=diff)
