@@ -1,13 +1,15 @@
 # SUSTEP: all-digital PLL on IHP SG13G2.
 #   make setup   the pinned Python packages
 #   make loop    the main job: the whole transistor loop locking at typ, and its lock transient plot
-#   make test    the tests: the sign-off of the whole specification (signoff run signoff/sustep.toml)
-# Everything else is a piece of those two, for working on one block.
+#   make test    the tests: the measurement code's unit tests (tests/), then the sign-off of the whole
+#                specification (signoff run signoff/sustep.toml)
+#   make unit    the unit tests alone (seconds, no ngspice)
+# Everything else is a piece of those, for working on one block.
 
 SIGNOFF ?= signoff
 CONFIG  := signoff/sustep.toml
 
-.PHONY: setup loop test logic model bench-% plots results
+.PHONY: setup loop test unit logic model bench-% plots results
 
 setup:
 	python3 -m pip install -r requirements.txt
@@ -17,7 +19,11 @@ loop:
 	python3 docs/plots.py lock build/signoff/sustep.sim.loop/spec/loop/typ
 
 test:
+	PYTHONDONTWRITEBYTECODE=1 python3 -m pytest -q tests
 	$(SIGNOFF) run $(CONFIG)
+
+unit:
+	PYTHONDONTWRITEBYTECODE=1 python3 -m pytest -q tests
 
 # One bench at one corner, while working: make bench-dco (CORNER=slow)
 CORNER ?= typ

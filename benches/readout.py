@@ -68,6 +68,21 @@ def read(path):
     return cols
 
 
+def count_deviations(ro, ideal):
+    """Each period's read-out (n, k: n + k/6 cycles, n modulo 128) less its ideal count, less the median of those
+    differences on the 128-cycle circle (unwrapped about the first); (deviations in cycles, errors: periods off by
+    half a cycle or more)."""
+    if not ro or len(ro) != len(ideal) or not all(math.isfinite(x) for x in ideal):
+        raise ValueError(f"{len(ro)} read-out values for {len(ideal)} ideal counts, or an ideal count is not a number")
+    diff = [((n + k / 6.0) - x) % 128 for (n, k), x in zip(ro, ideal)]
+    # the median on the circle: unwrap about the first value
+    ref = diff[0]
+    un = [((d - ref + 64) % 128) - 64 for d in diff]
+    med = statistics.median(un)
+    signed = [u - med for u in un]
+    return signed, sum(1 for d in signed if abs(d) >= 0.5)
+
+
 def prepare(tag, band, fine):
     """The deck of one code; returns (deck name, facts)."""
     f = tune.freq(HEADER, NETLIST, WORK, VDD, band, fine)
@@ -181,15 +196,10 @@ def analyse(facts):
     if len(ro) != len(lines):
         sys.stdout.write(out.stdout + out.stderr)
         raise SystemExit(f"{tag}: the read-out gave {len(ro)} values for {len(lines)} captures")
-    diff = [((n + k / 6.0) - x) % 128 for (n, k), x in zip(ro, ideal)]
-    # the median on the circle: unwrap about the first value
-    ref = diff[0]
-    un = [((d - ref + 64) % 128) - 64 for d in diff]
-    med = statistics.median(un)
-    dev = [abs(u - med) for u in un]
-    errors = sum(1 for d in dev if d >= 0.5)
+    signed, errors = count_deviations(ro, ideal)
+    dev = [abs(d) for d in signed]
     (WORK / f"readout_{tag}.csv").write_text("ideal,n,k,deviation\n" + "".join(
-        f"{x:.4f},{n},{k},{u - med:.4f}\n" for (n, k), x, u in zip(ro, ideal, un)))
+        f"{x:.4f},{n},{k},{d:.4f}\n" for (n, k), x, d in zip(ro, ideal, signed)))
     os.remove(WORK / f"readout_{tag}.dat")          # waveforms stay out of the run folder once read
     return dict(f=f, qoff=qoff, qoff_measured=qoff_measured, errors=errors, dev=max(dev), periods=len(lines))
 

@@ -523,6 +523,23 @@ def offsets(wave):
 
 
 # ---------------------------------------------------------------------------------------------------
+def tdc_steps(cross, off, T):
+    """The six TDC steps and the largest |step - T/6| / (T/6) in %. cross[k, j]: rising crossing j of d(k) (one
+    a period T), off: the decisions' offsets (the first six are the thermometer edges')."""
+    cross = np.asarray(cross, float)
+    off = np.asarray(off, float)
+    if cross.ndim != 2 or cross.shape[0] != 6 or len(off) < 6 or not (
+            np.all(np.isfinite(cross)) and np.all(np.isfinite(off[:6])) and math.isfinite(T) and T > 0):
+        raise ValueError("the crossings are not six rows of numbers, or the offsets or the period are missing")
+    e = np.mean(cross - cross[0:1, 0:1] - np.arange(cross.shape[1]) * T, axis=1)
+    e = e + off[:6]                           # step edge k: crossing of d(k) plus flop k's offset
+    e = np.mod(e - e[0], T)
+    e = np.append(e, T)                       # e(k) should sit at k T/6
+    steps = np.diff(e)
+    return steps, np.max(np.abs(steps - T / 6)) / (T / 6) * 100
+
+
+# ---------------------------------------------------------------------------------------------------
 def main():
     if not HEADER or not NETLIST:
         fail("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set (run through signoff)")
@@ -547,13 +564,7 @@ def main():
     print("bisect_resolution_ps = %.4f" % (np.max(width) * 1e12))
     worst = 0.0
     for key, c in chains.items():
-        T = c["T"]
-        e = np.mean(c["cross"] - c["cross"][0:1, 0:1] - np.arange(c["cross"].shape[1]) * T, axis=1)
-        e = e + off[:6]                           # step edge k: crossing of d(k) plus flop k's offset
-        e = np.mod(e - e[0], T)
-        e = np.append(e, T)                       # e(k) should sit at k T/6
-        steps = np.diff(e)
-        err = np.max(np.abs(steps - T / 6)) / (T / 6) * 100
+        steps, err = tdc_steps(c["cross"], off, c["T"])
         print("steps_%s_ps = %s" % (key, " ".join("%.3f" % (s * 1e12) for s in steps)))
         print("step_err_%s_pct = %.3f" % (key, err))
         worst = max(worst, err)

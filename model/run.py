@@ -112,6 +112,8 @@ def measure(codes, temp, name):
 
 def pwl5(f, ts):
     """Period at fine f from the periods ts at FINES, linear between them (as model/dco.va)."""
+    if len(ts) != len(FINES):
+        raise ValueError(f"{len(ts)} periods for {len(FINES)} fine codes")
     for i in range(4):
         if f < FINES[i + 1] or i == 3:
             return ts[i] + (ts[i + 1] - ts[i]) * (f - FINES[i]) / (FINES[i + 1] - FINES[i])
@@ -119,6 +121,8 @@ def pwl5(f, ts):
 
 def fine_for(period, ts):
     """The (fractional) fine code whose period is `period`, extrapolated past the ends."""
+    if len(ts) != len(FINES) or not all(a > b for a, b in zip(ts, ts[1:])):
+        raise ValueError(f"the periods {ts} do not fall with the fine code at {FINES}")
     for i in range(4):
         a, b = ts[i], ts[i + 1]
         if b <= period <= a or i == 3 or (i == 0 and period > a):
@@ -428,11 +432,13 @@ def relock(sm, t0, t1):
 
 def settle(cols, t_sw, n, tstop, ppm=100e-6):
     """Switch to the end of the last reference period whose mean DCO frequency (phase advance over the period) is
-    off n*FREF by more than ppm, to tstop; nan if the last period is off."""
+    off n*FREF by more than ppm, to tstop; nan if the last period is off or there is no whole period."""
     ks = np.arange(int(math.ceil((t_sw - 2e-9) / 10e-9)), int((tstop - 2e-9) / 10e-9))
     te = 2e-9 + ks * 10e-9
     ph = phase_at(cols, te)
     f = np.diff(ph) / 10e-9
+    if not len(f):
+        return float("nan"), f
     bad = np.nonzero(np.abs(f / (n * FREF) - 1) > ppm)[0]
     if len(bad) and bad[-1] == len(f) - 1:
         return float("nan"), f
@@ -472,6 +478,24 @@ def latency_worst(t_ckrd, n):
     2.5 + 1/(2q) (3 at N = 24 and 32, where the phase is fixed by the lock, 2.625 at N = 18)."""
     q = 8 // math.gcd(n, 8)
     return t_ckrd + 1 / (n * FREF) + (2.5 + 1 / (2 * q)) * 8 / (n * FREF)
+
+
+def largest(xs):
+    """max(xs), nan if any is nan: an unmeasured figure is never passed over."""
+    return float("nan") if any(math.isnan(x) for x in xs) else max(xs)
+
+
+def least(xs):
+    """min(xs), nan if any is nan."""
+    return float("nan") if any(math.isnan(x) for x in xs) else min(xs)
+
+
+def bw_worst(bws):
+    """Of the bandwidths bws (Hz), the one nearest a limit of 3..5 MHz (outside it: the farthest out); nan if any is
+    nan."""
+    if any(math.isnan(b) for b in bws):
+        return float("nan")
+    return min(bws, key=lambda b: min(b / 1e6 - 3.0, 5.0 - b / 1e6))
 
 
 def fit_sine(cols, t_on, t0, t1, fm, n):
@@ -592,17 +616,17 @@ def main():
         say(f"bw_mhz_n{n}", bw / 1e6, "{:.3f}")
         say(f"pm_deg_n{n}", pm, "{:.2f}")
     # worst of the three: the bandwidth nearest a limit of 3..5 MHz, the least phase margin
-    say("bw_mhz", min((res[n][0] for n in NS), key=lambda b: min(b / 1e6 - 3.0, 5.0 - b / 1e6)) / 1e6, "{:.4f}")
-    say("pm_deg", min(res[n][1] for n in NS), "{:.3f}")
+    say("bw_mhz", bw_worst([res[n][0] for n in NS]) / 1e6, "{:.4f}")
+    say("pm_deg", least([res[n][1] for n in NS]), "{:.3f}")
     # review R9: the same at the loop gain 15% under and over (the DCO's gain, the logic's estimate of it)
     for tag, scale in (("m15", 0.85), ("p15", 1.15)):
         spread = [bw_pm(lambda f, ell=res[n][2]: scale * ell(f)) for n in NS]
         for n, (bw, pm) in zip(NS, spread):
             say(f"bw_mhz_n{n}_gain_{tag}", bw / 1e6, "{:.3f}")
             say(f"pm_deg_n{n}_gain_{tag}", pm, "{:.2f}")
-        say(f"bw_mhz_gain_{tag}_min", min(b for b, _ in spread) / 1e6, "{:.3f}")
-        say(f"bw_mhz_gain_{tag}_max", max(b for b, _ in spread) / 1e6, "{:.3f}")
-        say(f"pm_deg_gain_{tag}", min(p for _, p in spread), "{:.2f}")
+        say(f"bw_mhz_gain_{tag}_min", least([b for b, _ in spread]) / 1e6, "{:.3f}")
+        say(f"bw_mhz_gain_{tag}_max", largest([b for b, _ in spread]) / 1e6, "{:.3f}")
+        say(f"pm_deg_gain_{tag}", least([p for _, p in spread]), "{:.2f}")
     # the check: the DCO's phase against the modulated reference's, over four modulation periods after 1.5
     t0 = t_on + 1.5 / fm
     h = fit_sine(cols, t_on, t0, t0 + 4 / fm, fm, 24) / (24 * am)
@@ -625,11 +649,10 @@ def main():
     say("lockflag_switch_noff_ns", lock_rise_after(sm, t_n, t_n + 4e-6), "{:.1f}")
 
     # the rows' figures
-    worst = lambda xs: float("nan") if any(math.isnan(x) for x in xs) else max(xs)  # noqa: E731
-    say("relock_ns", worst(relocks), "{:.1f}")
+    say("relock_ns", largest(relocks), "{:.1f}")
     say("settle_ff_ns", ff_ns, "{:.1f}")
     say("settle_noff_ns", noff_ns, "{:.1f}")
-    say("lockflag_ns", worst(flags + [lf_sw]), "{:.1f}")
+    say("lockflag_ns", largest(flags + [lf_sw]), "{:.1f}")
 
 
 def write_trace(name, sm):

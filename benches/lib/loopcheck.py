@@ -8,6 +8,8 @@ def crossings(t, v, level=0.0, rising=True):
     """Times at which v crosses level (upward, or downward), linear between samples."""
     t = np.asarray(t, float)
     v = np.asarray(v, float) - level
+    if t.shape != v.shape or not np.all(np.isfinite(v)):
+        raise ValueError("time and value differ in length, or a value is not a number")
     a, b = v[:-1], v[1:]
     idx = np.nonzero((a < 0) & (b >= 0) if rising else (a >= 0) & (b < 0))[0]
     return t[idx] + (t[idx + 1] - t[idx]) * (-a[idx]) / (b[idx] - a[idx])
@@ -18,7 +20,9 @@ def cycles_at(edges, ts):
     outside the edges is an error (the phase there is not known)."""
     edges = np.asarray(edges, float)
     ts = np.asarray(ts, float)
-    if len(edges) < 2 or ts.min() < edges[0] or ts.max() > edges[-1]:
+    if len(edges) < 2 or not np.all(np.diff(edges) > 0) or not np.all(np.isfinite(ts)):
+        raise ValueError("the DCO's edges are not two or more rising times, or a time is not a number")
+    if ts.min() < edges[0] or ts.max() > edges[-1]:
         raise ValueError("a time lies outside the DCO's edges")
     return np.interp(ts, edges, np.arange(len(edges), dtype=float))
 
@@ -27,6 +31,8 @@ def window_means(t, x, bounds):
     """Time-weighted means of x over the windows [bounds[k], bounds[k+1]], x held from each sample to the next."""
     t = np.asarray(t, float)
     x = np.asarray(x, float)
+    if t.shape != x.shape or np.any(np.diff(t) < 0) or len(bounds) < 2:
+        raise ValueError("time and value differ in length, time goes back, or there is no window")
     out = []
     for a, b in zip(bounds[:-1], bounds[1:]):
         if a < t[0] or b > t[-1] or b <= a:
@@ -49,6 +55,9 @@ def count_errors(cycles, phe, closed, n):
     counted) from one edge to the next; the ideal move comes from the edges. Each pair of closed periods gives
     one deviation in sixths (quantisation and the lock-point walk make up to 2); 3 or more is an error.
     Returns (errors, deviations)."""
+    if not len(cycles) == len(phe) == len(closed) or not np.all(np.isfinite(np.asarray(cycles, float))) \
+            or not np.all(np.isfinite(np.asarray(phe, float))):
+        raise ValueError("cycles, phase errors and closed differ in length, or one is not a number")
     dev = []
     for k in range(1, len(cycles)):
         if closed[k] and closed[k - 1]:

@@ -62,6 +62,9 @@ def spi_pwl(writes, t0, tsclk, vdd, tr=None, nodes=("sclk", "csn", "mosi"), vss=
         step(mosi, t + half, 0.0)
         t += half + gap * tsclk
     t_end = t
+    for wave in (sclk, csn, mosi):
+        if any(b[0] <= a[0] for a, b in zip(wave, wave[1:])):
+            raise ValueError(f"edges overlap: tr {tr:.3g} s too long for tsclk {tsclk:.3g} s, or gap {gap} too short")
     lines = []
     for name, node, wave in (("vsclk", nodes[0], sclk), ("vcsn", nodes[1], csn), ("vmosi", nodes[2], mosi)):
         pts = " ".join(f"{tt:.6g} {vv:.6g}" for tt, vv in wave)

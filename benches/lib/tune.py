@@ -194,6 +194,9 @@ wrdata qoff.dat v(ph0) v(ph3) v(q0_p) v(q0_n)
 
 
 def crossings(t, v, rising=True):
+    """Times at which v crosses 0 (upward, or downward), linear between samples."""
+    if len(t) != len(v):
+        raise ValueError(f"{len(t)} times for {len(v)} values")
     out = []
     for i in range(1, len(t)):
         a, b = v[i - 1], v[i]

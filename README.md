@@ -70,9 +70,11 @@ From the whole sign-off run of commit 1934d8d on a clean clone (`.ci/run` with a
 Two commands, from the repository's root:
 
     make setup loop     # main job: the whole transistor loop at N = 32, typ (it stops before lock: Known issues)
-    make test           # tests: signoff run signoff/sustep.toml, every row of the specification
+    make test           # tests: the unit tests, then signoff run signoff/sustep.toml, every row of the specification
 
-`.ci/run` installs what the tests use and runs `make test`, then prints `signoff/pending`.
+`make test` first runs the unit tests of the project's own measurement code (`python3 -m pytest -q tests`, also
+`make unit`: known-answer signals, worst-of choices in both orders, missing and garbled inputs; a few seconds, no
+ngspice). `.ci/run` installs what the tests use and runs `make test`, then prints `signoff/pending`.
 
 Tools this project needs, as installed on its machines: `signoff` (the sign-off command: its last line is the
 verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means every miss is on `signoff/pending`), ngspice 45

@@ -381,3 +381,15 @@ Each failure met while designing, with its cause and its fix. Newest last within
   ran out of the bench's 45 minutes. Not yet found: what holds the count register's outputs for 200 ns after a wake
   at slow (candidates: the counter's converter bias, whose input now sits at a divider tap through an rhigh, dca8278,
   settling after the wake; the decks' wake moved from 400 to 100 ns, 28dd085). Not run by hand yet.
+
+## The measurement code, found by its unit tests (tests/, `make unit`)
+
+- **A set point whose bandwidth or phase margin could not be measured was passed over.** Cause: model/run.py took
+  the worst of N = 18, 24 and 32 with Python's `min`, which keeps a nan only when it comes first (a comparison with
+  nan is false), so a nan at N = 24 or 32 left bw_mhz and pm_deg to the other two; the R9 spread figures the same.
+  Fix: `bw_worst`, `least` and `largest` give nan when any value is nan. The model bench was not rerun with it.
+- **Garbled inputs gave figures.** Cause: a nan sample dropped a crossing (loopcheck.crossings) and a nan deviation
+  counted as no count error; edges that do not rise, time going back, a time and a value column of different
+  lengths, and a DCO table that does not fall with the fine code (fine_for) were interpolated; a settling window
+  with no whole reference period read 0 ns; SPI edges that overlap (gap 0, or tr of half a period) wrote PWL times
+  that go back. Fix: each raises, or gives nan where a figure prints nan (settle).
