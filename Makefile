@@ -1,14 +1,16 @@
 # SUSTEP: all-digital PLL on IHP SG13G2.
 #   make setup   the pinned Python packages
 #   make loop    the main job: the loop at typ by the specification's two runs, and its plot
-#   make test    the tests: the sign-off of the whole specification (signoff run signoff/sustep.toml)
+#   make test    the tests: the measurement code's unit tests (tests/), then the sign-off of the whole
+#                specification (signoff run signoff/sustep.toml)
+#   make unit    the unit tests alone (seconds, no ngspice)
 #   make loop-full   the whole transistor lock at typ (CORNER=...), outside the sign-off: about 75 CPU-minutes
-# Everything else is a piece of those two, for working on one block.
+# Everything else is a piece of those, for working on one block.
 
 SIGNOFF ?= signoff
 CONFIG  := signoff/sustep.toml
 
-.PHONY: setup loop loop-full test logic model bench-% plots results
+.PHONY: setup loop loop-full test unit logic model bench-% plots results
 
 setup:
 	python3 -m pip install -r requirements.txt
@@ -21,7 +23,11 @@ loop-full:
 	$(SIGNOFF) sim benches/loop/full.toml loop_full --corner $(CORNER) --out build/loop-full-$(CORNER)
 
 test:
+	PYTHONDONTWRITEBYTECODE=1 python3 -m pytest -q tests
 	$(SIGNOFF) run $(CONFIG)
+
+unit:
+	PYTHONDONTWRITEBYTECODE=1 python3 -m pytest -q tests
 
 # One bench at one corner, while working: make bench-dco (CORNER=slow)
 CORNER ?= typ
