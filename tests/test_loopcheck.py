@@ -175,3 +175,42 @@ def test_correction_missing_windows():
     freq, code = windows(np.zeros(10))
     with pytest.raises(ValueError):
         loopcheck.correction(freq, code, 6, KDCO)                  # the code never moved
+
+
+# ---- step_response and agreement ---------------------------------------------------------------------------------
+
+def test_step_response_known_step():
+    # a DCO exactly at N cycles a reference period, then a reference edge 0.25 DCO cycle early that the loop takes
+    # back by half each period: the response starts at +0.25 cycle and halves
+    cyc = [N * k for k in range(4)] + [N * k - 0.25 * 0.5 ** (k - 4) for k in range(4, 8)]
+    r = loopcheck.step_response(cyc, 4, N)
+    assert r == pytest.approx([0.25, 0.125, 0.0625, 0.03125])
+    # a DCO that runs fast shows a negative phase error: the sign follows the reference's count less the DCO's
+    assert loopcheck.step_response([0.0, 32.0, 64.0, 96.5], 3, N) == pytest.approx([-0.5])
+
+
+@pytest.mark.parametrize("before", [0, 4])
+def test_step_response_no_edges(before):
+    with pytest.raises(ValueError):
+        loopcheck.step_response([0.0, 32.0, 64.0, 96.0], before, N)
+
+
+def test_step_response_garbled():
+    with pytest.raises(ValueError):
+        loopcheck.step_response([0.0, 32.0, np.nan, 96.0], 2, N)
+
+
+def test_agreement_share_of_first_peak_both_orders():
+    a = [1.0, 0.5, 0.25, 0.0]
+    b = [1.0, 0.3, 0.25, 0.1]
+    assert loopcheck.agreement(a, b)["pct"] == pytest.approx(20.0)
+    # the peak is the first response's (transistors'), so the share changes with the order
+    assert loopcheck.agreement([2.0, 0.3, 0.25, 0.1], a)["pct"] == pytest.approx(50.0)
+    assert loopcheck.agreement(a, [2.0, 0.3, 0.25, 0.1])["pct"] == pytest.approx(100.0)
+    assert loopcheck.agreement([-1.0, -0.5], [-1.0, -0.2])["pct"] == pytest.approx(30.0)
+
+
+@pytest.mark.parametrize("a,b", [([1.0, 0.5], [1.0]), ([], []), ([0.0, 0.0], [0.0, 0.1]), ([1.0, np.nan], [1.0, 0.0])])
+def test_agreement_garbled(a, b):
+    with pytest.raises(ValueError):
+        loopcheck.agreement(a, b)

@@ -96,6 +96,8 @@ def step_response(cycles, before, n):
     cycles = np.asarray(cycles, float)
     if len(cycles) <= before or before < 1:
         raise ValueError("no edges before or after the step")
+    if not np.all(np.isfinite(cycles)):
+        raise ValueError("a DCO phase is not a number")
     pe = n * np.arange(len(cycles)) - cycles
     return pe[before:] - np.mean(pe[:before])
 
@@ -107,6 +109,8 @@ def agreement(a, b):
     b = np.asarray(b, float)
     if len(a) != len(b) or not len(a):
         raise ValueError("the responses differ in length")
+    if not (np.all(np.isfinite(a)) and np.all(np.isfinite(b))):
+        raise ValueError("a response value is not a number")
     peak = float(np.max(np.abs(a)))
     if peak == 0:
         raise ValueError("the response has no peak")
