@@ -69,16 +69,18 @@ def codes(band, fine, vdd, b="b", f="f"):
 TMAX = "10p"   # the largest step. At longer steps the kit's npn13G2 (VBIC) fails to converge ("timestep too small",
                # the step cut to 1e-22 s) in CML latches and followers as they switch, whatever the truncation error
                # allows: measured here on the first counter (fails at 20 ps and above, runs at 12 ps and below) and
-               # reported for switched HBTs as IHP-Open-PDK issue 765. The loop deck uses the same, so the frequency
-               # measured here is the one the loop simulates.
+               # reported for switched HBTs in the IHP-Open-PDK thread "Convergence issues in transient simulation
+               # with switched HBT devices". The loop deck uses the same, so the frequency measured here is the one
+               # the loop simulates.
 
 
 def no_self_heating(netlist, work):
     """A copy of the netlist in which every npn13G2 instance has its self-heating off (the kit's own instance
     parameter selft=0), for the decks that hold the whole read-out chain: the whole loop, the read-out decks and
     the DCO decks their set point is measured from. With self-heating on those decks stop with "timestep too
-    small" where CML flops switch (docs/failures.md; IHP-Open-PDK issues 674 and 765, where the kit's maintainer
-    gives the same remedy). Its effect on the ring at the loop's code, measured: +0.17% in frequency (3.2093
+    small" where CML flops switch (docs/failures.md; the IHP-Open-PDK threads "Transient simulation converges on
+    one computer but not on another" and "Convergence issues in transient simulation with switched HBT devices",
+    where the kit's maintainer gives the same remedy). Its effect on the ring at the loop's code, measured: +0.17% in frequency (3.2093
     against 3.2040 GHz, band 26, fine 70, typ, cells of 6fc0832). Every block bench keeps self-heating on.
     Returns (path of the copy, number of instances changed)."""
     text = Path(netlist).read_text()

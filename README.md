@@ -141,7 +141,7 @@ Each is on `signoff/pending` with its reason, or in `docs/failures.md`.
   (and the model's retimer fit) start from a power-up transient; the bias's start-up switch (cb3114e) brings the
   bandgap within 1% 12 to 18 ns after a 20 ns VCC ramp, so those decks wake at 100 ns (was 400 to 500). With
   npn13G2 self-heating on, the whole loop stopped after its wake; the loop's and the read-out's decks run with
-  self-heating off (the kit's selft=0, the remedy its maintainers give in IHP-Open-PDK issue 674; +0.17% on the
+  self-heating off (the kit's selft=0, the remedy its maintainers give in the IHP-Open-PDK thread "Transient simulation converges on one computer but not on another"; +0.17% on the
   ring at typ), while every block bench keeps it on. The loop's set point is measured on the ring loaded by the
   counter and the TDC (they move it about 1%).
 - **The read-out row is open** (`signoff/pending`): in the sign-off run of 1934d8d typ and fast ran out of the bench's 45 minutes, and slow read 15 errors at each code, all in the first 15 periods after the wake, where the count register's outputs had not yet started to move (docs/failures.md); after them both codes read without error.

@@ -79,7 +79,7 @@ Each failure met while designing, with its cause and its fix. Newest last within
 - **"Timestep too small" (the step cut to 1e-22 s) in CML latches and followers under trap with long steps.** Found
   with the first counter between dco_buf and an ideal clock: it fails at a 20 ps largest step and above, runs at
   12 ps and below, whatever trtol, chgtol, xmu (0.2 and up), self-heating, quasi-saturation or avalanche say
-  (checked one at a time on copies of the kit's model); IHP-Open-PDK issue 765 reports the same for switched
+  (checked one at a time on copies of the kit's model); the IHP-Open-PDK thread "Convergence issues in transient simulation with switched HBT devices" reports the same for switched
   HBTs. Fix: a 10 ps largest step in every deck the loop's gain comes from (`benches/lib/tune.py`), so the
   loop simulates the ring it was set from. A damped trap (xmu 0.05) ran but stopped the ring or moved it 15%.
 - **With any XSPICE instance in the deck the step fell to about 1.3 ps.** dco_core, dco_buf and out_drv alone:
@@ -97,7 +97,7 @@ Each failure met while designing, with its cause and its fix. Newest last within
   last 10 ns; with `bias_ideal` in place of the cell it stopped the same way naming `xbuf.xqc1`; the stop comes as
   the retimer's CML flop takes the FREF edge, whose slave pair is driven into saturation (ckr_cml_p pulled to
   1.77 V against a 0.35 V swing, collector-base forward by up to 0.72 V); it ran through with the sparse solver, and
-  with npn13G2 self-heating off (`selft=0`) on every npn (IHP-Open-PDK issues 674 and 765 report the same); off on
+  with npn13G2 self-heating off (`selft=0`) on every npn (the IHP-Open-PDK threads "Transient simulation converges on one computer but not on another" and "Convergence issues in transient simulation with switched HBT devices" report the same); off on
   the retimer's and counter's npns only, it stopped later (510.7 ns). KLU's pivot tolerance only moved the stop.
   Next: keep the retimer's slave pair out of saturation, then decide self-heating on measured junction rises
   (0.2 to 1.9 K in the retimer, 3.7 K on the bias's vbn follower, hand run).
@@ -123,7 +123,7 @@ Each failure met while designing, with its cause and its fix. Newest last within
   small" at 847.4 ns naming xbias.xq1, singular-matrix warnings on out_drv's thermal node and a band-bank MOS gate,
   as the logic loaded the set point: `signoff sim ... loop --corner typ` on 6fc0832). The same deck with selft=0 on
   every npn13G2 ran past it to 1390 ns (hand run). Fix: the loop's and the read-out's decks run with npn13G2
-  self-heating off (`benches/lib/tune.py`, no_self_heating; IHP-Open-PDK issue 674 gives the same remedy); it moves
+  self-heating off (`benches/lib/tune.py`, no_self_heating; the IHP-Open-PDK thread "Transient simulation converges on one computer but not on another" gives the same remedy); it moves
   the ring +0.17% at the loop's code (typ, hand run). The block benches keep it on.
 - **The loop slipped before it could pull in the feed-forward's error.** The set point's frequencies were measured
   on the ring with its buffer alone; in the loop the counter and the TDC load it, and at typ (band 26, fine 70) it

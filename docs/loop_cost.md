@@ -142,7 +142,7 @@ Each lever, as a share of the part after the wake (device evaluation is 82% of i
   and the retimer's whole device evaluation together, or about 250 of the 290 MOSFETs. A trimmed block (for
   example a TDC with half its MOSFETs, about -5 CPU-min) helps but does not reach it. Behavioural stand-ins for
   the TDC and the retimer would give about -15 CPU-min, but the deck would no longer be the whole transistor loop. That is the
-  lead's and the specification's decision, not a setting.
+  specification's decision, not a setting.
 - **A shorter run.** Each reference period after the wake costs about 22 CPU-s, so 10 periods fewer (LEARN,
   LOCK's 32 periods, or the row's 50) save about 3.8 CPU-min. The power-up's 503 ns are TMAX-bound with the
   tails off (2.28 iterations a point): a bandgap that settles in 25 ns (the reverted start-up switch, 776fb30)

@@ -1,7 +1,7 @@
 # SUSTEP review table
 
-Each finding of the plan's design review (the brief's "SUSTEP design review of the plan", R1 to R12) and each
-case of the second review of the plan (issue 4, cases 1 to 4), with the run that shows it fixed and that run's
+Each finding of the plan's design review ("SUSTEP design review of the plan", R1 to R12) and each
+case of the second review of the plan (cases 1 to 4), with the run that shows it fixed and that run's
 result now. "Not run yet" says why. Runs are `signoff sim signoff/sustep.toml BENCH --corner CORNER` unless said
 otherwise; the whole sign-off is `make test`.
 
@@ -22,7 +22,7 @@ otherwise; the whole sign-off is `make test`.
 | R11 | LOCK qualification pushes relock past 1 µs | LOCK on \|φE\| ≤ 1 step for 32 periods; R_R re-aligned after the new codes act | row `lock_flag` (bench `model`) | not run yet (pending); the `logic` bench's event model: LOCK 46 periods after wake, 41 after 32 → 24 |
 | R12 | pure rsil loads cannot cover the range | rsil with a series rhigh segment (`cells/dco_core.sp`) | rows `range_low`, `range_high` at slow and fast; `dco` prints `f_tc_ppm_k` | `dco`: rows met at slow and fast; f at one code moves −135 / −189 / −214 ppm/K (typ/slow/fast), not yet near 0 |
 
-## Second review (issue 4)
+## Second review of the plan (cases 1 to 4)
 
 | case | what | status | run | result now |
 |---|---|---|---|---|

@@ -146,7 +146,7 @@ after VCC's ramp ends. The cell before that had 109 devices and drew 444 / 379 /
 
 The model bench's QOFF deck (benches/lib/tune.py, `QOFF_DECK` as `qoff()` writes it: bias, dco_core, dco_buf
 and cml_counter at the N = 32 code, self-heating on, operating point with the tails off, STANDBY falling at
-0.5 ns, run to 72 ns; each corner's header and code from the model bench's folder of the lead's last sign-off
+0.5 ns, run to 72 ns; each corner's header and code from the model bench's folder of the last whole sign-off
 run, the netlist this commit's cells; `ngspice -b` by hand, one deck after the other):
 
 | | typ | slow | fast |
@@ -155,7 +155,7 @@ run, the netlist this commit's cells; `ngspice -b` by hand, one deck after the o
 | QOFF (the sixth of q0's toggle, as `qoff()` reads it), lag | 0, 0.097 | 0, 0.129 | 0, 0.064 |
 | CPU s | 110 | 104 | 127 |
 
-The same lags as the cell before the switch in the same deck (its qoff.dat of the lead's last sign-off run).
+The same lags as the cell before the switch in the same deck (its qoff.dat of the last whole sign-off run).
 With the switch alone (776fb30) the operating point at fast failed (gmin and source stepping, then the
 transient operating point: "timestep too small", `xbias.xq1`), as the review found.
 
@@ -252,7 +252,7 @@ bias_ok also follows VDD up to about 0.7 V near 2.5 ns (see Limits of use), whil
   ns): with self-heating off on every npn13G2 of the counter and retimer the 3.2 GHz deck ran to 510.7 ns (45 FREF
   periods) and stopped 0.5 ns after a FREF fall, naming `xbias.xq2`; with it off on every npn13G2 of the deck it
   ran to its end (710 ns). The stops come with the kit's npn13G2 self-heating (selft=1) in ngspice 45 where HBT
-  latches switch (IHP-Open-PDK issues 674 and 765 report the same); in the retimer's flop every CKR pulse takes
+  latches switch (the IHP-Open-PDK threads "Transient simulation converges on one computer but not on another" and "Convergence issues in transient simulation with switched HBT devices" report the same); in the retimer's flop every CKR pulse takes
   ckr_cml_p to 1.77 V, and its slave pair QS2/QS4 then has its collector-base junction forward biased by up to
   0.72 V (a6ecf52's cells, typ, every pulse from 80 to 120 ns). Those runs were on the former bandgap (leak
   start-up) and were not repeated on the switch's cells.
