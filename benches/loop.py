@@ -29,6 +29,8 @@ Figures:
                       the deck's edges, against K_DCO times the mean fine code's change (1 = its tuning curve)
   warm_df_mhz_sum     the sum of those frequency changes: positive moves against a positive phase error
   warm_pm1_before     readings of +-1 in the closed periods before the step (the locked loop's hunting, R49)
+  warm_word_offset_pct  the mean fine code the closed loop holds before the step less the word restored from
+                      run 2, as a share of 3.2 GHz through K_DCO (how far the model's word is off the ring, R33)
   locked              1 when run 2 is locked and run 3 shows every count right, the error, the right sign and a
                       ratio within 0.7..1.3
   agree_pct           the largest difference of the phase-error responses of runs 3 and 4 to the step over the
@@ -367,6 +369,8 @@ def warm(regs, kept_word, kept_qoff, kdco):
     # window k runs from edge k to k+1: the first window that ends on a moved edge is j - 1
     c = loopcheck.correction(freq, code, j - 1, kdco, periods=LOCK_PERIODS)
     out.update(df_ratio=c["ratio"], df_sum=c["df_sum"], dc_max=c["dc_max"])
+    # the code the closed loop holds before the step against the word restored from the model (review R33)
+    out["word_offset_pct"] = (np.mean(code[j - 5:j - 1]) - kept_word / 64) * kdco / (N * FREF) * 100
     out["trace"] = [(edges_j[k], int(phe[k]), int(lock[k]), int(closed[k]), float(code[k]) if k < len(code) else float("nan"),
                      float(freq[k]) if k < len(freq) else float("nan")) for k in range(len(edges_j))]
     out["runts"], out["ckr_edges"], out["ckr_expected"] = ckr_check(cols, t_wake)
@@ -471,6 +475,7 @@ def main():
     print(f"warm_df_ratio = {w['df_ratio']:.3f}")
     print(f"warm_df_mhz_sum = {w['df_sum'] / 1e6:.3f}")
     print(f"warm_dc_max = {w['dc_max']:.2f}")
+    print(f"warm_word_offset_pct = {w['word_offset_pct']:.3f}")
     (WORK / "warm_trace.csv").write_text("t_ns,phe,lock,closed,code,f_ghz\n" + "".join(
         f"{x[0] * 1e9:.3f},{x[1]},{x[2]},{x[3]},{x[4]:.4f},{x[5] / 1e9:.6f}\n" for x in w["trace"]))
     agree = loopcheck.agreement(w["response"], mw["response"])
