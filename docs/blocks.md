@@ -149,9 +149,20 @@ returns the data in the last 16 bits of the same frame). The SCLK domain is rese
 | 0x11 + 4s | SP_BAND(s) | 4:0 | its band |
 | 0x12 + 4s | SP_CMID(s) | 12:0 | rising DCO edges in 64 reference periods at fine 128 (f_mid) |
 | 0x13 + 4s | SP_DK(s) | 9:0 | C(fine 192) − C(fine 64), same count: the fine gain K'DCO |
+| 0x20 + 2s | SP_WORD(s) | 13:0 | read: the fine word (8.6) the loop keeps for set point s; write: a word to restore |
+| 0x21 + 2s | SP_QOFF(s) | 2:0, 15 | read: the QOFF kept for set point s, bit 15 learned or restored; write with bit 15: restore this QOFF and SP_WORD(s) at the set point's next load |
 
 A write to an address with no writable register (STATUS, QOFF or an unknown address), or SP_N with VALID and
 N outside 18..32, is refused and sets WR_ERR; nothing is written.
+
+Warm start. While LOCK is high, each period that reads 0 (no kick, lock-point walk or trim under way) keeps the
+word without its proportional part (the feed-forward word plus the integrator's share) as the set point's word,
+so a later load starts where the lock was. Software saves a lock by reading SP_WORD(s) and SP_QOFF(s): the kept
+word is read without a synchroniser while it may move by an integrator step, so it reads it twice and takes two
+reads within a fine code of each other. Writing SP_WORD(s), then SP_QOFF(s) with bit 15, restores them: the set
+point's next load takes them in place of LEARN and goes straight to ALIGN (the logic bench's warm start: LOCK
+49 periods after the wake, against 72 for a first load). A write of the set point's table (0x10 + 4s to 0x13 + 4s)
+cancels a restore.
 
 On RUN (or a new N on three CKR edges), the logic loads the set point's band and computes once, in the period
 domain (T is linear in code, architecture "Frequency plan"), with C64,192 = C_mid ∓ ΔC/2:
