@@ -8,9 +8,9 @@ by two runs of this one script, each figure named after its run:
      64, 128, 192 and 255 in it, loaded by the counter and the TDC as in the loop (benches/lib/tune.py);
   2. model_*: the settling run. The behavioural loop (model/) fitted at this corner: the loaded ring's periods in
      that band, the TDC's thresholds, the counter's delay and the retimer's delays, measured here; the same RTL by
-     d_cosim. From the preset codes (the set point's table over SPI) the logic learns QOFF and closes; a reference
-     step of 1.5 TDC steps after LOCK; the run holds LOCK for 50 periods and more, then reads the kept word and
-     QOFF back over the register port (SP_WORD, SP_QOFF, twice each);
+     d_cosim. From the preset codes (the set point's table over SPI) the logic learns QOFF and closes; LOCK held
+     for 50 periods and more, the run reads the kept word and QOFF back over the register port (SP_WORD,
+     SP_QOFF, twice each); then a reference step of 1.5 TDC steps and 100 periods;
   3. warm_*: the whole transistor deck (benches/loop/loop.sp) started in lock: the same table, and the word and
      QOFF of run 2 restored over SPI, as a warm start restores what standby keeps; the wake, ALIGN, the loop
      closed and its lock-point walk done; then a 100 ps reference step and 1 us. Its first ten periods judge the
@@ -19,8 +19,9 @@ by two runs of this one script, each figure named after its run:
      comparison of the two phase-error responses.
 Figures:
   model_lock_ns       STANDBY low to LOCK's first rise in run 2
-  model_settle_ns     the step to |phase error| <= one TDC step for good, in run 2
   model_locked        1 if LOCK is high and |phase error| <= one step over the 50 periods before the read-back
+  model_step_phe, model_step_phe_max, model_settle_ns   run 2's answer to its step: the first reading, the
+                      largest |phase error| after it, and the time to |phase error| <= one step for good
   model_word, model_qoff  the state read back (8.6 fine word, QOFF)
   warm_count_errors   closed periods of run 3 whose captured count is half a cycle or more off the DCO's edges
                       counted from the waveform (benches/lib/loopcheck.py)
@@ -71,8 +72,10 @@ FREF = 100e6
 N = 32
 STEP = 1.5 / 6 / (N * FREF)   # run 2's reference step: 1.5 TDC steps at 3.2 GHz (78 ps), FREF's edges earlier
 AGREE_STEP = 100e-12          # runs 3 and 4: the specification's 100 ps step (1.9 TDC steps)
-MODEL_STEP_AT = 200           # run 2: the step at this reference period after the wake (LOCK 132 after it at typ)
-MODEL_HOLD = 100              # run 2: periods from the step to the read-back (the row judges the last 50)
+MODEL_READ_AT = 220           # run 2: the read-back at this reference period after the wake (LOCK 109 to 130 after
+                              # it at typ, slow and fast): the row judges the 50 periods before it
+MODEL_STEP_AT = 270           # run 2: then a reference step, once the read-back is over
+MODEL_AFTER = 100             # run 2: periods recorded after the step
 WARM_STEP_AT = 32             # runs 3 and 4: the step at this period after the wake (closed about 17 after it,
                               # the lock-point walk done at most 12 + 2 later: the logic bench's warm start)
 LOCK_PERIODS = 10             # run 3: periods after the step that judge the lock
@@ -168,16 +171,19 @@ def settle_model(band, periods, mr):
     t_wake = math.ceil((t_spi + 10e-9) / 10e-9) * 10e-9 + 3e-9
     k_wake = int(round((t_wake - 2e-9) / 10e-9))
     k_step = k_wake + MODEL_STEP_AT
-    t_read = 2e-9 + (k_step + MODEL_HOLD) * 10e-9 + 1e-9
+    k_read = k_wake + MODEL_READ_AT
+    t_read = 2e-9 + k_read * 10e-9 + 1e-9
     reads = [("at", t_read), (0x20, None), (0x20, None), (0x21, None), (0x21, None)]
     spi_lines, t_end = spi.spi_pwl(writes + reads, 10e-9, 4e-9, VDD)
-    tstop = t_end + 20e-9
+    if t_end > 2e-9 + k_step * 10e-9:
+        raise SystemExit("the read-back runs into the step")
+    tstop = 2e-9 + (k_step + MODEL_AFTER + 1) * 10e-9 + 5e-9
     c0 = cpu_now()
     cols = model_deck(mr, mwork, "settle", fit, tq, rt, spi_lines, t_wake, tstop, k_step, STEP)
     model_cpu = cpu_now() - c0
     t = cols["time"]
     # the logic's outputs a period, on the FREF grid the deck drives (edge k at 2 ns + k*10 ns, less the step)
-    ks = np.arange(k_wake, int((t_read - 2e-9) / 10e-9))
+    ks = np.arange(k_wake, k_step + MODEL_AFTER + 1)
     grid = 2e-9 + ks * 10e-9 - np.where(ks >= k_step, STEP, 0.0)
     phe, lock, closed, _ = per_edge(cols, grid)
     ks = ks[:-1]
@@ -189,7 +195,9 @@ def settle_model(band, periods, mr):
     bad = [k for k in after if not (closed[k] and abs(phe[k]) <= 1)]
     out["settle_ns"] = ((ks[bad[-1]] + 1 - k_step) * 10.0 if bad else 0.0) if after else float("nan")
     out["step_phe"] = int(phe[after[0]]) if after else 0
-    tail = list(range(len(ks)))[-50:]
+    out["step_phe_max"] = int(max(abs(phe[k]) for k in after[1:]))
+    out["step_lock_held"] = int(all(lock[k] for k in after))
+    tail = [k for k in range(len(ks)) if k_read - 50 <= ks[k] < k_read]
     out["locked"] = int(all(lock[k] for k in tail) and max(abs(phe[k]) for k in tail) <= 1)
     out["phe_max"] = int(max(abs(phe[k]) for k in tail))
     words = spi.miso_words(t, cols["sclk"], cols["csn"], cols["miso"], VDD / 2)
@@ -447,6 +455,8 @@ def main():
     print(f"model_lock_ns = {m['lock_ns']:.1f}")
     print(f"model_step_phe = {m['step_phe']}")
     print(f"model_settle_ns = {m['settle_ns']:.1f}")
+    print(f"model_step_phe_max = {m['step_phe_max']}")
+    print(f"model_step_lock_held = {m['step_lock_held']}")
     print(f"model_phe_max = {m['phe_max']}")
     print(f"model_locked = {m['locked']}")
     print(f"model_word = {m['word']}")
