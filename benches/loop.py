@@ -406,15 +406,16 @@ def full(regs):
 
 
 def loaded_ring(band):
-    """The ring at fine 0, 64, 128, 192 and 255 in the band, loaded as in the loop (benches/lib/tune.py,
-    LOADED_DECK): three decks at a time, each in its own folder and one ngspice of one thread."""
+    """The ring at fine 0, 64, 128, 192 and 255 in the band, loaded as in the loop and settled after its wake
+    (benches/lib/tune.py, LOADED_DECK): the five decks side by side, each in its own folder and one ngspice of one
+    thread."""
     from concurrent.futures import ThreadPoolExecutor
 
     def one(fine):
         folder = WORK / f"ring_f{fine}"
         folder.mkdir(exist_ok=True)
         return tune.freq_loaded(HEADER, NETLIST, folder, VDD, band, fine)
-    with ThreadPoolExecutor(3) as pool:
+    with ThreadPoolExecutor(5) as pool:
         return list(pool.map(one, (0, 64, 128, 192, 255)))
 
 

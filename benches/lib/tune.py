@@ -100,15 +100,17 @@ def freq(header, netlist, work, vdd, band, fine, tmax=TMAX):
     return float(found[-1]) * 1e9
 
 
-# The ring loaded as the whole loop loads it, for the set point's three frequencies: the counter on dco_buf's
-# clock outputs (its count register's clock held idle, as in QOFF_DECK) and the TDC on the six phases, clocked by
-# FREF. These loads move the ring by about 1% at typ (band 26, fine 70: 3.2093 GHz unloaded, 3.246 to 3.256 GHz
-# loaded, hand runs with self-heating off), and the loop's proportional path slips a cycle before it can hold an
-# error over about 0.3% (docs/failures.md). The counter's lines repeat QOFF_DECK's in their own order: the order of a
+# The ring loaded as the whole loop loads it, for the loop's set point and its model's table: the counter on dco_buf's
+# clock outputs (its count register's clock held idle, as in QOFF_DECK), the TDC on the six phases, clocked by
+# FREF, and the output driver into 150 fF a side. After a wake the ring drifts for some hundreds of ns (band 26, fine
+# 22, typ: 3.1996, 3.1936 and 3.1888 GHz over 25 to 55, 60 to 90 and 95 to 125 ns after it, a hand run of this deck
+# without the driver; the loop's own deck ran 1.1% under the 25 to 55 ns figure 160 ns after its wake:
+# docs/failures.md), and the loop's proportional path slips a cycle before it can hold an error over about 0.3%, so
+# the frequency is counted over 30 ns from 250 ns after the wake. The counter's lines repeat QOFF_DECK's in their own order: the order of a
 # deck's elements moved whether its operating point converged (docs/failures.md), so neither deck is reordered.
 # Latches share this deck, so the tails wake in the transient; the frequency is counted over three reference
 # periods from about 25 ns, where the TDC's kicks at each FREF edge average.
-LOADED_DECK = """* dco_core with its buffer, the counter and the TDC, on the bias cell: frequency at one code, loaded as in the loop
+LOADED_DECK = """* dco_core with its buffer, the counter, the TDC and the driver, on the bias cell: frequency at one code, loaded as in the loop
 """ + RING + """xcnt ckc_p ckc_n ckr_cml_p ckr_cml_n vbn ten q0c_p q0c_n q0_p q0_n q0b_p q0b_n q1_p q1_n
 + cnt1 cnt2 cnt3 cnt4 cnt5 cnt6 ckv8 VCC VDD 0 cml_counter
 vrp ckr_cml_p 0 {{vcc - 0.4}}
@@ -117,14 +119,17 @@ vfref frefs 0 pulse(0 {{vdd}} 2n 100p 100p 4.9n 10n)
 rfref frefs fref 50
 xtdc fref ph0 ph1 ph2 ph3 ph4 ph5 q0_p q0_n q0b_p q0b_n q1_p q1_n fref_buf
 + th0 th1 th2 th3 th4 th5 q0s q0bs q1s VCC VDD 0 tdc
+xdrv ckd_p ckd_n vbn ten clk_p clk_n VCC VDD 0 out_drv
+clp clk_p 0 150f
+cln clk_n 0 150f
 ikick 0 p0 pulse(0 100u 5n 10p 10p 50p 1)
 .control
 set num_threads=1
 {options}
-tran 2p 62n 0 {tmax}
+tran 2p 282n 0 {tmax}
 let d = v(p0)-v(p3)
-meas tran ta when d=0 rise=1 from=25n
-meas tran tb when d=0 rise={r2} from=25n
+meas tran ta when d=0 rise=1 from=250n
+meas tran tb when d=0 rise={r2} from=250n
 let fghz = {nr}/(tb-ta)/1e9
 print fghz
 .endc
@@ -132,8 +137,8 @@ print fghz
 
 
 def freq_loaded(header, netlist, work, vdd, band, fine, tmax=TMAX):
-    """The ring's frequency at a code with the counter and the TDC on it (LOADED_DECK), counted over 30 ns from about
-    25 ns (the ring starts at the 5 ns kick)."""
+    """The ring's frequency at a code with the counter, the TDC and the driver on it (LOADED_DECK), counted over 30 ns
+    from 250 ns after the wake (the ring starts at the 5 ns kick)."""
     f0 = freq(header, netlist, work, vdd, band, fine, tmax)       # the unloaded ring, for the rise count
     nr = round(f0 * 30e-9)
     log = run(work, "tune_loaded.sp", LOADED_DECK.format(

@@ -418,3 +418,22 @@ Icarus harness of the register port; each failed on the rtl/ of 6123322 and pass
 - **25 and 30 ns STANDBY pulses raised a false LOL** (6 of the bench's 120 pulse-length and phase cases). Cause:
   the FREF watchdog armed on a CKR toggle still in its synchroniser from before the ring stopped, then counted the
   ring's restart (the bias's start-up) as missing CKR. Fix: it arms on the second toggle, as the DCO watchdog does.
+
+## The warm start's word off the ring (loop bench, typ, 6123322)
+
+- **The transistor loop, warm-started with the model's word, ran 1.1% slow and slipped every 4 to 6 periods.**
+  The loop bench's first run at typ (commit 6123322, `signoff sim signoff/sustep.toml loop --corner typ`, analysed
+  again by hand from its waveforms after its step finder failed): the settling run in the model locked at word
+  21.76 (band 26) and read it back; the transistor deck restored it and closed 169 ns after its wake, at
+  3.165 GHz, and slipped (phase error 2, 4, 6, 7 sixths, then re-aligned) while its integrator took the code to
+  about 40 (3.190 GHz) by 500 ns; every count it read was right (0 errors, largest deviation 0.72 sixth). Cause:
+  the model's table came from the ring loaded by the counter and the TDC, counted 25 to 55 ns after a wake, and
+  the ring goes on drifting after its wake: a hand run of that deck at band 26, fine 22 counted 3.1996, 3.1936 and
+  3.1888 GHz over 25 to 55, 60 to 90 and 95 to 125 ns. Fix in the bench: the table is counted from 250 to 280 ns
+  after the wake, with the output driver and its 150 fF on the buffer as in the loop. Not fixed in the circuits:
+  a ring that moves by about 1% over the first few hundred ns after a wake is a relock hazard of its own (review
+  R30, the nodes coupled through cap_cmim that settle through their bias resistors); the model's relock does not
+  have it.
+- **The step finder missed the step.** Cause: it looked for edges 39 ps early against the grid, but every edge
+  crosses VDD/2 about 50 ps after its grid time, so a 78 ps step left them 28 ps early. Fix: edges are compared
+  with the first eight edges' own lateness.
