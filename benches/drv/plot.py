@@ -17,7 +17,7 @@ t = w["time"] * 1e9
 
 m = (t >= 5.0) & (t <= 5.0 + 2 / 3.2)
 fig, ax = plt.subplots(4, 1, figsize=(6, 6.5), sharex=True)
-for a, (n1, n2, lab) in zip(ax, [("p0", "p3", "ring p0, p3 (fixture)"), ("ph0", "ph3", "ph0, ph3 (SH)"),
+for a, (n1, n2, lab) in zip(ax, [("p0", "p3", "ring p0, p3 (dco_core)"), ("ph0", "ph3", "ph0, ph3 (SH)"),
                                  ("ckc_p", "ckc_n", "ckc_p, ckc_n"), ("clk_p", "clk_n", "CLK_P, CLK_N (150 fF)")]):
     a.plot(t[m], w[f"v({n1})"][m], label=n1)
     a.plot(t[m], w[f"v({n2})"][m], label=n2, ls="--")
@@ -42,6 +42,6 @@ ax[1].legend(fontsize=8)
 ax[1].set_xlabel("time (ns)")
 for a in ax:
     a.grid(alpha=0.3)
-fig.suptitle("SH outputs through run, standby (ten = 0, ring stopped at VCC) and wake, typ", fontsize=9)
+fig.suptitle("SH outputs through run, standby (STANDBY high, ten = 0, the ring stopped) and wake, typ", fontsize=9)
 fig.tight_layout()
 fig.savefig(f"{out}/dco_buf_standby.png", dpi=80)

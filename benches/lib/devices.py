@@ -54,6 +54,20 @@ def lv_terminals(netlist, cell, prefix, nodes):
     """Every sg13_lv instance under `cell` in the SPICE file `netlist`, as its four node names flattened the way
     ngspice names them: `prefix` is the cell's instance path in the deck (for example "xdut."), `nodes` the deck's
     nodes on the cell's ports, in order. For the benches' largest-voltage checks (review R2)."""
+    return [flat for model, flat in instances(netlist, cell, prefix, nodes) if model.startswith("sg13_lv")]
+
+
+def tail_terminals(netlist, cell, prefix, nodes, bias="vbn"):
+    """Every npn13G2 under `cell` whose base is the cell's port `bias` (the unit tails of docs/blocks.md), as
+    (collector, emitter) flattened as in lv_terminals. For the benches' tail headroom (review R32)."""
+    cell_ports = [n.lower() for n in nodes]
+    top = _parse(netlist)[cell.lower()]["ports"]
+    vb = cell_ports[top.index(bias.lower())]
+    return [(flat[0], flat[2]) for model, flat in instances(netlist, cell, prefix, nodes)
+            if model == "npn13g2" and flat[1] == vb]
+
+
+def _parse(netlist):
     text = re.sub(r"\n\+", " ", open(netlist).read().lower())
     subs, cur = {}, None
     for line in text.splitlines():
@@ -68,6 +82,12 @@ def lv_terminals(netlist, cell, prefix, nodes):
             cur = None
         elif cur is not None:
             cur["lines"].append(tok)
+    return subs
+
+
+def instances(netlist, cell, prefix, nodes):
+    """Every kit-device instance under `cell`, as (model, its node names flattened as in lv_terminals)."""
+    subs = _parse(netlist)
     found = []
 
     def walk(name, path, nodemap):
@@ -77,10 +97,10 @@ def lv_terminals(netlist, cell, prefix, nodes):
             pos = [t for t in tok[1:] if "=" not in t]
             model, pins = pos[-1], pos[:-1]
             flat = [nodemap.get(n, path + n) for n in pins]
-            if model.startswith("sg13_lv"):
-                found.append(flat)
-            elif model in subs:
+            if model in subs:
                 walk(model, path + tok[0] + ".", dict(zip(subs[model]["ports"], flat)))
+            else:
+                found.append((model, flat))
 
     cell = cell.lower()
     walk(cell, prefix, dict(zip(subs[cell]["ports"], [n.lower() for n in nodes])))
