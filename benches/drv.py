@@ -13,11 +13,11 @@ side. No source stands in or between the blocks; the loads beside out_drv's are 
 The code: benches/lib/tune.py's set_point() finds the band nearest 3.2 GHz at fine 128 and the frequencies at
 fine 64, 128 and 192 (the loop's settings: trap, KLU, default trtol, 10 ps steps, the ring with dco_buf unloaded);
 the first guess is the fine code nearest 3.2 GHz on the quadratic through them. The deck's probe measures the ring
-there under this deck's loads and steps (about 1% faster at typ: 0.7% from the 100 steps a cycle, 0.3% from the
-capacitors on dco_buf's outputs; hand runs at band 26, fine 53), and moves the fine code once toward 3.2 GHz by
+there under this deck's loads and steps (0.7% faster at typ: 0.4% from the 100 steps a cycle, 0.3% from the
+load capacitors on ph, ckc and CLK; hand runs at band 26, fine 53), and moves the fine code once toward 3.2 GHz by
 the curve's local slope. f_ghz is then measured in the run.
 
-Analyses of the deck (one ngspice session, trap, KLU, largest step T/100 at 3.2 GHz):
+Analyses of the deck (one ngspice process, trap, KLU, largest step T/100 at 3.2 GHz):
   probe  the ring at the first guess, 8 cycles from 2 ns (its log prints fprobe_ghz and fine_run).
   run  the ring kicked at 0.3 ns, settled by 1.5 ns; figures over 10 cycles from 2 ns; STANDBY high from 6 to
        23.5 ns (the tails off, the ring stopped); the wake, kicked again 1 ns after it, runs to 38.5 ns.
@@ -51,14 +51,14 @@ sides or phases named):
   cpu_s                  CPU of every ngspice this bench ran (the code search included)
 
 `PDK=ihp-sg13g2 python3 benches/drv.py --mc N` (by hand, SIGNOFF_* set, PDK_ROOT set; the kit's .spiceinit is
-copied into SIGNOFF_DIR): N seeded mismatch runs of the deck at typ with the kit's *_mismatch libraries, at the
-code found on the nominal models; prints duty and ph skew per seed and their spread.
+copied into SIGNOFF_DIR): N seeded mismatch runs of the deck at typ with the kit's *_mismatch libraries, from
+the band and first guess found on the nominal models (each seed's probe sets its fine code); prints duty and ph
+skew per seed and their spread.
 """
 import os
 import re
 import resource
 import shutil
-import subprocess
 import sys
 from string import Template
 
@@ -268,7 +268,7 @@ ORDER = ("band", "fine", "f_ghz", "swing_mv", "duty_pct", "p_swing_mv", "ckd_swi
 
 
 def mc(n, header, netlist, rundir, vdd):
-    """Seeded mismatch runs at typ (by hand): the kit's *_mismatch libraries, seeds 1..n, at the nominal code."""
+    """Seeded mismatch runs at typ (by hand): the kit's *_mismatch libraries, seeds 1..n, from the nominal code."""
     pdk = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", "models")
     # by hand, ngspice loads the kit's OSDI models (r3_cmc of every resistor) only through the kit's .spiceinit
     # in its working folder; without it the mismatch resistors stop with "Unable to find definition of model"
@@ -289,8 +289,10 @@ def mc(n, header, netlist, rundir, vdd):
         skew.append(r["ph_skew_ps"])
         print(f"seed {seed}: f_ghz = {r['f_ghz']:.5g}, duty_pct = {r['duty_pct']:.4g}, "
               f"ph_skew_ps = {r['ph_skew_ps']:.4g}", flush=True)
-    print(f"mc_runs = {n}\nmc_duty_mean_pct = {np.mean(duty):.4g}\nmc_duty_sigma_pct = {np.std(duty, ddof=1):.4g}\n"
-          f"mc_skew_mean_ps = {np.mean(skew):.4g}\nmc_skew_max_ps = {np.max(skew):.4g}")
+    print(f"mc_runs = {n}\nmc_duty_mean_pct = {np.mean(duty):.4g}\nmc_skew_mean_ps = {np.mean(skew):.4g}\n"
+          f"mc_skew_max_ps = {np.max(skew):.4g}")
+    if n > 1:
+        print(f"mc_duty_sigma_pct = {np.std(duty, ddof=1):.4g}")
 
 
 def main():

@@ -8,8 +8,8 @@
 * of the 156 ps half period at 3.2 GHz (review R14: sized for the load, not the old 2 mA).
 * Every tail is the unit of docs/blocks.md, k units as Nx=k with rppd w=k*1u l=2u; the seven units share
 * one sg13_lv switch on ten, 4u wide per unit. 19 kit devices (python3 benches/lib/devices.py cells/out_drv.sp).
-* Power at typ: 7 units, 3.58 mA from VCC, 8.95 mW (drv bench, typ); none from VDD (its pin is unused).
-* Standby (ten low): every tail off, a few nW (drv bench, drv_standby_mw). Wire loads (estimates until
+* Power at typ: 7 units, 3.50 mA from VCC, 8.76 mW on the bias cell (drv bench, typ); none from VDD (its pin is unused).
+* Standby (ten low): every tail off, under 0.4 uW (drv bench, drv_standby_mw). Wire loads (estimates until
 * drawn): 5 fF internal.
 
 .subckt out_drv ckd_p ckd_n vbn ten clk_p clk_n VCC VDD VSS

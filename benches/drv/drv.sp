@@ -1,7 +1,7 @@
 * drv bench: out_drv on its real neighbours: the bias cell, dco_core at the code nearest 3.2 GHz, dco_buf,
 * out_drv into 150 fF a side (deck template: benches/drv.py fills in the placeholders and reads what it prints).
-* Four analyses in one session: a short probe that sets the fine code, the run (3.2 GHz, standby entry, standby,
-* wake), the ring's top code (band 31, fine 255, no standby) and the standby operating point.
+* Four analyses in one ngspice process: a short probe that sets the fine code, the run (3.2 GHz, standby
+* entry, standby, wake), the ring's top code (band 31, fine 255, no standby) and the standby operating point.
 .include "$HEADER"
 .include "$NETLIST"
 $RSHUNT

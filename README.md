@@ -159,6 +159,10 @@ Each is on `signoff/pending` with its reason, or in `docs/failures.md`.
   switch_ff 789.5 ns, met, with the logic's dead-zone trim and quiet lock (7ff9119); at ±15% loop gain the bandwidth
   spreads 2.94 to 5.79 MHz over N = 18 to 32, outside 3 to 5 (review R9's two-point calibration is not built). The
   logic is 13,205 cells against the plan's 5,000 (`signoff/pending`, logic_size).
+- The output's duty under mismatch, on the real chain (bias, dco_core, dco_buf, out_drv; typ, five seeds by hand on
+  962b34f's cells): σ 1.92 %, 47.80 to 52.73 %, so 3σ is past row `out_duty`'s ±3 % (judged at the nominal corners,
+  where it is 50.00 %). The clock path is DC coupled from the ring's 0.4 V pp: the ring's offset and dco_buf's
+  e0/e3 followers set it (`docs/blocks/out_drv.md`). Open.
 - Standby from the same block benches is about 0.30 mW at typ, 0.21 of it the bias's own current, not yet cut.
 - Not built: band search and two-point calibration (the loop and model benches restore the set point's band,
   C_mid and dC over SPI, as a warm start would), band tracking, the wake drift measurement, the jitter budget,

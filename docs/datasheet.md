@@ -52,16 +52,19 @@ Six sense-amplifier flops (three for the thermometer, three for q0, q0b, q1) beh
 pair; 88 + 49 kit devices. Figures: `signoff sim signoff/sustep.toml tdc --corner C --samples 0` on d8f9b31, and
 `--samples 30 -j 1` at typ for the mismatch row (`docs/blocks/tdc.md`, `docs/blocks/dco_buf.md`).
 
-## The output (bench `drv`, dco_buf and out_drv from a 3.2 GHz ring fixture into 150 fF a side)
+## The output (bench `drv`: bias, dco_core, dco_buf and out_drv at 3.2 GHz into 150 fF a side)
 
-From `signoff sim signoff/sustep.toml drv --corner C --samples 0` on 42bbc20 (out_drv of 7 units, the former
-dco_buf); at typ on the new dco_buf (e199da1's run): 433.4 mV, 49.97 %.
+From `signoff sim signoff/sustep.toml drv --corner C` on 962b34f: the ring at the code nearest 3.2 GHz
+(3.1997 / 3.2002 / 3.2002 GHz), every tail on the bias cell (`docs/blocks/out_drv.md`).
 
 | figure | typ | slow | fast | limit |
 |---|---|---|---|---|
-| single-ended swing, mV | 433.5 | 485.9 | 387.1 | ≥ 250 |
-| duty cycle, % | 49.97 | 49.89 | 49.99 | 47 to 53 |
-| out_drv power, mW | 8.95 | 8.56 | 9.38 | plan 10 at typ |
+| single-ended swing, mV | 424.0 | 390.4 | 481.6 | ≥ 250 |
+| duty cycle, % | 50.00 | 50.00 | 50.00 | 47 to 53 |
+| out_drv power, mW | 8.76 | 6.95 | 11.61 | plan 10 at typ |
+
+Under mismatch (typ, five seeds by hand) the duty spreads by σ 1.92 % (47.80 to 52.73 %), still open
+(`docs/blocks/out_drv.md`, Duty under mismatch).
 
 ## The logic (bench `logic`: `rtl/` against an event model of the analog blocks)
 

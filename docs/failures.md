@@ -381,3 +381,24 @@ Each failure met while designing, with its cause and its fix. Newest last within
   ran out of the bench's 45 minutes. Not yet found: what holds the count register's outputs for 200 ns after a wake
   at slow (candidates: the counter's converter bias, whose input now sits at a divider tap through an rhigh, dca8278,
   settling after the wake; the decks' wake moved from 400 to 100 ns, 28dd085). Not run by hand yet.
+
+## The drv bench on the real chain (benches/drv.py, benches/drv/drv.sp, 962b34f)
+
+- **The fine code picked on tune.py's curve ran the ring 9 MHz above 3.2 GHz** (3.2090 GHz at band 26, fine 53,
+  typ; the curve scaled to this deck's 100 steps a cycle by one more tune.py run at fine 128, which takes out
+  0.4 %). Cause: tune.py's deck has no load capacitors; the drv deck's (ph, ckc, CLK) add 0.3 % (hand runs of
+  both decks at that code, with and without them). Fix: no scaling run; the deck probes the ring at the first
+  guess and moves the fine code once by the curve's local slope: 3.1997 / 3.2002 / 3.2002 GHz at typ / slow /
+  fast.
+- **After `reset` the run used the sparse solver**: the `option klu` given in `.control` did not outlive the
+  reset that re-reads the deck between analyses (the log said "Using SPARSE 1.3"), and a vector set in one
+  analysis (the fine code) was not seen from the next. Fix: the options as a dot line in the deck, the code
+  kept in a `set` variable.
+- **Not fixed (R32): out_drv's pair tail saturates at slow, −40 C, VCC 2.375 V** (Vce 0.11 V; dco_buf's ckc tail
+  0.10 V; 0.22 and 0.21 V at fast). Cause: the pair's common emitter sits at the ckd high less two Vbe, and
+  Vbe is largest cold. The rows still hold there (376.4 mV, 50.00 %).
+- **Not fixed: on the chain the output's duty spreads by σ 1.92 % under mismatch** (typ, five seeds, 47.80 to
+  52.73 %; σ 0.575 % over 30 seeds on the stand-in). Cause: a DC-coupled clock path from a ring that swings
+  0.4 V pp differential: the ring's own offset moves p0 − p3's duty by up to 1.8 % and dco_buf's e0/e3
+  followers add up to 2.1 %; out_drv adds 0.3 % at most. The row (nominal corners) holds; the fix (a duty-cycle
+  correction loop or an AC-coupled ckd path) is open (`docs/blocks/out_drv.md`, Duty under mismatch).

@@ -54,3 +54,11 @@ otherwise; "hand run" is a deck run by hand on the same cells at typ, outside th
 | R26 | the logic is 14,400 cells and misses setup | the gains unit computes three bits a FREF period in 20 periods a set point (ccb56bd), its table bit for bit the former's (6,000 write sequences, `make -C benches/logic/gains`) | `flow` | not run (pending); Yosys with flow/synth.tcl's steps: 10,367 cells (was 14,077; the gains unit 4,100, was 7,597), then 13,205 with the feed-forward measurement and the quiet lock (7ff9119; pending, logic_size); the gains' three chained subtractions about 20 ns at slow without wires (OpenSTA) |
 | R27 | logic bench checks that cannot fail | every check asserts its precondition; FREF phase and q0 delay swept 0 to 1.5 sixths; LOL counted throughout; RESET_N at three random points of five sequences (seed 27); `checks_run` against `checks_expected` | `logic` `checks_run` | `logic` (fc6e49e): checks_run 578 = checks_expected, failures 0; by hand on copies, the R22, R23, R24 and R25 checks fail on the old rules |
 | R28 | read-out and runt counts can miss | `readout` counts an error at 0.5 cycle; `loop` judges runts only when CKR made two edges a reference period after the wake, else fails | `readout`, `loop` | the rules are in the benches; neither bench finishes on the transistor chain yet (both stop as R13 says); one hand run of the read-out with self-heating off on every npn13G2 reached its end with 123 of 128 errors (the old counter slipping 2 or 4 cycles, typ) |
+
+## Review of the second landing (R29 to R51)
+
+Runs named here are `signoff sim signoff/sustep.toml BENCH --corner CORNER` of the commit named in the row.
+
+| # | finding | fix in this design | run that shows it | result now |
+|---|---|---|---|---|
+| R33 (`drv`) | `drv` drove out_drv from six B-source sines of 0.4 V pp and an ideal 0.5 mA bias (the real ring swings about 0.2 V pp) | `drv` on the real chain (`benches/drv/drv.sp`): the bias cell, dco_core at the band nearest 3.2 GHz and a fine code set by a probe of the loaded ring, dco_buf's ckd into out_drv, 150 fF a side; `cell` lists bias, dco_core, dco_buf, out_drv. The set-point and QOFF decks (R33's other half) are not changed here | `drv` at typ, slow, fast on 962b34f, and once at slow, −40 C, VCC 2.375 V (`--at temp=-40 --at vcc=2.375`) | rows out_swing and out_duty met at every corner: 424.0 / 390.4 / 481.6 mV, 50.00 % at 3.1997 / 3.2002 / 3.2002 GHz (typ / slow / fast); crossing 376.4 mV, 50.00 %, its tails at 0.11 V Vce (out_drv's pair) and 0.10 V (dco_buf's ckc), under R32's 0.3 V; bench 190 to 245 CPU-s a corner; under mismatch (typ, five seeds by hand) the duty spreads by σ 1.92 % (47.80 to 52.73 %), from the ring's offset and dco_buf's e0/e3 followers: open |

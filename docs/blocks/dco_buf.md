@@ -42,9 +42,10 @@ Parameter `cdum` (default 2 fF): the dummy for the follower base on p1, p2, p4 a
 ### AC coupling, standby and power-up
 
 The DC level of ph comes from VDD alone. ph(k) and ph(k+3) share one vref, and their resistors carry no
-DC current, so the coupling adds no offset between them. What it costs (estimates from the cell's values;
-**no standby, wake or power-up transient has been run on this cell**, and the drv bench, which ran them on
-the previous cell, was not run):
+DC current, so the coupling adds no offset between them. What it costs (estimates from the cell's values; the
+drv bench runs a standby entry and a wake on this cell on the real chain, 17.5 ns of standby, 962b34f: ph at
+most 0.953 / 0.897 / 1.017 V from the entry on and at least 0.565 / 0.561 / 0.555 V after the wake at typ /
+slow / fast; **no power-up transient has been run on this cell**):
 
 - **Standby entry.** The tails switch off and o rises to VCC, by 0.24 V on average. ph follows by the
   same step (about 1.0 V at most), then settles to vref.
@@ -79,8 +80,23 @@ Ring load, by hand (AC at 3.2 GHz, typ, bases at 2.3 V, a scratch deck outside t
 pair base 7.4 / 9.7 / 13.7 / 21.4 fF at a 0.125 / 0.25 / 0.5 / 1 mA tail (1.4 kΩ loads, Miller included);
 an Nx=1 follower base 2.0 fF at any of those currents into 45 fF.
 
-The phase skew of the buffer alone and ckc's and ckd's swing and delay come from the drv bench, which has
-not been run on this cell; its figures for the previous cell are no longer valid.
+On the drv bench (bias, dco_core at the code nearest 3.2 GHz, this cell, out_drv; 15 fF on each ph, 30 fF on
+each ckc side; `signoff sim signoff/sustep.toml drv --corner C` on 962b34f):
+
+| figure | typ | slow | fast |
+|---|---|---|---|
+| ph_swing_mv (least of six, 15 fF loads) | 358.1 | 295.5 | 427.1 |
+| ph_skew_ps (six crossings against a T/6 grid: the ring's spacing and this cell's) | 0.71 | 0.07 | 0.63 |
+| ckc_swing_mv, ckd_swing_mv | 383.0, 377.3 | 326.6, 322.9 | 444.8, 440.2 |
+| ph / ckc / ckd delay from p0 − p3 (ps) | 34.1 / 24.6 / 28.6 | 38.5 / 29.5 / 34.6 | 29.7 / 20.6 / 23.7 |
+| at the ring's top code (band 31, fine 255): f (GHz), ckc swing, ph swing (mV), ph skew (ps) | 4.699, 370.7, 303.5, 1.21 | 4.020, 327.2, 266.5, 1.32 | 5.600, 422.9, 342.6, 1.01 |
+| buf_power_mw | 7.954 | 6.331 | 10.51 |
+| buf_tail_vce_min_v (its ckc tail) | 0.268 | 0.337 | 0.210 |
+
+ph_skew_ps now includes the ring's own phase spacing: the fine bank sits on p0/p3 and the dummies on the other
+four nodes hold code 128, so the skew is smallest where the code run is near 128 (slow: fine 135) and about
+0.7 ps at fine 44 (typ) and 39 (fast). At the slow, −40 C, VCC 2.375 V crossing the ckc tail's Vce is 0.098 V
+(R32; `docs/blocks/out_drv.md`, Known issues).
 
 ## Budget and limits
 
@@ -104,10 +120,10 @@ not been run on this cell; its figures for the previous cell are no longer valid
 
 ## Plots
 
-From `signoff sim signoff/sustep.toml drv --corner typ --samples 0` on commit 15b6e5c (the cell of d8f9b31 with
-out_drv of 42bbc20; figures of that run: swing 433.4 mV, duty 49.97 %, ph swing 384 mV pp, ph skew 0.035 ps,
-dco_buf 8.13 mW in that bench's fixture, ph at most 0.962 V in standby), drawn by
-`python3 benches/drv/plot.py build/signoff/sustep.sim.drv/spec/drv/typ docs/blocks`:
+From `signoff sim signoff/sustep.toml drv --corner typ` on commit 962b34f (the real chain: bias, dco_core at
+band 26, fine 44, 3.1997 GHz, this cell and out_drv; figures of that run: swing 424.0 mV, duty 50.00 %, ph
+swing 358 mV pp, ph skew 0.71 ps, dco_buf 7.95 mW, ph at most 0.953 V from standby entry on), drawn by
+`python3 benches/drv/plot.py build/drv_typ/spec/drv/typ docs/blocks`:
 
 ![dco_buf and out_drv at 3.2 GHz, typ](dco_buf_waves.png)
 
