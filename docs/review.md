@@ -57,10 +57,11 @@ otherwise; "hand run" is a deck run by hand on the same cells at typ, outside th
 
 ## Review of the second landing (R29 to R51)
 
-Rows are added here as their findings are worked on.
+Runs named here are `signoff sim signoff/sustep.toml BENCH --corner CORNER` of the commit named in the row.
 
 | # | finding | fix in this design | run that shows it | result now |
 |---|---|---|---|---|
+| R33 (`drv`) | `drv` drove out_drv from six B-source sines of 0.4 V pp and an ideal 0.5 mA bias (the real ring swings about 0.2 V pp) | `drv` on the real chain (`benches/drv/drv.sp`): the bias cell, dco_core at the band nearest 3.2 GHz and a fine code set by a probe of the loaded ring, dco_buf's ckd into out_drv, 150 fF a side; `cell` lists bias, dco_core, dco_buf, out_drv. The set-point and QOFF decks (R33's other half) are not changed here | `drv` at typ, slow, fast on 962b34f, and once at slow, −40 C, VCC 2.375 V (`--at temp=-40 --at vcc=2.375`) | rows out_swing and out_duty met at every corner: 424.0 / 390.4 / 481.6 mV, 50.00 % at 3.1997 / 3.2002 / 3.2002 GHz (typ / slow / fast); crossing 376.4 mV, 50.00 %, its tails at 0.11 V Vce (out_drv's pair) and 0.10 V (dco_buf's ckc), under R32's 0.3 V; bench 190 to 245 CPU-s a corner; under mismatch (typ, five seeds by hand) the duty spreads by σ 1.92 % (47.80 to 52.73 %), from the ring's offset and dco_buf's e0/e3 followers: open |
 | R38 | no reset test fails on an unknown output; LOCK was X from the wake for 44 ns and MISO until the first frame ended after a power-up with STANDBY and CSN high | LOCK and its counter cleared by RESET_N alone, STANDBY and the watchdogs through a flag set at once (`rtl/sustep_loop.sv`); the register port's frame flops and MISO cleared by RESET_N alone (`rtl/sustep_spi.sv`) | `logic`: the reset test (STANDBY and CSN high from time 0, RESET_N pulsed, each of the eight outputs compared with X to the first lock), a check an output and `reset_unknown_outputs` | `signoff sim signoff/sustep.toml logic` on e85cf3c: reset_unknown_outputs = 0, failures = 0 of 654 checks; the same bench on the rtl/ of 6123322 (hand run): 2 (LOCK unknown at 90 samples, MISO at 918) |
 | R41 | a 25 to 30 ns STANDBY pulse raises a false LOL | the FREF watchdog arms on the second CKR toggle after reset or standby, as the DCO watchdog does (`rtl/sustep_watchdog.sv`) | `logic`: STANDBY pulses of 5 to 60 ns (5 ns steps) at ten FREF phases 1 ns apart, locked at N = 32, LOL rises counted throughout | same run on e85cf3c: no LOL rise in the 120 cases, LOCK again within 1 µs of each; rtl/ of 6123322: LOL rose in 3 of 10 phases at 25 ns and 3 at 30 ns |
 | R42 | the first register frame after reset is lost; the bench's first frame wrote ALPHA's reset value; a cut STATUS read cleared WR_ERR | frame flops cleared by RESET_N alone, a frame started by a flag CSN sets; WR_ERR cleared at a STATUS read's 24th SCLK rise; rises after the 24th ignored (a 32-rise frame wrote again) | `logic`: the first frame writes ALPHA a5 and reads it back; STATUS reads cut after 9 and 23 bits, then whole reads; a 32-rise write frame | same run on e85cf3c: all pass in the 16 main runs (signoff/pending's spi_first_frame removed); rtl/ of 6123322: the first write lost, WR_ERR cleared by the cut reads in all 16 runs |
