@@ -76,8 +76,9 @@ MODEL_READ_AT = 220           # run 2: the read-back at this reference period af
                               # it at typ, slow and fast): the row judges the 50 periods before it
 MODEL_STEP_AT = 270           # run 2: then a reference step, once the read-back is over
 MODEL_AFTER = 100             # run 2: periods recorded after the step
-WARM_STEP_AT = 32             # runs 3 and 4: the step at this period after the wake (closed about 17 after it,
-                              # the lock-point walk done at most 12 + 2 later: the logic bench's warm start)
+WARM_STEP_AT = 44             # runs 3 and 4: the step at this period after the wake (closed about 17 after it,
+                              # the lock-point walk done at most 12 + 2 later, as in the logic bench's warm start;
+                              # 12 more for the pull-in of a word about 0.3% off the ring, docs/failures.md)
 LOCK_PERIODS = 10             # run 3: periods after the step that judge the lock
 AGREE_PERIODS = 100           # runs 3 and 4: the microsecond compared
 FULL_AFTER_WAKE = 300         # --full: at most this many periods after the wake; it ends 50.5 after LOCK rises
