@@ -7,7 +7,9 @@
 //     Tfit(b, f) = tb0 + tb1*b + tb2*b^2 - kf*(f - 128)        every band: the bands' fit at fine 128
 //     Tk(f)      = band sk as measured at fine 0, 64, 128, 192 and 255, linear between those codes
 //     T(b, f)    = Tfit(b, f) + sum_k max(0, 1 - |b - sk|) * (Tk(f) - Tfit(sk, f))     exact at a measured band
-//     T          = T(b, f) * (1 + tc * V(dt))                   V(dt): temperature change since the fit, K (1 V = 1 K)
+//     T          = T(b, f) * (1 + tc * V(dt) + tc2 * V(dt)^2)   V(dt): temperature change since the fit, K (1 V = 1 K)
+// The temperature law is the quadratic through the fit's temperature and two more 20 C apart (the ring's TC
+// bends: rhigh's second-order term, review R46).
 // Phase, in cycles, integrated on the internal node phi:   d(phi)/dt = on(ten) / T
 //
 // Outputs, smooth functions of phi (OpenVAF is continuous-time only: no cross, timer, transition, absdelay):
@@ -43,12 +45,15 @@ module dco(b0, b1, b2, b3, b4, f0, f1, f2, f3, f4, f5, f6, f7, ten, dt,
     parameter real tb1 = -18.9e-12;
     parameter real tb2 = 0.0;
     parameter real kf  = 0.118e-12 from [0:inf);
-    // up to four measured bands (sk = -1: slot unused), periods at fine 0, 64, 128, 192, 255
+    // up to six measured bands (sk = -1: slot unused), periods at fine 0, 64, 128, 192, 255
     parameter real s0 = -1, s0t0 = 0, s0t1 = 0, s0t2 = 0, s0t3 = 0, s0t4 = 0;
     parameter real s1 = -1, s1t0 = 0, s1t1 = 0, s1t2 = 0, s1t3 = 0, s1t4 = 0;
     parameter real s2 = -1, s2t0 = 0, s2t1 = 0, s2t2 = 0, s2t3 = 0, s2t4 = 0;
     parameter real s3 = -1, s3t0 = 0, s3t1 = 0, s3t2 = 0, s3t3 = 0, s3t4 = 0;
-    parameter real tc  = 0.0;                      // relative period slope, 1/K
+    parameter real s4 = -1, s4t0 = 0, s4t1 = 0, s4t2 = 0, s4t3 = 0, s4t4 = 0;
+    parameter real s5 = -1, s5t0 = 0, s5t1 = 0, s5t2 = 0, s5t3 = 0, s5t4 = 0;
+    parameter real tc  = 0.0;                      // relative period slope at the fit's temperature, 1/K
+    parameter real tc2 = 0.0;                      // and its second-order term, 1/K^2
     // the TDC's thresholds: crossings of the pairs, cycles after pair 0's rise
     parameter real r1 = 1.0 / 6, r2 = 2.0 / 6, f0x = 3.0 / 6, f1x = 4.0 / 6, f2x = 5.0 / 6;
     parameter real tq  = 25e-12;                   // counter delay: pair 0's rise to q0's toggle, s
@@ -106,8 +111,10 @@ module dco(b0, b1, b2, b3, b4, f0, f1, f2, f3, f4, f5, f6, f7, ten, dt,
              + share(band, s0) * (pwl5(fine, s0t0, s0t1, s0t2, s0t3, s0t4) - tfit(s0, fine, tb0, tb1, tb2, kf))
              + share(band, s1) * (pwl5(fine, s1t0, s1t1, s1t2, s1t3, s1t4) - tfit(s1, fine, tb0, tb1, tb2, kf))
              + share(band, s2) * (pwl5(fine, s2t0, s2t1, s2t2, s2t3, s2t4) - tfit(s2, fine, tb0, tb1, tb2, kf))
-             + share(band, s3) * (pwl5(fine, s3t0, s3t1, s3t2, s3t3, s3t4) - tfit(s3, fine, tb0, tb1, tb2, kf));
-        tper = tper * (1.0 + tc * V(dt, vss));
+             + share(band, s3) * (pwl5(fine, s3t0, s3t1, s3t2, s3t3, s3t4) - tfit(s3, fine, tb0, tb1, tb2, kf))
+             + share(band, s4) * (pwl5(fine, s4t0, s4t1, s4t2, s4t3, s4t4) - tfit(s4, fine, tb0, tb1, tb2, kf))
+             + share(band, s5) * (pwl5(fine, s5t0, s5t1, s5t2, s5t3, s5t4) - tfit(s5, fine, tb0, tb1, tb2, kf));
+        tper = tper * (1.0 + tc * V(dt, vss) + tc2 * V(dt, vss) * V(dt, vss));
         if (tper < 20e-12) tper = 20e-12;          // guard only: far outside any code
         freq = 1.0 / tper;
 

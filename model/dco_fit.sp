@@ -5,7 +5,8 @@
 * For each code one transient: the first and seventh rises of ph0 - ph3 after 1.5 ns give the period (six
 * cycles; from 1.5 ns on the period is within 0.01% of the one over 5 to 9 ns, typ, band 25), and the first
 * rising and falling crossings of the three buffered pairs ph(k) - ph(k+3) after the first give the TDC's
-* thresholds. Printed as: RES code temp ta tb r1 r2 f0 f1 f2 (seconds; -1 where a crossing was not found).
+* thresholds. Printed as: RES code temp ta tb r1 r2 f0 f1 f2 (seconds; -1 where a crossing was not found), then
+* tp = tb - ta with 12 digits (echo gives 6, 5 ppm of a period; meas keeps 7 of each crossing, 0.1 ppm).
 .include @HEADER
 .include @NETLIST
 @RSHUNT
@@ -37,6 +38,7 @@ ikick 0 p0 pulse(0 100u 0.3n 10p 10p 50p 1)
 .control
 set num_threads=1
 @OPTIONS
+set numdgt=12
 foreach c @CODES
   alterparam code=$c
   reset
@@ -60,6 +62,8 @@ foreach c @CODES
   meas tran f1 when d1=0 fall=1 from=$&ta
   meas tran f2 when d2=0 fall=1 from=$&ta
   echo "RES $c @TEMP $&ta $&tb $&r1 $&r2 $&f0 $&f1 $&f2"
+  let tp = tb - ta
+  print tp
   destroy all
 end
 quit

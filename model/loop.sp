@@ -57,7 +57,8 @@ save $SAVE
 tran $TSTEP $TSTOP 0 $TMAX
 set wr_singlescale
 set wr_vecnames
-option numdgt=8
+* 12 digits: the DCO's phase (up to 1e5 cycles) to 1e-7 cycle, so 1 ppm of a reference period shows
+option numdgt=12
 wrdata loop.dat $SAVE
 rusage time
 .endc

@@ -6,31 +6,41 @@ Run by the sign-off tool (`signoff sim signoff/sustep.toml model --corner typ`) 
 MODEL_BUILD=$SIGNOFF_DIR/build model-build`, with SIGNOFF_HEADER, SIGNOFF_NETLIST (every block in cells/),
 SIGNOFF_DIR, SIGNOFF_VDD, SIGNOFF_VCC and SIGNOFF_TEMP. Steps:
   1. the DCO as the loop has it (dco_core, dco_buf, bias; model/dco_fit.sp): the period at fine 128 in bands
-     8, 16, 24 and 31; a quadratic in the band through them; for N = 18, 24 and 32 the band predicted for
-     N*100 MHz, measured at fine 0, 64, 128, 192 and 255 (a band whose fine code for the target falls outside
-     32..224 is replaced by its neighbour, measured too); the crossings of the three buffered phase pairs (the
-     TDC's thresholds) at the N = 32 code; the period 20 C away at the N = 32 band (the temperature slope);
-  2. the counter's delay (benches/lib/tune.py's QOFF deck: dco_core, dco_buf, cml_counter at the N = 32 code), and
-     the retimer's delays (model/retimer_fit.sp);
+     8, 16, 24 and 31; a quadratic in the band through them; for N = 18, 23, 24, 28 and 32 the band predicted
+     for N*100 MHz, measured at fine 0, 64, 128, 192 and 255 (a band whose fine code for the target falls
+     outside 32..224 is replaced by its neighbour, measured too); the crossings of the three buffered phase
+     pairs (the TDC's thresholds) at the N = 32 code;
+  2. beside the counter's delay (benches/lib/tune.py's QOFF deck: dco_core, dco_buf, cml_counter at the N = 32
+     code): the N = 32 band at two more temperatures, 20 C up and 20 C down (both 20 C and 40 C away inside
+     -40..125 C at the ends), the quadratic temperature law through the three; the retimer's delays
+     (model/retimer_fit.sp);
   3. the fit written into the model DCO's card (model/dco.va) and the retimer's parameters in the run folder;
   4. the set points' table restored over SPI from these measurements (note: the logic's start-up band search is
      not built yet; the transistor loop bench does the same); no QOFF is written: the logic (rtl/, by d_cosim)
      learns QOFF and computes the gains and the feed-forward;
-  5. model runs (model/loop.sp; A and B side by side, each one ngspice of one thread, so that the bench keeps
+  5. model runs (model/loop.sp; A, B and C side by side, each one ngspice of one thread, so that the bench keeps
      within its minutes on a loaded machine):
-     A  N = 32 lock; a 200 ns standby during which the temperature moves 20 C (up, or down at 125 C) and relock;
-        a second standby back to the fit's temperature (the other direction) and relock; N = 32 -> 24 with
-        feed-forward and a 4 us record; the reference phase-modulated at N = 24 (the check of step 6)
+     A  N = 32 lock; a 200 ns standby during which the temperature moves 20 C in the direction of the larger
+        drift (inside -40..125 C) and relock; a second standby back to the fit's temperature and relock;
+        N = 32 -> 24 with feed-forward and a 4 us record; the reference phase-modulated at N = 24 (step 6)
      B  the same lock and switch with feed-forward off
+     C  set points 18, 23, 28 and 32 with feed-forward: a first load of each (the logic learns QOFF at a set
+        point's first load), then every ordered pair of them once (12 switches, SWITCHES), each held
+        SWITCH_HOLD; at each switch the reference's phase steps by 0.382 of the new set point's TDC step, so the
+        switches start from different places in the TDC's zero step
   6. the z-domain loop from the gains the logic computes (the same integer arithmetic as rtl/sustep_gains.sv),
-     the DCO's measured gain at the lock code and the latency (CKRD's fall as run A shows it, then the worst
-     phase of ckv8): bw_mhz and pm_deg, worst of N = 18, 24, 32; the same at 0.85 and 1.15 times the loop gain
-     (review R9); checked against run A's phase modulation (half a DCO cycle of reference phase).
+     the DCO's measured gain at the lock code and the latency from a FREF edge to the code that answers it
+     (CKRD's fall as run A shows it, then the sigma-delta's 2.5 ckv8 periods after ckv8's first rise, at the
+     worst phase of ckv8; checked against the latency the runs measure at the code change at every set point):
+     bw_mhz and pm_deg, worst of N = 18, 24, 32; the same at 0.85 and 1.15 times the loop gain (review R9);
+     checked against run A's phase modulation (half a DCO cycle of reference phase).
 Figures (`name = number`): bw_mhz, pm_deg; relock_ns (the worse direction); settle_ff_ns, settle_noff_ns (switch
 to the end of the last reference period whose frequency, from the DCO's phase, is off 2.4 GHz by more than 100
 ppm); lockflag_ns (the latest of LOCK's last rise after each standby exit and after the switch; a window in
 which LOCK never rose, so never fell, gives nan); phe_pm1_last2us (readings of +-1 in the last 2 us of the
-record); and the fit, the gains and the check beside them. A figure that could not be measured prints nan.
+record); switch_<from>_<to>_ns and switch_<from>_<to>_lock_ns (run C, settled as settle_ff_ns, and LOCK's last
+rise), switch_all_max_ns (the worst of the twelve); and the fit, the gains and the check beside them. A figure
+that could not be measured prints nan.
 """
 import bisect
 import cmath
@@ -41,6 +51,7 @@ import re
 import resource
 import subprocess
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 from string import Template
@@ -53,7 +64,16 @@ import spi  # noqa: E402
 import tune  # noqa: E402
 
 FREF = 100e6
-NS = (18, 24, 32)
+NS = (18, 24, 32)                      # the rows' set points (bandwidth, phase margin)
+SWITCH_NS = (18, 23, 28, 32)           # run C's four set points
+FIT_NS = tuple(sorted(set(NS) | set(SWITCH_NS)))
+# run C: a first load of each set point (the logic learns its QOFF), times after the wake, and then every ordered
+# pair of SWITCH_NS once (an Euler circuit from 32), each held SWITCH_HOLD
+TOUR = ((18, 0.0), (23, 1.6e-6), (28, 2.4e-6), (32, 3.2e-6))
+SWITCHES = (32, 18, 23, 28, 32, 23, 18, 28, 23, 32, 28, 18, 32)
+SWITCH_AT = 4.4e-6
+SWITCH_HOLD = 1.5e-6
+FREF_STEP = 0.382                      # the reference's phase step at each of run C's switches, TDC steps
 SCAN = (8, 16, 24, 31)                 # bands measured at fine 128 for the band law
 FINES = (0, 64, 128, 192, 255)         # codes measured in a set point's band
 ALPHA, RHO = 36, 18                    # the logic's reset values of ALPHA and RHO (rtl/sustep_spi.sv)
@@ -72,11 +92,19 @@ class At(Template):
 
 
 def ngspice(name, text):
-    """Run one deck in the run folder; (log text, CPU seconds). Any ngspice error fails the bench."""
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    body = tune.run(WORK, name, text)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return body, (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    """Run one deck in the run folder; (log text, CPU seconds of that ngspice, decks may run side by side). Any
+    ngspice error fails the bench (the checks of benches/lib/tune.py's run)."""
+    (WORK / name).write_text(text)
+    log = WORK / (Path(name).stem + ".log")
+    with open(log, "w") as out:
+        p = subprocess.Popen(["ngspice", "-b", name], cwd=WORK, stdout=out, stderr=subprocess.STDOUT)
+        _, status, ru = os.wait4(p.pid, 0)
+        p.returncode = os.waitstatus_to_exitcode(status)
+    body = log.read_text()
+    if p.returncode != 0 or re.search(r"^(Error|ERROR)\b|Timestep too small|simulation\(s\) aborted", body, re.M):
+        sys.stdout.write(body[-3000:])
+        raise SystemExit(f"ngspice failed on {name} (exit {p.returncode}); see {log}")
+    return body, ru.ru_utime + ru.ru_stime
 
 
 def spiceinit():
@@ -94,12 +122,12 @@ def measure(codes, temp, name):
         TEMP=f"{temp:g}", CODES=" ".join(str(1000 * b + f) for b, f in codes))
     log, cpu = ngspice(name + ".sp", text)
     out = {}
-    for m in re.finditer(r"^RES (\d+) \S+ (.*)$", log, re.M):
+    for m in re.finditer(r"^RES (\d+) \S+ (.*)\ntp = (\S+)$", log, re.M):
         c = int(m.group(1))
         ta, tb, r1, r2, f0, f1, f2 = map(float, m.group(2).split())
         if not 0 < ta < tb:
             raise SystemExit(f"{name}: no period at band {c // 1000} fine {c % 1000} (ta {ta}, tb {tb})")
-        t = (tb - ta) / 6
+        t = float(m.group(3)) / 6
         th = None
         if min(r1, r2, f0, f1, f2) > 0:
             th = tuple((x - ta) / t % 1.0 for x in (r1, r2, f0, f1, f2))
@@ -133,20 +161,26 @@ def fit_dco():
     tables = {}
     band = {}
     thresholds, th_band = None, None
-    for n in NS:
+    for n in FIT_NS:
         tt = 1 / (n * FREF)
         band[n] = min(range(32), key=lambda b: abs(np.polyval(law, b) - tt))
     for _ in range(3):
         todo = sorted(set(band.values()) - set(tables))
         if todo:
-            got, c = measure([(b, f) for b in todo for f in FINES], TEMP, f"dco_bands{len(tables)}")
-            cpu += c
-            for b in todo:
-                tables[b] = [got[(b, f)][0] for f in FINES]
-                if b == band[32]:
-                    thresholds, th_band = got[(b, 128)][1], b
+            # two decks side by side
+            parts = [todo[0::2], todo[1::2]]
+            with ThreadPoolExecutor(2) as pool:
+                runs = [pool.submit(measure, [(b, f) for b in part for f in FINES], TEMP,
+                                    f"dco_bands{len(tables)}{'ab'[k]}") for k, part in enumerate(parts) if part]
+                for r in runs:
+                    got, c = r.result()
+                    cpu += c
+                    for (b, f), (t, th) in got.items():
+                        tables.setdefault(b, [0.0] * len(FINES))[FINES.index(f)] = t
+                        if b == band[32] and f == 128:
+                            thresholds, th_band = th, b
         moved = False
-        for n in NS:
+        for n in FIT_NS:
             fc = fine_for(1 / (n * FREF), tables[band[n]])
             if fc < 32 and band[n] > 0:
                 band[n] -= 1
@@ -169,13 +203,33 @@ def fit_dco():
     pts.update({b: ts[2] for b, ts in tables.items()})
     law = np.polyfit(list(pts), list(pts.values()), 2)
     kf = float(np.mean([(ts[0] - ts[4]) / 255 for ts in tables.values()]))
-    # the temperature slope: 20 C away at the N = 32 band, the direction that stays inside -40..125 C
-    temp2 = TEMP + 20 if TEMP + 20 <= 125 else TEMP - 20
-    hot, c = measure([(band[32], 128)], temp2, "dco_temp")
-    cpu += c
-    tc = (hot[(band[32], 128)][0] / tables[band[32]][2] - 1) / (temp2 - TEMP)
-    return dict(law=[float(x) for x in law], kf=kf, tables=tables, band=band, thresholds=thresholds, tc=tc,
-                temp2=temp2, cpu=cpu)
+    return dict(law=[float(x) for x in law], kf=kf, tables=tables, band=band, thresholds=thresholds, tc=0.0,
+                tc2=0.0, cpu=cpu)
+
+
+def temp_offsets():
+    """The two temperature offsets (K) of the law: 20 C down and up, or 20 and 40 C inward at an end of
+    -40..125 C."""
+    ds = [d for d in (-20.0, 20.0) if -40 <= TEMP + d <= 125]
+    if len(ds) < 2:
+        ds = [ds[0], 2 * ds[0]]
+    return ds
+
+
+def fit_temp(fit):
+    """The temperature law at the N = 32 band, fine 128: T(dT) = T0*(1 + tc*dT + tc2*dT^2) through the fit's
+    temperature and the two of temp_offsets() (review R37, R46: the ring's TC bends, a one-sided slope misses the
+    other side by a factor of three). Writes tc and tc2 into fit; returns {offset: relative period change}, CPU."""
+    b = fit["band"][32]
+    t0 = fit["tables"][b][2]
+    rel, cpu = {}, 0.0
+    for d in temp_offsets():
+        got, c = measure([(b, 128)], TEMP + d, f"dco_temp_{'m' if d < 0 else 'p'}{abs(d):.0f}")
+        rel[d] = got[(b, 128)][0] / t0 - 1
+        cpu += c
+    (d1, r1), (d2, r2) = rel.items()
+    fit["tc"], fit["tc2"] = (float(x) for x in np.linalg.solve([[d1, d1 * d1], [d2, d2 * d2]], [r1, r2]))
+    return rel, cpu
 
 
 def fit_retimer(fit):
@@ -207,12 +261,13 @@ def fit_retimer(fit):
 def dco_card(fit, tq):
     """The model DCO's parameters (model/dco.va) from the fit."""
     a2, a1, a0 = fit["law"]
-    lines = [f"+ tb0={a0:.6e} tb1={a1:.6e} tb2={a2:.6e} kf={fit['kf']:.6e} tc={fit['tc']:.6e} tq={tq:.6e}"]
+    lines = [f"+ tb0={a0:.6e} tb1={a1:.6e} tb2={a2:.6e} kf={fit['kf']:.6e} tc={fit['tc']:.6e} "
+             f"tc2={fit.get('tc2', 0.0):.6e} tq={tq:.6e}"]
     r1, r2, f0, f1, f2 = fit["thresholds"]
     lines.append(f"+ r1={r1:.5f} r2={r2:.5f} f0x={f0:.5f} f1x={f1:.5f} f2x={f2:.5f}")
     used = sorted(set(fit["band"].values()))                  # the set points' bands first, then any other measured
     slots = used + [b for b in sorted(fit["tables"]) if b not in used]
-    for k, b in enumerate(slots[:4]):
+    for k, b in enumerate(slots[:6]):
         ts = fit["tables"][b]
         lines.append(f"+ s{k}={b} " + " ".join(f"s{k}t{i}={t:.6e}" for i, t in enumerate(ts)))
     return "\n".join(lines)
@@ -324,6 +379,7 @@ def model_run(name, fit, tq, sps, ff, events, after, rt):
     that order; the N pins start at the first. events, in time order, times after the first wake:
       ("standby", t, length, dtemp)  a standby during which V(dt) ramps to dtemp (K from the fit's temperature)
       ("n", t, N)                    the N pins change (just after a FREF rise)
+      ("n", t, N, dly)               and the reference's edges move dly seconds later from the next one on
       ("pm", t, fm, am)              the reference phase-modulated from t on: am*sin(2*pi*fm*(t - t_on)), cycles
     after: simulated time after the last event."""
     writes = [r for s, n in enumerate(sps) for r in setpoint(fit, s, n)]
@@ -337,6 +393,7 @@ def model_run(name, fit, tq, sps, ff, events, after, rt):
     dts = [(0, 0.0)]
     steps = [(0.0, sps[0])]
     fref = "vfref frefs 0 pulse(0 {vdd} 1.95n 100p 100p 4.9n 10n)"
+    dly = [(0.0, 0.0)]                                               # the reference's delay, ns
     tl = dict(t_wake=t_wake, events=[])
     t_last = t_wake
     for ev in events:
@@ -350,7 +407,9 @@ def model_run(name, fit, tq, sps, ff, events, after, rt):
         elif ev[0] == "n":
             t_n = grid(ev[1], 2.5e-9)
             steps.append((t_n, ev[2]))
-            tl["events"].append(("n", t_n, ev[2]))
+            if len(ev) > 3:                                          # moved in the low half after the pins
+                dly += [(t_n + 5.5e-9, dly[-1][1]), (t_n + 6.5e-9, dly[-1][1] + ev[3] * 1e9)]
+            tl["events"].append(("n", t_n, ev[2], dly[-1][1] * 1e-9))
             t_last = t_n
         elif ev[0] == "pm":
             t_on = grid(ev[1], 0.0)
@@ -363,6 +422,12 @@ def model_run(name, fit, tq, sps, ff, events, after, rt):
     tstop = t_last + after
     tl["tstop"] = tstop
     pwl = lambda pts: " ".join(f"{t:.6g} {v}" for t, v in pts)  # noqa: E731
+    if len(dly) > 1:
+        if fref.startswith("bfref"):
+            raise ValueError("a run takes either reference phase steps or phase modulation")
+        # 0/VDD, rising through VDD/2 at 2 ns + k*10 ns + V(fdly) ns, edges as the phase-modulated reference's
+        fref = (f"vfdly fdly 0 pwl({' '.join(f'{t:.9g} {v:.6g}' for t, v in dly)})\n"
+                "bfref frefs 0 v = {vdd} * 0.5 * (1 + tanh(35 * sin(2 * pi * 1e8 * (time - 2n - v(fdly) * 1n))))")
     text = Template((ROOT / "model" / "loop.sp").read_text()).substitute(
         VDD=VDD, VCC=VCC, ROOT=ROOT, LOGIC_MODEL=logic_model_line(), FREF=fref,
         STANDBY=f"vstby standby 0 pwl({pwl(stby)})", TRST="5n", TRST_E="5.1n", NPINS=pins(steps),
@@ -380,8 +445,8 @@ def model_run(name, fit, tq, sps, ff, events, after, rt):
 def read(path):
     with open(path) as f:
         names = f.readline().split()
-        rows = [list(map(float, line.split())) for line in f if len(line.split()) == len(names)]
-    a = np.array(rows)
+        a = np.fromfile(f, sep=" ")
+    a = a[:len(a) // len(names) * len(names)].reshape(-1, len(names))      # a cut last row dropped
     return {n: a[:, i] for i, n in enumerate(names)}
 
 
@@ -439,11 +504,12 @@ def settle(cols, t_sw, n, tstop, ppm=100e-6):
     return ((te[bad[-1] + 1] - t_sw) * 1e9 if len(bad) else 0.0), f
 
 
-def latency(cols, t0, t1):
-    """Between t0 and t1, the mean delays from a FREF rise (2 ns + k*10 ns) to CKRD's next fall and to the third rise
-    of ckv8 after that fall: there the sigma-delta has taken the code that answers that FREF edge
-    (rtl/sustep_sdm.sv loads the word on the second ckv8 edge after CKRD falls, and its fine code follows on the
-    next). Returns (to CKRD's fall, to the code)."""
+def latency(cols, t0, t1, delay=0.0):
+    """Between t0 and t1, the mean delays from a FREF rise (2 ns + delay + k*10 ns) to CKRD's next fall and to the
+    code change that answers it. rtl/sustep_sdm.sv takes CKRD as data on ckv8's first rise after the fall, loads
+    the word on the second, computes the first code from it on the third and shows it from the fall of ckv8 that
+    follows (the low half's code; the high half's follows on the next rise): the code changes on the fall after
+    the third rise. Returns (to CKRD's fall, to the code change)."""
     t, ck, v8 = cols["time"], cols["v(ckrd)"], cols["v(ckv8)"]
     vh = VDD / 2
 
@@ -451,27 +517,30 @@ def latency(cols, t0, t1):
         s = v > vh
         idx = np.nonzero((s[1:] & ~s[:-1]) if rising else (~s[1:] & s[:-1]))[0]
         return t[idx] + (vh - v[idx]) / (v[idx + 1] - v[idx]) * (t[idx + 1] - t[idx])
-    falls, rises = cross(ck, False), cross(v8, True)
+    falls, rises, v8falls = cross(ck, False), cross(v8, True), cross(v8, False)
     dc, ds = [], []
     for k in range(int(math.ceil((t0 - 2e-9) / 10e-9)), int((t1 - 2e-9) / 10e-9) - 3):
-        tf = 2e-9 + k * 10e-9
+        tf = 2e-9 + delay + k * 10e-9
         j = np.searchsorted(falls, tf)
         if j >= len(falls):
             break
         r = np.searchsorted(rises, falls[j])
         if r + 2 < len(rises):
-            dc.append(falls[j] - tf)
-            ds.append(rises[r + 2] - tf)
+            f = np.searchsorted(v8falls, rises[r + 2])
+            if f < len(v8falls):
+                dc.append(falls[j] - tf)
+                ds.append(v8falls[f] - tf)
     return float(np.mean(dc)), float(np.mean(ds))
 
 
 def latency_worst(t_ckrd, n):
     """The latency at N for the worst phase of ckv8 against FREF: CKRD's fall (t_ckrd: a constant plus one DCO period,
-    q0's mean wait after FREF falls) and then u ckv8 periods, u in (2, 3]. Where N/8 = p/q in lowest terms, ckv8
-    takes q phases against FREF in turn, u's mean is u0 + (q - 1)/(2q) with u0 in (2, 2 + 1/q]: at worst
-    2.5 + 1/(2q) (3 at N = 24 and 32, where the phase is fixed by the lock, 2.625 at N = 18)."""
+    q0's mean wait after FREF falls) and then u ckv8 periods to the code change (latency()): ckv8's first rise
+    u0 in (0, 1] periods after the fall, then 2.5 periods. Where N/8 = p/q in lowest terms, ckv8 takes q phases
+    against FREF in turn, and u's mean is 2.5 + a + (q - 1)/(2q) with a in (0, 1/q], set by the counter's state at
+    the lock: at worst 3 + 1/(2q) (3.5 at N = 24 and 32, 3.125 at N = 18)."""
     q = 8 // math.gcd(n, 8)
-    return t_ckrd + 1 / (n * FREF) + (2.5 + 1 / (2 * q)) * 8 / (n * FREF)
+    return t_ckrd + 1 / (n * FREF) + (3 + 1 / (2 * q)) * 8 / (n * FREF)
 
 
 def fit_sine(cols, t_on, t0, t1, fm, n):
@@ -495,63 +564,87 @@ def main():
         out[name] = value
         print(f"{name} = " + (fmt.format(value) if isinstance(value, float) else str(value)), flush=True)
 
+    def cpu_children():
+        r = resource.getrusage(resource.RUSAGE_CHILDREN)
+        return r.ru_utime + r.ru_stime
+
+    pairs = list(zip(SWITCHES, SWITCHES[1:]))
+    if sorted(pairs) != sorted((a, b) for a in SWITCH_NS for b in SWITCH_NS if a != b) or SWITCHES[0] != TOUR[-1][0]:
+        raise SystemExit("SWITCHES is not every ordered pair of SWITCH_NS once from the tour's last set point")
+    wall0 = time.time()
     fit = fit_dco()
-    for n in NS:
+    for n in FIT_NS:
         b = fit["band"][n]
         say(f"band_n{n}", b)
         say(f"fine_n{n}", fine_for(1 / (n * FREF), fit["tables"][b]), "{:.1f}")
     b32 = fit["band"][32]
     say("f128_n32_ghz", 1e-9 / fit["tables"][b32][2], "{:.5f}")
     say("kdco_n32_mhz", 1e-6 * (1 / fit["tables"][b32][4] - 1 / fit["tables"][b32][0]) / 255)
-    say("tc_ppm_k", fit["tc"] * 1e6, "{:.1f}")
     say("tdc_step_max_err_pct", 100 * max(abs(s - 1 / 6) * 6 for s in np.diff(
         sorted([0.0, *fit["thresholds"], 1.0]))), "{:.2f}")
     say("dco_fit_cpu_s", fit["cpu"], "{:.0f}")
 
-    # 2. the counter's delay and QOFF at the N = 32 code
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    # 2. the counter's delay and QOFF at the N = 32 code; beside it the temperature law and the retimer's delays
+    c0 = cpu_children()
     fine32 = int(round(fine_for(1 / (32 * FREF), fit["tables"][b32])))
-    qoff, lag = tune.qoff(HEADER, NETLIST, WORK, VDD, b32, min(255, max(0, fine32)))
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with ThreadPoolExecutor(1) as pool:
+        job = pool.submit(tune.qoff, HEADER, NETLIST, WORK, VDD, b32, min(255, max(0, fine32)))
+        rel, temp_cpu = fit_temp(fit)
+        rt = fit_retimer(fit)
+        qoff, lag = job.result()
     tq = lag * pwl5(fine32, fit["tables"][b32])
+    say("tc_ppm_k", fit["tc"] * 1e6, "{:.2f}")
+    say("tc2_ppm_k2", fit["tc2"] * 1e6, "{:.4f}")
+    for d, r in rel.items():
+        say(f"dtemp_{'m' if d < 0 else 'p'}{abs(d):.0f}_ppm", r * 1e6, "{:.1f}")     # period change, measured
+        if abs(d) == 20:
+            say(f"tc_{'down' if d < 0 else 'up'}_ppm_k", r / d * 1e6, "{:.2f}")
+    # the relock's temperature step: 20 C the way the period moves more (inside -40..125 C)
+    d1 = max((d for d in rel if abs(d) == 20), key=lambda d: abs(rel[d]))
+    say("relock_dtemp_k", d1, "{:.0f}")
+    say("temp_fit_cpu_s", temp_cpu, "{:.0f}")
     say("qoff_measured", qoff)      # for comparison with the QOFF the logic learns; not written
     say("tq_ps", tq * 1e12, "{:.1f}")
-    say("qoff_cpu_s", (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime), "{:.0f}")
-    # 2b. the retimer's delays
-    rt = fit_retimer(fit)
+    say("qoff_cpu_s", cpu_children() - c0 - temp_cpu - rt["cpu"], "{:.0f}")
     say("rt_tcq_ps", rt["tcq"] * 1e12, "{:.1f}")
     say("rt_tcmos_ps", rt["tcmos"] * 1e12, "{:.1f}")
     say("rt_tdly_ns", rt["tdly"] * 1e9, "{:.3f}")
     say("rt_fit_cpu_s", rt["cpu"], "{:.0f}")
+    say("fit_wall_s", time.time() - wall0, "{:.0f}")
     (WORK / "fit.json").write_text(json.dumps(dict(fit, tables={str(k): v for k, v in fit["tables"].items()},
-                                                   tq=tq, qoff=qoff, retimer=rt), indent=1))
+                                                   tq=tq, qoff=qoff, retimer=rt, temp_rel=list(rel.items())),
+                                              indent=1))
 
-    # 5. the z-domain loop. The latency (FREF edge to the code that answers it) is CKRD's fall (FREF's fall 5 ns
-    #    after its rise, then q0's next rise and the retimer) and three ckv8 (DCO/8) edges: an estimate here for the
-    #    phase-modulation run's frequency; the figures below use the latency measured in run A, linear in the DCO
-    #    period through N = 32 and N = 24.
+    # 5. the z-domain loop. The latency (FREF edge to the code change that answers it) is CKRD's fall (FREF's fall
+    #    5 ns after its rise, then q0's next rise and the retimer) and about three ckv8 (DCO/8) periods: an estimate
+    #    here for the phase-modulation run's frequency; the figures below use CKRD's fall measured in run A.
     est = {}
     for n in NS:
-        ell, _ = loop_gain(fit, n, 5e-9 + 1 / (n * FREF) + rt["tcq"] + rt["tcmos"] + rt["tdly"] + 2.5 * 8 / (n * FREF))
+        ell, _ = loop_gain(fit, n, 5e-9 + 1 / (n * FREF) + rt["tcq"] + rt["tcmos"] + rt["tdly"] + 3.0 * 8 / (n * FREF))
         est[n] = bw_pm(ell)
 
-    # A: N = 32 lock; a standby with a 20 C temperature change and relock, another standby back to the fit's
-    #    temperature and relock (both directions, each inside -40..125 C); N = 32 -> 24 with feed-forward and a
-    #    4 us record; then the reference phase-modulated at the bandwidth estimated for N = 24.
-    d1 = 20.0 if TEMP + 20 <= 125 else -20.0
+    # A: N = 32 lock; a standby with a 20 C temperature change (d1) and relock, another standby back to the fit's
+    #    temperature and relock; N = 32 -> 24 with feed-forward and a 4 us record; then the reference
+    #    phase-modulated at the bandwidth estimated for N = 24.
     t_sb1, t_sb2, t_sw, t_pm = 1.8e-6, 3.2e-6, 4.6e-6, 8.6e-6
     fm = round(est[24][0] / 1e5) * 1e5
     # half a DCO cycle (3 TDC steps) of reference phase: at fm the phase error swings about that much, inside the
     # slip threshold (|phe| > 6) and the filter's +-7 saturation, so the check sees the linear loop (two cycles, 12
     # steps, took it past both: docs/blocks/model.md)
     am = 0.5 / 24
-    # B: the same lock and switch without feed-forward; A and B side by side
-    with ThreadPoolExecutor(2) as pool:
+    # B: the same lock and switch without feed-forward
+    # C: first loads of SWITCH_NS, then the twelve switches, the reference's phase stepped at each
+    ev_c = [("n", t, n) for n, t in TOUR[1:]]
+    ev_c += [("n", SWITCH_AT + k * SWITCH_HOLD, n, FREF_STEP / (6 * n * FREF)) for k, n in enumerate(SWITCHES[1:])]
+    wall1 = time.time()
+    with ThreadPoolExecutor(3) as pool:
         run_a = pool.submit(model_run, "run_ff", fit, tq, (32, 24), True,
                             [("standby", t_sb1, 200e-9, d1), ("standby", t_sb2, 200e-9, 0.0), ("n", t_sw, 24),
                              ("pm", t_pm, fm, am)], after=5.5 / fm, rt=rt)
         run_b = pool.submit(model_run, "run_noff", fit, tq, (32, 24), False, [("n", 2.4e-6, 24)], after=4e-6, rt=rt)
-        run_a, run_b = run_a.result(), run_b.result()
+        run_c = pool.submit(model_run, "run_sw", fit, tq, SWITCH_NS, True, ev_c, after=SWITCH_HOLD, rt=rt)
+        run_a, run_b, run_c = run_a.result(), run_b.result(), run_c.result()
+    say("runs_wall_s", time.time() - wall1, "{:.0f}")
     cols, tl, cpu = run_a
     ev = tl["events"]
     sm = samples(cols)
@@ -581,17 +674,52 @@ def main():
         say(f"latency_run_ns_n{n}", lat[n][1] * 1e9, "{:.2f}")
     t_ckrd = float(np.mean([lat[n][0] - 1 / (n * FREF) for n in (32, 24)]))
 
-    # bandwidth and phase margin from the logic's gains, the DCO's gain at the lock code and the worst latency
+    # C: each switch from N pins to the next switch (the last: SWITCH_HOLD); the code's latency in the last 500 ns
+    #    at each set point
+    cols_c, tl_c, cpu_c = run_c
+    sm_c = samples(cols_c)
+    write_trace("run_sw", sm_c)
+    say("run_sw_cpu_s", cpu_c, "{:.0f}")
+    evc = tl_c["events"]
+    ends = [e[1] for e in evc[1:]] + [tl_c["tstop"]]
+    path = [TOUR[0][0]] + [e[2] for e in evc]
+    sw, lat_c = [], {}
+    for k, (e, t_end) in enumerate(zip(evc, ends)):
+        a, b = path[k], path[k + 1]
+        ns_, _ = settle(cols_c, e[1], b, t_end)
+        lk = lock_rise_after(sm_c, e[1], t_end)
+        tag = "first" if k < len(TOUR) - 1 else "switch"
+        say(f"{tag}_{a}_{b}_ns", ns_, "{:.1f}")
+        say(f"{tag}_{a}_{b}_lock_ns", lk, "{:.1f}")
+        if tag == "switch":
+            sw.append(ns_)
+        lat_c.setdefault(b, []).append(latency(cols_c, t_end - 500e-9, t_end, delay=e[3]))
+    worst = lambda xs: float("nan") if any(math.isnan(x) for x in xs) else max(xs)  # noqa: E731
+    say("switch_count", len(sw))
+    say("switch_all_max_ns", worst(sw), "{:.1f}")
+
+    # bandwidth and phase margin from the logic's gains, the DCO's gain at the lock code and the latency: the worst
+    # phase of ckv8 (latency_worst, from CKRD's fall in run A), or the longest measured at the code change at that N
+    # in runs A and C (each lock's counter state sets ckv8's phase and q0's wait), whichever is longer; every N of
+    # the fit, the rows take N = 18, 24 and 32
+    measured = {n: [x[1] for x in lat_c[n]] for n in SWITCH_NS}
+    for n in (32, 24):
+        measured.setdefault(n, []).append(lat[n][1])
     res = {}
-    for n in NS:
-        ell, g = loop_gain(fit, n, latency_worst(t_ckrd, n))
+    for n in FIT_NS:
+        lw = latency_worst(t_ckrd, n)
+        lm = max(measured.get(n, [float("nan")]))
+        used = lw if math.isnan(lm) else max(lw, lm)
+        ell, g = loop_gain(fit, n, used)
         bw, pm = bw_pm(ell)
         res[n] = (bw, pm, ell)
-        say(f"latency_ns_n{n}", latency_worst(t_ckrd, n) * 1e9, "{:.2f}")
+        say(f"latency_worst_ns_n{n}", lw * 1e9, "{:.2f}")
+        say(f"latency_run_max_ns_n{n}", lm * 1e9, "{:.2f}")
+        say(f"latency_ns_n{n}", used * 1e9, "{:.2f}")
         say(f"alpha_eff_n{n}", g["alpha_eff"], "{:.4f}")
         say(f"bw_mhz_n{n}", bw / 1e6, "{:.3f}")
         say(f"pm_deg_n{n}", pm, "{:.2f}")
-    # worst of the three: the bandwidth nearest a limit of 3..5 MHz, the least phase margin
+    # worst of the rows' three: the bandwidth nearest a limit of 3..5 MHz, the least phase margin
     say("bw_mhz", min((res[n][0] for n in NS), key=lambda b: min(b / 1e6 - 3.0, 5.0 - b / 1e6)) / 1e6, "{:.4f}")
     say("pm_deg", min(res[n][1] for n in NS), "{:.3f}")
     # review R9: the same at the loop gain 15% under and over (the DCO's gain, the logic's estimate of it)
@@ -625,11 +753,11 @@ def main():
     say("lockflag_switch_noff_ns", lock_rise_after(sm, t_n, t_n + 4e-6), "{:.1f}")
 
     # the rows' figures
-    worst = lambda xs: float("nan") if any(math.isnan(x) for x in xs) else max(xs)  # noqa: E731
     say("relock_ns", worst(relocks), "{:.1f}")
     say("settle_ff_ns", ff_ns, "{:.1f}")
     say("settle_noff_ns", noff_ns, "{:.1f}")
     say("lockflag_ns", worst(flags + [lf_sw]), "{:.1f}")
+    say("bench_wall_s", time.time() - wall0, "{:.0f}")
 
 
 def write_trace(name, sm):
