@@ -178,20 +178,20 @@ def test_fine_law_garbled_table_fails(run, ts):
 
 # ---- latency_worst ---------------------------------------------------------------------------------------------
 
-@pytest.mark.parametrize("n, ns", [(32, 5 + 1 / 3.2 + 3 * 8 / 3.2), (24, 5 + 1 / 2.4 + 3 * 8 / 2.4),
-                                   (18, 5 + 1 / 1.8 + 2.625 * 8 / 1.8)])
+@pytest.mark.parametrize("n, ns", [(32, 5 + 1 / 3.2 + 3.5 * 8 / 3.2), (24, 5 + 1 / 2.4 + 3.5 * 8 / 2.4),
+                                   (18, 5 + 1 / 1.8 + 3.125 * 8 / 1.8)])
 def test_latency_worst_known(run, n, ns):
     assert run.latency_worst(5e-9, n) == pytest.approx(ns * 1e-9, rel=1e-12)
 
 
 @pytest.mark.parametrize("n", range(18, 33))
 def test_latency_worst_is_the_worst_ckv8_phase(run, n):
-    # CKRD's fall at phase x of ckv8 (cycles), moving N/8 cycles a reference period; the code is taken at the third
-    # ckv8 rise after the fall, 3 - x periods later. The worst mean wait over every start phase:
-    # (eight periods hold every phase ckv8 takes: q divides 8)
+    # CKRD's fall at phase x of ckv8 (cycles), moving N/8 cycles a reference period; the new code shows on ckv8's
+    # fall after the third rise after CKRD's fall, 3.5 - x periods later. The worst mean wait over every start
+    # phase (eight periods hold every phase ckv8 takes: q divides 8):
     def mean_wait(x0):
         xs = [(x0 + Fraction(n, 8) * k) % 1 for k in range(8)]
-        return sum(3 - x for x in xs) / len(xs)
+        return sum(Fraction(7, 2) - x for x in xs) / len(xs)
     worst = max(mean_wait(Fraction(j, 96)) for j in range(96))
     got = (run.latency_worst(0.0, n) - 1 / (n * FREF)) / (8 / (n * FREF))
     assert got == pytest.approx(float(worst), rel=1e-12)

@@ -7,11 +7,13 @@ IHP SG13G2 kit (npn13G2 CML ring DCO with digital band and fine banks, CML count
 retimer, bandgap bias, CML output driver); the control logic is synthesisable SystemVerilog.
 
 This is the second cut: every block exists as transistors, together within the whole loop's budget of 600 kit
-devices (598); the logic learns QOFF, flags a lost reference or an unknown set point, and re-aligns after a slip;
-the behavioural loop, fitted to the transistor blocks at each corner, locks with the same logic; the whole
-transistor loop now runs past its wake and closes, but a run to lock needs more than the sign-off's time for it
-(Known issues); nothing is drawn yet, and several rows of the specification are still open (below, and
-`signoff/pending`).
+devices (595); the logic learns QOFF, flags a lost reference or an unknown set point, re-aligns after a slip, and
+keeps the word and QOFF of each set point, which the register port reads back and restores (a warm start). A
+whole transistor lock costs about 75 CPU-minutes a corner, so the loop is shown by the specification's two runs:
+the behavioural loop, fitted to the transistor blocks at the corner, settles and locks with the same logic, and
+the whole transistor deck, warm-started from the state read back from it, shows the right count and the right
+correction after a reference step, and is compared with the model over a microsecond (`benches/loop.py`).
+Nothing is drawn yet, and several rows of the specification are still open (below, and `signoff/pending`).
 
 ## Block diagram
 
@@ -69,7 +71,7 @@ From the whole sign-off run of commit 1934d8d on a clean clone (`.ci/run` with a
 
 Two commands, from the repository's root:
 
-    make setup loop     # main job: the whole transistor loop at N = 32, typ (it stops before lock: Known issues)
+    make setup loop     # main job: the loop at N = 32, typ, by the two runs, and its plot (about 80 minutes)
     make test           # tests: the unit tests, then signoff run signoff/sustep.toml, every row of the specification
 
 `make test` first runs the unit tests of the project's own measurement code (`python3 -m pytest -q tests`, also
