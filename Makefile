@@ -5,12 +5,14 @@
 #                specification (signoff run signoff/sustep.toml)
 #   make unit    the unit tests alone (seconds, no ngspice)
 #   make loop-full   the whole transistor lock at typ (CORNER=...), outside the sign-off: about 75 CPU-minutes
+#   make agreement   the loop bench with the microsecond of model against transistors (row agreement), outside the
+#                sign-off: about 95 CPU-minutes at typ (CORNER=...)
 # Everything else is a piece of those, for working on one block.
 
 SIGNOFF ?= signoff
 CONFIG  := signoff/sustep.toml
 
-.PHONY: setup loop loop-full test unit logic model bench-% plots results
+.PHONY: setup loop loop-full agreement test unit logic model bench-% plots results
 
 setup:
 	python3 -m pip install -r requirements.txt
@@ -21,6 +23,9 @@ loop:
 
 loop-full:
 	$(SIGNOFF) sim benches/loop/full.toml loop_full --corner $(CORNER) --out build/loop-full-$(CORNER)
+
+agreement:
+	$(SIGNOFF) sim benches/loop/full.toml loop_agree --corner $(CORNER) --out build/agreement-$(CORNER)
 
 test:
 	PYTHONDONTWRITEBYTECODE=1 python3 -m pytest -q tests

@@ -13,10 +13,12 @@ by two runs of this one script, each figure named after its run:
      SP_QOFF, twice each); then a reference step of 1.5 TDC steps and 100 periods;
   3. warm_*: the whole transistor deck (benches/loop/loop.sp) started in lock: the same table, and the word and
      QOFF of run 2 restored over SPI, as a warm start restores what standby keeps; the wake, ALIGN, the loop
-     closed and its lock-point walk done; then a 100 ps reference step and 1 us. Its first ten periods judge the
-     lock, the whole microsecond the agreement;
-  4. agree_*: the same warm start and step in the model of run 2 (restored from the same read-back), and the
-     comparison of the two phase-error responses.
+     closed and its lock-point walk done; then a 100 ps reference step and ten periods, which judge the lock;
+  4. with --agreement (make agreement, outside the sign-off): run 3 goes on for the microsecond after the step,
+     and agree_*: the same warm start and step in the model of run 2 (restored from the same read-back), and the
+     comparison of the two phase-error responses. That microsecond costs about 35 CPU-minutes more a corner on
+     transistors, and the sign-off reaches this bench only after some 40 other runs, so the whole sign-off would
+     pass CI's time; row agreement stays open until it fits.
 Figures:
   model_lock_ns       STANDBY low to LOCK's first rise in run 2
   model_locked        1 if LOCK is high and |phase error| <= one step over the 50 periods before the read-back
@@ -34,7 +36,7 @@ Figures:
                       run 2, as a share of 3.2 GHz through K_DCO (how far the model's word is off the ring, R33)
   locked              1 when run 2 is locked and run 3 shows every count right, the error, the right sign and a
                       ratio within 0.7..1.3
-  agree_pct           the largest difference of the phase-error responses of runs 3 and 4 to the step over the
+  agree_pct           (--agreement) the largest difference of the phase-error responses of runs 3 and 4 to the step over the
                       microsecond after it, as a share of run 3's peak; each response is the reference's edge count
                       times N less the DCO's cycles at that edge (from the edges, not the TDC), less its value
                       before the step
@@ -230,20 +232,20 @@ def warm_writes(regs, kept_word, kept_qoff):
     return regs + [(0x20, kept_word), (0x21, kept_qoff | 0x8000), spi.ctrl(run=True, ff_en=True)]
 
 
-def model_warm(mr, regs, deck, kept_word, kept_qoff):
-    """Run 4: the model warm-started as run 3, the same step at the same period after the wake. The model DCO's
-    phase node gives its cycles at each reference edge of the grid the deck drives."""
+def model_warm(mr, regs, deck, kept_word, kept_qoff, after):
+    """Run 4: the model warm-started as run 3, the same step at the same period after the wake, `after` periods
+    after it. The model DCO's phase node gives its cycles at each reference edge of the grid the deck drives."""
     fit, tq, rt = deck
     mwork = WORK / "model"
     spi_lines, t_spi = spi.spi_pwl(warm_writes(regs, kept_word, kept_qoff), 10e-9, 1e-9, VDD)
     t_wake = math.ceil((t_spi + GAINS_PERIODS / FREF) / 10e-9) * 10e-9 + 3e-9
     k_wake = int(round((t_wake - 2e-9) / 10e-9))
     k_step = k_wake + WARM_STEP_AT
-    tstop = 2e-9 + (k_step + AGREE_PERIODS + 2) * 10e-9 + 5e-9
+    tstop = 2e-9 + (k_step + after + 2) * 10e-9 + 5e-9
     c0 = cpu_now()
     cols = model_deck(mr, mwork, "warm", fit, tq, rt, spi_lines, t_wake, tstop, k_step, AGREE_STEP)
     cpu = cpu_now() - c0
-    ks = np.arange(k_step - 4, k_step + AGREE_PERIODS + 1)
+    ks = np.arange(k_step - 4, k_step + after + 1)
     edges = 2e-9 + ks * 10e-9 - np.where(ks >= k_step, AGREE_STEP, 0.0) + 50e-12
     cyc = np.interp(edges, cols["time"], cols["ndco#phi"])
     return dict(cpu=cpu, response=loopcheck.step_response(cyc, 4, N))
@@ -278,7 +280,7 @@ if t_lock < {tstop_early}
 end"""
 
 
-def transistor_run(writes, full):
+def transistor_run(writes, full, after=LOCK_PERIODS):
     """The whole transistor deck from a power-up; (t_wake, k_step or None, tstop, CPU seconds)."""
     # SCLK at 1 GHz: the register port is RTL at zero delay in d_cosim, so its rate changes only the length of the
     # standby part of this run (the port's own timing is the logic bench's and the flow's).
@@ -296,7 +298,7 @@ def transistor_run(writes, full):
                               tstop_early=f"{tstop - 1e-9:.6g}", hold=f"{HOLD_PERIODS / FREF:.6g}")
     else:
         k_step = k_wake + WARM_STEP_AT
-        tstop = 2e-9 + (k_step + AGREE_PERIODS + 2) * 10e-9 + 5e-9
+        tstop = 2e-9 + (k_step + after + 2) * 10e-9 + 5e-9
         run = f"tran 20p {tstop:.6g} 0 {tune.TMAX} uic"
     npins = "\n".join(f"vn{k} n{k} 0 {VDD if (N >> k) & 1 else 0}" for k in range(6))
     text = Template((ROOT / "benches" / "loop" / "loop.sp").read_text()).substitute(
@@ -336,8 +338,9 @@ def power(cols, t0):
     return -mean(cols["i(vvcc)"]) * vcc * 1e3, -mean(cols["i(vvdd)"]) * VDD * 1e3
 
 
-def warm(regs, kept_word, kept_qoff, kdco):
-    t_wake, k_step, tstop, cpu = transistor_run(warm_writes(regs, kept_word, kept_qoff), full=False)
+def warm(regs, kept_word, kept_qoff, kdco, agree):
+    after = AGREE_PERIODS if agree else LOCK_PERIODS
+    t_wake, k_step, tstop, cpu = transistor_run(warm_writes(regs, kept_word, kept_qoff), full=False, after=after)
     cols = read(WORK / "loop.dat")
     t = cols["time"]
     dco = loopcheck.crossings(t, cols["p0"] - cols["p3"])
@@ -366,10 +369,10 @@ def warm(regs, kept_word, kept_qoff, kdco):
     out["pm1_before"] = int(sum(1 for k in range(first_closed, j) if abs(phe[k]) == 1))
     out["closed_after"] = bool(all(closed[j:j + LOCK_PERIODS + 1]))
     out["closed_all"] = bool(all(closed[j:]))
-    if len(cyc) < j + AGREE_PERIODS + 1:
-        raise SystemExit(f"run 3 ends {len(cyc) - j - 1} periods after the step, {AGREE_PERIODS} needed")
-    out["response"] = loopcheck.step_response(cyc[j - 4:j + AGREE_PERIODS + 1], 4, N)
-    out["phe_after"] = [int(x) for x in phe[j:j + AGREE_PERIODS + 1]]
+    if len(cyc) < j + after + 1:
+        raise SystemExit(f"run 3 ends {len(cyc) - j - 1} periods after the step, {after} needed")
+    out["response"] = loopcheck.step_response(cyc[j - 4:j + after + 1], 4, N)
+    out["phe_after"] = [int(x) for x in phe[j:j + after + 1]]
     out["closed_ns"] = (edges_j[first_closed] - t_wake) * 1e9
     # the ring's frequency and mean fine code between reference edges
     fine = sum((cols[f"fine{k}"] > VDD / 2).astype(float) * (1 << k) for k in range(8))
@@ -383,9 +386,10 @@ def warm(regs, kept_word, kept_qoff, kdco):
     out["trace"] = [(edges_j[k], int(phe[k]), int(lock[k]), int(closed[k]), float(code[k]) if k < len(code) else float("nan"),
                      float(freq[k]) if k < len(freq) else float("nan")) for k in range(len(edges_j))]
     out["runts"], out["ckr_edges"], out["ckr_expected"] = ckr_check(cols, t_wake)
-    # power over the last 20 periods, the loop locked at 3.2 GHz
-    p_cc, p_dd = power(cols, edges_j[-21])
-    out["vcc_mw"], out["vdd_mw"], out["power_from"] = p_cc, p_dd, edges_j[-21]
+    # power over the last periods (the ten after the step, or the last 20), the loop locked at 3.2 GHz
+    k0 = max(j + 1, len(edges_j) - 21)
+    p_cc, p_dd = power(cols, edges_j[k0])
+    out["vcc_mw"], out["vdd_mw"], out["power_from"] = p_cc, p_dd, edges_j[k0]
     return out
 
 
@@ -424,6 +428,7 @@ def main():
     global NETLIST
     ap = argparse.ArgumentParser(description="SUSTEP loop by the specification's two runs (a sign-off bench)")
     ap.add_argument("--full", action="store_true", help="the whole transistor lock instead (make loop-full)")
+    ap.add_argument("--agreement", action="store_true", help="run 3 for 1 us after the step, and the model's (make agreement)")
     a = ap.parse_args()
     if os.environ.get("SUSTEP_LOOP_FULL") == "1":
         a.full = True
@@ -473,8 +478,7 @@ def main():
         raise SystemExit("the settling run's read-back is not a kept state (two reads more than a fine code apart, "
                          "or QOFF not valid)")
 
-    w = warm(regs, m["word"], m["qoff"] & 7, kdco)
-    mw = model_warm(mr, regs, m["deck"], m["word"], m["qoff"] & 7)
+    w = warm(regs, m["word"], m["qoff"] & 7, kdco, a.agreement)
     print(f"cpu_s = {w['cpu']:.0f}")
     print(f"cpu_s_per_ns = {w['cpu'] / (w['t_end'] * 1e9):.3f}")
     print(f"warm_closed_ns = {w['closed_ns']:.1f}")
@@ -490,15 +494,17 @@ def main():
     print(f"warm_word_offset_pct = {w['word_offset_pct']:.3f}")
     (WORK / "warm_trace.csv").write_text("t_ns,phe,lock,closed,code,f_ghz\n" + "".join(
         f"{x[0] * 1e9:.3f},{x[1]},{x[2]},{x[3]},{x[4]:.4f},{x[5] / 1e9:.6f}\n" for x in w["trace"]))
+    mw = model_warm(mr, regs, m["deck"], m["word"], m["qoff"] & 7, len(w["response"]) - 1)
     agree = loopcheck.agreement(w["response"], mw["response"])
     print(f"agree_model_cpu_s = {mw['cpu']:.0f}")
+    print(f"agree_periods = {len(w['response']) - 1}")
     print(f"agree_peak_ps = {agree['peak'] / (N * FREF) * 1e12:.1f}")
     print(f"agree_diff_ps = {agree['diff'] / (N * FREF) * 1e12:.1f}")
     print(f"agree_closed = {int(w['closed_all'])}")
     (WORK / "agree_trace.csv").write_text("period,transistors_ps,model_ps,phe\n" + "".join(
-        f"{k},{a / (N * FREF) * 1e12:.2f},{b / (N * FREF) * 1e12:.2f},{p}\n"
-        for k, (a, b, p) in enumerate(zip(w["response"], mw["response"], w["phe_after"]))))
-    if w["closed_all"]:
+        f"{k},{x / (N * FREF) * 1e12:.2f},{y / (N * FREF) * 1e12:.2f},{p}\n"
+        for k, (x, y, p) in enumerate(zip(w["response"], mw["response"], w["phe_after"]))))
+    if a.agreement and w["closed_all"]:
         print(f"agree_pct = {agree['pct']:.2f}")
     warm_ok = (w["count_errors"] == 0 and w["pre_closed"] and w["pre_phe_max"] <= 1 and w["step_phe"] >= 1
                and w["closed_after"] and w["df_sum"] > 0 and 0.7 <= w["df_ratio"] <= 1.3)
