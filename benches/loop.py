@@ -325,14 +325,14 @@ def ckr_check(cols, t_wake):
     return runts, int(np.sum(edges > t_open)), 2 * int((t[-1] - t_open) / 10e-9)
 
 
-def power(cols, t0):
-    """Both supplies' mean power from t0 to the end, mW (time-weighted: the points are not evenly spaced)."""
+def power(cols, t0, t1):
+    """Both supplies' mean power from t0 to t1, mW (time-weighted: the points are not evenly spaced)."""
     t = cols["time"]
-    i0 = np.searchsorted(t, t0)
-    tt = t[i0:]
+    i0, i1 = np.searchsorted(t, t0), np.searchsorted(t, t1, side="right")
+    tt = t[i0:i1]
 
     def mean(x):
-        x = x[i0:]
+        x = x[i0:i1]
         return float(np.sum((x[1:] + x[:-1]) / 2 * np.diff(tt)) / (tt[-1] - tt[0]))
     vcc = float(os.environ["SIGNOFF_VCC"])
     return -mean(cols["i(vvcc)"]) * vcc * 1e3, -mean(cols["i(vvdd)"]) * VDD * 1e3
@@ -388,8 +388,8 @@ def warm(regs, kept_word, kept_qoff, kdco, agree):
     out["runts"], out["ckr_edges"], out["ckr_expected"] = ckr_check(cols, t_wake)
     # power over the last periods (the ten after the step, or the last 20), the loop locked at 3.2 GHz
     k0 = max(j + 1, len(edges_j) - 21)
-    p_cc, p_dd = power(cols, edges_j[k0])
-    out["vcc_mw"], out["vdd_mw"], out["power_from"] = p_cc, p_dd, edges_j[k0]
+    p_cc, p_dd = power(cols, edges_j[k0], edges_j[-1])
+    out["vcc_mw"], out["vdd_mw"], out["power_window"] = p_cc, p_dd, (edges_j[k0], edges_j[-1])
     return out
 
 
@@ -514,9 +514,9 @@ def main():
     print(f"power_analog_mw = {w['vcc_mw'] + w['vdd_mw']:.4g}")
     print(f"vcc_mw = {w['vcc_mw']:.4g}")
     print(f"vdd_mw = {w['vdd_mw']:.4g}")
-    stop_ns = w["t_end"] * 1e9
+    # the same window for the logic, which its VCD holds (it ends at the logic's last event, before the deck's end)
     logic_mw = logic_power.logic_power_mw(str(WORK / "logic.vcd"), "sustep_cosim.u_ctrl", str(WORK),
-                                          start_ns=w["power_from"] * 1e9, stop_ns=stop_ns)
+                                          start_ns=w["power_window"][0] * 1e9, stop_ns=w["power_window"][1] * 1e9)
     print(f"logic_mw = {logic_mw:.4g}")
     if locked:
         print(f"power_mw = {w['vcc_mw'] + w['vdd_mw'] + logic_mw:.4g}")
