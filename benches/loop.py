@@ -411,17 +411,14 @@ def full(regs):
 
 
 def loaded_ring(band):
-    """The ring at fine 0, 64, 128, 192 and 255 in the band, loaded as in the loop and settled after its wake
-    (benches/lib/tune.py, LOADED_DECK): the five decks side by side, each in its own folder and one ngspice of one
-    thread."""
-    from concurrent.futures import ThreadPoolExecutor
-
-    def one(fine):
-        folder = WORK / f"ring_f{fine}"
-        folder.mkdir(exist_ok=True)
-        return tune.freq_loaded(HEADER, NETLIST, folder, VDD, band, fine)
-    with ThreadPoolExecutor(5) as pool:
-        return list(pool.map(one, (0, 64, 128, 192, 255)))
+    """The ring at fine 0, 64, 128, 192 and 255 in the band as the loop has it: each code on the ring alone (a short
+    deck, benches/lib/tune.py's DECK), scaled by the ratio of the ring loaded as in the loop and settled after its
+    wake (LOADED_DECK, 250 to 280 ns after the wake) to the ring alone, both at fine 128. The loads and the drift
+    after the wake move every code alike to first order; one loaded deck costs about 10 CPU-minutes at typ."""
+    alone = [tune.freq(HEADER, NETLIST, WORK, VDD, band, fine) for fine in (0, 64, 128, 192, 255)]
+    ratio = tune.freq_loaded(HEADER, NETLIST, WORK, VDD, band, 128) / alone[2]
+    print(f"loaded_ratio = {ratio:.6f}")
+    return [f * ratio for f in alone]
 
 
 def main():
