@@ -155,3 +155,21 @@ Each lever, as a share of the part after the wake (device evaluation is 82% of i
 
 Not run: slow and fast (no setting reached that stage), the part of a lock run after the loop closes, and the
 TDC and bias models (their decks' operating points failed).
+
+## The two runs that replace the whole lock in the sign-off
+
+The specification lets two runs stand for a transistor lock that would take over 30 minutes a corner, and
+`benches/loop.py` is built that way: the settling run in the behavioural loop fitted at the corner, and the
+whole transistor deck warm-started from the state read back from it. The transistor deck then runs a 0.31 µs
+power-up (register writes at 4 GHz from RESET_N's release, the wake once the gains are ready) and 56 reference
+periods after the wake (the loop closes about 17 periods after it, the lock-point walk ends by about 31, the
+100 ps step at 44, then ten periods): about 0.44 µs at 1.4 CPU-s a ns and 0.56 µs at 2.26, some 30 CPU-minutes at
+typ. Before it, the set point (a bisection of short decks of the ring alone) and one deck of the ring loaded as
+in the loop, 282 ns long (about 10 CPU-minutes); the model's fit and runs take about 5. `@COSTS@`
+
+The agreement's microsecond (`make agreement`) adds 90 periods, about 35 CPU-minutes a corner. In a whole
+sign-off the loop bench is reached only after some 40 other runs (the rows run in the order of the locked limits:
+the DCO, the TDC's 30 mismatch samples, the read-out, the driver and the model come first), so the bench starts
+about 25 minutes into the run; with the microsecond its three corners ended past CI's 120 minutes in a trial on
+this machine (8 cores, the whole run stopped at 55 minutes when the loop bench's first corner was still counting
+its ring), so the row stays open until it fits.
