@@ -169,7 +169,9 @@ in the loop, 282 ns long (about 10 CPU-minutes); the model's fit and runs take a
 
 The agreement's microsecond (`make agreement`) adds 90 periods, about 35 CPU-minutes a corner. In a whole
 sign-off the loop bench is reached only after some 40 other runs (the rows run in the order of the locked limits:
-the DCO, the TDC's 30 mismatch samples, the read-out, the driver and the model come first), so the bench starts
-about 25 minutes into the run; with the microsecond its three corners ended past CI's 120 minutes in a trial on
-this machine (8 cores, the whole run stopped at 55 minutes when the loop bench's first corner was still counting
-its ring), so the row stays open until it fits.
+the DCO, the TDC's 30 mismatch samples, the read-out, the driver and the model come first), so it starts about 25
+minutes into the run, on a machine that the model's three side-by-side runs and the read-out's two decks a corner
+already overload. A trial whole run of c1caf3d (the loop bench without the microsecond, but with five loaded
+decks of the ring) was stopped after 55 minutes: its loop bench at typ had started 32 minutes into the run and was
+still counting its ring, at load 22 on 8 cores. So the loaded ring is now one deck, and the microsecond stays a make
+target until the whole run fits CI's 120 minutes with it (row agreement, signoff/pending).
