@@ -97,7 +97,30 @@ devices) warm-started from that state, closed, then a 100 ps reference step and 
 must read every count right against the DCO's edges and move the ring's frequency, period by period from its
 edges, against the error by K_DCO times the code change (ratio 0.7 to 1.3).
 
-@LOOPRESULTS@
+Figures of `signoff sim signoff/sustep.toml loop --corner C` on 3ca16b6 (run by hand, outside a whole sign-off
+run), typ / slow / fast:
+
+| figure | typ | slow | fast |
+|---|---|---|---|
+| band, settled ring at fine 128 (GHz) | 26, 3.2917 | 28, 3.1945 | 21 |
+| settling run (model): LOCK after the wake, locked over 50 periods | 1169 ns, 1 | 1089 ns, 1 | 1 |
+| model's largest \|phase error\| after its 78 ps step (steps) | 2 | 2 | – |
+| warm start: loop closed after the wake | 169 ns | 169 ns | stopped at 476 ns ("timestep too small" in dco_buf's ckc tail) |
+| largest \|phase error\| in the 4 periods before the step (steps) | 2 | 5 | – |
+| first reading after the 100 ps step (steps) | 3 | 7 | – |
+| count errors against the DCO's edges (largest deviation) | 0 (0.87 sixth) | 0 (0.91 sixth) | – |
+| ring's frequency change against K_DCO × code change | 0.814 | 0.899 | – |
+| restored word off the code the loop holds | 0.32 % | 0.38 % | – |
+| locked (both runs) | 0 | 0 | – |
+| both supplies over the last periods; logic (OpenSTA) | 39.8 mW; 16.3 mW | 31.7 mW; 17.2 mW | – |
+| CKR pulses under 3 ns | 0 | 0 | – |
+| transistor run | 1178 CPU-s | 1114 CPU-s | – |
+
+Every count was right and the ring moved the right way by about its tuning curve, but the loop was not within one
+TDC step before the step at typ and slow: the ring drifts for some hundreds of ns after a wake, so the word the
+model locked at is some 0.3% off the ring when the loop closes, and the phase lags while the integrator follows
+(`docs/failures.md`, signoff/pending rows lock, wake_drift). `make agreement` at typ (240ca9c) compared the
+microsecond after the step: 86.3% of the response's peak, for the same reason.
 
 ![The loop's two runs at typ](img/lock_typ.png)
 

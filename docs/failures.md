@@ -458,3 +458,23 @@ Icarus harness of the register port; each failed on the rtl/ of 6123322 and pass
   0.4 V pp differential: the ring's own offset moves p0 − p3's duty by up to 1.8 % and dco_buf's e0/e3
   followers add up to 2.1 %; out_drv adds 0.3 % at most. The row (nominal corners) holds; the fix (a duty-cycle
   correction loop or an AC-coupled ckd path) is open (`docs/blocks/out_drv.md`, Duty under mismatch).
+
+## The warm start on transistors (loop bench, 3ca16b6, typ / slow / fast by hand)
+
+- **The loop closed but sat 2 (typ) and up to 5 (slow) TDC steps off the lock point before the step.** Cause: the
+  ring goes on drifting after its wake (signoff/pending, wake_drift): even counted 250 to 280 ns after the wake,
+  the model's word was 0.32% (typ) and 0.38% (slow) off the code the transistor loop held, and the loop's
+  integrator (ρ = α/32) follows a moving ring with a phase lag. Every count was right and the ring answered the
+  step the right way (0.81 / 0.90 of its tuning curve). Not fixed: the wake drift's node is not found, and the
+  logic's pull-in from the phase's slope (review R51) is not built.
+- **At fast the deck stopped again in dco_buf's ckc tail** ("timestep too small" at 476.4 ns, xbuf.xqct, 14
+  periods after the loop closed; 593.9 ns in the run of ee73f2c). Cause: the tail's headroom (review R32: 0.21 V of
+  Vce at fast in the drv bench, 0.10 V at the slow cold crossing). Not fixed.
+- **The logic's power window passed the end of its VCD** (make agreement's run of 240ca9c: the window ended at the
+  deck's last time point, 1.1 ns after the logic's last event). Fix (c1caf3d): the supplies and the logic are both
+  averaged between two reference edges.
+- **The sign-off's loop bench did not fit CI's time.** A trial whole run of c1caf3d (five loaded decks of the ring
+  a corner) reached the loop bench 32 minutes in, at load 22 on 8 cores, and was stopped after 55 minutes with its
+  typ corner still counting the ring. Fix (3ca16b6): one loaded deck at fine 128 scales the five codes counted on
+  the ring alone (typ: the same C_mid, 2107, and dC, 102, as the five loaded decks of 240ca9c), the read-out bench's
+  time at the plan's 20 minutes, and the agreement's microsecond a make target.
