@@ -33,6 +33,13 @@ Nothing is drawn yet, and several rows of the specification are still open (belo
 The table below is written by `python3 docs/results.py build/signoff/sustep/report.json` from the last whole
 sign-off run (`make test`); each figure names the run that made it.
 
+Since the table's run (a whole sign-off run of 1934d8d), single benches of later commits (`signoff sim
+signoff/sustep.toml BENCH --corner C`, by hand; no whole sign-off run of this commit was made) gave: `loop` at
+typ / slow / fast on 3ca16b6, lock 0 / 0 / stopped (Known issues); `model` at typ on 3ca16b6 and at slow and fast
+on dcc3733, bandwidth 4.9586 / 4.6651 / 4.6680 MHz, phase margin 55.98 / 56.55 / 57.37°, relock 303 / 133 / 133 ns,
+lock_flag 653.5 ns, switch_ff 1339.5 / 729.5 / 389.5 ns; `drv` on the real chain (962b34f), swing 424.0 / 390.4 /
+481.6 mV, duty 49.9999 / 49.9997 / 49.9998 %; `logic` on 3ca16b6, 654 of 654 checks, failures 0.
+
 <!-- results:begin -->
 From the whole sign-off run of commit 1934d8d on a clean clone (`.ci/run` with an empty HOME, 78 minutes; later commits change documents and signoff/pending, and benches/bias.py's waveform reading without a change of figures: its bench at typ gave the same; no row of the sign-off runs that bench) (`make test`, signoff 1.6c): verdict **OPEN**. Regenerate with `python3 docs/results.py build/signoff/sustep/report.json`.
 
@@ -130,13 +137,16 @@ SPI; then STANDBY low. The `bias` bench runs this ramp (`startup_ok`); the `loop
 
 Each is on `signoff/pending` with its reason, or in `docs/failures.md`.
 
-- **The whole transistor loop does not lock within its bench's time (rows `lock`, `power`, `agreement`,
-  `case3_ckr_runts`; attempt 4).** A lock run at typ needs about 75 CPU-minutes against the bench's 45
-  (docs/loop_cost.md: 2.26 CPU-s a simulated ns after the wake, the step at its 10 ps largest, 82% of the time in
-  device evaluation, 72% of that in the PSP103 MOSFETs; no simulator setting that keeps the ring's frequency saves
-  much). The last hand run at typ closed the loop and slipped once on a feed-forward 0.5% off the ring; the logic
-  now measures that error while it learns QOFF and corrects the word before the loop closes (325d6fa; logic bench:
-  a DCO 0.5% and 1% off its table closes without a slip), not yet shown in the transistor loop.
+- **Row `lock` is not met yet (attempt 5), and rows `agreement`, `power` and `case3_ckr_runts` wait on it.** The loop
+  bench now follows the specification's two runs (`benches/loop.py`, `docs/datasheet.md`, "The loops"). In its runs
+  of 3ca16b6 at typ, slow and fast (by hand, not inside a whole sign-off run) the settling run in the model locked
+  at every corner; the warm-started transistor deck closed at typ and slow, read every count right and answered the
+  100 ps step the right way by about its tuning curve, but sat 2 and 5 TDC steps off the lock point before the
+  step, because the ring drifts for some hundreds of ns after a wake (about 1% at typ; `signoff/pending`,
+  wake_drift) and the model's word is then 0.3% to 0.4% off it. At fast the deck stops in dco_buf's ckc tail (review
+  R32, R50). The logic's power in that run is 16.3 mW at typ (OpenSTA on the 14,085-cell netlist), over its 3 mW
+  plan: the analog supplies 39.8 mW and the logic together are 56.1 mW against 60. The agreement's microsecond is
+  `make agreement` (86.3% at typ, for the same drift), outside the sign-off for CI's time (`docs/loop_cost.md`).
 - **What stopped the earlier runs, and what changed (docs/failures.md).** The retimer's CML flop shared one tail
   between master and slave, so its slave over-swung: the cell now gives each latch its own tail. The large decks'
   DC operating point converges or fails by chance whatever ngspice's options, so the whole-loop and read-out decks
