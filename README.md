@@ -36,7 +36,7 @@ sign-off run (`make test`); each figure names the run that made it.
 Since the table's run (a whole sign-off run of 1934d8d), single benches of later commits (`signoff sim
 signoff/sustep.toml BENCH --corner C`, by hand; no whole sign-off run of this commit was made) gave: `loop` at
 typ / slow / fast on 3ca16b6, lock 0 / 0 / stopped (Known issues); `model` at typ on 3ca16b6 and at slow and fast
-on dcc3733, bandwidth 4.9586 / 4.6651 / 4.6680 MHz, phase margin 55.98 / 56.55 / 57.37°, relock 303 / 133 / 133 ns,
+on dcc3733, bandwidth 4.9586 / 4.6651 / 4.6680 MHz, phase margin 55.98 / 56.45 / 57.37°, relock 303 / 133 / 133 ns,
 lock_flag 653.5 ns, switch_ff 1339.5 / 729.5 / 389.5 ns; `drv` on the real chain (962b34f), swing 424.0 / 390.4 /
 481.6 mV, duty 49.9999 / 49.9997 / 49.9998 %; `logic` on 3ca16b6, 654 of 654 checks, failures 0.
 
