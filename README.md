@@ -85,6 +85,10 @@ Two commands, from the repository's root:
 `make unit`: known-answer signals, worst-of choices in both orders, missing and garbled inputs; a few seconds, no
 ngspice). `.ci/run` installs what the tests use and runs `make test`, then prints `signoff/pending`.
 
+Two longer loop runs stay outside the sign-off (`benches/loop/full.toml`): `make loop-full` (the whole transistor
+lock from the table alone, QOFF learned on transistors, about 75 CPU-minutes at typ) and `make agreement` (the loop
+bench with the microsecond of model against transistors after the step, about 95 CPU-minutes at typ).
+
 Tools this project needs, as installed on its machines: `signoff` (the sign-off command: its last line is the
 verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means every miss is on `signoff/pending`), ngspice 45
 with XSPICE and d_cosim, Icarus Verilog 13, OpenVAF, Verilator, Yosys, OpenSTA, OpenROAD-flow-scripts
