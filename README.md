@@ -78,7 +78,7 @@ From the whole sign-off run of commit 1934d8d on a clean clone (`.ci/run` with a
 
 Two commands, from the repository's root:
 
-    make setup loop     # main job: the loop at N = 32, typ, by the two runs, and its plot (about 80 minutes)
+    make setup loop     # main job: the loop at N = 32, typ, by the two runs, and its plot (about 45 minutes)
     make test           # tests: the unit tests, then signoff run signoff/sustep.toml, every row of the specification
 
 `make test` first runs the unit tests of the project's own measurement code (`python3 -m pytest -q tests`, also
