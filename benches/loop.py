@@ -5,7 +5,8 @@ two runs.
 A lock on the whole transistor deck costs about 75 CPU-minutes a corner (docs/loop_cost.md), so the row is shown
 by two runs of this one script, each figure named after its run:
   1. the set point at this corner: the band whose fine-128 frequency is nearest 3.2 GHz, and the ring at fine 0,
-     64, 128, 192 and 255 in it, loaded by the counter and the TDC as in the loop (benches/lib/tune.py);
+     64, 128, 192 and 255 in it, counted on the ring alone and scaled by one deck of the ring loaded as in the
+     loop and settled after its wake (loaded_ring, benches/lib/tune.py);
   2. model_*: the settling run. The behavioural loop (model/) fitted at this corner: the loaded ring's periods in
      that band, the TDC's thresholds, the counter's delay and the retimer's delays, measured here; the same RTL by
      d_cosim. From the preset codes (the set point's table over SPI) the logic learns QOFF and closes; LOCK held
