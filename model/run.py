@@ -9,7 +9,7 @@ SIGNOFF_DIR, SIGNOFF_VDD, SIGNOFF_VCC and SIGNOFF_TEMP. Steps:
      8, 16, 24 and 31; a quadratic in the band through them; for N = 18, 23, 24, 28 and 32 the band predicted
      for N*100 MHz, measured at fine 0, 64, 128, 192 and 255 (a band whose fine code for the target falls
      outside 32..224 is replaced by its neighbour, measured too); the crossings of the three buffered phase
-     pairs (the TDC's thresholds) at the N = 32 code;
+     pairs (the TDC's thresholds) at the N = 32 code; two or three decks side by side, the codes split by band;
   2. beside the counter's delay (benches/lib/tune.py's QOFF deck: dco_core, dco_buf, cml_counter at the N = 32
      code): the N = 32 band at two more temperatures, 20 C up and 20 C down (both 20 C and 40 C away inside
      -40..125 C at the ends), the quadratic temperature law through the three; the retimer's delays
@@ -31,8 +31,8 @@ SIGNOFF_DIR, SIGNOFF_VDD, SIGNOFF_VCC and SIGNOFF_TEMP. Steps:
   6. the z-domain loop from the gains the logic computes (the same integer arithmetic as rtl/sustep_gains.sv),
      the DCO's measured gain at the lock code and the latency from a FREF edge to the code that answers it
      (CKRD's fall as run A shows it, then the sigma-delta's 2.5 ckv8 periods after ckv8's first rise, at the
-     worst phase of ckv8; checked against the latency the runs measure at the code change at every set point):
-     bw_mhz and pm_deg, worst of N = 18, 24, 32; the same at 0.85 and 1.15 times the loop gain (review R9);
+     worst phase of ckv8; or, where longer, the longest latency runs A and C measure at the code change at that
+     N): bw_mhz and pm_deg, worst of N = 18, 24, 32; the same at 0.85 and 1.15 times the loop gain (review R9);
      checked against run A's phase modulation (half a DCO cycle of reference phase).
 Figures (`name = number`): bw_mhz, pm_deg; relock_ns (the worse direction); settle_ff_ns, settle_noff_ns (switch
 to the end of the last reference period whose frequency, from the DCO's phase, is off 2.4 GHz by more than 100
@@ -69,9 +69,9 @@ SWITCH_NS = (18, 23, 28, 32)           # run C's four set points
 FIT_NS = tuple(sorted(set(NS) | set(SWITCH_NS)))
 # run C: a first load of each set point (the logic learns its QOFF), times after the wake, and then every ordered
 # pair of SWITCH_NS once (an Euler circuit from 32), each held SWITCH_HOLD
-TOUR = ((18, 0.0), (23, 1.6e-6), (28, 2.4e-6), (32, 3.2e-6))
+TOUR = ((18, 0.0), (23, 1.4e-6), (28, 2.1e-6), (32, 2.8e-6))
 SWITCHES = (32, 18, 23, 28, 32, 23, 18, 28, 23, 32, 28, 18, 32)
-SWITCH_AT = 4.4e-6
+SWITCH_AT = 3.8e-6
 SWITCH_HOLD = 1.5e-6
 FREF_STEP = 0.382                      # the reference's phase step at each of run C's switches, TDC steps
 SCAN = (8, 16, 24, 31)                 # bands measured at fine 128 for the band law
@@ -138,6 +138,20 @@ def measure(codes, temp, name):
     return out, cpu
 
 
+def measure_side(codes, temp, name, decks):
+    """measure() with the codes split by band over up to `decks` decks run side by side; (results, CPU seconds)."""
+    bands = sorted({b for b, _ in codes})
+    parts = [[bf for bf in codes if bf[0] in bands[k::decks]] for k in range(decks)]
+    out, cpu = {}, 0.0
+    with ThreadPoolExecutor(decks) as pool:
+        runs = [pool.submit(measure, part, temp, f"{name}{'abc'[k]}") for k, part in enumerate(parts) if part]
+        for r in runs:
+            got, c = r.result()
+            out.update(got)
+            cpu += c
+    return out, cpu
+
+
 def pwl5(f, ts):
     """Period at fine f from the periods ts at FINES, linear between them (as model/dco.va)."""
     for i in range(4):
@@ -155,7 +169,7 @@ def fine_for(period, ts):
 
 def fit_dco():
     cpu = 0.0
-    scan, c = measure([(b, 128) for b in SCAN], TEMP, "dco_scan")
+    scan, c = measure_side([(b, 128) for b in SCAN], TEMP, "dco_scan", 2)
     cpu += c
     law = np.polyfit(SCAN, [scan[(b, 128)][0] for b in SCAN], 2)
     tables = {}
@@ -167,18 +181,12 @@ def fit_dco():
     for _ in range(3):
         todo = sorted(set(band.values()) - set(tables))
         if todo:
-            # two decks side by side
-            parts = [todo[0::2], todo[1::2]]
-            with ThreadPoolExecutor(2) as pool:
-                runs = [pool.submit(measure, [(b, f) for b in part for f in FINES], TEMP,
-                                    f"dco_bands{len(tables)}{'ab'[k]}") for k, part in enumerate(parts) if part]
-                for r in runs:
-                    got, c = r.result()
-                    cpu += c
-                    for (b, f), (t, th) in got.items():
-                        tables.setdefault(b, [0.0] * len(FINES))[FINES.index(f)] = t
-                        if b == band[32] and f == 128:
-                            thresholds, th_band = th, b
+            got, c = measure_side([(b, f) for b in todo for f in FINES], TEMP, f"dco_bands{len(tables)}", 3)
+            cpu += c
+            for b in todo:
+                tables[b] = [got[(b, f)][0] for f in FINES]
+                if b == band[32]:
+                    thresholds, th_band = got[(b, 128)][1], b
         moved = False
         for n in FIT_NS:
             fc = fine_for(1 / (n * FREF), tables[band[n]])
