@@ -381,3 +381,34 @@ Each failure met while designing, with its cause and its fix. Newest last within
   ran out of the bench's 45 minutes. Not yet found: what holds the count register's outputs for 200 ns after a wake
   at slow (candidates: the counter's converter bias, whose input now sits at a divider tap through an rhigh, dca8278,
   settling after the wake; the decks' wake moved from 400 to 100 ns, 28dd085). Not run by hand yet.
+
+## The model bench after the review of the second landing (branch model-fit, 180354e)
+
+- **The z-domain latency stopped half a ckv8 period short** (review R36). Cause: `latency()` and `latency_worst()`
+  ended at ckv8's third rise after CKRD's fall, where `rtl/sustep_sdm.sv` computes the first code from the new
+  word; it shows it from the fall that follows. At N = 18, typ, the margin printed 57.94° and was 55.98°, the
+  bandwidth 4.688 MHz and was 4.958 MHz (limit 5.0). Fix: both end at that fall (u = u0 + 2.5 ckv8 periods), and
+  the z-domain takes the longer of that bound and the longest latency the runs measure at the code change at
+  that N. The phase-modulation check agrees with the corrected latency (typ: −92.5° run, −91.1° z-domain).
+- **The ckv8 bound on the latency is not a bound at every N.** Cause: CKRD's fall waits up to two DCO periods for
+  q0's next rise, and that wait, like ckv8's phase, is set by each lock's counter state; the bound takes CKRD's
+  fall from run A's two locks. Measured at the code change: N = 23 at typ 17.88 ns against 17.43, N = 18 at slow
+  21.35 ns against 21.21 (`latency_run_max_ns_nN`). Fix: the longer of the two is used.
+- **The model's temperature law was one-sided** (R37, R46). Cause: the slope was measured from the corner to 20 C
+  up and applied both ways, while the ring's TC bends (rhigh's second-order term): at typ +16.5 ppm/K from 27 to
+  47 C and +55.2 ppm/K from 27 to 7 C. The relock figure came from the small side (133 ns at typ). Fix: the
+  quadratic through three temperatures in `model/dco.va` (tc, tc2), the relock run in the direction of the larger
+  drift: 283 ns to 7 C and 303 ns back at typ (the 300 ns stretch row now missed there).
+- **Periods and phases were written with too few digits.** Cause: `echo` prints 6 digits (5 ppm of a period in
+  the DCO fit), and the loop's `wrdata` 8 (±4 ppm a reference period at N = 24 after 10 µs). Fix: the fit prints
+  tb − ta with `print` at 12 digits; the loop deck writes with `numdgt=12`.
+- **Switches between set points miss 1 µs** (R35, R47; the logic, not fixed). Run C's twelve switches between 18,
+  23, 28 and 32 (180354e): at typ three took 1129.5 to 1359.5 ns (28 → 32, 18 → 28, 23 → 32); slow and fast kept
+  all twelve within 709.5 and 829.5 ns. With the first-load tour 0.6 µs longer (dcc3733) other switches missed:
+  32 → 23 at typ (1099.5 ns) and 18 → 28 at slow (1329.5 ns). In each, LOCK rose 423.5 ns after the switch; the last
+  periods off were the kick of a late −1 burst at the edge of the TDC's zero step (260 to 820 ppm), or once (32 →
+  23, dcc3733, typ) a residual of 103 to 105 ppm the trim had not yet taken out. The switch_ff row (32 → 24,
+  run A) moved from 789.5 to 1339.5 ns at typ with rtl/ unchanged: the DCO fit's periods moved by up to 5 ppm (12
+  digits) and run A's first relock now goes to 7 C; with the former +20 C step on the new fit it gave 1279.5 ns
+  (run A alone by hand on the typ fit of dcc3733). Cause: the feed-forward residual left in the zero step (R47);
+  the calibration per set point over M ≥ 2048 periods and the mid-step re-align are not built.

@@ -54,3 +54,14 @@ otherwise; "hand run" is a deck run by hand on the same cells at typ, outside th
 | R26 | the logic is 14,400 cells and misses setup | the gains unit computes three bits a FREF period in 20 periods a set point (ccb56bd), its table bit for bit the former's (6,000 write sequences, `make -C benches/logic/gains`) | `flow` | not run (pending); Yosys with flow/synth.tcl's steps: 10,367 cells (was 14,077; the gains unit 4,100, was 7,597), then 13,205 with the feed-forward measurement and the quiet lock (7ff9119; pending, logic_size); the gains' three chained subtractions about 20 ns at slow without wires (OpenSTA) |
 | R27 | logic bench checks that cannot fail | every check asserts its precondition; FREF phase and q0 delay swept 0 to 1.5 sixths; LOL counted throughout; RESET_N at three random points of five sequences (seed 27); `checks_run` against `checks_expected` | `logic` `checks_run` | `logic` (fc6e49e): checks_run 578 = checks_expected, failures 0; by hand on copies, the R22, R23, R24 and R25 checks fail on the old rules |
 | R28 | read-out and runt counts can miss | `readout` counts an error at 0.5 cycle; `loop` judges runts only when CKR made two edges a reference period after the wake, else fails | `readout`, `loop` | the rules are in the benches; neither bench finishes on the transistor chain yet (both stop as R13 says); one hand run of the read-out with self-heating off on every npn13G2 reached its end with 123 of 128 errors (the old counter slipping 2 or 4 cycles, typ) |
+
+## Review of the second landing (R29 to R51)
+
+Rows the model bench shows. Runs: `signoff sim signoff/sustep.toml model --corner CORNER --out build/sim_model_CORNER`
+on 180354e, typ, slow and fast (docs/blocks/model.md, "Results now"); before: the same on 6123322.
+
+| # | finding | fix in this design | run that shows it | result now |
+|---|---|---|---|---|
+| R35 | switches other than 32 → 24 miss 1 µs | the bench: run C, beside runs A and B, switches between set points 18, 23, 28 and 32, every ordered pair once after a first load of each, FREF's phase stepped 0.382 TDC step at each (`switch_A_B_ns`, `switch_A_B_lock_ns`, `switch_all_max_ns`); the logic's calibration per set point over M ≥ 2048 periods and the mid-step re-align (R47) are not built | `model` at typ, slow, fast | not fixed: switch_all_max_ns 1359.5 / 709.5 / 829.5 ns (typ / slow / fast); at typ 28 → 32, 18 → 28 and 23 → 32 take 1129.5, 1359.5 and 1249.5 ns, each ended by a late −1 burst that kicks a period by 260 to 716 ppm; LOCK 423.5 ns after every switch; the row's 32 → 24 now 1339.5 / 729.5 / 389.5 ns (typ missed, was 789.5) |
+| R36 | the z-domain latency is half a ckv8 period short | `latency()` and `latency_worst()` end at the fall of ckv8 after its third rise after CKRD's fall, where the sigma-delta shows the code; the z-domain takes the longer of that bound and the longest latency measured at the code change at that N (runs A and C) | rows `bandwidth`, `phase_margin` | met, closer: 4.9586 / 4.6651 / 4.6680 MHz and 55.981 / 56.546 / 57.374° (were 4.6880 / 4.4545 / 3.5139 MHz and 57.937 / 58.407 / 59.102°); N = 18 at typ 55.98° and 4.959 MHz as the review computed; the phase-modulation check −92.5° run, −91.1° z-domain (typ); at 1.15 times the gain 6.12 MHz and 54.09° (typ); RHO 16 would give 57.26 / 57.94 / 58.79° (z-domain on these runs' fits, docs/blocks/model.md) |
+| R37 | the temperature law is one-sided; the relock time is a preset; 8 digits | quadratic law through the corner and two more temperatures (`model/dco.va` tc, tc2); relock toward the larger drift; periods printed and the loop's data written with 12 digits; bias_ok's delay and the ring's restart are not fitted yet (`model/bias.sp`'s 40 ns, a ring at full amplitude at once) | row `relock` | met, 303 / 133 / 133 ns (≤ 600; stretch 300 missed at typ): at typ +55.2 ppm/K to 7 C against +16.5 to 47 C, the relock to 7 C 283 ns and back 303 (was 133 to 47 C); slow and fast have one side inside −40..125 C (−39.0 and −26.4 ppm/K, curvature from 40 C away), 133 ns, still the preset bias_ok delay plus the align sequence |
