@@ -8,6 +8,8 @@ def crossings(t, v, level=0.0, rising=True):
     """Times at which v crosses level (upward, or downward), linear between samples."""
     t = np.asarray(t, float)
     v = np.asarray(v, float) - level
+    if t.shape != v.shape or not np.all(np.isfinite(v)):
+        raise ValueError("time and value differ in length, or a value is not a number")
     a, b = v[:-1], v[1:]
     idx = np.nonzero((a < 0) & (b >= 0) if rising else (a >= 0) & (b < 0))[0]
     return t[idx] + (t[idx + 1] - t[idx]) * (-a[idx]) / (b[idx] - a[idx])
@@ -18,7 +20,9 @@ def cycles_at(edges, ts):
     outside the edges is an error (the phase there is not known)."""
     edges = np.asarray(edges, float)
     ts = np.asarray(ts, float)
-    if len(edges) < 2 or ts.min() < edges[0] or ts.max() > edges[-1]:
+    if len(edges) < 2 or not np.all(np.diff(edges) > 0) or not np.all(np.isfinite(ts)):
+        raise ValueError("the DCO's edges are not two or more rising times, or a time is not a number")
+    if ts.min() < edges[0] or ts.max() > edges[-1]:
         raise ValueError("a time lies outside the DCO's edges")
     return np.interp(ts, edges, np.arange(len(edges), dtype=float))
 
@@ -27,6 +31,8 @@ def window_means(t, x, bounds):
     """Time-weighted means of x over the windows [bounds[k], bounds[k+1]], x held from each sample to the next."""
     t = np.asarray(t, float)
     x = np.asarray(x, float)
+    if t.shape != x.shape or np.any(np.diff(t) < 0) or len(bounds) < 2:
+        raise ValueError("time and value differ in length, time goes back, or there is no window")
     out = []
     for a, b in zip(bounds[:-1], bounds[1:]):
         if a < t[0] or b > t[-1] or b <= a:
@@ -49,6 +55,9 @@ def count_errors(cycles, phe, closed, n):
     counted) from one edge to the next; the ideal move comes from the edges. Each pair of closed periods gives
     one deviation in sixths (quantisation and the lock-point walk make up to 2); 3 or more is an error.
     Returns (errors, deviations)."""
+    if not len(cycles) == len(phe) == len(closed) or not np.all(np.isfinite(np.asarray(cycles, float))) \
+            or not np.all(np.isfinite(np.asarray(phe, float))):
+        raise ValueError("cycles, phase errors and closed differ in length, or one is not a number")
     dev = []
     for k in range(1, len(cycles)):
         if closed[k] and closed[k - 1]:
@@ -78,3 +87,32 @@ def correction(freq, code, k_step, kdco, periods=10, before=4):
     if den == 0:
         raise ValueError("the fine code did not move after the step")
     return dict(ratio=float(np.sum(df * expect)) / den, df_sum=float(np.sum(df)), dc_max=float(np.max(np.abs(dc))))
+
+
+def step_response(cycles, before, n):
+    """The phase error at reference edges k (the reference's count times n less the DCO's cycles at the edge,
+    in DCO cycles) less its mean over the first `before` edges: a loop's response to a reference step that comes
+    after them. cycles: the DCO's phase at consecutive reference edges. Returns the values from edge `before` on."""
+    cycles = np.asarray(cycles, float)
+    if len(cycles) <= before or before < 1:
+        raise ValueError("no edges before or after the step")
+    if not np.all(np.isfinite(cycles)):
+        raise ValueError("a DCO phase is not a number")
+    pe = n * np.arange(len(cycles)) - cycles
+    return pe[before:] - np.mean(pe[:before])
+
+
+def agreement(a, b):
+    """Largest difference of two step responses over their common length, as a share (%) of a's peak; with the
+    peak and the difference in the responses' unit."""
+    a = np.asarray(a, float)
+    b = np.asarray(b, float)
+    if len(a) != len(b) or not len(a):
+        raise ValueError("the responses differ in length")
+    if not (np.all(np.isfinite(a)) and np.all(np.isfinite(b))):
+        raise ValueError("a response value is not a number")
+    peak = float(np.max(np.abs(a)))
+    if peak == 0:
+        raise ValueError("the response has no peak")
+    diff = float(np.max(np.abs(a - b)))
+    return dict(pct=100 * diff / peak, peak=peak, diff=diff)

@@ -7,11 +7,13 @@ IHP SG13G2 kit (npn13G2 CML ring DCO with digital band and fine banks, CML count
 retimer, bandgap bias, CML output driver); the control logic is synthesisable SystemVerilog.
 
 This is the second cut: every block exists as transistors, together within the whole loop's budget of 600 kit
-devices (598); the logic learns QOFF, flags a lost reference or an unknown set point, and re-aligns after a slip;
-the behavioural loop, fitted to the transistor blocks at each corner, locks with the same logic; the whole
-transistor loop now runs past its wake and closes, but a run to lock needs more than the sign-off's time for it
-(Known issues); nothing is drawn yet, and several rows of the specification are still open (below, and
-`signoff/pending`).
+devices (595); the logic learns QOFF, flags a lost reference or an unknown set point, re-aligns after a slip, and
+keeps the word and QOFF of each set point, which the register port reads back and restores (a warm start). A
+whole transistor lock costs about 75 CPU-minutes a corner, so the loop is shown by the specification's two runs:
+the behavioural loop, fitted to the transistor blocks at the corner, settles and locks with the same logic, and
+the whole transistor deck, warm-started from the state read back from it, shows the right count and the right
+correction after a reference step, and is compared with the model over a microsecond (`benches/loop.py`).
+Nothing is drawn yet, and several rows of the specification are still open (below, and `signoff/pending`).
 
 ## Block diagram
 
@@ -69,10 +71,12 @@ From the whole sign-off run of commit 1934d8d on a clean clone (`.ci/run` with a
 
 Two commands, from the repository's root:
 
-    make setup loop     # main job: the whole transistor loop at N = 32, typ (it stops before lock: Known issues)
-    make test           # tests: signoff run signoff/sustep.toml, every row of the specification
+    make setup loop     # main job: the loop at N = 32, typ, by the two runs, and its plot (about 80 minutes)
+    make test           # tests: the unit tests, then signoff run signoff/sustep.toml, every row of the specification
 
-`.ci/run` installs what the tests use and runs `make test`, then prints `signoff/pending`.
+`make test` first runs the unit tests of the project's own measurement code (`python3 -m pytest -q tests`, also
+`make unit`: known-answer signals, worst-of choices in both orders, missing and garbled inputs; a few seconds, no
+ngspice). `.ci/run` installs what the tests use and runs `make test`, then prints `signoff/pending`.
 
 Tools this project needs, as installed on its machines: `signoff` (the sign-off command: its last line is the
 verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means every miss is on `signoff/pending`), ngspice 45
@@ -89,7 +93,7 @@ with XSPICE and d_cosim, Icarus Verilog 13, OpenVAF, Verilator, Yosys, OpenSTA, 
 | STANDBY | in | VDD | high: codes, gains and integrator frozen, every 2.5 V tail gated; low: wakes asynchronously |
 | RESET_N | in | VDD | low: asynchronous reset of the logic (each clock domain releases on its own clock) |
 | SCLK, CSN, MOSI | in | VDD | register port, SPI mode 0, 24-bit frames (`docs/blocks.md`, "Register port") |
-| MISO | out | VDD | register port read data |
+| MISO | out | VDD | register port read data; low while CSN is high |
 | CLK_P, CLK_N | out | VCC (2.5 V CML) | differential output clock into the PHY's clock tree, 150 fF a side |
 | LOCK | out | VDD | \|phase error\| ≤ one TDC step for 32 reference periods; cleared at once by STANDBY or a stopped DCO |
 | LOL | out | VDD | loss of lock: phase error over one DCO cycle, fine code pinned 16 periods, or CKR stopped outside standby |
@@ -139,7 +143,7 @@ Each is on `signoff/pending` with its reason, or in `docs/failures.md`.
   (and the model's retimer fit) start from a power-up transient; the bias's start-up switch (cb3114e) brings the
   bandgap within 1% 12 to 18 ns after a 20 ns VCC ramp, so those decks wake at 100 ns (was 400 to 500). With
   npn13G2 self-heating on, the whole loop stopped after its wake; the loop's and the read-out's decks run with
-  self-heating off (the kit's selft=0, the remedy its maintainers give in IHP-Open-PDK issue 674; +0.17% on the
+  self-heating off (the kit's selft=0, the remedy its maintainers give in the IHP-Open-PDK thread "Transient simulation converges on one computer but not on another"; +0.17% on the
   ring at typ), while every block bench keeps it on. The loop's set point is measured on the ring loaded by the
   counter and the TDC (they move it about 1%).
 - **The read-out row is open** (`signoff/pending`): in the sign-off run of 1934d8d typ and fast ran out of the bench's 45 minutes, and slow read 15 errors at each code, all in the first 15 periods after the wake, where the count register's outputs had not yet started to move (docs/failures.md); after them both codes read without error.
@@ -158,7 +162,11 @@ Each is on `signoff/pending` with its reason, or in `docs/failures.md`.
 - The model bench (typ, on cb62900): bandwidth 4.69 MHz, phase margin 57.9°, relock 133 ns, lock_flag 653.5 ns and
   switch_ff 789.5 ns, met, with the logic's dead-zone trim and quiet lock (7ff9119); at ±15% loop gain the bandwidth
   spreads 2.94 to 5.79 MHz over N = 18 to 32, outside 3 to 5 (review R9's two-point calibration is not built). The
-  logic is 13,205 cells against the plan's 5,000 (`signoff/pending`, logic_size).
+  logic is 14,085 cells (e85cf3c) against the plan's 5,000 (`signoff/pending`, logic_size).
+- The output's duty under mismatch, on the real chain (bias, dco_core, dco_buf, out_drv; typ, five seeds by hand on
+  962b34f's cells): σ 1.92 %, 47.80 to 52.73 %, so 3σ is past row `out_duty`'s ±3 % (judged at the nominal corners,
+  where it is 50.00 %). The clock path is DC coupled from the ring's 0.4 V pp: the ring's offset and dco_buf's
+  e0/e3 followers set it (`docs/blocks/out_drv.md`). Open.
 - Standby from the same block benches is about 0.30 mW at typ, 0.21 of it the bias's own current, not yet cut.
 - Not built: band search and two-point calibration (the loop and model benches restore the set point's band,
   C_mid and dC over SPI, as a warm start would), band tracking, the wake drift measurement, the jitter budget,

@@ -79,7 +79,7 @@ Each failure met while designing, with its cause and its fix. Newest last within
 - **"Timestep too small" (the step cut to 1e-22 s) in CML latches and followers under trap with long steps.** Found
   with the first counter between dco_buf and an ideal clock: it fails at a 20 ps largest step and above, runs at
   12 ps and below, whatever trtol, chgtol, xmu (0.2 and up), self-heating, quasi-saturation or avalanche say
-  (checked one at a time on copies of the kit's model); IHP-Open-PDK issue 765 reports the same for switched
+  (checked one at a time on copies of the kit's model); the IHP-Open-PDK thread "Convergence issues in transient simulation with switched HBT devices" reports the same for switched
   HBTs. Fix: a 10 ps largest step in every deck the loop's gain comes from (`benches/lib/tune.py`), so the
   loop simulates the ring it was set from. A damped trap (xmu 0.05) ran but stopped the ring or moved it 15%.
 - **With any XSPICE instance in the deck the step fell to about 1.3 ps.** dco_core, dco_buf and out_drv alone:
@@ -97,7 +97,7 @@ Each failure met while designing, with its cause and its fix. Newest last within
   last 10 ns; with `bias_ideal` in place of the cell it stopped the same way naming `xbuf.xqc1`; the stop comes as
   the retimer's CML flop takes the FREF edge, whose slave pair is driven into saturation (ckr_cml_p pulled to
   1.77 V against a 0.35 V swing, collector-base forward by up to 0.72 V); it ran through with the sparse solver, and
-  with npn13G2 self-heating off (`selft=0`) on every npn (IHP-Open-PDK issues 674 and 765 report the same); off on
+  with npn13G2 self-heating off (`selft=0`) on every npn (the IHP-Open-PDK threads "Transient simulation converges on one computer but not on another" and "Convergence issues in transient simulation with switched HBT devices" report the same); off on
   the retimer's and counter's npns only, it stopped later (510.7 ns). KLU's pivot tolerance only moved the stop.
   Next: keep the retimer's slave pair out of saturation, then decide self-heating on measured junction rises
   (0.2 to 1.9 K in the retimer, 3.7 K on the bias's vbn follower, hand run).
@@ -123,7 +123,7 @@ Each failure met while designing, with its cause and its fix. Newest last within
   small" at 847.4 ns naming xbias.xq1, singular-matrix warnings on out_drv's thermal node and a band-bank MOS gate,
   as the logic loaded the set point: `signoff sim ... loop --corner typ` on 6fc0832). The same deck with selft=0 on
   every npn13G2 ran past it to 1390 ns (hand run). Fix: the loop's and the read-out's decks run with npn13G2
-  self-heating off (`benches/lib/tune.py`, no_self_heating; IHP-Open-PDK issue 674 gives the same remedy); it moves
+  self-heating off (`benches/lib/tune.py`, no_self_heating; the IHP-Open-PDK thread "Transient simulation converges on one computer but not on another" gives the same remedy); it moves
   the ring +0.17% at the loop's code (typ, hand run). The block benches keep it on.
 - **The loop slipped before it could pull in the feed-forward's error.** The set point's frequencies were measured
   on the ring with its buffer alone; in the loop the counter and the TDC load it, and at typ (band 26, fine 70) it
@@ -381,6 +381,83 @@ Each failure met while designing, with its cause and its fix. Newest last within
   ran out of the bench's 45 minutes. Not yet found: what holds the count register's outputs for 200 ns after a wake
   at slow (candidates: the counter's converter bias, whose input now sits at a divider tap through an rhigh, dca8278,
   settling after the wake; the decks' wake moved from 400 to 100 ns, 28dd085). Not run by hand yet.
+
+## The measurement code, found by its unit tests (tests/, `make unit`)
+
+- **A set point whose bandwidth or phase margin could not be measured was passed over.** Cause: model/run.py took
+  the worst of N = 18, 24 and 32 with Python's `min`, which keeps a nan only when it comes first (a comparison with
+  nan is false), so a nan at N = 24 or 32 left bw_mhz and pm_deg to the other two; the R9 spread figures the same.
+  Fix: `bw_worst`, `least` and `largest` give nan when any value is nan. The model bench was not rerun with it.
+- **Garbled inputs gave figures.** Cause: a nan sample dropped a crossing (loopcheck.crossings) and a nan deviation
+  counted as no count error; edges that do not rise, time going back, a time and a value column of different
+  lengths, and a DCO table that does not fall with the fine code (fine_for) were interpolated; a settling window
+  with no whole reference period read 0 ns; SPI edges that overlap (gap 0, or tr of half a period) wrote PWL times
+  that go back. Fix: each raises, or gives nan where a figure prints nan (settle).
+
+## The logic's reset and register port (branch logic-reset, e85cf3c)
+
+Found by the logic bench's reset test, cut reads and STANDBY-pulse sweep (review R38, R41, R42) and by a scratch
+Icarus harness of the register port; each failed on the rtl/ of 6123322 and passes on e85cf3c.
+- **LOCK was unknown after a power-up with STANDBY high.** Cause: LOCK's flop and counter had one asynchronous
+  clear, RESET_N and STANDBY and the watchdogs combined; STANDBY held it low from power-up, so RESET_N gave it no
+  edge, and LOCK stayed X from the wake to the first CKRD edge. Fix: RESET_N alone clears them; STANDBY and the
+  watchdogs set a flag at once that holds the pin low and clears LOCK and its counter at the next edge.
+- **The first register frame after reset was lost and MISO was unknown until it ended.** Cause: the same pattern
+  in the register port: its frame flops were cleared by CSN | ~RESET_N, which CSN held high from power-up. Fix:
+  RESET_N alone clears them; a flag set while CSN is high starts each frame; MISO is gated low while CSN is high.
+  The bench had not seen it: its first frame wrote ALPHA's reset value. It now writes a5 and reads it back.
+- **A cut read of STATUS cleared WR_ERR unseen.** Cause: the clear came at the read's 9th SCLK rise. Fix: at its
+  24th.
+- **A frame with more than 24 SCLK rises wrote again.** Cause: the bit counter stopped at 23, so each further
+  rise took the shifted word as a new write (a 32-rise write of SP_WORD(0) = 0 cleared FF_EN at its 26th rise).
+  Fix: the counter stops at 24.
+- **A read of CTRL returned a stale word in Icarus.** Cause: the read multiplexer was a function called in a
+  continuous assignment, which Icarus evaluates again only when the argument (the address bits) changes: a read
+  of address 0 after a frame that left those bits at 0 returned the word from before the last write. Synthesis is
+  not affected. Fix: an always_comb block.
+- **25 and 30 ns STANDBY pulses raised a false LOL** (6 of the bench's 120 pulse-length and phase cases). Cause:
+  the FREF watchdog armed on a CKR toggle still in its synchroniser from before the ring stopped, then counted the
+  ring's restart (the bias's start-up) as missing CKR. Fix: it arms on the second toggle, as the DCO watchdog does.
+
+## The warm start's word off the ring (loop bench, typ, 6123322)
+
+- **The transistor loop, warm-started with the model's word, ran 1.1% slow and slipped every 4 to 6 periods.**
+  The loop bench's first run at typ (commit 6123322, `signoff sim signoff/sustep.toml loop --corner typ`, analysed
+  again by hand from its waveforms after its step finder failed): the settling run in the model locked at word
+  21.76 (band 26) and read it back; the transistor deck restored it and closed 169 ns after its wake, at
+  3.165 GHz, and slipped (phase error 2, 4, 6, 7 sixths, then re-aligned) while its integrator took the code to
+  about 40 (3.190 GHz) by 500 ns; every count it read was right (0 errors, largest deviation 0.72 sixth). Cause:
+  the model's table came from the ring loaded by the counter and the TDC, counted 25 to 55 ns after a wake, and
+  the ring goes on drifting after its wake: a hand run of that deck at band 26, fine 22 counted 3.1996, 3.1936 and
+  3.1888 GHz over 25 to 55, 60 to 90 and 95 to 125 ns. Fix in the bench: the table is counted from 250 to 280 ns
+  after the wake, with the output driver and its 150 fF on the buffer as in the loop. Not fixed in the circuits:
+  a ring that moves by about 1% over the first few hundred ns after a wake is a relock hazard of its own (review
+  R30, the nodes coupled through cap_cmim that settle through their bias resistors); the model's relock does not
+  have it.
+- **The step finder missed the step.** Cause: it looked for edges 39 ps early against the grid, but every edge
+  crosses VDD/2 about 50 ps after its grid time, so a 78 ps step left them 28 ps early. Fix: edges are compared
+  with the first eight edges' own lateness.
+
+## The drv bench on the real chain (benches/drv.py, benches/drv/drv.sp, 962b34f)
+
+- **The fine code picked on tune.py's curve ran the ring 9 MHz above 3.2 GHz** (3.2090 GHz at band 26, fine 53,
+  typ; the curve scaled to this deck's 100 steps a cycle by one more tune.py run at fine 128, which takes out
+  0.4 %). Cause: tune.py's deck has no load capacitors; the drv deck's (ph, ckc, CLK) add 0.3 % (hand runs of
+  both decks at that code, with and without them). Fix: no scaling run; the deck probes the ring at the first
+  guess and moves the fine code once by the curve's local slope: 3.1997 / 3.2002 / 3.2002 GHz at typ / slow /
+  fast.
+- **After `reset` the run used the sparse solver**: the `option klu` given in `.control` did not outlive the
+  reset that re-reads the deck between analyses (the log said "Using SPARSE 1.3"), and a vector set in one
+  analysis (the fine code) was not seen from the next. Fix: the options as a dot line in the deck, the code
+  kept in a `set` variable.
+- **Not fixed (R32): out_drv's pair tail saturates at slow, −40 C, VCC 2.375 V** (Vce 0.11 V; dco_buf's ckc tail
+  0.10 V; 0.22 and 0.21 V at fast). Cause: the pair's common emitter sits at the ckd high less two Vbe, and
+  Vbe is largest cold. The rows still hold there (376.4 mV, 50.00 %).
+- **Not fixed: on the chain the output's duty spreads by σ 1.92 % under mismatch** (typ, five seeds, 47.80 to
+  52.73 %; σ 0.575 % over 30 seeds on the stand-in). Cause: a DC-coupled clock path from a ring that swings
+  0.4 V pp differential: the ring's own offset moves p0 − p3's duty by up to 1.8 % and dco_buf's e0/e3
+  followers add up to 2.1 %; out_drv adds 0.3 % at most. The row (nominal corners) holds; the fix (a duty-cycle
+  correction loop or an AC-coupled ckd path) is open (`docs/blocks/out_drv.md`, Duty under mismatch).
 
 ## The model bench after the review of the second landing (branch model-fit, 180354e)
 
