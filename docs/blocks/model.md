@@ -141,7 +141,9 @@ frequency of L/(1 + L) farthest toward a limit, `pm_deg` the least margin.
 
 Run on 180354e (rtl/ as on 6123322, ALPHA 36, RHO 18), one corner after the other, beside other work on the
 machine (load 9 to 16 on 8 cores). "Before" is the same command on 6123322 (the bench as the sign-off run of
-1934d8d had it; every figure of that run's table above came out the same). Bold: a row missed.
+1934d8d had it; every figure of that run's table, the last section, came out the same). Bold: a row missed.
+The same command at typ on d266129 (180354e merged with main: rtl/ with the reset and register-port repairs of
+e85cf3c) printed every figure the same (8.9 minutes of wall time, 860 CPU-s).
 
 | figure | typ before / after | slow before / after | fast before / after | limit |
 |---|---|---|---|---|
@@ -192,8 +194,8 @@ the same fit) gave other switches over 1 µs: 32 → 23 at typ (1099.5 ns) and 1
 
   RHO 16 (ALPHA 36) buys 1.3 to 1.4° at every corner and keeps the margin over 55° at +15% gain; ALPHA 32 with
   RHO 16 brings the +15% bandwidth near 5 MHz but the −15% one to 2.6 MHz: no single ALPHA holds the ±15% window
-  while the logic's gain estimate spreads the bandwidth 3.65 to 4.96 MHz over N at typ (`signoff/pending`, model_gain_spread). rtl/ is
-  unchanged here.
+  while the logic's gain estimate spreads the bandwidth 3.65 to 4.96 MHz over N at typ (`signoff/pending`,
+  model_gain_spread). rtl/ is unchanged here.
 - **Temperature (R37, R46)**: at typ the ring's slope is three times steeper on the cold side, so the relock now
   steps to 7 C and takes 283 ns, and 303 ns back (stretch 300 missed; 600 met). At slow and fast only one side is
   inside −40..125 C; their relock figures are the same direction as before.
