@@ -67,9 +67,9 @@ Runs named here are `signoff sim signoff/sustep.toml BENCH --corner CORNER` of t
 | R32 | tails saturate at slow, −40 C, VCC 2.375 V | not fixed | drv, counter and retimer benches at the crossing | `drv` on the real chain at slow, −40 C, 2.375 V (962b34f): out_drv's pair tail 0.111 V, dco_buf's ckc tail 0.098 V of Vce; rows out_swing and out_duty still met there; the loop deck at fast stopped in dco_buf's ckc tail (R50) |
 | R33 (`drv`) | `drv` drove out_drv from six B-source sines of 0.4 V pp and an ideal 0.5 mA bias (the real ring swings about 0.2 V pp) | `drv` on the real chain (`benches/drv/drv.sp`): the bias cell, dco_core at the band nearest 3.2 GHz and a fine code set by a probe of the loaded ring, dco_buf's ckd into out_drv, 150 fF a side; `cell` lists bias, dco_core, dco_buf, out_drv. The set-point and QOFF decks (R33's other half) are not changed here | `drv` at typ, slow, fast on 962b34f, and once at slow, −40 C, VCC 2.375 V (`--at temp=-40 --at vcc=2.375`) | rows out_swing and out_duty met at every corner: 424.0 / 390.4 / 481.6 mV, 50.00 % at 3.1997 / 3.2002 / 3.2002 GHz (typ / slow / fast); crossing 376.4 mV, 50.00 %, its tails at 0.11 V Vce (out_drv's pair) and 0.10 V (dco_buf's ckc), under R32's 0.3 V; bench 190 to 245 CPU-s a corner; under mismatch (typ, five seeds by hand) the duty spreads by σ 1.92 % (47.80 to 52.73 %), from the ring's offset and dco_buf's e0/e3 followers: open |
 | R34 | the DCO's loads are not the specified rsil; the bias copies a load that is gone | not fixed | `dco` at every corner; the bias bench's unit current | not run again (signoff/pending, bias_copy_load) |
-| R35 | switches other than 32 → 24 miss 1 µs | the model bench's run C: switches between set points 18, 23, 28 and 32, every ordered pair, printed beside the row (dcc3733) | `model` | `signoff sim signoff/sustep.toml model` on dcc3733 (branch model-fit): the worst switch 1099.5 / 1329.5 / 979.5 ns at typ / slow / fast, over 1 µs at typ and slow; the per-set-point calibration with M ≥ 2048 (R47) is not built |
-| R36 | the z-domain model's latency is half a ckv8 period short | the latency to the sigma-delta's code change (the fall after the third ckv8 rise), the longest measured (dcc3733) | rows `bandwidth`, `phase_margin` | same runs on dcc3733: bandwidth 4.9586 / 4.6651 / 4.6680 MHz, phase margin 55.98 / 56.45 / 57.37° at typ / slow / fast (were 4.69 / 4.45 / 3.51 and 57.9 / 58.4 / 59.1), met with little margin at typ |
-| R37 | the temperature law is one-sided; the relock time is a preset | a quadratic temperature law through 20 C either side where both stay in −40..125 C, relock toward the larger drift, 12 digits in the loop's data (dcc3733) | row `relock` | same runs on dcc3733: relock 303 / 133 / 133 ns at typ / slow / fast, met; the bias_ok delay and the ring's restart are still the behavioural bias's 40 ns |
+| R35 | switches other than 32 → 24 miss 1 µs | the bench: run C, beside runs A and B, switches between set points 18, 23, 28 and 32, every ordered pair once after a first load of each, FREF's phase stepped 0.382 TDC step at each (`switch_A_B_ns`, `switch_A_B_lock_ns`, `switch_all_max_ns`); the logic's calibration per set point over M ≥ 2048 periods and the mid-step re-align (R47) are not built | `model` at typ, slow, fast on 180354e (branch model-fit; `--out build/sim_model_CORNER`; before: 6123322) | not fixed: switch_all_max_ns 1359.5 / 709.5 / 829.5 ns (typ / slow / fast); at typ 28 → 32, 18 → 28 and 23 → 32 take 1129.5, 1359.5 and 1249.5 ns, each ended by a late −1 burst that kicks a period by 260 to 716 ppm; LOCK 423.5 ns after every switch; the row's 32 → 24 now 1339.5 / 729.5 / 389.5 ns (typ missed, was 789.5) |
+| R36 | the z-domain latency is half a ckv8 period short | `latency()` and `latency_worst()` end at the fall of ckv8 after its third rise after CKRD's fall, where the sigma-delta shows the code; the z-domain takes the longer of that bound and the longest latency measured at the code change at that N (runs A and C) | rows `bandwidth`, `phase_margin`: `model` at typ, slow, fast on 180354e (branch model-fit; `--out build/sim_model_CORNER`; before: 6123322) | met, closer: 4.9586 / 4.6651 / 4.6680 MHz and 55.981 / 56.546 / 57.374° (were 4.6880 / 4.4545 / 3.5139 MHz and 57.937 / 58.407 / 59.102°); N = 18 at typ 55.98° and 4.959 MHz as the review computed; the phase-modulation check −92.5° run, −91.1° z-domain (typ); at 1.15 times the gain 6.12 MHz and 54.09° (typ); RHO 16 would give 57.26 / 57.94 / 58.79° (z-domain on these runs' fits, docs/blocks/model.md) |
+| R37 | the temperature law is one-sided; the relock time is a preset; 8 digits | quadratic law through the corner and two more temperatures (`model/dco.va` tc, tc2); relock toward the larger drift; periods printed and the loop's data written with 12 digits; bias_ok's delay and the ring's restart are not fitted yet (`model/bias.sp`'s 40 ns, a ring at full amplitude at once) | row `relock`: `model` at typ, slow, fast on 180354e (branch model-fit; `--out build/sim_model_CORNER`; before: 6123322) | met, 303 / 133 / 133 ns (≤ 600; stretch 300 missed at typ): at typ +55.2 ppm/K to 7 C against +16.5 to 47 C, the relock to 7 C 283 ns and back 303 (was 133 to 47 C); slow and fast have one side inside −40..125 C (−39.0 and −26.4 ppm/K, curvature from 40 C away), 133 ns, still the preset bias_ok delay plus the align sequence |
 | R38 | no reset test fails on an unknown output; LOCK was X from the wake for 44 ns and MISO until the first frame ended after a power-up with STANDBY and CSN high | LOCK and its counter cleared by RESET_N alone, STANDBY and the watchdogs through a flag set at once (`rtl/sustep_loop.sv`); the register port's frame flops and MISO cleared by RESET_N alone (`rtl/sustep_spi.sv`) | `logic`: the reset test (STANDBY and CSN high from time 0, RESET_N pulsed, each of the eight outputs compared with X to the first lock), a check an output and `reset_unknown_outputs` | `signoff sim signoff/sustep.toml logic` on e85cf3c: reset_unknown_outputs = 0, failures = 0 of 654 checks; the same bench on the rtl/ of 6123322 (hand run): 2 (LOCK unknown at 90 samples, MISO at 918) |
 | R39 | the logic is 13,205 cells against 5,000 | not fixed | the logic bench's cell count; `flow` | 14,085 cells (e85cf3c, Yosys with flow/synth.tcl's steps), signoff/pending logic_size |
 | R40 | band search, two-point calibration, band tracking and the wake drift measurement are not built | not built | rows `bandwidth`, `phase_margin` after the logic's own calibration | not run yet (signoff/pending: band_search, band_tracking, standby_drift) |
@@ -78,8 +78,8 @@ Runs named here are `signoff sim signoff/sustep.toml BENCH --corner CORNER` of t
 | R43 | the project's own measurements have no tests | `tests/` (pytest, 154 tests): known-answer signals tight enough to catch a factor of 2 or a swapped edge or sign, worst-of choices in both orders, missing and garbled inputs; `make test` runs them before the sign-off | `make unit` | 154 passed (commit 3ca16b6); 27 deliberate one-line mistakes in a scratch copy of the code each failed a test (not kept); two bugs found and fixed (docs/failures.md) |
 | R44 | the ten-period transistor check could pass a loop that does nothing | the error is a 100 ps FREF step after the warm start's loop has closed and its lock-point walk is done; every closed period's count is judged against the DCO's edges counted from the waveform; the ring's frequency change, period by period from its edges, against K_DCO times the mean fine code's change (ratio within 0.7 to 1.3, sign against the error); the check asserts the error was read first | `loop` at every corner | loop bench of 3ca16b6 at typ / slow: 0 / 0 count errors, first reading after the step 3 / 7, frequency change 0.814 / 0.899 of K_DCO times the code change, in the right direction; fast stopped (R50); the planted patch reversing the fine bank is not built (signoff/pending, faults) |
 | R45 | the 1 µs phase-step comparison does not fit one transistor run with the lock check | the comparison is in the loop bench's own transistor run, on the warm start: `make agreement` runs it 1 µs after the step against the model warm-started from the same read-back | `make agreement` (benches/loop/full.toml) | `make agreement` at typ on 240ca9c: agree_pct 86.26 (peak 86.8 ps, difference 74.8 ps), the loop closed throughout; the transistor loop was 2 steps off the lock point before the step (row lock). Not met |
-| R46 | rsil loads cannot meet 30 ppm/K | the model's temperature law is quadratic at each corner (dcc3733); the loads are unchanged (R34) | `dco` slope; rows `relock`, `lock_flag` | relock and lock_flag met in the model (R37's runs); the circuit change is not made |
-| R47 | feed-forward residuals of tens of kHz fail 100 ppm through the zero bin | not built (the per-set-point calibration over M ≥ 2048) | the model bench's switches between four set points | run C (R35): the worst switch 1099.5 / 1329.5 / 979.5 ns at typ / slow / fast |
+| R46 | rsil loads cannot meet 30 ppm/K | the model's temperature law is quadratic at each corner (dcc3733, 180354e); the loads are unchanged (R34) | `dco` slope; rows `relock`, `lock_flag` | the model bench measures both sides: at typ +55.2 ppm/K to 7 C and +16.5 to 47 C; relock 303 / 133 / 133 ns and lock_flag 653.5 ns at every corner (R37's runs on 180354e); the circuit change is not made |
+| R47 | feed-forward residuals of tens of kHz fail 100 ppm through the zero bin | not built (the per-set-point calibration over M ≥ 2048) | the model bench's switches between four set points | run C (R35) on 180354e: the worst switch 1359.5 / 709.5 / 829.5 ns at typ / slow / fast (on dcc3733, with a longer first-load tour: 1099.5 / 1329.5 / 979.5) |
 | R48 | the loop bench cannot show a lock it reaches | `make loop-full`: the whole transistor lock runs until LOCK has held 50.5 periods, at most 300 periods after the wake | `make loop-full` at typ | not run on this commit (75 CPU-minutes or more); the sign-off's row `lock` uses the two runs |
 | R49 | on transistors the locked loop hunts | the warm start prints its ±1 readings before the step (`warm_pm1_before`); a cause found: the ring drifts by about 1% over the first few hundred ns after a wake, so a word taken from an early count is off the ring (docs/failures.md) | `loop`, `make agreement` | warm start of 3ca16b6: ±1 readings before the step 0 / 2 at typ / slow, with the phase held at +2 and up to +5 steps while the ring drifts; the cause is the wake drift (signoff/pending, wake_drift), not traced to its node |
 | R50 | at fast the whole transistor loop stops | not fixed (R32's headroom) | `loop` at fast | loop bench of 3ca16b6 at fast: "timestep too small" at 476.4 ns in xbuf.xqct (dco_buf's ckc tail), 14 periods after the loop closed; not fixed |
