@@ -25,6 +25,8 @@ Figures printed as `name = number`:
   f_tc_ppm_k           the worse (larger magnitude) of those (R16: |TC| <= 30 ppm/K)
   power_mw             core alone (VCC, VDD and code lines), band 16 / fine 128, tails on, operating point
   standby_mw           the same with STANDBY and toff high (tails off, codes kept)
+  wake_30ns_ppm, wake_90ns_ppm   that band at fine 128 woken in the transient: f over 64 cycles from 30 and 90 ns
+                       after STANDBY falls, against f from 250 ns (the plates behind the cmims settling)
 
 measure(header, netlist, workdir, points) is importable: it returns f in Hz (None if not measured) for
 a list of (band, fine) codes.
@@ -90,6 +92,52 @@ XF5 p5 vbn ten vccf 0 fx_ef
 * start-up kick: the ring leaves its balanced operating point at once
 .ic v(p0)={{vcc}} v(p3)={{vcc-0.4}}
 """
+
+# pass 5: the wake. The same deck with STANDBY and toff high at the operating point (tails off, codes kept) and
+# falling at 1 ns; the ring at bsel, fine 128, counted over 64 cycles from 30, 90 and 250 ns after the wake. A wake
+# lowers the ring's common mode, and every cap_cmim plate behind a ring node takes that step and recovers through
+# its bias network (the ring ran 0.7% fast for hundreds of ns before vfb's run divider, docs/blocks/dco_core.md).
+WAKE_FROM = (30e-9, 90e-9, 250e-9)
+WAKE_CTRL = """.control
+set num_threads=1
+{options}
+alterparam bc={band}
+alterparam fc=128
+reset
+tran 2p {tstop} 0 {tmax}
+let d = v(p0)-v(p3)
+{meas}
+.endc
+.end
+"""
+
+
+def wake(header, netlist, workdir, band, f_guess):
+    """Frequencies (Hz) over 64 cycles from each of WAKE_FROM after the wake, or None where not measured."""
+    head = DECK_HEAD.format(header=header, netlist=netlist)
+    head = head.replace("Vsb standby 0 {vdd*sb}", "Vsb standby 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)")
+    head = head.replace("Vto toff 0 {vdd*sb}", "Vto toff 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)")
+    head = head.replace(".ic v(p0)={vcc} v(p3)={vcc-0.4}", "* the ring starts from the tails' own turn-on\n"
+                        "Ikick 0 p0 pulse(0 100u 3n 10p 10p 50p 1)")
+    meas = []
+    for i, t0 in enumerate(WAKE_FROM):
+        meas.append(f"meas tran wa{i} when d=0 rise=1 from={t0 + 1e-9:.4g}\n"
+                    f"meas tran wb{i} when d=0 rise=65 from={t0 + 1e-9:.4g}\necho WAKE {i} $&wa{i} $&wb{i}")
+    tstop = WAKE_FROM[-1] + 1e-9 + 70 / f_guess
+    deck = os.path.join(workdir, "wake.sp")
+    with open(deck, "w") as fh:
+        fh.write(head + WAKE_CTRL.format(options=tune.OPTIONS, band=band, tstop=f"{tstop:.4g}", tmax=tune.TMAX,
+                                         meas="\n".join(meas)))
+    log = os.path.join(workdir, "wake.log")
+    with open(log, "w") as lf:
+        subprocess.run(["ngspice", "-b", deck], stdout=lf, stderr=subprocess.STDOUT, cwd=workdir)
+    out = [None] * len(WAKE_FROM)
+    for m in re.finditer(r"^WAKE (\d+) (\S+) (\S+)", open(log).read(), re.M):
+        i, t1, t2 = int(m.group(1)), float(m.group(2)), float(m.group(3))
+        if t2 > t1 > 0:
+            out[i] = 64 / (t2 - t1)
+    return out
+
 
 def _bits(code, n):
     return [(code >> k) & 1 for k in range(n)]
@@ -267,7 +315,14 @@ def main():
     slopes = {t: (v - tfr[0]) / tfr[0] / (t - temp0) * 1e6 for t, v in zip(tside, tfr[1:])}
     tc = max(slopes.values(), key=abs)
 
+    wf = wake(header, netlist, wd, bsel, fine[128])
+    if any(v is None for v in wf):
+        print("wake windows not measured: %s, see wake.log" % wf, file=sys.stderr)
+        sys.exit(1)
+
     fmin, fmax, ovl = figures(tab, fine)
+    for t0, v in zip(WAKE_FROM[:-1], wf[:-1]):
+        print("wake_%dns_ppm = %.0f" % (round(t0 * 1e9), (v - wf[-1]) / wf[-1] * 1e6))
     print("band_3g2 = %d" % bsel)
     print("f_mid_3g2_ghz = %.4f" % (fine[128] / 1e9))
     print("fine_range_pct = %.3f" % ((fine[255] - fine[0]) / fine[128] * 100))

@@ -1,6 +1,6 @@
 * bias: bandgap, V-to-I on a copy of the ring loads, unit-tail reference with a vbn buffer that
 * sources and sinks, the tail enable ten and the bias_ok flag.  SUSTEP, IHP SG13G2.  Ports: docs/blocks.md.
-* 35 kit devices (python3 benches/lib/devices.py cells/bias.sp), against 35 in the budget.
+* 31 kit devices and 4 cap_cmim (python3 benches/lib/devices.py cells/bias.sp; cap_cmim left out of the budget, review R46).
 *
 *   ten     = not(standby and toff)       CMOS NAND2, drives every tail switch (about 100 gates, 1 pF)
 *   vbn     = base bias of every unit tail (docs/blocks.md, Tails): a unit carries 0.5 mA at typ, as

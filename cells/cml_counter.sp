@@ -13,8 +13,8 @@
 * VDD (review R15, as dco_buf's ph0..ph5).
 * ckv8 = not q2, CMOS (DCO/8).
 *
-* Kit devices: 160 (python3 benches/lib/devices.py cells/cml_counter.sp): 30 npn13G2, 94 sg13_lv MOSFETs,
-* 1 sg13_hv_nmos, 18 rppd, 10 rhigh, 7 cap_cmim.
+* Kit devices: 153 (python3 benches/lib/devices.py cells/cml_counter.sp; cap_cmim left out, review R46): 30
+* npn13G2, 94 sg13_lv MOSFETs, 1 sg13_hv_nmos, 18 rppd, 10 rhigh; and 7 cap_cmim.
 *
 * Levels and tails follow docs/blocks.md.  Fractions and multiples of the 0.5 mA unit tail are made by the
 * emitter resistor of one npn13G2 (bias_ideal, typ): rppd w=2u l=3.6u 0.64 mA (stage 0: 0.32 mA a latch),

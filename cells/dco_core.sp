@@ -21,7 +21,7 @@
 * 128 units depleted (S/D at VDD), 127 inverted (S/D at VSS), so the three stage delays match at
 * mid code and track the MOS corner.
 *
-* 181 kit devices (python3 benches/lib/devices.py cells/dco_core.sp; docs/blocks.md, "Simulation budget").
+* 145 kit devices and 42 cap_cmim (python3 benches/lib/devices.py cells/dco_core.sp; cap_cmim left out of the budget, review R46).
 *
 * Wire loads: nothing is drawn yet. Each node carries an estimated wire capacitance, doubled on the
 * ring nodes (15 fF estimated, 30 fF placed); remove them once the extracted layout replaces this.
@@ -38,6 +38,21 @@ X2 p1 p4 p2 p5 vbn ten VCC VSS dco_core_stage
 XRV1 VDD vfb VSS rppd w=0.5u l=38.5u      ; 20 kohm
 XRV2 vfb VSS VSS rppd w=0.5u l=77u        ; 40 kohm
 XCV vfb VSS cap_cmim w=36u l=36u          ; ~2 pF: 25 ohm at 3 GHz against the plates' 20 kohm
+* ---- run divider on vfb while the tails are on (ten high): 1k/2k, 0.4 mA (0.48 mW). A wake moves the ring's
+* ---- common mode down about 0.1 V and the six plates' cmims pull about 0.6 pC out of vfb; on the 20k/40k
+* ---- divider alone vfb dropped 0.1 V and came back with the plates over about 150 ns (13.3k x 11 pF), the ring
+* ---- 0.7% fast for hundreds of ns after each wake (hand run of the ring woken in a transient). With this divider
+* ---- (Thevenin 0.67k) the plates' charge comes back through their own 20k in about 35 ns. Switched at both ends,
+* ---- so standby keeps only the 20 uA divider and vfb holds its level through a wake.
+XMVI tenb ten VSS VSS sg13_lv_nmos w=0.5u l=0.13u     ; tenb = not ten
+XMVJ tenb ten VDD VDD sg13_lv_pmos w=1u l=0.13u
+XMVP va tenb VDD VDD sg13_lv_pmos w=10u l=0.13u       ; about 0.15 kohm on
+XRV3 va vfb VSS rppd w=1u l=2.96u         ; 0.77 kohm: with the switch, vfb as the 20k/40k divider gives it
+XRV4 vfb vc VSS rppd w=1u l=7.1u          ; 1.85 kohm: 2 kohm with the switch
+XMVN vc ten VSS VSS sg13_lv_nmos w=4u l=0.13u         ; about 0.15 kohm on
+CWv1 tenb VSS 1f                           ; wire estimates
+CWv2 va VSS 1f
+CWv3 vc VSS 1f
 
 * ---- band code drivers (VDD domain), one a bit, shared by the six nodes: nb(k) = not b(k) drives the
 * ---- switch gates; vb(k) = 2/3 b(k) biases the switch drains, so an off switch's plate sits at 0.8 V and

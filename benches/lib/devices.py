@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
-"""Kit devices of a cell, counted through its subcircuits: each instance of an npn13G2, a MOSFET of the kit, an
-rsil, rhigh or rppd resistor or a cap_cmim counts once (an m= or Nx= instance is one device to evaluate).
+"""Kit devices of a cell, counted through its subcircuits: each instance of an npn13G2, a MOSFET of the kit or an
+rsil, rhigh or rppd resistor counts once (an m= or Nx= instance is one device to evaluate). A cap_cmim is a plain
+capacitor in the transient and costs about nothing (known-here.md's per-device figures), so the budget of 600
+(review R46) leaves it out; the walk still accepts it.
 
     python3 benches/lib/devices.py cells/*.sp              every cell of the files, and their sum
     python3 benches/lib/devices.py NETLIST CELL [CELL ...]  the named cells (the loop bench's count)
@@ -8,8 +10,8 @@ rsil, rhigh or rppd resistor or a cap_cmim counts once (an m= or Nx= instance is
 import re
 import sys
 
-KIT = {"npn13g2", "rsil", "rhigh", "rppd", "cap_cmim", "sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos",
-       "sg13_hv_pmos"}
+KIT = {"npn13g2", "rsil", "rhigh", "rppd", "sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
+FREE = {"cap_cmim"}   # kit devices outside the budget
 
 
 def subckts(paths):
@@ -43,6 +45,8 @@ def count(subs, name):
     for model in subs[name.lower()]:
         if model in KIT:
             n += 1
+        elif model in FREE:
+            continue
         elif model in subs:
             n += count(subs, model)
         else:

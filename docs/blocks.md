@@ -201,19 +201,20 @@ Measured this session at typ: 1.57 CPU-s a simulated ns in the standby part and 
 CPU-minutes for a whole run: over the budget (`signoff/pending`, `loop_cost`). ngspice spends
 its time evaluating devices at every Newton iteration, idle or not: measured here (typ, one thread, hand runs)
 about 27 µs a device and time point for the whole deck (16 ms a point for 595 devices), so the budget allows
-about 170,000 time points. Review R13 caps the deck at 600 kit devices (MOS, npn, kit resistors and cap_cmim;
-an m= or Nx= instance counts once), counted by `python3 benches/lib/devices.py cells/*.sp`:
+about 170,000 time points. Review R13 caps the deck at 600 kit devices (MOS, npn and kit resistors, review R46:
+a cap_cmim is a plain capacitor in the transient and costs about nothing; an m= or Nx= instance counts once),
+counted by `python3 benches/lib/devices.py cells/*.sp`:
 
-| block | devices now | of the 600 |
+| block | devices now | cap_cmim (not counted) |
 |---|---|---|
-| dco_core | 181 | 181 |
-| dco_buf | 49 | 49 |
-| cml_counter | 163 | 163 |
-| tdc | 88 | 88 |
-| retimer | 60 | 60 |
-| bias | 35 | 35 |
-| out_drv | 19 | 19 |
-| whole deck | 595 | 595 |
+| dco_core | 145 | 42 |
+| dco_buf | 42 | 7 |
+| cml_counter | 153 | 7 |
+| tdc | 88 | 0 |
+| retimer | 61 | 2 |
+| bias | 31 | 4 |
+| out_drv | 19 | 0 |
+| whole deck | 539 | 62 |
 
 How the loop's decks are simulated (`benches/lib/tune.py`, `benches/loop/loop.sp`): trap and KLU at the default
 trtol; a 10 ps largest step (the kit's npn13G2 latches fail to converge at 20 ps steps and above,

@@ -509,3 +509,34 @@ Icarus harness of the register port; each failed on the rtl/ of 6123322 and pass
   digits) and run A's first relock now goes to 7 C; with the former +20 C step on the new fit it gave 1279.5 ns
   (run A alone by hand on the typ fit of dcc3733). Cause: the feed-forward residual left in the zero step (R47);
   the calibration per set point over M ≥ 2048 periods and the mid-step re-align are not built.
+
+## The ring's drift after a wake (dco_core, vfb; hand runs of the ring woken in a transient)
+
+- **The ring ran 0.7% fast after each wake and came back over hundreds of ns** (signoff/pending, wake_drift; the
+  warm start's word 0.32 / 0.38% off the ring at typ / slow, 3ca16b6). Cause: a wake lowers the ring nodes' common
+  mode by about 0.1 V (the loads' drop), and the six fine and dummy plates behind their 1.2 pF cmims take that
+  step; the charge they need comes through their 20 kΩ from vfb, whose 20k/40k divider (13.3 kΩ) carries them and
+  its own 2 pF: about 150 ns for the common mode. vfb fell from 0.795 to 0.695 V and was back at 0.779 V only
+  300 ns later; the ring, band 26, fine 22 at typ, counted 3.3063 GHz over 64 cycles from 20 ns and 3.2832 from
+  250 ns. Fix: a 1k/2k divider on vfb while `ten` is high (0.4 mA from VDD, 0.48 mW), switched at both ends so
+  standby keeps only the 20 µA divider: the ring is within 0.03% of its final frequency 90 ns after the wake
+  (the plates' own 20 kΩ × 1.55 pF and the band plates' vb nodes are what is left), and flat from 120 ns
+  (`docs/blocks/dco_core.md`, The wake). The dco bench prints the drift (wake_30ns_ppm, wake_90ns_ppm).
+- **With the drift gone the warm start held the lock point** (loop bench at typ and slow on the cells of this
+  change with wire estimates on dco_buf's tail nodes that were then dropped, by hand): the word 0.031 / 0.018% off the
+  code the transistor loop held (0.32 / 0.38% before), |phase error| at most 1 in the four periods before the
+  step, `locked` = 1 at both.
+
+## The whole loop at fast still stops as the fine code steps (review R32, R50; hand runs of the fast warm start)
+
+- **"timestep too small" 153 to 158 ns after the wake, where the fine code jumps from 128 to the restored word
+  (178) as the loop closes.** Runs of the loop bench's fast deck of 3ca16b6, each changed in one way: dco_buf's
+  ckc and ckd tails as sg13_lv nmos mirrors (their emitters sit two Vbe under the ring: the ckc tail had 0.20 V of
+  Vce at fast, −40 C) got past dco_buf and stopped at 481.5 ns ("trouble with vvdd#branch"); 500 Ω in each fine
+  line (a buffer's drive in place of the bridge's ideal edge) stopped at 476.5 ns in the counter's stage-0 tail
+  (xcnt.xt0.xqt), the same two-Vbe stack. An nmos tail in the counter's stages 0 and 1 then left the counter
+  bench's standby operating point without a solution at slow (125 C), and with the nmos tails in dco_buf the
+  drv bench's lv_max_v (dco_buf's sg13_lv devices) read 1.397 / 1.517 / 1.381 V at typ / slow / fast, over
+  1.32 V (the node was not traced). Not fixed: the
+  three changes are not kept; a tail that keeps its headroom, its standby voltages and an operating point (an hv
+  device, a held drain or a lower stack) is open (signoff/pending, lock and tail_headroom).

@@ -17,14 +17,30 @@ lags p(k−1) by T/6 and p(k+3) is the complement of p(k).
 | band driver | per bit: inverter (nb), rppd 20k/40k divider vb = 2/3·b, 1 pF decoupling | shared by the six nodes |
 | fine bank | p0 and p3: one floating plate behind a 1.2 pF cap_cmim, rppd 20 kΩ to vfb = 2/3 VDD; bit k = 2^k sg13_lv_nmos units w=0.15u l=0.15u rfmode=1, gate on the plate, source/drain on f(k) | f(k)=0: Vgs = +0.8 V, inverted (C ≈ Cox); f(k)=1: Vgs = −0.4 V, depleted (≈ 0.4 Cox). One plate a side: one bias resistor, exact binary weights (m), plate nearly still when a bit flips |
 | dummies | p1, p4, p2, p5: the fine cell with code 128 hard-wired (128 units depleted, 127 inverted) | stage delays equal at mid code, tracking the MOS corner |
-| vfb | rppd 20k/40k from VDD, 2 pF decoupling | 20 µA |
+| vfb | rppd 20k/40k from VDD, 2 pF decoupling; while `ten` is high also a 1k/2k divider (rppd 0.77k and 1.85k with an sg13_lv pmos and nmos switch, 0.4 mA) | 20 µA in standby. A wake lowers the ring's common mode by about 0.1 V and the six plates' cmims take about 0.6 pC from vfb: on the 20k/40k divider alone vfb fell 0.1 V and came back with the plates over about 150 ns (13.3 kΩ × 11 pF), and the ring ran 0.7% fast for hundreds of ns after each wake. The run divider (Thevenin 0.67 kΩ) leaves the plates' own 20 kΩ × 1.55 pF |
 | wire loads | 30 fF on each ring node (15 fF estimated, doubled), 5 fF tail nodes, 1 fF band plates, 10 fF fine plates | remove when the extracted layout replaces the schematic |
 
 Stress: gate–source and gate–bulk of the fine cells 0.8 V ± 0.15 V of coupled swing; junctions at VDD;
 band switches: gate 0 to drain 0.8 V ± 0.18 V when off, gate VDD to drain 0 when on. Transients: the
 plates follow a ring-node step by up to 0.8 of its size and recover in 20 kΩ × C (up to 30 ns): a
 standby entry (ring nodes 2.3 → 2.5 V) lifts them by about 0.16 V; a VCC ramp must be slower than
-about 1 µs (not simulated here; the `standby` bench judges row `stress`).
+about 1 µs (not simulated here; the `standby` bench judges row `stress`). The plates are not yet held at
+their bias while the tails are off (review R30): a 20 ns VCC ramp lifts the fine and dummy gates to 1.86 V.
+
+The wake, band 26, fine 22 at typ, the ring with its bias and dco_buf woken in a transient (hand runs of
+`benches/lib/tune.py`'s ring deck with STANDBY falling at 0.5 ns, without the counter, TDC and driver; frequency
+over 64 cycles from each time):
+
+| after the wake | 20 ns | 40 ns | 60 ns | 90 ns | 120 ns | 160 ns | 250 ns |
+|---|---|---|---|---|---|---|---|
+| 20k/40k divider alone (cells of 35ccd01), GHz | 3.3063 | 3.3029 | 3.2998 | 3.2958 | 3.2924 | 3.2887 | 3.2832 |
+| with the run divider, GHz | 3.2904 | 3.2827 | 3.2791 | 3.2768 | 3.2761 | 3.2759 | 3.2760 |
+
+With the run divider the ring is within 0.03% of its final frequency 90 ns after the wake (the plates' own
+20 kΩ and the band plates' vb nodes are what is left) and flat from 120 ns; before, it was still 0.2% off 250 ns
+after it. The dco bench prints the same on its own fixture (wake_30ns_ppm and wake_90ns_ppm: the band nearest
+3.2 GHz at fine 128, against its frequency from 250 ns): 2799 and 216 ppm at typ (`signoff sim
+signoff/sustep.toml dco --corner typ` on the cells of this change).
 
 ## Bench
 
