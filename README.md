@@ -7,7 +7,8 @@ IHP SG13G2 kit (npn13G2 CML ring DCO with digital band and fine banks, CML count
 retimer, bandgap bias, CML output driver); the control logic is synthesisable SystemVerilog.
 
 This is the second cut: every block exists as transistors, together within the whole loop's budget of 600 kit
-devices (595); the logic learns QOFF, flags a lost reference or an unknown set point, re-aligns after a slip, and
+devices (539 MOSFETs, HBTs and resistors; a cap_cmim costs nothing in the transient and is not counted); the
+logic learns QOFF, flags a lost reference or an unknown set point, re-aligns after a slip, and
 keeps the word and QOFF of each set point, which the register port reads back and restores (a warm start). A
 whole transistor lock costs about 75 CPU-minutes a corner, so the loop is shown by the specification's two runs:
 the behavioural loop, fitted to the transistor blocks at the corner, settles and locks with the same logic, and
@@ -141,16 +142,16 @@ SPI; then STANDBY low. The `bias` bench runs this ramp (`startup_ok`); the `loop
 
 Each is on `signoff/pending` with its reason, or in `docs/failures.md`.
 
-- **Row `lock` is not met yet (attempt 5), and rows `agreement`, `power` and `case3_ckr_runts` wait on it.** The loop
-  bench now follows the specification's two runs (`benches/loop.py`, `docs/datasheet.md`, "The loops"). In its runs
-  of 3ca16b6 at typ, slow and fast (by hand, not inside a whole sign-off run) the settling run in the model locked
-  at every corner; the warm-started transistor deck closed at typ and slow, read every count right and answered the
-  100 ps step the right way by about its tuning curve, but sat 2 and 5 TDC steps off the lock point before the
-  step, because the ring drifts for some hundreds of ns after a wake (about 1% at typ; `signoff/pending`,
-  wake_drift) and the model's word is then 0.3% to 0.4% off it. At fast the deck stops in dco_buf's ckc tail (review
-  R32, R50). The logic's power in that run is 16.3 mW at typ (OpenSTA on the 14,085-cell netlist), over its 3 mW
-  plan: the analog supplies 39.8 mW and the logic together are 56.1 mW against 60. The agreement's microsecond is
-  `make agreement` (86.3% at typ, for the same drift), outside the sign-off for CI's time (`docs/loop_cost.md`).
+- **Row `lock` is met at typ and slow, not at fast (attempt 6); rows `agreement` and `case3_ckr_runts` wait on
+  fast.** The loop bench follows the specification's two runs (`benches/loop.py`, `docs/datasheet.md`, "The
+  loops"). In its runs of ac44ba4 at typ, slow and fast (by hand, not inside a whole sign-off run) the settling run
+  in the model locked at every corner; the warm-started transistor deck closed at typ and slow at the lock point,
+  read every count right and answered the 100 ps step the right way by about its tuning curve (`locked` = 1), since
+  a run divider on dco_core's vfb took out the ring's 0.7% drift after a wake (`docs/failures.md`). At fast the deck
+  stops in dco_buf's ckc tail as the fine code steps (review R32, R50; `signoff/pending`, tail_headroom). Power at
+  typ: the analog supplies 40.26 mW and the logic 17.47 mW (OpenSTA on the 14,085-cell netlist with the run's
+  activity, against its 3 mW plan): 57.73 mW against 60. The agreement's microsecond is `make agreement`, outside
+  the sign-off for CI's time (`docs/loop_cost.md`).
 - **What stopped the earlier runs, and what changed (docs/failures.md).** The retimer's CML flop shared one tail
   between master and slave, so its slave over-swung: the cell now gives each latch its own tail. The large decks'
   DC operating point converges or fails by chance whatever ngspice's options, so the whole-loop and read-out decks

@@ -92,35 +92,37 @@ margin 54.90 / 54.95 / 55.60° (limit 55), relock 323 / 133 / 333 ns, lock_flag 
 The loop at N = 32 is shown by the specification's two runs, one bench (`benches/loop.py`, `make loop` at typ):
 the settling run in the behavioural loop fitted at the corner (the ring's five codes in the loop's band counted
 on the ring loaded as in the loop, 250 to 280 ns after its wake), from the preset codes to LOCK and 50 held
-periods, whose kept word and QOFF are read back over the register port; and the whole transistor deck (595 kit
+periods, whose kept word and QOFF are read back over the register port; and the whole transistor deck (539 kit
 devices) warm-started from that state, closed, then a 100 ps reference step and ten periods. The ten periods
 must read every count right against the DCO's edges and move the ring's frequency, period by period from its
 edges, against the error by K_DCO times the code change (ratio 0.7 to 1.3).
 
-Figures of `signoff sim signoff/sustep.toml loop --corner C` on 3ca16b6 (run by hand, outside a whole sign-off
+Figures of `signoff sim signoff/sustep.toml loop --corner C` on ac44ba4 (run by hand, outside a whole sign-off
 run), typ / slow / fast:
 
 | figure | typ | slow | fast |
 |---|---|---|---|
-| band, settled ring at fine 128 (GHz) | 26, 3.2917 | 28, 3.1945 | 21 |
-| settling run (model): LOCK after the wake, locked over 50 periods | 1169 ns, 1 | 1089 ns, 1 | 1 |
-| model's largest \|phase error\| after its 78 ps step (steps) | 2 | 2 | – |
-| warm start: loop closed after the wake | 169 ns | 169 ns | stopped at 476 ns ("timestep too small" in dco_buf's ckc tail) |
-| largest \|phase error\| in the 4 periods before the step (steps) | 2 | 5 | – |
-| first reading after the 100 ps step (steps) | 3 | 7 | – |
-| count errors against the DCO's edges (largest deviation) | 0 (0.87 sixth) | 0 (0.91 sixth) | – |
-| ring's frequency change against K_DCO × code change | 0.814 | 0.899 | – |
-| restored word off the code the loop holds | 0.32 % | 0.38 % | – |
-| locked (both runs) | 0 | 0 | – |
-| both supplies over the last periods; logic (OpenSTA) | 39.8 mW; 16.3 mW | 31.7 mW; 17.2 mW | – |
+| band, settled ring at fine 128 (GHz) | 26, 3.2850 | 28, 3.1838 | 21, 3.1396 |
+| settling run (model): LOCK after the wake, locked over 50 periods | 1189 ns, 1 | 1089 ns, 1 | 1199 ns, 1 |
+| model's largest \|phase error\| after its 78 ps step (steps) | 2 | 1 | 2 |
+| warm start: loop closed after the wake | 169 ns | 169 ns | stopped at 475.5 ns ("timestep too small" in dco_buf's ckc tail) |
+| largest \|phase error\| in the 4 periods before the step (steps) | 0 | 1 | – |
+| first reading after the 100 ps step (steps) | 2 | 1 | – |
+| count errors against the DCO's edges (largest deviation) | 0 (1.50 sixths) | 0 (0.88 sixth) | – |
+| ring's frequency change against K_DCO × code change | 1.100 | 0.886 | – |
+| restored word off the code the loop holds | 0.038 % | −0.055 % | – |
+| ±1 readings in the closed periods before the step | 10 | 11 | – |
+| locked (both runs) | 1 | 1 | – |
+| both supplies over the last periods; logic (OpenSTA) | 40.26 mW; 17.47 mW | 32.07 mW; 18.13 mW | – |
+| power_mw (row power, typ only) | 57.73 mW | 50.2 mW | – |
 | CKR pulses under 3 ns | 0 | 0 | – |
-| transistor run | 1178 CPU-s | 1114 CPU-s | – |
+| transistor run | 1827 CPU-s | 1747 CPU-s | – |
 
-Every count was right and the ring moved the right way by about its tuning curve, but the loop was not within one
-TDC step before the step at typ and slow: the ring drifts for some hundreds of ns after a wake, so the word the
-model locked at is some 0.3% off the ring when the loop closes, and the phase lags while the integrator follows
-(`docs/failures.md`, signoff/pending rows lock, wake_drift). `make agreement` at typ (240ca9c) compared the
-microsecond after the step: 86.3% of the response's peak, for the same reason.
+At typ and slow the warm start holds the lock point, reads every count right and moves the ring the right way by
+about its tuning curve. Before vfb's run divider in dco_core (3ca16b6) the ring drifted for some hundreds of ns
+after a wake, the model's word was 0.32 / 0.38% off the ring when the loop closed, and the loop sat 2 and up to 5
+steps off the lock point (`docs/failures.md`). At fast the deck stops in dco_buf's ckc tail as the fine code jumps
+to the restored word (review R32, R50; signoff/pending, lock and tail_headroom).
 
 ![The loop's two runs at typ](img/lock_typ.png)
 

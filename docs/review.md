@@ -61,10 +61,10 @@ Runs named here are `signoff sim signoff/sustep.toml BENCH --corner CORNER` of t
 
 | # | finding | fix in this design | run that shows it | result now |
 |---|---|---|---|---|
-| R29 | the specification here lacked its check paragraphs (the two runs, the stand-ins, the tests, the faults); the whole transistor lock costs about 75 CPU-minutes a corner against 45 | row `lock` by the specification's two runs in one bench (`benches/loop.py`): the settling run in the model fitted at the corner, and the whole transistor deck warm-started from the state the logic reached there, read back over the register port (SP_WORD, SP_QOFF, new in `rtl/sustep_spi.sv`) and restored over SPI; `make loop-full` keeps the whole transistor lock outside the sign-off | `loop` at typ, slow, fast; it prints each run's CPU | loop bench of 3ca16b6 by hand: the settling run locked at typ, slow and fast; the warm start closed at typ and slow with every count right and the ring's answer 0.81 / 0.90 of its tuning curve, but 2 and 5 steps off the lock point before the step (the ring's drift after a wake), so `locked` = 0; at fast the deck stopped (R50). Not met (signoff/pending, lock) |
-| R30 | power-up lifts cap_cmim-coupled nodes past the sg13_lv limit and freezes the counter after the wake | not fixed: the holding of coupled nodes while `ten` is low is not built | `readout` at slow; row `stress` | not run yet for the fix (the circuits are unchanged); the loop bench found a related hazard: the ring drifts by about 1% over the first few hundred ns after a wake (docs/failures.md, "The warm start's word off the ring") |
+| R29 | the specification here lacked its check paragraphs (the two runs, the stand-ins, the tests, the faults); the whole transistor lock costs about 75 CPU-minutes a corner against 45 | row `lock` by the specification's two runs in one bench (`benches/loop.py`): the settling run in the model fitted at the corner, and the whole transistor deck warm-started from the state the logic reached there, read back over the register port (SP_WORD, SP_QOFF, new in `rtl/sustep_spi.sv`) and restored over SPI; `make loop-full` keeps the whole transistor lock outside the sign-off | `loop` at typ, slow, fast; it prints each run's CPU | loop bench of ac44ba4 by hand: the settling run locked at typ, slow and fast; the warm start closed at typ and slow at the lock point (the restored word 0.038 / 0.055% off the code the loop held, once vfb's run divider took out the ring's drift after a wake), every count right, the ring's answer 1.100 / 0.886 of its tuning curve: `locked` = 1 at typ and slow; at fast the deck stopped (R50). Not met at fast (signoff/pending, lock) |
+| R30 | power-up lifts cap_cmim-coupled nodes past the sg13_lv limit and freezes the counter after the wake | not fixed for power-up: the holding of coupled nodes while `ten` is low is not built. The wake's step on the same plates is: vfb's run divider (dco_core, while `ten` is high) brings the six fine and dummy plates back in about 35 ns, where the 20k/40k divider took about 150 ns | `readout` at slow; row `stress` | a 20 ns ramp not run again (the circuits that hold the plates are not built); the wake: the dco bench's wake_30ns_ppm / wake_90ns_ppm 2799 / 216 at typ, 5905 / 982 at slow, 1411 / 44 at fast (ac44ba4), and the ring within 0.03% of its final frequency 90 ns after a wake at typ where it was 0.2% off after 250 ns (docs/blocks/dco_core.md, hand runs) |
 | R31 | the counter's TSPC nodes pass 1.32 V in steady run | not fixed | row `stress`; the counter bench's largest sg13_lv voltage | not run again: 1.427 / 1.370 / 1.477 V (counter bench on 91d669f, signoff/pending) |
-| R32 | tails saturate at slow, −40 C, VCC 2.375 V | not fixed | drv, counter and retimer benches at the crossing | `drv` on the real chain at slow, −40 C, 2.375 V (962b34f): out_drv's pair tail 0.111 V, dco_buf's ckc tail 0.098 V of Vce; rows out_swing and out_duty still met there; the loop deck at fast stopped in dco_buf's ckc tail (R50) |
+| R32 | tails saturate at slow, −40 C, VCC 2.375 V | not fixed: nmos mirror tails for dco_buf's ckc and ckd pairs and the counter's stages 0 and 1 were tried (docs/failures.md) and not kept | drv, counter and retimer benches at the crossing | `drv` on the real chain at slow, −40 C, 2.375 V (962b34f): out_drv's pair tail 0.111 V, dco_buf's ckc tail 0.098 V of Vce; rows out_swing and out_duty still met there; the loop deck at fast stops in dco_buf's ckc tail (R50); signoff/pending, tail_headroom |
 | R33 (`drv`) | `drv` drove out_drv from six B-source sines of 0.4 V pp and an ideal 0.5 mA bias (the real ring swings about 0.2 V pp) | `drv` on the real chain (`benches/drv/drv.sp`): the bias cell, dco_core at the band nearest 3.2 GHz and a fine code set by a probe of the loaded ring, dco_buf's ckd into out_drv, 150 fF a side; `cell` lists bias, dco_core, dco_buf, out_drv. The set-point and QOFF decks (R33's other half) are not changed here | `drv` at typ, slow, fast on 962b34f, and once at slow, −40 C, VCC 2.375 V (`--at temp=-40 --at vcc=2.375`) | rows out_swing and out_duty met at every corner: 424.0 / 390.4 / 481.6 mV, 50.00 % at 3.1997 / 3.2002 / 3.2002 GHz (typ / slow / fast); crossing 376.4 mV, 50.00 %, its tails at 0.11 V Vce (out_drv's pair) and 0.10 V (dco_buf's ckc), under R32's 0.3 V; bench 190 to 245 CPU-s a corner; under mismatch (typ, five seeds by hand) the duty spreads by σ 1.92 % (47.80 to 52.73 %), from the ring's offset and dco_buf's e0/e3 followers: open |
 | R34 | the DCO's loads are not the specified rsil; the bias copies a load that is gone | not fixed | `dco` at every corner; the bias bench's unit current | not run again (signoff/pending, bias_copy_load) |
 | R35 | switches other than 32 → 24 miss 1 µs | the bench: run C, beside runs A and B, switches between set points 18, 23, 28 and 32, every ordered pair once after a first load of each, FREF's phase stepped 0.382 TDC step at each (`switch_A_B_ns`, `switch_A_B_lock_ns`, `switch_all_max_ns`); the logic's calibration per set point over M ≥ 2048 periods and the mid-step re-align (R47) are not built | `model` at typ, slow, fast on 180354e (branch model-fit; `--out build/sim_model_CORNER`; before: 6123322) | not fixed: switch_all_max_ns 1359.5 / 709.5 / 829.5 ns (typ / slow / fast); at typ 28 → 32, 18 → 28 and 23 → 32 take 1129.5, 1359.5 and 1249.5 ns, each ended by a late −1 burst that kicks a period by 260 to 716 ppm; LOCK 423.5 ns after every switch; the row's 32 → 24 now 1339.5 / 729.5 / 389.5 ns (typ missed, was 789.5) |
@@ -76,11 +76,11 @@ Runs named here are `signoff sim signoff/sustep.toml BENCH --corner CORNER` of t
 | R41 | a 25 to 30 ns STANDBY pulse raises a false LOL | the FREF watchdog arms on the second CKR toggle after reset or standby, as the DCO watchdog does (`rtl/sustep_watchdog.sv`) | `logic`: STANDBY pulses of 5 to 60 ns (5 ns steps) at ten FREF phases 1 ns apart, locked at N = 32, LOL rises counted throughout | same run on e85cf3c: no LOL rise in the 120 cases, LOCK again within 1 µs of each; rtl/ of 6123322: LOL rose in 3 of 10 phases at 25 ns and 3 at 30 ns |
 | R42 | the first register frame after reset is lost; the bench's first frame wrote ALPHA's reset value; a cut STATUS read cleared WR_ERR | frame flops cleared by RESET_N alone, a frame started by a flag CSN sets; WR_ERR cleared at a STATUS read's 24th SCLK rise; rises after the 24th ignored (a 32-rise frame wrote again) | `logic`: the first frame writes ALPHA a5 and reads it back; STATUS reads cut after 9 and 23 bits, then whole reads; a 32-rise write frame | same run on e85cf3c: all pass in the 16 main runs (signoff/pending's spi_first_frame removed); rtl/ of 6123322: the first write lost, WR_ERR cleared by the cut reads in all 16 runs |
 | R43 | the project's own measurements have no tests | `tests/` (pytest, 154 tests): known-answer signals tight enough to catch a factor of 2 or a swapped edge or sign, worst-of choices in both orders, missing and garbled inputs; `make test` runs them before the sign-off | `make unit` | 154 passed (commit 3ca16b6); 27 deliberate one-line mistakes in a scratch copy of the code each failed a test (not kept); two bugs found and fixed (docs/failures.md) |
-| R44 | the ten-period transistor check could pass a loop that does nothing | the error is a 100 ps FREF step after the warm start's loop has closed and its lock-point walk is done; every closed period's count is judged against the DCO's edges counted from the waveform; the ring's frequency change, period by period from its edges, against K_DCO times the mean fine code's change (ratio within 0.7 to 1.3, sign against the error); the check asserts the error was read first | `loop` at every corner | loop bench of 3ca16b6 at typ / slow: 0 / 0 count errors, first reading after the step 3 / 7, frequency change 0.814 / 0.899 of K_DCO times the code change, in the right direction; fast stopped (R50); the planted patch reversing the fine bank is not built (signoff/pending, faults) |
+| R44 | the ten-period transistor check could pass a loop that does nothing | the error is a 100 ps FREF step after the warm start's loop has closed and its lock-point walk is done; every closed period's count is judged against the DCO's edges counted from the waveform; the ring's frequency change, period by period from its edges, against K_DCO times the mean fine code's change (ratio within 0.7 to 1.3, sign against the error); the check asserts the error was read first | `loop` at every corner | loop bench of ac44ba4 at typ / slow: 0 / 0 count errors, first reading after the step 2 / 1, |phase error| at most 0 / 1 in the four periods before it, frequency change 1.100 / 0.886 of K_DCO times the code change, in the right direction; fast stopped (R50); the planted patch reversing the fine bank is not built (signoff/pending, faults) |
 | R45 | the 1 µs phase-step comparison does not fit one transistor run with the lock check | the comparison is in the loop bench's own transistor run, on the warm start: `make agreement` runs it 1 µs after the step against the model warm-started from the same read-back | `make agreement` (benches/loop/full.toml) | `make agreement` at typ on 240ca9c: agree_pct 86.26 (peak 86.8 ps, difference 74.8 ps), the loop closed throughout; the transistor loop was 2 steps off the lock point before the step (row lock). Not met |
-| R46 | rsil loads cannot meet 30 ppm/K | the model's temperature law is quadratic at each corner (dcc3733, 180354e); the loads are unchanged (R34) | `dco` slope; rows `relock`, `lock_flag` | the model bench measures both sides: at typ +55.2 ppm/K to 7 C and +16.5 to 47 C; relock 303 / 133 / 133 ns and lock_flag 653.5 ns at every corner (R37's runs on 180354e); the circuit change is not made |
+| R46 | rsil loads cannot meet 30 ppm/K | the device budget counts MOSFETs, HBTs and kit resistors, not cap_cmim (`benches/lib/devices.py`): 539 in the loop deck; the model's temperature law is quadratic at each corner (dcc3733, 180354e); the loads are unchanged (R34) | `dco` slope; rows `relock`, `lock_flag` | the model bench measures both sides: at typ +55.2 ppm/K to 7 C and +16.5 to 47 C; relock 303 / 133 / 133 ns and lock_flag 653.5 ns at every corner (R37's runs on 180354e); the circuit change is not made |
 | R47 | feed-forward residuals of tens of kHz fail 100 ppm through the zero bin | not built (the per-set-point calibration over M ≥ 2048) | the model bench's switches between four set points | run C (R35) on 180354e: the worst switch 1359.5 / 709.5 / 829.5 ns at typ / slow / fast (on dcc3733, with a longer first-load tour: 1099.5 / 1329.5 / 979.5) |
 | R48 | the loop bench cannot show a lock it reaches | `make loop-full`: the whole transistor lock runs until LOCK has held 50.5 periods, at most 300 periods after the wake | `make loop-full` at typ | not run on this commit (75 CPU-minutes or more); the sign-off's row `lock` uses the two runs |
-| R49 | on transistors the locked loop hunts | the warm start prints its ±1 readings before the step (`warm_pm1_before`); a cause found: the ring drifts by about 1% over the first few hundred ns after a wake, so a word taken from an early count is off the ring (docs/failures.md) | `loop`, `make agreement` | warm start of 3ca16b6: ±1 readings before the step 0 / 2 at typ / slow, with the phase held at +2 and up to +5 steps while the ring drifts; the cause is the wake drift (signoff/pending, wake_drift), not traced to its node |
-| R50 | at fast the whole transistor loop stops | not fixed (R32's headroom) | `loop` at fast | loop bench of 3ca16b6 at fast: "timestep too small" at 476.4 ns in xbuf.xqct (dco_buf's ckc tail), 14 periods after the loop closed; not fixed |
-| R51 | at slow the whole transistor loop slips for over a microsecond before it pulls in | the loop's table from the ring loaded as in the loop and counted 250 to 280 ns after the wake; the pull-in from the phase's slope is not built | `loop` at slow | loop bench of 3ca16b6 at slow: closed 169 ns after the wake with no slip in the 44 periods to the step, the word 0.38% off the code the loop held; with the earlier table (counted 25 to 55 ns after the wake) the word was 2.6% off and the loop slipped every few periods for a microsecond (docs/failures.md); the pull-in from the phase's slope is not built |
+| R49 | on transistors the locked loop hunts | the warm start prints its ±1 readings before the step (`warm_pm1_before`); a cause found: the ring drifts by about 1% over the first few hundred ns after a wake, so a word taken from an early count is off the ring (docs/failures.md) | `loop`, `make agreement` | loop bench of ac44ba4: ±1 readings before the step 10 / 11 at typ / slow. With the ring's drift after a wake gone (vfb's run divider) the phase reads +1 to +2 sixths at typ and up to +4 at slow through the lock-point walk after the loop closes, where the model reads 0 or −1, then 0 with a ±1 reading about one period in three; the walk's word pulses move the ring by another amount than their sixth, not traced further (signoff/pending, warm_gain_ratio) |
+| R50 | at fast the whole transistor loop stops | not fixed (R32's headroom) | `loop` at fast | loop bench of ac44ba4 at fast: "timestep too small" at 475.5 ns in xbuf.xqct (dco_buf's ckc tail) as the fine code jumps from 128 to the restored word; with nmos tails in dco_buf the stop moved to the counter's stage-0 tail (hand runs, docs/failures.md); not fixed |
+| R51 | at slow the whole transistor loop slips for over a microsecond before it pulls in | the loop's table from the ring loaded as in the loop and counted 250 to 280 ns after the wake; the pull-in from the phase's slope is not built | `loop` at slow | loop bench of ac44ba4 at slow: closed 169 ns after the wake with no slip in the 44 periods to the step, the word 0.055% off the code the loop held (0.38% before vfb's run divider); with the earlier table (counted 25 to 55 ns after the wake) the word was 2.6% off and the loop slipped every few periods for a microsecond (docs/failures.md); the pull-in from the phase's slope is not built |
