@@ -165,7 +165,11 @@ power-up (register writes at 4 GHz from RESET_N's release, the wake once the gai
 periods after the wake (the loop closes about 17 periods after it, the lock-point walk ends by about 31, the
 100 ps step at 44, then ten periods): about 0.44 µs at 1.4 CPU-s a ns and 0.56 µs at 2.26, some 30 CPU-minutes at
 typ. Before it, the set point (a bisection of short decks of the ring alone) and one deck of the ring loaded as
-in the loop, 282 ns long (about 10 CPU-minutes); the model's fit and runs take about 5. `@COSTS@`
+in the loop, 282 ns long (about 10 CPU-minutes); the model's fit and runs take about 5. Measured in the loop
+bench's runs of ac44ba4 (`signoff sim signoff/sustep.toml loop --corner C`, three corners side by side with
+other runs on the machine): the transistor deck 1827 / 1747 CPU-s at typ / slow (2.06 / 1.97 CPU-s a simulated
+ns over the whole run), the set point and loaded deck 810 / 803, the model's fit 154 / 122 and its runs 61 / 52
+plus 16: about 48 CPU-minutes a corner, the transistor deck within architecture.md's 45.
 
 The agreement's microsecond (`make agreement`) adds 90 periods, about 35 CPU-minutes a corner. In a whole
 sign-off the loop bench is reached only after some 40 other runs (the rows run in the order of the locked limits:
