@@ -131,12 +131,31 @@ def wake(header, netlist, workdir, band, f_guess):
     log = os.path.join(workdir, "wake.log")
     with open(log, "w") as lf:
         subprocess.run(["ngspice", "-b", deck], stdout=lf, stderr=subprocess.STDOUT, cwd=workdir)
+    return wake_freqs(open(log).read())
+
+
+def wake_freqs(text):
+    """The wake deck's log: the frequency (Hz) over 64 cycles from each of WAKE_FROM, from its `WAKE i t1 t2` lines.
+    A window whose line is missing or not two rising times in order raises ValueError."""
     out = [None] * len(WAKE_FROM)
-    for m in re.finditer(r"^WAKE (\d+) (\S+) (\S+)", open(log).read(), re.M):
-        i, t1, t2 = int(m.group(1)), float(m.group(2)), float(m.group(3))
-        if t2 > t1 > 0:
-            out[i] = 64 / (t2 - t1)
+    for m in re.finditer(r"^WAKE (\d+) (\S+) (\S+)\s*$", text, re.M):
+        i = int(m.group(1))
+        try:
+            t1, t2 = float(m.group(2)), float(m.group(3))
+        except ValueError:
+            raise ValueError(f"wake window {i}: times not numbers: {m.group(0)!r}") from None
+        if i >= len(out) or not t2 > t1 > 0:
+            raise ValueError(f"wake window {i}: not two rising times in order: {m.group(0)!r}")
+        out[i] = 64 / (t2 - t1)
+    missing = [WAKE_FROM[i] for i, v in enumerate(out) if v is None]
+    if missing:
+        raise ValueError(f"wake windows not measured from {missing} s")
     return out
+
+
+def wake_ppm(freqs):
+    """Each window's frequency against the last (the settled ring), in ppm: positive while the ring runs fast."""
+    return [(f - freqs[-1]) / freqs[-1] * 1e6 for f in freqs[:-1]]
 
 
 def _bits(code, n):
@@ -315,14 +334,15 @@ def main():
     slopes = {t: (v - tfr[0]) / tfr[0] / (t - temp0) * 1e6 for t, v in zip(tside, tfr[1:])}
     tc = max(slopes.values(), key=abs)
 
-    wf = wake(header, netlist, wd, bsel, fine[128])
-    if any(v is None for v in wf):
-        print("wake windows not measured: %s, see wake.log" % wf, file=sys.stderr)
+    try:
+        wf = wake(header, netlist, wd, bsel, fine[128])
+    except ValueError as e:
+        print("%s, see wake.log" % e, file=sys.stderr)
         sys.exit(1)
 
     fmin, fmax, ovl = figures(tab, fine)
-    for t0, v in zip(WAKE_FROM[:-1], wf[:-1]):
-        print("wake_%dns_ppm = %.0f" % (round(t0 * 1e9), (v - wf[-1]) / wf[-1] * 1e6))
+    for t0, v in zip(WAKE_FROM[:-1], wake_ppm(wf)):
+        print("wake_%dns_ppm = %.0f" % (round(t0 * 1e9), v))
     print("band_3g2 = %d" % bsel)
     print("f_mid_3g2_ghz = %.4f" % (fine[128] / 1e9))
     print("fine_range_pct = %.3f" % ((fine[255] - fine[0]) / fine[128] * 100))

@@ -36,3 +36,8 @@ def readout():
 @pytest.fixture(scope="session")
 def tdc():
     return _load("benches/tdc.py", "bench_tdc")
+
+
+@pytest.fixture(scope="session")
+def dco():
+    return _load("benches/dco.py", "bench_dco")
