@@ -540,3 +540,8 @@ Icarus harness of the register port; each failed on the rtl/ of 6123322 and pass
   1.32 V (the node was not traced). Not fixed: the
   three changes are not kept; a tail that keeps its headroom, its standby voltages and an operating point (an hv
   device, a held drain or a lower stack) is open (signoff/pending, lock and tail_headroom).
+- **The agreement's longer warm start at typ stopped too** (`make agreement CORNER=typ` on ac44ba4): "timestep
+  too small" at 1092.4 ns in the bias cell's bandgap (xbias.xq2), 0.47 ns after a reference edge, 769 ns after the
+  wake and 33 periods after the step, the fine code toggling 52/53. The lock run of the same deck ends at 887 ns and
+  ran through at typ and slow twice. Not traced: ngspice names the device that failed first, not the cause, and
+  the bandgap's nodes carry 2 fF each (`cells/bias.sp`), a loop that trap may ring in.
