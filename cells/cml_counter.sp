@@ -13,8 +13,9 @@
 * VDD (review R15, as dco_buf's ph0..ph5).
 * ckv8 = not q2, CMOS (DCO/8).
 *
-* Kit devices: 160 (python3 benches/lib/devices.py cells/cml_counter.sp): 30 npn13G2, 94 sg13_lv MOSFETs,
-* 1 sg13_hv_nmos, 18 rppd, 10 rhigh, 7 cap_cmim.
+* Devices against the budget of 160 (MOSFETs, npn13G2 and resistors; cap_cmim does not count): 160:
+* 30 npn13G2, 101 sg13_lv MOSFETs, 1 sg13_hv_nmos, 18 rppd, 10 rhigh; and 7 cap_cmim
+* (python3 benches/lib/devices.py cells/cml_counter.sp counts them too: 167).
 *
 * Levels and tails follow docs/blocks.md.  Fractions and multiples of the 0.5 mA unit tail are made by the
 * emitter resistor of one npn13G2 (bias_ideal, typ): rppd w=2u l=3.6u 0.64 mA (stage 0: 0.32 mA a latch),
@@ -24,6 +25,13 @@
 * standby.
 * Standby (ten low): every tail, pull-down and CMOS ground off (the converter's too); the vref divider
 * (20 uA from VDD) remains, and leakage.
+* Hold (review R30): every node behind a cap_cmim (the six SH nodes, the converter's input) is held by a pmos
+* gated by ten while ten is low, and released at the wake, so that a VCC ramp of any speed cannot lift it
+* (without the hold a 20 ns ramp left the converter's input at 0.76 to 1.26 V against its 0.6 V threshold
+* for about 14 reference periods after the wake at slow, and the register held: docs/failures.md), and the
+* counter and its register run from the first period after the wake.  The SH nodes are held at VDD, the
+* converter's input at vb (each subcircuit says why).  Standby: the SH holds draw about 6 uA from VDD
+* through the SH bias resistors into the vref divider (standby 35 uW at typ, 28 without).
 * Simulation: the TSPC flops' dynamic nodes have no DC path while their clock is low; a deck that solves an
 * operating point with this cell needs `.option rshunt=1e9` (1 Gohm to ground from every node, standing for
 * leakage).
@@ -85,7 +93,7 @@ C7 t VSS 1f
 *    load alone (Cc in series).
 *  - Rb about 45 kohm: tau = Rb (Cc + load) about 11 ns, so a q1 half period (2 DCO periods, 1.1 ns at
 *    1.8 GHz) droops by 10% of the swing at most, and the README's 1 us VCC ramp lifts the node by 25 mV.
-.subckt cml_counter_sh ip in ap an op on vref s VCC VSS lpd=19u
+.subckt cml_counter_sh ip in ap an op on vref ten s VCC VDD VSS lpd=19u
 XQ1 VCC ip ap VSS npn13G2 Nx=1       $ follower
 XQ2 VCC in an VSS npn13G2 Nx=1
 XR1 ap s VSS rppd w=0.5u l={lpd}     $ pull-down: 19u 9.8 kohm, 0.15 mA at typ; 29u about 0.1 mA
@@ -94,6 +102,15 @@ XC1 ap op cap_cmim w=12u l=12u
 XC2 an on cap_cmim w=12u l=12u
 XB1 op vref VSS rhigh w=0.5u l=14u
 XB2 on vref VSS rhigh w=0.5u l=14u
+*  - Hold (ten low): op, on at VDD through a pmos each.  In standby the follower outputs float up to about
+*    VCC - 0.5 V, so a VCC ramp pushes C dV/dt through Cc into the SH node (22 uA at 2 V in 20 ns): the
+*    vref divider (14 kohm, 20 uA) cannot take six of these, VDD can.  VDD is the SH node's ceiling in
+*    every state, and at the wake the followers step down by 0.35 to 0.7 V (their pull-downs turn on), which
+*    takes the node from VDD to within about 0.2 V of vref, less than a hold at vref would leave.
+*    0.5u/0.13u: about 3 kohm at Vgs = -VDD, 60 mV at 22 uA; off in run (gate and source at VDD, the node
+*    at vref +- 0.2 V); about 0.5 fF more on the node.
+XK1 op ten VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XK2 on ten VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 C1 ap VSS 3f                         $ wire load estimates
 C2 an VSS 3f
 C3 op VSS 3f
@@ -125,9 +142,16 @@ C2 y VSS 2f
 * ones).  y6 is a weak-pmos inverter, a delay whose soft rising edge is the pmos gate of bits 4-6, and y7,
 * sharp, their nmos gate.  All but the coupling return to vf, switched by ten: in standby the input node
 * stays at vb and nothing draws current.
-.subckt cml_counter_ac in vb y1 y2 y3 y4 y5 y6 y7 vf VDD VSS wc=10u rl=200u
+.subckt cml_counter_ac in vb ten y1 y2 y3 y4 y5 y6 y7 vf VDD VSS wc=10u rl=200u
 XC in a cap_cmim w={wc} l={wc}       $ about 150 fF against 3 fF on a
 XRF a vb VSS rhigh w=0.5u l={rl}     $ about 510 kohm (typ)
+* Hold (ten low): a at vb through a pmos, its well on vb (no body effect: on at Vgs = -vb, 0.6 V).  A VCC
+* ramp drives C dV/dt through the coupling (19 uA at 2.5 V in 20 ns) into it instead of lifting a past
+* VDD; the pmos is strongest when a is pushed up.  1u/0.13u: a returns to vb within a few ns after the
+* ramp (about 30 kohm near vb, 5 ns with 155 fF).  At the wake ckr_cml_p falls from VCC to its low level
+* and a lands 0.35 V under vb, then centres on vb (R C 80 ns) before the first CKR.  Off in run: gate at
+* VDD, a at vb +- 0.2 V.
+XK a ten vb vb sg13_lv_pmos w=1u l=0.13u
 XN1 y1 a vf VSS sg13_lv_nmos w=1u l=0.13u      $ 2:1, threshold 0.52 VDD at every corner
 XP1 y1 a VDD VDD sg13_lv_pmos w=2u l=0.13u
 XN2 y2 y1 vf VSS sg13_lv_nmos w=0.6u l=0.13u
@@ -231,9 +255,9 @@ XT1 c1p c1n r1p r1n m1p m1n vbn s0 VCC VSS cml_counter_tff rl=3u tl=3.7u tw=1u
 * have their own followers, 0.1 mA.  vref = 0.625 VDD as dco_buf's (the TDC sees one common mode on all its
 * inputs): 20 uA from VDD, the only standby current of the SH outputs (24 uW).  Its tap vb (0.52 VDD, the
 * threshold of the converter's first inverter) biases the converter's input.
-XH0 q0c_p q0c_n c1n c1p q0_p q0_n vref s1 VCC VSS cml_counter_sh lpd=19u
-XH1 m0p m0n a0bp a0bn q0b_p q0b_n vref s1 VCC VSS cml_counter_sh lpd=29u
-XH2 r1p r1n a1p a1n q1_p q1_n vref s1 VCC VSS cml_counter_sh lpd=29u
+XH0 q0c_p q0c_n c1n c1p q0_p q0_n vref ten s1 VCC VDD VSS cml_counter_sh lpd=19u
+XH1 m0p m0n a0bp a0bn q0b_p q0b_n vref ten s1 VCC VDD VSS cml_counter_sh lpd=29u
+XH2 r1p r1n a1p a1n q1_p q1_n vref ten s1 VCC VDD VSS cml_counter_sh lpd=29u
 XRV1 VDD vref VSS rhigh w=0.5u l=6.9u
 XRV2 vref vb VSS rhigh w=0.5u l=1.98u
 XRV3 vb VSS VSS rhigh w=0.5u l=9.62u
@@ -266,7 +290,7 @@ C4 o6b VSS 2f
 * ckr_cml to CMOS, coupled from ckr_cml_p, into three gate pairs (nmos gate falls, pmos gate rises as
 * ckr_cml rises): g1 (bit 1), g2 (bits 2-3), g3 (bits 4-6), each later by a weak inverter
 * (docs/blocks/cml_counter.md, "Register timing"; x3 is the first delay's node and gates nothing).
-XAR ckr_cml_p vb g1n g1p x3 g2p g2n g3p g3n s0 VDD VSS cml_counter_ac
+XAR ckr_cml_p vb ten g1n g1p x3 g2p g2n g3p g3n s0 VDD VSS cml_counter_ac
 * latches: data not q(k), output cnt(k) = q(k).  Each group closes inside the window in which its own bits are
 * steady: bit 1 (k2) arrives 150 to 300 ps before bits 2 and 3, which arrive 150 to 300 ps before bits 4-6
 * (one or two TSPC edges more).  Bits 4-6 have wider gates (0.6u): their window is the narrowest and g3p,

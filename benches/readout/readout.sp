@@ -7,7 +7,7 @@ $RSHUNT
 * The deck starts from a power-up, as the whole-loop deck does (benches/loop/loop.sp says why: the operating
 * point of these decks converges by chance): every node at 0 V ('uic'), VDD over 0 to 5 ns, then VCC over 5 to
 * 25 ns, with STANDBY and toff high (ten = not(STANDBY and toff) low: every tail off); STANDBY falls at $TWAKE,
-* once the bandgap is up.
+* once the bandgap is up (benches/readout.py, T_POWERED).
 vvdd VDD 0 pwl(0 0 5n {vdd})
 vvcc VCC 0 pwl(0 0 5n 0 25n {vcc})
 vsb standby 0 pwl(0 0 5n {vdd} $TWAKE {vdd} $TWAKE_E 0)
@@ -27,11 +27,17 @@ xret fref_buf q0c_p q0c_n ckv8 bias_ok vbn ten ckr_cml_p ckr_cml_n ckr ckrd VCC 
 ikick 0 p0 pulse(0 100u $TKICK 10p 10p 50p 1)
 .control
 set num_threads=1
-* trap (from the header) and KLU at the default trtol: the loop deck's settings (benches/lib/tune.py)
+* trap (from the header) and KLU at the default trtol: the loop deck's settings (benches/lib/tune.py); then
+* looser absolute floors: 0.1 mV is a tenth of what reltol already allows on a node at 1 V, and 10 nA is far under
+* any current that decides a latch here. Measured at typ on the 3.2 GHz code (hand runs of this deck, woken at 45 ns, to
+* 95 ns after the wake, cells of 35ccd01): Newton iterations 12% fewer before the wake and 4% fewer after
+* it, the ring's frequency the same to five digits.
 $OPTIONS
+option abstol=1e-8 vntol=1e-4
 save v(p0) v(p3) v(ph0) v(ph3) v(q0_p) v(q0_n) v(fref) v(ckrd) v(th0) v(th1) v(th2) v(th3) v(th4) v(th5)
 + v(q0s) v(q0bs) v(q1s) v(cnt1) v(cnt2) v(cnt3) v(cnt4) v(cnt5) v(cnt6)
-tran $TSTEP $TSTOP $TWAKE $TMAX uic
+* output from 2 ns before the first FREF edge
+tran $TSTEP $TSTOP $TSAVE $TMAX uic
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
