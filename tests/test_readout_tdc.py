@@ -1,8 +1,12 @@
-"""The read-out bench's count error rule (benches/readout.py) and the TDC bench's step error (benches/tdc.py)."""
+"""The read-out bench's count error rule, its FREF sweep's frequency and its CPU reading (benches/readout.py), and the TDC
+bench's step error (benches/tdc.py)."""
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
+
+CASES = Path(__file__).resolve().parent / "cases"
 
 
 # ---- the read-out's deviations from the circular median --------------------------------------------------------
@@ -118,3 +122,28 @@ def test_tdc_missing_or_garbled(tdc):
         tdc.tdc_steps(bad, np.zeros(9), T)
     with pytest.raises(ValueError):
         tdc.tdc_steps(crossings(), np.zeros(9), float("nan"))
+
+
+# ---- the read-out's FREF sweep: the ring's frequency at a fine code from the set point's three codes ---------------
+
+def test_fine_freq_through_three_codes(readout):
+    # tests/cases/readout_fine_law.csv: f = 3.204 + 0.05 x - 0.001 x^2 GHz, x = (fine - 128) / 64, a curved fine
+    # law like the DCO's; the parabola through codes 64, 128, 192 gives every listed code back
+    rows = (CASES / "readout_fine_law.csv").read_text().split()[1:]
+    law = {int(a): float(b) * 1e9 for a, b in (r.split(",") for r in rows)}
+    for fine, f in law.items():
+        assert readout.fine_freq(law[64], law[128], law[192], fine) == pytest.approx(f, abs=1e3)
+    # swapped ends give another curve: caught
+    assert readout.fine_freq(law[192], law[128], law[64], 160) != pytest.approx(law[160], abs=1e5)
+
+
+def test_wait_cpu_reports_the_child(readout):
+    import subprocess
+    import sys
+    import time
+    p = subprocess.Popen([sys.executable, "-c", "import time\nt = time.process_time()\nwhile time.process_time() - t < 0.3: pass"])
+    while (done := readout.wait_cpu(p)) is None:
+        time.sleep(0.05)
+    rc, cpu = done
+    assert rc == 0 and p.returncode == 0
+    assert 0.25 < cpu < 5

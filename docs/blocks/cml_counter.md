@@ -1,8 +1,9 @@
 # cml_counter: DCO edge counter
 
 `cells/cml_counter.sp`, bench `benches/counter.py` (`signoff sim signoff/sustep.toml counter --corner CORNER`).
-160 kit devices (`python3 benches/lib/devices.py cells/cml_counter.sp`; budget 160, the first cut had 435):
-30 npn13G2, 94 sg13_lv MOSFETs, 1 sg13_hv_nmos, 18 rppd, 10 rhigh, 7 cap_cmim.
+160 devices against its budget of 160 (MOSFETs, npn13G2 and resistors; the first cut had 435): 30 npn13G2,
+101 sg13_lv MOSFETs, 1 sg13_hv_nmos, 18 rppd, 10 rhigh; and 7 cap_cmim, which the budget no longer counts
+(`python3 benches/lib/devices.py cells/cml_counter.sp` counts them too: 167).
 
 ## Function
 
@@ -36,8 +37,8 @@ mod 128. Stages 0 and 1 are npn13G2 CML toggle flops; stages 2 to 6 are CMOS.
   q0b's and q1's have their own, 0.1 mA) drives a 218 fF cap_cmim into each SH node, which an rhigh of about
   45 kΩ holds at vref = 0.63 VDD, made here by an rhigh divider from VDD (20 µA; its tap vb = 0.52 VDD
   biases the ckr_cml converter). The SH level therefore
-  comes from VDD alone: it sits at vref ± half the coupled swing in run, and at vref in standby, power-up and
-  wake; nothing is kept alive from VCC. Rb (Cc + load) is about 11 ns: a q1 half period (1.1 ns at 1.8 GHz)
+  comes from VDD alone: it sits at vref ± half the coupled swing in run, and at VDD in standby and power-up
+  (the hold, below); nothing is kept alive from VCC. Rb (Cc + load) is about 11 ns: a q1 half period (1.1 ns at 1.8 GHz)
   droops by 10% of the swing, the README's VCC ramp (1 µs) lifts the nodes by about 25 mV. After a wake
   the SH nodes centre on vref within a few of these time constants (see Known issues).
 - **Switches**: the CML tails (1.0 mA) share one sg13_lv ten switch (24u), s0, which is also the ground of
@@ -64,7 +65,28 @@ mod 128. Stages 0 and 1 are npn13G2 CML toggle flops; stages 2 to 6 are CMOS.
   inverter) falls and g1p rises (bit 1); a weak-nmos inverter (0.3u/0.24u, a delay that gates nothing),
   then g2p rises and g2n falls, sharp (bits 2-3); then a weak-pmos inverter (0.3u/0.17u) whose soft edge is
   g3p, and g3n, sharp (bits 4-6). Every stage returns to s0: in standby the converter draws nothing and its
-  input sits at vb.
+  input is held at vb (the hold, below).
+- **Hold of the coupled nodes** (review R30): every node behind a cap_cmim is held by a pmos gated by `ten`
+  while the tails are off, and let go at the wake; the cell has no bias_ok, and `ten` is the signal that
+  turns the tails on. Why: with the tails off, every CML output and follower output sits at or near VCC, so a
+  VCC ramp drives C·dV/dt through each coupling capacitor into the node behind it, which only its bias
+  resistor brings back (R·C 11 ns for the SH nodes, 80 ns for the converter's input). With the 20 ns ramp of
+  the read-out and loop decks the converter's input was still 0.76 to 1.26 V, over its 0.6 V threshold, for
+  about 14 reference periods after CKR started at slow, so the register's latches stayed closed and the
+  read-out read a frozen count (docs/failures.md); R30 also found 2.22 V gate to source on its first
+  inverter's nmos during the ramp.
+  - The converter's input `a` is held at vb by a 1u/0.13u pmos whose well is on vb (no body effect, so it
+    conducts at a gate drive of vb alone, and harder the further a ramp pushes `a` up). At the wake
+    ckr_cml_p steps from VCC (tails off) to its low level, so `a` starts about 0.35 V under vb, below the
+    threshold (the latches transparent, as with ckr_cml low), and centres on vb well before the first CKR
+    (R·C 80 ns; CKR opens 25 to 35 ns after the wake, once bias_ok is up).
+  - The six SH nodes are held at VDD by 0.5u/0.13u pmos devices, not at vref: the coupling current of six
+    nodes in a 20 ns ramp (about 22 µA each) is far more than the vref divider's 20 µA, while VDD takes it,
+    and VDD is the most an SH node may reach in any state. At the wake the followers' pull-downs turn on and
+    their outputs step down 0.35 to 0.7 V, which takes each SH node from VDD to within about 0.2 V of vref.
+  - In run each pmos has its gate at VDD and its other terminals at vb or vref ± 0.2 V: off.
+  - Cost: seven devices (the budget's last seven) and about 6 µA from VDD in standby (each held SH node
+    feeds the vref divider through its 45 kΩ bias resistor).
 - Explicit capacitance on every internal node of the latches, flops and converters (1 to 2 fF) and wire
   loads (2 to 3 fF) on outputs.
 
