@@ -17,9 +17,9 @@ R19); the one measured from the run (q0_p - q0_n against ph0 - ph3) is printed b
 Every deck runs the netlist with npn13G2 self-heating off (benches/lib/tune.py, no_self_heating, says why), and
 the two long decks start from a power-up (benches/readout/readout.sp).
 
-Cost (the bench's 20 minutes a corner): the two long decks run side by side, one ngspice each; each is about 700 ns
-at the 10 ps largest step, nearly all of it after the wake, where every point costs about 4.4 Newton iterations of
-some 570 kit devices. So the decks are as short as the circuit allows: the wake at 50 ns (T_POWERED), the stop 3 ns
+Cost (the bench's 20 minutes a corner): the two long decks run side by side, one ngspice each; each is about 740 ns
+at the 10 ps largest step, 690 ns of it after the wake, where every point costs about 4.3 Newton iterations of
+some 580 kit devices (about 2 CPU-s a simulated ns at typ, against 0.8 before the wake). So the decks are as short as the circuit allows: the wake at 50 ns (T_POWERED), the stop 3 ns
 after the last FREF edge's CKRD, output saved from 2 ns before the first FREF edge. The fastest code's short
 frequency deck runs beside the set point's bisection, and the 3.2 GHz code's frequency, which only sets FREF's
 sweep, comes from the set point's three fine codes; the frequencies printed are the ones the long decks ran at.

@@ -155,7 +155,7 @@ Each is on `signoff/pending` with its reason, or in `docs/failures.md`.
   between master and slave, so its slave over-swung: the cell now gives each latch its own tail. The large decks'
   DC operating point converges or fails by chance whatever ngspice's options, so the whole-loop and read-out decks
   (and the model's retimer fit) start from a power-up transient; the bias's start-up switch (cb3114e) brings the
-  bandgap within 1% 12 to 18 ns after a 20 ns VCC ramp, so those decks wake at 100 ns (was 400 to 500). With
+  bandgap within 1% 12 to 18 ns after a 20 ns VCC ramp, so those decks wake at 100 ns (was 400 to 500), the read-out's at 50 ns since the counter holds its coupled nodes while the tails are off (review R30). With
   npn13G2 self-heating on, the whole loop stopped after its wake; the loop's and the read-out's decks run with
   self-heating off (the kit's selft=0, the remedy its maintainers give in the IHP-Open-PDK thread "Transient simulation converges on one computer but not on another"; +0.17% on the
   ring at typ), while every block bench keeps it on. The loop's set point is measured on the ring loaded by the

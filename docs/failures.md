@@ -373,14 +373,36 @@ Each failure met while designing, with its cause and its fix. Newest last within
   fine 128 (hand runs). The loop's and the read-out's set points before this fix may have been off by such errors;
   that run's 0 read-out errors stand for the codes it ran, not for the 3.2 GHz code.
 
-## The read-out at slow: the count frozen for 15 periods after the wake (sign-off run of 1934d8d; open)
+## The read-out at slow: the count frozen for 15 periods after the wake (sign-off run of 1934d8d; fixed in 20b5bab)
 
 - At slow both read-out decks (3.989 and 3.2005 GHz) read the count at 123 to 127 for the first 15 reference
   periods, FREF edges 55 to 195 ns after the wake, while the ideal count advanced 32 a period: 15 errors at each
   code; from the 16th period every period read within 0.1 cycle, and QOFF was learned (0 = measured 0). Typ and fast
-  ran out of the bench's 45 minutes. Not yet found: what holds the count register's outputs for 200 ns after a wake
-  at slow (candidates: the counter's converter bias, whose input now sits at a divider tap through an rhigh, dca8278,
-  settling after the wake; the decks' wake moved from 400 to 100 ns, 28dd085). Not run by hand yet.
+  ran out of the bench's 45 minutes.
+- Cause (review R30): the decks ramp VCC in 20 ns with every tail off, so ckr_cml_p rises with VCC and drives
+  C·dV/dt through the counter converter's 150 fF cap_cmim into its input, which only a 510 kΩ rhigh (R·C 80 ns)
+  brings back to vb. At slow the input still sat at 0.76 to 1.26 V against the first inverter's 0.6 V threshold for
+  about 14 periods after CKR started, so the converter read ckr_cml as high throughout and the register's latches
+  stayed closed on the count they held. The six SH nodes behind the other cap_cmims rise the same way (R·C 11 ns).
+- Fix (cells/cml_counter.sp, 20b5bab): every node behind a cap_cmim is held while `ten` is low by a pmos gated
+  by `ten`, released at the wake: the converter's input at vb, the SH nodes at VDD (docs/blocks/cml_counter.md,
+  "Hold of the coupled nodes"). With it the read-out decks wake at 50 ns in place of 100 (benches/readout.py).
+- Result: the read-out bench's own code at slow on ebb5eb5 (run by hand, outside signoff's time-out: `python3` of
+  benches/readout.py's main() on the slow header and cells of `signoff sim signoff/sustep.toml readout --corner slow`):
+  the fastest code (3.964 GHz) read all 64 periods right from the first (largest deviation 0.124 cycle). The
+  3.2 GHz code (3.179 GHz) read 63 right from the first and one wrong in period 40, 2 cycles low: the next note.
+
+## The read-out at slow, 3.2 GHz: q1 sampled in its transition (ebb5eb5, hand run; open)
+
+- In period 40 of the 3.2 GHz deck at slow the TDC's thermometer gave sixth 1 and the read-out took the count mod
+  4 from {q1s, q0s} = {0, 0}, 2 cycles under the ideal; periods 39 and 41 read right. The logic learned QOFF = 5
+  from the captures, while q0 toggles in sixth 0 as measured from the run (q0_p − q0_n against ph0 − ph3), so the
+  read-out took sixth 1 as two sixths past q0's transition (s = 2, "q0 and q1 steady") when it was one: q1, which
+  toggles after q0 falls plus stage 1's delay, was still moving at FREF's edge (the cell's header asks q1 to reach the
+  TDC within about 30 ps of q0's fall; a sixth is 52 ps at 3.18 GHz). Not yet fixed. Candidates: the
+  QOFF learning's choice between two neighbouring sixths when q0 toggles near their boundary
+  (rtl/sustep_qlearn.sv), and q1's delay after q0 at slow, 125 C (stage 1's tail and the SH path,
+  cells/cml_counter.sp). Not seen at the fastest code in the same run, nor at typ or fast (@TYPFAST@).
 
 ## The measurement code, found by its unit tests (tests/, `make unit`)
 

@@ -121,8 +121,9 @@ case that sets it (latch 6's node reaches only 0.85 V before the gate closes; cn
 
 ## Figures
 
-Command: `signoff sim signoff/sustep.toml counter --corner CORNER --samples 0`, one corner at a time, at
-commit dca8278 (cells/cml_counter.sp and benches/counter.py as committed there). Fixtures: ideal
+The table is the cell before the hold (next paragraph for the cell with it). Command: `signoff sim
+signoff/sustep.toml counter --corner CORNER --samples 0`, one corner at a time, at commit dca8278
+(cells/cml_counter.sp and benches/counter.py as committed there). Fixtures: ideal
 raised-cosine CML ckc (0.4 V per side); ckr_cml from an ideal flop clocked by q0c + 40 ps, high for 2 to
 3 ns; vbn from bias_ideal; 10 fF on q0c, q0, q0b, q1 and ckv8 per side, 5 fF on cnt. Trap, KLU, default
 trtol, `rshunt=1e9`. 132 ckc edges at each rate. Bracketed: the same figure at 91d669f (the former cell).
@@ -155,6 +156,19 @@ trtol, `rshunt=1e9`. 132 ckc edges at each rate. Bracketed: the same figure at 9
 | lv_standby_v (power-up and wake decks; the wake deck runs the clock for 20 ns) | 1.424 | 1.397 | 1.475 |
 | CPU seconds (bench, one corner) | 130 | 119 | 166 |
 | devices | 160 | 160 | 160 |
+
+**With the hold** (review R30): `signoff sim signoff/sustep.toml counter --corner typ --out /tmp/ro_cnt_typ`, the
+cell of 20b5bab (the run was made on the working tree just before that commit, whose cell differs from it only in
+a comment), against the same command on 35ccd01 (the cell of dca8278) in brackets: count errors 0 at 3.2 and
+4.6 GHz (0), q0_delay_ps 38.51 (38.37), q0b_delay_ps 33.02 (32.79), reg_close1/2/3_ps 105.6 / 275.4 / 478.4
+(105 / 274.8 / 477.8), hold_slack_ps 160 (161), SH common mode 0.7346 V (0.7348), q0 SH swing 0.3933 V (0.3938),
+power_mw 5.494 (5.494); sh_standby_v 1.188 (0.801), sh_powerup_max_v 1.190 (0.826) and sh_wake_max_v 1.216 (0.853):
+the SH nodes now sit at VDD while the tails are off; sh_min_v 0.581 (0.158): the wake's step no longer takes them
+far under vref; standby_mw 0.0352 (0.0277) and standby_after_run_mw 0.0344 (0.0283): the SH holds' 6 µA;
+lv_max_v 1.452 (1.424): o6 to ground 2 ns after ten falls in the wake deck, a TSPC flop's dynamic node (review
+R31), read from that deck's waveforms rerun by hand; no hold device comes near it (the power-up deck's largest is
+VDD itself, 1.200 V); cpu_s 124 (98); devices 167 (`benches/lib/devices.py`, which still counts
+cap_cmim). Slow and fast were not rerun with the hold.
 
 cnt_delay_ps at slow (1013) is latch 6's inverter settling from a node left at 0.85 V (Register timing):
 the capture still reads right 1.5 ns after ckr_cml, but with little to spare. fmax_ghz: stages 0..2 do not
@@ -201,8 +215,9 @@ divide at 1.15x the top rate at any corner (5.3 GHz typ and slow, 8.05 GHz fast)
 - **Power-up covered from VCC = 2.0 V**: the operating point with the tails off does not converge below it
   (from 1.5 V at typ, 1.8 V at fast: "timestep too small" in an npn13G2). The bench ramps from 2.0 V at the
   README's slope.
-- **SH outputs after a wake**: the coupled nodes start at vref whatever q0, q0b, q1 are, so for a few time
-  constants (11 ns) one state of each pair has a small differential; the count bench starts them at their
+- **SH outputs after a wake**: the coupled nodes are let go from VDD, and the followers' step at the wake takes
+  them to within about 0.2 V of vref whatever q0, q0b, q1 are, so for a few time constants (11 ns) one state
+  of each pair has a small differential; the count bench starts them at their
   running levels (.ic). In the wake deck the counter runs from the wake; its counting in the first tens of
   ns after a wake is not checked (the logic measures after bias_ok).
 - **ckv8 is not q2** (inverted; same rate, 50% duty): the inverter that buffers the flop's dynamic node
@@ -211,9 +226,10 @@ divide at 1.15x the top rate at any corner (5.3 GHz typ and slow, 8.05 GHz fast)
   directly (the bench puts 10 fF a side on it).
 - **Operating point**: the TSPC flops' dynamic nodes have no DC path while their clock is low; every deck
   that solves an operating point with this cell (standby, the whole loop) needs `.option rshunt=1e9`.
-- **Standby 26 to 33 µW**: the vref divider (20 µA from VDD); the converter's first inverter returns to s0
-  and its input is held at vb, so it draws nothing (31 to 51 µW before, 85 to 99 µW with the former
-  keep-alives from VCC).
+- **Standby 35 µW at typ** (26 to 33 µW at the three corners before the hold): the vref divider (20 µA from
+  VDD) and, since the hold, about 6 µA more through the SH bias resistors from the held SH nodes; the
+  converter's first inverter returns to s0 and its input is held at vb, so it draws nothing (31 to 51 µW
+  before, 85 to 99 µW with the former keep-alives from VCC).
 - Bench: the internal check (register data at the closing instants) skips the odd edges at which the
   fixture's ckr_cml is high (the latches hold a capture there), so it runs 98 to 100 checks, not 154; a
   group's closing instant is the later of its gates' VDD/2 crossings, so captured cnt is the check that
