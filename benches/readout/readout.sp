@@ -27,18 +27,16 @@ xret fref_buf q0c_p q0c_n ckv8 bias_ok vbn ten ckr_cml_p ckr_cml_n ckr ckrd VCC 
 ikick 0 p0 pulse(0 100u $TKICK 10p 10p 50p 1)
 .control
 set num_threads=1
-* trap (from the header) and KLU: the loop deck's settings (benches/lib/tune.py); then two changes for cost, neither
-* of which the read-out depends on (its ideal count is taken from this deck's own ring edges):
-* - looser absolute floors: 0.1 mV is a tenth of what reltol already allows on a node at 1 V, and 10 nA is far
-*   under any current that decides a latch here. At typ, 3.2 GHz code (hand runs of this deck woken at 45 ns, to
-*   95 ns after the wake, cells of 35ccd01): Newton iterations 12% fewer before the wake and 4% fewer after it,
-*   the ring's frequency the same to five digits (3.1557 GHz).
-* - trtol 20 (default 7): at the default the truncation error cuts the step under the 10 ps cap above about
-*   4.1 GHz (24 steps a cycle), so the fastest code paid for its frequency. At typ, fastest code (hand runs of
-*   this deck woken at 50 ns, to 75 ns after the wake, cells of 20b5bab): 100.5 points a ns in place of 114.5,
-*   CPU 12% less after the wake, the ring 0.10% slower (4.5599 against 4.5643 GHz).
+* trap (from the header) and KLU at the default trtol: the loop deck's settings (benches/lib/tune.py); then looser
+* absolute floors, which the read-out does not depend on (its ideal count is taken from this deck's own ring edges):
+* 0.1 mV is a tenth of what reltol already allows on a node at 1 V, and 10 nA is far under any current that decides
+* a latch here. At typ, 3.2 GHz code (hand runs of this deck woken at 45 ns, to 95 ns after the wake, cells of
+* 35ccd01): Newton iterations 12% fewer before the wake and 4% fewer after it, the ring's frequency the same to five
+* digits (3.1557 GHz). trtol 20 (the fastest code's steps at the 10 ps cap: 12% less CPU after the wake at typ) was
+* tried and dropped: the fastest code's deck at typ then stopped with "timestep too small" in dco_buf's ckc tail
+* (xbuf.xqct) at 720.6 ns, at a FREF fall (hand run of the bench on ebb5eb5; docs/failures.md).
 $OPTIONS
-option abstol=1e-8 vntol=1e-4 trtol=20
+option abstol=1e-8 vntol=1e-4
 save v(p0) v(p3) v(ph0) v(ph3) v(q0_p) v(q0_n) v(fref) v(ckrd) v(th0) v(th1) v(th2) v(th3) v(th4) v(th5)
 + v(q0s) v(q0bs) v(q1s) v(cnt1) v(cnt2) v(cnt3) v(cnt4) v(cnt5) v(cnt6)
 * output from 2 ns before the first FREF edge
