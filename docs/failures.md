@@ -402,7 +402,18 @@ Each failure met while designing, with its cause and its fix. Newest last within
   TDC within about 30 ps of q0's fall; a sixth is 52 ps at 3.18 GHz). Not yet fixed. Candidates: the
   QOFF learning's choice between two neighbouring sixths when q0 toggles near their boundary
   (rtl/sustep_qlearn.sv), and q1's delay after q0 at slow, 125 C (stage 1's tail and the SH path,
-  cells/cml_counter.sp). Not seen at the fastest code in the same run, nor at typ or fast (@TYPFAST@).
+  cells/cml_counter.sp). Not seen at the fastest code in the same run; typ and fast not yet read (next note).
+
+## The read-out's fastest code at typ stopped with trtol 20 (ebb5eb5, hand run; dropped)
+
+- To cut the read-out decks' cost, ebb5eb5 raised trtol from 7 to 20 so that the fastest code (4.56 GHz at typ)
+  would step at the 10 ps cap, as the 3.2 GHz code does (hand runs of the deck's first 75 ns after the wake: 12% less
+  CPU, the ring 0.10% slower). The bench's own code run by hand at typ on ebb5eb5 then stopped the fastest code's
+  deck at 720.6 ns, 5.4 ns after a FREF edge (at its fall), with "timestep too small" in dco_buf's ckc tail
+  (xbuf.xqct, the device of review R50), after about 26 CPU-minutes; the 3.2 GHz deck was stopped with it. Not
+  traced further (the cause could be the longer steps or the tail itself, R32, R50). Fix: back to the default trtol
+  (378f732). The slow run above had trtol 20 too; there the fastest code (3.96 GHz) steps at the 10 ps cap either
+  way.
 
 ## The measurement code, found by its unit tests (tests/, `make unit`)
 
