@@ -160,7 +160,7 @@ Each is on `signoff/pending` with its reason, or in `docs/failures.md`.
   self-heating off (the kit's selft=0, the remedy its maintainers give in the IHP-Open-PDK thread "Transient simulation converges on one computer but not on another"; +0.17% on the
   ring at typ), while every block bench keeps it on. The loop's set point is measured on the ring loaded by the
   counter and the TDC (they move it about 1%).
-- **The read-out row is open** (`signoff/pending`): the count frozen after the wake at slow (review R30) is fixed in the counter (20b5bab: its coupled nodes are held while the tails are off), and at slow the fastest code read all 64 periods right; the 3.2 GHz code read one wrong, q1 sampled in its transition (docs/failures.md). Each of the bench's two decks takes about 20 to 27 CPU-minutes a corner (hand runs of ebb5eb5), against its 20 minutes: the 64 reference periods at the 10 ps step on some 580 kit devices cost about 21 alone.
+- **The read-out row is open** (`signoff/pending`): the count frozen after the wake at slow (review R30) is fixed in the counter (20b5bab: its coupled nodes are held while the tails are off), and at slow the fastest code read all 64 periods right; the 3.2 GHz code read one wrong, q1 sampled in its transition (docs/failures.md); at typ both codes read all 64 right (hand run of 378f732); fast not run. Each of the bench's two decks takes about 20 to 27 CPU-minutes a corner (hand runs of ebb5eb5 and 378f732), against its 20 minutes: the 64 reference periods at the 10 ps step on some 580 kit devices cost about 21 alone.
 - The retimer's own bench still starts from an operating point, and at slow that operating point does not converge
   with the separate-tail cell: the retimer datasheet has typ and fast figures only.
 - The counter counts without error at 3.2 GHz and at its top rates (4.6 GHz typ and slow, 7 GHz fast) since

@@ -402,7 +402,7 @@ Each failure met while designing, with its cause and its fix. Newest last within
   TDC within about 30 ps of q0's fall; a sixth is 52 ps at 3.18 GHz). Not yet fixed. Candidates: the
   QOFF learning's choice between two neighbouring sixths when q0 toggles near their boundary
   (rtl/sustep_qlearn.sv), and q1's delay after q0 at slow, 125 C (stage 1's tail and the SH path,
-  cells/cml_counter.sp). Not seen at the fastest code in the same run; typ and fast not yet read (next note).
+  cells/cml_counter.sp). Not seen at the fastest code in the same run, nor at typ (the bench's code by hand on 378f732: 0 of 64 at each code); fast not run.
 
 ## The read-out's fastest code at typ stopped with trtol 20 (ebb5eb5, hand run; dropped)
 

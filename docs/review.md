@@ -62,7 +62,7 @@ Runs named here are `signoff sim signoff/sustep.toml BENCH --corner CORNER` of t
 | # | finding | fix in this design | run that shows it | result now |
 |---|---|---|---|---|
 | R29 | the specification here lacked its check paragraphs (the two runs, the stand-ins, the tests, the faults); the whole transistor lock costs about 75 CPU-minutes a corner against 45 | row `lock` by the specification's two runs in one bench (`benches/loop.py`): the settling run in the model fitted at the corner, and the whole transistor deck warm-started from the state the logic reached there, read back over the register port (SP_WORD, SP_QOFF, new in `rtl/sustep_spi.sv`) and restored over SPI; `make loop-full` keeps the whole transistor lock outside the sign-off | `loop` at typ, slow, fast; it prints each run's CPU | loop bench of 3ca16b6 by hand: the settling run locked at typ, slow and fast; the warm start closed at typ and slow with every count right and the ring's answer 0.81 / 0.90 of its tuning curve, but 2 and 5 steps off the lock point before the step (the ring's drift after a wake), so `locked` = 0; at fast the deck stopped (R50). Not met (signoff/pending, lock) |
-| R30 | power-up lifts cap_cmim-coupled nodes past the sg13_lv limit and freezes the counter after the wake | in the counter (20b5bab): each of its seven nodes behind a cap_cmim is held by a pmos gated by `ten` while the tails are off and let go at the wake, the converter's input at vb, the six SH nodes at VDD (docs/blocks/cml_counter.md, "Hold of the coupled nodes"); the coupled nodes of dco_core, dco_buf and the retimer are not held yet, and the pin table's allowed ramps are not stated | `readout` at slow; row `stress` | the read-out bench's own code at slow on ebb5eb5, run by hand outside signoff's 20-minute time-out (the bench ran out of it: `signoff sim signoff/sustep.toml readout --corner slow --out /tmp/ro_slow` on 20b5bab): the fastest code (3.964 GHz) 0 errors of 64, every period right from the first after the wake; the 3.2 GHz code (3.179 GHz) 1 error, in period 40, 445 ns after the wake: q1 sampled in its transition (docs/failures.md), not the wake; the counter bench at typ (20b5bab's cell): 0 count errors, its SH nodes at VDD (1.19 V) through power-up and standby; row `stress` not built (its standby bench) |
+| R30 | power-up lifts cap_cmim-coupled nodes past the sg13_lv limit and freezes the counter after the wake | in the counter (20b5bab): each of its seven nodes behind a cap_cmim is held by a pmos gated by `ten` while the tails are off and let go at the wake, the converter's input at vb, the six SH nodes at VDD (docs/blocks/cml_counter.md, "Hold of the coupled nodes"); the coupled nodes of dco_core, dco_buf and the retimer are not held yet, and the pin table's allowed ramps are not stated | `readout` at slow; row `stress` | the read-out bench's own code at slow on ebb5eb5, run by hand outside signoff's 20-minute time-out (the bench ran out of it: `signoff sim signoff/sustep.toml readout --corner slow --out /tmp/ro_slow` on 20b5bab): the fastest code (3.964 GHz) 0 errors of 64, every period right from the first after the wake; the 3.2 GHz code (3.179 GHz) 1 error, in period 40, 445 ns after the wake: q1 sampled in its transition (docs/failures.md), not the wake; typ on 378f732 (by hand likewise): 0 of 64 at each code; the counter bench at typ (20b5bab's cell): 0 count errors, its SH nodes at VDD (1.19 V) through power-up and standby; row `stress` not built (its standby bench) |
 | R31 | the counter's TSPC nodes pass 1.32 V in steady run | not fixed | row `stress`; the counter bench's largest sg13_lv voltage | not run again: 1.427 / 1.370 / 1.477 V (counter bench on 91d669f, signoff/pending) |
 | R32 | tails saturate at slow, −40 C, VCC 2.375 V | not fixed | drv, counter and retimer benches at the crossing | `drv` on the real chain at slow, −40 C, 2.375 V (962b34f): out_drv's pair tail 0.111 V, dco_buf's ckc tail 0.098 V of Vce; rows out_swing and out_duty still met there; the loop deck at fast stopped in dco_buf's ckc tail (R50) |
 | R33 (`drv`) | `drv` drove out_drv from six B-source sines of 0.4 V pp and an ideal 0.5 mA bias (the real ring swings about 0.2 V pp) | `drv` on the real chain (`benches/drv/drv.sp`): the bias cell, dco_core at the band nearest 3.2 GHz and a fine code set by a probe of the loaded ring, dco_buf's ckd into out_drv, 150 fF a side; `cell` lists bias, dco_core, dco_buf, out_drv. The set-point and QOFF decks (R33's other half) are not changed here | `drv` at typ, slow, fast on 962b34f, and once at slow, −40 C, VCC 2.375 V (`--at temp=-40 --at vcc=2.375`) | rows out_swing and out_duty met at every corner: 424.0 / 390.4 / 481.6 mV, 50.00 % at 3.1997 / 3.2002 / 3.2002 GHz (typ / slow / fast); crossing 376.4 mV, 50.00 %, its tails at 0.11 V Vce (out_drv's pair) and 0.10 V (dco_buf's ckc), under R32's 0.3 V; bench 190 to 245 CPU-s a corner; under mismatch (typ, five seeds by hand) the duty spreads by σ 1.92 % (47.80 to 52.73 %), from the ring's offset and dco_buf's e0/e3 followers: open |
