@@ -156,12 +156,12 @@ Each is on `signoff/pending` with its reason, or in `docs/failures.md`.
   between master and slave, so its slave over-swung: the cell now gives each latch its own tail. The large decks'
   DC operating point converges or fails by chance whatever ngspice's options, so the whole-loop and read-out decks
   (and the model's retimer fit) start from a power-up transient; the bias's start-up switch (cb3114e) brings the
-  bandgap within 1% 12 to 18 ns after a 20 ns VCC ramp, so those decks wake at 100 ns (was 400 to 500). With
+  bandgap within 1% 12 to 18 ns after a 20 ns VCC ramp, so those decks wake at 100 ns (was 400 to 500), the read-out's at 50 ns since the counter holds its coupled nodes while the tails are off (review R30). With
   npn13G2 self-heating on, the whole loop stopped after its wake; the loop's and the read-out's decks run with
   self-heating off (the kit's selft=0, the remedy its maintainers give in the IHP-Open-PDK thread "Transient simulation converges on one computer but not on another"; +0.17% on the
   ring at typ), while every block bench keeps it on. The loop's set point is measured on the ring loaded by the
   counter and the TDC (they move it about 1%).
-- **The read-out row is open** (`signoff/pending`): in the sign-off run of 1934d8d typ and fast ran out of the bench's 45 minutes, and slow read 15 errors at each code, all in the first 15 periods after the wake, where the count register's outputs had not yet started to move (docs/failures.md); after them both codes read without error.
+- **The read-out row is open** (`signoff/pending`): the count frozen after the wake at slow (review R30) is fixed in the counter (20b5bab: its coupled nodes are held while the tails are off), and at slow the fastest code read all 64 periods right; the 3.2 GHz code read one wrong, q1 sampled in its transition (docs/failures.md); at typ both codes read all 64 right (hand run of 378f732); fast not run. Each of the bench's two decks takes about 20 to 27 CPU-minutes a corner (hand runs of ebb5eb5 and 378f732), against its 20 minutes: the 64 reference periods at the 10 ps step on some 580 kit devices cost about 21 alone.
 - The retimer's own bench still starts from an operating point, and at slow that operating point does not converge
   with the separate-tail cell: the retimer datasheet has typ and fast figures only.
 - The counter counts without error at 3.2 GHz and at its top rates (4.6 GHz typ and slow, 7 GHz fast) since

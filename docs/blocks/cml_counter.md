@@ -1,8 +1,9 @@
 # cml_counter: DCO edge counter
 
 `cells/cml_counter.sp`, bench `benches/counter.py` (`signoff sim signoff/sustep.toml counter --corner CORNER`).
-160 kit devices (`python3 benches/lib/devices.py cells/cml_counter.sp`; budget 160, the first cut had 435):
-30 npn13G2, 94 sg13_lv MOSFETs, 1 sg13_hv_nmos, 18 rppd, 10 rhigh, 7 cap_cmim.
+160 devices against its budget of 160 (MOSFETs, npn13G2 and resistors; the first cut had 435): 30 npn13G2,
+101 sg13_lv MOSFETs, 1 sg13_hv_nmos, 18 rppd, 10 rhigh; and 7 cap_cmim, which the budget no longer counts
+(`python3 benches/lib/devices.py cells/cml_counter.sp` counts them too: 167).
 
 ## Function
 
@@ -36,8 +37,8 @@ mod 128. Stages 0 and 1 are npn13G2 CML toggle flops; stages 2 to 6 are CMOS.
   q0b's and q1's have their own, 0.1 mA) drives a 218 fF cap_cmim into each SH node, which an rhigh of about
   45 kΩ holds at vref = 0.63 VDD, made here by an rhigh divider from VDD (20 µA; its tap vb = 0.52 VDD
   biases the ckr_cml converter). The SH level therefore
-  comes from VDD alone: it sits at vref ± half the coupled swing in run, and at vref in standby, power-up and
-  wake; nothing is kept alive from VCC. Rb (Cc + load) is about 11 ns: a q1 half period (1.1 ns at 1.8 GHz)
+  comes from VDD alone: it sits at vref ± half the coupled swing in run, and at VDD in standby and power-up
+  (the hold, below); nothing is kept alive from VCC. Rb (Cc + load) is about 11 ns: a q1 half period (1.1 ns at 1.8 GHz)
   droops by 10% of the swing, the README's VCC ramp (1 µs) lifts the nodes by about 25 mV. After a wake
   the SH nodes centre on vref within a few of these time constants (see Known issues).
 - **Switches**: the CML tails (1.0 mA) share one sg13_lv ten switch (24u), s0, which is also the ground of
@@ -64,7 +65,28 @@ mod 128. Stages 0 and 1 are npn13G2 CML toggle flops; stages 2 to 6 are CMOS.
   inverter) falls and g1p rises (bit 1); a weak-nmos inverter (0.3u/0.24u, a delay that gates nothing),
   then g2p rises and g2n falls, sharp (bits 2-3); then a weak-pmos inverter (0.3u/0.17u) whose soft edge is
   g3p, and g3n, sharp (bits 4-6). Every stage returns to s0: in standby the converter draws nothing and its
-  input sits at vb.
+  input is held at vb (the hold, below).
+- **Hold of the coupled nodes** (review R30): every node behind a cap_cmim is held by a pmos gated by `ten`
+  while the tails are off, and let go at the wake; the cell has no bias_ok, and `ten` is the signal that
+  turns the tails on. Why: with the tails off, every CML output and follower output sits at or near VCC, so a
+  VCC ramp drives C·dV/dt through each coupling capacitor into the node behind it, which only its bias
+  resistor brings back (R·C 11 ns for the SH nodes, 80 ns for the converter's input). With the 20 ns ramp of
+  the read-out and loop decks the converter's input was still 0.76 to 1.26 V, over its 0.6 V threshold, for
+  about 14 reference periods after CKR started at slow, so the register's latches stayed closed and the
+  read-out read a frozen count (docs/failures.md); R30 also found 2.22 V gate to source on its first
+  inverter's nmos during the ramp.
+  - The converter's input `a` is held at vb by a 1u/0.13u pmos whose well is on vb (no body effect, so it
+    conducts at a gate drive of vb alone, and harder the further a ramp pushes `a` up). At the wake
+    ckr_cml_p steps from VCC (tails off) to its low level, so `a` starts about 0.35 V under vb, below the
+    threshold (the latches transparent, as with ckr_cml low), and centres on vb well before the first CKR
+    (R·C 80 ns; CKR opens 25 to 35 ns after the wake, once bias_ok is up).
+  - The six SH nodes are held at VDD by 0.5u/0.13u pmos devices, not at vref: the coupling current of six
+    nodes in a 20 ns ramp (about 22 µA each) is far more than the vref divider's 20 µA, while VDD takes it,
+    and VDD is the most an SH node may reach in any state. At the wake the followers' pull-downs turn on and
+    their outputs step down 0.35 to 0.7 V, which takes each SH node from VDD to within about 0.2 V of vref.
+  - In run each pmos has its gate at VDD and its other terminals at vb or vref ± 0.2 V: off.
+  - Cost: seven devices (the budget's last seven) and about 6 µA from VDD in standby (each held SH node
+    feeds the vref divider through its 45 kΩ bias resistor).
 - Explicit capacitance on every internal node of the latches, flops and converters (1 to 2 fF) and wire
   loads (2 to 3 fF) on outputs.
 
@@ -99,8 +121,9 @@ case that sets it (latch 6's node reaches only 0.85 V before the gate closes; cn
 
 ## Figures
 
-Command: `signoff sim signoff/sustep.toml counter --corner CORNER --samples 0`, one corner at a time, at
-commit dca8278 (cells/cml_counter.sp and benches/counter.py as committed there). Fixtures: ideal
+The table is the cell before the hold (next paragraph for the cell with it). Command: `signoff sim
+signoff/sustep.toml counter --corner CORNER --samples 0`, one corner at a time, at commit dca8278
+(cells/cml_counter.sp and benches/counter.py as committed there). Fixtures: ideal
 raised-cosine CML ckc (0.4 V per side); ckr_cml from an ideal flop clocked by q0c + 40 ps, high for 2 to
 3 ns; vbn from bias_ideal; 10 fF on q0c, q0, q0b, q1 and ckv8 per side, 5 fF on cnt. Trap, KLU, default
 trtol, `rshunt=1e9`. 132 ckc edges at each rate. Bracketed: the same figure at 91d669f (the former cell).
@@ -133,6 +156,19 @@ trtol, `rshunt=1e9`. 132 ckc edges at each rate. Bracketed: the same figure at 9
 | lv_standby_v (power-up and wake decks; the wake deck runs the clock for 20 ns) | 1.424 | 1.397 | 1.475 |
 | CPU seconds (bench, one corner) | 130 | 119 | 166 |
 | devices | 160 | 160 | 160 |
+
+**With the hold** (review R30): `signoff sim signoff/sustep.toml counter --corner typ --out /tmp/ro_cnt_typ`, the
+cell of 20b5bab (the run was made on the working tree just before that commit, whose cell differs from it only in
+a comment), against the same command on 35ccd01 (the cell of dca8278) in brackets: count errors 0 at 3.2 and
+4.6 GHz (0), q0_delay_ps 38.51 (38.37), q0b_delay_ps 33.02 (32.79), reg_close1/2/3_ps 105.6 / 275.4 / 478.4
+(105 / 274.8 / 477.8), hold_slack_ps 160 (161), SH common mode 0.7346 V (0.7348), q0 SH swing 0.3933 V (0.3938),
+power_mw 5.494 (5.494); sh_standby_v 1.188 (0.801), sh_powerup_max_v 1.190 (0.826) and sh_wake_max_v 1.216 (0.853):
+the SH nodes now sit at VDD while the tails are off; sh_min_v 0.581 (0.158): the wake's step no longer takes them
+far under vref; standby_mw 0.0352 (0.0277) and standby_after_run_mw 0.0344 (0.0283): the SH holds' 6 µA;
+lv_max_v 1.452 (1.424): o6 to ground 2 ns after ten falls in the wake deck, a TSPC flop's dynamic node (review
+R31), read from that deck's waveforms rerun by hand; no hold device comes near it (the power-up deck's largest is
+VDD itself, 1.200 V); cpu_s 124 (98); devices 167 (`benches/lib/devices.py`, which still counts
+cap_cmim). Slow and fast were not rerun with the hold.
 
 cnt_delay_ps at slow (1013) is latch 6's inverter settling from a node left at 0.85 V (Register timing):
 the capture still reads right 1.5 ns after ckr_cml, but with little to spare. fmax_ghz: stages 0..2 do not
@@ -179,8 +215,9 @@ divide at 1.15x the top rate at any corner (5.3 GHz typ and slow, 8.05 GHz fast)
 - **Power-up covered from VCC = 2.0 V**: the operating point with the tails off does not converge below it
   (from 1.5 V at typ, 1.8 V at fast: "timestep too small" in an npn13G2). The bench ramps from 2.0 V at the
   README's slope.
-- **SH outputs after a wake**: the coupled nodes start at vref whatever q0, q0b, q1 are, so for a few time
-  constants (11 ns) one state of each pair has a small differential; the count bench starts them at their
+- **SH outputs after a wake**: the coupled nodes are let go from VDD, and the followers' step at the wake takes
+  them to within about 0.2 V of vref whatever q0, q0b, q1 are, so for a few time constants (11 ns) one state
+  of each pair has a small differential; the count bench starts them at their
   running levels (.ic). In the wake deck the counter runs from the wake; its counting in the first tens of
   ns after a wake is not checked (the logic measures after bias_ok).
 - **ckv8 is not q2** (inverted; same rate, 50% duty): the inverter that buffers the flop's dynamic node
@@ -189,9 +226,10 @@ divide at 1.15x the top rate at any corner (5.3 GHz typ and slow, 8.05 GHz fast)
   directly (the bench puts 10 fF a side on it).
 - **Operating point**: the TSPC flops' dynamic nodes have no DC path while their clock is low; every deck
   that solves an operating point with this cell (standby, the whole loop) needs `.option rshunt=1e9`.
-- **Standby 26 to 33 µW**: the vref divider (20 µA from VDD); the converter's first inverter returns to s0
-  and its input is held at vb, so it draws nothing (31 to 51 µW before, 85 to 99 µW with the former
-  keep-alives from VCC).
+- **Standby 35 µW at typ** (26 to 33 µW at the three corners before the hold): the vref divider (20 µA from
+  VDD) and, since the hold, about 6 µA more through the SH bias resistors from the held SH nodes; the
+  converter's first inverter returns to s0 and its input is held at vb, so it draws nothing (31 to 51 µW
+  before, 85 to 99 µW with the former keep-alives from VCC).
 - Bench: the internal check (register data at the closing instants) skips the odd edges at which the
   fixture's ckr_cml is high (the latches hold a capture there), so it runs 98 to 100 checks, not 154; a
   group's closing instant is the later of its gates' VDD/2 crossings, so captured cnt is the check that
