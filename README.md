@@ -7,7 +7,7 @@ IHP SG13G2 kit (npn13G2 CML ring DCO with digital band and fine banks, CML count
 retimer, bandgap bias, CML output driver); the control logic is synthesisable SystemVerilog.
 
 This is the second cut: every block exists as transistors, together within the whole loop's budget of 600 kit
-devices (539 MOSFETs, HBTs and resistors; a cap_cmim costs nothing in the transient and is not counted); the
+devices (546 MOSFETs, HBTs and resistors; a cap_cmim costs nothing in the transient and is not counted); the
 logic learns QOFF, flags a lost reference or an unknown set point, re-aligns after a slip, and
 keeps the word and QOFF of each set point, which the register port reads back and restores (a warm start). A
 whole transistor lock costs about 75 CPU-minutes a corner, so the loop is shown by the specification's two runs:

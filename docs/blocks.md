@@ -209,12 +209,12 @@ counted by `python3 benches/lib/devices.py cells/*.sp`:
 |---|---|---|
 | dco_core | 145 | 42 |
 | dco_buf | 42 | 7 |
-| cml_counter | 153 | 7 |
+| cml_counter | 160 | 7 |
 | tdc | 88 | 0 |
 | retimer | 61 | 2 |
 | bias | 31 | 4 |
 | out_drv | 19 | 0 |
-| whole deck | 539 | 62 |
+| whole deck | 546 | 62 |
 
 How the loop's decks are simulated (`benches/lib/tune.py`, `benches/loop/loop.sp`): trap and KLU at the default
 trtol; a 10 ps largest step (the kit's npn13G2 latches fail to converge at 20 ps steps and above,

@@ -92,7 +92,7 @@ margin 54.90 / 54.95 / 55.60° (limit 55), relock 323 / 133 / 333 ns, lock_flag 
 The loop at N = 32 is shown by the specification's two runs, one bench (`benches/loop.py`, `make loop` at typ):
 the settling run in the behavioural loop fitted at the corner (the ring's five codes in the loop's band counted
 on the ring loaded as in the loop, 250 to 280 ns after its wake), from the preset codes to LOCK and 50 held
-periods, whose kept word and QOFF are read back over the register port; and the whole transistor deck (539 kit
+periods, whose kept word and QOFF are read back over the register port; and the whole transistor deck (546 kit
 devices) warm-started from that state, closed, then a 100 ps reference step and ten periods. The ten periods
 must read every count right against the DCO's edges and move the ring's frequency, period by period from its
 edges, against the error by K_DCO times the code change (ratio 0.7 to 1.3).
