@@ -109,7 +109,7 @@ with XSPICE and d_cosim, Icarus Verilog 13, OpenVAF, Verilator, Yosys, OpenSTA, 
 | CLK_P, CLK_N | out | VCC (2.5 V CML) | differential output clock into the PHY's clock tree, 150 fF a side |
 | LOCK | out | VDD | \|phase error\| ≤ one TDC step for 32 reference periods; cleared at once by STANDBY or a stopped DCO |
 | LOL | out | VDD | loss of lock: phase error over one DCO cycle, fine code pinned 16 periods, or CKR stopped outside standby |
-| VCC | supply | | 2.5 V ± 5 %, HBT circuits |
+| VCC | supply | | 2.5 V ± 5 %, HBT circuits; ramped from 0 over at least 1 µs after VDD (a faster ramp lifts dco_core's and dco_buf's cap_cmim plates past 1.32 V: review R30, not yet held; the counter's are held for any ramp) |
 | VDD | supply | | 1.2 V ± 5 %, CMOS |
 | VSS | supply | | ground |
 
