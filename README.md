@@ -126,7 +126,7 @@ SPI; then STANDBY low. The `bias` bench runs this ramp (`startup_ok`); the `loop
 | `model/` | the behavioural loop: Verilog-A DCO, behavioural blocks, the logic by d_cosim |
 | `benches/` | the benches that print the specification's figures, one script each, and their deck templates |
 | `flow/` | the logic's synthesis, power and OpenROAD flow scripts and constraints |
-| `signoff/` | the sign-off configuration, the locked limits (`sustep.limits.toml`, never edited) and `pending` |
+| `signoff/` | the sign-off configuration (`sustep.toml`), the locked limits (`sustep.limits.toml`, never edited), the cells and benches (`sustep.benches.toml`, also included by `crossings.toml`, the specification's crossings, run by hand outside CI) and `pending` |
 | `docs/` | datasheet, block contract (`blocks.md`), review table, design failures, plots |
 
 ## Documents
@@ -181,6 +181,12 @@ Each is on `signoff/pending` with its reason, or in `docs/failures.md`.
   962b34f's cells): σ 1.92 %, 47.80 to 52.73 %, so 3σ is past row `out_duty`'s ±3 % (judged at the nominal corners,
   where it is 50.00 %). The clock path is DC coupled from the ring's 0.4 V pp: the ring's offset and dco_buf's
   e0/e3 followers set it (`docs/blocks/out_drv.md`). Open.
+- **At the specification's crossings (`docs/datasheet.md`, "Crossings") not every block works.** The retimer bench
+  failed at slow, −40 C, low supply (CKR before bias_ok after a wake) and found no operating point at the other
+  three crossings; the counter bench found none at fast, 125 C, low supply; out_drv's and dco_buf's tails keep
+  under 0.3 V of Vce at three crossings (review R32); bias_ok pulses high during the VDD ramp when slow and cold.
+  The DCO, TDC and output rows hold at every crossing but one: the fine step is 2.129 MHz (row fine_step: 2) at
+  fast transistors with slow passives. Each is listed on `signoff/pending` (crossing_*).
 - Standby from the same block benches is about 0.30 mW at typ, 0.21 of it the bias's own current, not yet cut.
 - Not built: band search and two-point calibration (the loop and model benches restore the set point's band,
   C_mid and dC over SPI, as a warm start would), band tracking, the wake drift measurement, the jitter budget,

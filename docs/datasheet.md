@@ -124,6 +124,79 @@ microsecond after the step: 86.3% of the response's peak, for the same reason.
 
 ![The loop's two runs at typ](img/lock_typ.png)
 
+## Crossings
+
+The sign-off's three corners move every parameter together: slow is ss with slow passives and HBTs, hot, at low
+supply; fast is ff with fast passives and HBTs, cold, at high supply. The specification's ranges also allow
+crossings of them, and it asks for each block's shortest bench to be run once at those, outside CI, before the
+corners count as closed. `signoff/crossings.toml` defines four such corners on the sign-off's own cells and
+benches (both configurations include `signoff/sustep.benches.toml`; the crossings carry no limit and are not part
+of `make test`):
+
+| corner | MOS | temperature | VDD | VCC | res, cap | hbt |
+|---|---|---|---|---|---|---|
+| `slow_cold`: slow transistors cold at low supply | ss | −40 C | 1.14 V | 2.375 V | wcs | wcs |
+| `fast_hot`: fast transistors hot at low supply | ff | 125 C | 1.14 V | 2.375 V | bcs | bcs |
+| `slow_fast_rc`: slow transistors, fast passives | ss | 27 C | 1.2 V | 2.5 V | bcs | wcs |
+| `fast_slow_rc`: fast transistors, slow passives | ff | 27 C | 1.2 V | 2.5 V | wcs | bcs |
+
+Each figure below was made by `signoff sim signoff/crossings.toml BENCH --corner CORNER --out DIR` (the tdc bench
+with `--samples 0`, so no mismatch sample was run) on commit 662e4ad, whose circuits and benches are those of
+ac44ba4, one run a bench and corner. The rows are the specification's rows for that bench (`dco`: range_low,
+range_high, band_overlap, fine_step; `tdc`: tdc_corners; `drv`: out_swing, out_duty), compared by hand with
+the printed figures. The bias, counter and retimer benches have no row of their own: for them the table says
+whether the bench ran to its end and passed its own checks. The drv bench is the only one that prints tail
+headroom (review R32 wants 0.3 V of Vce on every tail); the counter and retimer benches print none, so R32's
+check on those two blocks is not covered by these runs.
+
+| crossing | bench | key figures | rows | run (command, commit) |
+|---|---|---|---|---|
+| slow_cold | dco | fmin 1.0329 GHz, fmax 4.2737 GHz, overlap 21.15 %, fine step 1.602 MHz; slope −201.8 ppm/K (−40 to −20 C); wake drift 7911 / 1242 ppm at 30 / 90 ns | all four met | `signoff sim signoff/crossings.toml dco --corner slow_cold`, 662e4ad |
+| slow_cold | bias | unit 398.8 µA, vbn 1.221 V, bias_ok 48.3 ns after STANDBY falls, startup_ok 1; bias_ok high during the VDD ramp (`pu_bias_ok_vcc_v` 0.000 V, below) | no row; ran to its end; the power-up flag pulse is listed | `signoff sim signoff/crossings.toml bias --corner slow_cold`, 662e4ad |
+| slow_cold | counter | 0 errors at 3.2 GHz, 2 at 4.6 GHz (`fmax_ghz` 0); ripple 739 ps; lv_max_v 1.43 V | no row; its own top-rate check failed | `signoff sim signoff/crossings.toml counter --corner slow_cold`, 662e4ad |
+| slow_cold | retimer | bench stopped: 13 rising and 13 falling ckr_cml edges while running, 15 needed; CKR ran before bias_ok after the second wake (below) | no row; failed | `signoff sim signoff/crossings.toml retimer --corner slow_cold`, 662e4ad |
+| slow_cold | drv | 3.2003 GHz, swing 376.4 mV, duty 50.00 %; tail Vce out_drv 0.110 V, dco_buf 0.098 V; ring's top 4.186 GHz | out_swing, out_duty met; R32's 0.3 V missed | `signoff sim signoff/crossings.toml drv --corner slow_cold`, 662e4ad |
+| slow_cold | tdc | step error 2.52 %, least phase swing 285 mV | tdc_corners met | `signoff sim signoff/crossings.toml tdc --corner slow_cold --samples 0`, 662e4ad |
+| fast_hot | dco | fmin 1.6128 GHz, fmax 5.4941 GHz, overlap 38.34 %, fine step 1.424 MHz; slope +252.5 ppm/K (105 to 125 C); wake drift 1805 / 103 ppm | all four met | `signoff sim signoff/crossings.toml dco --corner fast_hot`, 662e4ad |
+| fast_hot | bias | unit 623.9 µA, vbn 1.227 V, bias_ok 16.7 ns, startup_ok 1; bias_ok rises on power-up at VCC 1.388 V | no row; ran to its end | `signoff sim signoff/crossings.toml bias --corner fast_hot`, 662e4ad |
+| fast_hot | counter | could not run: no operating point in its power-up deck ("Transient op failed, timestep too small") | no row; no figure | `signoff sim signoff/crossings.toml counter --corner fast_hot`, 662e4ad |
+| fast_hot | retimer | could not run: no operating point | no row; no figure | `signoff sim signoff/crossings.toml retimer --corner fast_hot`, 662e4ad |
+| fast_hot | drv | 3.2001 GHz, swing 486.7 mV, duty 50.00 %; tail Vce out_drv 0.204 V, dco_buf 0.216 V; ring's top 5.432 GHz | out_swing, out_duty met; R32's 0.3 V missed | `signoff sim signoff/crossings.toml drv --corner fast_hot`, 662e4ad |
+| fast_hot | tdc | step error 1.77 %, least phase swing 354 mV | tdc_corners met | `signoff sim signoff/crossings.toml tdc --corner fast_hot --samples 0`, 662e4ad |
+| slow_fast_rc | dco | fmin 1.5523 GHz, fmax 5.4237 GHz, overlap 28.71 %, fine step 1.219 MHz; slope +116 ppm/K (27 to 47 C), +81.5 (7 to 27 C); wake drift 3101 / 213 ppm | all four met | `signoff sim signoff/crossings.toml dco --corner slow_fast_rc`, 662e4ad |
+| slow_fast_rc | bias | unit 629.7 µA, vbn 1.319 V, bias_ok 21.8 ns, startup_ok 1 | no row; ran to its end | `signoff sim signoff/crossings.toml bias --corner slow_fast_rc`, 662e4ad |
+| slow_fast_rc | counter | 0 errors at 3.2 and at 4.6 GHz; ripple 639 ps; lv_max_v 1.522 V | no row; its checks passed (lv_max_v over row stress's 1.32 V, as at every sign-off corner) | `signoff sim signoff/crossings.toml counter --corner slow_fast_rc`, 662e4ad |
+| slow_fast_rc | retimer | could not run: no operating point | no row; no figure | `signoff sim signoff/crossings.toml retimer --corner slow_fast_rc`, 662e4ad |
+| slow_fast_rc | drv | 3.2006 GHz, swing 495.9 mV, duty 50.00 %; tail Vce out_drv 0.135 V, dco_buf 0.133 V; ring's top 5.315 GHz | out_swing, out_duty met; R32's 0.3 V missed | `signoff sim signoff/crossings.toml drv --corner slow_fast_rc`, 662e4ad |
+| slow_fast_rc | tdc | step error 1.96 %, least phase swing 388 mV | tdc_corners met | `signoff sim signoff/crossings.toml tdc --corner slow_fast_rc --samples 0`, 662e4ad |
+| fast_slow_rc | dco | fmin 1.0298 GHz, fmax 4.2533 GHz, overlap 33.85 %, fine step 2.129 MHz (the carry 191 → 192; mean step 1.493); slope −133.5 ppm/K (7 to 27 C), −114.7 (27 to 47 C); wake drift 3074 / 421 ppm | range_low, range_high, band_overlap met; fine_step (≤ 2 MHz) missed | `signoff sim signoff/crossings.toml dco --corner fast_slow_rc`, 662e4ad |
+| fast_slow_rc | bias | unit 452.9 µA, vbn 1.186 V, bias_ok 39.8 ns, startup_ok 1; vbn moves 138 mV at a switching event | no row; ran to its end | `signoff sim signoff/crossings.toml bias --corner fast_slow_rc`, 662e4ad |
+| fast_slow_rc | counter | 0 errors at 3.2 and at 7 GHz; ripple 447 ps; setup slack 86 ps; lv_max_v 1.41 V | no row; its checks passed (lv_max_v as above) | `signoff sim signoff/crossings.toml counter --corner fast_slow_rc`, 662e4ad |
+| fast_slow_rc | retimer | could not run: no operating point | no row; no figure | `signoff sim signoff/crossings.toml retimer --corner fast_slow_rc`, 662e4ad |
+| fast_slow_rc | drv | 3.2003 GHz, swing 377.9 mV, duty 50.00 %; tail Vce out_drv 0.371 V, dco_buf 0.361 V; ring's top 4.218 GHz (`ph_skew_top_ps` 156.6 is a fault of the bench's reading, below) | out_swing, out_duty met; R32's 0.3 V met | `signoff sim signoff/crossings.toml drv --corner fast_slow_rc`, 662e4ad |
+| fast_slow_rc | tdc | step error 2.64 %, least phase swing 278 mV | tdc_corners met | `signoff sim signoff/crossings.toml tdc --corner fast_slow_rc --samples 0`, 662e4ad |
+
+The DCO, TDC and output rows hold at every crossing except one: at fast transistors with slow passives the fine
+step at the carry 191 → 192 is 2.129 MHz, over the 2 MHz of row fine_step. The output meets its rows everywhere,
+but out_drv's and dco_buf's tails keep under R32's 0.3 V of Vce at three of the four crossings, the passives
+crossing with slow HBTs (0.13 V at 27 C and nominal supplies) among them. The counter counts 3.2 GHz wherever its
+bench runs, but at slow and cold it fails its own 4.6 GHz check (the ring's top there is 4.19 GHz).
+
+The retimer is the weakest block at the crossings. At slow and cold its bench stopped on its own check, and the
+run's waveform, read by hand, shows CKR running for four pulses after the second wake before bias_ok rose, which
+review case 3 forbids. At the other three crossings its deck found no operating point, and the counter's
+power-up deck found none at fast and hot; those benches gave no figure there. For reference, the retimer bench
+ran to its end at typ on the same commit (`signoff sim signoff/sustep.toml retimer --corner typ`, 662e4ad: 17 CKR
+pulses, none before bias_ok, bias_ok 30.07 ns after the wake).
+
+At slow and cold the bias bench's power-up run reads bias_ok high with VCC still at 0. A hand run of that
+bench's power-up deck with two more nodes written (ngspice on the run folder's `bias_pu.sp`, 662e4ad) shows a
+pulse of bias_ok (0.82 V at 0.1 µs) while VDD ramps, gone by 0.127 µs, and the flag's real rise at about 1.0 µs
+with VCC at 1.90 V. The drv bench's `ph_skew_top_ps` of 156.6 ps at fast transistors with slow passives is a
+fault of its reading: the top-code waveform of that run gives 1.44 ps by hand. `docs/failures.md` ("The
+crossings") has each failure with its likely cause, and `signoff/pending` lists each under a `crossing_` key.
+The mismatch row of the TDC and the read-out, loop and model benches were not run at the crossings.
+
 ## Simulation
 
 Benches run ngspice 45 with one thread, the kit's models from the sign-off header, trapezoidal integration
