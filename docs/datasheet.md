@@ -184,7 +184,9 @@ bench runs, but at slow and cold it fails its own 4.6 GHz check (the ring's top 
 
 The retimer is the weakest block at the crossings. At slow and cold its bench stopped on its own check, and the
 run's waveform, read by hand, shows CKR running for four pulses after the second wake before bias_ok rose, which
-review case 3 forbids. At the other three crossings its deck found no operating point, and the counter's
+review case 3 forbids. A hand run of that deck with the enable latch's node saved (ngspice on the run folder's
+`retimer_bench.sp`, 662e4ad) shows why: its PMOS pass pulls `en` down only to 0.63 V there, so the enable never
+closes and CKR stays high through standby. At the other three crossings its deck found no operating point, and the counter's
 power-up deck found none at fast and hot; those benches gave no figure there. For reference, the retimer bench
 ran to its end at typ on the same commit (`signoff sim signoff/sustep.toml retimer --corner typ`, 662e4ad: 17 CKR
 pulses, none before bias_ok, bias_ok 30.07 ns after the wake).

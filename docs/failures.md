@@ -549,17 +549,21 @@ The crossings are listed in `docs/datasheet.md` ("Crossings"). What failed there
   each sense while running, where it needs 15. Read by hand from the run's waveform, CKR gave four pulses (273.6
   to 303.7 ns) after the second wake before bias_ok rose at 307.3 ns, which review case 3 forbids, and bias_ok
   came 47.8 and 43.7 ns after `ten` (33.9 ns at slow in `docs/blocks/bias.md`), so the second run held only five
-  CKR pulses after bias_ok. Likely cause, not traced: the enable latch's PMOS pass pulls `en` down only to about
-  |Vtp|, which at ss and −40 C may no longer be under XIE1's skewed threshold (0.7 V), so `en` would stay open
-  through standby (`en` is not in the bench's waveform). Not fixed.
+  CKR pulses after bias_ok. Cause: the enable latch's PMOS pass pulls `en` down only to about |Vtp|, and at ss
+  and −40 C that is no longer under XIE1's skewed threshold. A hand run of the bench's deck with `en` and `enb`
+  saved (ngspice on the run folder's `retimer_bench.sp`, 662e4ad) shows `en` falling only to 0.63 V with FREF
+  low after bias_ok fell, `enb` at 0.06 V, so the keeper holds the enable open: CKR stayed high through the
+  whole standby (185 to 262 ns, where the cut pulse should end within about 5 ns) and ran at once after the
+  wake. On the first wake `en` followed bias_ok up through the same pass only slowly (0.29 V 32 ns after
+  bias_ok), hence the first CKR 44 ns after bias_ok. Not fixed.
 - **At the same crossing bias_ok was high for about 70 ns during the VDD ramp** with STANDBY low and VCC still
   at 0 (the bias bench's `pu_bias_ok_vcc_v` read 0.000 V). A hand run of that bench's power-up deck with `xb`
   and `vbn` written (ngspice on its `bias_pu.sp`, 662e4ad) showed bias_ok at 0.82 V at 0.1 µs, the end of the
   VDD ramp, with `xb` at 0.58 V; `xb` (150 fF) was back at VDD by 0.127 µs, and the flag then rose as designed
   at about 1.0 µs (VCC 1.90 V, VBG at 92%). Likely cause: with STANDBY low, `ten` rises with VDD and XPD is off,
   so `xb` is raised only by XPV, an hv PMOS that conducts little at ss, −40 C while VDD is low, whereas the lv
-  PMOS of the inverter lifts bias_ok with VDD. Whether the logic can see the
-  pulse depends on RESET_N during the ramp, which was not checked. Not fixed.
+  PMOS of the inverter lifts bias_ok with VDD. Whether the logic can see the pulse depends on RESET_N during
+  the ramp, which was not checked. Not fixed.
 - **At fast, 125 C, VDD 1.14 V, VCC 2.375 V the counter's power-up deck and the retimer's deck found no
   operating point** ("Transient op failed, timestep too small" after gmin and source stepping failed; the
   retimer's log names the bias cell's `xb.xq1`, the counter's its bias fixture's `xb.xq`). The retimer's deck
@@ -567,10 +571,11 @@ The crossings are listed in `docs/datasheet.md` ("Crossings"). What failed there
   a figure there. Not traced: it looks like the operating point that converges or fails by chance ("Transistor
   loop" above; the retimer bench's own slow corner has no figures for the same reason), which the whole-loop deck
   avoids by starting from a power-up, but the two benches still start from an operating point.
-- **Review R32 at every crossing run: no tail of out_drv or dco_buf kept 0.3 V of Vce.** drv bench: out_drv
+- **Review R32 at three of the four crossings: out_drv's and dco_buf's tails kept under 0.3 V of Vce.** drv bench: out_drv
   0.110 V, dco_buf 0.098 V at slow, −40 C; 0.204 and 0.216 V at fast, 125 C, low supply; 0.135 and 0.133 V at ss
   with fast passives at 27 C and nominal supplies, where the slow HBT's Vbe meets the fast resistors' larger
-  current. Rows out_swing and out_duty still held. Not fixed (R32's level shift is not built).
+  current (0.371 and 0.361 V at ff with slow passives). Rows out_swing and out_duty still held. Not fixed (R32's
+  level shift is not built).
 - **The counter missed its own top-rate check at slow, −40 C**: 2 errors at 4.6 GHz and `fmax_ghz` 0, as in
   the hand run at slow in `signoff/pending` (counter_top_rate); it counted 3.2 GHz without error. The ring's
   top at this crossing is 4.19 GHz (drv bench, `ftop_ghz`), so the read-out row's fastest code lies below the
@@ -579,9 +584,10 @@ The crossings are listed in `docs/datasheet.md` ("Crossings"). What failed there
   band 28, the band nearest 3.2 GHz there (mean step 1.493 MHz; carries 63 → 64 and 127 → 128 1.473 and 1.721
   MHz). The band's fine range is 11.7 % of its frequency, against 7.3 to 9.4 % at the other crossings. Likely
   cause, not traced: the fine plates at their largest (cap wcs) against the fast ring's smaller own
-  capacitance give each fine step a larger share, and the carries add their mismatch on top. Not fixed.
+  capacitance give each fine step a larger share, and the step grows along the code to the last carry. Not
+  fixed.
 - **The drv bench printed `ph_skew_top_ps` = 156.6 at ff with slow passives (27 C)**, against 1.0 to 1.3 ps at the
   other crossings. Read by hand from that run's top-code waveform (`drv_top.txt`), the six crossings of ph(k) −
-  ph(k+3) lie within 1.44 ps of a T/6 grid (T = 237.1 ps, 4.218 GHz): the ring was sound. Cause: the bench's
+  ph(k+3) lie within 1.44 ps of a T/6 grid (T = 237.1 ps, 4.218 GHz): the ring was sound. Likely cause: the bench's
   residual `mod(t − i·T/6 + T/2, T)` is averaged over cycles, and when a pair's crossings fall near the wrap the
   mean mixes values near 0 and near T. Not fixed here (no bench was changed); no row reads this figure.
