@@ -186,15 +186,17 @@ The retimer is the weakest block at the crossings. At slow and cold its bench st
 run's waveform, read by hand, shows CKR running for four pulses after the second wake before bias_ok rose, which
 review case 3 forbids. A hand run of that deck with the enable latch's node saved (ngspice on the run folder's
 `retimer_bench.sp`, 662e4ad) shows why: its PMOS pass pulls `en` down only to 0.63 V there, so the enable never
-closes and CKR stays high through standby. At the other three crossings its deck found no operating point, and the counter's
-power-up deck found none at fast and hot; those benches gave no figure there. For reference, the retimer bench
-ran to its end at typ on the same commit (`signoff sim signoff/sustep.toml retimer --corner typ`, 662e4ad: 17 CKR
-pulses, none before bias_ok, bias_ok 30.07 ns after the wake).
+closes and CKR stays high through standby. At the other three crossings its deck found no operating point,
+and the counter's power-up deck found none at fast and hot; those benches gave no figure there. For reference,
+the retimer bench ran to its end at typ on the same commit (`signoff sim signoff/sustep.toml retimer --corner typ`, 662e4ad: 17 CKR
+pulses, none before bias_ok, bias_ok 30.07 ns after the wake), and so did the counter bench at fast
+(`signoff sim signoff/sustep.toml counter --corner fast`, 662e4ad: no count error at 3.2 or 7 GHz).
 
 At slow and cold the bias bench's power-up run reads bias_ok high with VCC still at 0. A hand run of that
 bench's power-up deck with two more nodes written (ngspice on the run folder's `bias_pu.sp`, 662e4ad) shows a
 pulse of bias_ok (0.82 V at 0.1 µs) while VDD ramps, gone by 0.127 µs, and the flag's real rise at about 1.0 µs
-with VCC at 1.90 V. The drv bench's `ph_skew_top_ps` of 156.6 ps at fast transistors with slow passives is a
+with VCC at 1.90 V. At the sign-off's slow corner (hot) the same bench reads no such pulse: bias_ok rises on
+power-up with VCC at 1.623 V (`signoff sim signoff/sustep.toml bias --corner slow`, 662e4ad). The drv bench's `ph_skew_top_ps` of 156.6 ps at fast transistors with slow passives is a
 fault of its reading: the top-code waveform of that run gives 1.44 ps by hand. `docs/failures.md` ("The
 crossings") has each failure with its likely cause, and `signoff/pending` lists each under a `crossing_` key.
 The mismatch row of the TDC and the read-out, loop and model benches were not run at the crossings.
