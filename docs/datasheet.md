@@ -126,6 +126,8 @@ to the restored word (review R32, R50; signoff/pending, lock and tail_headroom).
 
 ![The loop's two runs at typ](img/lock_typ.png)
 
+The loop bench's two runs at typ on ac44ba4 (`python3 docs/plots.py lock RUN_FOLDER` on that run's folder).
+
 ## Crossings
 
 The sign-off's three corners move every parameter together: slow is ss with slow passives and HBTs, hot, at low
