@@ -151,7 +151,9 @@ Each is on `signoff/pending` with its reason, or in `docs/failures.md`.
   stops in dco_buf's ckc tail as the fine code steps (review R32, R50; `signoff/pending`, tail_headroom). Power at
   typ: the analog supplies 40.26 mW and the logic 17.47 mW (OpenSTA on the 14,085-cell netlist with the run's
   activity, against its 3 mW plan): 57.73 mW against 60. The agreement's microsecond is `make agreement`, outside
-  the sign-off for CI's time (`docs/loop_cost.md`).
+  the sign-off for CI's time (`docs/loop_cost.md`). The whole transistor lock (`make loop-full`, from the table
+  alone, QOFF learned on transistors) locked at typ and slow on 8da52bb: LOCK 799 / 1139 ns after the wake, held
+  50 periods within one step, no slip, 53 / 60 CPU-minutes.
 - **What stopped the earlier runs, and what changed (docs/failures.md).** The retimer's CML flop shared one tail
   between master and slave, so its slave over-swung: the cell now gives each latch its own tail. The large decks'
   DC operating point converges or fails by chance whatever ngspice's options, so the whole-loop and read-out decks
