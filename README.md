@@ -37,8 +37,7 @@ sign-off run (`make test`); each figure names the run that made it.
 Since the table's run (a whole sign-off run of 1934d8d), single benches of later commits (`signoff sim
 signoff/sustep.toml BENCH --corner C`, by hand) gave: `loop` at typ / slow / fast on ac44ba4, lock 1 / 1 / stopped
 (Known issues), power 57.73 mW at typ, CKR runts 0 / 0 / –, and on c4057ea lock 1 / 1 at typ / slow, power 57.52 mW;
-`dco` on ac44ba4, every row met at every corner; `drv` (dco_core of ac44ba4), swing 422.5 / 387.8 / 482.6 mV,
-duty 49.9998 / 49.9997 / 49.9998 %; `model` at typ on 3ca16b6 and at slow and fast on dcc3733, bandwidth 4.9586 /
+`dco` on ac44ba4, every row met at every corner; `model` at typ on 3ca16b6 and at slow and fast on dcc3733, bandwidth 4.9586 /
 4.6651 / 4.6680 MHz, phase margin 55.98 / 56.45 / 57.37°, relock 303 / 133 / 133 ns, lock_flag 653.5 ns, switch_ff
 1339.5 / 729.5 / 389.5 ns; `logic` on 3ca16b6, 654 of 654 checks.
 
