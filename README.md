@@ -34,36 +34,32 @@ Nothing is drawn yet, and several rows of the specification are still open (belo
 The table below is written by `python3 docs/results.py build/signoff/sustep/report.json` from the last whole
 sign-off run (`make test`); each figure names the run that made it.
 
-Since the table's run (a whole sign-off run of 1934d8d), single benches of later commits (`signoff sim
-signoff/sustep.toml BENCH --corner C`, by hand) gave: `loop` at typ / slow / fast on ac44ba4, lock 1 / 1 / stopped
-(Known issues), power 57.73 mW at typ, CKR runts 0 / 0 / –, and on c4057ea lock 1 / 1 at typ / slow, power 57.52 mW;
-`dco` on ac44ba4, every row met at every corner; `model` at typ on 3ca16b6 and at slow and fast on dcc3733, bandwidth 4.9586 /
-4.6651 / 4.6680 MHz, phase margin 55.98 / 56.45 / 57.37°, relock 303 / 133 / 133 ns, lock_flag 653.5 ns, switch_ff
-1339.5 / 729.5 / 389.5 ns; `logic` on 3ca16b6, 654 of 654 checks.
+Outside that run (by hand): `make loop-full`, the whole transistor lock, locked at typ and slow (8da52bb; Known
+issues); `make agreement` at typ stopped in the bandgap (ac44ba4; `signoff/pending`, agreement).
 
 <!-- results:begin -->
-From the whole sign-off run of commit 1934d8d on a clean clone (`.ci/run` with an empty HOME, 78 minutes; later commits change documents and signoff/pending, and benches/bias.py's waveform reading without a change of figures: its bench at typ gave the same; no row of the sign-off runs that bench) (`make test`, signoff 1.6c): verdict **OPEN**. Regenerate with `python3 docs/results.py build/signoff/sustep/report.json`.
+From the whole sign-off run of commit 07e41c3 on a clean clone (`.ci/run` with an empty HOME, 72 minutes; later commits change documents and signoff/pending only, where switch_ff's row went once this run met it) (`make test`, signoff 1.6c): verdict **OPEN**. Regenerate with `python3 docs/results.py build/signoff/sustep/report.json`.
 
 | row | result | status |
 |---|---|---|
-| range_low | 1.5648 GHz (at most 1.8) at fast; 3 values from 1.0354 to 1.5648 | pass |
-| range_high | 4.0814 GHz (at least 3.2) at slow; 3 values from 4.0814 to 5.6466 | pass |
-| band_overlap | 26.41 % (at least 20) at slow; 3 values from 26.41 to 38.36 | pass |
-| fine_step | 1.7416 MHz (at most 2) at slow; 3 values from 1.5706 to 1.7416 | pass |
-| tdc_mismatch | 12.01903 % (at most 15) at typ, 3sigma of 30 samples; 2 values from 1.6208 to 12.019 | pass |
-| tdc_corners | 2.225 % (at most 15) at slow; 3 values from 1.768 to 2.225 | pass |
-| readout | 2 of 3 runs gave no value: at typ, the command of bench readout had not finished after 45 minutes (patience = 3 triples every time-out); see build/signoff/suste | error (pending) |
-| out_swing | 387.1 mV (at least 250) at fast; 3 values from 387.1 to 485.9 | pass |
-| out_duty | 49.88 % (at least 47, at most 53) at slow; 3 values from 49.88 to 49.99 | pass |
-| bandwidth | 4.688 MHz (at least 3, at most 5) at typ; 3 values from 3.5139 to 4.688 | pass |
-| phase_margin | 57.937 deg (at least 55) at typ; 3 values from 57.937 to 59.102 | pass |
-| relock | 203 ns (at most 600) at slow; 3 values from 133 to 203 | pass |
-| switch_ff | 1139.5 ns (at most 1000) at slow; 3 values from 389.5 to 1139.5, 1 outside | fail (pending) |
-| lock_flag | 653.5 ns (at most 1000) at typ; 3 values from 653.5 to 653.5 | pass |
+| range_low | 1.5645 GHz (at most 1.8) at fast; 3 values from 1.0358 to 1.5645 | pass |
+| range_high | 4.0851 GHz (at least 3.2) at slow; 3 values from 4.0851 to 5.6437 | pass |
+| band_overlap | 25.98 % (at least 20) at slow; 3 values from 25.98 to 38.38 | pass |
+| fine_step | 1.7333 MHz (at most 2) at slow; 3 values from 1.5354 to 1.7333 | pass |
+| tdc_mismatch | 13.58499 % (at most 15) at typ, 3sigma of 30 samples; 2 values from 0.66367 to 13.585 | pass |
+| tdc_corners | 2.259 % (at most 15) at slow; 3 values from 1.726 to 2.259 | pass |
+| readout | 3 of 3 runs gave no value: at typ, the command of bench readout had not finished after 20 minutes (patience = 3 triples every time-out); see build/signoff/suste | error (pending) |
+| out_swing | 390.4 mV (at least 250) at slow; 3 values from 390.4 to 482 | pass |
+| out_duty | 49.9997 % (at least 47, at most 53) at slow; 3 values from 50 to 50 | pass |
+| bandwidth | 4.972 MHz (at least 3, at most 5) at typ; 3 values from 4.5338 to 4.972 | pass |
+| phase_margin | 55.794 deg (at least 55) at typ; 3 values from 55.794 to 57.077 | pass |
+| relock | 353 ns (at most 600) at typ; 3 values from 133 to 353 | pass |
+| switch_ff | 919.5 ns (at most 1000) at fast; 3 values from 619.5 to 919.5 | pass |
+| lock_flag | 663 ns (at most 1000) at typ; 3 values from 653.5 to 663 | pass |
 | jitter | there is no [[bench]] named noise yet | fail (pending) |
-| lock | 3 of 3 runs gave no value: at typ, the command of bench loop had not finished after 45 minutes (patience = 3 triples every time-out); see build/signoff/sustep/s | error (pending) |
-| agreement | 3 of 3 runs gave no value: at typ, the command of bench loop had not finished after 45 minutes (patience = 3 triples every time-out); see build/signoff/sustep/s | error (pending) |
-| power | 1 of 1 runs gave no value: at typ, the command of bench loop had not finished after 45 minutes (patience = 3 triples every time-out); see build/signoff/sustep/s | error (pending) |
+| lock | 1 of 3 runs gave no value: at fast, the command of bench loop exited with 1: Error: incomplete or empty netlist; see build/signoff/sustep/spec/loop/fast/command | error (pending) |
+| agreement | 3 of 3 runs gave no value: at typ, no line 'agree_pct = number' was printed (only: devices, npn_selft_off, loaded_ratio, band, f_mid_ghz, kdco_mhz, c_mid, dc an | fail (pending) |
+| power | 57.52 mW (at most 60) at typ | pass |
 | standby | there is no [[bench]] named standby yet | fail (pending) |
 | stress | there is no [[bench]] named standby yet | fail (pending) |
 | logic_bench | 0 count (at most 0) at typ | pass |
@@ -71,8 +67,8 @@ From the whole sign-off run of commit 1934d8d on a clean clone (`.ci/run` with a
 | flow_hold | there is no [[bench]] named flow yet | fail (pending) |
 | flow_drc | there is no [[bench]] named flow yet | fail (pending) |
 | flow_lvs | there is no [[bench]] named flow yet | fail (pending) |
+| case3_ckr_runts | 1 of 3 runs gave no value: at fast, the command of bench loop exited with 1: Error: incomplete or empty netlist; see build/signoff/sustep/spec/loop/fast/command | error (pending) |
 | case4_lock_clear | 0 count (at most 0) at typ | pass |
-| case3_ckr_runts | 3 of 3 runs gave no value: at typ, the command of bench loop had not finished after 45 minutes (patience = 3 triples every time-out); see build/signoff/sustep/s | error (pending) |
 <!-- results:end -->
 
 ## Use

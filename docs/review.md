@@ -79,7 +79,7 @@ Runs named here are `signoff sim signoff/sustep.toml BENCH --corner CORNER` of t
 | R44 | the ten-period transistor check could pass a loop that does nothing | the error is a 100 ps FREF step after the warm start's loop has closed and its lock-point walk is done; every closed period's count is judged against the DCO's edges counted from the waveform; the ring's frequency change, period by period from its edges, against K_DCO times the mean fine code's change (ratio within 0.7 to 1.3, sign against the error); the check asserts the error was read first | `loop` at every corner | loop bench of ac44ba4 at typ / slow: 0 / 0 count errors, first reading after the step 2 / 1, |phase error| at most 0 / 1 in the four periods before it, frequency change 1.100 / 0.886 of K_DCO times the code change, in the right direction; fast stopped (R50); the planted patch reversing the fine bank is not built (signoff/pending, faults) |
 | R45 | the 1 µs phase-step comparison does not fit one transistor run with the lock check | the comparison is in the loop bench's own transistor run, on the warm start: `make agreement` runs it 1 µs after the step against the model warm-started from the same read-back | `make agreement` (benches/loop/full.toml) | `make agreement` at typ on ac44ba4: no value, the transistor deck stopped with "timestep too small" in the bias cell's bandgap at 1092 ns, 33 periods after the step; the loop bench's ten periods after the step differ by 27.5 ps of a 93.9 ps peak at typ and 27.6 of 95.5 at slow (29%); at 240ca9c, typ, 86.26 over the microsecond. Not met |
 | R46 | rsil loads cannot meet 30 ppm/K | the device budget counts MOSFETs, HBTs and kit resistors, not cap_cmim (`benches/lib/devices.py`): 546 in the loop deck (539 before the counter's hold devices); the model's temperature law is quadratic at each corner (dcc3733, 180354e); the loads are unchanged (R34) | `dco` slope; rows `relock`, `lock_flag` | the model bench measures both sides: at typ +55.2 ppm/K to 7 C and +16.5 to 47 C; relock 303 / 133 / 133 ns and lock_flag 653.5 ns at every corner (R37's runs on 180354e); the circuit change is not made |
-| R47 | feed-forward residuals of tens of kHz fail 100 ppm through the zero bin | not built (the per-set-point calibration over M ≥ 2048) | the model bench's switches between four set points | run C (R35) on 180354e: the worst switch 1359.5 / 709.5 / 829.5 ns at typ / slow / fast (on dcc3733, with a longer first-load tour: 1099.5 / 1329.5 / 979.5) |
+| R47 | feed-forward residuals of tens of kHz fail 100 ppm through the zero bin | not built (the per-set-point calibration over M ≥ 2048) | the model bench's switches between four set points | run C (R35) on 180354e: the worst switch 1359.5 / 709.5 / 829.5 ns at typ / slow / fast (on dcc3733, with a longer first-load tour: 1099.5 / 1329.5 / 979.5); row switch_ff (32 → 24, run A) in the whole sign-off run of 07e41c3: 919.5 ns at worst (fast), met at every corner, with the calibration still not built |
 | R48 | the loop bench cannot show a lock it reaches | `make loop-full`: the whole transistor lock runs until LOCK has held 50.5 periods, at most 300 periods after the wake | `make loop-full` at typ | `make loop-full` on 8da52bb (the circuits of ac44ba4), typ and slow: the whole transistor lock from the table alone, QOFF learned on transistors, LOCK 799.1 / 1139.1 ns after the wake and held 50.5 periods with \|phase error\| ≤ 1 (`full_locked` = 1), 3152 / 3625 CPU-s; fast not run (R50) |
 | R49 | on transistors the locked loop hunts | the warm start prints its ±1 readings before the step (`warm_pm1_before`); a cause found: the ring drifts by about 1% over the first few hundred ns after a wake, so a word taken from an early count is off the ring (docs/failures.md) | `loop`, `make agreement` | loop bench of ac44ba4: ±1 readings before the step 10 / 11 at typ / slow. With the ring's drift after a wake gone (vfb's run divider) the phase reads +1 to +2 sixths at typ and up to +4 at slow through the lock-point walk after the loop closes, where the model reads 0 or −1, then 0 with a ±1 reading about one period in three; the walk's word pulses move the ring by another amount than their sixth, not traced further (signoff/pending, warm_gain_ratio) |
 | R50 | at fast the whole transistor loop stops | not fixed (R32's headroom) | `loop` at fast | loop bench of ac44ba4 at fast: "timestep too small" at 475.5 ns in xbuf.xqct (dco_buf's ckc tail) as the fine code jumps from 128 to the restored word; with nmos tails in dco_buf the stop moved to the counter's stage-0 tail (hand runs, docs/failures.md); not fixed |
