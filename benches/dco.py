@@ -113,12 +113,15 @@ let d = v(p0)-v(p3)
 
 
 def wake(header, netlist, workdir, band, f_guess):
-    """Frequencies (Hz) over 64 cycles from each of WAKE_FROM after the wake, or None where not measured."""
+    """Frequencies (Hz) over 64 cycles from each of WAKE_FROM after the wake; ValueError where one is not measured."""
     head = DECK_HEAD.format(header=header, netlist=netlist)
-    head = head.replace("Vsb standby 0 {vdd*sb}", "Vsb standby 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)")
-    head = head.replace("Vto toff 0 {vdd*sb}", "Vto toff 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)")
-    head = head.replace(".ic v(p0)={vcc} v(p3)={vcc-0.4}", "* the ring starts from the tails' own turn-on\n"
-                        "Ikick 0 p0 pulse(0 100u 3n 10p 10p 50p 1)")
+    for line, wake_line in (("Vsb standby 0 {vdd*sb}", "Vsb standby 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)"),
+                            ("Vto toff 0 {vdd*sb}", "Vto toff 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)"),
+                            (".ic v(p0)={vcc} v(p3)={vcc-0.4}", "* the ring starts from the tails' own turn-on\n"
+                             "Ikick 0 p0 pulse(0 100u 3n 10p 10p 50p 1)")):
+        if line not in head:
+            raise SystemExit(f"dco bench: the wake deck found no line '{line}' in DECK_HEAD")
+        head = head.replace(line, wake_line)
     meas = []
     for i, t0 in enumerate(WAKE_FROM):
         meas.append(f"meas tran wa{i} when d=0 rise=1 from={t0 + 1e-9:.4g}\n"

@@ -34,8 +34,8 @@
 * Power: 0.5 (followers) + 1.125 (preamps) + 1 (ckc) + 0.5 (ckd) = 3.1 mA from VCC; the tdc bench
 *   measures 7.95 / 6.33 / 10.52 mW at typ / slow / fast (the plan's 6 mW is missed: ckc and ckd alone
 *   take 3.75 mW). Standby: the vref divider, 5 uA from VDD (240 kOhm): 6.7 uW at typ.
-* 49 kit devices (python3 benches/lib/devices.py cells/dco_buf.sp; docs/blocks.md, "Simulation budget").
 * 42 kit devices and 7 cap_cmim (python3 benches/lib/devices.py cells/dco_buf.sp; cap_cmim left out of the budget, review R46).
+* Wire loads (estimates until drawn): 8 fF on each o(k) (5 fF wire and about 3 fF of the MIM's
 * Metal5 plate to substrate, which the kit's cap_cmim model leaves out), 5 fF on e0/e3, 15 fF on each
 * ph(k), 20 fF on ckc, 30 fF on ckd.
 
