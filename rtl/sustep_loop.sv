@@ -161,6 +161,7 @@ module sustep_loop (
     logic [13:0] ffw;
     logic [25:0] pg, ig;
     logic signed [19:0] sum;        // integrated phase error, sixths
+    logic signed [44:0] isum;       // I*sum, loaded and stepped with sum (|I| < 2^26, |sum| <= 262143)
     logic [5:0]  lock_n;            // periods in TRACK with |phe| <= 1 (asynchronously cleared with LOCK)
     logic [4:0]  pin_n;
     logic [1:0]  align_n;
@@ -208,9 +209,11 @@ module sustep_loop (
     logic signed [15:0] phe;        // saturated to +/-7
     logic signed [15:0] phe_f;      // ... as the filter takes it (0 where the quiet rules take the reading)
     logic signed [19:0] sum_next;
-    logic signed [47:0] acc;        // 16*P*phe + I*sum
+    logic signed [3:0]  dsum;       // sum_next - sum: the integrator's step, -7 .. 7 (phe_f, or less at its limit)
+    logic signed [44:0] isum_next;  // I*sum_next = I*sum + I*dsum
+    logic signed [45:0] acc;        // 16*P*phe + I*sum: |P|, |I| < 2^26, |phe| <= 7, |sum| < 2^18, below 2^45
     logic signed [15:0] ffk;        // FF with the spread kick
-    logic signed [47:0] wn;         // FF + acc >>> 14, before the range is applied
+    logic signed [32:0] wn;         // FF + acc >>> 14, before the range is applied (acc >>> 14 below 2^31)
     logic [13:0] w_next;
     logic        clamped;           // the word is held at an end of the fine range
     logic [1:0]  hit_s;
@@ -232,6 +235,16 @@ module sustep_loop (
     logic [3:0]  qb;
     logic signed [24:0] fw_trim;    // {ffw, ffr} + the trim, before the range is applied
     logic signed [15:0] w_pul;      // the word with the lock-point walk's pulse, before the range is applied
+
+    // A gain (P or I, 26 bits) times a phase error or integrator step of -7 .. 7: three shifted copies of the
+    // gain and a negation, in place of a general product.
+    function automatic logic signed [30:0] gain7(input logic [25:0] g, input logic signed [3:0] e);
+        logic [2:0]  m;
+        logic [28:0] p;
+        m = e[3] ? 3'(-e) : 3'(e);
+        p = (m[0] ? 29'(g) : 29'd0) + (m[1] ? 29'({g, 1'b0}) : 29'd0) + (m[2] ? 29'({g, 2'b0}) : 29'd0);
+        return e[3] ? -31'(signed'({2'b0, p})) : 31'(signed'({2'b0, p}));
+    endfunction
 
     always_comb begin
         rv_next  = rv + 16'(7'(n7 - n7_prev));
@@ -272,14 +285,18 @@ module sustep_loop (
         sum_next = sum + (((tr_start || (nint && pm1 && same)) && !ign) ? 20'sd0 : 20'(phe_f));
         if (sum_next > 20'sd262143)       sum_next = 20'sd262143;
         else if (sum_next < -20'sd262143) sum_next = -20'sd262143;
-        acc      = 48'(signed'({1'b0, pg})) * 48'(phe_f) * 48'sd16 + 48'(signed'({1'b0, ig})) * 48'(sum_next);
+        // Incremental integral term (review R39): isum holds I*sum, so the period's product is I times the step
+        // (at most 7) instead of I times the whole 20-bit sum; both products are three shifted copies of a gain.
+        dsum      = 4'(sum_next - sum);
+        isum_next = isum + 45'(gain7(ig, dsum));
+        acc       = 46'(isum_next) + (46'(gain7(pg, 4'(phe_f))) <<< 4);
         // the feed-forward word with the spread kick (a narrow add ahead of the filter's)
         ffk      = 16'(signed'({1'b0, ffw}))
                  + ((quiet || (sk_n != 5'd0 && (!nz || in_sk))) ? ((quiet ? (phe < 0) : sk_s) ? -16'(signed'({1'b0, ks}))
                                                                    : 16'(signed'({1'b0, ks}))) : 16'sd0);
-        wn       = 48'(ffk) + (acc >>> 14);
-        clamped  = (wn < 0) || (wn > 48'sd16383);
-        w_next   = (wn < 0) ? 14'd0 : (wn > 48'sd16383) ? 14'd16383 : 14'(wn);
+        wn       = 33'(ffk) + 33'(acc >>> 14);
+        clamped  = (wn < 0) || (wn > 33'sd16383);
+        w_next   = (wn < 0) ? 14'd0 : (wn > 33'sd16383) ? 14'd16383 : 14'(wn);
         // The programmed set point whose N the pins name.
         hit = 1'b0; hit_s = '0;
         for (int s = 3; s >= 0; s--)
@@ -333,7 +350,7 @@ module sustep_loop (
         if (!rst_n) begin
             st <= STBY; st_saved <= IDLE; toff <= 1'b1;
             rr <= '0; rv <= '0; n7_prev <= '0; nsp <= 6'd32; n_cur <= '0; n_last <= '0; n_same <= '0;
-            ffw <= 14'd8192; w <= 14'd8192; band <= 5'd16; pg <= '0; ig <= '0; sum <= '0;
+            ffw <= 14'd8192; w <= 14'd8192; band <= 5'd16; pg <= '0; ig <= '0; sum <= '0; isum <= '0;
             lol <= 1'b0; nosp <= 1'b0; pin_n <= '0; align_n <= '0; poff <= '0; walk_n <= '0;
             phe_out <= '0; ckr_tog <= 1'b0;
             cur_s <= '0; low <= '0; qv <= '0; learn_n <= '0; m_a <= '0; m_d <= '0; qoff <= '0; qvalid <= 1'b0;
@@ -404,6 +421,7 @@ module sustep_loop (
                         ig    <= tb_i[hit_s];
                         nsp   <= n_cur;
                         sum   <= '0;
+                        isum  <= '0;
                         cur_s <= hit_s;
                         low   <= tb_lo[hit_s];
                         align_n <= '0;
@@ -503,7 +521,7 @@ module sustep_loop (
                     if (!wd_evt) begin
                         // A stopped clock is not a phase error: it never reaches the filter.
                         // anti-windup; the readings the quiet rules take reach it as 0
-                        if (!clamped) sum <= sum_next;
+                        if (!clamped) begin sum <= sum_next; isum <= isum_next; end
                         w     <= (pz == 2'd0 && walk_n[1:0] == 2'd3 && phe_small && poff != 4'sd0)
                                  ? ((w_pul < 0) ? 14'd0 : (w_pul > 16'sd16383) ? 14'd16383 : 14'(w_pul)) : w_next;
                         pin_n <= clamped ? ((pin_n == 5'd16) ? 5'd16 : pin_n + 5'd1) : 5'd0;
