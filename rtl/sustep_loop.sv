@@ -152,7 +152,11 @@ module sustep_loop (
     // ---- state
     typedef enum logic [2:0] {STBY = 3'd0, IDLE = 3'd1, LOAD = 3'd2, ALIGN = 3'd3, TRACK = 3'd4, LEARN = 3'd5} st_t;
     st_t st, st_saved;
-    logic [15:0] rr, rv;            // R_R and the unwrapped R_V, modulo 2^16
+    // R_R - R_V, the phase difference in cycles (review R26: one small register in place of R_R and the unwrapped
+    // R_V). ALIGN sets it to 1; in TRACK a period moves it by N - (0 .. 127) from within +-2 (|phe| <= 6), so it
+    // stays inside +-170 there, and a period past +-1 cycle re-aligns. Outside TRACK no output reads it. 10 bits
+    // (+-512) keep every TRACK value of the former 16-bit registers' difference.
+    logic signed [9:0] dd;
     logic [6:0]  n7_prev;
     logic [5:0]  nsp;               // N of the loaded set point
     logic [5:0]  n_cur, n_last;     // N pins, once three periods alike
@@ -204,10 +208,10 @@ module sustep_loop (
     logic [1:0]  pz;                // lock-point walk: periods since the feed-forward pulse (3, 2, 1)
     logic        psg;               // its sign: 1 for a pulse down (poff below 0, stepping up)
 
-    logic [15:0] rv_next, rr_next;
-    logic signed [15:0] phd;        // phase difference, sixths, modulo 2^16
-    logic signed [15:0] phe;        // saturated to +/-7
-    logic signed [15:0] phe_f;      // ... as the filter takes it (0 where the quiet rules take the reading)
+    logic signed [9:0]  dd_next;
+    logic signed [13:0] phd;        // phase difference, sixths: 6*dd_next - k - 3 - poff, inside +-3081
+    logic signed [3:0]  phe;        // saturated to +/-7
+    logic signed [3:0]  phe_f;      // ... as the filter takes it (0 where the quiet rules take the reading)
     logic signed [19:0] sum_next;
     logic signed [3:0]  dsum;       // sum_next - sum: the integrator's step, -7 .. 7 (phe_f, or less at its limit)
     logic signed [44:0] isum_next;  // I*sum_next = I*sum + I*dsum
@@ -247,18 +251,17 @@ module sustep_loop (
     endfunction
 
     always_comb begin
-        rv_next  = rv + 16'(7'(n7 - n7_prev));
-        rr_next  = rr + 16'(nsp);
-        phd      = 16'(16'd6 * (rr_next - rv_next)) - 16'(k) - 16'sd3 - 16'(poff);
-        phe      = (phd > 16'sd7) ? 16'sd7 : (phd < -16'sd7) ? -16'sd7 : phd;
+        dd_next  = dd + 10'(nsp) - 10'(7'(n7 - n7_prev));
+        phd      = 14'sd6 * 14'(dd_next) - 14'(k) - 14'sd3 - 14'(poff);
+        phe      = (phd > 14'sd7) ? 4'sd7 : (phd < -14'sd7) ? -4'sd7 : 4'(phd);
         // Quiet lock (review R8; header): a +-1 reading that starts a trim after 16 or more readings of 0 begins a
         // quiet burst. Its kick is spread over 32 periods (ks a period, about a 32nd of a reading's kick) and the
         // filter takes none of its readings of that sign while it lasts (nor the reading that starts it); a
         // reading of the other sign or past +-1 ends it. The walk's transitional reading (pz = 2) is not taken
         // either.
-        nz        = (phe != 16'sd0);
-        pm1       = (phe == 16'sd1) || (phe == -16'sd1);
-        walk_mask = (st == TRACK) && pz == 2'd2 && (phe >= -16'sd1) && (phe <= 16'sd1);
+        nz        = (phe != 4'sd0);
+        pm1       = (phe == 4'sd1) || (phe == -4'sd1);
+        walk_mask = (st == TRACK) && pz == 2'd2 && (phe >= -4'sd1) && (phe <= 4'sd1);
         nz_b      = nz && !walk_mask;      // a reading the burst bookkeeping sees
         same = ((phe < 0) == bsg);
         ks   = (pg[25:15] > 11'd63) ? 11'd63 : pg[25:15];
@@ -279,7 +282,7 @@ module sustep_loop (
         quiet     = tr_start && zr >= 5'd16;
         in_sk     = (sk_n != 5'd0) && pm1 && ((phe < 0) == sk_s);
         ign       = quiet || in_sk || walk_mask;
-        phe_f     = ign ? 16'sd0 : phe;
+        phe_f     = ign ? 4'sd0 : phe;
         // a burst that started a trim (not a quiet one) still kicks, but its readings of that sign are not
         // integrated: the trim takes the drift
         sum_next = sum + (((tr_start || (nint && pm1 && same)) && !ign) ? 20'sd0 : 20'(phe_f));
@@ -289,7 +292,7 @@ module sustep_loop (
         // (at most 7) instead of I times the whole 20-bit sum; both products are three shifted copies of a gain.
         dsum      = 4'(sum_next - sum);
         isum_next = isum + 45'(gain7(ig, dsum));
-        acc       = 46'(isum_next) + (46'(gain7(pg, 4'(phe_f))) <<< 4);
+        acc       = 46'(isum_next) + (46'(gain7(pg, phe_f)) <<< 4);
         // the feed-forward word with the spread kick (a narrow add ahead of the filter's)
         ffk      = 16'(signed'({1'b0, ffw}))
                  + ((quiet || (sk_n != 5'd0 && (!nz || in_sk))) ? ((quiet ? (phe < 0) : sk_s) ? -16'(signed'({1'b0, ks}))
@@ -338,8 +341,8 @@ module sustep_loop (
     assign too_fast = moved && mv_n >= 2'd2;           // k moved in three periods running
     assign dk       = (k >= k_prev) ? 3'(k - k_prev) : 3'(k + 3'd6 - k_prev);
     assign fwd      = (dk <= 3'd3);                    // FREF later in the DCO period: the DCO is fast
-    assign phe_small = (phe >= -16'sd1) && (phe <= 16'sd1);
-    assign phe_big   = (phd > 16'sd6) || (phd < -16'sd6);      // more than one DCO cycle
+    assign phe_small = (phe >= -4'sd1) && (phe <= 4'sd1);
+    assign phe_big   = (phd > 14'sd6) || (phd < -14'sd6);      // more than one DCO cycle
     assign n_ok      = (n_same == 2'd3);
     assign lock_set  = (st == TRACK) && lock_n >= 6'd31 && phe_small && !lock_kill;
     assign slip      = (st == TRACK) && phe_big;
@@ -349,7 +352,7 @@ module sustep_loop (
     always_ff @(posedge ck or negedge rst_n)
         if (!rst_n) begin
             st <= STBY; st_saved <= IDLE; toff <= 1'b1;
-            rr <= '0; rv <= '0; n7_prev <= '0; nsp <= 6'd32; n_cur <= '0; n_last <= '0; n_same <= '0;
+            dd <= '0; n7_prev <= '0; nsp <= 6'd32; n_cur <= '0; n_last <= '0; n_same <= '0;
             ffw <= 14'd8192; w <= 14'd8192; band <= 5'd16; pg <= '0; ig <= '0; sum <= '0; isum <= '0;
             lol <= 1'b0; nosp <= 1'b0; pin_n <= '0; align_n <= '0; poff <= '0; walk_n <= '0;
             phe_out <= '0; ckr_tog <= 1'b0;
@@ -363,11 +366,10 @@ module sustep_loop (
             for (int i = 0; i < 4; i++) begin qsp[i] <= '0; ffs[i] <= '0; end
         end else begin
             ckr_tog <= ~ckr_tog;
-            rv      <= rv_next;
+            dd      <= dd_next;
             n7_prev <= n7;
-            rr      <= rr_next;
             // The phase error is shown while the loop tracks; 0 otherwise (R_R is not aligned then).
-            phe_out <= (st != TRACK) ? 8'sd0 : (phd > 16'sd127) ? 8'sd127 : (phd < -16'sd127) ? -8'sd127 : 8'(phd);
+            phe_out <= (st != TRACK) ? 8'sd0 : (phd > 14'sd127) ? 8'sd127 : (phd < -14'sd127) ? -8'sd127 : 8'(phd);
 
             // N pins: a new value counts once it has been read alike on three periods.
             n_last <= n_s;
@@ -496,7 +498,7 @@ module sustep_loop (
                     align_n <= wd_evt ? 2'd0 : align_n + 2'd1;
                     pin_n   <= '0;
                     if (align_n == 2'd1 && !wd_evt) begin
-                        rr     <= rv_next + 16'd1;
+                        dd     <= 10'sd1;          // R_R set a whole cycle ahead of R_V
                         poff   <= 4'sd3 - 4'(signed'({1'b0, k}));
                         walk_n <= '0;
                         bval   <= 1'b0; nz_prev <= 1'b0; tz <= '0; zr <= '0; sw <= '0; sref <= w; dv_n <= '0; pz <= '0; sk_n <= '0; nint <= 1'b0;
@@ -599,7 +601,7 @@ module sustep_loop (
             lock_n <= (st == TRACK && phe_small) ? 6'd1 : 6'd0;
         end else begin
             lock_n <= (st == TRACK && phe_small) ? ((lock_n == 6'd32) ? 6'd32 : lock_n + 6'd1) : 6'd0;
-            if (st != TRACK || phe > 16'sd2 || phe < -16'sd2) lock_q <= 1'b0;
+            if (st != TRACK || phe > 4'sd2 || phe < -4'sd2) lock_q <= 1'b0;
             else if (lock_set) lock_q <= 1'b1;
         end
     assign lock = lock_q & ~lock_kill;
