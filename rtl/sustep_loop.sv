@@ -237,17 +237,18 @@ module sustep_loop (
     logic        nz, nz_b, pm1, same, quiet, in_sk, tr_start, walk_mask, ign;
     logic [10:0] r [5];             // division: the four restoring steps of a period
     logic [3:0]  qb;
+    logic [23:0] fw_mag;            // the trim's magnitude: the quotient (20.4 bits) or a renewed kick's step ks
+    logic        fw_neg;            // ... its sign: 1 lowers the word
     logic signed [24:0] fw_trim;    // {ffw, ffr} + the trim, before the range is applied
     logic signed [15:0] w_pul;      // the word with the lock-point walk's pulse, before the range is applied
 
-    // A gain (P or I, 26 bits) times a phase error or integrator step of -7 .. 7: three shifted copies of the
-    // gain and a negation, in place of a general product.
-    function automatic logic signed [30:0] gain7(input logic [25:0] g, input logic signed [3:0] e);
-        logic [2:0]  m;
-        logic [28:0] p;
+    // A gain (P or I, 26 bits) times the magnitude of a phase error or integrator step e (at most 7): three
+    // shifted copies of the gain, in place of a general product. The caller adds it inverted with a carry in
+    // when e < 0 (a negation folded into its adder).
+    function automatic logic [28:0] gain7(input logic [25:0] g, input logic signed [3:0] e);
+        logic [2:0] m;
         m = e[3] ? 3'(-e) : 3'(e);
-        p = (m[0] ? 29'(g) : 29'd0) + (m[1] ? 29'({g, 1'b0}) : 29'd0) + (m[2] ? 29'({g, 2'b0}) : 29'd0);
-        return e[3] ? -31'(signed'({2'b0, p})) : 31'(signed'({2'b0, p}));
+        return (m[0] ? 29'(g) : 29'd0) + (m[1] ? 29'({g, 1'b0}) : 29'd0) + (m[2] ? 29'({g, 2'b0}) : 29'd0);
     endfunction
 
     always_comb begin
@@ -291,8 +292,8 @@ module sustep_loop (
         // Incremental integral term (review R39): isum holds I*sum, so the period's product is I times the step
         // (at most 7) instead of I times the whole 20-bit sum; both products are three shifted copies of a gain.
         dsum      = 4'(sum_next - sum);
-        isum_next = isum + 45'(gain7(ig, dsum));
-        acc       = 46'(isum_next) + (46'(gain7(pg, phe_f)) <<< 4);
+        isum_next = isum + (45'(gain7(ig, dsum)) ^ {45{dsum[3]}}) + 45'(dsum[3]);
+        acc       = 46'(isum_next) + (46'({gain7(pg, phe_f), 4'd0}) ^ {46{phe_f[3]}}) + 46'(phe_f[3]);
         // the feed-forward word with the spread kick (a narrow add ahead of the filter's)
         ffk      = 16'(signed'({1'b0, ffw}))
                  + ((quiet || (sk_n != 5'd0 && (!nz || in_sk))) ? ((quiet ? (phe < 0) : sk_s) ? -16'(signed'({1'b0, ks}))
@@ -322,10 +323,12 @@ module sustep_loop (
             r[j + 1]  = qb[3 - j] ? {r[j][9:0], dv_q[23 - j]} - {1'b0, dv_t} : {r[j][9:0], dv_q[23 - j]};
         end
         // (a renewed spread kick moves the word by one more step ks the same way: the drift was larger)
-        fw_trim = (dv_n != 3'd1) ? 25'(signed'({1'b0, ffw, ffr})) + (sk_s ? -25'(signed'({1'b0, ks, 4'd0}))
-                                                                         : 25'(signed'({1'b0, ks, 4'd0})))
-                : 25'(signed'({1'b0, ffw, ffr})) + 25'(dv_o <<< 4)
-                  + (dv_s ? -25'(signed'({1'b0, dv_q[19:0], qb})) : 25'(signed'({1'b0, dv_q[19:0], qb})));
+        // The trim's last step adds dv_o and the signed quotient, a renewed kick the signed step; either sign
+        // is taken as the inverted magnitude plus one carried in, so one adder serves both.
+        fw_mag  = (dv_n == 3'd1) ? {dv_q[19:0], qb} : 24'({ks, 4'd0});
+        fw_neg  = (dv_n == 3'd1) ? dv_s : sk_s;
+        fw_trim = 25'(signed'({1'b0, ffw, ffr})) + ((dv_n == 3'd1) ? 25'(dv_o <<< 4) : 25'sd0)
+                + (25'({1'b0, fw_mag}) ^ {25{fw_neg}}) + 25'(fw_neg);
         // the lock-point walk's pulse: the word moved by a sixth's worth (2*LO) for one period
         w_pul = (poff < 4'sd0) ? 16'(w_next) - 16'(lo2) : 16'(w_next) + 16'(lo2);
     end
