@@ -106,7 +106,7 @@ module sustep_gains (
     assign first = first_from(sp_valid, 3'd0);                 // at a write
     assign next  = first_from(sp_valid, 3'(sp) + 3'd1);        // after sp's STORE
 
-    // ---- Horner steps: acc*8 + digit*x (+ C_mid at LD2), one adder tree each
+    // ---- Horner steps: acc*8 + digit*x (+ C_mid at LD2), one small product and adder each
     function automatic logic [2:0] digit5(input logic [14:0] v, input logic [2:0] c);   // MSB first, c = 0..4
         unique case (c)
             3'd0:    return v[14:12];
@@ -127,12 +127,13 @@ module sustep_gains (
         endcase
     endfunction
 
-    // acc*8 + digit*x, the product's partial sums on a shifted x
+    // acc*8 + digit*x: the 3-bit digit times x as a product, which synthesis builds as a Booth multiplier
+    // (fewer cells than three partial sums on a shifted x; review R39)
     function automatic logic [39:0] horner40(input logic [39:0] acc, input logic [2:0] d, input logic [39:0] x);
-        return (acc << 3) + (d[0] ? x : 40'd0) + (d[1] ? x << 1 : 40'd0) + (d[2] ? x << 2 : 40'd0);
+        return (acc << 3) + 40'(d) * x;
     endfunction
     function automatic logic [25:0] horner26(input logic [25:0] acc, input logic [2:0] d, input logic [25:0] x);
-        return (acc << 3) + (d[0] ? x : 26'd0) + (d[1] ? x << 1 : 26'd0) + (d[2] ? x << 2 : 26'd0);
+        return (acc << 3) + 26'(d) * x;
     endfunction
 
     logic        mul;
