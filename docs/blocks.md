@@ -101,8 +101,7 @@ of 444a87a: the feed-forward measurement, the kept words and the quiet lock add 
 flops. At e85cf3c (the reset and register-port repairs, review R38, R41, R42; same command): 14,085 cells and
 1,393 flops, against 13,975 and 1,390 at 6123322. The model bench at typ (`signoff sim signoff/sustep.toml model
 --corner typ`) prints the same figures on e85cf3c and on 6123322, CPU times aside: bw_mhz 4.6880, pm_deg 57.937,
-relock_ns 133, settle_ff_ns 789.5, settle_noff_ns 2879.5, lockflag_ns 653.5, phe_pm1_last2us 4. Review R26's
-target of 5,000 is not worked on here. The model bench at typ (`signoff sim
+relock_ns 133, settle_ff_ns 789.5, settle_noff_ns 2879.5, lockflag_ns 653.5, phe_pm1_last2us 4. The model bench at typ (`signoff sim
 signoff/sustep.toml model --corner typ`, rtl/ of 7ff9119; in brackets the rtl/ of 444a87a, same command): switch_ff
 609.5 ns (2199.5), phe_pm1_last2us 0 (1), bandwidth 4.6883 MHz (4.6883), phase margin 57.95° (57.95), relock
 133 ns (233), lock_flag 653.5 ns (723.5), switch_no_ff 2599.5 ns (3279.5). The same bench at slow / fast (rtl/ of
@@ -110,6 +109,38 @@ signoff/sustep.toml model --corner typ`, rtl/ of 7ff9119; in brackets the rtl/ o
 bandwidth 4.455 / 4.450 MHz, phase margin 58.40° / 59.12°, relock 133 / 133 ns, lock_flag 653.5 / 653.5 ns,
 switch_no_ff 2449.5 / 1359.5 ns. These runs use this branch's model bench (model/run.py of 444a87a), not the one
 that runs A and B side by side (40be268 on main).
+
+The logic's size (review R26, R39): Yosys with flow/synth.tcl's steps (`SYNTH_OUT=build/synth yosys -c
+flow/synth.tcl`, typical Liberty) gives 11,708 cells and 1,418 flops at faf7a6d, against 14,085 and 1,393 at
+e85cf3c; the plan's budget is 5,000 (signoff/pending, logic_size). By module (the same steps with the hierarchy
+kept: `read_slang --keep-hierarchy`, no `-flatten`; 11,795 cells in all at faf7a6d, 13,992 at e85cf3c): the loop
+6,406 cells and 517 flops (8,484 and 492 at e85cf3c), the gains unit 3,971 and 492 (4,082 and 492), the register
+port 912 and 277 (920 and 277), the sigma-delta 148 and 46, the read-out 111, the QOFF rule 72, the watchdogs 61
+and 44, the synchronisers the rest. Each change keeps every bit at the ports:
+- the loop filter keeps I·sum (45 bits: |I| < 2^26, |sum| < 2^18) and adds I times the integrator's step (at most
+  7) each period, in place of the 26×20 product; both products are a 3-bit magnitude times a gain: −1,717
+  cells, +45 flops (c012e8d);
+- one 10-bit phase-difference register in place of R_R and R_V (16 bits each), exact wherever an output reads it
+  (in TRACK the difference stays within ±170 cycles), and the phase error in 4 bits: −281 cells, −20 flops
+  (2d3a94b);
+- the filter's negations folded into its adders (the inverted magnitude plus a carry), and the trim's last step
+  and the renewed kick sharing one adder: −122 cells (a177468);
+- the gains unit's Horner steps take the digit times the operand as a product: −257 cells (faf7a6d).
+Checks on each: the logic bench (654 of 654, no failure) and, in a hand run not kept, the same bench with a monitor
+printing the word, state and feed-forward word at every CKRD fall, every change of band, TOFF, LOCK, LOL, MISO, phe
+and CLOSED, and the gain table at every rise of ready: identical to the rtl/ of e85cf3c; the gains bench against the former
+unit (`make -C benches/logic/gains`, mismatches = 0). The model bench on faf7a6d (`signoff sim signoff/sustep.toml
+model --corner C`), typ / slow: bandwidth 4.972 / 4.6422 MHz, phase margin 55.794 / 56.59°, relock 353 / 133 ns,
+switch_ff 619.5 / 829.5 ns, lock_flag 663 / 653.5 ns, switch_no_ff 2919.5 / 2379.5 ns (bandwidth, phase margin,
+relock and lock_flag at typ as in the whole sign-off run of 07e41c3). Tried and not kept (more cells with this
+Yosys and ABC): the filter's products as signed Booth products (+493 in the loop alone), or as one carry-save sum
+of the shifted copies (+422 in the loop alone), or added or subtracted by the sign (+47); the trim division's
+compare and subtract as one subtraction (+154); LEARN's offset word with one adder (+132); the loop's 3-bit
+products as Booth products beside the gains unit's (+78). What is left is where R39 puts it (the first two
+measured by taking each out of 2d3a94b, hand runs not kept): the 45-bit integral term and its 46-bit sum (about
+2,200 cells), the dead-zone trim with its division (about 1,500), the gain table (324 flops with their write
+enables) with the unit's three Horner adders and restoring steps, and the port's per-set-point registers. The review's 14-bit gains and bit-serial gains with a 14-bit table change
+the loop's numbers and the time from a write to ready (23 FREF edges for one set point), so they are not taken here.
 
 ### The logic's bench
 
