@@ -132,7 +132,11 @@ and CLOSED, and the gain table at every rise of ready: identical to the rtl/ of 
 unit (`make -C benches/logic/gains`, mismatches = 0). The model bench on faf7a6d (`signoff sim signoff/sustep.toml
 model --corner C`), typ / slow: bandwidth 4.972 / 4.6422 MHz, phase margin 55.794 / 56.59°, relock 353 / 133 ns,
 switch_ff 619.5 / 829.5 ns, lock_flag 663 / 653.5 ns, switch_no_ff 2919.5 / 2379.5 ns (bandwidth, phase margin,
-relock and lock_flag at typ as in the whole sign-off run of 07e41c3). Tried and not kept (more cells with this
+relock and lock_flag at typ as in the whole sign-off run of 07e41c3). The loop bench at typ on the rtl/ of faf7a6d
+(`signoff sim signoff/sustep.toml loop --corner typ`): locked = 1 (LOCK 1189 ns after the wake in the settling
+run, the warm-started transistor deck closed 169.1 ns after its wake, no count error, the step answered at 0.842 of
+K_DCO times its code change), power 52.66 mW: the analog supplies 40.26 and the logic 12.4 (OpenSTA on its Yosys
+netlist with the run's activity; 17.47 on the 14,085-cell netlist). Tried and not kept (more cells with this
 Yosys and ABC): the filter's products as signed Booth products (+493 in the loop alone), or as one carry-save sum
 of the shifted copies (+422 in the loop alone), or added or subtracted by the sign (+47); the trim division's
 compare and subtract as one subtraction (+154); LEARN's offset word with one adder (+132); the loop's 3-bit
