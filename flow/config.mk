@@ -18,7 +18,7 @@ export ABC_CLOCK_PERIOD_IN_PS = 5000
 # ABC's area script: the speed script's five rounds on the multipliers had not ended after 17 minutes, and the
 # timing to win is in the RTL's structure (benches/flow.py's report), not in mapping.
 export ABC_AREA = 1
-# Booth multipliers (the loop filter's and the gains' products), as in flow/synth.tcl, instead of the platform's
+# Booth multipliers (the gains' products), as in flow/synth.tcl, instead of the platform's
 # Kogge-Stone adders; with array multipliers Yosys's own ABC pass had not ended after 5 minutes.
 export SYNTH_OPERATIONS_ARGS = -booth
 

@@ -31,7 +31,7 @@ foreach c $dont_use { lappend du -dont_use $c }
 read_liberty -lib $lib
 read_slang {*}$rtl --top sustep_ctrl
 hierarchy -check -top sustep_ctrl
-# Booth multipliers for the loop filter's products; flat, so register names survive as u_loop.rr and so on.
+# Booth multipliers for the gains' products; flat, so register names survive as u_loop.dd and so on.
 synth -top sustep_ctrl -flatten -booth
 dfflibmap -liberty $lib {*}$du
 opt

@@ -138,18 +138,18 @@ SPI; then STANDBY low. The `bias` bench runs this ramp (`startup_ok`); the `loop
 
 Each is on `signoff/pending` with its reason, or in `docs/failures.md`.
 
-- **Row `lock` is met at typ and slow, not at fast (attempt 6); rows `agreement` and `case3_ckr_runts` wait on
+- **Row `lock` is met at typ and slow, not at fast (attempt 7); rows `agreement` and `case3_ckr_runts` wait on
   fast.** The loop bench follows the specification's two runs (`benches/loop.py`, `docs/datasheet.md`, "The
-  loops"). In its runs of ac44ba4 at typ, slow and fast (by hand, not inside a whole sign-off run) the settling run
-  in the model locked at every corner; the warm-started transistor deck closed at typ and slow at the lock point,
-  read every count right and answered the 100 ps step the right way by about its tuning curve (`locked` = 1), since
-  a run divider on dco_core's vfb took out the ring's 0.7% drift after a wake (`docs/failures.md`). At fast the deck
-  stops in dco_buf's ckc tail as the fine code steps (review R32, R50; `signoff/pending`, tail_headroom). Power at
-  typ: the analog supplies 40.26 mW and the logic 17.47 mW (OpenSTA on the 14,085-cell netlist with the run's
-  activity, against its 3 mW plan): 57.73 mW against 60. The agreement's microsecond is `make agreement`, outside
-  the sign-off for CI's time (`docs/loop_cost.md`). The whole transistor lock (`make loop-full`, from the table
-  alone, QOFF learned on transistors) locked at typ and slow on 8da52bb: LOCK 799 / 1139 ns after the wake, held
-  50 periods within one step, no slip, 53 / 60 CPU-minutes.
+  loops"). In the whole sign-off run of 07e41c3 the settling run in the model locked at every corner and the
+  warm-started transistor deck locked at typ and slow (`locked` = 1). At fast the transistor deck stops ("timestep
+  too small") 8 to 18 ns after the logic loads the set point. Eleven hand runs of that deck (`docs/failures.md`,
+  "The whole loop at fast") lifted dco_buf's ckc and ckd tails onto the ring and put out_drv's pair on ckd; the stop
+  moved to the fine lines, the fine bank and the counter's stage-0 tail, still two Vbe under its clock, and with
+  those cells the deck at typ stopped in that tail too, so they are not kept. Power at typ: 57.52 mW in the run of
+  07e41c3, 52.66 mW on the 11,708-cell logic (faf7a6d: the logic's 12.4 mW by OpenSTA with the run's activity, plan
+  3). The agreement's microsecond is `make agreement`, outside the sign-off for CI's time (`docs/loop_cost.md`). The
+  whole transistor lock (`make loop-full`, from the table alone, QOFF learned on transistors) locked at typ and slow
+  on 8da52bb: LOCK 799 / 1139 ns after the wake, held 50 periods within one step, no slip, 53 / 60 CPU-minutes.
 - **What stopped the earlier runs, and what changed (docs/failures.md).** The retimer's CML flop shared one tail
   between master and slave, so its slave over-swung: the cell now gives each latch its own tail. The large decks'
   DC operating point converges or fails by chance whatever ngspice's options, so the whole-loop and read-out decks
@@ -169,13 +169,17 @@ Each is on `signoff/pending` with its reason, or in `docs/failures.md`.
 - Power at typ from the block benches (`signoff sim` at typ: dco b8803ea, tdc d8f9b31, drv 42bbc20, counter
   91d669f, bias on b36cccc's cells, retimer on 3a362e9): dco_core 14.98, dco_buf 7.95 (plan 6), out_drv 8.95, counter
   5.49, retimer 1.97, bias 0.37, tdc 0.19 mW: 39.9 mW; with the logic's 10.9 mW (hand run of the former logic, plan 3)
-  about 51 mW against 60.
+  about 51 mW against 60 (the logic is now 11,708 cells, 12.4 mW in the loop bench at typ).
 - The DCO's slope is −34.6 / −3.1 / +40.1 ppm/K (typ / slow / fast; dco bench in the sign-off run of 1934d8d) against review R16's 30: it moves with the
-  band (the band switches' on-resistance). The bias's R_copy still copies the ring's former load.
+  band (the band switches' on-resistance). The bias's R_copy still copies the ring's former load. A load of rsil,
+  rppd and rhigh with R_copy of the same parts (branch dco-tc) read −10 to −12 ppm/K on the dco bench's fixture but
+  −43 to −76 loaded by dco_buf itself, which the bench's fixture leaves out (`signoff/pending`, dco_tc and
+  dco_fixture); not merged.
 - The model bench (typ, on cb62900): bandwidth 4.69 MHz, phase margin 57.9°, relock 133 ns, lock_flag 653.5 ns and
   switch_ff 789.5 ns, met, with the logic's dead-zone trim and quiet lock (7ff9119); at ±15% loop gain the bandwidth
   spreads 2.94 to 5.79 MHz over N = 18 to 32, outside 3 to 5 (review R9's two-point calibration is not built). The
-  logic is 14,085 cells (e85cf3c) against the plan's 5,000 (`signoff/pending`, logic_size).
+  logic is 11,708 cells (faf7a6d, the same bits at its ports as e85cf3c's 14,085) against the plan's 5,000
+  (`signoff/pending`, logic_size).
 - The output's duty under mismatch, on the real chain (bias, dco_core, dco_buf, out_drv; typ, five seeds by hand on
   962b34f's cells): σ 1.92 %, 47.80 to 52.73 %, so 3σ is past row `out_duty`'s ±3 % (judged at the nominal corners,
   where it is 50.00 %). The clock path is DC coupled from the ring's 0.4 V pp: the ring's offset and dco_buf's

@@ -629,3 +629,85 @@ The crossings are listed in `docs/datasheet.md` ("Crossings"). What failed there
   ph(k+3) lie within 1.44 ps of a T/6 grid (T = 237.1 ps, 4.218 GHz): the ring was sound. Likely cause: the bench's
   residual `mod(t − i·T/6 + T/2, T)` is averaged over cycles, and when a pair's crossings fall near the wrap the
   mean mixes values near 0 and near T. Not fixed here (no bench was changed); no row reads this figure.
+
+## The DCO's loads and temperature slope (review R16, R34, R46; branch dco-tc, af7dc92, not merged)
+
+Hand runs of the dco bench's temperature pass (its own deck from `benches/dco.py`: dco_core on the bias cell with
+dco_buf's input load, one band at fine 128, 16 cycles on one time grid, at T0 and T0 ± 20 C inside −40..125 C),
+the three corners side by side, each with the bias cell's R_copy made of the same parts as the load.
+
+- **rsil + rhigh in series alone, the specification's recipe, cannot hold slow.** rhigh shares of 0.60 and 0.68 of
+  205 Ω: typ −212 / −239 and +206 / +182 ppm/K (7 / 47 C, band 25), slow −362 and +53 (105 C, band 28), fast −257
+  and +175 (−20 C, band 21). Cause: f goes as R_load^−0.975 and the ring drifts −350 to −372 ppm/K of its own on a
+  load of zero TC, at every corner, so the load must drift about −380 ppm/K everywhere; the series pair's slope
+  rises with temperature (review R46), and the share that zeroes typ and fast (0.645) leaves slow near −130. A
+  load with zero TC near 40 C would leave f at the ring's own −350 ppm/K. Fix: a parallel rhigh, whose share
+  grows at hot, bends the load the other way (below).
+- **(rsil + rhigh) ∥ rhigh (series share 0.595, parallel 13% of the conductance): slow −107 ppm/K.** Typ band 26
+  −1 / −11, fast band 20 −34. Cause: with rsil's ±14% and rhigh's ±25% sheet the slow ring ran 7% slower and the
+  band nearest 3.2 GHz moved from 28 to 29, and at slow the slope falls about 60 ppm/K a band (bands 28 / 29 / 30:
+  −51 / −107 / −173; typ about 16 a band): each band switch that is on adds its on-resistance drift. Fix: rppd
+  (±10%, flat TC) in the series branch narrows the load's corner spread, and the shares were fitted to the kit's
+  resistor law (tc1, tc2, heads) against the four measured slopes.
+- **The first fitted load (rppd as five 4 µm strips 4.9 µm long, rhigh as eight) sat about 85 ppm/K below its
+  fit at every corner, and ran 3% slow at typ.** Cause, not fully traced: the fit took the ring's own drift from a
+  load without rppd, and knew nothing of the resistors' substrate capacitance (the kit's area term; the strips
+  covered about 170 µm² a load). Fix: one rppd strip, rhigh in five strips, the largest parts at VCC, and the fit
+  re-made on each run, so that it corrects its own offset.
+- **The next one (parallel share 26%) read +123 ppm/K at slow** (typ band 25 +80 / +111, fast band 21 +72): the
+  smaller parts made the ring 2% faster, slow's band went back to 28, and the whole load sat 80 ppm/K high. Fix:
+  the fit on this run gave a parallel share of 19% and rhigh 32% of the series branch: −10 / +9, −10 and −12
+  ppm/K (typ band 25, slow 28, fast 21); the neighbouring bands −25 / −9 (typ 26), −70 (slow 29), −2 (fast 20).
+- **R_copy at 256 times the new load: the unit carried 509.8 µA at typ** (bias bench): the ring's current and power
+  1.7% higher than before. Cause: the reference leg's PTAT trim was made with the former copy, 53.4 kΩ, 1.7% above 256 × 205 Ω.
+  Fix: R_copy is 260 times the load, part by part (501.8 µA).
+- **Band switches twice as wide (6 µm), tried to flatten the slope against band: not kept.** On the 26% load the
+  slopes fell by 49 to 79 ppm/K at the three corners, but the ring ran 13% slower (the switches' drain junctions),
+  which would take the band plan apart; the band dependence stays (see dco_core's open points).
+- **Not merged.** With this load and dco_buf's ckc and ckd pairs on the ring (below) the loop bench's transistor
+  deck at typ stopped in the counter's stage-0 tail (f7ebc00); with this load alone its QOFF deck at slow found
+  no operating point ("timestep too small" at the initial time point in the bias cell, 7de75e0). Loaded by dco_buf
+  itself the dco bench read −44.8 / −75.9 / −43.1 ppm/K (f7ebc00), not the −10 to −12 of the former fixture.
+
+## The whole loop at fast: the tails two Vbe under the ring, then the fine code's steps (review R32, R50; hand runs of 07e41c3's fast deck)
+
+The loop bench's transistor deck at fast (ff, −40 C, VCC 2.625 V; the deck written by the whole sign-off run of
+07e41c3, restored table of that run: band 21, word 11656) stops 8 to 18 ns after the logic loads the set point
+(band 16 → 21 at 468.8 ns, fine 128 → 182 at 477.5 ns, the wake at 323 ns). Each run below is that deck changed
+in one way, one thread, by hand; "stop" is ngspice's "timestep too small" and the device it named.
+
+| deck | stop | named |
+|---|---|---|
+| as written | 487.0 ns | dco_buf's ckc tail (xbuf.xqct) |
+| 5 fF on the ckc and ckd tail collectors | 478.0 ns | the same |
+| 10 fF on seven dco_buf tail nodes | 542.7 ns | the same |
+| dco_buf's ckc and ckd pairs on p0/p3 directly (30 fF dummies) | 565.2 ns | dco_core's stage-1 pair (xdco.x1.xqb) |
+| ngspice's default abstol and vntol | 475.6 ns | out_drv's pair tail, its substrate node |
+| xmu = 0.4 (damped trapezoidal) | 509.3 ns | out_drv's pair tail |
+| dco_buf's pairs on the ring (16 fF dummies) and out_drv's pair on ckd (0.3 V) | 476.8 ns | the logic's bridge into fine bit 6 |
+| the same and 500 Ω in each fine line | 486.4 ns | the fine bank's cmim on p0 (xdco.xf0.xc) |
+| the same with 2 kΩ a fine line | 476.8 ns | the counter's stage-0 tail (xcnt.xt0.xqt) |
+| 500 Ω a fine line and xmu = 0.4 | 485.0 ns | the fine bank's cmim on p0 |
+| 2 kΩ a fine line, 200 ps logic edges and xmu = 0.4 | past 567 ns (stopped by hand) | — |
+
+- **Cause, as far as traced.** Behind emitter followers, dco_buf's ckc tail had its collector at 0.61 to 0.70 V over
+  a 0.41 V emitter at fast, −40 C: 0.20 V of Vce with the base-collector junction 0.70 V forward (saved nodes of the
+  first run); out_drv's pair tail and the counter's stage-0 tail sit the same two Vbe under their inputs. Every
+  stop comes within 20 ns of the first code steps, and with those tails lifted the named device moved to the fine
+  lines, the fine bank and the counter's tail.
+- **Tried on the cells, not kept.** dco_buf's ckc and ckd pairs hung on the ring nodes as its preamplifiers do,
+  with 16 fF dummies on the other four nodes, and out_drv's pair took ckd directly, ckd swinging 0.3 V (branch
+  buf-direct, d1ee815). In the drv bench the least tail Vce of dco_buf and out_drv was 1.08 / 1.065 / 1.076 V and
+  0.865 / 0.863 / 0.831 V at typ / slow / fast (0.27 V at typ before), 0.68 V or more at three crossings,
+  out_swing 424.9 / 387.3 / 484 mV, the two cells 3.8 mW less at typ (buf 6.63, drv 6.24 mW); tdc_mismatch
+  13.49 %, tdc_corners 2.739 / 2.814 / 2.318 %; the dco rows met. But the loop bench's transistor deck at typ,
+  which ran through on the former cells, then stopped in the counter's stage-0 tail (xcnt.xt0.xqt) at 528.7 ns,
+  0.7 ns after a fine-code step (hand run on main with these cells, 5a8bc9a; and at 672.5 ns with the new ring load
+  as well, f7ebc00), while slow locked (42.05 mW). So the counter's two-Vbe tail is the next weak point at every
+  corner, and these cells wait for it.
+- **Not kept.** xmu = 0.4 moves the ring itself: the loop bench's set-point deck at typ (tune.sp of 07e41c3) read
+  3.3996 GHz against 3.2765 GHz at the default 0.5, 3.8 % off, so the one run that went on past 567 ns does not
+  stand for the circuit. The fine-line resistors (the logic's output cells) and slower logic edges did not carry
+  the deck through alone and are not in the bench. **Open:** the counter's stage-0 and stage-1 tails (two Vbe
+  under ckc and q0), then dco_buf's and out_drv's as tried above, and the stop at the fine code's steps
+  (signoff/pending, lock and tail_headroom).
