@@ -190,7 +190,9 @@ Each is on `signoff/pending` with its reason, or in `docs/failures.md`.
   under 0.3 V of Vce at three crossings (review R32); bias_ok pulses high during the VDD ramp when slow and cold.
   The DCO, TDC and output rows hold at every crossing but one: the fine step is 2.129 MHz (row fine_step: 2) at
   fast transistors with slow passives. Each is listed on `signoff/pending` (crossing_*).
-- Standby from the same block benches is about 0.30 mW at typ, 0.21 of it the bias's own current, not yet cut.
+- Standby from the same block benches is about 0.30 mW at typ with FREF stopped, 0.21 of it the bias's own current,
+  not yet cut. While FREF runs, the TDC's FREF buffer and sense amplifiers draw their 100 MHz power on top (0.19 mW
+  at typ by the tdc bench).
 - Not built: band search and two-point calibration (the loop and model benches restore the set point's band,
   C_mid and dC over SPI, as a warm start would), band tracking, the wake drift measurement, the jitter budget,
   the standby bench, the DCO core's layout, the logic's routed flow in the sign-off, planted faults.

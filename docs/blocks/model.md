@@ -135,7 +135,7 @@ periods for q0 (at typ, N = 23: 17.88 ns measured against 17.43; at slow, N = 18
 z-domain takes, at each N, the longer of the bound and the longest latency measured there. `bw_mhz` is the −3 dB
 frequency of L/(1 + L) farthest toward a limit, `pm_deg` the least margin.
 
-## Results now: the review of the second landing (R35, R36, R37; commit 180354e)
+## Results of 180354e: the review of the second landing (R35, R36, R37)
 
     signoff sim signoff/sustep.toml model --corner typ --out build/sim_model_typ     # and slow, fast
 
@@ -259,7 +259,7 @@ fit and CKRD timing with the interpolation of commit 40bc040), fast at commit 40
 - The model has no noise, no ring start-up time and the ring's state in standby is not modelled; TDC thresholds
   and the counter delay are taken at the N = 32 code only; the counter register's delays are the defaults.
 
-## In the sign-off run of b36cccc (today's logic: QOFF learned, sigma-delta on both ckv8 edges; the merged cells)
+## In the sign-off run of b36cccc (the logic of b36cccc: QOFF learned, sigma-delta on both ckv8 edges; the merged cells)
 
 From `.ci/run` on a clean clone (`signoff run signoff/sustep.toml`), model bench at each corner:
 
@@ -275,7 +275,7 @@ From `.ci/run` on a clean clone (`signoff run signoff/sustep.toml`), model bench
 
 The tables above this section are from the former logic (c519efb, 40bc040, c58f182).
 
-## Today's runs: RHO 18 (commit c3ad061; the retimer's separate tails of 3a362e9)
+## The runs of c3ad061: RHO 18 (the retimer's separate tails of 3a362e9)
 
     signoff sim signoff/sustep.toml model --corner typ      # RHO 23 at 6fc0832, then RHO 18 at c3ad061
     signoff sim signoff/sustep.toml model --corner slow     # RHO 18 at c3ad061: failed, see below
@@ -383,7 +383,7 @@ model_gain_spread).
 
 The check now agrees with the z-domain model: at fm = 3.7 MHz, N = 24, |H| = −2.34 dB and ∠H = −92.3° in the run
 against −2.86 dB and −90.5° from L(z) at the latency the run measured. With two cycles of reference phase the run
-read −10.19 dB, −46.2° (RHO 18, typ, section "Today's runs"): the phase error passed the slip threshold and the
+read −10.19 dB, −46.2° (RHO 18, typ, section "The runs of c3ad061"): the phase error passed the slip threshold and the
 filter's saturation. pm_deg, the z-domain figure, is now confirmed by the transient within 0.5 dB and 2°.
 
 ## The logic's dead-zone trim and quiet lock (merged in 65a5107)
