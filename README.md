@@ -38,7 +38,7 @@ Outside that run (by hand): `make loop-full`, the whole transistor lock, locked 
 issues); `make agreement` at typ stopped in the bandgap (ac44ba4; `signoff/pending`, agreement).
 
 <!-- results:begin -->
-From the whole sign-off run of commit 07e41c3 on a clean clone (`.ci/run` with an empty HOME, 72 minutes; later commits change documents, comments, signoff/pending and the wake deck's check that its lines are there, and switch_ff's pending row went once this run met it) (`make test`, signoff 1.6c): verdict **OPEN**. Regenerate with `python3 docs/results.py build/signoff/sustep/report.json`.
+From the whole sign-off run of commit 36e95a6 on a clean clone (`.ci/run` with an empty HOME, 34 minutes; later commits change documents and signoff/pending only) (`make test`, signoff 1.6c): verdict **OPEN**. Regenerate with `python3 docs/results.py build/signoff/sustep/report.json`.
 
 | row | from | result | status |
 |---|---|---|---|
@@ -48,7 +48,7 @@ From the whole sign-off run of commit 07e41c3 on a clean clone (`.ci/run` with a
 | fine_step | schematic | 1.7333 MHz (at most 2) at slow; 3 values from 1.5354 to 1.7333 | pass |
 | tdc_mismatch | schematic | 13.58499 % (at most 15) at typ, 3sigma of 30 samples; 2 values from 0.66367 to 13.585 | pass |
 | tdc_corners | schematic | 2.259 % (at most 15) at slow; 3 values from 1.726 to 2.259 | pass |
-| readout | schematic | 3 of 3 runs gave no value: at typ, the command of bench readout had not finished after 20 minutes (patience = 3 triples every time-out); see build/signoff/suste | error (pending) |
+| readout | schematic | 1 of 3 runs gave no value: at fast, the command of bench readout had not finished after 20 minutes (patience = 3 triples every time-out); see build/signoff/sust | error (pending) |
 | out_swing | schematic | 390.4 mV (at least 250) at slow; 3 values from 390.4 to 482 | pass |
 | out_duty | schematic | 49.9997 % (at least 47, at most 53) at slow; 3 values from 50 to 50 | pass |
 | bandwidth | model (fitted to the schematic) | 4.972 MHz (at least 3, at most 5) at typ; 3 values from 4.5338 to 4.972 | pass |
@@ -59,7 +59,7 @@ From the whole sign-off run of commit 07e41c3 on a clean clone (`.ci/run` with a
 | jitter | not built | there is no [[bench]] named noise yet | fail (pending) |
 | lock | model and transistor loop (schematic) | 1 of 3 runs gave no value: at fast, the command of bench loop exited with 1: Error: incomplete or empty netlist; see build/signoff/sustep/spec/loop/fast/command | error (pending) |
 | agreement | model and transistor loop (schematic) | 3 of 3 runs gave no value: at typ, no line 'agree_pct = number' was printed (only: devices, npn_selft_off, loaded_ratio, band, f_mid_ghz, kdco_mhz, c_mid, dc an | fail (pending) |
-| power | model and transistor loop (schematic) | 57.52 mW (at most 60) at typ | pass |
+| power | model and transistor loop (schematic) | 52.66 mW (at most 60) at typ | pass |
 | standby | not built | there is no [[bench]] named standby yet | fail (pending) |
 | stress | not built | there is no [[bench]] named standby yet | fail (pending) |
 | logic_bench | RTL | 0 count (at most 0) at typ | pass |
