@@ -139,17 +139,17 @@ SPI; then STANDBY low. The `bias` bench runs this ramp (`startup_ok`); the `loop
 Each is on `signoff/pending` with its reason, or in `docs/failures.md`.
 
 - **Row `lock` is met at typ and slow, not at fast (attempt 7); rows `agreement` and `case3_ckr_runts` wait on
-  fast.** The loop bench follows the specification's two runs (`benches/loop.py`, `docs/datasheet.md`, "The
-  loops"). In the whole sign-off run of 07e41c3 the settling run in the model locked at every corner and the
-  warm-started transistor deck locked at typ and slow (`locked` = 1). At fast the transistor deck stops ("timestep
-  too small") 8 to 18 ns after the logic loads the set point. Eleven hand runs of that deck (`docs/failures.md`,
-  "The whole loop at fast") lifted dco_buf's ckc and ckd tails onto the ring and put out_drv's pair on ckd; the stop
-  moved to the fine lines, the fine bank and the counter's stage-0 tail, still two Vbe under its clock, and with
-  those cells the deck at typ stopped in that tail too, so they are not kept. Power at typ: 57.52 mW in the run of
-  07e41c3, 52.66 mW on the 11,708-cell logic (faf7a6d: the logic's 12.4 mW by OpenSTA with the run's activity, plan
-  3). The agreement's microsecond is `make agreement`, outside the sign-off for CI's time (`docs/loop_cost.md`). The
-  whole transistor lock (`make loop-full`, from the table alone, QOFF learned on transistors) locked at typ and slow
-  on 8da52bb: LOCK 799 / 1139 ns after the wake, held 50 periods within one step, no slip, 53 / 60 CPU-minutes.
+  fast.** The loop bench follows the specification's two runs (`benches/loop.py`, `docs/datasheet.md`, "The loops").
+  In the whole sign-off run of 07e41c3 the settling run in the model locked at every corner and the warm-started
+  transistor deck locked at typ and slow (`locked` = 1). At fast the transistor deck stops ("timestep too small") 8
+  to 18 ns after the logic loads the set point. Eleven hand runs of that deck (`docs/failures.md`, "The whole loop
+  at fast") lifted dco_buf's ckc and ckd tails onto the ring and put out_drv's pair on ckd; the stop moved to the
+  fine lines, the fine bank and the counter's stage-0 tail, still two Vbe under its clock, and with those cells the
+  deck at typ stopped in that tail too, so they are not kept. Power at typ: 52.66 mW in the whole sign-off run of
+  36e95a6, 12.4 mW of it the logic's (OpenSTA on the 11,708 cells of faf7a6d with the loop's activity; plan 3). The
+  agreement's microsecond is `make agreement`, outside the sign-off for CI's time (`docs/loop_cost.md`). The whole
+  transistor lock (`make loop-full`, from the table alone, QOFF learned on transistors) locked at typ and slow on
+  8da52bb: LOCK 799 / 1139 ns after the wake, held 50 periods within one step, no slip, 53 / 60 CPU-minutes.
 - **What stopped the earlier runs, and what changed (docs/failures.md).** The retimer's CML flop shared one tail
   between master and slave, so its slave over-swung: the cell now gives each latch its own tail. The large decks'
   DC operating point converges or fails by chance whatever ngspice's options, so the whole-loop and read-out decks

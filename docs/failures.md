@@ -630,7 +630,7 @@ The crossings are listed in `docs/datasheet.md` ("Crossings"). What failed there
   residual `mod(t − i·T/6 + T/2, T)` is averaged over cycles, and when a pair's crossings fall near the wrap the
   mean mixes values near 0 and near T. Not fixed here (no bench was changed); no row reads this figure.
 
-## The DCO's loads and temperature slope (review R16, R34, R46; branch dco-tc, af7dc92, not merged)
+## The DCO's loads and temperature slope (review R16, R34, R46; a trial, not merged)
 
 Hand runs of the dco bench's temperature pass (its own deck from `benches/dco.py`: dco_core on the bias cell with
 dco_buf's input load, one band at fine 128, 16 cycles on one time grid, at T0 and T0 ± 20 C inside −40..125 C),
@@ -665,9 +665,9 @@ the three corners side by side, each with the bias cell's R_copy made of the sam
   slopes fell by 49 to 79 ppm/K at the three corners, but the ring ran 13% slower (the switches' drain junctions),
   which would take the band plan apart; the band dependence stays (see dco_core's open points).
 - **Not merged.** With this load and dco_buf's ckc and ckd pairs on the ring (below) the loop bench's transistor
-  deck at typ stopped in the counter's stage-0 tail (f7ebc00); with this load alone its QOFF deck at slow found
-  no operating point ("timestep too small" at the initial time point in the bias cell, 7de75e0). Loaded by dco_buf
-  itself the dco bench read −44.8 / −75.9 / −43.1 ppm/K (f7ebc00), not the −10 to −12 of the former fixture.
+  deck at typ stopped in the counter's stage-0 tail; with this load alone its QOFF deck at slow found
+  no operating point ("timestep too small" at the initial time point in the bias cell). Loaded by dco_buf
+  itself the dco bench read −44.8 / −75.9 / −43.1 ppm/K, not the −10 to −12 of the former fixture.
 
 ## The whole loop at fast: the tails two Vbe under the ring, then the fine code's steps (review R32, R50; hand runs of 07e41c3's fast deck)
 
@@ -696,14 +696,14 @@ in one way, one thread, by hand; "stop" is ngspice's "timestep too small" and th
   stop comes within 20 ns of the first code steps, and with those tails lifted the named device moved to the fine
   lines, the fine bank and the counter's tail.
 - **Tried on the cells, not kept.** dco_buf's ckc and ckd pairs hung on the ring nodes as its preamplifiers do,
-  with 16 fF dummies on the other four nodes, and out_drv's pair took ckd directly, ckd swinging 0.3 V (branch
-  buf-direct, d1ee815). In the drv bench the least tail Vce of dco_buf and out_drv was 1.08 / 1.065 / 1.076 V and
+  with 16 fF dummies on the other four nodes, and out_drv's pair took ckd directly, ckd swinging 0.3 V (a trial,
+  not merged). In the drv bench the least tail Vce of dco_buf and out_drv was 1.08 / 1.065 / 1.076 V and
   0.865 / 0.863 / 0.831 V at typ / slow / fast (0.27 V at typ before), 0.68 V or more at three crossings,
   out_swing 424.9 / 387.3 / 484 mV, the two cells 3.8 mW less at typ (buf 6.63, drv 6.24 mW); tdc_mismatch
   13.49 %, tdc_corners 2.739 / 2.814 / 2.318 %; the dco rows met. But the loop bench's transistor deck at typ,
   which ran through on the former cells, then stopped in the counter's stage-0 tail (xcnt.xt0.xqt) at 528.7 ns,
-  0.7 ns after a fine-code step (hand run on main with these cells, 5a8bc9a; and at 672.5 ns with the new ring load
-  as well, f7ebc00), while slow locked (42.05 mW). So the counter's two-Vbe tail is the next weak point at every
+  0.7 ns after a fine-code step (hand run on main with these cells; and at 672.5 ns with the new ring load
+  as well), while slow locked (42.05 mW). So the counter's two-Vbe tail is the next weak point at every
   corner, and these cells wait for it.
 - **Not kept.** xmu = 0.4 moves the ring itself: the loop bench's set-point deck at typ (tune.sp of 07e41c3) read
   3.3996 GHz against 3.2765 GHz at the default 0.5, 3.8 % off, so the one run that went on past 567 ns does not

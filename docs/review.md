@@ -41,7 +41,7 @@ otherwise; "hand run" is a deck run by hand on the same cells at typ, outside th
 | R13 | the whole transistor loop cannot be simulated | devices: dco_core 181, dco_buf 49, counter 163, tdc 88, retimer 63, bias 35, out_drv 19: 598 in all (`benches/lib/devices.py`); the deck starts from a power-up (uic: its DC operating point converged by chance), npn13G2 self-heating off in the loop's and read-out's decks, trap and KLU at the default trtol, 10 ps largest step, `xtrtol=7`, rshunt 1 Gohm; the set point measured on the ring loaded by the counter and the TDC; the loop prints `devices`, `steps_per_cycle`, `cpu_s_per_ns` and ends 50.5 periods after LOCK first rises | `loop` (row lock) | not met (attempt 4): the sign-off bench times out at 45 minutes; hand runs at typ now run past the wake and close the loop (docs/failures.md); a run to lock needs some 70 to 90 CPU-minutes (`signoff/pending`, loop_cost) |
 | R14 | active power over 60 mW | out_drv 8.95 mW (was 15.4: 1 mA output followers, 0.5 mA pair); dco_buf 7.95 mW (was 11.6: 0.25 mA followers for ckc/ckd, CML preamplifiers for the TDC phases); dco_core 14.98 mW on the bias cell; counter 5.49, retimer 1.95, tdc 0.19, bias 0.37 | each block bench's `power_mw`; row `power` | block benches at typ (`drv` 42bbc20, `tdc` d8f9b31, `dco` b8803ea, `counter` 91d669f): 39.9 mW, plus the logic's 10.9 mW (hand run, plan 3): about 51 mW against 60, with dco_buf over its plan (6); row `power` not measured: the loop bench prints `power_mw` only when locked |
 | R15 | standby power over 1 mW | counter: keep-alives from VCC removed, SH outputs AC-coupled (0.031 to 0.051 mW); dco_buf: vref divider 240 kΩ (0.0062 to 0.0084 mW); dco_core 0.040 to 0.061 mW; tdc ≤ 0.3 µW; out_drv ≤ 2 µW; bias 0.2 mW, its own current not yet cut (a cut needs a VDD-to-VCC level shifter and gating, 6 to 8 devices over the cell's 35 and the loop's 600: assessed, not built) | block benches `standby_mw`; row `standby` | blocks at typ: about 0.30 mW (bias 0.206 of it); the standby bench at −40 and 125 C is not built (pending) |
-| R16 | DCO drifts −135 to −214 ppm/K | ring loads rppd in parallel with rhigh (19 % of the conductance) on the bias cell; the wake drift measurement is not built | `dco` `f_tc_ppm_k` | `dco` (b8803ea): −34.5 / −3.0 / +40.0 ppm/K (typ / slow / fast): not met at typ and fast; the slope moves with the band (switch on-resistance); row `relock` met in the model bench of the sign-off run of b36cccc (323 / 133 / 333 ns) without the wake drift measurement; a load of rsil, rppd and rhigh and R_copy of the same parts (branch dco-tc, af7dc92) read −10 to −12 ppm/K on the dco bench's fixture and cut the bias's load_mv spread to −3.6 / +4.0 %, but not merged: loaded by dco_buf itself −44.8 / −75.9 / −43.1 ppm/K, and the loop's QOFF deck at slow found no operating point with it (docs/failures.md) |
+| R16 | DCO drifts −135 to −214 ppm/K | ring loads rppd in parallel with rhigh (19 % of the conductance) on the bias cell; the wake drift measurement is not built | `dco` `f_tc_ppm_k` | `dco` (b8803ea): −34.5 / −3.0 / +40.0 ppm/K (typ / slow / fast): not met at typ and fast; the slope moves with the band (switch on-resistance); row `relock` met in the model bench of the sign-off run of b36cccc (323 / 133 / 333 ns) without the wake drift measurement; a load of rsil, rppd and rhigh and R_copy of the same parts (a trial, docs/failures.md, The DCO's loads and temperature slope) read −10 to −12 ppm/K on the dco bench's fixture and cut the bias's load_mv spread to −3.6 / +4.0 %, but not merged: loaded by dco_buf itself −44.8 / −75.9 / −43.1 ppm/K, and the loop's QOFF deck at slow found no operating point with it (docs/failures.md) |
 | R17 | the TDC sees half the planned swing | one CML preamplifier per ring pair, AC-coupled to the SH level; 4u/0.5u sense-amplifier pair | `tdc` `ph_swing_mv`; `tdc_mismatch` on the real chain | `tdc` (d8f9b31): 323 / 279 / 387 mV pp (typ / slow / fast); tdc_mismatch 13.34 % (30 samples, typ, real chain on the bias cell); the offset deck still drives the sense amplifiers through 50 Ω |
 | R18 | DCO and TDC rows measured on an ideal bias | the dco and tdc benches run on the bias cell | `dco`, `tdc` on the bias cell | `dco` (b8803ea): rows met at typ, slow, fast; fmax at slow 4.081 GHz, 27.5 % over 3.2; `tdc` (d8f9b31): step error 2.29 / 2.44 / 1.83 %; the bias cell's R_copy still copies the ring's former load (swing about −7 % at slow, +9 % at fast, hand operating points) |
 | R19 | QOFF written by the benches | the logic learns QOFF per set point in a state LEARN (`rtl/sustep_qlearn.sv`): the word is offset by LO = Q/8 so that FREF's sixth walks round the DCO period; kept through standby; register 0x02 read-only; `loop` writes no QOFF | `logic` (q0 delay 0 to 1.5 sixths); `readout` with QOFF from the logic | `logic` (fc6e49e): 578 of 578 checks, 0 failures, with q0 delays 0, 0.5, 1.0, 1.5 sixths; `readout` now reads out with the QOFF the logic's rule learns from its captures (`benches/readout/readout_tb.sv`), not yet run to its end (R13) |
@@ -64,9 +64,9 @@ Runs named here are `signoff sim signoff/sustep.toml BENCH --corner CORNER` of t
 | R29 | the specification here lacked its check paragraphs (the two runs, the stand-ins, the tests, the faults); the whole transistor lock costs about 75 CPU-minutes a corner against 45 | row `lock` by the specification's two runs in one bench (`benches/loop.py`): the settling run in the model fitted at the corner, and the whole transistor deck warm-started from the state the logic reached there, read back over the register port (SP_WORD, SP_QOFF, new in `rtl/sustep_spi.sv`) and restored over SPI; `make loop-full` keeps the whole transistor lock outside the sign-off | `loop` at typ, slow, fast; it prints each run's CPU | loop bench of ac44ba4 by hand: the settling run locked at typ, slow and fast; the warm start closed at typ and slow at the lock point (the restored word 0.038 / 0.055% off the code the loop held, once vfb's run divider took out the ring's drift after a wake), every count right, the ring's answer 1.100 / 0.886 of its tuning curve: `locked` = 1 at typ and slow; at fast the deck stopped (R50). Not met at fast (signoff/pending, lock) |
 | R30 | power-up lifts cap_cmim-coupled nodes past the sg13_lv limit and freezes the counter after the wake | in the counter (20b5bab): each of its seven nodes behind a cap_cmim is held by a pmos gated by `ten` while the tails are off and let go at the wake, the converter's input at vb, the six SH nodes at VDD (docs/blocks/cml_counter.md, "Hold of the coupled nodes"); the coupled nodes of dco_core, dco_buf and the retimer are not held yet, and the pin table's allowed ramps are not stated | `readout` at slow; row `stress` | the read-out bench's own code at slow on ebb5eb5, run by hand outside signoff's 20-minute time-out (the bench ran out of it: `signoff sim signoff/sustep.toml readout --corner slow --out /tmp/ro_slow` on 20b5bab): the fastest code (3.964 GHz) 0 errors of 64, every period right from the first after the wake; the 3.2 GHz code (3.179 GHz) 1 error, in period 40, 445 ns after the wake: q1 sampled in its transition (docs/failures.md), not the wake; typ on 378f732 (by hand likewise): 0 of 64 at each code; the counter bench at typ (20b5bab's cell): 0 count errors, its SH nodes at VDD (1.19 V) through power-up and standby; row `stress` not built (its standby bench) |
 | R31 | the counter's TSPC nodes pass 1.32 V in steady run | not fixed | row `stress`; the counter bench's largest sg13_lv voltage | not run again: 1.427 / 1.370 / 1.477 V (counter bench on 91d669f, signoff/pending) |
-| R32 | tails saturate at slow, −40 C, VCC 2.375 V | not fixed: nmos mirror tails for dco_buf's ckc and ckd pairs and the counter's stages 0 and 1 were tried and not kept; dco_buf's ckc and ckd pairs on the ring and out_drv's pair on ckd directly (branch buf-direct, d1ee815) lifted those tails but were not kept either (docs/failures.md, The whole loop at fast) | drv, counter and retimer benches at the crossing | `drv` on 962b34f at slow, −40 C, 2.375 V: out_drv's pair tail 0.111 V, dco_buf's ckc tail 0.098 V; on d1ee815 1.08 / 1.065 / 1.076 V (dco_buf) and 0.865 / 0.863 / 0.831 V (out_drv) at typ / slow / fast and 0.68 V or more at three crossings, rows out_swing and out_duty met, but the loop deck at typ then stopped in the counter's stage-0 tail (5a8bc9a); signoff/pending, tail_headroom |
+| R32 | tails saturate at slow, −40 C, VCC 2.375 V | not fixed: nmos mirror tails for dco_buf's ckc and ckd pairs and the counter's stages 0 and 1 were tried and not kept; dco_buf's ckc and ckd pairs on the ring and out_drv's pair on ckd directly (a trial) lifted those tails but were not kept either (docs/failures.md, The whole loop at fast) | drv, counter and retimer benches at the crossing | `drv` on 962b34f at slow, −40 C, 2.375 V: out_drv's pair tail 0.111 V, dco_buf's ckc tail 0.098 V; on that trial 1.08 / 1.065 / 1.076 V (dco_buf) and 0.865 / 0.863 / 0.831 V (out_drv) at typ / slow / fast and 0.68 V or more at three crossings, rows out_swing and out_duty met, but the loop deck at typ then stopped in the counter's stage-0 tail (hand run); signoff/pending, tail_headroom |
 | R33 (`drv`) | `drv` drove out_drv from six B-source sines of 0.4 V pp and an ideal 0.5 mA bias (the real ring swings about 0.2 V pp) | `drv` on the real chain (`benches/drv/drv.sp`): the bias cell, dco_core at the band nearest 3.2 GHz and a fine code set by a probe of the loaded ring, dco_buf's ckd into out_drv, 150 fF a side; `cell` lists bias, dco_core, dco_buf, out_drv. The set-point and QOFF decks (R33's other half) are not changed here | `drv` at typ, slow, fast on 962b34f, and once at slow, −40 C, VCC 2.375 V (`--at temp=-40 --at vcc=2.375`) | rows out_swing and out_duty met at every corner: 424.0 / 390.4 / 481.6 mV, 50.00 % at 3.1997 / 3.2002 / 3.2002 GHz (typ / slow / fast); crossing 376.4 mV, 50.00 %, its tails at 0.11 V Vce (out_drv's pair) and 0.10 V (dco_buf's ckc), under R32's 0.3 V; bench 190 to 245 CPU-s a corner; under mismatch (typ, five seeds by hand) the duty spreads by σ 1.92 % (47.80 to 52.73 %), from the ring's offset and dco_buf's e0/e3 followers: open |
-| R34 | the DCO's loads are not the specified rsil; the bias copies a load that is gone | not fixed | `dco` at every corner; the bias bench's unit current | not run again (signoff/pending, bias_copy_load); a load of rsil, rppd and rhigh and R_copy of the same parts (branch dco-tc, af7dc92) read −10 to −12 ppm/K on the dco bench's fixture and cut the bias's load_mv spread to −3.6 / +4.0 %, but not merged: loaded by dco_buf itself −44.8 / −75.9 / −43.1 ppm/K, and the loop's QOFF deck at slow found no operating point with it (docs/failures.md) |
+| R34 | the DCO's loads are not the specified rsil; the bias copies a load that is gone | not fixed | `dco` at every corner; the bias bench's unit current | not run again (signoff/pending, bias_copy_load); a load of rsil, rppd and rhigh and R_copy of the same parts (a trial, docs/failures.md, The DCO's loads and temperature slope) read −10 to −12 ppm/K on the dco bench's fixture and cut the bias's load_mv spread to −3.6 / +4.0 %, but not merged: loaded by dco_buf itself −44.8 / −75.9 / −43.1 ppm/K, and the loop's QOFF deck at slow found no operating point with it (docs/failures.md) |
 | R35 | switches other than 32 → 24 miss 1 µs | the bench: run C, beside runs A and B, switches between set points 18, 23, 28 and 32, every ordered pair once after a first load of each, FREF's phase stepped 0.382 TDC step at each (`switch_A_B_ns`, `switch_A_B_lock_ns`, `switch_all_max_ns`); the logic's calibration per set point over M ≥ 2048 periods and the mid-step re-align (R47) are not built | `model` at typ, slow, fast on 180354e (branch model-fit; `--out build/sim_model_CORNER`; before: 6123322) | not fixed: switch_all_max_ns 1359.5 / 709.5 / 829.5 ns (typ / slow / fast); at typ 28 → 32, 18 → 28 and 23 → 32 take 1129.5, 1359.5 and 1249.5 ns, each ended by a late −1 burst that kicks a period by 260 to 716 ppm; LOCK 423.5 ns after every switch; the row's 32 → 24 now 1339.5 / 729.5 / 389.5 ns (typ missed, was 789.5) |
 | R36 | the z-domain latency is half a ckv8 period short | `latency()` and `latency_worst()` end at the fall of ckv8 after its third rise after CKRD's fall, where the sigma-delta shows the code; the z-domain takes the longer of that bound and the longest latency measured at the code change at that N (runs A and C) | rows `bandwidth`, `phase_margin`: `model` at typ, slow, fast on 180354e (branch model-fit; `--out build/sim_model_CORNER`; before: 6123322) | met, closer: 4.9586 / 4.6651 / 4.6680 MHz and 55.981 / 56.546 / 57.374° (were 4.6880 / 4.4545 / 3.5139 MHz and 57.937 / 58.407 / 59.102°); N = 18 at typ 55.98° and 4.959 MHz as the review computed; the phase-modulation check −92.5° run, −91.1° z-domain (typ); at 1.15 times the gain 6.12 MHz and 54.09° (typ); RHO 16 would give 57.26 / 57.94 / 58.79° (z-domain on these runs' fits, docs/blocks/model.md) |
 | R37 | the temperature law is one-sided; the relock time is a preset; 8 digits | quadratic law through the corner and two more temperatures (`model/dco.va` tc, tc2); relock toward the larger drift; periods printed and the loop's data written with 12 digits; bias_ok's delay and the ring's restart are not fitted yet (`model/bias.sp`'s 40 ns, a ring at full amplitude at once) | row `relock`: `model` at typ, slow, fast on 180354e (branch model-fit; `--out build/sim_model_CORNER`; before: 6123322) | met, 303 / 133 / 133 ns (≤ 600; stretch 300 missed at typ): at typ +55.2 ppm/K to 7 C against +16.5 to 47 C, the relock to 7 C 283 ns and back 303 (was 133 to 47 C); slow and fast have one side inside −40..125 C (−39.0 and −26.4 ppm/K, curvature from 40 C away), 133 ns, still the preset bias_ok delay plus the align sequence |
