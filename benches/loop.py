@@ -262,8 +262,10 @@ def logic_line():
     if done.returncode != 0:
         sys.stdout.write(done.stdout + done.stderr)
         raise SystemExit("iverilog could not compile the logic")
-    # "+vcd": the logic dumps its activity into logic.vcd in the run folder, for its power (rtl/sustep_cosim.sv)
-    return f'.model sustep_logic d_cosim simulation="ivlng" delay=10p\n+ sim_args=["{vvp}" "+vcd"]'
+    # The .vvp by its name in the run folder, where the deck runs: ngspice folds a .model line to lower case, so a
+    # whole path through a folder with capitals would name no file (model/run.py, deck_path). "+vcd": the logic
+    # dumps its activity into logic.vcd in the run folder, for its power (rtl/sustep_cosim.sv)
+    return f'.model sustep_logic d_cosim simulation="ivlng" delay=10p\n+ sim_args=["{vvp.name}" "+vcd"]'
 
 
 SAVE = (["v(standby)", "v(ckr)", "v(lock)", "v(closed)", "v(fref)", "v(p0)", "v(p3)", "i(vvcc)", "i(vvdd)"]

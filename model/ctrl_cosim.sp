@@ -7,11 +7,12 @@
 * The including deck defines the d_cosim model card, because only it knows where the compiled
 * logic is (one run folder a worker):
 *   .model sustep_logic d_cosim simulation="ivlng" delay=10p
-*   + sim_args=["<repository>/build/model/sustep_cosim.vvp"]
-* model/run.py writes that line (logic_model_line) from the repository root; `make -f model/model.mk`
-* builds the .vvp. d_cosim gives a Verilog vector's most significant bit to the first node of its
-* list (checked on this ngspice 45 and Icarus 13), so the d_cosim lists run from bit 30 (25) down to
-* bit 0, and the bridges name node di(k) for din[k], do(k) for dout[k].
+*   + sim_args=["build/sustep_cosim.vvp"]
+* with the .vvp's path relative to the deck's folder, since ngspice folds a .model line to lower case
+* (model/run.py writes that line: logic_model_line, deck_path); `make -f model/model.mk` builds the .vvp.
+* d_cosim gives a Verilog vector's most significant bit to the first node of its list (checked on this
+* ngspice 45 and Icarus 13), so the d_cosim lists run from bit 30 (25) down to bit 0, and the bridges
+* name node di(k) for din[k], do(k) for dout[k].
 *
 * vdd: the CMOS supply of the corner; tin: input bridge delay; trf: output edges.
 .subckt ctrl_cosim fref ckr ckrd ckv8 th0 th1 th2 th3 th4 th5 q0s q0bs q1s cnt1 cnt2 cnt3 cnt4 cnt5

@@ -354,8 +354,19 @@ def bw_pm(ell):
 
 # ---- 6. the model runs ------------------------------------------------------------------------------------------------
 
+def deck_path(path, work):
+    """A file as a deck run in `work` should name it on a .model line. ngspice folds a .model line to lower case,
+    quoted strings too, so an absolute path through a folder with capitals names a file that is not there (d_cosim
+    then loads no logic, and every measure after it finds nothing). The path is given relative to the deck's folder,
+    and a name that the folding would change stops the bench."""
+    rel = os.path.relpath(Path(path).resolve(), Path(work).resolve())
+    if rel != rel.lower():
+        raise SystemExit(f"{rel}: ngspice folds a .model line to lower case; keep this path in lower case")
+    return rel
+
+
 def logic_model_line():
-    vvp = (BUILD / "sustep_cosim.vvp").resolve()
+    vvp = deck_path(BUILD / "sustep_cosim.vvp", WORK)
     return f'.model sustep_logic d_cosim simulation="ivlng" delay=10p\n+ sim_args=["{vvp}"]'
 
 

@@ -218,3 +218,22 @@ def test_worst_of_with_a_nan_is_nan(run, xs):
     assert math.isnan(run.bw_worst(xs))
     assert math.isnan(run.least(xs))
     assert math.isnan(run.largest(xs))
+
+
+# ---- the logic's .vvp on the model line (deck_path) -------------------------------------------------------------
+
+def test_deck_path_is_relative_to_the_deck_folder(run, tmp_path):
+    work = tmp_path / "Run.X1" / "model"                 # capitals above the run folder, which ngspice would fold
+    assert run.deck_path(work / "build" / "sustep_cosim.vvp", work) == "build/sustep_cosim.vvp"
+
+
+def test_deck_path_stops_on_a_name_that_folding_changes(run, tmp_path):
+    with pytest.raises(SystemExit):
+        run.deck_path(tmp_path / "Build" / "sustep_cosim.vvp", tmp_path)
+
+
+def test_logic_model_line_names_no_capitals(run, tmp_path, monkeypatch):
+    monkeypatch.setattr(run, "WORK", tmp_path / "CI.Q0F" / "model")
+    monkeypatch.setattr(run, "BUILD", tmp_path / "CI.Q0F" / "model" / "build")
+    line = run.logic_model_line()
+    assert 'sim_args=["build/sustep_cosim.vvp"]' in line and line == line.lower()

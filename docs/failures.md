@@ -171,6 +171,12 @@ Each failure met while designing, with its cause and its fix. Newest last within
   bench: the run ends 50.5 periods after LOCK first rises (`stop when` in the deck). Not fixed: the cost itself.
 - **A d_cosim plusarg with '=' stops ngspice** ("Expression err" on `sim_args=["x.vvp" "+vcd=FILE"]`). Fix: the
   logic's wrapper dumps to logic.vcd on a bare `+vcd` (`rtl/sustep_cosim.sv`), for the logic's power in `loop`.
+- **A clone under a folder with capitals runs the loops with no logic.** ngspice folds a `.model` line to lower
+  case, quoted strings too: the whole sign-off run in `/work/ci.QY0F` (a clean clone of 6ae92b1) read "ci.qy0f/…/
+  sustep_cosim.vvp: Unable to open input file", d_cosim loaded no ports ("input counts: 31/0"), and the model and
+  loop rows failed with no value or far off (phase margin 48.96° at slow). Fix: the `.model` line names the .vvp
+  relative to the deck's folder (`model/run.py`, `deck_path`; `benches/loop.py`, its bare name), and a name that
+  the folding would change stops the bench; tests in `tests/test_model_measure.py`.
 - **Not fixed: in the whole deck's standby the counter's SH outputs sat at 1.7 to 1.9 V** (q0, q0b, q1; hand run,
   typ), over the 1.32 V the TDC's sense-amplifier gates may see (R2), though the counter's own bench showed 1.05 to
   1.18 V there.
