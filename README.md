@@ -38,7 +38,7 @@ Outside that run (by hand): `make loop-full`, the whole transistor lock, locked 
 issues); `make agreement` at typ stopped in the bandgap (ac44ba4; `signoff/pending`, agreement).
 
 <!-- results:begin -->
-From the whole sign-off run of commit 36e95a6 on a clean clone (`.ci/run` with an empty HOME, 34 minutes; later commits change documents and signoff/pending only) (`make test`, signoff 1.6c): verdict **OPEN**. Regenerate with `python3 docs/results.py build/signoff/sustep/report.json`.
+From the whole sign-off run of commit f4d0626 on a clean clone (`.ci/run` with an empty HOME, 31 minutes; later commits change documents and signoff/pending only) (`make test`, signoff 1.6c): verdict **OPEN**. Regenerate with `python3 docs/results.py build/signoff/sustep/report.json`.
 
 | row | from | result | status |
 |---|---|---|---|
@@ -140,13 +140,13 @@ Each is on `signoff/pending` with its reason, or in `docs/failures.md`.
 
 - **Row `lock` is met at typ and slow, not at fast (attempt 7); rows `agreement` and `case3_ckr_runts` wait on
   fast.** The loop bench follows the specification's two runs (`benches/loop.py`, `docs/datasheet.md`, "The loops").
-  In the whole sign-off run of 07e41c3 the settling run in the model locked at every corner and the warm-started
+  In the whole sign-off run of f4d0626 the settling run in the model locked at every corner and the warm-started
   transistor deck locked at typ and slow (`locked` = 1). At fast the transistor deck stops ("timestep too small") 8
   to 18 ns after the logic loads the set point. Eleven hand runs of that deck (`docs/failures.md`, "The whole loop
   at fast") lifted dco_buf's ckc and ckd tails onto the ring and put out_drv's pair on ckd; the stop moved to the
   fine lines, the fine bank and the counter's stage-0 tail, still two Vbe under its clock, and with those cells the
   deck at typ stopped in that tail too, so they are not kept. Power at typ: 52.66 mW in the whole sign-off run of
-  36e95a6, 12.4 mW of it the logic's (OpenSTA on the 11,708 cells of faf7a6d with the loop's activity; plan 3). The
+  f4d0626, 12.4 mW of it the logic's (OpenSTA on the 11,708 cells of faf7a6d with the loop's activity; plan 3). The
   agreement's microsecond is `make agreement`, outside the sign-off for CI's time (`docs/loop_cost.md`). The whole
   transistor lock (`make loop-full`, from the table alone, QOFF learned on transistors) locked at typ and slow on
   8da52bb: LOCK 799 / 1139 ns after the wake, held 50 periods within one step, no slip, 53 / 60 CPU-minutes.

@@ -85,7 +85,7 @@ delays 0 to 1.5 sixths and FREF phases 0 to 1.5 sixths (the figures quoted are a
 The behavioural loop (Verilog-A DCO fitted per band to the transistor DCO at each corner, the TDC's thresholds,
 the counter's and retimer's delays measured on the cells, the logic by d_cosim) locks at N = 32, relocks after a
 standby with a 20 C step and switches 32 → 24 at typ, slow and fast (`signoff sim signoff/sustep.toml model
---corner C`; `docs/blocks/model.md`). In the whole sign-off run of 36e95a6 (the README's results table) each of its
+--corner C`; `docs/blocks/model.md`). In the whole sign-off run of f4d0626 (the README's results table) each of its
 rows is met at typ, slow and fast: bandwidth 4.534 to 4.972 MHz (limit 3 to 5), phase margin 55.79 to 57.08°
 (limit 55), relock 133 to 353 ns (limit 600), lock_flag 653.5 to 663 ns (limit 1000) and switch_ff 619.5 to 919.5
 ns (limit 1000); each row's worst is at typ, switch_ff's at fast.
